@@ -1,0 +1,125 @@
+Design review
+=============
+
+This table follows the serious findings of the first design review of the plan and the cases of the second review. Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Transients of the pads stall at the slow corner, and a one-diode deck stalls too.
+     - blocking
+     - The cause is in ngspice's diode model. The soft breakdown of the kit's ``darea`` puts the breakdown knee near -24 V, so the current and the diffusion charge step at -3 n Vt of reverse bias (doc/deck-recipe.md). The recipe study runs a fixed list of decks under each candidate at all six corners and adopts a candidate for a cell at a corner only where every deck finishes within 1% of a tighter run. It adopted method=gear trtol=0.05 with a 50 ps step for sg13g2_IOPadIn at both fast corners. Every other cell and corner stays out of the library with its measured failure.
+     - ``cargo run --release -- recipe`` (reports/deck-recipe.md), ``ngspice -b tests/cases/diode/dc.sp``, signoff/pending rows per corner
+   * - 2
+     - gmin is not neutral, and leakage through it is large.
+     - serious
+     - ngspice adds gmin to the diode current before it forms the diffusion charge, so each D element with tt gains tt times gmin of capacitance. A raised gmin is judged against the default gmin, extrapolated through three gmin values that span a decade where the default does not finish. Leakage is not written yet.
+     - the study's g1e-9, g1e-8 and g1e-7 candidates; ``char::recipe`` tests of the extrapolation
+   * - 3
+     - sg13g2_IOPadIn aborts, and its operating point is singular at the rppd substrate node ``sub!``.
+     - serious
+     - Both cells are in the study. Every deck declares ``sub!`` global and ties it to iovss, with a comment (templates/arc.sp, templates/pincap.sp).
+     - the study's sg13g2_IOPadIn decks
+   * - 4
+     - The kit headers give process 1 at every corner, and sg13g2_io_dummy.lib has other units.
+     - serious
+     - The kit reader takes the class from the library name and checks it against the file name, the voltage map and the temperatures. The dummy file is skipped by name.
+     - ``kit::liberty`` tests: the dummy header fails as a corner, a class that disagrees with the voltage or file name fails, and temperatures just past -40 and 125 C are flagged
+   * - 5
+     - The specify point lies below the pad to p2c grid.
+     - serious
+     - Not built yet. Each specify delay will be taken at its own arc's first transition and load.
+     - signoff/pending
+   * - 6
+     - pad is inout in the kit's LEF and Verilog.
+     - serious
+     - pad is inout in our Liberty for both cells, with a function only where the cell drives it. A probe Liberty of both cells in this form passed signoff's liberty check (10 of 10 items) before the writer was written.
+     - signoff's liberty check on sg13g2_IOPadIn at both fast corners
+   * - 7
+     - The NMOS-length fault rebuilt every deck.
+     - serious
+     - Each deck includes only its own cell's subcircuits, from build/netlists, by a relative path, so a changed cell misses the cache and the others do not, in any copy of the project.
+     - ``tests/runner.rs`` a_changed_include_misses_the_cache; the nmos_length_doubled fault
+   * - 8
+     - The cache key missed the OSDI files, the .spiceinit and nested includes.
+     - serious
+     - The key hashes the deck, every file it includes at any depth, the .spiceinit, each OSDI file it loads and the ngspice version.
+     - ``spice::cache`` tests every_input_changes_the_key and finds_includes_at_any_depth
+   * - 9
+     - A run could go on for ever.
+     - serious
+     - The child counts accepted time points and stops past the limit that the deck states, which fails the run and names the deck.
+     - ``tests/runner.rs`` a_deck_past_its_point_limit_fails_and_is_not_cached and a_deck_without_a_stated_limit_fails
+   * - 10
+     - A fixed window missed the 90% point.
+     - serious
+     - Each arc first runs at its slowest grid point, and every deck of the arc stops at twice that run's last crossing after the start. A missing crossing is a missing measure and fails the run.
+     - ``spice::measure`` tests; ``tests/runner.rs`` a_missing_measure_fails
+   * - 11
+     - Grid settling had no run count, and interpolation could take the whole bound.
+     - serious
+     - ``cargo run --release -- grids`` adds midpoints where interpolation misses half the arc bound and reports the count of between-point runs. It took the sg13g2_IOPadIn grid from 7 by 6 to 11 by 11 in 1684 between-point runs, and its second round found no miss.
+     - reports/grids.md; ``char::settle`` tests; reports/between-recheck.md from ``cargo run --release -- check``
+   * - 12
+     - The pad to p2c rise delay is negative at large pad transitions, and the kit's rise table is a fill.
+     - serious
+     - Delays are written as measured. The kit comparison finds a fill from the values and shows it as its own kind.
+     - ``check::kit_compare`` fill tests
+   * - 13
+     - signoff does not simulate three_state_disable tables or an output's capacitance.
+     - serious
+     - Not built yet for the disable tables. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours.
+     - ``tests/second_simulation.rs``; signoff/pending for the disable tables
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A recipe judged only against a slightly tighter gmin can shift delays by 10%.
+     - serious
+     - Held. A raised gmin is judged against the default gmin, and against a straight line through three gmin values that span a decade where the default does not finish.
+     - the study's gmin candidates; ``char::recipe`` tests
+   * - 2
+     - Both IBIS clamp tables would hold the full driver-off current.
+     - serious
+     - Not built yet. The two tables must split the driver-off current so that their sum equals it, and the I-V recheck must compare the sum.
+     - signoff/pending
+   * - 3
+     - The study left out the decks that must settle.
+     - serious
+     - Held for the plan. Every arc deck of the study also runs without autostop to twice its last crossing, and the pin-charge decks run to their settled end. The IBIS, playback, three-state and timed-path decks join the study when they are built.
+     - reports/deck-recipe.md; signoff/pending
+   * - 4
+     - OpenSTA adds a driving pad's own capacitance to a load that the tables already hold.
+     - serious
+     - Held. The pad of an output cell carries no capacitance in our Liberty. The three-state pads are not built yet, and the rule goes with them.
+     - signoff/pending
+   * - 5
+     - Nothing measures leakage or switching energy.
+     - serious
+     - Not built yet.
+     - signoff/pending
+   * - 6
+     - A release could be cut from a CI sample.
+     - serious
+     - Not built yet. CI builds every adopted cell and corner, so it takes no sample, and no release script exists.
+     - signoff/pending

@@ -1,0 +1,338 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{Result, bail};
+
+use super::cells::{ArcSpec, CellSpec, Supply};
+use crate::kit::Corner;
+use crate::spice::deck::render;
+use crate::spice::runner::{Deck, Outcome};
+
+const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
+const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
+
+/// Accepted time points that a characterisation run may take. A pad edge with its
+/// settling tail takes about 3,000; a run that stalls on the antenna diodes runs away.
+pub const POINT_LIMIT: usize = 12000;
+
+/// Time at which every stimulus leaves its starting rail, in seconds.
+pub const T_START: f64 = 0.5e-9;
+
+/// A pin capacitance deck integrates for this long after its ramp ends, in seconds. The
+/// pins' charge settles within 1 ns; a longer window only gives the pad's antenna
+/// diodes more time to stall ngspice.
+pub const PINCAP_SETTLE: f64 = 1.5e-9;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+/// What a deck recipe sets: simulator options and the transient's largest time step.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Recipe {
+    pub options: &'static str,
+    /// Seconds.
+    pub max_step: f64,
+}
+
+/// The simulator settings of a deck: the recipe's, and autostop for decks that may end
+/// at their last crossing.
+#[derive(Clone, Copy, Debug)]
+pub struct Options {
+    pub recipe: Recipe,
+    pub autostop: bool,
+}
+
+impl Options {
+    pub fn lines(&self) -> String {
+        let mut words: Vec<&str> = self.recipe.options.split_whitespace().collect();
+        if self.autostop {
+            words.push("autostop");
+        }
+        if words.is_empty() {
+            "* ngspice's default options".to_string()
+        } else {
+            format!(".option {}", words.join(" "))
+        }
+    }
+}
+
+pub fn supply_voltage(corner: &Corner, supply: Supply) -> f64 {
+    match supply {
+        Supply::Core => corner.vdd,
+        Supply::Pad => corner.iovdd,
+    }
+}
+
+/// Time for a straight ramp whose lower to upper slew points take `slew`.
+pub fn ramp_time(corner: &Corner, edge: Edge, slew: f64) -> f64 {
+    let header = &corner.header;
+    let (lower, upper) = match edge {
+        Edge::Rise => (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
+        Edge::Fall => (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
+    };
+    slew * header.slew_derate_from_library * 100.0 / (upper - lower)
+}
+
+/// The netlist as the deck in build/runs/NAME sees it. A relative path keeps the deck
+/// text, and so its cache key, the same in any copy of the project.
+fn include_path(deck_name: &str, netlist: &Path) -> String {
+    let depth = deck_name.split('/').count() + 1;
+    let file = netlist.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
+    format!("{}netlists/{file}", "../".repeat(depth))
+}
+
+fn common(
+    corner: &Corner,
+    cell: &CellSpec,
+    ports: &[String],
+    netlist: String,
+    title: String,
+) -> BTreeMap<&'static str, String> {
+    let mut values = BTreeMap::new();
+    values.insert("title", title);
+    values.insert("limit", POINT_LIMIT.to_string());
+    values.insert("mos", corner.sections.mos.clone());
+    values.insert("res", corner.sections.res.clone());
+    values.insert("dio", corner.sections.dio.clone());
+    values.insert("netlist", netlist);
+    values.insert("temperature", format!("{}", corner.temperature));
+    values.insert("vdd", format!("{}", corner.vdd));
+    values.insert("iovdd", format!("{}", corner.iovdd));
+    values.insert("ports", ports.join(" "));
+    values.insert("cell", cell.name.to_string());
+    values
+}
+
+fn levels(corner: &Corner, supply: Supply, edge: Edge) -> (f64, f64) {
+    let high = supply_voltage(corner, supply);
+    match edge {
+        Edge::Rise => (0.0, high),
+        Edge::Fall => (high, 0.0),
+    }
+}
+
+/// One point of a timing arc: the input ramps with `slew` (ns) into `load` (pF).
+pub struct ArcPoint<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'a CellSpec,
+    pub arc: &'a ArcSpec,
+    pub edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+}
+
+impl ArcPoint<'_> {
+    pub fn name(&self, prefix: &str) -> String {
+        format!(
+            "{prefix}/{}/{}/{}-{}.{}.s{}.l{}",
+            self.corner.name,
+            self.cell.name,
+            self.arc.input,
+            self.arc.output,
+            self.edge.name(),
+            self.slew,
+            self.load
+        )
+    }
+
+    pub fn ramp(&self) -> f64 {
+        ramp_time(self.corner, self.edge, self.slew * 1e-9)
+    }
+
+    /// The deck, stopping at `stop` seconds unless autostop ends it first.
+    pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, options: &Options, stop: f64) -> Result<Deck> {
+        let corner = self.corner;
+        let header = &corner.header;
+        let input = self.cell.pin(self.arc.input);
+        let output = self.cell.pin(self.arc.output);
+        let (v_start, v_end) = levels(corner, input.supply, self.edge);
+        let (input_pct, output_pct, lower_pct, upper_pct) = match self.edge {
+            Edge::Rise => (
+                header.input_threshold_pct_rise,
+                header.output_threshold_pct_rise,
+                header.slew_lower_threshold_pct_rise,
+                header.slew_upper_threshold_pct_rise,
+            ),
+            Edge::Fall => (
+                header.input_threshold_pct_fall,
+                header.output_threshold_pct_fall,
+                header.slew_lower_threshold_pct_fall,
+                header.slew_upper_threshold_pct_fall,
+            ),
+        };
+        let input_high = supply_voltage(corner, input.supply);
+        let output_high = supply_voltage(corner, output.supply);
+        let title = format!(
+            "{} {} to {} {} at {}, slew {} ns, load {} pF",
+            self.cell.name,
+            self.arc.input,
+            self.arc.output,
+            self.edge.name(),
+            corner.name,
+            self.slew,
+            self.load
+        );
+        let name = self.name(prefix);
+        let mut values = common(corner, self.cell, ports, include_path(&name, netlist), title);
+        values.insert("options", options.lines());
+        values.insert("ties", String::new());
+        values.insert("input", self.arc.input.to_string());
+        values.insert("output", self.arc.output.to_string());
+        values.insert("v_start", format!("{v_start}"));
+        values.insert("v_end", format!("{v_end}"));
+        values.insert("t_start", format!("{T_START:e}"));
+        values.insert("t_end", format!("{:e}", T_START + self.ramp()));
+        values.insert("load", format!("{}p", self.load));
+        values.insert("step", "1p".to_string());
+        values.insert("stop", format!("{stop:e}"));
+        values.insert("max_step", format!("{:e}", options.recipe.max_step));
+        values.insert("input_mid", format!("{}", input_high * input_pct / 100.0));
+        values.insert("output_mid", format!("{}", output_high * output_pct / 100.0));
+        values.insert("output_lower", format!("{}", output_high * lower_pct / 100.0));
+        values.insert("output_upper", format!("{}", output_high * upper_pct / 100.0));
+        values.insert("input_edge", self.edge.name().to_string());
+        values.insert("output_edge", self.edge.name().to_string());
+        Ok(Deck {
+            name,
+            text: render(ARC_TEMPLATE, &values)?,
+            expect: ["t_input", "t_output", "t_lower", "t_upper"].map(String::from).to_vec(),
+        })
+    }
+}
+
+/// Delay and transition of one arc run, in ns.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ArcFigures {
+    pub delay: f64,
+    pub transition: f64,
+    /// The last threshold crossing, in seconds from time zero.
+    pub last_crossing: f64,
+}
+
+pub fn arc_figures(outcome: &Outcome, edge: Edge, corner: &Corner) -> Result<ArcFigures> {
+    let figure = |name: &str| outcome.figures[name];
+    let (lower, upper) = (figure("t_lower"), figure("t_upper"));
+    let transition = match edge {
+        Edge::Rise => upper - lower,
+        Edge::Fall => lower - upper,
+    };
+    if transition <= 0.0 {
+        bail!("the output crossed its slew thresholds in the wrong order ({lower:e} s, {upper:e} s)");
+    }
+    Ok(ArcFigures {
+        delay: (figure("t_output") - figure("t_input")) * 1e9,
+        transition: transition * 1e9 / corner.header.slew_derate_from_library,
+        last_crossing: lower.max(upper),
+    })
+}
+
+/// Stop time for a deck whose slowest sibling last crossed at `last_crossing`: the
+/// crossing twice over after the start, plus the deck's own ramp.
+pub fn stop_time(last_crossing: f64, ramp: f64) -> f64 {
+    T_START + ramp + 2.0 * (last_crossing - T_START)
+}
+
+/// A pin ramped rail to rail with `slew` (ns), the outputs it drives loaded with `load`
+/// (pF). A heavy load keeps the pad away from 0 V for the whole window, where the kit's
+/// antenna diodes stall ngspice.
+pub struct PinCharge<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'a CellSpec,
+    pub pin: &'a str,
+    pub edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+}
+
+impl PinCharge<'_> {
+    pub fn name(&self, prefix: &str) -> String {
+        format!(
+            "{prefix}/{}/{}/{}.{}.s{}.l{}",
+            self.corner.name,
+            self.cell.name,
+            self.pin,
+            self.edge.name(),
+            self.slew,
+            self.load
+        )
+    }
+
+    /// Start and end of the ramp, and the end of the integral.
+    fn window(&self) -> (f64, f64, f64) {
+        let t_end = T_START + ramp_time(self.corner, self.edge, self.slew * 1e-9);
+        (T_START, t_end, t_end + PINCAP_SETTLE)
+    }
+
+    pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, options: &Options) -> Result<Deck> {
+        let spec = self.cell.pin(self.pin);
+        let (v_start, v_end) = levels(self.corner, spec.supply, self.edge);
+        let (t_start, t_end, t_settled) = self.window();
+        let title = format!(
+            "{} {} charge, {} at {}, slew {} ns",
+            self.cell.name,
+            self.pin,
+            self.edge.name(),
+            self.corner.name,
+            self.slew
+        );
+        let name = self.name(prefix);
+        let mut values = common(self.corner, self.cell, ports, include_path(&name, netlist), title);
+        let options = Options { autostop: false, ..*options };
+        values.insert("options", options.lines());
+        values.insert("max_step", format!("{:e}", options.recipe.max_step));
+        let loads: Vec<String> = self
+            .cell
+            .arcs
+            .iter()
+            .filter(|arc| arc.input == self.pin)
+            .map(|arc| format!("Cload_{0} {0} 0 {1}p", arc.output, self.load))
+            .collect();
+        values.insert("ties", loads.join("\n"));
+        values.insert("pin", self.pin.to_string());
+        values.insert("v_start", format!("{v_start}"));
+        values.insert("v_end", format!("{v_end}"));
+        values.insert("t_start", format!("{t_start:e}"));
+        values.insert("t_end", format!("{t_end:e}"));
+        values.insert("t_settled", format!("{t_settled:e}"));
+        values.insert("step", "1p".to_string());
+        // ngspice cannot find a value at the very last time point, so we run a little past it.
+        values.insert("stop", format!("{:e}", t_settled + 0.1e-9));
+        Ok(Deck {
+            name,
+            text: render(PINCAP_TEMPLATE, &values)?,
+            expect: ["charge", "current_start", "current_end"].map(String::from).to_vec(),
+        })
+    }
+
+    /// Charge over swing in pF. The static currents at the start and end of the window
+    /// are taken out first, each over its half of the window, so that leakage through
+    /// the pad's diodes is not counted as charge.
+    pub fn capacitance(&self, outcome: &Outcome) -> Result<f64> {
+        let (t_start, t_end, t_settled) = self.window();
+        let spec = self.cell.pin(self.pin);
+        let (v_start, v_end) = levels(self.corner, spec.supply, self.edge);
+        let figures = &outcome.figures;
+        let middle = 0.5 * (t_start + t_end);
+        let static_charge =
+            figures["current_start"] * (middle - t_start) + figures["current_end"] * (t_settled - middle);
+        // ngspice counts a source's current into its positive node, so charge
+        // delivered to the pin is negative.
+        let capacitance = -(figures["charge"] - static_charge) / (v_end - v_start) * 1e12;
+        if !(capacitance > 0.0) {
+            bail!("{} {} took a charge of the wrong sign", self.cell.name, self.pin);
+        }
+        Ok(capacitance)
+    }
+}

@@ -1,0 +1,94 @@
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+use super::cells::{ArcSpec, CellSpec};
+
+/// The index values of one arc's tables: input transitions (ns) and loads (pF).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Grid {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+}
+
+impl Grid {
+    pub fn parse(text: &str) -> Result<Grid> {
+        let mut index_1 = None;
+        let mut index_2 = None;
+        for line in text.lines().map(str::trim).filter(|line| !line.is_empty() && !line.starts_with('#')) {
+            let mut words = line.split_whitespace();
+            let key = words.next().unwrap();
+            let values = words
+                .map(|word| word.parse::<f64>().with_context(|| format!("unreadable index value {word:?}")))
+                .collect::<Result<Vec<f64>>>()?;
+            let slot = match key {
+                "index_1" => &mut index_1,
+                "index_2" => &mut index_2,
+                other => bail!("unknown grid line {other:?}"),
+            };
+            if slot.replace(values).is_some() {
+                bail!("{key} is given twice");
+            }
+        }
+        let (Some(index_1), Some(index_2)) = (index_1, index_2) else {
+            bail!("a grid needs both index_1 and index_2");
+        };
+        for (name, index) in [("index_1", &index_1), ("index_2", &index_2)] {
+            if index.len() < 2 {
+                bail!("{name} needs at least two values");
+            }
+            if index.windows(2).any(|pair| !(pair[1] > pair[0])) || index.iter().any(|value| !(*value > 0.0)) {
+                bail!("{name} must be positive and strictly increasing");
+            }
+        }
+        Ok(Grid { index_1, index_2 })
+    }
+
+    pub fn text(&self, comment: &str) -> String {
+        let join = |values: &[f64]| values.iter().map(|value| format!("{value}")).collect::<Vec<_>>().join(" ");
+        format!("# {comment}\nindex_1 {}\nindex_2 {}\n", join(&self.index_1), join(&self.index_2))
+    }
+}
+
+pub fn path(root: &Path, cell: &CellSpec, arc: &ArcSpec) -> PathBuf {
+    root.join("src/grids").join(format!("{}.{}-{}.grid", cell.name, arc.input, arc.output))
+}
+
+pub fn read(root: &Path, cell: &CellSpec, arc: &ArcSpec) -> Result<Grid> {
+    let file = path(root, cell, arc);
+    let text = std::fs::read_to_string(&file).with_context(|| format!("cannot read grid {}", file.display()))?;
+    Grid::parse(&text).with_context(|| format!("in {}", file.display()))
+}
+
+/// The pin's charge is measured at the first transition and the last load of the arc
+/// that starts at it.
+pub fn charge_point(root: &Path, cell: &CellSpec, pin: &str) -> Result<(f64, f64)> {
+    let Some(arc) = cell.arcs.iter().find(|arc| arc.input == pin) else {
+        bail!("{} {pin} starts no arc", cell.name);
+    };
+    let grid = read(root, cell, arc)?;
+    Ok((grid.index_1[0], *grid.index_2.last().unwrap()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_a_grid() {
+        let grid = Grid::parse("# kit index\nindex_1 0.02 0.1 2.5\nindex_2 1 10\n").unwrap();
+        assert_eq!(grid.index_1, vec![0.02, 0.1, 2.5]);
+        assert_eq!(grid.index_2, vec![1.0, 10.0]);
+        assert_eq!(Grid::parse(&grid.text("again")).unwrap(), grid);
+    }
+
+    #[test]
+    fn garbled_grids_fail() {
+        assert!(Grid::parse("index_1 0.02 0.1\n").is_err());
+        assert!(Grid::parse("index_1 0.02 0.1\nindex_2 1 1\n").is_err());
+        assert!(Grid::parse("index_1 0.1 0.02\nindex_2 1 2\n").is_err());
+        assert!(Grid::parse("index_1 0.02 x\nindex_2 1 2\n").is_err());
+        assert!(Grid::parse("index_1 0.02 0.1\nindex_2 1 2\nindex_2 1 2\n").is_err());
+        assert!(Grid::parse("index_1 0.02\nindex_2 1 2\n").is_err());
+    }
+}

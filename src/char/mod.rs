@@ -1,0 +1,7 @@
+pub mod cells;
+pub mod decks;
+pub mod grid;
+pub mod library;
+pub mod netlists;
+pub mod recipe;
+pub mod settle;

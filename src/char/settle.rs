@@ -1,0 +1,215 @@
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{Result, bail};
+
+use super::cells::CellSpec;
+use super::decks::{ArcFigures, Edge};
+use super::grid::{self, Grid};
+use super::library::{Built, Plan};
+use crate::kit::Corner;
+use crate::table::Table;
+
+/// Rounds of between-point runs; each round adds midpoints where interpolation missed.
+pub const ROUNDS: usize = 3;
+
+/// The specification's arc bound (arc_error_pct and arc_error_ps of its limits).
+pub const ARC_BOUND_PCT: f64 = 5.0;
+pub const ARC_BOUND_NS: f64 = 0.002;
+
+/// Half the arc bound: the other half is left for the differences between our decks
+/// and signoff's.
+pub const HALF_BOUND_PCT: f64 = ARC_BOUND_PCT / 2.0;
+pub const HALF_BOUND_NS: f64 = ARC_BOUND_NS / 2.0;
+
+/// Midpoints, rounded to 1e-6 so that the grid files stay readable.
+fn midpoints(index: &[f64]) -> Vec<f64> {
+    index.windows(2).map(|pair| (0.5 * (pair[0] + pair[1]) * 1e6).round() / 1e6).collect()
+}
+
+/// Whether interpolation at a between point misses the half bound.
+pub fn misses(measured: f64, interpolated: f64) -> bool {
+    (measured - interpolated).abs() > (HALF_BOUND_PCT / 100.0 * measured.abs()).max(HALF_BOUND_NS)
+}
+
+/// Inserts values into a sorted index.
+fn insert(index: &mut Vec<f64>, values: &[f64]) {
+    index.extend_from_slice(values);
+    index.sort_by(f64::total_cmp);
+    index.dedup();
+}
+
+pub struct Settled {
+    pub grid: Grid,
+    pub between_runs: usize,
+    /// Whether a round found every between point within the half bound.
+    pub converged: bool,
+    pub added_1: Vec<f64>,
+    pub added_2: Vec<f64>,
+}
+
+/// Settles one arc's grid over the given corners, both edges.
+pub fn arc(plan: &Plan, corners: &[&Corner], cell: &'static CellSpec, arc: usize) -> Result<Settled> {
+    let netlist = &plan.netlists[cell.name];
+    let mut grid = grid::read(plan.root, cell, &cell.arcs[arc])?;
+    let mut between_runs = 0;
+    let (mut added_1, mut added_2) = (Vec::new(), Vec::new());
+    let mut converged = false;
+
+    for _ in 0..ROUNDS {
+        let (mut wanted_1, mut wanted_2) = (Vec::new(), Vec::new());
+        let mids_1 = midpoints(&grid.index_1);
+        let mids_2 = midpoints(&grid.index_2);
+        for corner in corners {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let mut built = Built::new(&corner.name);
+                let last_crossing = plan.window(corner, cell, arc, edge, &grid, netlist, &mut built)?;
+                let on_grid: Vec<(f64, f64)> =
+                    grid.index_1.iter().flat_map(|&slew| grid.index_2.iter().map(move |&load| (slew, load))).collect();
+                let figures =
+                    plan.points(corner, cell, arc, edge, &on_grid, last_crossing, "arcs", netlist, &mut built)?;
+                let tables = tables(&grid, &figures)?;
+
+                // Midpoints along each axis, then the centres
+                let mut between = Vec::new();
+                for (i, &slew) in mids_1.iter().enumerate() {
+                    for &load in &grid.index_2 {
+                        between.push((slew, load, Some(i), None));
+                    }
+                }
+                for &slew in &grid.index_1 {
+                    for (j, &load) in mids_2.iter().enumerate() {
+                        between.push((slew, load, None, Some(j)));
+                    }
+                }
+                for (i, &slew) in mids_1.iter().enumerate() {
+                    for (j, &load) in mids_2.iter().enumerate() {
+                        between.push((slew, load, Some(i), Some(j)));
+                    }
+                }
+                let points: Vec<(f64, f64)> = between.iter().map(|point| (point.0, point.1)).collect();
+                let measured =
+                    plan.points(corner, cell, arc, edge, &points, last_crossing, "between", netlist, &mut built)?;
+                between_runs += points.len();
+
+                for ((slew, load, interval_1, interval_2), figures) in between.iter().zip(&measured) {
+                    let missed = tables
+                        .iter()
+                        .zip([figures.delay, figures.transition])
+                        .any(|(table, value)| misses(value, table.lookup(*slew, *load)));
+                    if !missed {
+                        continue;
+                    }
+                    if let Some(i) = interval_1 {
+                        wanted_1.push(mids_1[*i]);
+                    }
+                    if let Some(j) = interval_2 {
+                        wanted_2.push(mids_2[*j]);
+                    }
+                }
+            }
+        }
+        if wanted_1.is_empty() && wanted_2.is_empty() {
+            converged = true;
+            break;
+        }
+        insert(&mut grid.index_1, &wanted_1);
+        insert(&mut grid.index_2, &wanted_2);
+        insert(&mut added_1, &wanted_1);
+        insert(&mut added_2, &wanted_2);
+    }
+    Ok(Settled { grid, between_runs, converged, added_1, added_2 })
+}
+
+fn tables(grid: &Grid, figures: &[ArcFigures]) -> Result<[Table; 2]> {
+    if figures.len() != grid.index_1.len() * grid.index_2.len() {
+        bail!("{} runs for a {}x{} grid", figures.len(), grid.index_1.len(), grid.index_2.len());
+    }
+    let pick = |value: fn(&ArcFigures) -> f64| -> Result<Table> {
+        let rows = figures.chunks(grid.index_2.len()).map(|row| row.iter().map(value).collect()).collect();
+        Table::new(grid.index_1.clone(), grid.index_2.clone(), rows)
+    };
+    Ok([pick(|figures| figures.delay)?, pick(|figures| figures.transition)?])
+}
+
+/// Settles every arc of the cells, each at the corners where it is built, and rewrites
+/// their grid files and reports/grids.md.
+pub fn all(plan: &Plan, cells: &[(&'static CellSpec, Vec<&Corner>)], report: &Path) -> Result<()> {
+    let mut text = String::new();
+    writeln!(text, "# Grid settling\n")?;
+    writeln!(
+        text,
+        "This report is generated by `cargo run --release -- grids` (src/char/settle.rs). Do not edit it by hand.\n"
+    )?;
+    writeln!(
+        text,
+        "Each grid starts from the kit's index values. In each of at most {ROUNDS} rounds we run the arc at the \
+         midpoints between grid values, along each axis and at the centre of each interval, at every corner \
+         where the cell is built, both edges. Where bilinear interpolation of the grid runs misses a between run \
+         by more than {HALF_BOUND_PCT}% or {} ps, the midpoint joins the grid at every corner.\n",
+        HALF_BOUND_NS * 1000.0
+    )?;
+    writeln!(
+        text,
+        "| arc | corners | between-point runs | added transitions (ns) | added loads (pF) | index_1 | index_2 | last round within half the bound |"
+    )?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    let mut total = 0;
+    for (cell, corners) in cells {
+        for (index, spec) in cell.arcs.iter().enumerate() {
+            let settled = arc(plan, corners, cell, index)?;
+            total += settled.between_runs;
+            let list = |values: &[f64]| {
+                if values.is_empty() {
+                    "none".to_string()
+                } else {
+                    values.iter().map(|value| format!("{value}")).collect::<Vec<_>>().join(", ")
+                }
+            };
+            writeln!(
+                text,
+                "| {} {}->{} | {} | {} | {} | {} | {} | {} | {} |",
+                cell.name,
+                spec.input,
+                spec.output,
+                corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", "),
+                settled.between_runs,
+                list(&settled.added_1),
+                list(&settled.added_2),
+                settled.grid.index_1.len(),
+                settled.grid.index_2.len(),
+                if settled.converged { "yes" } else { "no, its misses were added unchecked" }
+            )?;
+            let comment = format!(
+                "{} {}->{}: kit index values, settled by cargo run --release -- grids",
+                cell.name, spec.input, spec.output
+            );
+            std::fs::write(grid::path(plan.root, cell, spec), settled.grid.text(&comment))?;
+        }
+    }
+    writeln!(text, "\nIn all, {total} between-point runs.")?;
+    std::fs::write(report, text)?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn misses_past_half_the_bound() {
+        assert!(!misses(1.0, 1.025));
+        assert!(misses(1.0, 1.0251));
+        assert!(misses(1.0, 0.9749));
+        assert!(!misses(0.01, 0.0109));
+        assert!(misses(0.01, 0.01101));
+    }
+
+    #[test]
+    fn inserts_midpoints_in_order() {
+        let mut index = vec![1.0, 3.0, 7.0];
+        insert(&mut index, &[5.0, 2.0, 5.0]);
+        assert_eq!(index, vec![1.0, 2.0, 3.0, 5.0, 7.0]);
+        assert_eq!(midpoints(&[1.0, 3.0, 7.0]), vec![2.0, 5.0]);
+    }
+}

@@ -1,0 +1,708 @@
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, anyhow, bail, ensure};
+use plotters::prelude::*;
+
+use crate::kit::liberty::KitTable;
+use crate::table::Table;
+use crate::views::liberty::number;
+
+/// The step from one row of the kit's filled tables to the next, in ns.
+const FILL_STEP: f64 = 1e-6;
+
+/// The kit prints six significant digits.
+const KIT_DIGITS: i32 = 6;
+
+/// Tables of one corner, ours or the kit's.
+pub type CornerTables = (String, Vec<KitTable>);
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub corner: String,
+    pub cell: String,
+    /// related_pin->pin, followed by the timing_type unless it is combinational.
+    pub arc: String,
+    /// cell_rise, cell_fall, rise_transition or fall_transition.
+    pub kind: String,
+    pub fill: bool,
+    pub slew: f64,
+    pub load: f64,
+    pub ours: f64,
+    pub kit: f64,
+    pub error_pct: f64,
+}
+
+impl Point {
+    /// The group a point is counted in, such as "c2p->pad cell_rise".
+    pub fn label(&self) -> String {
+        let fill = if self.fill { " (kit fill)" } else { "" };
+        format!("{} {}{fill}", self.arc, self.kind)
+    }
+}
+
+/// A kit table whose rows from `first_row` down grow by exactly 1e-6 ns per row.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Fill {
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
+    pub first_row: usize,
+    pub rows: usize,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CornerComparison {
+    pub corner: String,
+    pub points: Vec<Point>,
+    pub fills: Vec<Fill>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct KindSummary {
+    pub label: String,
+    pub fill: bool,
+    pub points: usize,
+    pub median: f64,
+    pub max: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Comparison {
+    pub corners: Vec<CornerComparison>,
+}
+
+/// Compares, writes kit-comparison.md with its CSV and SVG files into `folder`, and applies the gate.
+pub fn run(ours: &[CornerTables], kit: &[CornerTables], folder: &Path, bound_pct: f64) -> Result<()> {
+    let comparison = compare(ours, kit)?;
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    comparison.write(&folder.join("kit-comparison.md"), bound_pct)?;
+    comparison.gate(bound_pct)
+}
+
+/// Looks up every one of our tables at each grid point of its kit counterpart.
+pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison> {
+    ensure!(!ours.is_empty(), "no corners of ours to compare with the kit");
+
+    let mut corners = Vec::new();
+    for (corner, tables) in ours {
+        ensure!(
+            !corners.iter().any(|done: &CornerComparison| &done.corner == corner),
+            "corner {corner} is given twice"
+        );
+        let kit_tables = kit
+            .iter()
+            .find(|(kit_corner, _)| kit_corner == corner)
+            .map(|(_, tables)| tables)
+            .ok_or_else(|| anyhow!("the kit has no tables for corner {corner}"))?;
+
+        let mut comparison = CornerComparison { corner: corner.clone(), points: Vec::new(), fills: Vec::new() };
+        for (position, table) in tables.iter().enumerate() {
+            let key = |other: &KitTable| {
+                other.cell == table.cell
+                    && other.pin == table.pin
+                    && other.related_pin == table.related_pin
+                    && other.timing_type == table.timing_type
+                    && other.kind == table.kind
+            };
+            let arc = arc(table);
+            let name = format!("{corner} {} {arc} {}", table.cell, table.kind);
+            ensure!(!tables[..position].iter().any(key), "{name}: we have two such tables");
+
+            // Counterpart
+            let mut counterparts = kit_tables.iter().filter(|other| key(other));
+            let counterpart = match (counterparts.next(), counterparts.next()) {
+                (Some(counterpart), None) => counterpart,
+                (None, _) => bail!("{name}: the kit has no such table"),
+                (Some(_), Some(_)) => bail!("{name}: the kit has more than one such table"),
+            };
+
+            let first_row = fill_start(&counterpart.table);
+            if let Some(first_row) = first_row {
+                comparison.fills.push(Fill {
+                    cell: table.cell.clone(),
+                    arc: arc.clone(),
+                    kind: table.kind.clone(),
+                    first_row,
+                    rows: counterpart.table.rows(),
+                });
+            }
+
+            // Kit grid points
+            let theirs = &counterpart.table;
+            for (i, &slew) in theirs.index_1.iter().enumerate() {
+                for (j, &load) in theirs.index_2.iter().enumerate() {
+                    ensure!(
+                        table.table.contains(slew, load),
+                        "{name}: kit point ({slew}, {load}) lies outside our grid"
+                    );
+                    let kit_value = theirs.values[i][j];
+                    ensure!(kit_value != 0.0, "{name}: kit value at ({slew}, {load}) is zero");
+                    let ours_value = table.table.lookup(slew, load);
+                    comparison.points.push(Point {
+                        corner: corner.clone(),
+                        cell: table.cell.clone(),
+                        arc: arc.clone(),
+                        kind: table.kind.clone(),
+                        fill: first_row.is_some(),
+                        slew,
+                        load,
+                        ours: ours_value,
+                        kit: kit_value,
+                        error_pct: 100.0 * (ours_value - kit_value).abs() / kit_value.abs(),
+                    });
+                }
+            }
+        }
+        ensure!(!comparison.points.is_empty(), "corner {corner}: no tables of ours to compare");
+        corners.push(comparison);
+    }
+    Ok(Comparison { corners })
+}
+
+fn arc(table: &KitTable) -> String {
+    if table.timing_type == "combinational" {
+        format!("{}->{}", table.related_pin, table.pin)
+    } else {
+        format!("{}->{} {}", table.related_pin, table.pin, table.timing_type)
+    }
+}
+
+/// Finds the first row of a fill: every row from there down equals that row plus 1e-6 ns per row.
+/// The fill may start at the first row or the second, since at the slow corners the kit measured
+/// the first row and filled the rest. It must span at least three rows.
+pub fn fill_start(table: &Table) -> Option<usize> {
+    (0..=1).find(|&first| table.rows() - first >= 3 && fills_from(table, first))
+}
+
+fn fills_from(table: &Table, first: usize) -> bool {
+    let base = &table.values[first];
+    table.values[first..].iter().enumerate().all(|(step, row)| {
+        row.iter().zip(base).all(|(&value, &start)| {
+            let expected = start + step as f64 * FILL_STEP;
+
+            // Each printed value may be off by half its last digit. Above 1 ns that digit is 1e-5,
+            // coarser than the step, so a table that stays flat there passes as a fill too.
+            let tolerance = 0.5 * (last_digit(value) + last_digit(start)) + 1e-12;
+            (value - expected).abs() <= tolerance
+        })
+    })
+}
+
+fn last_digit(value: f64) -> f64 {
+    if value == 0.0 {
+        return 0.0;
+    }
+    10f64.powi(value.abs().log10().floor() as i32 - (KIT_DIGITS - 1))
+}
+
+pub fn median(values: &[f64]) -> Result<f64> {
+    ensure!(!values.is_empty(), "median of no values");
+    ensure!(values.iter().all(|v| !v.is_nan()), "median of values that include NaN");
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let middle = sorted.len() / 2;
+    Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { (sorted[middle - 1] + sorted[middle]) / 2.0 })
+}
+
+impl CornerComparison {
+    pub fn median(&self) -> Result<f64> {
+        let errors: Vec<f64> = self.points.iter().map(|point| point.error_pct).collect();
+        median(&errors).with_context(|| format!("corner {}", self.corner))
+    }
+
+    /// One summary per kind of table, sorted by label.
+    pub fn kinds(&self) -> Result<Vec<KindSummary>> {
+        let mut groups: BTreeMap<String, (bool, Vec<f64>)> = BTreeMap::new();
+        for point in &self.points {
+            groups.entry(point.label()).or_insert((point.fill, Vec::new())).1.push(point.error_pct);
+        }
+        groups
+            .into_iter()
+            .map(|(label, (fill, errors))| {
+                Ok(KindSummary {
+                    fill,
+                    points: errors.len(),
+                    median: median(&errors)?,
+                    max: errors.iter().copied().fold(f64::NEG_INFINITY, f64::max),
+                    label,
+                })
+            })
+            .collect()
+    }
+}
+
+impl Comparison {
+    /// Fails naming every corner whose median error exceeds the bound.
+    pub fn gate(&self, bound_pct: f64) -> Result<()> {
+        check_bound(bound_pct)?;
+        ensure!(!self.corners.is_empty(), "the kit comparison holds no corners");
+        let mut over = Vec::new();
+        for corner in &self.corners {
+            let median = corner.median()?;
+            if median > bound_pct {
+                over.push(format!("{} ({:.2}%)", corner.corner, median));
+            }
+        }
+        if !over.is_empty() {
+            bail!("kit comparison: median error above {}% at {}", number(bound_pct), over.join(", "));
+        }
+        Ok(())
+    }
+
+    /// Writes the report, and beside it one CSV file and one SVG histogram per corner named after it.
+    pub fn write(&self, report: &Path, bound_pct: f64) -> Result<()> {
+        check_bound(bound_pct)?;
+        let stem = report
+            .file_stem()
+            .and_then(|stem| stem.to_str())
+            .ok_or_else(|| anyhow!("{}: report path has no file name", report.display()))?;
+        let folder = report.parent().unwrap_or(Path::new("."));
+        let beside = |corner: &str, extension: &str| -> (String, PathBuf) {
+            let name = format!("{stem}-{corner}.{extension}");
+            (name.clone(), folder.join(name))
+        };
+
+        let mut text = String::new();
+        writeln!(text, "# Kit comparison\n").unwrap();
+        writeln!(
+            text,
+            "This report, its CSV files and its histograms are generated by `cargo run --release -- check` \
+             (src/check/kit_compare.rs) from the Liberty files of `cargo run --release -- build`. Do not edit \
+             them by hand.\n"
+        )
+        .unwrap();
+        writeln!(
+            text,
+            "We look up our delay and transition tables at every grid point of the kit's io Liberty tables \
+             of the same cell, arc and kind. Our grids hold all of the kit's points, so each comparison is \
+             between two table values. The error at a point is 100 |ours - kit| / |kit|. A corner passes \
+             when the median error over all its points is at most {}%.\n",
+            number(bound_pct)
+        )
+        .unwrap();
+        writeln!(
+            text,
+            "Some kit tables grow by exactly 1e-6 ns from one row to the next, so they hold a fill rather \
+             than a measurement. We find them by their values, count them in the corner median and list \
+             them as their own kind, marked \"(kit fill)\".\n"
+        )
+        .unwrap();
+
+        // Summary
+        writeln!(text, "| corner | points | median error (%) | result |").unwrap();
+        writeln!(text, "|---|---:|---:|---|").unwrap();
+        for corner in &self.corners {
+            let median = corner.median()?;
+            let result = if median <= bound_pct { "PASS" } else { "FAIL" };
+            writeln!(text, "| {} | {} | {median:.2} | {result} |", corner.corner, corner.points.len()).unwrap();
+        }
+
+        for corner in &self.corners {
+            let median = corner.median()?;
+            let (csv_name, csv_path) = beside(&corner.corner, "csv");
+            let (svg_name, svg_path) = beside(&corner.corner, "svg");
+
+            writeln!(text, "\n## {}\n", corner.corner).unwrap();
+            writeln!(text, "| kind | points | median error (%) | maximum error (%) |").unwrap();
+            writeln!(text, "|---|---:|---:|---:|").unwrap();
+            for kind in corner.kinds()? {
+                writeln!(text, "| {} | {} | {:.2} | {:.2} |", kind.label, kind.points, kind.median, kind.max).unwrap();
+            }
+            let max = corner.points.iter().map(|point| point.error_pct).fold(f64::NEG_INFINITY, f64::max);
+            writeln!(text, "| all kinds | {} | {:.2} | {:.2} |\n", corner.points.len(), median, max).unwrap();
+
+            let result = if median <= bound_pct { "PASS" } else { "FAIL" };
+            writeln!(text, "The corner median is {median:.2}%. {result}.\n").unwrap();
+
+            if !corner.fills.is_empty() {
+                writeln!(text, "The kit fills these tables at this corner.\n").unwrap();
+                writeln!(text, "| cell | arc | kind | filled rows |").unwrap();
+                writeln!(text, "|---|---|---|---|").unwrap();
+                for fill in &corner.fills {
+                    writeln!(
+                        text,
+                        "| {} | {} | {} | {} to {} |",
+                        fill.cell,
+                        fill.arc,
+                        fill.kind,
+                        fill.first_row + 1,
+                        fill.rows
+                    )
+                    .unwrap();
+                }
+                writeln!(text).unwrap();
+            }
+
+            writeln!(text, "Every point is listed in [{csv_name}]({csv_name}).\n").unwrap();
+            writeln!(text, "![Error histogram for {}]({svg_name})", corner.corner).unwrap();
+
+            write_points(corner, &csv_path)?;
+            draw_histogram(corner, bound_pct, &svg_path)?;
+        }
+
+        std::fs::write(report, text).with_context(|| format!("cannot write {}", report.display()))
+    }
+}
+
+fn check_bound(bound_pct: f64) -> Result<()> {
+    ensure!(
+        bound_pct > 0.0 && bound_pct.is_finite(),
+        "the kit comparison bound must be a positive percentage, not {bound_pct}"
+    );
+    Ok(())
+}
+
+fn write_points(corner: &CornerComparison, path: &Path) -> Result<()> {
+    let mut text = String::from("corner,cell,arc,kind,slew,load,ours,kit,error_pct\n");
+    for point in &corner.points {
+        let kind = if point.fill { format!("{} (kit fill)", point.kind) } else { point.kind.clone() };
+        writeln!(
+            text,
+            "{},{},{},{},{},{},{},{},{}",
+            point.corner,
+            point.cell,
+            point.arc,
+            kind,
+            number(point.slew),
+            number(point.load),
+            number(point.ours),
+            number(point.kit),
+            number(point.error_pct)
+        )
+        .unwrap();
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// Bins per histogram. The bins are a fifth of the bound wide, and the last one also holds
+/// every error past four times the bound, so one far outlier does not squash the rest.
+const BINS: usize = 21;
+
+fn draw_histogram(corner: &CornerComparison, bound_pct: f64, path: &Path) -> Result<()> {
+    let kinds = corner.kinds()?;
+    let width = bound_pct / 5.0;
+    let top = width * (BINS - 1) as f64;
+
+    // Counts per kind
+    let mut counts: BTreeMap<String, [usize; BINS]> = BTreeMap::new();
+    for point in &corner.points {
+        let bin = ((point.error_pct / width).floor() as usize).min(BINS - 1);
+        counts.entry(point.label()).or_insert([0; BINS])[bin] += 1;
+    }
+
+    // Panels
+    let columns = 4;
+    let rows = kinds.len().div_ceil(columns);
+    let size = (360 * columns as u32, 60 + 240 * rows as u32);
+    let drawing = |error: &dyn std::fmt::Display| anyhow!("{}: cannot draw the histogram: {error}", path.display());
+
+    let root = SVGBackend::new(path, size).into_drawing_area();
+    root.fill(&WHITE).map_err(|e| drawing(&e))?;
+    let root = root.margin(10, 10, 10, 10);
+    let title = format!(
+        "{}: error against the kit (%), bins of {}%, bound {}% in black",
+        corner.corner,
+        number(width),
+        number(bound_pct)
+    );
+    let root = root.titled(&title, ("sans-serif", 22)).map_err(|e| drawing(&e))?;
+    let panels = root.split_evenly((rows, columns));
+
+    for (kind, panel) in kinds.iter().zip(panels.iter()) {
+        let count = &counts[&kind.label];
+        let highest = *count.iter().max().expect("BINS is not zero");
+        let colour = if kind.fill { RED } else { BLUE };
+
+        let mut chart = ChartBuilder::on(panel)
+            .caption(&kind.label, ("sans-serif", 14))
+            .margin(8)
+            .x_label_area_size(28)
+            .y_label_area_size(36)
+            .build_cartesian_2d(0.0..top + width, 0..highest + 1)
+            .map_err(|e| drawing(&e))?;
+        chart
+            .configure_mesh()
+            .disable_mesh()
+            .x_labels(6)
+            .y_labels(5)
+            .x_label_formatter(&|x| if *x >= top { format!("{}+", number(top)) } else { number(*x) })
+            .draw()
+            .map_err(|e| drawing(&e))?;
+        chart
+            .draw_series(count.iter().enumerate().filter(|(_, n)| **n > 0).map(|(bin, &n)| {
+                let left = bin as f64 * width;
+                Rectangle::new([(left, 0), (left + width, n)], colour.mix(0.6).filled())
+            }))
+            .map_err(|e| drawing(&e))?;
+        chart
+            .draw_series(LineSeries::new([(bound_pct, 0), (bound_pct, highest + 1)], BLACK))
+            .map_err(|e| drawing(&e))?;
+    }
+
+    root.present().map_err(|e| drawing(&e))?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit_table(cell: &str, pin: &str, related_pin: &str, kind: &str, table: Table) -> KitTable {
+        KitTable {
+            cell: cell.to_string(),
+            pin: pin.to_string(),
+            related_pin: related_pin.to_string(),
+            timing_type: "combinational".to_string(),
+            timing_sense: "positive_unate".to_string(),
+            kind: kind.to_string(),
+            table,
+        }
+    }
+
+    fn flat(index_1: &[f64], index_2: &[f64], value: f64) -> Table {
+        Table::new(index_1.to_vec(), index_2.to_vec(), vec![vec![value; index_2.len()]; index_1.len()]).unwrap()
+    }
+
+    /// Rows that grow by 1e-6 ns, printed with six digits as the kit prints them and read back.
+    fn filled(rows: usize) -> Table {
+        let base = [0.0829273, 0.134567, 0.2341];
+        let values = (0..rows)
+            .map(|i| base.iter().map(|v| number(v + i as f64 * FILL_STEP).parse().unwrap()).collect())
+            .collect();
+        Table::new((1..=rows).map(|i| i as f64).collect(), vec![1.0, 2.0, 3.0], values).unwrap()
+    }
+
+    fn corner(name: &str, errors: &[f64]) -> CornerComparison {
+        let points = errors
+            .iter()
+            .map(|&error_pct| Point {
+                corner: name.to_string(),
+                cell: "sg13g2_IOPadOut4mA".to_string(),
+                arc: "c2p->pad".to_string(),
+                kind: "cell_rise".to_string(),
+                fill: false,
+                slew: 0.02,
+                load: 1.0,
+                ours: 1.0,
+                kit: 1.0,
+                error_pct,
+            })
+            .collect();
+        CornerComparison { corner: name.to_string(), points, fills: Vec::new() }
+    }
+
+    #[test]
+    fn median_of_odd_and_even_counts() {
+        assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
+        assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]).unwrap(), 2.5);
+        assert!(median(&[]).is_err());
+        assert!(median(&[1.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn gate_passes_at_the_bound_and_fails_past_it() {
+        let at = Comparison { corners: vec![corner("typ", &[10.0, 25.0, 30.0])] };
+        at.gate(25.0).unwrap();
+
+        let past = Comparison { corners: vec![corner("typ", &[10.0, 25.01, 30.0])] };
+        let error = past.gate(25.0).unwrap_err().to_string();
+        assert!(error.contains("typ (25.01%)"), "{error}");
+
+        assert!(Comparison { corners: Vec::new() }.gate(25.0).is_err());
+        assert!(at.gate(0.0).is_err());
+        assert!(at.gate(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn gate_names_the_corner_over_the_bound_in_either_order() {
+        let low = corner("typ_1p2V_3p3V_25C", &[5.0, 10.0, 15.0]);
+        let high = corner("slow_1p08V_3p0V_125C", &[20.0, 30.0, 40.0]);
+        for corners in [vec![low.clone(), high.clone()], vec![high.clone(), low.clone()]] {
+            let error = Comparison { corners }.gate(25.0).unwrap_err().to_string();
+            assert!(error.contains("slow_1p08V_3p0V_125C"), "{error}");
+            assert!(!error.contains("typ_1p2V_3p3V_25C"), "{error}");
+        }
+
+        let error = Comparison { corners: vec![high.clone(), corner("fast_1p32V_3p6V_m40C", &[26.0])] }
+            .gate(25.0)
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("slow_1p08V_3p0V_125C") && error.contains("fast_1p32V_3p6V_m40C"), "{error}");
+    }
+
+    #[test]
+    fn one_point_by_hand() {
+        let ours = flat(&[0.02, 1.0, 2.5], &[1.0, 10.0], 1.1);
+        let kit = flat(&[0.02, 2.5], &[1.0, 10.0], 1.0);
+        let comparison = compare(
+            &[("typ".to_string(), vec![kit_table("sg13g2_IOPadOut4mA", "pad", "c2p", "cell_rise", ours)])],
+            &[("typ".to_string(), vec![kit_table("sg13g2_IOPadOut4mA", "pad", "c2p", "cell_rise", kit)])],
+        )
+        .unwrap();
+
+        let points = &comparison.corners[0].points;
+        assert_eq!(points.len(), 4);
+        for point in points {
+            assert!((point.error_pct - 10.0).abs() < 1e-9, "{point:?}");
+            assert_eq!(point.label(), "c2p->pad cell_rise");
+        }
+        comparison.gate(10.0 + 1e-9).unwrap();
+    }
+
+    #[test]
+    fn missing_counterpart_is_an_error() {
+        let ours =
+            vec![kit_table("sg13g2_IOPadOut4mA", "pad", "c2p", "cell_fall", flat(&[0.02, 2.5], &[1.0, 10.0], 1.0))];
+        let kit =
+            vec![kit_table("sg13g2_IOPadOut4mA", "pad", "c2p", "cell_rise", flat(&[0.02, 2.5], &[1.0, 10.0], 1.0))];
+        let error = compare(&[("typ".to_string(), ours.clone())], &[("typ".to_string(), kit.clone())]).unwrap_err();
+        assert!(error.to_string().contains("no such table"), "{error}");
+
+        let error = compare(&[("typ".to_string(), ours)], &[("slow".to_string(), kit)]).unwrap_err();
+        assert!(error.to_string().contains("no tables for corner typ"), "{error}");
+    }
+
+    #[test]
+    fn kit_point_outside_our_grid_is_an_error() {
+        let ours = flat(&[0.02, 1.0], &[1.0, 10.0], 1.0);
+        let kit = flat(&[0.02, 2.5], &[1.0, 10.0], 1.0);
+        let error = compare(
+            &[("typ".to_string(), vec![kit_table("sg13g2_IOPadOut4mA", "pad", "c2p", "cell_rise", ours)])],
+            &[("typ".to_string(), vec![kit_table("sg13g2_IOPadOut4mA", "pad", "c2p", "cell_rise", kit)])],
+        )
+        .unwrap_err();
+        assert!(error.to_string().contains("outside our grid"), "{error}");
+    }
+
+    #[test]
+    fn fill_is_found_from_its_values() {
+        assert_eq!(fill_start(&filled(7)), Some(0));
+
+        // Measured first row, filled rest, as at the slow corners.
+        let mut slow = filled(7);
+        slow.values[0] = vec![0.08, 0.13, 0.23];
+        assert_eq!(fill_start(&slow), Some(1));
+
+        // One row off the pattern.
+        let mut broken = filled(7);
+        broken.values[4][1] += 5e-4;
+        assert_eq!(fill_start(&broken), None);
+
+        // Flat rows do not grow, so they are no fill.
+        assert_eq!(fill_start(&flat(&[1.0, 2.0, 3.0, 4.0], &[1.0, 2.0], 0.5)), None);
+
+        // Two rows are too few to tell.
+        assert_eq!(fill_start(&filled(2)), None);
+    }
+
+    #[test]
+    fn fill_tables_are_their_own_kind_and_count_in_the_median() {
+        let grid: Vec<f64> = (1..=7).map(|i| i as f64).collect();
+        let ours = vec![
+            kit_table("sg13g2_IOPadIn", "p2c", "pad", "cell_rise", flat(&grid, &[1.0, 2.0, 3.0], 0.1)),
+            kit_table("sg13g2_IOPadIn", "p2c", "pad", "cell_fall", flat(&grid, &[1.0, 2.0, 3.0], 0.5)),
+        ];
+        let kit = vec![
+            kit_table("sg13g2_IOPadIn", "p2c", "pad", "cell_rise", filled(7)),
+            kit_table("sg13g2_IOPadIn", "p2c", "pad", "cell_fall", flat(&grid, &[1.0, 2.0, 3.0], 0.5)),
+        ];
+        let comparison = compare(&[("typ".to_string(), ours)], &[("typ".to_string(), kit)]).unwrap();
+        let corner = &comparison.corners[0];
+
+        let labels: Vec<String> = corner.kinds().unwrap().into_iter().map(|kind| kind.label).collect();
+        assert_eq!(labels, ["pad->p2c cell_fall", "pad->p2c cell_rise (kit fill)"]);
+        assert_eq!(corner.fills.len(), 1);
+        assert_eq!(corner.points.len(), 42);
+
+        // 21 exact points and 21 fill points, all of whose errors are above zero.
+        let fill_errors: Vec<f64> =
+            corner.points.iter().filter(|point| point.fill).map(|point| point.error_pct).collect();
+        let lowest = fill_errors.iter().copied().fold(f64::INFINITY, f64::min);
+        assert_eq!(corner.median().unwrap(), lowest / 2.0);
+    }
+
+    #[test]
+    fn report_csv_and_histogram_are_written() {
+        let folder = std::env::temp_dir().join(format!("wholepad-kit-compare-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let grid: Vec<f64> = (1..=7).map(|i| i as f64).collect();
+        let ours = vec![
+            kit_table("sg13g2_IOPadIn", "p2c", "pad", "cell_rise", flat(&grid, &[1.0, 2.0, 3.0], 0.1)),
+            kit_table("sg13g2_IOPadIn", "p2c", "pad", "cell_fall", flat(&grid, &[1.0, 2.0, 3.0], 0.65)),
+        ];
+        let kit = vec![
+            kit_table("sg13g2_IOPadIn", "p2c", "pad", "cell_rise", filled(7)),
+            kit_table("sg13g2_IOPadIn", "p2c", "pad", "cell_fall", flat(&grid, &[1.0, 2.0, 3.0], 0.5)),
+        ];
+        let result = run(&[("typ".to_string(), ours)], &[("typ".to_string(), kit)], &folder, 25.0);
+        assert!(result.unwrap_err().to_string().contains("typ"));
+
+        let report = std::fs::read_to_string(folder.join("kit-comparison.md")).unwrap();
+        assert!(report.contains("| pad->p2c cell_fall | 21 | 30.00 | 30.00 |"), "{report}");
+        assert!(report.contains("| sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |"), "{report}");
+        assert!(report.contains("FAIL"), "{report}");
+
+        let csv = std::fs::read_to_string(folder.join("kit-comparison-typ.csv")).unwrap();
+        assert_eq!(csv.lines().count(), 43);
+        assert!(csv.contains("\ntyp,sg13g2_IOPadIn,pad->p2c,cell_fall,1,1,0.65,0.5,30\n"), "{csv}");
+        assert!(csv.contains(",cell_rise (kit fill),"), "{csv}");
+
+        let svg = std::fs::read_to_string(folder.join("kit-comparison-typ.svg")).unwrap();
+        assert!(svg.contains("<svg") && svg.contains("pad-&gt;p2c cell_rise (kit fill)"), "{svg}");
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    const CELLS: [&str; 6] = [
+        "sg13g2_IOPadIn",
+        "sg13g2_IOPadOut4mA",
+        "sg13g2_IOPadOut16mA",
+        "sg13g2_IOPadOut30mA",
+        "sg13g2_IOPadTriOut16mA",
+        "sg13g2_IOPadInOut30mA",
+    ];
+
+    fn kit_corners() -> Vec<CornerTables> {
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set");
+        let folder = Path::new(&root).join("ihp-sg13g2/libs.ref/sg13g2_io/lib");
+        let mut corners = Vec::new();
+        for class in [
+            "typ_1p2V_3p3V_25C",
+            "typ_1p5V_3p3V_25C",
+            "slow_1p08V_3p0V_125C",
+            "slow_1p35V_3p0V_125C",
+            "fast_1p32V_3p6V_m40C",
+            "fast_1p65V_3p6V_m40C",
+        ] {
+            let path = folder.join(format!("sg13g2_io_{class}.lib"));
+            corners.push((class.to_string(), crate::kit::liberty::read_tables(&path, &CELLS).unwrap()));
+        }
+        corners
+    }
+
+    #[test]
+    fn kit_fills_are_the_pad_to_p2c_rise_delays() {
+        let corners = kit_corners();
+        let comparison = compare(&corners, &corners).unwrap();
+        for corner in &comparison.corners {
+            let fills: Vec<String> = corner
+                .fills
+                .iter()
+                .map(|fill| format!("{} {} {} {}", fill.cell, fill.arc, fill.kind, fill.first_row))
+                .collect();
+            let first_row = if corner.corner.starts_with("slow") { 1 } else { 0 };
+            assert_eq!(
+                fills,
+                [
+                    format!("sg13g2_IOPadIn pad->p2c cell_rise {first_row}"),
+                    format!("sg13g2_IOPadInOut30mA pad->p2c cell_rise {first_row}"),
+                ],
+                "{}",
+                corner.corner
+            );
+            assert!(corner.points.iter().all(|point| point.error_pct == 0.0));
+        }
+        comparison.gate(1e-9).unwrap();
+    }
+}

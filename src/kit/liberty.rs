@@ -1,0 +1,520 @@
+use std::path::Path;
+
+use anyhow::{Context, Result, anyhow, bail, ensure};
+use liberty_db::units::CapacitiveLoadUnit;
+use liberty_db::{DefaultCtx, Library};
+
+use super::scan::{self, Statement};
+use super::{Corner, Process, extrapolated, models};
+use crate::table::Table;
+
+#[derive(Clone, Debug)]
+pub struct OperatingConditions {
+    pub name: String,
+    pub process: f64,
+    pub temperature: f64,
+    pub voltage: f64,
+}
+
+/// The library-level attributes we copy into our own Liberty files.
+#[derive(Clone, Debug)]
+pub struct Header {
+    pub time_unit: String,
+    pub voltage_unit: String,
+    pub current_unit: String,
+    pub pulling_resistance_unit: String,
+    pub leakage_power_unit: String,
+    pub capacitive_load_unit: (f64, String),
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub nom_process: f64,
+    pub nom_voltage: f64,
+    pub nom_temperature: f64,
+    pub operating_conditions: OperatingConditions,
+    /// In file order.
+    pub voltage_map: Vec<(String, f64)>,
+}
+
+impl Header {
+    /// The units, thresholds and slew derate, which every kit corner must share.
+    pub(super) fn shared(&self) -> Vec<(&'static str, String)> {
+        let (scale, unit) = &self.capacitive_load_unit;
+        vec![
+            ("time_unit", self.time_unit.clone()),
+            ("voltage_unit", self.voltage_unit.clone()),
+            ("current_unit", self.current_unit.clone()),
+            ("pulling_resistance_unit", self.pulling_resistance_unit.clone()),
+            ("leakage_power_unit", self.leakage_power_unit.clone()),
+            ("capacitive_load_unit", format!("({scale}, {unit})")),
+            ("input_threshold_pct_rise", self.input_threshold_pct_rise.to_string()),
+            ("input_threshold_pct_fall", self.input_threshold_pct_fall.to_string()),
+            ("output_threshold_pct_rise", self.output_threshold_pct_rise.to_string()),
+            ("output_threshold_pct_fall", self.output_threshold_pct_fall.to_string()),
+            ("slew_lower_threshold_pct_rise", self.slew_lower_threshold_pct_rise.to_string()),
+            ("slew_lower_threshold_pct_fall", self.slew_lower_threshold_pct_fall.to_string()),
+            ("slew_upper_threshold_pct_rise", self.slew_upper_threshold_pct_rise.to_string()),
+            ("slew_upper_threshold_pct_fall", self.slew_upper_threshold_pct_fall.to_string()),
+            ("slew_derate_from_library", self.slew_derate_from_library.to_string()),
+        ]
+    }
+
+    pub fn voltage(&self, name: &str) -> Option<f64> {
+        self.voltage_map.iter().find(|(supply, _)| supply == name).map(|(_, voltage)| *voltage)
+    }
+}
+
+/// Attributes that must be written in the library group itself.
+const WRITTEN: [&str; 18] = [
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+    "capacitive_load_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "nom_process",
+    "nom_voltage",
+    "nom_temperature",
+];
+
+pub fn read_header(path: &Path) -> Result<Header> {
+    let text = read(path)?;
+    Ok(parse_header(path, &text)?.1)
+}
+
+/// Cross-checks one kit io Liberty file and returns its corner, or fails.
+pub fn corner_of(path: &Path, models: &Path) -> Result<Corner> {
+    let text = read(path)?;
+    corner_from(path, &text, models)
+}
+
+fn corner_from(path: &Path, text: &str, models: &Path) -> Result<Corner> {
+    let (library, header) = parse_header(path, text)?;
+    let shown = path.display();
+
+    // File name
+    let file = path.file_name().and_then(|name| name.to_str()).unwrap_or_default();
+    ensure!(file == format!("{library}.lib"), "{shown}: library {library} does not match the file name {file}");
+
+    // Library name against the header
+    let label = Label::parse(&library).with_context(|| format!("{shown}"))?;
+    let vdd = header.voltage("vdd").ok_or_else(|| anyhow!("{shown}: no voltage_map for vdd"))?;
+    let iovdd = header.voltage("iovdd").ok_or_else(|| anyhow!("{shown}: no voltage_map for iovdd"))?;
+    let conditions = &header.operating_conditions;
+    for (what, named, source, written) in [
+        ("vdd", label.vdd, "voltage_map vdd", vdd),
+        ("vdd", label.vdd, "nom_voltage", header.nom_voltage),
+        ("vdd", label.vdd, "operating_conditions voltage", conditions.voltage),
+        ("iovdd", label.iovdd, "voltage_map iovdd", iovdd),
+        ("temperature", label.temperature, "nom_temperature", header.nom_temperature),
+        ("temperature", label.temperature, "operating_conditions temperature", conditions.temperature),
+    ] {
+        ensure!(named == written, "{shown}: library {library} gives {what} {named} but {source} is {written}");
+    }
+
+    // Model sections
+    let sections = label.process.sections();
+    for (file, section) in [
+        ("cornerMOSlv.lib", &sections.mos),
+        ("cornerMOShv.lib", &sections.mos),
+        ("cornerRES.lib", &sections.res),
+        ("cornerDIO.lib", &sections.dio),
+    ] {
+        models::check_section(&models.join(file), section)?;
+    }
+
+    Ok(Corner {
+        name: library["sg13g2_io_".len()..].to_string(),
+        liberty: path.to_path_buf(),
+        process: label.process,
+        vdd,
+        iovdd,
+        temperature: conditions.temperature,
+        extrapolated: extrapolated(conditions.temperature),
+        sections,
+        header,
+        library,
+    })
+}
+
+/// What a kit library name such as sg13g2_io_fast_1p32V_3p6V_m40C states.
+#[derive(Debug)]
+struct Label {
+    process: Process,
+    vdd: f64,
+    iovdd: f64,
+    temperature: f64,
+}
+
+impl Label {
+    fn parse(library: &str) -> Result<Label> {
+        let shape = || anyhow!("library name {library} is not sg13g2_io_CLASS_<vdd>V_<iovdd>V_<temperature>C");
+        let words: Vec<&str> = library.strip_prefix("sg13g2_io_").ok_or_else(shape)?.split('_').collect();
+        let [class, vdd, iovdd, temperature] = words[..] else { return Err(shape()) };
+
+        let process = Process::from_name(class)
+            .ok_or_else(|| anyhow!("library name {library} has class {class}, not typ, slow or fast"))?;
+        let number = |word: &str, unit: char| word.strip_suffix(unit).and_then(decimal).ok_or_else(shape);
+        Ok(Label {
+            process,
+            vdd: number(vdd, 'V')?,
+            iovdd: number(iovdd, 'V')?,
+            temperature: number(temperature, 'C')?,
+        })
+    }
+}
+
+/// Reads the kit's way of writing numbers in names: 1p08 is 1.08 and m40 is -40.
+fn decimal(word: &str) -> Option<f64> {
+    let (sign, digits) = match word.strip_prefix('m') {
+        Some(rest) => (-1.0, rest),
+        None => (1.0, word),
+    };
+    if digits.is_empty() || !digits.chars().all(|c| c.is_ascii_digit() || c == 'p') {
+        return None;
+    }
+    digits.replacen('p', ".", 1).parse::<f64>().ok().map(|value| sign * value)
+}
+
+fn read(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
+}
+
+fn parse_library(path: &Path, text: &str) -> Result<Library<DefaultCtx>> {
+    Library::<DefaultCtx>::parse_lib(text, Some(path))
+        .map_err(|error| anyhow!("{}: liberty-db cannot read it: {error}", path.display()))
+}
+
+fn parse_header(path: &Path, text: &str) -> Result<(String, Header)> {
+    let shown = path.display();
+    let library = parse_library(path, text)?;
+    let statements = scan::header(text).with_context(|| format!("{shown}"))?;
+
+    let [name] = &library.name[..] else {
+        bail!("{shown}: the library group has {} names", library.name.len());
+    };
+
+    // liberty-db fills in Liberty's defaults for thresholds, slew derate and some units.
+    // We take a value only when the kit writes it, so we look for each one in the text first.
+    let top: Vec<&Statement> = statements.iter().filter(|statement| statement.depth == 1).collect();
+    for attribute in WRITTEN {
+        ensure!(
+            top.iter().any(|statement| statement.name == attribute),
+            "{shown}: the library header has no {attribute}"
+        );
+    }
+
+    // Operating conditions
+    let mut groups = library.operating_conditions.iter();
+    let (Some(conditions), None) = (groups.next(), groups.next()) else {
+        bail!(
+            "{shown}: the library header has {} operating_conditions groups, not one",
+            library.operating_conditions.len()
+        );
+    };
+    let start = statements
+        .iter()
+        .position(|statement| statement.depth == 1 && statement.group && statement.name == "operating_conditions")
+        .ok_or_else(|| anyhow!("{shown}: operating_conditions is not a library-level group"))?;
+    let inside: Vec<&Statement> = statements[start + 1..].iter().take_while(|statement| statement.depth > 1).collect();
+    for attribute in ["process", "temperature", "voltage"] {
+        ensure!(
+            inside.iter().any(|statement| statement.depth == 2 && statement.name == attribute),
+            "{shown}: operating_conditions {} has no {attribute}",
+            conditions.name
+        );
+    }
+
+    // Voltage map
+    // liberty-db keeps voltage_map sorted by name, so the file order comes from the text.
+    let mut voltage_map = Vec::new();
+    for statement in top.iter().filter(|statement| statement.name == "voltage_map") {
+        let supply = statement.args.first().ok_or_else(|| anyhow!("{shown}: voltage_map without a name"))?;
+        let entry = library
+            .voltage_map
+            .iter()
+            .find(|entry| &entry.name == supply)
+            .ok_or_else(|| anyhow!("{shown}: liberty-db did not read voltage_map {supply}"))?;
+        voltage_map.push((supply.clone(), entry.voltage));
+    }
+
+    let missing = |attribute: &str| anyhow!("{shown}: liberty-db did not read {attribute}");
+    let capacitive_load_unit = match library.capacitive_load_unit.ok_or_else(|| missing("capacitive_load_unit"))? {
+        CapacitiveLoadUnit::FF(scale) => (scale, "ff".to_string()),
+        CapacitiveLoadUnit::PF(scale) => (scale, "pf".to_string()),
+    };
+    let header = Header {
+        time_unit: library.time_unit.to_string(),
+        voltage_unit: library.voltage_unit.to_string(),
+        current_unit: library.current_unit.ok_or_else(|| missing("current_unit"))?.to_string(),
+        pulling_resistance_unit: library
+            .pulling_resistance_unit
+            .ok_or_else(|| missing("pulling_resistance_unit"))?
+            .to_string(),
+        leakage_power_unit: library.leakage_power_unit.ok_or_else(|| missing("leakage_power_unit"))?.to_string(),
+        capacitive_load_unit,
+        input_threshold_pct_rise: library.input_threshold_pct_rise,
+        input_threshold_pct_fall: library.input_threshold_pct_fall,
+        output_threshold_pct_rise: library.output_threshold_pct_rise,
+        output_threshold_pct_fall: library.output_threshold_pct_fall,
+        slew_lower_threshold_pct_rise: library.slew_lower_threshold_pct_rise,
+        slew_lower_threshold_pct_fall: library.slew_lower_threshold_pct_fall,
+        slew_upper_threshold_pct_rise: library.slew_upper_threshold_pct_rise,
+        slew_upper_threshold_pct_fall: library.slew_upper_threshold_pct_fall,
+        slew_derate_from_library: library.slew_derate_from_library,
+        nom_process: library.nom_process.ok_or_else(|| missing("nom_process"))?,
+        nom_voltage: library.nom_voltage.ok_or_else(|| missing("nom_voltage"))?,
+        nom_temperature: library.nom_temperature.ok_or_else(|| missing("nom_temperature"))?,
+        operating_conditions: OperatingConditions {
+            name: conditions.name.clone(),
+            process: conditions.process,
+            temperature: conditions.temperature,
+            voltage: conditions.voltage,
+        },
+        voltage_map,
+    };
+    Ok((name.clone(), header))
+}
+
+#[derive(Clone, Debug)]
+pub struct KitTable {
+    pub cell: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    /// cell_rise, cell_fall, rise_transition or fall_transition.
+    pub kind: String,
+    pub table: Table,
+}
+
+/// Every timing table of the named cells in one Liberty file.
+pub fn read_tables(path: &Path, cells: &[&str]) -> Result<Vec<KitTable>> {
+    let shown = path.display();
+    let text = read(path)?;
+    let library = parse_library(path, &text)?;
+
+    let mut tables = Vec::new();
+    for &cell_name in cells {
+        let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{shown}: no cell {cell_name}"))?;
+        for pin in cell.pin.iter() {
+            for timing in pin.timing.iter() {
+                let arc = format!("{shown}: {cell_name} pin {} timing from {}", pin.name, timing.related_pin);
+                let timing_type = timing.timing_type.ok_or_else(|| anyhow!("{arc} has no timing_type"))?;
+                let timing_sense = timing.timing_sense.ok_or_else(|| anyhow!("{arc} has no timing_sense"))?;
+                ensure!(!timing.related_pin.inner.is_empty(), "{arc} has no related_pin");
+
+                for (kind, lookup) in [
+                    ("cell_rise", &timing.cell_rise),
+                    ("cell_fall", &timing.cell_fall),
+                    ("rise_transition", &timing.rise_transition),
+                    ("fall_transition", &timing.fall_transition),
+                ] {
+                    let Some(lookup) = lookup else { continue };
+                    let columns = lookup.index_2.len();
+                    ensure!(
+                        columns > 0 && lookup.values.len() == lookup.index_1.len() * columns,
+                        "{arc}: {kind} has {} values for {} by {} indices",
+                        lookup.values.len(),
+                        lookup.index_1.len(),
+                        columns
+                    );
+                    let values = lookup.values.chunks(columns).map(<[f64]>::to_vec).collect();
+                    let table = Table::new(lookup.index_1.clone(), lookup.index_2.clone(), values)
+                        .with_context(|| format!("{arc}: {kind}"))?;
+
+                    for related_pin in &timing.related_pin.inner {
+                        tables.push(KitTable {
+                            cell: cell_name.to_string(),
+                            pin: pin.name.clone(),
+                            related_pin: related_pin.clone(),
+                            timing_type: timing_type.to_string(),
+                            timing_sense: timing_sense.to_string(),
+                            kind: kind.to_string(),
+                            table: table.clone(),
+                        });
+                    }
+                }
+            }
+        }
+    }
+    Ok(tables)
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::PathBuf;
+
+    use super::super::tests::pdk_root;
+    use super::*;
+
+    fn kit_file(name: &str) -> PathBuf {
+        pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_io/lib").join(name)
+    }
+
+    fn models() -> PathBuf {
+        pdk_root().join("ihp-sg13g2/libs.tech/ngspice/models")
+    }
+
+    fn fixture(name: &str) -> (PathBuf, String) {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures").join(name);
+        let text = std::fs::read_to_string(&path).unwrap();
+        (path, text)
+    }
+
+    fn message(result: Result<Corner>) -> String {
+        format!("{:#}", result.expect_err("the corner was accepted"))
+    }
+
+    #[test]
+    fn kit_files_are_read_by_liberty_db() {
+        let lib = pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_io/lib");
+        let mut read = 0;
+        for entry in std::fs::read_dir(lib).unwrap() {
+            let path = entry.unwrap().path();
+            read_header(&path).unwrap();
+            read += 1;
+        }
+        assert_eq!(read, 7);
+
+        let dummy = read_header(&kit_file("sg13g2_io_dummy.lib")).unwrap();
+        let supplies: Vec<&str> = dummy.voltage_map.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(supplies, ["vss", "vdd", "iovss", "iovdd"]);
+        assert_eq!((dummy.time_unit.as_str(), dummy.capacitive_load_unit.1.as_str()), ("1ps", "ff"));
+
+        let typ = read_header(&kit_file("sg13g2_io_typ_1p2V_3p3V_25C.lib")).unwrap();
+        let supplies: Vec<&str> = typ.voltage_map.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(supplies, ["vdd", "iovdd", "iovss", "vss", "GND"]);
+        assert_eq!((typ.time_unit.as_str(), typ.capacitive_load_unit.clone()), ("1ns", (1.0, "pf".to_string())));
+        assert_eq!((typ.slew_lower_threshold_pct_rise, typ.slew_upper_threshold_pct_fall), (10.0, 90.0));
+    }
+
+    #[test]
+    fn kit_corner_is_read() {
+        let corner = corner_of(&kit_file("sg13g2_io_fast_1p32V_3p6V_m40C.lib"), &models()).unwrap();
+        assert_eq!(corner.name, "fast_1p32V_3p6V_m40C");
+        assert_eq!((corner.process, corner.vdd, corner.iovdd, corner.temperature), (Process::Fast, 1.32, 3.6, -40.0));
+        assert_eq!((corner.sections.mos.as_str(), corner.sections.dio.as_str()), ("mos_ff", "dio_ff"));
+        assert!(!corner.extrapolated);
+    }
+
+    #[test]
+    fn dummy_header_is_not_a_corner() {
+        let (path, text) = fixture("sg13g2_io_dummy_header.lib");
+        assert!(message(corner_of(&path, &models())).contains("sg13g2_io_dummy"));
+
+        // Under a corner's file name it still fails, on the library name.
+        let posing = path.with_file_name("sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        assert!(corner_from(&posing, &text, &models()).is_err());
+        let renamed = text.replace("library (sg13g2_io_dummy)", "library (sg13g2_io_typ_1p2V_3p3V_25C)");
+        let error = message(corner_from(&posing, &renamed, &models()));
+        assert!(error.contains("temperature") || error.contains("vdd"), "{error}");
+
+        let garbled = &text[..text.len() / 2];
+        assert!(corner_from(&path, garbled, &models()).is_err());
+    }
+
+    #[test]
+    fn class_must_agree_with_voltage() {
+        let (path, text) = fixture("sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
+        let path = path.with_file_name("sg13g2_io_slow_1p08V_3p0V_125C.lib");
+        let text = text.replace("library (sg13g2_io_typ_1p2V_3p3V_25C)", "library (sg13g2_io_slow_1p08V_3p0V_125C)");
+        let error = message(corner_from(&path, &text, &models()));
+        assert!(
+            error.contains("sg13g2_io_slow_1p08V_3p0V_125C.lib") && error.contains("1.08") && error.contains("1.2"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn class_must_agree_with_file_name() {
+        let (path, text) = fixture("sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
+        let path = path.with_file_name("sg13g2_io_fast_1p2V_3p3V_25C.lib");
+        let error = message(corner_from(&path, &text, &models()));
+        assert!(
+            error.contains("sg13g2_io_fast_1p2V_3p3V_25C.lib") && error.contains("sg13g2_io_typ_1p2V_3p3V_25C"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn fixture_header_is_a_corner() {
+        let (path, text) = fixture("sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
+        let path = path.with_file_name("sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        let corner = corner_from(&path, &text, &models()).unwrap();
+        assert_eq!((corner.vdd, corner.iovdd, corner.temperature), (1.2, 3.3, 25.0));
+    }
+
+    #[test]
+    fn temperatures_past_the_range_are_flagged() {
+        let (path, text) = fixture("sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
+        for (word, temperature, flagged) in
+            [("m40p1C", -40.1, true), ("125p1C", 125.1, true), ("m40C", -40.0, false), ("125C", 125.0, false)]
+        {
+            let library = format!("sg13g2_io_typ_1p2V_3p3V_{word}");
+            let text = text
+                .replace("sg13g2_io_typ_1p2V_3p3V_25C", &library)
+                .replace("temperature : 25;", &format!("temperature : {temperature};"));
+            let corner = corner_from(&path.with_file_name(format!("{library}.lib")), &text, &models()).unwrap();
+            assert_eq!((corner.temperature, corner.extrapolated), (temperature, flagged), "{word}");
+        }
+    }
+
+    #[test]
+    fn missing_model_section_fails() {
+        let without = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models-without-mos-ss");
+        let error = message(corner_of(&kit_file("sg13g2_io_slow_1p08V_3p0V_125C.lib"), &without));
+        assert!(error.contains("cornerMOSlv.lib") && error.contains("mos_ss"), "{error}");
+        corner_of(&kit_file("sg13g2_io_typ_1p2V_3p3V_25C.lib"), &without).unwrap();
+    }
+
+    #[test]
+    fn headers_must_agree() {
+        let (path, text) = fixture("sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
+        let path = path.with_file_name("sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        let first = corner_from(&path, &text, &models()).unwrap();
+        let lower = text.replace("slew_lower_threshold_pct_fall : 10;", "slew_lower_threshold_pct_fall : 20;");
+        let second = corner_from(&path, &lower, &models()).unwrap();
+        super::super::check_headers(&[first.clone(), first.clone()]).unwrap();
+        let error = super::super::check_headers(&[first, second]).unwrap_err().to_string();
+        assert!(error.contains("slew_lower_threshold_pct_fall"), "{error}");
+    }
+
+    #[test]
+    fn missing_header_attribute_fails() {
+        let (path, text) = fixture("sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
+        let text = text.replace("slew_derate_from_library : 1;", "");
+        assert!(format!("{:#}", parse_header(&path, &text).unwrap_err()).contains("slew_derate_from_library"));
+    }
+
+    #[test]
+    fn kit_tables_of_out4ma() {
+        let tables = read_tables(&kit_file("sg13g2_io_typ_1p2V_3p3V_25C.lib"), &["sg13g2_IOPadOut4mA"]).unwrap();
+        let arcs: Vec<&KitTable> =
+            tables.iter().filter(|table| table.pin == "pad" && table.related_pin == "c2p").collect();
+        let kinds: Vec<&str> = arcs.iter().map(|table| table.kind.as_str()).collect();
+        assert_eq!(kinds, ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]);
+        for arc in &arcs {
+            assert_eq!((arc.table.index_1.len(), arc.table.index_2.len()), (7, 6));
+            assert_eq!((arc.timing_type.as_str(), arc.timing_sense.as_str()), ("combinational", "positive_unate"));
+        }
+        assert_eq!(arcs[0].table.values[1][0], 1.51342);
+        assert_eq!(arcs[0].table.index_2, [1.0, 2.0, 3.0, 4.0, 7.0, 10.0]);
+        assert!(read_tables(&kit_file("sg13g2_io_typ_1p2V_3p3V_25C.lib"), &["sg13g2_IOPadOut8mA"]).is_err());
+    }
+}

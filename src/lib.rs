@@ -1,0 +1,6 @@
+pub mod char;
+pub mod check;
+pub mod kit;
+pub mod spice;
+pub mod table;
+pub mod views;

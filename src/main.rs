@@ -1,0 +1,288 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{Context, Result, bail};
+use clap::{Parser, Subcommand};
+
+use wholepad::char::cells::{self, CellSpec};
+use wholepad::char::library::{Plan, liberty_path};
+use wholepad::char::netlists::{self, Netlist};
+use wholepad::char::{grid, recipe};
+use wholepad::check::{between, kit_compare};
+use wholepad::kit::Kit;
+use wholepad::spice::cache::Environment;
+use wholepad::spice::runner::Runner;
+
+#[derive(Parser)]
+#[command(name = "wholepad", about = "Characterises the IHP SG13G2 I/O pads from the kit's netlist")]
+struct Cli {
+    #[command(subcommand)]
+    verb: Verb,
+}
+
+#[derive(clap::Args)]
+struct Common {
+    /// Simulations at once; one ngspice thread each.
+    #[arg(long, default_value_t = default_jobs())]
+    jobs: usize,
+    /// Folder of the kits.
+    #[arg(long, env = "PDK_ROOT")]
+    pdk_root: PathBuf,
+}
+
+#[derive(Subcommand)]
+enum Verb {
+    /// Characterises the cells and writes a Liberty file per corner into build/lib.
+    Build {
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Compares the written Liberty files with the kit's and with fresh runs between grid
+    /// points, and writes reports/.
+    Check {
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Runs the deck recipe study and writes reports/deck-recipe.md.
+    Recipe {
+        #[command(flatten)]
+        common: Common,
+        /// Write the report again from build/recipe-outcomes.txt without running.
+        #[arg(long)]
+        report_only: bool,
+    },
+    /// Settles the table grids with between-point runs and rewrites src/grids/.
+    Grids {
+        #[command(flatten)]
+        common: Common,
+        /// Start over from the kit's own index values.
+        #[arg(long)]
+        from_kit: bool,
+    },
+    /// Runs one deck folder with libngspice; the runner starts this as a child.
+    #[command(hide = true)]
+    Spice { folder: PathBuf },
+    /// Prints libngspice's version lines.
+    #[command(hide = true)]
+    NgspiceVersion,
+}
+
+fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
+}
+
+fn ngspice_version(child: &Path) -> Result<String> {
+    let output = Command::new(child).arg("ngspice-version").output()?;
+    if !output.status.success() {
+        bail!("libngspice did not report its version");
+    }
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    if !text.contains("ngspice-") {
+        bail!("unreadable libngspice version: {text:?}");
+    }
+    Ok(text)
+}
+
+fn runner(kit: &Kit, jobs: usize) -> Result<Runner> {
+    let child = std::env::current_exe()?;
+    let version = ngspice_version(&child)?;
+    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &version)?;
+    let build = PathBuf::from("build");
+    std::fs::create_dir_all(&build)?;
+    Ok(Runner { build: std::fs::canonicalize(&build)?, env, pdk_root: kit.pdk_root.clone(), child, jobs })
+}
+
+fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> {
+    let mut netlists = BTreeMap::new();
+    for cell in cells {
+        netlists.insert(cell.name.to_string(), netlists::prepare(kit, Path::new("build"), cell.name)?);
+    }
+    Ok(netlists)
+}
+
+fn build(common: Common) -> Result<()> {
+    let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
+    let runner = runner(&kit, common.jobs)?;
+    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
+    let netlists = prepare(&kit, &cells)?;
+    let root = PathBuf::from(".");
+    let plan = Plan {
+        kit: &kit,
+        runner: &runner,
+        root: &root,
+        build: &runner.build,
+        netlists: &netlists,
+        recipe: recipe::RECIPE,
+    };
+
+    let mut failures = Vec::new();
+    for name in recipe::corners() {
+        let corner = kit.corner(name)?;
+        let cells = recipe::cells_at(name)
+            .iter()
+            .map(|cell| cells::built(cell).with_context(|| format!("{cell} is not a built cell")))
+            .collect::<Result<Vec<_>>>()?;
+        let built = plan.corner(corner, &cells)?;
+        println!(
+            "{}: {} of {} cells written, {} runs, {:.0} s of ngspice CPU",
+            built.corner,
+            built.cells.len(),
+            cells.len(),
+            built.runs,
+            built.cpu_s
+        );
+        failures.extend(built.failures);
+    }
+    if !failures.is_empty() {
+        for failure in &failures {
+            eprintln!("{failure}");
+        }
+        bail!("{} adopted cells were left out", failures.len());
+    }
+    Ok(())
+}
+
+fn check(common: Common) -> Result<()> {
+    let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
+    let corners = recipe::corners();
+    if corners.is_empty() {
+        bail!("no corner is built, so there is nothing to check");
+    }
+
+    // Kit comparison
+    let mut ours = Vec::new();
+    let mut theirs = Vec::new();
+    for name in &corners {
+        let corner = kit.corner(name)?;
+        let path = liberty_path(Path::new("build"), name);
+        if !path.is_file() {
+            bail!("{} is missing; run the build first", path.display());
+        }
+        let names = recipe::cells_at(name);
+        ours.push((name.to_string(), wholepad::kit::liberty::read_tables(&path, &names)?));
+        theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
+    }
+    let comparison = kit_compare::run(&ours, &theirs, Path::new("reports"), 25.0);
+
+    // Between-point recheck
+    let runner = runner(&kit, common.jobs)?;
+    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
+    let netlists = prepare(&kit, &cells)?;
+    let root = PathBuf::from(".");
+    let plan = Plan {
+        kit: &kit,
+        runner: &runner,
+        root: &root,
+        build: &runner.build,
+        netlists: &netlists,
+        recipe: recipe::RECIPE,
+    };
+    let mut built = Vec::new();
+    for name in &corners {
+        let cells = recipe::cells_at(name)
+            .iter()
+            .map(|cell| cells::built(cell).context("unknown cell"))
+            .collect::<Result<Vec<_>>>()?;
+        built.push((kit.corner(name)?, cells));
+    }
+    let recheck = between::run(&plan, &built, Path::new("reports/between-recheck.md"));
+
+    match (comparison, recheck) {
+        (Ok(()), Ok(())) => Ok(()),
+        (comparison, recheck) => {
+            for error in [comparison.err(), recheck.err()].into_iter().flatten() {
+                eprintln!("{error:#}");
+            }
+            bail!("a check failed")
+        }
+    }
+}
+
+fn study(common: Common, report_only: bool) -> Result<()> {
+    let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
+    let outcomes = Path::new("build/recipe-outcomes.txt");
+    let report = Path::new("reports/deck-recipe.md");
+    if report_only {
+        return recipe::report_again(&kit, outcomes, report);
+    }
+    let runner = runner(&kit, common.jobs)?;
+    let cells: Vec<&CellSpec> = cells::BUILT.iter().collect();
+    let netlists = prepare(&kit, &cells)?;
+    for cell in &cells {
+        for arc in cell.arcs {
+            grid::read(Path::new("."), cell, arc)?;
+        }
+    }
+    recipe::study(&kit, &runner, Path::new("."), &netlists, outcomes, report)
+}
+
+fn grids(common: Common, from_kit: bool) -> Result<()> {
+    let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
+    let root = PathBuf::from(".");
+    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
+    if from_kit {
+        for cell in &cells {
+            for arc in cell.arcs {
+                let mut found: Option<grid::Grid> = None;
+                for corner in &kit.corners {
+                    let tables = wholepad::kit::liberty::read_tables(&corner.liberty, &[cell.name])?;
+                    let table = tables
+                        .iter()
+                        .find(|table| table.pin == arc.output && table.related_pin == arc.input)
+                        .with_context(|| {
+                        format!("{} has no {}->{} table at {}", cell.name, arc.input, arc.output, corner.name)
+                    })?;
+                    let grid =
+                        grid::Grid { index_1: table.table.index_1.clone(), index_2: table.table.index_2.clone() };
+                    match &found {
+                        Some(first) if *first != grid => bail!("the kit's {} grids differ between corners", cell.name),
+                        _ => found = Some(grid),
+                    }
+                }
+                let grid = found.context("the kit has no corners")?;
+                let comment = format!("{} {}->{}: the kit's index values", cell.name, arc.input, arc.output);
+                let path = grid::path(&root, cell, arc);
+                std::fs::create_dir_all(path.parent().unwrap())?;
+                std::fs::write(path, grid.text(&comment))?;
+            }
+        }
+        return Ok(());
+    }
+    let runner = runner(&kit, common.jobs)?;
+    let netlists = prepare(&kit, &cells)?;
+    let plan = Plan {
+        kit: &kit,
+        runner: &runner,
+        root: &root,
+        build: &runner.build,
+        netlists: &netlists,
+        recipe: recipe::RECIPE,
+    };
+    let mut settle = Vec::new();
+    for cell in &cells {
+        let corners = recipe::ADOPTED
+            .iter()
+            .filter(|(_, name)| *name == cell.name)
+            .map(|(corner, _)| kit.corner(corner))
+            .collect::<Result<Vec<_>>>()?;
+        if !corners.is_empty() {
+            settle.push((*cell, corners));
+        }
+    }
+    if settle.is_empty() {
+        bail!("the recipe study adopted no cell, so there is no grid to settle");
+    }
+    wholepad::char::settle::all(&plan, &settle, Path::new("reports/grids.md"))
+}
+
+fn main() -> Result<()> {
+    match Cli::parse().verb {
+        Verb::Build { common } => build(common),
+        Verb::Check { common } => check(common),
+        Verb::Recipe { common, report_only } => study(common, report_only),
+        Verb::Grids { common, from_kit } => grids(common, from_kit),
+        Verb::Spice { folder } => wholepad::spice::child::run_folder(&folder),
+        Verb::NgspiceVersion => wholepad::spice::child::print_version(),
+    }
+}

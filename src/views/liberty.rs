@@ -1,0 +1,579 @@
+use std::collections::BTreeSet;
+use std::fmt::Write;
+
+use crate::kit::liberty::Header;
+use crate::table::Table;
+
+#[derive(Clone, Debug)]
+pub struct Library {
+    pub name: String,
+    /// Goes into the block comment at the top, and the first line also into the `comment`
+    /// attribute. The first line says that wholepad generated the file and that it must not be
+    /// edited by hand.
+    pub comment: Vec<String>,
+    pub header: Header,
+    pub cells: Vec<Cell>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub pins: Vec<Pin>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+impl Direction {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Direction::Input => "input",
+            Direction::Output => "output",
+            Direction::Inout => "inout",
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    pub function: Option<String>,
+    pub three_state: Option<String>,
+    pub is_pad: bool,
+    pub related_power_pin: String,
+    pub related_ground_pin: String,
+    /// Rise and fall capacitance. `capacitance` is written as their mean.
+    pub capacitance: Option<(f64, f64)>,
+    pub max_capacitance: Option<f64>,
+    pub max_transition: Option<f64>,
+    pub timings: Vec<Timing>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Timing {
+    pub related_pin: String,
+    pub timing_sense: String,
+    pub timing_type: String,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+}
+
+impl Timing {
+    /// The four tables in the order they are written, with their Liberty group names.
+    pub fn tables(&self) -> [(&'static str, &Table); 4] {
+        [
+            ("cell_rise", &self.cell_rise),
+            ("rise_transition", &self.rise_transition),
+            ("cell_fall", &self.cell_fall),
+            ("fall_transition", &self.fall_transition),
+        ]
+    }
+}
+
+const PG_PINS: [(&str, &str); 4] =
+    [("vdd", "primary_power"), ("vss", "primary_ground"), ("iovdd", "primary_power"), ("iovss", "primary_ground")];
+
+pub fn write(library: &Library) -> String {
+    let mut out = String::new();
+    let header = &library.header;
+
+    // Comment block
+    out.push_str("/*\n");
+    for line in &library.comment {
+        // A "*/" inside a line would end the block early, so we break it up.
+        writeln!(out, " * {}", line.replace("*/", "* /")).unwrap();
+    }
+    out.push_str(" */\n\n");
+
+    writeln!(out, "library ({}) {{", library.name).unwrap();
+    if let Some(first) = library.comment.first() {
+        // A Liberty string cannot hold a double quote.
+        writeln!(out, "  comment : \"{}\";", first.replace('"', "'")).unwrap();
+    }
+    out.push_str("  delay_model : table_lookup;\n");
+
+    // Units
+    for (name, value) in [
+        ("time_unit", &header.time_unit),
+        ("voltage_unit", &header.voltage_unit),
+        ("current_unit", &header.current_unit),
+        ("pulling_resistance_unit", &header.pulling_resistance_unit),
+        ("leakage_power_unit", &header.leakage_power_unit),
+    ] {
+        writeln!(out, "  {name} : \"{value}\";").unwrap();
+    }
+    let (scale, unit) = &header.capacitive_load_unit;
+    writeln!(out, "  capacitive_load_unit ({}, {unit});", number(*scale)).unwrap();
+
+    // Thresholds and nominal conditions
+    for (name, value) in [
+        ("input_threshold_pct_rise", header.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", header.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", header.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", header.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise),
+        ("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall),
+        ("slew_derate_from_library", header.slew_derate_from_library),
+        ("nom_process", header.nom_process),
+        ("nom_voltage", header.nom_voltage),
+        ("nom_temperature", header.nom_temperature),
+    ] {
+        writeln!(out, "  {name} : {};", number(value)).unwrap();
+    }
+    for (name, voltage) in &header.voltage_map {
+        writeln!(out, "  voltage_map ({name}, {});", number(*voltage)).unwrap();
+    }
+
+    let conditions = &header.operating_conditions;
+    writeln!(out, "  operating_conditions ({}) {{", conditions.name).unwrap();
+    writeln!(out, "    process : {};", number(conditions.process)).unwrap();
+    writeln!(out, "    temperature : {};", number(conditions.temperature)).unwrap();
+    writeln!(out, "    voltage : {};", number(conditions.voltage)).unwrap();
+    out.push_str("  }\n");
+    writeln!(out, "  default_operating_conditions : {};", conditions.name).unwrap();
+
+    // Table templates
+    let sizes: BTreeSet<(usize, usize)> = library
+        .cells
+        .iter()
+        .flat_map(|cell| &cell.pins)
+        .flat_map(|pin| &pin.timings)
+        .flat_map(|timing| timing.tables())
+        .map(|(_, table)| (table.rows(), table.columns()))
+        .collect();
+    for (rows, columns) in sizes {
+        writeln!(out, "  lu_table_template ({}) {{", template(rows, columns)).unwrap();
+        out.push_str("    variable_1 : input_net_transition;\n");
+        out.push_str("    variable_2 : total_output_net_capacitance;\n");
+        out.push_str("  }\n");
+    }
+
+    for cell in &library.cells {
+        write_cell(&mut out, cell);
+    }
+    out.push_str("}\n");
+    out
+}
+
+fn write_cell(out: &mut String, cell: &Cell) {
+    writeln!(out, "  cell ({}) {{", cell.name).unwrap();
+    writeln!(out, "    area : {};", number(cell.area)).unwrap();
+    out.push_str("    pad_cell : true;\n");
+
+    // Synthesis must not pick a pad as a buffer, so every cell is dont_use, as in the kit.
+    out.push_str("    dont_touch : true;\n");
+    out.push_str("    dont_use : true;\n");
+
+    for (name, pg_type) in PG_PINS {
+        writeln!(out, "    pg_pin ({name}) {{").unwrap();
+        writeln!(out, "      pg_type : {pg_type};").unwrap();
+        writeln!(out, "      voltage_name : {name};").unwrap();
+        out.push_str("    }\n");
+    }
+
+    for pin in &cell.pins {
+        write_pin(out, pin);
+    }
+    out.push_str("  }\n");
+}
+
+fn write_pin(out: &mut String, pin: &Pin) {
+    writeln!(out, "    pin ({}) {{", pin.name).unwrap();
+    writeln!(out, "      direction : {};", pin.direction.liberty()).unwrap();
+    if pin.is_pad {
+        out.push_str("      is_pad : true;\n");
+    }
+    if let Some(function) = &pin.function {
+        writeln!(out, "      function : \"{function}\";").unwrap();
+    }
+    if let Some(three_state) = &pin.three_state {
+        writeln!(out, "      three_state : \"{three_state}\";").unwrap();
+    }
+    writeln!(out, "      related_power_pin : {};", pin.related_power_pin).unwrap();
+    writeln!(out, "      related_ground_pin : {};", pin.related_ground_pin).unwrap();
+    if let Some((rise, fall)) = pin.capacitance {
+        writeln!(out, "      capacitance : {};", number((rise + fall) / 2.0)).unwrap();
+        writeln!(out, "      rise_capacitance : {};", number(rise)).unwrap();
+        writeln!(out, "      fall_capacitance : {};", number(fall)).unwrap();
+    }
+    if let Some(max) = pin.max_capacitance {
+        writeln!(out, "      max_capacitance : {};", number(max)).unwrap();
+    }
+    if let Some(max) = pin.max_transition {
+        writeln!(out, "      max_transition : {};", number(max)).unwrap();
+    }
+
+    for timing in &pin.timings {
+        out.push_str("      timing () {\n");
+        writeln!(out, "        related_pin : \"{}\";", timing.related_pin).unwrap();
+        writeln!(out, "        timing_sense : {};", timing.timing_sense).unwrap();
+        writeln!(out, "        timing_type : {};", timing.timing_type).unwrap();
+        for (name, table) in timing.tables() {
+            write_table(out, name, table);
+        }
+        out.push_str("      }\n");
+    }
+    out.push_str("    }\n");
+}
+
+fn write_table(out: &mut String, name: &str, table: &Table) {
+    let list = |values: &[f64]| values.iter().map(|&v| number(v)).collect::<Vec<_>>().join(", ");
+
+    writeln!(out, "        {name} ({}) {{", template(table.rows(), table.columns())).unwrap();
+    writeln!(out, "          index_1 (\"{}\");", list(&table.index_1)).unwrap();
+    writeln!(out, "          index_2 (\"{}\");", list(&table.index_2)).unwrap();
+    out.push_str("          values ( \\\n");
+    for (i, row) in table.values.iter().enumerate() {
+        let end = if i + 1 == table.values.len() { "" } else { "," };
+        writeln!(out, "            \"{}\"{end} \\", list(row)).unwrap();
+    }
+    out.push_str("          );\n");
+    out.push_str("        }\n");
+}
+
+fn template(rows: usize, columns: usize) -> String {
+    format!("delay_template_{rows}x{columns}")
+}
+
+/// Six significant digits with trailing zeros dropped. As with C's %g, magnitudes below 1e-4
+/// or from 1e6 up are written with an exponent.
+pub fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+
+    // NaN and infinities are written as Rust spells them, so that any reader of the file fails on them.
+    if !value.is_finite() {
+        return value.to_string();
+    }
+
+    let scientific = format!("{value:.5e}");
+    let (mantissa, exponent) = scientific.split_once('e').expect("{:e} always writes an exponent");
+    let exponent: i32 = exponent.parse().expect("{:e} writes an integer exponent");
+    if (-4..6).contains(&exponent) {
+        let decimals = (5 - exponent) as usize;
+        trim_zeros(&format!("{value:.decimals$}"))
+    } else {
+        format!("{}e{exponent}", trim_zeros(mantissa))
+    }
+}
+
+fn trim_zeros(text: &str) -> String {
+    if text.contains('.') { text.trim_end_matches('0').trim_end_matches('.').to_string() } else { text.to_string() }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::{Path, PathBuf};
+    use std::process::Command;
+
+    use super::*;
+    use crate::kit::liberty::OperatingConditions;
+
+    fn header() -> Header {
+        Header {
+            time_unit: "1ns".to_string(),
+            voltage_unit: "1V".to_string(),
+            current_unit: "1uA".to_string(),
+            pulling_resistance_unit: "1kohm".to_string(),
+            leakage_power_unit: "1pW".to_string(),
+            capacitive_load_unit: (1.0, "pf".to_string()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 10.0,
+            slew_lower_threshold_pct_fall: 10.0,
+            slew_upper_threshold_pct_rise: 90.0,
+            slew_upper_threshold_pct_fall: 90.0,
+            slew_derate_from_library: 1.0,
+            nom_process: 1.0,
+            nom_voltage: 1.2,
+            nom_temperature: 25.0,
+            voltage_map: vec![
+                ("vdd".to_string(), 1.2),
+                ("iovdd".to_string(), 3.3),
+                ("iovss".to_string(), 0.0),
+                ("vss".to_string(), 0.0),
+            ],
+            operating_conditions: OperatingConditions {
+                name: "typ_1p2V_3p3V_25C".to_string(),
+                process: 1.0,
+                temperature: 25.0,
+                voltage: 1.2,
+            },
+        }
+    }
+
+    // Made-up values with every corner different, so a swapped axis would change the delay.
+    fn table(base: f64) -> Table {
+        Table::new(
+            vec![0.02, 0.5, 2.5],
+            vec![1.0, 4.0, 10.0],
+            vec![
+                vec![base, base + 0.3, base + 0.9],
+                vec![base + 0.1, base + 0.45, base + 1.1],
+                vec![base + 0.5, base + 0.8, base + 1.6],
+            ],
+        )
+        .unwrap()
+    }
+
+    fn timing(related_pin: &str, timing_sense: &str, timing_type: &str, base: f64) -> Timing {
+        Timing {
+            related_pin: related_pin.to_string(),
+            timing_sense: timing_sense.to_string(),
+            timing_type: timing_type.to_string(),
+            cell_rise: table(base),
+            cell_fall: table(base + 0.2),
+            rise_transition: table(base - 0.6),
+            fall_transition: table(base - 0.7),
+        }
+    }
+
+    fn pin(name: &str, direction: Direction, supply: (&str, &str)) -> Pin {
+        Pin {
+            name: name.to_string(),
+            direction,
+            function: None,
+            three_state: None,
+            is_pad: false,
+            related_power_pin: supply.0.to_string(),
+            related_ground_pin: supply.1.to_string(),
+            capacitance: None,
+            max_capacitance: None,
+            max_transition: None,
+            timings: Vec::new(),
+        }
+    }
+
+    /// One bidirectional cell, so that every kind of pin and arc is written.
+    fn library() -> Library {
+        let core = ("vdd", "vss");
+        let ring = ("iovdd", "iovss");
+
+        let mut c2p = pin("c2p", Direction::Input, core);
+        c2p.capacitance = Some((0.0021, 0.0025));
+        c2p.max_transition = Some(2.5);
+
+        let mut c2p_en = pin("c2p_en", Direction::Input, core);
+        c2p_en.capacitance = Some((0.0031, 0.0029));
+        c2p_en.max_transition = Some(2.5);
+
+        let mut pad = pin("pad", Direction::Inout, ring);
+        pad.function = Some("c2p".to_string());
+        pad.three_state = Some("!c2p_en".to_string());
+        pad.is_pad = true;
+        pad.capacitance = Some((1.45, 1.55));
+        pad.max_capacitance = Some(10.0);
+        pad.max_transition = Some(2.5);
+        pad.timings = vec![
+            timing("c2p", "positive_unate", "combinational", 1.0),
+            timing("c2p_en", "positive_unate", "three_state_enable", 1.1),
+            timing("c2p_en", "negative_unate", "three_state_disable", 0.9),
+        ];
+
+        let mut p2c = pin("p2c", Direction::Output, core);
+        p2c.function = Some("pad".to_string());
+        p2c.max_capacitance = Some(0.24);
+        let grid = |base: f64| {
+            Table::new(
+                vec![0.12, 3.5],
+                vec![0.024, 0.096, 0.24],
+                vec![vec![base, base + 0.1, base + 0.25], vec![base + 0.5, base + 0.65, base + 0.7]],
+            )
+            .unwrap()
+        };
+        p2c.timings = vec![Timing {
+            related_pin: "pad".to_string(),
+            timing_sense: "positive_unate".to_string(),
+            timing_type: "combinational".to_string(),
+            cell_rise: grid(0.1),
+            cell_fall: grid(0.4),
+            rise_transition: grid(0.06),
+            fall_transition: grid(0.13),
+        }];
+
+        Library {
+            name: "wholepad_test".to_string(),
+            comment: vec![
+                "Generated by wholepad for a unit test. Do not edit by hand.".to_string(),
+                "Made-up tables.".to_string(),
+            ],
+            header: header(),
+            cells: vec![Cell {
+                name: "sg13g2_IOPadInOut30mA".to_string(),
+                area: 14400.0,
+                pins: vec![c2p, c2p_en, pad, p2c],
+            }],
+        }
+    }
+
+    fn folder(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("wholepad-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    fn run(command: &mut Command) -> String {
+        let output = command.output().unwrap_or_else(|error| panic!("cannot start {command:?}: {error}"));
+        let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        assert!(output.status.success(), "{command:?} failed:\n{text}");
+        text
+    }
+
+    fn write_files(folder: &Path) -> PathBuf {
+        let path = folder.join("test.lib");
+        std::fs::write(&path, write(&library())).unwrap();
+        path
+    }
+
+    #[test]
+    fn numbers_have_six_significant_digits() {
+        assert_eq!(number(0.0), "0");
+        assert_eq!(number(-0.0), "0");
+        assert_eq!(number(1.0), "1");
+        assert_eq!(number(14400.0), "14400");
+        assert_eq!(number(0.0829273), "0.0829273");
+        assert_eq!(number(1.23456789), "1.23457");
+        assert_eq!(number(-0.083333333), "-0.0833333");
+        assert_eq!(number(9.9999999), "10");
+        assert_eq!(number(123456789.0), "1.23457e8");
+        assert_eq!(number(0.0000012345678), "1.23457e-6");
+        assert_eq!(number(0.0001), "0.0001");
+        assert_eq!(number(0.00009), "9e-5");
+        assert_eq!(number(999999.7), "1e6");
+        assert_eq!(number(f64::NAN), "NaN");
+    }
+
+    #[test]
+    fn same_input_gives_same_bytes() {
+        assert_eq!(write(&library()), write(&library()));
+    }
+
+    #[test]
+    fn opensta_reads_it_and_interpolates_as_we_do() {
+        let folder = folder("liberty-sta");
+        let lib = write_files(&folder);
+        std::fs::write(
+            folder.join("top.v"),
+            "module top (a, en, p, y);\n  input a, en;\n  inout p;\n  output y;\n  \
+             sg13g2_IOPadInOut30mA u (.c2p(a), .c2p_en(en), .pad(p), .p2c(y));\nendmodule\n",
+        )
+        .unwrap();
+
+        // One point between the grid points and one past both last ones.
+        let points = [(1.3, 6.5), (3.1, 12.0)];
+        let mut script = format!(
+            "read_liberty {}\nread_verilog {}\nlink_design top\nputs \"cell [get_full_name [get_lib_cells */*]]\"\n",
+            lib.display(),
+            folder.join("top.v").display()
+        );
+        for (transition, load) in points {
+            script.push_str(&format!(
+                "set_input_transition {transition} [get_ports a]\n\
+                 set_load {load} [get_ports p]\n\
+                 report_dcalc -from [get_pins u/c2p] -to [get_pins u/pad] -digits 6\n"
+            ));
+        }
+        script.push_str("report_dcalc -from [get_pins u/c2p_en] -to [get_pins u/pad]\n");
+        script.push_str("report_dcalc -from [get_pins u/pad] -to [get_pins u/p2c]\n");
+        std::fs::write(folder.join("dcalc.tcl"), script).unwrap();
+
+        let text = run(Command::new("sta").args(["-no_init", "-no_splash", "-exit"]).arg(folder.join("dcalc.tcl")));
+        assert!(!text.to_lowercase().contains("warning"), "OpenSTA warned:\n{text}");
+        assert!(!text.to_lowercase().contains("error"), "OpenSTA reported an error:\n{text}");
+        assert!(text.contains("cell wholepad_test/sg13g2_IOPadInOut30mA\n"), "{text}");
+        for arc in ["c2p_en ^ -> pad Z1", "c2p_en v -> pad 1Z", "pad ^ -> p2c ^"] {
+            assert!(text.contains(arc), "no {arc} in\n{text}");
+        }
+
+        // OpenSTA adds the pad's own rise or fall capacitance to the load on each edge.
+        let library = library();
+        let pad = &library.cells[0].pins[2];
+        let (rise, fall) = pad.capacitance.unwrap();
+        let timing = &pad.timings[0];
+        let figures: Vec<f64> = text
+            .split("Arc type: tristate")
+            .next()
+            .unwrap()
+            .lines()
+            .filter_map(|line| line.strip_prefix("Delay = ").or_else(|| line.strip_prefix("Slew = ")))
+            .map(|value| value.trim().parse().unwrap())
+            .collect();
+        let expected: Vec<f64> = points
+            .iter()
+            .flat_map(|&(x1, x2)| {
+                [
+                    timing.cell_rise.lookup(x1, x2 + rise),
+                    timing.rise_transition.lookup(x1, x2 + rise),
+                    timing.cell_fall.lookup(x1, x2 + fall),
+                    timing.fall_transition.lookup(x1, x2 + fall),
+                ]
+            })
+            .collect();
+        assert_eq!(figures.len(), expected.len(), "{text}");
+        for (figure, expected) in figures.iter().zip(expected) {
+            assert!((figure - expected).abs() < 1e-5, "OpenSTA {figure}, ours {expected}\n{text}");
+        }
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    #[test]
+    fn kit_reader_reads_it_back() {
+        let folder = folder("liberty-reader");
+        let lib = write_files(&folder);
+
+        let header = crate::kit::liberty::read_header(&lib).unwrap();
+        assert_eq!(format!("{header:?}"), format!("{:?}", library().header));
+
+        let tables = crate::kit::liberty::read_tables(&lib, &["sg13g2_IOPadInOut30mA"]).unwrap();
+        assert_eq!(tables.len(), 16);
+        for pin in &library().cells[0].pins {
+            for timing in &pin.timings {
+                for (kind, written) in timing.tables() {
+                    let read = tables
+                        .iter()
+                        .find(|table| {
+                            table.pin == pin.name
+                                && table.related_pin == timing.related_pin
+                                && table.timing_type == timing.timing_type
+                                && table.timing_sense == timing.timing_sense
+                                && table.kind == kind
+                        })
+                        .unwrap();
+                    assert_eq!((&read.table.index_1, &read.table.index_2), (&written.index_1, &written.index_2));
+                    for (read_row, written_row) in read.table.values.iter().zip(&written.values) {
+                        for (read_value, written_value) in read_row.iter().zip(written_row) {
+                            assert!(
+                                (read_value - written_value).abs() < 1e-12,
+                                "{kind}: {read_value} against {written_value}"
+                            );
+                        }
+                    }
+                }
+            }
+        }
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    #[test]
+    fn yosys_reads_it() {
+        let folder = folder("liberty-yosys");
+        let lib = write_files(&folder);
+        let text = run(Command::new("yosys").arg("-p").arg(format!("read_liberty -lib {}", lib.display())));
+        assert!(!text.to_lowercase().contains("warning"), "Yosys warned:\n{text}");
+        assert!(text.contains("Imported 1 cell types"), "{text}");
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+}

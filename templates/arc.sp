@@ -1,0 +1,32 @@
+* {{title}}
+* point_limit = {{limit}}
+.lib cornerMOSlv.lib {{mos}}
+.lib cornerMOShv.lib {{mos}}
+.lib cornerRES.lib {{res}}
+.lib cornerDIO.lib {{dio}}
+.include {{netlist}}
+
+* The io netlist names the rppd bulk sub!, a substrate node that a CDL netlist
+* takes as global. ngspice does not, so we declare it and tie it to iovss.
+.global sub!
+Vsubstrate sub! 0 0
+
+.temp {{temperature}}
+{{options}}
+
+Vvss vss 0 0
+Vvdd vdd 0 {{vdd}}
+Viovss iovss 0 0
+Viovdd iovdd 0 {{iovdd}}
+{{ties}}
+Vstimulus {{input}} 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+Cload {{output}} 0 {{load}}
+Xdut {{ports}} {{cell}}
+
+.save v({{input}}) v({{output}})
+.tran {{step}} {{stop}} 0 {{max_step}}
+.meas tran t_input when v({{input}})={{input_mid}} {{input_edge}}=1
+.meas tran t_output when v({{output}})={{output_mid}} {{output_edge}}=1
+.meas tran t_lower when v({{output}})={{output_lower}} {{output_edge}}=1
+.meas tran t_upper when v({{output}})={{output_upper}} {{output_edge}}=1
+.end

@@ -1,0 +1,30 @@
+* {{title}}
+* point_limit = {{limit}}
+.lib cornerMOSlv.lib {{mos}}
+.lib cornerMOShv.lib {{mos}}
+.lib cornerRES.lib {{res}}
+.lib cornerDIO.lib {{dio}}
+.include {{netlist}}
+
+* The io netlist names the rppd bulk sub!, a substrate node that a CDL netlist
+* takes as global. ngspice does not, so we declare it and tie it to iovss.
+.global sub!
+Vsubstrate sub! 0 0
+
+.temp {{temperature}}
+{{options}}
+
+Vvss vss 0 0
+Vvdd vdd 0 {{vdd}}
+Viovss iovss 0 0
+Viovdd iovdd 0 {{iovdd}}
+{{ties}}
+Vpin {{pin}} 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+Xdut {{ports}} {{cell}}
+
+.save v({{pin}}) i(Vpin)
+.tran {{step}} {{stop}} 0 {{max_step}}
+.meas tran charge integ i(Vpin) from={{t_start}} to={{t_settled}}
+.meas tran current_start find i(Vpin) at={{t_start}}
+.meas tran current_end find i(Vpin) at={{t_settled}}
+.end

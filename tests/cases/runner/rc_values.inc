@@ -1,0 +1,2 @@
+* resistor of the runner test deck
+.param rvalue=1k

@@ -1,0 +1,93 @@
+use std::path::{Path, PathBuf};
+
+use toml::Value;
+use wholepad::char::{cells, recipe};
+use wholepad::kit::{Kit, Process};
+
+fn configuration() -> Value {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/wholepad.toml");
+    Value::Table(toml::from_str(&std::fs::read_to_string(path).unwrap()).unwrap())
+}
+
+#[test]
+fn corners_are_the_kits() {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
+    let kit = Kit::open(&root, "ihp-sg13g2").unwrap();
+    let configuration = configuration();
+    let corners = configuration["corner"].as_array().unwrap();
+    assert_eq!(corners.len(), kit.corners.len());
+
+    for corner in &kit.corners {
+        let entry = corners
+            .iter()
+            .find(|entry| entry["name"].as_str() == Some(corner.name.as_str()))
+            .unwrap_or_else(|| panic!("{} is not in signoff/wholepad.toml", corner.name));
+        let number = |value: &Value| value.as_float().or(value.as_integer().map(|value| value as f64)).unwrap();
+        assert_eq!(entry["process"].as_str(), Some(corner.process.signoff()), "{}", corner.name);
+        assert_eq!(number(&entry["vdd"]), corner.vdd, "{}", corner.name);
+        assert_eq!(number(&entry["temp"]), corner.temperature, "{}", corner.name);
+        assert_eq!(number(&entry["params"]["vddio"]), corner.iovdd, "{}", corner.name);
+        let res = match corner.process {
+            Process::Typ => None,
+            Process::Slow => Some("wcs"),
+            Process::Fast => Some("bcs"),
+        };
+        assert_eq!(entry.get("res").and_then(Value::as_str), res, "{}", corner.name);
+
+        let built = recipe::corners().contains(&corner.name.as_str());
+        let lib = entry.get("lib").and_then(Value::as_array);
+        match (built, lib) {
+            (true, Some(lib)) => {
+                let expected = format!("build/lib/wholepad_sg13g2_io_{}.lib", corner.name);
+                assert_eq!(lib.iter().map(|path| path.as_str().unwrap()).collect::<Vec<_>>(), [expected]);
+            }
+            (false, None) => {}
+            (true, None) => panic!("{} is built but gives signoff no lib", corner.name),
+            (false, Some(_)) => panic!("{} is not built but gives signoff a lib", corner.name),
+        }
+    }
+}
+
+#[test]
+fn signoff_runs_the_recipe_options() {
+    assert_eq!(configuration()["spice"]["options"].as_str(), Some(recipe::RECIPE.options));
+}
+
+#[test]
+fn the_library_lists_all_six_cells() {
+    let configuration = configuration();
+    let listed: Vec<&str> =
+        configuration["library"]["cells"].as_array().unwrap().iter().map(|cell| cell.as_str().unwrap()).collect();
+    assert_eq!(listed, cells::LIBRARY);
+}
+
+#[test]
+fn every_fault_patch_says_what_it_is() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    for fault in configuration()["fault"].as_array().unwrap() {
+        let Some(patch) = fault.get("patch").and_then(Value::as_str) else { continue };
+        let text = std::fs::read_to_string(root.join(patch)).unwrap();
+        assert!(text.starts_with("Deliberate test bug"), "{patch}");
+    }
+}
+
+#[test]
+fn the_recipe_is_the_one_the_study_chose() {
+    let report = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("reports/deck-recipe.md")).unwrap();
+    let outcome = report.split("## Outcome").nth(1).expect("the report has an outcome");
+    let label = outcome
+        .split("the tighter on a tie, is ")
+        .nth(1)
+        .and_then(|rest| rest.split('.').next())
+        .expect("the outcome names a candidate");
+    let candidate = recipe::CANDIDATES.iter().find(|candidate| candidate.label == label).unwrap();
+    assert_eq!(candidate.recipe, recipe::RECIPE);
+
+    let row = outcome
+        .lines()
+        .find(|line| line.starts_with(&format!("| {label} |")))
+        .expect("the outcome lists what the candidate is adopted for");
+    let listed: Vec<String> = row.split('|').nth(2).unwrap().split(',').map(|pair| pair.trim().to_string()).collect();
+    let adopted: Vec<String> = recipe::ADOPTED.iter().map(|(corner, cell)| format!("{cell} at {corner}")).collect();
+    assert_eq!(listed, adopted);
+}

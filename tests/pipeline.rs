@@ -1,0 +1,101 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use wholepad::char::cells::{self, CellSpec};
+use wholepad::char::grid::{self, Grid};
+use wholepad::char::library::Plan;
+use wholepad::char::netlists;
+use wholepad::char::recipe;
+use wholepad::check::kit_compare;
+use wholepad::kit::Kit;
+use wholepad::spice::cache::Environment;
+use wholepad::spice::runner::Runner;
+
+// The adopted recipe at an adopted corner, on 2x2 grids so that every stage from the
+// decks to the Liberty file runs in seconds.
+const CORNER: &str = "fast_1p65V_3p6V_m40C";
+
+fn kit() -> Kit {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
+    Kit::open(&root, "ihp-sg13g2").unwrap()
+}
+
+/// A project root holding 2x2 grids at the corners of each kit grid.
+fn trial_root(name: &str) -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    if root.exists() {
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+    let project = Path::new(env!("CARGO_MANIFEST_DIR"));
+    for cell in cells::BUILT.iter() {
+        for arc in cell.arcs {
+            let full = grid::read(project, cell, arc).unwrap();
+            let small = Grid {
+                index_1: vec![full.index_1[0], *full.index_1.last().unwrap()],
+                index_2: vec![full.index_2[0], *full.index_2.last().unwrap()],
+            };
+            let path = grid::path(&root, cell, arc);
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(path, small.text("corners of the kit grid")).unwrap();
+        }
+    }
+    root
+}
+
+#[test]
+fn decks_to_liberty_that_opensta_reads() {
+    let kit = kit();
+    let root = trial_root("pipeline");
+    let build = root.join("build");
+    std::fs::create_dir_all(&build).unwrap();
+    let child = PathBuf::from(env!("CARGO_BIN_EXE_wholepad"));
+    let version = Command::new(&child).arg("ngspice-version").output().unwrap();
+    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &String::from_utf8_lossy(&version.stdout))
+        .unwrap();
+    let runner = Runner { build: build.clone(), env, pdk_root: kit.pdk_root.clone(), child, jobs: 2 };
+
+    let cells: Vec<&'static CellSpec> =
+        recipe::cells_at(CORNER).iter().map(|name| cells::built(name).unwrap()).collect();
+    assert!(!cells.is_empty(), "{CORNER} is not an adopted corner");
+    let mut netlists = BTreeMap::new();
+    for cell in &cells {
+        netlists.insert(cell.name.to_string(), netlists::prepare(&kit, &build, cell.name).unwrap());
+    }
+    let plan =
+        Plan { kit: &kit, runner: &runner, root: &root, build: &build, netlists: &netlists, recipe: recipe::RECIPE };
+    let corner = kit.corner(CORNER).unwrap();
+    let built = plan.corner(corner, &cells).unwrap();
+    assert!(built.failures.is_empty(), "{:?}", built.failures);
+    let liberty = built.liberty.unwrap();
+
+    // OpenSTA reads it without a word
+    let script = root.join("read.tcl");
+    std::fs::write(&script, format!("read_liberty {}\nputs [llength [get_lib_cells */*]]\n", liberty.display()))
+        .unwrap();
+    let output = Command::new("sta").args(["-no_init", "-no_splash", "-exit"]).arg(&script).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{text}");
+    assert!(!text.to_lowercase().contains("warning") && !text.to_lowercase().contains("error"), "{text}");
+    assert!(text.lines().any(|line| line.trim() == cells.len().to_string()), "{text}");
+
+    // Read back, each figure is a number of the right sign and size
+    let names: Vec<&str> = cells.iter().map(|cell| cell.name).collect();
+    let ours = wholepad::kit::liberty::read_tables(&liberty, &names).unwrap();
+    assert_eq!(ours.len(), 4 * cells.len());
+    for table in &ours {
+        for row in &table.table.values {
+            for value in row {
+                assert!(value.is_finite() && value.abs() < 20.0, "{} {} {value}", table.cell, table.kind);
+                if table.kind.ends_with("transition") {
+                    assert!(*value > 0.0, "{} {} {value}", table.cell, table.kind);
+                }
+            }
+        }
+    }
+
+    // The comparison takes every kit grid point of the eight tables
+    let theirs = wholepad::kit::liberty::read_tables(&corner.liberty, &names).unwrap();
+    let comparison = kit_compare::compare(&[(CORNER.to_string(), ours)], &[(CORNER.to_string(), theirs)]).unwrap();
+    assert_eq!(comparison.corners[0].points.len(), 4 * 42 * cells.len());
+}

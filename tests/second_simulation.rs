@@ -1,0 +1,111 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use wholepad::char::cells;
+use wholepad::char::decks::{ArcPoint, Edge, Options, PinCharge, Recipe, arc_figures};
+use wholepad::char::netlists;
+use wholepad::kit::Kit;
+use wholepad::spice::cache::Environment;
+use wholepad::spice::measure;
+use wholepad::spice::runner::Runner;
+
+// Both sides run with the same options, chosen because they finish at this corner;
+// the comparison is between two ways of measuring, not between recipes.
+const RECIPE: Recipe = Recipe { options: "gmin=3e-7 vntol=1e-3", max_step: 1e-12 };
+const CORNER: &str = "typ_1p2V_3p3V_25C";
+
+fn kit() -> Kit {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
+    Kit::open(&root, "ihp-sg13g2").unwrap()
+}
+
+fn runner(kit: &Kit, name: &str) -> Runner {
+    let child = PathBuf::from(env!("CARGO_BIN_EXE_wholepad"));
+    let version = Command::new(&child).arg("ngspice-version").output().unwrap();
+    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &String::from_utf8_lossy(&version.stdout))
+        .unwrap();
+    let build = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    if build.exists() {
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+    std::fs::create_dir_all(&build).unwrap();
+    Runner { build, env, pdk_root: kit.pdk_root.clone(), child, jobs: 1 }
+}
+
+/// Runs a deck of tests/cases/second by hand with `ngspice -b` and takes its figures.
+fn by_hand(kit: &Kit, deck: &str, folder: &Path, expect: &[&str]) -> BTreeMap<String, f64> {
+    std::fs::create_dir_all(folder).unwrap();
+    let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/second").join(deck);
+    std::fs::copy(&source, folder.join(deck)).unwrap();
+    std::fs::copy(&kit.spiceinit, folder.join(".spiceinit")).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(folder)
+        .env("PDK_ROOT", &kit.pdk_root)
+        .env("PDK", "ihp-sg13g2")
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{text}");
+    let expect: Vec<String> = expect.iter().map(|name| name.to_string()).collect();
+    measure::parse(&text, &expect).unwrap()
+}
+
+fn close(ours: f64, second: f64, tolerance_pct: f64) -> bool {
+    (ours - second).abs() <= tolerance_pct / 100.0 * second.abs()
+}
+
+#[test]
+fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
+    let kit = kit();
+    let corner = kit.corner(CORNER).unwrap();
+    let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
+    let runner = runner(&kit, "second-delay");
+    let netlist = netlists::prepare(&kit, &runner.build, cell.name).unwrap();
+
+    let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Fall, slew: 0.02, load: 1.0 };
+    let options = Options { recipe: RECIPE, autostop: true };
+    let deck = point.deck("second", &netlist.ports, &netlist.path, &options, 2e-7).unwrap();
+    let ours = arc_figures(&runner.run(&deck).unwrap(), Edge::Fall, corner).unwrap();
+
+    let second = by_hand(&kit, "out4ma_fall.sp", &runner.build.join("by-hand"), &["fall_delay", "fall_transition"]);
+    let (delay, transition) = (second["fall_delay"] * 1e9, second["fall_transition"] * 1e9);
+    assert!(close(ours.delay, delay, 1.0), "ours {} ns, by hand {delay} ns", ours.delay);
+    assert!(close(ours.transition, transition, 1.0), "ours {} ns, by hand {transition} ns", ours.transition);
+
+    // The rise at the same point must differ by more than the tolerance, or a swapped
+    // edge would pass unseen.
+    let rise = ArcPoint { edge: Edge::Rise, ..point };
+    let deck = rise.deck("second", &netlist.ports, &netlist.path, &options, 2e-7).unwrap();
+    let rising = arc_figures(&runner.run(&deck).unwrap(), Edge::Rise, corner).unwrap();
+    assert!(!close(rising.delay, delay, 1.0), "rise {} ns against fall {delay} ns", rising.delay);
+}
+
+#[test]
+fn c2p_capacitance_agrees_with_a_sense_resistor() {
+    let kit = kit();
+    let corner = kit.corner(CORNER).unwrap();
+    let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
+    let runner = runner(&kit, "second-charge");
+    let netlist = netlists::prepare(&kit, &runner.build, cell.name).unwrap();
+    let options = Options { recipe: RECIPE, autostop: false };
+
+    let mut ours = BTreeMap::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let charge = PinCharge { corner, cell, pin: "c2p", edge, slew: 0.02, load: 10.0 };
+        let deck = charge.deck("second", &netlist.ports, &netlist.path, &options).unwrap();
+        ours.insert(edge, charge.capacitance(&runner.run(&deck).unwrap()).unwrap());
+    }
+
+    // Charge is the integral of the drop across 100 Ohm; swing is vdd.
+    let second = by_hand(&kit, "out4ma_c2p_charge.sp", &runner.build.join("by-hand"), &["rise_drop", "fall_drop"]);
+    let rise = second["rise_drop"] / 100.0 / corner.vdd * 1e12;
+    let fall = -second["fall_drop"] / 100.0 / corner.vdd * 1e12;
+    assert!(close(ours[&Edge::Rise], rise, 3.0), "ours {} pF, sense resistor {rise} pF", ours[&Edge::Rise]);
+    assert!(close(ours[&Edge::Fall], fall, 3.0), "ours {} pF, sense resistor {fall} pF", ours[&Edge::Fall]);
+
+    // A value in fF under a pF unit, or one of the edges alone, is far outside this.
+    assert!(ours[&Edge::Rise] > 0.01 && ours[&Edge::Rise] < 0.1, "{} pF", ours[&Edge::Rise]);
+}
