@@ -101,39 +101,43 @@ fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> 
     Ok(netlists)
 }
 
+/// Runs `work` with a plan over every built cell, the adopted recipe and this folder.
+fn with_plan<T>(kit: &Kit, jobs: usize, work: impl FnOnce(&Plan) -> Result<T>) -> Result<T> {
+    let runner = runner(kit, jobs)?;
+    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
+    let netlists = prepare(kit, &cells)?;
+    let root = PathBuf::from(".");
+    let plan =
+        Plan { kit, runner: &runner, root: &root, build: &runner.build, netlists: &netlists, recipe: recipe::RECIPE };
+    work(&plan)
+}
+
+fn built_cells(corner: &str) -> Result<Vec<&'static CellSpec>> {
+    recipe::cells_at(corner)
+        .iter()
+        .map(|cell| cells::built(cell).with_context(|| format!("{cell} is not a built cell")))
+        .collect()
+}
+
 fn build(common: Common) -> Result<()> {
     let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
-    let runner = runner(&kit, common.jobs)?;
-    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
-    let netlists = prepare(&kit, &cells)?;
-    let root = PathBuf::from(".");
-    let plan = Plan {
-        kit: &kit,
-        runner: &runner,
-        root: &root,
-        build: &runner.build,
-        netlists: &netlists,
-        recipe: recipe::RECIPE,
-    };
-
     let mut failures = Vec::new();
-    for name in recipe::corners() {
-        let corner = kit.corner(name)?;
-        let cells = recipe::cells_at(name)
-            .iter()
-            .map(|cell| cells::built(cell).with_context(|| format!("{cell} is not a built cell")))
-            .collect::<Result<Vec<_>>>()?;
-        let built = plan.corner(corner, &cells)?;
-        println!(
-            "{}: {} of {} cells written, {} runs, {:.0} s of ngspice CPU",
-            built.corner,
-            built.cells.len(),
-            cells.len(),
-            built.runs,
-            built.cpu_s
-        );
-        failures.extend(built.failures);
-    }
+    with_plan(&kit, common.jobs, |plan| {
+        for name in recipe::corners() {
+            let cells = built_cells(name)?;
+            let built = plan.corner(kit.corner(name)?, &cells)?;
+            println!(
+                "{}: {} of {} cells written, {} runs, {:.0} s of ngspice CPU",
+                built.corner,
+                built.cells.len(),
+                cells.len(),
+                built.runs,
+                built.cpu_s
+            );
+            failures.extend(built.failures);
+        }
+        Ok(())
+    })?;
     if !failures.is_empty() {
         for failure in &failures {
             eprintln!("{failure}");
@@ -166,27 +170,12 @@ fn check(common: Common) -> Result<()> {
     let comparison = kit_compare::run(&ours, &theirs, Path::new("reports"), 25.0);
 
     // Between-point recheck
-    let runner = runner(&kit, common.jobs)?;
-    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
-    let netlists = prepare(&kit, &cells)?;
-    let root = PathBuf::from(".");
-    let plan = Plan {
-        kit: &kit,
-        runner: &runner,
-        root: &root,
-        build: &runner.build,
-        netlists: &netlists,
-        recipe: recipe::RECIPE,
-    };
     let mut built = Vec::new();
     for name in &corners {
-        let cells = recipe::cells_at(name)
-            .iter()
-            .map(|cell| cells::built(cell).context("unknown cell"))
-            .collect::<Result<Vec<_>>>()?;
-        built.push((kit.corner(name)?, cells));
+        built.push((kit.corner(name)?, built_cells(name)?));
     }
-    let recheck = between::run(&plan, &built, Path::new("reports/between-recheck.md"));
+    let recheck =
+        with_plan(&kit, common.jobs, |plan| between::run(plan, &built, Path::new("reports/between-recheck.md")));
 
     match (comparison, recheck) {
         (Ok(()), Ok(())) => Ok(()),
@@ -249,16 +238,6 @@ fn grids(common: Common, from_kit: bool) -> Result<()> {
         }
         return Ok(());
     }
-    let runner = runner(&kit, common.jobs)?;
-    let netlists = prepare(&kit, &cells)?;
-    let plan = Plan {
-        kit: &kit,
-        runner: &runner,
-        root: &root,
-        build: &runner.build,
-        netlists: &netlists,
-        recipe: recipe::RECIPE,
-    };
     let mut settle = Vec::new();
     for cell in &cells {
         let corners = recipe::ADOPTED
@@ -273,7 +252,7 @@ fn grids(common: Common, from_kit: bool) -> Result<()> {
     if settle.is_empty() {
         bail!("the recipe study adopted no cell, so there is no grid to settle");
     }
-    wholepad::char::settle::all(&plan, &settle, Path::new("reports/grids.md"))
+    with_plan(&kit, common.jobs, |plan| wholepad::char::settle::all(plan, &settle, Path::new("reports/grids.md")))
 }
 
 fn main() -> Result<()> {

@@ -8,25 +8,16 @@ use wholepad::char::library::Plan;
 use wholepad::char::netlists;
 use wholepad::char::recipe;
 use wholepad::check::kit_compare;
-use wholepad::kit::Kit;
-use wholepad::spice::cache::Environment;
-use wholepad::spice::runner::Runner;
 
 // The adopted recipe at an adopted corner, on 2x2 grids so that every stage from the
 // decks to the Liberty file runs in seconds.
 const CORNER: &str = "fast_1p65V_3p6V_m40C";
 
-fn kit() -> Kit {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
-    Kit::open(&root, "ihp-sg13g2").unwrap()
-}
+mod common;
 
 /// A project root holding 2x2 grids at the corners of each kit grid.
 fn trial_root(name: &str) -> PathBuf {
-    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    if root.exists() {
-        std::fs::remove_dir_all(&root).unwrap();
-    }
+    let root = common::folder(name);
     let project = Path::new(env!("CARGO_MANIFEST_DIR"));
     for cell in cells::BUILT.iter() {
         for arc in cell.arcs {
@@ -45,15 +36,11 @@ fn trial_root(name: &str) -> PathBuf {
 
 #[test]
 fn decks_to_liberty_that_opensta_reads() {
-    let kit = kit();
+    let kit = common::kit();
     let root = trial_root("pipeline");
     let build = root.join("build");
     std::fs::create_dir_all(&build).unwrap();
-    let child = PathBuf::from(env!("CARGO_BIN_EXE_wholepad"));
-    let version = Command::new(&child).arg("ngspice-version").output().unwrap();
-    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &String::from_utf8_lossy(&version.stdout))
-        .unwrap();
-    let runner = Runner { build: build.clone(), env, pdk_root: kit.pdk_root.clone(), child, jobs: 2 };
+    let runner = common::runner(&kit, build.clone(), 2);
 
     let cells: Vec<&'static CellSpec> =
         recipe::cells_at(CORNER).iter().map(|name| cells::built(name).unwrap()).collect();

@@ -1,27 +1,11 @@
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 
-use wholepad::kit::Kit;
-use wholepad::spice::cache::Environment;
 use wholepad::spice::runner::{Deck, Runner};
 
-fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"))
-}
+mod common;
 
-/// A runner whose build folder is a fresh folder under the target directory.
 fn runner(name: &str) -> Runner {
-    let kit = Kit::open(&pdk_root(), "ihp-sg13g2").unwrap();
-    let child = PathBuf::from(env!("CARGO_BIN_EXE_wholepad"));
-    let version = Command::new(&child).arg("ngspice-version").output().unwrap();
-    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &String::from_utf8_lossy(&version.stdout))
-        .unwrap();
-    let build = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    if build.exists() {
-        std::fs::remove_dir_all(&build).unwrap();
-    }
-    std::fs::create_dir_all(&build).unwrap();
-    Runner { build, env, pdk_root: kit.pdk_root.clone(), child, jobs: 1 }
+    common::runner(&common::kit(), common::folder(name), 1)
 }
 
 /// The RC deck of tests/cases/runner, with its include copied into `folder`.

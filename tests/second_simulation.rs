@@ -1,12 +1,11 @@
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use wholepad::char::cells;
 use wholepad::char::decks::{ArcPoint, Edge, Options, PinCharge, Recipe, arc_figures};
 use wholepad::char::netlists;
 use wholepad::kit::Kit;
-use wholepad::spice::cache::Environment;
 use wholepad::spice::measure;
 use wholepad::spice::runner::Runner;
 
@@ -15,22 +14,12 @@ use wholepad::spice::runner::Runner;
 const RECIPE: Recipe = Recipe { options: "gmin=3e-7 vntol=1e-3", max_step: 1e-12 };
 const CORNER: &str = "typ_1p2V_3p3V_25C";
 
-fn kit() -> Kit {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
-    Kit::open(&root, "ihp-sg13g2").unwrap()
-}
+mod common;
+
+use common::kit;
 
 fn runner(kit: &Kit, name: &str) -> Runner {
-    let child = PathBuf::from(env!("CARGO_BIN_EXE_wholepad"));
-    let version = Command::new(&child).arg("ngspice-version").output().unwrap();
-    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &String::from_utf8_lossy(&version.stdout))
-        .unwrap();
-    let build = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    if build.exists() {
-        std::fs::remove_dir_all(&build).unwrap();
-    }
-    std::fs::create_dir_all(&build).unwrap();
-    Runner { build, env, pdk_root: kit.pdk_root.clone(), child, jobs: 1 }
+    common::runner(kit, common::folder(name), 1)
 }
 
 /// Runs a deck of tests/cases/second by hand with `ngspice -b` and takes its figures.

@@ -1,0 +1,30 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use wholepad::kit::Kit;
+use wholepad::spice::cache::Environment;
+use wholepad::spice::runner::Runner;
+
+pub fn kit() -> Kit {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
+    Kit::open(&root, "ihp-sg13g2").unwrap()
+}
+
+/// A fresh folder under the target directory.
+pub fn folder(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// A runner of the wholepad binary under test, building into `build`.
+pub fn runner(kit: &Kit, build: PathBuf, jobs: usize) -> Runner {
+    let child = PathBuf::from(env!("CARGO_BIN_EXE_wholepad"));
+    let version = Command::new(&child).arg("ngspice-version").output().unwrap();
+    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &String::from_utf8_lossy(&version.stdout))
+        .unwrap();
+    Runner { build, env, pdk_root: kit.pdk_root.clone(), child, jobs }
+}
