@@ -43,7 +43,7 @@ First review
    * - 6
      - pad is inout in the kit's LEF and Verilog.
      - serious
-     - pad is inout in our Liberty for both cells, with a function only where the cell drives it. A probe Liberty of both cells in this form passed signoff's liberty check (10 of 10 items) before the writer was written.
+     - pad is inout in our Liberty for both cells, with a function only where the cell drives it. A hand-written probe Liberty of both cells in this form passed ``signoff run --only liberty,logic`` at typ_1p2V_3p3V_25C (liberty 10 of 10 items) before the writer was written.
      - signoff's liberty check on sg13g2_IOPadIn at both fast corners
    * - 7
      - The NMOS-length fault rebuilt every deck.
