@@ -1,6 +1,5 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
@@ -11,7 +10,6 @@ use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
 use wholepad::check::{between, kit_compare};
 use wholepad::kit::Kit;
-use wholepad::spice::cache::Environment;
 use wholepad::spice::runner::Runner;
 
 #[derive(Parser)]
@@ -72,25 +70,8 @@ fn default_jobs() -> usize {
     std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
 }
 
-fn ngspice_version(child: &Path) -> Result<String> {
-    let output = Command::new(child).arg("ngspice-version").output()?;
-    if !output.status.success() {
-        bail!("libngspice did not report its version");
-    }
-    let text = String::from_utf8_lossy(&output.stdout).to_string();
-    if !text.contains("ngspice-") {
-        bail!("unreadable libngspice version: {text:?}");
-    }
-    Ok(text)
-}
-
 fn runner(kit: &Kit, jobs: usize) -> Result<Runner> {
-    let child = std::env::current_exe()?;
-    let version = ngspice_version(&child)?;
-    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &version)?;
-    let build = PathBuf::from("build");
-    std::fs::create_dir_all(&build)?;
-    Ok(Runner { build: std::fs::canonicalize(&build)?, env, pdk_root: kit.pdk_root.clone(), child, jobs })
+    Runner::for_kit(kit, Path::new("build"), std::env::current_exe()?, jobs)
 }
 
 fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> {

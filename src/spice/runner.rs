@@ -10,6 +10,7 @@ use indicatif::{ProgressBar, ProgressStyle};
 use super::cache::Environment;
 use super::child::HALTED;
 use super::measure;
+use crate::kit::{KIT, Kit};
 
 /// A rendered deck, the folder name it runs in and the figures it must print.
 #[derive(Clone, Debug)]
@@ -40,6 +41,24 @@ pub struct Runner {
 const FATAL: [&str; 5] = ["error", "timestep too small", "aborted", "simulation interrupted", "fatal"];
 
 impl Runner {
+    /// A runner of the kit's decks that starts `child` for each run and builds into `build`.
+    pub fn for_kit(kit: &Kit, build: &Path, child: PathBuf, jobs: usize) -> Result<Runner> {
+        let output = Command::new(&child)
+            .arg("ngspice-version")
+            .output()
+            .with_context(|| format!("cannot start {}", child.display()))?;
+        if !output.status.success() {
+            bail!("libngspice did not report its version");
+        }
+        let version = String::from_utf8_lossy(&output.stdout).to_string();
+        if !version.contains("ngspice-") {
+            bail!("unreadable libngspice version: {version:?}");
+        }
+        let env = Environment::read(&kit.spiceinit, &kit.pdk_root, KIT, &version)?;
+        std::fs::create_dir_all(build)?;
+        Ok(Runner { build: std::fs::canonicalize(build)?, env, pdk_root: kit.pdk_root.clone(), child, jobs })
+    }
+
     pub fn folder(&self, deck: &Deck) -> PathBuf {
         self.build.join("runs").join(&deck.name)
     }

@@ -1,8 +1,6 @@
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use wholepad::kit::Kit;
-use wholepad::spice::cache::Environment;
 use wholepad::spice::runner::Runner;
 
 pub fn kit() -> Kit {
@@ -22,9 +20,5 @@ pub fn folder(name: &str) -> PathBuf {
 
 /// A runner of the wholepad binary under test, building into `build`.
 pub fn runner(kit: &Kit, build: PathBuf, jobs: usize) -> Runner {
-    let child = PathBuf::from(env!("CARGO_BIN_EXE_wholepad"));
-    let version = Command::new(&child).arg("ngspice-version").output().unwrap();
-    let env = Environment::read(&kit.spiceinit, &kit.pdk_root, "ihp-sg13g2", &String::from_utf8_lossy(&version.stdout))
-        .unwrap();
-    Runner { build, env, pdk_root: kit.pdk_root.clone(), child, jobs }
+    Runner::for_kit(kit, &build, PathBuf::from(env!("CARGO_BIN_EXE_wholepad")), jobs).unwrap()
 }
