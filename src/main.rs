@@ -82,30 +82,32 @@ fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> 
     Ok(netlists)
 }
 
-/// Runs `work` with a plan over every built cell, the adopted recipe and this folder.
+/// Runs `work` with a plan over every built cell, the adopted recipes and this folder.
 fn with_plan<T>(kit: &Kit, jobs: usize, work: impl FnOnce(&Plan) -> Result<T>) -> Result<T> {
     let runner = runner(kit, jobs)?;
-    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
-    let netlists = prepare(kit, &cells)?;
+    let netlists = prepare(kit, &built_cells())?;
     let root = PathBuf::from(".");
-    let plan =
-        Plan { kit, runner: &runner, root: &root, build: &runner.build, netlists: &netlists, recipe: recipe::RECIPE };
+    let plan = Plan {
+        kit,
+        runner: &runner,
+        root: &root,
+        build: &runner.build,
+        netlists: &netlists,
+        recipes: &recipe::ADOPTED,
+    };
     work(&plan)
 }
 
-fn built_cells(corner: &str) -> Result<Vec<&'static CellSpec>> {
-    recipe::cells_at(corner)
-        .iter()
-        .map(|cell| cells::built(cell).with_context(|| format!("{cell} is not a built cell")))
-        .collect()
+fn built_cells() -> Vec<&'static CellSpec> {
+    cells::BUILT.iter().collect()
 }
 
 fn build(common: Common) -> Result<()> {
     let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
     let mut failures = Vec::new();
     with_plan(&kit, common.jobs, |plan| {
+        let cells = built_cells();
         for name in recipe::corners() {
-            let cells = built_cells(name)?;
             let built = plan.corner(kit.corner(name)?, &cells)?;
             println!(
                 "{}: {} of {} cells written, {} runs, {:.0} s of ngspice CPU",
@@ -144,7 +146,7 @@ fn check(common: Common) -> Result<()> {
         if !path.is_file() {
             bail!("{} is missing; run the build first", path.display());
         }
-        let names = recipe::cells_at(name);
+        let names: Vec<&str> = built_cells().iter().map(|cell| cell.name).collect();
         ours.push((name.to_string(), wholepad::kit::liberty::read_tables(&path, &names)?));
         theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
     }
@@ -153,7 +155,7 @@ fn check(common: Common) -> Result<()> {
     // Between-point recheck
     let mut built = Vec::new();
     for name in &corners {
-        built.push((kit.corner(name)?, built_cells(name)?));
+        built.push((kit.corner(name)?, built_cells()));
     }
     let recheck =
         with_plan(&kit, common.jobs, |plan| between::run(plan, &built, Path::new("reports/between-recheck.md")));
@@ -177,7 +179,7 @@ fn study(common: Common, report_only: bool) -> Result<()> {
         return recipe::report_again(&kit, outcomes, report);
     }
     let runner = runner(&kit, common.jobs)?;
-    let cells: Vec<&CellSpec> = cells::BUILT.iter().collect();
+    let cells = built_cells();
     let netlists = prepare(&kit, &cells)?;
     for cell in &cells {
         for arc in cell.arcs {
@@ -190,7 +192,7 @@ fn study(common: Common, report_only: bool) -> Result<()> {
 fn grids(common: Common, from_kit: bool) -> Result<()> {
     let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
     let root = PathBuf::from(".");
-    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
+    let cells = built_cells();
     if from_kit {
         for cell in &cells {
             for arc in cell.arcs {
@@ -219,20 +221,11 @@ fn grids(common: Common, from_kit: bool) -> Result<()> {
         }
         return Ok(());
     }
-    let mut settle = Vec::new();
-    for cell in &cells {
-        let corners = recipe::ADOPTED
-            .iter()
-            .filter(|(_, name)| *name == cell.name)
-            .map(|(corner, _)| kit.corner(corner))
-            .collect::<Result<Vec<_>>>()?;
-        if !corners.is_empty() {
-            settle.push((*cell, corners));
-        }
+    let corners = recipe::corners().into_iter().map(|name| kit.corner(name)).collect::<Result<Vec<_>>>()?;
+    if corners.is_empty() {
+        bail!("the recipe study adopted no corner, so there is no grid to settle");
     }
-    if settle.is_empty() {
-        bail!("the recipe study adopted no cell, so there is no grid to settle");
-    }
+    let settle: Vec<_> = cells.iter().map(|cell| (*cell, corners.clone())).collect();
     with_plan(&kit, common.jobs, |plan| wholepad::char::settle::all(plan, &settle, Path::new("reports/grids.md")))
 }
 

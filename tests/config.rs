@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 
 use toml::Value;
+use wholepad::char::decks::Recipe;
 use wholepad::char::{cells, recipe};
 use wholepad::kit::{Kit, Process};
 
@@ -49,11 +50,6 @@ fn corners_are_the_kits() {
 }
 
 #[test]
-fn signoff_runs_the_recipe_options() {
-    assert_eq!(configuration()["spice"]["options"].as_str(), Some(recipe::RECIPE.options));
-}
-
-#[test]
 fn the_library_lists_all_six_cells() {
     let configuration = configuration();
     let listed: Vec<&str> =
@@ -72,22 +68,23 @@ fn every_fault_patch_says_what_it_is() {
 }
 
 #[test]
-fn the_recipe_is_the_one_the_study_chose() {
+fn the_recipes_are_the_ones_the_study_chose() {
     let report = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("reports/deck-recipe.md")).unwrap();
     let outcome = report.split("## Outcome").nth(1).expect("the report has an outcome");
-    let label = outcome
-        .split("the tighter on a tie, is ")
-        .nth(1)
-        .and_then(|rest| rest.split('.').next())
-        .expect("the outcome names a candidate");
-    let candidate = recipe::CANDIDATES.iter().find(|candidate| candidate.label == label).unwrap();
-    assert_eq!(candidate.recipe, recipe::RECIPE);
-
-    let row = outcome
-        .lines()
-        .find(|line| line.starts_with(&format!("| {label} |")))
-        .expect("the outcome lists what the candidate is adopted for");
-    let listed: Vec<String> = row.split('|').nth(2).unwrap().split(',').map(|pair| pair.trim().to_string()).collect();
-    let adopted: Vec<String> = recipe::ADOPTED.iter().map(|(corner, cell)| format!("{cell} at {corner}")).collect();
-    assert_eq!(listed, adopted);
+    let mut chosen = Vec::new();
+    for row in outcome.lines().filter(|line| line.starts_with("| ") && !line.starts_with("| corner ")) {
+        let cells: Vec<&str> = row.split('|').map(str::trim).collect();
+        let (corner, label) = (cells[1], cells[2]);
+        if label == "none" {
+            continue;
+        }
+        let candidate = recipe::CANDIDATES
+            .iter()
+            .find(|candidate| recipe::label(candidate) == label)
+            .unwrap_or_else(|| panic!("{label} is not a candidate"));
+        chosen.push((corner.to_string(), *candidate));
+    }
+    let adopted: Vec<(String, Recipe)> =
+        recipe::ADOPTED.iter().map(|(corner, recipe)| (corner.to_string(), *recipe)).collect();
+    assert_eq!(adopted, chosen);
 }

@@ -9,8 +9,8 @@ use wholepad::char::netlists;
 use wholepad::char::recipe;
 use wholepad::check::kit_compare;
 
-// The adopted recipe at an adopted corner, on 2x2 grids so that every stage from the
-// decks to the Liberty file runs in seconds.
+// An adopted corner with its recipe, on 2x2 grids so that every stage from the decks to
+// the Liberty file runs in seconds.
 const CORNER: &str = "fast_1p65V_3p6V_m40C";
 
 mod common;
@@ -42,15 +42,14 @@ fn decks_to_liberty_that_opensta_reads() {
     std::fs::create_dir_all(&build).unwrap();
     let runner = common::runner(&kit, build.clone(), 2);
 
-    let cells: Vec<&'static CellSpec> =
-        recipe::cells_at(CORNER).iter().map(|name| cells::built(name).unwrap()).collect();
-    assert!(!cells.is_empty(), "{CORNER} is not an adopted corner");
+    assert!(recipe::adopted(CORNER).is_some(), "{CORNER} is not an adopted corner");
+    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
     let mut netlists = BTreeMap::new();
     for cell in &cells {
         netlists.insert(cell.name.to_string(), netlists::prepare(&kit, &build, cell.name).unwrap());
     }
     let plan =
-        Plan { kit: &kit, runner: &runner, root: &root, build: &build, netlists: &netlists, recipe: recipe::RECIPE };
+        Plan { kit: &kit, runner: &runner, root: &root, build: &build, netlists: &netlists, recipes: &recipe::ADOPTED };
     let corner = kit.corner(CORNER).unwrap();
     let built = plan.corner(corner, &cells).unwrap();
     assert!(built.failures.is_empty(), "{:?}", built.failures);

@@ -3,15 +3,16 @@ use std::path::Path;
 use std::process::Command;
 
 use wholepad::char::cells;
-use wholepad::char::decks::{ArcPoint, Edge, Options, PinCharge, Recipe, arc_figures};
+use wholepad::char::decks::{ArcPoint, Edge, PinCharge, Settings, arc_figures};
 use wholepad::char::netlists;
 use wholepad::kit::Kit;
 use wholepad::spice::measure;
 use wholepad::spice::runner::Runner;
 
-// Both sides run with the same options, chosen because they finish at this corner;
-// the comparison is between two ways of measuring, not between recipes.
-const RECIPE: Recipe = Recipe { options: "gmin=3e-7 vntol=1e-3", max_step: 1e-12 };
+// Both sides run with ngspice's default options and the 1 ps largest step that `.tran 1p`
+// gives the decks written apart, so the comparison is between two ways of measuring, not
+// between settings.
+const SETTINGS: Settings = Settings { options: "", max_step: 1e-12, autostop: false };
 const CORNER: &str = "typ_1p2V_3p3V_25C";
 
 mod common;
@@ -55,8 +56,8 @@ fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
     let netlist = netlists::prepare(&kit, &runner.build, cell.name).unwrap();
 
     let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Fall, slew: 0.02, load: 1.0 };
-    let options = Options { recipe: RECIPE, autostop: true };
-    let deck = point.deck("second", &netlist.ports, &netlist.path, &options, 2e-7).unwrap();
+    let settings = Settings { autostop: true, ..SETTINGS };
+    let deck = point.deck("second", &netlist.ports, &netlist.path, &settings, 2e-7).unwrap();
     let ours = arc_figures(&runner.run(&deck).unwrap(), Edge::Fall, corner).unwrap();
 
     let second = by_hand(&kit, "out4ma_fall.sp", &runner.build.join("by-hand"), &["fall_delay", "fall_transition"]);
@@ -67,7 +68,7 @@ fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
     // The rise at the same point must differ by more than the tolerance, or a swapped
     // edge would pass unseen.
     let rise = ArcPoint { edge: Edge::Rise, ..point };
-    let deck = rise.deck("second", &netlist.ports, &netlist.path, &options, 2e-7).unwrap();
+    let deck = rise.deck("second", &netlist.ports, &netlist.path, &settings, 2e-7).unwrap();
     let rising = arc_figures(&runner.run(&deck).unwrap(), Edge::Rise, corner).unwrap();
     assert!(!close(rising.delay, delay, 1.0), "rise {} ns against fall {delay} ns", rising.delay);
 }
@@ -79,12 +80,11 @@ fn c2p_capacitance_agrees_with_a_sense_resistor() {
     let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-charge");
     let netlist = netlists::prepare(&kit, &runner.build, cell.name).unwrap();
-    let options = Options { recipe: RECIPE, autostop: false };
 
     let mut ours = BTreeMap::new();
     for edge in [Edge::Rise, Edge::Fall] {
         let charge = PinCharge { corner, cell, pin: "c2p", edge, slew: 0.02, load: 10.0 };
-        let deck = charge.deck("second", &netlist.ports, &netlist.path, &options).unwrap();
+        let deck = charge.deck("second", &netlist.ports, &netlist.path, &SETTINGS).unwrap();
         ours.insert(edge, charge.capacitance(&runner.run(&deck).unwrap()).unwrap());
     }
 

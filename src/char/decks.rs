@@ -11,9 +11,19 @@ use crate::spice::runner::{Deck, Outcome};
 const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
 
-/// Accepted time points that a characterisation run may take. A pad edge with its
-/// settling tail takes about 3,000; a run that stalls on the antenna diodes runs away.
-pub const POINT_LIMIT: usize = 12000;
+/// Accepted time points a deck may take beyond twice its stop time over its largest
+/// step. The edges take most of them, where ngspice cuts the step well below the largest.
+pub const POINT_ALLOWANCE: usize = 10000;
+
+/// The limit of accepted time points that a deck states, so that a run that stalls still
+/// halts by count.
+pub fn point_limit(stop: f64, max_step: f64) -> usize {
+    2 * (stop / max_step).ceil() as usize + POINT_ALLOWANCE
+}
+
+/// A window deck may end no later than this, in seconds. Autostop ends it at its last
+/// crossing, which then sets the stop time of every deck of the arc.
+pub const WINDOW_STOP: f64 = 1e-6;
 
 /// Time at which every stimulus leaves its starting rail, in seconds.
 pub const T_START: f64 = 0.5e-9;
@@ -38,25 +48,47 @@ impl Edge {
     }
 }
 
-/// What a deck recipe sets: simulator options and the transient's largest time step.
+/// What a deck recipe sets at a corner: the transient's largest time step, in seconds,
+/// and whether an arc deck may end at autostop once its last crossing is measured.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Recipe {
-    pub options: &'static str,
-    /// Seconds.
     pub max_step: f64,
-}
-
-/// The simulator settings of a deck: the recipe's, and autostop for decks that may end
-/// at their last crossing.
-#[derive(Clone, Copy, Debug)]
-pub struct Options {
-    pub recipe: Recipe,
     pub autostop: bool,
 }
 
-impl Options {
+impl Recipe {
+    pub fn arcs(&self) -> Settings {
+        Settings { options: "", max_step: self.max_step, autostop: self.autostop }
+    }
+
+    /// The settings of a deck that runs on to its stop time.
+    pub fn settled(&self) -> Settings {
+        Settings { options: "", max_step: self.max_step, autostop: false }
+    }
+
+    /// The same recipe with arc decks run on to their stop time.
+    pub fn settled_twin(&self) -> Recipe {
+        Recipe { autostop: false, ..*self }
+    }
+
+    /// The settings of a window deck, which must end at autostop.
+    pub fn window(&self) -> Settings {
+        Settings { options: "", max_step: self.max_step, autostop: true }
+    }
+}
+
+/// The simulator settings of one deck. Our own decks set no option; only the deck that
+/// compares with signoff's settings copies signoff's.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Settings {
+    pub options: &'static str,
+    pub max_step: f64,
+    pub autostop: bool,
+}
+
+impl Settings {
     pub fn lines(&self) -> String {
-        let mut words: Vec<&str> = self.recipe.options.split_whitespace().collect();
+        let mut words: Vec<&str> = self.options.split_whitespace().collect();
         if self.autostop {
             words.push("autostop");
         }
@@ -99,10 +131,15 @@ fn common(
     ports: &[String],
     netlist: String,
     title: String,
+    settings: &Settings,
+    stop: f64,
 ) -> BTreeMap<&'static str, String> {
     let mut values = BTreeMap::new();
     values.insert("title", title);
-    values.insert("limit", POINT_LIMIT.to_string());
+    values.insert("limit", point_limit(stop, settings.max_step).to_string());
+    values.insert("options", settings.lines());
+    values.insert("max_step", format!("{:e}", settings.max_step));
+    values.insert("stop", format!("{stop:e}"));
     values.insert("mos", corner.sections.mos.clone());
     values.insert("res", corner.sections.res.clone());
     values.insert("dio", corner.sections.dio.clone());
@@ -152,7 +189,7 @@ impl ArcPoint<'_> {
     }
 
     /// The deck, stopping at `stop` seconds unless autostop ends it first.
-    pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, options: &Options, stop: f64) -> Result<Deck> {
+    pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, settings: &Settings, stop: f64) -> Result<Deck> {
         let corner = self.corner;
         let header = &corner.header;
         let input = self.cell.pin(self.arc.input);
@@ -185,8 +222,7 @@ impl ArcPoint<'_> {
             self.load
         );
         let name = self.name(prefix);
-        let mut values = common(corner, self.cell, ports, include_path(&name, netlist), title);
-        values.insert("options", options.lines());
+        let mut values = common(corner, self.cell, ports, include_path(&name, netlist), title, settings, stop);
         values.insert("ties", String::new());
         values.insert("input", self.arc.input.to_string());
         values.insert("output", self.arc.output.to_string());
@@ -196,8 +232,6 @@ impl ArcPoint<'_> {
         values.insert("t_end", format!("{:e}", T_START + self.ramp()));
         values.insert("load", format!("{}p", self.load));
         values.insert("step", "1p".to_string());
-        values.insert("stop", format!("{stop:e}"));
-        values.insert("max_step", format!("{:e}", options.recipe.max_step));
         values.insert("input_mid", format!("{}", input_high * input_pct / 100.0));
         values.insert("output_mid", format!("{}", output_high * output_pct / 100.0));
         values.insert("output_lower", format!("{}", output_high * lower_pct / 100.0));
@@ -275,7 +309,8 @@ impl PinCharge<'_> {
         (T_START, t_end, t_end + PINCAP_SETTLE)
     }
 
-    pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, options: &Options) -> Result<Deck> {
+    /// The deck, which always runs on to the end of its integral.
+    pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, settings: &Settings) -> Result<Deck> {
         let spec = self.cell.pin(self.pin);
         let (v_start, v_end) = levels(self.corner, spec.supply, self.edge);
         let (t_start, t_end, t_settled) = self.window();
@@ -288,10 +323,10 @@ impl PinCharge<'_> {
             self.slew
         );
         let name = self.name(prefix);
-        let mut values = common(self.corner, self.cell, ports, include_path(&name, netlist), title);
-        let options = Options { autostop: false, ..*options };
-        values.insert("options", options.lines());
-        values.insert("max_step", format!("{:e}", options.recipe.max_step));
+        let settings = Settings { autostop: false, ..*settings };
+        // ngspice cannot find a value at the very last time point, so we run a little past it.
+        let stop = t_settled + 0.1e-9;
+        let mut values = common(self.corner, self.cell, ports, include_path(&name, netlist), title, &settings, stop);
         let loads: Vec<String> = self
             .cell
             .arcs
@@ -307,8 +342,6 @@ impl PinCharge<'_> {
         values.insert("t_end", format!("{t_end:e}"));
         values.insert("t_settled", format!("{t_settled:e}"));
         values.insert("step", "1p".to_string());
-        // ngspice cannot find a value at the very last time point, so we run a little past it.
-        values.insert("stop", format!("{:e}", t_settled + 0.1e-9));
         Ok(Deck {
             name,
             text: render(PINCAP_TEMPLATE, &values)?,
@@ -334,5 +367,26 @@ impl PinCharge<'_> {
             bail!("{} {} took a charge of the wrong sign", self.cell.name, self.pin);
         }
         Ok(capacitance)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn point_limit_follows_stop_and_step() {
+        assert_eq!(point_limit(60e-9, 1e-12), 120000 + POINT_ALLOWANCE);
+        assert_eq!(point_limit(60e-9, 50e-12), 2400 + POINT_ALLOWANCE);
+        assert_eq!(point_limit(60.5e-9, 100e-12), 1210 + POINT_ALLOWANCE);
+    }
+
+    #[test]
+    fn settings_lines() {
+        let recipe = Recipe { max_step: 20e-12, autostop: true };
+        assert_eq!(recipe.arcs().lines(), ".option autostop");
+        assert_eq!(recipe.settled().lines(), "* ngspice's default options");
+        let signoff = Settings { options: "method=gear", max_step: 1e-12, autostop: false };
+        assert_eq!(signoff.lines(), ".option method=gear");
     }
 }

@@ -2,152 +2,150 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
 
 use super::cells::{BUILT, CellSpec};
-use super::decks::{ArcPoint, Edge, Options, PinCharge, Recipe, arc_figures, stop_time};
+use super::decks::{ArcPoint, Edge, PinCharge, Recipe, Settings, WINDOW_STOP, arc_figures, stop_time};
 use super::grid;
 use super::netlists::Netlist;
 use crate::kit::{Corner, Kit};
-use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Runner};
 
-/// The settings every deck of the library runs with. signoff/wholepad.toml gives the
-/// same options as its [spice] options, so that signoff's decks integrate the same circuit.
-pub const RECIPE: Recipe = Recipe { options: "method=gear trtol=0.05", max_step: 50e-12 };
+/// The recipe that the last study (reports/deck-recipe.md) adopted at each corner. Every
+/// cell of cells::BUILT is built at these corners and at no other.
+pub const ADOPTED: [(&str, Recipe); 0] = [];
 
-/// The corners, and the cells at each, for which the recipe study adopted RECIPE.
-pub const ADOPTED: [(&str, &str); 2] =
-    [("fast_1p32V_3p6V_m40C", "sg13g2_IOPadIn"), ("fast_1p65V_3p6V_m40C", "sg13g2_IOPadIn")];
+pub fn adopted(corner: &str) -> Option<Recipe> {
+    ADOPTED.iter().find(|(name, _)| *name == corner).map(|(_, recipe)| *recipe)
+}
 
-/// The corners at which at least one cell is built.
+/// The corners that are built, in name order.
 pub fn corners() -> Vec<&'static str> {
     let mut corners: Vec<&str> = ADOPTED.iter().map(|(corner, _)| *corner).collect();
     corners.sort();
-    corners.dedup();
     corners
 }
 
-/// The cells built at a corner.
-pub fn cells_at(corner: &str) -> Vec<&'static str> {
-    ADOPTED.iter().filter(|(name, _)| *name == corner).map(|(_, cell)| *cell).collect()
-}
-
-/// ngspice's own gmin, the reference every shift is measured against.
-pub const DEFAULT_GMIN: f64 = 1e-12;
-
-/// A recipe may move a reported figure by this share of its value, or by the time
-/// floor where that is larger.
+/// A figure may move from its reference by this share of the reference, and a time by
+/// no less than the floor.
 pub const SHIFT_PCT: f64 = 1.0;
 pub const SHIFT_FLOOR_NS: f64 = 0.0004;
 
-/// An arc deck of the study may end no later than this, in seconds; autostop ends it
-/// at its last crossing long before.
-const STUDY_STOP: f64 = 1e-6;
-
-pub struct Candidate {
-    pub label: &'static str,
-    pub recipe: Recipe,
-    pub gmin: f64,
+const fn candidate(max_step: f64, autostop: bool) -> Recipe {
+    Recipe { max_step, autostop }
 }
 
-const fn candidate(label: &'static str, options: &'static str, max_step: f64, gmin: f64) -> Candidate {
-    Candidate { label, recipe: Recipe { options, max_step }, gmin }
-}
-
-/// The candidates, tightest first. A deck's figures are judged against the first
-/// candidate before it in this list that finished the same deck with ngspice's gmin.
-/// A deck of `.tran 1p` runs at ngspice's default largest step, which is that 1 ps.
-pub const CANDIDATES: [Candidate; 13] = [
-    candidate("defaults", "", 1e-12, DEFAULT_GMIN),
-    candidate("gear05-1", "method=gear trtol=0.05", 1e-12, DEFAULT_GMIN),
-    candidate("t10", "trtol=1", 10e-12, DEFAULT_GMIN),
-    candidate("gear05-50", "method=gear trtol=0.05", 50e-12, DEFAULT_GMIN),
-    candidate("t20", "trtol=1", 20e-12, DEFAULT_GMIN),
-    candidate("gear15-50", "method=gear trtol=0.15", 50e-12, DEFAULT_GMIN),
-    candidate("t50", "trtol=1", 50e-12, DEFAULT_GMIN),
-    candidate("t100", "trtol=1", 100e-12, DEFAULT_GMIN),
-    candidate("d50", "", 50e-12, DEFAULT_GMIN),
-    candidate("d100", "", 100e-12, DEFAULT_GMIN),
-    candidate("g1e-9", "gmin=1e-9 method=gear trtol=0.15", 50e-12, 1e-9),
-    candidate("g1e-8", "gmin=1e-8 method=gear trtol=0.15", 50e-12, 1e-8),
-    candidate("g1e-7", "gmin=1e-7 method=gear trtol=0.15", 50e-12, 1e-7),
+pub const CANDIDATES: [Recipe; 8] = [
+    candidate(10e-12, false),
+    candidate(10e-12, true),
+    candidate(20e-12, false),
+    candidate(20e-12, true),
+    candidate(50e-12, false),
+    candidate(50e-12, true),
+    candidate(100e-12, false),
+    candidate(100e-12, true),
 ];
 
-const DIODE_TEMPLATE: &str = include_str!("../../templates/diode.sp");
-
-#[derive(Clone, Debug)]
-enum Probe {
-    Arc { cell: &'static CellSpec, arc: usize, edge: Edge, slowest: bool, settle: bool },
-    Charge { cell: &'static CellSpec, pin: &'static str, edge: Edge },
-    Diode,
+pub fn label(recipe: &Recipe) -> String {
+    format!("{}ps{}", recipe.max_step * 1e12, if recipe.autostop { "-autostop" } else { "" })
 }
 
-impl Probe {
+/// The same deck with ngspice's default tolerances and a 1 ps largest step, run on to its
+/// stop time, against which every figure is judged.
+const REFERENCE: Settings = Settings { options: "", max_step: 1e-12, autostop: false };
+
+/// Window decks only set stop times, which carry a margin of the crossing twice over, so
+/// they run at 20 ps. At the reference's 1 ps a window up to WINDOW_STOP would state a
+/// limit of two million points.
+const WINDOW: Settings = Settings { options: "", max_step: 20e-12, autostop: true };
+
+const REFERENCE_LABEL: &str = "reference";
+const WINDOW_LABEL: &str = "window";
+
+#[derive(Clone, Copy, Debug)]
+enum Item {
+    Arc { cell: &'static CellSpec, arc: usize, edge: Edge, slowest: bool },
+    Charge { cell: &'static CellSpec, pin: &'static str, edge: Edge },
+}
+
+impl Item {
     fn label(&self) -> String {
         match self {
-            Probe::Arc { cell, arc, edge, slowest, settle } => format!(
-                "{} {}->{} {} {}{}",
+            Item::Arc { cell, arc, edge, slowest } => format!(
+                "{} {}->{} {} {}",
                 cell.name,
                 cell.arcs[*arc].input,
                 cell.arcs[*arc].output,
                 edge.name(),
-                if *slowest { "slowest" } else { "fastest" },
-                if *settle { " settled" } else { "" }
+                if *slowest { "slowest" } else { "fastest" }
             ),
-            Probe::Charge { cell, pin, edge } => format!("{} {} charge {}", cell.name, pin, edge.name()),
-            Probe::Diode => "one dantenna diode".to_string(),
+            Item::Charge { cell, pin, edge } => format!("{} {} charge {}", cell.name, pin, edge.name()),
         }
+    }
+
+    fn is_arc(&self) -> bool {
+        matches!(self, Item::Arc { .. })
+    }
+
+    /// The arc's slowest point, whose window deck sets this deck's stop time.
+    fn window(&self) -> Option<Item> {
+        match *self {
+            Item::Arc { cell, arc, edge, .. } => Some(Item::Arc { cell, arc, edge, slowest: true }),
+            Item::Charge { .. } => None,
+        }
+    }
+
+    fn has_window(&self) -> bool {
+        matches!(self, Item::Arc { slowest: true, .. })
     }
 }
 
-/// Figures of one finished study run, in ns and pF, with its run statistics.
-#[derive(Clone, Debug)]
+/// The fixed list at each corner: both edges at the fastest and slowest grid points of
+/// every arc, and the rise and fall charge of every pin with a capacitance.
+fn items() -> Vec<Item> {
+    let mut list = Vec::new();
+    for cell in BUILT.iter() {
+        for arc in 0..cell.arcs.len() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                for slowest in [false, true] {
+                    list.push(Item::Arc { cell, arc, edge, slowest });
+                }
+            }
+        }
+        for pin in cell.pins.iter().filter(|pin| pin.capacitance) {
+            for edge in [Edge::Rise, Edge::Fall] {
+                list.push(Item::Charge { cell, pin: pin.name, edge });
+            }
+        }
+    }
+    list
+}
+
+/// The settings under which each item runs, by label. An autostop candidate differs from
+/// its settled twin in arc decks alone.
+fn settings(item: &Item) -> Vec<(String, Settings)> {
+    let mut list = vec![(REFERENCE_LABEL.to_string(), REFERENCE)];
+    for recipe in CANDIDATES.iter().filter(|recipe| item.is_arc() || !recipe.autostop) {
+        list.push((label(recipe), recipe.arcs()));
+    }
+    list
+}
+
+/// Figures of one finished run, in ns and pF, or the last crossing in seconds for a window.
+#[derive(Clone, Debug, PartialEq)]
 struct Finished {
     figures: BTreeMap<String, f64>,
     points: usize,
     cpu_s: f64,
 }
 
+/// Corner, settings and deck.
 type Key = (String, String, String);
 
-fn probes() -> Vec<Probe> {
-    let mut list = Vec::new();
-    for cell in BUILT.iter() {
-        for arc in 0..cell.arcs.len() {
-            for edge in [Edge::Rise, Edge::Fall] {
-                for slowest in [false, true] {
-                    for settle in [false, true] {
-                        list.push(Probe::Arc { cell, arc, edge, slowest, settle });
-                    }
-                }
-            }
-        }
-        for pin in cell.pins.iter().filter(|pin| pin.capacitance) {
-            for edge in [Edge::Rise, Edge::Fall] {
-                list.push(Probe::Charge { cell, pin: pin.name, edge });
-            }
-        }
-    }
-    list.push(Probe::Diode);
-    list
-}
+type Results = BTreeMap<Key, Result<Finished, String>>;
 
-fn diode_deck(corner: &Corner, candidate: &Candidate, prefix: &str) -> Result<Deck> {
-    let options = Options { recipe: candidate.recipe, autostop: false };
-    let mut values = BTreeMap::new();
-    values.insert("title", format!("one dantenna diode at {}", corner.name));
-    values.insert("limit", super::decks::POINT_LIMIT.to_string());
-    values.insert("dio", corner.sections.dio.clone());
-    values.insert("temperature", format!("{}", corner.temperature));
-    values.insert("options", options.lines());
-    values.insert("max_step", format!("{:e}", candidate.recipe.max_step));
-    values.insert("high", format!("{}", corner.iovdd));
-    Ok(Deck {
-        name: format!("{prefix}/{}/diode", corner.name),
-        text: render(DIODE_TEMPLATE, &values)?,
-        expect: vec!["v_end".to_string()],
-    })
+fn key(corner: &str, settings: &str, item: &Item) -> Key {
+    (corner.to_string(), settings.to_string(), item.label())
 }
 
 struct Study<'a> {
@@ -156,25 +154,8 @@ struct Study<'a> {
 }
 
 impl Study<'_> {
-    fn first_decks(&self, corner: &Corner, candidate: &Candidate, probe: &Probe) -> Result<Option<Deck>> {
-        let prefix = format!("recipe/{}", candidate.label);
-        match probe {
-            Probe::Arc { settle: true, .. } => Ok(None),
-            Probe::Arc { cell, arc, edge, slowest, .. } => {
-                let point = self.point(corner, cell, *arc, *edge, *slowest)?;
-                let netlist = &self.netlists[cell.name];
-                let options = Options { recipe: candidate.recipe, autostop: true };
-                Ok(Some(point.deck(&prefix, &netlist.ports, &netlist.path, &options, STUDY_STOP)?))
-            }
-            Probe::Charge { cell, pin, edge } => {
-                let (slew, load) = grid::charge_point(self.root, cell, pin)?;
-                let charge = PinCharge { corner, cell, pin, edge: *edge, slew, load };
-                let netlist = &self.netlists[cell.name];
-                let options = Options { recipe: candidate.recipe, autostop: false };
-                Ok(Some(charge.deck(&prefix, &netlist.ports, &netlist.path, &options)?))
-            }
-            Probe::Diode => Ok(Some(diode_deck(corner, candidate, &prefix)?)),
-        }
+    fn netlist(&self, cell: &CellSpec) -> Result<&Netlist> {
+        self.netlists.get(cell.name).ok_or_else(|| anyhow!("no netlist for {}", cell.name))
     }
 
     fn point<'c>(
@@ -193,10 +174,69 @@ impl Study<'_> {
         };
         Ok(ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load })
     }
+
+    /// The deck of one item. An arc deck stops at the time that its window's crossing sets.
+    fn deck(
+        &self,
+        corner: &Corner,
+        item: &Item,
+        label: &str,
+        settings: &Settings,
+        window: Option<f64>,
+    ) -> Result<Deck> {
+        let prefix = format!("recipe/{label}");
+        match *item {
+            Item::Arc { cell, arc, edge, slowest } => {
+                let point = self.point(corner, cell, arc, edge, slowest)?;
+                let netlist = self.netlist(cell)?;
+                let stop = match window {
+                    Some(last_crossing) => stop_time(last_crossing, point.ramp()),
+                    None => WINDOW_STOP,
+                };
+                point.deck(&prefix, &netlist.ports, &netlist.path, settings, stop)
+            }
+            Item::Charge { cell, pin, edge } => {
+                let (slew, load) = grid::charge_point(self.root, cell, pin)?;
+                let charge = PinCharge { corner, cell, pin, edge, slew, load };
+                let netlist = self.netlist(cell)?;
+                charge.deck(&prefix, &netlist.ports, &netlist.path, settings)
+            }
+        }
+    }
+
+    fn figures(&self, corner: &Corner, item: &Item, outcome: &crate::spice::runner::Outcome) -> Result<Finished> {
+        let mut figures = BTreeMap::new();
+        match *item {
+            Item::Arc { edge, .. } => {
+                let arc = arc_figures(outcome, edge, corner)?;
+                figures.insert("delay".to_string(), arc.delay);
+                figures.insert("transition".to_string(), arc.transition);
+                figures.insert("last_crossing".to_string(), arc.last_crossing);
+            }
+            Item::Charge { cell, pin, edge } => {
+                let (slew, load) = grid::charge_point(self.root, cell, pin)?;
+                let charge = PinCharge { corner, cell, pin, edge, slew, load };
+                figures.insert("capacitance".to_string(), charge.capacitance(outcome)?);
+            }
+        }
+        Ok(Finished { figures, points: outcome.points, cpu_s: outcome.cpu_s })
+    }
+
+    /// Runs a batch of (key, corner, item, deck) and files each outcome.
+    fn run(&self, runner: &Runner, batch: Vec<(Key, &Corner, Item, Deck)>, label: &str, results: &mut Results) {
+        let decks: Vec<Deck> = batch.iter().map(|entry| entry.3.clone()).collect();
+        let outcomes = runner.run_all(&decks, label);
+        for ((key, corner, item, _), outcome) in batch.into_iter().zip(outcomes) {
+            let finished =
+                outcome.and_then(|outcome| self.figures(corner, &item, &outcome)).map_err(|error| format!("{error:#}"));
+            results.insert(key, finished);
+        }
+    }
 }
 
-/// Runs the study's fixed list of decks under every candidate at every corner and writes
-/// the report. The recipe itself is chosen from the report by hand and set in RECIPE.
+/// Runs the fixed list under the reference and every candidate at every corner, and
+/// writes the outcomes and the report. The adopted recipes are copied from the report
+/// into ADOPTED.
 pub fn study(
     kit: &Kit,
     runner: &Runner,
@@ -206,93 +246,46 @@ pub fn study(
     report: &Path,
 ) -> Result<()> {
     let study = Study { root, netlists };
-    let probes = probes();
-    let mut results: BTreeMap<Key, Result<Finished, String>> = BTreeMap::new();
+    let mut results = Results::new();
 
-    // Delay and charge decks
+    // Windows
     let mut batch = Vec::new();
     for corner in &kit.corners {
-        for candidate in &CANDIDATES {
-            for probe in &probes {
-                if let Some(deck) = study.first_decks(corner, candidate, probe)? {
-                    batch.push((
-                        (corner.name.clone(), candidate.label.to_string(), probe.label()),
-                        probe.clone(),
-                        corner,
-                        deck,
-                    ));
-                }
-            }
+        for item in items().iter().filter(|item| item.has_window()) {
+            let deck = study.deck(corner, item, WINDOW_LABEL, &WINDOW, None)?;
+            batch.push((key(&corner.name, WINDOW_LABEL, item), corner, *item, deck));
         }
     }
-    let decks: Vec<Deck> = batch.iter().map(|entry| entry.3.clone()).collect();
-    let outcomes = runner.run_all(&decks, "recipe");
-    for ((key, probe, corner, _), outcome) in batch.into_iter().zip(outcomes) {
-        let finished = outcome.map_err(|error| format!("{error:#}")).and_then(|outcome| {
-            let mut figures = BTreeMap::new();
-            match &probe {
-                Probe::Arc { edge, .. } => {
-                    let arc = arc_figures(&outcome, *edge, corner).map_err(|error| error.to_string())?;
-                    figures.insert("delay".to_string(), arc.delay);
-                    figures.insert("transition".to_string(), arc.transition);
-                    figures.insert("last_crossing".to_string(), arc.last_crossing);
-                }
-                Probe::Charge { cell, pin, edge } => {
-                    let (slew, load) = grid::charge_point(root, cell, pin).map_err(|error| error.to_string())?;
-                    let charge = PinCharge { corner, cell, pin, edge: *edge, slew, load };
-                    figures.insert(
-                        "capacitance".to_string(),
-                        charge.capacitance(&outcome).map_err(|error| error.to_string())?,
-                    );
-                }
-                Probe::Diode => {}
-            }
-            Ok(Finished { figures, points: outcome.points, cpu_s: outcome.cpu_s })
-        });
-        results.insert(key, finished);
-    }
+    study.run(runner, batch, "windows", &mut results);
 
-    // Settled decks, stopped at twice their own measured crossing
+    // Reference and candidates, the long reference runs first
     let mut batch = Vec::new();
     for corner in &kit.corners {
-        for candidate in &CANDIDATES {
-            for probe in &probes {
-                let Probe::Arc { cell, arc, edge, slowest, settle: true } = probe else { continue };
-                let twin = Probe::Arc { cell, arc: *arc, edge: *edge, slowest: *slowest, settle: false };
-                let key = (corner.name.clone(), candidate.label.to_string(), probe.label());
-                let twin_key = (corner.name.clone(), candidate.label.to_string(), twin.label());
-                match &results[&twin_key] {
-                    Ok(finished) => {
-                        let point = study.point(corner, cell, *arc, *edge, *slowest)?;
-                        let stop = stop_time(finished.figures["last_crossing"], point.ramp());
-                        let netlist = &netlists[cell.name];
-                        let options = Options { recipe: candidate.recipe, autostop: false };
-                        let prefix = format!("recipe/{}/settled", candidate.label);
-                        let deck = point.deck(&prefix, &netlist.ports, &netlist.path, &options, stop)?;
-                        batch.push((key, *edge, corner, deck));
-                    }
+        for item in items() {
+            let window = match item.window() {
+                None => None,
+                Some(window) => match &results[&key(&corner.name, WINDOW_LABEL, &window)] {
+                    Ok(run) => Some(run.figures["last_crossing"]),
                     Err(_) => {
-                        results.insert(key, Err("its delay deck did not finish, so it has no stop time".to_string()));
+                        for (label, _) in settings(&item) {
+                            let failure = "its window deck did not finish, so it has no stop time".to_string();
+                            results.insert(key(&corner.name, &label, &item), Err(failure));
+                        }
+                        continue;
                     }
-                }
+                },
+            };
+            for (label, settings) in settings(&item) {
+                let deck = study.deck(corner, &item, &label, &settings, window)?;
+                batch.push((key(&corner.name, &label, &item), corner, item, deck));
             }
         }
     }
-    let decks: Vec<Deck> = batch.iter().map(|entry| entry.3.clone()).collect();
-    let outcomes = runner.run_all(&decks, "settled");
-    for ((key, edge, corner, _), outcome) in batch.into_iter().zip(outcomes) {
-        let finished = outcome.map_err(|error| format!("{error:#}")).and_then(|outcome| {
-            let arc = arc_figures(&outcome, edge, corner).map_err(|error| error.to_string())?;
-            let figures =
-                BTreeMap::from([("delay".to_string(), arc.delay), ("transition".to_string(), arc.transition)]);
-            Ok(Finished { figures, points: outcome.points, cpu_s: outcome.cpu_s })
-        });
-        results.insert(key, finished);
-    }
+    batch.sort_by_key(|(key, ..)| key.1 != REFERENCE_LABEL);
+    study.run(runner, batch, "recipe", &mut results);
 
     std::fs::write(outcome_file, save(&results))?;
-    let text = write_report(kit, &probes, &results)?;
-    std::fs::write(report, text)?;
+    std::fs::write(report, write_report(kit, &results)?)?;
     Ok(())
 }
 
@@ -300,25 +293,26 @@ pub fn study(
 pub fn report_again(kit: &Kit, outcomes: &Path, report: &Path) -> Result<()> {
     let text = std::fs::read_to_string(outcomes).with_context(|| format!("cannot read {}", outcomes.display()))?;
     let results = load(&text)?;
-    let probes = probes();
     for corner in &kit.corners {
-        for candidate in &CANDIDATES {
-            for probe in &probes {
-                let key = (corner.name.clone(), candidate.label.to_string(), probe.label());
+        for item in items() {
+            let labels = settings(&item).into_iter().map(|(label, _)| label);
+            let window = item.has_window().then(|| WINDOW_LABEL.to_string());
+            for label in labels.chain(window) {
+                let key = key(&corner.name, &label, &item);
                 if !results.contains_key(&key) {
                     bail!("{} holds no outcome for {} {} {}", outcomes.display(), key.0, key.1, key.2);
                 }
             }
         }
     }
-    std::fs::write(report, write_report(kit, &probes, &results)?)?;
+    std::fs::write(report, write_report(kit, &results)?)?;
     Ok(())
 }
 
-/// One line per run: corner, candidate and deck, then either the figures or the failure.
-fn save(results: &BTreeMap<Key, Result<Finished, String>>) -> String {
+/// One line per run: corner, settings and deck, then either the figures or the failure.
+fn save(results: &Results) -> String {
     let mut text = String::new();
-    for ((corner, candidate, probe), outcome) in results {
+    for ((corner, settings, item), outcome) in results {
         let tail = match outcome {
             Ok(run) => {
                 let figures: Vec<String> =
@@ -327,16 +321,16 @@ fn save(results: &BTreeMap<Key, Result<Finished, String>>) -> String {
             }
             Err(error) => format!("failed\t{}", error.replace(['\t', '\n'], " ")),
         };
-        text.push_str(&format!("{corner}\t{candidate}\t{probe}\t{tail}\n"));
+        text.push_str(&format!("{corner}\t{settings}\t{item}\t{tail}\n"));
     }
     text
 }
 
-fn load(text: &str) -> Result<BTreeMap<Key, Result<Finished, String>>> {
-    let mut results = BTreeMap::new();
+fn load(text: &str) -> Result<Results> {
+    let mut results = Results::new();
     for line in text.lines() {
         let fields: Vec<&str> = line.split('\t').collect();
-        let [corner, candidate, probe, state, tail] = fields[..] else {
+        let [corner, settings, item, state, tail] = fields[..] else {
             bail!("unparsed outcome line {line:?}");
         };
         let outcome = match state {
@@ -346,178 +340,143 @@ fn load(text: &str) -> Result<BTreeMap<Key, Result<Finished, String>>> {
                 for word in tail.split_whitespace() {
                     let (name, value) = word.split_once('=').with_context(|| format!("unparsed field {word:?}"))?;
                     let value: f64 = value.parse().with_context(|| format!("unparsed value {word:?}"))?;
+                    if !value.is_finite() {
+                        bail!("{word:?} is not a number");
+                    }
                     match name {
                         "points" => points = Some(value as usize),
                         "cpu_s" => cpu_s = Some(value),
                         _ => {
-                            figures.insert(name.to_string(), value);
+                            if figures.insert(name.to_string(), value).is_some() {
+                                bail!("{name} given twice in {line:?}");
+                            }
                         }
                     }
                 }
                 let (Some(points), Some(cpu_s)) = (points, cpu_s) else {
-                    bail!("outcome line without run statistics {line:?}");
+                    bail!("outcome line without points or cpu_s: {line:?}");
                 };
+                if figures.is_empty() {
+                    bail!("outcome line without figures: {line:?}");
+                }
                 Ok(Finished { figures, points, cpu_s })
             }
             "failed" => Err(tail.to_string()),
-            other => bail!("unknown outcome {other:?}"),
+            other => bail!("unknown state {other:?} in {line:?}"),
         };
-        if results.insert((corner.to_string(), candidate.to_string(), probe.to_string()), outcome).is_some() {
+        let key = (corner.to_string(), settings.to_string(), item.to_string());
+        if results.insert(key, outcome).is_some() {
             bail!("outcome given twice: {line:?}");
         }
     }
     Ok(results)
 }
 
-/// The default-gmin value of one figure: the defaults run where it finished, else a
-/// straight-line fit in gmin through the three smallest finishing ladder runs that
-/// span at least a decade, evaluated at the default gmin. Returns the value and the
-/// fit's largest residual as a share of it.
-fn reference(values: &[(f64, f64)]) -> Option<(f64, f64)> {
-    if let Some((_, value)) = values.iter().find(|(gmin, _)| *gmin == DEFAULT_GMIN) {
-        return Some((*value, 0.0));
+/// How far a figure lies from its reference, in per cent of its allowance.
+fn shift(name: &str, value: f64, reference: f64) -> Result<f64> {
+    if !value.is_finite() || !reference.is_finite() {
+        bail!("{name} of {value} against {reference} is not a number");
     }
-    let mut ladder: Vec<(f64, f64)> = values.iter().copied().filter(|(gmin, _)| *gmin > DEFAULT_GMIN).collect();
-    ladder.sort_by(|a, b| a.0.total_cmp(&b.0));
-    for start in 0..ladder.len() {
-        for end in start + 2..ladder.len() {
-            if ladder[end].0 >= 10.0 * ladder[start].0 {
-                let chosen: Vec<(f64, f64)> = ladder[start..=end].to_vec();
-                return Some(fit(&chosen));
-            }
-        }
+    let share = SHIFT_PCT / 100.0 * reference.abs();
+    let allowance = if name == "capacitance" { share } else { share.max(SHIFT_FLOOR_NS) };
+    let shift = (value - reference).abs() / allowance * 100.0;
+    if shift.is_nan() {
+        bail!("{name} of {value} against {reference} has no allowance");
     }
-    None
+    Ok(shift)
 }
 
-fn fit(points: &[(f64, f64)]) -> (f64, f64) {
-    let count = points.len() as f64;
-    let mean_x = points.iter().map(|p| p.0).sum::<f64>() / count;
-    let mean_y = points.iter().map(|p| p.1).sum::<f64>() / count;
-    let slope = points.iter().map(|p| (p.0 - mean_x) * (p.1 - mean_y)).sum::<f64>()
-        / points.iter().map(|p| (p.0 - mean_x).powi(2)).sum::<f64>();
-    let at = |x: f64| mean_y + slope * (x - mean_x);
-    let value = at(DEFAULT_GMIN);
-    let residual = points.iter().map(|p| (p.1 - at(p.0)).abs()).fold(0.0, f64::max);
-    (value, residual / value.abs())
+/// The largest shift, the first of equals.
+fn worst(shifts: impl IntoIterator<Item = (f64, String)>) -> Option<(f64, String)> {
+    shifts.into_iter().fold(None, |worst, (shift, figure)| match worst {
+        Some((top, _)) if top >= shift => worst,
+        _ => Some((shift, figure)),
+    })
 }
 
-/// How far a figure lies from its reference, in per cent of the allowance.
-fn shift_share(name: &str, value: f64, reference: f64, residual: f64) -> f64 {
-    let allowance = if name == "capacitance" {
-        SHIFT_PCT / 100.0 * reference.abs()
-    } else {
-        (SHIFT_PCT / 100.0 * reference.abs()).max(SHIFT_FLOOR_NS)
-    };
-    ((value - reference).abs() + residual * reference.abs()) / allowance * 100.0
-}
-
-impl Probe {
-    fn cell(&self) -> Option<&'static str> {
-        match self {
-            Probe::Arc { cell, .. } | Probe::Charge { cell, .. } => Some(cell.name),
-            Probe::Diode => None,
-        }
-    }
-}
-
-/// How one candidate did on one cell's decks at one corner.
+/// How one candidate did on the fixed list at one corner.
+#[derive(Debug)]
 struct Judgement {
+    decks: usize,
     finished: usize,
-    required: usize,
-    points: usize,
+    /// CPU of the arc decks at the candidate's own settings and of the charge decks, the
+    /// runs a build makes. Settled twins are judged but not counted, since a build never
+    /// runs them.
     cpu_s: f64,
     worst: Option<(f64, String)>,
-    unjudged: usize,
+    unjudged: Vec<String>,
 }
 
 impl Judgement {
     fn adopted(&self) -> bool {
-        self.finished == self.required
-            && self.unjudged == 0
-            && self.worst.as_ref().is_none_or(|(share, _)| *share <= 100.0)
+        self.decks > 0
+            && self.finished == self.decks
+            && self.unjudged.is_empty()
+            && self.worst.as_ref().is_some_and(|(shift, _)| *shift <= 100.0)
     }
 }
 
-fn judge(
-    results: &BTreeMap<Key, Result<Finished, String>>,
-    probes: &[&Probe],
-    corner: &str,
-    index: usize,
-) -> Judgement {
-    let candidate = &CANDIDATES[index];
-    let mut judgement =
-        Judgement { finished: 0, required: probes.len(), points: 0, cpu_s: 0.0, worst: None, unjudged: 0 };
-    for probe in probes {
-        let own = results[&(corner.to_string(), candidate.label.to_string(), probe.label())].as_ref().ok();
-        // A settled deck is its autostop twin run on past the last crossing, so its
-        // figures are judged against the twin's references.
-        let twin = match probe {
-            Probe::Arc { cell, arc, edge, slowest, settle: true } => {
-                Probe::Arc { cell, arc: *arc, edge: *edge, slowest: *slowest, settle: false }.label()
-            }
-            _ => probe.label(),
-        };
-        let run_of =
-            |other: &Candidate| results[&(corner.to_string(), other.label.to_string(), twin.clone())].as_ref().ok();
-        let Some(run) = own else { continue };
+/// The runs that a candidate's list is made of: each arc deck at the candidate's own
+/// settings and again run on to its stop time, and each charge deck. The flag marks the
+/// runs that a build makes, whose CPU counts; the others are settled twins.
+fn entries(candidate: &Recipe) -> Vec<(String, Item, bool)> {
+    let own = label(candidate);
+    let settled = label(&candidate.settled_twin());
+    let mut list = Vec::new();
+    for item in items() {
+        if item.is_arc() {
+            list.push((own.clone(), item, true));
+        }
+        list.push((settled.clone(), item, !item.is_arc()));
+    }
+    list
+}
+
+fn judge(results: &Results, corner: &str, candidate: &Recipe) -> Judgement {
+    let list = entries(candidate);
+    let mut judgement = Judgement { decks: list.len(), finished: 0, cpu_s: 0.0, worst: None, unjudged: Vec::new() };
+    let mut shifts = Vec::new();
+    for (label, item, counts) in &list {
+        let Some(Ok(run)) = results.get(&key(corner, label, item)) else { continue };
         judgement.finished += 1;
-        judgement.points += run.points;
-        judgement.cpu_s += run.cpu_s;
+        if *counts {
+            judgement.cpu_s += run.cpu_s;
+        }
+        let reference = results.get(&key(corner, REFERENCE_LABEL, item));
+        let suffix = if item.is_arc() && !counts { " settled" } else { "" };
         for (name, value) in run.figures.iter().filter(|(name, _)| *name != "last_crossing") {
-            let found = if candidate.gmin == DEFAULT_GMIN {
-                CANDIDATES[..index]
-                    .iter()
-                    .filter(|other| other.gmin == DEFAULT_GMIN)
-                    .find_map(&run_of)
-                    .map(|tighter| (tighter.figures[name], 0.0))
-            } else {
-                let tightest = CANDIDATES
-                    .iter()
-                    .filter(|other| other.gmin == DEFAULT_GMIN)
-                    .find_map(&run_of)
-                    .map(|run| (DEFAULT_GMIN, run.figures[name]));
-                let ladder = CANDIDATES
-                    .iter()
-                    .filter(|other| other.gmin > DEFAULT_GMIN && other.recipe.max_step == candidate.recipe.max_step)
-                    .filter_map(|other| run_of(other).map(|run| (other.gmin, run.figures[name])));
-                let values: Vec<(f64, f64)> = tightest.into_iter().chain(ladder).collect();
-                reference(&values)
-            };
-            let Some((reference, residual)) = found else {
-                judgement.unjudged += 1;
+            let figure = format!("{}{suffix} {name}", item.label());
+            let Some(Ok(reference)) = reference else {
+                judgement.unjudged.push(format!("{figure}: the reference run did not finish"));
                 continue;
             };
-            let share = shift_share(name, *value, reference, residual);
-            if judgement.worst.as_ref().is_none_or(|(current, _)| share > *current) {
-                judgement.worst = Some((share, format!("{} {name}", probe.label())));
+            let Some(reference) = reference.figures.get(name) else {
+                judgement.unjudged.push(format!("{figure}: the reference run has no {name}"));
+                continue;
+            };
+            match shift(name, *value, *reference) {
+                Ok(shift) => shifts.push((shift, figure)),
+                Err(error) => judgement.unjudged.push(format!("{figure}: {error}")),
             }
         }
     }
+    judgement.worst = worst(shifts);
     judgement
 }
 
-/// The cells and corners at which each candidate is adopted, by candidate index.
-fn adoptions(
-    kit: &Kit,
-    probes: &[Probe],
-    results: &BTreeMap<Key, Result<Finished, String>>,
-) -> Vec<Vec<(String, String)>> {
-    let mut adopted = vec![Vec::new(); CANDIDATES.len()];
-    for (index, list) in adopted.iter_mut().enumerate() {
-        for corner in &kit.corners {
-            for cell in BUILT.iter() {
-                let decks: Vec<&Probe> = probes.iter().filter(|probe| probe.cell() == Some(cell.name)).collect();
-                if judge(results, &decks, &corner.name, index).adopted() {
-                    list.push((corner.name.clone(), cell.name.to_string()));
-                }
-            }
-        }
-    }
-    adopted
+/// The adopted candidate of least CPU, the smaller step on a tie.
+fn choose(judged: &[(Recipe, Judgement)]) -> Option<Recipe> {
+    judged
+        .iter()
+        .filter(|(_, judgement)| judgement.adopted())
+        .min_by(|a, b| a.1.cpu_s.total_cmp(&b.1.cpu_s).then(a.0.max_step.total_cmp(&b.0.max_step)))
+        .map(|(recipe, _)| *recipe)
 }
 
-fn write_report(kit: &Kit, probes: &[Probe], results: &BTreeMap<Key, Result<Finished, String>>) -> Result<String> {
+fn write_report(kit: &Kit, results: &Results) -> Result<String> {
+    let list = items();
+    let arcs = list.iter().filter(|item| item.is_arc()).count();
+    let charges = list.len() - arcs;
     let mut out = String::new();
     writeln!(out, "# Deck recipe study\n")?;
     writeln!(
@@ -526,104 +485,131 @@ fn write_report(kit: &Kit, probes: &[Probe], results: &BTreeMap<Key, Result<Fini
     )?;
     writeln!(
         out,
-        "Each candidate ran the same {} decks at each of the kit's {} io corners, and doc/deck-recipe.md explains \
-         the list. The candidates are listed tightest first. A figure's reference is the same deck under the first \
-         candidate before it that finished with ngspice's default gmin. A candidate with a raised gmin is judged \
-         against the tightest default-gmin run, or, where none finished, against a straight line in gmin through \
-         three finishing gmin values of the same time step that span a decade, taken to the default gmin. A shift \
-         is the distance to the reference plus any fit residual, given as a share of the allowance ({}% of the \
-         figure, and no less than {} ps for a time). A candidate is adopted for a cell at a corner when every deck \
-         of that cell finishes there and every figure has a reference within the allowance. The one-diode deck \
-         shows the cause and is not judged.\n",
-        probes.len(),
-        kit.corners.len(),
-        SHIFT_PCT,
+        "A recipe sets the largest time step of our decks and whether an arc deck may end at autostop. Every deck \
+         runs with ngspice's default options on the repaired antenna diode. At each corner the study runs a fixed \
+         list for every built cell: {arcs} arc decks (both edges at the fastest and slowest grid points of every \
+         arc) and {charges} pin-charge decks. A candidate runs each arc deck at its own settings and again on to its \
+         stop time without autostop, so its list holds {} decks. An arc deck stops at its own ramp plus twice the \
+         time from the start to the last crossing of a window deck, which is the arc's slowest point run with \
+         autostop at {} ps.\n",
+        2 * arcs + charges,
+        WINDOW.max_step * 1e12
+    )?;
+    writeln!(
+        out,
+        "Every figure is judged against the same deck run with ngspice's default tolerances and a {} ps largest \
+         step on to its stop time (runs under build/runs/recipe/reference/). A shift is given in per cent of its \
+         allowance, which is {SHIFT_PCT}% of the reference and, for a time, no less than {} ps. A candidate is \
+         adopted at a corner when every deck of the list finishes and no shift exceeds 100%. Of the adopted \
+         candidates the corner takes the one of least CPU, the smaller step on a tie. CPU counts the arc decks at \
+         the candidate's own settings and the charge decks, the runs that a build makes.\n",
+        REFERENCE.max_step * 1e12,
         SHIFT_FLOOR_NS * 1000.0
     )?;
 
     writeln!(out, "## Candidates\n")?;
-    writeln!(out, "| candidate | options | largest time step (ps) |\n|---|---|---|")?;
-    for candidate in &CANDIDATES {
-        let options = if candidate.recipe.options.is_empty() { "(ngspice defaults)" } else { candidate.recipe.options };
-        writeln!(out, "| {} | {} | {} |", candidate.label, options, candidate.recipe.max_step * 1e12)?;
+    writeln!(out, "| candidate | largest time step (ps) | arc decks end at autostop |\n|---|---|---|")?;
+    for recipe in &CANDIDATES {
+        writeln!(
+            out,
+            "| {} | {} | {} |",
+            label(recipe),
+            recipe.max_step * 1e12,
+            if recipe.autostop { "yes" } else { "no" }
+        )?;
     }
     writeln!(out)?;
 
-    for (index, candidate) in CANDIDATES.iter().enumerate() {
-        writeln!(out, "## {}\n", candidate.label)?;
-        writeln!(
-            out,
-            "| corner | cell | finished | accepted points | CPU s | worst shift (% of allowance) | worst figure | adopted |\n|---|---|---|---|---|---|---|---|"
-        )?;
-        for corner in &kit.corners {
-            for cell in BUILT.iter() {
-                let decks: Vec<&Probe> = probes.iter().filter(|probe| probe.cell() == Some(cell.name)).collect();
-                let judgement = judge(results, &decks, &corner.name, index);
-                let (share, figure) = match &judgement.worst {
-                    Some((share, figure)) => (format!("{share:.0}"), figure.clone()),
-                    None => ("none".to_string(), String::new()),
-                };
-                let share = if judgement.unjudged > 0 {
-                    format!("{share}; {} figures without a reference", judgement.unjudged)
-                } else {
-                    share
-                };
-                writeln!(
-                    out,
-                    "| {} | {} | {} of {} | {} | {:.0} | {share} | {figure} | {} |",
-                    corner.name,
-                    cell.name,
-                    judgement.finished,
-                    judgement.required,
-                    judgement.points,
-                    judgement.cpu_s,
-                    if judgement.adopted() { "yes" } else { "no" }
-                )?;
-            }
+    writeln!(out, "## Results\n")?;
+    writeln!(
+        out,
+        "| corner | candidate | finished | CPU s | worst shift (% of allowance) | worst figure | adopted |\n|---|---|---|---|---|---|---|"
+    )?;
+    let mut chosen = Vec::new();
+    for corner in &kit.corners {
+        let judged: Vec<(Recipe, Judgement)> =
+            CANDIDATES.iter().map(|recipe| (*recipe, judge(results, &corner.name, recipe))).collect();
+        for (recipe, judgement) in &judged {
+            let (shift, figure) = match &judgement.worst {
+                Some((shift, figure)) => (format!("{shift:.1}"), figure.clone()),
+                None => ("none".to_string(), String::new()),
+            };
+            let shift = match judgement.unjudged.len() {
+                0 => shift,
+                count => format!("{shift}, {count} figures without a reference"),
+            };
+            writeln!(
+                out,
+                "| {} | {} | {} of {} | {:.1} | {shift} | {figure} | {} |",
+                corner.name,
+                label(recipe),
+                judgement.finished,
+                judgement.decks,
+                judgement.cpu_s,
+                if judgement.adopted() { "yes" } else { "no" }
+            )?;
+        }
+        chosen.push((corner, choose(&judged), judged));
+    }
+    writeln!(out)?;
+
+    // Failures, one line per corner, settings and way of ending
+    let mut endings: BTreeMap<(String, String, String), usize> = BTreeMap::new();
+    for ((corner, settings, _), outcome) in results {
+        if let Err(error) = outcome {
+            *endings.entry((corner.clone(), settings.clone(), ending(error))).or_default() += 1;
+        }
+    }
+    if !endings.is_empty() {
+        writeln!(out, "### Runs that did not finish\n")?;
+        writeln!(out, "| corner | settings | runs | how they ended |\n|---|---|---|---|")?;
+        for ((corner, settings, how), count) in &endings {
+            writeln!(out, "| {corner} | {settings} | {count} | {how} |")?;
         }
         writeln!(out)?;
-
-        // Failures, one line per corner and way of ending
-        let mut endings: BTreeMap<(String, String), Vec<String>> = BTreeMap::new();
-        for corner in &kit.corners {
-            for probe in probes {
-                let key = (corner.name.clone(), candidate.label.to_string(), probe.label());
-                if let Err(error) = &results[&key] {
-                    endings.entry((corner.name.clone(), ending(error))).or_default().push(probe.label());
-                }
-            }
-        }
-        if !endings.is_empty() {
-            writeln!(out, "| corner | decks that did not finish | how they ended |\n|---|---|---|")?;
-            for ((corner, how), decks) in &endings {
-                writeln!(out, "| {corner} | {} | {how} |", decks.len())?;
-            }
-            writeln!(out)?;
-        }
     }
 
     writeln!(out, "## Outcome\n")?;
-    let adopted = adoptions(kit, probes, results);
-    let chosen = (0..CANDIDATES.len())
-        .filter(|index| !adopted[*index].is_empty())
-        .max_by(|a, b| adopted[*a].len().cmp(&adopted[*b].len()).then(b.cmp(a)));
-    match chosen {
-        None => writeln!(out, "No candidate was adopted for any cell at any corner.")?,
-        Some(index) => {
-            writeln!(out, "| candidate | adopted for |\n|---|---|")?;
-            for (other, list) in adopted.iter().enumerate().filter(|(_, list)| !list.is_empty()) {
-                let pairs: Vec<String> = list.iter().map(|(corner, cell)| format!("{cell} at {corner}")).collect();
-                writeln!(out, "| {} | {} |", CANDIDATES[other].label, pairs.join(", "))?;
+    writeln!(
+        out,
+        "| corner | adopted candidate | largest time step (ps) | arc decks end at autostop | CPU s |\n|---|---|---|---|---|"
+    )?;
+    for (corner, recipe, judged) in &chosen {
+        match recipe {
+            Some(recipe) => {
+                let cpu_s = judged
+                    .iter()
+                    .find(|(other, _)| other == recipe)
+                    .map(|(_, judgement)| judgement.cpu_s)
+                    .unwrap_or(f64::NAN);
+                writeln!(
+                    out,
+                    "| {} | {} | {} | {} | {cpu_s:.1} |",
+                    corner.name,
+                    label(recipe),
+                    recipe.max_step * 1e12,
+                    if recipe.autostop { "yes" } else { "no" }
+                )?
             }
-            writeln!(
-                out,
-                "\nThe candidate adopted for the most cells and corners, the tighter on a tie, is {}. The library \
-                 is built with it for the cells and corners it is adopted for, and every other cell and corner \
-                 stands in signoff/pending.",
-                CANDIDATES[index].label
-            )?;
+            None => writeln!(out, "| {} | none | | | |", corner.name)?,
         }
     }
+    let adopted = chosen.iter().filter(|(_, recipe, _)| recipe.is_some()).count();
+    writeln!(
+        out,
+        "\nEvery built cell is built at the {adopted} corners with an adopted candidate, each with its own. A corner \
+         without one is not built and stands in signoff/pending."
+    )?;
+
+    let finished: Vec<&Finished> = results.values().filter_map(|outcome| outcome.as_ref().ok()).collect();
+    let failed = results.len() - finished.len();
+    writeln!(
+        out,
+        "\nThe study made {} runs in {:.0} s of ngspice CPU{}.",
+        results.len(),
+        finished.iter().map(|run| run.cpu_s).sum::<f64>(),
+        if failed > 0 { format!(", not counting the {failed} runs that did not finish") } else { String::new() }
+    )?;
     Ok(out)
 }
 
@@ -638,7 +624,7 @@ fn ending(error: &str) -> String {
         return "halted at the point limit".to_string();
     }
     if error.contains("no stop time") {
-        return "not run, its autostop twin did not finish".to_string();
+        return "not run, its window deck did not finish".to_string();
     }
     error.split(": ").last().unwrap_or(error).replace('|', "/").trim().to_string()
 }
@@ -647,45 +633,160 @@ fn ending(error: &str) -> String {
 mod tests {
     use super::*;
 
-    #[test]
-    fn reference_prefers_the_default_run() {
-        let values = [(DEFAULT_GMIN, 5.0), (1e-9, 5.1), (1e-8, 5.2)];
-        assert_eq!(reference(&values), Some((5.0, 0.0)));
+    const CORNER: &str = "typ_1p2V_3p3V_25C";
+
+    fn finished(figures: &[(&str, f64)], cpu_s: f64) -> Result<Finished, String> {
+        let figures = figures.iter().map(|(name, value)| (name.to_string(), *value)).collect();
+        Ok(Finished { figures, points: 1000, cpu_s })
+    }
+
+    /// Every run that candidate needs, each at the reference's figures.
+    fn all_finished(candidate: &Recipe) -> Results {
+        let mut results = Results::new();
+        let mut labels: Vec<String> = entries(candidate).into_iter().map(|(label, ..)| label).collect();
+        labels.push(REFERENCE_LABEL.to_string());
+        for item in items() {
+            let figures: &[(&str, f64)] =
+                if item.is_arc() { &[("delay", 2.0), ("transition", 1.0)] } else { &[("capacitance", 3.0)] };
+            for label in &labels {
+                results.insert(key(CORNER, label, &item), finished(figures, 1.0));
+            }
+        }
+        results
     }
 
     #[test]
-    fn reference_extrapolates_a_straight_line() {
-        let line = |gmin: f64| 2.0 + 1e7 * gmin;
-        let values = [(1e-9, line(1e-9)), (3e-9, line(3e-9)), (1e-8, line(1e-8))];
-        let (value, residual) = reference(&values).unwrap();
-        assert!((value - line(DEFAULT_GMIN)).abs() < 1e-12);
-        assert!(residual < 1e-12);
+    fn worst_in_either_order() {
+        let small = (40.0, "delay".to_string());
+        let large = (90.0, "transition".to_string());
+        assert_eq!(worst([small.clone(), large.clone()]), Some(large.clone()));
+        assert_eq!(worst([large.clone(), small]), Some(large));
+        assert_eq!(worst([]), None);
     }
 
     #[test]
-    fn reference_needs_a_decade() {
-        assert_eq!(reference(&[(1e-9, 1.0), (3e-9, 1.1), (5e-9, 1.2)]), None);
-        assert_eq!(reference(&[(1e-9, 1.0), (1e-8, 1.1)]), None);
+    fn a_shift_on_the_allowance_passes() {
+        // 1% of 100 ns is 1 ns
+        assert_eq!(shift("delay", 101.0, 100.0).unwrap(), 100.0);
+        assert!(shift("delay", 101.0001, 100.0).unwrap() > 100.0);
+        assert_eq!(shift("capacitance", 99.0, 100.0).unwrap(), 100.0);
+        assert!(shift("capacitance", 98.9999, 100.0).unwrap() > 100.0);
+
+        // A time near zero takes the 0.4 ps floor
+        assert_eq!(shift("delay", SHIFT_FLOOR_NS, 0.0).unwrap(), 100.0);
+        assert!(shift("delay", SHIFT_FLOOR_NS * 1.0001, 0.0).unwrap() > 100.0);
+        assert_eq!(shift("transition", 0.0, -SHIFT_FLOOR_NS).unwrap(), 100.0);
+    }
+
+    #[test]
+    fn a_figure_without_allowance_or_number_fails() {
+        assert!(shift("capacitance", 0.0, 0.0).is_err());
+        assert!(shift("delay", f64::NAN, 1.0).is_err());
+        assert!(shift("delay", 1.0, f64::INFINITY).is_err());
+    }
+
+    #[test]
+    fn adoption_needs_every_deck() {
+        let candidate = CANDIDATES[3];
+        let mut results = all_finished(&candidate);
+        let judgement = judge(&results, CORNER, &candidate);
+        assert!(judgement.adopted(), "{judgement:?}");
+        assert_eq!(judgement.finished, judgement.decks);
+
+        let item = items()[0];
+        results.insert(key(CORNER, &label(&candidate.settled_twin()), &item), Err("halted".to_string()));
+        let judgement = judge(&results, CORNER, &candidate);
+        assert_eq!(judgement.finished + 1, judgement.decks);
+        assert!(!judgement.adopted());
+    }
+
+    #[test]
+    fn a_missing_run_or_reference_is_not_adopted() {
+        let candidate = CANDIDATES[0];
+        let item = items()[1];
+        let mut results = all_finished(&candidate);
+        results.remove(&key(CORNER, &label(&candidate), &item));
+        assert!(!judge(&results, CORNER, &candidate).adopted());
+
+        let mut results = all_finished(&candidate);
+        results.insert(key(CORNER, REFERENCE_LABEL, &item), Err("halted".to_string()));
+        let judgement = judge(&results, CORNER, &candidate);
+        // Delay and transition, of the deck and of its settled twin
+        assert_eq!(judgement.unjudged.len(), 4);
+        assert!(!judgement.adopted());
+    }
+
+    #[test]
+    fn a_shift_past_the_allowance_is_not_adopted() {
+        let candidate = CANDIDATES[1];
+        let mut results = all_finished(&candidate);
+        let item = items()[2];
+        results.insert(key(CORNER, &label(&candidate), &item), finished(&[("delay", 2.03), ("transition", 1.0)], 1.0));
+        let judgement = judge(&results, CORNER, &candidate);
+        let (shift, figure) = judgement.worst.clone().unwrap();
+        assert!((shift - 150.0).abs() < 1e-6, "{shift}");
+        assert_eq!(figure, format!("{} delay", item.label()));
+        assert!(!judgement.adopted());
+    }
+
+    #[test]
+    fn autostop_candidates_count_their_own_arc_decks() {
+        let candidate = CANDIDATES[1];
+        assert!(candidate.autostop);
+        let list = entries(&candidate);
+        let arcs = items().iter().filter(|item| item.is_arc()).count();
+        assert_eq!(list.len(), items().len() + arcs);
+        assert!(
+            list.iter()
+                .filter(|(_, _, counts)| *counts)
+                .all(|(label, item, _)| { if item.is_arc() { *label == "10ps-autostop" } else { *label == "10ps" } })
+        );
+    }
+
+    #[test]
+    fn the_cheapest_adopted_in_either_order() {
+        let judgement = |cpu_s: f64, adopted: bool| Judgement {
+            decks: 1,
+            finished: 1,
+            cpu_s,
+            worst: Some((if adopted { 50.0 } else { 150.0 }, "delay".to_string())),
+            unjudged: Vec::new(),
+        };
+        let (fine, coarse, coarser) = (CANDIDATES[0], CANDIDATES[4], CANDIDATES[6]);
+        let judged =
+            [(fine, judgement(30.0, true)), (coarse, judgement(20.0, true)), (coarser, judgement(10.0, false))];
+        assert_eq!(choose(&judged), Some(coarse));
+        let [a, b, c] = judged;
+        assert_eq!(choose(&[c, b, a]), Some(coarse));
+
+        let tied = [(coarse, judgement(20.0, true)), (fine, judgement(20.0, true))];
+        assert_eq!(choose(&tied), Some(fine));
+        let [a, b] = tied;
+        assert_eq!(choose(&[b, a]), Some(fine));
+
+        assert_eq!(choose(&[(coarser, judgement(10.0, false))]), None);
     }
 
     #[test]
     fn outcomes_read_back() {
-        let mut results: BTreeMap<Key, Result<Finished, String>> = BTreeMap::new();
-        let key = |probe: &str| ("typ".to_string(), "t50".to_string(), probe.to_string());
-        let figures = BTreeMap::from([("delay".to_string(), 1.25), ("transition".to_string(), 0.5)]);
-        results.insert(key("a deck"), Ok(Finished { figures, points: 120, cpu_s: 0.25 }));
+        let mut results = Results::new();
+        let key = |item: &str| (CORNER.to_string(), "20ps".to_string(), item.to_string());
+        results.insert(key("a deck"), finished(&[("delay", 1.25), ("transition", 0.5)], 0.25));
         results.insert(key("another deck"), Err("halted past the deck's limit".to_string()));
         let again = load(&save(&results)).unwrap();
-        assert_eq!(format!("{again:?}"), format!("{results:?}"));
+        assert_eq!(again, results);
     }
 
     #[test]
     fn garbled_outcomes_fail() {
-        assert!(load("typ\tt50\ta deck\tok\tpoints=1 delay=1\n").is_err());
-        assert!(load("typ\tt50\ta deck\tmaybe\tpoints=1 cpu_s=1\n").is_err());
-        assert!(load("typ\tt50\ta deck\tok\tpoints=1 cpu_s=1 delay=x\n").is_err());
-        assert!(load("typ\tt50\ta deck\n").is_err());
-        let line = "typ\tt50\ta deck\tfailed\tstalled\n";
+        assert!(load("typ\t20ps\ta deck\tok\tpoints=1 delay=1\n").is_err());
+        assert!(load("typ\t20ps\ta deck\tok\tpoints=1 cpu_s=1\n").is_err());
+        assert!(load("typ\t20ps\ta deck\tmaybe\tpoints=1 cpu_s=1\n").is_err());
+        assert!(load("typ\t20ps\ta deck\tok\tpoints=1 cpu_s=1 delay=x\n").is_err());
+        assert!(load("typ\t20ps\ta deck\tok\tpoints=1 cpu_s=1 delay=NaN\n").is_err());
+        assert!(load("typ\t20ps\ta deck\tok\tpoints=1 cpu_s=1 delay=1 delay=2\n").is_err());
+        assert!(load("typ\t20ps\ta deck\n").is_err());
+        let line = "typ\t20ps\ta deck\tfailed\tstalled\n";
         assert!(load(&format!("{line}{line}")).is_err());
     }
 
@@ -697,12 +798,5 @@ mod tests {
             ending("x: wholepad: halted past the deck's limit of 12000 accepted points, at time 1e-9"),
             "halted at the point limit"
         );
-    }
-
-    #[test]
-    fn shift_counts_the_residual() {
-        assert!((shift_share("capacitance", 1.01, 1.0, 0.0) - 100.0).abs() < 1e-9);
-        assert!(shift_share("capacitance", 1.005, 1.0, 0.006) > 100.0);
-        assert!((shift_share("delay", 0.0104, 0.01, 0.0) - 100.0).abs() < 1e-6);
     }
 }
