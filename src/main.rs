@@ -74,10 +74,13 @@ fn runner(kit: &Kit, jobs: usize) -> Result<Runner> {
     Runner::for_kit(kit, Path::new("build"), std::env::current_exe()?, jobs)
 }
 
+/// Writes the repaired io netlist and each cell's copy of it.
 fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> {
+    let build = Path::new("build");
+    let (repaired, _) = netlists::write_repaired(kit, build)?;
     let mut netlists = BTreeMap::new();
     for cell in cells {
-        netlists.insert(cell.name.to_string(), netlists::prepare(kit, Path::new("build"), cell.name)?);
+        netlists.insert(cell.name.to_string(), netlists::prepare(&repaired, build, cell.name, None)?);
     }
     Ok(netlists)
 }

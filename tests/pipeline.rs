@@ -45,9 +45,10 @@ fn decks_to_liberty_that_opensta_reads() {
     let cells: Vec<&'static CellSpec> =
         recipe::cells_at(CORNER).iter().map(|name| cells::built(name).unwrap()).collect();
     assert!(!cells.is_empty(), "{CORNER} is not an adopted corner");
+    let (repaired, _) = netlists::write_repaired(&kit, &build).unwrap();
     let mut netlists = BTreeMap::new();
     for cell in &cells {
-        netlists.insert(cell.name.to_string(), netlists::prepare(&kit, &build, cell.name).unwrap());
+        netlists.insert(cell.name.to_string(), netlists::prepare(&repaired, &build, cell.name, None).unwrap());
     }
     let plan =
         Plan { kit: &kit, runner: &runner, root: &root, build: &build, netlists: &netlists, recipe: recipe::RECIPE };

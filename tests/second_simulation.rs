@@ -52,7 +52,9 @@ fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
     let corner = kit.corner(CORNER).unwrap();
     let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-delay");
-    let netlist = netlists::prepare(&kit, &runner.build, cell.name).unwrap();
+    let netlist =
+        netlists::prepare(&netlists::write_repaired(&kit, &runner.build).unwrap().0, &runner.build, cell.name, None)
+            .unwrap();
 
     let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Fall, slew: 0.02, load: 1.0 };
     let options = Options { recipe: RECIPE, autostop: true };
@@ -78,7 +80,9 @@ fn c2p_capacitance_agrees_with_a_sense_resistor() {
     let corner = kit.corner(CORNER).unwrap();
     let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-charge");
-    let netlist = netlists::prepare(&kit, &runner.build, cell.name).unwrap();
+    let netlist =
+        netlists::prepare(&netlists::write_repaired(&kit, &runner.build).unwrap().0, &runner.build, cell.name, None)
+            .unwrap();
     let options = Options { recipe: RECIPE, autostop: false };
 
     let mut ours = BTreeMap::new();

@@ -2,25 +2,42 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result};
 
+use crate::kit::repair::{self, REPAIRED_NETLIST, Repair};
 use crate::kit::{Kit, netlist};
 
-/// A cell's own subcircuits, copied out of the kit netlist for its decks to include.
+/// A cell's own subcircuits, copied out of a whole netlist for its decks to include.
 #[derive(Clone, Debug)]
 pub struct Netlist {
     pub path: PathBuf,
     pub ports: Vec<String>,
 }
 
-pub fn prepare(kit: &Kit, build: &Path, cell: &str) -> Result<Netlist> {
-    let source = std::fs::read_to_string(&kit.io_netlist)
-        .with_context(|| format!("cannot read {}", kit.io_netlist.display()))?;
-    let body = netlist::extract(&source, cell)?;
-    let ports = netlist::ports(&source, cell)?;
+/// Writes the kit's io netlist with the repaired antenna diode into build/netlists, and
+/// returns its path.
+pub fn write_repaired(kit: &Kit, build: &Path) -> Result<(PathBuf, Repair)> {
+    let repair = repair::repair(kit)?;
+    let folder = build.join("netlists");
+    std::fs::create_dir_all(&folder)?;
+    let path = folder.join(REPAIRED_NETLIST);
+    std::fs::write(&path, &repair.text).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok((std::fs::canonicalize(&path)?, repair))
+}
+
+/// Copies `cell` out of `source` into build/netlists/CELL.spi, or CELL.NAME.spi where
+/// `name` tells copies of other sources apart.
+pub fn prepare(source: &Path, build: &Path, cell: &str, name: Option<&str>) -> Result<Netlist> {
+    let text = std::fs::read_to_string(source).with_context(|| format!("cannot read {}", source.display()))?;
+    let body = netlist::extract(&text, cell)?;
+    let ports = netlist::ports(&text, cell)?;
 
     let folder = build.join("netlists");
     std::fs::create_dir_all(&folder)?;
-    let path = folder.join(format!("{cell}.spi"));
-    let text = format!("* {cell}, copied by wholepad from {}\n\n{body}", kit.io_netlist.display());
+    let file = match name {
+        Some(name) => format!("{cell}.{name}.spi"),
+        None => format!("{cell}.spi"),
+    };
+    let path = folder.join(file);
+    let text = format!("* {cell}, copied by wholepad from {}\n\n{body}", source.display());
     std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
     let path = std::fs::canonicalize(&path)?;
     Ok(Netlist { path, ports })

@@ -3,10 +3,12 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
+mod expression;
 pub mod lef;
 pub mod liberty;
 mod models;
 pub mod netlist;
+pub mod repair;
 mod scan;
 
 pub const KIT: &str = "ihp-sg13g2";

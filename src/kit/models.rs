@@ -5,11 +5,29 @@ use anyhow::{Context, Result, bail};
 /// Fails unless `file` defines the section `.LIB section` ... `.ENDL`.
 pub(super) fn check_section(file: &Path, section: &str) -> Result<()> {
     let text = std::fs::read_to_string(file).with_context(|| format!("cannot read {}", file.display()))?;
-    find_section(&text, section).with_context(|| format!("{}", file.display()))
+    find_section(&text, section).map(|_| ()).with_context(|| format!("{}", file.display()))
 }
 
-fn find_section(text: &str, section: &str) -> Result<()> {
+/// The files that a section names in `.include` lines, as written.
+pub(super) fn section_includes(file: &Path, section: &str) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(file).with_context(|| format!("cannot read {}", file.display()))?;
+    let lines = find_section(&text, section).with_context(|| format!("{}", file.display()))?;
+    let mut names = Vec::new();
+    for line in lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if let [first, name, ..] = words.as_slice()
+            && (first.eq_ignore_ascii_case(".include") || first.eq_ignore_ascii_case(".inc"))
+        {
+            names.push(name.trim_matches(|c| c == '"' || c == '\'').to_string());
+        }
+    }
+    Ok(names)
+}
+
+/// The lines inside a section.
+fn find_section<'a>(text: &'a str, section: &str) -> Result<Vec<&'a str>> {
     let mut open = false;
+    let mut inside = Vec::new();
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         let Some(first) = words.first() else { continue };
@@ -21,7 +39,9 @@ fn find_section(text: &str, section: &str) -> Result<()> {
             if words.len() > 1 && !words[1].eq_ignore_ascii_case(section) {
                 bail!("model section {section} is closed by '.ENDL {}'", words[1]);
             }
-            return Ok(());
+            return Ok(inside);
+        } else if open {
+            inside.push(line);
         }
     }
 
@@ -38,8 +58,8 @@ mod tests {
     #[test]
     fn sections_are_found_in_any_case() {
         let text = "* corners\n.LIB mos_tt\n.include \"a.lib\"\n.ENDL mos_tt\n.lib dio_ss  \n.endl\n";
-        find_section(text, "mos_tt").unwrap();
-        find_section(text, "DIO_SS").unwrap();
+        assert_eq!(find_section(text, "mos_tt").unwrap(), [".include \"a.lib\""]);
+        assert!(find_section(text, "DIO_SS").unwrap().is_empty());
         assert!(find_section(text, "mos_ss").is_err());
         assert!(find_section(".LIB mos_ff\n.param a = 1\n", "mos_ff").is_err());
     }

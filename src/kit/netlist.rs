@@ -12,9 +12,10 @@ struct Subckt<'a> {
     lines: Vec<&'a str>,
 }
 
-/// The subcircuits `cell` uses, copied verbatim from the kit netlist text, leaves first, the cell last, each once.
+/// The netlist's top-level model cards and the subcircuits `cell` uses, copied verbatim,
+/// leaves first, the cell last, each once.
 pub fn extract(netlist: &str, cell: &str) -> Result<String> {
-    let subckts = read(netlist)?;
+    let (subckts, cards) = read(netlist)?;
     let index = by_name(&subckts)?;
     let top = *index.get(&cell.to_lowercase()).ok_or_else(|| anyhow!("subckt {cell} is not in the netlist"))?;
 
@@ -50,7 +51,11 @@ pub fn extract(netlist: &str, cell: &str) -> Result<String> {
         }
     }
 
-    let blocks: Vec<String> = order.iter().map(|&at| subckts[at].lines.join("\n") + "\n").collect();
+    let mut blocks: Vec<String> = Vec::new();
+    if !cards.is_empty() {
+        blocks.push(cards.join("\n") + "\n");
+    }
+    blocks.extend(order.iter().map(|&at| subckts[at].lines.join("\n") + "\n"));
     Ok(blocks.join("\n"))
 }
 
@@ -63,7 +68,7 @@ enum Visit {
 
 /// The port names of a subcircuit, in order.
 pub fn ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
-    let subckts = read(netlist)?;
+    let (subckts, _) = read(netlist)?;
     let index = by_name(&subckts)?;
     let at = *index.get(&cell.to_lowercase()).ok_or_else(|| anyhow!("subckt {cell} is not in the netlist"))?;
     Ok(subckts[at].ports.clone())
@@ -79,7 +84,8 @@ fn by_name<'s>(subckts: &[Subckt<'s>]) -> Result<HashMap<String, usize>> {
     Ok(index)
 }
 
-fn read(netlist: &str) -> Result<Vec<Subckt<'_>>> {
+/// The subcircuits, and the lines of the model cards outside them.
+fn read(netlist: &str) -> Result<(Vec<Subckt<'_>>, Vec<&str>)> {
     let raw: Vec<&str> = netlist.lines().collect();
 
     // Logical lines
@@ -97,6 +103,7 @@ fn read(netlist: &str) -> Result<Vec<Subckt<'_>>> {
     }
 
     let mut subckts = Vec::new();
+    let mut cards = Vec::new();
     let mut open: Option<(usize, Subckt)> = None;
     for (start, end, text) in statements {
         let words: Vec<&str> = text.split_whitespace().collect();
@@ -121,6 +128,8 @@ fn read(netlist: &str) -> Result<Vec<Subckt<'_>>> {
             }
             subckt.lines = raw[first_line..=end].to_vec();
             subckts.push(subckt);
+        } else if keyword == ".model" && open.is_none() {
+            cards.extend_from_slice(&raw[start..=end]);
         } else if let Some((_, subckt)) = &mut open
             && keyword.starts_with('x')
         {
@@ -137,7 +146,7 @@ fn read(netlist: &str) -> Result<Vec<Subckt<'_>>> {
     if let Some((_, subckt)) = open {
         bail!("subckt {} has no .ends", subckt.name);
     }
-    Ok(subckts)
+    Ok((subckts, cards))
 }
 
 fn is_parameter(word: &str) -> bool {
@@ -157,7 +166,7 @@ mod tests {
     fn out4ma_brings_exactly_its_subckts() {
         let netlist = kit_netlist();
         let text = extract(&netlist, "sg13g2_IOPadOut4mA").unwrap();
-        let copied = read(&text).unwrap();
+        let (copied, _) = read(&text).unwrap();
         let names: Vec<&str> = copied.iter().map(|subckt| subckt.name.as_str()).collect();
 
         assert_eq!(names.last(), Some(&"sg13g2_IOPadOut4mA"));
@@ -179,7 +188,7 @@ mod tests {
         }
 
         // Everything it uses from the netlist, and nothing more
-        let all = read(&netlist).unwrap();
+        let (all, _) = read(&netlist).unwrap();
         let defined: Vec<&str> = all.iter().map(|subckt| subckt.name.as_str()).collect();
         for subckt in &copied {
             for used in subckt.uses.iter().filter(|used| defined.contains(&used.as_str())) {
@@ -193,7 +202,7 @@ mod tests {
     fn blocks_are_verbatim() {
         let netlist = kit_netlist();
         let text = extract(&netlist, "sg13g2_IOPadIn").unwrap();
-        for subckt in read(&text).unwrap() {
+        for subckt in read(&text).unwrap().0 {
             let block = subckt.lines.join("\n");
             assert!(netlist.contains(&block), "{block}");
         }
@@ -218,5 +227,13 @@ mod tests {
         let continued = ".subckt top x\n+ y\nX1 x\n+ y leaf w=1u\n.ends top\n.subckt leaf p q\n.ends leaf\n";
         assert_eq!(ports(continued, "top").unwrap(), ["x", "y"]);
         assert!(extract(continued, "top").unwrap().starts_with(".subckt leaf"));
+    }
+
+    #[test]
+    fn top_level_cards_come_first() {
+        let netlist = ".subckt top a\nX1 a leaf\n.ends top\n.model dx D (is=1e-15\n+ n=1)\n.subckt leaf a\n.model inner D\n.ends leaf\n";
+        let text = extract(netlist, "top").unwrap();
+        assert!(text.starts_with(".model dx D (is=1e-15\n+ n=1)\n\n.subckt leaf"), "{text}");
+        assert_eq!(text.matches(".model").count(), 2);
     }
 }
