@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{between, kit_compare};
+use wholepad::check::{antenna, between, kit_compare};
 use wholepad::kit::Kit;
 use wholepad::spice::runner::Runner;
 
@@ -161,10 +161,14 @@ fn check(common: Common) -> Result<()> {
     let recheck =
         with_plan(&kit, common.jobs, |plan| between::run(plan, &built, Path::new("reports/between-recheck.md")));
 
-    match (comparison, recheck) {
-        (Ok(()), Ok(())) => Ok(()),
-        (comparison, recheck) => {
-            for error in [comparison.err(), recheck.err()].into_iter().flatten() {
+    // Antenna diode repair
+    let repair = runner(&kit, common.jobs)
+        .and_then(|runner| antenna::run(&kit, &runner, Path::new("."), Path::new("reports/antenna-repair.md")));
+
+    match (comparison, recheck, repair) {
+        (Ok(()), Ok(()), Ok(())) => Ok(()),
+        (comparison, recheck, repair) => {
+            for error in [comparison.err(), recheck.err(), repair.err()].into_iter().flatten() {
                 eprintln!("{error:#}");
             }
             bail!("a check failed")

@@ -87,7 +87,7 @@ pub fn ramp_time(corner: &Corner, edge: Edge, slew: f64) -> f64 {
 
 /// The netlist as the deck in build/runs/NAME sees it. A relative path keeps the deck
 /// text, and so its cache key, the same in any copy of the project.
-fn include_path(deck_name: &str, netlist: &Path) -> String {
+pub fn include_path(deck_name: &str, netlist: &Path) -> String {
     let depth = deck_name.split('/').count() + 1;
     let file = netlist.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
     format!("{}netlists/{file}", "../".repeat(depth))

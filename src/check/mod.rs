@@ -1,2 +1,3 @@
+pub mod antenna;
 pub mod between;
 pub mod kit_compare;
