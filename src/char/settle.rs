@@ -10,8 +10,9 @@ use super::library::{Built, Plan};
 use crate::kit::Corner;
 use crate::table::Table;
 
-/// Rounds of between-point runs; each round adds midpoints where interpolation missed.
-pub const ROUNDS: usize = 3;
+/// Rounds of between-point runs. Each round but the last adds midpoints where
+/// interpolation missed; misses in the last round fail the settling.
+pub const ROUNDS: usize = 4;
 
 /// The specification's arc bound (arc_error_pct and arc_error_ps of its limits).
 pub const ARC_BOUND_PCT: f64 = 5.0;
@@ -44,6 +45,8 @@ pub struct Settled {
     pub between_runs: usize,
     /// Whether a round found every between point within the half bound.
     pub converged: bool,
+    /// Between points that still missed in the last round.
+    pub misses: usize,
     pub added_1: Vec<f64>,
     pub added_2: Vec<f64>,
 }
@@ -55,9 +58,11 @@ pub fn arc(plan: &Plan, corners: &[&Corner], cell: &'static CellSpec, arc: usize
     let mut between_runs = 0;
     let (mut added_1, mut added_2) = (Vec::new(), Vec::new());
     let mut converged = false;
+    let mut missed_points = 0;
 
-    for _ in 0..ROUNDS {
+    for round in 0..ROUNDS {
         let (mut wanted_1, mut wanted_2) = (Vec::new(), Vec::new());
+        missed_points = 0;
         let mids_1 = midpoints(&grid.index_1);
         let mids_2 = midpoints(&grid.index_2);
         for corner in corners {
@@ -100,6 +105,7 @@ pub fn arc(plan: &Plan, corners: &[&Corner], cell: &'static CellSpec, arc: usize
                     if !missed {
                         continue;
                     }
+                    missed_points += 1;
                     if let Some(i) = interval_1 {
                         wanted_1.push(mids_1[*i]);
                     }
@@ -109,16 +115,39 @@ pub fn arc(plan: &Plan, corners: &[&Corner], cell: &'static CellSpec, arc: usize
                 }
             }
         }
-        if wanted_1.is_empty() && wanted_2.is_empty() {
-            converged = true;
-            break;
+        match verdict(round, missed_points) {
+            Verdict::Settled => {
+                converged = true;
+                break;
+            }
+            Verdict::Failed => break,
+            Verdict::Again => {}
         }
         insert(&mut grid.index_1, &wanted_1);
         insert(&mut grid.index_2, &wanted_2);
         insert(&mut added_1, &wanted_1);
         insert(&mut added_2, &wanted_2);
     }
-    Ok(Settled { grid, between_runs, converged, added_1, added_2 })
+    Ok(Settled { grid, between_runs, converged, misses: missed_points, added_1, added_2 })
+}
+
+#[derive(Debug, PartialEq)]
+enum Verdict {
+    Settled,
+    Again,
+    Failed,
+}
+
+/// No miss settles the grid, misses before the last round add points, and misses in the
+/// last round fail.
+fn verdict(round: usize, missed_points: usize) -> Verdict {
+    if missed_points == 0 {
+        Verdict::Settled
+    } else if round + 1 < ROUNDS {
+        Verdict::Again
+    } else {
+        Verdict::Failed
+    }
 }
 
 fn tables(grid: &Grid, figures: &[ArcFigures]) -> Result<[Table; 2]> {
@@ -146,7 +175,8 @@ pub fn all(plan: &Plan, cells: &[(&'static CellSpec, Vec<&Corner>)], report: &Pa
         "Each grid starts from the kit's index values. In each of at most {ROUNDS} rounds we run the arc at the \
          midpoints between grid values, along each axis and at the centre of each interval, at every corner \
          where the cell is built, both edges. Where bilinear interpolation of the grid runs misses a between run \
-         by more than {HALF_BOUND_PCT}% or {} ps, the midpoint joins the grid at every corner.\n",
+         by more than {HALF_BOUND_PCT}% or {} ps, the midpoint joins the grid at every corner. Misses in the last round fail the settling and leave the \
+         grid file as it was.\n",
         HALF_BOUND_NS * 1000.0
     )?;
     writeln!(
@@ -155,6 +185,7 @@ pub fn all(plan: &Plan, cells: &[(&'static CellSpec, Vec<&Corner>)], report: &Pa
     )?;
     writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     let mut total = 0;
+    let mut unsettled = Vec::new();
     for (cell, corners) in cells {
         for (index, spec) in cell.arcs.iter().enumerate() {
             let settled = arc(plan, corners, cell, index)?;
@@ -178,8 +209,16 @@ pub fn all(plan: &Plan, cells: &[(&'static CellSpec, Vec<&Corner>)], report: &Pa
                 list(&settled.added_2),
                 settled.grid.index_1.len(),
                 settled.grid.index_2.len(),
-                if settled.converged { "yes" } else { "no, its misses were added unchecked" }
+                if settled.converged {
+                    "yes".to_string()
+                } else {
+                    format!("no, {} between points still miss", settled.misses)
+                }
             )?;
+            if !settled.converged {
+                unsettled.push(format!("{} {}->{} ({} misses)", cell.name, spec.input, spec.output, settled.misses));
+                continue;
+            }
             let comment = format!(
                 "{} {}->{}: kit index values, settled by cargo run --release -- grids",
                 cell.name, spec.input, spec.output
@@ -189,6 +228,9 @@ pub fn all(plan: &Plan, cells: &[(&'static CellSpec, Vec<&Corner>)], report: &Pa
     }
     writeln!(text, "\nIn all, {total} between-point runs.")?;
     std::fs::write(report, text)?;
+    if !unsettled.is_empty() {
+        bail!("misses remain after the last round, so these grids were left as they were: {}", unsettled.join(", "));
+    }
     Ok(())
 }
 
@@ -203,6 +245,14 @@ mod tests {
         assert!(misses(1.0, 0.9749));
         assert!(!misses(0.01, 0.0109));
         assert!(misses(0.01, 0.01101));
+    }
+
+    #[test]
+    fn misses_in_the_last_round_fail() {
+        assert_eq!(verdict(0, 0), Verdict::Settled);
+        assert_eq!(verdict(ROUNDS - 1, 0), Verdict::Settled);
+        assert_eq!(verdict(ROUNDS - 2, 1), Verdict::Again);
+        assert_eq!(verdict(ROUNDS - 1, 1), Verdict::Failed);
     }
 
     #[test]

@@ -8,27 +8,27 @@ signoff's arcs check cannot run every deck of the library (signoff/pending names
 |---|---|---|---:|---:|---:|---:|---:|
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_rise | 0.15 | 0.03 | 0.04344 | 0.04311 | 0.15 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 0.15 | 0.03 | 0.04411 | 0.04419 | 0.04 |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_rise | 0.54 | 0.108 | -0.00904 | -0.00926 | 0.11 |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 0.54 | 0.108 | 0.11910 | 0.11912 | 0.00 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_rise | 0.54 | 0.108 | -0.00904 | -0.00925 | 0.11 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 0.54 | 0.108 | 0.11910 | 0.11905 | 0.01 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_rise | 2.95 | 0.228 | -0.71471 | -0.71635 | 0.05 |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 2.95 | 0.228 | 0.24725 | 0.24722 | 0.00 |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 0.15 | 0.03 | 0.30468 | 0.30501 | 0.02 |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 0.15 | 0.03 | 0.08425 | 0.08429 | 0.01 |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 0.54 | 0.108 | 0.54583 | 0.54579 | 0.00 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 2.95 | 0.228 | 0.24725 | 0.24719 | 0.00 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 0.15 | 0.03 | 0.30464 | 0.30497 | 0.02 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 0.15 | 0.03 | 0.08425 | 0.08428 | 0.01 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 0.54 | 0.108 | 0.54582 | 0.54578 | 0.00 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 0.54 | 0.108 | 0.13546 | 0.13547 | 0.00 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 2.95 | 0.228 | 1.87558 | 1.87282 | 0.03 |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 2.95 | 0.228 | 0.22687 | 0.22757 | 0.06 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 2.95 | 0.228 | 0.22687 | 0.22756 | 0.06 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_rise | 0.15 | 0.03 | 0.04066 | 0.04030 | 0.18 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 0.15 | 0.03 | 0.03640 | 0.03641 | 0.01 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 0.15 | 0.03 | 0.03640 | 0.03645 | 0.02 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_rise | 0.54 | 0.108 | -0.01577 | -0.01599 | 0.11 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 0.54 | 0.108 | 0.09606 | 0.09606 | 0.00 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_rise | 2.95 | 0.228 | -0.69839 | -0.69984 | 0.04 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 2.95 | 0.228 | 0.20474 | 0.20463 | 0.01 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 0.15 | 0.03 | 0.20997 | 0.21012 | 0.01 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 0.54 | 0.108 | 0.09601 | 0.09605 | 0.01 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_rise | 2.95 | 0.228 | -0.69840 | -0.69983 | 0.04 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | rise_transition | 2.95 | 0.228 | 0.20473 | 0.20463 | 0.01 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 0.15 | 0.03 | 0.20996 | 0.21010 | 0.01 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 0.15 | 0.03 | 0.05659 | 0.05656 | 0.01 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 0.54 | 0.108 | 0.42980 | 0.42975 | 0.00 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 0.54 | 0.108 | 0.09649 | 0.09651 | 0.01 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 0.54 | 0.108 | 0.42979 | 0.42975 | 0.00 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 0.54 | 0.108 | 0.09650 | 0.09651 | 0.00 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | cell_fall | 2.95 | 0.228 | 1.56240 | 1.56038 | 0.03 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 2.95 | 0.228 | 0.19744 | 0.19712 | 0.03 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | fall_transition | 2.95 | 0.228 | 0.19743 | 0.19712 | 0.03 |
 
 The worst figure uses 0.18 of the bound. PASS.

@@ -8,20 +8,20 @@ Some kit tables grow by exactly 1e-6 ns from one row to the next, so they hold a
 
 | corner | points | median error (%) | result |
 |---|---:|---:|---|
-| fast_1p32V_3p6V_m40C | 168 | 6.02 | PASS |
-| fast_1p65V_3p6V_m40C | 168 | 5.86 | PASS |
+| fast_1p32V_3p6V_m40C | 168 | 6.03 | PASS |
+| fast_1p65V_3p6V_m40C | 168 | 5.91 | PASS |
 
 ## fast_1p32V_3p6V_m40C
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| pad->p2c cell_fall | 42 | 2.24 | 4.20 |
+| pad->p2c cell_fall | 42 | 2.24 | 4.21 |
 | pad->p2c cell_rise (kit fill) | 42 | 149.48 | 2029.41 |
 | pad->p2c fall_transition | 42 | 6.53 | 7.04 |
-| pad->p2c rise_transition | 42 | 4.86 | 11.06 |
-| all kinds | 168 | 6.02 | 2029.41 |
+| pad->p2c rise_transition | 42 | 4.85 | 11.06 |
+| all kinds | 168 | 6.03 | 2029.41 |
 
-The corner median is 6.02%. PASS.
+The corner median is 6.03%. PASS.
 
 The kit fills these tables at this corner.
 
@@ -37,13 +37,13 @@ Every point is listed in [kit-comparison-fast_1p32V_3p6V_m40C.csv](kit-compariso
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| pad->p2c cell_fall | 42 | 1.70 | 4.64 |
+| pad->p2c cell_fall | 42 | 1.70 | 4.65 |
 | pad->p2c cell_rise (kit fill) | 42 | 155.37 | 2048.83 |
-| pad->p2c fall_transition | 42 | 6.94 | 7.89 |
-| pad->p2c rise_transition | 42 | 4.97 | 10.38 |
-| all kinds | 168 | 5.86 | 2048.83 |
+| pad->p2c fall_transition | 42 | 6.92 | 7.89 |
+| pad->p2c rise_transition | 42 | 5.03 | 10.38 |
+| all kinds | 168 | 5.91 | 2048.83 |
 
-The corner median is 5.86%. PASS.
+The corner median is 5.91%. PASS.
 
 The kit fills these tables at this corner.
 
