@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{between, kit_compare};
+use wholepad::check::{antenna, between, kit_compare};
 use wholepad::kit::Kit;
 use wholepad::spice::runner::Runner;
 
@@ -74,10 +74,13 @@ fn runner(kit: &Kit, jobs: usize) -> Result<Runner> {
     Runner::for_kit(kit, Path::new("build"), std::env::current_exe()?, jobs)
 }
 
+/// Writes the repaired io netlist and each cell's copy of it.
 fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> {
+    let build = Path::new("build");
+    let (repaired, _) = netlists::write_repaired(kit, build)?;
     let mut netlists = BTreeMap::new();
     for cell in cells {
-        netlists.insert(cell.name.to_string(), netlists::prepare(kit, Path::new("build"), cell.name)?);
+        netlists.insert(cell.name.to_string(), netlists::prepare(&repaired, build, cell.name, None)?);
     }
     Ok(netlists)
 }
@@ -160,10 +163,14 @@ fn check(common: Common) -> Result<()> {
     let recheck =
         with_plan(&kit, common.jobs, |plan| between::run(plan, &built, Path::new("reports/between-recheck.md")));
 
-    match (comparison, recheck) {
-        (Ok(()), Ok(())) => Ok(()),
-        (comparison, recheck) => {
-            for error in [comparison.err(), recheck.err()].into_iter().flatten() {
+    // Antenna diode repair
+    let repair = runner(&kit, common.jobs)
+        .and_then(|runner| antenna::run(&kit, &runner, Path::new("."), Path::new("reports/antenna-repair.md")));
+
+    match (comparison, recheck, repair) {
+        (Ok(()), Ok(()), Ok(())) => Ok(()),
+        (comparison, recheck, repair) => {
+            for error in [comparison.err(), recheck.err(), repair.err()].into_iter().flatten() {
                 eprintln!("{error:#}");
             }
             bail!("a check failed")

@@ -44,9 +44,10 @@ fn decks_to_liberty_that_opensta_reads() {
 
     assert!(recipe::adopted(CORNER).is_some(), "{CORNER} is not an adopted corner");
     let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
+    let (repaired, _) = netlists::write_repaired(&kit, &build).unwrap();
     let mut netlists = BTreeMap::new();
     for cell in &cells {
-        netlists.insert(cell.name.to_string(), netlists::prepare(&kit, &build, cell.name).unwrap());
+        netlists.insert(cell.name.to_string(), netlists::prepare(&repaired, &build, cell.name, None).unwrap());
     }
     let plan =
         Plan { kit: &kit, runner: &runner, root: &root, build: &build, netlists: &netlists, recipes: &recipe::ADOPTED };

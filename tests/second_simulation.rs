@@ -9,10 +9,9 @@ use wholepad::kit::Kit;
 use wholepad::spice::measure;
 use wholepad::spice::runner::Runner;
 
-// Both sides run with ngspice's default options and the 1 ps largest step that `.tran 1p`
-// gives the decks written apart, so the comparison is between two ways of measuring, not
-// between settings.
-const SETTINGS: Settings = Settings { options: "", max_step: 1e-12, autostop: false };
+// Both sides run with the same options, chosen because they finish at this corner;
+// the comparison is between two ways of measuring, not between settings.
+const SETTINGS: Settings = Settings { options: "gmin=3e-7 vntol=1e-3", max_step: 1e-12, autostop: false };
 const CORNER: &str = "typ_1p2V_3p3V_25C";
 
 mod common;
@@ -53,7 +52,9 @@ fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
     let corner = kit.corner(CORNER).unwrap();
     let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-delay");
-    let netlist = netlists::prepare(&kit, &runner.build, cell.name).unwrap();
+    let netlist =
+        netlists::prepare(&netlists::write_repaired(&kit, &runner.build).unwrap().0, &runner.build, cell.name, None)
+            .unwrap();
 
     let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Fall, slew: 0.02, load: 1.0 };
     let settings = Settings { autostop: true, ..SETTINGS };
@@ -79,7 +80,9 @@ fn c2p_capacitance_agrees_with_a_sense_resistor() {
     let corner = kit.corner(CORNER).unwrap();
     let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-charge");
-    let netlist = netlists::prepare(&kit, &runner.build, cell.name).unwrap();
+    let netlist =
+        netlists::prepare(&netlists::write_repaired(&kit, &runner.build).unwrap().0, &runner.build, cell.name, None)
+            .unwrap();
 
     let mut ours = BTreeMap::new();
     for edge in [Edge::Rise, Edge::Fall] {
