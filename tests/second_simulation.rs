@@ -9,9 +9,10 @@ use wholepad::kit::Kit;
 use wholepad::spice::measure;
 use wholepad::spice::runner::Runner;
 
-// Both sides run with the same options, chosen because they finish at this corner;
-// the comparison is between two ways of measuring, not between settings.
-const SETTINGS: Settings = Settings { options: "gmin=3e-7 vntol=1e-3", max_step: 1e-12, autostop: false };
+// Both sides run with ngspice's default options and the 1 ps largest step that `.tran 1p`
+// gives the decks written apart, so the comparison is between two ways of measuring, not
+// between settings.
+const SETTINGS: Settings = Settings { options: "", max_step: 1e-12, autostop: false };
 const CORNER: &str = "typ_1p2V_3p3V_25C";
 
 mod common;
@@ -22,11 +23,13 @@ fn runner(kit: &Kit, name: &str) -> Runner {
     common::runner(kit, common::folder(name), 1)
 }
 
-/// Runs a deck of tests/cases/second by hand with `ngspice -b` and takes its figures.
-fn by_hand(kit: &Kit, deck: &str, folder: &Path, expect: &[&str]) -> BTreeMap<String, f64> {
+/// Runs a deck of tests/cases/second by hand with `ngspice -b` beside the whole repaired
+/// netlist and takes its figures.
+fn by_hand(kit: &Kit, deck: &str, folder: &Path, repaired: &Path, expect: &[&str]) -> BTreeMap<String, f64> {
     std::fs::create_dir_all(folder).unwrap();
     let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/second").join(deck);
     std::fs::copy(&source, folder.join(deck)).unwrap();
+    std::fs::copy(repaired, folder.join(repaired.file_name().unwrap())).unwrap();
     std::fs::copy(&kit.spiceinit, folder.join(".spiceinit")).unwrap();
     let output = Command::new("ngspice")
         .args(["-b", deck])
@@ -52,16 +55,16 @@ fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
     let corner = kit.corner(CORNER).unwrap();
     let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-delay");
-    let netlist =
-        netlists::prepare(&netlists::write_repaired(&kit, &runner.build).unwrap().0, &runner.build, cell.name, None)
-            .unwrap();
+    let (repaired, _) = netlists::write_repaired(&kit, &runner.build).unwrap();
+    let netlist = netlists::prepare(&repaired, &runner.build, cell.name, None).unwrap();
 
     let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Fall, slew: 0.02, load: 1.0 };
     let settings = Settings { autostop: true, ..SETTINGS };
     let deck = point.deck("second", &netlist.ports, &netlist.path, &settings, 2e-7).unwrap();
     let ours = arc_figures(&runner.run(&deck).unwrap(), Edge::Fall, corner).unwrap();
 
-    let second = by_hand(&kit, "out4ma_fall.sp", &runner.build.join("by-hand"), &["fall_delay", "fall_transition"]);
+    let second =
+        by_hand(&kit, "out4ma_fall.sp", &runner.build.join("by-hand"), &repaired, &["fall_delay", "fall_transition"]);
     let (delay, transition) = (second["fall_delay"] * 1e9, second["fall_transition"] * 1e9);
     assert!(close(ours.delay, delay, 1.0), "ours {} ns, by hand {delay} ns", ours.delay);
     assert!(close(ours.transition, transition, 1.0), "ours {} ns, by hand {transition} ns", ours.transition);
@@ -80,9 +83,8 @@ fn c2p_capacitance_agrees_with_a_sense_resistor() {
     let corner = kit.corner(CORNER).unwrap();
     let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-charge");
-    let netlist =
-        netlists::prepare(&netlists::write_repaired(&kit, &runner.build).unwrap().0, &runner.build, cell.name, None)
-            .unwrap();
+    let (repaired, _) = netlists::write_repaired(&kit, &runner.build).unwrap();
+    let netlist = netlists::prepare(&repaired, &runner.build, cell.name, None).unwrap();
 
     let mut ours = BTreeMap::new();
     for edge in [Edge::Rise, Edge::Fall] {
@@ -92,7 +94,8 @@ fn c2p_capacitance_agrees_with_a_sense_resistor() {
     }
 
     // Charge is the integral of the drop across 100 Ohm; swing is vdd.
-    let second = by_hand(&kit, "out4ma_c2p_charge.sp", &runner.build.join("by-hand"), &["rise_drop", "fall_drop"]);
+    let second =
+        by_hand(&kit, "out4ma_c2p_charge.sp", &runner.build.join("by-hand"), &repaired, &["rise_drop", "fall_drop"]);
     let rise = second["rise_drop"] / 100.0 / corner.vdd * 1e12;
     let fall = -second["fall_drop"] / 100.0 / corner.vdd * 1e12;
     assert!(close(ours[&Edge::Rise], rise, 3.0), "ours {} pF, sense resistor {rise} pF", ours[&Edge::Rise]);

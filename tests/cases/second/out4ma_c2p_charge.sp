@@ -3,9 +3,8 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerDIO.lib dio_tt
-.include sg13g2_io.spi
+.include sg13g2_io_ngspice.spi
 .temp 25
-.option gmin=3e-7 vntol=1e-3
 
 Vvss vss 0 0
 Vvdd vdd 0 1.2
