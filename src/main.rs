@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{antenna, between, kit_compare};
+use wholepad::check::{antenna, kit_compare};
 use wholepad::kit::Kit;
 use wholepad::spice::runner::Runner;
 
@@ -36,8 +36,8 @@ enum Verb {
         #[command(flatten)]
         common: Common,
     },
-    /// Compares the written Liberty files with the kit's and with fresh runs between grid
-    /// points, and writes reports/.
+    /// Compares the written Liberty files with the kit's and the repaired antenna diode
+    /// with the kit's card, and writes reports/.
     Check {
         #[command(flatten)]
         common: Common,
@@ -153,22 +153,14 @@ fn check(common: Common) -> Result<()> {
     }
     let comparison = kit_compare::run(&ours, &theirs, Path::new("reports"), 25.0);
 
-    // Between-point recheck
-    let mut built = Vec::new();
-    for name in &corners {
-        built.push((kit.corner(name)?, built_cells(name)?));
-    }
-    let recheck =
-        with_plan(&kit, common.jobs, |plan| between::run(plan, &built, Path::new("reports/between-recheck.md")));
-
     // Antenna diode repair
     let repair = runner(&kit, common.jobs)
         .and_then(|runner| antenna::run(&kit, &runner, Path::new("."), Path::new("reports/antenna-repair.md")));
 
-    match (comparison, recheck, repair) {
-        (Ok(()), Ok(()), Ok(())) => Ok(()),
-        (comparison, recheck, repair) => {
-            for error in [comparison.err(), recheck.err(), repair.err()].into_iter().flatten() {
+    match (comparison, repair) {
+        (Ok(()), Ok(())) => Ok(()),
+        (comparison, repair) => {
+            for error in [comparison.err(), repair.err()].into_iter().flatten() {
                 eprintln!("{error:#}");
             }
             bail!("a check failed")

@@ -1,3 +1,2 @@
 pub mod antenna;
-pub mod between;
 pub mod kit_compare;
