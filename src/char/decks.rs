@@ -57,12 +57,12 @@ pub struct Recipe {
 }
 
 impl Recipe {
-    pub fn arcs(&self) -> Settings {
+    pub fn arcs(&self) -> Settings<'static> {
         Settings { options: "", max_step: self.max_step, autostop: self.autostop }
     }
 
     /// The settings of a deck that runs on to its stop time.
-    pub fn settled(&self) -> Settings {
+    pub fn settled(&self) -> Settings<'static> {
         Settings { options: "", max_step: self.max_step, autostop: false }
     }
 
@@ -72,7 +72,7 @@ impl Recipe {
     }
 
     /// The settings of a window deck, which must end at autostop.
-    pub fn window(&self) -> Settings {
+    pub fn window(&self) -> Settings<'static> {
         Settings { options: "", max_step: self.max_step, autostop: true }
     }
 }
@@ -80,13 +80,13 @@ impl Recipe {
 /// The simulator settings of one deck. Our own decks set no option; only the deck that
 /// compares with signoff's settings copies signoff's.
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Settings {
-    pub options: &'static str,
+pub struct Settings<'a> {
+    pub options: &'a str,
     pub max_step: f64,
     pub autostop: bool,
 }
 
-impl Settings {
+impl Settings<'_> {
     pub fn lines(&self) -> String {
         let mut words: Vec<&str> = self.options.split_whitespace().collect();
         if self.autostop {

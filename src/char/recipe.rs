@@ -5,7 +5,7 @@ use std::path::Path;
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::cells::{BUILT, CellSpec};
-use super::decks::{ArcPoint, Edge, PinCharge, Recipe, Settings, WINDOW_STOP, arc_figures, stop_time};
+use super::decks::{ArcPoint, Edge, PinCharge, Recipe, Settings, T_START, WINDOW_STOP, arc_figures, stop_time};
 use super::grid;
 use super::netlists::Netlist;
 use crate::kit::{Corner, Kit};
@@ -52,15 +52,34 @@ pub fn label(recipe: &Recipe) -> String {
 
 /// The same deck with ngspice's default tolerances and a 1 ps largest step, run on to its
 /// stop time, against which every figure is judged.
-const REFERENCE: Settings = Settings { options: "", max_step: 1e-12, autostop: false };
+const REFERENCE: Settings<'static> = Settings { options: "", max_step: 1e-12, autostop: false };
 
 /// Window decks only set stop times, which carry a margin of the crossing twice over, so
 /// they run at 20 ps. At the reference's 1 ps a window up to WINDOW_STOP would state a
 /// limit of two million points.
-const WINDOW: Settings = Settings { options: "", max_step: 20e-12, autostop: true };
+const WINDOW: Settings<'static> = Settings { options: "", max_step: 20e-12, autostop: true };
+
+/// The options of signoff's own arcs decks, as the .option line of its sg13g2_IOPadIn
+/// decks at both fast corners gives them, where abstol is 1e-9 times vdd.
+const SIGNOFF_OPTIONS: &str = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
+
+/// The deck that also runs with signoff's settings at each corner.
+const SIGNOFF_CELL: &str = "sg13g2_IOPadOut4mA";
+
+fn signoff_options(vdd: f64) -> String {
+    format!("{SIGNOFF_OPTIONS} abstol={vdd}e-9")
+}
+
+/// signoff runs `tran T STOP 0 10T` with its print step T about a two-hundredth of the run
+/// after its lead-in, so its largest step is a twentieth of that. Our comparison deck takes
+/// the same share of its own run after T_START.
+fn signoff_max_step(stop: f64) -> f64 {
+    (stop - T_START) / 20.0
+}
 
 const REFERENCE_LABEL: &str = "reference";
 const WINDOW_LABEL: &str = "window";
+const SIGNOFF_LABEL: &str = "signoff-settings";
 
 #[derive(Clone, Copy, Debug)]
 enum Item {
@@ -98,6 +117,10 @@ impl Item {
     fn has_window(&self) -> bool {
         matches!(self, Item::Arc { slowest: true, .. })
     }
+
+    fn is_signoff_deck(&self) -> bool {
+        matches!(self, Item::Arc { cell, arc: 0, edge: Edge::Fall, slowest: true } if cell.name == SIGNOFF_CELL)
+    }
 }
 
 /// The fixed list at each corner: both edges at the fastest and slowest grid points of
@@ -123,7 +146,7 @@ fn items() -> Vec<Item> {
 
 /// The settings under which each item runs, by label. An autostop candidate differs from
 /// its settled twin in arc decks alone.
-fn settings(item: &Item) -> Vec<(String, Settings)> {
+fn settings(item: &Item) -> Vec<(String, Settings<'static>)> {
     let mut list = vec![(REFERENCE_LABEL.to_string(), REFERENCE)];
     for recipe in CANDIDATES.iter().filter(|recipe| item.is_arc() || !recipe.autostop) {
         list.push((label(recipe), recipe.arcs()));
@@ -173,6 +196,13 @@ impl Study<'_> {
             (grid.index_1[0], grid.index_2[0])
         };
         Ok(ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load })
+    }
+
+    fn ramp(&self, corner: &Corner, item: &Item) -> Result<f64> {
+        match *item {
+            Item::Arc { cell, arc, edge, slowest } => Ok(self.point(corner, cell, arc, edge, slowest)?.ramp()),
+            Item::Charge { .. } => bail!("a charge deck has no arc ramp"),
+        }
     }
 
     /// The deck of one item. An arc deck stops at the time that its window's crossing sets.
@@ -234,8 +264,8 @@ impl Study<'_> {
     }
 }
 
-/// Runs the fixed list under the reference and every candidate at every corner, and
-/// writes the outcomes and the report. The adopted recipes are copied from the report
+/// Runs the fixed list under the reference and every candidate at every corner, and one
+/// deck with signoff's settings, and writes the outcomes and the report. The adopted recipes are copied from the report
 /// into ADOPTED.
 pub fn study(
     kit: &Kit,
@@ -245,6 +275,9 @@ pub fn study(
     outcome_file: &Path,
     report: &Path,
 ) -> Result<()> {
+    if !items().iter().any(Item::is_signoff_deck) {
+        bail!("{SIGNOFF_CELL} is not built, so no deck compares with signoff's settings");
+    }
     let study = Study { root, netlists };
     let mut results = Results::new();
 
@@ -258,16 +291,18 @@ pub fn study(
     }
     study.run(runner, batch, "windows", &mut results);
 
-    // Reference and candidates, the long reference runs first
+    // Reference, candidates and signoff's settings, the long reference runs first
     let mut batch = Vec::new();
     for corner in &kit.corners {
+        let options = signoff_options(corner.vdd);
         for item in items() {
             let window = match item.window() {
                 None => None,
                 Some(window) => match &results[&key(&corner.name, WINDOW_LABEL, &window)] {
                     Ok(run) => Some(run.figures["last_crossing"]),
                     Err(_) => {
-                        for (label, _) in settings(&item) {
+                        let signoff = item.is_signoff_deck().then(|| SIGNOFF_LABEL.to_string());
+                        for label in settings(&item).into_iter().map(|(label, _)| label).chain(signoff) {
                             let failure = "its window deck did not finish, so it has no stop time".to_string();
                             results.insert(key(&corner.name, &label, &item), Err(failure));
                         }
@@ -278,6 +313,12 @@ pub fn study(
             for (label, settings) in settings(&item) {
                 let deck = study.deck(corner, &item, &label, &settings, window)?;
                 batch.push((key(&corner.name, &label, &item), corner, item, deck));
+            }
+            if let (true, Some(last_crossing)) = (item.is_signoff_deck(), window) {
+                let stop = stop_time(last_crossing, study.ramp(corner, &item)?);
+                let settings = Settings { options: &options, max_step: signoff_max_step(stop), autostop: false };
+                let deck = study.deck(corner, &item, SIGNOFF_LABEL, &settings, window)?;
+                batch.push((key(&corner.name, SIGNOFF_LABEL, &item), corner, item, deck));
             }
         }
     }
@@ -297,7 +338,8 @@ pub fn report_again(kit: &Kit, outcomes: &Path, report: &Path) -> Result<()> {
         for item in items() {
             let labels = settings(&item).into_iter().map(|(label, _)| label);
             let window = item.has_window().then(|| WINDOW_LABEL.to_string());
-            for label in labels.chain(window) {
+            let signoff = item.is_signoff_deck().then(|| SIGNOFF_LABEL.to_string());
+            for label in labels.chain(window).chain(signoff) {
                 let key = key(&corner.name, &label, &item);
                 if !results.contains_key(&key) {
                     bail!("{} holds no outcome for {} {} {}", outcomes.display(), key.0, key.1, key.2);
@@ -483,26 +525,28 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
         out,
         "This report is generated by `cargo run --release -- recipe` (src/char/recipe.rs). Do not edit it by hand.\n"
     )?;
+    let cells: Vec<&str> = BUILT.iter().map(|cell| cell.name).collect();
     writeln!(
         out,
-        "A recipe sets the largest time step of our decks and whether an arc deck may end at autostop. Every deck \
-         runs with ngspice's default options on the repaired antenna diode. At each corner the study runs a fixed \
-         list for every built cell: {arcs} arc decks (both edges at the fastest and slowest grid points of every \
-         arc) and {charges} pin-charge decks. A candidate runs each arc deck at its own settings and again on to its \
-         stop time without autostop, so its list holds {} decks. An arc deck stops at its own ramp plus twice the \
-         time from the start to the last crossing of a window deck, which is the arc's slowest point run with \
-         autostop at {} ps.\n",
+        "A recipe sets the largest time step of our decks and whether an arc deck may end at autostop once its \
+         last crossing is measured. Our decks set no simulator option and simulate the repaired antenna diode. At \
+         each corner the fixed list holds {arcs} arc decks, both edges at the fastest and slowest grid points of \
+         every arc of {}, and {charges} pin-charge decks. A candidate runs each arc deck at its own settings and \
+         once more on to its stop time without autostop, so its list holds {} decks. An arc deck stops at its own \
+         ramp plus twice the time from the input's start to the last output crossing of a window deck, which is \
+         the arc's slowest point run to autostop at a {} ps largest step.\n",
+        cells.join(" and "),
         2 * arcs + charges,
         WINDOW.max_step * 1e12
     )?;
     writeln!(
         out,
-        "Every figure is judged against the same deck run with ngspice's default tolerances and a {} ps largest \
-         step on to its stop time (runs under build/runs/recipe/reference/). A shift is given in per cent of its \
-         allowance, which is {SHIFT_PCT}% of the reference and, for a time, no less than {} ps. A candidate is \
-         adopted at a corner when every deck of the list finishes and no shift exceeds 100%. Of the adopted \
-         candidates the corner takes the one of least CPU, the smaller step on a tie. CPU counts the arc decks at \
-         the candidate's own settings and the charge decks, the runs that a build makes.\n",
+        "The reference of every figure is the same deck with ngspice's default tolerances and a {} ps largest \
+         step, run on to its stop time (build/runs/recipe/reference/). A shift is given in per cent of its \
+         allowance, which is {SHIFT_PCT}% of the reference and no less than {} ps for a time. A candidate is \
+         adopted at a corner when every deck of its list finishes and no shift exceeds 100%, and the corner takes \
+         the adopted candidate of least CPU, the smaller step on a tie. CPU is that of the runs a build makes, the \
+         arc decks at the candidate's own settings and the charge decks.\n",
         REFERENCE.max_step * 1e12,
         SHIFT_FLOOR_NS * 1000.0
     )?;
@@ -568,6 +612,45 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
         }
         writeln!(out)?;
     }
+
+    writeln!(out, "## signoff's settings\n")?;
+    let signoff_item = list.iter().find(|item| item.is_signoff_deck()).context("no deck compares with signoff")?;
+    writeln!(
+        out,
+        "signoff's own arcs decks (signoff 1.6c, sg13g2_IOPadIn at both fast corners) set `.option \
+         {SIGNOFF_OPTIONS}` with abstol at 1e-9 times vdd, and run `tran T STOP 0 10T` with the print step T about a \
+         two-hundredth of the run after a 40 ps lead-in. At each corner the deck {} runs once with those options, \
+         abstol taken by the same rule, a largest step of a twentieth of its run after our {} ns lead-in and no \
+         autostop (build/runs/recipe/{SIGNOFF_LABEL}/). Its figures are compared with our run of the same deck \
+         under the corner's adopted candidate, or under the reference where none was adopted.\n",
+        signoff_item.label(),
+        T_START * 1e9
+    )?;
+    writeln!(
+        out,
+        "| corner | our run | our delay (ns) | delay with signoff's settings (ns) | difference | our transition (ns) | transition with signoff's settings (ns) | difference |\n|---|---|---|---|---|---|---|---|"
+    )?;
+    for (corner, recipe, _) in &chosen {
+        let ours = recipe.map(|recipe| label(&recipe)).unwrap_or_else(|| REFERENCE_LABEL.to_string());
+        let run = |settings: &str| match results.get(&key(&corner.name, settings, signoff_item)) {
+            Some(Ok(run)) => Some(run.figures.clone()),
+            _ => None,
+        };
+        match (run(&ours), run(SIGNOFF_LABEL)) {
+            (Some(ours_figures), Some(theirs)) => {
+                let cell = |name: &str| {
+                    let (a, b) = (ours_figures[name], theirs[name]);
+                    format!("{a:.5} | {b:.5} | {:+.3}%", (b - a) / a * 100.0)
+                };
+                writeln!(out, "| {} | {ours} | {} | {} |", corner.name, cell("delay"), cell("transition"))?;
+            }
+            (ours_figures, _) => {
+                let missing = if ours_figures.is_none() { "our run" } else { "the run with signoff's settings" };
+                writeln!(out, "| {} | {ours} | {missing} did not finish | | | | | |", corner.name)?;
+            }
+        }
+    }
+    writeln!(out)?;
 
     writeln!(out, "## Outcome\n")?;
     writeln!(
@@ -736,11 +819,12 @@ mod tests {
         let list = entries(&candidate);
         let arcs = items().iter().filter(|item| item.is_arc()).count();
         assert_eq!(list.len(), items().len() + arcs);
-        assert!(
-            list.iter()
-                .filter(|(_, _, counts)| *counts)
-                .all(|(label, item, _)| { if item.is_arc() { *label == "10ps-autostop" } else { *label == "10ps" } })
-        );
+        let counted: Vec<&(String, Item, bool)> = list.iter().filter(|(_, _, counts)| *counts).collect();
+        assert_eq!(counted.len(), items().len());
+        for (own, item, _) in counted {
+            let expected = if item.is_arc() { "10ps-autostop" } else { "10ps" };
+            assert_eq!(own, expected);
+        }
     }
 
     #[test]
@@ -765,6 +849,12 @@ mod tests {
         assert_eq!(choose(&[b, a]), Some(fine));
 
         assert_eq!(choose(&[(coarser, judgement(10.0, false))]), None);
+    }
+
+    #[test]
+    fn signoff_settings_follow_its_decks() {
+        assert_eq!(signoff_options(1.65), format!("{SIGNOFF_OPTIONS} abstol=1.65e-9"));
+        assert_eq!(signoff_max_step(T_START + 20e-9), 1e-9);
     }
 
     #[test]
