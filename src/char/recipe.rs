@@ -35,15 +35,19 @@ const fn candidate(max_step: f64, autostop: bool) -> Recipe {
     Recipe { max_step, autostop }
 }
 
+/// Under ngspice's default tolerances the largest step sets the error of a fast edge. In
+/// this study's first run, steps of 50 and 100 ps moved the worst figure of every corner
+/// (the fastest sg13g2_IOPadIn transition or the c2p charge) by 28 to 133 times its
+/// allowance, so the list runs from 2 to 20 ps.
 pub const CANDIDATES: [Recipe; 8] = [
+    candidate(2e-12, false),
+    candidate(2e-12, true),
+    candidate(5e-12, false),
+    candidate(5e-12, true),
     candidate(10e-12, false),
     candidate(10e-12, true),
     candidate(20e-12, false),
     candidate(20e-12, true),
-    candidate(50e-12, false),
-    candidate(50e-12, true),
-    candidate(100e-12, false),
-    candidate(100e-12, true),
 ];
 
 pub fn label(recipe: &Recipe) -> String {
@@ -822,7 +826,7 @@ mod tests {
         let counted: Vec<&(String, Item, bool)> = list.iter().filter(|(_, _, counts)| *counts).collect();
         assert_eq!(counted.len(), items().len());
         for (own, item, _) in counted {
-            let expected = if item.is_arc() { "10ps-autostop" } else { "10ps" };
+            let expected = if item.is_arc() { "2ps-autostop" } else { "2ps" };
             assert_eq!(own, expected);
         }
     }
