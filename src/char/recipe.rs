@@ -13,7 +13,14 @@ use crate::spice::runner::{Deck, Runner};
 
 /// The recipe that the last study (reports/deck-recipe.md) adopted at each corner. Every
 /// cell of cells::BUILT is built at these corners and at no other.
-pub const ADOPTED: [(&str, Recipe); 0] = [];
+pub const ADOPTED: [(&str, Recipe); 6] = [
+    ("fast_1p32V_3p6V_m40C", Recipe { max_step: 5e-12, autostop: true }),
+    ("fast_1p65V_3p6V_m40C", Recipe { max_step: 2e-12, autostop: true }),
+    ("slow_1p08V_3p0V_125C", Recipe { max_step: 5e-12, autostop: true }),
+    ("slow_1p35V_3p0V_125C", Recipe { max_step: 5e-12, autostop: true }),
+    ("typ_1p2V_3p3V_25C", Recipe { max_step: 5e-12, autostop: true }),
+    ("typ_1p5V_3p3V_25C", Recipe { max_step: 5e-12, autostop: true }),
+];
 
 pub fn adopted(corner: &str) -> Option<Recipe> {
     ADOPTED.iter().find(|(name, _)| *name == corner).map(|(_, recipe)| *recipe)
