@@ -18,13 +18,13 @@ First review
    * - 1
      - Transients of the pads stall at the slow corner, and a one-diode deck stalls too.
      - blocking
-     - The cause is in ngspice's diode model. The soft breakdown of the kit's ``darea`` puts the breakdown knee near -24 V, so the current and the diffusion charge step at -3 n Vt of reverse bias (doc/deck-recipe.md). The recipe study runs a fixed list of decks under each candidate at all six corners and adopts a candidate for a cell at a corner only where every deck finishes within 1% of a tighter run. It adopted method=gear trtol=0.05 with a 50 ps step for sg13g2_IOPadIn at both fast corners. Every other cell and corner stays out of the library with its measured failure.
-     - ``cargo run --release -- recipe`` (reports/deck-recipe.md), ``ngspice -b tests/cases/diode/dc.sp``, signoff/pending rows per corner
+     - The cause is in ngspice's diode model. The soft breakdown of the kit's ``darea`` and ``dperim`` puts the breakdown knee on the forward side of zero, so the current and the diffusion charge step at -3 n Vt of reverse bias (doc/deck-recipe.md). Our decks simulate a repaired card without the step. The recipe study runs a fixed list of decks at all six corners under ngspice's default options, and every deck finishes. It adopts a largest step per corner only where every figure lies within 1% (and no less than 0.4 ps) of the same deck at 1 ps, and it adopted 5 ps with autostop at five corners and 2 ps at fast_1p65V_3p6V_m40C.
+     - ``cargo run --release -- recipe`` (reports/deck-recipe.md), reports/antenna-repair.md, ``ngspice -b tests/cases/diode/dc.sp``
    * - 2
      - gmin is not neutral, and leakage through it is large.
      - serious
-     - ngspice adds gmin to the diode current before it forms the diffusion charge, so each D element with tt gains tt times gmin of capacitance. A raised gmin is judged against the default gmin, extrapolated through three gmin values that span a decade where the default does not finish. Leakage is not written yet.
-     - the study's g1e-9, g1e-8 and g1e-7 candidates; ``char::recipe`` tests of the extrapolation
+     - ngspice adds gmin to the diode current before it forms the diffusion charge, so each D element with tt gains tt times gmin of capacitance. With the repaired card no deck needs a raised gmin, and our decks set no simulator option. Leakage is not written yet.
+     - reports/deck-recipe.md; ``char::decks`` settings_lines
    * - 3
      - sg13g2_IOPadIn aborts, and its operating point is singular at the rppd substrate node ``sub!``.
      - serious
@@ -58,8 +58,8 @@ First review
    * - 9
      - A run could go on for ever.
      - serious
-     - The child counts accepted time points and stops past the limit that the deck states, which fails the run and names the deck.
-     - ``tests/runner.rs`` a_deck_past_its_point_limit_fails_and_is_not_cached and a_deck_without_a_stated_limit_fails
+     - The child counts accepted time points and stops past the limit that the deck states, which fails the run and names the deck. The limit is twice the deck's stop time over its largest step, plus 10,000 for the edges.
+     - ``tests/runner.rs`` a_deck_past_its_point_limit_fails_and_is_not_cached and a_deck_without_a_stated_limit_fails; ``char::decks`` point_limit_follows_stop_and_step
    * - 10
      - A fixed window missed the 90% point.
      - serious
@@ -96,8 +96,8 @@ Second review
    * - 1
      - A recipe judged only against a slightly tighter gmin can shift delays by 10%.
      - serious
-     - Held. A raised gmin is judged against the default gmin, and against a straight line through three gmin values that span a decade where the default does not finish.
-     - the study's gmin candidates; ``char::recipe`` tests
+     - Held. gmin stays at the default, and every figure is judged against the same deck with default tolerances at a 1 ps largest step, never against another candidate.
+     - reports/deck-recipe.md; ``char::recipe`` tests
    * - 2
      - Both IBIS clamp tables would hold the full driver-off current.
      - serious

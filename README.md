@@ -2,7 +2,7 @@
 
 wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. A checker compares our tables with the kit's. Verilog, SDF, IBIS and the datasheet are planned and listed in signoff/pending until they are built.
 
-The kit's antenna diodes stall ngspice 45 in most transient runs (doc/deck-recipe.md). The library holds only the cells and corners for which the deck recipe study found settings that finish and hold their figures within 1%. Today that is sg13g2_IOPadIn at the two fast corners. Every other cell and corner stands in signoff/pending with its measured failure.
+The kit's antenna diode card stalls ngspice 45 in transient runs, so our decks simulate a repaired card (doc/deck-recipe.md). Each corner runs with the largest time step that the deck recipe study adopted there, which holds every figure of its fixed list within 1% (or 0.4 ps) of a 1 ps run. The library holds sg13g2_IOPadIn and sg13g2_IOPadOut4mA at all six corners. Every other cell stands in signoff/pending.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and s
 
 | verb | what it does |
 |---|---|
-| `build` | characterises the cells and corners for which the deck recipe study adopted a recipe |
+| `build` | characterises the built cells at every corner where the deck recipe study adopted a recipe |
 | `check` | compares our tables with the kit's (reports/kit-comparison.md, with a CSV and a histogram per corner) and with fresh runs between grid points (reports/between-recheck.md) |
 | `recipe` | runs the deck recipe study and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs and rewrites src/grids/ |

@@ -1,33 +1,38 @@
 # Deck recipe
 
-Every transient deck of the library runs with one recipe: a set of ngspice options and a largest time step. This note explains why the kit's pads need one, how we chose it and what it costs. The study's tables are in reports/deck-recipe.md, made by `cargo run --release -- recipe`.
+Every transient deck of the library runs with the recipe of its corner. A recipe sets the largest time step and whether an arc deck may end at autostop once its last crossing is measured. Our decks set no simulator option, so gmin and the tolerances stay at ngspice's defaults. This note explains how we chose the recipes. The study's tables are in reports/deck-recipe.md, made by `cargo run --release -- recipe`.
 
-## Where ngspice fails
+## The antenna diode
 
-With ngspice's defaults, transient runs of sg13g2_IOPadOut4mA and sg13g2_IOPadIn either stop with "Timestep too small" or creep forward by about 1e-17 s per accepted point until the runner halts them at their point limit. The failing node is always inside a D element of the kit's `dantenna` subcircuit. In sg13g2_IOPadOut4mA it is `d.xdut.xnclamp.xdgate.d1#internal`, the antenna diode on the gate of the output NMOS. In sg13g2_IOPadIn it is `xdut.xleveldown.padres` behind the secondary protection, or a pad diode of sg13g2_DCNDiode. The deck templates/diode.sp, one antenna diode behind 10 kOhm, fails the same way on its own at every corner under ngspice's defaults (reports/deck-recipe.md, candidate defaults).
+The kit's `dantenna` card stalls ngspice 45 in transient runs of every pad. ngspice places the breakdown knee of `darea` and `dperim` on the forward side of zero and takes its breakdown formula for every bias below -3·n·Vt, so the current and the diffusion charge step there (`ngspice -b tests/cases/diode/dc.sp` shows the step in DC). The repair step writes the kit's io netlist with each `dantenna` instance pointed at a repaired card without the step (reports/antenna-repair.md), and all our decks simulate that file. With the repaired card every deck of the study finishes at every corner under ngspice's default options, so the recipe is chosen for accuracy and cost alone.
 
-## Cause
+## Study
 
-The `darea` model of `dantenna` has a soft breakdown (bv = 11.64 V, nbv = 48.9, ibv = 3.458e-7 A) on a very small saturation current (is = 2.315e-19 A per square micrometre). ngspice places the breakdown knee where an exponential of slope nbv·Vt carries ibv. At 25 C, nbv·Vt is 1.26 V and ibv/is is about 1.5e12, so the knee lands near 11.64 − 1.26 × ln(1.5e12), about −24 V. ngspice then takes the breakdown formula for every bias below −3·n·Vt, which is −78 mV at 25 C. At that point the diode current steps from about −is to about −3.5e-11 A, which `ngspice -b tests/cases/diode/dc.sp` shows between 70 and 80 mV of reverse bias. The `dperim` element behaves the same way.
+At each corner the study runs a fixed list for the built cells, sg13g2_IOPadIn and sg13g2_IOPadOut4mA. It holds both edges at the fastest and slowest grid points of every arc and the rise and fall pin-charge decks. A candidate runs each arc deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
 
-ngspice forms the diffusion charge as tt times the current, and tt is 0.7 µs, so the charge steps too. Across a step in charge the Newton iteration has no solution at any time step, and the smaller the step the larger the current the step implies. A small antenna diode has about 714 kOhm of series resistance (rs of `darea` over its area of 0.307), so its junction sits near zero bias whenever its node leaves or returns to ground, and it meets the step on nearly every edge.
+An arc deck stops at its own ramp plus twice the time from the input's start to the last output crossing of a window deck. The window deck is the arc's slowest point run to autostop at a 20 ps largest step. A missing crossing is a failed run.
 
-## What the options can do
+The reference of every figure is the same deck with ngspice's default tolerances and a 1 ps largest step, run on to its stop time. A figure may move from it by 1% of its value, and a time by no less than 0.4 ps. A candidate is adopted at a corner when every deck of its list finishes and no figure of either cell moves past its allowance. Of the adopted candidates the corner takes the one that costs least ngspice CPU over the arc and charge decks that a build runs, the smaller step on a tie.
 
-No tolerance removes a discontinuity. On the one-diode deck we tried abstol up to 1e-8, vntol up to 3e-3, chgtol, reltol, trtol, method=gear with maxord 1, bypass, xmu and rshunt, and none finished it.
-
-gmin finishes many decks, but it is not neutral. ngspice adds gmin across each junction before it forms the diffusion charge, so every D element with tt gains a capacitance of tt times gmin. That is 0.7 fF per element at gmin = 1e-9 and 70 fF at 1e-7. The large sg13g2_DCNDiode elements on the pad make the pad capacitance of sg13g2_IOPadIn move by about 30% at gmin = 1e-8 (reports/deck-recipe.md, candidate g1e-8), which is why the plan saw the slow-corner fall delay move with gmin.
-
-The largest time step matters more than any option. A deck of `.tran 1p ...` runs with a largest step of 1 ps, so the junction meets the step in charge with a tiny time step. With a largest step of tens of picoseconds the integrator often crosses it in one time point, where the implied current is small. A larger step costs accuracy, above all in the transitions, so we pair it with a tight trtol under Gear integration and judge it against runs with a smaller step.
-
-## Adoption
-
-The study runs a fixed list of 21 decks under each of 13 candidates at each of the six corners. For each cell the list holds both edges at the fastest and slowest grid points of its arc, the same decks run on without autostop to twice their last crossing, and the rise and fall pin-charge decks. A one-diode deck shows the cause and is not judged. A candidate is adopted for a cell at a corner when every deck of the cell finishes and every figure lies within 1% (and no less than 0.4 ps) of the same deck under a tighter candidate. A candidate with a raised gmin is judged against the default gmin, or, where no default-gmin run finished, against a straight line through three gmin values that span a decade, taken to the default gmin, with the fit's residual added to the shift.
+Each deck states its own limit of accepted time points, twice its stop time over its largest step plus 10,000 for the edges, so that a run that stalls still halts by count.
 
 ## Outcome
 
-The study adopted `method=gear trtol=0.05` with a largest step of 50 ps for sg13g2_IOPadIn at fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C. Its worst figure there, the slowest fall transition, uses 92% of the allowance (reports/deck-recipe.md). No candidate finishes every deck of sg13g2_IOPadOut4mA at any corner, nor of either cell at the typical and slow corners, gmin = 1e-7 included. Those cells and corners stay out of the library and stand in signoff/pending with what the study measured.
+| corner | largest step (ps) | arc decks end at autostop | worst shift (% of allowance) | worst figure |
+|---|---|---|---|---|
+| fast_1p32V_3p6V_m40C | 5 | yes | 90.5 | sg13g2_IOPadIn pad to p2c rise transition, fastest point |
+| fast_1p65V_3p6V_m40C | 2 | yes | 25.0 | sg13g2_IOPadOut4mA c2p fall capacitance |
+| slow_1p08V_3p0V_125C | 5 | yes | 32.9 | sg13g2_IOPadOut4mA c2p fall capacitance |
+| slow_1p35V_3p0V_125C | 5 | yes | 57.7 | sg13g2_IOPadOut4mA c2p rise capacitance |
+| typ_1p2V_3p3V_25C | 5 | yes | 84.4 | sg13g2_IOPadOut4mA c2p rise capacitance |
+| typ_1p5V_3p3V_25C | 5 | yes | 77.0 | sg13g2_IOPadIn pad to p2c rise transition, fastest point |
 
-The recipe goes into signoff's [spice] options too. signoff's decks set their own integration method, tolerances and largest time step after our options, so little of the recipe reaches them, and at fast_1p65V_3p6V_m40C one of its arcs decks stalls at the same kind of diode. That item stands in signoff/pending as a tool row, and a between-point recheck of our own stands in for it.
+Under the default tolerances the largest step sets the error of the fast edges. At 10 ps the fastest sg13g2_IOPadIn transition or the c2p charge moves past its allowance at every corner, and at fast_1p65V_3p6V_m40C 5 ps moves the fastest sg13g2_IOPadIn rise transition by 157% of it. The study's first run also tried 50 and 100 ps, which moved the worst figure of every corner by 28 to 133 times its allowance, and the list now runs from 2 to 20 ps. An autostop deck gives the same figures as its settled twin, since it takes the same time points up to its last crossing, and it costs less.
 
-The fault lies in how ngspice 45 evaluates the kit's diode model, not in the circuit. We do not edit the kit's models, since signoff simulates the kit's own files.
+## signoff's settings
+
+signoff's own arcs decks set their options and time step themselves: `noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, abstol at 1e-9 times vdd, and a largest step of ten times a print step of about a two-hundredth of the run. At each corner the study runs sg13g2_IOPadOut4mA c2p to pad fall at its slowest grid point once with those settings. Against our adopted recipe they move the delay by +0.09% to +0.17% and the transition by +0.28% to +0.39%, so the difference between our decks and signoff's takes at most 8% of signoff's arc bound of 5%.
+
+## Not in the study yet
+
+The IBIS waveform, playback, three-state and timed-path decks must settle too. They join the fixed list when they are built, and signoff/pending names them until then.
