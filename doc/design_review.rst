@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the serious findings of the first design review of the plan and the cases of the second review. Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
+This table follows the serious findings of the first design review of the plan, including the review of the antenna diode repair (rows 14 to 18), and the cases of the second review. Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
 
 First review
 ------------
@@ -18,13 +18,13 @@ First review
    * - 1
      - Transients of the pads stall at the slow corner, and a one-diode deck stalls too.
      - blocking
-     - The cause is in ngspice's diode model. The soft breakdown of the kit's ``darea`` puts the breakdown knee near -24 V, so the current and the diffusion charge step at -3 n Vt of reverse bias (doc/deck-recipe.md). The recipe study runs a fixed list of decks under each candidate at all six corners and adopts a candidate for a cell at a corner only where every deck finishes within 1% of a tighter run. It adopted method=gear trtol=0.05 with a 50 ps step for sg13g2_IOPadIn at both fast corners. Every other cell and corner stays out of the library with its measured failure.
-     - ``cargo run --release -- recipe`` (reports/deck-recipe.md), ``ngspice -b tests/cases/diode/dc.sp``, signoff/pending rows per corner
+     - The cause is in how ngspice 45 evaluates the kit's antenna diode card. The soft breakdown of ``darea`` and ``dperim`` puts the breakdown knee on the forward side of zero, so the current and the diffusion charge step at -3 n Vt of reverse bias (design note "Antenna diode repair and deck recipe", section "Cause"). The build writes the kit's io netlist with a repaired card that carries the soft breakdown in a reversed diode without the step, and every deck and signoff run on that file. See rows 14 to 18.
+     - reports/antenna-repair.md from ``cargo run --release -- check``; ``ngspice -b tests/cases/diode/dc.sp`` shows the step on the kit's card
    * - 2
      - gmin is not neutral, and leakage through it is large.
      - serious
-     - ngspice adds gmin to the diode current before it forms the diffusion charge, so each D element with tt gains tt times gmin of capacitance. A raised gmin is judged against the default gmin, extrapolated through three gmin values that span a decade where the default does not finish. Leakage is not written yet.
-     - the study's g1e-9, g1e-8 and g1e-7 candidates; ``char::recipe`` tests of the extrapolation
+     - ngspice adds gmin to the diode current before it forms the diffusion charge, so each D element with tt gains tt times gmin of capacitance. With the repaired card no deck needs a raised gmin, and every deck of the library and of the recipe study runs at ngspice's default. Leakage is not written yet.
+     - reports/deck-recipe.md from ``cargo run --release -- recipe``
    * - 3
      - sg13g2_IOPadIn aborts, and its operating point is singular at the rppd substrate node ``sub!``.
      - serious
@@ -69,7 +69,7 @@ First review
      - Grid settling had no run count, and interpolation could take the whole bound.
      - serious
      - ``cargo run --release -- grids`` adds midpoints where interpolation misses half the arc bound and reports the count of between-point runs. It took the sg13g2_IOPadIn grid from 7 by 6 to 11 by 11 in 1684 between-point runs, and its second round found no miss.
-     - reports/grids.md; ``char::settle`` tests; reports/between-recheck.md from ``cargo run --release -- check``
+     - reports/grids.md; ``char::settle`` tests; signoff's arcs check, which runs one point between grid values of every arc
    * - 12
      - The pad to p2c rise delay is negative at large pad transitions, and the kit's rise table is a fill.
      - serious
@@ -80,6 +80,32 @@ First review
      - serious
      - Not built yet for the disable tables. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours.
      - ``tests/second_simulation.rs``; signoff/pending for the disable tables
+
+   * - 14
+     - The playback and timed-path references ran on the kit's netlist file, where transients stall.
+     - high
+     - Every transient reference runs on the whole repaired netlist, never on a per-cell copy. The DC I-V recheck will stay on the kit's own file, where DC sweeps converge.
+     - not built yet (the signoff/pending rows of the playback and timed-path checks say where their references run)
+   * - 15
+     - Copying the recipe into signoff's [spice] options breaks signoff's arcs decks.
+     - high
+     - The recipe stays in our decks, and signoff/wholepad.toml has no [spice] section. At each corner the recipe study runs one deck with signoff's own options and time step against ours and reports the difference.
+     - ``tests/config.rs`` signoff_sets_no_spice_options; reports/deck-recipe.md
+   * - 16
+     - One sample configuration cannot be judged, because signoff judges every listed cell at every listed corner.
+     - medium
+     - CI builds the whole library, both built pads at every adopted corner, and runs signoff/wholepad.toml whole. The sample of two configurations is needed only when the projection for six pads exceeds 30 minutes of CI, and it comes with the four other pads.
+     - the CI run of this change (its build step and wall time)
+   * - 17
+     - The disable delay defined by the pad current falling to 10% of its on value has no on value.
+     - high
+     - Not built yet. The disable arc will work against a fixed 1 kOhm fixture to the opposite rail, with the delay from c2p_en at 50% to the pad moving 10% of iovdd from its driven level.
+     - signoff/pending (project:three_state)
+   * - 18
+     - The repair was tied to card names, so a kit update could bring the step back unseen.
+     - low
+     - The repair step computes ngspice's knee for every diode card that the io netlist reaches, at every element geometry and corner temperature, and repairs each card whose knee lies above -3 n Vt. A card it cannot read fails the build.
+     - ``kit::repair`` tests darea_and_dperim_are_repaired_and_no_other_card, a_corner_card_with_a_soft_knee_is_repaired and unreadable_cards_fail
 
 Second review
 -------------
@@ -96,8 +122,8 @@ Second review
    * - 1
      - A recipe judged only against a slightly tighter gmin can shift delays by 10%.
      - serious
-     - Held. A raised gmin is judged against the default gmin, and against a straight line through three gmin values that span a decade where the default does not finish.
-     - the study's gmin candidates; ``char::recipe`` tests
+     - Held. gmin stays at ngspice's default in every deck, and the reference of every figure in the recipe study is the same deck with ngspice's default tolerances and a 1 ps largest step.
+     - reports/deck-recipe.md; ``char::recipe`` tests
    * - 2
      - Both IBIS clamp tables would hold the full driver-off current.
      - serious

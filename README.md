@@ -2,7 +2,7 @@
 
 wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. A checker compares our tables with the kit's. Verilog, SDF, IBIS and the datasheet are planned and listed in signoff/pending until they are built.
 
-The kit's antenna diodes stall ngspice 45 in most transient runs (doc/deck-recipe.md). The library holds only the cells and corners for which the deck recipe study found settings that finish and hold their figures within 1%. Today that is sg13g2_IOPadIn at the two fast corners. Every other cell and corner stands in signoff/pending with its measured failure.
+The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, so the build first writes the kit's io netlist with a repaired card to build/netlists/sg13g2_io_ngspice.spi, as the design note "Antenna diode repair and deck recipe" explains. Our decks include copies of each cell cut from that file, and signoff simulates the same file, so that both sides run the same circuit and a fault in our copy step still shows. reports/antenna-repair.md compares the repaired card with the kit's at DC and in transients. The library holds sg13g2_IOPadIn and sg13g2_IOPadOut4mA at every corner where the deck recipe study adopted a recipe. Every other cell and corner stands in signoff/pending with its reason.
 
 ## Set-up
 
@@ -18,13 +18,13 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and s
 | verb | what it does |
 |---|---|
 | `build` | characterises the cells and corners for which the deck recipe study adopted a recipe |
-| `check` | compares our tables with the kit's (reports/kit-comparison.md, with a CSV and a histogram per corner) and with fresh runs between grid points (reports/between-recheck.md) |
+| `check` | compares our tables with the kit's (reports/kit-comparison.md, with a CSV and a histogram per corner) and the repaired antenna diode with the kit's card (reports/antenna-repair.md) |
 | `recipe` | runs the deck recipe study and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs and rewrites src/grids/ |
 
 ## Sign-off
 
-signoff is the project's sign-off tool, and only a last line of SIGNOFF PASS is signed off. `signoff run signoff/wholepad.toml` judges the Liberty files against fresh ngspice runs of the kit's netlist. What is not met yet stands in signoff/pending with its reason.
+signoff is the project's sign-off tool, and only a last line of SIGNOFF PASS is signed off. `signoff run signoff/wholepad.toml` judges the Liberty files against fresh ngspice runs of the repaired io netlist that the build writes, so it runs after the build. What is not met yet stands in signoff/pending with its reason.
 
 signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points and fails when a corner's median error exceeds the specification's 25%.
 
@@ -32,11 +32,11 @@ signoff's reference check reports N/A for I/O cells, so our kit comparison stand
 
 | path | holds |
 |---|---|
-| src/kit/ | reading the kit: netlist, io Liberty headers and tables, model sections, LEF |
+| src/kit/ | reading the kit: netlist, io Liberty headers and tables, model sections, LEF, and the antenna diode repair |
 | src/spice/ | deck rendering, the runner and its cache, the measure parser |
 | src/char/ | measurement plans, the deck recipe study and grid settling |
 | src/views/ | the Liberty writer |
-| src/check/ | the kit comparison |
+| src/check/ | the kit comparison and the antenna diode comparison |
 | src/table.rs | two-dimensional tables and their interpolation |
 | src/grids/ | the committed table grids |
 | templates/ | ngspice deck templates |

@@ -1,33 +1,45 @@
-# Deck recipe
+# Antenna diode repair and deck recipe
 
-Every transient deck of the library runs with one recipe: a set of ngspice options and a largest time step. This note explains why the kit's pads need one, how we chose it and what it costs. The study's tables are in reports/deck-recipe.md, made by `cargo run --release -- recipe`.
+Every transient deck of the library runs on the kit's io netlist with a repaired antenna diode, under ngspice's default options and with a largest time step chosen per corner for cost. This note explains why the kit's diode card has to be repaired, what the repair changes and how closely it follows the kit's card, and how the time step is chosen. The figures come from reports/antenna-repair.md and reports/deck-recipe.md, written by `cargo run --release -- check` and `cargo run --release -- recipe`.
 
 ## Where ngspice fails
 
-With ngspice's defaults, transient runs of sg13g2_IOPadOut4mA and sg13g2_IOPadIn either stop with "Timestep too small" or creep forward by about 1e-17 s per accepted point until the runner halts them at their point limit. The failing node is always inside a D element of the kit's `dantenna` subcircuit. In sg13g2_IOPadOut4mA it is `d.xdut.xnclamp.xdgate.d1#internal`, the antenna diode on the gate of the output NMOS. In sg13g2_IOPadIn it is `xdut.xleveldown.padres` behind the secondary protection, or a pad diode of sg13g2_DCNDiode. The deck templates/diode.sp, one antenna diode behind 10 kOhm, fails the same way on its own at every corner under ngspice's defaults (reports/deck-recipe.md, candidate defaults).
+With the kit's own cards, transient runs of sg13g2_IOPadOut4mA and sg13g2_IOPadIn either stop with "Timestep too small" or creep forward by about 1e-17 s per accepted point until the runner halts them at their point limit. The failing node always lies inside a D element of the kit's `dantenna` subcircuit, such as `d.xdut.xnclamp.xdgate.d1#internal`, the antenna diode on the gate of the output NMOS of sg13g2_IOPadOut4mA. The deck tests/cases/diode/dc.sp, one antenna diode behind 10 kOhm, fails the same way on its own.
 
 ## Cause
 
-The `darea` model of `dantenna` has a soft breakdown (bv = 11.64 V, nbv = 48.9, ibv = 3.458e-7 A) on a very small saturation current (is = 2.315e-19 A per square micrometre). ngspice places the breakdown knee where an exponential of slope nbv·Vt carries ibv. At 25 C, nbv·Vt is 1.26 V and ibv/is is about 1.5e12, so the knee lands near 11.64 − 1.26 × ln(1.5e12), about −24 V. ngspice then takes the breakdown formula for every bias below −3·n·Vt, which is −78 mV at 25 C. At that point the diode current steps from about −is to about −3.5e-11 A, which `ngspice -b tests/cases/diode/dc.sp` shows between 70 and 80 mV of reverse bias. The `dperim` element behaves the same way.
+ngspice 45 places the breakdown knee of a diode where an exponential of slope nbv·Vt carries ibv, at a breakdown voltage of about bv − nbv·Vt·ln(ibv/is) with bv moved by tcv over temperature. It takes the breakdown formula for every bias below the smaller of that knee and −3·n·Vt. The `darea` card of `dantenna` has bv = 11.64 V, nbv = 48.9 and ibv = 3.458e-7 A on is = 2.315e-19 A per square micrometre, so at 27 C and unit area its breakdown voltage computes to −23.8 V. The knee therefore sits at +23.8 V of bias, on the forward side of zero, and ngspice switches to the breakdown formula at −3·n·Vt, which is −78 mV at 25 C. There the current steps from about −is to about −3.5e-11 A. The `dperim` card (bv = 31.86 V, nbv = 112.1) does the same with a knee at +16.2 V. ngspice 45 does not scale ibv by the element's area, so the step is the same on every element.
 
-ngspice forms the diffusion charge as tt times the current, and tt is 0.7 µs, so the charge steps too. Across a step in charge the Newton iteration has no solution at any time step, and the smaller the step the larger the current the step implies. A small antenna diode has about 714 kOhm of series resistance (rs of `darea` over its area of 0.307), so its junction sits near zero bias whenever its node leaves or returns to ground, and it meets the step on nearly every edge.
+ngspice forms the diffusion charge as tt times the current, and tt is 0.7 µs, so the charge steps too. Across a step in charge the Newton iteration has no solution at any time step. A small antenna diode has about 714 kOhm of series resistance, so its junction sits near zero bias whenever its node leaves or returns to ground, and it meets the step on nearly every edge. No tolerance removes such a discontinuity, and a raised gmin finishes some decks only by adding tt times gmin of capacitance to every element.
 
-## What the options can do
+The repair step computes the knee of every diode card that the io netlist reaches, for every element geometry that uses it and at every corner temperature, and repairs each card whose knee lies above −3·n·Vt. The highest knees are these (reports/antenna-repair.md).
 
-No tolerance removes a discontinuity. On the one-diode deck we tried abstol up to 1e-8, vntol up to 3e-3, chgtol, reltol, trtol, method=gear with maxord 1, bypass, xmu and rshunt, and none finished it.
+| card | highest knee (V) | where | repaired |
+|---|---|---|---|
+| darea | +30.24 | −40 C, the smallest element (0.307 µm²) | yes |
+| dperim | +32.51 | −40 C, the smallest element | yes |
+| dcorner | −10.77 | −40 C | no |
+| dparea | −1.56 | −40 C, the smallest element | no |
+| dpperim | −5.31 | −40 C, the smallest element | no |
 
-gmin finishes many decks, but it is not neutral. ngspice adds gmin across each junction before it forms the diffusion charge, so every D element with tt gains a capacitance of tt times gmin. That is 0.7 fF per element at gmin = 1e-9 and 70 fF at 1e-7. The large sg13g2_DCNDiode elements on the pad make the pad capacitance of sg13g2_IOPadIn move by about 30% at gmin = 1e-8 (reports/deck-recipe.md, candidate g1e-8), which is why the plan saw the slow-corner fall delay move with gmin.
+dpcorner has no breakdown. The ESD cards of sg13g2_esd.lib belong to devices that the io netlist does not use.
 
-The largest time step matters more than any option. A deck of `.tran 1p ...` runs with a largest step of 1 ps, so the junction meets the step in charge with a tiny time step. With a largest step of tens of picoseconds the integrator often crosses it in one time point, where the implied current is small. A larger step costs accuracy, above all in the transitions, so we pair it with a tight trtol under Gear integration and judge it against runs with a smaller step.
+## The repair
 
-## Adoption
+A repaired card keeps every kit parameter but bv, ibv, nbv and tcv, so the junction keeps its saturation, recombination and high-injection currents, its series resistance, its capacitance and its transit time. Beside each repaired element sits a reversed diode that carries the soft-breakdown current without a step. Its card has is = ibv·exp(−bv/(nbv·Vt)) at tnom, n = nbv, no area, no capacitance and no transit time. With xti = 0 and eg = bv + tcv·Tnom (in kelvin), ngspice's temperature law for the saturation current gives exactly ibv·exp(−bv(T)/(nbv·Vt(T))) at every temperature, which is the kit's breakdown current at zero bias. All values are read from the kit's cards when the build starts.
 
-The study runs a fixed list of 21 decks under each of 13 candidates at each of the six corners. For each cell the list holds both edges at the fastest and slowest grid points of its arc, the same decks run on without autostop to twice their last crossing, and the rise and fall pin-charge decks. A one-diode deck shows the cause and is not judged. A candidate is adopted for a cell at a corner when every deck of the cell finishes and every figure lies within 1% (and no less than 0.4 ps) of the same deck under a tighter candidate. A candidate with a raised gmin is judged against the default gmin, or, where no default-gmin run finished, against a straight line through three gmin values that span a decade, taken to the default gmin, with the fit's residual added to the shift.
+The repaired elements form the subcircuit `dantenna_ngspice`, with the cards `darea_ngspice`, `darea_ngspice_breakdown`, `dperim_ngspice` and `dperim_ngspice_breakdown`. These names are our own because ngspice keeps the first definition of a name, and signoff loads the kit's cards before our netlist. The build writes the kit's io netlist whole to build/netlists/sg13g2_io_ngspice.spi, with each of the seven `dantenna` instances pointed at `dantenna_ngspice` and the cards and subcircuit appended. Our per-cell copies are cut from that file, and signoff simulates the same file through its schematic key, so that a fault in our copy step still shows against signoff's runs.
 
-## Outcome
+## Equivalence with the kit's card
 
-The study adopted `method=gear trtol=0.05` with a largest step of 50 ps for sg13g2_IOPadIn at fast_1p32V_3p6V_m40C and fast_1p65V_3p6V_m40C. Its worst figure there, the slowest fall transition, uses 92% of the allowance (reports/deck-recipe.md). No candidate finishes every deck of sg13g2_IOPadOut4mA at any corner, nor of either cell at the typical and slow corners, gmin = 1e-7 included. Those cells and corners stay out of the library and stand in signoff/pending with what the study measured.
+Three checks hold the repair, each run by `cargo test --release` and by `cargo run --release -- check`.
 
-The recipe goes into signoff's [spice] options too. signoff's decks set their own integration method, tolerances and largest time step after our options, so little of the recipe reaches them, and at fast_1p65V_3p6V_m40C one of its arcs decks stalls at the same kind of diode. That item stands in signoff/pending as a tool row, and a between-point recheck of our own stands in for it.
+| check | what it compares | bound | worst result |
+|---|---|---|---|
+| structure | the repaired file against the kit's, line for line, and each repaired card's parameters against the kit's | only the seven renamed instances and the appended cards differ, and only the four parameters are dropped | as bound (`kit::repair` tests) |
+| DC | one kit element and one repaired element (l = 1.26 µm, w = 27.78 µm, as in sg13g2_DCNDiode), from 0.6 V forward to 7.2 V reverse at each corner | the removed step plus 1% of the kit's current | 98.9% of the bound at −40 C and 25 C, 98.7% at 125 C |
+| transient | sg13g2_IOPadIn at fast_1p65V_3p6V_m40C, both edges, at the fastest and slowest grid points, on the kit's card and on ours with the same options | 0.1% on delay and on transition | 0.011% |
 
-The fault lies in how ngspice 45 evaluates the kit's diode model, not in the circuit. We do not edit the kit's models, since signoff simulates the kit's own files.
+The largest DC difference at every corner is the removed step itself, a constant current of 2.3e-12 A at −40 C, 3.3e-11 A at 25 C and 3.6e-10 A at 125 C, which the kit's card adds as soon as the bias passes −3·n·Vt. A test copy whose breakdown current is doubled fails the DC check. The DC decks lower gmin to 1e-18 S on both sides, because ngspice puts gmin across every junction and the repaired element has two junctions more than the kit's. At the default gmin that adds 2e-12 S, which at −40 C is as large as the breakdown current itself. A test copy of the kit's cards in which `dcorner` is given nbv = 48.9 has that card repaired too.
+
+The transient check runs where the kit's card finishes, which is sg13g2_IOPadIn at the fast corners under `method=gear trtol=0.05` with a 50 ps step. Nowhere else can the kit's card serve as a transient reference, and the kit's own Liberty tables remain the independent reference (reports/kit-comparison.md).
