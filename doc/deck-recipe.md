@@ -1,12 +1,54 @@
-# Deck recipe
+# Antenna diode repair and deck recipe
 
-Every transient deck of the library runs with the recipe of its corner. A recipe sets the largest time step and whether an arc deck may end at autostop once its last crossing is measured. Our decks set no simulator option, so gmin and the tolerances stay at ngspice's defaults. This note explains how we chose the recipes. The study's tables are in reports/deck-recipe.md, made by `cargo run --release -- recipe`.
+Every transient deck of the library runs on the kit's io netlist with a repaired antenna diode, under ngspice's default options and with a largest time step chosen per corner for cost. This note explains why the kit's diode card has to be repaired, what the repair changes and how closely it follows the kit's card, and how the time step is chosen. The figures come from reports/antenna-repair.md and reports/deck-recipe.md, written by `cargo run --release -- check` and `cargo run --release -- recipe`.
 
-## The antenna diode
+## Where ngspice fails
 
-The kit's `dantenna` card stalls ngspice 45 in transient runs of every pad. ngspice places the breakdown knee of `darea` and `dperim` on the forward side of zero and takes its breakdown formula for every bias below -3·n·Vt, so the current and the diffusion charge step there (`ngspice -b tests/cases/diode/dc.sp` shows the step in DC). The repair step writes the kit's io netlist with each `dantenna` instance pointed at a repaired card without the step (reports/antenna-repair.md), and all our decks simulate that file. With the repaired card every deck of the study finishes at every corner under ngspice's default options, so the recipe is chosen for accuracy and cost alone.
+With the kit's own cards, transient runs of sg13g2_IOPadOut4mA and sg13g2_IOPadIn either stop with "Timestep too small" or creep forward by about 1e-17 s per accepted point until the runner halts them at their point limit. The failing node always lies inside a D element of the kit's `dantenna` subcircuit, such as `d.xdut.xnclamp.xdgate.d1#internal`, the antenna diode on the gate of the output NMOS of sg13g2_IOPadOut4mA. The deck tests/cases/diode/dc.sp, one antenna diode behind 10 kOhm, fails the same way on its own.
 
-## Study
+## Cause
+
+ngspice 45 places the breakdown knee of a diode where an exponential of slope nbv·Vt carries ibv, at a breakdown voltage of about bv − nbv·Vt·ln(ibv/is) with bv moved by tcv over temperature. It takes the breakdown formula for every bias below the smaller of that knee and −3·n·Vt. The `darea` card of `dantenna` has bv = 11.64 V, nbv = 48.9 and ibv = 3.458e-7 A on is = 2.315e-19 A per square micrometre, so at 27 C and unit area its breakdown voltage computes to −23.8 V. The knee therefore sits at +23.8 V of bias, on the forward side of zero, and ngspice switches to the breakdown formula at −3·n·Vt, which is −78 mV at 25 C. There the current steps from about −is to about −3.5e-11 A. The `dperim` card (bv = 31.86 V, nbv = 112.1) does the same with a knee at +16.2 V. ngspice 45 does not scale ibv by the element's area, so the step is the same on every element.
+
+ngspice forms the diffusion charge as tt times the current, and tt is 0.7 µs, so the charge steps too. Across a step in charge the Newton iteration has no solution at any time step. A small antenna diode has about 714 kOhm of series resistance, so its junction sits near zero bias whenever its node leaves or returns to ground, and it meets the step on nearly every edge. No tolerance removes such a discontinuity, and a raised gmin finishes some decks only by adding tt times gmin of capacitance to every element.
+
+The repair step computes the knee of every diode card that the io netlist reaches, for every element geometry that uses it and at every corner temperature, and repairs each card whose knee lies above −3·n·Vt. The highest knees are these (reports/antenna-repair.md).
+
+| card | highest knee (V) | where | repaired |
+|---|---|---|---|
+| darea | +30.24 | −40 C, the smallest element (0.307 µm²) | yes |
+| dperim | +32.51 | −40 C, the smallest element | yes |
+| dcorner | −10.77 | −40 C | no |
+| dparea | −1.56 | −40 C, the smallest element | no |
+| dpperim | −5.31 | −40 C, the smallest element | no |
+
+dpcorner has no breakdown. The ESD cards of sg13g2_esd.lib belong to devices that the io netlist does not use.
+
+## The repair
+
+A repaired card keeps every kit parameter but bv, ibv, nbv and tcv, so the junction keeps its saturation, recombination and high-injection currents, its series resistance, its capacitance and its transit time. Beside each repaired element sits a reversed diode that carries the soft-breakdown current without a step. Its card has is = ibv·exp(−bv/(nbv·Vt)) at tnom, n = nbv, no area, no capacitance and no transit time. With xti = 0 and eg = bv + tcv·Tnom (in kelvin), ngspice's temperature law for the saturation current gives exactly ibv·exp(−bv(T)/(nbv·Vt(T))) at every temperature, which is the kit's breakdown current at zero bias. All values are read from the kit's cards when the build starts.
+
+The repaired elements form the subcircuit `dantenna_ngspice`, with the cards `darea_ngspice`, `darea_ngspice_breakdown`, `dperim_ngspice` and `dperim_ngspice_breakdown`. These names are our own because ngspice keeps the first definition of a name, and signoff loads the kit's cards before our netlist. The build writes the kit's io netlist whole to build/netlists/sg13g2_io_ngspice.spi, with each of the seven `dantenna` instances pointed at `dantenna_ngspice` and the cards and subcircuit appended. Our per-cell copies are cut from that file, and signoff simulates the same file through its schematic key, so that a fault in our copy step still shows against signoff's runs.
+
+## Equivalence with the kit's card
+
+Three checks hold the repair, each run by `cargo test --release` and by `cargo run --release -- check`.
+
+| check | what it compares | bound | worst result |
+|---|---|---|---|
+| structure | the repaired file against the kit's, line for line, and each repaired card's parameters against the kit's | only the seven renamed instances and the appended cards differ, and only the four parameters are dropped | as bound (`kit::repair` tests) |
+| DC | one kit element and one repaired element (l = 1.26 µm, w = 27.78 µm, as in sg13g2_DCNDiode), from 0.6 V forward to 7.2 V reverse at each corner | the removed step plus 1% of the kit's current | 98.9% of the bound at −40 C and 25 C, 98.7% at 125 C |
+| transient | sg13g2_IOPadIn at fast_1p65V_3p6V_m40C, both edges, at the fastest and slowest grid points, on the kit's card and on ours with the same options | 0.1% on delay and on transition | 0.011% |
+
+The largest DC difference at every corner is the removed step itself, a constant current of 2.3e-12 A at −40 C, 3.3e-11 A at 25 C and 3.6e-10 A at 125 C, which the kit's card adds as soon as the bias passes −3·n·Vt. A test copy whose breakdown current is doubled fails the DC check. The DC decks lower gmin to 1e-18 S on both sides, because ngspice puts gmin across every junction and the repaired element has two junctions more than the kit's. At the default gmin that adds 2e-12 S, which at −40 C is as large as the breakdown current itself. A test copy of the kit's cards in which `dcorner` is given nbv = 48.9 has that card repaired too.
+
+The transient check runs where the kit's card finishes, which is sg13g2_IOPadIn at the fast corners under `method=gear trtol=0.05` with a 50 ps step. Nowhere else can the kit's card serve as a transient reference, and the kit's own Liberty tables remain the independent reference (reports/kit-comparison.md).
+
+## Deck recipe
+
+A recipe sets the largest time step of a corner's decks and whether an arc deck may end at autostop once its last crossing is measured. Our decks set no simulator option, so gmin and the tolerances stay at ngspice's defaults. On the repaired netlist every deck of the study finishes at every corner, so the recipe is chosen for accuracy and cost alone.
+
+### Study
 
 At each corner the study runs a fixed list for the built cells, sg13g2_IOPadIn and sg13g2_IOPadOut4mA. It holds both edges at the fastest and slowest grid points of every arc and the rise and fall pin-charge decks. A candidate runs each arc deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
 
@@ -16,7 +58,7 @@ The reference of every figure is the same deck with ngspice's default tolerances
 
 Each deck states its own limit of accepted time points, twice its stop time over its largest step plus 10,000 for the edges, so that a run that stalls still halts by count.
 
-## Outcome
+### Outcome
 
 | corner | largest step (ps) | arc decks end at autostop | worst shift (% of allowance) | worst figure |
 |---|---|---|---|---|
@@ -29,10 +71,10 @@ Each deck states its own limit of accepted time points, twice its stop time over
 
 Under the default tolerances the largest step sets the error of the fast edges. At 10 ps the fastest sg13g2_IOPadIn transition or the c2p charge moves past its allowance at every corner, and at fast_1p65V_3p6V_m40C 5 ps moves the fastest sg13g2_IOPadIn rise transition by 157% of it. The study's first run also tried 50 and 100 ps, which moved the worst figure of every corner by 28 to 133 times its allowance, and the list now runs from 2 to 20 ps. An autostop deck gives the same figures as its settled twin, since it takes the same time points up to its last crossing, and it costs less.
 
-## signoff's settings
+### signoff's settings
 
-signoff's own arcs decks set their options and time step themselves: `noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, abstol at 1e-9 times vdd, and a largest step of ten times a print step of about a two-hundredth of the run. At each corner the study runs sg13g2_IOPadOut4mA c2p to pad fall at its slowest grid point once with those settings. Against our adopted recipe they move the delay by +0.09% to +0.17% and the transition by +0.28% to +0.39%, so the difference between our decks and signoff's takes at most 8% of signoff's arc bound of 5%.
+signoff's own arcs decks set `.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` with abstol at 1e-9 times vdd, and take a largest step of ten times a print step of about a two-hundredth of the run. At each corner the study runs sg13g2_IOPadOut4mA c2p to pad fall at its slowest grid point once with those settings. Against our adopted recipe they move the delay by +0.09% to +0.17% and the transition by +0.28% to +0.39%, so the difference between our decks and signoff's takes at most 8% of signoff's arc bound of 5%.
 
-## Not in the study yet
+### Not in the study yet
 
 The IBIS waveform, playback, three-state and timed-path decks must settle too. They join the fixed list when they are built, and signoff/pending names them until then.
