@@ -50,6 +50,13 @@ fn corners_are_the_kits() {
 }
 
 #[test]
+fn signoff_sets_no_spice_options() {
+    // signoff's arcs decks set their own options and time step, and autostop from our
+    // recipe would end them at their first point.
+    assert!(configuration().get("spice").is_none());
+}
+
+#[test]
 fn the_library_lists_all_six_cells() {
     let configuration = configuration();
     let listed: Vec<&str> =
