@@ -167,7 +167,11 @@ pub fn shift_pct(kit: f64, repaired: f64) -> f64 {
 impl TransientPair {
     /// The larger of the delay and transition shifts, in per cent.
     pub fn shift_pct(&self) -> f64 {
-        shift_pct(self.kit.delay, self.repaired.delay).max(shift_pct(self.kit.transition, self.repaired.transition))
+        let delay = shift_pct(self.kit.delay, self.repaired.delay);
+        let transition = shift_pct(self.kit.transition, self.repaired.transition);
+
+        // f64::max would pass over a NaN, which must fail.
+        if delay.is_nan() || transition.is_nan() { f64::NAN } else { delay.max(transition) }
     }
 }
 
