@@ -57,6 +57,9 @@ enum Verb {
         /// Start over from the kit's own index values.
         #[arg(long)]
         from_kit: bool,
+        /// Settle only this cell; may be given more than once.
+        #[arg(long = "cell")]
+        only: Vec<String>,
     },
     /// Runs one deck folder with libngspice; the runner starts this as a child.
     #[command(hide = true)]
@@ -188,10 +191,16 @@ fn study(common: Common, report_only: bool) -> Result<()> {
     recipe::study(&kit, &runner, Path::new("."), &netlists, outcomes, report)
 }
 
-fn grids(common: Common, from_kit: bool) -> Result<()> {
+fn grids(common: Common, from_kit: bool, only: Vec<String>) -> Result<()> {
     let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
     let root = PathBuf::from(".");
-    let cells = built_cells();
+    let mut cells = built_cells();
+    if let Some(unknown) = only.iter().find(|name| !cells.iter().any(|cell| cell.name == name.as_str())) {
+        bail!("{unknown} is not a built cell");
+    }
+    if !only.is_empty() {
+        cells.retain(|cell| only.iter().any(|name| name == cell.name));
+    }
     if from_kit {
         for cell in &cells {
             for arc in cell.arcs {
@@ -225,7 +234,13 @@ fn grids(common: Common, from_kit: bool) -> Result<()> {
         bail!("the recipe study adopted no corner, so there is no grid to settle");
     }
     let settle: Vec<_> = cells.iter().map(|cell| (*cell, corners.clone())).collect();
-    with_plan(&kit, common.jobs, |plan| wholepad::char::settle::all(plan, &settle, Path::new("reports/grids.md")))
+    let command = std::iter::once("cargo run --release -- grids".to_string())
+        .chain(only.iter().map(|name| format!("--cell {name}")))
+        .collect::<Vec<_>>()
+        .join(" ");
+    with_plan(&kit, common.jobs, |plan| {
+        wholepad::char::settle::all(plan, &settle, &command, Path::new("reports/grids.md"))
+    })
 }
 
 fn main() -> Result<()> {
@@ -233,7 +248,7 @@ fn main() -> Result<()> {
         Verb::Build { common } => build(common),
         Verb::Check { common } => check(common),
         Verb::Recipe { common, report_only } => study(common, report_only),
-        Verb::Grids { common, from_kit } => grids(common, from_kit),
+        Verb::Grids { common, from_kit, only } => grids(common, from_kit, only),
         Verb::Spice { folder } => wholepad::spice::child::run_folder(&folder),
         Verb::NgspiceVersion => wholepad::spice::child::print_version(),
     }

@@ -78,3 +78,18 @@ signoff's own arcs decks set `.option noinit klu method=gear reltol=1e-3 chgtol=
 ### Not in the study yet
 
 The IBIS waveform, playback, three-state and timed-path decks must settle too. They join the fixed list when they are built, and signoff/pending names them until then.
+
+## Budget
+
+A whole build of both pads at all six corners from an empty cache took 2 min 41 s on this machine's 8 cores and 716 s of ngspice CPU (`time cargo run --release -- build`, 334 runs a corner).
+
+| corner | sg13g2_IOPadIn, 246 runs (CPU s) | sg13g2_IOPadOut4mA, 88 runs (CPU s) |
+|---|---|---|
+| fast_1p32V_3p6V_m40C | 53 | 56 |
+| fast_1p65V_3p6V_m40C | 66 | 100 |
+| slow_1p08V_3p0V_125C | 57 | 73 |
+| slow_1p35V_3p0V_125C | 50 | 66 |
+| typ_1p2V_3p3V_25C | 47 | 52 |
+| typ_1p5V_3p3V_25C | 47 | 49 |
+
+For the six pads we count nine driver arcs (c2p to pad on four cells, and the enable and disable arcs of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA) at the cost of the sg13g2_IOPadOut4mA arc, and two receiver arcs at the cost of sg13g2_IOPadIn. That projects to about 700 s of CPU a corner and 70 minutes for six corners, which is about 9 minutes of build on 8 cores and 35 minutes on 2. The heavier loads of the 16 and 30 mA drivers will add to this, so the projection is a lower bound until those arcs run.

@@ -8,20 +8,28 @@ Some kit tables grow by exactly 1e-6 ns from one row to the next, so they hold a
 
 | corner | points | median error (%) | result |
 |---|---:|---:|---|
-| fast_1p32V_3p6V_m40C | 168 | 6.03 | PASS |
-| fast_1p65V_3p6V_m40C | 168 | 5.91 | PASS |
+| fast_1p32V_3p6V_m40C | 336 | 5.30 | PASS |
+| fast_1p65V_3p6V_m40C | 336 | 5.27 | PASS |
+| slow_1p08V_3p0V_125C | 336 | 4.82 | PASS |
+| slow_1p35V_3p0V_125C | 336 | 4.96 | PASS |
+| typ_1p2V_3p3V_25C | 336 | 5.21 | PASS |
+| typ_1p5V_3p3V_25C | 336 | 4.92 | PASS |
 
 ## fast_1p32V_3p6V_m40C
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| pad->p2c cell_fall | 42 | 2.24 | 4.21 |
-| pad->p2c cell_rise (kit fill) | 42 | 149.48 | 2029.41 |
-| pad->p2c fall_transition | 42 | 6.53 | 7.04 |
-| pad->p2c rise_transition | 42 | 4.85 | 11.06 |
-| all kinds | 168 | 6.03 | 2029.41 |
+| c2p->pad cell_fall | 42 | 8.01 | 15.00 |
+| c2p->pad cell_rise | 42 | 5.56 | 11.09 |
+| c2p->pad fall_transition | 42 | 2.70 | 6.65 |
+| c2p->pad rise_transition | 42 | 2.77 | 6.77 |
+| pad->p2c cell_fall | 42 | 2.17 | 4.27 |
+| pad->p2c cell_rise (kit fill) | 42 | 149.32 | 2028.14 |
+| pad->p2c fall_transition | 42 | 7.04 | 7.34 |
+| pad->p2c rise_transition | 42 | 5.25 | 10.47 |
+| all kinds | 336 | 5.30 | 2028.14 |
 
-The corner median is 6.03%. PASS.
+The corner median is 5.30%. PASS.
 
 The kit fills these tables at this corner.
 
@@ -37,13 +45,17 @@ Every point is listed in [kit-comparison-fast_1p32V_3p6V_m40C.csv](kit-compariso
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| pad->p2c cell_fall | 42 | 1.70 | 4.65 |
-| pad->p2c cell_rise (kit fill) | 42 | 155.37 | 2048.83 |
-| pad->p2c fall_transition | 42 | 6.92 | 7.89 |
-| pad->p2c rise_transition | 42 | 5.03 | 10.38 |
-| all kinds | 168 | 5.91 | 2048.83 |
+| c2p->pad cell_fall | 42 | 7.68 | 16.32 |
+| c2p->pad cell_rise | 42 | 5.89 | 10.46 |
+| c2p->pad fall_transition | 42 | 2.70 | 6.63 |
+| c2p->pad rise_transition | 42 | 2.77 | 6.85 |
+| pad->p2c cell_fall | 42 | 1.69 | 4.69 |
+| pad->p2c cell_rise (kit fill) | 42 | 155.23 | 2047.91 |
+| pad->p2c fall_transition | 42 | 7.50 | 8.39 |
+| pad->p2c rise_transition | 42 | 5.20 | 10.56 |
+| all kinds | 336 | 5.27 | 2047.91 |
 
-The corner median is 5.91%. PASS.
+The corner median is 5.27%. PASS.
 
 The kit fills these tables at this corner.
 
@@ -54,3 +66,107 @@ The kit fills these tables at this corner.
 Every point is listed in [kit-comparison-fast_1p65V_3p6V_m40C.csv](kit-comparison-fast_1p65V_3p6V_m40C.csv).
 
 ![Error histogram for fast_1p65V_3p6V_m40C](kit-comparison-fast_1p65V_3p6V_m40C.svg)
+
+## slow_1p08V_3p0V_125C
+
+| kind | points | median error (%) | maximum error (%) |
+|---|---:|---:|---:|
+| c2p->pad cell_fall | 42 | 8.53 | 13.85 |
+| c2p->pad cell_rise | 42 | 6.64 | 11.88 |
+| c2p->pad fall_transition | 42 | 2.20 | 5.89 |
+| c2p->pad rise_transition | 42 | 2.09 | 5.78 |
+| pad->p2c cell_fall | 42 | 1.92 | 4.68 |
+| pad->p2c cell_rise (kit fill) | 42 | 23.26 | 519.93 |
+| pad->p2c fall_transition | 42 | 5.90 | 7.42 |
+| pad->p2c rise_transition | 42 | 4.02 | 9.30 |
+| all kinds | 336 | 4.82 | 519.93 |
+
+The corner median is 4.82%. PASS.
+
+The kit fills these tables at this corner.
+
+| cell | arc | kind | filled rows |
+|---|---|---|---|
+| sg13g2_IOPadIn | pad->p2c | cell_rise | 2 to 7 |
+
+Every point is listed in [kit-comparison-slow_1p08V_3p0V_125C.csv](kit-comparison-slow_1p08V_3p0V_125C.csv).
+
+![Error histogram for slow_1p08V_3p0V_125C](kit-comparison-slow_1p08V_3p0V_125C.svg)
+
+## slow_1p35V_3p0V_125C
+
+| kind | points | median error (%) | maximum error (%) |
+|---|---:|---:|---:|
+| c2p->pad cell_fall | 42 | 8.18 | 15.96 |
+| c2p->pad cell_rise | 42 | 5.39 | 10.20 |
+| c2p->pad fall_transition | 42 | 2.21 | 5.99 |
+| c2p->pad rise_transition | 42 | 2.10 | 5.79 |
+| pad->p2c cell_fall | 42 | 2.54 | 4.64 |
+| pad->p2c cell_rise (kit fill) | 42 | 24.14 | 571.43 |
+| pad->p2c fall_transition | 42 | 5.71 | 7.20 |
+| pad->p2c rise_transition | 42 | 4.36 | 9.40 |
+| all kinds | 336 | 4.96 | 571.43 |
+
+The corner median is 4.96%. PASS.
+
+The kit fills these tables at this corner.
+
+| cell | arc | kind | filled rows |
+|---|---|---|---|
+| sg13g2_IOPadIn | pad->p2c | cell_rise | 2 to 7 |
+
+Every point is listed in [kit-comparison-slow_1p35V_3p0V_125C.csv](kit-comparison-slow_1p35V_3p0V_125C.csv).
+
+![Error histogram for slow_1p35V_3p0V_125C](kit-comparison-slow_1p35V_3p0V_125C.svg)
+
+## typ_1p2V_3p3V_25C
+
+| kind | points | median error (%) | maximum error (%) |
+|---|---:|---:|---:|
+| c2p->pad cell_fall | 42 | 8.20 | 14.53 |
+| c2p->pad cell_rise | 42 | 5.71 | 11.40 |
+| c2p->pad fall_transition | 42 | 2.45 | 6.28 |
+| c2p->pad rise_transition | 42 | 2.39 | 6.20 |
+| pad->p2c cell_fall | 42 | 1.49 | 4.24 |
+| pad->p2c cell_rise (kit fill) | 42 | 67.66 | 1051.15 |
+| pad->p2c fall_transition | 42 | 6.61 | 8.70 |
+| pad->p2c rise_transition | 42 | 4.59 | 9.81 |
+| all kinds | 336 | 5.21 | 1051.15 |
+
+The corner median is 5.21%. PASS.
+
+The kit fills these tables at this corner.
+
+| cell | arc | kind | filled rows |
+|---|---|---|---|
+| sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |
+
+Every point is listed in [kit-comparison-typ_1p2V_3p3V_25C.csv](kit-comparison-typ_1p2V_3p3V_25C.csv).
+
+![Error histogram for typ_1p2V_3p3V_25C](kit-comparison-typ_1p2V_3p3V_25C.svg)
+
+## typ_1p5V_3p3V_25C
+
+| kind | points | median error (%) | maximum error (%) |
+|---|---:|---:|---:|
+| c2p->pad cell_fall | 42 | 8.04 | 16.32 |
+| c2p->pad cell_rise | 42 | 5.36 | 10.22 |
+| c2p->pad fall_transition | 42 | 2.44 | 6.47 |
+| c2p->pad rise_transition | 42 | 2.40 | 6.21 |
+| pad->p2c cell_fall | 42 | 2.27 | 4.50 |
+| pad->p2c cell_rise (kit fill) | 42 | 72.16 | 1134.03 |
+| pad->p2c fall_transition | 42 | 6.62 | 7.36 |
+| pad->p2c rise_transition | 42 | 4.48 | 9.23 |
+| all kinds | 336 | 4.92 | 1134.03 |
+
+The corner median is 4.92%. PASS.
+
+The kit fills these tables at this corner.
+
+| cell | arc | kind | filled rows |
+|---|---|---|---|
+| sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |
+
+Every point is listed in [kit-comparison-typ_1p5V_3p3V_25C.csv](kit-comparison-typ_1p5V_3p3V_25C.csv).
+
+![Error histogram for typ_1p5V_3p3V_25C](kit-comparison-typ_1p5V_3p3V_25C.svg)
