@@ -462,7 +462,7 @@ pub fn repair_text(netlist: &str, source: &str, files: &[(PathBuf, String)], tem
     }
     for device in &twins {
         appended.push(String::new());
-        appended.extend(twin(device, &is_repaired)?);
+        appended.extend(twin(device, &is_repaired));
     }
 
     // The kit's netlist with its instances pointed at the twins
@@ -505,7 +505,7 @@ fn header(source: &str, repaired: &[String]) -> String {
 
 /// The device's lines under its twin name, each repaired element pointed at our card
 /// and followed by its reversed diode.
-fn twin(device: &Device, is_repaired: &dyn Fn(&str) -> bool) -> Result<Vec<String>> {
+fn twin(device: &Device, is_repaired: &dyn Fn(&str) -> bool) -> Vec<String> {
     let own = format!("{}{SUFFIX}", device.name);
     let mut lines = Vec::new();
     for line in &device.lines {
@@ -528,7 +528,7 @@ fn twin(device: &Device, is_repaired: &dyn Fn(&str) -> bool) -> Result<Vec<Strin
             lines.push(line.clone());
         }
     }
-    Ok(lines)
+    lines
 }
 
 /// The line with its word number `index` replaced, its spacing kept.
@@ -665,48 +665,22 @@ mod tests {
     fn unreadable_cards_fail() {
         let kit = kit();
         let netlist = std::fs::read_to_string(&kit.io_netlist).unwrap();
-        let mut files = diode_files(&kit).unwrap();
-        let (_, text) = files.iter_mut().find(|(path, _)| path.ends_with("diodes.lib")).unwrap();
-        let original = text.clone();
+        let files = diode_files(&kit).unwrap();
+        let original = files.iter().find(|(path, _)| path.ends_with("diodes.lib")).unwrap().1.clone();
 
-        *text = original.replace("nbv = 48.9", "nbv = 4x8.9");
-        assert!(repair_text(&netlist, "a test copy", &files, &[27.0]).is_err());
-        let files_again = |text: String| {
+        // A garbled value, a missing =, an unknown card, other temperature laws and a broken area
+        for (from, to) in [
+            ("nbv = 48.9", "nbv = 4x8.9"),
+            ("nbv = 48.9", "nbv 48.9"),
+            ("D2 1 2 dperim", "D2 1 2 dnothing"),
+            ("tcv=0.001", "tcv=0.001 tlev=1"),
+            ("DEV_A=(l*w)/1p", "DEV_A=(l*w/1p"),
+        ] {
+            assert!(original.contains(from), "{from}");
             let mut copy = files.clone();
-            copy.iter_mut().find(|(path, _)| path.ends_with("diodes.lib")).unwrap().1 = text;
-            copy
-        };
-        assert!(
-            repair_text(&netlist, "a test copy", &files_again(original.replace("nbv = 48.9", "nbv 48.9")), &[27.0])
-                .is_err()
-        );
-        assert!(
-            repair_text(
-                &netlist,
-                "a test copy",
-                &files_again(original.replace("D2 1 2 dperim", "D2 1 2 dnothing")),
-                &[27.0]
-            )
-            .is_err()
-        );
-        assert!(
-            repair_text(
-                &netlist,
-                "a test copy",
-                &files_again(original.replace("tcv=0.001", "tcv=0.001 tlev=1")),
-                &[27.0]
-            )
-            .is_err()
-        );
-        assert!(
-            repair_text(
-                &netlist,
-                "a test copy",
-                &files_again(original.replace("DEV_A=(l*w)/1p", "DEV_A=(l*w/1p")),
-                &[27.0]
-            )
-            .is_err()
-        );
+            copy.iter_mut().find(|(path, _)| path.ends_with("diodes.lib")).unwrap().1 = original.replace(from, to);
+            assert!(repair_text(&netlist, "a test copy", &copy, &[27.0]).is_err(), "{to}");
+        }
     }
 
     #[test]
