@@ -29,8 +29,7 @@ pub const WINDOW_STOP: f64 = 1e-6;
 pub const T_START: f64 = 0.5e-9;
 
 /// A pin capacitance deck integrates for this long after its ramp ends, in seconds. The
-/// pins' charge settles within 1 ns; a longer window only gives the pad's antenna
-/// diodes more time to stall ngspice.
+/// pins' charge settles within 1 ns.
 pub const PINCAP_SETTLE: f64 = 1.5e-9;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -279,8 +278,7 @@ pub fn stop_time(last_crossing: f64, ramp: f64) -> f64 {
 }
 
 /// A pin ramped rail to rail with `slew` (ns), the outputs it drives loaded with `load`
-/// (pF). A heavy load keeps the pad away from 0 V for the whole window, where the kit's
-/// antenna diodes stall ngspice.
+/// (pF).
 pub struct PinCharge<'a> {
     pub corner: &'a Corner,
     pub cell: &'a CellSpec,
