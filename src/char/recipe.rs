@@ -575,6 +575,29 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
     }
     writeln!(out)?;
 
+    writeln!(out, "## References\n")?;
+    writeln!(out, "Each figure's reference from the {} ps run of its deck, in ns or pF.\n", REFERENCE.max_step * 1e12)?;
+    let names: Vec<&str> = kit.corners.iter().map(|corner| corner.name.as_str()).collect();
+    writeln!(out, "| deck | figure | {} |", names.join(" | "))?;
+    writeln!(out, "|---|---|{}", "---|".repeat(names.len()))?;
+    for item in &list {
+        let figures: &[&str] = if item.is_arc() { &["delay", "transition"] } else { &["capacitance"] };
+        for figure in figures {
+            let values: Vec<String> = names
+                .iter()
+                .map(|corner| match results.get(&key(corner, REFERENCE_LABEL, item)) {
+                    Some(Ok(run)) => {
+                        run.figures.get(*figure).map_or("missing".to_string(), |value| format!("{value:.5}"))
+                    }
+                    Some(Err(_)) => "failed".to_string(),
+                    None => "not run".to_string(),
+                })
+                .collect();
+            writeln!(out, "| {} | {figure} | {} |", item.label(), values.join(" | "))?;
+        }
+    }
+    writeln!(out)?;
+
     writeln!(out, "## Results\n")?;
     writeln!(
         out,

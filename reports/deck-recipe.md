@@ -19,6 +19,33 @@ The reference of every figure is the same deck with ngspice's default tolerances
 | 20ps | 20 | no |
 | 20ps-autostop | 20 | yes |
 
+## References
+
+Each figure's reference from the 1 ps run of its deck, in ns or pF.
+
+| deck | figure | fast_1p32V_3p6V_m40C | fast_1p65V_3p6V_m40C | slow_1p08V_3p0V_125C | slow_1p35V_3p0V_125C | typ_1p2V_3p3V_25C | typ_1p5V_3p3V_25C |
+|---|---|---|---|---|---|---|---|
+| sg13g2_IOPadIn pad->p2c rise fastest | delay | 0.04494 | 0.04242 | 0.11709 | 0.10199 | 0.07384 | 0.06619 |
+| sg13g2_IOPadIn pad->p2c rise fastest | transition | 0.03800 | 0.03141 | 0.08246 | 0.06298 | 0.05654 | 0.04443 |
+| sg13g2_IOPadIn pad->p2c rise slowest | delay | -0.89661 | -0.87205 | -0.28725 | -0.34522 | -0.62262 | -0.64002 |
+| sg13g2_IOPadIn pad->p2c rise slowest | transition | 0.26119 | 0.21735 | 0.59424 | 0.44487 | 0.38843 | 0.30758 |
+| sg13g2_IOPadIn pad->p2c fall fastest | delay | 0.28745 | 0.19379 | 0.64643 | 0.38180 | 0.43069 | 0.26544 |
+| sg13g2_IOPadIn pad->p2c fall fastest | transition | 0.07939 | 0.05315 | 0.19364 | 0.11762 | 0.12310 | 0.07653 |
+| sg13g2_IOPadIn pad->p2c fall slowest | delay | 2.16310 | 1.79881 | 2.65328 | 2.19486 | 2.38585 | 1.98088 |
+| sg13g2_IOPadIn pad->p2c fall slowest | transition | 0.24114 | 0.20912 | 0.50759 | 0.37364 | 0.31998 | 0.26524 |
+| sg13g2_IOPadIn pad charge rise | capacitance | 0.10755 | 0.10770 | 0.11550 | 0.11566 | 0.11147 | 0.11163 |
+| sg13g2_IOPadIn pad charge fall | capacitance | 0.10750 | 0.10766 | 0.11523 | 0.11546 | 0.11137 | 0.11153 |
+| sg13g2_IOPadOut4mA c2p->pad rise fastest | delay | 0.89977 | 0.88143 | 2.30636 | 1.98287 | 1.31578 | 1.25225 |
+| sg13g2_IOPadOut4mA c2p->pad rise fastest | transition | 0.72017 | 0.72015 | 1.60030 | 1.60026 | 1.03283 | 1.03281 |
+| sg13g2_IOPadOut4mA c2p->pad rise slowest | delay | 4.51664 | 4.03261 | 9.58150 | 8.90460 | 6.39944 | 5.85185 |
+| sg13g2_IOPadOut4mA c2p->pad rise slowest | transition | 6.32198 | 6.32202 | 14.01243 | 14.01244 | 9.06079 | 9.06077 |
+| sg13g2_IOPadOut4mA c2p->pad fall fastest | delay | 0.69974 | 0.57416 | 2.28874 | 1.37521 | 1.14298 | 0.83378 |
+| sg13g2_IOPadOut4mA c2p->pad fall fastest | transition | 0.66186 | 0.66201 | 1.49493 | 1.48893 | 0.94179 | 0.94090 |
+| sg13g2_IOPadOut4mA c2p->pad fall slowest | delay | 3.56342 | 3.43723 | 8.34310 | 7.47431 | 5.11660 | 4.81291 |
+| sg13g2_IOPadOut4mA c2p->pad fall slowest | transition | 5.91656 | 5.91656 | 13.18310 | 13.18309 | 8.36789 | 8.36787 |
+| sg13g2_IOPadOut4mA c2p charge rise | capacitance | 0.04267 | 0.04296 | 0.03816 | 0.03884 | 0.04037 | 0.04083 |
+| sg13g2_IOPadOut4mA c2p charge fall | capacitance | 0.04266 | 0.04298 | 0.03608 | 0.03886 | 0.04037 | 0.04082 |
+
 ## Results
 
 | corner | candidate | finished | CPU s | worst shift (% of allowance) | worst figure | adopted |
