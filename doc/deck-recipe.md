@@ -32,7 +32,7 @@ The repaired elements form the subcircuit `dantenna_ngspice`, with the cards `da
 
 ## Equivalence with the kit's card
 
-Three checks hold the repair, each run by `cargo test --release` and by `cargo run --release -- check`.
+Three checks hold the repair. The `kit::repair` unit tests hold its structure, and the DC and transient checks run in both `cargo test --release` and `cargo run --release -- check`.
 
 | check | what it compares | bound | worst result |
 |---|---|---|---|
