@@ -7,10 +7,6 @@ use wholepad::kit::repair::{self, REPAIRED_NETLIST};
 
 mod common;
 
-fn reverse(kit: &wholepad::kit::Kit) -> f64 {
-    2.0 * kit.corners.iter().map(|corner| corner.iovdd).fold(f64::MIN, f64::max)
-}
-
 #[test]
 fn dc_sweeps_agree_at_every_corner() {
     let kit = common::kit();
@@ -18,7 +14,7 @@ fn dc_sweeps_agree_at_every_corner() {
     let runner = common::runner(&kit, build.clone(), 4);
     let (repaired, repair) = netlists::write_repaired(&kit, &build).unwrap();
     let corners: Vec<&Corner> = kit.corners.iter().collect();
-    let sweeps = antenna::dc(&runner, &corners, &repair, &repaired, reverse(&kit)).unwrap();
+    let sweeps = antenna::dc(&runner, &corners, &repair, &repaired, antenna::reverse_bias(&kit)).unwrap();
     assert_eq!(sweeps.len(), 6);
     for sweep in &sweeps {
         sweep.gate().unwrap();
@@ -46,7 +42,7 @@ fn a_doubled_breakdown_current_fails() {
     // Judged against the kit's removed step, not the doubled one
     let (_, kit_repair) = netlists::write_repaired(&kit, &common::folder("antenna-doubled-reference")).unwrap();
     let corner = kit.corner("typ_1p2V_3p3V_25C").unwrap();
-    let sweeps = antenna::dc(&runner, &[corner], &kit_repair, &path, reverse(&kit)).unwrap();
+    let sweeps = antenna::dc(&runner, &[corner], &kit_repair, &path, antenna::reverse_bias(&kit)).unwrap();
     let error = sweeps[0].gate().unwrap_err().to_string();
     assert!(error.contains("more apart than the removed step"), "{error}");
 }
@@ -64,7 +60,7 @@ fn transients_where_the_kits_card_finishes() {
     assert!(std::fs::read_to_string(&repaired_card.path).unwrap().contains(" dantenna_ngspice "));
 
     let grid = grid::read(Path::new(env!("CARGO_MANIFEST_DIR")), cell, &cell.arcs[0]).unwrap();
-    let points = [(grid.index_1[0], grid.index_2[0]), (*grid.index_1.last().unwrap(), *grid.index_2.last().unwrap())];
+    let points = [grid.fastest(), grid.slowest()];
     let corner = kit.corner(TRANSIENT_CORNER).unwrap();
     let pairs = antenna::transient(&runner, corner, cell, &points, &kit_card, &repaired_card).unwrap();
     assert_eq!(pairs.len(), 4);

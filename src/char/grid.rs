@@ -44,6 +44,16 @@ impl Grid {
         Ok(Grid { index_1, index_2 })
     }
 
+    /// The first transition and the first load.
+    pub fn fastest(&self) -> (f64, f64) {
+        (self.index_1[0], self.index_2[0])
+    }
+
+    /// The last transition and the last load.
+    pub fn slowest(&self) -> (f64, f64) {
+        (*self.index_1.last().unwrap(), *self.index_2.last().unwrap())
+    }
+
     pub fn text(&self, comment: &str) -> String {
         let join = |values: &[f64]| values.iter().map(|value| format!("{value}")).collect::<Vec<_>>().join(" ");
         format!("# {comment}\nindex_1 {}\nindex_2 {}\n", join(&self.index_1), join(&self.index_2))

@@ -154,14 +154,8 @@ impl Plan<'_> {
         netlist: &Netlist,
         built: &mut Built,
     ) -> Result<f64> {
-        let slowest = ArcPoint {
-            corner,
-            cell,
-            arc: &cell.arcs[arc],
-            edge,
-            slew: *grid.index_1.last().unwrap(),
-            load: *grid.index_2.last().unwrap(),
-        };
+        let (slew, load) = grid.slowest();
+        let slowest = ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load };
         let settings = self.recipe(corner)?.window();
         let deck = slowest.deck("window", &netlist.ports, &netlist.path, &settings, WINDOW_STOP)?;
         let outcome = &self.run(&[deck], "window", built)?[0];

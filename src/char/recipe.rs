@@ -201,11 +201,7 @@ impl Study<'_> {
         slowest: bool,
     ) -> Result<ArcPoint<'c>> {
         let grid = grid::read(self.root, cell, &cell.arcs[arc])?;
-        let (slew, load) = if slowest {
-            (*grid.index_1.last().unwrap(), *grid.index_2.last().unwrap())
-        } else {
-            (grid.index_1[0], grid.index_2[0])
-        };
+        let (slew, load) = if slowest { grid.slowest() } else { grid.fastest() };
         Ok(ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load })
     }
 
@@ -276,8 +272,8 @@ impl Study<'_> {
 }
 
 /// Runs the fixed list under the reference and every candidate at every corner, and one
-/// deck with signoff's settings, and writes the outcomes and the report. The adopted recipes are copied from the report
-/// into ADOPTED.
+/// deck with signoff's settings, and writes the outcomes and the report. The adopted
+/// recipes are copied from the report into ADOPTED.
 pub fn study(
     kit: &Kit,
     runner: &Runner,

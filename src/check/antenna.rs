@@ -89,6 +89,11 @@ impl DcSweep {
     }
 }
 
+/// Twice the highest vddio of the kit's corners, the reach of the IBIS clamp sweeps.
+pub fn reverse_bias(kit: &Kit) -> f64 {
+    2.0 * kit.corners.iter().map(|corner| corner.iovdd).fold(f64::MIN, f64::max)
+}
+
 /// The biases of a sweep to `reverse` volts, each a measure of its own.
 pub fn biases(reverse: f64) -> Vec<f64> {
     let count = ((reverse + FORWARD) / SWEEP_STEP).round() as usize;
@@ -229,14 +234,13 @@ pub fn run(kit: &Kit, runner: &Runner, root: &Path, report_path: &Path) -> Resul
     let build = runner.build.as_path();
     let (repaired, repair) = netlists::write_repaired(kit, build)?;
     let corners: Vec<&Corner> = kit.corners.iter().collect();
-    let reverse = 2.0 * kit.corners.iter().map(|corner| corner.iovdd).fold(f64::MIN, f64::max);
-    let sweeps = dc(runner, &corners, &repair, &repaired, reverse)?;
+    let sweeps = dc(runner, &corners, &repair, &repaired, reverse_bias(kit))?;
 
     let cell = cells::built(TRANSIENT_CELL).with_context(|| format!("{TRANSIENT_CELL} is not a built cell"))?;
     let kit_card = netlists::prepare(&kit.io_netlist, build, cell.name, Some("kit"))?;
     let repaired_card = netlists::prepare(&repaired, build, cell.name, None)?;
     let grid = grid::read(root, cell, &cell.arcs[0])?;
-    let points = [(grid.index_1[0], grid.index_2[0]), (*grid.index_1.last().unwrap(), *grid.index_2.last().unwrap())];
+    let points = [grid.fastest(), grid.slowest()];
     let pairs = transient(runner, kit.corner(TRANSIENT_CORNER)?, cell, &points, &kit_card, &repaired_card)?;
     report(kit, &repair, &sweeps, &pairs, report_path)
 }
