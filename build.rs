@@ -1,16 +1,22 @@
 use std::process::Command;
 
 fn main() {
-    // Ask pkg-config where libngspice lives, falling back to the usual install prefix.
-    let search = Command::new("pkg-config")
-        .args(["--variable=libdir", "ngspice"])
-        .output()
-        .ok()
-        .filter(|out| out.status.success())
-        .map(|out| String::from_utf8_lossy(&out.stdout).trim().to_string())
-        .filter(|dir| !dir.is_empty())
-        .unwrap_or_else(|| "/usr/local/lib".to_string());
-    println!("cargo:rustc-link-search=native={search}");
-    println!("cargo:rustc-link-lib=dylib=ngspice");
     println!("cargo:rerun-if-changed=build.rs");
+
+    let output = match Command::new("pkg-config").args(["--variable=libdir", "ngspice"]).output() {
+        Ok(output) => output,
+        Err(error) => {
+            eprintln!("wholepad needs pkg-config to find libngspice, and cannot start it: {error}");
+            eprintln!("On Debian, apt-get install pkg-config.");
+            std::process::exit(1);
+        }
+    };
+    let libdir = String::from_utf8_lossy(&output.stdout).trim().to_string();
+    if !output.status.success() || libdir.is_empty() {
+        eprintln!("pkg-config does not know ngspice: {}", String::from_utf8_lossy(&output.stderr).trim());
+        eprintln!("Install ngspice with its shared library (--with-ngshared), or add its ngspice.pc to PKG_CONFIG_PATH.");
+        std::process::exit(1);
+    }
+    println!("cargo:rustc-link-search=native={libdir}");
+    println!("cargo:rustc-link-lib=dylib=ngspice");
 }

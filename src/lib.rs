@@ -1,6 +1,8 @@
 pub mod char;
 pub mod check;
 pub mod kit;
+pub mod limits;
+pub mod lock;
 pub mod spice;
 pub mod table;
 pub mod views;

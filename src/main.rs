@@ -9,7 +9,9 @@ use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
 use wholepad::check::{antenna, kit_compare};
-use wholepad::kit::Kit;
+use wholepad::kit::{KIT, Kit};
+use wholepad::limits::{LIMITS_FILE, Limits};
+use wholepad::lock::BuildLock;
 use wholepad::spice::runner::Runner;
 
 #[derive(Parser)]
@@ -91,7 +93,7 @@ fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> 
 /// Runs `work` with a plan over every built cell, the adopted recipes and this folder.
 fn with_plan<T>(kit: &Kit, jobs: usize, work: impl FnOnce(&Plan) -> Result<T>) -> Result<T> {
     let runner = runner(kit, jobs)?;
-    let netlists = prepare(kit, &built_cells())?;
+    let netlists = prepare(kit, &characterised())?;
     let root = PathBuf::from(".");
     let plan = Plan {
         kit,
@@ -104,15 +106,23 @@ fn with_plan<T>(kit: &Kit, jobs: usize, work: impl FnOnce(&Plan) -> Result<T>) -
     work(&plan)
 }
 
-fn built_cells() -> Vec<&'static CellSpec> {
-    cells::BUILT.iter().collect()
+fn characterised() -> Vec<&'static CellSpec> {
+    cells::CHARACTERISED.iter().collect()
 }
 
 fn build(common: Common) -> Result<()> {
-    let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
+    let _lock = BuildLock::take(Path::new("build"), "build")?;
+
+    // A failed build must not leave the last build's files looking current.
+    let lib = Path::new("build/lib");
+    if lib.exists() {
+        std::fs::remove_dir_all(lib).with_context(|| format!("cannot clear {}", lib.display()))?;
+    }
+    let kit = Kit::open(&common.pdk_root, KIT)?;
+
     let mut failures = Vec::new();
     with_plan(&kit, common.jobs, |plan| {
-        let cells = built_cells();
+        let cells = characterised();
         for name in recipe::corners() {
             let built = plan.corner(kit.corner(name)?, &cells)?;
             println!(
@@ -137,7 +147,9 @@ fn build(common: Common) -> Result<()> {
 }
 
 fn check(common: Common) -> Result<()> {
-    let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
+    let _lock = BuildLock::take(Path::new("build"), "check")?;
+    let kit = Kit::open(&common.pdk_root, KIT)?;
+    let limits = Limits::read(Path::new(LIMITS_FILE))?;
     let corners = recipe::corners();
     if corners.is_empty() {
         bail!("no corner is built, so there is nothing to check");
@@ -152,11 +164,12 @@ fn check(common: Common) -> Result<()> {
         if !path.is_file() {
             bail!("{} is missing; run the build first", path.display());
         }
-        let names: Vec<&str> = built_cells().iter().map(|cell| cell.name).collect();
+        let written = wholepad::kit::liberty::cell_names(&path)?;
+        let names: Vec<&str> = written.iter().map(String::as_str).collect();
         ours.push((name.to_string(), wholepad::kit::liberty::read_tables(&path, &names)?));
         theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
     }
-    let comparison = kit_compare::run(&ours, &theirs, Path::new("reports"), 25.0);
+    let comparison = kit_compare::run(&ours, &theirs, Path::new("reports"), limits.reference_plain_pct);
 
     // Antenna diode repair
     let repair = runner(&kit, common.jobs)
@@ -174,14 +187,15 @@ fn check(common: Common) -> Result<()> {
 }
 
 fn study(common: Common, report_only: bool) -> Result<()> {
-    let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
+    let _lock = BuildLock::take(Path::new("build"), "recipe")?;
+    let kit = Kit::open(&common.pdk_root, KIT)?;
     let outcomes = Path::new("build/recipe-outcomes.txt");
     let report = Path::new("reports/deck-recipe.md");
     if report_only {
         return recipe::report_again(&kit, outcomes, report);
     }
     let runner = runner(&kit, common.jobs)?;
-    let cells = built_cells();
+    let cells = characterised();
     let netlists = prepare(&kit, &cells)?;
     for cell in &cells {
         for arc in cell.arcs {
@@ -192,11 +206,13 @@ fn study(common: Common, report_only: bool) -> Result<()> {
 }
 
 fn grids(common: Common, from_kit: bool, only: Vec<String>) -> Result<()> {
-    let kit = Kit::open(&common.pdk_root, "ihp-sg13g2")?;
+    let _lock = BuildLock::take(Path::new("build"), "grids")?;
+    let kit = Kit::open(&common.pdk_root, KIT)?;
+    let limits = Limits::read(Path::new(LIMITS_FILE))?;
     let root = PathBuf::from(".");
-    let mut cells = built_cells();
+    let mut cells = characterised();
     if let Some(unknown) = only.iter().find(|name| !cells.iter().any(|cell| cell.name == name.as_str())) {
-        bail!("{unknown} is not a built cell");
+        bail!("{unknown} is not a characterised cell");
     }
     if !only.is_empty() {
         cells.retain(|cell| only.iter().any(|name| name == cell.name));
@@ -239,7 +255,7 @@ fn grids(common: Common, from_kit: bool, only: Vec<String>) -> Result<()> {
         .collect::<Vec<_>>()
         .join(" ");
     with_plan(&kit, common.jobs, |plan| {
-        wholepad::char::settle::all(plan, &settle, &command, Path::new("reports/grids.md"))
+        wholepad::char::settle::all(plan, limits.arc, &settle, &command, Path::new("reports/grids.md"))
     })
 }
 

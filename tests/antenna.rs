@@ -53,7 +53,7 @@ fn transients_where_the_kits_card_finishes() {
     let build = common::folder("antenna-transient");
     let runner = common::runner(&kit, build.clone(), 4);
     let (repaired, _) = netlists::write_repaired(&kit, &build).unwrap();
-    let cell = cells::built(TRANSIENT_CELL).unwrap();
+    let cell = cells::characterised(TRANSIENT_CELL).unwrap();
     let kit_card = netlists::prepare(&kit.io_netlist, &build, cell.name, Some("kit")).unwrap();
     let repaired_card = netlists::prepare(&repaired, &build, cell.name, None).unwrap();
     assert!(std::fs::read_to_string(&kit_card.path).unwrap().contains(" dantenna "));

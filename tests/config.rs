@@ -13,7 +13,7 @@ fn configuration() -> Value {
 #[test]
 fn corners_are_the_kits() {
     let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
-    let kit = Kit::open(&root, "ihp-sg13g2").unwrap();
+    let kit = Kit::open(&root, wholepad::kit::KIT).unwrap();
     let configuration = configuration();
     let corners = configuration["corner"].as_array().unwrap();
     assert_eq!(corners.len(), kit.corners.len());

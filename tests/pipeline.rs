@@ -19,7 +19,7 @@ mod common;
 fn trial_root(name: &str) -> PathBuf {
     let root = common::folder(name);
     let project = Path::new(env!("CARGO_MANIFEST_DIR"));
-    for cell in cells::BUILT.iter() {
+    for cell in cells::CHARACTERISED.iter() {
         for arc in cell.arcs {
             let full = grid::read(project, cell, arc).unwrap();
             let small = Grid {
@@ -43,7 +43,7 @@ fn decks_to_liberty_that_opensta_reads() {
     let runner = common::runner(&kit, build.clone(), 2);
 
     assert!(recipe::adopted(CORNER).is_some(), "{CORNER} is not an adopted corner");
-    let cells: Vec<&'static CellSpec> = cells::BUILT.iter().collect();
+    let cells: Vec<&'static CellSpec> = cells::CHARACTERISED.iter().collect();
     let (repaired, _) = netlists::write_repaired(&kit, &build).unwrap();
     let mut netlists = BTreeMap::new();
     for cell in &cells {

@@ -53,7 +53,7 @@ fn close(ours: f64, second: f64, tolerance_pct: f64) -> bool {
 fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
     let kit = kit();
     let corner = kit.corner(CORNER).unwrap();
-    let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
+    let cell = cells::characterised("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-delay");
     let (repaired, _) = netlists::write_repaired(&kit, &runner.build).unwrap();
     let netlist = netlists::prepare(&repaired, &runner.build, cell.name, None).unwrap();
@@ -81,7 +81,7 @@ fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
 fn c2p_capacitance_agrees_with_a_sense_resistor() {
     let kit = kit();
     let corner = kit.corner(CORNER).unwrap();
-    let cell = cells::built("sg13g2_IOPadOut4mA").unwrap();
+    let cell = cells::characterised("sg13g2_IOPadOut4mA").unwrap();
     let runner = runner(&kit, "second-charge");
     let (repaired, _) = netlists::write_repaired(&kit, &runner.build).unwrap();
     let netlist = netlists::prepare(&repaired, &runner.build, cell.name, None).unwrap();

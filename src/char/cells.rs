@@ -1,3 +1,4 @@
+use super::decks::Edge;
 use crate::views::liberty::Direction;
 
 /// The supply a pin swings between: vdd and vss, or iovdd and iovss.
@@ -34,11 +35,69 @@ pub struct PinSpec {
     pub capacitance: bool,
 }
 
-/// A combinational, positive unate arc.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TimingType {
+    Combinational,
+    ThreeStateEnable,
+    ThreeStateDisable,
+}
+
+impl TimingType {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::ThreeStateEnable => "three_state_enable",
+            TimingType::ThreeStateDisable => "three_state_disable",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TimingSense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+impl TimingSense {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            TimingSense::PositiveUnate => "positive_unate",
+            TimingSense::NegativeUnate => "negative_unate",
+        }
+    }
+}
+
 #[derive(Debug)]
 pub struct ArcSpec {
     pub input: &'static str,
     pub output: &'static str,
+    pub timing_type: TimingType,
+    pub timing_sense: TimingSense,
+    /// The input edge behind the output's rise tables (cell_rise, rise_transition).
+    pub rise: Edge,
+    /// The input edge behind the output's fall tables.
+    pub fall: Edge,
+}
+
+impl ArcSpec {
+    pub const fn buffer(input: &'static str, output: &'static str) -> ArcSpec {
+        ArcSpec {
+            input,
+            output,
+            timing_type: TimingType::Combinational,
+            timing_sense: TimingSense::PositiveUnate,
+            rise: Edge::Rise,
+            fall: Edge::Fall,
+        }
+    }
+
+    /// The input edge that makes the output take `output`.
+    pub fn input_edge(&self, output: Edge) -> Edge {
+        match output {
+            Edge::Rise => self.rise,
+            Edge::Fall => self.fall,
+        }
+    }
 }
 
 #[derive(Debug)]
@@ -64,10 +123,12 @@ pub const LIBRARY: [&str; 6] = [
     "sg13g2_IOPadInOut30mA",
 ];
 
+/// The cells the build characterises. Which of them a corner's library holds is known
+/// only from the build's outcome, and stands in its Liberty file.
 // pad is inout in every view of the kit, so it is inout here too. The pad of an
 // output cell carries no capacitance: its tables take the load outside the cell, so
 // the pad's own charge is already in every delay and OpenSTA would count it twice.
-pub const BUILT: [CellSpec; 2] = [
+pub const CHARACTERISED: [CellSpec; 2] = [
     CellSpec {
         name: "sg13g2_IOPadIn",
         pins: &[
@@ -88,7 +149,7 @@ pub const BUILT: [CellSpec; 2] = [
                 capacitance: false,
             },
         ],
-        arcs: &[ArcSpec { input: "pad", output: "p2c" }],
+        arcs: &[ArcSpec::buffer("pad", "p2c")],
     },
     CellSpec {
         name: "sg13g2_IOPadOut4mA",
@@ -110,10 +171,38 @@ pub const BUILT: [CellSpec; 2] = [
                 capacitance: false,
             },
         ],
-        arcs: &[ArcSpec { input: "c2p", output: "pad" }],
+        arcs: &[ArcSpec::buffer("c2p", "pad")],
     },
 ];
 
-pub fn built(name: &str) -> Option<&'static CellSpec> {
-    BUILT.iter().find(|cell| cell.name == name)
+pub fn characterised(name: &str) -> Option<&'static CellSpec> {
+    CHARACTERISED.iter().find(|cell| cell.name == name)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn input_edges_follow_the_sense() {
+        for cell in &CHARACTERISED {
+            for arc in cell.arcs {
+                let edges = (arc.input_edge(Edge::Rise), arc.input_edge(Edge::Fall));
+                let expected = match (arc.timing_type, arc.timing_sense) {
+                    (TimingType::Combinational, TimingSense::PositiveUnate) => (Edge::Rise, Edge::Fall),
+                    (TimingType::Combinational, TimingSense::NegativeUnate) => (Edge::Fall, Edge::Rise),
+                    (TimingType::ThreeStateEnable, _) => (Edge::Rise, Edge::Rise),
+                    (TimingType::ThreeStateDisable, _) => (Edge::Fall, Edge::Fall),
+                };
+                assert_eq!(edges, expected, "{} {}->{}", cell.name, arc.input, arc.output);
+            }
+        }
+    }
+
+    #[test]
+    fn every_cell_is_in_the_library() {
+        for cell in &CHARACTERISED {
+            assert!(LIBRARY.contains(&cell.name), "{}", cell.name);
+        }
+    }
 }

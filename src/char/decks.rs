@@ -164,6 +164,7 @@ pub struct ArcPoint<'a> {
     pub corner: &'a Corner,
     pub cell: &'a CellSpec,
     pub arc: &'a ArcSpec,
+    /// The output's edge, which names the table. The input's follows from the arc.
     pub edge: Edge,
     pub slew: f64,
     pub load: f64,
@@ -184,7 +185,7 @@ impl ArcPoint<'_> {
     }
 
     pub fn ramp(&self) -> f64 {
-        ramp_time(self.corner, self.edge, self.slew * 1e-9)
+        ramp_time(self.corner, self.arc.input_edge(self.edge), self.slew * 1e-9)
     }
 
     /// The deck, stopping at `stop` seconds unless autostop ends it first.
@@ -193,16 +194,19 @@ impl ArcPoint<'_> {
         let header = &corner.header;
         let input = self.cell.pin(self.arc.input);
         let output = self.cell.pin(self.arc.output);
-        let (v_start, v_end) = levels(corner, input.supply, self.edge);
-        let (input_pct, output_pct, lower_pct, upper_pct) = match self.edge {
+        let input_edge = self.arc.input_edge(self.edge);
+        let (v_start, v_end) = levels(corner, input.supply, input_edge);
+        let input_pct = match input_edge {
+            Edge::Rise => header.input_threshold_pct_rise,
+            Edge::Fall => header.input_threshold_pct_fall,
+        };
+        let (output_pct, lower_pct, upper_pct) = match self.edge {
             Edge::Rise => (
-                header.input_threshold_pct_rise,
                 header.output_threshold_pct_rise,
                 header.slew_lower_threshold_pct_rise,
                 header.slew_upper_threshold_pct_rise,
             ),
             Edge::Fall => (
-                header.input_threshold_pct_fall,
                 header.output_threshold_pct_fall,
                 header.slew_lower_threshold_pct_fall,
                 header.slew_upper_threshold_pct_fall,
@@ -235,7 +239,7 @@ impl ArcPoint<'_> {
         values.insert("output_mid", format!("{}", output_high * output_pct / 100.0));
         values.insert("output_lower", format!("{}", output_high * lower_pct / 100.0));
         values.insert("output_upper", format!("{}", output_high * upper_pct / 100.0));
-        values.insert("input_edge", self.edge.name().to_string());
+        values.insert("input_edge", input_edge.name().to_string());
         values.insert("output_edge", self.edge.name().to_string());
         Ok(Deck {
             name,

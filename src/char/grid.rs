@@ -3,6 +3,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use super::cells::{ArcSpec, CellSpec};
+use super::decks::ArcFigures;
+use crate::table::Table;
 
 /// The index values of one arc's tables: input transitions (ns) and loads (pF).
 #[derive(Clone, Debug, PartialEq)]
@@ -54,6 +56,20 @@ impl Grid {
         (*self.index_1.last().unwrap(), *self.index_2.last().unwrap())
     }
 
+    /// Every (transition, load) pair, row by row as a table holds them.
+    pub fn points(&self) -> Vec<(f64, f64)> {
+        self.index_1.iter().flat_map(|&slew| self.index_2.iter().map(move |&load| (slew, load))).collect()
+    }
+
+    /// The table of one figure of runs made at `points()`, in that order.
+    pub fn tabulate(&self, figures: &[ArcFigures], pick: fn(&ArcFigures) -> f64) -> Result<Table> {
+        if figures.len() != self.index_1.len() * self.index_2.len() {
+            bail!("{} runs for a {}x{} grid", figures.len(), self.index_1.len(), self.index_2.len());
+        }
+        let rows = figures.chunks(self.index_2.len()).map(|row| row.iter().map(pick).collect()).collect();
+        Table::new(self.index_1.clone(), self.index_2.clone(), rows)
+    }
+
     pub fn text(&self, comment: &str) -> String {
         let join = |values: &[f64]| values.iter().map(|value| format!("{value}")).collect::<Vec<_>>().join(" ");
         format!("# {comment}\nindex_1 {}\nindex_2 {}\n", join(&self.index_1), join(&self.index_2))
@@ -90,6 +106,22 @@ mod tests {
         assert_eq!(grid.index_1, vec![0.02, 0.1, 2.5]);
         assert_eq!(grid.index_2, vec![1.0, 10.0]);
         assert_eq!(Grid::parse(&grid.text("again")).unwrap(), grid);
+    }
+
+    #[test]
+    fn tabulates_row_by_row() {
+        let grid = Grid { index_1: vec![0.1, 0.5], index_2: vec![1.0, 2.0, 4.0] };
+        assert_eq!(grid.points(), [(0.1, 1.0), (0.1, 2.0), (0.1, 4.0), (0.5, 1.0), (0.5, 2.0), (0.5, 4.0)]);
+        let figures: Vec<ArcFigures> = grid
+            .points()
+            .iter()
+            .map(|&(slew, load)| ArcFigures { delay: slew + load, transition: slew * load, last_crossing: 0.0 })
+            .collect();
+        let delay = grid.tabulate(&figures, |figures| figures.delay).unwrap();
+        assert_eq!(delay.values, [[1.1, 2.1, 4.1], [1.5, 2.5, 4.5]]);
+        let transition = grid.tabulate(&figures, |figures| figures.transition).unwrap();
+        assert_eq!(transition.values[1][2], 2.0);
+        assert!(grid.tabulate(&figures[1..], |figures| figures.delay).is_err());
     }
 
     #[test]

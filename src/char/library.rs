@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow};
 
 use super::cells::CellSpec;
 use super::decks::{ArcFigures, ArcPoint, Edge, PinCharge, Recipe, WINDOW_STOP, arc_figures, stop_time};
@@ -40,7 +40,8 @@ pub fn liberty_path(build: &Path, corner: &str) -> PathBuf {
 }
 
 struct CellRuns {
-    arcs: Vec<(usize, Edge, Vec<Vec<ArcFigures>>)>,
+    /// Each arc's runs at its grid's points, by arc index and output edge.
+    arcs: Vec<(usize, Edge, Vec<ArcFigures>)>,
     capacitance: BTreeMap<&'static str, (f64, f64)>,
 }
 
@@ -86,8 +87,12 @@ impl Plan<'_> {
             };
             let path = liberty_path(self.build, &corner.name);
             std::fs::create_dir_all(path.parent().unwrap())?;
-            std::fs::write(&path, crate::views::liberty::write(&library))
-                .with_context(|| format!("cannot write {}", path.display()))?;
+
+            // Write beside and rename, so that a killed build leaves no half-written library.
+            let partial = path.with_extension("lib.part");
+            std::fs::write(&partial, crate::views::liberty::write(&library))
+                .with_context(|| format!("cannot write {}", partial.display()))?;
+            std::fs::rename(&partial, &path).with_context(|| format!("cannot write {}", path.display()))?;
             built.liberty = Some(path);
         }
         Ok(built)
@@ -196,11 +201,9 @@ impl Plan<'_> {
             let grid = grid::read(self.root, cell, arc)?;
             for edge in [Edge::Rise, Edge::Fall] {
                 let last_crossing = self.window(corner, cell, index, edge, &grid, netlist, built)?;
-                let points: Vec<(f64, f64)> =
-                    grid.index_1.iter().flat_map(|&slew| grid.index_2.iter().map(move |&load| (slew, load))).collect();
-                let figures = self.points(corner, cell, index, edge, &points, last_crossing, "arcs", netlist, built)?;
-                let rows = figures.chunks(grid.index_2.len()).map(|row| row.to_vec()).collect();
-                arcs.push((index, edge, rows));
+                let figures =
+                    self.points(corner, cell, index, edge, &grid.points(), last_crossing, "arcs", netlist, built)?;
+                arcs.push((index, edge, figures));
             }
         }
 
@@ -229,17 +232,17 @@ impl Plan<'_> {
             for (index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.output == spec.name) {
                 let grid = grid::read(self.root, cell, arc)?;
                 let table = |edge: Edge, pick: fn(&ArcFigures) -> f64| -> Result<Table> {
-                    let (_, _, rows) = runs
+                    let (_, _, figures) = runs
                         .arcs
                         .iter()
                         .find(|(arc, run_edge, _)| *arc == index && *run_edge == edge)
                         .ok_or_else(|| anyhow!("no {} runs", edge.name()))?;
-                    tabulate(&grid, rows, pick)
+                    grid.tabulate(figures, pick)
                 };
                 timings.push(Timing {
                     related_pin: arc.input.to_string(),
-                    timing_sense: "positive_unate".to_string(),
-                    timing_type: "combinational".to_string(),
+                    timing_sense: arc.timing_sense.liberty().to_string(),
+                    timing_type: arc.timing_type.liberty().to_string(),
                     cell_rise: table(Edge::Rise, |figures| figures.delay)?,
                     cell_fall: table(Edge::Fall, |figures| figures.delay)?,
                     rise_transition: table(Edge::Rise, |figures| figures.transition)?,
@@ -269,12 +272,4 @@ impl Plan<'_> {
         }
         Ok(Cell { name: cell.name.to_string(), area, pins })
     }
-}
-
-fn tabulate(grid: &Grid, rows: &[Vec<ArcFigures>], pick: fn(&ArcFigures) -> f64) -> Result<Table> {
-    if rows.len() != grid.index_1.len() {
-        bail!("{} rows of runs for {} transitions", rows.len(), grid.index_1.len());
-    }
-    let values = rows.iter().map(|row| row.iter().map(pick).collect()).collect();
-    Table::new(grid.index_1.clone(), grid.index_2.clone(), values)
 }

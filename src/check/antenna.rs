@@ -236,7 +236,7 @@ pub fn run(kit: &Kit, runner: &Runner, root: &Path, report_path: &Path) -> Resul
     let corners: Vec<&Corner> = kit.corners.iter().collect();
     let sweeps = dc(runner, &corners, &repair, &repaired, reverse_bias(kit))?;
 
-    let cell = cells::built(TRANSIENT_CELL).with_context(|| format!("{TRANSIENT_CELL} is not a built cell"))?;
+    let cell = cells::characterised(TRANSIENT_CELL).with_context(|| format!("{TRANSIENT_CELL} is not a characterised cell"))?;
     let kit_card = netlists::prepare(&kit.io_netlist, build, cell.name, Some("kit"))?;
     let repaired_card = netlists::prepare(&repaired, build, cell.name, None)?;
     let grid = grid::read(root, cell, &cell.arcs[0])?;

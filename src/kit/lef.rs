@@ -49,7 +49,7 @@ mod tests {
 
     #[test]
     fn pad_area_from_the_kit_lef() {
-        let lef = super::super::tests::pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef");
+        let lef = super::super::tests::pdk_root().join(crate::kit::KIT).join("libs.ref/sg13g2_io/lef/sg13g2_io.lef");
         assert_eq!(area(&lef, "sg13g2_IOPadIn").unwrap(), 80.0 * 180.0);
         assert_eq!(area(&lef, "sg13g2_Filler200").unwrap(), 1.0 * 180.0);
         let error = area(&lef, "sg13g2_IOPadOut8mA").unwrap_err().to_string();

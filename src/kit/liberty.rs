@@ -97,6 +97,15 @@ pub fn read_header(path: &Path) -> Result<Header> {
     Ok(parse_header(path, &text)?.1)
 }
 
+/// The names of the cells in a Liberty file, sorted.
+pub fn cell_names(path: &Path) -> Result<Vec<String>> {
+    let text = read(path)?;
+    let library = parse_library(path, &text)?;
+    let mut names: Vec<String> = library.cell.iter().map(|cell| cell.name.to_string()).collect();
+    names.sort();
+    Ok(names)
+}
+
 /// Cross-checks one kit io Liberty file and returns its corner, or fails.
 pub fn corner_of(path: &Path, models: &Path) -> Result<Corner> {
     let text = read(path)?;

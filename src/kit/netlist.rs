@@ -158,7 +158,7 @@ mod tests {
     use super::*;
 
     fn kit_netlist() -> String {
-        let path = super::super::tests::pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi");
+        let path = super::super::tests::pdk_root().join(crate::kit::KIT).join("libs.ref/sg13g2_io/spice/sg13g2_io.spi");
         std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
     }
 

@@ -95,7 +95,7 @@ impl Runner {
             .arg("spice")
             .arg(folder)
             .env("PDK_ROOT", &self.pdk_root)
-            .env("PDK", "ihp-sg13g2")
+            .env("PDK", KIT)
             .env("OMP_NUM_THREADS", "1")
             .output()
             .with_context(|| format!("cannot start {}", self.child.display()))?;

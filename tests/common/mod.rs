@@ -5,7 +5,7 @@ use wholepad::spice::runner::Runner;
 
 pub fn kit() -> Kit {
     let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
-    Kit::open(&root, "ihp-sg13g2").unwrap()
+    Kit::open(&root, wholepad::kit::KIT).unwrap()
 }
 
 /// A fresh folder under the target directory.

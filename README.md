@@ -40,7 +40,6 @@ signoff's reference check reports N/A for I/O cells, so our kit comparison stand
 | src/table.rs | two-dimensional tables and their interpolation |
 | src/grids/ | the committed table grids |
 | templates/ | ngspice deck templates |
-| tcl/ | OpenSTA scripts |
 | signoff/ | the signoff configuration and the pending list |
 | tests/cases/, tests/fixtures/, tests/faults/ | inputs we wrote, files taken from the kit, deliberate test bugs as patches |
 | reports/ | short committed reports |
