@@ -2,15 +2,13 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail};
 
-/// Where the project keeps the specification's limits, from its root.
 pub const LIMITS_FILE: &str = "signoff/wholepad.limits.toml";
 
-/// The specification's limits that our own checks use.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Limits {
     pub kit: String,
     pub arc: ArcBound,
-    /// The kit comparison's bound on a corner's median error, in %.
+    /// The kit comparison's bound on a corner's median error, in per cent.
     pub reference_plain_pct: f64,
 }
 
@@ -26,7 +24,6 @@ impl ArcBound {
         ArcBound { pct: self.pct / 2.0, ns: self.ns / 2.0 }
     }
 
-    /// Whether `value` lies outside the bound around `reference`.
     pub fn misses(self, reference: f64, value: f64) -> bool {
         (value - reference).abs() > (self.pct / 100.0 * reference.abs()).max(self.ns)
     }

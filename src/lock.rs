@@ -5,15 +5,14 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-/// Held for as long as one wholepad run writes into a build folder. The kernel drops the
-/// lock when the process ends, however it ends, so a killed run leaves no stale lock.
+/// The kernel drops the lock when the process ends, however it ends, so a killed run
+/// leaves no stale lock.
 pub struct BuildLock {
     _file: File,
     pub path: PathBuf,
 }
 
 impl BuildLock {
-    /// Takes the folder's lock, or fails at once naming the run that holds it.
     pub fn take(build: &Path, verb: &str) -> Result<BuildLock> {
         std::fs::create_dir_all(build).with_context(|| format!("cannot create {}", build.display()))?;
         let path = build.join("wholepad.lock");

@@ -79,7 +79,6 @@ fn runner(kit: &Kit, jobs: usize) -> Result<Runner> {
     Runner::for_kit(kit, Path::new("build"), std::env::current_exe()?, jobs)
 }
 
-/// Writes the repaired io netlist and each cell's copy of it.
 fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> {
     let build = Path::new("build");
     let (repaired, _) = netlists::write_repaired(kit, build)?;
@@ -90,7 +89,6 @@ fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> 
     Ok(netlists)
 }
 
-/// Runs `work` with a plan over every built cell, the adopted recipes and this folder.
 fn with_plan<T>(kit: &Kit, jobs: usize, work: impl FnOnce(&Plan) -> Result<T>) -> Result<T> {
     let runner = runner(kit, jobs)?;
     let netlists = prepare(kit, &characterised())?;
@@ -113,7 +111,7 @@ fn characterised() -> Vec<&'static CellSpec> {
 fn build(common: Common) -> Result<()> {
     let _lock = BuildLock::take(Path::new("build"), "build")?;
 
-    // A failed build must not leave the last build's files looking current.
+    // Clear the last build's libraries first, so that a failed build leaves none looking current.
     let lib = Path::new("build/lib");
     if lib.exists() {
         std::fs::remove_dir_all(lib).with_context(|| format!("cannot clear {}", lib.display()))?;

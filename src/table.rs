@@ -66,9 +66,9 @@ fn check_index(name: &str, index: &[f64]) -> Result<()> {
     Ok(())
 }
 
-/// Returns the interval that holds x and the fraction of the way across it.
-/// Outside the index the first or last interval is used and the fraction runs past 0 or 1,
-/// which extrapolates linearly as OpenSTA does.
+/// Returns the interval that holds x and the fraction of the way across it. Outside the
+/// index the end interval is used and the fraction runs past 0 or 1, so lookups extrapolate
+/// linearly as OpenSTA does.
 fn position(index: &[f64], x: f64) -> (usize, f64) {
     let last = index.len() - 2;
     let i = index[1..=last].iter().take_while(|&&point| point <= x).count();

@@ -9,13 +9,12 @@ use wholepad::char::netlists;
 use wholepad::char::recipe;
 use wholepad::check::kit_compare;
 
-// An adopted corner with its recipe, on 2x2 grids so that every stage from the decks to
-// the Liberty file runs in seconds.
 const CORNER: &str = "fast_1p65V_3p6V_m40C";
 
 mod common;
 
-/// A project root holding 2x2 grids at the corners of each kit grid.
+/// 2x2 grids at the corners of each kit grid, so that every stage from the decks to the
+/// Liberty file runs in seconds.
 fn trial_root(name: &str) -> PathBuf {
     let root = common::folder(name);
     let project = Path::new(env!("CARGO_MANIFEST_DIR"));

@@ -1,7 +1,6 @@
 use super::decks::Edge;
 use crate::views::liberty::Direction;
 
-/// The supply a pin swings between: vdd and vss, or iovdd and iovss.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Supply {
     Core,
@@ -91,7 +90,6 @@ impl ArcSpec {
         }
     }
 
-    /// The input edge that makes the output take `output`.
     pub fn input_edge(&self, output: Edge) -> Edge {
         match output {
             Edge::Rise => self.rise,
@@ -113,7 +111,7 @@ impl CellSpec {
     }
 }
 
-/// The six pads of the library, whether built yet or not.
+/// Every pad of the library, built or not.
 pub const LIBRARY: [&str; 6] = [
     "sg13g2_IOPadIn",
     "sg13g2_IOPadOut4mA",
@@ -123,11 +121,11 @@ pub const LIBRARY: [&str; 6] = [
     "sg13g2_IOPadInOut30mA",
 ];
 
-/// The cells the build characterises. Which of them a corner's library holds is known
-/// only from the build's outcome, and stands in its Liberty file.
-// pad is inout in every view of the kit, so it is inout here too. The pad of an
-// output cell carries no capacitance: its tables take the load outside the cell, so
-// the pad's own charge is already in every delay and OpenSTA would count it twice.
+/// Which of these cells a corner's library holds is known only from that corner's build,
+/// and its Liberty file lists them.
+// pad is inout in every view of the kit, so it is inout here too. The pad of an output
+// cell carries no capacitance, because its tables take the load outside the cell. The
+// pad's own charge is already in every delay, and OpenSTA would count it twice.
 pub const CHARACTERISED: [CellSpec; 2] = [
     CellSpec {
         name: "sg13g2_IOPadIn",

@@ -6,7 +6,7 @@ use super::cells::{ArcSpec, CellSpec};
 use super::decks::ArcFigures;
 use crate::table::Table;
 
-/// The index values of one arc's tables: input transitions (ns) and loads (pF).
+/// Input transitions in ns and loads in pF.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Grid {
     pub index_1: Vec<f64>,
@@ -46,22 +46,20 @@ impl Grid {
         Ok(Grid { index_1, index_2 })
     }
 
-    /// The first transition and the first load.
     pub fn fastest(&self) -> (f64, f64) {
         (self.index_1[0], self.index_2[0])
     }
 
-    /// The last transition and the last load.
     pub fn slowest(&self) -> (f64, f64) {
         (*self.index_1.last().unwrap(), *self.index_2.last().unwrap())
     }
 
-    /// Every (transition, load) pair, row by row as a table holds them.
+    /// Row by row, in the order a table holds its values.
     pub fn points(&self) -> Vec<(f64, f64)> {
         self.index_1.iter().flat_map(|&slew| self.index_2.iter().map(move |&load| (slew, load))).collect()
     }
 
-    /// The table of one figure of runs made at `points()`, in that order.
+    /// `figures` must come in the order of `points()`.
     pub fn tabulate(&self, figures: &[ArcFigures], pick: fn(&ArcFigures) -> f64) -> Result<Table> {
         if figures.len() != self.index_1.len() * self.index_2.len() {
             bail!("{} runs for a {}x{} grid", figures.len(), self.index_1.len(), self.index_2.len());

@@ -12,7 +12,6 @@ use crate::spice::runner::{Deck, Runner};
 use crate::table::Table;
 use crate::views::liberty::{Cell, Library, Pin, Timing};
 
-/// One corner's outcome: the Liberty file, the cells in it and those left out.
 pub struct Built {
     pub corner: String,
     pub liberty: Option<PathBuf>,
@@ -40,7 +39,7 @@ pub fn liberty_path(build: &Path, corner: &str) -> PathBuf {
 }
 
 struct CellRuns {
-    /// Each arc's runs at its grid's points, by arc index and output edge.
+    /// Runs at the grid's points, by arc index and output edge.
     arcs: Vec<(usize, Edge, Vec<ArcFigures>)>,
     capacitance: BTreeMap<&'static str, (f64, f64)>,
 }
@@ -51,7 +50,6 @@ pub struct Plan<'a> {
     pub root: &'a Path,
     pub build: &'a Path,
     pub netlists: &'a BTreeMap<String, Netlist>,
-    /// The recipe of each corner that may be built.
     pub recipes: &'a [(&'a str, Recipe)],
 }
 
@@ -64,7 +62,6 @@ impl Plan<'_> {
             .ok_or_else(|| anyhow!("no deck recipe is adopted at {}", corner.name))
     }
 
-    /// Runs every deck of the cells at one corner and writes its Liberty file.
     pub fn corner(&self, corner: &Corner, cells: &[&'static CellSpec]) -> Result<Built> {
         self.recipe(corner)?;
         let mut built = Built::new(&corner.name);
@@ -147,8 +144,8 @@ impl Plan<'_> {
         }
     }
 
-    /// Runs the arc at its slowest grid point and returns the last threshold crossing,
-    /// from which every other deck of the arc takes its stop time.
+    /// The last threshold crossing at the slowest grid point sets the stop time of every
+    /// other deck of the arc.
     pub fn window(
         &self,
         corner: &Corner,
@@ -167,7 +164,6 @@ impl Plan<'_> {
         Ok(arc_figures(outcome, edge, corner)?.last_crossing)
     }
 
-    /// Runs the arc at each (slew, load) point, in order.
     #[allow(clippy::too_many_arguments)]
     pub fn points(
         &self,

@@ -5,15 +5,13 @@ use anyhow::{Context, Result};
 use crate::kit::repair::{self, REPAIRED_NETLIST, Repair};
 use crate::kit::{Kit, netlist};
 
-/// A cell's own subcircuits, copied out of a whole netlist for its decks to include.
+/// A cell's subcircuits, copied out of a whole netlist for its decks to include.
 #[derive(Clone, Debug)]
 pub struct Netlist {
     pub path: PathBuf,
     pub ports: Vec<String>,
 }
 
-/// Writes the kit's io netlist with the repaired antenna diode into build/netlists, and
-/// returns its path.
 pub fn write_repaired(kit: &Kit, build: &Path) -> Result<(PathBuf, Repair)> {
     let repair = repair::repair(kit)?;
     let folder = build.join("netlists");
@@ -23,8 +21,7 @@ pub fn write_repaired(kit: &Kit, build: &Path) -> Result<(PathBuf, Repair)> {
     Ok((std::fs::canonicalize(&path)?, repair))
 }
 
-/// Copies `cell` out of `source` into build/netlists/CELL.spi, or CELL.NAME.spi where
-/// `name` tells copies of other sources apart.
+/// `name` tells apart copies of the same cell from other sources.
 pub fn prepare(source: &Path, build: &Path, cell: &str, name: Option<&str>) -> Result<Netlist> {
     let text = std::fs::read_to_string(source).with_context(|| format!("cannot read {}", source.display()))?;
     let body = netlist::extract(&text, cell)?;

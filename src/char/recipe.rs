@@ -11,8 +11,8 @@ use super::netlists::Netlist;
 use crate::kit::{Corner, Kit};
 use crate::spice::runner::{Deck, Runner};
 
-/// The recipe that the last study (reports/deck-recipe.md) adopted at each corner. The
-/// build characterises its cells at these corners and at no other.
+/// Copied from the report of the last recipe study. The build characterises its cells at
+/// these corners and at no other.
 pub const ADOPTED: [(&str, Recipe); 6] = [
     ("fast_1p32V_3p6V_m40C", Recipe { max_step: 5e-12, autostop: true }),
     ("fast_1p65V_3p6V_m40C", Recipe { max_step: 2e-12, autostop: true }),
@@ -26,7 +26,6 @@ pub fn adopted(corner: &str) -> Option<Recipe> {
     ADOPTED.iter().find(|(name, _)| *name == corner).map(|(_, recipe)| *recipe)
 }
 
-/// The corners that are built, in name order.
 pub fn corners() -> Vec<&'static str> {
     let mut corners: Vec<&str> = ADOPTED.iter().map(|(corner, _)| *corner).collect();
     corners.sort();
@@ -61,8 +60,6 @@ pub fn label(recipe: &Recipe) -> String {
     format!("{}ps{}", recipe.max_step * 1e12, if recipe.autostop { "-autostop" } else { "" })
 }
 
-/// The same deck with ngspice's default tolerances and a 1 ps largest step, run on to its
-/// stop time, against which every figure is judged.
 const REFERENCE: Settings<'static> = Settings { options: "", max_step: 1e-12, autostop: false };
 
 /// Window decks only set stop times, which carry a margin of the crossing twice over, so
@@ -74,7 +71,6 @@ const WINDOW: Settings<'static> = Settings { options: "", max_step: 20e-12, auto
 /// decks at both fast corners gives them, where abstol is 1e-9 times vdd.
 const SIGNOFF_OPTIONS: &str = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
 
-/// The deck that also runs with signoff's settings at each corner.
 const SIGNOFF_CELL: &str = "sg13g2_IOPadOut4mA";
 
 fn signoff_options(vdd: f64) -> String {
@@ -134,8 +130,6 @@ impl Item {
     }
 }
 
-/// The fixed list at each corner: both edges at the fastest and slowest grid points of
-/// every arc, and the rise and fall charge of every pin with a capacitance.
 fn items() -> Vec<Item> {
     let mut list = Vec::new();
     for cell in CHARACTERISED.iter() {
@@ -155,8 +149,8 @@ fn items() -> Vec<Item> {
     list
 }
 
-/// The settings under which each item runs, by label. An autostop candidate differs from
-/// its settled twin in arc decks alone.
+/// An autostop candidate differs from its settled twin in arc decks alone, so charge decks
+/// run only under settled candidates.
 fn settings(item: &Item) -> Vec<(String, Settings<'static>)> {
     let mut list = vec![(REFERENCE_LABEL.to_string(), REFERENCE)];
     for recipe in CANDIDATES.iter().filter(|recipe| item.is_arc() || !recipe.autostop) {
@@ -165,7 +159,7 @@ fn settings(item: &Item) -> Vec<(String, Settings<'static>)> {
     list
 }
 
-/// Figures of one finished run, in ns and pF, or the last crossing in seconds for a window.
+/// Figures in ns and pF, and the last crossing in seconds.
 #[derive(Clone, Debug, PartialEq)]
 struct Finished {
     figures: BTreeMap<String, f64>,
@@ -212,7 +206,7 @@ impl Study<'_> {
         }
     }
 
-    /// The deck of one item. An arc deck stops at the time that its window's crossing sets.
+    /// An arc deck stops at the time that its window's crossing sets.
     fn deck(
         &self,
         corner: &Corner,
@@ -259,7 +253,6 @@ impl Study<'_> {
         Ok(Finished { figures, points: outcome.points, cpu_s: outcome.cpu_s })
     }
 
-    /// Runs a batch of (key, corner, item, deck) and files each outcome.
     fn run(&self, runner: &Runner, batch: Vec<(Key, &Corner, Item, Deck)>, label: &str, results: &mut Results) {
         let decks: Vec<Deck> = batch.iter().map(|entry| entry.3.clone()).collect();
         let outcomes = runner.run_all(&decks, label);
@@ -271,9 +264,6 @@ impl Study<'_> {
     }
 }
 
-/// Runs the fixed list under the reference and every candidate at every corner, and one
-/// deck with signoff's settings, and writes the outcomes and the report. The adopted
-/// recipes are copied from the report into ADOPTED.
 pub fn study(
     kit: &Kit,
     runner: &Runner,
@@ -337,7 +327,6 @@ pub fn study(
     Ok(())
 }
 
-/// Writes the report again from the outcomes file of the last study, without running.
 pub fn report_again(kit: &Kit, outcomes: &Path, report: &Path) -> Result<()> {
     let text = std::fs::read_to_string(outcomes).with_context(|| format!("cannot read {}", outcomes.display()))?;
     let results = load(&text)?;
@@ -358,7 +347,6 @@ pub fn report_again(kit: &Kit, outcomes: &Path, report: &Path) -> Result<()> {
     Ok(())
 }
 
-/// One line per run: corner, settings and deck, then either the figures or the failure.
 fn save(results: &Results) -> String {
     let mut text = String::new();
     for ((corner, settings, item), outcome) in results {
@@ -421,7 +409,7 @@ fn load(text: &str) -> Result<Results> {
     Ok(results)
 }
 
-/// How far a figure lies from its reference, in per cent of its allowance.
+/// In per cent of the figure's allowance.
 fn shift(name: &str, value: f64, reference: f64) -> Result<f64> {
     if !value.is_finite() || !reference.is_finite() {
         bail!("{name} of {value} against {reference} is not a number");
@@ -435,7 +423,7 @@ fn shift(name: &str, value: f64, reference: f64) -> Result<f64> {
     Ok(shift)
 }
 
-/// The largest shift, the first of equals.
+/// The first of equal shifts wins.
 fn worst(shifts: impl IntoIterator<Item = (f64, String)>) -> Option<(f64, String)> {
     shifts.into_iter().fold(None, |worst, (shift, figure)| match worst {
         Some((top, _)) if top >= shift => worst,
@@ -443,14 +431,11 @@ fn worst(shifts: impl IntoIterator<Item = (f64, String)>) -> Option<(f64, String
     })
 }
 
-/// How one candidate did on the fixed list at one corner.
 #[derive(Debug)]
 struct Judgement {
     decks: usize,
     finished: usize,
-    /// CPU of the arc decks at the candidate's own settings and of the charge decks, the
-    /// runs a build makes. Settled twins are judged but not counted, since a build never
-    /// runs them.
+    /// Settled twins of arc decks are judged but add no CPU, since a build never runs them.
     cpu_s: f64,
     worst: Option<(f64, String)>,
     unjudged: Vec<String>,
@@ -465,9 +450,8 @@ impl Judgement {
     }
 }
 
-/// The runs that a candidate's list is made of: each arc deck at the candidate's own
-/// settings and again run on to its stop time, and each charge deck. The flag marks the
-/// runs that a build makes, whose CPU counts; the others are settled twins.
+/// The flag marks the runs that a build makes, whose CPU counts. The others are settled
+/// twins.
 fn entries(candidate: &Recipe) -> Vec<(String, Item, bool)> {
     let own = label(candidate);
     let settled = label(&candidate.settled_twin());
@@ -513,7 +497,7 @@ fn judge(results: &Results, corner: &str, candidate: &Recipe) -> Judgement {
     judgement
 }
 
-/// The adopted candidate of least CPU, the smaller step on a tie.
+/// Among adopted candidates least CPU wins, and the smaller step on a tie.
 fn choose(judged: &[(Recipe, Judgement)]) -> Option<Recipe> {
     judged
         .iter()
@@ -726,7 +710,7 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
     Ok(out)
 }
 
-/// How a failed run ended, without the figures that differ from run to run.
+/// Drops the figures that differ from run to run, so that like failures group.
 fn ending(error: &str) -> String {
     if let Some(at) = error.find("trouble with node") {
         let node = error[at..].split('"').find(|part| part.contains('.') || part.contains('#')).unwrap_or("");
@@ -753,7 +737,7 @@ mod tests {
         Ok(Finished { figures, points: 1000, cpu_s })
     }
 
-    /// Every run that candidate needs, each at the reference's figures.
+    /// Every run that candidate needs finishes with the reference's figures.
     fn all_finished(candidate: &Recipe) -> Results {
         let mut results = Results::new();
         let mut labels: Vec<String> = entries(candidate).into_iter().map(|(label, ..)| label).collect();

@@ -10,16 +10,15 @@ use super::library::{Built, Plan};
 use crate::kit::Corner;
 use crate::limits::ArcBound;
 
-/// Rounds of between-point runs. Each round but the last adds midpoints where
-/// interpolation missed; misses in the last round fail the settling.
+/// Each round but the last adds midpoints where interpolation missed. Misses in the last
+/// round fail the settling.
 pub const ROUNDS: usize = 4;
 
-/// Midpoints, rounded to 1e-6 so that the grid files stay readable.
+/// Rounded to 1e-6 so that the grid files stay readable.
 fn midpoints(index: &[f64]) -> Vec<f64> {
     index.windows(2).map(|pair| (0.5 * (pair[0] + pair[1]) * 1e6).round() / 1e6).collect()
 }
 
-/// Inserts values into a sorted index.
 fn insert(index: &mut Vec<f64>, values: &[f64]) {
     index.extend_from_slice(values);
     index.sort_by(f64::total_cmp);
@@ -29,7 +28,6 @@ fn insert(index: &mut Vec<f64>, values: &[f64]) {
 pub struct Settled {
     pub grid: Grid,
     pub between_runs: usize,
-    /// Whether a round found every between point within the half bound.
     pub converged: bool,
     /// Between points that still missed in the last round.
     pub misses: usize,
@@ -37,9 +35,8 @@ pub struct Settled {
     pub added_2: Vec<f64>,
 }
 
-/// Settles one arc's grid over the given corners, both edges, adding midpoints where
-/// interpolation misses `half`, half the arc bound. The other half is left for the
-/// differences between our decks and signoff's.
+/// We settle to `half`, half the arc bound, and leave the other half for the differences
+/// between our decks and signoff's.
 pub fn arc(plan: &Plan, half: ArcBound, corners: &[&Corner], cell: &'static CellSpec, arc: usize) -> Result<Settled> {
     let netlist = &plan.netlists[cell.name];
     let mut grid = grid::read(plan.root, cell, &cell.arcs[arc])?;
@@ -125,8 +122,6 @@ enum Verdict {
     Failed,
 }
 
-/// No miss settles the grid, misses before the last round add points, and misses in the
-/// last round fail.
 fn verdict(round: usize, missed_points: usize) -> Verdict {
     if missed_points == 0 {
         Verdict::Settled
@@ -137,8 +132,6 @@ fn verdict(round: usize, missed_points: usize) -> Verdict {
     }
 }
 
-/// Settles every arc of the cells, each at the corners where it is built, and rewrites
-/// their grid files and reports/grids.md.
 pub fn all(
     plan: &Plan,
     bound: ArcBound,

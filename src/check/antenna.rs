@@ -15,11 +15,10 @@ use crate::spice::runner::{Deck, Runner};
 
 const DC_TEMPLATE: &str = include_str!("../../templates/antenna_dc.sp");
 
-/// The element the sweeps compare, one of the two in sg13g2_DCNDiode on every pad.
+/// l and w of the element the sweeps compare, one of the two in sg13g2_DCNDiode on every pad.
 pub const ELEMENT: (&str, &str) = ("1.26um", "27.78um");
 
-/// The sweep runs from this much forward bias to twice the highest vddio in reverse, in
-/// steps of SWEEP_STEP volts.
+/// The sweep starts at this forward bias and steps by SWEEP_STEP, both in volts.
 pub const FORWARD: f64 = 0.6;
 pub const SWEEP_STEP: f64 = 0.1;
 
@@ -89,19 +88,17 @@ impl DcSweep {
     }
 }
 
-/// Twice the highest vddio of the kit's corners, the reach of the IBIS clamp sweeps.
+/// Twice the highest vddio, the reach of the IBIS clamp sweeps.
 pub fn reverse_bias(kit: &Kit) -> f64 {
     2.0 * kit.corners.iter().map(|corner| corner.iovdd).fold(f64::MIN, f64::max)
 }
 
-/// The biases of a sweep to `reverse` volts, each a measure of its own.
 pub fn biases(reverse: f64) -> Vec<f64> {
     let count = ((reverse + FORWARD) / SWEEP_STEP).round() as usize;
     (0..=count).map(|index| ((-FORWARD + index as f64 * SWEEP_STEP) * 1e6).round() / 1e6).collect()
 }
 
-/// A DC sweep of one kit element against one repaired element from the whole repaired
-/// netlist, at the corner's diode section and temperature.
+/// The repaired element comes from the whole repaired netlist.
 pub fn dc_deck(corner: &Corner, netlist: &Path, reverse: f64) -> Result<Deck> {
     let name = format!("antenna/{}/dc", corner.name);
     let biases = biases(reverse);
@@ -129,7 +126,6 @@ pub fn dc_deck(corner: &Corner, netlist: &Path, reverse: f64) -> Result<Deck> {
     Ok(Deck { name, text: render(DC_TEMPLATE, &values)?, expect })
 }
 
-/// Runs the DC sweep at each corner.
 pub fn dc(runner: &Runner, corners: &[&Corner], repair: &Repair, netlist: &Path, reverse: f64) -> Result<Vec<DcSweep>> {
     let decks = corners.iter().map(|corner| dc_deck(corner, netlist, reverse)).collect::<Result<Vec<_>>>()?;
     let biases = biases(reverse);
@@ -155,7 +151,6 @@ pub fn dc(runner: &Runner, corners: &[&Corner], repair: &Repair, netlist: &Path,
     Ok(sweeps)
 }
 
-/// One arc point run on the kit's card and on the repaired card.
 #[derive(Clone, Debug)]
 pub struct TransientPair {
     pub label: String,
@@ -163,13 +158,11 @@ pub struct TransientPair {
     pub repaired: ArcFigures,
 }
 
-/// Shift of the repaired figure from the kit's, in per cent.
 pub fn shift_pct(kit: f64, repaired: f64) -> f64 {
     (repaired - kit).abs() / kit.abs() * 100.0
 }
 
 impl TransientPair {
-    /// The larger of the delay and transition shifts, in per cent.
     pub fn shift_pct(&self) -> f64 {
         let delay = shift_pct(self.kit.delay, self.repaired.delay);
         let transition = shift_pct(self.kit.transition, self.repaired.transition);
@@ -179,7 +172,6 @@ impl TransientPair {
     }
 }
 
-/// The worst pair, which must lie within TRANSIENT_PCT.
 pub fn transient_gate(pairs: &[TransientPair]) -> Result<&TransientPair> {
     let worst = pairs.iter().max_by(|a, b| a.shift_pct().total_cmp(&b.shift_pct())).context("no transient pair")?;
     if !(worst.shift_pct() <= TRANSIENT_PCT) {
@@ -192,8 +184,6 @@ pub fn transient_gate(pairs: &[TransientPair]) -> Result<&TransientPair> {
     Ok(worst)
 }
 
-/// Runs each (slew, load) point of the cell's first arc, both edges, on the kit's card
-/// and on the repaired card, with the same options.
 pub fn transient(
     runner: &Runner,
     corner: &Corner,
@@ -228,8 +218,6 @@ pub fn transient(
     Ok(pairs)
 }
 
-/// Writes the repaired netlist, runs the DC sweeps at every corner and the transient
-/// pairs at the fastest and slowest grid points, and writes the report.
 pub fn run(kit: &Kit, runner: &Runner, root: &Path, report_path: &Path) -> Result<()> {
     let build = runner.build.as_path();
     let (repaired, repair) = netlists::write_repaired(kit, build)?;
@@ -245,7 +233,7 @@ pub fn run(kit: &Kit, runner: &Runner, root: &Path, report_path: &Path) -> Resul
     report(kit, &repair, &sweeps, &pairs, report_path)
 }
 
-/// Writes reports/antenna-repair.md and fails where a gate is missed.
+/// The report is written before a missed gate fails the check.
 pub fn report(kit: &Kit, repair: &Repair, sweeps: &[DcSweep], pairs: &[TransientPair], path: &Path) -> Result<()> {
     let mut text = String::new();
     writeln!(text, "# Antenna diode repair\n")?;

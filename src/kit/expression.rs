@@ -58,8 +58,7 @@ pub fn number(text: &str) -> Option<f64> {
     Some(mantissa * scale)
 }
 
-/// Evaluates a parameter expression of numbers, names, + - * / and parentheses.
-/// Names are looked up without regard to case.
+/// Numbers, names, + - * / and parentheses only. Names are matched without regard to case.
 pub fn evaluate(text: &str, names: &HashMap<String, f64>) -> Result<f64> {
     let text = text.trim().trim_matches(|c| c == '\'' || c == '{' || c == '}');
     let tokens = tokens(text)?;

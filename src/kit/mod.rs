@@ -13,7 +13,7 @@ mod scan;
 
 pub const KIT: &str = "ihp-sg13g2";
 
-/// Temperatures outside this range in C are marked as extrapolated.
+/// In C. A corner outside this range is marked as extrapolated.
 pub const TEMPERATURE_RANGE: RangeInclusive<f64> = -40.0..=125.0;
 
 pub struct Kit {
@@ -23,7 +23,6 @@ pub struct Kit {
     pub spiceinit: PathBuf,
     pub models: PathBuf,
     pub lef: PathBuf,
-    /// The io corners, sorted by name.
     pub corners: Vec<Corner>,
 }
 
@@ -128,7 +127,6 @@ impl Process {
     }
 }
 
-/// Sections of the kit's model libraries, each opened by `.LIB name`.
 #[derive(Clone, Debug)]
 pub struct Sections {
     pub mos: String,
@@ -151,7 +149,7 @@ pub struct Corner {
     pub header: liberty::Header,
 }
 
-/// Fails unless every corner's header has the same units, thresholds and slew derate.
+/// Every corner's header must give the same units, thresholds and slew derate.
 fn check_headers(corners: &[Corner]) -> Result<()> {
     let Some((first, others)) = corners.split_first() else { return Ok(()) };
     for corner in others {

@@ -2,13 +2,12 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-/// Fails unless `file` defines the section `.LIB section` ... `.ENDL`.
 pub(super) fn check_section(file: &Path, section: &str) -> Result<()> {
     let text = std::fs::read_to_string(file).with_context(|| format!("cannot read {}", file.display()))?;
     find_section(&text, section).map(|_| ()).with_context(|| format!("{}", file.display()))
 }
 
-/// The files that a section names in `.include` lines, as written.
+/// The `.include` names as written, not resolved against any folder.
 pub(super) fn section_includes(file: &Path, section: &str) -> Result<Vec<String>> {
     let text = std::fs::read_to_string(file).with_context(|| format!("cannot read {}", file.display()))?;
     let lines = find_section(&text, section).with_context(|| format!("{}", file.display()))?;
@@ -24,7 +23,6 @@ pub(super) fn section_includes(file: &Path, section: &str) -> Result<Vec<String>
     Ok(names)
 }
 
-/// The lines inside a section.
 fn find_section<'a>(text: &'a str, section: &str) -> Result<Vec<&'a str>> {
     let mut open = false;
     let mut inside = Vec::new();

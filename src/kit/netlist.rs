@@ -2,18 +2,17 @@ use std::collections::HashMap;
 
 use anyhow::{Result, anyhow, bail};
 
-/// One `.subckt` block of a netlist.
 struct Subckt<'a> {
     name: String,
     ports: Vec<String>,
-    /// The subckt names its instances refer to, in order.
+    /// The names its X instances refer to, in order, kit devices included.
     uses: Vec<String>,
     /// From the `.subckt` line to its `.ends`, as written.
     lines: Vec<&'a str>,
 }
 
-/// The netlist's top-level model cards and the subcircuits `cell` uses, copied verbatim,
-/// leaves first, the cell last, each once.
+/// Top-level model cards come first, then the subcircuits `cell` uses, each once, leaves
+/// first and the cell last. Every block is copied verbatim.
 pub fn extract(netlist: &str, cell: &str) -> Result<String> {
     let (subckts, cards) = read(netlist)?;
     let index = by_name(&subckts)?;
@@ -66,7 +65,6 @@ enum Visit {
     Done,
 }
 
-/// The port names of a subcircuit, in order.
 pub fn ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
     let (subckts, _) = read(netlist)?;
     let index = by_name(&subckts)?;
@@ -84,12 +82,12 @@ fn by_name<'s>(subckts: &[Subckt<'s>]) -> Result<HashMap<String, usize>> {
     Ok(index)
 }
 
-/// The subcircuits, and the lines of the model cards outside them.
+/// Returns the subcircuits and the raw lines of the model cards outside them.
 fn read(netlist: &str) -> Result<(Vec<Subckt<'_>>, Vec<&str>)> {
     let raw: Vec<&str> = netlist.lines().collect();
 
     // Logical lines
-    // A line starting with + continues the one before, so each statement keeps the range of raw lines it spans.
+    // Each statement keeps the range of raw lines it spans, so that blocks are copied verbatim.
     let mut statements: Vec<(usize, usize, String)> = Vec::new();
     for (number, line) in raw.iter().enumerate() {
         match (line.trim_start().strip_prefix('+'), statements.last_mut()) {

@@ -7,17 +7,17 @@ use super::Kit;
 use super::expression::{evaluate, number};
 use super::models;
 
-/// The file the repair step writes under build/netlists, which signoff simulates too.
+/// Written under build/netlists. signoff simulates this file too.
 pub const REPAIRED_NETLIST: &str = "sg13g2_io_ngspice.spi";
 
 /// Our own names end in this, because ngspice keeps the first definition of a name and
 /// signoff loads the kit's cards before our netlist.
 pub const SUFFIX: &str = "_ngspice";
 
-/// The parameters the repair takes out of a card.
+/// The breakdown parameters, which move from the card to its reversed diode.
 pub const DROPPED: [&str; 4] = ["bv", "ibv", "nbv", "tcv"];
 
-// ngspice's constants (const.h), so that our knee lands where ngspice puts it.
+// ngspice's own values, so that our knee lands where ngspice puts it.
 const BOLTZMANN: f64 = 1.38064852e-23;
 const CHARGE: f64 = 1.6021766208e-19;
 const KELVIN: f64 = 273.15;
@@ -27,7 +27,7 @@ fn thermal_voltage(celsius: f64) -> f64 {
     BOLTZMANN / CHARGE * (celsius + KELVIN)
 }
 
-/// A `.model NAME D (...)` card of the kit, its parameters as written and in order.
+/// A kit diode card, `.model NAME D (...)`, with its parameters as written and in order.
 #[derive(Clone, Debug)]
 pub struct Card {
     pub name: String,
@@ -58,7 +58,6 @@ impl Card {
         Ok(Some(Card { name: name.to_string(), file: file.to_path_buf(), parameters }))
     }
 
-    /// A parameter's value, or None where the card does not give it.
     pub fn value(&self, key: &str) -> Result<Option<f64>> {
         let mut found = None;
         for (name, text) in &self.parameters {
@@ -121,7 +120,7 @@ impl Breakdown {
         }))
     }
 
-    /// The breakdown voltage at a temperature, by ngspice's tlev = 0 law.
+    /// By ngspice's tlev = 0 law.
     fn bv_at(&self, celsius: f64) -> f64 {
         (self.bv - self.tcv * (celsius - self.tnom)).abs()
     }
@@ -167,7 +166,6 @@ impl Breakdown {
     }
 }
 
-/// A diode element of a kit subcircuit: `Dname anode cathode card [area=expr]`.
 #[derive(Clone, Debug)]
 struct Element {
     name: String,
@@ -223,7 +221,6 @@ impl Device {
         Ok(Device { name, parameters, elements, lines: lines.to_vec() })
     }
 
-    /// Each element's area for an instance that sets `given`.
     fn areas(&self, given: &[(String, String)]) -> Result<Vec<f64>> {
         let mut values = HashMap::new();
         for (key, text) in &self.parameters {
@@ -245,7 +242,7 @@ impl Device {
     }
 }
 
-/// `key=value` words, with the = written apart or not.
+/// The = may stand apart from its key and value.
 fn assignments(words: &[&str], owner: &str, file: &Path) -> Result<Vec<(String, String)>> {
     let joined = words.join(" ").replace('=', " = ");
     let words: Vec<&str> = joined.split_whitespace().collect();
@@ -255,7 +252,6 @@ fn assignments(words: &[&str], owner: &str, file: &Path) -> Result<Vec<(String, 
     Ok(words.chunks(3).map(|triple| (triple[0].to_lowercase(), triple[2].to_string())).collect())
 }
 
-/// Logical lines: a line starting with + continues the one before; comment lines drop out.
 fn statements(lines: &[String]) -> Vec<String> {
     let mut list: Vec<String> = Vec::new();
     for line in lines {
@@ -274,7 +270,6 @@ fn statements(lines: &[String]) -> Vec<String> {
     list
 }
 
-/// The top-level diode cards and subcircuits of the model files.
 #[derive(Default)]
 struct Models {
     cards: BTreeMap<String, Card>,
@@ -322,8 +317,8 @@ impl Models {
     }
 }
 
-/// One card's highest knee over the elements and corner temperatures where the io
-/// netlist uses it.
+/// One card's knee where it stands furthest above -3 n Vt, over the elements and corner
+/// temperatures where the io netlist uses it.
 #[derive(Clone, Debug)]
 pub struct Knee {
     pub card: String,
@@ -334,10 +329,9 @@ pub struct Knee {
     pub repaired: bool,
 }
 
-/// The repaired netlist, and what the repair found and changed.
 pub struct Repair {
     pub text: String,
-    /// Every card that the io netlist reaches, by name, with or without breakdown.
+    /// Every card with a breakdown that the io netlist reaches, repaired or not, by name.
     pub knees: Vec<Knee>,
     pub cards_without_breakdown: Vec<String>,
     /// The kit subcircuits that now have a repaired twin.
@@ -356,7 +350,6 @@ impl Repair {
     }
 }
 
-/// The io netlist's device instances: subcircuit name and the parameters each sets.
 fn instances(netlist: &str) -> Vec<(String, Vec<(String, String)>)> {
     let lines: Vec<String> = netlist.lines().map(String::from).collect();
     let mut found = Vec::new();
@@ -378,8 +371,6 @@ fn instances(netlist: &str) -> Vec<(String, Vec<(String, String)>)> {
     found
 }
 
-/// Repairs the io netlist text against the model files of the diode sections, judged
-/// at each of the temperatures.
 pub fn repair_text(netlist: &str, source: &str, files: &[(PathBuf, String)], temperatures: &[f64]) -> Result<Repair> {
     let models = Models::read(files)?;
 
@@ -531,7 +522,7 @@ fn twin(device: &Device, is_repaired: &dyn Fn(&str) -> bool) -> Vec<String> {
     lines
 }
 
-/// The line with its word number `index` replaced, its spacing kept.
+/// Keeps the line's spacing. `index` counts words from 0.
 fn replace_word(line: &str, index: usize, word: &str) -> String {
     let mut out = String::new();
     let mut count = 0;
@@ -559,7 +550,6 @@ fn replace_word(line: &str, index: usize, word: &str) -> String {
     out
 }
 
-/// An instance line of one of `names`, pointed at its twin; any other line as it is.
 fn rename_instance(line: &str, names: &[String]) -> String {
     let words: Vec<&str> = line.split_whitespace().collect();
     if !words.first().is_some_and(|word| word.to_lowercase().starts_with('x')) {
@@ -577,7 +567,6 @@ fn rename_instance(line: &str, names: &[String]) -> String {
     }
 }
 
-/// The model files that the corners' diode sections include, each once.
 pub fn diode_files(kit: &Kit) -> Result<Vec<(PathBuf, String)>> {
     let library = kit.models.join("cornerDIO.lib");
     let mut files: Vec<(PathBuf, String)> = Vec::new();
@@ -594,7 +583,6 @@ pub fn diode_files(kit: &Kit) -> Result<Vec<(PathBuf, String)>> {
     Ok(files)
 }
 
-/// Repairs the kit's io netlist at the kit's corner temperatures.
 pub fn repair(kit: &Kit) -> Result<Repair> {
     let netlist = std::fs::read_to_string(&kit.io_netlist)
         .with_context(|| format!("cannot read {}", kit.io_netlist.display()))?;

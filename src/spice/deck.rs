@@ -2,8 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, bail};
 
-/// Fills `{{name}}` fields of a deck template. A field without a value, or a value
-/// that no field takes, is an error.
+/// A field without a value, or a value that no field takes, is an error.
 pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
     let mut out = String::with_capacity(template.len());
     let mut used = std::collections::BTreeSet::new();

@@ -8,8 +8,7 @@ use crate::table::Table;
 pub struct Library {
     pub name: String,
     /// Goes into the block comment at the top, and the first line also into the `comment`
-    /// attribute. The first line says that wholepad generated the file and that it must not be
-    /// edited by hand.
+    /// attribute.
     pub comment: Vec<String>,
     pub header: Header,
     pub cells: Vec<Cell>,
@@ -67,7 +66,7 @@ pub struct Timing {
 }
 
 impl Timing {
-    /// The four tables in the order they are written, with their Liberty group names.
+    /// In the order they are written.
     pub fn tables(&self) -> [(&'static str, &Table); 4] {
         [
             ("cell_rise", &self.cell_rise),
