@@ -14,7 +14,9 @@ fn main() {
     let libdir = String::from_utf8_lossy(&output.stdout).trim().to_string();
     if !output.status.success() || libdir.is_empty() {
         eprintln!("pkg-config does not know ngspice: {}", String::from_utf8_lossy(&output.stderr).trim());
-        eprintln!("Install ngspice with its shared library (--with-ngshared), or add its ngspice.pc to PKG_CONFIG_PATH.");
+        eprintln!(
+            "Install ngspice with its shared library (--with-ngshared), or add its ngspice.pc to PKG_CONFIG_PATH."
+        );
         std::process::exit(1);
     }
     println!("cargo:rustc-link-search=native={libdir}");

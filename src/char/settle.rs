@@ -56,8 +56,10 @@ pub fn arc(plan: &Plan, half: ArcBound, corners: &[&Corner], cell: &'static Cell
                 let last_crossing = plan.window(corner, cell, arc, edge, &grid, netlist, &mut built)?;
                 let figures =
                     plan.points(corner, cell, arc, edge, &grid.points(), last_crossing, "arcs", netlist, &mut built)?;
-                let tables =
-                    [grid.tabulate(&figures, |figures| figures.delay)?, grid.tabulate(&figures, |figures| figures.transition)?];
+                let tables = [
+                    grid.tabulate(&figures, |figures| figures.delay)?,
+                    grid.tabulate(&figures, |figures| figures.transition)?,
+                ];
 
                 // Midpoints along each axis, then the centres
                 let mut between = Vec::new();

@@ -224,7 +224,8 @@ pub fn run(kit: &Kit, runner: &Runner, root: &Path, report_path: &Path) -> Resul
     let corners: Vec<&Corner> = kit.corners.iter().collect();
     let sweeps = dc(runner, &corners, &repair, &repaired, reverse_bias(kit))?;
 
-    let cell = cells::characterised(TRANSIENT_CELL).with_context(|| format!("{TRANSIENT_CELL} is not a characterised cell"))?;
+    let cell = cells::characterised(TRANSIENT_CELL)
+        .with_context(|| format!("{TRANSIENT_CELL} is not a characterised cell"))?;
     let kit_card = netlists::prepare(&kit.io_netlist, build, cell.name, Some("kit"))?;
     let repaired_card = netlists::prepare(&repaired, build, cell.name, None)?;
     let grid = grid::read(root, cell, &cell.arcs[0])?;
@@ -246,9 +247,9 @@ pub fn report(kit: &Kit, repair: &Repair, sweeps: &[DcSweep], pairs: &[Transient
     writeln!(text, "## Knees\n")?;
     writeln!(
         text,
-        "For each diode card that the io netlist reaches, the highest breakdown knee that ngspice 45 computes over \
-         the elements that use it and the kit's corner temperatures. A card whose knee lies above -3 n Vt is \
-         repaired. {} has no breakdown.\n",
+        "For each diode card that the io netlist reaches, the breakdown knee that ngspice 45 computes where it \
+         stands furthest above -3 n Vt, over the elements that use the card and the kit's corner temperatures. A \
+         card whose knee lies above -3 n Vt is repaired. {} has no breakdown.\n",
         repair.cards_without_breakdown.join(", ")
     )?;
     writeln!(
