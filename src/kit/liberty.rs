@@ -312,11 +312,16 @@ pub struct KitTable {
     pub table: Table,
 }
 
-/// Every timing table of the named cells in one Liberty file.
+/// Every timing table of the named cells in one Liberty file, index_1 the input
+/// transition and index_2 the load.
 pub fn read_tables(path: &Path, cells: &[&str]) -> Result<Vec<KitTable>> {
-    let shown = path.display();
     let text = read(path)?;
-    let library = parse_library(path, &text)?;
+    tables_from(path, &text, cells)
+}
+
+fn tables_from(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<KitTable>> {
+    let shown = path.display();
+    let library = parse_library(path, text)?;
 
     let mut tables = Vec::new();
     for &cell_name in cells {
@@ -335,6 +340,7 @@ pub fn read_tables(path: &Path, cells: &[&str]) -> Result<Vec<KitTable>> {
                     ("fall_transition", &timing.fall_transition),
                 ] {
                     let Some(lookup) = lookup else { continue };
+                    let load_first = load_first(&library, &lookup.name).with_context(|| format!("{arc}: {kind}"))?;
                     let columns = lookup.index_2.len();
                     ensure!(
                         columns > 0 && lookup.values.len() == lookup.index_1.len() * columns,
@@ -343,9 +349,14 @@ pub fn read_tables(path: &Path, cells: &[&str]) -> Result<Vec<KitTable>> {
                         lookup.index_1.len(),
                         columns
                     );
-                    let values = lookup.values.chunks(columns).map(<[f64]>::to_vec).collect();
-                    let table = Table::new(lookup.index_1.clone(), lookup.index_2.clone(), values)
-                        .with_context(|| format!("{arc}: {kind}"))?;
+                    let rows: Vec<Vec<f64>> = lookup.values.chunks(columns).map(<[f64]>::to_vec).collect();
+                    let table = if load_first {
+                        let transposed = (0..columns).map(|j| rows.iter().map(|row| row[j]).collect()).collect();
+                        Table::new(lookup.index_2.clone(), lookup.index_1.clone(), transposed)
+                    } else {
+                        Table::new(lookup.index_1.clone(), lookup.index_2.clone(), rows)
+                    }
+                    .with_context(|| format!("{arc}: {kind}"))?;
 
                     for related_pin in &timing.related_pin.inner {
                         tables.push(KitTable {
@@ -363,6 +374,33 @@ pub fn read_tables(path: &Path, cells: &[&str]) -> Result<Vec<KitTable>> {
         }
     }
     Ok(tables)
+}
+
+/// Whether a table's template puts the load on index_1 and the input transition on
+/// index_2, the reverse of our order.
+fn load_first(library: &Library<DefaultCtx>, name: &str) -> Result<bool> {
+    const TRANSITION: &str = "input_net_transition";
+    const LOAD: &str = "total_output_net_capacitance";
+
+    let template = library
+        .lu_table_template
+        .get(name)
+        .ok_or_else(|| anyhow!("template {name} is not an lu_table_template of the library"))?;
+    let variables = [template.variable_1, template.variable_2, template.variable_3, template.variable_4]
+        .map(|variable| variable.map(|variable| variable.to_string()));
+    match variables.each_ref().map(Option::as_deref) {
+        [Some(TRANSITION), Some(LOAD), None, None] => Ok(false),
+        [Some(LOAD), Some(TRANSITION), None, None] => Ok(true),
+        _ => {
+            let named: Vec<String> = variables
+                .iter()
+                .enumerate()
+                .filter_map(|(k, variable)| variable.as_ref().map(|variable| format!("variable_{} {variable}", k + 1)))
+                .collect();
+            let named = if named.is_empty() { "no variables".to_string() } else { named.join(", ") };
+            bail!("template {name} has {named}, not {TRANSITION} and {LOAD} in either order")
+        }
+    }
 }
 
 #[cfg(test)]
@@ -384,6 +422,17 @@ mod tests {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures").join(name);
         let text = std::fs::read_to_string(&path).unwrap();
         (path, text)
+    }
+
+    fn case(name: &str) -> (PathBuf, String) {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name);
+        let text = std::fs::read_to_string(&path).unwrap();
+        (path, text)
+    }
+
+    fn edited(text: &str, from: &str, to: &str) -> String {
+        assert!(text.contains(from), "no {from:?} to replace");
+        text.replace(from, to)
     }
 
     fn message(result: Result<Corner>) -> String {
@@ -525,5 +574,52 @@ mod tests {
         assert_eq!(arcs[0].table.values[1][0], 1.51342);
         assert_eq!(arcs[0].table.index_2, [1.0, 2.0, 3.0, 4.0, 7.0, 10.0]);
         assert!(read_tables(&kit_file("sg13g2_io_typ_1p2V_3p3V_25C.lib"), &["sg13g2_IOPadOut8mA"]).is_err());
+    }
+
+    #[test]
+    fn load_first_template_is_transposed() {
+        let (path, _) = case("liberty/load_first.lib");
+        let tables = read_tables(&path, &["buffer"]).unwrap();
+        let [rise, fall] = &tables[..] else { panic!("{} tables", tables.len()) };
+        assert_eq!((rise.kind.as_str(), fall.kind.as_str()), ("cell_rise", "cell_fall"));
+
+        // The file's row 0.2 pF, column 0.01 ns holds 2.1.
+        assert_eq!((&rise.table.index_1[..], &rise.table.index_2[..]), (&[0.01, 0.1, 1.0][..], &[0.1, 0.2][..]));
+        assert_eq!((rise.table.values[0][1], rise.table.values[1][0]), (2.1, 1.2));
+        assert_eq!(rise.table.lookup(0.01, 0.2), 2.1);
+        assert_eq!(rise.table, fall.table);
+    }
+
+    #[test]
+    fn other_template_variables_fail() {
+        let (path, text) = case("liberty/load_first.lib");
+        let arc = format!("{}: buffer pin y timing from a", path.display());
+        for (from, to, expected) in [
+            (
+                "variable_1 : total_output_net_capacitance;",
+                "variable_1 : output_net_length;",
+                "cell_rise: template load_by_transition_2x3 has variable_1 output_net_length, \
+                 variable_2 input_net_transition, not input_net_transition and total_output_net_capacitance",
+            ),
+            (
+                "    variable_2 : input_net_transition;\n",
+                "",
+                "cell_rise: template load_by_transition_2x3 has variable_1 total_output_net_capacitance, not",
+            ),
+            (
+                "    variable_2 : total_output_net_capacitance;\n",
+                "    variable_2 : total_output_net_capacitance;\n    variable_3 : output_net_length;\n",
+                "cell_fall: template transition_by_load_3x2 has variable_1 input_net_transition, \
+                 variable_2 total_output_net_capacitance, variable_3 output_net_length, not",
+            ),
+            (
+                "cell_rise (load_by_transition_2x3)",
+                "cell_rise (load_by_transition_3x2)",
+                "cell_rise: template load_by_transition_3x2 is not an lu_table_template of the library",
+            ),
+        ] {
+            let error = format!("{:#}", tables_from(&path, &edited(&text, from, to), &["buffer"]).unwrap_err());
+            assert!(error.starts_with(&format!("{arc}: {expected}")), "{error}");
+        }
     }
 }
