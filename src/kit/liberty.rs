@@ -1,6 +1,7 @@
 use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
+use liberty_db::ast::ParserError;
 use liberty_db::units::CapacitiveLoadUnit;
 use liberty_db::{DefaultCtx, Library};
 
@@ -100,7 +101,7 @@ pub fn read_header(path: &Path) -> Result<Header> {
 /// The names of the cells in a Liberty file, sorted.
 pub fn cell_names(path: &Path) -> Result<Vec<String>> {
     let text = read(path)?;
-    let library = parse_library(path, &text)?;
+    let (library, _) = parse_library(path, &text)?;
     let mut names: Vec<String> = library.cell.iter().map(|cell| cell.name.to_string()).collect();
     names.sort();
     Ok(names)
@@ -204,15 +205,28 @@ fn read(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
 }
 
-fn parse_library(path: &Path, text: &str) -> Result<Library<DefaultCtx>> {
-    Library::<DefaultCtx>::parse_lib(text, Some(path))
-        .map_err(|error| anyhow!("{}: liberty-db cannot read it: {error}", path.display()))
+/// Reads a Liberty file with liberty-db, then with our scanner, which fails on text
+/// after the library group that liberty-db would pass over.
+fn parse_library(path: &Path, text: &str) -> Result<(Library<DefaultCtx>, Vec<Statement>)> {
+    let shown = path.display();
+    let library = Library::<DefaultCtx>::parse_lib(text, Some(path)).map_err(|error| {
+        let (at, detail) = match error {
+            ParserError::NomError(at, detail) | ParserError::Other(at, detail) => (at, detail),
+            ParserError::IdError(at, detail) => (at, detail.to_string()),
+            other => return anyhow!("{shown}: liberty-db cannot read it: {other}"),
+        };
+        // liberty-db counts the line breaks before the statement it cannot read, so its
+        // line numbers start at 0.
+        anyhow!("{shown}: line {}: liberty-db cannot read the statement here: {detail}", at.line_num + 1)
+    })?;
+    let statements = scan::statements(text).map_err(|error| anyhow!("{shown}: {error:#}"))?;
+    Ok((library, statements))
 }
 
 fn parse_header(path: &Path, text: &str) -> Result<(String, Header)> {
     let shown = path.display();
-    let library = parse_library(path, text)?;
-    let statements = scan::header(text).with_context(|| format!("{shown}"))?;
+    let (library, statements) = parse_library(path, text)?;
+    let statements = scan::header(&statements);
 
     let [name] = &library.name[..] else {
         bail!("{shown}: the library group has {} names", library.name.len());
@@ -321,7 +335,7 @@ pub fn read_tables(path: &Path, cells: &[&str]) -> Result<Vec<KitTable>> {
 
 fn tables_from(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<KitTable>> {
     let shown = path.display();
-    let library = parse_library(path, text)?;
+    let (library, _) = parse_library(path, text)?;
 
     let mut tables = Vec::new();
     for &cell_name in cells {
@@ -620,6 +634,30 @@ mod tests {
         ] {
             let error = format!("{:#}", tables_from(&path, &edited(&text, from, to), &["buffer"]).unwrap_err());
             assert!(error.starts_with(&format!("{arc}: {expected}")), "{error}");
+        }
+    }
+
+    #[test]
+    fn garbled_liberty_names_its_line() {
+        let (path, _) = case("liberty/garbled.lib");
+        let shown = path.display();
+        let errors = [read_tables(&path, &["buffer"]).unwrap_err(), read_header(&path).unwrap_err()];
+        for error in errors {
+            let error = format!("{error:#}");
+            assert!(error.starts_with(&format!("{shown}: line 27: liberty-db cannot read")), "{error}");
+        }
+
+        let (path, text) = case("liberty/load_first.lib");
+        let shown = path.display();
+        for (garbled, expected) in [
+            // liberty-db names the first line of a statement that runs over several.
+            (edited(&text, "\"2.1, 2.2, 2.3\" \\", "\"2.1, 2.2, 2.3\" ; \\"), "line 31: liberty-db cannot read"),
+            (text[..text.find("cell_fall").unwrap()].to_string(), "line 36: liberty-db cannot read"),
+            // A stray brace closes the library early, and liberty-db reads no further.
+            (edited(&text, "      direction : input;\n", "      direction : input;\n    }\n"), "line 49: text follows"),
+        ] {
+            let error = format!("{:#}", tables_from(&path, &garbled, &["buffer"]).unwrap_err());
+            assert!(error.starts_with(&format!("{shown}: {expected}")), "{error}");
         }
     }
 }
