@@ -137,6 +137,16 @@ fn corner_from(path: &Path, text: &str, models: &Path) -> Result<Corner> {
         ensure!(named == written, "{shown}: library {library} gives {what} {named} but {source} is {written}");
     }
 
+    // Units
+    // Our decks take table times in ns and loads in pF, and our Liberty writer copies
+    // the kit's units, so the kit must state these.
+    ensure!(header.time_unit == "1ns", "{shown}: time_unit is {}, but our decks work in 1ns", header.time_unit);
+    let (scale, unit) = &header.capacitive_load_unit;
+    ensure!(
+        *scale == 1.0 && unit == "pf",
+        "{shown}: capacitive_load_unit is ({scale}, {unit}), but our decks work in (1, pf)"
+    );
+
     // Model sections
     let sections = label.process.sections();
     for (file, section) in [
@@ -242,6 +252,14 @@ fn parse_header(path: &Path, text: &str) -> Result<(String, Header)> {
         );
     }
 
+    // liberty-db files a value it cannot read among the group's undefined attributes and
+    // keeps Liberty's default, so a garbled "1us" would pass as 1ns unless we look there.
+    for statement in &top {
+        if WRITTEN.contains(&statement.name.as_str()) && library.attributes.contains_key(&statement.name) {
+            bail!("{shown}: line {}: liberty-db cannot read the value of {}", statement.line, statement.name);
+        }
+    }
+
     // Operating conditions
     let mut groups = library.operating_conditions.iter();
     let (Some(conditions), None) = (groups.next(), groups.next()) else {
@@ -256,10 +274,14 @@ fn parse_header(path: &Path, text: &str) -> Result<(String, Header)> {
         .ok_or_else(|| anyhow!("{shown}: operating_conditions is not a library-level group"))?;
     let inside: Vec<&Statement> = statements[start + 1..].iter().take_while(|statement| statement.depth > 1).collect();
     for attribute in ["process", "temperature", "voltage"] {
+        let Some(statement) = inside.iter().find(|statement| statement.depth == 2 && statement.name == attribute)
+        else {
+            bail!("{shown}: operating_conditions {} has no {attribute}", conditions.name);
+        };
         ensure!(
-            inside.iter().any(|statement| statement.depth == 2 && statement.name == attribute),
-            "{shown}: operating_conditions {} has no {attribute}",
-            conditions.name
+            !conditions.attributes.contains_key(attribute),
+            "{shown}: line {}: liberty-db cannot read the value of operating_conditions {attribute}",
+            statement.line
         );
     }
 
@@ -658,6 +680,54 @@ mod tests {
         ] {
             let error = format!("{:#}", tables_from(&path, &garbled, &["buffer"]).unwrap_err());
             assert!(error.starts_with(&format!("{shown}: {expected}")), "{error}");
+        }
+    }
+
+    #[test]
+    fn units_must_be_ns_and_pf() {
+        let (path, text) = case("units/sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        let shown = path.display().to_string();
+        let error = message(corner_of(&path, &models()));
+        assert!(error.starts_with(&shown) && error.contains("time_unit is 1ps"), "{error}");
+
+        let ns = edited(&text, "time_unit : \"1ps\";", "time_unit : \"1ns\";");
+        let error = message(corner_from(&path, &ns, &models()));
+        assert!(error.starts_with(&shown) && error.contains("capacitive_load_unit is (1, ff)"), "{error}");
+        let pf = edited(&ns, "capacitive_load_unit (1,ff);", "capacitive_load_unit (1,pf);");
+        corner_from(&path, &pf, &models()).unwrap();
+
+        // The units next to ours
+        for (from, to, expected) in [
+            ("time_unit : \"1ns\";", "time_unit : \"100ps\";", "time_unit is 100ps"),
+            ("capacitive_load_unit (1,pf);", "capacitive_load_unit (10,pf);", "capacitive_load_unit is (10, pf)"),
+            ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1000,ff);", "capacitive_load_unit is (1000, ff)"),
+        ] {
+            let error = message(corner_from(&path, &edited(&pf, from, to), &models()));
+            assert!(error.starts_with(&shown) && error.contains(expected), "{error}");
+        }
+    }
+
+    #[test]
+    fn unreadable_header_values_fail() {
+        let (path, text) = case("units/sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        let shown = path.display();
+
+        // liberty-db would give each of these Liberty's default: 1ns, 1 and 0.
+        for (from, to, expected) in [
+            ("time_unit : \"1ps\";", "time_unit : \"1us\";", "line 28: liberty-db cannot read the value of time_unit"),
+            (
+                "slew_derate_from_library : 1;",
+                "slew_derate_from_library : one;",
+                "line 58: liberty-db cannot read the value of slew_derate_from_library",
+            ),
+            (
+                "    temperature : 25;",
+                "    temperature : warm;",
+                "line 65: liberty-db cannot read the value of operating_conditions temperature",
+            ),
+        ] {
+            let error = message(corner_from(&path, &edited(&text, from, to), &models()));
+            assert_eq!(error, format!("{shown}: {expected}"));
         }
     }
 }
