@@ -259,20 +259,27 @@ pub struct ArcFigures {
 }
 
 pub fn arc_figures(outcome: &Outcome, edge: Edge, corner: &Corner) -> Result<ArcFigures> {
-    let figure = |name: &str| outcome.figures[name];
-    let (lower, upper) = (figure("t_lower"), figure("t_upper"));
+    let (lower, upper) = (figure(outcome, "t_lower")?, figure(outcome, "t_upper")?);
     let transition = match edge {
         Edge::Rise => upper - lower,
         Edge::Fall => lower - upper,
     };
-    if transition <= 0.0 {
+    if !(transition > 0.0) {
         bail!("the output crossed its slew thresholds in the wrong order ({lower:e} s, {upper:e} s)");
     }
     Ok(ArcFigures {
-        delay: (figure("t_output") - figure("t_input")) * 1e9,
+        delay: (figure(outcome, "t_output")? - figure(outcome, "t_input")?) * 1e9,
         transition: transition * 1e9 / corner.header.slew_derate_from_library,
         last_crossing: lower.max(upper),
     })
+}
+
+fn figure(outcome: &Outcome, name: &str) -> Result<f64> {
+    match outcome.figures.get(name) {
+        Some(value) if value.is_finite() => Ok(*value),
+        Some(value) => bail!("measure {name} is {value}"),
+        None => bail!("the run gave no measure {name}"),
+    }
 }
 
 /// Stop time for a deck whose slowest sibling last crossed at `last_crossing`: the
@@ -358,13 +365,12 @@ impl PinCharge<'_> {
         let (t_start, t_end, t_settled) = self.window();
         let spec = self.cell.pin(self.pin);
         let (v_start, v_end) = levels(self.corner, spec.supply, self.edge);
-        let figures = &outcome.figures;
         let middle = 0.5 * (t_start + t_end);
-        let static_charge =
-            figures["current_start"] * (middle - t_start) + figures["current_end"] * (t_settled - middle);
+        let static_charge = figure(outcome, "current_start")? * (middle - t_start)
+            + figure(outcome, "current_end")? * (t_settled - middle);
         // ngspice counts a source's current into its positive node, so charge
         // delivered to the pin is negative.
-        let capacitance = -(figures["charge"] - static_charge) / (v_end - v_start) * 1e12;
+        let capacitance = -(figure(outcome, "charge")? - static_charge) / (v_end - v_start) * 1e12;
         if !(capacitance > 0.0) {
             bail!("{} {} took a charge of the wrong sign", self.cell.name, self.pin);
         }
@@ -390,5 +396,131 @@ mod tests {
         assert_eq!(recipe.settled().lines(), "* ngspice's default options");
         let signoff = Settings { options: "method=gear", max_step: 1e-12, autostop: false };
         assert_eq!(signoff.lines(), ".option method=gear");
+    }
+
+    fn corner() -> Corner {
+        let fixture =
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
+        let mut text = std::fs::read_to_string(&fixture).unwrap();
+
+        // The kit's derate of 1 and its 10/90 thresholds on both edges would hide a swapped
+        // multiply and divide, or one edge's thresholds used on the other.
+        for (kit, ours) in [
+            ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"),
+            ("slew_lower_threshold_pct_rise : 10;", "slew_lower_threshold_pct_rise : 20;"),
+            ("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 80;"),
+            ("slew_lower_threshold_pct_fall : 10;", "slew_lower_threshold_pct_fall : 30;"),
+            ("slew_upper_threshold_pct_fall : 90;", "slew_upper_threshold_pct_fall : 70;"),
+        ] {
+            assert!(text.contains(kit), "no {kit}");
+            text = text.replace(kit, ours);
+        }
+
+        let root = std::path::PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set"));
+        let models = root.join(crate::kit::KIT).join("libs.tech/ngspice/models");
+        crate::kit::liberty::corner_from(&fixture.with_file_name("sg13g2_io_typ_1p2V_3p3V_25C.lib"), &text, &models)
+            .unwrap()
+    }
+
+    fn outcome(figures: &[(&str, f64)]) -> Outcome {
+        Outcome {
+            figures: figures.iter().map(|(name, value)| (name.to_string(), *value)).collect(),
+            points: 0,
+            cpu_s: 0.0,
+            cached: false,
+        }
+    }
+
+    fn assert_near(found: f64, expected: f64) {
+        assert!((found - expected).abs() <= 1e-12 * expected.abs(), "{found:e} against {expected:e}");
+    }
+
+    #[test]
+    fn ramp_takes_derate_and_the_edges_own_thresholds() {
+        let corner = corner();
+
+        // A 1 ns table transition is 1 × 0.5 = 0.5 ns between the slew thresholds. On a
+        // rise they span 80 - 20 = 60% of the swing, so the ramp takes 0.5 / 0.6 = 0.833 ns.
+        // On a fall they span 70 - 30 = 40%, so it takes 0.5 / 0.4 = 1.25 ns.
+        assert_near(ramp_time(&corner, Edge::Rise, 1e-9), 0.5e-9 / 0.6);
+        assert_near(ramp_time(&corner, Edge::Fall, 1e-9), 1.25e-9);
+    }
+
+    #[test]
+    fn arc_transition_is_divided_by_the_derate() {
+        let corner = corner();
+
+        // Rise: the output crosses its lower threshold at 1.0 ns and its upper at 1.3 ns.
+        // 0.3 ns between the thresholds is 0.3 / 0.5 = 0.6 ns in the table.
+        let rise = [("t_input", 0.6e-9), ("t_output", 1.1e-9), ("t_lower", 1.0e-9), ("t_upper", 1.3e-9)];
+        let rise = arc_figures(&outcome(&rise), Edge::Rise, &corner).unwrap();
+        assert_near(rise.delay, 0.5);
+        assert_near(rise.transition, 0.6);
+        assert_eq!(rise.last_crossing, 1.3e-9);
+
+        // Fall: upper at 2.0 ns, lower at 2.4 ns, so 0.4 / 0.5 = 0.8 ns.
+        let fall = [("t_input", 1.5e-9), ("t_output", 2.2e-9), ("t_lower", 2.4e-9), ("t_upper", 2.0e-9)];
+        let fall = arc_figures(&outcome(&fall), Edge::Fall, &corner).unwrap();
+        assert_near(fall.delay, 0.7);
+        assert_near(fall.transition, 0.8);
+        assert_eq!(fall.last_crossing, 2.4e-9);
+    }
+
+    #[test]
+    fn crossings_in_the_wrong_order_fail() {
+        let corner = corner();
+        for (edge, lower, upper, accepted) in [
+            (Edge::Rise, 1.0e-9, 1.3e-9, true),
+            (Edge::Rise, 1.3e-9, 1.0e-9, false),
+            (Edge::Rise, 1.0e-9, 1.0e-9, false),
+            (Edge::Fall, 2.4e-9, 2.0e-9, true),
+            (Edge::Fall, 2.0e-9, 2.4e-9, false),
+            (Edge::Fall, 2.0e-9, 2.0e-9, false),
+            (Edge::Rise, 1.0e-9, f64::NAN, false),
+            (Edge::Fall, f64::NAN, 2.0e-9, false),
+        ] {
+            let figures = [("t_input", 0.5e-9), ("t_output", 0.9e-9), ("t_lower", lower), ("t_upper", upper)];
+            let result = arc_figures(&outcome(&figures), edge, &corner);
+            assert_eq!(result.is_ok(), accepted, "{edge:?} lower {lower:e}, upper {upper:e}: {result:?}");
+        }
+
+        let garbled = [("t_input", f64::NAN), ("t_output", 0.9e-9), ("t_lower", 1.0e-9), ("t_upper", 1.3e-9)];
+        assert!(arc_figures(&outcome(&garbled), Edge::Rise, &corner).is_err());
+        let missing = [("t_input", 0.5e-9), ("t_lower", 1.0e-9), ("t_upper", 1.3e-9)];
+        let error = arc_figures(&outcome(&missing), Edge::Rise, &corner).unwrap_err().to_string();
+        assert!(error.contains("t_output"), "{error}");
+    }
+
+    #[test]
+    fn charge_of_the_wrong_sign_fails() {
+        let corner = corner();
+        let cell = super::super::cells::characterised("sg13g2_IOPadIn").unwrap();
+
+        // pad swings 3.3 V. Charge that flows into the pin counts negative on a rise and
+        // positive on a fall, so 3.3 pC of the right sign is 1 pF and any charge of the
+        // other sign, or none, fails.
+        for (edge, charge, expected) in [
+            (Edge::Rise, -3.3e-12, Some(1.0)),
+            (Edge::Rise, -3.3e-18, Some(1e-6)),
+            (Edge::Rise, 0.0, None),
+            (Edge::Rise, 3.3e-18, None),
+            (Edge::Fall, 3.3e-12, Some(1.0)),
+            (Edge::Fall, 3.3e-18, Some(1e-6)),
+            (Edge::Fall, 0.0, None),
+            (Edge::Fall, -3.3e-18, None),
+            (Edge::Rise, f64::NAN, None),
+        ] {
+            let pin = PinCharge { corner: &corner, cell, pin: "pad", edge, slew: 1.0, load: 0.0 };
+            let figures = [("charge", charge), ("current_start", 0.0), ("current_end", 0.0)];
+            let result = pin.capacitance(&outcome(&figures));
+            match expected {
+                Some(capacitance) => assert_near(result.unwrap(), capacitance),
+                None => assert!(result.is_err(), "{edge:?} charge {charge:e}: {result:?}"),
+            }
+        }
+
+        let pin = PinCharge { corner: &corner, cell, pin: "pad", edge: Edge::Rise, slew: 1.0, load: 0.0 };
+        let error = pin.capacitance(&outcome(&[("charge", -3.3e-12), ("current_start", 0.0)])).unwrap_err();
+        assert!(error.to_string().contains("current_end"), "{error}");
     }
 }

@@ -113,7 +113,7 @@ pub fn corner_of(path: &Path, models: &Path) -> Result<Corner> {
     corner_from(path, &text, models)
 }
 
-fn corner_from(path: &Path, text: &str, models: &Path) -> Result<Corner> {
+pub(crate) fn corner_from(path: &Path, text: &str, models: &Path) -> Result<Corner> {
     let (library, header) = parse_header(path, text)?;
     let shown = path.display();
 
