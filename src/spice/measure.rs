@@ -8,8 +8,8 @@ const TRAILERS: [&str; 4] = ["targ=", "trig=", "from=", "to="];
 /// Takes exactly the expected `name = value` figures from a run's printed lines.
 ///
 /// A line whose first word is an expected name must hold one number after the `=`,
-/// optionally followed by ngspice's own trig/targ or from/to fields. Other lines are
-/// not figures and are passed over.
+/// optionally followed by ngspice's own trig/targ or from/to fields, each holding a number.
+/// Other lines are not figures and are passed over.
 pub fn parse(text: &str, expected: &[String]) -> Result<BTreeMap<String, f64>> {
     let mut figures = BTreeMap::new();
     for line in text.lines() {
@@ -31,13 +31,21 @@ pub fn parse(text: &str, expected: &[String]) -> Result<BTreeMap<String, f64>> {
         if !value.is_finite() {
             bail!("measure {name} is not finite: {line:?}");
         }
-        let mut tail = words.peekable();
-        while let Some(word) = tail.next() {
+        while let Some(word) = words.next() {
             let Some(key) = TRAILERS.iter().find(|key| word.starts_with(**key)) else {
                 bail!("measure {name} has an unparsed tail: {line:?}");
             };
-            if word.len() == key.len() && tail.next().is_none() {
+
+            // ngspice writes `targ= 4e-9`, and we also take `targ=4e-9`.
+            let field = match &word[key.len()..] {
+                "" => words.next(),
+                joined => Some(joined),
+            };
+            let Some(field) = field else {
                 bail!("measure {name} has an empty {key} field: {line:?}");
+            };
+            if !field.parse::<f64>().is_ok_and(f64::is_finite) {
+                bail!("measure {name} has a {key} field that is not a finite number: {line:?}");
             }
         }
         if figures.insert(name.clone(), value).is_some() {
@@ -92,5 +100,21 @@ mod tests {
         assert!(parse("tout = nan\n", &names(&["tout"])).is_err());
         assert!(parse("tout =\n", &names(&["tout"])).is_err());
         assert!(parse("tout = 1e-9 stray\n", &names(&["tout"])).is_err());
+    }
+
+    #[test]
+    fn a_trailer_field_must_hold_a_number() {
+        let expect = names(&["delay"]);
+        assert!(parse("delay = 1e-9 targ= junk\n", &expect).is_err(), "spaced targ");
+        assert!(parse("delay = 1e-9 targ=junk\n", &expect).is_err(), "joined targ");
+        assert!(parse("delay = 1e-9 targ= 4e-9 trig= 2e-9x\n", &expect).is_err(), "spaced trig");
+        assert!(parse("delay = 1e-9 targ=4e-9 trig=2e-9x\n", &expect).is_err(), "joined trig");
+        assert!(parse("delay = 1e-9 targ= nan\n", &expect).is_err(), "spaced nan");
+        assert!(parse("delay = 1e-9 targ=inf\n", &expect).is_err(), "joined inf");
+
+        let spaced = parse("delay = 1e-9 targ= 4e-9 trig= 3e-9\n", &expect).unwrap();
+        let joined = parse("delay = 1e-9 targ=4e-9 trig=3e-9\n", &expect).unwrap();
+        assert_eq!(spaced["delay"], 1e-9);
+        assert_eq!(joined["delay"], 1e-9);
     }
 }
