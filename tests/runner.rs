@@ -1,6 +1,7 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
-use wholepad::spice::runner::{Deck, Runner};
+use sha2::{Digest, Sha256};
+use wholepad::spice::runner::{Deck, Outcome, Runner};
 
 mod common;
 
@@ -8,13 +9,16 @@ fn runner(name: &str) -> Runner {
     common::runner(&common::kit(), common::folder(name), 1)
 }
 
+fn cases() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/runner")
+}
+
 /// The RC deck of tests/cases/runner, with its include copied into `folder`.
 fn rc_deck(folder: &Path, points: usize, resistor: &str) -> Deck {
-    let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/runner");
     std::fs::create_dir_all(folder).unwrap();
-    let include = std::fs::read_to_string(cases.join("rc_values.inc")).unwrap().replace("1k", resistor);
+    let include = std::fs::read_to_string(cases().join("rc_values.inc")).unwrap().replace("1k", resistor);
     std::fs::write(folder.join("rc_values.inc"), include).unwrap();
-    let text = std::fs::read_to_string(cases.join("rc.sp")).unwrap().replace("POINTS", &points.to_string());
+    let text = std::fs::read_to_string(cases().join("rc.sp")).unwrap().replace("POINTS", &points.to_string());
     let include_path = folder.join("rc_values.inc");
     Deck {
         name: "rc".to_string(),
@@ -23,23 +27,42 @@ fn rc_deck(folder: &Path, points: usize, resistor: &str) -> Deck {
     }
 }
 
+fn cache_files(runner: &Runner) -> Vec<PathBuf> {
+    match std::fs::read_dir(runner.build.join("cache")) {
+        Ok(entries) => entries.map(|entry| entry.unwrap().path()).collect(),
+        Err(_) => Vec::new(),
+    }
+}
+
 fn cache_entries(runner: &Runner) -> usize {
-    std::fs::read_dir(runner.build.join("cache")).map(|entries| entries.count()).unwrap_or(0)
+    cache_files(runner).len()
+}
+
+// An RC step crosses half its swing at RC ln 2 after the step's middle.
+fn half_time(outcome: &Outcome) -> f64 {
+    outcome.figures["t_half"] - 1.05e-9
 }
 
 #[test]
 fn a_deck_past_its_point_limit_fails_and_is_not_cached() {
     let runner = runner("limit");
-    let deck = rc_deck(&runner.build.join("inputs"), 20, "1k");
-    let error = runner.run(&deck).unwrap_err();
-    assert!(format!("{error:#}").contains("limit of 20 accepted points"), "{error:#}");
-    assert!(format!("{error:#}").contains("deck.sp"), "the message names the deck: {error:#}");
-    assert_eq!(cache_entries(&runner), 0);
+    let inputs = runner.build.join("inputs");
 
-    let deck = rc_deck(&runner.build.join("inputs"), 5000, "1k");
-    let outcome = runner.run(&deck).unwrap();
-    assert!(!outcome.cached);
+    // Accepted points under a limit the deck cannot reach
+    let points = runner.run(&rc_deck(&inputs, 1_000_000, "1k")).unwrap().points;
+    assert!(points > 100, "{points}");
     assert_eq!(cache_entries(&runner), 1);
+
+    let error = runner.run(&rc_deck(&inputs, points - 1, "1k")).unwrap_err();
+    let message = format!("{error:#}");
+    assert!(message.contains(&format!("limit of {} accepted points", points - 1)), "{message}");
+    assert!(message.contains("deck.sp"), "the message names the deck: {message}");
+    assert_eq!(cache_entries(&runner), 1);
+
+    let at_limit = runner.run(&rc_deck(&inputs, points, "1k")).unwrap();
+    assert!(!at_limit.cached);
+    assert_eq!(at_limit.points, points);
+    assert_eq!(cache_entries(&runner), 2);
 }
 
 #[test]
@@ -55,10 +78,8 @@ fn a_changed_include_misses_the_cache() {
 
     let changed = runner.run(&rc_deck(&inputs, 5000, "2k")).unwrap();
     assert!(!changed.cached);
-    // An RC step crosses half its swing at RC ln 2 after the step's middle.
-    let half = |outcome: &wholepad::spice::runner::Outcome| outcome.figures["t_half"] - 1.05e-9;
-    assert!((half(&first) - 1e3 * 1e-12 * 2f64.ln()).abs() < 0.03e-9, "{}", half(&first));
-    assert!((half(&changed) - 2e3 * 1e-12 * 2f64.ln()).abs() < 0.03e-9, "{}", half(&changed));
+    assert!((half_time(&first) - 1e3 * 1e-12 * 2f64.ln()).abs() < 0.03e-9, "{}", half_time(&first));
+    assert!((half_time(&changed) - 2e3 * 1e-12 * 2f64.ln()).abs() < 0.03e-9, "{}", half_time(&changed));
 }
 
 #[test]
@@ -78,4 +99,99 @@ fn a_missing_measure_fails() {
     let error = runner.run(&deck).unwrap_err();
     assert!(format!("{error:#}").contains("t_never"), "{error:#}");
     assert_eq!(cache_entries(&runner), 0);
+}
+
+#[test]
+fn the_error_holds_ngspice_own_error_line() {
+    let runner = runner("subckt");
+    let deck = Deck {
+        name: "subckt_without_ends".to_string(),
+        text: std::fs::read_to_string(cases().join("subckt_without_ends.sp")).unwrap(),
+        expect: vec!["t_half".to_string()],
+    };
+    let message = format!("{:#}", runner.run(&deck).unwrap_err());
+    assert!(message.contains("Mismatch of .subckt ... .ends"), "{message}");
+    let path = runner.folder(&deck).join("deck.sp");
+    assert!(message.contains(&path.display().to_string()), "{message}");
+    assert_eq!(cache_entries(&runner), 0);
+}
+
+/// Runs the RC deck, spoils its one cache entry with `spoil` and runs it again.
+/// Returns the runner, the entry, the first outcome and the second.
+fn spoiled(name: &str, spoil: impl Fn(&[u8]) -> Vec<u8>) -> (Runner, PathBuf, Outcome, Outcome) {
+    let runner = runner(name);
+    let deck = rc_deck(&runner.build.join("inputs"), 5000, "1k");
+    let first = runner.run(&deck).unwrap();
+    let entries = cache_files(&runner);
+    assert_eq!(entries.len(), 1);
+    let entry = entries[0].clone();
+    std::fs::write(&entry, spoil(&std::fs::read(&entry).unwrap())).unwrap();
+
+    let again = runner.run(&deck).unwrap();
+    (runner, entry, first, again)
+}
+
+/// Checks that a spoiled entry was reported by its path and `reason`, run again and rewritten.
+fn run_again_and_rewritten(runner: &Runner, entry: &Path, first: &Outcome, again: &Outcome, reason: &str) {
+    assert!(!again.cached, "the spoiled entry was used: {:?}", again.figures);
+    assert_eq!(again.figures, first.figures);
+    assert_eq!(cache_files(runner), [entry.to_path_buf()]);
+    let reports = runner.bad_entries();
+    assert_eq!(reports.len(), 1, "{reports:?}");
+    assert!(reports[0].contains(&entry.display().to_string()), "{reports:?}");
+    assert!(reports[0].contains(reason), "{reports:?}");
+
+    let deck = rc_deck(&runner.build.join("inputs"), 5000, "1k");
+    let third = runner.run(&deck).unwrap();
+    assert!(third.cached);
+    assert_eq!(third.figures, first.figures);
+    assert_eq!(runner.bad_entries().len(), 1);
+}
+
+fn text(bytes: &[u8]) -> String {
+    String::from_utf8(bytes.to_vec()).unwrap()
+}
+
+#[test]
+fn a_cache_entry_cut_in_a_number_is_run_again() {
+    // Cut the figure before its exponent, which leaves a readable number a billion times too large.
+    let (runner, entry, first, again) = spoiled("cut", |bytes| {
+        let text = text(bytes);
+        let value = text.find("t_half = ").unwrap() + "t_half = ".len();
+        let exponent = value + text[value..].find('e').unwrap();
+        bytes[..exponent].to_vec()
+    });
+    run_again_and_rewritten(&runner, &entry, &first, &again, "sha256");
+}
+
+#[test]
+fn an_edited_cache_entry_is_run_again() {
+    let (runner, entry, first, again) = spoiled("edited", |bytes| {
+        let text = text(bytes);
+        let line = text.lines().find(|line| line.starts_with("t_half = ")).unwrap();
+        text.replace(line, "t_half = 2.5e-9").into_bytes()
+    });
+    run_again_and_rewritten(&runner, &entry, &first, &again, "sha256");
+}
+
+#[test]
+fn a_binary_cache_entry_is_run_again() {
+    let (runner, entry, first, again) = spoiled("binary", |_| vec![0xff, 0xfe, 0x00, 0x9c, b'#', 0x80, b'\n']);
+    run_again_and_rewritten(&runner, &entry, &first, &again, "UTF-8");
+}
+
+#[test]
+fn a_cache_entry_without_its_points_is_run_again() {
+    // A correct checksum over a body that lacks the points line
+    let (runner, entry, first, again) = spoiled("fields", |bytes| {
+        let text = text(bytes);
+        let body: String = text
+            .lines()
+            .filter(|line| !line.starts_with("# sha256 ") && !line.starts_with("# points "))
+            .map(|line| format!("{line}\n"))
+            .collect();
+        let sum: String = Sha256::digest(body.as_bytes()).iter().map(|byte| format!("{byte:02x}")).collect();
+        format!("# sha256 {sum}\n{body}").into_bytes()
+    });
+    run_again_and_rewritten(&runner, &entry, &first, &again, "no points");
 }

@@ -4,19 +4,37 @@ use std::path::{Component, Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use sha2::{Digest, Sha256};
 
+/// What the child reports about the simulator it runs.
+#[derive(Clone, Debug)]
+pub struct Engine {
+    /// ngspice's own version lines.
+    pub version: String,
+    /// The libngspice file the child loads.
+    pub library: PathBuf,
+    /// The spinit file that libngspice reads when it starts.
+    pub spinit: PathBuf,
+    /// The child's protocol, `child::PROTOCOL` of the binary that ran.
+    pub protocol: u32,
+}
+
 /// What every deck shares: the kit's .spiceinit, the folders it adds to ngspice's
-/// sourcepath, the OSDI files it loads and the version of libngspice.
+/// sourcepath, the OSDI files it loads and the simulator.
 #[derive(Clone, Debug)]
 pub struct Environment {
     pub spiceinit: PathBuf,
     pub sourcepath: Vec<PathBuf>,
     pub osdi: Vec<PathBuf>,
-    pub ngspice_version: String,
+    pub engine: Engine,
+}
+
+/// The sha256 of `bytes` in lower-case hex.
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    Sha256::digest(bytes).iter().map(|byte| format!("{byte:02x}")).collect()
 }
 
 impl Environment {
     /// Reads the sourcepath and osdi lines of a .spiceinit, with $PDK_ROOT and $PDK expanded.
-    pub fn read(spiceinit: &Path, pdk_root: &Path, pdk: &str, ngspice_version: &str) -> Result<Environment> {
+    pub fn read(spiceinit: &Path, pdk_root: &Path, pdk: &str, engine: Engine) -> Result<Environment> {
         let text =
             std::fs::read_to_string(spiceinit).with_context(|| format!("cannot read {}", spiceinit.display()))?;
         let expand = |word: &str| {
@@ -53,12 +71,7 @@ impl Environment {
         if osdi.is_empty() {
             bail!("{} loads no OSDI model", spiceinit.display());
         }
-        Ok(Environment {
-            spiceinit: spiceinit.to_path_buf(),
-            sourcepath,
-            osdi,
-            ngspice_version: ngspice_version.to_string(),
-        })
+        Ok(Environment { spiceinit: spiceinit.to_path_buf(), sourcepath, osdi, engine })
     }
 
     fn resolve(&self, name: &str, from: &Path) -> Result<PathBuf> {
@@ -128,7 +141,17 @@ impl Environment {
         for file in &self.osdi {
             add("osdi", &std::fs::read(file).with_context(|| format!("cannot read {}", file.display()))?);
         }
-        add("ngspice", self.ngspice_version.as_bytes());
+
+        // ngspice 45 prints one version text for every build, so we hash the library itself.
+        let engine = &self.engine;
+        add("ngspice", engine.version.as_bytes());
+        let library = std::fs::read(&engine.library)
+            .with_context(|| format!("cannot read the libngspice file {}", engine.library.display()))?;
+        add("libngspice", &library);
+        let spinit = std::fs::read(&engine.spinit)
+            .with_context(|| format!("cannot read the spinit file {}", engine.spinit.display()))?;
+        add("spinit", &spinit);
+        add("protocol", &engine.protocol.to_le_bytes());
         Ok(hash.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
     }
 }
@@ -175,6 +198,15 @@ mod tests {
             path
         }
 
+        fn engine(&self) -> Engine {
+            Engine {
+                version: "ngspice-45".to_string(),
+                library: self.write("libngspice.so", "shared library"),
+                spinit: self.write("spinit", "alias exit quit\n"),
+                protocol: 2,
+            }
+        }
+
         fn environment(&self) -> Environment {
             let spiceinit = self.write(".spiceinit", "osdi 'model.osdi'\n");
             let osdi = self.write("model.osdi", "compiled model");
@@ -182,7 +214,7 @@ mod tests {
                 spiceinit,
                 sourcepath: vec![self.folder.join("models")],
                 osdi: vec![osdi],
-                ngspice_version: "ngspice-45".to_string(),
+                engine: self.engine(),
             }
         }
     }
@@ -233,9 +265,47 @@ mod tests {
         assert_ne!(osdi, spiceinit);
 
         let mut newer = environment.clone();
-        newer.ngspice_version = "ngspice-46".to_string();
+        newer.engine.version = "ngspice-46".to_string();
         assert_ne!(key(&newer), osdi);
         assert_ne!(environment.key(&DECK.replace("typical", "slow"), &files.folder).ok(), Some(osdi));
+    }
+
+    #[test]
+    fn the_library_spinit_and_protocol_change_the_key() {
+        let files = Files::new("engine");
+        let environment = setup(&files);
+        let key = |environment: &Environment| environment.key(DECK, &files.folder).unwrap();
+        let first = key(&environment);
+
+        files.write("libngspice.so", "shared library, rebuilt");
+        let library = key(&environment);
+        assert_ne!(library, first);
+
+        files.write("spinit", "alias exit quit\nunset osdi_enabled\n");
+        let spinit = key(&environment);
+        assert_ne!(spinit, library);
+
+        let mut newer = environment.clone();
+        newer.engine.protocol = 3;
+        assert_ne!(key(&newer), spinit);
+        assert_eq!(key(&environment), spinit);
+    }
+
+    #[test]
+    fn a_missing_library_or_spinit_fails() {
+        let files = Files::new("absent");
+        let environment = setup(&files);
+        for name in ["libngspice.so", "spinit"] {
+            let mut moved = environment.clone();
+            let path = files.folder.join("absent").join(name);
+            if name == "spinit" {
+                moved.engine.spinit = path.clone();
+            } else {
+                moved.engine.library = path.clone();
+            }
+            let error = format!("{:#}", moved.key(DECK, &files.folder).unwrap_err());
+            assert!(error.contains(&path.display().to_string()), "{error}");
+        }
     }
 
     #[test]
@@ -254,12 +324,12 @@ mod tests {
             files.folder.join("model.osdi").display()
         );
         let spiceinit = files.write(".spiceinit", &text);
-        let environment = Environment::read(&spiceinit, Path::new("/kits"), "onekit", "v").unwrap();
-        assert_eq!(environment.sourcepath, vec![PathBuf::from("/kits/onekit/models")]);
+        let environment = Environment::read(&spiceinit, Path::new("/kits"), "nokit", files.engine()).unwrap();
+        assert_eq!(environment.sourcepath, vec![PathBuf::from("/kits/nokit/models")]);
         assert_eq!(environment.osdi.len(), 1);
 
         files.write(".spiceinit", "setcs sourcepath = ( $sourcepath\n");
-        assert!(Environment::read(&spiceinit, Path::new("/kits"), "onekit", "v").is_err());
+        assert!(Environment::read(&spiceinit, Path::new("/kits"), "nokit", files.engine()).is_err());
     }
 
     #[test]

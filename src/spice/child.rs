@@ -1,10 +1,14 @@
-use std::ffi::{CStr, CString, c_char, c_int, c_void};
+use std::ffi::{CStr, CString, OsStr, c_char, c_int, c_void};
+use std::fmt::Display;
 use std::io::Write;
-use std::path::Path;
+use std::os::unix::ffi::OsStrExt;
+use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{Mutex, OnceLock};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
+
+use super::cache::Engine;
 
 #[repr(C)]
 struct VecValues {
@@ -42,16 +46,52 @@ unsafe extern "C" {
     fn ngSpice_Command(command: *const c_char) -> c_int;
 }
 
+/// Version of what the child and the runner say to each other: the exit statuses, the
+/// point limit line and the `wholepad: NAME = VALUE` lines below. Raise it with any change
+/// to them, so that the cache forgets what it read under the old ones.
+pub const PROTOCOL: u32 = 2;
+
 /// Exit status of a child that stopped a run at the deck's point limit.
 pub const HALTED: i32 = 3;
 
 /// The comment line by which a deck states its limit of accepted time points.
 pub const LIMIT_KEY: &str = "* point_limit =";
 
+const FIELD: &str = "wholepad: ";
+
+/// One line that the child prints for the runner.
+pub fn field_line(name: &str, value: impl Display) -> String {
+    format!("{FIELD}{name} = {value}")
+}
+
+/// The value of the first `wholepad: NAME = VALUE` line in a child's output.
+pub fn field<'a>(text: &'a str, name: &str) -> Option<&'a str> {
+    let prefix = format!("{FIELD}{name} = ");
+    text.lines().find_map(|line| line.strip_prefix(&prefix)).map(str::trim)
+}
+
+/// Reads what the `ngspice-version` verb printed.
+pub fn read_engine(text: &str) -> Result<Engine> {
+    let take = |name: &str| field(text, name).ok_or_else(|| anyhow!("the child printed no {name} line"));
+    let protocol = take("protocol")?;
+    let version: String =
+        text.lines().filter(|line| !line.starts_with(FIELD)).map(|line| format!("{line}\n")).collect();
+    if !version.contains("ngspice-") {
+        bail!("unreadable libngspice version: {version:?}");
+    }
+    Ok(Engine {
+        version,
+        library: PathBuf::from(take("library")?),
+        spinit: PathBuf::from(take("spinit")?),
+        protocol: protocol.parse().with_context(|| format!("unreadable protocol {protocol:?}"))?,
+    })
+}
+
 static POINTS: AtomicUsize = AtomicUsize::new(0);
 static LIMIT: AtomicUsize = AtomicUsize::new(usize::MAX);
 static LAST_TIME: Mutex<f64> = Mutex::new(0.0);
 static LOG: OnceLock<Mutex<std::fs::File>> = OnceLock::new();
+static CAPTURE: Mutex<Option<Vec<String>>> = Mutex::new(None);
 
 fn log_line(line: &str) {
     if let Some(log) = LOG.get() {
@@ -67,6 +107,10 @@ extern "C" fn on_char(text: *const c_char, _id: c_int, _user: *mut c_void) -> c_
         _ => ("stdout", text.as_ref()),
     };
     log_line(line);
+    if let Some(lines) = CAPTURE.lock().unwrap().as_mut() {
+        lines.push(line.to_string());
+        return 0;
+    }
     if stream == "stderr" {
         eprintln!("{line}");
     } else {
@@ -171,15 +215,163 @@ pub fn run_folder(folder: &Path) -> Result<()> {
     command("source deck.sp")?;
     command("run")?;
 
-    let summary =
-        format!("wholepad: points = {}\nwholepad: cpu_s = {:.3}", POINTS.load(Ordering::SeqCst), cpu_seconds());
+    let summary = format!(
+        "{}\n{}",
+        field_line("points", POINTS.load(Ordering::SeqCst)),
+        field_line("cpu_s", format!("{:.3}", cpu_seconds()))
+    );
     log_line(&summary);
     println!("{summary}");
     Ok(())
 }
 
-/// Prints the version line of the loaded libngspice.
+/// Runs `work` and returns the lines that ngspice printed meanwhile, which go nowhere else.
+fn captured(work: impl FnOnce() -> Result<()>) -> Result<Vec<String>> {
+    *CAPTURE.lock().unwrap() = Some(Vec::new());
+    let result = work();
+    let lines = CAPTURE.lock().unwrap().take().unwrap_or_default();
+    result.map(|_| lines)
+}
+
+/// The libngspice file that holds the ngSpice_Init this process calls.
+fn loaded_library() -> Result<PathBuf> {
+    let mut info: libc::Dl_info = unsafe { std::mem::zeroed() };
+    let found = unsafe { libc::dladdr(ngSpice_Init as *const c_void, &mut info) };
+    if found == 0 || info.dli_fname.is_null() {
+        bail!("dladdr finds no shared object that holds ngSpice_Init");
+    }
+    let name = Path::new(OsStr::from_bytes(unsafe { CStr::from_ptr(info.dli_fname) }.to_bytes()));
+    let library =
+        std::fs::canonicalize(name).with_context(|| format!("the loaded libngspice {} is missing", name.display()))?;
+    if library == std::fs::canonicalize(std::env::current_exe()?)? {
+        bail!("ngSpice_Init resolves into {}, not into libngspice", library.display());
+    }
+    Ok(library)
+}
+
+/// The spinit file that ngSpice_Init read, given what it printed and the sourcepath it set.
+///
+/// ngspice sets sourcepath to ( . SCRIPTS ... ) and reads SCRIPTS/spinit, where SCRIPTS is
+/// $SPICE_SCRIPTS, else $SPICE_LIB_DIR/scripts, else the scripts folder of the data folder
+/// built into the library. Only ngspice knows the last, so we ask it rather than follow the rule.
+fn read_spinit(init: &[String], sourcepath: &[String]) -> Result<PathBuf> {
+    let words: Vec<&str> = sourcepath.iter().flat_map(|line| line.split_whitespace()).collect();
+    let scripts = match words.as_slice() {
+        [".", scripts, ..] => scripts,
+        _ => bail!("unreadable sourcepath {sourcepath:?}"),
+    };
+    let spinit = Path::new(scripts).join("spinit");
+    let unread = init.iter().any(|line| line.contains("initialization file spinit"));
+    if unread || !spinit.is_file() {
+        bail!("the spinit file {} is missing", spinit.display());
+    }
+    Ok(spinit)
+}
+
+/// Prints the version lines of the loaded libngspice, the library's file, the spinit file it
+/// read and the protocol of this child.
 pub fn print_version() -> Result<()> {
-    init();
-    command("version -s")
+    let library = loaded_library()?;
+    let init = captured(|| {
+        init();
+        Ok(())
+    })?;
+    let sourcepath = captured(|| command("echo $sourcepath"))?;
+    let spinit = read_spinit(&init, &sourcepath)?;
+
+    command("version -s")?;
+    println!("{}", field_line("protocol", PROTOCOL));
+    println!("{}", field_line("library", library.display()));
+    println!("{}", field_line("spinit", spinit.display()));
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_the_stated_limit() {
+        assert_eq!(stated_limit("* deck\n* point_limit = 250\n.end\n").unwrap(), 250);
+        assert_eq!(stated_limit("* point_limit = 1\n").unwrap(), 1);
+    }
+
+    #[test]
+    fn a_limit_stated_twice_fails() {
+        let error = stated_limit("* point_limit = 250\n* point_limit = 250\n").unwrap_err();
+        assert!(error.to_string().contains("twice"), "{error:#}");
+        assert!(stated_limit("* point_limit = 250\n* point_limit = 300\n").is_err());
+        assert!(stated_limit("* point_limit = 300\n* point_limit = 250\n").is_err());
+    }
+
+    #[test]
+    fn a_zero_limit_fails() {
+        let error = stated_limit("* point_limit = 0\n").unwrap_err();
+        assert!(error.to_string().contains("limit of 0"), "{error:#}");
+    }
+
+    #[test]
+    fn an_unreadable_limit_fails() {
+        for limit in ["2k", "-5", "", "1e3", "12 points", "4294967296000000000000"] {
+            let deck = format!("* point_limit = {limit}\n");
+            let error = stated_limit(&deck).unwrap_err();
+            assert!(format!("{error:#}").contains("unreadable"), "{limit:?}: {error:#}");
+        }
+    }
+
+    #[test]
+    fn an_unstated_limit_fails() {
+        assert!(stated_limit("* deck\n.end\n").is_err());
+        assert!(stated_limit("* point_limit=250\n").is_err());
+    }
+
+    fn lines(text: &str) -> Vec<String> {
+        text.lines().map(str::to_string).collect()
+    }
+
+    #[test]
+    fn finds_spinit_on_the_sourcepath() {
+        let scripts = std::env::temp_dir().join(format!("wholepad-spinit-{}", std::process::id()));
+        std::fs::create_dir_all(&scripts).unwrap();
+        std::fs::write(scripts.join("spinit"), "alias exit quit\n").unwrap();
+        let spinit = scripts.join("spinit").display().to_string();
+        let sourcepath = lines(&format!(". {} /elsewhere .", scripts.display()));
+        let init = lines("******\n** ngspice-45 shared library\n******");
+        assert_eq!(read_spinit(&init, &sourcepath).unwrap(), scripts.join("spinit"));
+
+        let warned = lines("Warning: can't find the initialization file spinit.");
+        let error = read_spinit(&warned, &sourcepath).unwrap_err();
+        assert!(error.to_string().contains(&spinit), "{error:#}");
+
+        std::fs::remove_dir_all(&scripts).unwrap();
+        let error = read_spinit(&init, &sourcepath).unwrap_err();
+        assert!(error.to_string().contains(&spinit), "{error:#}");
+
+        assert!(read_spinit(&init, &lines("/nowhere")).is_err());
+        assert!(read_spinit(&init, &[]).is_err());
+    }
+
+    const ENGINE: &str = "** ngspice-45\nwholepad: protocol = 2\nwholepad: library = /usr/lib/libngspice.so.0\n\
+                          wholepad: spinit = /usr/share/ngspice/scripts/spinit\n";
+
+    #[test]
+    fn reads_the_engine_lines() {
+        let engine = read_engine(ENGINE).unwrap();
+        assert_eq!(engine.version, "** ngspice-45\n");
+        assert_eq!(engine.protocol, 2);
+        assert_eq!(engine.library, PathBuf::from("/usr/lib/libngspice.so.0"));
+        assert_eq!(engine.spinit, PathBuf::from("/usr/share/ngspice/scripts/spinit"));
+    }
+
+    #[test]
+    fn missing_or_garbled_engine_lines_fail() {
+        for name in ["protocol", "library", "spinit"] {
+            let text: String =
+                ENGINE.lines().filter(|line| !line.contains(name)).map(|line| format!("{line}\n")).collect();
+            let error = read_engine(&text).unwrap_err();
+            assert!(error.to_string().contains(name), "{error:#}");
+        }
+        assert!(read_engine(&ENGINE.replace("protocol = 2", "protocol = two")).is_err());
+        assert!(read_engine(&ENGINE.replace("ngspice-45", "spice")).is_err());
+    }
 }

@@ -7,8 +7,8 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use anyhow::{Context, Result, anyhow, bail};
 use indicatif::{ProgressBar, ProgressStyle};
 
-use super::cache::Environment;
-use super::child::HALTED;
+use super::cache::{Environment, sha256_hex};
+use super::child::{self, HALTED, PROTOCOL};
 use super::measure;
 use crate::kit::{KIT, Kit};
 
@@ -35,6 +35,7 @@ pub struct Runner {
     /// The wholepad binary, started as `wholepad spice FOLDER` for each run.
     pub child: PathBuf,
     pub jobs: usize,
+    bad_entries: Mutex<Vec<String>>,
 }
 
 /// Lines of ngspice's output that void a run even when every measure printed.
@@ -43,20 +44,38 @@ const FATAL: [&str; 5] = ["error", "timestep too small", "aborted", "simulation 
 impl Runner {
     /// A runner of the kit's decks that starts `child` for each run and builds into `build`.
     pub fn for_kit(kit: &Kit, build: &Path, child: PathBuf, jobs: usize) -> Result<Runner> {
-        let output = Command::new(&child)
+        // The version child starts like a run, beside the kit's .spiceinit, so that no other
+        // .spiceinit can move the sourcepath from which it learns where spinit is.
+        let folder = build.join("engine");
+        std::fs::create_dir_all(&folder)?;
+        std::fs::copy(&kit.spiceinit, folder.join(".spiceinit"))
+            .with_context(|| format!("cannot copy {}", kit.spiceinit.display()))?;
+        let output = child_command(&child, &kit.pdk_root)
             .arg("ngspice-version")
+            .current_dir(&folder)
             .output()
             .with_context(|| format!("cannot start {}", child.display()))?;
         if !output.status.success() {
-            bail!("libngspice did not report its version");
+            bail!("libngspice did not report its version: {}", last_line(&String::from_utf8_lossy(&output.stderr)));
         }
-        let version = String::from_utf8_lossy(&output.stdout).to_string();
-        if !version.contains("ngspice-") {
-            bail!("unreadable libngspice version: {version:?}");
+        let engine = child::read_engine(&String::from_utf8_lossy(&output.stdout))?;
+        if engine.protocol != PROTOCOL {
+            bail!("{} speaks protocol {}, and this runner {PROTOCOL}", child.display(), engine.protocol);
         }
-        let env = Environment::read(&kit.spiceinit, &kit.pdk_root, KIT, &version)?;
-        std::fs::create_dir_all(build)?;
-        Ok(Runner { build: std::fs::canonicalize(build)?, env, pdk_root: kit.pdk_root.clone(), child, jobs })
+        let env = Environment::read(&kit.spiceinit, &kit.pdk_root, KIT, engine)?;
+        Ok(Runner {
+            build: std::fs::canonicalize(build)?,
+            env,
+            pdk_root: kit.pdk_root.clone(),
+            child,
+            jobs,
+            bad_entries: Mutex::new(Vec::new()),
+        })
+    }
+
+    /// The reports of bad cache entries that this runner met and ran again, in the order met.
+    pub fn bad_entries(&self) -> Vec<String> {
+        self.bad_entries.lock().unwrap().clone()
     }
 
     pub fn folder(&self, deck: &Deck) -> PathBuf {
@@ -72,14 +91,25 @@ impl Runner {
         let folder = self.folder(deck);
         let key = self.env.key(&deck.text, &folder)?;
         let cached = self.cache_file(&key);
-        if cached.is_file() {
-            return read_cache(&cached, deck);
+        if cached.exists() {
+            match read_cache(&cached, deck) {
+                Ok(outcome) => return Ok(outcome),
+                Err(error) => self.drop_bad_entry(&cached, deck, &error)?,
+            }
         }
         let outcome = self
             .simulate(deck, &folder)
             .with_context(|| format!("run of {} failed", folder.join("deck.sp").display()))?;
         write_cache(&cached, deck, &outcome)?;
         Ok(outcome)
+    }
+
+    /// Reports a cache entry that cannot be trusted and removes it, so that the deck runs again.
+    fn drop_bad_entry(&self, path: &Path, deck: &Deck, error: &anyhow::Error) -> Result<()> {
+        let report = format!("cache entry {} is bad, so {} runs again: {error:#}", path.display(), deck.name);
+        eprintln!("wholepad: {report}");
+        self.bad_entries.lock().unwrap().push(report);
+        std::fs::remove_file(path).with_context(|| format!("cannot remove the bad cache entry {}", path.display()))
     }
 
     fn simulate(&self, deck: &Deck, folder: &Path) -> Result<Outcome> {
@@ -91,12 +121,9 @@ impl Runner {
         std::fs::copy(&self.env.spiceinit, folder.join(".spiceinit"))
             .with_context(|| format!("cannot copy {}", self.env.spiceinit.display()))?;
 
-        let output = Command::new(&self.child)
+        let output = child_command(&self.child, &self.pdk_root)
             .arg("spice")
             .arg(folder)
-            .env("PDK_ROOT", &self.pdk_root)
-            .env("PDK", "ihp-sg13g2")
-            .env("OMP_NUM_THREADS", "1")
             .output()
             .with_context(|| format!("cannot start {}", self.child.display()))?;
         let stdout = String::from_utf8_lossy(&output.stdout);
@@ -105,7 +132,7 @@ impl Runner {
         match output.status.code() {
             Some(0) => {}
             Some(HALTED) => bail!("{}", last_line(&stderr)),
-            Some(code) => bail!("ngspice child exited with status {code}: {}", last_line(&stderr)),
+            Some(code) => bail!("ngspice child exited with status {code}: {}", error_line(&stderr, &stdout)),
             None => bail!("ngspice child was killed by a signal"),
         }
         for line in stdout.lines().chain(stderr.lines()) {
@@ -117,12 +144,8 @@ impl Runner {
 
         let figures = measure::parse(&stdout, &deck.expect)?;
         let summary = |name: &str| -> Result<f64> {
-            let prefix = format!("wholepad: {name} = ");
-            stdout
-                .lines()
-                .find_map(|line| line.strip_prefix(&prefix))
+            child::field(&stdout, name)
                 .ok_or_else(|| anyhow!("the child printed no {name}"))?
-                .trim()
                 .parse::<f64>()
                 .with_context(|| format!("unreadable {name}"))
         };
@@ -160,16 +183,39 @@ impl Runner {
     }
 }
 
+/// The wholepad binary as a child, with the environment of every run.
+fn child_command(child: &Path, pdk_root: &Path) -> Command {
+    let mut command = Command::new(child);
+    command.env("PDK_ROOT", pdk_root).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1");
+    command
+}
+
 fn last_line(text: &str) -> String {
     text.lines().rev().find(|line| !line.trim().is_empty()).unwrap_or("no message").to_string()
 }
 
+/// ngspice's first error line, or the child's last line when ngspice printed none.
+fn error_line(stderr: &str, stdout: &str) -> String {
+    let ngspice = |line: &&str| {
+        let lower = line.to_ascii_lowercase();
+        !line.starts_with("wholepad: ") && FATAL.iter().any(|word| lower.contains(word))
+    };
+    match stderr.lines().chain(stdout.lines()).find(ngspice) {
+        Some(line) => line.trim().to_string(),
+        None => last_line(stderr),
+    }
+}
+
+const CHECKSUM: &str = "# sha256 ";
+
 fn write_cache(path: &Path, deck: &Deck, outcome: &Outcome) -> Result<()> {
     std::fs::create_dir_all(path.parent().unwrap())?;
-    let mut text = format!("# deck {}\n# points {}\n# cpu_s {:.3}\n", deck.name, outcome.points, outcome.cpu_s);
+    let mut body = format!("# deck {}\n# points {}\n# cpu_s {:.3}\n", deck.name, outcome.points, outcome.cpu_s);
     for (name, value) in &outcome.figures {
-        text.push_str(&format!("{name} = {value:e}\n"));
+        body.push_str(&format!("{name} = {value:e}\n"));
     }
+    let text = format!("{CHECKSUM}{}\n{body}", sha256_hex(body.as_bytes()));
+
     // Write beside and rename, so that a killed build leaves no half-written entry.
     let partial = path.with_extension("part");
     std::fs::write(&partial, text)?;
@@ -177,18 +223,25 @@ fn write_cache(path: &Path, deck: &Deck, outcome: &Outcome) -> Result<()> {
     Ok(())
 }
 
+/// Reads a cache entry whose first line holds the sha256 of the rest, its body.
 fn read_cache(path: &Path, deck: &Deck) -> Result<Outcome> {
-    let text = std::fs::read_to_string(path)?;
+    let bytes = std::fs::read(path).context("cannot read it")?;
+    let text = String::from_utf8(bytes).map_err(|_| anyhow!("it is not UTF-8 text"))?;
+    let (first, body) = text.split_once('\n').ok_or_else(|| anyhow!("it holds no whole line"))?;
+    let stated = first.strip_prefix(CHECKSUM).ok_or_else(|| anyhow!("its first line holds no sha256"))?;
+    if stated != sha256_hex(body.as_bytes()) {
+        bail!("its body does not match the sha256 on its first line, so it was cut or edited");
+    }
+
     let header = |name: &str| -> Result<f64> {
         let prefix = format!("# {name} ");
-        text.lines()
+        body.lines()
             .find_map(|line| line.strip_prefix(&prefix))
-            .ok_or_else(|| anyhow!("cache entry {} has no {name}", path.display()))?
+            .ok_or_else(|| anyhow!("it has no {name}"))?
             .trim()
             .parse::<f64>()
-            .with_context(|| format!("cache entry {} has an unreadable {name}", path.display()))
+            .with_context(|| format!("it has an unreadable {name}"))
     };
-    let figures =
-        measure::parse(&text, &deck.expect).with_context(|| format!("cache entry {} is unreadable", path.display()))?;
+    let figures = measure::parse(body, &deck.expect)?;
     Ok(Outcome { figures, points: header("points")? as usize, cpu_s: header("cpu_s")?, cached: true })
 }
