@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{antenna, kit_compare};
+use wholepad::check::{antenna, kit_compare, pins};
 use wholepad::kit::Kit;
 use wholepad::spice::runner::Runner;
 
@@ -156,7 +156,8 @@ fn check(common: Common) -> Result<()> {
         ours.push((name.to_string(), wholepad::kit::liberty::read_tables(&path, &names)?));
         theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
     }
-    let comparison = kit_compare::run(&ours, &theirs, Path::new("reports"), 25.0);
+    let pins = pins::compare_corners(&kit, &corners, &built_cells(), Path::new("build"))?;
+    let comparison = kit_compare::run(&ours, &theirs, &pins, Path::new("reports"), 25.0);
 
     // Antenna diode repair
     let repair = runner(&kit, common.jobs)

@@ -1,2 +1,3 @@
 pub mod antenna;
 pub mod kit_compare;
+pub mod pins;

@@ -1,0 +1,496 @@
+use std::fmt::Write;
+use std::path::Path;
+
+use anyhow::{Context, Result, anyhow, bail, ensure};
+use liberty_db::units::CapacitiveLoadUnit;
+use liberty_db::{DefaultCtx, Library};
+
+use crate::char::cells::{self, CellSpec};
+use crate::char::library::liberty_path;
+use crate::kit::Kit;
+use crate::views::liberty::number;
+
+/// The pin attributes we compare, in the order the table lists them.
+pub const ATTRIBUTES: [&str; 3] = ["capacitance", "rise_capacitance", "fall_capacitance"];
+
+/// Why we leave out a capacitance that the kit writes on a pin that drives an arc.
+pub const DRIVEN: &str = "drives an arc of the cell and our tables take its load outside the cell";
+
+/// One capacitance attribute of one pin, in pF.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinValue {
+    pub cell: String,
+    pub pin: String,
+    pub attribute: &'static str,
+    pub value: f64,
+}
+
+/// Pin capacitances of one corner, ours or the kit's.
+pub type CornerPins = (String, Vec<PinValue>);
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Ours {
+    Written(f64),
+    NotWritten(&'static str),
+}
+
+/// One kit capacitance beside ours.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinRow {
+    pub corner: String,
+    pub cell: String,
+    pub pin: String,
+    pub attribute: &'static str,
+    pub ours: Ours,
+    pub kit: f64,
+}
+
+impl PinRow {
+    pub fn ratio(&self) -> Option<f64> {
+        match self.ours {
+            Ours::Written(ours) => Some(ours / self.kit),
+            Ours::NotWritten(_) => None,
+        }
+    }
+}
+
+/// Reads our Liberty file and the kit's at every corner and sets their pin capacitances side by side.
+pub fn compare_corners(kit: &Kit, corners: &[&str], cells: &[&CellSpec], build: &Path) -> Result<Vec<PinRow>> {
+    let names: Vec<&str> = cells.iter().map(|cell| cell.name).collect();
+    let mut ours = Vec::new();
+    let mut theirs = Vec::new();
+    for &name in corners {
+        ours.push((name.to_string(), read(&liberty_path(build, name), &names)?));
+        theirs.push((name.to_string(), read(&kit.corner(name)?.liberty, &names)?));
+    }
+    compare(&ours, &theirs)
+}
+
+pub fn read(path: &Path, cells: &[&str]) -> Result<Vec<PinValue>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse(path, &text, cells)
+}
+
+/// Every capacitance, rise_capacitance and fall_capacitance of the named cells' pins, in pF.
+pub fn parse(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValue>> {
+    let shown = path.display();
+    let library = Library::<DefaultCtx>::parse_lib(text, Some(path))
+        .map_err(|error| anyhow!("{shown}: liberty-db cannot read it: {error}"))?;
+    let scale = match library.capacitive_load_unit {
+        Some(CapacitiveLoadUnit::PF(scale)) => scale,
+        Some(CapacitiveLoadUnit::FF(scale)) => scale * 1e-3,
+        None => bail!("{shown}: the library has no capacitive_load_unit"),
+    };
+
+    let mut values = Vec::new();
+    for &cell_name in cells {
+        let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{shown}: no cell {cell_name}"))?;
+        for pin in cell.pin.iter() {
+            // liberty-db keeps a value it cannot read as a number among the pin's unknown
+            // attributes and leaves the field empty, so we look there before trusting a gap.
+            for attribute in ATTRIBUTES {
+                if let Some(garbled) = pin.attributes.get(attribute) {
+                    bail!("{shown}: {cell_name} pin {} has an unreadable {attribute}: {garbled:?}", pin.name);
+                }
+            }
+            for (attribute, value) in
+                ATTRIBUTES.into_iter().zip([pin.capacitance, pin.rise_capacitance, pin.fall_capacitance])
+            {
+                let Some(value) = value else { continue };
+                ensure!(
+                    value.is_finite() && value > 0.0,
+                    "{shown}: {cell_name} pin {} has {attribute} {value}, not a positive number",
+                    pin.name
+                );
+                values.push(PinValue {
+                    cell: cell_name.to_string(),
+                    pin: pin.name.clone(),
+                    attribute,
+                    value: value * scale,
+                });
+            }
+        }
+    }
+    Ok(values)
+}
+
+/// One row per kit capacitance of a built cell. A kit value without one of ours is listed
+/// as not written where the pin drives an arc, and is an error otherwise. One of ours
+/// without a kit value is an error.
+pub fn compare(ours: &[CornerPins], kit: &[CornerPins]) -> Result<Vec<PinRow>> {
+    ensure!(!ours.is_empty(), "no corners of ours to compare pin capacitances at");
+    let mut rows = Vec::new();
+    for (position, (corner, values)) in ours.iter().enumerate() {
+        ensure!(!ours[..position].iter().any(|(done, _)| done == corner), "corner {corner} is given twice");
+        let kit_values = kit
+            .iter()
+            .find(|(kit_corner, _)| kit_corner == corner)
+            .map(|(_, values)| values)
+            .ok_or_else(|| anyhow!("the kit has no pin capacitances for corner {corner}"))?;
+        let same = |a: &PinValue, b: &PinValue| a.cell == b.cell && a.pin == b.pin && a.attribute == b.attribute;
+        let name = |value: &PinValue| format!("{corner} {} pin {} {}", value.cell, value.pin, value.attribute);
+
+        // Ours against the kit
+        for (index, value) in values.iter().enumerate() {
+            ensure!(!values[..index].iter().any(|other| same(other, value)), "{}: we write it twice", name(value));
+            ensure!(kit_values.iter().any(|other| same(other, value)), "{}: the kit gives no such value", name(value));
+        }
+
+        // The kit against ours
+        for (index, theirs) in kit_values.iter().enumerate() {
+            ensure!(
+                !kit_values[..index].iter().any(|other| same(other, theirs)),
+                "{}: the kit gives it twice",
+                name(theirs)
+            );
+            let ours = match values.iter().find(|value| same(value, theirs)) {
+                Some(value) => Ours::Written(value.value),
+                None if drives_an_arc(&theirs.cell, &theirs.pin) => Ours::NotWritten(DRIVEN),
+                None => bail!("{}: the kit gives {} pF and we write none", name(theirs), number(theirs.value)),
+            };
+            rows.push(PinRow {
+                corner: corner.clone(),
+                cell: theirs.cell.clone(),
+                pin: theirs.pin.clone(),
+                attribute: theirs.attribute,
+                ours,
+                kit: theirs.value,
+            });
+        }
+        ensure!(rows.iter().any(|row| &row.corner == corner), "corner {corner}: no pin capacitances to compare");
+    }
+    Ok(rows)
+}
+
+fn drives_an_arc(cell: &str, pin: &str) -> bool {
+    cells::built(cell).is_some_and(|spec| spec.arcs.iter().any(|arc| arc.output == pin))
+}
+
+/// The report's section on pin capacitance.
+pub fn section(rows: &[PinRow]) -> String {
+    let mut text = String::new();
+    writeln!(text, "## Pin capacitance\n").unwrap();
+    writeln!(
+        text,
+        "Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a pin of a built \
+         cell stands beside ours with the ratio of ours to the kit's. This table reports and does not gate.\n"
+    )
+    .unwrap();
+    writeln!(text, "| corner | cell | pin | attribute | ours (pF) | kit (pF) | ours / kit |").unwrap();
+    writeln!(text, "|---|---|---|---|---:|---:|---:|").unwrap();
+    for row in rows {
+        let ours = match row.ours {
+            Ours::Written(value) => number(value),
+            Ours::NotWritten(reason) => format!("not written, as the pin {reason}"),
+        };
+        let ratio = row.ratio().map(|ratio| format!("{ratio:.3}")).unwrap_or_default();
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {ours} | {} | {ratio} |",
+            row.corner,
+            row.cell,
+            row.pin,
+            row.attribute,
+            number(row.kit)
+        )
+        .unwrap();
+    }
+    writeln!(text).unwrap();
+    text.push_str(PAD_FINDINGS);
+    if let Some(spans) = pad_spans(rows) {
+        writeln!(text, "\n{spans}").unwrap();
+    }
+    text
+}
+
+/// How far the kit's pad capacitance of sg13g2_IOPadIn and ours move across the corners.
+fn pad_spans(rows: &[PinRow]) -> Option<String> {
+    let pad: Vec<&PinRow> = rows
+        .iter()
+        .filter(|row| row.cell == "sg13g2_IOPadIn" && row.pin == "pad" && row.attribute == "capacitance")
+        .collect();
+    let ours: Vec<f64> = pad
+        .iter()
+        .filter_map(|row| match row.ours {
+            Ours::Written(value) => Some(value),
+            Ours::NotWritten(_) => None,
+        })
+        .collect();
+    let kit: Vec<f64> = pad.iter().map(|row| row.kit).collect();
+    if ours.len() < 2 || ours.len() != kit.len() {
+        return None;
+    }
+    let span = |values: &[f64]| {
+        let lowest = values.iter().copied().fold(f64::INFINITY, f64::min);
+        let highest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        (lowest, highest, 100.0 * (highest - lowest) / lowest)
+    };
+    let (kit_low, kit_high, kit_pct) = span(&kit);
+    let (ours_low, ours_high, ours_pct) = span(&ours);
+    Some(format!(
+        "The kit's figure also behaves unlike the netlist's devices. Across the {} corners of the pin capacitance \
+         table it spans {} pF to {} pF, {kit_pct:.1}%, while ours spans {} pF to {} pF, {ours_pct:.1}%, as the \
+         junction capacitances follow iovdd and temperature. A figure this flat would be held mostly by a \
+         fixed capacitance such as that of the pad metal, but the kit's files do not say how the kit's figure \
+         was made, so we cannot confirm it.",
+        pad.len(),
+        number(kit_low),
+        number(kit_high),
+        number(ours_low),
+        number(ours_high)
+    ))
+}
+
+/// What we found on the pad capacitance of sg13g2_IOPadIn. Each figure names the run that made it.
+const PAD_FINDINGS: &str = "\
+### The pad of sg13g2_IOPadIn
+
+Our pad capacitance of sg13g2_IOPadIn is about half the kit's at every corner. This section gives what we know of \
+the cause.
+
+The kit's io netlist builds sg13g2_IOPadIn from sg13g2_DCNDiode, sg13g2_DCPDiode and sg13g2_LevelDown. The netlist \
+holds no capacitor anywhere, and nothing on the pad node stands for the pad metal or the bond pad. The kit's ngspice \
+model `bondpad` is an empty placeholder subcircuit. Our figure therefore holds only the charge of the two diode \
+cells and of the input stage behind its rppd resistor. Whatever pad metal or bond pad capacitance the kit's figure \
+may hold is absent from every deck we run.
+
+The kit's netlist holds far less than the kit's figure at every bias. The decks iopadin_pad_small_signal_fast.sp \
+and iopadin_pad_small_signal_slow.sp hold the pad at biases from 0 V to iovdd in 50 mV steps and take the \
+capacitance from its admittance at 10 MHz. `cargo test --release --test second_simulation \
+iopadin_pad_capacitance_agrees` runs them with `ngspice -b`, and runs our pad charge decks beside them with \
+ngspice's default options and a largest step of 1 ps. It gave these figures.
+
+| corner | mean over the swing (pF) | lowest (pF) | highest (pF) | ours, rise (pF) | ours, fall (pF) |
+|---|---:|---:|---:|---:|---:|
+| fast_1p65V_3p6V_m40C | 0.10736 | 0.10117 | 0.13147 | 0.10770 | 0.10766 |
+| slow_1p08V_3p0V_125C | 0.11514 | 0.10896 | 0.13191 | 0.11550 | 0.11523 |
+
+Our figures lie within 0.4% of the mean, so the charge we integrate is the charge the netlist holds. The highest \
+capacitance at any bias of the sweep is below 60% of the kit's figure at the same corner.
+
+The leakage correction is not the cause. In the pad charge decks of `cargo run --release -- build`, the static \
+charge it takes out is 0.003% of the integrated charge on the rise and 0.07% on the fall at fast_1p65V_3p6V_m40C. \
+The most it takes out at any corner is 0.25%, on the fall at slow_1p08V_3p0V_125C.
+
+A raised gmin does not move the figure by 111%. `cargo test --release --test second_simulation \
+iopadin_pad_capacitance_at_a_raised_gmin` runs the pad charge decks at fast_1p65V_3p6V_m40C with ngspice's default \
+gmin and with `.option gmin=1e-10`. The rise went from 0.10770 pF to 0.10812 pF and the fall from 0.10766 pF to \
+0.10807 pF, 0.4% on each edge.
+";
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn value(cell: &str, pin: &str, attribute: &'static str, value: f64) -> PinValue {
+        PinValue { cell: cell.to_string(), pin: pin.to_string(), attribute, value }
+    }
+
+    fn pad(attribute: &'static str, number: f64) -> PinValue {
+        value("sg13g2_IOPadIn", "pad", attribute, number)
+    }
+
+    fn corner(values: Vec<PinValue>) -> Vec<CornerPins> {
+        vec![("typ_1p2V_3p3V_25C".to_string(), values)]
+    }
+
+    fn liberty(unit: &str, pins: &str) -> String {
+        format!("library (test) {{\n  capacitive_load_unit ({unit});\n  cell (sg13g2_IOPadIn) {{\n{pins}  }}\n}}\n")
+    }
+
+    const PAD: &str = "    pin (pad) {\n      direction : inout;\n      capacitance : 0.107672;\n      \
+                       rise_capacitance : 0.10771;\n      fall_capacitance : 0.107633;\n    }\n    \
+                       pin (p2c) {\n      direction : output;\n    }\n";
+
+    #[test]
+    fn reads_the_three_attributes() {
+        let values = parse(Path::new("ours.lib"), &liberty("1,pf", PAD), &["sg13g2_IOPadIn"]).unwrap();
+        assert_eq!(
+            values,
+            [pad("capacitance", 0.107672), pad("rise_capacitance", 0.10771), pad("fall_capacitance", 0.107633)]
+        );
+
+        // Femtofarads are read as picofarads.
+        let values = parse(Path::new("ours.lib"), &liberty("1,ff", PAD), &["sg13g2_IOPadIn"]).unwrap();
+        assert!((values[0].value - 0.107672e-3).abs() < 1e-15, "{values:?}");
+    }
+
+    #[test]
+    fn garbled_or_missing_input_fails() {
+        let garbled = liberty("1,pf", &PAD.replace("0.10771;", "0.1077l;"));
+        let error = parse(Path::new("ours.lib"), &garbled, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
+        assert!(error.contains("unreadable rise_capacitance"), "{error}");
+
+        // Just above zero is a value.
+        let text = liberty("1,pf", &PAD.replace("0.107633", "1e-9"));
+        assert_eq!(parse(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap()[2].value, 1e-9);
+
+        for bad in ["0", "-0.107633", "nan", "1e400"] {
+            let text = liberty("1,pf", &PAD.replace("0.107633", bad));
+            let error = parse(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
+            assert!(error.contains("not a positive number"), "{bad}: {error}");
+        }
+
+        let text = liberty("1,pf", PAD);
+        let error = parse(Path::new("ours.lib"), &text, &["sg13g2_IOPadOut4mA"]).unwrap_err().to_string();
+        assert!(error.contains("no cell sg13g2_IOPadOut4mA"), "{error}");
+
+        let text = liberty("1,pf", PAD).replace("  capacitive_load_unit (1,pf);\n", "");
+        let error = parse(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
+        assert!(error.contains("no capacitive_load_unit"), "{error}");
+
+        assert!(read(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
+        assert!(parse(Path::new("ours.lib"), "library (test) {", &["sg13g2_IOPadIn"]).is_err());
+    }
+
+    #[test]
+    fn ratio_of_ours_to_the_kit() {
+        let rows = compare(
+            &corner(vec![pad("capacitance", 0.11), pad("rise_capacitance", 0.44)]),
+            &corner(vec![pad("rise_capacitance", 0.22), pad("capacitance", 0.22)]),
+        )
+        .unwrap();
+        let ratios: Vec<(&str, Option<f64>)> = rows.iter().map(|row| (row.attribute, row.ratio())).collect();
+        assert_eq!(ratios, [("rise_capacitance", Some(2.0)), ("capacitance", Some(0.5))]);
+    }
+
+    #[test]
+    fn kit_value_on_a_driving_pin_is_listed_as_not_written() {
+        let ours = vec![value("sg13g2_IOPadOut4mA", "c2p", "capacitance", 0.043)];
+        let kit = vec![
+            value("sg13g2_IOPadOut4mA", "pad", "capacitance", 0.16),
+            value("sg13g2_IOPadOut4mA", "c2p", "capacitance", 0.044),
+        ];
+        let rows = compare(&corner(ours), &corner(kit)).unwrap();
+        assert_eq!(rows[0].ours, Ours::NotWritten(DRIVEN));
+        assert_eq!(rows[0].ratio(), None);
+        assert_eq!(rows[1].ours, Ours::Written(0.043));
+
+        let text = section(&rows);
+        assert!(
+            text.contains(&format!(
+                "| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | pad | capacitance | not written, as the pin {DRIVEN} | 0.16 |  |"
+            )),
+            "{text}"
+        );
+        assert!(
+            text.contains("| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.043 | 0.044 | 0.977 |"),
+            "{text}"
+        );
+    }
+
+    #[test]
+    fn missing_counterpart_pin_fails() {
+        // The kit gives an input pin's value that we do not write.
+        let error = compare(
+            &corner(vec![pad("capacitance", 0.1)]),
+            &corner(vec![pad("capacitance", 0.2), pad("fall_capacitance", 0.2)]),
+        )
+        .unwrap_err()
+        .to_string();
+        assert!(
+            error.contains("sg13g2_IOPadIn pin pad fall_capacitance: the kit gives 0.2 pF and we write none"),
+            "{error}"
+        );
+
+        // We write a value the kit does not give.
+        let error = compare(
+            &corner(vec![pad("capacitance", 0.1), pad("fall_capacitance", 0.1)]),
+            &corner(vec![pad("capacitance", 0.2)]),
+        )
+        .unwrap_err()
+        .to_string();
+        assert!(error.contains("fall_capacitance: the kit gives no such value"), "{error}");
+
+        // A cell we do not build has no driving pins to excuse.
+        let kit = vec![value("sg13g2_IOPadInOut30mA", "pad", "capacitance", 0.3)];
+        let error = compare(&corner(Vec::new()), &corner(kit)).unwrap_err().to_string();
+        assert!(error.contains("we write none"), "{error}");
+    }
+
+    #[test]
+    fn missing_corner_or_empty_corner_fails() {
+        let one = vec![pad("capacitance", 0.1)];
+        let error = compare(&corner(one.clone()), &[("slow_1p08V_3p0V_125C".to_string(), one.clone())]).unwrap_err();
+        assert!(error.to_string().contains("no pin capacitances for corner typ_1p2V_3p3V_25C"), "{error}");
+
+        let twice = [corner(one.clone()), corner(one.clone())].concat();
+        let error = compare(&twice, &twice).unwrap_err();
+        assert!(error.to_string().contains("given twice"), "{error}");
+
+        let error = compare(&corner(Vec::new()), &corner(Vec::new())).unwrap_err();
+        assert!(error.to_string().contains("no pin capacitances to compare"), "{error}");
+        assert!(compare(&[], &corner(one)).is_err());
+    }
+
+    fn pad_row(corner: &str, ours: f64, kit: f64) -> PinRow {
+        PinRow {
+            corner: corner.to_string(),
+            cell: "sg13g2_IOPadIn".to_string(),
+            pin: "pad".to_string(),
+            attribute: "capacitance",
+            ours: Ours::Written(ours),
+            kit,
+        }
+    }
+
+    #[test]
+    fn pad_spans_in_either_order() {
+        let rows = vec![
+            pad_row("typ_1p2V_3p3V_25C", 0.11, 0.2207),
+            pad_row("fast_1p65V_3p6V_m40C", 0.1, 0.22),
+            pad_row("slow_1p08V_3p0V_125C", 0.12, 0.221),
+        ];
+        let mut reversed = rows.clone();
+        reversed.reverse();
+        for rows in [rows, reversed] {
+            let text = pad_spans(&rows).unwrap();
+            assert!(text.contains("Across the 3 corners"), "{text}");
+            assert!(text.contains("it spans 0.22 pF to 0.221 pF, 0.5%"), "{text}");
+            assert!(text.contains("ours spans 0.1 pF to 0.12 pF, 20.0%"), "{text}");
+        }
+
+        // One corner has no span, and two have one.
+        let two = [pad_row("typ_1p2V_3p3V_25C", 0.11, 0.2207), pad_row("fast_1p65V_3p6V_m40C", 0.1, 0.22)];
+        assert_eq!(pad_spans(&two[..1]), None);
+        assert!(pad_spans(&two).is_some());
+        assert!(section(&two[..1]).contains("### The pad of sg13g2_IOPadIn"));
+    }
+
+    #[test]
+    fn values_given_twice_fail() {
+        let twice = vec![pad("capacitance", 0.1), pad("capacitance", 0.1)];
+        assert!(compare(&corner(twice.clone()), &corner(vec![pad("capacitance", 0.2)])).is_err());
+        assert!(compare(&corner(vec![pad("capacitance", 0.1)]), &corner(twice)).is_err());
+    }
+
+    fn kit_corners() -> Vec<String> {
+        vec![
+            "typ_1p2V_3p3V_25C",
+            "typ_1p5V_3p3V_25C",
+            "slow_1p08V_3p0V_125C",
+            "slow_1p35V_3p0V_125C",
+            "fast_1p32V_3p6V_m40C",
+            "fast_1p65V_3p6V_m40C",
+        ]
+        .into_iter()
+        .map(String::from)
+        .collect()
+    }
+
+    #[test]
+    fn kit_gives_the_pad_of_sg13g2_iopadin_and_the_c2p_of_sg13g2_iopadout4ma() {
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set");
+        let folder = Path::new(&root).join("ihp-sg13g2/libs.ref/sg13g2_io/lib");
+        for corner in kit_corners() {
+            let path = folder.join(format!("sg13g2_io_{corner}.lib"));
+            let values = read(&path, &["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]).unwrap();
+            let pins: Vec<String> = values.iter().map(|value| format!("{} {}", value.cell, value.pin)).collect();
+            assert_eq!(pins.len(), 6, "{corner}: {pins:?}");
+            assert!(pins[..3].iter().all(|pin| pin == "sg13g2_IOPadIn pad"), "{corner}: {pins:?}");
+            assert!(pins[3..].iter().all(|pin| pin == "sg13g2_IOPadOut4mA c2p"), "{corner}: {pins:?}");
+            let rows = compare(&[(corner.clone(), values.clone())], &[(corner.clone(), values)]).unwrap();
+            assert!(rows.iter().all(|row| row.ratio() == Some(1.0)));
+        }
+    }
+}
