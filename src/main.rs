@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{antenna, kit_compare};
+use wholepad::check::{antenna, kit_compare, pins};
 use wholepad::kit::{KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -167,7 +167,8 @@ fn check(common: Common) -> Result<()> {
         ours.push((name.to_string(), wholepad::kit::liberty::read_tables(&path, &names)?));
         theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
     }
-    let comparison = kit_compare::run(&ours, &theirs, Path::new("reports"), limits.reference_plain_pct);
+    let pins = pins::compare_corners(&kit, &corners, &characterised(), Path::new("build"))?;
+    let comparison = kit_compare::run(&ours, &theirs, &pins, Path::new("reports"), limits.reference_plain_pct);
 
     // Antenna diode repair
     let repair = runner(&kit, common.jobs)

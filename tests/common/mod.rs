@@ -1,3 +1,6 @@
+// Each test binary uses only part of this module.
+#![allow(dead_code)]
+
 use std::path::{Path, PathBuf};
 
 use wholepad::kit::Kit;
