@@ -36,7 +36,7 @@ fn by_hand(kit: &Kit, deck: &str, folder: &Path, repaired: &Path, expect: &[&str
         .args(["-b", deck])
         .current_dir(folder)
         .env("PDK_ROOT", &kit.pdk_root)
-        .env("PDK", "ihp-sg13g2")
+        .env("PDK", wholepad::kit::KIT)
         .env("OMP_NUM_THREADS", "1")
         .output()
         .expect("ngspice runs");

@@ -6,7 +6,7 @@ use anyhow::{Context, Result, anyhow, bail, ensure};
 use plotters::prelude::*;
 
 use super::pins::{self, PinRow};
-use crate::kit::liberty::KitTable;
+use crate::kit::liberty::LibertyTable;
 use crate::table::Table;
 use crate::views::liberty::number;
 
@@ -17,7 +17,7 @@ const FILL_STEP: f64 = 1e-6;
 const KIT_DIGITS: i32 = 6;
 
 /// Tables of one corner, ours or the kit's.
-pub type CornerTables = (String, Vec<KitTable>);
+pub type CornerTables = (String, Vec<LibertyTable>);
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Point {
@@ -101,7 +101,7 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
 
         let mut comparison = CornerComparison { corner: corner.clone(), points: Vec::new(), fills: Vec::new() };
         for (position, table) in tables.iter().enumerate() {
-            let key = |other: &KitTable| {
+            let key = |other: &LibertyTable| {
                 other.cell == table.cell
                     && other.pin == table.pin
                     && other.related_pin == table.related_pin
@@ -163,7 +163,7 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
     Ok(Comparison { corners })
 }
 
-fn arc(table: &KitTable) -> String {
+fn arc(table: &LibertyTable) -> String {
     if table.timing_type == "combinational" {
         format!("{}->{}", table.related_pin, table.pin)
     } else {
@@ -455,8 +455,8 @@ fn draw_histogram(corner: &CornerComparison, bound_pct: f64, path: &Path) -> Res
 mod tests {
     use super::*;
 
-    fn kit_table(cell: &str, pin: &str, related_pin: &str, kind: &str, table: Table) -> KitTable {
-        KitTable {
+    fn kit_table(cell: &str, pin: &str, related_pin: &str, kind: &str, table: Table) -> LibertyTable {
+        LibertyTable {
             cell: cell.to_string(),
             pin: pin.to_string(),
             related_pin: related_pin.to_string(),
@@ -680,7 +680,7 @@ mod tests {
 
     fn kit_corners() -> Vec<CornerTables> {
         let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set");
-        let folder = Path::new(&root).join("ihp-sg13g2/libs.ref/sg13g2_io/lib");
+        let folder = Path::new(&root).join(crate::kit::KIT).join("libs.ref/sg13g2_io/lib");
         let mut corners = Vec::new();
         for class in [
             "typ_1p2V_3p3V_25C",

@@ -481,7 +481,7 @@ mod tests {
     #[test]
     fn kit_gives_the_pad_of_sg13g2_iopadin_and_the_c2p_of_sg13g2_iopadout4ma() {
         let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set");
-        let folder = Path::new(&root).join("ihp-sg13g2/libs.ref/sg13g2_io/lib");
+        let folder = Path::new(&root).join(crate::kit::KIT).join("libs.ref/sg13g2_io/lib");
         for corner in kit_corners() {
             let path = folder.join(format!("sg13g2_io_{corner}.lib"));
             let values = read(&path, &["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]).unwrap();

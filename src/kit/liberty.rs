@@ -337,7 +337,7 @@ fn parse_header(path: &Path, text: &str) -> Result<(String, Header)> {
 }
 
 #[derive(Clone, Debug)]
-pub struct KitTable {
+pub struct LibertyTable {
     pub cell: String,
     pub pin: String,
     pub related_pin: String,
@@ -350,12 +350,12 @@ pub struct KitTable {
 
 /// Every timing table of the named cells in one Liberty file, index_1 the input
 /// transition and index_2 the load.
-pub fn read_tables(path: &Path, cells: &[&str]) -> Result<Vec<KitTable>> {
+pub fn read_tables(path: &Path, cells: &[&str]) -> Result<Vec<LibertyTable>> {
     let text = read(path)?;
     tables_from(path, &text, cells)
 }
 
-fn tables_from(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<KitTable>> {
+fn tables_from(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<LibertyTable>> {
     let shown = path.display();
     let (library, _) = parse_library(path, text)?;
 
@@ -395,7 +395,7 @@ fn tables_from(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<KitTable>>
                     .with_context(|| format!("{arc}: {kind}"))?;
 
                     for related_pin in &timing.related_pin.inner {
-                        tables.push(KitTable {
+                        tables.push(LibertyTable {
                             cell: cell_name.to_string(),
                             pin: pin.name.clone(),
                             related_pin: related_pin.clone(),
@@ -447,11 +447,11 @@ mod tests {
     use super::*;
 
     fn kit_file(name: &str) -> PathBuf {
-        pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_io/lib").join(name)
+        pdk_root().join(super::super::KIT).join("libs.ref/sg13g2_io/lib").join(name)
     }
 
     fn models() -> PathBuf {
-        pdk_root().join("ihp-sg13g2/libs.tech/ngspice/models")
+        pdk_root().join(super::super::KIT).join("libs.tech/ngspice/models")
     }
 
     fn fixture(name: &str) -> (PathBuf, String) {
@@ -477,7 +477,7 @@ mod tests {
 
     #[test]
     fn kit_files_are_read_by_liberty_db() {
-        let lib = pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_io/lib");
+        let lib = pdk_root().join(super::super::KIT).join("libs.ref/sg13g2_io/lib");
         let mut read = 0;
         for entry in std::fs::read_dir(lib).unwrap() {
             let path = entry.unwrap().path();
@@ -599,7 +599,7 @@ mod tests {
     #[test]
     fn kit_tables_of_out4ma() {
         let tables = read_tables(&kit_file("sg13g2_io_typ_1p2V_3p3V_25C.lib"), &["sg13g2_IOPadOut4mA"]).unwrap();
-        let arcs: Vec<&KitTable> =
+        let arcs: Vec<&LibertyTable> =
             tables.iter().filter(|table| table.pin == "pad" && table.related_pin == "c2p").collect();
         let kinds: Vec<&str> = arcs.iter().map(|table| table.kind.as_str()).collect();
         assert_eq!(kinds, ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]);
@@ -729,5 +729,14 @@ mod tests {
             let error = message(corner_from(&path, &edited(&text, from, to), &models()));
             assert_eq!(error, format!("{shown}: {expected}"));
         }
+    }
+
+    #[test]
+    fn cell_names_of_a_written_library() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let sample = root.join("reports/wholepad_sg13g2_io_fast_1p65V_3p6V_m40C.lib");
+        assert_eq!(cell_names(&sample).unwrap(), ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]);
+        assert!(cell_names(&root.join("tests/cases/liberty/garbled.lib")).is_err());
+        assert!(cell_names(&root.join("tests/cases/liberty/absent.lib")).is_err());
     }
 }
