@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the serious findings of the first design review of the plan, including the review of the antenna diode repair (rows 14 to 18), and the cases of the second review. Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
+This table follows the serious findings of the first design review of the plan, including the review of the antenna diode repair (rows 14 to 18), the cases of the second review, and the findings of a review of the landed code. Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
 
 First review
 ------------
@@ -53,7 +53,7 @@ First review
    * - 8
      - The cache key missed the OSDI files, the .spiceinit and nested includes.
      - serious
-     - The key hashes the deck, every file it includes at any depth, the .spiceinit, each OSDI file it loads and the ngspice version.
+     - The key hashes the deck, every file it includes at any depth, the .spiceinit, each OSDI file it loads and the libngspice file with its spinit (see the review of the landed code, row 4).
      - ``spice::cache`` tests every_input_changes_the_key and finds_includes_at_any_depth
    * - 9
      - A run could go on for ever.
@@ -149,3 +149,58 @@ Second review
      - serious
      - Not built yet. CI builds every adopted cell and corner, so it takes no sample, and no release script exists.
      - signoff/pending
+
+Review of the landed code
+-------------------------
+
+This review tried the landed code as a new user would and read it line by line. Each defect could write a wrong library with exit status 0, or stop a build for a reason it did not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The writer copies the kit's time and capacitance units while the decks assume ns and pF, and a table's axes were taken without reading its template.
+     - serious
+     - A kit corner must state time_unit 1ns and capacitive_load_unit (1, pf), or it fails naming the unit. A header value that liberty-db cannot read fails instead of taking Liberty's default. Each table's lu_table_template is read first. A template with the load first is transposed, and any other variable fails.
+     - ``kit::liberty`` tests units_must_be_ns_and_pf, unreadable_header_values_fail, load_first_template_is_transposed and other_template_variables_fail
+   * - 2
+     - The kit's derate of 1 and symmetric 10/90 thresholds let a swapped multiply and divide, or a rise threshold on a fall, pass every test.
+     - serious
+     - Tests on a made-up header with derate 0.5, rise thresholds 20/80 and fall thresholds 30/70, with the figures worked by hand for both edges. A missing or non-finite measure is an error rather than a panic.
+     - ``char::decks`` tests ramp_takes_derate_and_the_edges_own_thresholds, arc_transition_is_divided_by_the_derate, crossings_in_the_wrong_order_fail and charge_of_the_wrong_sign_fails
+   * - 3
+     - The point-limit tests sat far from the limit, and a measure line with a trailer such as ``targ= junk`` was read.
+     - serious
+     - The RC deck runs once to learn its count N of accepted points. A deck stating N passes and one stating N-1 fails. A trailer field must hold a finite number.
+     - ``tests/runner.rs`` a_deck_past_its_point_limit_fails_and_is_not_cached; ``spice::child`` limit tests; ``spice::measure`` a_trailer_field_must_hold_a_number
+   * - 4
+     - A cache entry cut in a number or edited was used, and the key held only the ``version -s`` text of ngspice.
+     - serious
+     - Each entry carries a sha256 of its lines. A bad entry is reported by its path and reason, and its deck runs again. The key hashes the libngspice file that the child loads, the spinit file it reads and the version of the child's protocol.
+     - ``tests/runner.rs`` a_cache_entry_cut_in_a_number_is_run_again, an_edited_cache_entry_is_run_again, a_binary_cache_entry_is_run_again and a_cache_entry_without_its_points_is_run_again; ``spice::cache`` the_library_spinit_and_protocol_change_the_key
+   * - 5
+     - A failed build left the last build's Liberty files looking current, two builds in one checkout failed with bare OS errors, and ngspice's own error line stayed in run.log.
+     - serious
+     - A build removes build/lib before it starts and writes each file beside and renames it. Every verb that writes into build/ takes a lock, and a second run is refused with a message naming the run that holds it. A failed run's error holds ngspice's first error line, and a Liberty parse error names its line.
+     - ``tests/build_safety.rs``; ``tests/runner.rs`` the_error_holds_ngspice_own_error_line; ``kit::liberty`` garbled_liberty_names_its_line
+   * - 6
+     - The arc bound and the kit-median bound were copied as constants.
+     - serious
+     - Both are read from the specification's limits file.
+     - ``limits`` tests
+   * - 7
+     - The pad capacitance of sg13g2_IOPadIn is half the kit's, and nothing reported it.
+     - serious
+     - reports/kit-comparison.md lists every pin capacitance against the kit's, with what we know of the cause. The kit's netlist holds no pad metal, and a raised gmin moves our figure by 0.4%, not 111%. A small-signal sweep of the same netlist agrees with our pad figure within 0.4%, and one pad to p2c point agrees with a deck written apart.
+     - ``tests/second_simulation.rs`` iopadin_pad_capacitance_agrees_with_a_small_signal_sweep, iopadin_pad_capacitance_at_a_raised_gmin and iopadin_rise_agrees_with_a_deck_written_apart; ``check::pins`` tests
+   * - 8
+     - Names misled. cells::BUILT listed cells that were not built, and ArcSpec could not state a three-state arc.
+     - medium
+     - cells::CHARACTERISED lists what the build characterises, and the check reads the written cells from each Liberty file. ArcSpec states its timing type, its sense and the input edge behind each output edge. The kit's name is kit::KIT alone, build.rs names a missing pkg-config, and one function of Grid tabulates runs.
+     - ``char::cells`` input_edges_follow_the_sense; ``char::grid`` tabulates_row_by_row; ``kit::liberty`` cell_names_of_a_written_library

@@ -17,16 +17,18 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and s
 
 | verb | what it does |
 |---|---|
-| `build` | characterises the built cells at every corner where the deck recipe study adopted a recipe |
-| `check` | compares our tables with the kit's (reports/kit-comparison.md, with a CSV and a histogram per corner) and the repaired antenna diode with the kit's card (reports/antenna-repair.md) |
+| `build` | characterises the cells at every corner where the deck recipe study adopted a recipe |
+| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md, with a CSV and a histogram per corner) and the repaired antenna diode with the kit's card (reports/antenna-repair.md) |
 | `recipe` | runs the deck recipe study and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs and rewrites src/grids/ |
+
+Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build removes build/lib first, so that a failed build leaves no earlier library behind. Cached results in build/cache carry a checksum, and an entry that fails it is reported by its path and run again.
 
 ## Sign-off
 
 signoff is the project's sign-off tool, and only a last line of SIGNOFF PASS is signed off. `signoff run signoff/wholepad.toml` judges the Liberty files against fresh ngspice runs of the repaired io netlist that the build writes, so it runs after the build. What is not met yet stands in signoff/pending with its reason.
 
-signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points and fails when a corner's median error exceeds the specification's 25%.
+signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points and fails when a corner's median error exceeds the specification's bound, which it reads from signoff/wholepad.limits.toml with the arc bound that grid settling uses.
 
 ## Layout
 
@@ -36,7 +38,7 @@ signoff's reference check reports N/A for I/O cells, so our kit comparison stand
 | src/spice/ | deck rendering, the runner and its cache, the measure parser |
 | src/char/ | measurement plans, the deck recipe study and grid settling |
 | src/views/ | the Liberty writer |
-| src/check/ | the kit comparison and the antenna diode comparison |
+| src/check/ | the kit comparison, the pin capacitance table and the antenna diode comparison |
 | src/table.rs | two-dimensional tables and their interpolation |
 | src/grids/ | the committed table grids |
 | templates/ | ngspice deck templates |
