@@ -224,10 +224,14 @@ fn grids(common: Common, from_kit: bool, only: Vec<String>) -> Result<()> {
                     let tables = wholepad::kit::liberty::read_tables(&corner.liberty, &[cell.name])?;
                     let table = tables
                         .iter()
-                        .find(|table| table.pin == arc.output && table.related_pin == arc.input)
+                        .find(|table| {
+                            table.pin == arc.output
+                                && table.related_pin == arc.input
+                                && table.timing_type == arc.timing_type.liberty()
+                        })
                         .with_context(|| {
-                        format!("{} has no {}->{} table at {}", cell.name, arc.input, arc.output, corner.name)
-                    })?;
+                            format!("{} has no {}->{} table at {}", cell.name, arc.input, arc.output, corner.name)
+                        })?;
                     let grid =
                         grid::Grid { index_1: table.table.index_1.clone(), index_2: table.table.index_2.clone() };
                     match &found {

@@ -68,7 +68,8 @@ fn decks_to_liberty_that_opensta_reads() {
     // Read back, each figure is a number of the right sign and size
     let names: Vec<&str> = cells.iter().map(|cell| cell.name).collect();
     let ours = wholepad::kit::liberty::read_tables(&liberty, &names).unwrap();
-    assert_eq!(ours.len(), 4 * cells.len());
+    let arcs: usize = cells.iter().map(|cell| cell.arcs.len()).sum();
+    assert_eq!(ours.len(), 4 * arcs);
     for table in &ours {
         for row in &table.table.values {
             for value in row {
@@ -80,8 +81,8 @@ fn decks_to_liberty_that_opensta_reads() {
         }
     }
 
-    // The comparison takes every kit grid point of the eight tables
+    // The comparison takes every kit grid point of every table
     let theirs = wholepad::kit::liberty::read_tables(&corner.liberty, &names).unwrap();
     let comparison = kit_compare::compare(&[(CORNER.to_string(), ours)], &[(CORNER.to_string(), theirs)]).unwrap();
-    assert_eq!(comparison.corners[0].points.len(), 4 * 42 * cells.len());
+    assert_eq!(comparison.corners[0].points.len(), 4 * 42 * arcs);
 }

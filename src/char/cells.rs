@@ -23,15 +23,86 @@ impl Supply {
     }
 }
 
+/// The level at which a deck holds a pin that the arc or charge does not ramp. Initial
+/// and Final are the output's level before and after the table's edge.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Level {
+    Low,
+    High,
+    Initial,
+    Final,
+}
+
+impl Level {
+    /// Whether the level is high when the output takes `output`.
+    pub fn high(self, output: Edge) -> bool {
+        match self {
+            Level::Low => false,
+            Level::High => true,
+            Level::Initial => output == Edge::Fall,
+            Level::Final => output == Edge::Rise,
+        }
+    }
+}
+
+pub type Ties = &'static [(&'static str, Level)];
+
+/// How a pin's capacitance is measured: the pins held meanwhile, and the ramp's
+/// transition in ns where no arc starts at the pin to give one.
+#[derive(Debug)]
+pub struct Charge {
+    pub ties: Ties,
+    pub slew: Option<f64>,
+}
+
 #[derive(Debug)]
 pub struct PinSpec {
     pub name: &'static str,
     pub direction: Direction,
     pub function: Option<&'static str>,
+    pub three_state: Option<&'static str>,
     pub supply: Supply,
     pub is_pad: bool,
-    /// Whether we measure and write the pin's capacitance.
-    pub capacitance: bool,
+    /// None where we write no capacitance.
+    pub charge: Option<Charge>,
+}
+
+impl PinSpec {
+    const fn core_input(name: &'static str, ties: Ties) -> PinSpec {
+        PinSpec {
+            name,
+            direction: Direction::Input,
+            function: None,
+            three_state: None,
+            supply: Supply::Core,
+            is_pad: false,
+            charge: Some(Charge { ties, slew: None }),
+        }
+    }
+
+    const fn core_output(name: &'static str, function: &'static str) -> PinSpec {
+        PinSpec {
+            name,
+            direction: Direction::Output,
+            function: Some(function),
+            three_state: None,
+            supply: Supply::Core,
+            is_pad: false,
+            charge: None,
+        }
+    }
+
+    const fn pad(function: Option<&'static str>, three_state: Option<&'static str>, charge: Option<Charge>) -> PinSpec {
+        PinSpec {
+            name: "pad",
+            direction: Direction::Inout,
+            function,
+            three_state,
+            supply: Supply::Pad,
+            is_pad: true,
+            charge,
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -76,10 +147,11 @@ pub struct ArcSpec {
     pub rise: Edge,
     /// The input edge behind the output's fall tables.
     pub fall: Edge,
+    pub ties: Ties,
 }
 
 impl ArcSpec {
-    pub const fn buffer(input: &'static str, output: &'static str) -> ArcSpec {
+    pub const fn buffer(input: &'static str, output: &'static str, ties: Ties) -> ArcSpec {
         ArcSpec {
             input,
             output,
@@ -87,6 +159,34 @@ impl ArcSpec {
             timing_sense: TimingSense::PositiveUnate,
             rise: Edge::Rise,
             fall: Edge::Fall,
+            ties,
+        }
+    }
+
+    /// A rising enable drives the output from Z to the level that `ties` set.
+    pub const fn enable(input: &'static str, output: &'static str, ties: Ties) -> ArcSpec {
+        ArcSpec {
+            input,
+            output,
+            timing_type: TimingType::ThreeStateEnable,
+            timing_sense: TimingSense::PositiveUnate,
+            rise: Edge::Rise,
+            fall: Edge::Rise,
+            ties,
+        }
+    }
+
+    /// A falling enable releases the output. As in Liberty and OpenSTA, the rise table
+    /// holds 0 to Z and the fall table 1 to Z.
+    pub const fn disable(input: &'static str, output: &'static str, ties: Ties) -> ArcSpec {
+        ArcSpec {
+            input,
+            output,
+            timing_type: TimingType::ThreeStateDisable,
+            timing_sense: TimingSense::NegativeUnate,
+            rise: Edge::Fall,
+            fall: Edge::Fall,
+            ties,
         }
     }
 
@@ -121,55 +221,64 @@ pub const LIBRARY: [&str; 6] = [
     "sg13g2_IOPadInOut30mA",
 ];
 
+/// The first transition of the kit's pad to p2c grids, in ns, at which we ramp a pad
+/// that starts no arc.
+pub const PAD_RAMP_SLEW: f64 = 0.12;
+
+const DRIVER_ON: Ties = &[("c2p_en", Level::High)];
+const DRIVER_OFF: Ties = &[("c2p_en", Level::Low), ("c2p", Level::Low)];
+const ENABLE: Ties = &[("c2p", Level::Final)];
+const DISABLE: Ties = &[("c2p", Level::Initial)];
+
+const OUTPUT_PINS: &[PinSpec] = &[PinSpec::core_input("c2p", &[]), PinSpec::pad(Some("c2p"), None, None)];
+const OUTPUT_ARCS: &[ArcSpec] = &[ArcSpec::buffer("c2p", "pad", &[])];
+
+const fn output_cell(name: &'static str) -> CellSpec {
+    CellSpec { name, pins: OUTPUT_PINS, arcs: OUTPUT_ARCS }
+}
+
 /// Which of these cells a corner's library holds is known only from that corner's build,
 /// and its Liberty file lists them.
 // pad is inout in every view of the kit, so it is inout here too. The pad of an output
 // cell carries no capacitance, because its tables take the load outside the cell. The
-// pad's own charge is already in every delay, and OpenSTA would count it twice.
-pub const CHARACTERISED: [CellSpec; 2] = [
+// pad's own charge is already in every delay, and OpenSTA would count it twice. The pad
+// of a three-state cell is measured with its driver off.
+pub const CHARACTERISED: [CellSpec; 6] = [
     CellSpec {
         name: "sg13g2_IOPadIn",
+        pins: &[PinSpec::pad(None, None, Some(Charge { ties: &[], slew: None })), PinSpec::core_output("p2c", "pad")],
+        arcs: &[ArcSpec::buffer("pad", "p2c", &[])],
+    },
+    output_cell("sg13g2_IOPadOut4mA"),
+    output_cell("sg13g2_IOPadOut16mA"),
+    output_cell("sg13g2_IOPadOut30mA"),
+    CellSpec {
+        name: "sg13g2_IOPadTriOut16mA",
         pins: &[
-            PinSpec {
-                name: "pad",
-                direction: Direction::Inout,
-                function: None,
-                supply: Supply::Pad,
-                is_pad: true,
-                capacitance: true,
-            },
-            PinSpec {
-                name: "p2c",
-                direction: Direction::Output,
-                function: Some("pad"),
-                supply: Supply::Core,
-                is_pad: false,
-                capacitance: false,
-            },
+            PinSpec::core_input("c2p", DRIVER_ON),
+            PinSpec::core_input("c2p_en", &[("c2p", Level::Low)]),
+            PinSpec::pad(Some("c2p"), Some("!c2p_en"), Some(Charge { ties: DRIVER_OFF, slew: Some(PAD_RAMP_SLEW) })),
         ],
-        arcs: &[ArcSpec::buffer("pad", "p2c")],
+        arcs: &[
+            ArcSpec::buffer("c2p", "pad", DRIVER_ON),
+            ArcSpec::enable("c2p_en", "pad", ENABLE),
+            ArcSpec::disable("c2p_en", "pad", DISABLE),
+        ],
     },
     CellSpec {
-        name: "sg13g2_IOPadOut4mA",
+        name: "sg13g2_IOPadInOut30mA",
         pins: &[
-            PinSpec {
-                name: "c2p",
-                direction: Direction::Input,
-                function: None,
-                supply: Supply::Core,
-                is_pad: false,
-                capacitance: true,
-            },
-            PinSpec {
-                name: "pad",
-                direction: Direction::Inout,
-                function: Some("c2p"),
-                supply: Supply::Pad,
-                is_pad: true,
-                capacitance: false,
-            },
+            PinSpec::core_input("c2p", DRIVER_ON),
+            PinSpec::core_input("c2p_en", &[("c2p", Level::Low)]),
+            PinSpec::pad(Some("c2p"), Some("!c2p_en"), Some(Charge { ties: DRIVER_OFF, slew: None })),
+            PinSpec::core_output("p2c", "pad"),
         ],
-        arcs: &[ArcSpec::buffer("c2p", "pad")],
+        arcs: &[
+            ArcSpec::buffer("c2p", "pad", DRIVER_ON),
+            ArcSpec::enable("c2p_en", "pad", ENABLE),
+            ArcSpec::disable("c2p_en", "pad", DISABLE),
+            ArcSpec::buffer("pad", "p2c", DRIVER_OFF),
+        ],
     },
 ];
 
@@ -198,9 +307,29 @@ mod tests {
     }
 
     #[test]
-    fn every_cell_is_in_the_library() {
+    fn every_cell_of_the_library_is_characterised() {
+        let names: Vec<&str> = CHARACTERISED.iter().map(|cell| cell.name).collect();
+        assert_eq!(names, LIBRARY);
+    }
+
+    #[test]
+    fn levels_follow_the_output_edge() {
+        assert_eq!([Level::Initial.high(Edge::Rise), Level::Initial.high(Edge::Fall)], [false, true]);
+        assert_eq!([Level::Final.high(Edge::Rise), Level::Final.high(Edge::Fall)], [true, false]);
+        assert_eq!([Level::Low.high(Edge::Rise), Level::High.high(Edge::Fall)], [false, true]);
+    }
+
+    #[test]
+    fn ties_name_pins_of_their_cell() {
         for cell in &CHARACTERISED {
-            assert!(LIBRARY.contains(&cell.name), "{}", cell.name);
+            let ties = cell
+                .arcs
+                .iter()
+                .flat_map(|arc| arc.ties)
+                .chain(cell.pins.iter().flat_map(|pin| pin.charge.iter().flat_map(|charge| charge.ties)));
+            for (pin, _) in ties {
+                assert!(cell.pins.iter().any(|spec| spec.name == *pin), "{} ties {pin}", cell.name);
+            }
         }
     }
 }

@@ -1,15 +1,24 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use anyhow::{Result, bail};
+use anyhow::{Result, anyhow, bail};
 
-use super::cells::{ArcSpec, CellSpec, Supply};
+use super::cells::{ArcSpec, CellSpec, Level, Supply, TimingType};
 use crate::kit::Corner;
 use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Outcome};
 
 const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
+const DISABLE_TEMPLATE: &str = include_str!("../../templates/disable.sp");
+
+/// The fixture of a disable deck, in Ohm, from the pad to the rail opposite its driven
+/// level. The pad current alone cannot mark the driver turning off, since its on value
+/// is leakage and the enable couples a larger transient onto the pad.
+pub const DISABLE_FIXTURE: f64 = 1000.0;
+
+/// A disable delay ends when the pad has moved this share of iovdd from its driven level.
+pub const DISABLE_MOVE: f64 = 0.1;
 
 /// Accepted time points a deck may take beyond twice its stop time over its largest
 /// step. The edges take most of them, where ngspice cuts the step well below the largest.
@@ -159,6 +168,27 @@ fn levels(corner: &Corner, supply: Supply, edge: Edge) -> (f64, f64) {
     }
 }
 
+/// Sources that hold pins at their levels while the output takes `output`.
+fn tie_lines(corner: &Corner, cell: &CellSpec, ties: &[(&str, Level)], output: Edge) -> String {
+    ties.iter()
+        .map(|(pin, level)| {
+            let high = supply_voltage(corner, cell.pin(pin).supply);
+            let voltage = if level.high(output) { high } else { 0.0 };
+            format!("Vtie_{pin} {pin} 0 {voltage}")
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+/// The arc as deck folders name it: input-output, and the timing type of a three-state arc.
+pub fn arc_label(arc: &ArcSpec) -> String {
+    match arc.timing_type {
+        TimingType::Combinational => format!("{}-{}", arc.input, arc.output),
+        TimingType::ThreeStateEnable => format!("{}-{}.enable", arc.input, arc.output),
+        TimingType::ThreeStateDisable => format!("{}-{}.disable", arc.input, arc.output),
+    }
+}
+
 /// One point of a timing arc: the input ramps with `slew` (ns) into `load` (pF).
 pub struct ArcPoint<'a> {
     pub corner: &'a Corner,
@@ -173,11 +203,10 @@ pub struct ArcPoint<'a> {
 impl ArcPoint<'_> {
     pub fn name(&self, prefix: &str) -> String {
         format!(
-            "{prefix}/{}/{}/{}-{}.{}.s{}.l{}",
+            "{prefix}/{}/{}/{}.{}.s{}.l{}",
             self.corner.name,
             self.cell.name,
-            self.arc.input,
-            self.arc.output,
+            arc_label(self.arc),
             self.edge.name(),
             self.slew,
             self.load
@@ -214,8 +243,12 @@ impl ArcPoint<'_> {
         };
         let input_high = supply_voltage(corner, input.supply);
         let output_high = supply_voltage(corner, output.supply);
+        let kind = match self.arc.timing_type {
+            TimingType::Combinational => String::new(),
+            other => format!(" {}", other.liberty()),
+        };
         let title = format!(
-            "{} {} to {} {} at {}, slew {} ns, load {} pF",
+            "{} {} to {}{kind} {} at {}, slew {} ns, load {} pF",
             self.cell.name,
             self.arc.input,
             self.arc.output,
@@ -226,7 +259,18 @@ impl ArcPoint<'_> {
         );
         let name = self.name(prefix);
         let mut values = common(corner, self.cell, ports, include_path(&name, netlist), title, settings, stop);
-        values.insert("ties", String::new());
+
+        // An enabled output starts from the rail opposite to the one it is driven to.
+        let mut ties = tie_lines(corner, self.cell, self.arc.ties, self.edge);
+        match self.arc.timing_type {
+            TimingType::Combinational => {}
+            TimingType::ThreeStateEnable => {
+                let (start, _) = levels(corner, output.supply, self.edge);
+                ties.push_str(&format!("\n.ic v({})={start}", self.arc.output));
+            }
+            TimingType::ThreeStateDisable => bail!("a disable arc has decks of its own"),
+        }
+        values.insert("ties", ties);
         values.insert("input", self.arc.input.to_string());
         values.insert("output", self.arc.output.to_string());
         values.insert("v_start", format!("{v_start}"));
@@ -246,6 +290,157 @@ impl ArcPoint<'_> {
             text: render(ARC_TEMPLATE, &values)?,
             expect: ["t_input", "t_output", "t_lower", "t_upper"].map(String::from).to_vec(),
         })
+    }
+}
+
+/// A disable arc's edge at one input transition (ns). The pad is driven to its initial
+/// level against DISABLE_FIXTURE to the opposite rail, with no other load, until the
+/// enable falls. Its delay ends when the pad has moved DISABLE_MOVE of iovdd, and its
+/// transition is the fixture pulling the released pad through the slew thresholds.
+/// arc_figures reads its runs.
+pub struct DisablePoint<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'a CellSpec,
+    pub arc: &'a ArcSpec,
+    /// The table's edge: Rise holds 0 to Z and Fall holds 1 to Z.
+    pub edge: Edge,
+    pub slew: f64,
+}
+
+impl DisablePoint<'_> {
+    pub fn name(&self, prefix: &str) -> String {
+        format!(
+            "{prefix}/{}/{}/{}.{}.s{}",
+            self.corner.name,
+            self.cell.name,
+            arc_label(self.arc),
+            self.edge.name(),
+            self.slew
+        )
+    }
+
+    pub fn ramp(&self) -> f64 {
+        ramp_time(self.corner, self.arc.input_edge(self.edge), self.slew * 1e-9)
+    }
+
+    /// The deck that finds the pad's driven level, with the enable held high.
+    pub fn driven_deck(&self, prefix: &str, ports: &[String], netlist: &Path, settings: &Settings) -> Result<Deck> {
+        let input = self.cell.pin(self.arc.input);
+        let high = supply_voltage(self.corner, input.supply);
+        let name = format!(
+            "{prefix}/{}/{}/{}.{}.driven",
+            self.corner.name,
+            self.cell.name,
+            arc_label(self.arc),
+            self.edge.name()
+        );
+        let title = format!(
+            "{} {} driven level before its {} {} edge at {}",
+            self.cell.name,
+            self.arc.output,
+            self.arc.timing_type.liberty(),
+            self.edge.name(),
+            self.corner.name
+        );
+        let stop = 2.0 * T_START;
+        let settings = Settings { autostop: false, ..*settings };
+        let mut values = self.values(&name, title, ports, netlist, &settings, stop)?;
+        values.insert("v_start", format!("{high}"));
+        values.insert("v_end", format!("{high}"));
+        values.insert("t_end", format!("{:e}", 1.5 * T_START));
+        values.insert("measures", format!(".meas tran v_driven find v({}) at={T_START:e}", self.arc.output));
+        Ok(Deck { name, text: render(DISABLE_TEMPLATE, &values)?, expect: vec!["v_driven".to_string()] })
+    }
+
+    /// The deck, stopping at `stop` seconds unless autostop ends it first. The delay ends
+    /// when the pad has moved DISABLE_MOVE of iovdd from `driven`, in volts.
+    pub fn deck(
+        &self,
+        prefix: &str,
+        ports: &[String],
+        netlist: &Path,
+        settings: &Settings,
+        stop: f64,
+        driven: f64,
+    ) -> Result<Deck> {
+        let corner = self.corner;
+        let input = self.cell.pin(self.arc.input);
+        let output = self.cell.pin(self.arc.output);
+        let input_edge = self.arc.input_edge(self.edge);
+        let (v_start, v_end) = levels(corner, input.supply, input_edge);
+        let input_pct = match input_edge {
+            Edge::Rise => corner.header.input_threshold_pct_rise,
+            Edge::Fall => corner.header.input_threshold_pct_fall,
+        };
+        let output_high = supply_voltage(corner, output.supply);
+        let step = DISABLE_MOVE * output_high;
+        let threshold = match self.edge {
+            Edge::Rise => driven + step,
+            Edge::Fall => driven - step,
+        };
+        let (lower_pct, upper_pct) = match self.edge {
+            Edge::Rise => (corner.header.slew_lower_threshold_pct_rise, corner.header.slew_upper_threshold_pct_rise),
+            Edge::Fall => (corner.header.slew_lower_threshold_pct_fall, corner.header.slew_upper_threshold_pct_fall),
+        };
+        let name = self.name(prefix);
+        let title = format!(
+            "{} {} to {} {} {} at {}, slew {} ns",
+            self.cell.name,
+            self.arc.input,
+            self.arc.output,
+            self.arc.timing_type.liberty(),
+            self.edge.name(),
+            corner.name,
+            self.slew
+        );
+        let mut values = self.values(&name, title, ports, netlist, settings, stop)?;
+        values.insert("v_start", format!("{v_start}"));
+        values.insert("v_end", format!("{v_end}"));
+        values.insert("t_end", format!("{:e}", T_START + self.ramp()));
+        let input_mid = supply_voltage(corner, input.supply) * input_pct / 100.0;
+        let (output, edge) = (self.arc.output, self.edge.name());
+        let measures = [
+            format!(".meas tran t_input when v({})={input_mid} {}=1", self.arc.input, input_edge.name()),
+            format!(".meas tran t_output when v({output})={threshold} {edge}=1"),
+            format!(".meas tran t_lower when v({output})={} {edge}=1", output_high * lower_pct / 100.0),
+            format!(".meas tran t_upper when v({output})={} {edge}=1", output_high * upper_pct / 100.0),
+        ];
+        values.insert("measures", measures.join("\n"));
+        Ok(Deck {
+            name,
+            text: render(DISABLE_TEMPLATE, &values)?,
+            expect: ["t_input", "t_output", "t_lower", "t_upper"].map(String::from).to_vec(),
+        })
+    }
+
+    fn values(
+        &self,
+        name: &str,
+        title: String,
+        ports: &[String],
+        netlist: &Path,
+        settings: &Settings,
+        stop: f64,
+    ) -> Result<BTreeMap<&'static str, String>> {
+        if self.arc.timing_type != TimingType::ThreeStateDisable {
+            bail!("{} {} is not a disable arc", self.cell.name, arc_label(self.arc));
+        }
+        let output = self.cell.pin(self.arc.output);
+        let mut values = common(self.corner, self.cell, ports, include_path(name, netlist), title, settings, stop);
+
+        // The fixture pulls toward the rail the pad is not driven to.
+        let rail = match self.edge {
+            Edge::Rise => output.supply.power(),
+            Edge::Fall => output.supply.ground(),
+        };
+        values.insert("ties", tie_lines(self.corner, self.cell, self.arc.ties, self.edge));
+        values.insert("input", self.arc.input.to_string());
+        values.insert("output", self.arc.output.to_string());
+        values.insert("fixture_rail", rail.to_string());
+        values.insert("fixture", format!("{DISABLE_FIXTURE}"));
+        values.insert("t_start", format!("{T_START:e}"));
+        values.insert("step", "1p".to_string());
+        Ok(values)
     }
 }
 
@@ -336,14 +531,20 @@ impl PinCharge<'_> {
         // ngspice cannot find a value at the very last time point, so we run a little past it.
         let stop = t_settled + 0.1e-9;
         let mut values = common(self.corner, self.cell, ports, include_path(&name, netlist), title, &settings, stop);
-        let loads: Vec<String> = self
-            .cell
-            .arcs
-            .iter()
-            .filter(|arc| arc.input == self.pin)
-            .map(|arc| format!("Cload_{0} {0} 0 {1}p", arc.output, self.load))
-            .collect();
-        values.insert("ties", loads.join("\n"));
+        let mut outputs: Vec<&str> =
+            self.cell.arcs.iter().filter(|arc| arc.input == self.pin).map(|arc| arc.output).collect();
+        outputs.dedup();
+        let mut lines: Vec<String> =
+            outputs.iter().map(|output| format!("Cload_{output} {output} 0 {}p", self.load)).collect();
+        let charge = spec.charge.as_ref().ok_or_else(|| anyhow!("{} {} has no charge", self.cell.name, self.pin))?;
+        if charge.ties.iter().any(|(_, level)| matches!(level, Level::Initial | Level::Final)) {
+            bail!("{} {} is charged with a pin held at an output's level", self.cell.name, self.pin);
+        }
+        let ties = tie_lines(self.corner, self.cell, charge.ties, self.edge);
+        if !ties.is_empty() {
+            lines.push(ties);
+        }
+        values.insert("ties", lines.join("\n"));
         values.insert("pin", self.pin.to_string());
         values.insert("v_start", format!("{v_start}"));
         values.insert("v_end", format!("{v_end}"));

@@ -85,13 +85,18 @@ pub fn read(root: &Path, cell: &CellSpec, arc: &ArcSpec) -> Result<Grid> {
 }
 
 /// The pin's charge is measured at the first transition and the last load of the arc
-/// that starts at it.
+/// that starts at it, or at the transition its charge states where no arc starts.
 pub fn charge_point(root: &Path, cell: &CellSpec, pin: &str) -> Result<(f64, f64)> {
-    let Some(arc) = cell.arcs.iter().find(|arc| arc.input == pin) else {
-        bail!("{} {pin} starts no arc", cell.name);
-    };
-    let grid = read(root, cell, arc)?;
-    Ok((grid.index_1[0], *grid.index_2.last().unwrap()))
+    let stated = cell.pin(pin).charge.as_ref().and_then(|charge| charge.slew);
+    match (cell.arcs.iter().find(|arc| arc.input == pin), stated) {
+        (Some(arc), None) => {
+            let grid = read(root, cell, arc)?;
+            Ok((grid.index_1[0], *grid.index_2.last().unwrap()))
+        }
+        (None, Some(slew)) => Ok((slew, 0.0)),
+        (Some(_), Some(_)) => bail!("{} {pin} starts an arc and also states its charge's transition", cell.name),
+        (None, None) => bail!("{} {pin} starts no arc and states no transition for its charge", cell.name),
+    }
 }
 
 #[cfg(test)]

@@ -1,14 +1,17 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result, anyhow};
+use anyhow::{Context, Result, anyhow, bail};
 
-use super::cells::CellSpec;
-use super::decks::{ArcFigures, ArcPoint, Edge, PinCharge, Recipe, WINDOW_STOP, arc_figures, stop_time};
+use super::cells::{CellSpec, TimingType};
+use super::decks::{
+    ArcFigures, ArcPoint, DISABLE_FIXTURE, DISABLE_MOVE, DisablePoint, Edge, PinCharge, Recipe, WINDOW_STOP,
+    arc_figures, stop_time,
+};
 use super::grid::{self, Grid};
 use super::netlists::Netlist;
 use crate::kit::{Corner, Kit, lef};
-use crate::spice::runner::{Deck, Runner};
+use crate::spice::runner::{Deck, Outcome, Runner};
 use crate::table::Table;
 use crate::views::liberty::{Cell, Library, Pin, Timing};
 
@@ -38,10 +41,39 @@ pub fn liberty_path(build: &Path, corner: &str) -> PathBuf {
     build.join("lib").join(format!("wholepad_sg13g2_io_{corner}.lib"))
 }
 
-struct CellRuns {
-    /// Runs at the grid's points, by arc index and output edge.
-    arcs: Vec<(usize, Edge, Vec<ArcFigures>)>,
-    capacitance: BTreeMap<&'static str, (f64, f64)>,
+/// What a deck of a corner's batches measures.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Key {
+    /// An arc's slowest point run to autostop, by arc index and output edge.
+    Window(usize, Edge),
+    /// The pad's level before a disable edge.
+    Driven(usize, Edge),
+    /// One point of the arc's grid, in Grid::points order, or one transition of a disable arc.
+    Point(usize, Edge, usize),
+    Charge(&'static str, Edge),
+}
+
+/// Decks of many cells run as one batch, so that every worker has work.
+#[derive(Default)]
+struct Batch {
+    jobs: Vec<(&'static str, Key)>,
+    decks: Vec<Deck>,
+}
+
+impl Batch {
+    fn push(&mut self, cell: &'static str, key: Key, deck: Deck) {
+        self.jobs.push((cell, key));
+        self.decks.push(deck);
+    }
+}
+
+type Outcomes = BTreeMap<(&'static str, Key), Outcome>;
+
+/// The first reason each cell failed for; a failed cell is left out of the library.
+type Failed = BTreeMap<&'static str, String>;
+
+fn fail(failed: &mut Failed, cell: &'static str, error: anyhow::Error) {
+    failed.entry(cell).or_insert_with(|| format!("{error:#}"));
 }
 
 pub struct Plan<'a> {
@@ -63,22 +95,171 @@ impl Plan<'_> {
     }
 
     pub fn corner(&self, corner: &Corner, cells: &[&'static CellSpec]) -> Result<Built> {
-        self.recipe(corner)?;
+        let recipe = self.recipe(corner)?;
         let mut built = Built::new(&corner.name);
-        let mut written = Vec::new();
+        let mut failed = Failed::new();
+        let mut outcomes = Outcomes::new();
+
+        // Grids and netlists
+        let mut grids: BTreeMap<(&str, usize), Grid> = BTreeMap::new();
         for cell in cells {
-            match self.cell(corner, cell, &mut built) {
-                Ok(runs) => {
-                    written.push(self.liberty_cell(cell, &runs)?);
-                    built.cells.push(cell.name.to_string());
+            if !self.netlists.contains_key(cell.name) {
+                fail(&mut failed, cell.name, anyhow!("no netlist for {}", cell.name));
+            }
+            for (index, arc) in cell.arcs.iter().enumerate() {
+                match grid::read(self.root, cell, arc) {
+                    Ok(grid) => {
+                        grids.insert((cell.name, index), grid);
+                    }
+                    Err(error) => fail(&mut failed, cell.name, error),
                 }
-                Err(error) => built.failures.push(format!("{} at {}: {error:#}", cell.name, corner.name)),
             }
         }
+        let live =
+            |failed: &Failed| cells.iter().copied().filter(|cell| !failed.contains_key(cell.name)).collect::<Vec<_>>();
+
+        // Windows, driven levels and pin charges
+        let mut batch = Batch::default();
+        for cell in live(&failed) {
+            let netlist = &self.netlists[cell.name];
+            for (index, arc) in cell.arcs.iter().enumerate() {
+                let (slew, load) = grids[&(cell.name, index)].slowest();
+                for edge in [Edge::Rise, Edge::Fall] {
+                    let deck = if arc.timing_type == TimingType::ThreeStateDisable {
+                        let point = DisablePoint { corner, cell, arc, edge, slew };
+                        point
+                            .driven_deck("driven", &netlist.ports, &netlist.path, &recipe.settled())
+                            .map(|deck| (Key::Driven(index, edge), deck))
+                    } else {
+                        let point = ArcPoint { corner, cell, arc, edge, slew, load };
+                        point
+                            .deck("window", &netlist.ports, &netlist.path, &recipe.window(), WINDOW_STOP)
+                            .map(|deck| (Key::Window(index, edge), deck))
+                    };
+                    match deck {
+                        Ok((key, deck)) => batch.push(cell.name, key, deck),
+                        Err(error) => fail(&mut failed, cell.name, error),
+                    }
+                }
+            }
+            for pin in cell.pins.iter().filter(|pin| pin.charge.is_some()) {
+                let point = grid::charge_point(self.root, cell, pin.name);
+                for edge in [Edge::Rise, Edge::Fall] {
+                    let deck = point.as_ref().map_err(|error| anyhow!("{error:#}")).and_then(|&(slew, load)| {
+                        let charge = PinCharge { corner, cell, pin: pin.name, edge, slew, load };
+                        charge.deck("charge", &netlist.ports, &netlist.path, &recipe.settled())
+                    });
+                    match deck {
+                        Ok(deck) => batch.push(cell.name, Key::Charge(pin.name, edge), deck),
+                        Err(error) => fail(&mut failed, cell.name, error),
+                    }
+                }
+            }
+        }
+        self.run_batch(batch, "windows", &mut built, &mut failed, &mut outcomes);
+
+        // Grid points, and the windows of disable arcs
+        let mut batch = Batch::default();
+        for cell in live(&failed) {
+            let netlist = &self.netlists[cell.name];
+            for (index, arc) in cell.arcs.iter().enumerate() {
+                let grid = &grids[&(cell.name, index)];
+                for edge in [Edge::Rise, Edge::Fall] {
+                    let decks = if arc.timing_type == TimingType::ThreeStateDisable {
+                        let point = DisablePoint { corner, cell, arc, edge, slew: grid.slowest().0 };
+                        figure(&outcomes, cell.name, Key::Driven(index, edge), "v_driven").and_then(|driven| {
+                            let deck = point.deck(
+                                "window",
+                                &netlist.ports,
+                                &netlist.path,
+                                &recipe.window(),
+                                WINDOW_STOP,
+                                driven,
+                            )?;
+                            Ok(vec![(Key::Window(index, edge), deck)])
+                        })
+                    } else {
+                        let window = &outcomes.get(&(cell.name, Key::Window(index, edge)));
+                        window
+                            .ok_or_else(|| anyhow!("no window run"))
+                            .and_then(|outcome| arc_figures(outcome, edge, corner))
+                            .and_then(|window| {
+                                grid.points()
+                                    .iter()
+                                    .enumerate()
+                                    .map(|(i, &(slew, load))| {
+                                        let point = ArcPoint { corner, cell, arc, edge, slew, load };
+                                        let stop = stop_time(window.last_crossing, point.ramp());
+                                        let deck =
+                                            point.deck("arcs", &netlist.ports, &netlist.path, &recipe.arcs(), stop)?;
+                                        Ok((Key::Point(index, edge, i), deck))
+                                    })
+                                    .collect::<Result<Vec<_>>>()
+                            })
+                    };
+                    match decks {
+                        Ok(decks) => decks.into_iter().for_each(|(key, deck)| batch.push(cell.name, key, deck)),
+                        Err(error) => fail(&mut failed, cell.name, error),
+                    }
+                }
+            }
+        }
+        self.run_batch(batch, "arcs", &mut built, &mut failed, &mut outcomes);
+
+        // Disable arcs at each transition
+        let mut batch = Batch::default();
+        for cell in live(&failed) {
+            let netlist = &self.netlists[cell.name];
+            for (index, arc) in
+                cell.arcs.iter().enumerate().filter(|(_, arc)| arc.timing_type == TimingType::ThreeStateDisable)
+            {
+                let grid = &grids[&(cell.name, index)];
+                for edge in [Edge::Rise, Edge::Fall] {
+                    let decks = figure(&outcomes, cell.name, Key::Driven(index, edge), "v_driven").and_then(|driven| {
+                        let window = outcomes
+                            .get(&(cell.name, Key::Window(index, edge)))
+                            .ok_or_else(|| anyhow!("no window run"))?;
+                        let last_crossing = arc_figures(window, edge, corner)?.last_crossing;
+                        grid.index_1
+                            .iter()
+                            .enumerate()
+                            .map(|(i, &slew)| {
+                                let point = DisablePoint { corner, cell, arc, edge, slew };
+                                let stop = stop_time(last_crossing, point.ramp());
+                                let deck =
+                                    point.deck("arcs", &netlist.ports, &netlist.path, &recipe.arcs(), stop, driven)?;
+                                Ok((Key::Point(index, edge, i), deck))
+                            })
+                            .collect::<Result<Vec<_>>>()
+                    });
+                    match decks {
+                        Ok(decks) => decks.into_iter().for_each(|(key, deck)| batch.push(cell.name, key, deck)),
+                        Err(error) => fail(&mut failed, cell.name, error),
+                    }
+                }
+            }
+        }
+        self.run_batch(batch, "disable", &mut built, &mut failed, &mut outcomes);
+
+        // Liberty cells
+        let mut written = Vec::new();
+        for cell in live(&failed) {
+            match self.liberty_cell(corner, cell, &grids, &outcomes) {
+                Ok(liberty) => {
+                    written.push(liberty);
+                    built.cells.push(cell.name.to_string());
+                }
+                Err(error) => fail(&mut failed, cell.name, error),
+            }
+        }
+        for (cell, error) in &failed {
+            built.failures.push(format!("{cell} at {}: {error}", corner.name));
+        }
+
         if !written.is_empty() {
             let library = Library {
                 name: format!("wholepad_sg13g2_io_{}", corner.name),
-                comment: self.comment(corner)?,
+                comment: self.comment(corner, cells)?,
                 header: corner.header.clone(),
                 cells: written,
             };
@@ -95,7 +276,22 @@ impl Plan<'_> {
         Ok(built)
     }
 
-    fn comment(&self, corner: &Corner) -> Result<Vec<String>> {
+    fn run_batch(&self, batch: Batch, label: &str, built: &mut Built, failed: &mut Failed, outcomes: &mut Outcomes) {
+        for ((cell, key), outcome) in batch.jobs.into_iter().zip(self.runner.run_all(&batch.decks, label)) {
+            match outcome {
+                Ok(outcome) => {
+                    built.runs += 1;
+                    if !outcome.cached {
+                        built.cpu_s += outcome.cpu_s;
+                    }
+                    outcomes.insert((cell, key), outcome);
+                }
+                Err(error) => fail(failed, cell, error),
+            }
+        }
+    }
+
+    fn comment(&self, corner: &Corner, cells: &[&'static CellSpec]) -> Result<Vec<String>> {
         let recipe = self.recipe(corner)?;
         let mut lines = vec![
             "Generated by wholepad (cargo run --release -- build); do not edit.".to_string(),
@@ -112,6 +308,15 @@ impl Plan<'_> {
             "Input edges are straight ramps. Each load is outside the cell, so a delay holds the charge of the output pin itself."
                 .to_string(),
         ];
+        if cells.iter().flat_map(|cell| cell.arcs).any(|arc| arc.timing_type == TimingType::ThreeStateDisable) {
+            lines.push(format!(
+                "A three_state_disable delay runs from c2p_en crossing its input threshold to the pad moving {}% of \
+                 iovdd from its driven level, against {} Ohm to the opposite rail and no other load. Its transition is that fixture pulling the \
+                 released pad through the slew thresholds. Neither depends on the load, so each row repeats one value.",
+                DISABLE_MOVE * 100.0,
+                DISABLE_FIXTURE
+            ));
+        }
         if corner.extrapolated {
             lines.push(format!(
                 "The temperature {} C lies outside -40 to 125 C and is extrapolated.",
@@ -189,83 +394,93 @@ impl Plan<'_> {
         outcomes.iter().map(|outcome| arc_figures(outcome, edge, corner)).collect()
     }
 
-    fn cell(&self, corner: &Corner, cell: &'static CellSpec, built: &mut Built) -> Result<CellRuns> {
-        let netlist = self.netlists.get(cell.name).ok_or_else(|| anyhow!("no netlist for {}", cell.name))?;
-        let mut arcs = Vec::new();
-
-        for (index, arc) in cell.arcs.iter().enumerate() {
-            let grid = grid::read(self.root, cell, arc)?;
-            for edge in [Edge::Rise, Edge::Fall] {
-                let last_crossing = self.window(corner, cell, index, edge, &grid, netlist, built)?;
-                let figures =
-                    self.points(corner, cell, index, edge, &grid.points(), last_crossing, "arcs", netlist, built)?;
-                arcs.push((index, edge, figures));
-            }
-        }
-
-        let settings = self.recipe(corner)?.settled();
-        let mut capacitance = BTreeMap::new();
-        for pin in cell.pins.iter().filter(|pin| pin.capacitance) {
-            let (slew, load) = grid::charge_point(self.root, cell, pin.name)?;
-            let mut values = Vec::new();
-            for edge in [Edge::Rise, Edge::Fall] {
-                let charge = PinCharge { corner, cell, pin: pin.name, edge, slew, load };
-                let deck = charge.deck("charge", &netlist.ports, &netlist.path, &settings)?;
-                let outcome = &self.run(&[deck], "charge", built)?[0];
-                values.push(charge.capacitance(outcome)?);
-            }
-            capacitance.insert(pin.name, (values[0], values[1]));
-        }
-        Ok(CellRuns { arcs, capacitance })
-    }
-
-    fn liberty_cell(&self, cell: &'static CellSpec, runs: &CellRuns) -> Result<Cell> {
+    fn liberty_cell(
+        &self,
+        corner: &Corner,
+        cell: &'static CellSpec,
+        grids: &BTreeMap<(&str, usize), Grid>,
+        outcomes: &Outcomes,
+    ) -> Result<Cell> {
         let area = lef::area(&self.kit.lef, cell.name)?;
+        let outcome = |key: Key| outcomes.get(&(cell.name, key)).ok_or_else(|| anyhow!("no run for {key:?}"));
         let mut pins = Vec::new();
         for spec in cell.pins {
             let mut timings = Vec::new();
-            let mut max_capacitance = None;
+            let mut max_capacitance: Option<f64> = None;
             for (index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.output == spec.name) {
-                let grid = grid::read(self.root, cell, arc)?;
-                let table = |edge: Edge, pick: fn(&ArcFigures) -> f64| -> Result<Table> {
-                    let (_, _, figures) = runs
-                        .arcs
-                        .iter()
-                        .find(|(arc, run_edge, _)| *arc == index && *run_edge == edge)
-                        .ok_or_else(|| anyhow!("no {} runs", edge.name()))?;
-                    grid.tabulate(figures, pick)
+                let grid = &grids[&(cell.name, index)];
+                let runs = match arc.timing_type {
+                    TimingType::ThreeStateDisable => grid.index_1.len(),
+                    _ => grid.points().len(),
                 };
-                timings.push(Timing {
+                let figures = |edge: Edge| -> Result<Vec<ArcFigures>> {
+                    (0..runs).map(|i| arc_figures(outcome(Key::Point(index, edge, i))?, edge, corner)).collect()
+                };
+                let (rise, fall) = (figures(Edge::Rise)?, figures(Edge::Fall)?);
+                let tabulate = |figures: &[ArcFigures], pick: fn(&ArcFigures) -> f64| -> Result<Table> {
+                    if arc.timing_type == TimingType::ThreeStateDisable {
+                        // The figures do not depend on the load by their definition, so each
+                        // row repeats one value across the load index.
+                        let rows = figures.iter().map(|figures| vec![pick(figures); grid.index_2.len()]).collect();
+                        Table::new(grid.index_1.clone(), grid.index_2.clone(), rows)
+                    } else {
+                        grid.tabulate(figures, pick)
+                    }
+                };
+                let timing = Timing {
                     related_pin: arc.input.to_string(),
                     timing_sense: arc.timing_sense.liberty().to_string(),
                     timing_type: arc.timing_type.liberty().to_string(),
-                    cell_rise: table(Edge::Rise, |figures| figures.delay)?,
-                    cell_fall: table(Edge::Fall, |figures| figures.delay)?,
-                    rise_transition: table(Edge::Rise, |figures| figures.transition)?,
-                    fall_transition: table(Edge::Fall, |figures| figures.transition)?,
-                });
-                max_capacitance = Some(*grid.index_2.last().unwrap());
+                    cell_rise: tabulate(&rise, |figures| figures.delay)?,
+                    cell_fall: tabulate(&fall, |figures| figures.delay)?,
+                    rise_transition: tabulate(&rise, |figures| figures.transition)?,
+                    fall_transition: tabulate(&fall, |figures| figures.transition)?,
+                };
+                timings.push(timing);
+                let last = *grid.index_2.last().unwrap();
+                max_capacitance = Some(max_capacitance.map_or(last, |max| max.min(last)));
             }
             let max_transition = cell
                 .arcs
                 .iter()
-                .find(|arc| arc.input == spec.name)
-                .map(|arc| grid::read(self.root, cell, arc).map(|grid| *grid.index_1.last().unwrap()))
-                .transpose()?;
+                .enumerate()
+                .filter(|(_, arc)| arc.input == spec.name)
+                .map(|(index, _)| *grids[&(cell.name, index)].index_1.last().unwrap())
+                .reduce(f64::min);
+            let capacitance = match &spec.charge {
+                Some(_) => {
+                    let (slew, load) = grid::charge_point(self.root, cell, spec.name)?;
+                    let mut values = [0.0; 2];
+                    for (value, edge) in values.iter_mut().zip([Edge::Rise, Edge::Fall]) {
+                        let charge = PinCharge { corner, cell, pin: spec.name, edge, slew, load };
+                        *value = charge.capacitance(outcome(Key::Charge(spec.name, edge))?)?;
+                    }
+                    Some((values[0], values[1]))
+                }
+                None => None,
+            };
             pins.push(Pin {
                 name: spec.name.to_string(),
                 direction: spec.direction,
                 function: spec.function.map(String::from),
-                three_state: None,
+                three_state: spec.three_state.map(String::from),
                 is_pad: spec.is_pad,
                 related_power_pin: spec.supply.power().to_string(),
                 related_ground_pin: spec.supply.ground().to_string(),
-                capacitance: runs.capacitance.get(spec.name).copied(),
+                capacitance,
                 max_capacitance,
                 max_transition,
                 timings,
             });
         }
         Ok(Cell { name: cell.name.to_string(), area, pins })
+    }
+}
+
+fn figure(outcomes: &Outcomes, cell: &'static str, key: Key, name: &str) -> Result<f64> {
+    let outcome = outcomes.get(&(cell, key)).ok_or_else(|| anyhow!("no run for {key:?}"))?;
+    match outcome.figures.get(name) {
+        Some(value) if value.is_finite() => Ok(*value),
+        _ => bail!("the run for {key:?} gave no {name}"),
     }
 }

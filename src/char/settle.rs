@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{Result, bail};
 
-use super::cells::CellSpec;
+use super::cells::{CellSpec, TimingType};
 use super::decks::Edge;
 use super::grid::{self, Grid};
 use super::library::{Built, Plan};
@@ -163,7 +163,10 @@ pub fn all(
     let mut total = 0;
     let mut unsettled = Vec::new();
     for (cell, corners) in cells {
-        for (index, spec) in cell.arcs.iter().enumerate() {
+        // A disable arc shares its grid with the enable arc of the same pins, which settles it.
+        for (index, spec) in
+            cell.arcs.iter().enumerate().filter(|(_, arc)| arc.timing_type != TimingType::ThreeStateDisable)
+        {
             let settled = arc(plan, half, corners, cell, index)?;
             total += settled.between_runs;
             let list = |values: &[f64]| {

@@ -115,7 +115,8 @@ pub fn parse(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValue>> {
 }
 
 /// One row per kit capacitance of a built cell. A kit value without one of ours is listed
-/// as not written where the pin drives an arc, and is an error otherwise. One of ours
+/// as not written where the pin drives an arc and we do not measure it, and is an error
+/// otherwise. One of ours
 /// without a kit value is an error.
 pub fn compare(ours: &[CornerPins], kit: &[CornerPins]) -> Result<Vec<PinRow>> {
     ensure!(!ours.is_empty(), "no corners of ours to compare pin capacitances at");
@@ -145,7 +146,7 @@ pub fn compare(ours: &[CornerPins], kit: &[CornerPins]) -> Result<Vec<PinRow>> {
             );
             let ours = match values.iter().find(|value| same(value, theirs)) {
                 Some(value) => Ours::Written(value.value),
-                None if drives_an_arc(&theirs.cell, &theirs.pin) => Ours::NotWritten(DRIVEN),
+                None if unmeasured_driving_pin(&theirs.cell, &theirs.pin) => Ours::NotWritten(DRIVEN),
                 None => bail!("{}: the kit gives {} pF and we write none", name(theirs), number(theirs.value)),
             };
             rows.push(PinRow {
@@ -162,8 +163,11 @@ pub fn compare(ours: &[CornerPins], kit: &[CornerPins]) -> Result<Vec<PinRow>> {
     Ok(rows)
 }
 
-fn drives_an_arc(cell: &str, pin: &str) -> bool {
-    cells::characterised(cell).is_some_and(|spec| spec.arcs.iter().any(|arc| arc.output == pin))
+fn unmeasured_driving_pin(cell: &str, pin: &str) -> bool {
+    cells::characterised(cell).is_some_and(|spec| {
+        spec.arcs.iter().any(|arc| arc.output == pin)
+            && spec.pins.iter().any(|spec| spec.name == pin && spec.charge.is_none())
+    })
 }
 
 /// The report's section on pin capacitance.
@@ -402,7 +406,7 @@ mod tests {
         .to_string();
         assert!(error.contains("fall_capacitance: the kit gives no such value"), "{error}");
 
-        // A cell we do not build has no driving pins to excuse.
+        // A driving pin whose capacitance we measure has nothing to excuse.
         let kit = vec![value("sg13g2_IOPadInOut30mA", "pad", "capacitance", 0.3)];
         let error = compare(&corner(Vec::new()), &corner(kit)).unwrap_err().to_string();
         assert!(error.contains("we write none"), "{error}");
