@@ -116,8 +116,7 @@ pub fn parse(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValue>> {
 
 /// One row per kit capacitance of a built cell. A kit value without one of ours is listed
 /// as not written where the pin drives an arc and we do not measure it, and is an error
-/// otherwise. One of ours
-/// without a kit value is an error.
+/// otherwise. One of ours without a kit value is an error.
 pub fn compare(ours: &[CornerPins], kit: &[CornerPins]) -> Result<Vec<PinRow>> {
     ensure!(!ours.is_empty(), "no corners of ours to compare pin capacitances at");
     let mut rows = Vec::new();
