@@ -1,0 +1,30 @@
+* {{title}}
+* point_limit = {{limit}}
+.lib cornerMOSlv.lib {{mos}}
+.lib cornerMOShv.lib {{mos}}
+.lib cornerRES.lib {{res}}
+.lib cornerDIO.lib {{dio}}
+.include {{netlist}}
+
+* The io netlist names the rppd bulk sub!, a substrate node that a CDL netlist
+* takes as global. ngspice does not, so we declare it and tie it to iovss.
+.global sub!
+Vsubstrate sub! 0 0
+
+.temp {{temperature}}
+{{options}}
+
+Vvss vss 0 0
+Vvdd vdd 0 {{vdd}}
+Viovss iovss 0 0
+Viovdd iovdd 0 {{iovdd}}
+Vc2p c2p 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+{{instances}}
+Cboard {{board}} 0 {{board_load}}
+Cp2c p2c 0 {{p2c_load}}
+
+.save v(c2p) v({{board}}) v(p2c)
+.tran {{step}} {{stop}} 0 {{max_step}}
+.meas tran t_c2p when v(c2p)={{c2p_mid}} {{edge}}=1
+.meas tran t_p2c when v(p2c)={{p2c_mid}} {{edge}}=1
+.end
