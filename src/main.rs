@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{antenna, kit_compare, pins};
+use wholepad::check::{antenna, kit_compare, paths, pins};
 use wholepad::kit::{KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -38,8 +38,8 @@ enum Verb {
         #[command(flatten)]
         common: Common,
     },
-    /// Compares the written Liberty files with the kit's and the repaired antenna diode
-    /// with the kit's card, and writes reports/.
+    /// Compares the written Liberty files with the kit's, the repaired antenna diode with
+    /// the kit's card and OpenSTA's path arrivals with ngspice's, and writes reports/.
     Check {
         #[command(flatten)]
         common: Common,
@@ -174,10 +174,16 @@ fn check(common: Common) -> Result<()> {
     let repair = runner(&kit, common.jobs)
         .and_then(|runner| antenna::run(&kit, &runner, Path::new("."), Path::new("reports/antenna-repair.md")));
 
-    match (comparison, repair) {
-        (Ok(()), Ok(())) => Ok(()),
-        (comparison, repair) => {
-            for error in [comparison.err(), repair.err()].into_iter().flatten() {
+    // Timed paths
+    let libraries: Vec<_> =
+        corners.iter().map(|name| (name.to_string(), liberty_path(Path::new("build"), name))).collect();
+    let timed = runner(&kit, common.jobs)
+        .and_then(|runner| paths::run(&kit, &runner, Path::new("."), &libraries, Path::new("reports/timed-paths.md")));
+
+    match (comparison, repair, timed) {
+        (Ok(()), Ok(()), Ok(())) => Ok(()),
+        (comparison, repair, timed) => {
+            for error in [comparison.err(), repair.err(), timed.err()].into_iter().flatten() {
                 eprintln!("{error:#}");
             }
             bail!("a check failed")

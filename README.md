@@ -18,7 +18,7 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and s
 | verb | what it does |
 |---|---|
 | `build` | characterises the cells at every corner where the deck recipe study adopted a recipe |
-| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md, with a CSV and a histogram per corner) and the repaired antenna diode with the kit's card (reports/antenna-repair.md) |
+| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md, with a CSV and a histogram per corner), the repaired antenna diode with the kit's card (reports/antenna-repair.md), and OpenSTA arrivals on two whole paths through our Liberty with ngspice runs of the same paths (reports/timed-paths.md) |
 | `recipe` | runs the deck recipe study and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs and rewrites src/grids/ |
 
@@ -42,6 +42,7 @@ signoff's reference check reports N/A for I/O cells, so our kit comparison stand
 | src/table.rs | two-dimensional tables and their interpolation |
 | src/grids/ | the committed table grids |
 | templates/ | ngspice deck templates |
+| tcl/ | the OpenSTA script of the timed paths |
 | signoff/ | the signoff configuration and the pending list |
 | tests/cases/, tests/fixtures/, tests/faults/ | inputs we wrote, files taken from the kit, deliberate test bugs as patches |
 | reports/ | short committed reports |
