@@ -8,34 +8,43 @@ Some kit tables grow by exactly 1e-6 ns from one row to the next, so they hold a
 
 | corner | points | median error (%) | result |
 |---|---:|---:|---|
-| fast_1p32V_3p6V_m40C | 336 | 5.30 | PASS |
-| fast_1p65V_3p6V_m40C | 336 | 5.27 | PASS |
-| slow_1p08V_3p0V_125C | 336 | 4.82 | PASS |
-| slow_1p35V_3p0V_125C | 336 | 4.96 | PASS |
-| typ_1p2V_3p3V_25C | 336 | 5.21 | PASS |
-| typ_1p5V_3p3V_25C | 336 | 4.92 | PASS |
+| fast_1p32V_3p6V_m40C | 1848 | 6.93 | PASS |
+| fast_1p65V_3p6V_m40C | 1848 | 7.01 | PASS |
+| slow_1p08V_3p0V_125C | 1848 | 7.25 | PASS |
+| slow_1p35V_3p0V_125C | 1848 | 6.59 | PASS |
+| typ_1p2V_3p3V_25C | 1848 | 6.72 | PASS |
+| typ_1p5V_3p3V_25C | 1848 | 6.48 | PASS |
 
 ## fast_1p32V_3p6V_m40C
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| c2p->pad cell_fall | 42 | 8.01 | 15.00 |
-| c2p->pad cell_rise | 42 | 5.56 | 11.09 |
-| c2p->pad fall_transition | 42 | 2.70 | 6.65 |
-| c2p->pad rise_transition | 42 | 2.77 | 6.77 |
-| pad->p2c cell_fall | 42 | 2.17 | 4.27 |
-| pad->p2c cell_rise (kit fill) | 42 | 149.32 | 2028.14 |
-| pad->p2c fall_transition | 42 | 7.04 | 7.34 |
-| pad->p2c rise_transition | 42 | 5.25 | 10.47 |
-| all kinds | 336 | 5.30 | 2028.14 |
+| c2p->pad cell_fall | 210 | 9.61 | 15.00 |
+| c2p->pad cell_rise | 210 | 7.02 | 11.09 |
+| c2p->pad fall_transition | 210 | 3.99 | 10.81 |
+| c2p->pad rise_transition | 210 | 5.28 | 8.63 |
+| c2p_en->pad three_state_disable cell_fall | 84 | 11.24 | 22.89 |
+| c2p_en->pad three_state_disable cell_rise | 84 | 5.45 | 11.15 |
+| c2p_en->pad three_state_disable fall_transition | 84 | 41.94 | 50.75 |
+| c2p_en->pad three_state_disable rise_transition | 84 | 45.73 | 55.68 |
+| c2p_en->pad three_state_enable cell_fall | 84 | 13.91 | 16.87 |
+| c2p_en->pad three_state_enable cell_rise | 84 | 9.13 | 10.81 |
+| c2p_en->pad three_state_enable fall_transition | 84 | 5.85 | 10.49 |
+| c2p_en->pad three_state_enable rise_transition | 84 | 3.35 | 6.18 |
+| pad->p2c cell_fall | 84 | 1.65 | 4.27 |
+| pad->p2c cell_rise (kit fill) | 84 | 149.19 | 2028.14 |
+| pad->p2c fall_transition | 84 | 6.76 | 7.34 |
+| pad->p2c rise_transition | 84 | 5.27 | 10.48 |
+| all kinds | 1848 | 6.93 | 2028.14 |
 
-The corner median is 5.30%. PASS.
+The corner median is 6.93%. PASS.
 
 The kit fills these tables at this corner.
 
 | cell | arc | kind | filled rows |
 |---|---|---|---|
 | sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |
+| sg13g2_IOPadInOut30mA | pad->p2c | cell_rise | 1 to 7 |
 
 Every point is listed in [kit-comparison-fast_1p32V_3p6V_m40C.csv](kit-comparison-fast_1p32V_3p6V_m40C.csv).
 
@@ -45,23 +54,32 @@ Every point is listed in [kit-comparison-fast_1p32V_3p6V_m40C.csv](kit-compariso
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| c2p->pad cell_fall | 42 | 7.68 | 16.32 |
-| c2p->pad cell_rise | 42 | 5.89 | 10.46 |
-| c2p->pad fall_transition | 42 | 2.70 | 6.63 |
-| c2p->pad rise_transition | 42 | 2.77 | 6.85 |
-| pad->p2c cell_fall | 42 | 1.69 | 4.69 |
-| pad->p2c cell_rise (kit fill) | 42 | 155.23 | 2047.91 |
-| pad->p2c fall_transition | 42 | 7.50 | 8.39 |
-| pad->p2c rise_transition | 42 | 5.20 | 10.56 |
-| all kinds | 336 | 5.27 | 2047.91 |
+| c2p->pad cell_fall | 210 | 9.76 | 16.32 |
+| c2p->pad cell_rise | 210 | 7.10 | 13.15 |
+| c2p->pad fall_transition | 210 | 3.99 | 11.77 |
+| c2p->pad rise_transition | 210 | 5.26 | 8.43 |
+| c2p_en->pad three_state_disable cell_fall | 84 | 12.98 | 25.35 |
+| c2p_en->pad three_state_disable cell_rise | 84 | 4.68 | 10.53 |
+| c2p_en->pad three_state_disable fall_transition | 84 | 34.68 | 44.87 |
+| c2p_en->pad three_state_disable rise_transition | 84 | 42.58 | 53.08 |
+| c2p_en->pad three_state_enable cell_fall | 84 | 15.94 | 24.20 |
+| c2p_en->pad three_state_enable cell_rise | 84 | 8.86 | 10.77 |
+| c2p_en->pad three_state_enable fall_transition | 84 | 5.91 | 10.77 |
+| c2p_en->pad three_state_enable rise_transition | 84 | 3.40 | 6.18 |
+| pad->p2c cell_fall | 84 | 1.80 | 4.86 |
+| pad->p2c cell_rise (kit fill) | 84 | 155.13 | 2047.91 |
+| pad->p2c fall_transition | 84 | 6.93 | 8.39 |
+| pad->p2c rise_transition | 84 | 5.14 | 10.56 |
+| all kinds | 1848 | 7.01 | 2047.91 |
 
-The corner median is 5.27%. PASS.
+The corner median is 7.01%. PASS.
 
 The kit fills these tables at this corner.
 
 | cell | arc | kind | filled rows |
 |---|---|---|---|
 | sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |
+| sg13g2_IOPadInOut30mA | pad->p2c | cell_rise | 1 to 7 |
 
 Every point is listed in [kit-comparison-fast_1p65V_3p6V_m40C.csv](kit-comparison-fast_1p65V_3p6V_m40C.csv).
 
@@ -71,23 +89,32 @@ Every point is listed in [kit-comparison-fast_1p65V_3p6V_m40C.csv](kit-compariso
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| c2p->pad cell_fall | 42 | 8.53 | 13.85 |
-| c2p->pad cell_rise | 42 | 6.64 | 11.88 |
-| c2p->pad fall_transition | 42 | 2.20 | 5.89 |
-| c2p->pad rise_transition | 42 | 2.09 | 5.78 |
-| pad->p2c cell_fall | 42 | 1.92 | 4.68 |
-| pad->p2c cell_rise (kit fill) | 42 | 23.26 | 519.93 |
-| pad->p2c fall_transition | 42 | 5.90 | 7.42 |
-| pad->p2c rise_transition | 42 | 4.02 | 9.30 |
-| all kinds | 336 | 4.82 | 519.93 |
+| c2p->pad cell_fall | 210 | 8.88 | 13.85 |
+| c2p->pad cell_rise | 210 | 7.67 | 11.88 |
+| c2p->pad fall_transition | 210 | 2.60 | 5.89 |
+| c2p->pad rise_transition | 210 | 3.69 | 8.68 |
+| c2p_en->pad three_state_disable cell_fall | 84 | 6.64 | 13.07 |
+| c2p_en->pad three_state_disable cell_rise | 84 | 11.95 | 17.26 |
+| c2p_en->pad three_state_disable fall_transition | 84 | 34.75 | 58.06 |
+| c2p_en->pad three_state_disable rise_transition | 84 | 64.64 | 68.55 |
+| c2p_en->pad three_state_enable cell_fall | 84 | 10.10 | 12.76 |
+| c2p_en->pad three_state_enable cell_rise | 84 | 8.88 | 11.37 |
+| c2p_en->pad three_state_enable fall_transition | 84 | 8.02 | 13.28 |
+| c2p_en->pad three_state_enable rise_transition | 84 | 5.03 | 8.62 |
+| pad->p2c cell_fall | 84 | 2.11 | 4.74 |
+| pad->p2c cell_rise (kit fill) | 84 | 23.29 | 519.93 |
+| pad->p2c fall_transition | 84 | 5.73 | 7.42 |
+| pad->p2c rise_transition | 84 | 4.07 | 9.37 |
+| all kinds | 1848 | 7.25 | 519.93 |
 
-The corner median is 4.82%. PASS.
+The corner median is 7.25%. PASS.
 
 The kit fills these tables at this corner.
 
 | cell | arc | kind | filled rows |
 |---|---|---|---|
 | sg13g2_IOPadIn | pad->p2c | cell_rise | 2 to 7 |
+| sg13g2_IOPadInOut30mA | pad->p2c | cell_rise | 2 to 7 |
 
 Every point is listed in [kit-comparison-slow_1p08V_3p0V_125C.csv](kit-comparison-slow_1p08V_3p0V_125C.csv).
 
@@ -97,23 +124,32 @@ Every point is listed in [kit-comparison-slow_1p08V_3p0V_125C.csv](kit-compariso
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| c2p->pad cell_fall | 42 | 8.18 | 15.96 |
-| c2p->pad cell_rise | 42 | 5.39 | 10.20 |
-| c2p->pad fall_transition | 42 | 2.21 | 5.99 |
-| c2p->pad rise_transition | 42 | 2.10 | 5.79 |
-| pad->p2c cell_fall | 42 | 2.54 | 4.64 |
-| pad->p2c cell_rise (kit fill) | 42 | 24.14 | 571.43 |
-| pad->p2c fall_transition | 42 | 5.71 | 7.20 |
-| pad->p2c rise_transition | 42 | 4.36 | 9.40 |
-| all kinds | 336 | 4.96 | 571.43 |
+| c2p->pad cell_fall | 210 | 9.15 | 15.96 |
+| c2p->pad cell_rise | 210 | 6.43 | 10.20 |
+| c2p->pad fall_transition | 210 | 2.44 | 5.99 |
+| c2p->pad rise_transition | 210 | 3.77 | 8.45 |
+| c2p_en->pad three_state_disable cell_fall | 84 | 8.32 | 14.67 |
+| c2p_en->pad three_state_disable cell_rise | 84 | 11.45 | 17.08 |
+| c2p_en->pad three_state_disable fall_transition | 84 | 34.81 | 42.71 |
+| c2p_en->pad three_state_disable rise_transition | 84 | 56.12 | 60.83 |
+| c2p_en->pad three_state_enable cell_fall | 84 | 12.15 | 16.42 |
+| c2p_en->pad three_state_enable cell_rise | 84 | 7.60 | 9.82 |
+| c2p_en->pad three_state_enable fall_transition | 84 | 7.96 | 13.77 |
+| c2p_en->pad three_state_enable rise_transition | 84 | 5.05 | 8.52 |
+| pad->p2c cell_fall | 84 | 1.97 | 4.65 |
+| pad->p2c cell_rise (kit fill) | 84 | 24.19 | 571.43 |
+| pad->p2c fall_transition | 84 | 5.53 | 7.20 |
+| pad->p2c rise_transition | 84 | 4.37 | 9.47 |
+| all kinds | 1848 | 6.59 | 571.43 |
 
-The corner median is 4.96%. PASS.
+The corner median is 6.59%. PASS.
 
 The kit fills these tables at this corner.
 
 | cell | arc | kind | filled rows |
 |---|---|---|---|
 | sg13g2_IOPadIn | pad->p2c | cell_rise | 2 to 7 |
+| sg13g2_IOPadInOut30mA | pad->p2c | cell_rise | 2 to 7 |
 
 Every point is listed in [kit-comparison-slow_1p35V_3p0V_125C.csv](kit-comparison-slow_1p35V_3p0V_125C.csv).
 
@@ -123,23 +159,32 @@ Every point is listed in [kit-comparison-slow_1p35V_3p0V_125C.csv](kit-compariso
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| c2p->pad cell_fall | 42 | 8.20 | 14.53 |
-| c2p->pad cell_rise | 42 | 5.71 | 11.40 |
-| c2p->pad fall_transition | 42 | 2.45 | 6.28 |
-| c2p->pad rise_transition | 42 | 2.39 | 6.20 |
-| pad->p2c cell_fall | 42 | 1.49 | 4.24 |
-| pad->p2c cell_rise (kit fill) | 42 | 67.66 | 1051.15 |
-| pad->p2c fall_transition | 42 | 6.61 | 8.70 |
-| pad->p2c rise_transition | 42 | 4.59 | 9.81 |
-| all kinds | 336 | 5.21 | 1051.15 |
+| c2p->pad cell_fall | 210 | 9.07 | 14.53 |
+| c2p->pad cell_rise | 210 | 7.13 | 11.40 |
+| c2p->pad fall_transition | 210 | 3.26 | 7.42 |
+| c2p->pad rise_transition | 210 | 4.48 | 8.59 |
+| c2p_en->pad three_state_disable cell_fall | 84 | 7.88 | 13.33 |
+| c2p_en->pad three_state_disable cell_rise | 84 | 8.23 | 14.07 |
+| c2p_en->pad three_state_disable fall_transition | 84 | 49.77 | 56.43 |
+| c2p_en->pad three_state_disable rise_transition | 84 | 56.21 | 63.83 |
+| c2p_en->pad three_state_enable cell_fall | 84 | 12.21 | 15.00 |
+| c2p_en->pad three_state_enable cell_rise | 84 | 9.43 | 11.35 |
+| c2p_en->pad three_state_enable fall_transition | 84 | 5.91 | 10.85 |
+| c2p_en->pad three_state_enable rise_transition | 84 | 2.87 | 5.66 |
+| pad->p2c cell_fall | 84 | 1.34 | 4.56 |
+| pad->p2c cell_rise (kit fill) | 84 | 67.68 | 1051.15 |
+| pad->p2c fall_transition | 84 | 6.43 | 8.70 |
+| pad->p2c rise_transition | 84 | 4.57 | 9.81 |
+| all kinds | 1848 | 6.72 | 1051.15 |
 
-The corner median is 5.21%. PASS.
+The corner median is 6.72%. PASS.
 
 The kit fills these tables at this corner.
 
 | cell | arc | kind | filled rows |
 |---|---|---|---|
 | sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |
+| sg13g2_IOPadInOut30mA | pad->p2c | cell_rise | 1 to 7 |
 
 Every point is listed in [kit-comparison-typ_1p2V_3p3V_25C.csv](kit-comparison-typ_1p2V_3p3V_25C.csv).
 
@@ -149,23 +194,32 @@ Every point is listed in [kit-comparison-typ_1p2V_3p3V_25C.csv](kit-comparison-t
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| c2p->pad cell_fall | 42 | 8.04 | 16.32 |
-| c2p->pad cell_rise | 42 | 5.36 | 10.22 |
-| c2p->pad fall_transition | 42 | 2.44 | 6.47 |
-| c2p->pad rise_transition | 42 | 2.40 | 6.21 |
-| pad->p2c cell_fall | 42 | 2.27 | 4.50 |
-| pad->p2c cell_rise (kit fill) | 42 | 72.16 | 1134.03 |
-| pad->p2c fall_transition | 42 | 6.62 | 7.36 |
-| pad->p2c rise_transition | 42 | 4.48 | 9.23 |
-| all kinds | 336 | 4.92 | 1134.03 |
+| c2p->pad cell_fall | 210 | 9.55 | 16.32 |
+| c2p->pad cell_rise | 210 | 6.64 | 10.94 |
+| c2p->pad fall_transition | 210 | 2.97 | 8.14 |
+| c2p->pad rise_transition | 210 | 4.46 | 8.39 |
+| c2p_en->pad three_state_disable cell_fall | 84 | 8.68 | 15.95 |
+| c2p_en->pad three_state_disable cell_rise | 84 | 7.05 | 12.96 |
+| c2p_en->pad three_state_disable fall_transition | 84 | 39.03 | 47.12 |
+| c2p_en->pad three_state_disable rise_transition | 84 | 51.28 | 59.23 |
+| c2p_en->pad three_state_enable cell_fall | 84 | 14.50 | 19.95 |
+| c2p_en->pad three_state_enable cell_rise | 84 | 8.91 | 10.77 |
+| c2p_en->pad three_state_enable fall_transition | 84 | 5.95 | 11.22 |
+| c2p_en->pad three_state_enable rise_transition | 84 | 2.60 | 5.65 |
+| pad->p2c cell_fall | 84 | 2.32 | 4.50 |
+| pad->p2c cell_rise (kit fill) | 84 | 72.20 | 1134.03 |
+| pad->p2c fall_transition | 84 | 6.42 | 7.36 |
+| pad->p2c rise_transition | 84 | 4.53 | 9.23 |
+| all kinds | 1848 | 6.48 | 1134.03 |
 
-The corner median is 4.92%. PASS.
+The corner median is 6.48%. PASS.
 
 The kit fills these tables at this corner.
 
 | cell | arc | kind | filled rows |
 |---|---|---|---|
 | sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |
+| sg13g2_IOPadInOut30mA | pad->p2c | cell_rise | 1 to 7 |
 
 Every point is listed in [kit-comparison-typ_1p5V_3p3V_25C.csv](kit-comparison-typ_1p5V_3p3V_25C.csv).
 
@@ -183,36 +237,180 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.0425656 | 0.0418143 | 1.018 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | rise_capacitance | 0.0427135 | 0.0401233 | 1.065 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | fall_capacitance | 0.0424177 | 0.0435054 | 0.975 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | capacitance | 0.0425658 | 0.0418272 | 1.018 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | rise_capacitance | 0.042714 | 0.0401402 | 1.064 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | fall_capacitance | 0.0424176 | 0.0435141 | 0.975 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | capacitance | 0.0425672 | 0.0418259 | 1.018 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | rise_capacitance | 0.0427154 | 0.0401445 | 1.064 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | fall_capacitance | 0.042419 | 0.0435073 | 0.975 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | capacitance | 0.0351476 | 0.0297152 | 1.183 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | rise_capacitance | 0.0351594 | 0.0298031 | 1.180 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | fall_capacitance | 0.0351359 | 0.0296273 | 1.186 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | capacitance | 0.0284973 | 0.027662 | 1.030 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | rise_capacitance | 0.0281334 | 0.0283908 | 0.991 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | fall_capacitance | 0.0288611 | 0.0269331 | 1.072 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.151973 | 0.234686 | 0.648 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.152037 | 0.236873 | 0.642 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.151908 | 0.2325 | 0.653 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.035148 | 0.029988 | 1.172 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0351597 | 0.0300681 | 1.169 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0351363 | 0.0299078 | 1.175 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0284973 | 0.0269102 | 1.059 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0281335 | 0.0277591 | 1.013 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0288611 | 0.0260613 | 1.107 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.22616 | 0.344807 | 0.656 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.226202 | 0.3422 | 0.661 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.226118 | 0.347414 | 0.651 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | capacitance | 0.107672 | 0.220662 | 0.488 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | rise_capacitance | 0.10771 | 0.223725 | 0.481 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | fall_capacitance | 0.107633 | 0.217598 | 0.495 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.0430068 | 0.0436669 | 0.985 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | rise_capacitance | 0.0429217 | 0.0422708 | 1.015 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | fall_capacitance | 0.0430919 | 0.045063 | 0.956 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | capacitance | 0.0430053 | 0.0436858 | 0.984 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | rise_capacitance | 0.0429189 | 0.0423121 | 1.014 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | fall_capacitance | 0.0430918 | 0.0450594 | 0.956 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | capacitance | 0.0430055 | 0.0436819 | 0.985 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | rise_capacitance | 0.0429189 | 0.0422883 | 1.015 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | fall_capacitance | 0.0430921 | 0.0450755 | 0.956 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | capacitance | 0.0359142 | 0.0311375 | 1.153 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | rise_capacitance | 0.0359305 | 0.0314761 | 1.142 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | fall_capacitance | 0.0358979 | 0.030799 | 1.166 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | capacitance | 0.0287988 | 0.028895 | 0.997 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | rise_capacitance | 0.0283734 | 0.0300448 | 0.944 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | fall_capacitance | 0.0292242 | 0.0277453 | 1.053 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.151998 | 0.234686 | 0.648 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.152039 | 0.236873 | 0.642 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.151957 | 0.2325 | 0.654 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0359143 | 0.031498 | 1.140 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0359308 | 0.0317461 | 1.132 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0358979 | 0.0312499 | 1.149 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0287988 | 0.0280746 | 1.026 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0283734 | 0.029334 | 0.967 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0292242 | 0.0268151 | 1.090 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.226319 | 0.344961 | 0.656 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.226356 | 0.343521 | 0.659 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.226283 | 0.346401 | 0.653 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | capacitance | 0.115347 | 0.22094 | 0.522 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | rise_capacitance | 0.115487 | 0.223351 | 0.517 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | fall_capacitance | 0.115208 | 0.218529 | 0.527 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.0370831 | 0.0371154 | 0.999 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p | rise_capacitance | 0.0382065 | 0.0365246 | 1.046 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p | fall_capacitance | 0.0359596 | 0.0377062 | 0.954 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | c2p | capacitance | 0.0373249 | 0.0371182 | 1.006 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | c2p | rise_capacitance | 0.0382399 | 0.0365248 | 1.047 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | c2p | fall_capacitance | 0.03641 | 0.0377115 | 0.965 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | c2p | capacitance | 0.0374048 | 0.0371156 | 1.008 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | c2p | rise_capacitance | 0.0382547 | 0.0365214 | 1.047 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | c2p | fall_capacitance | 0.036555 | 0.0377098 | 0.969 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p | capacitance | 0.0313998 | 0.025391 | 1.237 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p | rise_capacitance | 0.0314087 | 0.0254596 | 1.234 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p | fall_capacitance | 0.0313909 | 0.0253224 | 1.240 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p_en | capacitance | 0.0258936 | 0.0244494 | 1.059 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p_en | rise_capacitance | 0.02556 | 0.0250958 | 1.018 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p_en | fall_capacitance | 0.0262272 | 0.0238029 | 1.102 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.168176 | 0.248764 | 0.676 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.168294 | 0.2505 | 0.672 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.168057 | 0.247028 | 0.680 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0314002 | 0.0252022 | 1.246 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0314092 | 0.0253231 | 1.240 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0313912 | 0.0250814 | 1.252 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0258937 | 0.0238589 | 1.085 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0255601 | 0.0246374 | 1.037 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0262272 | 0.0230804 | 1.136 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.246614 | 0.36632 | 0.673 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.246771 | 0.361502 | 0.683 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.246457 | 0.371139 | 0.664 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadIn | pad | capacitance | 0.115541 | 0.221024 | 0.523 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadIn | pad | rise_capacitance | 0.115657 | 0.224216 | 0.516 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadIn | pad | fall_capacitance | 0.115426 | 0.217833 | 0.530 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.0386523 | 0.0389963 | 0.991 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p | rise_capacitance | 0.0386128 | 0.0381863 | 1.011 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p | fall_capacitance | 0.0386918 | 0.0398062 | 0.972 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | c2p | capacitance | 0.0386494 | 0.0389999 | 0.991 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | c2p | rise_capacitance | 0.0386076 | 0.0381972 | 1.011 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | c2p | fall_capacitance | 0.0386912 | 0.0398026 | 0.972 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | c2p | capacitance | 0.0386555 | 0.0389979 | 0.991 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | c2p | rise_capacitance | 0.0386185 | 0.038194 | 1.011 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | c2p | fall_capacitance | 0.0386926 | 0.0398017 | 0.972 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p | capacitance | 0.0324007 | 0.0268082 | 1.209 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p | rise_capacitance | 0.0324382 | 0.0269943 | 1.202 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p | fall_capacitance | 0.0323632 | 0.0266221 | 1.216 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p_en | capacitance | 0.0263835 | 0.0256701 | 1.028 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p_en | rise_capacitance | 0.0260094 | 0.0265642 | 0.979 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p_en | fall_capacitance | 0.0267577 | 0.024776 | 1.080 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.168175 | 0.248764 | 0.676 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.168292 | 0.2505 | 0.672 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.168057 | 0.247028 | 0.680 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0324022 | 0.0266293 | 1.217 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0324396 | 0.0268779 | 1.207 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0323648 | 0.0263806 | 1.227 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0263836 | 0.0249966 | 1.055 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0260094 | 0.0259992 | 1.000 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0267577 | 0.023994 | 1.115 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.2468 | 0.366392 | 0.674 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.246925 | 0.362351 | 0.681 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.246675 | 0.370432 | 0.666 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadIn | pad | capacitance | 0.111408 | 0.220657 | 0.505 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadIn | pad | rise_capacitance | 0.11147 | 0.222681 | 0.501 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadIn | pad | fall_capacitance | 0.111346 | 0.218632 | 0.509 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.0400689 | 0.0392157 | 1.022 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p | rise_capacitance | 0.0400255 | 0.0380628 | 1.052 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p | fall_capacitance | 0.0401122 | 0.0403686 | 0.994 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | c2p | capacitance | 0.0400698 | 0.0392194 | 1.022 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | c2p | rise_capacitance | 0.0400267 | 0.0380695 | 1.051 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | c2p | fall_capacitance | 0.0401128 | 0.0403692 | 0.994 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | c2p | capacitance | 0.0400688 | 0.0392183 | 1.022 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | c2p | rise_capacitance | 0.0400263 | 0.0380654 | 1.052 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | c2p | fall_capacitance | 0.0401112 | 0.0403712 | 0.994 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p | capacitance | 0.0332192 | 0.0274344 | 1.211 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p | rise_capacitance | 0.0332476 | 0.0275056 | 1.209 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p | fall_capacitance | 0.0331909 | 0.0273632 | 1.213 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p_en | capacitance | 0.0271212 | 0.0259441 | 1.045 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p_en | rise_capacitance | 0.0267512 | 0.0266339 | 1.004 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p_en | fall_capacitance | 0.0274912 | 0.0252542 | 1.089 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.159676 | 0.24106 | 0.662 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.159756 | 0.24299 | 0.657 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.159595 | 0.239129 | 0.667 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0332195 | 0.0275776 | 1.205 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0332479 | 0.0276798 | 1.201 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0331911 | 0.0274755 | 1.208 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0271213 | 0.0252782 | 1.073 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0267512 | 0.0260925 | 1.025 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0274914 | 0.024464 | 1.124 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.235688 | 0.354236 | 0.665 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.235763 | 0.35065 | 0.672 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.235613 | 0.357822 | 0.658 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadIn | pad | capacitance | 0.111562 | 0.22075 | 0.505 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadIn | pad | rise_capacitance | 0.111625 | 0.223707 | 0.499 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadIn | pad | fall_capacitance | 0.111498 | 0.217793 | 0.512 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.0407806 | 0.0411635 | 0.991 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p | rise_capacitance | 0.0409383 | 0.0400666 | 1.022 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p | fall_capacitance | 0.040623 | 0.0422604 | 0.961 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | c2p | capacitance | 0.0407848 | 0.0411573 | 0.991 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | c2p | rise_capacitance | 0.0409389 | 0.0400578 | 1.022 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | c2p | fall_capacitance | 0.0406308 | 0.0422567 | 0.962 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | c2p | capacitance | 0.0407799 | 0.0411496 | 0.991 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | c2p | rise_capacitance | 0.040937 | 0.0400495 | 1.022 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | c2p | fall_capacitance | 0.0406228 | 0.0422497 | 0.961 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p | capacitance | 0.0341422 | 0.0290076 | 1.177 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p | rise_capacitance | 0.0341773 | 0.0292587 | 1.168 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p | fall_capacitance | 0.0341071 | 0.0287565 | 1.186 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p_en | capacitance | 0.027576 | 0.0272264 | 1.013 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p_en | rise_capacitance | 0.0271968 | 0.028292 | 0.961 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p_en | fall_capacitance | 0.0279551 | 0.0261608 | 1.069 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.159676 | 0.24106 | 0.662 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.159756 | 0.24299 | 0.657 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.159597 | 0.239129 | 0.667 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0341405 | 0.0293079 | 1.165 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0341769 | 0.0295258 | 1.158 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0341042 | 0.0290901 | 1.172 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.027576 | 0.0264696 | 1.042 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0271968 | 0.0276288 | 0.984 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0279552 | 0.0253104 | 1.104 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.23584 | 0.354281 | 0.666 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.235916 | 0.351601 | 0.671 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.235764 | 0.356961 | 0.660 |
 
 ### The pad of sg13g2_IOPadIn
 
