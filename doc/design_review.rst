@@ -78,8 +78,8 @@ First review
    * - 13
      - signoff does not simulate three_state_disable tables or an output's capacitance.
      - serious
-     - Not built yet for the disable tables. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours.
-     - ``tests/second_simulation.rs``; signoff/pending for the disable tables
+     - signoff does not simulate the disable tables yet. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of sg13g2_IOPadTriOut16mA on both edges and that cell's pad capacitance with its driver off.
+     - ``tests/second_simulation.rs``; ``tests/three_state.rs``; signoff/pending for the disable tables
 
    * - 14
      - The playback and timed-path references ran on the kit's netlist file, where transients stall.
