@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{antenna, kit_compare, pins};
+use wholepad::check::{antenna, kit_compare, mapping, pins};
 use wholepad::kit::{KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -156,6 +156,7 @@ fn check(common: Common) -> Result<()> {
     // Kit comparison
     let mut ours = Vec::new();
     let mut theirs = Vec::new();
+    let mut libraries = Vec::new();
     for name in &corners {
         let corner = kit.corner(name)?;
         let path = liberty_path(Path::new("build"), name);
@@ -165,19 +166,28 @@ fn check(common: Common) -> Result<()> {
         let written = wholepad::kit::liberty::cell_names(&path)?;
         let names: Vec<&str> = written.iter().map(String::as_str).collect();
         ours.push((name.to_string(), wholepad::kit::liberty::read_tables(&path, &names)?));
+        libraries.push(mapping::Library { corner: name.to_string(), liberty: path.clone(), cells: written.clone() });
         theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
     }
     let pins = pins::compare_corners(&kit, &corners, &characterised(), Path::new("build"))?;
     let comparison = kit_compare::run(&ours, &theirs, &pins, Path::new("reports"), limits.reference_plain_pct);
 
+    // Yosys mapping
+    let mapped = mapping::run(
+        &libraries,
+        Path::new("tests/cases/mapping"),
+        Path::new("build/mapping"),
+        Path::new("reports/mapping.md"),
+    );
+
     // Antenna diode repair
     let repair = runner(&kit, common.jobs)
         .and_then(|runner| antenna::run(&kit, &runner, Path::new("."), Path::new("reports/antenna-repair.md")));
 
-    match (comparison, repair) {
-        (Ok(()), Ok(())) => Ok(()),
-        (comparison, repair) => {
-            for error in [comparison.err(), repair.err()].into_iter().flatten() {
+    match (comparison, mapped, repair) {
+        (Ok(()), Ok(()), Ok(())) => Ok(()),
+        (comparison, mapped, repair) => {
+            for error in [comparison.err(), mapped.err(), repair.err()].into_iter().flatten() {
                 eprintln!("{error:#}");
             }
             bail!("a check failed")
