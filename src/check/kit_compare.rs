@@ -13,6 +13,17 @@ use crate::views::liberty::number;
 /// The step from one row of the kit's filled tables to the next, in ns.
 const FILL_STEP: f64 = 1e-6;
 
+/// The largest step along the load in a kit table that is flat along the load, in ns.
+const LOAD_STEP: f64 = 1e-5;
+
+/// Allowance for the binary error of two printed decimals subtracted, in ns.
+const DECIMAL_NOISE: f64 = 1e-9;
+
+/// The kinds of table, in the order the histograms show them.
+pub const TABLE_KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+pub const DISABLE_TRANSITION: &str = "we write no transition on a disable arc";
+
 /// The kit prints six significant digits.
 const KIT_DIGITS: i32 = 6;
 
@@ -28,6 +39,8 @@ pub struct Point {
     /// cell_rise, cell_fall, rise_transition or fall_transition.
     pub kind: String,
     pub fill: bool,
+    /// Another cell has the same arc and kind at this corner, so the label names the cell.
+    pub shared_arc: bool,
     pub slew: f64,
     pub load: f64,
     pub ours: f64,
@@ -36,10 +49,12 @@ pub struct Point {
 }
 
 impl Point {
-    /// The group a point is counted in, such as "c2p->pad cell_rise".
+    /// The group a point is counted in, such as "c2p->pad cell_rise", or
+    /// "sg13g2_IOPadOut16mA c2p->pad cell_rise" where more than one cell has that arc.
     pub fn label(&self) -> String {
+        let cell = if self.shared_arc { format!("{} ", self.cell) } else { String::new() };
         let fill = if self.fill { " (kit fill)" } else { "" };
-        format!("{} {}{fill}", self.arc, self.kind)
+        format!("{cell}{} {}{fill}", self.arc, self.kind)
     }
 }
 
@@ -53,11 +68,24 @@ pub struct Fill {
     pub rows: usize,
 }
 
+/// A kit table with no counterpart of ours, and why that is allowed.
+#[derive(Clone, Debug, PartialEq)]
+pub struct NotCompared {
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
+    pub reason: &'static str,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct CornerComparison {
     pub corner: String,
     pub points: Vec<Point>,
     pub fills: Vec<Fill>,
+    /// Kit three_state_disable tables whose every row is flat along the load apart from steps
+    /// of at most 1e-5 ns.
+    pub load_fills: Vec<Fill>,
+    pub not_compared: Vec<NotCompared>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -99,7 +127,13 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
             .map(|(_, tables)| tables)
             .ok_or_else(|| anyhow!("the kit has no tables for corner {corner}"))?;
 
-        let mut comparison = CornerComparison { corner: corner.clone(), points: Vec::new(), fills: Vec::new() };
+        let mut comparison = CornerComparison {
+            corner: corner.clone(),
+            points: Vec::new(),
+            fills: Vec::new(),
+            load_fills: Vec::new(),
+            not_compared: Vec::new(),
+        };
         for (position, table) in tables.iter().enumerate() {
             let key = |other: &LibertyTable| {
                 other.cell == table.cell
@@ -120,16 +154,22 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
                 (Some(_), Some(_)) => bail!("{name}: the kit has more than one such table"),
             };
 
-            let first_row = fill_start(&counterpart.table);
-            if let Some(first_row) = first_row {
-                comparison.fills.push(Fill {
-                    cell: table.cell.clone(),
-                    arc: arc.clone(),
-                    kind: table.kind.clone(),
-                    first_row,
-                    rows: counterpart.table.rows(),
-                });
-            }
+            let fill = |first_row| Fill {
+                cell: table.cell.clone(),
+                arc: arc.clone(),
+                kind: table.kind.clone(),
+                first_row,
+                rows: counterpart.table.rows(),
+            };
+            let filled = if let Some(first_row) = fill_start(&counterpart.table) {
+                comparison.fills.push(fill(first_row));
+                true
+            } else if table.timing_type == "three_state_disable" && flat_along_load(&counterpart.table) {
+                comparison.load_fills.push(fill(0));
+                true
+            } else {
+                false
+            };
 
             // Kit grid points
             let theirs = &counterpart.table;
@@ -147,7 +187,8 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
                         cell: table.cell.clone(),
                         arc: arc.clone(),
                         kind: table.kind.clone(),
-                        fill: first_row.is_some(),
+                        fill: filled,
+                        shared_arc: false,
                         slew,
                         load,
                         ours: ours_value,
@@ -157,6 +198,46 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
                 }
             }
         }
+
+        // Kit tables without ours
+        for theirs in kit_tables {
+            let ours = tables.iter().any(|table| {
+                table.cell == theirs.cell
+                    && table.pin == theirs.pin
+                    && table.related_pin == theirs.related_pin
+                    && table.timing_type == theirs.timing_type
+                    && table.kind == theirs.kind
+            });
+            if ours {
+                continue;
+            }
+            let arc = arc(theirs);
+            ensure!(
+                theirs.timing_type == "three_state_disable" && theirs.kind.ends_with("_transition"),
+                "{corner} {} {arc} {}: we have no such table",
+                theirs.cell,
+                theirs.kind
+            );
+            comparison.not_compared.push(NotCompared {
+                cell: theirs.cell.clone(),
+                arc,
+                kind: theirs.kind.clone(),
+                reason: DISABLE_TRANSITION,
+            });
+        }
+
+        // Arcs of more than one cell
+        let mut cells: BTreeMap<(String, String), Vec<String>> = BTreeMap::new();
+        for point in &comparison.points {
+            let holders = cells.entry((point.arc.clone(), point.kind.clone())).or_default();
+            if !holders.contains(&point.cell) {
+                holders.push(point.cell.clone());
+            }
+        }
+        for point in &mut comparison.points {
+            point.shared_arc = cells[&(point.arc.clone(), point.kind.clone())].len() > 1;
+        }
+
         ensure!(!comparison.points.is_empty(), "corner {corner}: no tables of ours to compare");
         corners.push(comparison);
     }
@@ -190,6 +271,17 @@ fn fills_from(table: &Table, first: usize) -> bool {
             (value - expected).abs() <= tolerance
         })
     })
+}
+
+/// Whether every row stays flat along the load apart from steps of at most 1e-5 ns between
+/// neighbouring points, as the kit's three_state_disable tables do. It must span at least
+/// three loads.
+pub fn flat_along_load(table: &Table) -> bool {
+    table.index_2.len() >= 3
+        && table
+            .values
+            .iter()
+            .all(|row| row.windows(2).all(|pair| (pair[1] - pair[0]).abs() <= LOAD_STEP + DECIMAL_NOISE))
 }
 
 fn last_digit(value: f64) -> f64 {
@@ -288,8 +380,18 @@ impl Comparison {
         writeln!(
             text,
             "Some kit tables grow by exactly 1e-6 ns from one row to the next, so they hold a fill rather \
-             than a measurement. We find them by their values, count them in the corner median and list \
-             them as their own kind, marked \"(kit fill)\".\n"
+             than a measurement. We also look for three_state_disable tables that stay flat along the load \
+             apart from steps of at most 1e-5 ns from one load to the next. We find both by their values, \
+             count them in the corner median and list them as their own kind, marked \"(kit fill)\".\n"
+        )
+        .unwrap();
+        writeln!(
+            text,
+            "A kind names the cell as well when more than one cell has that arc. The histograms gather each \
+             kind of table over all cells and arcs of a corner, with the kit's fills in red. We write the \
+             three_state_disable arcs with cell_rise and cell_fall only, since the kit's transition tables \
+             there equal its delay tables. Those kit transition tables are listed as not compared, and any \
+             other kit table without ours is an error.\n"
         )
         .unwrap();
 
@@ -334,6 +436,27 @@ impl Comparison {
                         fill.rows
                     )
                     .unwrap();
+                }
+                writeln!(text).unwrap();
+            }
+
+            if !corner.load_fills.is_empty() {
+                writeln!(text, "The kit fills these three_state_disable tables along the load at this corner.\n")
+                    .unwrap();
+                writeln!(text, "| cell | arc | kind |").unwrap();
+                writeln!(text, "|---|---|---|").unwrap();
+                for fill in &corner.load_fills {
+                    writeln!(text, "| {} | {} | {} |", fill.cell, fill.arc, fill.kind).unwrap();
+                }
+                writeln!(text).unwrap();
+            }
+
+            if !corner.not_compared.is_empty() {
+                writeln!(text, "These kit tables are not compared.\n").unwrap();
+                writeln!(text, "| cell | arc | kind | reason |").unwrap();
+                writeln!(text, "|---|---|---|---|").unwrap();
+                for table in &corner.not_compared {
+                    writeln!(text, "| {} | {} | {} | {} |", table.cell, table.arc, table.kind, table.reason).unwrap();
                 }
                 writeln!(text).unwrap();
             }
@@ -386,43 +509,66 @@ fn write_points(corner: &CornerComparison, path: &Path) -> Result<()> {
 /// every error past four times the bound, so one far outlier does not squash the rest.
 const BINS: usize = 21;
 
+/// Points per bin of each kind of table, measured and filled apart, in the order of TABLE_KINDS.
+pub type Counts = Vec<(&'static str, [usize; BINS], [usize; BINS])>;
+
+/// Counts the points of each kind of table over all cells and arcs of a corner.
+pub fn histogram_counts(corner: &CornerComparison, bound_pct: f64) -> Result<Counts> {
+    check_bound(bound_pct)?;
+    let width = bound_pct / 5.0;
+    let mut counts: Counts = TABLE_KINDS.iter().map(|&kind| (kind, [0; BINS], [0; BINS])).collect();
+    for point in &corner.points {
+        ensure!(
+            point.error_pct >= 0.0,
+            "{} {} {} {}: the error {} cannot be binned",
+            corner.corner,
+            point.cell,
+            point.arc,
+            point.kind,
+            point.error_pct
+        );
+        let (_, measured, filled) = counts.iter_mut().find(|(kind, _, _)| *kind == point.kind).ok_or_else(|| {
+            anyhow!("{} {} {}: no histogram for a table of kind {}", corner.corner, point.cell, point.arc, point.kind)
+        })?;
+        let bin = ((point.error_pct / width).floor() as usize).min(BINS - 1);
+        if point.fill {
+            filled[bin] += 1;
+        } else {
+            measured[bin] += 1;
+        }
+    }
+    Ok(counts)
+}
+
 fn draw_histogram(corner: &CornerComparison, bound_pct: f64, path: &Path) -> Result<()> {
-    let kinds = corner.kinds()?;
+    let counts = histogram_counts(corner, bound_pct)?;
     let width = bound_pct / 5.0;
     let top = width * (BINS - 1) as f64;
 
-    // Counts per kind
-    let mut counts: BTreeMap<String, [usize; BINS]> = BTreeMap::new();
-    for point in &corner.points {
-        let bin = ((point.error_pct / width).floor() as usize).min(BINS - 1);
-        counts.entry(point.label()).or_insert([0; BINS])[bin] += 1;
-    }
-
     // Panels
-    let columns = 4;
-    let rows = kinds.len().div_ceil(columns);
-    let size = (360 * columns as u32, 60 + 240 * rows as u32);
+    let size = (360 * TABLE_KINDS.len() as u32, 300);
     let drawing = |error: &dyn std::fmt::Display| anyhow!("{}: cannot draw the histogram: {error}", path.display());
 
     let root = SVGBackend::new(path, size).into_drawing_area();
     root.fill(&WHITE).map_err(|e| drawing(&e))?;
     let root = root.margin(10, 10, 10, 10);
     let title = format!(
-        "{}: error against the kit (%), bins of {}%, bound {}% in black",
+        "{}: error against the kit (%), bins of {}%, kit fills in red, bound {}% in black",
         corner.corner,
         number(width),
         number(bound_pct)
     );
     let root = root.titled(&title, ("sans-serif", 22)).map_err(|e| drawing(&e))?;
-    let panels = root.split_evenly((rows, columns));
+    let panels = root.split_evenly((1, TABLE_KINDS.len()));
 
-    for (kind, panel) in kinds.iter().zip(panels.iter()) {
-        let count = &counts[&kind.label];
-        let highest = *count.iter().max().expect("BINS is not zero");
-        let colour = if kind.fill { RED } else { BLUE };
+    for ((kind, measured, filled), panel) in counts.iter().zip(panels.iter()) {
+        let stacked: Vec<usize> = measured.iter().zip(filled).map(|(m, f)| m + f).collect();
+        let points: usize = stacked.iter().sum();
+        let highest = *stacked.iter().max().expect("BINS is not zero");
+        let caption = format!("{kind}, {points} points");
 
         let mut chart = ChartBuilder::on(panel)
-            .caption(&kind.label, ("sans-serif", 14))
+            .caption(&caption, ("sans-serif", 14))
             .margin(8)
             .x_label_area_size(28)
             .y_label_area_size(36)
@@ -436,10 +582,18 @@ fn draw_histogram(corner: &CornerComparison, bound_pct: f64, path: &Path) -> Res
             .x_label_formatter(&|x| if *x >= top { format!("{}+", number(top)) } else { number(*x) })
             .draw()
             .map_err(|e| drawing(&e))?;
+
+        // Measured points below, filled ones stacked on them.
         chart
-            .draw_series(count.iter().enumerate().filter(|(_, n)| **n > 0).map(|(bin, &n)| {
+            .draw_series(measured.iter().enumerate().filter(|(_, n)| **n > 0).map(|(bin, &n)| {
                 let left = bin as f64 * width;
-                Rectangle::new([(left, 0), (left + width, n)], colour.mix(0.6).filled())
+                Rectangle::new([(left, 0), (left + width, n)], BLUE.mix(0.6).filled())
+            }))
+            .map_err(|e| drawing(&e))?;
+        chart
+            .draw_series(filled.iter().enumerate().filter(|(_, n)| **n > 0).map(|(bin, &n)| {
+                let left = bin as f64 * width;
+                Rectangle::new([(left, measured[bin]), (left + width, measured[bin] + n)], RED.mix(0.6).filled())
             }))
             .map_err(|e| drawing(&e))?;
         chart
@@ -489,6 +643,7 @@ mod tests {
                 arc: "c2p->pad".to_string(),
                 kind: "cell_rise".to_string(),
                 fill: false,
+                shared_arc: false,
                 slew: 0.02,
                 load: 1.0,
                 ours: 1.0,
@@ -496,7 +651,13 @@ mod tests {
                 error_pct,
             })
             .collect();
-        CornerComparison { corner: name.to_string(), points, fills: Vec::new() }
+        CornerComparison {
+            corner: name.to_string(),
+            points,
+            fills: Vec::new(),
+            load_fills: Vec::new(),
+            not_compared: Vec::new(),
+        }
     }
 
     #[test]
@@ -665,7 +826,8 @@ mod tests {
         assert!(csv.contains(",cell_rise (kit fill),"), "{csv}");
 
         let svg = std::fs::read_to_string(folder.join("kit-comparison-typ.svg")).unwrap();
-        assert!(svg.contains("<svg") && svg.contains("pad-&gt;p2c cell_rise (kit fill)"), "{svg}");
+        assert!(svg.contains("<svg") && svg.contains("cell_rise, 21 points"), "{svg}");
+        assert!(svg.contains("rise_transition, 0 points"), "{svg}");
         std::fs::remove_dir_all(folder).unwrap();
     }
 
@@ -719,5 +881,327 @@ mod tests {
             assert!(corner.points.iter().all(|point| point.error_pct == 0.0));
         }
         comparison.gate(1e-9).unwrap();
+    }
+
+    fn timed(cell: &str, related_pin: &str, timing_type: &str, kind: &str, table: Table) -> LibertyTable {
+        LibertyTable { timing_type: timing_type.to_string(), ..kit_table(cell, "pad", related_pin, kind, table) }
+    }
+
+    /// A three_state_disable table as the kit writes it: each row grows by 1e-5 ns per load.
+    fn stepped(base: f64, step: f64) -> Table {
+        let values = (0..3).map(|i| (0..4).map(|j| base + 0.1 * i as f64 + step * j as f64).collect()).collect();
+        Table::new(vec![0.02, 1.0, 2.5], vec![1.0, 2.0, 4.0, 10.0], values).unwrap()
+    }
+
+    /// The tables of one tristate cell, ours with no disable transitions. Kit values stay below
+    /// 1 ns, where a flat table is no row fill.
+    fn tristate(cell: &str, value: f64, disable: Table) -> (Vec<LibertyTable>, Vec<LibertyTable>) {
+        let grid = |value| flat(&[0.02, 1.0, 2.5], &[1.0, 2.0, 4.0, 10.0], value);
+        let mut ours = Vec::new();
+        let mut kit = Vec::new();
+        for kind in TABLE_KINDS {
+            for (related_pin, timing_type) in [("c2p", "combinational"), ("c2p_en", "three_state_enable")] {
+                ours.push(timed(cell, related_pin, timing_type, kind, grid(0.6)));
+                kit.push(timed(cell, related_pin, timing_type, kind, grid(value)));
+            }
+            kit.push(timed(cell, "c2p_en", "three_state_disable", kind, disable.clone()));
+        }
+        for kind in ["cell_rise", "cell_fall"] {
+            ours.push(timed(cell, "c2p_en", "three_state_disable", kind, grid(2.0)));
+        }
+        (ours, kit)
+    }
+
+    #[test]
+    fn kinds_name_the_cell_where_cells_share_an_arc() {
+        let grid = |value| flat(&[0.02, 2.5], &[1.0, 10.0], value);
+        let out4ma = |kind, value| kit_table("sg13g2_IOPadOut4mA", "pad", "c2p", kind, grid(value));
+        let out16ma = |kind, value| kit_table("sg13g2_IOPadOut16mA", "pad", "c2p", kind, grid(value));
+
+        // At typ both cells have c2p->pad cell_rise and only sg13g2_IOPadOut16mA has cell_fall.
+        // At slow only sg13g2_IOPadOut4mA is there.
+        let typ_ours = vec![out4ma("cell_rise", 1.1), out16ma("cell_rise", 1.3), out16ma("cell_fall", 1.0)];
+        let typ_kit = vec![out16ma("cell_fall", 1.0), out16ma("cell_rise", 1.0), out4ma("cell_rise", 1.0)];
+        let slow_ours = vec![out4ma("cell_rise", 1.2)];
+        let slow_kit = vec![out4ma("cell_rise", 1.0)];
+
+        for typ_ours in [typ_ours.clone(), typ_ours.into_iter().rev().collect()] {
+            let comparison = compare(
+                &[("typ".to_string(), typ_ours), ("slow".to_string(), slow_ours.clone())],
+                &[("slow".to_string(), slow_kit.clone()), ("typ".to_string(), typ_kit.clone())],
+            )
+            .unwrap();
+            let summary = |corner: &CornerComparison| -> Vec<(String, String)> {
+                corner.kinds().unwrap().into_iter().map(|kind| (kind.label, format!("{:.1}", kind.median))).collect()
+            };
+            assert_eq!(
+                summary(&comparison.corners[0]),
+                [
+                    ("c2p->pad cell_fall".to_string(), "0.0".to_string()),
+                    ("sg13g2_IOPadOut16mA c2p->pad cell_rise".to_string(), "30.0".to_string()),
+                    ("sg13g2_IOPadOut4mA c2p->pad cell_rise".to_string(), "10.0".to_string()),
+                ]
+            );
+            assert_eq!(summary(&comparison.corners[1]), [("c2p->pad cell_rise".to_string(), "20.0".to_string())]);
+        }
+    }
+
+    #[test]
+    fn disable_transitions_of_the_kit_are_listed_not_compared() {
+        let (typ_ours, typ_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
+        let (slow_ours, slow_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.8, stepped(3.1, 1e-5));
+        let comparison = compare(
+            &[("typ".to_string(), typ_ours.clone()), ("slow".to_string(), slow_ours.clone())],
+            &[("typ".to_string(), typ_kit.clone()), ("slow".to_string(), slow_kit.clone())],
+        )
+        .unwrap();
+        for corner in &comparison.corners {
+            let listed: Vec<String> = corner
+                .not_compared
+                .iter()
+                .map(|table| format!("{} {} {}: {}", table.cell, table.arc, table.kind, table.reason))
+                .collect();
+            assert_eq!(
+                listed,
+                [
+                    "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable rise_transition: \
+                     we write no transition on a disable arc",
+                    "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition: \
+                     we write no transition on a disable arc",
+                ],
+                "{}",
+                corner.corner
+            );
+            assert_eq!(corner.points.len(), 10 * 12, "{}", corner.corner);
+        }
+        assert!((comparison.corners[0].median().unwrap() - 20.0).abs() < 1e-9);
+        assert!((comparison.corners[1].median().unwrap() - 25.0).abs() < 1e-9);
+
+        // Any other kit table without ours is an error.
+        for (timing_type, kind, arc) in [
+            ("combinational", "rise_transition", "c2p->pad"),
+            ("three_state_enable", "fall_transition", "c2p_en->pad three_state_enable"),
+        ] {
+            let mut ours = slow_ours.clone();
+            ours.retain(|table| !(table.timing_type == timing_type && table.kind == kind));
+            assert_eq!(ours.len(), slow_ours.len() - 1);
+            let error = compare(
+                &[("typ".to_string(), typ_ours.clone()), ("slow".to_string(), ours)],
+                &[("typ".to_string(), typ_kit.clone()), ("slow".to_string(), slow_kit.clone())],
+            )
+            .unwrap_err()
+            .to_string();
+            assert!(error.starts_with("slow sg13g2_IOPadTriOut16mA"), "{error}");
+            assert!(error.contains(&format!(" {arc} {kind}: we have no such table")), "{error}");
+        }
+
+        // A disable delay table of the kit without ours is an error too.
+        let mut ours = typ_ours.clone();
+        ours.retain(|table| !(table.timing_type == "three_state_disable" && table.kind == "cell_fall"));
+        let error =
+            compare(&[("typ".to_string(), ours)], &[("typ".to_string(), typ_kit.clone())]).unwrap_err().to_string();
+        assert!(error.contains("three_state_disable cell_fall: we have no such table"), "{error}");
+    }
+
+    #[test]
+    fn flat_along_load_allows_steps_of_1e_5_either_way() {
+        assert!(flat_along_load(&stepped(2.04309, 1e-5)));
+        assert!(flat_along_load(&stepped(2.04309, -1e-5)));
+        assert!(flat_along_load(&stepped(0.759799, 1e-6)));
+        assert!(flat_along_load(&stepped(0.5, 0.0)));
+        assert!(!flat_along_load(&stepped(2.04309, 1.001e-5)));
+        assert!(!flat_along_load(&stepped(2.04309, -1.001e-5)));
+
+        // One jump in one row, as in the kit's sg13g2_IOPadInOut30mA disable cell_fall.
+        let mut jump = stepped(1.92283, 1e-5);
+        jump.values[1][1] += 0.02486;
+        for value in &mut jump.values[1][2..] {
+            *value += 0.02486;
+        }
+        assert!(!flat_along_load(&jump));
+
+        // Two loads are too few to tell.
+        assert!(!flat_along_load(&flat(&[0.02, 1.0, 2.5], &[1.0, 10.0], 2.0)));
+        let mut garbled = stepped(2.0, 0.0);
+        garbled.values[2][3] = f64::NAN;
+        assert!(!flat_along_load(&garbled));
+    }
+
+    #[test]
+    fn disable_delays_flat_along_the_load_are_kit_fills() {
+        let (typ_ours, typ_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
+        let (slow_ours, slow_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(3.1, 1.001e-5));
+        let comparison = compare(
+            &[("typ".to_string(), typ_ours.clone()), ("slow".to_string(), slow_ours)],
+            &[("typ".to_string(), typ_kit.clone()), ("slow".to_string(), slow_kit)],
+        )
+        .unwrap();
+        let (typ, slow) = (&comparison.corners[0], &comparison.corners[1]);
+        let filled: Vec<String> = typ.load_fills.iter().map(|fill| format!("{} {}", fill.arc, fill.kind)).collect();
+        assert_eq!(filled, ["c2p_en->pad three_state_disable cell_rise", "c2p_en->pad three_state_disable cell_fall"]);
+        assert!(typ.fills.is_empty());
+        assert!(slow.load_fills.is_empty() && slow.fills.is_empty());
+
+        let labels = |corner: &CornerComparison| -> Vec<String> {
+            corner
+                .kinds()
+                .unwrap()
+                .into_iter()
+                .map(|kind| kind.label)
+                .filter(|label| label.contains("disable"))
+                .collect()
+        };
+        assert_eq!(
+            labels(typ),
+            [
+                "c2p_en->pad three_state_disable cell_fall (kit fill)",
+                "c2p_en->pad three_state_disable cell_rise (kit fill)"
+            ]
+        );
+        assert_eq!(
+            labels(slow),
+            ["c2p_en->pad three_state_disable cell_fall", "c2p_en->pad three_state_disable cell_rise"]
+        );
+
+        // A combinational table flat along the load is no disable fill.
+        let mut ours = typ_ours;
+        let mut kit = typ_kit;
+        for tables in [&mut ours, &mut kit] {
+            tables.retain(|table| table.timing_type == "combinational" && table.kind == "cell_rise");
+        }
+        kit[0].table = stepped(2.04309, 1e-5);
+        let comparison = compare(&[("typ".to_string(), ours)], &[("typ".to_string(), kit)]).unwrap();
+        assert!(comparison.corners[0].load_fills.is_empty() && !comparison.corners[0].points[0].fill);
+    }
+
+    fn point(kind: &str, cell: &str, fill: bool, error_pct: f64) -> Point {
+        Point {
+            corner: "typ".to_string(),
+            cell: cell.to_string(),
+            arc: if cell == "sg13g2_IOPadIn" { "pad->p2c" } else { "c2p->pad" }.to_string(),
+            kind: kind.to_string(),
+            fill,
+            shared_arc: false,
+            slew: 0.02,
+            load: 1.0,
+            ours: 1.0,
+            kit: 1.0,
+            error_pct,
+        }
+    }
+
+    #[test]
+    fn histograms_gather_each_kind_over_cells_and_arcs() {
+        let typ = CornerComparison {
+            points: vec![
+                point("cell_rise", "sg13g2_IOPadIn", true, 4.99),
+                point("cell_rise", "sg13g2_IOPadOut4mA", false, 5.0),
+                point("cell_rise", "sg13g2_IOPadOut16mA", false, 5.0),
+                point("cell_fall", "sg13g2_IOPadIn", false, 0.0),
+                point("fall_transition", "sg13g2_IOPadOut4mA", false, 99.99),
+                point("fall_transition", "sg13g2_IOPadOut4mA", false, 100.0),
+                point("fall_transition", "sg13g2_IOPadOut4mA", true, 2028.0),
+            ],
+            ..corner("typ", &[])
+        };
+        let slow = CornerComparison {
+            points: vec![point("cell_rise", "sg13g2_IOPadOut4mA", false, 12.0)],
+            ..corner("slow", &[])
+        };
+
+        let counts = histogram_counts(&typ, 25.0).unwrap();
+        let kinds: Vec<&str> = counts.iter().map(|(kind, _, _)| *kind).collect();
+        assert_eq!(kinds, TABLE_KINDS);
+        let (_, measured, filled) = &counts[0];
+        assert_eq!((measured[0], measured[1], filled[0], filled[1]), (0, 2, 1, 0));
+        assert_eq!(counts[1].1[0], 1);
+        assert_eq!(counts[2].1.iter().chain(&counts[2].2).sum::<usize>(), 0);
+        let (_, measured, filled) = &counts[3];
+        assert_eq!((measured[19], measured[20], filled[20]), (1, 1, 1));
+
+        let counts = histogram_counts(&slow, 25.0).unwrap();
+        assert_eq!((counts[0].1[2], counts[0].1.iter().sum::<usize>()), (1, 1));
+        assert_eq!(counts.iter().skip(1).map(|(_, m, f)| m.iter().chain(f).sum::<usize>()).sum::<usize>(), 0);
+
+        // A kind that is not a table kind, or an error that cannot be binned, fails.
+        let odd = CornerComparison {
+            points: vec![point("cell_sideways", "sg13g2_IOPadIn", false, 1.0)],
+            ..corner("typ", &[])
+        };
+        assert!(histogram_counts(&odd, 25.0).unwrap_err().to_string().contains("cell_sideways"));
+        let nan = CornerComparison {
+            points: vec![point("cell_rise", "sg13g2_IOPadIn", false, f64::NAN)],
+            ..corner("typ", &[])
+        };
+        assert!(histogram_counts(&nan, 25.0).is_err());
+        assert!(histogram_counts(&slow, 0.0).is_err());
+    }
+
+    #[test]
+    fn report_lists_disable_fills_and_tables_not_compared() {
+        let folder = std::env::temp_dir().join(format!("wholepad-kit-compare-disable-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let (typ_ours, typ_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
+        let (slow_ours, slow_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.7, stepped(3.1, 1.001e-5));
+        run(
+            &[("typ".to_string(), typ_ours), ("slow".to_string(), slow_ours)],
+            &[("typ".to_string(), typ_kit), ("slow".to_string(), slow_kit)],
+            &[],
+            &folder,
+            25.0,
+        )
+        .unwrap();
+
+        let report = std::fs::read_to_string(folder.join("kit-comparison.md")).unwrap();
+        let typ = &report[report.find("## typ").unwrap()..report.find("## slow").unwrap()];
+        let slow = &report[report.find("## slow").unwrap()..];
+        assert!(typ.contains("tables along the load at this corner"), "{typ}");
+        assert!(typ.contains("| sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |\n"), "{typ}");
+        assert!(!slow.contains("tables along the load at this corner"), "{slow}");
+        for section in [typ, slow] {
+            assert!(
+                section.contains(
+                    "| sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | \
+                     we write no transition on a disable arc |"
+                ),
+                "{section}"
+            );
+        }
+        assert!(typ.contains("| c2p_en->pad three_state_disable cell_rise (kit fill) | 12 |"), "{typ}");
+        assert!(slow.contains("| c2p_en->pad three_state_disable cell_rise | 12 |"), "{slow}");
+
+        let svg = std::fs::read_to_string(folder.join("kit-comparison-slow.svg")).unwrap();
+        for caption in ["cell_rise, 36 points", "cell_fall, 36 points", "rise_transition, 24 points"] {
+            assert!(svg.contains(caption), "{caption}: {svg}");
+        }
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    #[test]
+    fn kit_disable_delays_are_flat_along_the_load_but_for_one_cell_fall() {
+        let corners = kit_corners();
+        let comparison = compare(&corners, &corners).unwrap();
+        let jumps = ["typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C", "slow_1p35V_3p0V_125C", "fast_1p32V_3p6V_m40C"];
+        for corner in &comparison.corners {
+            let filled: Vec<String> =
+                corner.load_fills.iter().map(|fill| format!("{} {}", fill.cell, fill.kind)).collect();
+            let mut expected = Vec::new();
+            for cell in ["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"] {
+                for kind in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"] {
+                    // One row of these steps by up to 0.025 ns at the second load.
+                    let jumped = cell == "sg13g2_IOPadInOut30mA"
+                        && kind.contains("fall")
+                        && jumps.contains(&corner.corner.as_str());
+                    if !jumped {
+                        expected.push(format!("{cell} {kind}"));
+                    }
+                }
+            }
+            let mut sorted = filled.clone();
+            sorted.sort();
+            expected.sort();
+            assert_eq!(sorted, expected, "{}", corner.corner);
+            assert!(corner.load_fills.iter().all(|fill| fill.arc == "c2p_en->pad three_state_disable"));
+        }
     }
 }
