@@ -156,7 +156,7 @@ fn check(common: Common) -> Result<()> {
     // Kit comparison
     let mut ours = Vec::new();
     let mut theirs = Vec::new();
-    let mut libraries = Vec::new();
+    let mut mapping_libraries = Vec::new();
     for name in &corners {
         let corner = kit.corner(name)?;
         let path = liberty_path(Path::new("build"), name);
@@ -166,7 +166,11 @@ fn check(common: Common) -> Result<()> {
         let written = wholepad::kit::liberty::cell_names(&path)?;
         let names: Vec<&str> = written.iter().map(String::as_str).collect();
         ours.push((name.to_string(), wholepad::kit::liberty::read_tables(&path, &names)?));
-        libraries.push(mapping::Library { corner: name.to_string(), liberty: path.clone(), cells: written.clone() });
+        mapping_libraries.push(mapping::Library {
+            corner: name.to_string(),
+            liberty: path.clone(),
+            cells: written.clone(),
+        });
         theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
     }
     let pins = pins::compare_corners(&kit, &corners, &characterised(), Path::new("build"))?;
@@ -174,7 +178,7 @@ fn check(common: Common) -> Result<()> {
 
     // Yosys mapping
     let mapped = mapping::run(
-        &libraries,
+        &mapping_libraries,
         Path::new("tests/cases/mapping"),
         Path::new("build/mapping"),
         Path::new("reports/mapping.md"),

@@ -45,7 +45,7 @@ pub fn run(libraries: &[Library], design: &Path, work: &Path, report: &Path) -> 
         .filter_map(|(library, outcome)| outcome.as_ref().err().map(|error| format!("{}: {error:#}", library.corner)))
         .collect();
     if !failed.is_empty() {
-        bail!("Yosys mapping failed at {} corners:\n{}", failed.len(), failed.join("\n"));
+        bail!("Yosys mapping failed at these corners:\n{}", failed.join("\n"));
     }
     Ok(())
 }
