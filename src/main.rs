@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{antenna, kit_compare, paths, pins};
+use wholepad::check::{antenna, kit_compare, mapping, paths, pins};
 use wholepad::kit::{KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -156,6 +156,7 @@ fn check(common: Common) -> Result<()> {
     // Kit comparison
     let mut ours = Vec::new();
     let mut theirs = Vec::new();
+    let mut mapping_libraries = Vec::new();
     for name in &corners {
         let corner = kit.corner(name)?;
         let path = liberty_path(Path::new("build"), name);
@@ -165,10 +166,23 @@ fn check(common: Common) -> Result<()> {
         let written = wholepad::kit::liberty::cell_names(&path)?;
         let names: Vec<&str> = written.iter().map(String::as_str).collect();
         ours.push((name.to_string(), wholepad::kit::liberty::read_tables(&path, &names)?));
+        mapping_libraries.push(mapping::Library {
+            corner: name.to_string(),
+            liberty: path.clone(),
+            cells: written.clone(),
+        });
         theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
     }
     let pins = pins::compare_corners(&kit, &corners, &characterised(), Path::new("build"))?;
     let comparison = kit_compare::run(&ours, &theirs, &pins, Path::new("reports"), limits.reference_plain_pct);
+
+    // Yosys mapping
+    let mapped = mapping::run(
+        &mapping_libraries,
+        Path::new("tests/cases/mapping"),
+        Path::new("build/mapping"),
+        Path::new("reports/mapping.md"),
+    );
 
     // Antenna diode repair
     let repair = runner(&kit, common.jobs)
@@ -180,15 +194,14 @@ fn check(common: Common) -> Result<()> {
     let timed = runner(&kit, common.jobs)
         .and_then(|runner| paths::run(&kit, &runner, Path::new("."), &libraries, Path::new("reports/timed-paths.md")));
 
-    match (comparison, repair, timed) {
-        (Ok(()), Ok(()), Ok(())) => Ok(()),
-        (comparison, repair, timed) => {
-            for error in [comparison.err(), repair.err(), timed.err()].into_iter().flatten() {
-                eprintln!("{error:#}");
-            }
-            bail!("a check failed")
-        }
+    let results = [comparison, mapped, repair, timed];
+    if results.iter().all(Result::is_ok) {
+        return Ok(());
     }
+    for error in results.into_iter().filter_map(Result::err) {
+        eprintln!("{error:#}");
+    }
+    bail!("a check failed")
 }
 
 fn study(common: Common, report_only: bool) -> Result<()> {

@@ -1,4 +1,5 @@
 pub mod antenna;
 pub mod kit_compare;
+pub mod mapping;
 pub mod paths;
 pub mod pins;

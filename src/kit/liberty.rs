@@ -735,7 +735,9 @@ mod tests {
     fn cell_names_of_a_written_library() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let sample = root.join("reports/wholepad_sg13g2_io_fast_1p65V_3p6V_m40C.lib");
-        assert_eq!(cell_names(&sample).unwrap(), ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]);
+        let mut library = crate::char::cells::LIBRARY.to_vec();
+        library.sort();
+        assert_eq!(cell_names(&sample).unwrap(), library);
         assert!(cell_names(&root.join("tests/cases/liberty/garbled.lib")).is_err());
         assert!(cell_names(&root.join("tests/cases/liberty/absent.lib")).is_err());
     }
