@@ -78,8 +78,8 @@ First review
    * - 13
      - signoff does not simulate three_state_disable tables or an output's capacitance.
      - serious
-     - signoff does not simulate the disable tables yet. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of sg13g2_IOPadTriOut16mA on both edges and that cell's pad capacitance with its driver off.
-     - ``tests/second_simulation.rs``; ``tests/three_state.rs``; signoff/pending for the disable tables
+     - signoff notes that it does not simulate three_state_disable entries. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of sg13g2_IOPadTriOut16mA on both edges and that cell's pad capacitance with its driver off.
+     - ``tests/second_simulation.rs``; ``tests/three_state.rs``
 
    * - 14
      - The playback and timed-path references ran on the kit's netlist file, where transients stall.
@@ -94,13 +94,13 @@ First review
    * - 16
      - One sample configuration cannot be judged, because signoff judges every listed cell at every listed corner.
      - medium
-     - CI builds the whole library, both built pads at every adopted corner, and runs signoff/wholepad.toml whole. The sample of two configurations is needed only when the projection for six pads exceeds 30 minutes of CI, and it comes with the four other pads.
+     - CI builds the whole library, all six pads at every adopted corner, and runs signoff/wholepad.toml whole. On this machine's 8 cores that fits 30 minutes of CI, so no sample configuration is needed.
      - the CI run of this change (its build step and wall time)
    * - 17
      - The disable delay defined by the pad current falling to 10% of its on value has no on value.
      - high
-     - Not built yet. The disable arc will work against a fixed 1 kOhm fixture to the opposite rail, with the delay from c2p_en at 50% to the pad moving 10% of iovdd from its driven level.
-     - signoff/pending (project:three_state)
+     - The disable arc works against a fixed 1 kOhm fixture to the opposite rail with no other load. A first deck finds the pad's driven level, and the delay runs from c2p_en at 50% to the pad moving 10% of iovdd from that level. The Liberty comment states the definition.
+     - ``tests/three_state.rs``, where a deck written apart finds the same delay and a pad driven to the wrong level fails
    * - 18
      - The repair was tied to card names, so a kit update could bring the step back unseen.
      - low
@@ -137,8 +137,8 @@ Second review
    * - 4
      - OpenSTA adds a driving pad's own capacitance to a load that the tables already hold.
      - serious
-     - Held. The pad of an output cell carries no capacitance in our Liberty. The three-state pads are not built yet, and the rule goes with them.
-     - signoff/pending
+     - Held for the output cells, whose pad carries no capacitance in our Liberty. The pads of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA carry their driver-off capacitance, which signoff's liberty check asks of a three-state output, so OpenSTA adds it to the load of their driving arcs. The timed path through sg13g2_IOPadInOut30mA stays within 3.4% of ngspice with it.
+     - signoff/pending (project:pad_load); reports/timed-paths.md
    * - 5
      - Nothing measures leakage or switching energy.
      - serious

@@ -34,8 +34,34 @@ pub fn prepare(source: &Path, build: &Path, cell: &str, name: Option<&str>) -> R
         None => format!("{cell}.spi"),
     };
     let path = folder.join(file);
-    let text = format!("* {cell}, copied by wholepad from {}\n\n{body}", source.display());
+    // The file name alone keeps the copy, and so every cache key that hashes it, the same
+    // in any copy of the project.
+    let from = source.file_name().map(|name| name.to_string_lossy()).unwrap_or_default();
+    let text = format!("* {cell}, copied by wholepad from {from}\n\n{body}");
     std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
     let path = std::fs::canonicalize(&path)?;
     Ok(Netlist { path, ports })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn copies_are_the_same_in_any_copy_of_the_project() {
+        let root = std::env::temp_dir().join(format!("wholepad-netlists-{}", std::process::id()));
+        let text = ".subckt inner a b\nR1 a b 1k\n.ends\n.subckt cell a b\nX1 a b inner\n.ends\n";
+        let mut copies = Vec::new();
+        for project in ["first", "second"] {
+            let build = root.join(project).join("build");
+            std::fs::create_dir_all(build.join("netlists")).unwrap();
+            let source = build.join("netlists/whole.spi");
+            std::fs::write(&source, text).unwrap();
+            let netlist = prepare(&source, &build, "cell", None).unwrap();
+            copies.push(std::fs::read_to_string(netlist.path).unwrap());
+        }
+        assert_eq!(copies[0], copies[1]);
+        assert!(!copies[0].contains(&root.display().to_string()), "{}", copies[0]);
+        std::fs::remove_dir_all(root).unwrap();
+    }
 }

@@ -382,7 +382,9 @@ mod tests {
             "input out4ma_c2p;\nsg13g2_IOPadOut4mA out4ma (.pad(loose), .c2p(out4ma_c2p));\n",
         )
         .unwrap();
-        let error = map(&Path::new(DESIGN).join("two_cells.lib"), &["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"], &design, &work).unwrap_err();
+        let error =
+            map(&Path::new(DESIGN).join("two_cells.lib"), &["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"], &design, &work)
+                .unwrap_err();
         let error = format!("{error:#}");
         assert!(error.contains("is implicitly declared"), "{error}");
         assert!(!error.contains("exited with"), "{error}");

@@ -2,7 +2,18 @@
 
 wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. A checker compares our tables with the kit's. Verilog, SDF, IBIS and the datasheet are planned and listed in signoff/pending until they are built.
 
-The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, so the build first writes the kit's io netlist with a repaired card to build/netlists/sg13g2_io_ngspice.spi, as the design note "Antenna diode repair and deck recipe" explains. Our decks include copies of each cell cut from that file, and signoff simulates the same file, so that both sides run the same circuit and a fault in our copy step still shows. reports/antenna-repair.md compares the repaired card with the kit's at DC and in transients. The library holds sg13g2_IOPadIn and sg13g2_IOPadOut4mA at every corner where the deck recipe study adopted a recipe. Every other cell and corner stands in signoff/pending with its reason.
+The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, so the build first writes the kit's io netlist with a repaired card to build/netlists/sg13g2_io_ngspice.spi, as the design note "Antenna diode repair and deck recipe" explains. Our decks include copies of each cell cut from that file, and signoff simulates the same file, so that both sides run the same circuit and a fault in our copy step still shows. reports/antenna-repair.md compares the repaired card with the kit's at DC and in transients. The library holds all six pads at every corner where the deck recipe study adopted a recipe, which is every corner of the kit. What is not built yet stands in signoff/pending with its reason.
+
+## Cells and arcs
+
+| cell | pins besides the supplies | arcs |
+|---|---|---|
+| sg13g2_IOPadIn | pad (inout), p2c | pad to p2c |
+| sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA | c2p, pad (inout, function c2p) | c2p to pad |
+| sg13g2_IOPadTriOut16mA | c2p, c2p_en, pad (inout, three_state "!c2p_en") | c2p to pad, c2p_en to pad three_state_enable and three_state_disable |
+| sg13g2_IOPadInOut30mA | c2p, c2p_en, pad, p2c | the arcs of sg13g2_IOPadTriOut16mA and pad to p2c |
+
+An enable deck holds c2p at the level the pad is driven to and starts the pad at the other rail. A disable deck drives the pad against 1 kOhm to the opposite rail with no other load, and its delay runs from c2p_en at 50% of vdd until the pad has moved 10% of iovdd from its driven level. Its transition is the fixture pulling the released pad through the slew thresholds, and neither figure depends on the load, so each row of its tables repeats one value. The Liberty file's comment gives the same definition. The pad capacitance of a three-state cell is measured with c2p_en low.
 
 ## Set-up
 
@@ -18,7 +29,7 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and s
 | verb | what it does |
 |---|---|
 | `build` | characterises the cells at every corner where the deck recipe study adopted a recipe |
-| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md, with a CSV and a histogram per corner), the repaired antenna diode with the kit's card (reports/antenna-repair.md), and OpenSTA arrivals on two whole paths through our Liberty with ngspice runs of the same paths (reports/timed-paths.md) |
+| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md, with a CSV and histograms per corner), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and compares OpenSTA arrivals on two whole paths through our Liberty with ngspice runs of the same paths (reports/timed-paths.md), which fails above 10% |
 | `recipe` | runs the deck recipe study and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs and rewrites src/grids/ |
 
@@ -38,7 +49,7 @@ signoff's reference check reports N/A for I/O cells, so our kit comparison stand
 | src/spice/ | deck rendering, the runner and its cache, the measure parser |
 | src/char/ | measurement plans, the deck recipe study and grid settling |
 | src/views/ | the Liberty writer |
-| src/check/ | the kit comparison, the pin capacitance table and the antenna diode comparison |
+| src/check/ | the kit comparison, the pin capacitance table, the Yosys mapping, the timed paths and the antenna diode comparison |
 | src/table.rs | two-dimensional tables and their interpolation |
 | src/grids/ | the committed table grids |
 | templates/ | ngspice deck templates |
