@@ -273,3 +273,31 @@ fn pad_capacitance_with_the_driver_off_agrees_with_a_small_signal_sweep() {
         }
     }
 }
+
+/// Stands in for signoff's logic check of the three-state pads, whose pull cannot move
+/// their 0.15 to 0.25 pF within a vector: released, a pad must draw less than a 26 kOhm
+/// pull needs to hold it within 10% of a rail, and driven, it must stay within 10% of
+/// the rail c2p selects against that pull.
+#[test]
+fn pads_are_released_with_c2p_en_low_and_driven_with_it_high() {
+    let bench = Bench::new("three-state-release");
+    let iovdd = bench.corner().iovdd;
+    let names = [
+        "tri_released",
+        "inout_released",
+        "tri_driven_low",
+        "inout_driven_low",
+        "tri_driven_high",
+        "inout_driven_high",
+    ];
+    let figures = bench.by_hand("pad_release.sp", &names);
+    let most = 0.1 * iovdd / 26e3;
+    for cell in ["tri", "inout"] {
+        let released = figures[&format!("{cell}_released")];
+        assert!(released < most, "{cell}: {released} A released, at most {most} A");
+        let low = figures[&format!("{cell}_driven_low")];
+        assert!(low < 0.1 * iovdd, "{cell}: {low} V driven low");
+        let high = figures[&format!("{cell}_driven_high")];
+        assert!(high > 0.9 * iovdd, "{cell}: {high} V driven high");
+    }
+}

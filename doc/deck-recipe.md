@@ -50,7 +50,7 @@ A recipe sets the largest time step of a corner's decks and whether an arc deck 
 
 ### Study
 
-At each corner the study runs a fixed list for the built cells, sg13g2_IOPadIn and sg13g2_IOPadOut4mA. It holds both edges at the fastest and slowest grid points of every arc and the rise and fall pin-charge decks. A candidate runs each arc deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
+At each corner the study runs a fixed list for sg13g2_IOPadIn and sg13g2_IOPadOut4mA, the cells built when it last ran. The four other pads run on the recipe it adopted and stand in signoff/pending until the study is run with them. It holds both edges at the fastest and slowest grid points of every arc and the rise and fall pin-charge decks. A candidate runs each arc deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
 
 An arc deck stops at its own ramp plus twice the time from the input's start to the last output crossing of a window deck. The window deck is the arc's slowest point run to autostop at a 20 ps largest step. A missing crossing is a failed run.
 
@@ -81,15 +81,15 @@ The IBIS waveform, playback, three-state and timed-path decks must settle too. T
 
 ## Budget
 
-A whole build of both pads at all six corners from an empty cache took 2 min 41 s on this machine's 8 cores and 716 s of ngspice CPU (`time cargo run --release -- build`, 334 runs a corner).
+A whole build of the six pads at all six corners from an empty cache took 9 min 37 s on this machine's 8 cores and 4,395 s of ngspice CPU (`time cargo run --release -- build`, 988 runs a corner). Each corner runs its decks in three batches over all cells, first the windows, driven levels and pin charges, then the grid points and the disable windows, then the disable points, so that every worker has work.
 
-| corner | sg13g2_IOPadIn, 246 runs (CPU s) | sg13g2_IOPadOut4mA, 88 runs (CPU s) |
+| corner | runs | ngspice CPU (s) |
 |---|---|---|
-| fast_1p32V_3p6V_m40C | 53 | 56 |
-| fast_1p65V_3p6V_m40C | 66 | 100 |
-| slow_1p08V_3p0V_125C | 57 | 73 |
-| slow_1p35V_3p0V_125C | 50 | 66 |
-| typ_1p2V_3p3V_25C | 47 | 52 |
-| typ_1p5V_3p3V_25C | 47 | 49 |
+| fast_1p32V_3p6V_m40C | 988 | 528 |
+| fast_1p65V_3p6V_m40C | 988 | 993 |
+| slow_1p08V_3p0V_125C | 988 | 908 |
+| slow_1p35V_3p0V_125C | 988 | 746 |
+| typ_1p2V_3p3V_25C | 988 | 617 |
+| typ_1p5V_3p3V_25C | 988 | 603 |
 
-For the six pads we count nine driver arcs (c2p to pad on four cells, and the enable and disable arcs of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA) at the cost of the sg13g2_IOPadOut4mA arc, and two receiver arcs at the cost of sg13g2_IOPadIn. That projects to about 700 s of CPU a corner and 70 minutes for six corners, which is about 9 minutes of build on 8 cores and 35 minutes on 2. The heavier loads of the 16 and 30 mA drivers will add to this, so the projection is a lower bound until those arcs run.
+The projection before the four other pads were built was about 700 s a corner as a lower bound. The measured mean is 733 s. On a 2-core machine the build would take about 37 minutes, so CI there would need the sample configurations of the architecture's budget. On this machine CI builds the whole library.

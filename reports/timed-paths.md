@@ -29,12 +29,12 @@ OpenSTA times each path through our Liberty file of the corner, and ngspice runs
 | slow_1p35V_3p0V_125C | out16ma_in | fall | 3.3363 | 3.3889 | 1.55% |
 | slow_1p35V_3p0V_125C | inout30ma | rise | 2.8968 | 2.9360 | 1.33% |
 | slow_1p35V_3p0V_125C | inout30ma | fall | 3.5280 | 3.4585 | 2.01% |
-| typ_1p2V_3p3V_25C | out16ma_in | rise | 1.7084 | 1.7848 | 4.28% |
-| typ_1p2V_3p3V_25C | out16ma_in | fall | 2.6037 | 2.7572 | 5.57% |
+| typ_1p2V_3p3V_25C | out16ma_in | rise | 1.7091 | 1.7848 | 4.24% |
+| typ_1p2V_3p3V_25C | out16ma_in | fall | 2.6036 | 2.7572 | 5.57% |
 | typ_1p2V_3p3V_25C | inout30ma | rise | 1.9579 | 1.9879 | 1.51% |
 | typ_1p2V_3p3V_25C | inout30ma | fall | 2.7630 | 2.8016 | 1.38% |
-| typ_1p5V_3p3V_25C | out16ma_in | rise | 1.6431 | 1.7184 | 4.38% |
-| typ_1p5V_3p3V_25C | out16ma_in | fall | 2.1109 | 2.1318 | 0.98% |
+| typ_1p5V_3p3V_25C | out16ma_in | rise | 1.6438 | 1.7184 | 4.34% |
+| typ_1p5V_3p3V_25C | out16ma_in | fall | 2.1116 | 2.1318 | 0.95% |
 | typ_1p5V_3p3V_25C | inout30ma | rise | 1.8653 | 1.8952 | 1.58% |
 | typ_1p5V_3p3V_25C | inout30ma | fall | 2.2618 | 2.2071 | 2.48% |
 
