@@ -68,8 +68,8 @@ First review
    * - 11
      - Grid settling had no run count, and interpolation could take the whole bound.
      - serious
-     - ``cargo run --release -- grids`` adds midpoints where interpolation misses half the arc bound and reports the count of between-point runs. It took the sg13g2_IOPadIn grid from 7 by 6 to 11 by 11 at the two fast corners in 1684 between-point runs. The sg13g2_IOPadOut4mA grid kept the kit's 7 by 6 points at all six corners, where its first round found no miss. Misses in the last round fail the settling. The sg13g2_IOPadIn grid is not settled at the slow and typical corners yet (signoff/pending).
-     - reports/grids.md; ``char::settle`` tests; signoff's arcs check, which runs one point between grid values of every arc
+     - ``cargo run --release -- grids`` adds midpoints where interpolation misses half the arc bound and reports the count of between-point runs. It took the sg13g2_IOPadIn grid from 7 by 6 to 11 by 11 at the two fast corners in 1684 between-point runs. The sg13g2_IOPadOut4mA grid kept the kit's 7 by 6 points at all six corners, where its first round found no miss, and so did the c2p to pad grids of sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA and its enable grid, in 4848 between-point runs. Misses in the last round fail the settling. The sg13g2_IOPadIn grid is not settled at the slow and typical corners yet, and gained 1.5 ns by hand where signoff's between point at slow_1p35V_3p0V_125C missed half the arc bound. The sg13g2_IOPadInOut30mA grids are the kit's (signoff/pending).
+     - reports/grids.md from the last ``cargo run --release -- grids``; ``char::settle`` tests; signoff's arcs check, which runs one point between grid values of every arc
    * - 12
      - The pad to p2c rise delay is negative at large pad transitions, and the kit's rise table is a fill.
      - serious
