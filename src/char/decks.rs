@@ -133,10 +133,9 @@ pub fn include_path(deck_name: &str, netlist: &Path) -> String {
     format!("{}netlists/{file}", "../".repeat(depth))
 }
 
-fn common(
+/// The values every deck template takes from its corner, settings and stop time.
+pub fn corner_values(
     corner: &Corner,
-    cell: &CellSpec,
-    ports: &[String],
     netlist: String,
     title: String,
     settings: &Settings,
@@ -155,6 +154,19 @@ fn common(
     values.insert("temperature", format!("{}", corner.temperature));
     values.insert("vdd", format!("{}", corner.vdd));
     values.insert("iovdd", format!("{}", corner.iovdd));
+    values
+}
+
+fn common(
+    corner: &Corner,
+    cell: &CellSpec,
+    ports: &[String],
+    netlist: String,
+    title: String,
+    settings: &Settings,
+    stop: f64,
+) -> BTreeMap<&'static str, String> {
+    let mut values = corner_values(corner, netlist, title, settings, stop);
     values.insert("ports", ports.join(" "));
     values.insert("cell", cell.name.to_string());
     values

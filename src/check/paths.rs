@@ -5,7 +5,7 @@ use std::process::Command;
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
-use crate::char::decks::{Edge, T_START, include_path, point_limit, ramp_time};
+use crate::char::decks::{Edge, T_START, corner_values, include_path, ramp_time};
 use crate::char::{netlists, recipe};
 use crate::kit::{Corner, Kit, liberty, netlist};
 use crate::spice::deck::render;
@@ -383,27 +383,13 @@ pub fn deck(corner: &Corner, path: &TimedPath, edge: Edge, repaired: &Path, repa
     };
     let ramp = ramp_time(corner, edge, C2P_TRANSITION_NS * 1e-9);
 
-    let mut values = BTreeMap::new();
-    values.insert(
-        "title",
-        format!(
-            "{} from c2p {} at {}, c2p transition {C2P_TRANSITION_NS} ns, board {BOARD_LOAD_PF} pF, p2c {P2C_LOAD_PF} pF",
-            path.label,
-            edge.name(),
-            corner.name
-        ),
+    let title = format!(
+        "{} from c2p {} at {}, c2p transition {C2P_TRANSITION_NS} ns, board {BOARD_LOAD_PF} pF, p2c {P2C_LOAD_PF} pF",
+        path.label,
+        edge.name(),
+        corner.name
     );
-    values.insert("limit", point_limit(STOP, settings.max_step).to_string());
-    values.insert("options", settings.lines());
-    values.insert("max_step", format!("{:e}", settings.max_step));
-    values.insert("stop", format!("{STOP:e}"));
-    values.insert("mos", corner.sections.mos.clone());
-    values.insert("res", corner.sections.res.clone());
-    values.insert("dio", corner.sections.dio.clone());
-    values.insert("netlist", include_path(&name, repaired));
-    values.insert("temperature", format!("{}", corner.temperature));
-    values.insert("vdd", format!("{}", corner.vdd));
-    values.insert("iovdd", format!("{}", corner.iovdd));
+    let mut values = corner_values(corner, include_path(&name, repaired), title, &settings, STOP);
     values.insert("v_start", format!("{v_start}"));
     values.insert("v_end", format!("{v_end}"));
     values.insert("t_start", format!("{T_START:e}"));
