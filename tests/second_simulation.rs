@@ -1,13 +1,11 @@
 use std::collections::BTreeMap;
 use std::path::Path;
-use std::process::Command;
 
 use wholepad::char::cells;
 use wholepad::char::decks::{ArcPoint, Edge, PinCharge, Settings, arc_figures};
 use wholepad::char::{grid, netlists};
 use wholepad::check::pins;
 use wholepad::kit::Kit;
-use wholepad::spice::measure;
 use wholepad::spice::runner::Runner;
 
 // Both sides run with ngspice's default options and the 1 ps largest step that `.tran 1p`
@@ -24,26 +22,8 @@ fn runner(kit: &Kit, name: &str) -> Runner {
     common::runner(kit, common::folder(name), 1)
 }
 
-/// Runs a deck of tests/cases/second by hand with `ngspice -b` beside the whole repaired
-/// netlist and takes its figures.
 fn by_hand(kit: &Kit, deck: &str, folder: &Path, repaired: &Path, expect: &[&str]) -> BTreeMap<String, f64> {
-    std::fs::create_dir_all(folder).unwrap();
-    let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/second").join(deck);
-    std::fs::copy(&source, folder.join(deck)).unwrap();
-    std::fs::copy(repaired, folder.join(repaired.file_name().unwrap())).unwrap();
-    std::fs::copy(&kit.spiceinit, folder.join(".spiceinit")).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", deck])
-        .current_dir(folder)
-        .env("PDK_ROOT", &kit.pdk_root)
-        .env("PDK", wholepad::kit::KIT)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&output.stdout);
-    assert!(output.status.success(), "{text}");
-    let expect: Vec<String> = expect.iter().map(|name| name.to_string()).collect();
-    measure::parse(&text, &expect).unwrap()
+    common::by_hand(kit, "second", deck, folder, repaired, expect)
 }
 
 fn close(ours: f64, second: f64, tolerance_pct: f64) -> bool {

@@ -1,13 +1,11 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use wholepad::char::cells::{self, ArcSpec, CellSpec, TimingType};
 use wholepad::char::decks::{ArcFigures, ArcPoint, DisablePoint, Edge, PinCharge, Settings, arc_figures, stop_time};
 use wholepad::char::grid;
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::kit::{Corner, Kit};
-use wholepad::spice::measure;
 use wholepad::spice::runner::{Deck, Runner};
 
 mod common;
@@ -48,27 +46,9 @@ impl Bench {
         self.kit.corner(CORNER).unwrap()
     }
 
-    /// Runs a deck of tests/cases/three_state with `ngspice -b` beside the whole repaired
-    /// netlist and takes its figures.
     fn by_hand(&self, deck: &str, expect: &[&str]) -> BTreeMap<String, f64> {
         let folder = self.runner.build.join("by-hand");
-        std::fs::create_dir_all(&folder).unwrap();
-        let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/three_state").join(deck);
-        std::fs::copy(&source, folder.join(deck)).unwrap();
-        std::fs::copy(&self.repaired, folder.join(self.repaired.file_name().unwrap())).unwrap();
-        std::fs::copy(&self.kit.spiceinit, folder.join(".spiceinit")).unwrap();
-        let output = Command::new("ngspice")
-            .args(["-b", deck])
-            .current_dir(&folder)
-            .env("PDK_ROOT", &self.kit.pdk_root)
-            .env("PDK", wholepad::kit::KIT)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .expect("ngspice runs");
-        let text = String::from_utf8_lossy(&output.stdout);
-        assert!(output.status.success(), "{text}");
-        let expect: Vec<String> = expect.iter().map(|name| name.to_string()).collect();
-        measure::parse(&text, &expect).unwrap()
+        common::by_hand(&self.kit, "three_state", deck, &folder, &self.repaired, expect)
     }
 }
 

@@ -1,9 +1,12 @@
 // Each test binary uses only part of this module.
 #![allow(dead_code)]
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 use wholepad::kit::Kit;
+use wholepad::spice::measure;
 use wholepad::spice::runner::Runner;
 
 pub fn kit() -> Kit {
@@ -24,4 +27,33 @@ pub fn folder(name: &str) -> PathBuf {
 /// A runner of the wholepad binary under test, building into `build`.
 pub fn runner(kit: &Kit, build: PathBuf, jobs: usize) -> Runner {
     Runner::for_kit(kit, &build, PathBuf::from(env!("CARGO_BIN_EXE_wholepad")), jobs).unwrap()
+}
+
+/// Runs the deck tests/cases/CASES/DECK by hand with `ngspice -b` in `folder`, beside the
+/// whole repaired netlist, and takes its figures.
+pub fn by_hand(
+    kit: &Kit,
+    cases: &str,
+    deck: &str,
+    folder: &Path,
+    repaired: &Path,
+    expect: &[&str],
+) -> BTreeMap<String, f64> {
+    std::fs::create_dir_all(folder).unwrap();
+    let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(cases).join(deck);
+    std::fs::copy(&source, folder.join(deck)).unwrap();
+    std::fs::copy(repaired, folder.join(repaired.file_name().unwrap())).unwrap();
+    std::fs::copy(&kit.spiceinit, folder.join(".spiceinit")).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(folder)
+        .env("PDK_ROOT", &kit.pdk_root)
+        .env("PDK", wholepad::kit::KIT)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{text}");
+    let expect: Vec<String> = expect.iter().map(|name| name.to_string()).collect();
+    measure::parse(&text, &expect).unwrap()
 }
