@@ -48,8 +48,8 @@ First review
    * - 7
      - The NMOS-length fault rebuilt every deck.
      - serious
-     - Each deck includes only its own cell's subcircuits, from build/netlists, by a relative path, so a changed cell misses the cache and the others do not, in any copy of the project.
-     - ``tests/runner.rs`` a_changed_include_misses_the_cache; the nmos_length_doubled fault
+     - Each deck includes only its own cell's subcircuits, from build/netlists, by a relative path, so a changed cell misses the cache and the others do not, in any copy of the project. Until the four other pads were built, each copy's first line named its source by its absolute path, so signoff's copy of the project missed every entry and each fault rebuilt the whole library. The copy now names its source by file name.
+     - ``tests/runner.rs`` a_changed_include_misses_the_cache; ``char::netlists`` copies_are_the_same_in_any_copy_of_the_project; the faults step of signoff, 181 s for both faults of the six-pad library
    * - 8
      - The cache key missed the OSDI files, the .spiceinit and nested includes.
      - serious
