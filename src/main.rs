@@ -13,6 +13,7 @@ use wholepad::kit::{KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
 use wholepad::spice::runner::Runner;
+use wholepad::views::verilog;
 
 #[derive(Parser)]
 #[command(name = "wholepad", about = "Characterises the IHP SG13G2 I/O pads from the kit's netlist")]
@@ -111,10 +112,11 @@ fn characterised() -> Vec<&'static CellSpec> {
 fn build(common: Common) -> Result<()> {
     let _lock = BuildLock::take(Path::new("build"), "build")?;
 
-    // Clear the last build's libraries first, so that a failed build leaves none looking current.
-    let lib = Path::new("build/lib");
-    if lib.exists() {
-        std::fs::remove_dir_all(lib).with_context(|| format!("cannot clear {}", lib.display()))?;
+    // Clear the last build's libraries and models first, so that a failed build leaves none looking current.
+    for folder in [Path::new("build/lib"), Path::new("build/verilog")] {
+        if folder.exists() {
+            std::fs::remove_dir_all(folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+        }
     }
     let kit = Kit::open(&common.pdk_root, KIT)?;
 
@@ -135,6 +137,7 @@ fn build(common: Common) -> Result<()> {
         }
         Ok(())
     })?;
+    verilog::write_models(&liberty_path(Path::new("build"), verilog::CORNER), Path::new("build/verilog"))?;
     if !failures.is_empty() {
         for failure in &failures {
             eprintln!("{failure}");

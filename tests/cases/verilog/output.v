@@ -1,0 +1,18 @@
+`timescale 1ns/1ps
+module bench;
+	reg c2p = 1'b0;
+	wire pad;
+
+	`CELL cell (.iovdd(), .iovss(), .vdd(), .vss(), .pad(pad), .c2p(c2p));
+
+	initial $timeformat(-12, 0, "", 1);
+	always @(c2p) $display("event %t c2p %b", $realtime, c2p);
+	always @(pad) $display("event %t pad %b", $realtime, pad);
+
+	// Steps of 50 ns, longer than any delay at the first grid point
+	initial begin
+		#50 c2p = 1'b1;
+		#50 c2p = 1'b0;
+		#50 $finish;
+	end
+endmodule

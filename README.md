@@ -1,6 +1,6 @@
 # wholepad
 
-wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. A checker compares our tables with the kit's. Verilog, SDF, IBIS and the datasheet are planned and listed in signoff/pending until they are built.
+wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. A checker compares our tables with the kit's. SDF, IBIS and the datasheet are planned and listed in signoff/pending until they are built.
 
 The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, so the build first writes the kit's io netlist with a repaired card to build/netlists/sg13g2_io_ngspice.spi, as the design note "Antenna diode repair and deck recipe" explains. Our decks include copies of each cell cut from that file, and signoff simulates the same file, so that both sides run the same circuit and a fault in our copy step still shows. reports/antenna-repair.md compares the repaired card with the kit's at DC and in transients. The library holds all six pads at every corner where the deck recipe study adopted a recipe, which is every corner of the kit. What is not built yet stands in signoff/pending with its reason.
 
@@ -19,7 +19,7 @@ An enable deck holds c2p at the level the pad is driven to and starts the pad at
 
 | command | what it does |
 |---|---|
-| `cargo run --release -- build` | characterises the cells with the kit at `$PDK_ROOT` and writes `build/lib/wholepad_sg13g2_io_CORNER.lib` |
+| `cargo run --release -- build` | characterises the cells with the kit at `$PDK_ROOT`, writes `build/lib/wholepad_sg13g2_io_CORNER.lib`, and writes a Verilog model per cell to `build/verilog/CELL.v` whose specify delays are the typ_1p2V_3p3V_25C table values at each arc's first input transition and first load |
 | `bash .ci/run` | installs what the tests use, runs the tests, builds the library afresh, runs our checks and signoff, and prints signoff/pending |
 
 Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and signoff. `bash .ci/run` passes with an empty HOME.
