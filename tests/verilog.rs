@@ -28,12 +28,24 @@ fn own<'a>(tables: &'a [LibertyTable], cell: &str) -> Vec<&'a LibertyTable> {
     tables.iter().filter(|table| table.cell == cell).collect()
 }
 
-fn table<'a>(tables: &'a [LibertyTable], cell: &str, related: &str, pin: &str, timing: &str, kind: &str) -> &'a LibertyTable {
+fn table<'a>(
+    tables: &'a [LibertyTable],
+    cell: &str,
+    related: &str,
+    pin: &str,
+    timing: &str,
+    kind: &str,
+) -> &'a LibertyTable {
     tables
         .iter()
         .find(|table| {
-            (table.cell.as_str(), table.related_pin.as_str(), table.pin.as_str(), table.timing_type.as_str(), table.kind.as_str())
-                == (cell, related, pin, timing, kind)
+            (
+                table.cell.as_str(),
+                table.related_pin.as_str(),
+                table.pin.as_str(),
+                table.timing_type.as_str(),
+                table.kind.as_str(),
+            ) == (cell, related, pin, timing, kind)
         })
         .unwrap_or_else(|| panic!("{cell} has no {timing} {kind} table from {related} to {pin}"))
 }
@@ -97,7 +109,8 @@ fn every_delay_is_its_table_entry() {
     }
 
     // The same entries, looked up apart from the comparison
-    let text = std::fs::read_to_string(verilog::model_path(models[0].parent().unwrap(), "sg13g2_IOPadInOut30mA")).unwrap();
+    let text =
+        std::fs::read_to_string(verilog::model_path(models[0].parent().unwrap(), "sg13g2_IOPadInOut30mA")).unwrap();
     let first = |related: &str, pin: &str, timing: &str, kind: &str| {
         table(&tables, "sg13g2_IOPadInOut30mA", related, pin, timing, kind).table.values[0][0]
     };
@@ -117,7 +130,8 @@ fn every_delay_is_its_table_entry() {
                 "c2p",
                 "pad",
                 Some("c2p_en"),
-                &[first("c2p", "pad", "combinational", "cell_rise"), first("c2p", "pad", "combinational", "cell_fall")][..]
+                &[first("c2p", "pad", "combinational", "cell_rise"), first("c2p", "pad", "combinational", "cell_fall")]
+                    [..]
             ),
             (
                 "c2p_en",
@@ -136,7 +150,8 @@ fn every_delay_is_its_table_entry() {
                 "pad",
                 "p2c",
                 None,
-                &[first("pad", "p2c", "combinational", "cell_rise"), first("pad", "p2c", "combinational", "cell_fall")][..]
+                &[first("pad", "p2c", "combinational", "cell_rise"), first("pad", "p2c", "combinational", "cell_fall")]
+                    [..]
             ),
         ]
     );
@@ -145,7 +160,9 @@ fn every_delay_is_its_table_entry() {
 #[test]
 fn a_delay_from_another_grid_point_fails() {
     let tables = tables(&sample());
-    let last = |table: &LibertyTable| (table.table.values[0][table.table.columns() - 1], table.table.values[table.table.rows() - 1][0]);
+    let last = |table: &LibertyTable| {
+        (table.table.values[0][table.table.columns() - 1], table.table.values[table.table.rows() - 1][0])
+    };
 
     for (name, input, output, position, timing, kind, by_load) in [
         ("sg13g2_IOPadOut4mA", "c2p", "pad", 0, "combinational", "cell_rise", true),
@@ -224,15 +241,20 @@ fn a_missing_or_garbled_liberty_fails_the_writer() {
     std::fs::write(&without, cut.join("\n") + "\n").unwrap();
     let message = format!("{:#}", write_models(&without, &models).unwrap_err());
     assert!(
-        message.contains("sg13g2_IOPadTriOut16mA") && message.contains("no three_state_disable cell_rise table from c2p_en to pad"),
+        message.contains("sg13g2_IOPadTriOut16mA")
+            && message.contains("no three_state_disable cell_rise table from c2p_en to pad"),
         "{message}"
     );
 
     // A timing group that the cell does not have
     let renamed = folder.join("renamed.lib");
-    std::fs::write(&renamed, text.replacen("timing_type : three_state_disable;", "timing_type : combinational;", 1)).unwrap();
+    std::fs::write(&renamed, text.replacen("timing_type : three_state_disable;", "timing_type : combinational;", 1))
+        .unwrap();
     let message = format!("{:#}", write_models(&renamed, &models).unwrap_err());
-    assert!(message.contains("combinational arc from c2p_en to pad is not an arc of sg13g2_IOPadTriOut16mA"), "{message}");
+    assert!(
+        message.contains("combinational arc from c2p_en to pad is not an arc of sg13g2_IOPadTriOut16mA"),
+        "{message}"
+    );
 }
 
 /// The module line and the direction lines of each module in a Verilog file.
@@ -272,11 +294,15 @@ fn run(command: &mut Command) -> String {
 #[test]
 fn icarus_compiles_every_model() {
     let (folder, models) = written("verilog-icarus");
-    let text = run(Command::new("iverilog").args(["-gspecify", "-Wall", "-o"]).arg(folder.join("models.vvp")).args(&models));
+    let text =
+        run(Command::new("iverilog").args(["-gspecify", "-Wall", "-o"]).arg(folder.join("models.vvp")).args(&models));
     assert!(!text.to_lowercase().contains("warning"), "Icarus warned:\n{text}");
     let (kinds, conditions) = models.iter().fold((0, 0), |(kinds, conditions), path| {
         let text = std::fs::read_to_string(path).unwrap();
-        (kinds + text.contains("bufif1 (pad, c2p, c2p_en);") as usize, conditions + text.contains("if (c2p_en) (c2p => pad)") as usize)
+        (
+            kinds + text.contains("bufif1 (pad, c2p, c2p_en);") as usize,
+            conditions + text.contains("if (c2p_en) (c2p => pad)") as usize,
+        )
     });
     assert_eq!((kinds, conditions), (2, 2));
 }
@@ -315,8 +341,13 @@ fn six(tables: &[LibertyTable], cell: &str, input: &str, output: &str) -> Option
         tables
             .iter()
             .find(|table| {
-                (table.cell.as_str(), table.related_pin.as_str(), table.pin.as_str(), table.timing_type.as_str(), table.kind.as_str())
-                    == (cell, input, output, timing, kind)
+                (
+                    table.cell.as_str(),
+                    table.related_pin.as_str(),
+                    table.pin.as_str(),
+                    table.timing_type.as_str(),
+                    table.kind.as_str(),
+                ) == (cell, input, output, timing, kind)
             })
             .map(|table| table.table.values[0][0])
     };
@@ -366,18 +397,24 @@ fn judge(events: &[Event], tables: &[LibertyTable], cell: &str, outputs: &[&str]
                 let cause = last
                     .iter()
                     .filter(|(name, _)| {
-                        six(tables, cell, name, signal).is_some() || !(related(name) || outputs.contains(&name.as_str()))
+                        six(tables, cell, name, signal).is_some()
+                            || !(related(name) || outputs.contains(&name.as_str()))
                     })
                     .max_by(|a, b| {
-                        a.1.total_cmp(&b.1).then(six(tables, cell, &a.0, signal).is_some().cmp(&six(tables, cell, &b.0, signal).is_some()))
+                        a.1.total_cmp(&b.1).then(
+                            six(tables, cell, &a.0, signal).is_some().cmp(&six(tables, cell, &b.0, signal).is_some()),
+                        )
                     })
                     .ok_or(format!("{shown}: no pin changed before it"))?;
                 let elapsed = event.time_ps - cause.1;
                 let expected = match six(tables, cell, &cause.0, signal) {
-                    Some(delays) => 1000.0 * delays[slot(before, event.value).ok_or(format!("{shown}: not a change"))?],
+                    Some(delays) => {
+                        1000.0 * delays[slot(before, event.value).ok_or(format!("{shown}: not a change"))?]
+                    }
                     None => 0.0,
                 };
-                if (elapsed - expected).abs() > 1.0 {
+                // A millionth of a ps takes up the rounding of the sums.
+                if (elapsed - expected).abs() > 1.0 + 1e-6 {
                     return Err(format!("{shown}: {elapsed} ps after {} changed, not {expected} ps", cause.0));
                 }
                 if six(tables, cell, &cause.0, signal).is_some() {
@@ -399,7 +436,12 @@ fn change(input: &str, output: &str, from: char, to: char) -> Change {
 
 fn out4ma_events(delay_ps: f64) -> Vec<Event> {
     let event = |time_ps: f64, signal: &str, value: char| Event { time_ps, signal: signal.to_string(), value };
-    vec![event(0.0, "c2p", '0'), event(0.0, "pad", '0'), event(50000.0, "c2p", '1'), event(50000.0 + delay_ps, "pad", '1')]
+    vec![
+        event(0.0, "c2p", '0'),
+        event(0.0, "pad", '0'),
+        event(50000.0, "c2p", '1'),
+        event(50000.0 + delay_ps, "pad", '1'),
+    ]
 }
 
 #[test]
@@ -408,7 +450,10 @@ fn the_judge_holds_to_a_picosecond() {
     let cell = "sg13g2_IOPadOut4mA";
     let rise = 1000.0 * table(&tables, cell, "c2p", "pad", "combinational", "cell_rise").table.values[0][0];
     for off in [-1.0, 1.0] {
-        assert_eq!(judge(&out4ma_events(rise + off), &tables, cell, &["pad"]).unwrap(), [change("c2p", "pad", '0', '1')]);
+        assert_eq!(
+            judge(&out4ma_events(rise + off), &tables, cell, &["pad"]).unwrap(),
+            [change("c2p", "pad", '0', '1')]
+        );
     }
     for off in [-1.5, 1.5] {
         let message = judge(&out4ma_events(rise + off), &tables, cell, &["pad"]).unwrap_err();
@@ -434,7 +479,11 @@ fn bench(bench: &str, cell: &str, outputs: &[&str], required: &[Change]) {
     let model = verilog::model_path(&folder.join("verilog"), cell);
     let source = root().join("tests/cases/verilog").join(bench);
     let compiled = folder.join("bench.vvp");
-    run(Command::new("iverilog").args(["-gspecify", &format!("-DCELL={cell}"), "-o"]).arg(&compiled).arg(&source).arg(&model));
+    run(Command::new("iverilog")
+        .args(["-gspecify", &format!("-DCELL={cell}"), "-o"])
+        .arg(&compiled)
+        .arg(&source)
+        .arg(&model));
     let text = run(Command::new("vvp").arg("-n").arg(&compiled));
 
     let tables = tables(&sample());

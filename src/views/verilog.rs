@@ -91,8 +91,15 @@ pub fn model(cell: &CellSpec, tables: &[&LibertyTable], liberty: &Path) -> Resul
                     }
                     None => String::new(),
                 };
-                writeln!(out, "\t\t{condition}({} => {}) = ({}, {});", arc.input, arc.output, delay(rise)?, delay(fall)?)
-                    .unwrap();
+                writeln!(
+                    out,
+                    "\t\t{condition}({} => {}) = ({}, {});",
+                    arc.input,
+                    arc.output,
+                    delay(rise)?,
+                    delay(fall)?
+                )
+                .unwrap();
             }
             Delays::ThreeState { enable_rise, enable_fall, disable_rise, disable_fall } => {
                 out.push_str("\t\t// Liberty has no table for t01 and t10, so they repeat tz1 and tz0.\n");
@@ -245,10 +252,7 @@ pub fn specify_paths(text: &str) -> Result<Vec<SpecifyPath>> {
         .iter()
         .position(|line| *line == "endspecify")
         .ok_or_else(|| anyhow!("line {}: specify has no endspecify", start + 1))?;
-    ensure!(
-        lines.iter().filter(|line| **line == "specify").count() == 1,
-        "more than one specify block"
-    );
+    ensure!(lines.iter().filter(|line| **line == "specify").count() == 1, "more than one specify block");
 
     let mut paths = Vec::new();
     for (offset, line) in lines[start + 1..start + length].iter().enumerate() {
@@ -294,10 +298,7 @@ pub fn compare(cell: &CellSpec, text: &str, tables: &[&LibertyTable]) -> Result<
             Ok((format!("{} {kind}", timing_type.liberty()), table(tables, input, output, timing_type, kind)?))
         };
         let expected = match path.delays.len() {
-            2 => vec![
-                named(TimingType::Combinational, "cell_rise")?,
-                named(TimingType::Combinational, "cell_fall")?,
-            ],
+            2 => vec![named(TimingType::Combinational, "cell_rise")?, named(TimingType::Combinational, "cell_fall")?],
             6 => {
                 let enable_rise = named(TimingType::ThreeStateEnable, "cell_rise")?;
                 let enable_fall = named(TimingType::ThreeStateEnable, "cell_fall")?;
@@ -327,7 +328,10 @@ pub fn compare(cell: &CellSpec, text: &str, tables: &[&LibertyTable]) -> Result<
 
     // One path for each arc
     for spec in cell.arcs {
-        let count = paths.iter().filter(|path| (path.input.as_str(), path.output.as_str()) == (spec.input, spec.output)).count();
+        let count = paths
+            .iter()
+            .filter(|path| (path.input.as_str(), path.output.as_str()) == (spec.input, spec.output))
+            .count();
         ensure!(count == 1, "{} paths from {} to {}, not one", count, spec.input, spec.output);
     }
     for path in &paths {

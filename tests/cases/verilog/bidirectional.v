@@ -8,7 +8,7 @@ module bench;
 	wire p2c;
 
 	assign pad = drive ? level : 1'bz;
-	`CELL cell (.iovdd(), .iovss(), .vdd(), .vss(), .pad(pad), .c2p(c2p), .c2p_en(c2p_en), .p2c(p2c));
+	`CELL under_test (.iovdd(), .iovss(), .vdd(), .vss(), .pad(pad), .c2p(c2p), .c2p_en(c2p_en), .p2c(p2c));
 
 	initial $timeformat(-12, 0, "", 1);
 	always @(c2p) $display("event %t c2p %b", $realtime, c2p);

@@ -5,7 +5,7 @@ module bench;
 	wire p2c;
 
 	assign pad = level;
-	`CELL cell (.iovdd(), .iovss(), .vdd(), .vss(), .pad(pad), .p2c(p2c));
+	`CELL under_test (.iovdd(), .iovss(), .vdd(), .vss(), .pad(pad), .p2c(p2c));
 
 	initial $timeformat(-12, 0, "", 1);
 	always @(level) $display("event %t level %b", $realtime, level);

@@ -4,7 +4,7 @@ module bench;
 	reg c2p_en = 1'b0;
 	wire pad;
 
-	`CELL cell (.iovdd(), .iovss(), .vdd(), .vss(), .pad(pad), .c2p(c2p), .c2p_en(c2p_en));
+	`CELL under_test (.iovdd(), .iovss(), .vdd(), .vss(), .pad(pad), .c2p(c2p), .c2p_en(c2p_en));
 
 	initial $timeformat(-12, 0, "", 1);
 	always @(c2p) $display("event %t c2p %b", $realtime, c2p);
