@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{antenna, kit_compare, mapping, paths, pins};
+use wholepad::check::{agreement, antenna, kit_compare, mapping, paths, pins};
 use wholepad::kit::{KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -141,7 +141,7 @@ fn build(common: Common) -> Result<()> {
         }
         bail!("{} adopted cells were left out", failures.len());
     }
-    Ok(())
+    wholepad::views::sdf::write_corners(Path::new("build"), Path::new("."), &recipe::corners())
 }
 
 fn check(common: Common) -> Result<()> {
@@ -194,7 +194,11 @@ fn check(common: Common) -> Result<()> {
     let timed = runner(&kit, common.jobs)
         .and_then(|runner| paths::run(&kit, &runner, Path::new("."), &libraries, Path::new("reports/timed-paths.md")));
 
-    let results = [comparison, mapped, repair, timed];
+    // Arc agreement
+    let agreement =
+        agreement::run(Path::new("."), Path::new("build"), &libraries, Path::new("reports/arc-agreement.md"));
+
+    let results = [comparison, mapped, repair, timed, agreement];
     if results.iter().all(Result::is_ok) {
         return Ok(());
     }

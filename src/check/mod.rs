@@ -1,3 +1,4 @@
+pub mod agreement;
 pub mod antenna;
 pub mod kit_compare;
 pub mod mapping;
