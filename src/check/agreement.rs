@@ -474,3 +474,178 @@ pub fn report(agreements: &[Agreement], failures: &[(String, String)], path: &Pa
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CORNER: &str = "fast_1p65V_3p6V_m40C";
+
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn captured() -> String {
+        let path = root().join(sdf::CASES).join(format!("{CORNER}.report.txt"));
+        std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+    }
+
+    /// Our SDF of the committed sample library, read back, with the design's arcs and figures.
+    fn ours() -> (Vec<Arc>, Vec<Stated>, Vec<sdf::Read>) {
+        let (instances, stated) = sdf::read_cases(root()).unwrap();
+        let liberty_file = root().join(format!("reports/wholepad_sg13g2_io_{CORNER}.lib"));
+        let iopaths = sdf::iopaths_from(&liberty_file, &instances, &stated).unwrap();
+        let written = sdf::parse(&sdf::write(CORNER, &liberty_file, &iopaths)).unwrap();
+        (sdf::arcs(&instances).unwrap(), stated, written)
+    }
+
+    fn compared(output: &str) -> Result<Vec<Agreement>> {
+        let (arcs, stated, written) = ours();
+        let agreements = compare(CORNER, &arcs, &stated, &written, &parse(output)?)?;
+        gate(&agreements)?;
+        Ok(agreements)
+    }
+
+    fn agreement(arc: &str, sdf: f64, liberty: f64, annotated: f64) -> Agreement {
+        Agreement {
+            corner: CORNER.to_string(),
+            arc: arc.to_string(),
+            edge: OutputEdge::Rise,
+            load: 5.0,
+            sdf,
+            liberty,
+            annotated,
+        }
+    }
+
+    #[test]
+    fn the_bound_is_half_a_picosecond() {
+        for (liberty, annotated, passes) in [
+            (1.0006, 1.0, false),
+            (0.9994, 1.0, false),
+            (1.0, 1.0006, false),
+            (1.0, 0.9994, false),
+            (1.0004, 1.0, true),
+            (0.9996, 1.0, true),
+            (1.0, 1.0004, true),
+            (1.0, 0.9996, true),
+        ] {
+            let list = [agreement("out4ma c2p -> pad", 1.0, liberty, annotated)];
+            assert_eq!(gate(&list).is_ok(), passes, "Liberty {liberty} ns, annotated {annotated} ns against 1 ns");
+        }
+        let error = gate(&[agreement("out4ma c2p -> pad", 1.0, 1.0006, 1.0)]).unwrap_err().to_string();
+        assert!(error.contains("out4ma c2p -> pad ^") && error.contains("0.600 ps"), "{error}");
+    }
+
+    #[test]
+    fn the_worst_difference_is_found_in_either_order() {
+        let small = agreement("out4ma c2p -> pad", 1.0, 1.0001, 1.0);
+        let large = agreement("in pad -> p2c", 1.0, 1.0, 1.0003);
+        assert_eq!(gate(&[small.clone(), large.clone()]).unwrap(), &large);
+        assert_eq!(gate(&[large.clone(), small.clone()]).unwrap(), &large);
+
+        let over = agreement("triout16ma c2p_en -> pad", 1.0, 0.9993, 1.0);
+        for list in [[small.clone(), over.clone()], [over.clone(), small.clone()]] {
+            assert!(gate(&list).unwrap_err().to_string().contains("triout16ma c2p_en -> pad"));
+        }
+
+        // A NaN must not hide behind a finite difference in either order.
+        let missing = agreement("inout30ma pad -> p2c", 1.0, 1.0, f64::NAN);
+        assert_eq!(worst(&[small.clone(), missing.clone()]).unwrap().arc, "inout30ma pad -> p2c");
+        assert_eq!(worst(&[missing.clone(), small]).unwrap().arc, "inout30ma pad -> p2c");
+        assert!(gate(&[missing]).is_err());
+        assert!(gate(&[]).is_err());
+    }
+
+    #[test]
+    fn the_captured_report_agrees_with_our_sdf() {
+        let agreements = compared(&captured()).unwrap();
+        assert_eq!(agreements.len(), 22);
+        let worst = gate(&agreements).unwrap();
+        assert!(worst.difference_ps() <= 0.001, "{worst:?}");
+
+        // The three-state pad's own capacitance is in OpenSTA's load on both edges.
+        let tri: Vec<&Agreement> =
+            agreements.iter().filter(|agreement| agreement.arc == "triout16ma c2p -> pad").collect();
+        assert_eq!(tri.len(), 2);
+        assert!((tri[0].load - 5.152039).abs() < 1e-6 && (tri[1].load - 5.151895).abs() < 1e-3, "{tri:?}");
+    }
+
+    /// The captured report with one change, which must fail naming `expected`.
+    fn fails(change: impl Fn(&str) -> String, expected: &str) {
+        let text = change(&captured());
+        assert_ne!(text, captured(), "the change left the report as it was");
+        let error = format!("{:#}", compared(&text).map(|_| ()).unwrap_err());
+        assert!(error.contains(expected), "{error:?} does not name {expected:?}");
+    }
+
+    #[test]
+    fn garbled_or_missing_output_fails() {
+        fails(|text| text.replacen("Delay = 2.133144", "Delay = 2.13314A", 1), "unparsed line");
+        fails(
+            |text| text.replacen("Arc type: combinational", "Arc type: combinational\nslack 0.1", 1),
+            "unparsed line",
+        );
+        fails(|text| format!("Information: design read\n{text}"), "unparsed line");
+        fails(|text| text.replacen("Delay = 2.133144\n", "", 1), "gives no Delay");
+        fails(|text| format!("{text}Warning 190: top.v line 3, module sg13g2_IOPadIn not found.\n"), "not found");
+        fails(|text| format!("Error: cannot read file x.sdf\n{text}"), "cannot read");
+        fails(|text| text.replacen("Annotated value = 2.133144\n", "", 1), "is not annotated after read_sdf");
+        fails(|text| text[..text.len() - 50].to_string(), "not closed");
+    }
+
+    #[test]
+    fn a_missing_arc_or_other_figures_fail() {
+        // The out4ma arc after read_sdf, cut out whole.
+        fails(
+            |text| {
+                let start = text.find("arc annotated out4ma c2p pad").unwrap();
+                let end = text.find("arc annotated out16ma c2p pad").unwrap();
+                format!("{}{}", &text[..start], &text[end..])
+            },
+            "no out4ma c2p -> pad ^ after read_sdf",
+        );
+        fails(|text| text.replacen("c2p_en ^ -> pad Z1", "c2p_en ^ -> pad Z0", 1), "triout16ma c2p_en -> pad Z1");
+        fails(
+            |text| text.replacen("input_net_transition = 0.300000", "input_net_transition = 0.310000", 2),
+            "at 0.31 ns, not the stated 0.3 ns",
+        );
+        fails(|text| text.replacen("Annotated value = 2.133144", "Annotated value = 2.133744", 1), "0.600 ps");
+        fails(|text| text.replacen("arc liberty out4ma c2p pad", "arc liberty out4ma c2p p2c", 1), "holds out4ma");
+    }
+
+    #[test]
+    fn an_sdf_without_an_arc_or_with_another_fails() {
+        let (arcs, stated, written) = ours();
+        let reported = parse(&captured()).unwrap();
+        let mut fewer = written.clone();
+        fewer.remove(0);
+        let error = compare(CORNER, &arcs, &stated, &fewer, &reported).unwrap_err().to_string();
+        assert!(error.contains("0 IOPATHs for in pad -> p2c"), "{error}");
+
+        let mut more = written.clone();
+        more.push(sdf::Read { input: "c2p".to_string(), ..written[0].clone() });
+        assert!(compare(CORNER, &arcs, &stated, &more, &reported).is_err());
+
+        let mut short = written.clone();
+        short.iter_mut().find(|read| read.values.len() == 6).unwrap().values.truncate(2);
+        assert!(compare(CORNER, &arcs, &stated, &short, &reported).is_err());
+    }
+
+    #[test]
+    fn the_report_lists_every_arc_and_fails_on_a_corner_not_compared() {
+        let folder = std::env::temp_dir().join(format!("wholepad-agreement-report-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let file = folder.join("arc-agreement.md");
+        let within = [agreement("out4ma c2p -> pad", 1.0, 1.0001, 1.0)];
+        report(&within, &[], &file).unwrap();
+        let text = std::fs::read_to_string(&file).unwrap();
+        assert!(text.contains("| fast_1p65V_3p6V_m40C | out4ma c2p -> pad | ^ | 5.000000 | 1.000000 | 1.000100 |"));
+
+        let failures = [("typ_1p2V_3p3V_25C".to_string(), "build/sdf/typ_1p2V_3p3V_25C.sdf is missing".to_string())];
+        let error = report(&within, &failures, &file).unwrap_err().to_string();
+        assert!(error.contains("typ_1p2V_3p3V_25C: build/sdf/typ_1p2V_3p3V_25C.sdf is missing"), "{error}");
+        assert!(report(&[], &[], &file).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}
