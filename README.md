@@ -33,6 +33,8 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and s
 | `recipe` | runs the deck recipe study and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs and rewrites src/grids/ |
 
+The build also writes build/sdf/CORNER.sdf for the test design in tests/cases/sdf/ and takes each delay at the load that OpenSTA uses, which is the stated port load plus the capacitance of every cell pin on the net and so counts a three-state pad's own driver-off capacitance, and `check` fails when OpenSTA's Liberty or annotated delay of any arc lies more than 0.5 ps from it (reports/arc-agreement.md).
+
 Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build removes build/lib first, so that a failed build leaves no earlier library behind. Cached results in build/cache carry a checksum, and an entry that fails it is reported by its path and run again.
 
 ## Sign-off
