@@ -38,8 +38,8 @@ First review
    * - 5
      - The specify point lies below the pad to p2c grid.
      - serious
-     - Not built yet. Each specify delay will be taken at its own arc's first transition and load.
-     - signoff/pending
+     - Each specify delay is the typ_1p2V_3p3V_25C table value at its own arc's first transition and load, and the build reads every model back against its tables.
+     - ``tests/verilog.rs``; signoff's liberty check, which reads the models
    * - 6
      - pad is inout in the kit's LEF and Verilog.
      - serious
@@ -73,8 +73,8 @@ First review
    * - 12
      - The pad to p2c rise delay is negative at large pad transitions, and the kit's rise table is a fill.
      - serious
-     - Delays are written as measured. The kit comparison finds a fill from the values and shows it as its own kind.
-     - ``check::kit_compare`` fill tests
+     - Delays are written as measured. The kit comparison finds a fill from the values and shows it as its own kind. The SDF test design states transitions and loads at which every delay is positive, and the SDF writer fails on a delay that is not.
+     - ``check::kit_compare`` fill tests; ``tests/sdf.rs``
    * - 13
      - signoff does not simulate three_state_disable tables or an output's capacitance.
      - serious

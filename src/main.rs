@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{antenna, kit_compare, mapping, paths, pins};
+use wholepad::check::{agreement, antenna, kit_compare, mapping, paths, pins};
 use wholepad::kit::{KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -112,8 +112,8 @@ fn characterised() -> Vec<&'static CellSpec> {
 fn build(common: Common) -> Result<()> {
     let _lock = BuildLock::take(Path::new("build"), "build")?;
 
-    // Clear the last build's libraries and models first, so that a failed build leaves none looking current.
-    for folder in [Path::new("build/lib"), Path::new("build/verilog")] {
+    // Clear the last build's views first, so that a failed build leaves none looking current.
+    for folder in [Path::new("build/lib"), Path::new("build/verilog"), Path::new("build/sdf")] {
         if folder.exists() {
             std::fs::remove_dir_all(folder).with_context(|| format!("cannot clear {}", folder.display()))?;
         }
@@ -138,6 +138,7 @@ fn build(common: Common) -> Result<()> {
         Ok(())
     })?;
     verilog::write_models(&liberty_path(Path::new("build"), verilog::CORNER), Path::new("build/verilog"))?;
+    wholepad::views::sdf::write_corners(Path::new("build"), Path::new("."), &recipe::corners())?;
     if !failures.is_empty() {
         for failure in &failures {
             eprintln!("{failure}");
@@ -197,7 +198,11 @@ fn check(common: Common) -> Result<()> {
     let timed = runner(&kit, common.jobs)
         .and_then(|runner| paths::run(&kit, &runner, Path::new("."), &libraries, Path::new("reports/timed-paths.md")));
 
-    let results = [comparison, mapped, repair, timed];
+    // Arc agreement
+    let agreement =
+        agreement::run(Path::new("."), Path::new("build"), &libraries, Path::new("reports/arc-agreement.md"));
+
+    let results = [comparison, mapped, repair, timed, agreement];
     if results.iter().all(Result::is_ok) {
         return Ok(());
     }

@@ -1,2 +1,3 @@
 pub mod liberty;
+pub mod sdf;
 pub mod verilog;

@@ -1,6 +1,6 @@
 # wholepad
 
-wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. A checker compares our tables with the kit's. SDF, IBIS and the datasheet are planned and listed in signoff/pending until they are built.
+wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. It also writes a Verilog model with a specify block for each cell and an SDF file of a small test design for each corner. A checker compares our tables with the kit's. IBIS and the datasheet are planned and listed in signoff/pending until they are built.
 
 The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, so the build first writes the kit's io netlist with a repaired card to build/netlists/sg13g2_io_ngspice.spi, as the design note "Antenna diode repair and deck recipe" explains. Our decks include copies of each cell cut from that file, and signoff simulates the same file, so that both sides run the same circuit and a fault in our copy step still shows. reports/antenna-repair.md compares the repaired card with the kit's at DC and in transients. The library holds all six pads at every corner where the deck recipe study adopted a recipe, which is every corner of the kit. What is not built yet stands in signoff/pending with its reason.
 
@@ -32,6 +32,8 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and s
 | `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md, with a CSV and histograms per corner), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and compares OpenSTA arrivals on two whole paths through our Liberty with ngspice runs of the same paths (reports/timed-paths.md), which fails above 10% |
 | `recipe` | runs the deck recipe study and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs and rewrites src/grids/ |
+
+The build also writes build/sdf/CORNER.sdf for the test design in tests/cases/sdf/ and takes each delay at the load that OpenSTA uses, which is the stated port load plus the capacitance of every cell pin on the net and so counts a three-state pad's own driver-off capacitance, and `check` fails when OpenSTA's Liberty or annotated delay of any arc lies more than 0.5 ps from it (reports/arc-agreement.md). OpenSTA adds that capacitance to the load of the pad's own driving arcs, whose tables already hold the pad's charge, which a transistor-level run of sg13g2_IOPadTriOut16mA at 5 pF puts at +0.8% of the delay (tests/sdf.rs).
 
 Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build removes build/lib first, so that a failed build leaves no earlier library behind. Cached results in build/cache carry a checksum, and an entry that fails it is reported by its path and run again.
 
