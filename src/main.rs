@@ -137,15 +137,14 @@ fn build(common: Common) -> Result<()> {
         }
         Ok(())
     })?;
-    verilog::write_models(&liberty_path(Path::new("build"), verilog::CORNER), Path::new("build/verilog"))?;
-    wholepad::views::sdf::write_corners(Path::new("build"), Path::new("."), &recipe::corners())?;
     if !failures.is_empty() {
         for failure in &failures {
             eprintln!("{failure}");
         }
-        bail!("{} adopted cells were left out", failures.len());
+        bail!("{} adopted cells were left out, so no Verilog or SDF is written", failures.len());
     }
-    Ok(())
+    verilog::write_models(&liberty_path(Path::new("build"), verilog::CORNER), Path::new("build/verilog"))?;
+    wholepad::views::sdf::write_corners(Path::new("build"), Path::new("."), &recipe::corners())
 }
 
 fn check(common: Common) -> Result<()> {
