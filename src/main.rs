@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
-use wholepad::check::{agreement, antenna, kit_compare, mapping, paths, pins};
+use wholepad::check::{agreement, antenna, icarus, kit_compare, mapping, paths, pins};
 use wholepad::kit::{KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -202,7 +202,10 @@ fn check(common: Common) -> Result<()> {
     let agreement =
         agreement::run(Path::new("."), Path::new("build"), &libraries, Path::new("reports/arc-agreement.md"));
 
-    let results = [comparison, mapped, repair, timed, agreement];
+    // Icarus timing
+    let simulated = icarus::run(Path::new("."), Path::new("build"), &corners, Path::new("reports/icarus.md"));
+
+    let results = [comparison, mapped, repair, timed, agreement, simulated];
     if results.iter().all(Result::is_ok) {
         return Ok(());
     }

@@ -1,5 +1,6 @@
 pub mod agreement;
 pub mod antenna;
+pub mod icarus;
 pub mod kit_compare;
 pub mod mapping;
 pub mod paths;
