@@ -35,6 +35,8 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and s
 
 The build also writes build/sdf/CORNER.sdf for the test design in tests/cases/sdf/ and takes each delay at the load that OpenSTA uses, which is the stated port load plus the capacitance of every cell pin on the net and so counts a three-state pad's own driver-off capacitance, and `check` fails when OpenSTA's Liberty or annotated delay of any arc lies more than 0.5 ps from it (reports/arc-agreement.md). OpenSTA adds that capacitance to the load of the pad's own driving arcs, whose tables already hold the pad's charge, which a transistor-level run of sg13g2_IOPadTriOut16mA at 5 pF puts at +0.8% of the delay (tests/sdf.rs).
 
+`check` also runs the testbench tests/cases/sdf/testbench.v of that design in Icarus Verilog with `-gspecify`, once with our models' specify delays and once with each corner's SDF through $sdf_annotate, and fails when an output edge lies more than 1 ps from its delay (reports/icarus.md).
+
 Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build removes build/lib first, so that a failed build leaves no earlier library behind. Cached results in build/cache carry a checksum, and an entry that fails it is reported by its path and run again.
 
 ## Sign-off
