@@ -22,7 +22,7 @@ An enable deck holds c2p at the level the pad is driven to and starts the pad at
 | `cargo run --release -- build` | characterises the cells with the kit at `$PDK_ROOT`, writes `build/lib/wholepad_sg13g2_io_CORNER.lib`, and writes a Verilog model per cell to `build/verilog/CELL.v` whose specify delays are the typ_1p2V_3p3V_25C table values at each arc's first input transition and first load |
 | `bash .ci/run` | installs what the tests use, runs the tests, builds the library afresh, runs our checks and signoff, and prints signoff/pending |
 
-Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and signoff. `bash .ci/run` passes with an empty HOME.
+Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, `vvp`) and signoff. `bash .ci/run` passes with an empty HOME.
 
 ## Verbs
 
