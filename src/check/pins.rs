@@ -5,7 +5,7 @@ use anyhow::{Context, Result, anyhow, bail, ensure};
 use liberty_db::units::CapacitiveLoadUnit;
 use liberty_db::{DefaultCtx, Library};
 
-use crate::char::cells::{self, CellSpec};
+use crate::char::cells;
 use crate::char::library::liberty_path;
 use crate::kit::Kit;
 use crate::views::liberty::number;
@@ -55,12 +55,15 @@ impl PinRow {
 }
 
 /// Reads our Liberty file and the kit's at every corner and sets their pin capacitances side by side.
-pub fn compare_corners(kit: &Kit, corners: &[&str], cells: &[&CellSpec], build: &Path) -> Result<Vec<PinRow>> {
-    let names: Vec<&str> = cells.iter().map(|cell| cell.name).collect();
+/// Compares the pins of the cells that each corner's Liberty file holds.
+pub fn compare_corners(kit: &Kit, corners: &[&str], build: &Path) -> Result<Vec<PinRow>> {
     let mut ours = Vec::new();
     let mut theirs = Vec::new();
     for &name in corners {
-        ours.push((name.to_string(), read(&liberty_path(build, name), &names)?));
+        let path = liberty_path(build, name);
+        let written = crate::kit::liberty::cell_names(&path)?;
+        let names: Vec<&str> = written.iter().map(String::as_str).collect();
+        ours.push((name.to_string(), read(&path, &names)?));
         theirs.push((name.to_string(), read(&kit.corner(name)?.liberty, &names)?));
     }
     compare(&ours, &theirs)
@@ -495,5 +498,29 @@ mod tests {
             let rows = compare(&[(corner.clone(), values.clone())], &[(corner.clone(), values)]).unwrap();
             assert!(rows.iter().all(|row| row.ratio() == Some(1.0)));
         }
+    }
+
+    #[test]
+    fn a_corner_compares_the_cells_its_library_holds() {
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set");
+        let kit = crate::kit::Kit::open(Path::new(&root), crate::kit::KIT).unwrap();
+        let build = std::env::temp_dir().join(format!("wholepad-pins-{}", std::process::id()));
+        let corner = "typ_1p2V_3p3V_25C";
+        let path = liberty_path(&build, corner);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+
+        // The committed typ sample with every cell group but the first two cut out
+        let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("reports/wholepad_sg13g2_io_{corner}.lib"));
+        let text = std::fs::read_to_string(sample).unwrap();
+        let starts: Vec<usize> = text.match_indices("\n  cell (").map(|(at, _)| at + 1).collect();
+        let end = text.rfind("}\n").unwrap();
+        let kept = text[..starts[0]].to_string() + &text[starts[0]..starts[2]] + &text[end..];
+        std::fs::write(&path, kept).unwrap();
+
+        let rows = compare_corners(&kit, &[corner], &build).unwrap();
+        let mut cells: Vec<&str> = rows.iter().map(|row| row.cell.as_str()).collect();
+        cells.dedup();
+        assert_eq!(cells, ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]);
+        std::fs::remove_dir_all(build).unwrap();
     }
 }
