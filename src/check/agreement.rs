@@ -228,11 +228,7 @@ impl Agreement {
 
 /// The agreement with the largest difference. A NaN difference counts as the largest.
 pub fn worst(agreements: &[Agreement]) -> Result<&Agreement> {
-    let key = |agreement: &Agreement| {
-        let difference = agreement.difference_ps();
-        if difference.is_nan() { f64::INFINITY } else { difference }
-    };
-    agreements.iter().max_by(|a, b| key(a).total_cmp(&key(b))).context("no arc was compared")
+    super::largest(agreements, Agreement::difference_ps).context("no arc was compared")
 }
 
 /// Fails on the worst agreement when it misses the bound, and returns it otherwise.

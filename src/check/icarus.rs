@@ -279,11 +279,7 @@ pub fn judge(events: &[Event], arcs: &[NetArc]) -> Result<Vec<Timed>> {
 
 /// The timed edge furthest from its delay. A NaN counts as the furthest.
 pub fn worst(timed: &[Timed]) -> Result<&Timed> {
-    let key = |timed: &Timed| {
-        let difference = timed.difference_ps().abs();
-        if difference.is_nan() { f64::INFINITY } else { difference }
-    };
-    timed.iter().max_by(|a, b| key(a).total_cmp(&key(b))).context("no edge was timed")
+    super::largest(timed, |timed| timed.difference_ps().abs()).context("no edge was timed")
 }
 
 /// Fails on the worst edge when it misses the bound, and returns it otherwise.

@@ -439,11 +439,7 @@ impl Comparison {
 
 /// The comparison with the largest error. A NaN error counts as the largest.
 pub fn worst(comparisons: &[Comparison]) -> Result<&Comparison> {
-    let key = |comparison: &Comparison| {
-        let error = comparison.error_pct();
-        if error.is_nan() { f64::INFINITY } else { error }
-    };
-    comparisons.iter().max_by(|a, b| key(a).total_cmp(&key(b))).context("no path was compared")
+    super::largest(comparisons, Comparison::error_pct).context("no path was compared")
 }
 
 /// Fails on the worst comparison when it misses the bound, and returns it otherwise.
