@@ -1,8 +1,9 @@
 use std::path::{Path, PathBuf};
 
 use wholepad::char::decks::{Edge, T_START};
-use wholepad::char::netlists;
-use wholepad::check::paths::{self, PATHS, SCRIPT, TimedPath, Timing};
+use wholepad::char::paths::{PATHS, TimedPath, deck, spice_arrival};
+use wholepad::char::{netlists, recipe};
+use wholepad::check::paths::{self, SCRIPT, Timing};
 use wholepad::kit::Kit;
 use wholepad::kit::liberty::read_tables;
 
@@ -127,10 +128,11 @@ fn the_transistor_side_finishes_at_one_corner() {
     let (repaired, _) = netlists::write_repaired(&kit, &runner.build).unwrap();
     let text = std::fs::read_to_string(&repaired).unwrap();
 
+    let settings = recipe::adopted(CORNER).unwrap().arcs();
     let mut decks = Vec::new();
     for path in &PATHS {
         for edge in [Edge::Rise, Edge::Fall] {
-            decks.push((path.name, edge, paths::deck(corner, path, edge, &repaired, &text).unwrap()));
+            decks.push((path.name, edge, deck(corner, path, edge, &repaired, &text, &settings, "paths").unwrap()));
         }
     }
 
@@ -148,7 +150,7 @@ fn the_transistor_side_finishes_at_one_corner() {
     let mut arrivals = Vec::new();
     for ((name, edge, _), outcome) in decks.iter().zip(outcomes) {
         let outcome = outcome.unwrap();
-        let arrival = paths::spice_arrival(&outcome).unwrap();
+        let arrival = spice_arrival(&outcome).unwrap();
         eprintln!(
             "{CORNER} {name} c2p {}: {arrival} ns, {} points, {:.0} s",
             edge.name(),

@@ -635,15 +635,6 @@ mod tests {
             .unwrap()
     }
 
-    fn outcome(figures: &[(&str, f64)]) -> Outcome {
-        Outcome {
-            figures: figures.iter().map(|(name, value)| (name.to_string(), *value)).collect(),
-            points: 0,
-            cpu_s: 0.0,
-            cached: false,
-        }
-    }
-
     fn assert_near(found: f64, expected: f64) {
         assert!((found - expected).abs() <= 1e-12 * expected.abs(), "{found:e} against {expected:e}");
     }
@@ -666,14 +657,14 @@ mod tests {
         // Rise: the output crosses its lower threshold at 1.0 ns and its upper at 1.3 ns.
         // 0.3 ns between the thresholds is 0.3 / 0.5 = 0.6 ns in the table.
         let rise = [("t_input", 0.6e-9), ("t_output", 1.1e-9), ("t_lower", 1.0e-9), ("t_upper", 1.3e-9)];
-        let rise = arc_figures(&outcome(&rise), Edge::Rise, &corner).unwrap();
+        let rise = arc_figures(&Outcome::measured(&rise), Edge::Rise, &corner).unwrap();
         assert_near(rise.delay, 0.5);
         assert_near(rise.transition, 0.6);
         assert_eq!(rise.last_crossing, 1.3e-9);
 
         // Fall: upper at 2.0 ns, lower at 2.4 ns, so 0.4 / 0.5 = 0.8 ns.
         let fall = [("t_input", 1.5e-9), ("t_output", 2.2e-9), ("t_lower", 2.4e-9), ("t_upper", 2.0e-9)];
-        let fall = arc_figures(&outcome(&fall), Edge::Fall, &corner).unwrap();
+        let fall = arc_figures(&Outcome::measured(&fall), Edge::Fall, &corner).unwrap();
         assert_near(fall.delay, 0.7);
         assert_near(fall.transition, 0.8);
         assert_eq!(fall.last_crossing, 2.4e-9);
@@ -693,14 +684,14 @@ mod tests {
             (Edge::Fall, f64::NAN, 2.0e-9, false),
         ] {
             let figures = [("t_input", 0.5e-9), ("t_output", 0.9e-9), ("t_lower", lower), ("t_upper", upper)];
-            let result = arc_figures(&outcome(&figures), edge, &corner);
+            let result = arc_figures(&Outcome::measured(&figures), edge, &corner);
             assert_eq!(result.is_ok(), accepted, "{edge:?} lower {lower:e}, upper {upper:e}: {result:?}");
         }
 
         let garbled = [("t_input", f64::NAN), ("t_output", 0.9e-9), ("t_lower", 1.0e-9), ("t_upper", 1.3e-9)];
-        assert!(arc_figures(&outcome(&garbled), Edge::Rise, &corner).is_err());
+        assert!(arc_figures(&Outcome::measured(&garbled), Edge::Rise, &corner).is_err());
         let missing = [("t_input", 0.5e-9), ("t_lower", 1.0e-9), ("t_upper", 1.3e-9)];
-        let error = arc_figures(&outcome(&missing), Edge::Rise, &corner).unwrap_err().to_string();
+        let error = arc_figures(&Outcome::measured(&missing), Edge::Rise, &corner).unwrap_err().to_string();
         assert!(error.contains("t_output"), "{error}");
     }
 
@@ -725,7 +716,7 @@ mod tests {
         ] {
             let pin = PinCharge { corner: &corner, cell, pin: "pad", edge, slew: 1.0, load: 0.0 };
             let figures = [("charge", charge), ("current_start", 0.0), ("current_end", 0.0)];
-            let result = pin.capacitance(&outcome(&figures));
+            let result = pin.capacitance(&Outcome::measured(&figures));
             match expected {
                 Some(capacitance) => assert_near(result.unwrap(), capacitance),
                 None => assert!(result.is_err(), "{edge:?} charge {charge:e}: {result:?}"),
@@ -733,7 +724,7 @@ mod tests {
         }
 
         let pin = PinCharge { corner: &corner, cell, pin: "pad", edge: Edge::Rise, slew: 1.0, load: 0.0 };
-        let error = pin.capacitance(&outcome(&[("charge", -3.3e-12), ("current_start", 0.0)])).unwrap_err();
+        let error = pin.capacitance(&Outcome::measured(&[("charge", -3.3e-12), ("current_start", 0.0)])).unwrap_err();
         assert!(error.to_string().contains("current_end"), "{error}");
     }
 }

@@ -28,6 +28,19 @@ pub struct Outcome {
     pub cached: bool,
 }
 
+#[cfg(test)]
+impl Outcome {
+    /// A finished run that measured `figures`, for the tests of what reads one.
+    pub fn measured(figures: &[(&str, f64)]) -> Outcome {
+        Outcome {
+            figures: figures.iter().map(|(name, value)| (name.to_string(), *value)).collect(),
+            points: 0,
+            cpu_s: 0.0,
+            cached: false,
+        }
+    }
+}
+
 pub struct Runner {
     pub build: PathBuf,
     pub env: Environment,
