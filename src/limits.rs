@@ -24,9 +24,15 @@ impl ArcBound {
         ArcBound { pct: self.pct / 2.0, ns: self.ns / 2.0 }
     }
 
+    /// The error of `value` as a share of what the bound allows at `reference`, NaN where
+    /// either is not a number.
+    pub fn share(self, reference: f64, value: f64) -> f64 {
+        (value - reference).abs() / (self.pct / 100.0 * reference.abs()).max(self.ns)
+    }
+
     /// A NaN on either side is a miss.
     pub fn misses(self, reference: f64, value: f64) -> bool {
-        !((value - reference).abs() <= (self.pct / 100.0 * reference.abs()).max(self.ns))
+        !(self.share(reference, value) <= 1.0)
     }
 }
 

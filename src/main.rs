@@ -286,13 +286,12 @@ fn grids(common: Common, from_kit: bool, only: Vec<String>) -> Result<()> {
     if corners.is_empty() {
         bail!("the recipe study adopted no corner, so there is no grid to settle");
     }
-    let settle: Vec<_> = cells.iter().map(|cell| (*cell, corners.clone())).collect();
     let command = std::iter::once("cargo run --release -- grids".to_string())
         .chain(only.iter().map(|name| format!("--cell {name}")))
         .collect::<Vec<_>>()
         .join(" ");
     with_plan(&kit, common.jobs, |plan| {
-        wholepad::char::settle::all(plan, limits.arc, &settle, &command, Path::new("reports/grids.md"))
+        wholepad::char::settle::all(plan, limits.arc, &cells, &corners, &command, Path::new("reports/grids.md"))
     })
 }
 

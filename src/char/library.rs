@@ -86,6 +86,75 @@ pub struct Probe {
     pub load: f64,
 }
 
+/// One edge of one arc at one corner, with the decks that the build runs for it.
+#[derive(Clone, Copy)]
+pub struct ArcEdge<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'static CellSpec,
+    pub arc: usize,
+    pub edge: Edge,
+    pub netlist: &'a Netlist,
+    pub recipe: Recipe,
+}
+
+impl ArcEdge<'_> {
+    pub fn disables(&self) -> bool {
+        self.cell.arcs[self.arc].timing_type == TimingType::ThreeStateDisable
+    }
+
+    fn arc_point(&self, (slew, load): (f64, f64)) -> ArcPoint<'_> {
+        ArcPoint { corner: self.corner, cell: self.cell, arc: &self.cell.arcs[self.arc], edge: self.edge, slew, load }
+    }
+
+    fn disable_point(&self, slew: f64) -> DisablePoint<'_> {
+        DisablePoint { corner: self.corner, cell: self.cell, arc: &self.cell.arcs[self.arc], edge: self.edge, slew }
+    }
+
+    /// The deck that finds the pad's level before a disable edge.
+    pub fn driven_deck(&self) -> Result<Deck> {
+        let netlist = self.netlist;
+        self.disable_point(0.0).driven_deck("driven", &netlist.ports, &netlist.path, &self.recipe.settled())
+    }
+
+    /// The grid's slowest point run to autostop. Its last crossing sets the stop time of
+    /// every other deck of the arc edge. A disable deck needs its driven level.
+    pub fn window_deck(&self, grid: &Grid, driven: Option<f64>) -> Result<Deck> {
+        let (netlist, settings) = (self.netlist, self.recipe.window());
+        match (self.disables(), driven) {
+            (false, _) => {
+                self.arc_point(grid.slowest()).deck("window", &netlist.ports, &netlist.path, &settings, WINDOW_STOP)
+            }
+            (true, Some(driven)) => self.disable_point(grid.slowest().0).deck(
+                "window",
+                &netlist.ports,
+                &netlist.path,
+                &settings,
+                WINDOW_STOP,
+                driven,
+            ),
+            (true, None) => bail!("a disable deck needs the pad's driven level"),
+        }
+    }
+
+    /// One point of the arc edge. A disable deck takes the transition alone.
+    pub fn point_deck(&self, prefix: &str, point: (f64, f64), last_crossing: f64, driven: Option<f64>) -> Result<Deck> {
+        let (netlist, settings) = (self.netlist, self.recipe.arcs());
+        match (self.disables(), driven) {
+            (false, _) => {
+                let point = self.arc_point(point);
+                let stop = stop_time(last_crossing, point.ramp());
+                point.deck(prefix, &netlist.ports, &netlist.path, &settings, stop)
+            }
+            (true, Some(driven)) => {
+                let point = self.disable_point(point.0);
+                let stop = stop_time(last_crossing, point.ramp());
+                point.deck(prefix, &netlist.ports, &netlist.path, &settings, stop, driven)
+            }
+            (true, None) => bail!("a disable deck needs the pad's driven level"),
+        }
+    }
+}
+
 pub struct Plan<'a> {
     pub kit: &'a Kit,
     pub runner: &'a Runner,
@@ -132,19 +201,14 @@ impl Plan<'_> {
         let mut batch = Batch::default();
         for cell in live(&failed) {
             let netlist = &self.netlists[cell.name];
-            for (index, arc) in cell.arcs.iter().enumerate() {
-                let (slew, load) = grids[&(cell.name, index)].slowest();
+            for index in 0..cell.arcs.len() {
+                let grid = &grids[&(cell.name, index)];
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let deck = if arc.timing_type == TimingType::ThreeStateDisable {
-                        let point = DisablePoint { corner, cell, arc, edge, slew };
-                        point
-                            .driven_deck("driven", &netlist.ports, &netlist.path, &recipe.settled())
-                            .map(|deck| (Key::Driven(index, edge), deck))
+                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe };
+                    let deck = if run.disables() {
+                        run.driven_deck().map(|deck| (Key::Driven(index, edge), deck))
                     } else {
-                        let point = ArcPoint { corner, cell, arc, edge, slew, load };
-                        point
-                            .deck("window", &netlist.ports, &netlist.path, &recipe.window(), WINDOW_STOP)
-                            .map(|deck| (Key::Window(index, edge), deck))
+                        run.window_deck(grid, None).map(|deck| (Key::Window(index, edge), deck))
                     };
                     match deck {
                         Ok((key, deck)) => batch.push(cell.name, key, deck),
@@ -172,40 +236,27 @@ impl Plan<'_> {
         let mut batch = Batch::default();
         for cell in live(&failed) {
             let netlist = &self.netlists[cell.name];
-            for (index, arc) in cell.arcs.iter().enumerate() {
+            for index in 0..cell.arcs.len() {
                 let grid = &grids[&(cell.name, index)];
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let decks = if arc.timing_type == TimingType::ThreeStateDisable {
-                        let point = DisablePoint { corner, cell, arc, edge, slew: grid.slowest().0 };
-                        figure(&outcomes, cell.name, Key::Driven(index, edge), "v_driven").and_then(|driven| {
-                            let deck = point.deck(
-                                "window",
-                                &netlist.ports,
-                                &netlist.path,
-                                &recipe.window(),
-                                WINDOW_STOP,
-                                driven,
-                            )?;
-                            Ok(vec![(Key::Window(index, edge), deck)])
-                        })
+                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe };
+                    let decks = if run.disables() {
+                        figure(&outcomes, cell.name, Key::Driven(index, edge), "v_driven")
+                            .and_then(|driven| run.window_deck(grid, Some(driven)))
+                            .map(|deck| vec![(Key::Window(index, edge), deck)])
                     } else {
-                        let window = &outcomes.get(&(cell.name, Key::Window(index, edge)));
-                        window
-                            .ok_or_else(|| anyhow!("no window run"))
-                            .and_then(|outcome| arc_figures(outcome, edge, corner))
-                            .and_then(|window| {
+                        window_crossing(&outcomes, cell.name, Key::Window(index, edge), edge, corner).and_then(
+                            |last_crossing| {
                                 grid.points()
-                                    .iter()
+                                    .into_iter()
                                     .enumerate()
-                                    .map(|(i, &(slew, load))| {
-                                        let point = ArcPoint { corner, cell, arc, edge, slew, load };
-                                        let stop = stop_time(window.last_crossing, point.ramp());
-                                        let deck =
-                                            point.deck("arcs", &netlist.ports, &netlist.path, &recipe.arcs(), stop)?;
+                                    .map(|(i, point)| {
+                                        let deck = run.point_deck("arcs", point, last_crossing, None)?;
                                         Ok((Key::Point(index, edge, i), deck))
                                     })
                                     .collect::<Result<Vec<_>>>()
-                            })
+                            },
+                        )
                     };
                     match decks {
                         Ok(decks) => decks.into_iter().for_each(|(key, deck)| batch.push(cell.name, key, deck)),
@@ -220,24 +271,20 @@ impl Plan<'_> {
         let mut batch = Batch::default();
         for cell in live(&failed) {
             let netlist = &self.netlists[cell.name];
-            for (index, arc) in
+            for (index, _) in
                 cell.arcs.iter().enumerate().filter(|(_, arc)| arc.timing_type == TimingType::ThreeStateDisable)
             {
                 let grid = &grids[&(cell.name, index)];
                 for edge in [Edge::Rise, Edge::Fall] {
+                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe };
                     let decks = figure(&outcomes, cell.name, Key::Driven(index, edge), "v_driven").and_then(|driven| {
-                        let window = outcomes
-                            .get(&(cell.name, Key::Window(index, edge)))
-                            .ok_or_else(|| anyhow!("no window run"))?;
-                        let last_crossing = arc_figures(window, edge, corner)?.last_crossing;
+                        let last_crossing =
+                            window_crossing(&outcomes, cell.name, Key::Window(index, edge), edge, corner)?;
                         grid.index_1
                             .iter()
                             .enumerate()
                             .map(|(i, &slew)| {
-                                let point = DisablePoint { corner, cell, arc, edge, slew };
-                                let stop = stop_time(last_crossing, point.ramp());
-                                let deck =
-                                    point.deck("arcs", &netlist.ports, &netlist.path, &recipe.arcs(), stop, driven)?;
+                                let deck = run.point_deck("arcs", (slew, 0.0), last_crossing, Some(driven))?;
                                 Ok((Key::Point(index, edge, i), deck))
                             })
                             .collect::<Result<Vec<_>>>()
@@ -369,71 +416,30 @@ impl Plan<'_> {
     }
 
     /// Runs each probe as the build runs a grid point of its arc, with the stop time that
-    /// the arc's window gives. The probes run as one batch.
+    /// the arc's window gives. The windows run as one batch, and then the probes.
     pub fn probe(&self, corner: &Corner, probes: &[Probe], prefix: &str) -> Result<Vec<ArcFigures>> {
-        let settings = self.recipe(corner)?.arcs();
+        let recipe = self.recipe(corner)?;
         let mut built = Built::new(&corner.name);
-        let mut decks = Vec::new();
+        let mut runs = Vec::new();
+        let mut windows = Vec::new();
         for probe in probes {
             let netlist = self
                 .netlists
                 .get(probe.cell.name)
                 .ok_or_else(|| anyhow!("no netlist is prepared for {}", probe.cell.name))?;
-            let arc = &probe.cell.arcs[probe.arc];
-            let grid = grid::read(self.root, probe.cell, arc)?;
-            let last_crossing = self.window(corner, probe.cell, probe.arc, probe.edge, &grid, netlist, &mut built)?;
-            let point =
-                ArcPoint { corner, cell: probe.cell, arc, edge: probe.edge, slew: probe.slew, load: probe.load };
-            let stop = stop_time(last_crossing, point.ramp());
-            decks.push(point.deck(prefix, &netlist.ports, &netlist.path, &settings, stop)?);
+            let grid = grid::read(self.root, probe.cell, &probe.cell.arcs[probe.arc])?;
+            let run = ArcEdge { corner, cell: probe.cell, arc: probe.arc, edge: probe.edge, netlist, recipe };
+            windows.push(run.window_deck(&grid, None)?);
+            runs.push(run);
+        }
+        let windows = self.run(&windows, "window", &mut built)?;
+        let mut decks = Vec::new();
+        for ((run, window), probe) in runs.iter().zip(&windows).zip(probes) {
+            let last_crossing = arc_figures(window, probe.edge, corner)?.last_crossing;
+            decks.push(run.point_deck(prefix, (probe.slew, probe.load), last_crossing, None)?);
         }
         let outcomes = self.run(&decks, prefix, &mut built)?;
         outcomes.iter().zip(probes).map(|(outcome, probe)| arc_figures(outcome, probe.edge, corner)).collect()
-    }
-
-    /// The last threshold crossing at the slowest grid point sets the stop time of every
-    /// other deck of the arc.
-    pub fn window(
-        &self,
-        corner: &Corner,
-        cell: &'static CellSpec,
-        arc: usize,
-        edge: Edge,
-        grid: &Grid,
-        netlist: &Netlist,
-        built: &mut Built,
-    ) -> Result<f64> {
-        let (slew, load) = grid.slowest();
-        let slowest = ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load };
-        let settings = self.recipe(corner)?.window();
-        let deck = slowest.deck("window", &netlist.ports, &netlist.path, &settings, WINDOW_STOP)?;
-        let outcome = &self.run(&[deck], "window", built)?[0];
-        Ok(arc_figures(outcome, edge, corner)?.last_crossing)
-    }
-
-    #[allow(clippy::too_many_arguments)]
-    pub fn points(
-        &self,
-        corner: &Corner,
-        cell: &'static CellSpec,
-        arc: usize,
-        edge: Edge,
-        points: &[(f64, f64)],
-        last_crossing: f64,
-        prefix: &str,
-        netlist: &Netlist,
-        built: &mut Built,
-    ) -> Result<Vec<ArcFigures>> {
-        let settings = self.recipe(corner)?.arcs();
-        let mut decks = Vec::new();
-        for &(slew, load) in points {
-            let point = ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load };
-            let stop = stop_time(last_crossing, point.ramp());
-            decks.push(point.deck(prefix, &netlist.ports, &netlist.path, &settings, stop)?);
-        }
-        let label = format!("{} {}", cell.name.trim_start_matches("sg13g2_"), edge.name());
-        let outcomes = self.run(&decks, &label, built)?;
-        outcomes.iter().map(|outcome| arc_figures(outcome, edge, corner)).collect()
     }
 
     fn liberty_cell(
@@ -517,6 +523,11 @@ impl Plan<'_> {
         }
         Ok(Cell { name: cell.name.to_string(), area, pins })
     }
+}
+
+fn window_crossing(outcomes: &Outcomes, cell: &'static str, key: Key, edge: Edge, corner: &Corner) -> Result<f64> {
+    let window = outcomes.get(&(cell, key)).ok_or_else(|| anyhow!("no window run"))?;
+    Ok(arc_figures(window, edge, corner)?.last_crossing)
 }
 
 fn figure(outcomes: &Outcomes, cell: &'static str, key: Key, name: &str) -> Result<f64> {
