@@ -80,19 +80,20 @@ fn runner(kit: &Kit, jobs: usize) -> Result<Runner> {
     Runner::for_kit(kit, Path::new("build"), std::env::current_exe()?, jobs)
 }
 
-fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<BTreeMap<String, Netlist>> {
+/// Writes the repaired io netlist and each cell's copy of it.
+fn prepare(kit: &Kit, cells: &[&CellSpec]) -> Result<(PathBuf, BTreeMap<String, Netlist>)> {
     let build = Path::new("build");
     let (repaired, _) = netlists::write_repaired(kit, build)?;
     let mut netlists = BTreeMap::new();
     for cell in cells {
         netlists.insert(cell.name.to_string(), netlists::prepare(&repaired, build, cell.name, None)?);
     }
-    Ok(netlists)
+    Ok((repaired, netlists))
 }
 
 fn with_plan<T>(kit: &Kit, jobs: usize, work: impl FnOnce(&Plan) -> Result<T>) -> Result<T> {
     let runner = runner(kit, jobs)?;
-    let netlists = prepare(kit, &characterised())?;
+    let (_, netlists) = prepare(kit, &characterised())?;
     let root = PathBuf::from(".");
     let plan = Plan {
         kit,
@@ -229,13 +230,13 @@ fn study(common: Common, report_only: bool) -> Result<()> {
     }
     let runner = runner(&kit, common.jobs)?;
     let cells = characterised();
-    let netlists = prepare(&kit, &cells)?;
+    let (repaired, netlists) = prepare(&kit, &cells)?;
     for cell in &cells {
         for arc in cell.arcs {
             grid::read(Path::new("."), cell, arc)?;
         }
     }
-    recipe::study(&kit, &runner, Path::new("."), &netlists, outcomes, report)
+    recipe::study(&kit, &runner, Path::new("."), &netlists, &repaired, outcomes, report)
 }
 
 fn grids(common: Common, from_kit: bool, only: Vec<String>) -> Result<()> {

@@ -4,10 +4,13 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use super::cells::{CHARACTERISED, CellSpec};
-use super::decks::{ArcPoint, Edge, PinCharge, Recipe, Settings, T_START, WINDOW_STOP, arc_figures, stop_time};
+use super::cells::{CHARACTERISED, CellSpec, TimingType};
+use super::decks::{
+    ArcPoint, DisablePoint, Edge, PinCharge, Recipe, Settings, T_START, WINDOW_STOP, arc_figures, arc_label, stop_time,
+};
 use super::grid;
 use super::netlists::Netlist;
+use super::paths::{self, PATHS};
 use crate::kit::{Corner, Kit};
 use crate::spice::runner::{Deck, Runner};
 
@@ -62,6 +65,15 @@ pub fn label(recipe: &Recipe) -> String {
 
 const REFERENCE: Settings<'static> = Settings { options: "", max_step: 1e-12, autostop: false };
 
+/// The reference of a deck that a build ends at autostop ends there too. Every candidate's
+/// autostop run gives the figures of its twin run on to the stop time, since both take the
+/// same time points up to the last crossing. Run on to their stop time, two references of
+/// sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C failed with "Timestep too small" at the stop
+/// time itself, and the same deck with its stop moved by 0.01 ps finished.
+fn reference(item: &Item) -> Settings<'static> {
+    Settings { autostop: item.is_arc(), ..REFERENCE }
+}
+
 /// Window decks only set stop times, which carry a margin of the crossing twice over, so
 /// they run at 20 ps. At the reference's 1 ps a window up to WINDOW_STOP would state a
 /// limit of two million points.
@@ -88,59 +100,126 @@ const REFERENCE_LABEL: &str = "reference";
 const WINDOW_LABEL: &str = "window";
 const SIGNOFF_LABEL: &str = "signoff-settings";
 
+/// One deck of the fixed list at a corner.
 #[derive(Clone, Copy, Debug)]
 enum Item {
-    Arc { cell: &'static CellSpec, arc: usize, edge: Edge, slowest: bool },
-    Charge { cell: &'static CellSpec, pin: &'static str, edge: Edge },
+    /// A combinational or enable arc at its fastest or slowest grid point.
+    Arc {
+        cell: &'static CellSpec,
+        arc: usize,
+        edge: Edge,
+        slowest: bool,
+    },
+    /// A disable arc at its first or last transition.
+    Disable {
+        cell: &'static CellSpec,
+        arc: usize,
+        edge: Edge,
+        slowest: bool,
+    },
+    /// The pad's level before a disable edge.
+    Driven {
+        cell: &'static CellSpec,
+        arc: usize,
+        edge: Edge,
+    },
+    Charge {
+        cell: &'static CellSpec,
+        pin: &'static str,
+        edge: Edge,
+    },
+    /// A timed path of the check, by its place in paths::PATHS.
+    Path {
+        path: usize,
+        edge: Edge,
+    },
 }
 
 impl Item {
     fn label(&self) -> String {
-        match self {
-            Item::Arc { cell, arc, edge, slowest } => format!(
-                "{} {}->{} {} {}",
-                cell.name,
-                cell.arcs[*arc].input,
-                cell.arcs[*arc].output,
-                edge.name(),
-                if *slowest { "slowest" } else { "fastest" }
-            ),
+        let point = |slowest: bool| if slowest { "slowest" } else { "fastest" };
+        match *self {
+            Item::Arc { cell, arc, edge, slowest } | Item::Disable { cell, arc, edge, slowest } => {
+                format!("{} {} {} {}", cell.name, arc_label(&cell.arcs[arc]), edge.name(), point(slowest))
+            }
+            Item::Driven { cell, arc, edge } => {
+                format!("{} {} {} driven level", cell.name, arc_label(&cell.arcs[arc]), edge.name())
+            }
             Item::Charge { cell, pin, edge } => format!("{} {} charge {}", cell.name, pin, edge.name()),
+            Item::Path { path, edge } => format!("timed path {} {}", PATHS[path].name, edge.name()),
         }
     }
 
+    /// The kind of deck, as the report groups them.
+    fn kind(&self) -> &'static str {
+        match self {
+            Item::Arc { cell, arc, .. } => match cell.arcs[*arc].timing_type {
+                TimingType::ThreeStateEnable => "enable",
+                _ => "arc",
+            },
+            Item::Disable { .. } => "disable",
+            Item::Driven { .. } => "driven level",
+            Item::Charge { .. } => "pin charge",
+            Item::Path { .. } => "timed path",
+        }
+    }
+
+    /// Whether a build ends the deck at autostop under an autostop recipe.
     fn is_arc(&self) -> bool {
-        matches!(self, Item::Arc { .. })
+        matches!(self, Item::Arc { .. } | Item::Disable { .. } | Item::Path { .. })
     }
 
     /// The arc's slowest point, whose window deck sets this deck's stop time.
     fn window(&self) -> Option<Item> {
         match *self {
             Item::Arc { cell, arc, edge, .. } => Some(Item::Arc { cell, arc, edge, slowest: true }),
-            Item::Charge { .. } => None,
+            Item::Disable { cell, arc, edge, .. } => Some(Item::Disable { cell, arc, edge, slowest: true }),
+            _ => None,
         }
     }
 
     fn has_window(&self) -> bool {
-        matches!(self, Item::Arc { slowest: true, .. })
+        matches!(self, Item::Arc { slowest: true, .. } | Item::Disable { slowest: true, .. })
+    }
+
+    /// The deck whose run gives a disable deck its driven level.
+    fn driven(&self) -> Option<Item> {
+        match *self {
+            Item::Disable { cell, arc, edge, .. } => Some(Item::Driven { cell, arc, edge }),
+            _ => None,
+        }
     }
 
     fn is_signoff_deck(&self) -> bool {
         matches!(self, Item::Arc { cell, arc: 0, edge: Edge::Fall, slowest: true } if cell.name == SIGNOFF_CELL)
     }
+
+    fn figures(&self) -> &'static [&'static str] {
+        match self {
+            Item::Arc { .. } | Item::Disable { .. } => &["delay", "transition"],
+            Item::Driven { .. } => &["v_driven"],
+            Item::Charge { .. } => &["capacitance"],
+            Item::Path { .. } => &["arrival"],
+        }
+    }
 }
 
-/// The cells of the last study. The four other pads joined the build after it and stand
-/// in signoff/pending until the study is run with them.
-pub const STUDIED: [&str; 2] = ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"];
+/// The kinds of deck in the order the report lists them.
+const KINDS: [&str; 6] = ["arc", "enable", "disable", "driven level", "pin charge", "timed path"];
 
 fn items() -> Vec<Item> {
     let mut list = Vec::new();
-    for cell in CHARACTERISED.iter().filter(|cell| STUDIED.contains(&cell.name)) {
-        for arc in 0..cell.arcs.len() {
+    for cell in &CHARACTERISED {
+        for (arc, spec) in cell.arcs.iter().enumerate() {
             for edge in [Edge::Rise, Edge::Fall] {
+                if spec.timing_type == TimingType::ThreeStateDisable {
+                    list.push(Item::Driven { cell, arc, edge });
+                }
                 for slowest in [false, true] {
-                    list.push(Item::Arc { cell, arc, edge, slowest });
+                    list.push(match spec.timing_type {
+                        TimingType::ThreeStateDisable => Item::Disable { cell, arc, edge, slowest },
+                        _ => Item::Arc { cell, arc, edge, slowest },
+                    });
                 }
             }
         }
@@ -150,17 +229,31 @@ fn items() -> Vec<Item> {
             }
         }
     }
+    for path in 0..PATHS.len() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            list.push(Item::Path { path, edge });
+        }
+    }
     list
 }
 
-/// An autostop candidate differs from its settled twin in arc decks alone, so charge decks
-/// run only under settled candidates.
+/// An autostop candidate differs from its settled twin in arc decks alone, so the other
+/// decks run only under settled candidates.
 fn settings(item: &Item) -> Vec<(String, Settings<'static>)> {
-    let mut list = vec![(REFERENCE_LABEL.to_string(), REFERENCE)];
+    let mut list = vec![(REFERENCE_LABEL.to_string(), reference(item))];
     for recipe in CANDIDATES.iter().filter(|recipe| item.is_arc() || !recipe.autostop) {
         list.push((label(recipe), recipe.arcs()));
     }
     list
+}
+
+/// The settings whose driven level a disable deck under `label` takes: a build runs its
+/// driven decks on to their stop time.
+fn driven_label(label: &str) -> String {
+    match CANDIDATES.iter().find(|recipe| self::label(recipe) == label) {
+        Some(recipe) => self::label(&recipe.settled_twin()),
+        None => REFERENCE_LABEL.to_string(),
+    }
 }
 
 /// Figures in ns and pF, and the last crossing in seconds.
@@ -183,11 +276,20 @@ fn key(corner: &str, settings: &str, item: &Item) -> Key {
 struct Study<'a> {
     root: &'a Path,
     netlists: &'a BTreeMap<String, Netlist>,
+    /// The whole repaired io netlist, which the timed paths run on.
+    repaired: &'a Path,
+    repaired_text: String,
 }
 
 impl Study<'_> {
     fn netlist(&self, cell: &CellSpec) -> Result<&Netlist> {
         self.netlists.get(cell.name).ok_or_else(|| anyhow!("no netlist for {}", cell.name))
+    }
+
+    /// The arc's first grid point, or its last.
+    fn end(&self, cell: &CellSpec, arc: usize, slowest: bool) -> Result<(f64, f64)> {
+        let grid = grid::read(self.root, cell, &cell.arcs[arc])?;
+        Ok(if slowest { grid.slowest() } else { grid.fastest() })
     }
 
     fn point<'c>(
@@ -198,19 +300,31 @@ impl Study<'_> {
         edge: Edge,
         slowest: bool,
     ) -> Result<ArcPoint<'c>> {
-        let grid = grid::read(self.root, cell, &cell.arcs[arc])?;
-        let (slew, load) = if slowest { grid.slowest() } else { grid.fastest() };
+        let (slew, load) = self.end(cell, arc, slowest)?;
         Ok(ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load })
+    }
+
+    fn disable_point<'c>(
+        &self,
+        corner: &'c Corner,
+        cell: &'c CellSpec,
+        arc: usize,
+        edge: Edge,
+        slowest: bool,
+    ) -> Result<DisablePoint<'c>> {
+        let (slew, _) = self.end(cell, arc, slowest)?;
+        Ok(DisablePoint { corner, cell, arc: &cell.arcs[arc], edge, slew })
     }
 
     fn ramp(&self, corner: &Corner, item: &Item) -> Result<f64> {
         match *item {
             Item::Arc { cell, arc, edge, slowest } => Ok(self.point(corner, cell, arc, edge, slowest)?.ramp()),
-            Item::Charge { .. } => bail!("a charge deck has no arc ramp"),
+            _ => bail!("{} has no arc ramp", item.label()),
         }
     }
 
-    /// An arc deck stops at the time that its window's crossing sets.
+    /// An arc deck stops at the time that its window's crossing sets, and a disable deck
+    /// moves from the level that its driven deck found.
     fn deck(
         &self,
         corner: &Corner,
@@ -218,6 +332,7 @@ impl Study<'_> {
         label: &str,
         settings: &Settings,
         window: Option<f64>,
+        driven: Option<f64>,
     ) -> Result<Deck> {
         let prefix = format!("recipe/{label}");
         match *item {
@@ -230,11 +345,29 @@ impl Study<'_> {
                 };
                 point.deck(&prefix, &netlist.ports, &netlist.path, settings, stop)
             }
+            Item::Disable { cell, arc, edge, slowest } => {
+                let point = self.disable_point(corner, cell, arc, edge, slowest)?;
+                let netlist = self.netlist(cell)?;
+                let stop = match window {
+                    Some(last_crossing) => stop_time(last_crossing, point.ramp()),
+                    None => WINDOW_STOP,
+                };
+                let driven = driven.with_context(|| format!("{} has no driven level", item.label()))?;
+                point.deck(&prefix, &netlist.ports, &netlist.path, settings, stop, driven)
+            }
+            Item::Driven { cell, arc, edge } => {
+                let point = self.disable_point(corner, cell, arc, edge, true)?;
+                let netlist = self.netlist(cell)?;
+                point.driven_deck(&prefix, &netlist.ports, &netlist.path, settings)
+            }
             Item::Charge { cell, pin, edge } => {
                 let (slew, load) = grid::charge_point(self.root, cell, pin)?;
                 let charge = PinCharge { corner, cell, pin, edge, slew, load };
                 let netlist = self.netlist(cell)?;
                 charge.deck(&prefix, &netlist.ports, &netlist.path, settings)
+            }
+            Item::Path { path, edge } => {
+                paths::deck(corner, &PATHS[path], edge, self.repaired, &self.repaired_text, settings, &prefix)
             }
         }
     }
@@ -242,16 +375,23 @@ impl Study<'_> {
     fn figures(&self, corner: &Corner, item: &Item, outcome: &crate::spice::runner::Outcome) -> Result<Finished> {
         let mut figures = BTreeMap::new();
         match *item {
-            Item::Arc { edge, .. } => {
+            Item::Arc { edge, .. } | Item::Disable { edge, .. } => {
                 let arc = arc_figures(outcome, edge, corner)?;
                 figures.insert("delay".to_string(), arc.delay);
                 figures.insert("transition".to_string(), arc.transition);
                 figures.insert("last_crossing".to_string(), arc.last_crossing);
             }
+            Item::Driven { .. } => {
+                let level = outcome.figures.get("v_driven").copied().filter(|value| value.is_finite());
+                figures.insert("v_driven".to_string(), level.context("the run gave no driven level")?);
+            }
             Item::Charge { cell, pin, edge } => {
                 let (slew, load) = grid::charge_point(self.root, cell, pin)?;
                 let charge = PinCharge { corner, cell, pin, edge, slew, load };
                 figures.insert("capacitance".to_string(), charge.capacitance(outcome)?);
+            }
+            Item::Path { .. } => {
+                figures.insert("arrival".to_string(), paths::spice_arrival(outcome)?);
             }
         }
         Ok(Finished { figures, points: outcome.points, cpu_s: outcome.cpu_s })
@@ -268,26 +408,65 @@ impl Study<'_> {
     }
 }
 
+/// What a run found, or why it has none.
+fn found(results: &Results, key: &Key, figure: &str) -> Result<f64, String> {
+    match results.get(key) {
+        Some(Ok(run)) => run.figures.get(figure).copied().ok_or_else(|| format!("its {} run gave no {figure}", key.1)),
+        Some(Err(_)) => Err(format!("its {} {} run did not finish", key.1, key.2)),
+        None => Err(format!("its {} {} run was not made", key.1, key.2)),
+    }
+}
+
 pub fn study(
     kit: &Kit,
     runner: &Runner,
     root: &Path,
     netlists: &BTreeMap<String, Netlist>,
+    repaired: &Path,
     outcome_file: &Path,
     report: &Path,
 ) -> Result<()> {
     if !items().iter().any(Item::is_signoff_deck) {
         bail!("{SIGNOFF_CELL} is not built, so no deck compares with signoff's settings");
     }
-    let study = Study { root, netlists };
+    let repaired_text =
+        std::fs::read_to_string(repaired).with_context(|| format!("cannot read {}", repaired.display()))?;
+    let study = Study { root, netlists, repaired, repaired_text };
     let mut results = Results::new();
 
-    // Windows
+    // Windows of the arcs, and driven levels under every settings
     let mut batch = Vec::new();
     for corner in &kit.corners {
-        for item in items().iter().filter(|item| item.has_window()) {
-            let deck = study.deck(corner, item, WINDOW_LABEL, &WINDOW, None)?;
-            batch.push((key(&corner.name, WINDOW_LABEL, item), corner, *item, deck));
+        for item in items() {
+            if matches!(item, Item::Arc { slowest: true, .. }) {
+                let deck = study.deck(corner, &item, WINDOW_LABEL, &WINDOW, None, None)?;
+                batch.push((key(&corner.name, WINDOW_LABEL, &item), corner, item, deck));
+            }
+            if matches!(item, Item::Driven { .. }) {
+                for (label, settings) in settings(&item) {
+                    let deck = study.deck(corner, &item, &label, &settings, None, None)?;
+                    batch.push((key(&corner.name, &label, &item), corner, item, deck));
+                }
+            }
+        }
+    }
+    study.run(runner, batch, "windows", &mut results);
+
+    // Windows of the disable arcs, from the reference's driven level
+    let mut batch = Vec::new();
+    for corner in &kit.corners {
+        for item in items().into_iter().filter(|item| matches!(item, Item::Disable { slowest: true, .. })) {
+            let driven_key = key(&corner.name, REFERENCE_LABEL, &item.driven().unwrap());
+            let outcome = found(&results, &driven_key, "v_driven")
+                .and_then(|driven| {
+                    study
+                        .deck(corner, &item, WINDOW_LABEL, &WINDOW, None, Some(driven))
+                        .map_err(|error| format!("{error:#}"))
+                })
+                .map(|deck| batch.push((key(&corner.name, WINDOW_LABEL, &item), corner, item, deck)));
+            if let Err(error) = outcome {
+                results.insert(key(&corner.name, WINDOW_LABEL, &item), Err(error));
+            }
         }
     }
     study.run(runner, batch, "windows", &mut results);
@@ -296,29 +475,43 @@ pub fn study(
     let mut batch = Vec::new();
     for corner in &kit.corners {
         let options = signoff_options(corner.vdd);
-        for item in items() {
+        for item in items().into_iter().filter(|item| !matches!(item, Item::Driven { .. })) {
             let window = match item.window() {
-                None => None,
-                Some(window) => match &results[&key(&corner.name, WINDOW_LABEL, &window)] {
-                    Ok(run) => Some(run.figures["last_crossing"]),
-                    Err(_) => {
-                        let signoff = item.is_signoff_deck().then(|| SIGNOFF_LABEL.to_string());
-                        for label in settings(&item).into_iter().map(|(label, _)| label).chain(signoff) {
-                            let failure = "its window deck did not finish, so it has no stop time".to_string();
-                            results.insert(key(&corner.name, &label, &item), Err(failure));
-                        }
-                        continue;
+                None => Ok(None),
+                Some(window) => found(&results, &key(&corner.name, WINDOW_LABEL, &window), "last_crossing").map(Some),
+            };
+            let window = match window {
+                Ok(window) => window,
+                Err(error) => {
+                    let signoff = item.is_signoff_deck().then(|| SIGNOFF_LABEL.to_string());
+                    for label in settings(&item).into_iter().map(|(label, _)| label).chain(signoff) {
+                        let failure = format!("it has no stop time, since {error}");
+                        results.insert(key(&corner.name, &label, &item), Err(failure));
                     }
-                },
+                    continue;
+                }
             };
             for (label, settings) in settings(&item) {
-                let deck = study.deck(corner, &item, &label, &settings, window)?;
+                let driven = match item.driven() {
+                    None => None,
+                    Some(driven) => {
+                        match found(&results, &key(&corner.name, &driven_label(&label), &driven), "v_driven") {
+                            Ok(level) => Some(level),
+                            Err(error) => {
+                                let failure = format!("it has no driven level, since {error}");
+                                results.insert(key(&corner.name, &label, &item), Err(failure));
+                                continue;
+                            }
+                        }
+                    }
+                };
+                let deck = study.deck(corner, &item, &label, &settings, window, driven)?;
                 batch.push((key(&corner.name, &label, &item), corner, item, deck));
             }
             if let (true, Some(last_crossing)) = (item.is_signoff_deck(), window) {
                 let stop = stop_time(last_crossing, study.ramp(corner, &item)?);
                 let settings = Settings { options: &options, max_step: signoff_max_step(stop), autostop: false };
-                let deck = study.deck(corner, &item, SIGNOFF_LABEL, &settings, window)?;
+                let deck = study.deck(corner, &item, SIGNOFF_LABEL, &settings, window, None)?;
                 batch.push((key(&corner.name, SIGNOFF_LABEL, &item), corner, item, deck));
             }
         }
@@ -326,8 +519,9 @@ pub fn study(
     batch.sort_by_key(|(key, ..)| key.1 != REFERENCE_LABEL);
     study.run(runner, batch, "recipe", &mut results);
 
-    std::fs::write(outcome_file, save(&results))?;
-    std::fs::write(report, write_report(kit, &results)?)?;
+    std::fs::write(outcome_file, save(&results)).with_context(|| format!("cannot write {}", outcome_file.display()))?;
+    std::fs::write(report, write_report(kit, &results)?)
+        .with_context(|| format!("cannot write {}", report.display()))?;
     Ok(())
 }
 
@@ -338,6 +532,7 @@ pub fn report_again(kit: &Kit, outcomes: &Path, report: &Path) -> Result<()> {
         for item in items() {
             let labels = settings(&item).into_iter().map(|(label, _)| label);
             let window = item.has_window().then(|| WINDOW_LABEL.to_string());
+
             let signoff = item.is_signoff_deck().then(|| SIGNOFF_LABEL.to_string());
             for label in labels.chain(window).chain(signoff) {
                 let key = key(&corner.name, &label, &item);
@@ -419,7 +614,8 @@ fn shift(name: &str, value: f64, reference: f64) -> Result<f64> {
         bail!("{name} of {value} against {reference} is not a number");
     }
     let share = SHIFT_PCT / 100.0 * reference.abs();
-    let allowance = if name == "capacitance" { share } else { share.max(SHIFT_FLOOR_NS) };
+    let time = matches!(name, "delay" | "transition" | "arrival");
+    let allowance = if time { share.max(SHIFT_FLOOR_NS) } else { share };
     let shift = (value - reference).abs() / allowance * 100.0;
     if shift.is_nan() {
         bail!("{name} of {value} against {reference} has no allowance");
@@ -442,6 +638,8 @@ struct Judgement {
     /// Settled twins of arc decks are judged but add no CPU, since a build never runs them.
     cpu_s: f64,
     worst: Option<(f64, String)>,
+    /// The worst shift of each kind of deck.
+    kinds: BTreeMap<&'static str, (f64, String)>,
     unjudged: Vec<String>,
 }
 
@@ -471,7 +669,14 @@ fn entries(candidate: &Recipe) -> Vec<(String, Item, bool)> {
 
 fn judge(results: &Results, corner: &str, candidate: &Recipe) -> Judgement {
     let list = entries(candidate);
-    let mut judgement = Judgement { decks: list.len(), finished: 0, cpu_s: 0.0, worst: None, unjudged: Vec::new() };
+    let mut judgement = Judgement {
+        decks: list.len(),
+        finished: 0,
+        cpu_s: 0.0,
+        worst: None,
+        kinds: BTreeMap::new(),
+        unjudged: Vec::new(),
+    };
     let mut shifts = Vec::new();
     for (label, item, counts) in &list {
         let Some(Ok(run)) = results.get(&key(corner, label, item)) else { continue };
@@ -492,12 +697,18 @@ fn judge(results: &Results, corner: &str, candidate: &Recipe) -> Judgement {
                 continue;
             };
             match shift(name, *value, *reference) {
-                Ok(shift) => shifts.push((shift, figure)),
+                Ok(shift) => shifts.push((item.kind(), shift, figure)),
                 Err(error) => judgement.unjudged.push(format!("{figure}: {error}")),
             }
         }
     }
-    judgement.worst = worst(shifts);
+    for kind in KINDS {
+        let own = shifts.iter().filter(|(owner, ..)| *owner == kind).map(|(_, shift, figure)| (*shift, figure.clone()));
+        if let Some(found) = worst(own) {
+            judgement.kinds.insert(kind, found);
+        }
+    }
+    judgement.worst = worst(shifts.into_iter().map(|(_, shift, figure)| (shift, figure)));
     judgement
 }
 
@@ -520,28 +731,40 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
         out,
         "This report is generated by `cargo run --release -- recipe` (src/char/recipe.rs). Do not edit it by hand.\n"
     )?;
-    let cells: Vec<&str> = STUDIED.to_vec();
+    let counts: Vec<String> = KINDS
+        .iter()
+        .map(|kind| format!("{} {kind} decks", list.iter().filter(|item| item.kind() == *kind).count()))
+        .collect();
     writeln!(
         out,
         "A recipe sets the largest time step of our decks and whether an arc deck may end at autostop once its \
          last crossing is measured. Our decks set no simulator option and simulate the repaired antenna diode. At \
-         each corner the fixed list holds {arcs} arc decks, both edges at the fastest and slowest grid points of \
-         every arc of {}, and {charges} pin-charge decks. A candidate runs each arc deck at its own settings and \
-         once more on to its stop time without autostop, so its list holds {} decks. An arc deck stops at its own \
-         ramp plus twice the time from the input's start to the last output crossing of a window deck, which is \
-         the arc's slowest point run to autostop at a {} ps largest step.\n",
-        cells.join(" and "),
+         each corner the fixed list holds every kind of deck that the library and our checks run on it: {}. Arc, \
+         enable and disable decks run both edges at the fastest and slowest grid points of every arc of the six \
+         pads, a disable deck at the first and last transition. The driven-level decks find the pad's level \
+         before each disable edge, the pin-charge decks measure every pin capacitance that the library writes, \
+         and the timed-path decks are those of our timed-path check, on the whole repaired netlist. A candidate \
+         runs each arc, enable, disable and timed-path deck at its own settings and once more on to its stop time \
+         without autostop, so its list holds {} decks. An arc, enable or disable deck stops at its own ramp plus \
+         twice the time from the input's start to the last output crossing of a window deck, which is the arc's \
+         slowest point run to autostop at a {} ps largest step. A disable deck takes the driven level that its \
+         own settings give run on to the stop time, and its window the reference's.\n",
+        counts.join(", "),
         2 * arcs + charges,
         WINDOW.max_step * 1e12
     )?;
+    let (equal, pairs) = twins(results);
     writeln!(
         out,
         "The reference of every figure is the same deck with ngspice's default tolerances and a {} ps largest \
-         step, run on to its stop time (build/runs/recipe/reference/). A shift is given in per cent of its \
+         step (build/runs/recipe/reference/). It ends at autostop where a build does, and runs on to its stop \
+         time elsewhere. Of the {pairs} figures that both a candidate's autostop run and its twin run on to the \
+         stop time gave in this study, {equal} are equal to the last printed digit. A shift is given in per cent of its \
          allowance, which is {SHIFT_PCT}% of the reference and no less than {} ps for a time. A candidate is \
          adopted at a corner when every deck of its list finishes and no shift exceeds 100%, and the corner takes \
-         the adopted candidate of least CPU, the smaller step on a tie. CPU is that of the runs a build makes, the \
-         arc decks at the candidate's own settings and the charge decks.\n",
+         the adopted candidate of least CPU, the smaller step on a tie. CPU is that of the runs that a build and \
+         our checks make, the arc, enable, disable and timed-path decks at the candidate's own settings and the \
+         others on to their stop time.\n",
         REFERENCE.max_step * 1e12,
         SHIFT_FLOOR_NS * 1000.0
     )?;
@@ -560,13 +783,16 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
     writeln!(out)?;
 
     writeln!(out, "## References\n")?;
-    writeln!(out, "Each figure's reference from the {} ps run of its deck, in ns or pF.\n", REFERENCE.max_step * 1e12)?;
+    writeln!(
+        out,
+        "Each figure's reference from the {} ps run of its deck, in ns, pF or V.\n",
+        REFERENCE.max_step * 1e12
+    )?;
     let names: Vec<&str> = kit.corners.iter().map(|corner| corner.name.as_str()).collect();
     writeln!(out, "| deck | figure | {} |", names.join(" | "))?;
     writeln!(out, "|---|---|{}", "---|".repeat(names.len()))?;
     for item in &list {
-        let figures: &[&str] = if item.is_arc() { &["delay", "transition"] } else { &["capacitance"] };
-        for figure in figures {
+        for figure in item.figures() {
             let values: Vec<String> = names
                 .iter()
                 .map(|corner| match results.get(&key(corner, REFERENCE_LABEL, item)) {
@@ -630,6 +856,30 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
         }
         writeln!(out)?;
     }
+
+    writeln!(out, "## Deck kinds\n")?;
+    writeln!(
+        out,
+        "The worst shift of each kind of deck under the candidate that its corner adopted, in per cent of the \
+         allowance, and the figure that made it.\n"
+    )?;
+    writeln!(out, "| kind | decks a corner | corner | candidate | worst shift (% of allowance) | worst figure |")?;
+    writeln!(out, "|---|---|---|---|---|---|")?;
+    for kind in KINDS {
+        let decks = list.iter().filter(|item| item.kind() == kind).count();
+        for (corner, recipe, judged) in &chosen {
+            let found = recipe.and_then(|recipe| {
+                judged.iter().find(|(other, _)| *other == recipe).and_then(|(_, judgement)| judgement.kinds.get(kind))
+            });
+            let (candidate, shift, figure) = match (recipe, found) {
+                (Some(recipe), Some((shift, figure))) => (label(recipe), format!("{shift:.1}"), figure.clone()),
+                (Some(recipe), None) => (label(recipe), "not judged".to_string(), String::new()),
+                (None, _) => ("none adopted".to_string(), String::new(), String::new()),
+            };
+            writeln!(out, "| {kind} | {decks} | {} | {candidate} | {shift} | {figure} |", corner.name)?;
+        }
+    }
+    writeln!(out)?;
 
     writeln!(out, "## signoff's settings\n")?;
     let signoff_item = list.iter().find(|item| item.is_signoff_deck()).context("no deck compares with signoff")?;
@@ -712,6 +962,28 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
         if failed > 0 { format!(", not counting the {failed} runs that did not finish") } else { String::new() }
     )?;
     Ok(out)
+}
+
+/// How many figures of autostop runs equal those of their settled twins, of how many
+/// that both gave.
+fn twins(results: &Results) -> (usize, usize) {
+    let (mut equal, mut pairs) = (0, 0);
+    for ((corner, settings, item), outcome) in results {
+        let Some(recipe) = CANDIDATES.iter().find(|recipe| recipe.autostop && label(recipe) == *settings) else {
+            continue;
+        };
+        let twin = (corner.clone(), label(&recipe.settled_twin()), item.clone());
+        let (Ok(own), Some(Ok(twin))) = (outcome, results.get(&twin)) else { continue };
+        for (name, value) in own.figures.iter().filter(|(name, _)| *name != "last_crossing") {
+            if let Some(other) = twin.figures.get(name) {
+                pairs += 1;
+                if other == value {
+                    equal += 1;
+                }
+            }
+        }
+    }
+    (equal, pairs)
 }
 
 /// Drops the figures that differ from run to run, so that like failures group.
@@ -852,6 +1124,7 @@ mod tests {
             finished: 1,
             cpu_s,
             worst: Some((if adopted { 50.0 } else { 150.0 }, "delay".to_string())),
+            kinds: BTreeMap::new(),
             unjudged: Vec::new(),
         };
         let (fine, coarse, coarser) = (CANDIDATES[0], CANDIDATES[4], CANDIDATES[6]);
@@ -867,6 +1140,74 @@ mod tests {
         assert_eq!(choose(&[b, a]), Some(fine));
 
         assert_eq!(choose(&[(coarser, judgement(10.0, false))]), None);
+    }
+
+    #[test]
+    fn the_list_holds_every_deck_kind_of_the_library() {
+        let list = items();
+        let labels: Vec<String> = list.iter().map(Item::label).collect();
+        for cell in &CHARACTERISED {
+            for spec in cell.arcs {
+                for edge in ["rise", "fall"] {
+                    for point in ["fastest", "slowest"] {
+                        let wanted = format!("{} {} {edge} {point}", cell.name, arc_label(spec));
+                        assert!(labels.contains(&wanted), "{wanted}");
+                    }
+                    if spec.timing_type == TimingType::ThreeStateDisable {
+                        let wanted = format!("{} {} {edge} driven level", cell.name, arc_label(spec));
+                        assert!(labels.contains(&wanted), "{wanted}");
+                    }
+                }
+            }
+            for pin in cell.pins.iter().filter(|pin| pin.charge.is_some()) {
+                assert!(labels.contains(&format!("{} {} charge rise", cell.name, pin.name)), "{}", pin.name);
+            }
+        }
+        for kind in KINDS {
+            assert!(list.iter().any(|item| item.kind() == kind), "{kind}");
+        }
+        assert_eq!(list.iter().filter(|item| item.kind() == "timed path").count(), 2 * PATHS.len());
+    }
+
+    #[test]
+    fn disable_decks_take_the_driven_level_of_settled_runs() {
+        assert_eq!(driven_label("5ps-autostop"), "5ps");
+        assert_eq!(driven_label("5ps"), "5ps");
+        assert_eq!(driven_label(REFERENCE_LABEL), REFERENCE_LABEL);
+        assert_eq!(driven_label(SIGNOFF_LABEL), REFERENCE_LABEL);
+    }
+
+    #[test]
+    fn only_times_take_the_floor() {
+        assert_eq!(shift("arrival", SHIFT_FLOOR_NS, 0.0).unwrap(), 100.0);
+        assert!(shift("v_driven", 0.010102, 0.01).unwrap() > 100.0);
+        assert!(shift("v_driven", 0.010098, 0.01).unwrap() < 100.0);
+    }
+
+    #[test]
+    fn autostop_runs_are_compared_with_their_twins() {
+        let item = "a deck".to_string();
+        let run = |settings: &str, delay: f64| {
+            (
+                (CORNER.to_string(), settings.to_string(), item.clone()),
+                finished(&[("delay", delay), ("last_crossing", 1.0)], 1.0),
+            )
+        };
+        let results: Results = [run("5ps-autostop", 1.0), run("5ps", 1.0), run("2ps-autostop", 1.0), run("2ps", 1.5)]
+            .into_iter()
+            .collect();
+        assert_eq!(twins(&results), (1, 2));
+        let mut results = results;
+        results.insert((CORNER.to_string(), "2ps".to_string(), item), Err("halted".to_string()));
+        assert_eq!(twins(&results), (1, 1));
+    }
+
+    #[test]
+    fn references_end_where_a_build_ends() {
+        for item in items() {
+            assert_eq!(reference(&item).autostop, item.is_arc(), "{}", item.label());
+            assert_eq!(reference(&item).max_step, 1e-12);
+        }
     }
 
     #[test]

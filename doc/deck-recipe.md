@@ -50,26 +50,45 @@ A recipe sets the largest time step of a corner's decks and whether an arc deck 
 
 ### Study
 
-At each corner the study runs a fixed list for sg13g2_IOPadIn and sg13g2_IOPadOut4mA, the cells built when it last ran. The four other pads run on the recipe it adopted and stand in signoff/pending until the study is run with them. It holds both edges at the fastest and slowest grid points of every arc and the rise and fall pin-charge decks. A candidate runs each arc deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
+At each corner the study runs a fixed list that holds every kind of deck that the library and our checks run. It holds both edges at the fastest and slowest grid points of every arc of the six pads, combinational, enable and disable, the driven-level deck before each disable edge, the rise and fall pin-charge decks of every pin whose capacitance the library writes, and both edges of the two timed paths of our check. A candidate runs each arc, enable, disable and timed-path deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
 
-An arc deck stops at its own ramp plus twice the time from the input's start to the last output crossing of a window deck. The window deck is the arc's slowest point run to autostop at a 20 ps largest step. A missing crossing is a failed run.
+An arc deck stops at its own ramp plus twice the time from the input's start to the last output crossing of a window deck. The window deck is the arc's slowest point run to autostop at a 20 ps largest step. A missing crossing is a failed run. A disable deck moves from the driven level that its own settings give.
 
-The reference of every figure is the same deck with ngspice's default tolerances and a 1 ps largest step, run on to its stop time. A figure may move from it by 1% of its value, and a time by no less than 0.4 ps. A candidate is adopted at a corner when every deck of its list finishes and no figure of either cell moves past its allowance. Of the adopted candidates the corner takes the one that costs least ngspice CPU over the arc and charge decks that a build runs, the smaller step on a tie.
+The reference of every figure is the same deck with ngspice's default tolerances and a 1 ps largest step. It ends at autostop where a build's deck does, and runs on to its stop time where a build's deck does. Ending at autostop changes no figure, since the run takes the same time points up to its last crossing. In the study of this change all 2182 figures that both a candidate's autostop run and its twin run on to the stop time gave are equal to ngspice's last printed digit. A figure may move from its reference by 1% of its value, and a time by no less than 0.4 ps. A candidate is adopted at a corner when every deck of its list finishes and no figure moves past its allowance. Of the adopted candidates the corner takes the one that costs least ngspice CPU over the decks that a build and our checks run, the smaller step on a tie.
 
 Each deck states its own limit of accepted time points, twice its stop time over its largest step plus 10,000 for the edges, so that a run that stalls still halts by count.
 
 ### Outcome
 
+The study of this change (`cargo run --release -- recipe`, reports/deck-recipe.md) adopted the same candidates as the study of the first two pads. It made 3450 runs in 5080 s of ngspice CPU.
+
 | corner | largest step (ps) | arc decks end at autostop | worst shift (% of allowance) | worst figure |
 |---|---|---|---|---|
 | fast_1p32V_3p6V_m40C | 5 | yes | 90.5 | sg13g2_IOPadIn pad to p2c rise transition, fastest point |
-| fast_1p65V_3p6V_m40C | 2 | yes | 25.0 | sg13g2_IOPadOut4mA c2p fall capacitance |
+| fast_1p65V_3p6V_m40C | 2 | yes | 25.0 | sg13g2_IOPadOut30mA c2p fall capacitance |
 | slow_1p08V_3p0V_125C | 5 | yes | 32.9 | sg13g2_IOPadOut4mA c2p fall capacitance |
-| slow_1p35V_3p0V_125C | 5 | yes | 57.7 | sg13g2_IOPadOut4mA c2p rise capacitance |
+| slow_1p35V_3p0V_125C | 5 | yes | 57.8 | sg13g2_IOPadOut30mA c2p rise capacitance |
 | typ_1p2V_3p3V_25C | 5 | yes | 84.4 | sg13g2_IOPadOut4mA c2p rise capacitance |
 | typ_1p5V_3p3V_25C | 5 | yes | 77.0 | sg13g2_IOPadIn pad to p2c rise transition, fastest point |
 
-Under the default tolerances the largest step sets the error of the fast edges. At 10 ps the fastest sg13g2_IOPadIn transition or the c2p charge moves past its allowance at every corner, and at fast_1p65V_3p6V_m40C 5 ps moves the fastest sg13g2_IOPadIn rise transition by 157% of it. The study's first run also tried 50 and 100 ps, which moved the worst figure of every corner by 28 to 133 times its allowance, and the list now runs from 2 to 20 ps. An autostop deck gives the same figures as its settled twin, since it takes the same time points up to its last crossing, and it costs less.
+Each kind of deck under its corner's adopted candidate moves its figures by at most these shares of the allowance, over the six corners.
+
+| kind | decks a corner | worst shift (% of allowance) | where |
+|---|---|---|---|
+| arc | 28 | 90.5 | sg13g2_IOPadIn pad to p2c rise transition, fastest point, fast_1p32V_3p6V_m40C |
+| enable | 8 | 7.2 | sg13g2_IOPadInOut30mA fall transition, fastest point, fast_1p32V_3p6V_m40C |
+| disable | 8 | 2.0 | sg13g2_IOPadTriOut16mA fall delay, fastest point, fast_1p32V_3p6V_m40C |
+| driven level | 4 | 0.0 | every corner |
+| pin charge | 20 | 84.4 | sg13g2_IOPadOut4mA c2p rise capacitance, typ_1p2V_3p3V_25C |
+| timed path | 4 | 1.2 | sg13g2_IOPadInOut30mA through its pad, rise, typ_1p5V_3p3V_25C |
+
+Under the default tolerances the largest step sets the error of the fast edges. At 10 ps a pin capacitance moves past its allowance at every corner, and at fast_1p65V_3p6V_m40C 5 ps moves the fastest sg13g2_IOPadIn rise transition by 157% of it. The study's first run also tried 50 and 100 ps, which moved the worst figure of every corner by 28 to 133 times its allowance, and the list now runs from 2 to 20 ps.
+
+### ngspice at the stop time
+
+ngspice 45 can end a transient with "Timestep too small" at its very last time point, after every measure of the deck has been taken. In the first run of this study, with every reference run on to its stop time, this ended the 1 ps reference of sg13g2_IOPadInOut30mA c2p to pad fall at typ_1p2V_3p3V_25C at both grid points, with "trouble with node viovdd#branch" at the stop time itself. It also ends 25 candidate runs at 10 ps that run on to their stop time, every timed-path deck at every corner and sg13g2_IOPadTriOut16mA c2p to pad fall at its slowest point at typ_1p2V_3p3V_25C. The first of those references, run by hand with `ngspice -b`, fails with a stop time of 9.9995 ns and of 10.0005 ns and finishes with 9.999, 9.9997, 9.99951 and 10 ns. A print step of 0.5 or 10 ps and a minbreak of 1e-13 or 1e-16 s fail the same way, so we found no setting that removes it.
+
+A deck that ends at autostop never reaches its stop time, so the references of the decks that a build ends at autostop end there too. The charge and driven-level decks of a build run on to their stop time. Every one of them finished in this study under every candidate and the reference at every corner, and a build that meets the failure stops for that cell with the deck's path.
 
 ### signoff's settings
 
@@ -77,7 +96,7 @@ signoff's own arcs decks set `.option noinit klu method=gear reltol=1e-3 chgtol=
 
 ### Not in the study yet
 
-The IBIS waveform, playback, three-state and timed-path decks must settle too. They join the fixed list when they are built, and signoff/pending names them until then.
+The IBIS waveform and playback decks must settle too. They join the fixed list when they are built, and signoff/pending names them until then.
 
 ## Budget
 
