@@ -68,8 +68,8 @@ First review
    * - 11
      - Grid settling had no run count, and interpolation could take the whole bound.
      - serious
-     - ``cargo run --release -- grids`` adds midpoints where interpolation misses half the arc bound and reports the count of between-point runs. It took the sg13g2_IOPadIn grid from 7 by 6 to 11 by 11 at the two fast corners in 1684 between-point runs. The sg13g2_IOPadOut4mA grid kept the kit's 7 by 6 points at all six corners, where its first round found no miss, and so did the c2p to pad grids of sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA and its enable grid, in 4848 between-point runs. Misses in the last round fail the settling. The sg13g2_IOPadIn grid is not settled at the slow and typical corners yet, and gained 1.5 ns by hand where signoff's between point at slow_1p35V_3p0V_125C missed half the arc bound. The sg13g2_IOPadInOut30mA grids are the kit's (signoff/pending).
-     - reports/grids.md from the last ``cargo run --release -- grids``; ``char::settle`` tests; signoff's arcs check, which runs one point between grid values of every arc
+     - ``cargo run --release -- grids`` runs every arc between its grid values at every corner and cuts each interval whose middles miss half the arc bound into parts by the square root of the miss (design note "Grid settling"). Misses in the last round, or a grid past 24 points on an axis, leave the grid unsettled and fail the command. Its run of this change settled every grid of the six pads, with the worst between-point error of the last round at 42.7% of the arc bound, in 25260 between-point runs. sg13g2_IOPadIn gained 0.75, 1.05 and 2.1 ns, sg13g2_IOPadInOut30mA's pad to p2c grid gained seven transitions and two loads, and every other grid kept its points. The disable arcs are run between transitions on their own.
+     - reports/grids.md from ``cargo run --release -- grids``; ``char::settle`` tests. signoff's arcs check runs one point between grid values of the arcs it simulates, which leaves out the disable arcs and the enable and pad to p2c arcs of sg13g2_IOPadInOut30mA
    * - 12
      - The pad to p2c rise delay is negative at large pad transitions, and the kit's rise table is a fill.
      - serious
@@ -132,8 +132,8 @@ Second review
    * - 3
      - The study left out the decks that must settle.
      - serious
-     - Held for the plan. Every arc deck of the study also runs without autostop to twice its last crossing, and the pin-charge decks run to their settled end. The IBIS, playback, three-state and timed-path decks join the study when they are built.
-     - reports/deck-recipe.md; signoff/pending
+     - The study holds every kind of deck that the library and our checks run: arc, enable, disable, driven-level, pin-charge and timed-path decks of all six pads. Every arc, enable, disable and timed-path deck also runs without autostop to its stop time, and the others run there anyway. The IBIS waveform and playback decks join the study when they are built.
+     - reports/deck-recipe.md from ``cargo run --release -- recipe``; ``char::recipe`` test the_list_holds_every_deck_kind_of_the_library; signoff/pending for the IBIS decks
    * - 4
      - OpenSTA adds a driving pad's own capacitance to a load that the tables already hold.
      - serious
@@ -149,6 +149,36 @@ Second review
      - serious
      - Not built yet. CI builds every adopted cell and corner, so it takes no sample, and no release script exists.
      - signoff/pending
+
+Grid settling and the deck recipe
+---------------------------------
+
+These findings came from the grid settling and the deck recipe study over every deck kind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The settling rule cut both axes at every centre that missed, so sg13g2_IOPadIn grew to about 20 by 20 points, where only its transition axis needed points near the zero crossing of the rise delay.
+     - serious
+     - A centre that misses in a cell whose sides were not cut cuts one axis, the one whose middles on those sides missed by more. An interval is cut into parts by the square root of its worst miss.
+     - ``char::settle`` tests a_miss_just_past_half_the_bound_adds_a_point, a_nan_adds_a_point and unequal_misses_in_both_orders_pick_the_same_cut; design note "Grid settling" with the first round of ``cargo run --release -- grids``
+   * - 2
+     - The pad to p2c rise delay of sg13g2_IOPadInOut30mA lay up to 6.4 ps from ngspice between 1.2 and 2.4 ns at the slow corners, up to 3.2 times the arc bound, on the kit's seven transitions. signoff does not simulate this arc.
+     - serious
+     - The grid settled at 14 by 8 points, with the last round within 42.7% of the arc bound at every corner.
+     - reports/grids.md from ``cargo run --release -- grids``
+   * - 3
+     - ngspice 45 ends some transients with "Timestep too small" at their stop time itself, after every measure. Run on to its stop time, the 1 ps reference of sg13g2_IOPadInOut30mA c2p to pad fall at typ_1p2V_3p3V_25C failed at both grid points, so no recipe would have been adopted at that corner.
+     - serious
+     - A reference ends at autostop where the build's deck does. Every figure of an autostop run equals that of its twin run on to the stop time (2182 of 2182 in the study). The decks that a build runs on to their stop time, pin charges and driven levels, finished under every candidate at every corner.
+     - reports/deck-recipe.md from ``cargo run --release -- recipe``; ``char::recipe`` tests references_end_where_a_build_ends and autostop_runs_are_compared_with_their_twins; design note "Antenna diode repair and deck recipe", section "ngspice at the stop time", with the stop times tried by hand in ``ngspice -b``
 
 Review of the landed code
 -------------------------

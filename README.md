@@ -32,8 +32,8 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icar
 |---|---|
 | `build` | characterises the cells at every corner where the deck recipe study adopted a recipe |
 | `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md, with a CSV and histograms per corner), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and compares OpenSTA arrivals on two whole paths through our Liberty with ngspice runs of the same paths (reports/timed-paths.md), which fails above 10% |
-| `recipe` | runs the deck recipe study and writes reports/deck-recipe.md |
-| `grids` | settles the table grids with between-point runs and rewrites src/grids/ |
+| `recipe` | runs the deck recipe study over every kind of deck that the library and our checks run, and writes reports/deck-recipe.md |
+| `grids` | settles the table grids with between-point runs, rewrites src/grids/ and writes reports/grids.md, as the design note "Grid settling" explains |
 
 The build also writes build/sdf/CORNER.sdf for the test design in tests/cases/sdf/. It takes each delay at the load that OpenSTA uses, the stated port load plus the capacitance of every cell pin on the net, and `check` fails when OpenSTA's Liberty or annotated delay of any arc lies more than 0.5 ps from it (reports/arc-agreement.md).
 
@@ -57,7 +57,7 @@ signoff's reference check reports N/A for I/O cells, so our kit comparison stand
 |---|---|
 | src/kit/ | reading the kit: netlist, io Liberty headers and tables, model sections, LEF, and the antenna diode repair |
 | src/spice/ | deck rendering, the runner and its cache, the measure parser |
-| src/char/ | measurement plans, the deck recipe study and grid settling |
+| src/char/ | measurement plans, the timed-path decks, the deck recipe study and grid settling |
 | src/views/ | the Liberty, Verilog and SDF writers |
 | src/check/ | the kit comparison, the pin capacitance table, the Yosys mapping, the timed paths, the antenna diode comparison, the arc agreement, the Icarus timing and the pad load |
 | src/table.rs | two-dimensional tables and their interpolation |

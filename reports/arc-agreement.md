@@ -26,8 +26,8 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | fast_1p32V_3p6V_m40C | inout30ma c2p_en -> pad | Z1 | 5.226202 | 1.467383 | 1.467383 | 1.467383 | 0.000 |
 | fast_1p32V_3p6V_m40C | inout30ma c2p_en -> pad | 1Z | 5.226118 | 1.603474 | 1.603474 | 1.603474 | 0.000 |
 | fast_1p32V_3p6V_m40C | inout30ma c2p_en -> pad | Z0 | 5.226118 | 0.921314 | 0.921314 | 0.921314 | 0.000 |
-| fast_1p32V_3p6V_m40C | inout30ma pad -> p2c | ^ | 0.100000 | 0.045363 | 0.045363 | 0.045363 | 0.000 |
-| fast_1p32V_3p6V_m40C | inout30ma pad -> p2c | v | 0.100000 | 0.418672 | 0.418672 | 0.418672 | 0.000 |
+| fast_1p32V_3p6V_m40C | inout30ma pad -> p2c | ^ | 0.100000 | 0.046075 | 0.046075 | 0.046075 | 0.000 |
+| fast_1p32V_3p6V_m40C | inout30ma pad -> p2c | v | 0.100000 | 0.418197 | 0.418197 | 0.418197 | 0.000 |
 | fast_1p65V_3p6V_m40C | in pad -> p2c | ^ | 0.100000 | 0.037119 | 0.037119 | 0.037119 | 0.000 |
 | fast_1p65V_3p6V_m40C | in pad -> p2c | v | 0.100000 | 0.309463 | 0.309463 | 0.309463 | 0.000 |
 | fast_1p65V_3p6V_m40C | out4ma c2p -> pad | ^ | 5.000000 | 2.133144 | 2.133144 | 2.133144 | 0.000 |
@@ -48,8 +48,8 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | fast_1p65V_3p6V_m40C | inout30ma c2p_en -> pad | Z1 | 5.226356 | 1.424115 | 1.424115 | 1.424115 | 0.000 |
 | fast_1p65V_3p6V_m40C | inout30ma c2p_en -> pad | 1Z | 5.226283 | 1.472147 | 1.472147 | 1.472147 | 0.000 |
 | fast_1p65V_3p6V_m40C | inout30ma c2p_en -> pad | Z0 | 5.226283 | 0.766083 | 0.766083 | 0.766083 | 0.000 |
-| fast_1p65V_3p6V_m40C | inout30ma pad -> p2c | ^ | 0.100000 | 0.036377 | 0.036377 | 0.036377 | 0.000 |
-| fast_1p65V_3p6V_m40C | inout30ma pad -> p2c | v | 0.100000 | 0.309669 | 0.309669 | 0.309669 | 0.000 |
+| fast_1p65V_3p6V_m40C | inout30ma pad -> p2c | ^ | 0.100000 | 0.037112 | 0.037112 | 0.037112 | 0.000 |
+| fast_1p65V_3p6V_m40C | inout30ma pad -> p2c | v | 0.100000 | 0.309427 | 0.309427 | 0.309427 | 0.000 |
 | slow_1p08V_3p0V_125C | in pad -> p2c | ^ | 0.100000 | 0.204301 | 0.204301 | 0.204301 | 0.000 |
 | slow_1p08V_3p0V_125C | in pad -> p2c | v | 0.100000 | 0.815523 | 0.815523 | 0.815523 | 0.000 |
 | slow_1p08V_3p0V_125C | out4ma c2p -> pad | ^ | 5.000000 | 5.034983 | 5.034982 | 5.034983 | 0.001 |
@@ -70,8 +70,8 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | slow_1p08V_3p0V_125C | inout30ma c2p_en -> pad | Z1 | 5.246771 | 3.323358 | 3.323357 | 3.323358 | 0.001 |
 | slow_1p08V_3p0V_125C | inout30ma c2p_en -> pad | 1Z | 5.246457 | 3.507458 | 3.507457 | 3.507458 | 0.001 |
 | slow_1p08V_3p0V_125C | inout30ma c2p_en -> pad | Z0 | 5.246457 | 2.824354 | 2.824354 | 2.824354 | 0.000 |
-| slow_1p08V_3p0V_125C | inout30ma pad -> p2c | ^ | 0.100000 | 0.202847 | 0.202847 | 0.202847 | 0.000 |
-| slow_1p08V_3p0V_125C | inout30ma pad -> p2c | v | 0.100000 | 0.816925 | 0.816925 | 0.816925 | 0.000 |
+| slow_1p08V_3p0V_125C | inout30ma pad -> p2c | ^ | 0.100000 | 0.204274 | 0.204274 | 0.204274 | 0.000 |
+| slow_1p08V_3p0V_125C | inout30ma pad -> p2c | v | 0.100000 | 0.815382 | 0.815382 | 0.815382 | 0.000 |
 | slow_1p35V_3p0V_125C | in pad -> p2c | ^ | 0.100000 | 0.164045 | 0.164045 | 0.164045 | 0.000 |
 | slow_1p35V_3p0V_125C | in pad -> p2c | v | 0.100000 | 0.527801 | 0.527801 | 0.527801 | 0.000 |
 | slow_1p35V_3p0V_125C | out4ma c2p -> pad | ^ | 5.000000 | 4.709477 | 4.709477 | 4.709477 | 0.000 |
@@ -92,8 +92,8 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | slow_1p35V_3p0V_125C | inout30ma c2p_en -> pad | Z1 | 5.246925 | 2.953533 | 2.953533 | 2.953533 | 0.000 |
 | slow_1p35V_3p0V_125C | inout30ma c2p_en -> pad | 1Z | 5.246675 | 2.607213 | 2.607213 | 2.607213 | 0.000 |
 | slow_1p35V_3p0V_125C | inout30ma c2p_en -> pad | Z0 | 5.246675 | 1.834276 | 1.834276 | 1.834276 | 0.000 |
-| slow_1p35V_3p0V_125C | inout30ma pad -> p2c | ^ | 0.100000 | 0.162955 | 0.162955 | 0.162955 | 0.000 |
-| slow_1p35V_3p0V_125C | inout30ma pad -> p2c | v | 0.100000 | 0.528453 | 0.528453 | 0.528453 | 0.000 |
+| slow_1p35V_3p0V_125C | inout30ma pad -> p2c | ^ | 0.100000 | 0.164023 | 0.164023 | 0.164023 | 0.000 |
+| slow_1p35V_3p0V_125C | inout30ma pad -> p2c | v | 0.100000 | 0.527715 | 0.527715 | 0.527715 | 0.000 |
 | typ_1p2V_3p3V_25C | in pad -> p2c | ^ | 0.100000 | 0.109238 | 0.109238 | 0.109238 | 0.000 |
 | typ_1p2V_3p3V_25C | in pad -> p2c | v | 0.100000 | 0.576476 | 0.576476 | 0.576476 | 0.000 |
 | typ_1p2V_3p3V_25C | out4ma c2p -> pad | ^ | 5.000000 | 3.122164 | 3.122164 | 3.122164 | 0.000 |
@@ -114,8 +114,8 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | typ_1p2V_3p3V_25C | inout30ma c2p_en -> pad | Z1 | 5.235763 | 2.041512 | 2.041512 | 2.041512 | 0.000 |
 | typ_1p2V_3p3V_25C | inout30ma c2p_en -> pad | 1Z | 5.235613 | 2.206801 | 2.206801 | 2.206801 | 0.000 |
 | typ_1p2V_3p3V_25C | inout30ma c2p_en -> pad | Z0 | 5.235613 | 1.483555 | 1.483555 | 1.483555 | 0.000 |
-| typ_1p2V_3p3V_25C | inout30ma pad -> p2c | ^ | 0.100000 | 0.108453 | 0.108453 | 0.108453 | 0.000 |
-| typ_1p2V_3p3V_25C | inout30ma pad -> p2c | v | 0.100000 | 0.577244 | 0.577244 | 0.577244 | 0.000 |
+| typ_1p2V_3p3V_25C | inout30ma pad -> p2c | ^ | 0.100000 | 0.109228 | 0.109228 | 0.109228 | 0.000 |
+| typ_1p2V_3p3V_25C | inout30ma pad -> p2c | v | 0.100000 | 0.576384 | 0.576384 | 0.576384 | 0.000 |
 | typ_1p5V_3p3V_25C | in pad -> p2c | ^ | 0.100000 | 0.088444 | 0.088444 | 0.088444 | 0.000 |
 | typ_1p5V_3p3V_25C | in pad -> p2c | v | 0.100000 | 0.392849 | 0.392849 | 0.392849 | 0.000 |
 | typ_1p5V_3p3V_25C | out4ma c2p -> pad | ^ | 5.000000 | 3.043991 | 3.043991 | 3.043991 | 0.000 |
@@ -136,7 +136,7 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | typ_1p5V_3p3V_25C | inout30ma c2p_en -> pad | Z1 | 5.235916 | 1.941979 | 1.941979 | 1.941979 | 0.000 |
 | typ_1p5V_3p3V_25C | inout30ma c2p_en -> pad | 1Z | 5.235764 | 1.896553 | 1.896553 | 1.896553 | 0.000 |
 | typ_1p5V_3p3V_25C | inout30ma c2p_en -> pad | Z0 | 5.235764 | 1.127197 | 1.127197 | 1.127197 | 0.000 |
-| typ_1p5V_3p3V_25C | inout30ma pad -> p2c | ^ | 0.100000 | 0.087564 | 0.087564 | 0.087564 | 0.000 |
-| typ_1p5V_3p3V_25C | inout30ma pad -> p2c | v | 0.100000 | 0.393207 | 0.393207 | 0.393207 | 0.000 |
+| typ_1p5V_3p3V_25C | inout30ma pad -> p2c | ^ | 0.100000 | 0.088435 | 0.088436 | 0.088435 | 0.001 |
+| typ_1p5V_3p3V_25C | inout30ma pad -> p2c | v | 0.100000 | 0.392795 | 0.392795 | 0.392795 | 0.000 |
 
 The worst difference is 0.001 ps, typ_1p2V_3p3V_25C out4ma c2p -> pad v.

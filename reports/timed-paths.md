@@ -13,29 +13,29 @@ OpenSTA times each path through our Liberty file of the corner, and ngspice runs
 
 | corner | path | c2p edge | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|---|
-| fast_1p32V_3p6V_m40C | out16ma_in | rise | 1.1745 | 1.2362 | 5.00% |
+| fast_1p32V_3p6V_m40C | out16ma_in | rise | 1.1746 | 1.2362 | 4.98% |
 | fast_1p32V_3p6V_m40C | out16ma_in | fall | 1.7156 | 1.7897 | 4.14% |
-| fast_1p32V_3p6V_m40C | inout30ma | rise | 1.3620 | 1.3938 | 2.28% |
-| fast_1p32V_3p6V_m40C | inout30ma | fall | 1.8242 | 1.8461 | 1.18% |
-| fast_1p65V_3p6V_m40C | out16ma_in | rise | 1.1554 | 1.2157 | 4.96% |
+| fast_1p32V_3p6V_m40C | inout30ma | rise | 1.3636 | 1.3938 | 2.17% |
+| fast_1p32V_3p6V_m40C | inout30ma | fall | 1.8237 | 1.8461 | 1.21% |
+| fast_1p65V_3p6V_m40C | out16ma_in | rise | 1.1556 | 1.2157 | 4.95% |
 | fast_1p65V_3p6V_m40C | out16ma_in | fall | 1.4757 | 1.4702 | 0.37% |
-| fast_1p65V_3p6V_m40C | inout30ma | rise | 1.3272 | 1.3594 | 2.37% |
-| fast_1p65V_3p6V_m40C | inout30ma | fall | 1.5764 | 1.5414 | 2.27% |
-| slow_1p08V_3p0V_125C | out16ma_in | rise | 2.9226 | 3.0261 | 3.42% |
-| slow_1p08V_3p0V_125C | out16ma_in | fall | 4.5294 | 4.7976 | 5.59% |
-| slow_1p08V_3p0V_125C | inout30ma | rise | 3.2462 | 3.3070 | 1.84% |
-| slow_1p08V_3p0V_125C | inout30ma | fall | 4.6972 | 4.8057 | 2.26% |
-| slow_1p35V_3p0V_125C | out16ma_in | rise | 2.5976 | 2.6993 | 3.77% |
-| slow_1p35V_3p0V_125C | out16ma_in | fall | 3.3363 | 3.3889 | 1.55% |
-| slow_1p35V_3p0V_125C | inout30ma | rise | 2.8755 | 2.9360 | 2.06% |
-| slow_1p35V_3p0V_125C | inout30ma | fall | 3.4882 | 3.4585 | 0.86% |
+| fast_1p65V_3p6V_m40C | inout30ma | rise | 1.3287 | 1.3594 | 2.26% |
+| fast_1p65V_3p6V_m40C | inout30ma | fall | 1.5791 | 1.5414 | 2.44% |
+| slow_1p08V_3p0V_125C | out16ma_in | rise | 2.9236 | 3.0261 | 3.39% |
+| slow_1p08V_3p0V_125C | out16ma_in | fall | 4.5293 | 4.7976 | 5.59% |
+| slow_1p08V_3p0V_125C | inout30ma | rise | 3.2509 | 3.3070 | 1.70% |
+| slow_1p08V_3p0V_125C | inout30ma | fall | 4.6961 | 4.8057 | 2.28% |
+| slow_1p35V_3p0V_125C | out16ma_in | rise | 2.5986 | 2.6993 | 3.73% |
+| slow_1p35V_3p0V_125C | out16ma_in | fall | 3.3373 | 3.3889 | 1.52% |
+| slow_1p35V_3p0V_125C | inout30ma | rise | 2.8802 | 2.9360 | 1.90% |
+| slow_1p35V_3p0V_125C | inout30ma | fall | 3.4909 | 3.4585 | 0.94% |
 | typ_1p2V_3p3V_25C | out16ma_in | rise | 1.7091 | 1.7848 | 4.24% |
 | typ_1p2V_3p3V_25C | out16ma_in | fall | 2.6036 | 2.7572 | 5.57% |
-| typ_1p2V_3p3V_25C | inout30ma | rise | 1.9448 | 1.9879 | 2.17% |
-| typ_1p2V_3p3V_25C | inout30ma | fall | 2.7377 | 2.8016 | 2.28% |
+| typ_1p2V_3p3V_25C | inout30ma | rise | 1.9475 | 1.9879 | 2.03% |
+| typ_1p2V_3p3V_25C | inout30ma | fall | 2.7375 | 2.8016 | 2.29% |
 | typ_1p5V_3p3V_25C | out16ma_in | rise | 1.6438 | 1.7184 | 4.34% |
 | typ_1p5V_3p3V_25C | out16ma_in | fall | 2.1116 | 2.1318 | 0.95% |
-| typ_1p5V_3p3V_25C | inout30ma | rise | 1.8520 | 1.8952 | 2.28% |
+| typ_1p5V_3p3V_25C | inout30ma | rise | 1.8547 | 1.8952 | 2.14% |
 | typ_1p5V_3p3V_25C | inout30ma | fall | 2.2373 | 2.2071 | 1.37% |
 
 The worst error is 5.59%, slow_1p08V_3p0V_125C out16ma_in c2p fall.
