@@ -95,7 +95,7 @@ First review
      - One sample configuration cannot be judged, because signoff judges every listed cell at every listed corner.
      - medium
      - CI builds the whole library, all six pads at every adopted corner, and runs signoff/wholepad.toml whole. On this machine's 8 cores that fits 30 minutes of CI, so no sample configuration is needed.
-     - the CI run of this change (its build step and wall time)
+     - ``bash .ci/run`` on a clean clone of the change that settled the grids: 16 min 56 s in all, 580 s of it the build (design note "Antenna diode repair and deck recipe", section "Budget")
    * - 17
      - The disable delay defined by the pad current falling to 10% of its on value has no on value.
      - high

@@ -126,5 +126,10 @@ mod tests {
         assert!(bound.misses(1.0, f64::NAN));
         assert!(bound.misses(f64::NAN, 1.0));
         assert!(bound.misses(1.0, f64::INFINITY));
+
+        // 25 ps off 1 ns is half of 5%, and 1 ps off 10 ps is half of the 2 ps floor
+        assert!((bound.share(1.0, 1.025) - 0.5).abs() < 1e-12);
+        assert!((bound.share(0.01, 0.009) - 0.5).abs() < 1e-12);
+        assert!(bound.share(f64::NAN, 1.0).is_nan());
     }
 }

@@ -68,6 +68,16 @@ impl Grid {
         Table::new(self.index_1.clone(), self.index_2.clone(), rows)
     }
 
+    /// A table of figures that do not depend on the load, one a transition, each repeated
+    /// across the load index.
+    pub fn tabulate_transitions(&self, figures: &[ArcFigures], pick: fn(&ArcFigures) -> f64) -> Result<Table> {
+        if figures.len() != self.index_1.len() {
+            bail!("{} runs for {} transitions", figures.len(), self.index_1.len());
+        }
+        let rows = figures.iter().map(|figures| vec![pick(figures); self.index_2.len()]).collect();
+        Table::new(self.index_1.clone(), self.index_2.clone(), rows)
+    }
+
     pub fn text(&self, comment: &str) -> String {
         let join = |values: &[f64]| values.iter().map(|value| format!("{value}")).collect::<Vec<_>>().join(" ");
         format!("# {comment}\nindex_1 {}\nindex_2 {}\n", join(&self.index_1), join(&self.index_2))
@@ -125,6 +135,10 @@ mod tests {
         let transition = grid.tabulate(&figures, |figures| figures.transition).unwrap();
         assert_eq!(transition.values[1][2], 2.0);
         assert!(grid.tabulate(&figures[1..], |figures| figures.delay).is_err());
+
+        let alone = grid.tabulate_transitions(&figures[..2], |figures| figures.delay).unwrap();
+        assert_eq!(alone.values, [[1.1, 1.1, 1.1], [2.1, 2.1, 2.1]]);
+        assert!(grid.tabulate_transitions(&figures[..3], |figures| figures.delay).is_err());
     }
 
     #[test]

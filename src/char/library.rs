@@ -465,14 +465,11 @@ impl Plan<'_> {
                     (0..runs).map(|i| arc_figures(outcome(Key::Point(index, edge, i))?, edge, corner)).collect()
                 };
                 let (rise, fall) = (figures(Edge::Rise)?, figures(Edge::Fall)?);
+                // Disable figures do not depend on the load by their definition.
                 let tabulate = |figures: &[ArcFigures], pick: fn(&ArcFigures) -> f64| -> Result<Table> {
-                    if arc.timing_type == TimingType::ThreeStateDisable {
-                        // The figures do not depend on the load by their definition, so each
-                        // row repeats one value across the load index.
-                        let rows = figures.iter().map(|figures| vec![pick(figures); grid.index_2.len()]).collect();
-                        Table::new(grid.index_1.clone(), grid.index_2.clone(), rows)
-                    } else {
-                        grid.tabulate(figures, pick)
+                    match arc.timing_type {
+                        TimingType::ThreeStateDisable => grid.tabulate_transitions(figures, pick),
+                        _ => grid.tabulate(figures, pick),
                     }
                 };
                 let timing = Timing {

@@ -11,7 +11,6 @@ use super::library::{ArcEdge, Plan};
 use crate::kit::Corner;
 use crate::limits::ArcBound;
 use crate::spice::runner::{Deck, Outcome};
-use crate::table::Table;
 
 /// Each round but the last adds points where interpolation missed. Misses in the last
 /// round leave the grid unsettled.
@@ -323,17 +322,11 @@ fn round(plan: &Plan, half: ArcBound, corners: &[&Corner], list: &mut [Shared]) 
         };
         let on_grid = figures(start..start + count)?;
         let measured = figures(start + count..start + count + off_grid.len())?;
-        let tables = if job.run.disables() {
-            let rows = |pick: fn(&ArcFigures) -> f64| -> Vec<Vec<f64>> {
-                on_grid.iter().map(|figures| vec![pick(figures); grid.index_2.len()]).collect()
-            };
-            [
-                Table::new(grid.index_1.clone(), grid.index_2.clone(), rows(|figures| figures.delay))?,
-                Table::new(grid.index_1.clone(), grid.index_2.clone(), rows(|figures| figures.transition))?,
-            ]
-        } else {
-            [grid.tabulate(&on_grid, |figures| figures.delay)?, grid.tabulate(&on_grid, |figures| figures.transition)?]
-        };
+        let tabulate = if job.run.disables() { Grid::tabulate_transitions } else { Grid::tabulate };
+        let tables = [
+            tabulate(grid, &on_grid, |figures| figures.delay)?,
+            tabulate(grid, &on_grid, |figures| figures.transition)?,
+        ];
         let entry = rounds.entry(job.shared).or_insert_with(|| Round {
             grid: grid.clone(),
             tried: Vec::new(),

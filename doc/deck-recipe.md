@@ -100,15 +100,15 @@ The IBIS waveform and playback decks must settle too. They join the fixed list w
 
 ## Budget
 
-A whole build of the six pads at all six corners from an empty cache took 9 min 37 s on this machine's 8 cores and 4,395 s of ngspice CPU (`time cargo run --release -- build`, 988 runs a corner). Each corner runs its decks in three batches over all cells, first the windows, driven levels and pin charges, then the grid points and the disable windows, then the disable points, so that every worker has work.
+With the settled grids a corner's build makes 1216 runs. The build step of `bash .ci/run` on a clean clone of the change that settled the grids, with an empty HOME, took 580 s on this machine's 8 cores and 4,424 s of ngspice CPU. Each corner runs its decks in three batches over all cells, first the windows, driven levels and pin charges, then the grid points and the disable windows, then the disable points, so that every worker has work.
 
 | corner | runs | ngspice CPU (s) |
 |---|---|---|
-| fast_1p32V_3p6V_m40C | 988 | 528 |
-| fast_1p65V_3p6V_m40C | 988 | 993 |
-| slow_1p08V_3p0V_125C | 988 | 908 |
-| slow_1p35V_3p0V_125C | 988 | 746 |
-| typ_1p2V_3p3V_25C | 988 | 617 |
-| typ_1p5V_3p3V_25C | 988 | 603 |
+| fast_1p32V_3p6V_m40C | 1216 | 574 |
+| fast_1p65V_3p6V_m40C | 1216 | 1034 |
+| slow_1p08V_3p0V_125C | 1216 | 818 |
+| slow_1p35V_3p0V_125C | 1216 | 736 |
+| typ_1p2V_3p3V_25C | 1216 | 652 |
+| typ_1p5V_3p3V_25C | 1216 | 610 |
 
-The projection before the four other pads were built was about 700 s a corner as a lower bound. The measured mean is 733 s. On a 2-core machine the build would take about 37 minutes, so CI there would need the sample configurations of the architecture's budget. On this machine CI builds the whole library.
+The whole of that CI run took 16 min 56 s: 175 s of tests, 580 s of build, 16 s of our checks and the rest in signoff with its three faults. CI plans for 30 minutes, so it builds the whole library. On a 2-core machine the build alone would take about 37 minutes, and CI there would need the sample configurations of the architecture's budget.

@@ -10,7 +10,7 @@ Interpolation error grows with the square of an interval, so an interval whose o
 
 A disable arc does not depend on the load by its definition, so it is run between transitions alone. It reads the grid file of the enable arc of the same pins, and both arcs' runs decide that file together.
 
-A grid is settled when a round finds no miss. Settling stops after four rounds or when a grid would hold more than 24 points on an axis. A grid that is not settled by then is still written, with the error of its last round in reports/grids.md, and the command fails naming it. Such an arc stands in signoff/pending by name with that error, and it is left out of the library where it misses the whole bound.
+A grid is settled when a round finds no miss. Settling stops after four rounds or when a grid would hold more than 24 points on an axis. A grid that is not settled by then is still written, with the error of its last round in reports/grids.md, and the command fails naming it. Its arcs then belong in signoff/pending by name with that error, and out of the library where they miss the whole bound.
 
 ## Why sg13g2_IOPadIn grew to about 20 by 20
 
