@@ -456,16 +456,18 @@ pub fn study(
     let mut batch = Vec::new();
     for corner in &kit.corners {
         for item in items().into_iter().filter(|item| matches!(item, Item::Disable { slowest: true, .. })) {
-            let driven_key = key(&corner.name, REFERENCE_LABEL, &item.driven().unwrap());
-            let outcome = found(&results, &driven_key, "v_driven")
-                .and_then(|driven| {
-                    study
-                        .deck(corner, &item, WINDOW_LABEL, &WINDOW, None, Some(driven))
-                        .map_err(|error| format!("{error:#}"))
-                })
-                .map(|deck| batch.push((key(&corner.name, WINDOW_LABEL, &item), corner, item, deck)));
-            if let Err(error) = outcome {
-                results.insert(key(&corner.name, WINDOW_LABEL, &item), Err(error));
+            let driven = key(&corner.name, REFERENCE_LABEL, &item.driven().unwrap());
+            let deck = found(&results, &driven, "v_driven").and_then(|level| {
+                study
+                    .deck(corner, &item, WINDOW_LABEL, &WINDOW, None, Some(level))
+                    .map_err(|error| format!("{error:#}"))
+            });
+            let window = key(&corner.name, WINDOW_LABEL, &item);
+            match deck {
+                Ok(deck) => batch.push((window, corner, item, deck)),
+                Err(error) => {
+                    results.insert(window, Err(error));
+                }
             }
         }
     }
