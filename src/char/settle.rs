@@ -452,10 +452,10 @@ pub fn all(
     for shared in &list {
         let Some(last) = shared.rounds.last() else { bail!("{} was never tried", shared.path.display()) };
         let state = if shared.settled { "settled" } else { "not settled" };
+        let spec = &shared.cell.arcs[shared.arcs[0]];
         let comment = format!(
-            "{} {}: {state} by cargo run --release -- grids, which lists the points it added in reports/grids.md",
-            shared.cell.name,
-            shared.path.file_stem().and_then(|stem| stem.to_str()).unwrap_or_default().split('.').nth(1).unwrap_or("")
+            "{} {}->{}: {state} by cargo run --release -- grids, which lists the points it added in reports/grids.md",
+            shared.cell.name, spec.input, spec.output
         );
         std::fs::write(&shared.path, last.grid.text(&comment))
             .with_context(|| format!("cannot write {}", shared.path.display()))?;
