@@ -3,6 +3,7 @@ pub mod check;
 pub mod kit;
 pub mod limits;
 pub mod lock;
+pub mod pending;
 pub mod spice;
 pub mod table;
 pub mod views;

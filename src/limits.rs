@@ -80,7 +80,7 @@ mod tests {
         let limits = Limits::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join(LIMITS_FILE)).unwrap();
         assert_eq!(limits.arc, ArcBound { pct: 5.0, ns: 0.002 });
         assert_eq!(limits.reference_plain_pct, 25.0);
-        assert_eq!(limits.kit, crate::kit::KIT);
+        assert_eq!(limits.kit, "ihp-sg13g2");
     }
 
     #[test]

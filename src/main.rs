@@ -5,15 +5,16 @@ use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 
 use wholepad::char::cells::{self, CellSpec};
-use wholepad::char::library::{Plan, liberty_path};
+use wholepad::char::library::{self, Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, recipe};
 use wholepad::check::{agreement, antenna, icarus, kit_compare, mapping, pad_load, paths, pins};
-use wholepad::kit::{KIT, Kit};
+use wholepad::kit::{Corner, KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
+use wholepad::pending::{PENDING_FILE, Pending};
 use wholepad::spice::runner::Runner;
-use wholepad::views::verilog;
+use wholepad::views::{liberty, verilog};
 
 #[derive(Parser)]
 #[command(name = "wholepad", about = "Characterises the IHP SG13G2 I/O pads from the kit's netlist")]
@@ -112,20 +113,27 @@ fn characterised() -> Vec<&'static CellSpec> {
 
 fn build(common: Common) -> Result<()> {
     let _lock = BuildLock::take(Path::new("build"), "build")?;
+    let build = Path::new("build");
+    let lib = build.join("lib");
+    let staging = build.join("staging/lib");
 
     // Clear the last build's views first, so that a failed build leaves none looking current.
-    for folder in [Path::new("build/lib"), Path::new("build/verilog"), Path::new("build/sdf")] {
+    for folder in [lib.as_path(), Path::new("build/verilog"), Path::new("build/sdf"), staging.as_path()] {
         if folder.exists() {
             std::fs::remove_dir_all(folder).with_context(|| format!("cannot clear {}", folder.display()))?;
         }
     }
+
+    // Inputs
     let kit = Kit::open(&common.pdk_root, KIT)?;
+    let pending = Pending::read(Path::new(PENDING_FILE))?;
+    let corners = library::check_inputs(&kit, &pending, Path::new("."))?;
 
     let mut failures = Vec::new();
     with_plan(&kit, common.jobs, |plan| {
         let cells = characterised();
-        for name in recipe::corners() {
-            let built = plan.corner(kit.corner(name)?, &cells)?;
+        for corner in &corners {
+            let built = plan.corner(corner, &cells)?;
             println!(
                 "{}: {} of {} cells written, {} runs, {:.0} s of ngspice CPU",
                 built.corner,
@@ -134,24 +142,34 @@ fn build(common: Common) -> Result<()> {
                 built.runs,
                 built.cpu_s
             );
+            if let Some(library) = &built.library {
+                let path = liberty_path(&build.join("staging"), &corner.name);
+                std::fs::create_dir_all(&staging).with_context(|| format!("cannot create {}", staging.display()))?;
+                std::fs::write(&path, liberty::write(library))
+                    .with_context(|| format!("cannot write {}", path.display()))?;
+            }
             failures.extend(built.failures);
         }
         Ok(())
     })?;
-    if !failures.is_empty() {
-        for failure in &failures {
-            eprintln!("{failure}");
-        }
-        bail!("{} adopted cells were left out, so no Verilog or SDF is written", failures.len());
-    }
-    verilog::write_models(&liberty_path(Path::new("build"), verilog::CORNER), Path::new("build/verilog"))?;
-    wholepad::views::sdf::write_corners(Path::new("build"), Path::new("."), &recipe::corners())
+
+    let unbuilt: Vec<String> = kit
+        .corners
+        .iter()
+        .filter(|corner| !corners.iter().any(|built| built.name == corner.name))
+        .map(|corner| corner.name.clone())
+        .collect();
+    liberty::publish(&staging, &lib, &failures, &unbuilt, &pending)?;
+    verilog::write_models(&liberty_path(build, verilog::CORNER), Path::new("build/verilog"))?;
+    let built: Vec<&Corner> = corners.iter().collect();
+    wholepad::views::sdf::write_corners(build, Path::new("."), &built)
 }
 
 fn check(common: Common) -> Result<()> {
     let _lock = BuildLock::take(Path::new("build"), "check")?;
     let kit = Kit::open(&common.pdk_root, KIT)?;
     let limits = Limits::read(Path::new(LIMITS_FILE))?;
+    let pending = Pending::read(Path::new(PENDING_FILE))?;
     let corners = recipe::corners();
     if corners.is_empty() {
         bail!("no corner is built, so there is nothing to check");
@@ -167,7 +185,7 @@ fn check(common: Common) -> Result<()> {
         if !path.is_file() {
             bail!("{} is missing; run the build first", path.display());
         }
-        let written = wholepad::kit::liberty::cell_names(&path)?;
+        let written = wholepad::check::library_cells(&path, name, &pending)?;
         let names: Vec<&str> = written.iter().map(String::as_str).collect();
         ours.push((name.to_string(), kit_compare::read_ours(&path, &names)?));
         mapping_libraries.push(mapping::Library {

@@ -21,7 +21,7 @@ fn build(name: &str) -> PathBuf {
     let (instances, stated) = sdf::read_cases(root()).unwrap();
     let iopaths = sdf::iopaths_from(&liberty_file, &instances, &stated).unwrap();
     std::fs::create_dir_all(build.join("sdf")).unwrap();
-    std::fs::write(sdf::sdf_path(&build, CORNER), sdf::write(CORNER, &liberty_file, &iopaths)).unwrap();
+    std::fs::write(sdf::sdf_path(&build, CORNER), sdf::write(CORNER, &[], &liberty_file, &iopaths)).unwrap();
     build
 }
 

@@ -1,7 +1,7 @@
 use std::path::Path;
 
 use wholepad::char::cells;
-use wholepad::char::decks::Edge;
+use wholepad::char::cells::Edge;
 use wholepad::char::library::Probe;
 use wholepad::char::netlists;
 use wholepad::check::agreement::{self, Pass};

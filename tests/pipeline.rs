@@ -53,7 +53,9 @@ fn decks_to_liberty_that_opensta_reads() {
     let corner = kit.corner(CORNER).unwrap();
     let built = plan.corner(corner, &cells).unwrap();
     assert!(built.failures.is_empty(), "{:?}", built.failures);
-    let liberty = built.liberty.unwrap();
+    let liberty = build.join("lib/pipeline.lib");
+    std::fs::create_dir_all(liberty.parent().unwrap()).unwrap();
+    std::fs::write(&liberty, wholepad::views::liberty::write(&built.library.unwrap())).unwrap();
 
     // OpenSTA reads it without a word
     let script = root.join("read.tcl");

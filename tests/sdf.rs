@@ -110,7 +110,7 @@ fn opensta(
     let (instances, stated) = sdf::read_cases(root()).unwrap();
     let iopaths = sdf::iopaths_from(liberty_file, &instances, &stated).unwrap();
     let path = folder.join(format!("{corner}.sdf"));
-    std::fs::write(&path, change(sdf::write(corner, liberty_file, &iopaths))).unwrap();
+    std::fs::write(&path, change(sdf::write(corner, &[], liberty_file, &iopaths))).unwrap();
     agreement::corner(root(), corner, liberty_file, &path, &instances, &stated)
 }
 

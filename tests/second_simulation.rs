@@ -2,10 +2,11 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use wholepad::char::cells;
-use wholepad::char::decks::{ArcPoint, Edge, PinCharge, Settings, arc_figures};
+use wholepad::char::cells::Edge;
+use wholepad::char::decks::{ArcPoint, PinCharge, Settings, arc_figures};
 use wholepad::char::{grid, netlists};
-use wholepad::check::pins;
 use wholepad::kit::Kit;
+use wholepad::kit::liberty::read_pins;
 use wholepad::spice::runner::Runner;
 
 // Both sides run with ngspice's default options and the 1 ps largest step that `.tran 1p`
@@ -143,7 +144,7 @@ fn iopadin_pad_capacitance_agrees_with_a_small_signal_sweep() {
 
         // At every bias of the sweep the netlist holds less than 60% of the kit's figure.
         let path = kit.corner(corner).unwrap().liberty.clone();
-        let kit_values = pins::read(&path, &["sg13g2_IOPadIn"]).unwrap();
+        let kit_values = read_pins(&path, &["sg13g2_IOPadIn"]).unwrap();
         let theirs = kit_values.iter().find(|value| value.pin == "pad" && value.attribute == "capacitance").unwrap();
         assert!(highest < 0.6 * theirs.value, "{corner}: highest {highest} pF against the kit's {} pF", theirs.value);
     }

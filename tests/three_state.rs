@@ -1,8 +1,9 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use wholepad::char::cells::Edge;
 use wholepad::char::cells::{self, ArcSpec, CellSpec, TimingType};
-use wholepad::char::decks::{ArcFigures, ArcPoint, DisablePoint, Edge, PinCharge, Settings, arc_figures, stop_time};
+use wholepad::char::decks::{ArcFigures, ArcPoint, DisablePoint, PinCharge, Settings, arc_figures, stop_time};
 use wholepad::char::grid;
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::kit::{Corner, Kit};

@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 
-use wholepad::char::decks::{Edge, T_START};
+use wholepad::char::cells::Edge;
+use wholepad::char::decks::T_START;
 use wholepad::char::paths::{PATHS, TimedPath, deck, spice_arrival};
 use wholepad::char::{netlists, recipe};
 use wholepad::check::paths::{self, SCRIPT, Timing};

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{Result, anyhow, bail};
 
-use super::cells::{ArcSpec, CellSpec, Level, Supply, TimingType};
+use super::cells::{ArcSpec, CellSpec, Edge, Level, Supply, TimingType};
 use crate::kit::Corner;
 use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Outcome};
@@ -40,21 +40,6 @@ pub const T_START: f64 = 0.5e-9;
 /// A pin capacitance deck integrates for this long after its ramp ends, in seconds. The
 /// pins' charge settles within 1 ns.
 pub const PINCAP_SETTLE: f64 = 1.5e-9;
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Edge {
-    Rise,
-    Fall,
-}
-
-impl Edge {
-    pub fn name(self) -> &'static str {
-        match self {
-            Edge::Rise => "rise",
-            Edge::Fall => "fall",
-        }
-    }
-}
 
 /// What a deck recipe sets at a corner: the transient's largest time step, in seconds,
 /// and whether an arc deck may end at autostop once its last crossing is measured.

@@ -2,6 +2,7 @@ pub mod cells;
 pub mod decks;
 pub mod grid;
 pub mod library;
+pub mod model;
 pub mod netlists;
 pub mod paths;
 pub mod recipe;

@@ -2,7 +2,8 @@ use std::path::Path;
 
 use anyhow::{Result, anyhow, bail, ensure};
 
-use super::decks::{Edge, Settings, T_START, corner_values, include_path, ramp_time};
+use super::cells::Edge;
+use super::decks::{Settings, T_START, corner_values, include_path, ramp_time};
 use crate::kit::{Corner, netlist};
 use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Outcome};

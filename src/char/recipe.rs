@@ -4,9 +4,10 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail};
 
+use super::cells::Edge;
 use super::cells::{CHARACTERISED, CellSpec, TimingType};
 use super::decks::{
-    ArcPoint, DisablePoint, Edge, PinCharge, Recipe, Settings, T_START, WINDOW_STOP, arc_figures, arc_label, stop_time,
+    ArcPoint, DisablePoint, PinCharge, Recipe, Settings, T_START, WINDOW_STOP, arc_figures, arc_label, stop_time,
 };
 use super::grid;
 use super::netlists::Netlist;

@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 
+use super::cells::Edge;
 use super::cells::{CellSpec, TimingType};
-use super::decks::{ArcFigures, Edge, arc_figures};
+use super::decks::{ArcFigures, arc_figures};
 use super::grid::{self, Grid};
 use super::library::{ArcEdge, Plan};
 use crate::kit::Corner;

@@ -486,7 +486,7 @@ mod tests {
         let (instances, stated) = sdf::read_cases(root()).unwrap();
         let liberty_file = root().join(format!("reports/wholepad_sg13g2_io_{CORNER}.lib"));
         let iopaths = sdf::iopaths_from(&liberty_file, &instances, &stated).unwrap();
-        let written = sdf::parse(&sdf::write(CORNER, &liberty_file, &iopaths)).unwrap();
+        let written = sdf::parse(&sdf::write(CORNER, &[], &liberty_file, &iopaths)).unwrap();
         (sdf::arcs(&instances).unwrap(), stated, written)
     }
 

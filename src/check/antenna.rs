@@ -4,8 +4,9 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
+use crate::char::cells::Edge;
 use crate::char::cells::{self, CellSpec};
-use crate::char::decks::{ArcFigures, ArcPoint, Edge, POINT_ALLOWANCE, Settings, arc_figures, include_path};
+use crate::char::decks::{ArcFigures, ArcPoint, POINT_ALLOWANCE, Settings, arc_figures, include_path};
 use crate::char::grid;
 use crate::char::netlists::{self, Netlist};
 use crate::kit::repair::Repair;

@@ -7,6 +7,7 @@ use plotters::prelude::*;
 
 use super::pins::{self, PinRow};
 use crate::kit::liberty::LibertyTable;
+use crate::kit::liberty::{PinValue, read_pins};
 use crate::table::Table;
 use crate::views::liberty::number;
 
@@ -115,7 +116,7 @@ pub fn run(ours: &[CornerTables], kit: &[CornerTables], pins: &[PinRow], folder:
 /// index value is again the load outside the cell that our run had. The kit's Liberty does
 /// not say whether its own index holds the pad's capacitance, and we read it as the load
 /// outside the cell, so each kit point meets the run of ours at the same load.
-pub fn loads_outside(tables: &mut [LibertyTable], pins: &[pins::PinValue]) -> Result<()> {
+pub fn loads_outside(tables: &mut [LibertyTable], pins: &[PinValue]) -> Result<()> {
     for table in tables.iter_mut() {
         let attribute = if table.kind.contains("rise") { "rise_capacitance" } else { "fall_capacitance" };
         let mut written = pins
@@ -139,7 +140,7 @@ pub fn loads_outside(tables: &mut [LibertyTable], pins: &[pins::PinValue]) -> Re
 /// Our timing tables of the named cells, each index_2 as the load outside the cell.
 pub fn read_ours(path: &Path, cells: &[&str]) -> Result<Vec<LibertyTable>> {
     let mut tables = crate::kit::liberty::read_tables(path, cells)?;
-    loads_outside(&mut tables, &pins::read(path, cells)?)?;
+    loads_outside(&mut tables, &read_pins(path, cells)?)?;
     Ok(tables)
 }
 
@@ -702,7 +703,7 @@ mod tests {
 
     #[test]
     fn our_pad_index_is_taken_back_to_the_load_outside_the_cell() {
-        let value = |pin: &str, attribute, value| pins::PinValue {
+        let value = |pin: &str, attribute, value| PinValue {
             cell: "sg13g2_IOPadTriOut16mA".to_string(),
             pin: pin.to_string(),
             attribute,

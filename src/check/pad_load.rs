@@ -5,8 +5,9 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail, ensure};
 
 use super::agreement::{self, Pass, Reported};
+use crate::char::cells::Edge;
 use crate::char::cells::{self, CellSpec, TimingType};
-use crate::char::decks::{ArcFigures, Edge, arc_label};
+use crate::char::decks::{ArcFigures, arc_label};
 use crate::char::grid;
 use crate::char::library::{Plan, Probe};
 use crate::limits::ArcBound;

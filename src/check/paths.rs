@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
-use crate::char::decks::Edge;
+use crate::char::cells::Edge;
 use crate::char::paths::{BOARD_LOAD_PF, C2P_TRANSITION_NS, P2C_LOAD_PF, PATHS, TimedPath, deck, spice_arrival};
 use crate::char::{netlists, recipe};
 use crate::kit::{Kit, liberty};

@@ -1,29 +1,16 @@
 use std::fmt::Write;
 use std::path::Path;
 
-use anyhow::{Context, Result, anyhow, bail, ensure};
-use liberty_db::units::CapacitiveLoadUnit;
-use liberty_db::{DefaultCtx, Library};
+use anyhow::{Result, anyhow, bail, ensure};
 
 use crate::char::cells;
 use crate::char::library::liberty_path;
 use crate::kit::Kit;
+use crate::kit::liberty::{PinValue, read_pins};
 use crate::views::liberty::number;
-
-/// The pin attributes we compare, in the order the table lists them.
-pub const ATTRIBUTES: [&str; 3] = ["capacitance", "rise_capacitance", "fall_capacitance"];
 
 /// Why we leave out a capacitance that the kit writes on a pin that drives an arc.
 pub const DRIVEN: &str = "drives an arc of the cell and our tables take its load outside the cell";
-
-/// One capacitance attribute of one pin, in pF.
-#[derive(Clone, Debug, PartialEq)]
-pub struct PinValue {
-    pub cell: String,
-    pub pin: String,
-    pub attribute: &'static str,
-    pub value: f64,
-}
 
 /// Pin capacitances of one corner, ours or the kit's.
 pub type CornerPins = (String, Vec<PinValue>);
@@ -63,58 +50,10 @@ pub fn compare_corners(kit: &Kit, corners: &[&str], build: &Path) -> Result<Vec<
         let path = liberty_path(build, name);
         let written = crate::kit::liberty::cell_names(&path)?;
         let names: Vec<&str> = written.iter().map(String::as_str).collect();
-        ours.push((name.to_string(), read(&path, &names)?));
-        theirs.push((name.to_string(), read(&kit.corner(name)?.liberty, &names)?));
+        ours.push((name.to_string(), read_pins(&path, &names)?));
+        theirs.push((name.to_string(), read_pins(&kit.corner(name)?.liberty, &names)?));
     }
     compare(&ours, &theirs)
-}
-
-pub fn read(path: &Path, cells: &[&str]) -> Result<Vec<PinValue>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    parse(path, &text, cells)
-}
-
-/// Every capacitance, rise_capacitance and fall_capacitance of the named cells' pins, in pF.
-pub fn parse(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValue>> {
-    let shown = path.display();
-    let library = Library::<DefaultCtx>::parse_lib(text, Some(path))
-        .map_err(|error| anyhow!("{shown}: liberty-db cannot read it: {error}"))?;
-    let scale = match library.capacitive_load_unit {
-        Some(CapacitiveLoadUnit::PF(scale)) => scale,
-        Some(CapacitiveLoadUnit::FF(scale)) => scale * 1e-3,
-        None => bail!("{shown}: the library has no capacitive_load_unit"),
-    };
-
-    let mut values = Vec::new();
-    for &cell_name in cells {
-        let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{shown}: no cell {cell_name}"))?;
-        for pin in cell.pin.iter() {
-            // liberty-db keeps a value it cannot read as a number among the pin's unknown
-            // attributes and leaves the field empty, so we look there before trusting a gap.
-            for attribute in ATTRIBUTES {
-                if let Some(garbled) = pin.attributes.get(attribute) {
-                    bail!("{shown}: {cell_name} pin {} has an unreadable {attribute}: {garbled:?}", pin.name);
-                }
-            }
-            for (attribute, value) in
-                ATTRIBUTES.into_iter().zip([pin.capacitance, pin.rise_capacitance, pin.fall_capacitance])
-            {
-                let Some(value) = value else { continue };
-                ensure!(
-                    value.is_finite() && value > 0.0,
-                    "{shown}: {cell_name} pin {} has {attribute} {value}, not a positive number",
-                    pin.name
-                );
-                values.push(PinValue {
-                    cell: cell_name.to_string(),
-                    pin: pin.name.clone(),
-                    attribute,
-                    value: value * scale,
-                });
-            }
-        }
-    }
-    Ok(values)
 }
 
 /// One row per kit capacitance of a built cell. A kit value without one of ours is listed
@@ -300,55 +239,6 @@ mod tests {
         vec![("typ_1p2V_3p3V_25C".to_string(), values)]
     }
 
-    fn liberty(unit: &str, pins: &str) -> String {
-        format!("library (test) {{\n  capacitive_load_unit ({unit});\n  cell (sg13g2_IOPadIn) {{\n{pins}  }}\n}}\n")
-    }
-
-    const PAD: &str = "    pin (pad) {\n      direction : inout;\n      capacitance : 0.107672;\n      \
-                       rise_capacitance : 0.10771;\n      fall_capacitance : 0.107633;\n    }\n    \
-                       pin (p2c) {\n      direction : output;\n    }\n";
-
-    #[test]
-    fn reads_the_three_attributes() {
-        let values = parse(Path::new("ours.lib"), &liberty("1,pf", PAD), &["sg13g2_IOPadIn"]).unwrap();
-        assert_eq!(
-            values,
-            [pad("capacitance", 0.107672), pad("rise_capacitance", 0.10771), pad("fall_capacitance", 0.107633)]
-        );
-
-        // Femtofarads are read as picofarads.
-        let values = parse(Path::new("ours.lib"), &liberty("1,ff", PAD), &["sg13g2_IOPadIn"]).unwrap();
-        assert!((values[0].value - 0.107672e-3).abs() < 1e-15, "{values:?}");
-    }
-
-    #[test]
-    fn garbled_or_missing_input_fails() {
-        let garbled = liberty("1,pf", &PAD.replace("0.10771;", "0.1077l;"));
-        let error = parse(Path::new("ours.lib"), &garbled, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
-        assert!(error.contains("unreadable rise_capacitance"), "{error}");
-
-        // Just above zero is a value.
-        let text = liberty("1,pf", &PAD.replace("0.107633", "1e-9"));
-        assert_eq!(parse(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap()[2].value, 1e-9);
-
-        for bad in ["0", "-0.107633", "nan", "1e400"] {
-            let text = liberty("1,pf", &PAD.replace("0.107633", bad));
-            let error = parse(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
-            assert!(error.contains("not a positive number"), "{bad}: {error}");
-        }
-
-        let text = liberty("1,pf", PAD);
-        let error = parse(Path::new("ours.lib"), &text, &["sg13g2_IOPadOut4mA"]).unwrap_err().to_string();
-        assert!(error.contains("no cell sg13g2_IOPadOut4mA"), "{error}");
-
-        let text = liberty("1,pf", PAD).replace("  capacitive_load_unit (1,pf);\n", "");
-        let error = parse(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
-        assert!(error.contains("no capacitive_load_unit"), "{error}");
-
-        assert!(read(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
-        assert!(parse(Path::new("ours.lib"), "library (test) {", &["sg13g2_IOPadIn"]).is_err());
-    }
-
     #[test]
     fn ratio_of_ours_to_the_kit() {
         let rows = compare(
@@ -490,7 +380,7 @@ mod tests {
         let folder = Path::new(&root).join(crate::kit::KIT).join("libs.ref/sg13g2_io/lib");
         for corner in kit_corners() {
             let path = folder.join(format!("sg13g2_io_{corner}.lib"));
-            let values = read(&path, &["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]).unwrap();
+            let values = read_pins(&path, &["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]).unwrap();
             let pins: Vec<String> = values.iter().map(|value| format!("{} {}", value.cell, value.pin)).collect();
             assert_eq!(pins.len(), 6, "{corner}: {pins:?}");
             assert!(pins[..3].iter().all(|pin| pin == "sg13g2_IOPadIn pad"), "{corner}: {pins:?}");

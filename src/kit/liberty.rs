@@ -439,12 +439,125 @@ fn load_first(library: &Library<DefaultCtx>, name: &str) -> Result<bool> {
     }
 }
 
+/// The pin attributes we compare, in the order the table lists them.
+pub const ATTRIBUTES: [&str; 3] = ["capacitance", "rise_capacitance", "fall_capacitance"];
+
+/// One capacitance attribute of one pin, in pF.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinValue {
+    pub cell: String,
+    pub pin: String,
+    pub attribute: &'static str,
+    pub value: f64,
+}
+
+pub fn read_pins(path: &Path, cells: &[&str]) -> Result<Vec<PinValue>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse_pins(path, &text, cells)
+}
+
+/// Every capacitance, rise_capacitance and fall_capacitance of the named cells' pins, in pF.
+pub fn parse_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValue>> {
+    let shown = path.display();
+    let library = Library::<DefaultCtx>::parse_lib(text, Some(path))
+        .map_err(|error| anyhow!("{shown}: liberty-db cannot read it: {error}"))?;
+    let scale = match library.capacitive_load_unit {
+        Some(CapacitiveLoadUnit::PF(scale)) => scale,
+        Some(CapacitiveLoadUnit::FF(scale)) => scale * 1e-3,
+        None => bail!("{shown}: the library has no capacitive_load_unit"),
+    };
+
+    let mut values = Vec::new();
+    for &cell_name in cells {
+        let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{shown}: no cell {cell_name}"))?;
+        for pin in cell.pin.iter() {
+            // liberty-db keeps a value it cannot read as a number among the pin's unknown
+            // attributes and leaves the field empty, so we look there before trusting a gap.
+            for attribute in ATTRIBUTES {
+                if let Some(garbled) = pin.attributes.get(attribute) {
+                    bail!("{shown}: {cell_name} pin {} has an unreadable {attribute}: {garbled:?}", pin.name);
+                }
+            }
+            for (attribute, value) in
+                ATTRIBUTES.into_iter().zip([pin.capacitance, pin.rise_capacitance, pin.fall_capacitance])
+            {
+                let Some(value) = value else { continue };
+                ensure!(
+                    value.is_finite() && value > 0.0,
+                    "{shown}: {cell_name} pin {} has {attribute} {value}, not a positive number",
+                    pin.name
+                );
+                values.push(PinValue {
+                    cell: cell_name.to_string(),
+                    pin: pin.name.clone(),
+                    attribute,
+                    value: value * scale,
+                });
+            }
+        }
+    }
+    Ok(values)
+}
+
 #[cfg(test)]
 mod tests {
     use std::path::PathBuf;
 
     use super::super::tests::pdk_root;
     use super::*;
+
+    fn pad(attribute: &'static str, value: f64) -> PinValue {
+        PinValue { cell: "sg13g2_IOPadIn".to_string(), pin: "pad".to_string(), attribute, value }
+    }
+
+    fn liberty(unit: &str, pins: &str) -> String {
+        format!("library (test) {{\n  capacitive_load_unit ({unit});\n  cell (sg13g2_IOPadIn) {{\n{pins}  }}\n}}\n")
+    }
+
+    const PAD: &str = "    pin (pad) {\n      direction : inout;\n      capacitance : 0.107672;\n      \
+                       rise_capacitance : 0.10771;\n      fall_capacitance : 0.107633;\n    }\n    \
+                       pin (p2c) {\n      direction : output;\n    }\n";
+
+    #[test]
+    fn reads_the_three_attributes() {
+        let values = parse_pins(Path::new("ours.lib"), &liberty("1,pf", PAD), &["sg13g2_IOPadIn"]).unwrap();
+        assert_eq!(
+            values,
+            [pad("capacitance", 0.107672), pad("rise_capacitance", 0.10771), pad("fall_capacitance", 0.107633)]
+        );
+
+        // Femtofarads are read as picofarads.
+        let values = parse_pins(Path::new("ours.lib"), &liberty("1,ff", PAD), &["sg13g2_IOPadIn"]).unwrap();
+        assert!((values[0].value - 0.107672e-3).abs() < 1e-15, "{values:?}");
+    }
+
+    #[test]
+    fn garbled_or_missing_input_fails() {
+        let garbled = liberty("1,pf", &PAD.replace("0.10771;", "0.1077l;"));
+        let error = parse_pins(Path::new("ours.lib"), &garbled, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
+        assert!(error.contains("unreadable rise_capacitance"), "{error}");
+
+        // Just above zero is a value.
+        let text = liberty("1,pf", &PAD.replace("0.107633", "1e-9"));
+        assert_eq!(parse_pins(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap()[2].value, 1e-9);
+
+        for bad in ["0", "-0.107633", "nan", "1e400"] {
+            let text = liberty("1,pf", &PAD.replace("0.107633", bad));
+            let error = parse_pins(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
+            assert!(error.contains("not a positive number"), "{bad}: {error}");
+        }
+
+        let text = liberty("1,pf", PAD);
+        let error = parse_pins(Path::new("ours.lib"), &text, &["sg13g2_IOPadOut4mA"]).unwrap_err().to_string();
+        assert!(error.contains("no cell sg13g2_IOPadOut4mA"), "{error}");
+
+        let text = liberty("1,pf", PAD).replace("  capacitive_load_unit (1,pf);\n", "");
+        let error = parse_pins(Path::new("ours.lib"), &text, &["sg13g2_IOPadIn"]).unwrap_err().to_string();
+        assert!(error.contains("no capacitive_load_unit"), "{error}");
+
+        assert!(read_pins(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
+        assert!(parse_pins(Path::new("ours.lib"), "library (test) {", &["sg13g2_IOPadIn"]).is_err());
+    }
 
     fn kit_file(name: &str) -> PathBuf {
         pdk_root().join(super::super::KIT).join("libs.ref/sg13g2_io/lib").join(name)
@@ -735,9 +848,15 @@ mod tests {
     fn cell_names_of_a_written_library() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let sample = root.join("reports/wholepad_sg13g2_io_fast_1p65V_3p6V_m40C.lib");
-        let mut library = crate::char::cells::LIBRARY.to_vec();
-        library.sort();
-        assert_eq!(cell_names(&sample).unwrap(), library);
+        let names = [
+            "sg13g2_IOPadIn",
+            "sg13g2_IOPadInOut30mA",
+            "sg13g2_IOPadOut16mA",
+            "sg13g2_IOPadOut30mA",
+            "sg13g2_IOPadOut4mA",
+            "sg13g2_IOPadTriOut16mA",
+        ];
+        assert_eq!(cell_names(&sample).unwrap(), names);
         assert!(cell_names(&root.join("tests/cases/liberty/garbled.lib")).is_err());
         assert!(cell_names(&root.join("tests/cases/liberty/absent.lib")).is_err());
     }

@@ -170,6 +170,18 @@ pub fn extrapolated(temperature: f64) -> bool {
     !TEMPERATURE_RANGE.contains(&temperature)
 }
 
+/// The sentence that every view of an extrapolated corner carries.
+pub fn extrapolation(corner: &Corner) -> Option<String> {
+    corner.extrapolated.then(|| {
+        format!(
+            "The temperature {} C lies outside {} to {} C and is extrapolated.",
+            corner.temperature,
+            TEMPERATURE_RANGE.start(),
+            TEMPERATURE_RANGE.end()
+        )
+    })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

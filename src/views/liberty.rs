@@ -1,82 +1,14 @@
 use std::collections::BTreeSet;
 use std::fmt::Write;
 
-use crate::kit::liberty::Header;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+
+use crate::char::library::Failure;
+use crate::char::model::{Cell, Library, Pin};
+use crate::pending::{PENDING_FILE, Pending};
 use crate::table::Table;
-
-#[derive(Clone, Debug)]
-pub struct Library {
-    pub name: String,
-    /// Goes into the block comment at the top, and the first line also into the `comment`
-    /// attribute.
-    pub comment: Vec<String>,
-    pub header: Header,
-    pub cells: Vec<Cell>,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Cell {
-    pub name: String,
-    pub area: f64,
-    pub pins: Vec<Pin>,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Direction {
-    Input,
-    Output,
-    Inout,
-}
-
-impl Direction {
-    pub fn liberty(self) -> &'static str {
-        match self {
-            Direction::Input => "input",
-            Direction::Output => "output",
-            Direction::Inout => "inout",
-        }
-    }
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Pin {
-    pub name: String,
-    pub direction: Direction,
-    pub function: Option<String>,
-    pub three_state: Option<String>,
-    pub is_pad: bool,
-    pub related_power_pin: String,
-    pub related_ground_pin: String,
-    /// Rise and fall capacitance. `capacitance` is written as their mean.
-    pub capacitance: Option<(f64, f64)>,
-    /// The last load outside the cell, as the timing tables hold it.
-    pub max_capacitance: Option<f64>,
-    pub max_transition: Option<f64>,
-    pub timings: Vec<Timing>,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Timing {
-    pub related_pin: String,
-    pub timing_sense: String,
-    pub timing_type: String,
-    pub cell_rise: Table,
-    pub cell_fall: Table,
-    pub rise_transition: Table,
-    pub fall_transition: Table,
-}
-
-impl Timing {
-    /// In the order they are written.
-    pub fn tables(&self) -> [(&'static str, &Table); 4] {
-        [
-            ("cell_rise", &self.cell_rise),
-            ("rise_transition", &self.rise_transition),
-            ("cell_fall", &self.cell_fall),
-            ("fall_transition", &self.fall_transition),
-        ]
-    }
-}
 
 const PG_PINS: [(&str, &str); 4] =
     [("vdd", "primary_power"), ("vss", "primary_ground"), ("iovdd", "primary_power"), ("iovss", "primary_ground")];
@@ -297,12 +229,52 @@ fn trim_zeros(text: &str) -> String {
     if text.contains('.') { text.trim_end_matches('0').trim_end_matches('.').to_string() } else { text.to_string() }
 }
 
+/// Moves the staged Liberty files into `lib` when every cell left out of them and every
+/// kit corner not built stands on the pending list, and no left-out row of the list names
+/// a cell that was built. Otherwise the files stay staged and the build fails.
+pub fn publish(staging: &Path, lib: &Path, failures: &[Failure], unbuilt: &[String], pending: &Pending) -> Result<()> {
+    let mut unlisted = Vec::new();
+    for failure in failures {
+        match pending.left_out(&failure.cell, &failure.corner) {
+            Some(row) => println!("{failure}\n  left out under {}", row.key),
+            None => unlisted.push(failure),
+        }
+    }
+    let left_out: Vec<(String, String)> =
+        failures.iter().map(|failure| (failure.cell.clone(), failure.corner.clone())).collect();
+    let stale = pending.stale(&left_out, unbuilt);
+    if !unlisted.is_empty() || !stale.is_empty() {
+        for failure in &unlisted {
+            eprintln!("{failure}");
+        }
+        for row in &stale {
+            eprintln!("{PENDING_FILE}: {} names no cell that was left out, so the row must go", row.key);
+        }
+        bail!(
+            "{} cells were left out that {PENDING_FILE} does not name and {} of its left-out rows name no left-out \
+             cell, so the libraries stay in {} and no Verilog or SDF is written",
+            unlisted.len(),
+            stale.len(),
+            staging.display()
+        );
+    }
+    if !staging.is_dir() {
+        bail!("{} holds no library to publish", staging.display());
+    }
+    if lib.exists() {
+        std::fs::remove_dir_all(lib).with_context(|| format!("cannot clear {}", lib.display()))?;
+    }
+    std::fs::rename(staging, lib).with_context(|| format!("cannot move {} to {}", staging.display(), lib.display()))
+}
+
 #[cfg(test)]
 mod tests {
     use std::path::{Path, PathBuf};
     use std::process::Command;
 
     use super::*;
+    use crate::char::model::{Direction, Timing};
+    use crate::kit::liberty::Header;
     use crate::kit::liberty::OperatingConditions;
 
     fn header() -> Header {
