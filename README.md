@@ -47,7 +47,7 @@ Only one of these runs at a time in a checkout, and a second is refused with the
 
 signoff is the project's sign-off tool, and only a last line of SIGNOFF PASS is signed off. `signoff run signoff/wholepad.toml` judges the Liberty files against fresh ngspice runs of the repaired io netlist that the build writes, so it runs after the build. What is not met yet stands in signoff/pending with its reason.
 
-signoff's arcs check puts a table's load index on the pad as the whole load, so on the two three-state pads its runs hold the pad's capacitance twice. In `signoff run signoff/wholepad.toml` on the build of the change that shifted the index, 14 of their slew items at 1.15 to 2.17 pF missed by 5.0% to 8.9% while every delay item passed. Those items stand in signoff/pending as tool rows, and reports/pad-load.md stands in for them.
+signoff's arcs check puts a table's load index on the pad as the whole load, so on the two three-state pads its runs hold the pad's capacitance twice. In `signoff run signoff/wholepad.toml` on the build of the change that shifted the index, 14 of their slew items at 1.15 to 2.17 pF missed by 5.0% to 8.9% while every delay item passed. Each of those items stands in signoff/pending as a tool row of its own with its measured error, so that every other slew item of the two cells is still judged, and reports/pad-load.md stands in for them.
 
 signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points and fails when a corner's median error exceeds the specification's bound, which it reads from signoff/wholepad.limits.toml with the arc bound that grid settling uses.
 
