@@ -180,18 +180,59 @@ fn a_binary_cache_entry_is_run_again() {
     run_again_and_rewritten(&runner, &entry, &first, &again, "UTF-8");
 }
 
+/// The entry without its lines that begin with `prefix`, under a correct checksum.
+fn without(bytes: &[u8], prefix: &str) -> Vec<u8> {
+    let text = text(bytes);
+    let body: String = text
+        .lines()
+        .filter(|line| !line.starts_with("# sha256 ") && !line.starts_with(prefix))
+        .map(|line| format!("{line}\n"))
+        .collect();
+    let sum: String = Sha256::digest(body.as_bytes()).iter().map(|byte| format!("{byte:02x}")).collect();
+    format!("# sha256 {sum}\n{body}").into_bytes()
+}
+
 #[test]
 fn a_cache_entry_without_its_points_is_run_again() {
-    // A correct checksum over a body that lacks the points line
-    let (runner, entry, first, again) = spoiled("fields", |bytes| {
-        let text = text(bytes);
-        let body: String = text
-            .lines()
-            .filter(|line| !line.starts_with("# sha256 ") && !line.starts_with("# points "))
-            .map(|line| format!("{line}\n"))
-            .collect();
-        let sum: String = Sha256::digest(body.as_bytes()).iter().map(|byte| format!("{byte:02x}")).collect();
-        format!("# sha256 {sum}\n{body}").into_bytes()
-    });
+    let (runner, entry, first, again) = spoiled("fields", |bytes| without(bytes, "# points "));
     run_again_and_rewritten(&runner, &entry, &first, &again, "no points");
+}
+
+#[test]
+fn a_cache_entry_without_its_key_is_run_again() {
+    let (runner, entry, first, again) = spoiled("keyless", |bytes| without(bytes, "# key "));
+    run_again_and_rewritten(&runner, &entry, &first, &again, "no key");
+}
+
+#[test]
+fn another_decks_entry_in_a_cache_file_is_run_again() {
+    let runner = runner("swapped");
+    let inputs = runner.build.join("inputs");
+    let first_deck = rc_deck(&inputs.join("first"), 5000, "1k");
+    let second_deck = rc_deck(&inputs.join("second"), 5000, "2k");
+
+    let first = runner.run(&first_deck).unwrap();
+    let first_entry = cache_files(&runner)[0].clone();
+    let second = runner.run(&second_deck).unwrap();
+    let second_entry = cache_files(&runner).into_iter().find(|entry| *entry != first_entry).unwrap();
+    assert_ne!(first.figures, second.figures);
+
+    // The first deck's entry, valid and with its checksum, in the second deck's file
+    std::fs::copy(&first_entry, &second_entry).unwrap();
+    let again = runner.run(&second_deck).unwrap();
+    assert!(!again.cached, "the first deck's entry was used: {:?}", again.figures);
+    assert_eq!(again.figures, second.figures);
+    let reports = runner.bad_entries();
+    assert_eq!(reports.len(), 1, "{reports:?}");
+    assert!(reports[0].contains(&second_entry.display().to_string()), "{reports:?}");
+    assert!(reports[0].contains("key"), "{reports:?}");
+
+    // Both entries hold their own deck's figures again
+    let third = runner.run(&second_deck).unwrap();
+    assert!(third.cached);
+    assert_eq!(third.figures, second.figures);
+    let untouched = runner.run(&first_deck).unwrap();
+    assert!(untouched.cached);
+    assert_eq!(untouched.figures, first.figures);
+    assert_eq!(runner.bad_entries().len(), 1);
 }

@@ -105,7 +105,7 @@ impl Runner {
         let key = self.env.key(&deck.text, &folder)?;
         let cached = self.cache_file(&key);
         if cached.exists() {
-            match read_cache(&cached, deck) {
+            match read_cache(&cached, &key, deck) {
                 Ok(outcome) => return Ok(outcome),
                 Err(error) => self.drop_bad_entry(&cached, deck, &error)?,
             }
@@ -113,7 +113,7 @@ impl Runner {
         let outcome = self
             .simulate(deck, &folder)
             .with_context(|| format!("run of {} failed", folder.join("deck.sp").display()))?;
-        write_cache(&cached, deck, &outcome)?;
+        write_cache(&cached, &key, deck, &outcome)?;
         Ok(outcome)
     }
 
@@ -221,9 +221,10 @@ fn error_line(stderr: &str, stdout: &str) -> String {
 
 const CHECKSUM: &str = "# sha256 ";
 
-fn write_cache(path: &Path, deck: &Deck, outcome: &Outcome) -> Result<()> {
+fn write_cache(path: &Path, key: &str, deck: &Deck, outcome: &Outcome) -> Result<()> {
     std::fs::create_dir_all(path.parent().unwrap())?;
-    let mut body = format!("# deck {}\n# points {}\n# cpu_s {:.3}\n", deck.name, outcome.points, outcome.cpu_s);
+    let mut body =
+        format!("# key {key}\n# deck {}\n# points {}\n# cpu_s {:.3}\n", deck.name, outcome.points, outcome.cpu_s);
     for (name, value) in &outcome.figures {
         body.push_str(&format!("{name} = {value:e}\n"));
     }
@@ -236,8 +237,9 @@ fn write_cache(path: &Path, deck: &Deck, outcome: &Outcome) -> Result<()> {
     Ok(())
 }
 
-/// Reads a cache entry whose first line holds the sha256 of the rest, its body.
-fn read_cache(path: &Path, deck: &Deck) -> Result<Outcome> {
+/// Reads a cache entry whose first line holds the sha256 of the rest, its body, and whose
+/// body holds the key it was stored under.
+fn read_cache(path: &Path, key: &str, deck: &Deck) -> Result<Outcome> {
     let bytes = std::fs::read(path).context("cannot read it")?;
     let text = String::from_utf8(bytes).map_err(|_| anyhow!("it is not UTF-8 text"))?;
     let (first, body) = text.split_once('\n').ok_or_else(|| anyhow!("it holds no whole line"))?;
@@ -246,15 +248,22 @@ fn read_cache(path: &Path, deck: &Deck) -> Result<Outcome> {
         bail!("its body does not match the sha256 on its first line, so it was cut or edited");
     }
 
-    let header = |name: &str| -> Result<f64> {
+    let header = |name: &str| -> Result<&str> {
         let prefix = format!("# {name} ");
-        body.lines()
-            .find_map(|line| line.strip_prefix(&prefix))
-            .ok_or_else(|| anyhow!("it has no {name}"))?
-            .trim()
-            .parse::<f64>()
-            .with_context(|| format!("it has an unreadable {name}"))
+        let value =
+            body.lines().find_map(|line| line.strip_prefix(&prefix)).ok_or_else(|| anyhow!("it has no {name}"))?;
+        Ok(value.trim())
+    };
+
+    // A valid entry copied over another's file passes its checksum, so we also compare keys.
+    let stored = header("key")?;
+    if stored != key {
+        bail!("it was stored under the key {stored}, and this deck's key is {key}");
+    }
+
+    let number = |name: &str| -> Result<f64> {
+        header(name)?.parse::<f64>().with_context(|| format!("it has an unreadable {name}"))
     };
     let figures = measure::parse(body, &deck.expect)?;
-    Ok(Outcome { figures, points: header("points")? as usize, cpu_s: header("cpu_s")?, cached: true })
+    Ok(Outcome { figures, points: number("points")? as usize, cpu_s: number("cpu_s")?, cached: true })
 }
