@@ -236,3 +236,24 @@ fn another_decks_entry_in_a_cache_file_is_run_again() {
     assert_eq!(untouched.figures, first.figures);
     assert_eq!(runner.bad_entries().len(), 1);
 }
+
+#[test]
+fn a_cache_that_cannot_be_written_fails_naming_its_path() {
+    let runner = runner("unwritable");
+    let deck = rc_deck(&runner.build.join("inputs"), 5000, "1k");
+
+    // Tests run as root, whom no mode bit stops, so a regular file takes the cache folder's place.
+    let cache = runner.build.join("cache");
+    std::fs::write(&cache, "not a folder\n").unwrap();
+    let message = format!("{:#}", runner.run(&deck).unwrap_err());
+    assert!(message.contains(&cache.display().to_string()), "{message}");
+
+    // A folder where the entry is first written, beside its own name
+    std::fs::remove_file(&cache).unwrap();
+    let key = runner.env.key(&deck.text, &runner.folder(&deck)).unwrap();
+    let partial = cache.join(format!("{key}.part"));
+    std::fs::create_dir_all(&partial).unwrap();
+    let message = format!("{:#}", runner.run(&deck).unwrap_err());
+    assert!(message.contains(&partial.display().to_string()), "{message}");
+    assert_eq!(cache_files(&runner), [partial]);
+}

@@ -60,9 +60,10 @@ impl Runner {
         // The version child starts like a run, beside the kit's .spiceinit, so that no other
         // .spiceinit can move the sourcepath from which it learns where spinit is.
         let folder = build.join("engine");
-        std::fs::create_dir_all(&folder)?;
-        std::fs::copy(&kit.spiceinit, folder.join(".spiceinit"))
-            .with_context(|| format!("cannot copy {}", kit.spiceinit.display()))?;
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let spiceinit = folder.join(".spiceinit");
+        std::fs::copy(&kit.spiceinit, &spiceinit)
+            .with_context(|| format!("cannot copy {} to {}", kit.spiceinit.display(), spiceinit.display()))?;
         let output = child_command(&child, &kit.pdk_root)
             .arg("ngspice-version")
             .current_dir(&folder)
@@ -77,7 +78,7 @@ impl Runner {
         }
         let env = Environment::read(&kit.spiceinit, &kit.pdk_root, KIT, engine)?;
         Ok(Runner {
-            build: std::fs::canonicalize(build)?,
+            build: std::fs::canonicalize(build).with_context(|| format!("cannot find {}", build.display()))?,
             env,
             pdk_root: kit.pdk_root.clone(),
             child,
@@ -127,12 +128,14 @@ impl Runner {
 
     fn simulate(&self, deck: &Deck, folder: &Path) -> Result<Outcome> {
         if folder.exists() {
-            std::fs::remove_dir_all(folder)?;
+            std::fs::remove_dir_all(folder).with_context(|| format!("cannot clear {}", folder.display()))?;
         }
-        std::fs::create_dir_all(folder)?;
-        std::fs::write(folder.join("deck.sp"), &deck.text)?;
-        std::fs::copy(&self.env.spiceinit, folder.join(".spiceinit"))
-            .with_context(|| format!("cannot copy {}", self.env.spiceinit.display()))?;
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let file = folder.join("deck.sp");
+        std::fs::write(&file, &deck.text).with_context(|| format!("cannot write {}", file.display()))?;
+        let spiceinit = folder.join(".spiceinit");
+        std::fs::copy(&self.env.spiceinit, &spiceinit)
+            .with_context(|| format!("cannot copy {} to {}", self.env.spiceinit.display(), spiceinit.display()))?;
 
         let output = child_command(&self.child, &self.pdk_root)
             .arg("spice")
@@ -222,7 +225,8 @@ fn error_line(stderr: &str, stdout: &str) -> String {
 const CHECKSUM: &str = "# sha256 ";
 
 fn write_cache(path: &Path, key: &str, deck: &Deck, outcome: &Outcome) -> Result<()> {
-    std::fs::create_dir_all(path.parent().unwrap())?;
+    let folder = path.parent().unwrap();
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let mut body =
         format!("# key {key}\n# deck {}\n# points {}\n# cpu_s {:.3}\n", deck.name, outcome.points, outcome.cpu_s);
     for (name, value) in &outcome.figures {
@@ -232,9 +236,8 @@ fn write_cache(path: &Path, key: &str, deck: &Deck, outcome: &Outcome) -> Result
 
     // Write beside and rename, so that a killed build leaves no half-written entry.
     let partial = path.with_extension("part");
-    std::fs::write(&partial, text)?;
-    std::fs::rename(&partial, path)?;
-    Ok(())
+    std::fs::write(&partial, text).with_context(|| format!("cannot write {}", partial.display()))?;
+    std::fs::rename(&partial, path).with_context(|| format!("cannot write {}", path.display()))
 }
 
 /// Reads a cache entry whose first line holds the sha256 of the rest, its body, and whose
