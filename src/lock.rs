@@ -27,7 +27,8 @@ impl BuildLock {
         if status != 0 {
             let error = std::io::Error::last_os_error();
             if error.raw_os_error() == Some(libc::EWOULDBLOCK) {
-                let holder = std::fs::read_to_string(&path).unwrap_or_default();
+                let holder = std::fs::read_to_string(&path)
+                    .unwrap_or_else(|error| format!("cannot read {}: {error}", path.display()));
                 bail!(
                     "another wholepad run is writing into {} ({}); wait for it to end, or run in another checkout",
                     build.display(),
@@ -36,8 +37,9 @@ impl BuildLock {
             }
             return Err(error).with_context(|| format!("cannot lock {}", path.display()));
         }
-        file.set_len(0)?;
-        write!(file, "{verb}, process {}", std::process::id())?;
+        file.set_len(0).with_context(|| format!("cannot write {}", path.display()))?;
+        write!(file, "{verb}, process {}", std::process::id())
+            .with_context(|| format!("cannot write {}", path.display()))?;
         Ok(BuildLock { _file: file, path })
     }
 }

@@ -15,10 +15,11 @@ pub struct Netlist {
 pub fn write_repaired(kit: &Kit, build: &Path) -> Result<(PathBuf, Repair)> {
     let repair = repair::repair(kit)?;
     let folder = build.join("netlists");
-    std::fs::create_dir_all(&folder)?;
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let path = folder.join(REPAIRED_NETLIST);
     std::fs::write(&path, &repair.text).with_context(|| format!("cannot write {}", path.display()))?;
-    Ok((std::fs::canonicalize(&path)?, repair))
+    let path = std::fs::canonicalize(&path).with_context(|| format!("cannot find {}", path.display()))?;
+    Ok((path, repair))
 }
 
 /// `name` tells apart copies of the same cell from other sources.
@@ -28,7 +29,7 @@ pub fn prepare(source: &Path, build: &Path, cell: &str, name: Option<&str>) -> R
     let ports = netlist::ports(&text, cell)?;
 
     let folder = build.join("netlists");
-    std::fs::create_dir_all(&folder)?;
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let file = match name {
         Some(name) => format!("{cell}.{name}.spi"),
         None => format!("{cell}.spi"),
@@ -39,7 +40,7 @@ pub fn prepare(source: &Path, build: &Path, cell: &str, name: Option<&str>) -> R
     let from = source.file_name().map(|name| name.to_string_lossy()).unwrap_or_default();
     let text = format!("* {cell}, copied by wholepad from {from}\n\n{body}");
     std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-    let path = std::fs::canonicalize(&path)?;
+    let path = std::fs::canonicalize(&path).with_context(|| format!("cannot find {}", path.display()))?;
     Ok(Netlist { path, ports })
 }
 
@@ -63,5 +64,20 @@ mod tests {
         assert_eq!(copies[0], copies[1]);
         assert!(!copies[0].contains(&root.display().to_string()), "{}", copies[0]);
         std::fs::remove_dir_all(root).unwrap();
+    }
+
+    #[test]
+    fn a_netlist_folder_that_cannot_be_made_fails_naming_its_path() {
+        let build = std::env::temp_dir().join(format!("wholepad-netlists-blocked-{}", std::process::id()));
+        std::fs::create_dir_all(&build).unwrap();
+        let source = build.join("whole.spi");
+        std::fs::write(&source, ".subckt cell a b\nR1 a b 1k\n.ends\n").unwrap();
+
+        // A regular file where the netlist folder goes
+        let folder = build.join("netlists");
+        std::fs::write(&folder, "not a folder\n").unwrap();
+        let error = format!("{:#}", prepare(&source, &build, "cell", None).unwrap_err());
+        assert!(error.contains(&folder.display().to_string()), "{error}");
+        std::fs::remove_dir_all(build).unwrap();
     }
 }

@@ -544,8 +544,7 @@ pub fn report_again(kit: &Kit, outcomes: &Path, report: &Path) -> Result<()> {
             }
         }
     }
-    std::fs::write(report, write_report(kit, &results)?)?;
-    Ok(())
+    std::fs::write(report, write_report(kit, &results)?).with_context(|| format!("cannot write {}", report.display()))
 }
 
 fn save(results: &Results) -> String {

@@ -137,7 +137,9 @@ impl Environment {
             let bytes = std::fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?;
             add("include", &bytes);
         }
-        add("spiceinit", &std::fs::read(&self.spiceinit)?);
+        let spiceinit =
+            std::fs::read(&self.spiceinit).with_context(|| format!("cannot read {}", self.spiceinit.display()))?;
+        add("spiceinit", &spiceinit);
         for file in &self.osdi {
             add("osdi", &std::fs::read(file).with_context(|| format!("cannot read {}", file.display()))?);
         }
@@ -292,16 +294,16 @@ mod tests {
     }
 
     #[test]
-    fn a_missing_library_or_spinit_fails() {
+    fn a_missing_spiceinit_library_or_spinit_fails() {
         let files = Files::new("absent");
         let environment = setup(&files);
-        for name in ["libngspice.so", "spinit"] {
+        for name in [".spiceinit", "libngspice.so", "spinit"] {
             let mut moved = environment.clone();
             let path = files.folder.join("absent").join(name);
-            if name == "spinit" {
-                moved.engine.spinit = path.clone();
-            } else {
-                moved.engine.library = path.clone();
+            match name {
+                ".spiceinit" => moved.spiceinit = path.clone(),
+                "spinit" => moved.engine.spinit = path.clone(),
+                _ => moved.engine.library = path.clone(),
             }
             let error = format!("{:#}", moved.key(DECK, &files.folder).unwrap_err());
             assert!(error.contains(&path.display().to_string()), "{error}");

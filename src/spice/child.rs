@@ -204,9 +204,11 @@ fn cpu_seconds() -> f64 {
 /// Runs deck.sp in `folder` with libngspice in this process, which the runner starts as a child.
 pub fn run_folder(folder: &Path) -> Result<()> {
     std::env::set_current_dir(folder).with_context(|| format!("cannot enter {}", folder.display()))?;
-    let deck = std::fs::read_to_string("deck.sp").context("cannot read deck.sp")?;
+    let deck = std::fs::read_to_string("deck.sp")
+        .with_context(|| format!("cannot read {}", folder.join("deck.sp").display()))?;
     LIMIT.store(stated_limit(&deck)?, Ordering::SeqCst);
-    let log = std::fs::File::create("run.log").context("cannot write run.log")?;
+    let log = std::fs::File::create("run.log")
+        .with_context(|| format!("cannot write {}", folder.join("run.log").display()))?;
     let _ = LOG.set(Mutex::new(log));
 
     init();
@@ -243,7 +245,9 @@ fn loaded_library() -> Result<PathBuf> {
     let name = Path::new(OsStr::from_bytes(unsafe { CStr::from_ptr(info.dli_fname) }.to_bytes()));
     let library =
         std::fs::canonicalize(name).with_context(|| format!("the loaded libngspice {} is missing", name.display()))?;
-    if library == std::fs::canonicalize(std::env::current_exe()?)? {
+    let binary = std::env::current_exe().context("cannot find the running wholepad binary")?;
+    let binary = std::fs::canonicalize(&binary).with_context(|| format!("cannot find {}", binary.display()))?;
+    if library == binary {
         bail!("ngSpice_Init resolves into {}, not into libngspice", library.display());
     }
     Ok(library)
