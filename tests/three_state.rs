@@ -240,16 +240,27 @@ fn pad_capacitance_with_the_driver_off_agrees_with_a_small_signal_sweep() {
         assert!(close(ours, mean, 2.0), "{}: ours {ours} pF, small signal {mean} pF", edge.name());
 
         // We edit the rendered deck's c2p_en tie alone, so that the driver holds the pad
-        // low while it is ramped. Its figure must fall outside the tolerance, or the run
-        // must be refused.
+        // low while it is ramped. Its current then outweighs the pad's charge. On the rising
+        // ramp the figure falls outside the tolerance, and on the falling ramp the charge
+        // left after the static correction has the wrong sign, which the measurement
+        // refuses. The deck must run, and any other outcome fails.
         let on =
             edited(&deck, "driver-on", "Vtie_c2p_en c2p_en 0 0\n", &format!("Vtie_c2p_en c2p_en 0 {}\n", corner.vdd));
-        match bench.runner.run(&on).and_then(|outcome| charge.capacitance(&outcome)) {
-            Ok(driven) => {
-                eprintln!("{} with the driver on: {driven} pF", edge.name());
-                assert!(!close(driven, mean, 2.0), "{}: {driven} pF with the driver on", edge.name());
+        let outcome = bench
+            .runner
+            .run(&on)
+            .unwrap_or_else(|error| panic!("{} with the driver on did not run: {error:#}", edge.name()));
+        match (edge, charge.capacitance(&outcome)) {
+            (Edge::Rise, Ok(driven)) => {
+                eprintln!("rise with the driver on: {driven} pF");
+                assert!(!close(driven, mean, 2.0), "rise: {driven} pF with the driver on");
             }
-            Err(error) => eprintln!("{} with the driver on is refused: {error:#}", edge.name()),
+            (Edge::Fall, Err(error)) => {
+                let error = format!("{error:#}");
+                eprintln!("fall with the driver on is refused: {error}");
+                assert!(error.contains("took a charge of the wrong sign"), "fall with the driver on: {error}");
+            }
+            (edge, result) => panic!("{} with the driver on gave {result:?}", edge.name()),
         }
     }
 }
