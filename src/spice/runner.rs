@@ -60,9 +60,10 @@ impl Runner {
         // The version child starts like a run, beside the kit's .spiceinit, so that no other
         // .spiceinit can move the sourcepath from which it learns where spinit is.
         let folder = build.join("engine");
-        std::fs::create_dir_all(&folder)?;
-        std::fs::copy(&kit.spiceinit, folder.join(".spiceinit"))
-            .with_context(|| format!("cannot copy {}", kit.spiceinit.display()))?;
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let spiceinit = folder.join(".spiceinit");
+        std::fs::copy(&kit.spiceinit, &spiceinit)
+            .with_context(|| format!("cannot copy {} to {}", kit.spiceinit.display(), spiceinit.display()))?;
         let output = child_command(&child, &kit.pdk_root)
             .arg("ngspice-version")
             .current_dir(&folder)
@@ -77,7 +78,7 @@ impl Runner {
         }
         let env = Environment::read(&kit.spiceinit, &kit.pdk_root, KIT, engine)?;
         Ok(Runner {
-            build: std::fs::canonicalize(build)?,
+            build: std::fs::canonicalize(build).with_context(|| format!("cannot find {}", build.display()))?,
             env,
             pdk_root: kit.pdk_root.clone(),
             child,
@@ -105,7 +106,7 @@ impl Runner {
         let key = self.env.key(&deck.text, &folder)?;
         let cached = self.cache_file(&key);
         if cached.exists() {
-            match read_cache(&cached, deck) {
+            match read_cache(&cached, &key, deck) {
                 Ok(outcome) => return Ok(outcome),
                 Err(error) => self.drop_bad_entry(&cached, deck, &error)?,
             }
@@ -113,7 +114,7 @@ impl Runner {
         let outcome = self
             .simulate(deck, &folder)
             .with_context(|| format!("run of {} failed", folder.join("deck.sp").display()))?;
-        write_cache(&cached, deck, &outcome)?;
+        write_cache(&cached, &key, deck, &outcome)?;
         Ok(outcome)
     }
 
@@ -127,12 +128,14 @@ impl Runner {
 
     fn simulate(&self, deck: &Deck, folder: &Path) -> Result<Outcome> {
         if folder.exists() {
-            std::fs::remove_dir_all(folder)?;
+            std::fs::remove_dir_all(folder).with_context(|| format!("cannot clear {}", folder.display()))?;
         }
-        std::fs::create_dir_all(folder)?;
-        std::fs::write(folder.join("deck.sp"), &deck.text)?;
-        std::fs::copy(&self.env.spiceinit, folder.join(".spiceinit"))
-            .with_context(|| format!("cannot copy {}", self.env.spiceinit.display()))?;
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let file = folder.join("deck.sp");
+        std::fs::write(&file, &deck.text).with_context(|| format!("cannot write {}", file.display()))?;
+        let spiceinit = folder.join(".spiceinit");
+        std::fs::copy(&self.env.spiceinit, &spiceinit)
+            .with_context(|| format!("cannot copy {} to {}", self.env.spiceinit.display(), spiceinit.display()))?;
 
         let output = child_command(&self.child, &self.pdk_root)
             .arg("spice")
@@ -221,9 +224,11 @@ fn error_line(stderr: &str, stdout: &str) -> String {
 
 const CHECKSUM: &str = "# sha256 ";
 
-fn write_cache(path: &Path, deck: &Deck, outcome: &Outcome) -> Result<()> {
-    std::fs::create_dir_all(path.parent().unwrap())?;
-    let mut body = format!("# deck {}\n# points {}\n# cpu_s {:.3}\n", deck.name, outcome.points, outcome.cpu_s);
+fn write_cache(path: &Path, key: &str, deck: &Deck, outcome: &Outcome) -> Result<()> {
+    let folder = path.parent().unwrap();
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let mut body =
+        format!("# key {key}\n# deck {}\n# points {}\n# cpu_s {:.3}\n", deck.name, outcome.points, outcome.cpu_s);
     for (name, value) in &outcome.figures {
         body.push_str(&format!("{name} = {value:e}\n"));
     }
@@ -231,13 +236,13 @@ fn write_cache(path: &Path, deck: &Deck, outcome: &Outcome) -> Result<()> {
 
     // Write beside and rename, so that a killed build leaves no half-written entry.
     let partial = path.with_extension("part");
-    std::fs::write(&partial, text)?;
-    std::fs::rename(&partial, path)?;
-    Ok(())
+    std::fs::write(&partial, text).with_context(|| format!("cannot write {}", partial.display()))?;
+    std::fs::rename(&partial, path).with_context(|| format!("cannot write {}", path.display()))
 }
 
-/// Reads a cache entry whose first line holds the sha256 of the rest, its body.
-fn read_cache(path: &Path, deck: &Deck) -> Result<Outcome> {
+/// Reads a cache entry whose first line holds the sha256 of the rest, its body, and whose
+/// body holds the key it was stored under.
+fn read_cache(path: &Path, key: &str, deck: &Deck) -> Result<Outcome> {
     let bytes = std::fs::read(path).context("cannot read it")?;
     let text = String::from_utf8(bytes).map_err(|_| anyhow!("it is not UTF-8 text"))?;
     let (first, body) = text.split_once('\n').ok_or_else(|| anyhow!("it holds no whole line"))?;
@@ -246,15 +251,22 @@ fn read_cache(path: &Path, deck: &Deck) -> Result<Outcome> {
         bail!("its body does not match the sha256 on its first line, so it was cut or edited");
     }
 
-    let header = |name: &str| -> Result<f64> {
+    let header = |name: &str| -> Result<&str> {
         let prefix = format!("# {name} ");
-        body.lines()
-            .find_map(|line| line.strip_prefix(&prefix))
-            .ok_or_else(|| anyhow!("it has no {name}"))?
-            .trim()
-            .parse::<f64>()
-            .with_context(|| format!("it has an unreadable {name}"))
+        let value =
+            body.lines().find_map(|line| line.strip_prefix(&prefix)).ok_or_else(|| anyhow!("it has no {name}"))?;
+        Ok(value.trim())
+    };
+
+    // A valid entry copied over another's file passes its checksum, so we also compare keys.
+    let stored = header("key")?;
+    if stored != key {
+        bail!("it was stored under the key {stored}, and this deck's key is {key}");
+    }
+
+    let number = |name: &str| -> Result<f64> {
+        header(name)?.parse::<f64>().with_context(|| format!("it has an unreadable {name}"))
     };
     let figures = measure::parse(body, &deck.expect)?;
-    Ok(Outcome { figures, points: header("points")? as usize, cpu_s: header("cpu_s")?, cached: true })
+    Ok(Outcome { figures, points: number("points")? as usize, cpu_s: number("cpu_s")?, cached: true })
 }
