@@ -78,7 +78,8 @@ fn default_jobs() -> usize {
 }
 
 fn runner(kit: &Kit, jobs: usize) -> Result<Runner> {
-    Runner::for_kit(kit, Path::new("build"), std::env::current_exe()?, jobs)
+    let binary = std::env::current_exe().context("cannot find the running wholepad binary")?;
+    Runner::for_kit(kit, Path::new("build"), binary, jobs)
 }
 
 /// Writes the repaired io netlist and each cell's copy of it.
@@ -295,8 +296,10 @@ fn grids(common: Common, from_kit: bool, only: Vec<String>) -> Result<()> {
                 let grid = found.context("the kit has no corners")?;
                 let comment = format!("{} {}->{}: the kit's index values", cell.name, arc.input, arc.output);
                 let path = grid::path(&root, cell, arc);
-                std::fs::create_dir_all(path.parent().unwrap())?;
-                std::fs::write(path, grid.text(&comment))?;
+                let folder = path.parent().unwrap();
+                std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+                std::fs::write(&path, grid.text(&comment))
+                    .with_context(|| format!("cannot write {}", path.display()))?;
             }
         }
         return Ok(());

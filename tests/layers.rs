@@ -146,7 +146,10 @@ fn no_modules_of_a_layer_use_each_other_in_a_ring() {
 #[test]
 fn a_ring_is_found_in_either_order() {
     let graph = |edges: &[(&str, &[&str])]| -> Vec<(String, Vec<String>)> {
-        edges.iter().map(|(name, uses)| (name.to_string(), uses.iter().map(|use_| use_.to_string()).collect())).collect()
+        edges
+            .iter()
+            .map(|(name, uses)| (name.to_string(), uses.iter().map(|use_| use_.to_string()).collect()))
+            .collect()
     };
     assert!(cycle(&graph(&[("cells", &[]), ("decks", &["cells"]), ("grid", &["cells", "decks"])])).is_none());
     assert!(cycle(&graph(&[("cells", &["decks"]), ("decks", &["cells"])])).is_some());

@@ -104,7 +104,7 @@ fn every_delay_is_its_table_entry() {
         ("sg13g2_IOPadInOut30mA", 10),
     ];
     for (name, count) in expected {
-        let text = std::fs::read_to_string(verilog::model_path(&models[0].parent().unwrap(), name)).unwrap();
+        let text = std::fs::read_to_string(verilog::model_path(models[0].parent().unwrap(), name)).unwrap();
         assert_eq!(compare(cell(name), &text, &own(&tables, name)).unwrap(), count, "{name}");
     }
 

@@ -291,7 +291,7 @@ fn write_report(outcomes: &[(&Library, Result<Mapped>)], report: &Path) -> Resul
     if !failures.is_empty() {
         writeln!(text, "\n## Faults\n").unwrap();
         for (library, outcome) in failures {
-            let error = outcome.as_ref().err().expect("kept only failures");
+            let error = outcome.as_ref().expect_err("kept only failures");
             writeln!(text, "{}:\n\n```\n{error:#}\n```\n", library.corner).unwrap();
         }
     }
@@ -448,7 +448,7 @@ mod tests {
             cells: good.cells.clone(),
         };
         let report = work.join("mapping.md");
-        run(&[good.clone()], Path::new(DESIGN), &work, &report).unwrap();
+        run(std::slice::from_ref(&good), Path::new(DESIGN), &work, &report).unwrap();
         let text = std::fs::read_to_string(&report).unwrap();
         assert!(
             text.contains("| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn, sg13g2_IOPadOut4mA | 28800 | PASS |"),

@@ -246,7 +246,7 @@ impl Device {
 fn assignments(words: &[&str], owner: &str, file: &Path) -> Result<Vec<(String, String)>> {
     let joined = words.join(" ").replace('=', " = ");
     let words: Vec<&str> = joined.split_whitespace().collect();
-    if words.len() % 3 != 0 || words.chunks(3).any(|triple| triple[1] != "=") {
+    if !words.len().is_multiple_of(3) || words.chunks(3).any(|triple| triple[1] != "=") {
         bail!("{}: cannot read the parameters {:?} of {owner}", file.display(), words.join(" "));
     }
     Ok(words.chunks(3).map(|triple| (triple[0].to_lowercase(), triple[2].to_string())).collect())

@@ -41,7 +41,7 @@ The build also writes build/sdf/CORNER.sdf for the test design in tests/cases/sd
 
 `check` also runs the testbench tests/cases/sdf/testbench.v of that design in Icarus Verilog with `-gspecify`, once with our models' specify delays and once with each corner's SDF through $sdf_annotate, and fails when an output edge lies more than 1 ps from its delay (reports/icarus.md).
 
-Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build removes build/lib first, so that a failed build leaves no earlier library behind. Cached results in build/cache carry a checksum, and an entry that fails it is reported by its path and run again.
+Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build removes build/lib first, so that a failed build leaves no earlier library behind. Cached results in build/cache carry a checksum and the key they were stored under. An entry that fails the checksum, or whose key is not the key of the deck that reads it, is reported by its path and run again. Every file error names its file.
 
 ## Sign-off
 
