@@ -49,7 +49,7 @@ First review
      - The NMOS-length fault rebuilt every deck.
      - serious
      - Each deck includes only its own cell's subcircuits, from build/netlists, by a relative path, so a changed cell misses the cache and the others do not, in any copy of the project. Until the four other pads were built, each copy's first line named its source by its absolute path, so signoff's copy of the project missed every entry and each fault rebuilt the whole library. The copy now names its source by file name.
-     - ``tests/runner.rs`` a_changed_include_misses_the_cache; ``char::netlists`` copies_are_the_same_in_any_copy_of_the_project; the faults step of signoff, 181 s for both faults of the six-pad library
+     - ``tests/runner.rs`` a_changed_include_misses_the_cache; ``char::netlists`` copies_are_the_same_in_any_copy_of_the_project; the faults step of ``signoff run signoff/wholepad.toml`` in ``bash .ci/run`` on a clean clone of fd1dcf2, 221 s for the three faults of the six-pad library
    * - 8
      - The cache key missed the OSDI files, the .spiceinit and nested includes.
      - serious
@@ -69,7 +69,7 @@ First review
      - Grid settling had no run count, and interpolation could take the whole bound.
      - serious
      - ``cargo run --release -- grids`` runs every arc between its grid values at every corner and cuts each interval whose middles miss half the arc bound into parts by the square root of the miss (design note "Grid settling"). Misses in the last round, or a grid past 24 points on an axis, leave the grid unsettled and fail the command. Its run of this change settled every grid of the six pads, with the worst between-point error of the last round at 42.7% of the arc bound, in 25260 between-point runs. sg13g2_IOPadIn gained 0.75, 1.05 and 2.1 ns, sg13g2_IOPadInOut30mA's pad to p2c grid gained seven transitions and two loads, and every other grid kept its points. The disable arcs are run between transitions on their own.
-     - reports/grids.md from ``cargo run --release -- grids``; ``char::settle`` tests. signoff's arcs check runs one point between grid values of the arcs it simulates, which leaves out the disable arcs and the enable and pad to p2c arcs of sg13g2_IOPadInOut30mA
+     - reports/grids.md from ``cargo run --release -- grids``; ``char::settle`` tests. The section "What covers each arc" below says which arcs any other run checks between grid points.
    * - 12
      - The pad to p2c rise delay is negative at large pad transitions, and the kit's rise table is a fill.
      - serious
@@ -234,3 +234,117 @@ This review tried the landed code as a new user would and read it line by line. 
      - medium
      - cells::CHARACTERISED lists what the build characterises, and the check reads the written cells from each Liberty file. ArcSpec states its timing type, its sense and the input edge behind each output edge. The kit's name is kit::KIT alone, build.rs names a missing pkg-config, and one function of Grid tabulates runs.
      - ``char::cells`` input_edges_follow_the_sense; ``char::grid`` tabulates_row_by_row; ``kit::liberty`` cell_names_of_a_written_library
+
+Repairs from the review of the landed library
+---------------------------------------------
+
+A review of the landed library found places where a check could pass on the wrong thing. Each finding was shown with a failing case, and each has a test that fails on the code before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Two wildcard tool rows covered every slew item of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA, so a new slew miss on them would have ended OPEN.
+     - serious
+     - signoff/pending holds one row for each of the 14 slew items that miss for the double-counted pad capacitance, each with its measured error, and every other slew item of the two cells is judged again.
+     - ``signoff run signoff/wholepad.toml`` in ``bash .ci/run``, which fails on a miss that no row names and on a row under which nothing fails
+   * - 4
+     - A failed build left libraries of five cells in build/lib, and ``check`` passed the kit comparison and the mapping on them.
+     - serious
+     - The build writes into build/staging/lib and moves the set to build/lib only when every left-out cell and every unbuilt kit corner stands on signoff/pending as a ``project:left_out`` row. ``check`` fails on a library that lacks a characterised cell which no row leaves out at that corner.
+     - ``tests/build_safety.rs`` staged_libraries_move_into_place_only_when_every_left_out_cell_is_listed; ``check`` a_library_without_a_characterised_cell_fails_unless_pending_leaves_it_out; ``pending`` tests
+   * - 5
+     - A cache entry overwritten with another deck's valid entry passed its checksum, and the Liberty took the other deck's delay.
+     - serious
+     - Each entry carries the key it was stored under, and a read compares it with the key of the deck that asks. An entry under another key, or without one, is reported by its path and run again.
+     - ``tests/runner.rs`` another_decks_entry_in_a_cache_file_is_run_again and a_cache_entry_without_its_key_is_run_again
+   * - 6
+     - A cache that could not be written failed with an OS error and no path.
+     - medium
+     - Every file error names its file.
+     - ``tests/runner.rs`` a_cache_that_cannot_be_written_fails_naming_its_path; ``char::netlists`` a_netlist_folder_that_cannot_be_made_fails_naming_its_path; ``spice::cache`` a_missing_spiceinit_library_or_spinit_fails
+   * - 7
+     - An extra io Liberty file in the kit, a corner at 150 C, was skipped in silence.
+     - serious
+     - A kit corner without an adopted deck recipe fails the build unless signoff/pending leaves it out by name. A corner outside -40 to 125 C is flagged as extrapolated in the opening comments of its Liberty and SDF files. The Verilog models carry only typ_1p2V_3p3V_25C.
+     - ``tests/build_safety.rs`` a_kit_corner_that_is_not_built_fails_before_any_deck_runs and a_hot_corner_left_out_by_the_list_passes_the_inputs_and_is_flagged_as_extrapolated, on the installed kit with a made-up copy of its typical corner at 150 C
+   * - 8
+     - A garbled grid file and a missing kit corner were found only after other corners were built.
+     - medium
+     - The build reads every grid, charge point and kit corner before the first deck runs and fails naming each problem.
+     - ``tests/build_safety.rs`` a_garbled_grid_fails_before_any_deck_runs
+   * - 9
+     - The driver-on control of the pad capacitance test accepted any error.
+     - medium
+     - With the driver on, the rise gives 0.61 pF against 0.160 pF with it off, and the fall is refused because the pad takes a charge of the wrong sign. The test requires exactly these outcomes.
+     - ``tests/three_state.rs`` pad_capacitance_with_the_driver_off_agrees_with_a_small_signal_sweep
+   * - 10
+     - This table named signoff's arcs check as between-point cover of every arc, and gave a fault time with no run.
+     - medium
+     - The section below says what covers each arc, and each figure in this table names its run.
+     - this document
+   * - 12
+     - char::cells and char::decks used each other, char::library used the Liberty writer's types and views::sdf used a check.
+     - low
+     - The layers run one way, kit, spice, char, views, check. Edge lives in char::cells, the Liberty model in char::model, and the pin capacitance reader in kit::liberty. The build writes each library from the model that char returns.
+     - ``tests/layers.rs`` layers_use_only_those_below_them and no_modules_of_a_layer_use_each_other_in_a_ring
+
+What covers each arc
+--------------------
+
+The build runs every arc at every point of its grid at every corner. Between grid points, the runs of ``cargo run --release -- grids`` that reports/grids.md lists cover every arc, outside CI. signoff's arcs check runs grid points and one point between grid values of each arc that it simulates. It does not simulate three_state_disable entries, nor the enable and pad to p2c arcs of sg13g2_IOPadInOut30mA, since no allowed input sequence shows them. The other runs below are ours, in ``bash .ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - cell
+     - arc
+     - signoff's arcs check
+     - our other runs against ngspice
+   * - sg13g2_IOPadIn
+     - pad to p2c
+     - simulated
+     - ``tests/second_simulation.rs`` one rise point against a deck written apart; the timed path from sg13g2_IOPadOut16mA (reports/timed-paths.md)
+   * - sg13g2_IOPadOut4mA
+     - c2p to pad
+     - simulated
+     - ``tests/second_simulation.rs`` one delay against a deck written apart
+   * - sg13g2_IOPadOut16mA
+     - c2p to pad
+     - simulated
+     - the timed path into sg13g2_IOPadIn
+   * - sg13g2_IOPadOut30mA
+     - c2p to pad
+     - simulated
+     - none
+   * - sg13g2_IOPadTriOut16mA
+     - c2p to pad, three_state_enable
+     - simulated, with the slew items of signoff/pending as tool rows
+     - the pad load check (reports/pad-load.md) at two points between grid points per edge and corner; ``tests/pad_load.rs`` at 1 pF
+   * - sg13g2_IOPadTriOut16mA
+     - three_state_disable
+     - not simulated
+     - ``tests/three_state.rs`` one point on each edge against a deck written apart
+   * - sg13g2_IOPadInOut30mA
+     - c2p to pad
+     - simulated, with one slew item as a tool row
+     - the pad load check; the timed path through the pad
+   * - sg13g2_IOPadInOut30mA
+     - three_state_enable
+     - not simulated
+     - the pad load check
+   * - sg13g2_IOPadInOut30mA
+     - three_state_disable
+     - not simulated
+     - none
+   * - sg13g2_IOPadInOut30mA
+     - pad to p2c
+     - not simulated
+     - the timed path through the pad

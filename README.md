@@ -41,11 +41,13 @@ The build also writes build/sdf/CORNER.sdf for the test design in tests/cases/sd
 
 `check` also runs the testbench tests/cases/sdf/testbench.v of that design in Icarus Verilog with `-gspecify`, once with our models' specify delays and once with each corner's SDF through $sdf_annotate, and fails when an output edge lies more than 1 ps from its delay (reports/icarus.md).
 
-Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build removes build/lib first, so that a failed build leaves no earlier library behind. Cached results in build/cache carry a checksum and the key they were stored under. An entry that fails the checksum, or whose key is not the key of the deck that reads it, is reported by its path and run again. Every file error names its file.
+Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build reads every grid and kit corner before its first deck runs, and a garbled or missing input fails it at once. It removes build/lib first and writes each corner's library into build/staging/lib, which moves to build/lib only when the whole build succeeds, so that a failed build leaves no library there, earlier or partial. Cached results in build/cache carry a checksum and the key they were stored under. An entry that fails the checksum, or whose key is not the key of the deck that reads it, is reported by its path and run again. Every file error names its file.
 
 ## Sign-off
 
 signoff is the project's sign-off tool, and only a last line of SIGNOFF PASS is signed off. `signoff run signoff/wholepad.toml` judges the Liberty files against fresh ngspice runs of the repaired io netlist that the build writes, so it runs after the build. What is not met yet stands in signoff/pending with its reason.
+
+A cell that fails at a corner is left out of that corner's library only when signoff/pending holds a row `project:left_out:CELL/CORNER` with its measured error. A kit corner without an adopted deck recipe is not built, and it must stand there as `project:left_out:*/CORNER`. Without such a row the build fails, and a row under which nothing is left out fails it too. `check` fails on a library that lacks a characterised cell which no row leaves out. A corner whose temperature lies outside -40 to 125 C is flagged as extrapolated in the opening comments of its Liberty and SDF files.
 
 signoff's arcs check puts a table's load index on the pad as the whole load, so on the two three-state pads its runs hold the pad's capacitance twice. In `signoff run signoff/wholepad.toml` on the build of the change that shifted the index, 14 of their slew items at 1.15 to 2.17 pF missed by 5.0% to 8.9% while every delay item passed. Each of those items stands in signoff/pending as a tool row of its own with its measured error, so that every other slew item of the two cells is still judged, and reports/pad-load.md stands in for them.
 
