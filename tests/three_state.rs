@@ -12,7 +12,8 @@ use wholepad::spice::runner::{Deck, Runner};
 mod common;
 
 const CORNER: &str = "typ_1p2V_3p3V_25C";
-const CELL: &str = "sg13g2_IOPadTriOut16mA";
+const TRI_OUT: &str = "sg13g2_IOPadTriOut16mA";
+const IN_OUT: &str = "sg13g2_IOPadInOut30mA";
 
 // Both sides run with ngspice's default options and the 1 ps largest step that `.tran 1p`
 // gives the decks written apart, as in tests/second_simulation.rs.
@@ -35,11 +36,11 @@ struct Bench {
 }
 
 impl Bench {
-    fn new(name: &str) -> Bench {
+    fn new(name: &str, cell: &str) -> Bench {
         let kit = common::kit();
         let runner = common::runner(&kit, common::folder(name), 1);
         let (repaired, _) = netlists::write_repaired(&kit, &runner.build).unwrap();
-        let netlist = netlists::prepare(&repaired, &runner.build, CELL, None).unwrap();
+        let netlist = netlists::prepare(&repaired, &runner.build, cell, None).unwrap();
         Bench { kit, runner, repaired, netlist }
     }
 
@@ -53,12 +54,12 @@ impl Bench {
     }
 }
 
-fn cell() -> &'static CellSpec {
-    cells::characterised(CELL).unwrap()
+fn cell(name: &str) -> &'static CellSpec {
+    cells::characterised(name).unwrap()
 }
 
-fn arc(timing_type: TimingType) -> &'static ArcSpec {
-    cell().arcs.iter().find(|arc| arc.timing_type == timing_type).unwrap()
+fn arc(cell_name: &str, timing_type: TimingType) -> &'static ArcSpec {
+    cell(cell_name).arcs.iter().find(|arc| arc.timing_type == timing_type).unwrap()
 }
 
 fn close(ours: f64, second: f64, tolerance_pct: f64) -> bool {
@@ -108,14 +109,14 @@ fn tolerance_and_edits() {
 
 #[test]
 fn enable_from_the_driven_rail_fails() {
-    let bench = Bench::new("three-state-enable");
+    let bench = Bench::new("three-state-enable", TRI_OUT);
     let corner = bench.corner();
     let (ports, path) = (&bench.netlist.ports, &bench.netlist.path);
     let settings = Settings { autostop: true, ..SETTINGS };
     let iovdd = format!("{}", corner.iovdd);
+    let (spec, enable) = (cell(TRI_OUT), arc(TRI_OUT, TimingType::ThreeStateEnable));
     for edge in [Edge::Rise, Edge::Fall] {
-        let point =
-            ArcPoint { corner, cell: cell(), arc: arc(TimingType::ThreeStateEnable), edge, slew: SLEW, load: LOAD };
+        let point = ArcPoint { corner, cell: spec, arc: enable, edge, slew: SLEW, load: LOAD };
         let deck = point.deck("enable", ports, path, &settings, FIRST_STOP).unwrap();
         let right = arc_figures(&bench.runner.run(&deck).unwrap(), edge, corner).unwrap();
 
@@ -133,13 +134,14 @@ fn enable_from_the_driven_rail_fails() {
 
 #[test]
 fn disable_driven_to_the_fixture_rail_fails() {
-    let bench = Bench::new("three-state-driven");
+    let bench = Bench::new("three-state-driven", TRI_OUT);
     let corner = bench.corner();
     let (ports, path) = (&bench.netlist.ports, &bench.netlist.path);
     let settings = Settings { autostop: true, ..SETTINGS };
     let vdd = format!("{}", corner.vdd);
+    let (spec, disable) = (cell(TRI_OUT), arc(TRI_OUT, TimingType::ThreeStateDisable));
     for edge in [Edge::Rise, Edge::Fall] {
-        let point = DisablePoint { corner, cell: cell(), arc: arc(TimingType::ThreeStateDisable), edge, slew: SLEW };
+        let point = DisablePoint { corner, cell: spec, arc: disable, edge, slew: SLEW };
         let driven_deck = point.driven_deck("disable", ports, path, &SETTINGS).unwrap();
         let driven = bench.runner.run(&driven_deck).unwrap().figures["v_driven"];
         let deck = point.deck("disable", ports, path, &settings, FIRST_STOP, driven).unwrap();
@@ -170,15 +172,27 @@ fn disable_driven_to_the_fixture_rail_fails() {
 }
 
 #[test]
-fn disable_point_agrees_with_a_deck_written_apart() {
-    let bench = Bench::new("three-state-disable");
+fn disable_point_of_tri_out_agrees_with_a_deck_written_apart() {
+    disable_point_agrees(TRI_OUT, "three-state-disable-tri-out", "triout16ma_disable.sp");
+}
+
+#[test]
+fn disable_point_of_in_out_agrees_with_a_deck_written_apart() {
+    disable_point_agrees(IN_OUT, "three-state-disable-in-out", "inout30ma_disable.sp");
+}
+
+/// Our disable point of `cell_name` on both edges against the deck `apart` from
+/// tests/cases/three_state.
+fn disable_point_agrees(cell_name: &str, folder: &str, apart: &str) {
+    let bench = Bench::new(folder, cell_name);
     let corner = bench.corner();
     let (ports, path) = (&bench.netlist.ports, &bench.netlist.path);
     let settings = Settings { autostop: true, ..SETTINGS };
+    let (spec, disable) = (cell(cell_name), arc(cell_name, TimingType::ThreeStateDisable));
 
     let mut ours: BTreeMap<Edge, (f64, ArcFigures)> = BTreeMap::new();
     for edge in [Edge::Rise, Edge::Fall] {
-        let point = DisablePoint { corner, cell: cell(), arc: arc(TimingType::ThreeStateDisable), edge, slew: SLEW };
+        let point = DisablePoint { corner, cell: spec, arc: disable, edge, slew: SLEW };
         let deck = point.driven_deck("disable", ports, path, &SETTINGS).unwrap();
         let driven = bench.runner.run(&deck).unwrap().figures["v_driven"];
         let deck = point.deck("disable", ports, path, &settings, FIRST_STOP, driven).unwrap();
@@ -189,7 +203,7 @@ fn disable_point_agrees_with_a_deck_written_apart() {
     let doubled = ["rise_delay_double_move", "fall_delay_double_move"];
     let wider = ["rise_delay_double_fixture", "fall_delay_double_fixture"];
     let expect: Vec<&str> = names.iter().chain(&doubled).chain(&wider).copied().collect();
-    let second = bench.by_hand("triout16ma_disable.sp", &expect);
+    let second = bench.by_hand(apart, &expect);
     let by_hand = |name: &str| second[name] * 1e9;
 
     // Rise holds 0 to Z, from the pad driven low, and fall holds 1 to Z.
@@ -200,9 +214,9 @@ fn disable_point_agrees_with_a_deck_written_apart() {
         let (double_move, double_fixture) =
             (by_hand(&format!("{edge}_delay_double_move")), by_hand(&format!("{edge}_delay_double_fixture")));
         eprintln!(
-            "{edge}: ours driven {driven} V, delay {} ns, transition {} ns; by hand driven {} V, delay {delay} ns, \
-             transition {transition} ns, delay {double_move} ns to twice the move, {double_fixture} ns against \
-             twice the fixture",
+            "{cell_name} {edge}: ours driven {driven} V, delay {} ns, transition {} ns; by hand driven {} V, \
+             delay {delay} ns, transition {transition} ns, delay {double_move} ns to twice the move, \
+             {double_fixture} ns against twice the fixture",
             figures.delay, figures.transition, second[level]
         );
         assert!(close(driven, second[level], 1.0), "{edge}: ours driven {driven} V, by hand {} V", second[level]);
@@ -226,15 +240,15 @@ fn disable_point_agrees_with_a_deck_written_apart() {
 
 #[test]
 fn pad_capacitance_with_the_driver_off_agrees_with_a_small_signal_sweep() {
-    let bench = Bench::new("three-state-pad");
+    let bench = Bench::new("three-state-pad", TRI_OUT);
     let corner = bench.corner();
     let (ports, path) = (&bench.netlist.ports, &bench.netlist.path);
-    let (slew, load) = grid::charge_point(Path::new(env!("CARGO_MANIFEST_DIR")), cell(), "pad").unwrap();
+    let (slew, load) = grid::charge_point(Path::new(env!("CARGO_MANIFEST_DIR")), cell(TRI_OUT), "pad").unwrap();
 
     let second = bench.by_hand("triout16ma_pad_small_signal.sp", &["pad_capacitance"]);
     let mean = second["pad_capacitance"] * 1e12;
     for edge in [Edge::Rise, Edge::Fall] {
-        let charge = PinCharge { corner, cell: cell(), pin: "pad", edge, slew, load };
+        let charge = PinCharge { corner, cell: cell(TRI_OUT), pin: "pad", edge, slew, load };
         let deck = charge.deck("charge", ports, path, &SETTINGS).unwrap();
         let ours = charge.capacitance(&bench.runner.run(&deck).unwrap()).unwrap();
         eprintln!("{}: ours {ours} pF, small signal {mean} pF", edge.name());
@@ -272,7 +286,7 @@ fn pad_capacitance_with_the_driver_off_agrees_with_a_small_signal_sweep() {
 /// the rail c2p selects against that pull.
 #[test]
 fn pads_are_released_with_c2p_en_low_and_driven_with_it_high() {
-    let bench = Bench::new("three-state-release");
+    let bench = Bench::new("three-state-release", TRI_OUT);
     let iovdd = bench.corner().iovdd;
     let names = [
         "tri_released",
