@@ -78,7 +78,7 @@ First review
    * - 13
      - signoff does not simulate three_state_disable tables or an output's capacitance.
      - serious
-     - signoff notes that it does not simulate three_state_disable entries. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of sg13g2_IOPadTriOut16mA on both edges and that cell's pad capacitance with its driver off.
+     - signoff notes that it does not simulate three_state_disable entries. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of each three-state pad on both edges and the pad capacitance of sg13g2_IOPadTriOut16mA with its driver off.
      - ``tests/second_simulation.rs``; ``tests/three_state.rs``
 
    * - 14
@@ -343,7 +343,7 @@ The build runs every arc at every point of its grid at every corner. Between gri
    * - sg13g2_IOPadInOut30mA
      - three_state_disable
      - not simulated
-     - none
+     - ``tests/three_state.rs`` one point on each edge against a deck written apart
    * - sg13g2_IOPadInOut30mA
      - pad to p2c
      - not simulated
