@@ -81,9 +81,15 @@ fn decks_to_liberty_that_opensta_reads() {
         }
     }
 
-    // The comparison takes every kit grid point of every table
+    // The comparison takes every kit grid point of every table but the kit's disable transitions
     let theirs = wholepad::kit::liberty::read_tables(&corner.liberty, &names).unwrap();
     let ours = kit_compare::read_ours(&liberty, &names).unwrap();
     let comparison = kit_compare::compare(&[(CORNER.to_string(), ours)], &[(CORNER.to_string(), theirs)]).unwrap();
-    assert_eq!(comparison.corners[0].points.len(), 4 * 42 * arcs);
+    let disable_arcs = cells
+        .iter()
+        .flat_map(|cell| cell.arcs)
+        .filter(|arc| arc.timing_type == cells::TimingType::ThreeStateDisable)
+        .count();
+    assert_eq!(comparison.corners[0].points.len(), (4 * arcs - 2 * disable_arcs) * 42);
+    assert_eq!(comparison.corners[0].not_compared.len(), 2 * disable_arcs);
 }

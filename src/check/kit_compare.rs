@@ -22,7 +22,7 @@ const DECIMAL_NOISE: f64 = 1e-9;
 /// The kinds of table, in the order the histograms show them.
 pub const TABLE_KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
-pub const DISABLE_TRANSITION: &str = "we write no transition on a disable arc";
+pub const DISABLE_TRANSITION: &str = "kit fill, a copy of the kit's disable delay of the same edge";
 
 /// The kit prints six significant digits.
 const KIT_DIGITS: i32 = 6;
@@ -68,7 +68,7 @@ pub struct Fill {
     pub rows: usize,
 }
 
-/// A kit table with no counterpart of ours, and why that is allowed.
+/// A kit table that we do not compare, and why.
 #[derive(Clone, Debug, PartialEq)]
 pub struct NotCompared {
     pub cell: String,
@@ -185,6 +185,10 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
                 (None, _) => bail!("{name}: the kit has no such table"),
                 (Some(_), Some(_)) => bail!("{name}: the kit has more than one such table"),
             };
+            if disable_transition(counterpart) {
+                comparison.not_compared.push(disable_fill(corner, kit_tables, counterpart)?);
+                continue;
+            }
 
             let fill = |first_row| Fill {
                 cell: table.cell.clone(),
@@ -243,19 +247,14 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
             if ours {
                 continue;
             }
-            let arc = arc(theirs);
             ensure!(
-                theirs.timing_type == "three_state_disable" && theirs.kind.ends_with("_transition"),
-                "{corner} {} {arc} {}: we have no such table",
+                disable_transition(theirs),
+                "{corner} {} {} {}: we have no such table",
                 theirs.cell,
+                arc(theirs),
                 theirs.kind
             );
-            comparison.not_compared.push(NotCompared {
-                cell: theirs.cell.clone(),
-                arc,
-                kind: theirs.kind.clone(),
-                reason: DISABLE_TRANSITION,
-            });
+            comparison.not_compared.push(disable_fill(corner, kit_tables, theirs)?);
         }
 
         // Arcs of more than one cell
@@ -274,6 +273,32 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
         corners.push(comparison);
     }
     Ok(Comparison { corners })
+}
+
+fn disable_transition(table: &LibertyTable) -> bool {
+    table.timing_type == "three_state_disable" && table.kind.ends_with("_transition")
+}
+
+/// Lists a kit disable transition as a fill after making sure that it repeats the kit's delay
+/// table of the same edge, index and values alike.
+fn disable_fill(corner: &str, kit_tables: &[LibertyTable], transition: &LibertyTable) -> Result<NotCompared> {
+    let arc = arc(transition);
+    let delay = if transition.kind == "rise_transition" { "cell_rise" } else { "cell_fall" };
+    let copied = kit_tables.iter().any(|table| {
+        table.cell == transition.cell
+            && table.pin == transition.pin
+            && table.related_pin == transition.related_pin
+            && table.timing_type == transition.timing_type
+            && table.kind == delay
+            && table.table == transition.table
+    });
+    ensure!(
+        copied,
+        "{corner} {} {arc} {}: the kit's table is not a copy of its {delay} table, so it is no fill",
+        transition.cell,
+        transition.kind
+    );
+    Ok(NotCompared { cell: transition.cell.clone(), arc, kind: transition.kind.clone(), reason: DISABLE_TRANSITION })
 }
 
 fn arc(table: &LibertyTable) -> String {
@@ -427,11 +452,17 @@ impl Comparison {
         .unwrap();
         writeln!(
             text,
+            "The kit's three_state_disable transition tables repeat its disable delay tables of the same \
+             edge, so they are a fill as well. We check that each one is such a copy, leave it out of the \
+             corner median and the histograms whether or not we write that arc, and list it as not \
+             compared. A kit transition that is no copy, or any other kit table without ours, is an \
+             error.\n"
+        )
+        .unwrap();
+        writeln!(
+            text,
             "A kind names the cell as well when more than one cell has that arc. The histograms gather each \
-             kind of table over all cells and arcs of a corner, with the kit's fills in red. We write the \
-             three_state_disable arcs with cell_rise and cell_fall only, since the kit's transition tables \
-             there equal its delay tables. Those kit transition tables are listed as not compared, and any \
-             other kit table without ours is an error.\n"
+             kind of table over all cells and arcs of a corner, with the kit's fills in red.\n"
         )
         .unwrap();
 
@@ -965,8 +996,8 @@ mod tests {
         Table::new(vec![0.02, 1.0, 2.5], vec![1.0, 2.0, 4.0, 10.0], values).unwrap()
     }
 
-    /// The tables of one tristate cell, ours with no disable transitions. Kit values stay below
-    /// 1 ns, where a flat table is no row fill.
+    /// The tables of one tristate cell. Kit values stay below 1 ns, where a flat table is no
+    /// row fill, and the kit's disable transitions copy its disable delays, as in its files.
     fn tristate(cell: &str, value: f64, disable: Table) -> (Vec<LibertyTable>, Vec<LibertyTable>) {
         let grid = |value| flat(&[0.02, 1.0, 2.5], &[1.0, 2.0, 4.0, 10.0], value);
         let mut ours = Vec::new();
@@ -976,10 +1007,9 @@ mod tests {
                 ours.push(timed(cell, related_pin, timing_type, kind, grid(0.6)));
                 kit.push(timed(cell, related_pin, timing_type, kind, grid(value)));
             }
+            let released = if kind.starts_with("cell_") { 2.0 } else { 0.3 };
+            ours.push(timed(cell, "c2p_en", "three_state_disable", kind, grid(released)));
             kit.push(timed(cell, "c2p_en", "three_state_disable", kind, disable.clone()));
-        }
-        for kind in ["cell_rise", "cell_fall"] {
-            ours.push(timed(cell, "c2p_en", "three_state_disable", kind, grid(2.0)));
         }
         (ours, kit)
     }
@@ -1019,60 +1049,83 @@ mod tests {
     }
 
     #[test]
-    fn disable_transitions_of_the_kit_are_listed_not_compared() {
-        let (typ_ours, typ_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
-        let (slow_ours, slow_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.8, stepped(3.1, 1e-5));
-        let comparison = compare(
-            &[("typ".to_string(), typ_ours.clone()), ("slow".to_string(), slow_ours.clone())],
-            &[("typ".to_string(), typ_kit.clone()), ("slow".to_string(), slow_kit.clone())],
-        )
-        .unwrap();
-        for corner in &comparison.corners {
-            let listed: Vec<String> = corner
+    fn kit_tables_without_ours_are_errors_but_for_disable_transitions() {
+        let (ours, kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
+        let listed = |ours: Vec<LibertyTable>| -> Vec<String> {
+            let comparison = compare(&[("typ".to_string(), ours)], &[("typ".to_string(), kit.clone())]).unwrap();
+            let mut listed: Vec<String> = comparison.corners[0]
                 .not_compared
                 .iter()
                 .map(|table| format!("{} {} {}: {}", table.cell, table.arc, table.kind, table.reason))
                 .collect();
-            assert_eq!(
-                listed,
-                [
-                    "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable rise_transition: \
-                     we write no transition on a disable arc",
-                    "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition: \
-                     we write no transition on a disable arc",
-                ],
-                "{}",
-                corner.corner
-            );
-            assert_eq!(corner.points.len(), 10 * 12, "{}", corner.corner);
-        }
-        assert!((comparison.corners[0].median().unwrap() - 20.0).abs() < 1e-9);
-        assert!((comparison.corners[1].median().unwrap() - 25.0).abs() < 1e-9);
+            listed.sort();
+            listed
+        };
+
+        // Our disable transitions or none, the kit's are listed alike.
+        let mut without = ours.clone();
+        without.retain(|table| !disable_transition(table));
+        assert_eq!(without.len(), ours.len() - 2);
+        let expected = [
+            "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition: \
+             kit fill, a copy of the kit's disable delay of the same edge",
+            "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable rise_transition: \
+             kit fill, a copy of the kit's disable delay of the same edge",
+        ];
+        assert_eq!(listed(ours.clone()), expected);
+        assert_eq!(listed(without), expected);
 
         // Any other kit table without ours is an error.
         for (timing_type, kind, arc) in [
             ("combinational", "rise_transition", "c2p->pad"),
             ("three_state_enable", "fall_transition", "c2p_en->pad three_state_enable"),
+            ("three_state_disable", "cell_fall", "c2p_en->pad three_state_disable"),
         ] {
-            let mut ours = slow_ours.clone();
-            ours.retain(|table| !(table.timing_type == timing_type && table.kind == kind));
-            assert_eq!(ours.len(), slow_ours.len() - 1);
+            let mut fewer = ours.clone();
+            fewer.retain(|table| !(table.timing_type == timing_type && table.kind == kind));
+            assert_eq!(fewer.len(), ours.len() - 1);
             let error = compare(
-                &[("typ".to_string(), typ_ours.clone()), ("slow".to_string(), ours)],
-                &[("typ".to_string(), typ_kit.clone()), ("slow".to_string(), slow_kit.clone())],
+                &[("typ".to_string(), ours.clone()), ("slow".to_string(), fewer)],
+                &[("typ".to_string(), kit.clone()), ("slow".to_string(), kit.clone())],
             )
             .unwrap_err()
             .to_string();
             assert!(error.starts_with("slow sg13g2_IOPadTriOut16mA"), "{error}");
             assert!(error.contains(&format!(" {arc} {kind}: we have no such table")), "{error}");
         }
+    }
 
-        // A disable delay table of the kit without ours is an error too.
-        let mut ours = typ_ours.clone();
-        ours.retain(|table| !(table.timing_type == "three_state_disable" && table.kind == "cell_fall"));
-        let error =
-            compare(&[("typ".to_string(), ours)], &[("typ".to_string(), typ_kit.clone())]).unwrap_err().to_string();
-        assert!(error.contains("three_state_disable cell_fall: we have no such table"), "{error}");
+    #[test]
+    fn kit_disable_transition_that_copies_no_delay_of_its_edge_is_an_error() {
+        let (ours, kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
+        let disable = |tables: &[LibertyTable], kind: &str| -> usize {
+            tables.iter().position(|table| table.timing_type == "three_state_disable" && table.kind == kind).unwrap()
+        };
+
+        // One value off the copy, whether or not we write the transition.
+        let mut off = kit.clone();
+        let position = disable(&off, "fall_transition");
+        off[position].table.values[2][3] += 1e-5;
+        let mut without = ours.clone();
+        without.retain(|table| !disable_transition(table));
+        for ours in [ours.clone(), without] {
+            let error =
+                compare(&[("typ".to_string(), ours)], &[("typ".to_string(), off.clone())]).unwrap_err().to_string();
+            assert!(
+                error.contains(
+                    "typ sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition: \
+                     the kit's table is not a copy of its cell_fall table"
+                ),
+                "{error}"
+            );
+        }
+
+        // A rise transition that copies the fall delay.
+        let mut crossed = kit.clone();
+        let position = disable(&crossed, "cell_rise");
+        crossed[position].table = stepped(1.5, 1e-5);
+        let error = compare(&[("typ".to_string(), ours)], &[("typ".to_string(), crossed)]).unwrap_err().to_string();
+        assert!(error.contains("rise_transition: the kit's table is not a copy of its cell_rise table"), "{error}");
     }
 
     #[test]
@@ -1234,7 +1287,7 @@ mod tests {
             assert!(
                 section.contains(
                     "| sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | \
-                     we write no transition on a disable arc |"
+                     kit fill, a copy of the kit's disable delay of the same edge |"
                 ),
                 "{section}"
             );
@@ -1259,10 +1312,10 @@ mod tests {
                 corner.load_fills.iter().map(|fill| format!("{} {}", fill.cell, fill.kind)).collect();
             let mut expected = Vec::new();
             for cell in ["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"] {
-                for kind in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"] {
+                for kind in ["cell_rise", "cell_fall"] {
                     // One row of these steps by up to 0.025 ns at the second load.
                     let jumped = cell == "sg13g2_IOPadInOut30mA"
-                        && kind.contains("fall")
+                        && kind == "cell_fall"
                         && jumps.contains(&corner.corner.as_str());
                     if !jumped {
                         expected.push(format!("{cell} {kind}"));
@@ -1274,6 +1327,21 @@ mod tests {
             expected.sort();
             assert_eq!(sorted, expected, "{}", corner.corner);
             assert!(corner.load_fills.iter().all(|fill| fill.arc == "c2p_en->pad three_state_disable"));
+
+            // Every disable transition copies the delay of its edge.
+            let copies: Vec<String> =
+                corner.not_compared.iter().map(|table| format!("{} {}", table.cell, table.kind)).collect();
+            assert_eq!(
+                copies,
+                [
+                    "sg13g2_IOPadTriOut16mA rise_transition",
+                    "sg13g2_IOPadTriOut16mA fall_transition",
+                    "sg13g2_IOPadInOut30mA rise_transition",
+                    "sg13g2_IOPadInOut30mA fall_transition",
+                ],
+                "{}",
+                corner.corner
+            );
         }
     }
 }
