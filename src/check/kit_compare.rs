@@ -22,6 +22,9 @@ const DECIMAL_NOISE: f64 = 1e-9;
 /// The kinds of table, in the order the histograms show them.
 pub const TABLE_KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
+/// What a kind past the bound says while neither our design notes nor the tables show why.
+pub const NO_CAUSE: &str = "cause not established";
+
 pub const DISABLE_TRANSITION: &str = "kit fill, a copy of the kit's disable delay of the same edge";
 
 /// The kit prints six significant digits.
@@ -91,6 +94,9 @@ pub struct CornerComparison {
 #[derive(Clone, Debug, PartialEq)]
 pub struct KindSummary {
     pub label: String,
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
     pub fill: bool,
     pub points: usize,
     pub median: f64,
@@ -365,15 +371,18 @@ impl CornerComparison {
 
     /// One summary per kind of table, sorted by label.
     pub fn kinds(&self) -> Result<Vec<KindSummary>> {
-        let mut groups: BTreeMap<String, (bool, Vec<f64>)> = BTreeMap::new();
+        let mut groups: BTreeMap<String, (&Point, Vec<f64>)> = BTreeMap::new();
         for point in &self.points {
-            groups.entry(point.label()).or_insert((point.fill, Vec::new())).1.push(point.error_pct);
+            groups.entry(point.label()).or_insert((point, Vec::new())).1.push(point.error_pct);
         }
         groups
             .into_iter()
-            .map(|(label, (fill, errors))| {
+            .map(|(label, (first, errors))| {
                 Ok(KindSummary {
-                    fill,
+                    cell: first.cell.clone(),
+                    arc: first.arc.clone(),
+                    kind: first.kind.clone(),
+                    fill: first.fill,
                     points: errors.len(),
                     median: median(&errors)?,
                     max: errors.iter().copied().fold(f64::NEG_INFINITY, f64::max),
@@ -381,6 +390,13 @@ impl CornerComparison {
                 })
             })
             .collect()
+    }
+
+    /// The measured kinds whose own median error exceeds the bound, which the corner median
+    /// can hide.
+    pub fn past_bound(&self, bound_pct: f64) -> Result<Vec<KindSummary>> {
+        check_bound(bound_pct)?;
+        Ok(self.kinds()?.into_iter().filter(|kind| !kind.fill && kind.median > bound_pct).collect())
     }
 }
 
@@ -465,14 +481,24 @@ impl Comparison {
              kind of table over all cells and arcs of a corner, with the kit's fills in red.\n"
         )
         .unwrap();
+        writeln!(
+            text,
+            "One wrong cell hardly moves a corner median, so we also report each measured kind, one that \
+             is not a kit fill, whose own median error exceeds the bound. Such a kind is a finding that \
+             does not fail the check. A finding whose cause neither our design notes nor the tables show \
+             says \"{NO_CAUSE}\".\n"
+        )
+        .unwrap();
 
         // Summary
-        writeln!(text, "| corner | points | median error (%) | result |").unwrap();
-        writeln!(text, "|---|---:|---:|---|").unwrap();
+        writeln!(text, "| corner | points | median error (%) | kinds past the bound | result |").unwrap();
+        writeln!(text, "|---|---:|---:|---:|---|").unwrap();
         for corner in &self.corners {
             let median = corner.median()?;
+            let past = corner.past_bound(bound_pct)?.len();
             let result = if median <= bound_pct { "PASS" } else { "FAIL" };
-            writeln!(text, "| {} | {} | {median:.2} | {result} |", corner.corner, corner.points.len()).unwrap();
+            writeln!(text, "| {} | {} | {median:.2} | {past} | {result} |", corner.corner, corner.points.len())
+                .unwrap();
         }
 
         for corner in &self.corners {
@@ -491,6 +517,24 @@ impl Comparison {
 
             let result = if median <= bound_pct { "PASS" } else { "FAIL" };
             writeln!(text, "The corner median is {median:.2}%. {result}.\n").unwrap();
+
+            let past = corner.past_bound(bound_pct)?;
+            if past.is_empty() {
+                writeln!(text, "No measured kind exceeds the bound at this corner.\n").unwrap();
+            } else {
+                writeln!(text, "These measured kinds exceed the bound at this corner.\n").unwrap();
+                writeln!(text, "| cell | arc | kind | median error (%) | maximum error (%) | cause |").unwrap();
+                writeln!(text, "|---|---|---|---:|---:|---|").unwrap();
+                for kind in &past {
+                    writeln!(
+                        text,
+                        "| {} | {} | {} | {:.2} | {:.2} | {NO_CAUSE} |",
+                        kind.cell, kind.arc, kind.kind, kind.median, kind.max
+                    )
+                    .unwrap();
+                }
+                writeln!(text).unwrap();
+            }
 
             if !corner.fills.is_empty() {
                 writeln!(text, "The kit fills these tables at this corner.\n").unwrap();
@@ -921,6 +965,12 @@ mod tests {
         assert!(report.contains("| pad->p2c cell_fall | 21 | 30.00 | 30.00 |"), "{report}");
         assert!(report.contains("| sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |"), "{report}");
         assert!(report.contains("FAIL"), "{report}");
+        assert!(report.contains("| typ | 42 | 30.00 | 1 | FAIL |"), "{report}");
+        assert!(
+            report.contains("| sg13g2_IOPadIn | pad->p2c | cell_fall | 30.00 | 30.00 | cause not established |\n"),
+            "{report}"
+        );
+        assert_eq!(report.matches("| cause not established |").count(), 1, "{report}");
         assert!(report.contains("| typ | sg13g2_IOPadIn | pad | capacitance | 0.11 | 0.22 | 0.500 |"), "{report}");
 
         let csv = std::fs::read_to_string(folder.join("kit-comparison-typ.csv")).unwrap();
@@ -1216,6 +1266,42 @@ mod tests {
     }
 
     #[test]
+    fn measured_kinds_past_the_bound_are_findings() {
+        let mut points = Vec::new();
+        for (kind, fill, errors) in [
+            ("cell_rise", false, [10.0, 25.01, 90.0]),
+            ("cell_fall", false, [0.0, 25.0, 100.0]),
+            ("rise_transition", false, [24.99, 24.99, 24.99]),
+            ("fall_transition", true, [300.0, 300.0, 300.0]),
+        ] {
+            for error in errors {
+                points.push(point(kind, "sg13g2_IOPadOut4mA", fill, error));
+            }
+        }
+        let typ = CornerComparison { points, ..corner("typ", &[]) };
+        let past: Vec<(String, String)> = typ
+            .past_bound(25.0)
+            .unwrap()
+            .into_iter()
+            .map(|kind| (format!("{} {} {}", kind.cell, kind.arc, kind.kind), format!("{:.2}", kind.median)))
+            .collect();
+        assert_eq!(past, [("sg13g2_IOPadOut4mA c2p->pad cell_rise".to_string(), "25.01".to_string())]);
+        assert!(typ.past_bound(0.0).is_err());
+
+        // Two kinds past the bound keep their own medians whichever comes first.
+        let rise: Vec<Point> =
+            [30.0, 31.0, 29.0].iter().map(|&e| point("cell_rise", "sg13g2_IOPadIn", false, e)).collect();
+        let fall: Vec<Point> =
+            [40.0, 41.0, 39.0].iter().map(|&e| point("cell_fall", "sg13g2_IOPadIn", false, e)).collect();
+        for points in [[rise.clone(), fall.clone()].concat(), [fall, rise].concat().into_iter().rev().collect()] {
+            let slow = CornerComparison { points, ..corner("slow", &[]) };
+            let past: Vec<(String, f64)> =
+                slow.past_bound(25.0).unwrap().into_iter().map(|kind| (kind.label, kind.median)).collect();
+            assert_eq!(past, [("pad->p2c cell_fall".to_string(), 40.0), ("pad->p2c cell_rise".to_string(), 30.0)]);
+        }
+    }
+
+    #[test]
     fn histograms_gather_each_kind_over_cells_and_arcs() {
         let typ = CornerComparison {
             points: vec![
@@ -1283,6 +1369,8 @@ mod tests {
         assert!(typ.contains("tables along the load at this corner"), "{typ}");
         assert!(typ.contains("| sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |\n"), "{typ}");
         assert!(!slow.contains("tables along the load at this corner"), "{slow}");
+        assert!(typ.contains("No measured kind exceeds the bound at this corner."), "{typ}");
+        assert!(slow.contains("These measured kinds exceed the bound at this corner."), "{slow}");
         for section in [typ, slow] {
             assert!(
                 section.contains(
