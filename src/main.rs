@@ -178,7 +178,7 @@ fn check(common: Common) -> Result<()> {
         theirs.push((name.to_string(), wholepad::kit::liberty::read_tables(&corner.liberty, &names)?));
     }
     let pins = pins::compare_corners(&kit, &corners, Path::new("build"))?;
-    let comparison = kit_compare::run(&ours, &theirs, &pins, Path::new("reports"), limits.reference_plain_pct);
+    let comparison = kit_compare::run(&ours, &theirs, &pins, Path::new("."), limits.reference_plain_pct);
 
     // Yosys mapping
     let mapped = mapping::run(

@@ -31,7 +31,7 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icar
 | verb | what it does |
 |---|---|
 | `build` | characterises the cells at every corner where the deck recipe study adopted a recipe |
-| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md, with a CSV and histograms per corner), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and compares OpenSTA arrivals on two whole paths through our Liberty with ngspice runs of the same paths (reports/timed-paths.md), which fails above 10% |
+| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md with a histogram per corner, and every point of a corner in build/kit-comparison/CORNER.csv, which is not committed), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and compares OpenSTA arrivals on two whole paths through our Liberty with ngspice runs of the same paths (reports/timed-paths.md), which fails above 10% |
 | `recipe` | runs the deck recipe study over every kind of deck that the library and our checks run, and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs, rewrites src/grids/ and writes reports/grids.md, as the design note "Grid settling" explains |
 
