@@ -49,7 +49,7 @@ signoff is the project's sign-off tool, and only a last line of SIGNOFF PASS is 
 
 signoff's arcs check puts a table's load index on the pad as the whole load, so on the two three-state pads its runs hold the pad's capacitance twice. In `signoff run signoff/wholepad.toml` on the build of the change that shifted the index, 14 of their slew items at 1.15 to 2.17 pF missed by 5.0% to 8.9% while every delay item passed. Those items stand in signoff/pending as tool rows, and reports/pad-load.md stands in for them.
 
-signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points and fails when a corner's median error exceeds the specification's bound, which it reads from signoff/wholepad.limits.toml with the arc bound that grid settling uses.
+signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points, apart from the kit's disable transitions, which repeat its disable delays. It fails when a corner's median error exceeds the specification's bound, which it reads from signoff/wholepad.limits.toml with the arc bound that grid settling uses. It also names, without failing, each measured kind of table whose own median error exceeds that bound.
 
 ## Layout
 
