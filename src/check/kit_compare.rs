@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 use plotters::prelude::*;
@@ -23,7 +23,10 @@ const DECIMAL_NOISE: f64 = 1e-9;
 /// The kinds of table, in the order the histograms show them.
 pub const TABLE_KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
-pub const DISABLE_TRANSITION: &str = "we write no transition on a disable arc";
+/// What a kind past the bound says while neither our design notes nor the tables show why.
+pub const NO_CAUSE: &str = "cause not established";
+
+pub const DISABLE_TRANSITION: &str = "kit fill, a copy of the kit's disable delay of the same edge";
 
 /// The kit prints six significant digits.
 const KIT_DIGITS: i32 = 6;
@@ -69,7 +72,7 @@ pub struct Fill {
     pub rows: usize,
 }
 
-/// A kit table with no counterpart of ours, and why that is allowed.
+/// A kit table that we do not compare, and why.
 #[derive(Clone, Debug, PartialEq)]
 pub struct NotCompared {
     pub cell: String,
@@ -92,6 +95,9 @@ pub struct CornerComparison {
 #[derive(Clone, Debug, PartialEq)]
 pub struct KindSummary {
     pub label: String,
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
     pub fill: bool,
     pub points: usize,
     pub median: f64,
@@ -103,12 +109,17 @@ pub struct Comparison {
     pub corners: Vec<CornerComparison>,
 }
 
-/// Compares, writes kit-comparison.md with its CSV and SVG files and the pin capacitance
-/// table into `folder`, and applies the gate to the tables alone.
-pub fn run(ours: &[CornerTables], kit: &[CornerTables], pins: &[PinRow], folder: &Path, bound_pct: f64) -> Result<()> {
+/// The report, with the histograms beside it, under the project folder.
+pub const REPORT: &str = "reports/kit-comparison.md";
+
+/// The folder of the per-point CSV files, one per corner, which git does not hold.
+pub const POINTS: &str = "build/kit-comparison";
+
+/// Compares, writes the report with its histograms and the pin capacitance table and the CSV
+/// files of the points under `root`, and applies the gate to the tables alone.
+pub fn run(ours: &[CornerTables], kit: &[CornerTables], pins: &[PinRow], root: &Path, bound_pct: f64) -> Result<()> {
     let comparison = compare(ours, kit)?;
-    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    comparison.write(&folder.join("kit-comparison.md"), bound_pct, pins)?;
+    comparison.write(root, bound_pct, pins)?;
     comparison.gate(bound_pct)
 }
 
@@ -186,6 +197,10 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
                 (None, _) => bail!("{name}: the kit has no such table"),
                 (Some(_), Some(_)) => bail!("{name}: the kit has more than one such table"),
             };
+            if disable_transition(counterpart) {
+                comparison.not_compared.push(disable_fill(corner, kit_tables, counterpart)?);
+                continue;
+            }
 
             let fill = |first_row| Fill {
                 cell: table.cell.clone(),
@@ -244,19 +259,14 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
             if ours {
                 continue;
             }
-            let arc = arc(theirs);
             ensure!(
-                theirs.timing_type == "three_state_disable" && theirs.kind.ends_with("_transition"),
-                "{corner} {} {arc} {}: we have no such table",
+                disable_transition(theirs),
+                "{corner} {} {} {}: we have no such table",
                 theirs.cell,
+                arc(theirs),
                 theirs.kind
             );
-            comparison.not_compared.push(NotCompared {
-                cell: theirs.cell.clone(),
-                arc,
-                kind: theirs.kind.clone(),
-                reason: DISABLE_TRANSITION,
-            });
+            comparison.not_compared.push(disable_fill(corner, kit_tables, theirs)?);
         }
 
         // Arcs of more than one cell
@@ -275,6 +285,32 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
         corners.push(comparison);
     }
     Ok(Comparison { corners })
+}
+
+fn disable_transition(table: &LibertyTable) -> bool {
+    table.timing_type == "three_state_disable" && table.kind.ends_with("_transition")
+}
+
+/// Lists a kit disable transition as a fill after making sure that it repeats the kit's delay
+/// table of the same edge, index and values alike.
+fn disable_fill(corner: &str, kit_tables: &[LibertyTable], transition: &LibertyTable) -> Result<NotCompared> {
+    let arc = arc(transition);
+    let delay = if transition.kind == "rise_transition" { "cell_rise" } else { "cell_fall" };
+    let copied = kit_tables.iter().any(|table| {
+        table.cell == transition.cell
+            && table.pin == transition.pin
+            && table.related_pin == transition.related_pin
+            && table.timing_type == transition.timing_type
+            && table.kind == delay
+            && table.table == transition.table
+    });
+    ensure!(
+        copied,
+        "{corner} {} {arc} {}: the kit's table is not a copy of its {delay} table, so it is no fill",
+        transition.cell,
+        transition.kind
+    );
+    Ok(NotCompared { cell: transition.cell.clone(), arc, kind: transition.kind.clone(), reason: DISABLE_TRANSITION })
 }
 
 fn arc(table: &LibertyTable) -> String {
@@ -341,15 +377,18 @@ impl CornerComparison {
 
     /// One summary per kind of table, sorted by label.
     pub fn kinds(&self) -> Result<Vec<KindSummary>> {
-        let mut groups: BTreeMap<String, (bool, Vec<f64>)> = BTreeMap::new();
+        let mut groups: BTreeMap<String, (&Point, Vec<f64>)> = BTreeMap::new();
         for point in &self.points {
-            groups.entry(point.label()).or_insert((point.fill, Vec::new())).1.push(point.error_pct);
+            groups.entry(point.label()).or_insert((point, Vec::new())).1.push(point.error_pct);
         }
         groups
             .into_iter()
-            .map(|(label, (fill, errors))| {
+            .map(|(label, (first, errors))| {
                 Ok(KindSummary {
-                    fill,
+                    cell: first.cell.clone(),
+                    arc: first.arc.clone(),
+                    kind: first.kind.clone(),
+                    fill: first.fill,
                     points: errors.len(),
                     median: median(&errors)?,
                     max: errors.iter().copied().fold(f64::NEG_INFINITY, f64::max),
@@ -357,6 +396,13 @@ impl CornerComparison {
                 })
             })
             .collect()
+    }
+
+    /// The measured kinds whose own median error exceeds the bound, which the corner median
+    /// can hide.
+    pub fn past_bound(&self, bound_pct: f64) -> Result<Vec<KindSummary>> {
+        check_bound(bound_pct)?;
+        Ok(self.kinds()?.into_iter().filter(|kind| !kind.fill && kind.median > bound_pct).collect())
     }
 }
 
@@ -378,27 +424,30 @@ impl Comparison {
         Ok(())
     }
 
-    /// Writes the report with the pin capacitance table at its end, and beside it one CSV
-    /// file and one SVG histogram per corner named after it.
-    pub fn write(&self, report: &Path, bound_pct: f64, pins: &[PinRow]) -> Result<()> {
+    /// Writes the report with the pin capacitance table at its end and one SVG histogram per
+    /// corner beside it, and one CSV file per corner into the points folder.
+    pub fn write(&self, root: &Path, bound_pct: f64, pins: &[PinRow]) -> Result<()> {
         check_bound(bound_pct)?;
-        let stem = report
-            .file_stem()
-            .and_then(|stem| stem.to_str())
-            .ok_or_else(|| anyhow!("{}: report path has no file name", report.display()))?;
-        let folder = report.parent().unwrap_or(Path::new("."));
-        let beside = |corner: &str, extension: &str| -> (String, PathBuf) {
-            let name = format!("{stem}-{corner}.{extension}");
-            (name.clone(), folder.join(name))
-        };
+        let report = root.join(REPORT);
+        let folder = report.parent().expect("REPORT names a folder");
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+
+        // Only this run's corners stay in the points folder.
+        let points = root.join(POINTS);
+        if points.exists() {
+            std::fs::remove_dir_all(&points).with_context(|| format!("cannot clear {}", points.display()))?;
+        }
+        std::fs::create_dir_all(&points).with_context(|| format!("cannot create {}", points.display()))?;
 
         let mut text = String::new();
         writeln!(text, "# Kit comparison\n").unwrap();
         writeln!(
             text,
-            "This report, its CSV files and its histograms are generated by `cargo run --release -- check` \
-             (src/check/kit_compare.rs and src/check/pins.rs) from the Liberty files of \
-             `cargo run --release -- build`. Do not edit them by hand.\n"
+            "This report, its histograms and the CSV files of its points are generated by \
+             `cargo run --release -- check` (src/check/kit_compare.rs and src/check/pins.rs) from the \
+             Liberty files of `cargo run --release -- build`. Do not edit them by hand. The report and \
+             the histograms are committed in reports/. The CSV files are written to {POINTS}/, one per \
+             corner, and are not committed.\n"
         )
         .unwrap();
         writeln!(
@@ -428,27 +477,43 @@ impl Comparison {
         .unwrap();
         writeln!(
             text,
+            "The kit's three_state_disable transition tables repeat its disable delay tables of the same \
+             edge, so they are a fill as well. We check that each one is such a copy, leave it out of the \
+             corner median and the histograms whether or not we write that arc, and list it as not \
+             compared. A kit transition that is no copy, or any other kit table without ours, is an \
+             error.\n"
+        )
+        .unwrap();
+        writeln!(
+            text,
             "A kind names the cell as well when more than one cell has that arc. The histograms gather each \
-             kind of table over all cells and arcs of a corner, with the kit's fills in red. We write the \
-             three_state_disable arcs with cell_rise and cell_fall only, since the kit's transition tables \
-             there equal its delay tables. Those kit transition tables are listed as not compared, and any \
-             other kit table without ours is an error.\n"
+             kind of table over all cells and arcs of a corner, with the kit's fills in red.\n"
+        )
+        .unwrap();
+        writeln!(
+            text,
+            "One wrong cell hardly moves a corner median, so we also report each measured kind, one that \
+             is not a kit fill, whose own median error exceeds the bound. Such a kind is a finding that \
+             does not fail the check. A finding whose cause neither our design notes nor the tables show \
+             says \"{NO_CAUSE}\".\n"
         )
         .unwrap();
 
         // Summary
-        writeln!(text, "| corner | points | median error (%) | result |").unwrap();
-        writeln!(text, "|---|---:|---:|---|").unwrap();
+        writeln!(text, "| corner | points | median error (%) | kinds past the bound | result |").unwrap();
+        writeln!(text, "|---|---:|---:|---:|---|").unwrap();
         for corner in &self.corners {
             let median = corner.median()?;
+            let past = corner.past_bound(bound_pct)?.len();
             let result = if median <= bound_pct { "PASS" } else { "FAIL" };
-            writeln!(text, "| {} | {} | {median:.2} | {result} |", corner.corner, corner.points.len()).unwrap();
+            writeln!(text, "| {} | {} | {median:.2} | {past} | {result} |", corner.corner, corner.points.len())
+                .unwrap();
         }
 
         for corner in &self.corners {
             let median = corner.median()?;
-            let (csv_name, csv_path) = beside(&corner.corner, "csv");
-            let (svg_name, svg_path) = beside(&corner.corner, "svg");
+            let csv_name = format!("{POINTS}/{}.csv", corner.corner);
+            let svg_name = format!("kit-comparison-{}.svg", corner.corner);
 
             writeln!(text, "\n## {}\n", corner.corner).unwrap();
             writeln!(text, "| kind | points | median error (%) | maximum error (%) |").unwrap();
@@ -461,6 +526,24 @@ impl Comparison {
 
             let result = if median <= bound_pct { "PASS" } else { "FAIL" };
             writeln!(text, "The corner median is {median:.2}%. {result}.\n").unwrap();
+
+            let past = corner.past_bound(bound_pct)?;
+            if past.is_empty() {
+                writeln!(text, "No measured kind exceeds the bound at this corner.\n").unwrap();
+            } else {
+                writeln!(text, "These measured kinds exceed the bound at this corner.\n").unwrap();
+                writeln!(text, "| cell | arc | kind | median error (%) | maximum error (%) | cause |").unwrap();
+                writeln!(text, "|---|---|---|---:|---:|---|").unwrap();
+                for kind in &past {
+                    writeln!(
+                        text,
+                        "| {} | {} | {} | {:.2} | {:.2} | {NO_CAUSE} |",
+                        kind.cell, kind.arc, kind.kind, kind.median, kind.max
+                    )
+                    .unwrap();
+                }
+                writeln!(text).unwrap();
+            }
 
             if !corner.fills.is_empty() {
                 writeln!(text, "The kit fills these tables at this corner.\n").unwrap();
@@ -502,17 +585,17 @@ impl Comparison {
                 writeln!(text).unwrap();
             }
 
-            writeln!(text, "Every point is listed in [{csv_name}]({csv_name}).\n").unwrap();
+            writeln!(text, "Every point is listed in {csv_name}.\n").unwrap();
             writeln!(text, "![Error histogram for {}]({svg_name})", corner.corner).unwrap();
 
-            write_points(corner, &csv_path)?;
-            draw_histogram(corner, bound_pct, &svg_path)?;
+            write_points(corner, &root.join(&csv_name))?;
+            draw_histogram(corner, bound_pct, &folder.join(&svg_name))?;
         }
 
         writeln!(text).unwrap();
         text.push_str(&pins::section(pins));
 
-        std::fs::write(report, text).with_context(|| format!("cannot write {}", report.display()))
+        std::fs::write(&report, text).with_context(|| format!("cannot write {}", report.display()))
     }
 }
 
@@ -887,18 +970,25 @@ mod tests {
         let result = run(&[("typ".to_string(), ours)], &[("typ".to_string(), kit)], &pins, &folder, 25.0);
         assert!(result.unwrap_err().to_string().contains("typ"));
 
-        let report = std::fs::read_to_string(folder.join("kit-comparison.md")).unwrap();
+        let report = std::fs::read_to_string(folder.join("reports/kit-comparison.md")).unwrap();
         assert!(report.contains("| pad->p2c cell_fall | 21 | 30.00 | 30.00 |"), "{report}");
         assert!(report.contains("| sg13g2_IOPadIn | pad->p2c | cell_rise | 1 to 7 |"), "{report}");
         assert!(report.contains("FAIL"), "{report}");
+        assert!(report.contains("| typ | 42 | 30.00 | 1 | FAIL |"), "{report}");
+        assert!(
+            report.contains("| sg13g2_IOPadIn | pad->p2c | cell_fall | 30.00 | 30.00 | cause not established |\n"),
+            "{report}"
+        );
+        assert_eq!(report.matches("| cause not established |").count(), 1, "{report}");
         assert!(report.contains("| typ | sg13g2_IOPadIn | pad | capacitance | 0.11 | 0.22 | 0.500 |"), "{report}");
 
-        let csv = std::fs::read_to_string(folder.join("kit-comparison-typ.csv")).unwrap();
+        assert!(report.contains("Every point is listed in build/kit-comparison/typ.csv."), "{report}");
+        let csv = std::fs::read_to_string(folder.join("build/kit-comparison/typ.csv")).unwrap();
         assert_eq!(csv.lines().count(), 43);
         assert!(csv.contains("\ntyp,sg13g2_IOPadIn,pad->p2c,cell_fall,1,1,0.65,0.5,30\n"), "{csv}");
         assert!(csv.contains(",cell_rise (kit fill),"), "{csv}");
 
-        let svg = std::fs::read_to_string(folder.join("kit-comparison-typ.svg")).unwrap();
+        let svg = std::fs::read_to_string(folder.join("reports/kit-comparison-typ.svg")).unwrap();
         assert!(svg.contains("<svg") && svg.contains("cell_rise, 21 points"), "{svg}");
         assert!(svg.contains("rise_transition, 0 points"), "{svg}");
         std::fs::remove_dir_all(folder).unwrap();
@@ -966,8 +1056,8 @@ mod tests {
         Table::new(vec![0.02, 1.0, 2.5], vec![1.0, 2.0, 4.0, 10.0], values).unwrap()
     }
 
-    /// The tables of one tristate cell, ours with no disable transitions. Kit values stay below
-    /// 1 ns, where a flat table is no row fill.
+    /// The tables of one tristate cell. Kit values stay below 1 ns, where a flat table is no
+    /// row fill, and the kit's disable transitions copy its disable delays, as in its files.
     fn tristate(cell: &str, value: f64, disable: Table) -> (Vec<LibertyTable>, Vec<LibertyTable>) {
         let grid = |value| flat(&[0.02, 1.0, 2.5], &[1.0, 2.0, 4.0, 10.0], value);
         let mut ours = Vec::new();
@@ -977,10 +1067,9 @@ mod tests {
                 ours.push(timed(cell, related_pin, timing_type, kind, grid(0.6)));
                 kit.push(timed(cell, related_pin, timing_type, kind, grid(value)));
             }
+            let released = if kind.starts_with("cell_") { 2.0 } else { 0.3 };
+            ours.push(timed(cell, "c2p_en", "three_state_disable", kind, grid(released)));
             kit.push(timed(cell, "c2p_en", "three_state_disable", kind, disable.clone()));
-        }
-        for kind in ["cell_rise", "cell_fall"] {
-            ours.push(timed(cell, "c2p_en", "three_state_disable", kind, grid(2.0)));
         }
         (ours, kit)
     }
@@ -1020,60 +1109,83 @@ mod tests {
     }
 
     #[test]
-    fn disable_transitions_of_the_kit_are_listed_not_compared() {
-        let (typ_ours, typ_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
-        let (slow_ours, slow_kit) = tristate("sg13g2_IOPadTriOut16mA", 0.8, stepped(3.1, 1e-5));
-        let comparison = compare(
-            &[("typ".to_string(), typ_ours.clone()), ("slow".to_string(), slow_ours.clone())],
-            &[("typ".to_string(), typ_kit.clone()), ("slow".to_string(), slow_kit.clone())],
-        )
-        .unwrap();
-        for corner in &comparison.corners {
-            let listed: Vec<String> = corner
+    fn kit_tables_without_ours_are_errors_but_for_disable_transitions() {
+        let (ours, kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
+        let listed = |ours: Vec<LibertyTable>| -> Vec<String> {
+            let comparison = compare(&[("typ".to_string(), ours)], &[("typ".to_string(), kit.clone())]).unwrap();
+            let mut listed: Vec<String> = comparison.corners[0]
                 .not_compared
                 .iter()
                 .map(|table| format!("{} {} {}: {}", table.cell, table.arc, table.kind, table.reason))
                 .collect();
-            assert_eq!(
-                listed,
-                [
-                    "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable rise_transition: \
-                     we write no transition on a disable arc",
-                    "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition: \
-                     we write no transition on a disable arc",
-                ],
-                "{}",
-                corner.corner
-            );
-            assert_eq!(corner.points.len(), 10 * 12, "{}", corner.corner);
-        }
-        assert!((comparison.corners[0].median().unwrap() - 20.0).abs() < 1e-9);
-        assert!((comparison.corners[1].median().unwrap() - 25.0).abs() < 1e-9);
+            listed.sort();
+            listed
+        };
+
+        // Our disable transitions or none, the kit's are listed alike.
+        let mut without = ours.clone();
+        without.retain(|table| !disable_transition(table));
+        assert_eq!(without.len(), ours.len() - 2);
+        let expected = [
+            "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition: \
+             kit fill, a copy of the kit's disable delay of the same edge",
+            "sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable rise_transition: \
+             kit fill, a copy of the kit's disable delay of the same edge",
+        ];
+        assert_eq!(listed(ours.clone()), expected);
+        assert_eq!(listed(without), expected);
 
         // Any other kit table without ours is an error.
         for (timing_type, kind, arc) in [
             ("combinational", "rise_transition", "c2p->pad"),
             ("three_state_enable", "fall_transition", "c2p_en->pad three_state_enable"),
+            ("three_state_disable", "cell_fall", "c2p_en->pad three_state_disable"),
         ] {
-            let mut ours = slow_ours.clone();
-            ours.retain(|table| !(table.timing_type == timing_type && table.kind == kind));
-            assert_eq!(ours.len(), slow_ours.len() - 1);
+            let mut fewer = ours.clone();
+            fewer.retain(|table| !(table.timing_type == timing_type && table.kind == kind));
+            assert_eq!(fewer.len(), ours.len() - 1);
             let error = compare(
-                &[("typ".to_string(), typ_ours.clone()), ("slow".to_string(), ours)],
-                &[("typ".to_string(), typ_kit.clone()), ("slow".to_string(), slow_kit.clone())],
+                &[("typ".to_string(), ours.clone()), ("slow".to_string(), fewer)],
+                &[("typ".to_string(), kit.clone()), ("slow".to_string(), kit.clone())],
             )
             .unwrap_err()
             .to_string();
             assert!(error.starts_with("slow sg13g2_IOPadTriOut16mA"), "{error}");
             assert!(error.contains(&format!(" {arc} {kind}: we have no such table")), "{error}");
         }
+    }
 
-        // A disable delay table of the kit without ours is an error too.
-        let mut ours = typ_ours.clone();
-        ours.retain(|table| !(table.timing_type == "three_state_disable" && table.kind == "cell_fall"));
-        let error =
-            compare(&[("typ".to_string(), ours)], &[("typ".to_string(), typ_kit.clone())]).unwrap_err().to_string();
-        assert!(error.contains("three_state_disable cell_fall: we have no such table"), "{error}");
+    #[test]
+    fn kit_disable_transition_that_copies_no_delay_of_its_edge_is_an_error() {
+        let (ours, kit) = tristate("sg13g2_IOPadTriOut16mA", 0.5, stepped(2.04309, 1e-5));
+        let disable = |tables: &[LibertyTable], kind: &str| -> usize {
+            tables.iter().position(|table| table.timing_type == "three_state_disable" && table.kind == kind).unwrap()
+        };
+
+        // One value off the copy, whether or not we write the transition.
+        let mut off = kit.clone();
+        let position = disable(&off, "fall_transition");
+        off[position].table.values[2][3] += 1e-5;
+        let mut without = ours.clone();
+        without.retain(|table| !disable_transition(table));
+        for ours in [ours.clone(), without] {
+            let error =
+                compare(&[("typ".to_string(), ours)], &[("typ".to_string(), off.clone())]).unwrap_err().to_string();
+            assert!(
+                error.contains(
+                    "typ sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition: \
+                     the kit's table is not a copy of its cell_fall table"
+                ),
+                "{error}"
+            );
+        }
+
+        // A rise transition that copies the fall delay.
+        let mut crossed = kit.clone();
+        let position = disable(&crossed, "cell_rise");
+        crossed[position].table = stepped(1.5, 1e-5);
+        let error = compare(&[("typ".to_string(), ours)], &[("typ".to_string(), crossed)]).unwrap_err().to_string();
+        assert!(error.contains("rise_transition: the kit's table is not a copy of its cell_rise table"), "{error}");
     }
 
     #[test]
@@ -1164,6 +1276,42 @@ mod tests {
     }
 
     #[test]
+    fn measured_kinds_past_the_bound_are_findings() {
+        let mut points = Vec::new();
+        for (kind, fill, errors) in [
+            ("cell_rise", false, [10.0, 25.01, 90.0]),
+            ("cell_fall", false, [0.0, 25.0, 100.0]),
+            ("rise_transition", false, [24.99, 24.99, 24.99]),
+            ("fall_transition", true, [300.0, 300.0, 300.0]),
+        ] {
+            for error in errors {
+                points.push(point(kind, "sg13g2_IOPadOut4mA", fill, error));
+            }
+        }
+        let typ = CornerComparison { points, ..corner("typ", &[]) };
+        let past: Vec<(String, String)> = typ
+            .past_bound(25.0)
+            .unwrap()
+            .into_iter()
+            .map(|kind| (format!("{} {} {}", kind.cell, kind.arc, kind.kind), format!("{:.2}", kind.median)))
+            .collect();
+        assert_eq!(past, [("sg13g2_IOPadOut4mA c2p->pad cell_rise".to_string(), "25.01".to_string())]);
+        assert!(typ.past_bound(0.0).is_err());
+
+        // Two kinds past the bound keep their own medians whichever comes first.
+        let rise: Vec<Point> =
+            [30.0, 31.0, 29.0].iter().map(|&e| point("cell_rise", "sg13g2_IOPadIn", false, e)).collect();
+        let fall: Vec<Point> =
+            [40.0, 41.0, 39.0].iter().map(|&e| point("cell_fall", "sg13g2_IOPadIn", false, e)).collect();
+        for points in [[rise.clone(), fall.clone()].concat(), [fall, rise].concat().into_iter().rev().collect()] {
+            let slow = CornerComparison { points, ..corner("slow", &[]) };
+            let past: Vec<(String, f64)> =
+                slow.past_bound(25.0).unwrap().into_iter().map(|kind| (kind.label, kind.median)).collect();
+            assert_eq!(past, [("pad->p2c cell_fall".to_string(), 40.0), ("pad->p2c cell_rise".to_string(), 30.0)]);
+        }
+    }
+
+    #[test]
     fn histograms_gather_each_kind_over_cells_and_arcs() {
         let typ = CornerComparison {
             points: vec![
@@ -1225,17 +1373,19 @@ mod tests {
         )
         .unwrap();
 
-        let report = std::fs::read_to_string(folder.join("kit-comparison.md")).unwrap();
+        let report = std::fs::read_to_string(folder.join("reports/kit-comparison.md")).unwrap();
         let typ = &report[report.find("## typ").unwrap()..report.find("## slow").unwrap()];
         let slow = &report[report.find("## slow").unwrap()..];
         assert!(typ.contains("tables along the load at this corner"), "{typ}");
         assert!(typ.contains("| sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |\n"), "{typ}");
         assert!(!slow.contains("tables along the load at this corner"), "{slow}");
+        assert!(typ.contains("No measured kind exceeds the bound at this corner."), "{typ}");
+        assert!(slow.contains("These measured kinds exceed the bound at this corner."), "{slow}");
         for section in [typ, slow] {
             assert!(
                 section.contains(
                     "| sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | \
-                     we write no transition on a disable arc |"
+                     kit fill, a copy of the kit's disable delay of the same edge |"
                 ),
                 "{section}"
             );
@@ -1243,7 +1393,7 @@ mod tests {
         assert!(typ.contains("| c2p_en->pad three_state_disable cell_rise (kit fill) | 12 |"), "{typ}");
         assert!(slow.contains("| c2p_en->pad three_state_disable cell_rise | 12 |"), "{slow}");
 
-        let svg = std::fs::read_to_string(folder.join("kit-comparison-slow.svg")).unwrap();
+        let svg = std::fs::read_to_string(folder.join("reports/kit-comparison-slow.svg")).unwrap();
         for caption in ["cell_rise, 36 points", "cell_fall, 36 points", "rise_transition, 24 points"] {
             assert!(svg.contains(caption), "{caption}: {svg}");
         }
@@ -1260,10 +1410,10 @@ mod tests {
                 corner.load_fills.iter().map(|fill| format!("{} {}", fill.cell, fill.kind)).collect();
             let mut expected = Vec::new();
             for cell in ["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"] {
-                for kind in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"] {
+                for kind in ["cell_rise", "cell_fall"] {
                     // One row of these steps by up to 0.025 ns at the second load.
                     let jumped = cell == "sg13g2_IOPadInOut30mA"
-                        && kind.contains("fall")
+                        && kind == "cell_fall"
                         && jumps.contains(&corner.corner.as_str());
                     if !jumped {
                         expected.push(format!("{cell} {kind}"));
@@ -1275,6 +1425,21 @@ mod tests {
             expected.sort();
             assert_eq!(sorted, expected, "{}", corner.corner);
             assert!(corner.load_fills.iter().all(|fill| fill.arc == "c2p_en->pad three_state_disable"));
+
+            // Every disable transition copies the delay of its edge.
+            let copies: Vec<String> =
+                corner.not_compared.iter().map(|table| format!("{} {}", table.cell, table.kind)).collect();
+            assert_eq!(
+                copies,
+                [
+                    "sg13g2_IOPadTriOut16mA rise_transition",
+                    "sg13g2_IOPadTriOut16mA fall_transition",
+                    "sg13g2_IOPadInOut30mA rise_transition",
+                    "sg13g2_IOPadInOut30mA fall_transition",
+                ],
+                "{}",
+                corner.corner
+            );
         }
     }
 }
