@@ -254,6 +254,16 @@ A review of the landed library found places where a check could pass on the wron
      - serious
      - signoff/pending holds one row for each of the 14 slew items that miss for the double-counted pad capacitance, each with its measured error, and every other slew item of the two cells is judged again.
      - ``signoff run signoff/wholepad.toml`` in ``bash .ci/run``, which fails on a miss that no row names and on a row under which nothing fails
+   * - 2
+     - The kit writes each three_state_disable transition equal to its disable delay, and our comparison scored our measured disable transitions against those copies, 336 of 1848 points a corner in the gated median.
+     - serious
+     - Every kit disable transition table is listed as a kit fill that is not compared, whether or not we write the arc, and it gives no point to the median or the histograms. A kit table of that kind which is not a copy of its delay fails the comparison. The corner medians of ``cargo run --release -- check`` on this change lie between 6.02% and 6.69% over 1680 points a corner.
+     - ``tests/kit_comparison.rs`` kit_disable_transitions_are_fills_outside_the_median, built from the committed sample Liberty of typ_1p2V_3p3V_25C and the kit's own file; ``check::kit_compare`` kit_disable_transition_that_copies_no_delay_of_its_edge_is_an_error
+   * - 3
+     - The corner median cannot see one wrong cell.
+     - medium
+     - reports/kit-comparison.md names every measured kind whose own median exceeds the specification's kit bound as a finding, which does not gate. On this change no kind exceeds it at any corner. The largest is the c2p_en to pad three_state_disable cell_fall of sg13g2_IOPadInOut30mA at fast_1p32V_3p6V_m40C, at 20.30%.
+     - ``check::kit_compare`` measured_kinds_past_the_bound_are_findings
    * - 4
      - A failed build left libraries of five cells in build/lib, and ``check`` passed the kit comparison and the mapping on them.
      - serious
@@ -289,6 +299,11 @@ A review of the landed library found places where a check could pass on the wron
      - medium
      - The section below says what covers each arc, and each figure in this table names its run.
      - this document
+   * - 11
+     - The kit comparison's per-point CSV files, 1.2 MB in all, were committed.
+     - low
+     - ``check`` writes them to build/kit-comparison/. The report and its histograms stay in reports/.
+     - ``tests/kit_comparison.rs`` points_are_written_under_the_build_folder_and_not_under_reports
    * - 12
      - char::cells and char::decks used each other, char::library used the Liberty writer's types and views::sdf used a check.
      - low
