@@ -238,7 +238,7 @@ This review tried the landed code as a new user would and read it line by line. 
 Repairs from the review of the landed library
 ---------------------------------------------
 
-A review of the landed library found places where a check could pass on the wrong thing. Each finding was shown with a failing case, and each has a test that fails on the code before the repair.
+A review of the landed library found places where a check could pass on the wrong thing, each shown with a failing case on a clone of d052c32. The tests of rows 2 and 4 to 9, 11 and 12 fail on the code before the repair, or do not compile against it where the repair added the function they call.
 
 .. list-table::
    :header-rows: 1
