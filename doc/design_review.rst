@@ -212,12 +212,12 @@ This review tried the landed code as a new user would and read it line by line. 
    * - 4
      - A cache entry cut in a number or edited was used, and the key held only the ``version -s`` text of ngspice.
      - serious
-     - Each entry carries a sha256 of its lines. A bad entry is reported by its path and reason, and its deck runs again. The key hashes the libngspice file that the child loads, the spinit file it reads and the version of the child's protocol.
+     - Each entry carries a sha256 of its lines and, since the repairs below (row 5), the key it was stored under. A bad entry is reported by its path and reason, and its deck runs again. The key hashes the libngspice file that the child loads, the spinit file it reads and the version of the child's protocol.
      - ``tests/runner.rs`` a_cache_entry_cut_in_a_number_is_run_again, an_edited_cache_entry_is_run_again, a_binary_cache_entry_is_run_again and a_cache_entry_without_its_points_is_run_again; ``spice::cache`` the_library_spinit_and_protocol_change_the_key
    * - 5
      - A failed build left the last build's Liberty files looking current, two builds in one checkout failed with bare OS errors, and ngspice's own error line stayed in run.log.
      - serious
-     - A build removes build/lib before it starts and writes each file beside and renames it. Every verb that writes into build/ takes a lock, and a second run is refused with a message naming the run that holds it. A failed run's error holds ngspice's first error line, and a Liberty parse error names its line.
+     - A build removes build/lib before it starts, writes its libraries into build/staging/lib and moves them into build/lib only when it succeeds (row 4 of the repairs below). Every verb that writes into build/ takes a lock, and a second run is refused with a message naming the run that holds it. A failed run's error holds ngspice's first error line, and a Liberty parse error names its line.
      - ``tests/build_safety.rs``; ``tests/runner.rs`` the_error_holds_ngspice_own_error_line; ``kit::liberty`` garbled_liberty_names_its_line
    * - 6
      - The arc bound and the kit-median bound were copied as constants.

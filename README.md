@@ -55,14 +55,17 @@ signoff's reference check reports N/A for I/O cells, so our kit comparison stand
 
 ## Layout
 
+The modules form layers that use only those below them, from the bottom kit, spice, char, views and check. src/table.rs, src/limits.rs, src/lock.rs and src/pending.rs lie below them all, and tests/layers.rs holds the order.
+
 | path | holds |
 |---|---|
 | src/kit/ | reading the kit: netlist, io Liberty headers and tables, model sections, LEF, and the antenna diode repair |
 | src/spice/ | deck rendering, the runner and its cache, the measure parser |
-| src/char/ | measurement plans, the timed-path decks, the deck recipe study and grid settling |
+| src/char/ | measurement plans, the Liberty model they fill, the timed-path decks, the deck recipe study and grid settling |
 | src/views/ | the Liberty, Verilog and SDF writers |
 | src/check/ | the kit comparison, the pin capacitance table, the Yosys mapping, the timed paths, the antenna diode comparison, the arc agreement, the Icarus timing and the pad load |
 | src/table.rs | two-dimensional tables and their interpolation |
+| src/pending.rs | reading signoff/pending and its left-out rows |
 | src/grids/ | the committed table grids |
 | templates/ | ngspice deck templates |
 | tcl/ | the OpenSTA scripts of the timed paths, the arc agreement and the pad load |
