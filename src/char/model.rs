@@ -74,3 +74,103 @@ impl Timing {
         ]
     }
 }
+
+/// The three columns of an IBIS table, in the order a row lists them.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Column {
+    Typ,
+    Min,
+    Max,
+}
+
+impl Column {
+    pub const ALL: [Column; 3] = [Column::Typ, Column::Min, Column::Max];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Column::Typ => "typ",
+            Column::Min => "min",
+            Column::Max => "max",
+        }
+    }
+
+    /// The kit corner whose runs fill the column. min is the weak corner and max the strong one.
+    pub fn corner(self) -> &'static str {
+        match self {
+            Column::Typ => "typ_1p2V_3p3V_25C",
+            Column::Min => "slow_1p08V_3p0V_125C",
+            Column::Max => "fast_1p32V_3p6V_m40C",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ModelType {
+    Input,
+    Output,
+    ThreeState,
+    InputOutput,
+}
+
+impl ModelType {
+    pub fn ibis(self) -> &'static str {
+        match self {
+            ModelType::Input => "Input",
+            ModelType::Output => "Output",
+            ModelType::ThreeState => "3-state",
+            ModelType::InputOutput => "I/O",
+        }
+    }
+
+    pub fn drives(self) -> bool {
+        self != ModelType::Input
+    }
+
+    pub fn receives(self) -> bool {
+        matches!(self, ModelType::Input | ModelType::InputOutput)
+    }
+
+    pub fn enables(self) -> bool {
+        matches!(self, ModelType::ThreeState | ModelType::InputOutput)
+    }
+}
+
+/// One I-V table: voltages in the table's own reference, in V, and for each column the
+/// currents into the pad at those voltages, in A.
+#[derive(Clone, Debug, PartialEq)]
+pub struct IvTable {
+    pub voltages: Vec<f64>,
+    pub currents: [Vec<f64>; 3],
+}
+
+/// One [Model] of the IBIS file. Arrays run in column order, typ, min, max.
+#[derive(Clone, Debug, PartialEq)]
+pub struct IbisModel {
+    pub name: String,
+    pub model_type: ModelType,
+    /// Pad capacitance with the driver off at each column's corner, in F.
+    pub c_comp: [f64; 3],
+    /// The receiver thresholds, widened over the columns, in V.
+    pub vinl: Option<f64>,
+    pub vinh: Option<f64>,
+    pub pulldown: Option<IvTable>,
+    pub pullup: Option<IvTable>,
+    pub gnd_clamp: IvTable,
+    pub power_clamp: IvTable,
+}
+
+/// One IBIS file of one [Component], whose signal pins are the models' pads.
+#[derive(Clone, Debug, PartialEq)]
+pub struct IbisFile {
+    pub file_name: String,
+    pub component: String,
+    pub manufacturer: String,
+    /// Opening comment lines, which say how the file was made.
+    pub comment: Vec<String>,
+    pub notes: Vec<String>,
+    /// iovdd at each column, in V.
+    pub voltage_range: [f64; 3],
+    /// In C.
+    pub temperature_range: [f64; 3],
+    pub models: Vec<IbisModel>,
+}
