@@ -157,12 +157,24 @@ pub struct IbisModel {
     pub pullup: Option<IvTable>,
     pub gnd_clamp: IvTable,
     pub power_clamp: IvTable,
+    pub ramp: Option<Ramp>,
+}
+
+/// The [Ramp] of a driver: 20% to 80% of the swing into R_load to the opposite rail, as
+/// the voltage step in V and its time in s, for each column.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Ramp {
+    pub rise: [(f64, f64); 3],
+    pub fall: [(f64, f64); 3],
+    /// In ohm.
+    pub r_load: f64,
 }
 
 /// One IBIS file of one [Component], whose signal pins are the models' pads.
 #[derive(Clone, Debug, PartialEq)]
 pub struct IbisFile {
     pub file_name: String,
+    pub file_rev: String,
     pub component: String,
     pub manufacturer: String,
     /// Opening comment lines, which say how the file was made.
