@@ -24,7 +24,7 @@ Our decks load the pad outside the cell, so each table value holds the pad's own
 | `cargo run --release -- build` | characterises the cells with the kit at `$PDK_ROOT`, writes `build/lib/wholepad_sg13g2_io_CORNER.lib`, and writes a Verilog model per cell to `build/verilog/CELL.v` whose specify delays are the typ_1p2V_3p3V_25C table values at each arc's first input transition and first load |
 | `bash .ci/run` | installs what the tests use, runs the tests, builds the library afresh, runs our checks and signoff, and prints signoff/pending |
 
-Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, `vvp`) and signoff. `bash .ci/run` passes with an empty HOME.
+Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, `vvp`) and signoff. `bash .ci/run` also needs python3, with which it installs pyibis-ami from PyPI into build/venv, and it passes with an empty HOME.
 
 ## Verbs
 
@@ -62,13 +62,14 @@ The modules form layers that use only those below them, from the bottom kit, spi
 | src/kit/ | reading the kit: netlist, io Liberty headers and tables, model sections, LEF, and the antenna diode repair |
 | src/spice/ | deck rendering, the runner and its cache, the measure parser |
 | src/char/ | measurement plans, the Liberty model they fill, the timed-path decks, the deck recipe study and grid settling |
-| src/views/ | the Liberty, Verilog and SDF writers |
+| src/views/ | the Liberty, Verilog and SDF writers, and the IBIS writer with its reader |
 | src/check/ | the kit comparison, the pin capacitance table, the Yosys mapping, the timed paths, the antenna diode comparison, the arc agreement, the Icarus timing and the pad load |
 | src/table.rs | two-dimensional tables and their interpolation |
 | src/pending.rs | reading signoff/pending and its left-out rows |
 | src/grids/ | the committed table grids |
 | templates/ | ngspice deck templates |
 | tcl/ | the OpenSTA scripts of the timed paths, the arc agreement and the pad load |
+| scripts/ | the Python check that reads our IBIS file with pyibis-ami and compares its reading with ours, and its tests |
 | signoff/ | the signoff configuration and the pending list |
 | tests/cases/, tests/fixtures/, tests/faults/ | inputs we wrote, files taken from the kit and reports that OpenSTA printed, deliberate test bugs as patches |
 | reports/ | short committed reports |
