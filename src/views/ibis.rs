@@ -4,16 +4,12 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
-use crate::char::model::{Column, IbisFile, IbisModel, IvTable, ModelType};
+use crate::char::model::{Column, IbisFile, IbisModel, IvTable, ModelType, Ramp};
 
 pub const FILE_NAME: &str = "wholepad_sg13g2_io.ibs";
 
 /// [C Comp Corner] is the newest keyword we write, and IBIS Version 7.0 holds it.
 pub const VERSION: &str = "7.0";
-
-/// IBIS Version 7.0, section 4, File Header Information, [File Rev], suggests 0.x for a file
-/// whose silicon and model are still in development.
-const FILE_REV: &str = "0.1";
 
 const SOURCE: &str = "wholepad, from ngspice runs of the IHP SG13G2 io netlist";
 
@@ -55,7 +51,7 @@ pub fn write(file: &IbisFile) -> Result<String> {
     // Header
     writeln!(out, "{:<20}{VERSION}", "[IBIS Ver]").unwrap();
     writeln!(out, "{:<20}{}", "[File Name]", file.file_name).unwrap();
-    writeln!(out, "{:<20}{FILE_REV}", "[File Rev]").unwrap();
+    writeln!(out, "{:<20}{}", "[File Rev]", file.file_rev).unwrap();
     writeln!(out, "{:<20}{SOURCE}", "[Source]").unwrap();
     out.push_str("[Notes]\n");
     for line in &file.notes {
@@ -130,6 +126,23 @@ fn write_model(out: &mut String, model: &IbisModel, file: &IbisFile) {
             }
         }
     }
+
+    if let Some(ramp) = &model.ramp {
+        out.push_str("[Ramp]\n");
+        let mut labels = format!("| {:<18}", "variable");
+        for column in Column::ALL {
+            write!(labels, "{:<26}", column.name()).unwrap();
+        }
+        writeln!(out, "{}", labels.trim_end()).unwrap();
+        for (name, steps) in [("dV/dt_r", &ramp.rise), ("dV/dt_f", &ramp.fall)] {
+            let mut text = format!("{name:<20}");
+            for (dv, dt) in steps {
+                write!(text, "{:<26}", format!("{}/{}", number(*dv), number(*dt))).unwrap();
+            }
+            writeln!(out, "{}", text.trim_end()).unwrap();
+        }
+        writeln!(out, "R_load = {}", number(ramp.r_load)).unwrap();
+    }
 }
 
 fn tables(model: &IbisModel) -> [(&'static str, Option<&IvTable>); 4] {
@@ -195,6 +208,7 @@ fn check(file: &IbisFile) -> Result<()> {
     for line in &file.comment {
         ensure!(!line.contains(['\n', '\r']), "comment line {line:?} holds a line break");
     }
+    check_text("[File Rev]", &file.file_rev)?;
     check_text("[Component]", &file.component)?;
     check_text("[Manufacturer]", &file.manufacturer)?;
     ensure!(!file.notes.is_empty(), "[Notes] is empty");
@@ -289,6 +303,20 @@ fn check_model(model: &IbisModel) -> Result<()> {
             (None, true) => bail!("[{keyword}] is missing, which Model_type {kind} needs"),
             (None, false) => {}
         }
+    }
+
+    // Ramp
+    match (&model.ramp, drives) {
+        (Some(ramp), true) => {
+            for (dv, dt) in ramp.rise.iter().chain(&ramp.fall) {
+                ensure!(dv.is_finite() && *dv > 0.0, "[Ramp] dV {dv} is not a positive number");
+                ensure!(dt.is_finite() && *dt > 0.0, "[Ramp] dt {dt} is not a positive number");
+            }
+            ensure!(ramp.r_load.is_finite() && ramp.r_load > 0.0, "[Ramp] R_load {} is not positive", ramp.r_load);
+        }
+        (Some(_), false) => bail!("[Ramp] is given for a Model_type {kind}, which has no driver"),
+        (None, true) => bail!("[Ramp] is missing, which Model_type {kind} needs"),
+        (None, false) => {}
     }
     Ok(())
 }
@@ -439,7 +467,7 @@ pub fn read(text: &str) -> Result<IbisFile> {
     let name = next("File Name")?;
     no_body(&name)?;
     let revision = next("File Rev")?;
-    ensure!(revision.argument == FILE_REV, "line {}: [File Rev] {}, not {FILE_REV}", revision.line, revision.argument);
+    ensure!(!revision.argument.is_empty(), "line {}: [File Rev] is empty", revision.line);
     no_body(&revision)?;
     let source = next("Source")?;
     ensure!(source.argument == SOURCE, "line {}: [Source] {:?}, not {SOURCE:?}", source.line, source.argument);
@@ -509,6 +537,7 @@ pub fn read(text: &str) -> Result<IbisFile> {
 
     let file = IbisFile {
         file_name: name.argument.to_string(),
+        file_rev: revision.argument.to_string(),
         component: component.argument.to_string(),
         manufacturer: manufacturer.argument.to_string(),
         comment,
@@ -540,7 +569,7 @@ pub fn read(text: &str) -> Result<IbisFile> {
 type Ranges = ([f64; 3], [f64; 3]);
 
 /// Every keyword we write but the table keywords.
-const KEYWORDS: [&str; 14] = [
+const KEYWORDS: [&str; 15] = [
     "IBIS Ver",
     "File Name",
     "File Rev",
@@ -554,6 +583,7 @@ const KEYWORDS: [&str; 14] = [
     "C Comp Corner",
     "Temperature Range",
     "Voltage Range",
+    "Ramp",
     "End",
 ];
 
@@ -608,6 +638,7 @@ fn read_model(section: &Section, keywords: Vec<Section>) -> Result<(IbisModel, R
     let mut temperature = None;
     let mut voltage = None;
     let mut tables: [Option<IvTable>; 4] = Default::default();
+    let mut ramp = None;
     for below in keywords {
         let repeated = || anyhow!("line {}: [{}] given twice", below.line, below.keyword);
         match below.keyword {
@@ -620,6 +651,10 @@ fn read_model(section: &Section, keywords: Vec<Section>) -> Result<(IbisModel, R
                 let values: [f64; 3] =
                     values[..].try_into().map_err(|_| anyhow!("line {}: C_comp needs three values", below.line))?;
                 ensure!(corner.replace(values).is_none(), repeated());
+            }
+            "Ramp" => {
+                ensure!(below.argument.is_empty(), "line {}: text on the [Ramp] line", below.line);
+                ensure!(ramp.replace(read_ramp(&below)?).is_none(), repeated());
             }
             "Temperature Range" | "Voltage Range" => {
                 no_body(&below)?;
@@ -662,8 +697,16 @@ fn read_model(section: &Section, keywords: Vec<Section>) -> Result<(IbisModel, R
     }
     let gnd_clamp = gnd_clamp.ok_or_else(|| anyhow!("line {}: no [GND Clamp]", section.line))?;
     let power_clamp = power_clamp.ok_or_else(|| anyhow!("line {}: no [POWER Clamp]", section.line))?;
+    ensure!(
+        ramp.is_some() == drives,
+        "line {}: [Ramp] is {} for Model_type {}",
+        section.line,
+        if ramp.is_some() { "given" } else { "missing" },
+        model_type.ibis()
+    );
 
-    let model = IbisModel { name, model_type, c_comp: corner, vinl, vinh, pulldown, pullup, gnd_clamp, power_clamp };
+    let model =
+        IbisModel { name, model_type, c_comp: corner, vinl, vinh, pulldown, pullup, gnd_clamp, power_clamp, ramp };
     Ok((model, (voltage, temperature)))
 }
 
@@ -685,6 +728,34 @@ fn read_table(section: &Section) -> Result<IvTable> {
     }
     ensure!(voltages.len() >= 2, "line {}: [{}] has {} rows", section.line, section.keyword, voltages.len());
     Ok(IvTable { voltages, currents })
+}
+
+fn read_ramp(section: &Section) -> Result<Ramp> {
+    let mut rise = None;
+    let mut fall = None;
+    let mut r_load = None;
+    for (number, line) in section.body.iter().filter(|(_, line)| !line.trim().is_empty()) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let repeated = || anyhow!("line {number}: {} given twice", words[0]);
+        match words[..] {
+            [name @ ("dV/dt_r" | "dV/dt_f"), typ, min, max] => {
+                let mut steps = [(0.0, 0.0); 3];
+                for (step, word) in steps.iter_mut().zip([typ, min, max]) {
+                    let (dv, dt) = word.split_once('/').ok_or_else(|| anyhow!("line {number}: {word} is not dV/dt"))?;
+                    *step = (scalar(dv, *number)?, scalar(dt, *number)?);
+                }
+                let slot = if name == "dV/dt_r" { &mut rise } else { &mut fall };
+                ensure!(slot.replace(steps).is_none(), repeated());
+            }
+            ["R_load", "=", value] => ensure!(r_load.replace(scalar(value, *number)?).is_none(), repeated()),
+            _ => bail!("line {number}: not a [Ramp] row we write: {line}"),
+        }
+    }
+    Ok(Ramp {
+        rise: rise.ok_or_else(|| anyhow!("line {}: [Ramp] has no dV/dt_r", section.line))?,
+        fall: fall.ok_or_else(|| anyhow!("line {}: [Ramp] has no dV/dt_f", section.line))?,
+        r_load: r_load.ok_or_else(|| anyhow!("line {}: [Ramp] has no R_load", section.line))?,
+    })
 }
 
 /// The rows below a keyword as a name and its values.
@@ -775,6 +846,11 @@ mod tests {
             pullup: drives.then(|| made_up_table(values, 5)),
             gnd_clamp: made_up_table(values, 5),
             power_clamp: made_up_table(values, 5),
+            ramp: drives.then(|| Ramp {
+                rise: [(), (), ()].map(|_| (1.9 + values.next(1e-3), 4e-10 + values.next(1e-13))),
+                fall: [(), (), ()].map(|_| (1.8 + values.next(1e-3), 3e-10 + values.next(1e-13))),
+                r_load: 50.0,
+            }),
         }
     }
 
@@ -783,6 +859,7 @@ mod tests {
         let mut values = Values(0);
         IbisFile {
             file_name: FILE_NAME.to_string(),
+            file_rev: "0.1".to_string(),
             component: "wholepad_sg13g2_io".to_string(),
             manufacturer: "wholepad project".to_string(),
             comment: vec![
@@ -810,6 +887,9 @@ mod tests {
         for model in &file.models {
             all.extend(model.c_comp);
             all.extend(model.vinl.iter().chain(&model.vinh));
+            for ramp in &model.ramp {
+                all.extend(ramp.rise.iter().chain(&ramp.fall).flat_map(|(dv, dt)| [*dv, *dt]));
+            }
             for table in
                 [&model.pulldown, &model.pullup].into_iter().flatten().chain([&model.gnd_clamp, &model.power_clamp])
             {
@@ -830,6 +910,10 @@ mod tests {
             model.c_comp = model.c_comp.map(round);
             model.vinl = model.vinl.map(round);
             model.vinh = model.vinh.map(round);
+            if let Some(ramp) = &mut model.ramp {
+                ramp.rise = ramp.rise.map(|(dv, dt)| (round(dv), round(dt)));
+                ramp.fall = ramp.fall.map(|(dv, dt)| (round(dv), round(dt)));
+            }
             let tables = [&mut model.pulldown, &mut model.pullup].into_iter().flatten();
             for table in tables.chain([&mut model.gnd_clamp, &mut model.power_clamp]) {
                 table
@@ -1145,8 +1229,8 @@ mod tests {
 
     #[test]
     fn a_keyword_we_do_not_write_fails() {
-        let text = written().replacen("[GND Clamp]", "[Ramp]\nR_load = 50\n[GND Clamp]", 1);
-        assert!(read_error(&text).contains("[Ramp] is not a keyword we write"));
+        let text = written().replacen("[GND Clamp]", "[Rising Waveform]\nR_fixture = 50\n[GND Clamp]", 1);
+        assert!(read_error(&text).contains("[Rising Waveform] is not a keyword we write"));
     }
 
     #[test]
