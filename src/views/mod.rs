@@ -1,3 +1,4 @@
+pub mod ibis;
 pub mod liberty;
 pub mod sdf;
 pub mod verilog;
