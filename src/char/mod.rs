@@ -1,6 +1,7 @@
 pub mod cells;
 pub mod decks;
 pub mod grid;
+pub mod ibis;
 pub mod library;
 pub mod model;
 pub mod netlists;

@@ -1,0 +1,1059 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use super::cells::{CHARACTERISED, CellSpec, Edge, Level, PAD_RAMP_SLEW, Ties};
+use super::decks::{PinCharge, include_path};
+use super::grid;
+use super::library::Plan;
+use super::model::{Column, IbisFile, IbisModel, IvTable, ModelType};
+use super::netlists::Netlist;
+use crate::kit::Corner;
+use crate::spice::deck::render;
+use crate::spice::runner::{Deck, Outcome};
+
+const DC_TEMPLATE: &str = include_str!("../../templates/pad_dc.sp");
+
+/// Every I-V table spans these voltages in its own reference, in mV.
+pub const TABLE_RANGE: (i32, i32) = (-3600, 7200);
+
+/// The pad sweeps step by this many mV, and every table row is one of their points.
+pub const SWEEP_STEP: i32 = 25;
+
+/// Table rows start this many mV apart, with every column's Vcc among them.
+pub const ROW_STEP: i32 = 150;
+
+/// The bound that the I-V recheck holds a table to at a voltage: this share of the
+/// transistor pad's current, in per cent, or IV_BOUND_FLOOR, whichever is larger.
+pub const IV_BOUND_PCT: f64 = 2.0;
+pub const IV_BOUND_FLOOR: f64 = 50e-6;
+
+/// A row is added where the straight line between two rows misses a sweep point between
+/// them by more than this share of the I-V bound. The rest of the bound covers voltages
+/// between sweep points.
+pub const ROW_SHARE: f64 = 0.5;
+
+/// The receiver's transfer sweeps step by this many mV.
+pub const TRANSFER_STEP: i32 = 1;
+
+/// Vinh is where p2c first rises above this share of vdd, and Vinl where it first falls
+/// below the other.
+pub const VINH_SHARE: f64 = 0.9;
+pub const VINL_SHARE: f64 = 0.1;
+
+pub const FILE_NAME: &str = "wholepad_sg13g2_io.ibs";
+pub const COMPONENT: &str = "wholepad_sg13g2_io";
+pub const MANUFACTURER: &str = "IHP";
+
+const PREDRIVER_OFF: &str = "\
+* This cell has no c2p_en, so we turn its driver off by holding the predriver outputs
+* xdut.ngate at iovss and xdut.pgate at iovdd. ngspice flattens the subcircuit into
+* those node names, so the sources reach them from here.
+Vforce_ngate xdut.ngate iovss 0
+Vforce_pgate xdut.pgate iovdd 0";
+
+/// The driver state of a pad sweep.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum State {
+    High,
+    Low,
+    Off,
+}
+
+impl State {
+    pub fn name(self) -> &'static str {
+        match self {
+            State::High => "high",
+            State::Low => "low",
+            State::Off => "off",
+        }
+    }
+}
+
+fn has_pin(cell: &CellSpec, name: &str) -> bool {
+    cell.pins.iter().any(|pin| pin.name == name)
+}
+
+pub fn model_type(cell: &CellSpec) -> ModelType {
+    match (has_pin(cell, "c2p"), has_pin(cell, "c2p_en"), has_pin(cell, "p2c")) {
+        (false, _, _) => ModelType::Input,
+        (true, false, _) => ModelType::Output,
+        (true, true, false) => ModelType::ThreeState,
+        (true, true, true) => ModelType::InputOutput,
+    }
+}
+
+pub fn states(cell: &CellSpec) -> &'static [State] {
+    if model_type(cell).drives() { &[State::High, State::Low, State::Off] } else { &[State::Off] }
+}
+
+/// The pins that a state holds, in the order the deck lists them.
+fn state_ties(cell: &CellSpec, state: State) -> Ties {
+    match (has_pin(cell, "c2p"), has_pin(cell, "c2p_en"), state) {
+        (false, _, _) => &[],
+        (true, false, State::High) => &[("c2p", Level::High)],
+        (true, false, _) => &[("c2p", Level::Low)],
+        (true, true, State::High) => &[("c2p", Level::High), ("c2p_en", Level::High)],
+        (true, true, State::Low) => &[("c2p", Level::Low), ("c2p_en", Level::High)],
+        (true, true, State::Off) => &[("c2p", Level::Low), ("c2p_en", Level::Low)],
+    }
+}
+
+/// Lines that turn the driver off where no pin can.
+fn forced(cell: &CellSpec, state: State) -> &'static str {
+    match (state, model_type(cell)) {
+        (State::Off, ModelType::Output) => PREDRIVER_OFF,
+        _ => "",
+    }
+}
+
+fn tie_lines(corner: &Corner, ties: Ties) -> Vec<String> {
+    ties.iter()
+        .map(|(pin, level)| {
+            let voltage = if *level == Level::High { corner.vdd } else { 0.0 };
+            format!("Vtie_{pin} {pin} 0 {voltage}")
+        })
+        .collect()
+}
+
+/// A voltage in mV as the deck writes it, in V.
+fn volts(millivolts: i32) -> String {
+    format!("{:.3}", f64::from(millivolts) / 1000.0)
+}
+
+/// A supply in mV, which must lie on the sweep's points.
+pub fn on_sweep(volts: f64, what: &str) -> Result<i32> {
+    let millivolts = (volts * 1000.0).round();
+    if (volts * 1000.0 - millivolts).abs() > 1e-6 || millivolts as i32 % SWEEP_STEP != 0 {
+        bail!("{what} of {volts} V is not a point of the {SWEEP_STEP} mV pad sweeps");
+    }
+    Ok(millivolts as i32)
+}
+
+/// Each column's value, from a list of corner names and values in any order.
+pub fn by_column<T: Clone>(named: &[(&str, T)]) -> Result<[T; 3]> {
+    let pick = |column: Column| -> Result<T> {
+        let mut found = named.iter().filter(|(name, _)| *name == column.corner());
+        let (_, value) =
+            found.next().ok_or_else(|| anyhow!("no corner {} for the {} column", column.corner(), column.name()))?;
+        if found.next().is_some() {
+            bail!("the corner {} is given twice", column.corner());
+        }
+        Ok(value.clone())
+    };
+    Ok([pick(Column::Typ)?, pick(Column::Min)?, pick(Column::Max)?])
+}
+
+/// The greatest of `values`, which fails on none or on a NaN.
+pub fn greatest(values: &[f64]) -> Result<f64> {
+    if values.iter().any(|value| value.is_nan()) {
+        bail!("{values:?} holds a value that is not a number");
+    }
+    values.iter().copied().reduce(f64::max).ok_or_else(|| anyhow!("there is no value to take the greatest of"))
+}
+
+/// The least of `values`, which fails on none or on a NaN.
+pub fn least(values: &[f64]) -> Result<f64> {
+    if values.iter().any(|value| value.is_nan()) {
+        bail!("{values:?} holds a value that is not a number");
+    }
+    values.iter().copied().reduce(f64::min).ok_or_else(|| anyhow!("there is no value to take the least of"))
+}
+
+/// One DC sweep of the pad, in mV, from `from` to `to` by `step`. The sweep runs one step
+/// past `to`, so that rounding in the value that ngspice steps cannot leave `to` outside it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Span {
+    pub from: i32,
+    pub to: i32,
+    pub step: i32,
+}
+
+impl Span {
+    /// Points that ngspice accepts, the one past `to` included.
+    pub fn points(&self) -> usize {
+        ((self.to - self.from) / self.step).unsigned_abs() as usize + 2
+    }
+
+    /// The `.dc` line's start, stop and step, in V.
+    fn words(&self) -> [String; 3] {
+        let direction = (self.to - self.from).signum();
+        [volts(self.from), volts(self.to + direction * self.step), volts(direction * self.step)]
+    }
+
+    /// The points from `from` to `to`, in mV.
+    pub fn voltages(&self) -> Vec<i32> {
+        let count = (self.points() - 1) as i32;
+        let direction = (self.to - self.from).signum();
+        (0..count).map(|index| self.from + direction * index * self.step).collect()
+    }
+}
+
+/// Every pad voltage that a table of a column with supply `vcc` reads, in mV.
+pub fn iv_span(vcc: i32) -> Span {
+    let (low, high) = TABLE_RANGE;
+    Span { from: low.min(vcc - high), to: high.max(vcc - low), step: SWEEP_STEP }
+}
+
+/// The pad currents of one sweep, in A into the pad, by pad voltage in mV.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sweep(pub BTreeMap<i32, f64>);
+
+impl Sweep {
+    pub fn at(&self, millivolts: i32) -> Result<f64> {
+        self.0.get(&millivolts).copied().ok_or_else(|| anyhow!("the sweep has no point at {} V", volts(millivolts)))
+    }
+}
+
+/// The values that a DC deck's run must hold: every expected measure, finite, and as many
+/// accepted points as the sweep has, so that a sweep that ends early fails.
+fn checked<'a>(outcome: &'a Outcome, deck: &Deck, span: Span) -> Result<&'a BTreeMap<String, f64>> {
+    if outcome.points != span.points() {
+        bail!("{} accepted {} points of a sweep of {}", deck.name, outcome.points, span.points());
+    }
+    for name in &deck.expect {
+        match outcome.figures.get(name) {
+            Some(value) if value.is_finite() => {}
+            Some(value) => bail!("{}: measure {name} is {value}", deck.name),
+            None => bail!("{}: the run gave no measure {name}", deck.name),
+        }
+    }
+    Ok(&outcome.figures)
+}
+
+fn dc_values(
+    corner: &Corner,
+    cell: &CellSpec,
+    ports: &[String],
+    name: &str,
+    netlist: &Path,
+    title: String,
+    span: Span,
+) -> BTreeMap<&'static str, String> {
+    let mut values = BTreeMap::new();
+    values.insert("title", title);
+    values.insert("limit", span.points().to_string());
+    values.insert("mos", corner.sections.mos.clone());
+    values.insert("res", corner.sections.res.clone());
+    values.insert("dio", corner.sections.dio.clone());
+    values.insert("netlist", include_path(name, netlist));
+    values.insert("temperature", format!("{}", corner.temperature));
+    values.insert("vdd", format!("{}", corner.vdd));
+    values.insert("iovdd", format!("{}", corner.iovdd));
+    values.insert("ports", ports.join(" "));
+    values.insert("cell", cell.name.to_string());
+    let [from, to, step] = span.words();
+    values.insert("from", from);
+    values.insert("to", to);
+    values.insert("step", step);
+    values
+}
+
+/// A sweep of the pad over every voltage that the column's tables read, in one driver
+/// state.
+pub struct PadSweep<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'a CellSpec,
+    pub state: State,
+}
+
+impl PadSweep<'_> {
+    pub fn span(&self) -> Result<Span> {
+        Ok(iv_span(on_sweep(self.corner.iovdd, "iovdd")?))
+    }
+
+    pub fn deck(&self, ports: &[String], netlist: &Path) -> Result<Deck> {
+        let name = format!("ibis/iv/{}/{}/{}", self.corner.name, self.cell.name, self.state.name());
+        let span = self.span()?;
+        let title = format!("{} pad current, driver {}, at {}", self.cell.name, self.state.name(), self.corner.name);
+        let mut values = dc_values(self.corner, self.cell, ports, &name, netlist, title, span);
+        let mut ties = tie_lines(self.corner, state_ties(self.cell, self.state));
+        let forced = forced(self.cell, self.state);
+        if !forced.is_empty() {
+            ties.push(forced.to_string());
+        }
+        values.insert("ties", ties.join("\n"));
+
+        // Each measure takes a point of the sweep itself, so ngspice's interpolation gives
+        // its neighbour no weight beyond the rounding of the swept value.
+        let mut measures = Vec::new();
+        let mut expect = Vec::new();
+        for (index, millivolts) in span.voltages().into_iter().enumerate() {
+            measures.push(format!(".meas dc i{index} find i(Vpad) at={}", volts(millivolts)));
+            expect.push(format!("i{index}"));
+        }
+        values.insert("measures", measures.join("\n"));
+        Ok(Deck { name, text: render(DC_TEMPLATE, &values)?, expect })
+    }
+
+    pub fn read(&self, outcome: &Outcome, deck: &Deck) -> Result<Sweep> {
+        let span = self.span()?;
+        let figures = checked(outcome, deck, span)?;
+        // ngspice counts a source's current into its positive node, and IBIS counts
+        // current into the pad.
+        let sweep = span.voltages().into_iter().enumerate();
+        Ok(Sweep(sweep.map(|(index, millivolts)| (millivolts, -figures[&format!("i{index}")])).collect()))
+    }
+}
+
+/// A DC transfer sweep of the receiver from pad to p2c, rising or falling.
+pub struct Transfer<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'a CellSpec,
+    pub edge: Edge,
+}
+
+impl Transfer<'_> {
+    pub fn span(&self) -> Result<Span> {
+        let iovdd = on_sweep(self.corner.iovdd, "iovdd")?;
+        Ok(match self.edge {
+            Edge::Rise => Span { from: 0, to: iovdd, step: TRANSFER_STEP },
+            Edge::Fall => Span { from: iovdd, to: 0, step: TRANSFER_STEP },
+        })
+    }
+
+    fn figure(&self) -> &'static str {
+        match self.edge {
+            Edge::Rise => "vinh",
+            Edge::Fall => "vinl",
+        }
+    }
+
+    pub fn deck(&self, ports: &[String], netlist: &Path) -> Result<Deck> {
+        let name = format!("ibis/transfer/{}/{}/{}", self.corner.name, self.cell.name, self.edge.name());
+        let span = self.span()?;
+        let title =
+            format!("{} pad to p2c transfer, {} sweep, at {}", self.cell.name, self.edge.name(), self.corner.name);
+        let mut values = dc_values(self.corner, self.cell, ports, &name, netlist, title, span);
+        values.insert("ties", tie_lines(self.corner, state_ties(self.cell, State::Off)).join("\n"));
+        let share = match self.edge {
+            Edge::Rise => VINH_SHARE,
+            Edge::Fall => VINL_SHARE,
+        };
+        let measure =
+            format!(".meas dc {} when v(p2c)={} {}=1", self.figure(), share * self.corner.vdd, self.edge.name());
+        values.insert("measures", measure);
+        Ok(Deck { name, text: render(DC_TEMPLATE, &values)?, expect: vec![self.figure().to_string()] })
+    }
+
+    /// The pad voltage in V at which the sweep first takes p2c past its threshold.
+    pub fn read(&self, outcome: &Outcome, deck: &Deck) -> Result<f64> {
+        let figures = checked(outcome, deck, self.span()?)?;
+        Ok(figures[self.figure()])
+    }
+}
+
+/// The driver-off pad charge of a cell at one edge, as the Liberty measures its pad
+/// capacitance, with the predriver forced off where the cell has no c2p_en.
+pub fn pad_charge<'a>(plan: &Plan, corner: &'a Corner, cell: &'a CellSpec, edge: Edge) -> Result<PinCharge<'a>> {
+    let (slew, load) = match cell.pin("pad").charge {
+        Some(_) => grid::charge_point(plan.root, cell, "pad")?,
+        None => (PAD_RAMP_SLEW, 0.0),
+    };
+    Ok(PinCharge { corner, cell, pin: "pad", edge, slew, load })
+}
+
+pub fn charge_deck(plan: &Plan, charge: &PinCharge) -> Result<Deck> {
+    let netlist = netlist(plan, charge.cell)?;
+    let settings = plan.recipe(charge.corner)?.settled();
+    match charge.cell.pin("pad").charge {
+        Some(_) => charge.deck("charge", &netlist.ports, &netlist.path, &settings),
+        None => charge.held_deck(
+            "charge",
+            &netlist.ports,
+            &netlist.path,
+            &settings,
+            state_ties(charge.cell, State::Off),
+            forced(charge.cell, State::Off),
+        ),
+    }
+}
+
+fn netlist<'a>(plan: &'a Plan, cell: &CellSpec) -> Result<&'a Netlist> {
+    plan.netlists.get(cell.name).ok_or_else(|| anyhow!("no netlist is prepared for {}", cell.name))
+}
+
+/// One column's pad currents in each driver state that its cell has.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Currents {
+    /// iovdd, in mV.
+    pub vcc: i32,
+    pub high: Option<Sweep>,
+    pub low: Option<Sweep>,
+    pub off: Sweep,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Pulldown,
+    Pullup,
+    GndClamp,
+    PowerClamp,
+}
+
+impl Kind {
+    pub const ALL: [Kind; 4] = [Kind::Pulldown, Kind::Pullup, Kind::GndClamp, Kind::PowerClamp];
+
+    pub fn keyword(self) -> &'static str {
+        match self {
+            Kind::Pulldown => "[Pulldown]",
+            Kind::Pullup => "[Pullup]",
+            Kind::GndClamp => "[GND Clamp]",
+            Kind::PowerClamp => "[POWER Clamp]",
+        }
+    }
+
+    /// The table's current at `voltage` in its own reference, both in the units of the
+    /// sweeps.
+    pub fn current(self, currents: &Currents, voltage: i32) -> Result<f64> {
+        let vcc = currents.vcc;
+        let off = &currents.off;
+        match self {
+            Kind::Pulldown => Ok(driven(&currents.low, State::Low)?.at(voltage)? - off.at(voltage)?),
+            Kind::Pullup => Ok(driven(&currents.high, State::High)?.at(vcc - voltage)? - off.at(vcc - voltage)?),
+            Kind::GndClamp => off.at(voltage.min(vcc)),
+            Kind::PowerClamp if voltage > 0 => Ok(0.0),
+            Kind::PowerClamp => Ok(off.at(vcc - voltage)? - off.at(vcc)?),
+        }
+    }
+}
+
+fn driven(sweep: &Option<Sweep>, state: State) -> Result<&Sweep> {
+    sweep.as_ref().ok_or_else(|| anyhow!("there is no sweep with the driver {}", state.name()))
+}
+
+/// Whether a straight line misses `value` by more than ROW_SHARE of the I-V bound.
+pub fn misses(value: f64, line: f64) -> bool {
+    let bound = (IV_BOUND_PCT / 100.0 * value.abs()).max(IV_BOUND_FLOOR);
+    let gap = (line - value).abs();
+    gap.is_nan() || gap > ROW_SHARE * bound
+}
+
+/// The rows of a table, as indices of `voltages`, from `base` on. Where the straight line
+/// between two rows misses a column's value at a voltage between them, the voltage
+/// nearest their middle becomes a row, until no line misses.
+pub fn pick_rows(voltages: &[i32], columns: &[Vec<f64>], base: &[i32]) -> Result<Vec<usize>> {
+    let mut rows = Vec::new();
+    for voltage in base {
+        let index = voltages
+            .iter()
+            .position(|value| value == voltage)
+            .ok_or_else(|| anyhow!("the base row {} V is not a sweep point", volts(*voltage)))?;
+        rows.push(index);
+    }
+    rows.sort();
+    rows.dedup();
+    if rows.first() != Some(&0) || rows.last() != Some(&(voltages.len() - 1)) {
+        bail!("the base rows do not reach both ends of the table");
+    }
+    let line_misses = |first: usize, last: usize| {
+        (first + 1..last).any(|between| {
+            columns.iter().any(|values| {
+                let share =
+                    f64::from(voltages[between] - voltages[first]) / f64::from(voltages[last] - voltages[first]);
+                misses(values[between], values[first] + share * (values[last] - values[first]))
+            })
+        })
+    };
+    loop {
+        let mut added = Vec::new();
+        for pair in rows.windows(2) {
+            if line_misses(pair[0], pair[1]) {
+                added.push((pair[0] + pair[1]) / 2);
+            }
+        }
+        if added.is_empty() {
+            return Ok(rows);
+        }
+        rows.extend(added);
+        rows.sort();
+    }
+}
+
+/// A table over TABLE_RANGE from the three columns' currents.
+pub fn table(kind: Kind, columns: &[Currents; 3]) -> Result<IvTable> {
+    let voltages: Vec<i32> = (TABLE_RANGE.0..=TABLE_RANGE.1).step_by(SWEEP_STEP as usize).collect();
+    let values = columns
+        .iter()
+        .map(|currents| voltages.iter().map(|&voltage| kind.current(currents, voltage)).collect::<Result<Vec<f64>>>())
+        .collect::<Result<Vec<_>>>()
+        .with_context(|| kind.keyword())?;
+    let mut base: Vec<i32> =
+        voltages.iter().copied().filter(|voltage| (voltage - TABLE_RANGE.0) % ROW_STEP == 0).collect();
+    base.push(TABLE_RANGE.1);
+    base.extend(columns.iter().map(|currents| currents.vcc));
+    let rows = pick_rows(&voltages, &values, &base).with_context(|| kind.keyword())?;
+    Ok(IvTable {
+        voltages: rows.iter().map(|&row| f64::from(voltages[row]) / 1000.0).collect(),
+        currents: [0, 1, 2].map(|column| rows.iter().map(|&row| values[column][row]).collect()),
+    })
+}
+
+/// The voltages of rows whose currents are not ordered min weakest and max strongest,
+/// among rows where some column carries at least IV_BOUND_FLOOR.
+pub fn misordered(table: &IvTable) -> Vec<f64> {
+    let [typ, min, max] = &table.currents;
+    table
+        .voltages
+        .iter()
+        .enumerate()
+        .filter(|&(row, _)| {
+            let (typ, min, max) = (typ[row].abs(), min[row].abs(), max[row].abs());
+            typ.max(min).max(max) >= IV_BOUND_FLOOR && !(min <= typ && typ <= max)
+        })
+        .map(|(_, voltage)| *voltage)
+        .collect()
+}
+
+/// What the report shows of one model beside its IbisModel.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    /// Each column's own threshold before widening, in V.
+    pub vinl: Option<[f64; 3]>,
+    pub vinh: Option<[f64; 3]>,
+}
+
+pub struct Characterised {
+    pub file: IbisFile,
+    pub figures: Vec<Figures>,
+    pub corners: [String; 3],
+    pub iv_sweeps: usize,
+    pub transfer_sweeps: usize,
+    pub charges: usize,
+    /// ngspice CPU of every run, as each run or its cache entry records it, in s.
+    pub cpu_s: f64,
+    /// Runs that the cache did not hold.
+    pub fresh: usize,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Job {
+    Iv(usize, Column, State),
+    Transfer(usize, Column, Edge),
+    Charge(usize, Column, Edge),
+}
+
+/// Sweeps the six cells at the three columns and fills the IBIS model.
+pub fn characterise(plan: &Plan) -> Result<Characterised> {
+    let named: Vec<(&str, &Corner)> = plan.kit.corners.iter().map(|corner| (corner.name.as_str(), corner)).collect();
+    let corners = by_column(&named)?;
+    let cells: Vec<&CellSpec> = CHARACTERISED.iter().collect();
+
+    // Decks
+    let mut jobs = Vec::new();
+    let mut decks = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        let netlist = netlist(plan, cell)?;
+        for (column, corner) in Column::ALL.into_iter().zip(corners) {
+            for &state in states(cell) {
+                jobs.push(Job::Iv(index, column, state));
+                decks.push(PadSweep { corner, cell, state }.deck(&netlist.ports, &netlist.path)?);
+            }
+            if model_type(cell).receives() {
+                for edge in [Edge::Rise, Edge::Fall] {
+                    jobs.push(Job::Transfer(index, column, edge));
+                    decks.push(Transfer { corner, cell, edge }.deck(&netlist.ports, &netlist.path)?);
+                }
+            }
+            for edge in [Edge::Rise, Edge::Fall] {
+                jobs.push(Job::Charge(index, column, edge));
+                decks.push(charge_deck(plan, &pad_charge(plan, corner, cell, edge)?)?);
+            }
+        }
+    }
+
+    // Runs
+    let mut outcomes = BTreeMap::new();
+    let mut failures = Vec::new();
+    let (mut cpu_s, mut fresh) = (0.0, 0);
+    for ((job, deck), outcome) in jobs.iter().zip(&decks).zip(plan.runner.run_all(&decks, "ibis")) {
+        match outcome {
+            Ok(outcome) => {
+                cpu_s += outcome.cpu_s;
+                fresh += usize::from(!outcome.cached);
+                outcomes.insert(*job, (deck, outcome));
+            }
+            Err(error) => failures.push(format!("{error:#}")),
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{} of {} IBIS runs failed:\n{}", failures.len(), decks.len(), failures.join("\n"));
+    }
+    let run = |job: Job| outcomes.get(&job).ok_or_else(|| anyhow!("no run for {job:?}"));
+
+    // Models
+    let mut models = Vec::new();
+    let mut figures = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        let model = model_type(cell);
+        let mut currents = Vec::new();
+        let mut c_comp = [0.0; 3];
+        let mut vinl = [0.0; 3];
+        let mut vinh = [0.0; 3];
+        for (slot, (column, corner)) in Column::ALL.into_iter().zip(corners).enumerate() {
+            let sweep = |state: State| -> Result<Sweep> {
+                let (deck, outcome) = run(Job::Iv(index, column, state))?;
+                PadSweep { corner, cell, state }.read(outcome, deck)
+            };
+            let driven = |state: State| model.drives().then(|| sweep(state)).transpose();
+            currents.push(Currents {
+                vcc: on_sweep(corner.iovdd, "iovdd")?,
+                high: driven(State::High)?,
+                low: driven(State::Low)?,
+                off: sweep(State::Off)?,
+            });
+
+            let mut capacitance = 0.0;
+            for edge in [Edge::Rise, Edge::Fall] {
+                let (_, outcome) = run(Job::Charge(index, column, edge))?;
+                capacitance += pad_charge(plan, corner, cell, edge)?.capacitance(outcome)? / 2.0;
+            }
+            c_comp[slot] = capacitance * 1e-12;
+
+            if model.receives() {
+                let (deck, outcome) = run(Job::Transfer(index, column, Edge::Fall))?;
+                vinl[slot] = Transfer { corner, cell, edge: Edge::Fall }.read(outcome, deck)?;
+                let (deck, outcome) = run(Job::Transfer(index, column, Edge::Rise))?;
+                vinh[slot] = Transfer { corner, cell, edge: Edge::Rise }.read(outcome, deck)?;
+            }
+        }
+        let currents: [Currents; 3] =
+            currents.try_into().map_err(|_| anyhow!("{} has no currents for three columns", cell.name))?;
+        let build = |kind: Kind| table(kind, &currents).with_context(|| cell.name.to_string());
+        let receives = model.receives();
+        models.push(IbisModel {
+            name: cell.name.to_string(),
+            model_type: model,
+            c_comp,
+            vinl: if receives { Some(least(&vinl)?) } else { None },
+            vinh: if receives { Some(greatest(&vinh)?) } else { None },
+            pulldown: if model.drives() { Some(build(Kind::Pulldown)?) } else { None },
+            pullup: if model.drives() { Some(build(Kind::Pullup)?) } else { None },
+            gnd_clamp: build(Kind::GndClamp)?,
+            power_clamp: build(Kind::PowerClamp)?,
+        });
+        figures.push(Figures { vinl: receives.then_some(vinl), vinh: receives.then_some(vinh) });
+    }
+
+    let count = |pick: fn(&Job) -> bool| jobs.iter().filter(|job| pick(job)).count();
+    Ok(Characterised {
+        file: IbisFile {
+            file_name: FILE_NAME.to_string(),
+            component: COMPONENT.to_string(),
+            manufacturer: MANUFACTURER.to_string(),
+            comment: comment(&corners),
+            notes: notes(),
+            voltage_range: corners.map(|corner| corner.iovdd),
+            temperature_range: corners.map(|corner| corner.temperature),
+            models,
+        },
+        figures,
+        corners: corners.map(|corner| corner.name.clone()),
+        iv_sweeps: count(|job| matches!(job, Job::Iv(..))),
+        transfer_sweeps: count(|job| matches!(job, Job::Transfer(..))),
+        charges: count(|job| matches!(job, Job::Charge(..))),
+        cpu_s,
+        fresh,
+    })
+}
+
+fn comment(corners: &[&Corner; 3]) -> Vec<String> {
+    vec![
+        "Generated by wholepad (cargo run --release -- build); do not edit.".to_string(),
+        "Characterised with ngspice from the kit's io netlist, with the antenna diode card repaired for ngspice as \
+         build/netlists/sg13g2_io_ngspice.spi holds it."
+            .to_string(),
+        format!("The typ column is {}, min is {} and max is {}.", corners[0].name, corners[1].name, corners[2].name),
+    ]
+}
+
+fn notes() -> Vec<String> {
+    vec![
+        "This is a die-level model, and [Package] holds zero parasitics until the package release.".to_string(),
+        "The I-V tables come from DC sweeps of the pad with the driver driven high, driven low and off. [Pulldown] is \
+         the current driven low less the current with the driver off, and [Pullup] the current driven high less the \
+         same. [GND Clamp] holds the driver-off current up to Vcc and its value at Vcc above, and [POWER Clamp] the \
+         rest of it, so that the two clamps add up to the driver-off current at every voltage."
+            .to_string(),
+        "C_comp is the pad's charge over its swing with the driver off.".to_string(),
+        format!(
+            "Vinh is the pad voltage at which a rising DC sweep first takes p2c above {}% of vdd, and Vinl the one at \
+             which a falling sweep first takes it below {}%, each widened over the three columns.",
+            VINH_SHARE * 100.0,
+            VINL_SHARE * 100.0
+        ),
+    ]
+}
+
+/// reports/ibis.md, which the build writes.
+pub fn report(done: &Characterised) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "# IBIS sweeps\n")?;
+    writeln!(
+        text,
+        "This report is generated by `cargo run --release -- build` (src/char/ibis.rs). Do not edit it by hand.\n"
+    )?;
+    writeln!(
+        text,
+        "The build sweeps a voltage source on the pad of each cell at the three IBIS columns, typ {}, min {} and max \
+         {}, with the driver driven high, driven low and off, on the per-cell copies of the repaired io netlist. \
+         Each sweep steps by {SWEEP_STEP} mV over every pad voltage that the column's tables read. Every table runs \
+         from {} V to {} V in its own reference. Its rows start {ROW_STEP} mV apart with every column's Vcc among \
+         them, and wherever the straight line between two rows misses a sweep point between them by more than half \
+         the I-V bound ({IV_BOUND_PCT}% or {} uA) in any column, the sweep point nearest their middle becomes a row \
+         too. Every row is a point of the sweeps.\n",
+        done.corners[0],
+        done.corners[1],
+        done.corners[2],
+        volts(TABLE_RANGE.0),
+        volts(TABLE_RANGE.1),
+        IV_BOUND_FLOOR * 1e6
+    )?;
+    writeln!(
+        text,
+        "C_comp is the mean of the rising and falling pad charge over the swing with the driver off, the measurement \
+         of the Liberty pad capacitance. Vinh and Vinl come from DC transfer sweeps of the pad in {TRANSFER_STEP} mV \
+         steps, and the model holds the greatest Vinh and the least Vinl of the three columns.\n"
+    )?;
+
+    writeln!(text, "## Models\n")?;
+    writeln!(
+        text,
+        "| model | Model_type | column | corner | C_comp (pF) | Vinl (V) | Vinh (V) |\n|---|---|---|---|---:|---:|---:|"
+    )?;
+    for (model, figures) in done.file.models.iter().zip(&done.figures) {
+        for (slot, column) in Column::ALL.into_iter().enumerate() {
+            let threshold = |values: &Option<[f64; 3]>| match values {
+                Some(values) => format!("{:.4}", values[slot]),
+                None => "-".to_string(),
+            };
+            writeln!(
+                text,
+                "| {} | {} | {} | {} | {:.6} | {} | {} |",
+                model.name,
+                model.model_type.ibis(),
+                column.name(),
+                done.corners[slot],
+                model.c_comp[slot] * 1e12,
+                threshold(&figures.vinl),
+                threshold(&figures.vinh)
+            )?;
+        }
+    }
+    writeln!(text)?;
+    writeln!(text, "| model | Vinl (V) | Vinh (V) |\n|---|---:|---:|")?;
+    for model in done.file.models.iter().filter(|model| model.model_type.receives()) {
+        let value = |value: Option<f64>| value.map_or("-".to_string(), |value| format!("{value:.4}"));
+        writeln!(text, "| {} | {} | {} |", model.name, value(model.vinl), value(model.vinh))?;
+    }
+
+    writeln!(text, "\n## Tables\n")?;
+    writeln!(
+        text,
+        "Each table holds one list of voltages for its three columns, so its row count is the same in each.\n"
+    )?;
+    writeln!(text, "| model | [Pulldown] | [Pullup] | [GND Clamp] | [POWER Clamp] |\n|---|---:|---:|---:|---:|")?;
+    for model in &done.file.models {
+        let rows = |table: Option<&IvTable>| table.map_or("-".to_string(), |table| table.voltages.len().to_string());
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {} |",
+            model.name,
+            rows(model.pulldown.as_ref()),
+            rows(model.pullup.as_ref()),
+            rows(Some(&model.gnd_clamp)),
+            rows(Some(&model.power_clamp))
+        )?;
+    }
+
+    writeln!(text, "\n## Order of the columns\n")?;
+    writeln!(
+        text,
+        "IBIS expects min to hold the weakest current and max the strongest. The rows below are not in that order, and \
+         the file holds them as measured. Voltages are in each table's own reference. Rows where no column carries {} \
+         uA are left out, since the I-V bound does not resolve them.\n",
+        IV_BOUND_FLOOR * 1e6
+    )?;
+    let mut any = false;
+    writeln!(text, "| model | table | rows out of order | lowest (V) | highest (V) |\n|---|---|---:|---:|---:|")?;
+    for model in &done.file.models {
+        let tables = [
+            (Kind::Pulldown, model.pulldown.as_ref()),
+            (Kind::Pullup, model.pullup.as_ref()),
+            (Kind::GndClamp, Some(&model.gnd_clamp)),
+            (Kind::PowerClamp, Some(&model.power_clamp)),
+        ];
+        for (kind, table) in tables {
+            let Some(table) = table else { continue };
+            let rows = misordered(table);
+            if rows.is_empty() {
+                continue;
+            }
+            any = true;
+            writeln!(
+                text,
+                "| {} | {} | {} of {} | {:.3} | {:.3} |",
+                model.name,
+                kind.keyword(),
+                rows.len(),
+                table.voltages.len(),
+                rows[0],
+                rows[rows.len() - 1]
+            )?;
+        }
+    }
+    if !any {
+        writeln!(text, "| every model | every table | none | | |")?;
+    }
+
+    writeln!(text, "\n## Runs\n")?;
+    writeln!(
+        text,
+        "The build ran {} pad sweeps and {} transfer sweeps, {} DC sweeps in all, and {} pad charge decks, with {:.1} s \
+         of ngspice CPU as each run or its cache entry records it.",
+        done.iv_sweeps,
+        done.transfer_sweeps,
+        done.iv_sweeps + done.transfer_sweeps,
+        done.charges,
+        done.cpu_s
+    )?;
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn columns_take_their_own_corners_in_either_order() {
+        let typ = ("typ_1p2V_3p3V_25C", 3.3);
+        let slow = ("slow_1p08V_3p0V_125C", 3.0);
+        let fast = ("fast_1p32V_3p6V_m40C", 3.6);
+        let other = ("typ_1p5V_3p3V_25C", 9.9);
+        assert_eq!(by_column(&[typ, slow, fast, other]).unwrap(), [3.3, 3.0, 3.6]);
+        assert_eq!(by_column(&[other, fast, slow, typ]).unwrap(), [3.3, 3.0, 3.6]);
+        assert!(by_column(&[typ, fast, other]).is_err());
+        assert!(by_column(&[typ, slow, fast, slow]).is_err());
+    }
+
+    #[test]
+    fn greatest_and_least_in_either_order() {
+        assert_eq!(greatest(&[0.61, 0.59, 0.60]).unwrap(), 0.61);
+        assert_eq!(greatest(&[0.59, 0.60, 0.61]).unwrap(), 0.61);
+        assert_eq!(least(&[0.61, 0.59, 0.60]).unwrap(), 0.59);
+        assert_eq!(least(&[0.60, 0.61, 0.59]).unwrap(), 0.59);
+        assert!(greatest(&[0.6, f64::NAN, 0.5]).is_err());
+        assert!(least(&[f64::NAN, 0.6]).is_err());
+        assert!(greatest(&[]).is_err());
+        assert!(least(&[]).is_err());
+    }
+
+    /// A made-up sweep over the span of a column with supply `vcc`, in mV.
+    fn made_up(vcc: i32, current: impl Fn(f64) -> f64) -> Sweep {
+        Sweep(
+            iv_span(vcc)
+                .voltages()
+                .into_iter()
+                .map(|voltage| (voltage, current(f64::from(voltage) / 1000.0)))
+                .collect(),
+        )
+    }
+
+    /// Three columns whose driver-off current steps up past each one's own Vcc, with
+    /// unequal supplies and currents.
+    fn columns() -> [Currents; 3] {
+        [(3300, 1.0), (3000, 1.5), (3600, 0.7)].map(|(vcc, scale)| {
+            let rail = f64::from(vcc) / 1000.0;
+            let off =
+                move |volts: f64| scale * (1e-9 * volts + 2e-3 * (volts - rail).max(0.0) - 3e-3 * (-volts).max(0.0));
+            Currents {
+                vcc,
+                high: Some(made_up(vcc, move |volts| off(volts) - scale * 4e-3 * (rail - volts))),
+                low: Some(made_up(vcc, move |volts| off(volts) + scale * 3e-3 * volts)),
+                off: made_up(vcc, off),
+            }
+        })
+    }
+
+    #[test]
+    fn clamps_add_up_to_the_driver_off_current() {
+        for currents in columns() {
+            let vcc = currents.vcc;
+            for pad in (TABLE_RANGE.0..=TABLE_RANGE.1).step_by(SWEEP_STEP as usize) {
+                let ground = Kind::GndClamp.current(&currents, pad).unwrap();
+                if pad > vcc {
+                    assert_eq!(ground, currents.off.at(vcc).unwrap(), "{pad} mV at {vcc} mV");
+                }
+                if vcc - pad > 0 {
+                    assert_eq!(Kind::PowerClamp.current(&currents, vcc - pad).unwrap(), 0.0);
+                }
+                if !(TABLE_RANGE.0..=TABLE_RANGE.1).contains(&(vcc - pad)) {
+                    continue;
+                }
+                let sum = ground + Kind::PowerClamp.current(&currents, vcc - pad).unwrap();
+                let off = currents.off.at(pad).unwrap();
+                assert!((sum - off).abs() <= 1e-15, "{pad} mV at {vcc} mV: {sum:e} against {off:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn pulls_take_the_driver_off_current_away_at_their_own_voltage() {
+        let currents = &columns()[1];
+
+        // Column min has Vcc 3.0 V. [Pullup] at 1.0 V reads the pad at 2.0 V, where the
+        // made-up high current less the off current is -1.5 * 4 mA * 1.0.
+        let pullup = Kind::Pullup.current(currents, 1000).unwrap();
+        assert!((pullup + 6e-3).abs() < 1e-12, "{pullup:e}");
+        let pulldown = Kind::Pulldown.current(currents, 1000).unwrap();
+        assert!((pulldown - 4.5e-3).abs() < 1e-12, "{pulldown:e}");
+
+        let input = Currents { high: None, low: None, ..currents.clone() };
+        assert!(Kind::Pulldown.current(&input, 1000).is_err());
+        assert!(Kind::Pullup.current(&input, 1000).is_err());
+        assert!(Kind::GndClamp.current(&input, 1000).is_ok());
+        assert!(Kind::GndClamp.current(&input, TABLE_RANGE.1 + SWEEP_STEP).is_ok());
+        assert!(Kind::Pulldown.current(currents, TABLE_RANGE.1 + 2 * SWEEP_STEP).is_err());
+    }
+
+    #[test]
+    fn a_line_misses_past_half_the_bound() {
+        // 10 mA allows 2%, and half of it is 0.1 mA. 1 mA allows 50 uA, half of it 25 uA.
+        assert!(!misses(10e-3, 10.0999e-3) && !misses(10e-3, 9.9001e-3));
+        assert!(misses(10e-3, 10.1001e-3) && misses(10e-3, 9.8999e-3));
+        assert!(!misses(1e-3, 1.0249e-3) && misses(1e-3, 1.0251e-3) && misses(1e-3, 0.9749e-3));
+        assert!(misses(f64::NAN, 0.0) && misses(0.0, f64::NAN));
+    }
+
+    #[test]
+    fn rows_are_added_where_a_line_misses() {
+        let voltages: Vec<i32> = (0..=300).step_by(25).collect();
+        let line = |bump: f64| -> Vec<f64> {
+            voltages.iter().map(|&voltage| if voltage == 75 { bump } else { 0.0 }).collect()
+        };
+        let base = [0, 150, 300];
+
+        // Just inside and just past 25 uA at one point, in either column.
+        assert_eq!(pick_rows(&voltages, &[line(24.9e-6), line(0.0)], &base).unwrap(), [0, 6, 12]);
+        assert_eq!(pick_rows(&voltages, &[line(0.0), line(-24.9e-6)], &base).unwrap(), [0, 6, 12]);
+        let rows = pick_rows(&voltages, &[line(25.1e-6), line(0.0)], &base).unwrap();
+        assert_eq!(rows, [0, 3, 6, 12]);
+        assert_eq!(pick_rows(&voltages, &[line(0.0), line(-25.1e-6)], &base).unwrap(), rows);
+
+        // A bump beside the middle needs the middle and then itself.
+        let beside: Vec<f64> = voltages.iter().map(|&voltage| if voltage == 50 { 1e-3 } else { 0.0 }).collect();
+        assert_eq!(pick_rows(&voltages, &[beside], &base).unwrap(), [0, 1, 2, 3, 6, 12]);
+
+        assert!(pick_rows(&voltages, &[line(0.0)], &[0, 140, 300]).is_err());
+        assert!(pick_rows(&voltages, &[line(0.0)], &[25, 300]).is_err());
+    }
+
+    #[test]
+    fn tables_span_the_range_with_every_vcc_a_row() {
+        let columns = columns();
+        for kind in Kind::ALL {
+            let table = table(kind, &columns).unwrap();
+            assert_eq!(table.voltages.first(), Some(&-3.6), "{kind:?}");
+            assert_eq!(table.voltages.last(), Some(&7.2), "{kind:?}");
+            for vcc in [3.0, 3.3, 3.6] {
+                assert!(table.voltages.contains(&vcc), "{kind:?} has no row at {vcc} V");
+            }
+            assert!(table.voltages.windows(2).all(|pair| pair[1] > pair[0]), "{kind:?}");
+            for currents in &table.currents {
+                assert_eq!(currents.len(), table.voltages.len(), "{kind:?}");
+            }
+        }
+
+        // The made-up currents bend only at 0 V and at each Vcc, where rows already are.
+        let ground = table(Kind::GndClamp, &columns).unwrap();
+        assert_eq!(ground.voltages.len(), 73);
+        assert_eq!(ground.voltages.iter().position(|&voltage| voltage == 3.0), Some(44));
+    }
+
+    #[test]
+    fn rows_out_of_order_in_either_order() {
+        let table = IvTable {
+            voltages: vec![0.0, 1.0, 2.0, 3.0, 4.0],
+            currents: [
+                vec![1e-9, 2e-3, 2e-3, -2e-3, 2e-3],
+                vec![3e-9, 1e-3, 3e-3, -1e-3, 2e-3],
+                vec![2e-9, 3e-3, 1e-3, -3e-3, 2e-3],
+            ],
+        };
+        // typ, min, max at 1 V is 2, 1, 3 mA and at 2 V 2, 3, 1 mA; 0 V carries no current
+        // worth ordering and 4 V is equal in every column.
+        assert_eq!(misordered(&table), [2.0]);
+        let swapped = IvTable {
+            currents: [table.currents[0].clone(), table.currents[2].clone(), table.currents[1].clone()],
+            ..table
+        };
+        assert_eq!(misordered(&swapped), [1.0, 3.0]);
+    }
+
+    #[test]
+    fn model_types_follow_the_pins() {
+        let expected = [
+            ("sg13g2_IOPadIn", ModelType::Input, 1),
+            ("sg13g2_IOPadOut4mA", ModelType::Output, 3),
+            ("sg13g2_IOPadOut16mA", ModelType::Output, 3),
+            ("sg13g2_IOPadOut30mA", ModelType::Output, 3),
+            ("sg13g2_IOPadTriOut16mA", ModelType::ThreeState, 3),
+            ("sg13g2_IOPadInOut30mA", ModelType::InputOutput, 3),
+        ];
+        for (name, model, count) in expected {
+            let cell = super::super::cells::characterised(name).unwrap();
+            assert_eq!(model_type(cell), model, "{name}");
+            assert_eq!(states(cell).len(), count, "{name}");
+            assert_eq!(forced(cell, State::Off).is_empty(), model != ModelType::Output, "{name}");
+            assert!(forced(cell, State::Low).is_empty() && forced(cell, State::High).is_empty(), "{name}");
+        }
+        let out = super::super::cells::characterised("sg13g2_IOPadOut4mA").unwrap();
+        assert_eq!(state_ties(out, State::High), &[("c2p", Level::High)]);
+        assert_eq!(state_ties(out, State::Off), &[("c2p", Level::Low)]);
+        let tri = super::super::cells::characterised("sg13g2_IOPadTriOut16mA").unwrap();
+        assert_eq!(state_ties(tri, State::Low), &[("c2p", Level::Low), ("c2p_en", Level::High)]);
+        assert_eq!(state_ties(tri, State::Off), &[("c2p", Level::Low), ("c2p_en", Level::Low)]);
+    }
+
+    #[test]
+    fn spans_reach_every_voltage_the_tables_read() {
+        for (vcc, from) in [(3300, -3900), (3000, -4200), (3600, -3600)] {
+            let span = iv_span(vcc);
+            assert_eq!((span.from, span.to), (from, 7200));
+            let voltages = span.voltages();
+            assert_eq!(voltages.len() + 1, span.points());
+            assert_eq!((voltages[0], *voltages.last().unwrap()), (from, 7200));
+        }
+        assert_eq!(iv_span(3300).words(), ["-3.900", "7.225", "0.025"]);
+        assert_eq!(iv_span(4000).to, 7600);
+
+        let falling = Span { from: 3300, to: 0, step: 1 };
+        assert_eq!(falling.words(), ["3.300", "-0.001", "-0.001"]);
+        assert_eq!(falling.points(), 3302);
+        assert_eq!((falling.voltages()[0], *falling.voltages().last().unwrap()), (3300, 0));
+
+        assert_eq!(on_sweep(3.3, "iovdd").unwrap(), 3300);
+        assert!(on_sweep(3.31, "iovdd").is_err());
+        assert!(on_sweep(3.3001, "iovdd").is_err());
+    }
+
+    #[test]
+    fn a_missing_garbled_or_short_run_fails() {
+        let span = Span { from: 0, to: 50, step: 25 };
+        let deck = Deck {
+            name: "sweep".to_string(),
+            text: String::new(),
+            expect: vec!["i0".into(), "i1".into(), "i2".into()],
+        };
+        let outcome = |figures: &[(&str, f64)], points: usize| Outcome { points, ..Outcome::measured(figures) };
+        let whole = [("i0", 1e-3), ("i1", 2e-3), ("i2", 3e-3)];
+        assert!(checked(&outcome(&whole, 4), &deck, span).is_ok());
+        assert!(checked(&outcome(&whole, 3), &deck, span).is_err());
+        assert!(checked(&outcome(&whole, 5), &deck, span).is_err());
+        assert!(checked(&outcome(&whole[..2], 4), &deck, span).is_err());
+        assert!(checked(&outcome(&[("i0", 1e-3), ("i1", f64::NAN), ("i2", 3e-3)], 4), &deck, span).is_err());
+        assert!(Sweep(BTreeMap::from([(0, 1.0)])).at(25).is_err());
+    }
+}
