@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{self, Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
-use wholepad::char::{grid, recipe};
+use wholepad::char::{grid, ibis, recipe};
 use wholepad::check::{agreement, antenna, icarus, kit_compare, mapping, pad_load, paths, pins};
 use wholepad::kit::{Corner, KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
@@ -119,7 +119,10 @@ fn build(common: Common) -> Result<()> {
     let staging = build.join("staging/lib");
 
     // Clear the last build's views first, so that a failed build leaves none looking current.
-    for folder in [lib.as_path(), Path::new("build/verilog"), Path::new("build/sdf"), staging.as_path()] {
+    let ibis_folder = build.join("ibis");
+    for folder in
+        [lib.as_path(), Path::new("build/verilog"), Path::new("build/sdf"), ibis_folder.as_path(), staging.as_path()]
+    {
         if folder.exists() {
             std::fs::remove_dir_all(folder).with_context(|| format!("cannot clear {}", folder.display()))?;
         }
@@ -163,7 +166,23 @@ fn build(common: Common) -> Result<()> {
     liberty::publish(&staging, &lib, &failures, &unbuilt, &pending)?;
     verilog::write_models(&liberty_path(build, verilog::CORNER), Path::new("build/verilog"))?;
     let built: Vec<&Corner> = corners.iter().collect();
-    wholepad::views::sdf::write_corners(build, Path::new("."), &built)
+    wholepad::views::sdf::write_corners(build, Path::new("."), &built)?;
+
+    // IBIS
+    let done = with_plan(&kit, common.jobs, ibis::characterise)?;
+    println!(
+        "IBIS: {} DC sweeps and {} pad charge decks, {} not in the cache, {:.0} s of ngspice CPU",
+        done.iv_sweeps + done.transfer_sweeps,
+        done.charges,
+        done.fresh,
+        done.cpu_s
+    );
+    let path = wholepad::views::ibis::path(build);
+    let text = wholepad::views::ibis::write(&done.file)?;
+    std::fs::create_dir_all(&ibis_folder).with_context(|| format!("cannot create {}", ibis_folder.display()))?;
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    let report = Path::new("reports/ibis.md");
+    std::fs::write(report, ibis::report(&done)?).with_context(|| format!("cannot write {}", report.display()))
 }
 
 fn check(common: Common) -> Result<()> {
