@@ -699,7 +699,8 @@ pub fn report(done: &Characterised) -> Result<String> {
         text,
         "The build sweeps a voltage source on the pad of each cell at the three IBIS columns, typ {}, min {} and max \
          {}, with the driver driven high, driven low and off, on the per-cell copies of the repaired io netlist. \
-         Each sweep steps by {SWEEP_STEP} mV over every pad voltage that the column's tables read. Every table runs \
+         The output cells have no c2p_en, so their driver-off decks hold the predriver nodes xdut.ngate at iovss and \
+         xdut.pgate at iovdd. Each sweep steps by {SWEEP_STEP} mV over every pad voltage that the column's tables read. Every table runs \
          from {} V to {} V in its own reference. Its rows start {ROW_STEP} mV apart with every column's Vcc among \
          them, and wherever the straight line between two rows misses a sweep point between them by more than half \
          the I-V bound ({IV_BOUND_PCT}% or {} uA) in any column, the sweep point nearest their middle becomes a row \
@@ -713,8 +714,8 @@ pub fn report(done: &Characterised) -> Result<String> {
     )?;
     writeln!(
         text,
-        "C_comp is the mean of the rising and falling pad charge over the swing with the driver off, the measurement \
-         of the Liberty pad capacitance. Vinh and Vinl come from DC transfer sweeps of the pad in {TRANSFER_STEP} mV \
+        "C_comp is the mean of the rising and falling pad charge over the swing with the driver off, which is how the \
+         Liberty measures the pad capacitance of the three-state cells. Vinh and Vinl come from DC transfer sweeps of the pad in {TRANSFER_STEP} mV \
          steps, and the model holds the greatest Vinh and the least Vinl of the three columns.\n"
     )?;
 
