@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow, bail, ensure};
 
 use super::cells::{CHARACTERISED, CellSpec, Edge, Level, PAD_RAMP_SLEW, Ties};
 use super::decks::{PinCharge, include_path};
@@ -536,6 +536,10 @@ enum Job {
 }
 
 /// Sweeps the six cells at the three columns and fills the IBIS model.
+/// IBIS Version 7.0, section 4, File Header Information, [File Rev], suggests 0.x for a file
+/// whose silicon and model are still in development.
+const FILE_REV: &str = "0.1";
+
 pub fn characterise(plan: &Plan) -> Result<Characterised> {
     let named: Vec<(&str, &Corner)> = plan.kit.corners.iter().map(|corner| (corner.name.as_str(), corner)).collect();
     let corners = by_column(&named)?;
@@ -633,14 +637,29 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
             pullup: if model.drives() { Some(build(Kind::Pullup)?) } else { None },
             gnd_clamp: build(Kind::GndClamp)?,
             power_clamp: build(Kind::PowerClamp)?,
+            ramp: None,
         });
         figures.push(Figures { vinl: receives.then_some(vinl), vinh: receives.then_some(vinh) });
+    }
+
+    // Ramps
+    for (name, ramp) in super::ramp::ramps(plan, corners)? {
+        let model = models
+            .iter_mut()
+            .find(|model| model.name == name)
+            .ok_or_else(|| anyhow!("a ramp was measured for {name}, which has no model"))?;
+        ensure!(model.model_type.drives(), "a ramp was measured for {name}, which drives nothing");
+        model.ramp = Some(ramp);
+    }
+    if let Some(model) = models.iter().find(|model| model.model_type.drives() && model.ramp.is_none()) {
+        bail!("no ramp was measured for {}", model.name);
     }
 
     let count = |pick: fn(&Job) -> bool| jobs.iter().filter(|job| pick(job)).count();
     Ok(Characterised {
         file: IbisFile {
             file_name: FILE_NAME.to_string(),
+            file_rev: FILE_REV.to_string(),
             component: COMPONENT.to_string(),
             manufacturer: MANUFACTURER.to_string(),
             comment: comment(&corners),
