@@ -116,6 +116,31 @@ fn the_error_holds_ngspice_own_error_line() {
     assert_eq!(cache_entries(&runner), 0);
 }
 
+#[test]
+fn a_fresh_run_keeps_ngspice_notes_and_skips_the_cache() {
+    let runner = runner("fresh");
+    let mut deck = rc_deck(&runner.build.join("inputs"), 5000, "1k");
+
+    // noopiter sends the operating point straight to gmin stepping, which ngspice notes.
+    deck.text = deck.text.replace(".tran", ".options noopiter\n.tran");
+    let fresh = runner.run_fresh(&deck).unwrap();
+    let notes = fresh.notes.as_ref().unwrap();
+    assert!(notes.iter().any(|line| line == "Note: Starting dynamic gmin stepping"), "{notes:?}");
+    assert!(!fresh.cached);
+    assert_eq!(cache_entries(&runner), 0);
+
+    let stored = runner.run(&deck).unwrap();
+    assert!(stored.notes.is_some());
+    let cached = runner.run(&deck).unwrap();
+    assert!(cached.cached);
+    assert_eq!(cached.notes, None);
+    assert_eq!(cached.figures, fresh.figures);
+
+    let again = runner.run_all_fresh(std::slice::from_ref(&deck), "fresh");
+    assert!(again[0].as_ref().unwrap().notes.is_some());
+    assert_eq!(cache_entries(&runner), 1);
+}
+
 /// Runs the RC deck, spoils its one cache entry with `spoil` and runs it again.
 /// Returns the runner, the entry, the first outcome and the second.
 fn spoiled(name: &str, spoil: impl Fn(&[u8]) -> Vec<u8>) -> (Runner, PathBuf, Outcome, Outcome) {

@@ -26,6 +26,10 @@ pub struct Outcome {
     pub points: usize,
     pub cpu_s: f64,
     pub cached: bool,
+    /// ngspice's note and warning lines, such as those of gmin or source stepping, each
+    /// stream in the order it printed them. The cache keeps no such lines, so an outcome
+    /// read from it has None.
+    pub notes: Option<Vec<String>>,
 }
 
 #[cfg(test)]
@@ -37,6 +41,7 @@ impl Outcome {
             points: 0,
             cpu_s: 0.0,
             cached: false,
+            notes: None,
         }
     }
 }
@@ -118,6 +123,13 @@ impl Runner {
         Ok(outcome)
     }
 
+    /// Runs one deck without reading or writing the cache, so that the outcome holds the
+    /// notes of this run.
+    pub fn run_fresh(&self, deck: &Deck) -> Result<Outcome> {
+        let folder = self.folder(deck);
+        self.simulate(deck, &folder).with_context(|| format!("run of {} failed", folder.join("deck.sp").display()))
+    }
+
     /// Reports a cache entry that cannot be trusted and removes it, so that the deck runs again.
     fn drop_bad_entry(&self, path: &Path, deck: &Deck, error: &anyhow::Error) -> Result<()> {
         let report = format!("cache entry {} is bad, so {} runs again: {error:#}", path.display(), deck.name);
@@ -159,17 +171,39 @@ impl Runner {
         }
 
         let figures = measure::parse(&stdout, &deck.expect)?;
+        let notes = stderr
+            .lines()
+            .chain(stdout.lines())
+            .map(str::trim)
+            .filter(|line| line.starts_with("Note:") || line.starts_with("Warning:"))
+            .map(String::from)
+            .collect();
         let summary = |name: &str| -> Result<f64> {
             child::field(&stdout, name)
                 .ok_or_else(|| anyhow!("the child printed no {name}"))?
                 .parse::<f64>()
                 .with_context(|| format!("unreadable {name}"))
         };
-        Ok(Outcome { figures, points: summary("points")? as usize, cpu_s: summary("cpu_s")?, cached: false })
+        Ok(Outcome {
+            figures,
+            points: summary("points")? as usize,
+            cpu_s: summary("cpu_s")?,
+            cached: false,
+            notes: Some(notes),
+        })
     }
 
     /// Runs decks on a pool of `jobs` workers, one ngspice run each, in the order given.
     pub fn run_all(&self, decks: &[Deck], label: &str) -> Vec<Result<Outcome>> {
+        self.pool(decks, label, |deck| self.run(deck))
+    }
+
+    /// As run_all, with every deck run afresh as run_fresh runs it.
+    pub fn run_all_fresh(&self, decks: &[Deck], label: &str) -> Vec<Result<Outcome>> {
+        self.pool(decks, label, |deck| self.run_fresh(deck))
+    }
+
+    fn pool(&self, decks: &[Deck], label: &str, run: impl Fn(&Deck) -> Result<Outcome> + Sync) -> Vec<Result<Outcome>> {
         let bar = ProgressBar::new(decks.len() as u64);
         bar.set_style(
             ProgressStyle::with_template("{prefix:>12} [{bar:40}] {pos}/{len} decks {elapsed}")
@@ -187,7 +221,7 @@ impl Runner {
                         if index >= decks.len() {
                             break;
                         }
-                        let result = self.run(&decks[index]);
+                        let result = run(&decks[index]);
                         results.lock().unwrap()[index] = Some(result);
                         bar.inc(1);
                     }
@@ -268,5 +302,5 @@ fn read_cache(path: &Path, key: &str, deck: &Deck) -> Result<Outcome> {
         header(name)?.parse::<f64>().with_context(|| format!("it has an unreadable {name}"))
     };
     let figures = measure::parse(body, &deck.expect)?;
-    Ok(Outcome { figures, points: number("points")? as usize, cpu_s: number("cpu_s")?, cached: true })
+    Ok(Outcome { figures, points: number("points")? as usize, cpu_s: number("cpu_s")?, cached: true, notes: None })
 }
