@@ -11,6 +11,7 @@ use crate::pending::{PENDING_FILE, Pending};
 pub mod agreement;
 pub mod antenna;
 pub mod icarus;
+pub mod iv_recheck;
 pub mod kit_compare;
 pub mod mapping;
 pub mod pad_load;
