@@ -63,7 +63,7 @@ The modules form layers that use only those below them, from the bottom kit, spi
 | src/spice/ | deck rendering, the runner and its cache, the measure parser |
 | src/char/ | measurement plans, the Liberty model they fill, the timed-path decks, the deck recipe study and grid settling |
 | src/views/ | the Liberty, Verilog and SDF writers |
-| src/check/ | the kit comparison, the pin capacitance table, the Yosys mapping, the timed paths, the antenna diode comparison, the arc agreement, the Icarus timing and the pad load |
+| src/check/ | the kit comparison, the pin capacitance table, the Yosys mapping, the timed paths, the antenna diode comparison, the arc agreement, the Icarus timing, the pad load and the I-V recheck of the IBIS tables, which `check` does not run yet |
 | src/table.rs | two-dimensional tables and their interpolation |
 | src/pending.rs | reading signoff/pending and its left-out rows |
 | src/grids/ | the committed table grids |
