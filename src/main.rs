@@ -8,7 +8,7 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{self, Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, ibis, recipe};
-use wholepad::check::{agreement, antenna, icarus, kit_compare, mapping, pad_load, paths, pins};
+use wholepad::check::{agreement, antenna, icarus, iv_recheck, kit_compare, mapping, pad_load, paths, pins};
 use wholepad::kit::{Corner, KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -248,7 +248,17 @@ fn check(common: Common) -> Result<()> {
         pad_load::run(plan, limits.arc, &libraries, Path::new("reports/pad-load.md"))
     });
 
-    let results = [comparison, mapped, repair, timed, agreement, simulated, padded];
+    // I-V recheck
+    let ibis_file = wholepad::views::ibis::path(Path::new("build"));
+    let rechecked = std::fs::read_to_string(&ibis_file)
+        .with_context(|| format!("cannot read {}; run the build first", ibis_file.display()))
+        .and_then(|text| wholepad::views::ibis::read(&text).with_context(|| format!("in {}", ibis_file.display())))
+        .and_then(|file| {
+            let runner = runner(&kit, common.jobs)?;
+            iv_recheck::run(&kit, &runner, Path::new("."), &file, Path::new("reports/iv-recheck.md"))
+        });
+
+    let results = [comparison, mapped, repair, timed, agreement, simulated, padded, rechecked];
     if results.iter().all(Result::is_ok) {
         return Ok(());
     }
