@@ -1160,6 +1160,7 @@ mod tests {
                 let pad = vcc - millivolts(volts);
                 if pad >= vcc { at(column, State::Off, pad) - at(column, State::Off, vcc) } else { 0.0 }
             }),
+            ramp: None,
         }
     }
 
@@ -1175,6 +1176,7 @@ mod tests {
     fn file() -> IbisFile {
         IbisFile {
             file_name: "wholepad_sg13g2_io.ibs".to_string(),
+            file_rev: "0.1".to_string(),
             component: "wholepad_sg13g2_io".to_string(),
             manufacturer: "IHP".to_string(),
             comment: Vec::new(),
