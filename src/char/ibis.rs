@@ -683,14 +683,25 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
 /// Notes and comments are wrapped at this width, well inside the line length of IBIS.
 const TEXT_WIDTH: usize = 78;
 
-/// `paragraphs` broken into lines of at most TEXT_WIDTH characters between words.
+/// `paragraphs` broken into lines of at most TEXT_WIDTH characters between words, none of
+/// them opening with a bracket.
 fn wrap(paragraphs: &[String]) -> Vec<String> {
     let mut lines = Vec::new();
     for paragraph in paragraphs {
         let mut line = String::new();
         for word in paragraph.split_whitespace() {
             if !line.is_empty() && line.len() + 1 + word.len() > TEXT_WIDTH {
-                lines.push(std::mem::take(&mut line));
+                // A line of [Notes] that opens with a bracket would read as a keyword, so
+                // the word before it moves down too.
+                let carried = match line.rsplit_once(' ') {
+                    Some((head, last)) if word.starts_with('[') => {
+                        let last = last.to_string();
+                        line.truncate(head.len());
+                        last
+                    }
+                    _ => String::new(),
+                };
+                lines.push(std::mem::replace(&mut line, carried));
             }
             if !line.is_empty() {
                 line.push(' ');
@@ -878,7 +889,9 @@ mod tests {
         assert_eq!(lines.last().unwrap(), "short");
         assert_eq!(lines[..lines.len() - 1].join(" "), long.trim_end());
         let exact = "x".repeat(TEXT_WIDTH);
-        assert_eq!(wrap(&[format!("{exact} y")]), [exact, "y".to_string()]);
+        assert_eq!(wrap(&[format!("{exact} y")]), [exact.clone(), "y".to_string()]);
+        let bracket = wrap(&[format!("{} and [Pullup]", "x".repeat(TEXT_WIDTH - 4))]);
+        assert_eq!(bracket, [&"x".repeat(TEXT_WIDTH - 4), "and [Pullup]"]);
     }
 
     #[test]

@@ -1,6 +1,6 @@
 # wholepad
 
-wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. It also writes a Verilog model with a specify block for each cell and an SDF file of a small test design for each corner. A checker compares our tables with the kit's. IBIS and the datasheet are planned and listed in signoff/pending until they are built.
+wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. It also writes a Verilog model with a specify block for each cell and an SDF file of a small test design for each corner. It writes one IBIS file of the six cells, build/ibis/wholepad_sg13g2_io.ibs, with I-V tables, C_comp, [Ramp] and receiver thresholds in typ, min and max columns. A checker compares our tables with the kit's, and rechecks the IBIS tables against fresh DC runs. The IBIS waveforms and the datasheet are planned and listed in signoff/pending until they are built.
 
 The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, so the build first writes the kit's io netlist with a repaired card to build/netlists/sg13g2_io_ngspice.spi, as the design note "Antenna diode repair and deck recipe" explains. Our decks include copies of each cell cut from that file, and signoff simulates the same file, so that both sides run the same circuit and a fault in our copy step still shows. reports/antenna-repair.md compares the repaired card with the kit's at DC and in transients. The library holds all six pads at every corner where the deck recipe study adopted a recipe, which is every corner of the kit. What is not built yet stands in signoff/pending with its reason.
 
@@ -21,7 +21,7 @@ Our decks load the pad outside the cell, so each table value holds the pad's own
 
 | command | what it does |
 |---|---|
-| `cargo run --release -- build` | characterises the cells with the kit at `$PDK_ROOT`, writes `build/lib/wholepad_sg13g2_io_CORNER.lib`, and writes a Verilog model per cell to `build/verilog/CELL.v` whose specify delays are the typ_1p2V_3p3V_25C table values at each arc's first input transition and first load |
+| `cargo run --release -- build` | characterises the cells with the kit at `$PDK_ROOT`, writes `build/lib/wholepad_sg13g2_io_CORNER.lib`, and writes a Verilog model per cell to `build/verilog/CELL.v` whose specify delays are the typ_1p2V_3p3V_25C table values at each arc's first input transition and first load, and then writes build/ibis/wholepad_sg13g2_io.ibs and reports/ibis.md |
 | `bash .ci/run` | installs what the tests use, runs the tests, builds the library afresh, runs our checks and signoff, and prints signoff/pending |
 
 Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, `vvp`) and signoff. `bash .ci/run` also needs python3, with which it installs pyibis-ami from PyPI into build/venv, and it passes with an empty HOME.
@@ -42,6 +42,20 @@ The build also writes build/sdf/CORNER.sdf for the test design in tests/cases/sd
 `check` also runs the testbench tests/cases/sdf/testbench.v of that design in Icarus Verilog with `-gspecify`, once with our models' specify delays and once with each corner's SDF through $sdf_annotate, and fails when an output edge lies more than 1 ps from its delay (reports/icarus.md).
 
 Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build reads every grid and kit corner before its first deck runs, and a garbled or missing input fails it at once. It removes build/lib first and writes each corner's library into build/staging/lib, which moves to build/lib only when the whole build succeeds, so that a failed build leaves no library there, earlier or partial. Cached results in build/cache carry a checksum and the key they were stored under. An entry that fails the checksum, or whose key is not the key of the deck that reads it, is reported by its path and run again. Every file error names its file.
+
+## IBIS
+
+The IBIS file declares IBIS Version 7.0, the first version we know to hold every keyword it uses, [C Comp Corner] among them. It has one [Component] with a signal pin for each cell's pad, named after the cell, and one pin each for iovdd and iovss. Each cell is a [Model] of its own name.
+
+| column | corner |
+|---|---|
+| typ | typ_1p2V_3p3V_25C |
+| min | slow_1p08V_3p0V_125C |
+| max | fast_1p32V_3p6V_m40C |
+
+The I-V tables come from DC sweeps of a source on the pad with the driver driven high, driven low and off, on the per-cell copies of the repaired netlist. The output cells have no enable, so their off decks hold the predriver nodes xdut.ngate at iovss and xdut.pgate at iovdd. Each table runs from -3.6 to 7.2 V in its own reference, and every row of every column is a sweep point. Rows start 150 mV apart and are added where a straight line between two rows misses the sweep by more than half of 2% or 50 uA. [GND Clamp] and [POWER Clamp] split the driver-off current so that they add up to it at every voltage. C_comp is the pad's charge over its swing with the driver off, written in size order under C_comp and by corner under [C Comp Corner]. Vinl and Vinh come from down and up DC transfer sweeps of the two receivers. [Ramp] is 20% to 80% of the swing into 50 ohm to the opposite rail. reports/ibis.md lists the figures.
+
+`check` reads the written file back and reruns fresh DC operating points on the kit's own netlist file at one seeded voltage inside every interval of every table and column. It fails past 2% or 50 uA, whichever is larger (reports/iv-recheck.md). CI then parses the file with pyibis-ami's IBIS parser in a virtual environment under build/ and compares every value it reads with ours (reports/ibis-reading.md). pyibis-ami does not read [Notes], [C Comp Corner] or the supply pins, and the report lists them.
 
 ## Sign-off
 
