@@ -68,4 +68,4 @@ IBIS expects min to hold the weakest current and max the strongest. The rows bel
 
 ## Runs
 
-The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, and 36 pad charge decks, with 52.3 s of ngspice CPU as each run or its cache entry records it.
+The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, and 36 pad charge decks, with 0.0 s of ngspice CPU as each run or its cache entry records it.
