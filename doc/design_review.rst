@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the serious findings of the first design review of the plan, including the review of the antenna diode repair (rows 14 to 18), the cases of the second review, and the findings of a review of the landed code. Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
+This table follows the serious findings of the first design review of the plan, including the review of the antenna diode repair (rows 14 to 18), the cases of the second review, the findings of a review of the landed code and the review of the IBIS plan (rows 19 to 24). Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
 
 First review
 ------------
@@ -309,6 +309,51 @@ A review of the landed library found places where a check could pass on the wron
      - low
      - The layers run one way, kit, spice, char, views, check. Edge lives in char::cells, the Liberty model in char::model, and the pin capacitance reader in kit::liberty. The build writes each library from the model that char returns.
      - ``tests/layers.rs`` layers_use_only_those_below_them and no_modules_of_a_layer_use_each_other_in_a_ring
+
+Review of the IBIS plan
+-----------------------
+
+These are findings 19 to 24 of the review of the IBIS plan, which ran DC sweeps, AC pad capacitance and a pwl() test in ngspice on the kit's netlist before the IBIS file was built. Finding 25 belongs to the waveforms, which are not built yet. The figures below come from ``cargo run --release -- build`` and ``cargo run --release -- check`` of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - One voltage column cannot hold three columns each swept over its own range. [Pulldown] of sg13g2_IOPadInOut30mA must reach 7.2 V for max, so typ and min would have no value in the end rows, and holding their end value is wrong (typ 53.0 mA at 6.6 V against 66.0 mA at 7.2 V). Built from min's Vcc, [POWER Clamp] would count min's off current above 3.0 V a second time.
+     - serious
+     - Each table has one list of voltages from -3.6 to 7.2 V in its own reference, and every column is swept at every one of them with its own corner and Vcc. No row holds NA. [GND Clamp] holds I_off up to each column's Vcc and I_off(Vcc) above it, and [POWER Clamp] holds the rest, so the two add up to I_off at every voltage. The tables hold 73 to 89 rows.
+     - ``char::ibis`` tests tables_span_the_range_with_every_vcc_a_row, clamps_add_up_to_the_driver_off_current and pulls_take_the_driver_off_current_away_at_their_own_voltage; ``views::ibis`` a_missing_current_fails_in_every_row; the I-V recheck in ``check``, which compares the sum of both clamps with I_off at a drawn voltage in every interval of every column, worst 48.5% of the bound, on [POWER Clamp] of sg13g2_IOPadInOut30mA at typ (reports/iv-recheck.md)
+   * - 20
+     - Left floating, sub! makes the operating point of sg13g2_IOPadInOut30mA singular at xsecondprot.sub! with the pad at 7.15 V or -3.55 V at max, and gmin and source stepping fail.
+     - serious
+     - Every IBIS deck, the pad sweeps, transfer sweeps, pad charge and ramp decks and the recheck's sweeps, declares sub! global and ties it to iovss, as our transient decks do. The recheck's decks bound each point by ngspice's itl1 and itl2 counts, an unsolved point fails the recheck, and reports/iv-recheck.md names the points that needed gmin or source stepping. In this run the first points of seven min sweeps, at -4.17 to -3.53 V, needed gmin stepping, and every point solved.
+     - ``tests/ibis.rs`` every_ibis_deck_ties_the_substrate_to_iovss and a_sweep_that_ends_early_fails; ``check::iv_recheck`` an_unsolved_point_never_passes, an_unsolved_or_garbled_run_fails and a_search_finds_each_point_that_needed_a_fallback
+   * - 21
+     - pyibis-ami maps [Rising Waveform] and [Falling Waveform] to a skipped keyword, so no value of those tables can be compared with an independent reading.
+     - serious
+     - The independent reading compares every value that pyibis-ami parses with the text, and reports/ibis-reading.md lists what it passes over. In this file that is [Source], [Notes], [C Comp Corner] and the two supply pins. The waveforms are not built yet, and their replay by the playback model stands in signoff/pending as project:ibis_vt and project:ibis_playback.
+     - the ibis-reading step of ``bash .ci/run`` with pyibis-ami 10.1.0, where all 81 keyword groups of reports/ibis-reading.md are equal; scripts/test_ibis_reading.py
+   * - 22
+     - ngspice's pwl() extrapolates linearly, so a min [POWER Clamp] that ended at Vcc - V = 0 would add -27 uA at pad 0 and -54 uA at -3.0 V.
+     - minor
+     - All four I-V tables are written over -3.6 to 7.2 V with their flat rows, so no reading rule applies inside the range. The test of pwl() one step outside a table comes with the playback, which is not built yet.
+     - ``char::ibis`` spans_reach_every_voltage_the_tables_read; signoff/pending project:ibis_playback for the pwl() test
+   * - 23
+     - IBIS orders C_comp by size, not by corner. In corner order min would hold the largest value, for sg13g2_IOPadInOut30mA 0.2466 pF at slow against 0.2357 pF at typ and 0.2262 pF at fast in this build.
+     - minor
+     - C_comp is written in size order under [Model] and in corner order under [C Comp Corner], and our reader fails a file whose two rows are not the same values. The values equal the Liberty pad capacitance of the three-state cells at the same corner.
+     - ``views::ibis`` c_comp_goes_by_size_under_model_and_by_corner_under_c_comp_corner and c_comp_and_ranges_that_disagree_fail; ``tests/ibis.rs`` c_comp_equals_the_liberty_pad_capacitance and c_comp_of_out4ma_agrees_with_a_small_signal_run
+   * - 24
+     - The rule for shortening model names applies only up to IBIS 4.1, where 20 characters would make the 22-character signal name sg13g2_IOPadTriOut16mA illegal.
+     - minor
+     - The file declares IBIS Version 7.0 and keeps every cell's name as model and signal name. Names follow its limits of 40 characters for models, signals and the file's base name and 5 for pins, lines its 120 characters, and I-V tables its 100 rows.
+     - ``views::ibis`` model_names_of_40_characters_pass_and_of_41_fail, pin_names_of_5_characters_pass_and_of_6_fail, file_names_follow_the_rules_of_the_version, lines_of_120_characters_pass_and_of_121_fail and tables_of_2_to_100_rows_pass_and_others_fail
 
 What covers each arc
 --------------------

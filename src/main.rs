@@ -171,9 +171,10 @@ fn build(common: Common) -> Result<()> {
     // IBIS
     let done = with_plan(&kit, common.jobs, ibis::characterise)?;
     println!(
-        "IBIS: {} DC sweeps and {} pad charge decks, {} not in the cache, {:.0} s of ngspice CPU",
+        "IBIS: {} DC sweeps, {} pad charge decks and {} ramp transients, {} not in the cache, {:.0} s of ngspice CPU",
         done.iv_sweeps + done.transfer_sweeps,
         done.charges,
+        done.ramp_runs,
         done.fresh,
         done.cpu_s
     );

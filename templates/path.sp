@@ -9,7 +9,7 @@
 * The io netlist names the rppd bulk sub!, a substrate node that a CDL netlist
 * takes as global. ngspice does not, so we declare it and tie it to iovss.
 .global sub!
-Vsubstrate sub! 0 0
+Vsubstrate sub! iovss 0
 
 .temp {{temperature}}
 {{options}}

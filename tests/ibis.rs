@@ -4,8 +4,11 @@ use std::path::{Path, PathBuf};
 use wholepad::char::cells::{self, CellSpec, Edge};
 use wholepad::char::ibis::{self, Currents, Kind, PadSweep, State, Transfer};
 use wholepad::char::library::Plan;
+use wholepad::char::model::Column;
 use wholepad::char::netlists::{self, Netlist};
+use wholepad::char::ramp::RampEdge;
 use wholepad::char::recipe;
+use wholepad::check::iv_recheck::{self, Pad, SweepKey};
 use wholepad::kit::liberty::read_pins;
 use wholepad::kit::{Corner, Kit};
 use wholepad::spice::runner::{Deck, Runner};
@@ -229,5 +232,38 @@ fn a_sweep_that_ends_early_fails() {
             Ok(outcome) => panic!("{} gave {} points and {} figures", deck.name, outcome.points, outcome.figures.len()),
             Err(error) => eprintln!("{} is refused: {error:#}", deck.name),
         }
+    }
+}
+
+#[test]
+fn every_ibis_deck_ties_the_substrate_to_iovss() {
+    let names = ["sg13g2_IOPadIn", OUT_4MA];
+    let bench = Bench::new("ibis-substrate", &names);
+    let plan = bench.plan();
+    let corner = bench.corner();
+    let (input, out) = (cell(names[0]), cell(OUT_4MA));
+    let netlist = bench.netlist(OUT_4MA);
+
+    let mut decks = Vec::new();
+    for state in [State::High, State::Low, State::Off] {
+        decks.push(PadSweep { corner, cell: out, state }.deck(&netlist.ports, &netlist.path).unwrap());
+    }
+    let receiver = bench.netlist(names[0]);
+    decks.push(Transfer { corner, cell: input, edge: Edge::Rise }.deck(&receiver.ports, &receiver.path).unwrap());
+    decks.push(ibis::charge_deck(&plan, &ibis::pad_charge(&plan, corner, out, Edge::Fall).unwrap()).unwrap());
+    let ramp = RampEdge { corner, cell: out, edge: Edge::Rise, slew: 100e-12 };
+    decks.push(ramp.levels_deck(netlist, plan.recipe(corner).unwrap()).unwrap());
+
+    // The recheck runs on the kit's own netlist rather than our copies.
+    let text = std::fs::read_to_string(&bench.kit.io_netlist).unwrap();
+    let pad = Pad::read(&text, OUT_4MA).unwrap();
+    let key = SweepKey { model: OUT_4MA.to_string(), column: Column::Typ, state: iv_recheck::State::Off };
+    decks.push(iv_recheck::deck(&bench.kit, &key, &pad, &[-3600, 0, 7200], None).unwrap());
+
+    for deck in &decks {
+        let lines: Vec<&str> = deck.text.lines().map(str::trim).collect();
+        assert!(lines.contains(&".global sub!"), "{} does not declare sub! global", deck.name);
+        let ties: Vec<&&str> = lines.iter().filter(|line| line.to_lowercase().starts_with("vsubstrate")).collect();
+        assert_eq!(ties, [&"Vsubstrate sub! iovss 0"], "{}", deck.name);
     }
 }

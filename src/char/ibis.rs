@@ -522,6 +522,7 @@ pub struct Characterised {
     pub iv_sweeps: usize,
     pub transfer_sweeps: usize,
     pub charges: usize,
+    pub ramp_runs: usize,
     /// ngspice CPU of every run, as each run or its cache entry records it, in s.
     pub cpu_s: f64,
     /// Runs that the cache did not hold.
@@ -575,10 +576,8 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
     for ((job, deck), outcome) in jobs.iter().zip(&decks).zip(plan.runner.run_all(&decks, "ibis")) {
         match outcome {
             Ok(outcome) => {
-                if !outcome.cached {
-                    cpu_s += outcome.cpu_s;
-                    fresh += 1;
-                }
+                cpu_s += outcome.cpu_s;
+                fresh += usize::from(!outcome.cached);
                 outcomes.insert(*job, (deck, outcome));
             }
             Err(error) => failures.push(format!("{error:#}")),
@@ -645,7 +644,8 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
     }
 
     // Ramps
-    for (name, ramp) in super::ramp::ramps(plan, corners)? {
+    let ramps = super::ramp::ramps(plan, corners)?;
+    for (name, ramp) in ramps.ramps {
         let model = models
             .iter_mut()
             .find(|model| model.name == name)
@@ -675,8 +675,9 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
         iv_sweeps: count(|job| matches!(job, Job::Iv(..))),
         transfer_sweeps: count(|job| matches!(job, Job::Transfer(..))),
         charges: count(|job| matches!(job, Job::Charge(..))),
-        cpu_s,
-        fresh,
+        ramp_runs: ramps.runs,
+        cpu_s: cpu_s + ramps.cpu_s,
+        fresh: fresh + ramps.fresh,
     })
 }
 
@@ -823,6 +824,37 @@ pub fn report(done: &Characterised) -> Result<String> {
         )?;
     }
 
+    writeln!(text, "\n## Ramp\n")?;
+    writeln!(
+        text,
+        "[Ramp] gives dV and dt between 20% and 80% of the swing into {} ohm to the rail that the pad leaves. \
+         The slope is dV/dt.\n",
+        super::ramp::R_LOAD
+    )?;
+    writeln!(
+        text,
+        "| model | column | rise dV (V) | rise dt (ps) | rise slope (V/ns) | fall dV (V) | fall dt (ps) | fall slope (V/ns) |\n\
+         |---|---|---:|---:|---:|---:|---:|---:|"
+    )?;
+    for model in &done.file.models {
+        let Some(ramp) = &model.ramp else { continue };
+        for (slot, column) in Column::ALL.into_iter().enumerate() {
+            let (rise, fall) = (ramp.rise[slot], ramp.fall[slot]);
+            writeln!(
+                text,
+                "| {} | {} | {:.4} | {:.1} | {:.3} | {:.4} | {:.1} | {:.3} |",
+                model.name,
+                column.name(),
+                rise.0,
+                rise.1 * 1e12,
+                rise.0 / rise.1 * 1e-9,
+                fall.0,
+                fall.1 * 1e12,
+                fall.0 / fall.1 * 1e-9
+            )?;
+        }
+    }
+
     writeln!(text, "\n## Order of the columns\n")?;
     writeln!(
         text,
@@ -866,12 +898,13 @@ pub fn report(done: &Characterised) -> Result<String> {
     writeln!(text, "\n## Runs\n")?;
     writeln!(
         text,
-        "The build ran {} pad sweeps and {} transfer sweeps, {} DC sweeps in all, and {} pad charge decks, with {:.1} s \
-         of ngspice CPU as each run or its cache entry records it.",
+        "The build ran {} pad sweeps and {} transfer sweeps, {} DC sweeps in all, {} pad charge decks and {} ramp \
+         transients, with {:.1} s of ngspice CPU as each run or its cache entry records it.",
         done.iv_sweeps,
         done.transfer_sweeps,
         done.iv_sweeps + done.transfer_sweeps,
         done.charges,
+        done.ramp_runs,
         done.cpu_s
     )?;
     Ok(text)

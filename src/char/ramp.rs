@@ -221,12 +221,28 @@ fn check_columns(names: [&str; 3]) -> Result<()> {
     Ok(())
 }
 
-fn run_all(plan: &Plan, decks: &[Deck], label: &str) -> Result<Vec<Outcome>> {
-    plan.runner.run_all(decks, label).into_iter().collect()
+pub struct Ramps {
+    pub ramps: Vec<(String, Ramp)>,
+    pub runs: usize,
+    /// ngspice CPU of every run, as each run or its cache entry records it, in s.
+    pub cpu_s: f64,
+    /// Runs that the cache did not hold.
+    pub fresh: usize,
+}
+
+fn run_all(plan: &Plan, decks: &[Deck], label: &str, tally: &mut Ramps) -> Result<Vec<Outcome>> {
+    let outcomes = plan.runner.run_all(decks, label).into_iter().collect::<Result<Vec<_>>>()?;
+    for outcome in &outcomes {
+        tally.runs += 1;
+        tally.cpu_s += outcome.cpu_s;
+        tally.fresh += usize::from(!outcome.cached);
+    }
+    Ok(outcomes)
 }
 
 /// The [Ramp] of every driver, with `corners` in Column order.
-pub fn ramps(plan: &Plan, corners: [&Corner; 3]) -> Result<Vec<(String, Ramp)>> {
+pub fn ramps(plan: &Plan, corners: [&Corner; 3]) -> Result<Ramps> {
+    let mut tally = Ramps { ramps: Vec::new(), runs: 0, cpu_s: 0.0, fresh: 0 };
     check_columns(corners.map(|corner| corner.name.as_str()))?;
 
     // Edges
@@ -248,7 +264,9 @@ pub fn ramps(plan: &Plan, corners: [&Corner; 3]) -> Result<Vec<(String, Ramp)>> 
     let decks =
         runs.iter().map(|(_, run, netlist, recipe)| run.levels_deck(netlist, *recipe)).collect::<Result<Vec<_>>>()?;
     let mut found = Vec::new();
-    for ((_, run, ..), (outcome, deck)) in runs.iter().zip(run_all(plan, &decks, "ramp levels")?.iter().zip(&decks)) {
+    for ((_, run, ..), (outcome, deck)) in
+        runs.iter().zip(run_all(plan, &decks, "ramp levels", &mut tally)?.iter().zip(&decks))
+    {
         found.push(levels(run.edge, outcome).with_context(|| format!("in {}", deck.name))?);
     }
 
@@ -260,14 +278,13 @@ pub fn ramps(plan: &Plan, corners: [&Corner; 3]) -> Result<Vec<(String, Ramp)>> 
         .collect::<Result<Vec<_>>>()?;
     let mut slopes = BTreeMap::new();
     for (((slot, run, ..), levels), (outcome, deck)) in
-        runs.iter().zip(&found).zip(run_all(plan, &decks, "ramp crossings")?.iter().zip(&decks))
+        runs.iter().zip(&found).zip(run_all(plan, &decks, "ramp crossings", &mut tally)?.iter().zip(&decks))
     {
         let slope = slope(levels, outcome).with_context(|| format!("in {}", deck.name))?;
         slopes.insert((run.cell.name, *slot, run.edge), slope);
     }
 
     // Ramps by cell
-    let mut ramps = Vec::new();
     for cell in drivers() {
         let column = |edge: Edge| -> Result<[(f64, f64); 3]> {
             let pick = |slot: usize| {
@@ -278,12 +295,12 @@ pub fn ramps(plan: &Plan, corners: [&Corner; 3]) -> Result<Vec<(String, Ramp)>> 
             };
             Ok([pick(0)?, pick(1)?, pick(2)?])
         };
-        ramps.push((
+        tally.ramps.push((
             cell.name.to_string(),
             Ramp { rise: column(Edge::Rise)?, fall: column(Edge::Fall)?, r_load: R_LOAD },
         ));
     }
-    Ok(ramps)
+    Ok(tally)
 }
 
 #[cfg(test)]

@@ -228,8 +228,13 @@ fn check(file: &IbisFile) -> Result<()> {
         check_model(model).with_context(|| format!("[Model] {}", model.name))?;
     }
     for (pin, _, _) in pins(file) {
-        ensure!(pin.len() <= PIN_NAME, "pin name {pin} is past the {PIN_NAME} characters that IBIS {VERSION} allows");
+        check_pin_name(&pin)?;
     }
+    Ok(())
+}
+
+fn check_pin_name(pin: &str) -> Result<()> {
+    ensure!(pin.len() <= PIN_NAME, "pin name {pin} is past the {PIN_NAME} characters that IBIS {VERSION} allows");
     Ok(())
 }
 
@@ -1022,7 +1027,7 @@ mod tests {
     }
 
     #[test]
-    fn pin_names_keep_within_five_characters() {
+    fn pin_names_of_5_characters_pass_and_of_6_fail() {
         let text = written();
         let pin = &text[text.find("[Pin]").unwrap()..text.find("[Model]").unwrap()];
         let names: Vec<&str> = pin
@@ -1032,7 +1037,11 @@ mod tests {
             .map(|line| line.split_whitespace().next().unwrap())
             .collect();
         assert_eq!(names, ["1", "2", "3", "4", "iovdd", "iovss"]);
-        assert!(names.iter().all(|name| name.len() <= PIN_NAME));
+
+        // Pins are numbered by model, so only the check itself can be given a longer name.
+        check_pin_name("12345").unwrap();
+        let error = check_pin_name("123456").unwrap_err().to_string();
+        assert!(error.contains("past the 5 characters"), "{error}");
     }
 
     #[test]

@@ -47,6 +47,28 @@ Each table holds one list of voltages for its three columns, so its row count is
 | sg13g2_IOPadTriOut16mA | 79 | 73 | 79 | 87 |
 | sg13g2_IOPadInOut30mA | 80 | 75 | 82 | 89 |
 
+## Ramp
+
+[Ramp] gives dV and dt between 20% and 80% of the swing into 50 ohm to the rail that the pad leaves. The slope is dV/dt.
+
+| model | column | rise dV (V) | rise dt (ps) | rise slope (V/ns) | fall dV (V) | fall dt (ps) | fall slope (V/ns) |
+|---|---|---:|---:|---:|---:|---:|---:|
+| sg13g2_IOPadOut4mA | typ | 0.1192 | 152.4 | 0.782 | 0.1195 | 151.5 | 0.789 |
+| sg13g2_IOPadOut4mA | min | 0.0706 | 233.0 | 0.303 | 0.0707 | 229.9 | 0.308 |
+| sg13g2_IOPadOut4mA | max | 0.1866 | 113.9 | 1.638 | 0.1808 | 111.0 | 1.630 |
+| sg13g2_IOPadOut16mA | typ | 0.4659 | 446.1 | 1.044 | 0.4690 | 529.2 | 0.886 |
+| sg13g2_IOPadOut16mA | min | 0.2786 | 650.1 | 0.429 | 0.2794 | 722.1 | 0.387 |
+| sg13g2_IOPadOut16mA | max | 0.7147 | 348.6 | 2.050 | 0.7034 | 408.2 | 1.723 |
+| sg13g2_IOPadOut30mA | typ | 0.8295 | 803.3 | 1.033 | 0.8454 | 993.4 | 0.851 |
+| sg13g2_IOPadOut30mA | min | 0.5107 | 1169.2 | 0.437 | 0.5134 | 1439.7 | 0.357 |
+| sg13g2_IOPadOut30mA | max | 1.1956 | 607.1 | 1.969 | 1.2202 | 729.1 | 1.674 |
+| sg13g2_IOPadTriOut16mA | typ | 0.4659 | 447.4 | 1.041 | 0.4690 | 488.4 | 0.960 |
+| sg13g2_IOPadTriOut16mA | min | 0.2786 | 651.9 | 0.427 | 0.2794 | 673.2 | 0.415 |
+| sg13g2_IOPadTriOut16mA | max | 0.7147 | 350.1 | 2.041 | 0.7034 | 380.7 | 1.848 |
+| sg13g2_IOPadInOut30mA | typ | 0.8295 | 805.2 | 1.030 | 0.8454 | 949.5 | 0.890 |
+| sg13g2_IOPadInOut30mA | min | 0.5107 | 1170.9 | 0.436 | 0.5134 | 1376.0 | 0.373 |
+| sg13g2_IOPadInOut30mA | max | 1.1956 | 609.2 | 1.962 | 1.2202 | 701.7 | 1.739 |
+
 ## Order of the columns
 
 IBIS expects min to hold the weakest current and max the strongest. The rows below are not in that order, and the file holds them as measured. Voltages are in each table's own reference. Rows where no column carries 50 uA are left out, since the I-V bound does not resolve them.
@@ -68,4 +90,4 @@ IBIS expects min to hold the weakest current and max the strongest. The rows bel
 
 ## Runs
 
-The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, and 36 pad charge decks, with 0.0 s of ngspice CPU as each run or its cache entry records it.
+The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, 36 pad charge decks and 60 ramp transients, with 142.6 s of ngspice CPU as each run or its cache entry records it.

@@ -50,7 +50,7 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.74646 | 2.96173 | 2.96557 | -0.13% | 1.35004 | 1.34509 | +0.37% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.74677 | 2.94809 | 2.96065 | -0.42% | 0.805835 | 0.81311 | -0.89% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.74646 | 3.20027 | 3.20816 | -0.25% | 1.3524 | 1.34734 | +0.38% | PASS |
-| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.74677 | 2.80989 | 2.82132 | -0.41% | 0.843477 | 0.84908 | -0.66% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.74677 | 2.80988 | 2.82132 | -0.41% | 0.843475 | 0.84908 | -0.66% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.74646 | 2.41842 | 2.426 | -0.31% | 0.636773 | 0.64 | -0.50% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.74677 | 2.90574 | 2.91967 | -0.48% | 0.843507 | 0.84912 | -0.66% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.74646 | 2.49737 | 2.5068 | -0.38% | 0.636765 | 0.64001 | -0.51% | PASS |
