@@ -2,19 +2,21 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use wholepad::char::cells::{self, CellSpec, Edge};
-use wholepad::char::ibis::{self, Currents, Kind, PadSweep, State, Transfer};
+use wholepad::char::ibis::{self, Currents, PadSweep, Transfer};
 use wholepad::char::library::Plan;
-use wholepad::char::model::Column;
+use wholepad::char::model::{Column, DriverState, IvKind};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::ramp::RampEdge;
 use wholepad::char::recipe;
 use wholepad::check::iv_recheck::{self, Pad, SweepKey};
 use wholepad::kit::liberty::read_pins;
 use wholepad::kit::{Corner, Kit};
-use wholepad::spice::runner::{Deck, Runner};
+use wholepad::spice::runner::Runner;
 use wholepad::views::liberty::number;
 
 mod common;
+
+use common::{close, edited};
 
 const CORNER: &str = "typ_1p2V_3p3V_25C";
 const OUT_4MA: &str = "sg13g2_IOPadOut4mA";
@@ -64,7 +66,7 @@ impl Bench {
         (common::by_hand(&self.kit, "ibis", deck, &folder, &self.repaired, expect), folder)
     }
 
-    fn sweep(&self, cell: &'static CellSpec, state: State) -> ibis::Sweep {
+    fn sweep(&self, cell: &'static CellSpec, state: DriverState) -> ibis::Sweep {
         let netlist = self.netlist(cell.name);
         let sweep = PadSweep { corner: self.corner(), cell, state };
         let deck = sweep.deck(&netlist.ports, &netlist.path).unwrap();
@@ -87,27 +89,17 @@ fn cell(name: &str) -> &'static CellSpec {
     cells::characterised(name).unwrap()
 }
 
-fn close(ours: f64, second: f64, tolerance_pct: f64) -> bool {
-    (ours - second).abs() <= tolerance_pct / 100.0 * second.abs()
-}
-
-/// The deck with one line changed, under its own name. The line must occur exactly once.
-fn edited(deck: &Deck, suffix: &str, line: &str, replacement: &str) -> Deck {
-    assert_eq!(deck.text.matches(line).count(), 1, "{line:?} in {}", deck.name);
-    Deck {
-        name: format!("{}.{suffix}", deck.name),
-        text: deck.text.replace(line, replacement),
-        expect: deck.expect.clone(),
-    }
-}
-
 #[test]
 fn pulldown_of_out4ma_agrees_with_a_deck_written_apart() {
     let bench = Bench::new("ibis-pulldown", &[OUT_4MA]);
     let out = cell(OUT_4MA);
-    let currents =
-        Currents { vcc: 3300, high: None, low: Some(bench.sweep(out, State::Low)), off: bench.sweep(out, State::Off) };
-    let ours = Kind::Pulldown.current(&currents, 4200).unwrap();
+    let currents = Currents {
+        vcc: 3300,
+        high: None,
+        low: Some(bench.sweep(out, DriverState::Low)),
+        off: bench.sweep(out, DriverState::Off),
+    };
+    let ours = IvKind::Pulldown.current(&currents, 4200).unwrap();
 
     let (second, _) = bench.by_hand("out4ma_pulldown.sp", &["driven_low", "driver_off", "pulldown"]);
     eprintln!(
@@ -214,7 +206,7 @@ fn receiver_thresholds_agree_with_a_reading_of_the_transfer_sweep() {
 fn a_sweep_that_ends_early_fails() {
     let bench = Bench::new("ibis-early", &[OUT_4MA]);
     let netlist = bench.netlist(OUT_4MA);
-    let sweep = PadSweep { corner: bench.corner(), cell: cell(OUT_4MA), state: State::Off };
+    let sweep = PadSweep { corner: bench.corner(), cell: cell(OUT_4MA), state: DriverState::Off };
     let deck = sweep.deck(&netlist.ports, &netlist.path).unwrap();
     bench.runner.run(&deck).unwrap();
 
@@ -245,7 +237,7 @@ fn every_ibis_deck_ties_the_substrate_to_iovss() {
     let netlist = bench.netlist(OUT_4MA);
 
     let mut decks = Vec::new();
-    for state in [State::High, State::Low, State::Off] {
+    for state in [DriverState::High, DriverState::Low, DriverState::Off] {
         decks.push(PadSweep { corner, cell: out, state }.deck(&netlist.ports, &netlist.path).unwrap());
     }
     let receiver = bench.netlist(names[0]);
@@ -257,7 +249,7 @@ fn every_ibis_deck_ties_the_substrate_to_iovss() {
     // The recheck runs on the kit's own netlist rather than our copies.
     let text = std::fs::read_to_string(&bench.kit.io_netlist).unwrap();
     let pad = Pad::read(&text, OUT_4MA).unwrap();
-    let key = SweepKey { model: OUT_4MA.to_string(), column: Column::Typ, state: iv_recheck::State::Off };
+    let key = SweepKey { model: OUT_4MA.to_string(), column: Column::Typ, state: DriverState::Off };
     decks.push(iv_recheck::deck(&bench.kit, &key, &pad, &[-3600, 0, 7200], None).unwrap());
 
     for deck in &decks {

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
-use wholepad::char::model::Column;
-use wholepad::check::iv_recheck::{self, Pad, State, SweepKey};
+use wholepad::char::model::{Column, DriverState};
+use wholepad::check::iv_recheck::{self, Pad, SweepKey};
 use wholepad::spice::runner::Deck;
 
 mod common;
@@ -42,7 +42,7 @@ fn a_sweep_point_is_the_operating_point_at_its_voltage() {
     let runner = common::runner(&kit, common::folder("iv-recheck"), 2);
     let netlist = std::fs::read_to_string(&kit.io_netlist).unwrap();
     let pad = Pad::read(&netlist, CELL).unwrap();
-    let key = SweepKey { model: CELL.to_string(), column: Column::Typ, state: State::Off };
+    let key = SweepKey { model: CELL.to_string(), column: Column::Typ, state: DriverState::Off };
     let voltages = [-1234, 777, 4100, 5321];
     let deck = iv_recheck::deck(&kit, &key, &pad, &voltages, None).unwrap();
     assert!(deck.text.contains(&format!(".include {}\n", kit.io_netlist.display())), "the kit's own file by its path");
@@ -75,6 +75,7 @@ fn a_recheck_that_cannot_run_fails_and_says_why() {
     let runner = common::runner(&kit, folder.join("build"), 1);
     let file = wholepad::char::model::IbisFile {
         file_name: "wholepad_sg13g2_io.ibs".to_string(),
+        file_rev: "0.1".to_string(),
         component: "wholepad_sg13g2_io".to_string(),
         manufacturer: "IHP".to_string(),
         comment: Vec::new(),

@@ -11,6 +11,8 @@ use wholepad::spice::runner::{Deck, Runner};
 
 mod common;
 
+use common::{close, edited};
+
 const CORNER: &str = "typ_1p2V_3p3V_25C";
 const TRI_OUT: &str = "sg13g2_IOPadTriOut16mA";
 const IN_OUT: &str = "sg13g2_IOPadInOut30mA";
@@ -60,20 +62,6 @@ fn cell(name: &str) -> &'static CellSpec {
 
 fn arc(cell_name: &str, timing_type: TimingType) -> &'static ArcSpec {
     cell(cell_name).arcs.iter().find(|arc| arc.timing_type == timing_type).unwrap()
-}
-
-fn close(ours: f64, second: f64, tolerance_pct: f64) -> bool {
-    (ours - second).abs() <= tolerance_pct / 100.0 * second.abs()
-}
-
-/// The deck with one line changed, under its own name. The line must occur exactly once.
-fn edited(deck: &Deck, suffix: &str, line: &str, replacement: &str) -> Deck {
-    assert_eq!(deck.text.matches(line).count(), 1, "{line:?} in {}", deck.name);
-    Deck {
-        name: format!("{}.{suffix}", deck.name),
-        text: deck.text.replace(line, replacement),
-        expect: deck.expect.clone(),
-    }
 }
 
 /// A run that must end in an error for the delay's measure, which it could not take.

@@ -8,7 +8,7 @@ use super::cells::{CHARACTERISED, CellSpec, Edge, Level, PAD_RAMP_SLEW, Ties};
 use super::decks::{PinCharge, include_path};
 use super::grid;
 use super::library::Plan;
-use super::model::{Column, IbisFile, IbisModel, IvTable, ModelType};
+use super::model::{Column, DriverState, IbisFile, IbisModel, IvKind, IvTable, ModelType};
 use super::netlists::Netlist;
 use crate::kit::Corner;
 use crate::spice::deck::render;
@@ -54,24 +54,6 @@ const PREDRIVER_OFF: &str = "\
 Vforce_ngate xdut.ngate iovss 0
 Vforce_pgate xdut.pgate iovdd 0";
 
-/// The driver state of a pad sweep.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum State {
-    High,
-    Low,
-    Off,
-}
-
-impl State {
-    pub fn name(self) -> &'static str {
-        match self {
-            State::High => "high",
-            State::Low => "low",
-            State::Off => "off",
-        }
-    }
-}
-
 fn has_pin(cell: &CellSpec, name: &str) -> bool {
     cell.pins.iter().any(|pin| pin.name == name)
 }
@@ -85,26 +67,30 @@ pub fn model_type(cell: &CellSpec) -> ModelType {
     }
 }
 
-pub fn states(cell: &CellSpec) -> &'static [State] {
-    if model_type(cell).drives() { &[State::High, State::Low, State::Off] } else { &[State::Off] }
+pub fn states(cell: &CellSpec) -> &'static [DriverState] {
+    if model_type(cell).drives() {
+        &[DriverState::High, DriverState::Low, DriverState::Off]
+    } else {
+        &[DriverState::Off]
+    }
 }
 
 /// The pins that a state holds, in the order the deck lists them.
-fn state_ties(cell: &CellSpec, state: State) -> Ties {
+fn state_ties(cell: &CellSpec, state: DriverState) -> Ties {
     match (has_pin(cell, "c2p"), has_pin(cell, "c2p_en"), state) {
         (false, _, _) => &[],
-        (true, false, State::High) => &[("c2p", Level::High)],
+        (true, false, DriverState::High) => &[("c2p", Level::High)],
         (true, false, _) => &[("c2p", Level::Low)],
-        (true, true, State::High) => &[("c2p", Level::High), ("c2p_en", Level::High)],
-        (true, true, State::Low) => &[("c2p", Level::Low), ("c2p_en", Level::High)],
-        (true, true, State::Off) => &[("c2p", Level::Low), ("c2p_en", Level::Low)],
+        (true, true, DriverState::High) => &[("c2p", Level::High), ("c2p_en", Level::High)],
+        (true, true, DriverState::Low) => &[("c2p", Level::Low), ("c2p_en", Level::High)],
+        (true, true, DriverState::Off) => &[("c2p", Level::Low), ("c2p_en", Level::Low)],
     }
 }
 
 /// Lines that turn the driver off where no pin can.
-fn forced(cell: &CellSpec, state: State) -> &'static str {
+fn forced(cell: &CellSpec, state: DriverState) -> &'static str {
     match (state, model_type(cell)) {
-        (State::Off, ModelType::Output) => PREDRIVER_OFF,
+        (DriverState::Off, ModelType::Output) => PREDRIVER_OFF,
         _ => "",
     }
 }
@@ -256,7 +242,7 @@ fn dc_values(
 pub struct PadSweep<'a> {
     pub corner: &'a Corner,
     pub cell: &'a CellSpec,
-    pub state: State,
+    pub state: DriverState,
 }
 
 impl PadSweep<'_> {
@@ -327,7 +313,7 @@ impl Transfer<'_> {
         let title =
             format!("{} pad to p2c transfer, {} sweep, at {}", self.cell.name, self.edge.name(), self.corner.name);
         let mut values = dc_values(self.corner, self.cell, ports, &name, netlist, title, span);
-        values.insert("ties", tie_lines(self.corner, state_ties(self.cell, State::Off)).join("\n"));
+        values.insert("ties", tie_lines(self.corner, state_ties(self.cell, DriverState::Off)).join("\n"));
         let share = match self.edge {
             Edge::Rise => VINH_SHARE,
             Edge::Fall => VINL_SHARE,
@@ -365,8 +351,8 @@ pub fn charge_deck(plan: &Plan, charge: &PinCharge) -> Result<Deck> {
             &netlist.ports,
             &netlist.path,
             &settings,
-            state_ties(charge.cell, State::Off),
-            forced(charge.cell, State::Off),
+            state_ties(charge.cell, DriverState::Off),
+            forced(charge.cell, DriverState::Off),
         ),
     }
 }
@@ -385,42 +371,25 @@ pub struct Currents {
     pub off: Sweep,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Kind {
-    Pulldown,
-    Pullup,
-    GndClamp,
-    PowerClamp,
-}
-
-impl Kind {
-    pub const ALL: [Kind; 4] = [Kind::Pulldown, Kind::Pullup, Kind::GndClamp, Kind::PowerClamp];
-
-    pub fn keyword(self) -> &'static str {
-        match self {
-            Kind::Pulldown => "[Pulldown]",
-            Kind::Pullup => "[Pullup]",
-            Kind::GndClamp => "[GND Clamp]",
-            Kind::PowerClamp => "[POWER Clamp]",
-        }
-    }
-
+impl IvKind {
     /// The table's current at `voltage` in its own reference, both in the units of the
     /// sweeps.
     pub fn current(self, currents: &Currents, voltage: i32) -> Result<f64> {
         let vcc = currents.vcc;
         let off = &currents.off;
         match self {
-            Kind::Pulldown => Ok(driven(&currents.low, State::Low)?.at(voltage)? - off.at(voltage)?),
-            Kind::Pullup => Ok(driven(&currents.high, State::High)?.at(vcc - voltage)? - off.at(vcc - voltage)?),
-            Kind::GndClamp => off.at(voltage.min(vcc)),
-            Kind::PowerClamp if voltage > 0 => Ok(0.0),
-            Kind::PowerClamp => Ok(off.at(vcc - voltage)? - off.at(vcc)?),
+            IvKind::Pulldown => Ok(driven(&currents.low, DriverState::Low)?.at(voltage)? - off.at(voltage)?),
+            IvKind::Pullup => {
+                Ok(driven(&currents.high, DriverState::High)?.at(vcc - voltage)? - off.at(vcc - voltage)?)
+            }
+            IvKind::GndClamp => off.at(voltage.min(vcc)),
+            IvKind::PowerClamp if voltage > 0 => Ok(0.0),
+            IvKind::PowerClamp => Ok(off.at(vcc - voltage)? - off.at(vcc)?),
         }
     }
 }
 
-fn driven(sweep: &Option<Sweep>, state: State) -> Result<&Sweep> {
+fn driven(sweep: &Option<Sweep>, state: DriverState) -> Result<&Sweep> {
     sweep.as_ref().ok_or_else(|| anyhow!("there is no sweep with the driver {}", state.name()))
 }
 
@@ -473,7 +442,7 @@ pub fn pick_rows(voltages: &[i32], columns: &[Vec<f64>], base: &[i32]) -> Result
 }
 
 /// A table over TABLE_RANGE from the three columns' currents.
-pub fn table(kind: Kind, columns: &[Currents; 3]) -> Result<IvTable> {
+pub fn table(kind: IvKind, columns: &[Currents; 3]) -> Result<IvTable> {
     let voltages: Vec<i32> = (TABLE_RANGE.0..=TABLE_RANGE.1).step_by(SWEEP_STEP as usize).collect();
     let values = columns
         .iter()
@@ -531,7 +500,7 @@ pub struct Characterised {
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 enum Job {
-    Iv(usize, Column, State),
+    Iv(usize, Column, DriverState),
     Transfer(usize, Column, Edge),
     Charge(usize, Column, Edge),
 }
@@ -598,16 +567,16 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
         let mut vinl = [0.0; 3];
         let mut vinh = [0.0; 3];
         for (slot, (column, corner)) in Column::ALL.into_iter().zip(corners).enumerate() {
-            let sweep = |state: State| -> Result<Sweep> {
+            let sweep = |state: DriverState| -> Result<Sweep> {
                 let (deck, outcome) = run(Job::Iv(index, column, state))?;
                 PadSweep { corner, cell, state }.read(outcome, deck)
             };
-            let driven = |state: State| model.drives().then(|| sweep(state)).transpose();
+            let driven = |state: DriverState| model.drives().then(|| sweep(state)).transpose();
             currents.push(Currents {
                 vcc: on_sweep(corner.iovdd, "iovdd")?,
-                high: driven(State::High)?,
-                low: driven(State::Low)?,
-                off: sweep(State::Off)?,
+                high: driven(DriverState::High)?,
+                low: driven(DriverState::Low)?,
+                off: sweep(DriverState::Off)?,
             });
 
             let mut capacitance = 0.0;
@@ -626,7 +595,7 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
         }
         let currents: [Currents; 3] =
             currents.try_into().map_err(|_| anyhow!("{} has no currents for three columns", cell.name))?;
-        let build = |kind: Kind| table(kind, &currents).with_context(|| cell.name.to_string());
+        let build = |kind: IvKind| table(kind, &currents).with_context(|| cell.name.to_string());
         let receives = model.receives();
         models.push(IbisModel {
             name: cell.name.to_string(),
@@ -634,10 +603,10 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
             c_comp,
             vinl: if receives { Some(least(&vinl)?) } else { None },
             vinh: if receives { Some(greatest(&vinh)?) } else { None },
-            pulldown: if model.drives() { Some(build(Kind::Pulldown)?) } else { None },
-            pullup: if model.drives() { Some(build(Kind::Pullup)?) } else { None },
-            gnd_clamp: build(Kind::GndClamp)?,
-            power_clamp: build(Kind::PowerClamp)?,
+            pulldown: if model.drives() { Some(build(IvKind::Pulldown)?) } else { None },
+            pullup: if model.drives() { Some(build(IvKind::Pullup)?) } else { None },
+            gnd_clamp: build(IvKind::GndClamp)?,
+            power_clamp: build(IvKind::PowerClamp)?,
             ramp: None,
         });
         figures.push(Figures { vinl: receives.then_some(vinl), vinh: receives.then_some(vinh) });
@@ -867,10 +836,10 @@ pub fn report(done: &Characterised) -> Result<String> {
     writeln!(text, "| model | table | rows out of order | lowest (V) | highest (V) |\n|---|---|---:|---:|---:|")?;
     for model in &done.file.models {
         let tables = [
-            (Kind::Pulldown, model.pulldown.as_ref()),
-            (Kind::Pullup, model.pullup.as_ref()),
-            (Kind::GndClamp, Some(&model.gnd_clamp)),
-            (Kind::PowerClamp, Some(&model.power_clamp)),
+            (IvKind::Pulldown, model.pulldown.as_ref()),
+            (IvKind::Pullup, model.pullup.as_ref()),
+            (IvKind::GndClamp, Some(&model.gnd_clamp)),
+            (IvKind::PowerClamp, Some(&model.power_clamp)),
         ];
         for (kind, table) in tables {
             let Some(table) = table else { continue };
@@ -983,17 +952,17 @@ mod tests {
         for currents in columns() {
             let vcc = currents.vcc;
             for pad in (TABLE_RANGE.0..=TABLE_RANGE.1).step_by(SWEEP_STEP as usize) {
-                let ground = Kind::GndClamp.current(&currents, pad).unwrap();
+                let ground = IvKind::GndClamp.current(&currents, pad).unwrap();
                 if pad > vcc {
                     assert_eq!(ground, currents.off.at(vcc).unwrap(), "{pad} mV at {vcc} mV");
                 }
                 if vcc - pad > 0 {
-                    assert_eq!(Kind::PowerClamp.current(&currents, vcc - pad).unwrap(), 0.0);
+                    assert_eq!(IvKind::PowerClamp.current(&currents, vcc - pad).unwrap(), 0.0);
                 }
                 if !(TABLE_RANGE.0..=TABLE_RANGE.1).contains(&(vcc - pad)) {
                     continue;
                 }
-                let sum = ground + Kind::PowerClamp.current(&currents, vcc - pad).unwrap();
+                let sum = ground + IvKind::PowerClamp.current(&currents, vcc - pad).unwrap();
                 let off = currents.off.at(pad).unwrap();
                 assert!((sum - off).abs() <= 1e-15, "{pad} mV at {vcc} mV: {sum:e} against {off:e}");
             }
@@ -1006,17 +975,17 @@ mod tests {
 
         // Column min has Vcc 3.0 V. [Pullup] at 1.0 V reads the pad at 2.0 V, where the
         // made-up high current less the off current is -1.5 * 4 mA * 1.0.
-        let pullup = Kind::Pullup.current(currents, 1000).unwrap();
+        let pullup = IvKind::Pullup.current(currents, 1000).unwrap();
         assert!((pullup + 6e-3).abs() < 1e-12, "{pullup:e}");
-        let pulldown = Kind::Pulldown.current(currents, 1000).unwrap();
+        let pulldown = IvKind::Pulldown.current(currents, 1000).unwrap();
         assert!((pulldown - 4.5e-3).abs() < 1e-12, "{pulldown:e}");
 
         let input = Currents { high: None, low: None, ..currents.clone() };
-        assert!(Kind::Pulldown.current(&input, 1000).is_err());
-        assert!(Kind::Pullup.current(&input, 1000).is_err());
-        assert!(Kind::GndClamp.current(&input, 1000).is_ok());
-        assert!(Kind::GndClamp.current(&input, TABLE_RANGE.1 + SWEEP_STEP).is_ok());
-        assert!(Kind::Pulldown.current(currents, TABLE_RANGE.1 + 2 * SWEEP_STEP).is_err());
+        assert!(IvKind::Pulldown.current(&input, 1000).is_err());
+        assert!(IvKind::Pullup.current(&input, 1000).is_err());
+        assert!(IvKind::GndClamp.current(&input, 1000).is_ok());
+        assert!(IvKind::GndClamp.current(&input, TABLE_RANGE.1 + SWEEP_STEP).is_ok());
+        assert!(IvKind::Pulldown.current(currents, TABLE_RANGE.1 + 2 * SWEEP_STEP).is_err());
     }
 
     #[test]
@@ -1054,7 +1023,7 @@ mod tests {
     #[test]
     fn tables_span_the_range_with_every_vcc_a_row() {
         let columns = columns();
-        for kind in Kind::ALL {
+        for kind in IvKind::ALL {
             let table = table(kind, &columns).unwrap();
             assert_eq!(table.voltages.first(), Some(&-3.6), "{kind:?}");
             assert_eq!(table.voltages.last(), Some(&7.2), "{kind:?}");
@@ -1068,7 +1037,7 @@ mod tests {
         }
 
         // The made-up currents bend only at 0 V and at each Vcc, where rows already are.
-        let ground = table(Kind::GndClamp, &columns).unwrap();
+        let ground = table(IvKind::GndClamp, &columns).unwrap();
         assert_eq!(ground.voltages.len(), 73);
         assert_eq!(ground.voltages.iter().position(|&voltage| voltage == 3.0), Some(44));
     }
@@ -1107,15 +1076,15 @@ mod tests {
             let cell = super::super::cells::characterised(name).unwrap();
             assert_eq!(model_type(cell), model, "{name}");
             assert_eq!(states(cell).len(), count, "{name}");
-            assert_eq!(forced(cell, State::Off).is_empty(), model != ModelType::Output, "{name}");
-            assert!(forced(cell, State::Low).is_empty() && forced(cell, State::High).is_empty(), "{name}");
+            assert_eq!(forced(cell, DriverState::Off).is_empty(), model != ModelType::Output, "{name}");
+            assert!(forced(cell, DriverState::Low).is_empty() && forced(cell, DriverState::High).is_empty(), "{name}");
         }
         let out = super::super::cells::characterised("sg13g2_IOPadOut4mA").unwrap();
-        assert_eq!(state_ties(out, State::High), &[("c2p", Level::High)]);
-        assert_eq!(state_ties(out, State::Off), &[("c2p", Level::Low)]);
+        assert_eq!(state_ties(out, DriverState::High), &[("c2p", Level::High)]);
+        assert_eq!(state_ties(out, DriverState::Off), &[("c2p", Level::Low)]);
         let tri = super::super::cells::characterised("sg13g2_IOPadTriOut16mA").unwrap();
-        assert_eq!(state_ties(tri, State::Low), &[("c2p", Level::Low), ("c2p_en", Level::High)]);
-        assert_eq!(state_ties(tri, State::Off), &[("c2p", Level::Low), ("c2p_en", Level::Low)]);
+        assert_eq!(state_ties(tri, DriverState::Low), &[("c2p", Level::Low), ("c2p_en", Level::High)]);
+        assert_eq!(state_ties(tri, DriverState::Off), &[("c2p", Level::Low), ("c2p_en", Level::Low)]);
     }
 
     #[test]

@@ -186,3 +186,57 @@ pub struct IbisFile {
     pub temperature_range: [f64; 3],
     pub models: Vec<IbisModel>,
 }
+
+/// The I-V tables of an IBIS [Model].
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum IvKind {
+    Pulldown,
+    Pullup,
+    GndClamp,
+    PowerClamp,
+}
+
+impl IvKind {
+    pub const ALL: [IvKind; 4] = [IvKind::Pulldown, IvKind::Pullup, IvKind::GndClamp, IvKind::PowerClamp];
+
+    pub fn keyword(self) -> &'static str {
+        match self {
+            IvKind::Pulldown => "[Pulldown]",
+            IvKind::Pullup => "[Pullup]",
+            IvKind::GndClamp => "[GND Clamp]",
+            IvKind::PowerClamp => "[POWER Clamp]",
+        }
+    }
+
+    pub fn table(self, model: &IbisModel) -> Option<&IvTable> {
+        match self {
+            IvKind::Pulldown => model.pulldown.as_ref(),
+            IvKind::Pullup => model.pullup.as_ref(),
+            IvKind::GndClamp => Some(&model.gnd_clamp),
+            IvKind::PowerClamp => Some(&model.power_clamp),
+        }
+    }
+
+    /// Whether the table's voltages are Vcc minus the pad voltage.
+    pub fn from_vcc(self) -> bool {
+        matches!(self, IvKind::Pullup | IvKind::PowerClamp)
+    }
+}
+
+/// The driver state of a pad sweep.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum DriverState {
+    High,
+    Low,
+    Off,
+}
+
+impl DriverState {
+    pub fn name(self) -> &'static str {
+        match self {
+            DriverState::High => "high",
+            DriverState::Low => "low",
+            DriverState::Off => "off",
+        }
+    }
+}

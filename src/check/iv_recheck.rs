@@ -5,7 +5,7 @@ use std::path::Path;
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
 use crate::char::cells::CHARACTERISED;
-use crate::char::model::{Column, IbisFile, IbisModel, IvTable};
+use crate::char::model::{Column, DriverState, IbisFile, IbisModel, IvKind, IvTable};
 use crate::kit::{Kit, netlist};
 use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Outcome, Runner};
@@ -34,75 +34,24 @@ pub const STEPPING_NOTES: [(&str, &str); 5] = [
     ("Note: Transient op started", "transient operating point"),
 ];
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Kind {
-    Pulldown,
-    Pullup,
-    GndClamp,
-    PowerClamp,
-}
-
-impl Kind {
-    pub const ALL: [Kind; 4] = [Kind::Pulldown, Kind::Pullup, Kind::GndClamp, Kind::PowerClamp];
-
-    pub fn keyword(self) -> &'static str {
-        match self {
-            Kind::Pulldown => "[Pulldown]",
-            Kind::Pullup => "[Pullup]",
-            Kind::GndClamp => "[GND Clamp]",
-            Kind::PowerClamp => "[POWER Clamp]",
-        }
-    }
-
-    pub fn table(self, model: &IbisModel) -> Option<&IvTable> {
-        match self {
-            Kind::Pulldown => model.pulldown.as_ref(),
-            Kind::Pullup => model.pullup.as_ref(),
-            Kind::GndClamp => Some(&model.gnd_clamp),
-            Kind::PowerClamp => Some(&model.power_clamp),
-        }
-    }
-
-    /// Whether the table's voltages are Vcc minus the pad voltage.
-    pub fn from_vcc(self) -> bool {
-        matches!(self, Kind::Pullup | Kind::PowerClamp)
-    }
-
+impl IvKind {
     fn is_clamp(self) -> bool {
-        matches!(self, Kind::GndClamp | Kind::PowerClamp)
+        matches!(self, IvKind::GndClamp | IvKind::PowerClamp)
     }
 
-    fn other_clamp(self) -> Kind {
+    fn other_clamp(self) -> IvKind {
         match self {
-            Kind::GndClamp => Kind::PowerClamp,
-            _ => Kind::GndClamp,
+            IvKind::GndClamp => IvKind::PowerClamp,
+            _ => IvKind::GndClamp,
         }
     }
 
     /// What the table is compared with.
     pub fn reference(self) -> &'static str {
         match self {
-            Kind::Pulldown => "I_low - I_off",
-            Kind::Pullup => "I_high - I_off",
-            Kind::GndClamp | Kind::PowerClamp => "I_off, both clamps summed",
-        }
-    }
-}
-
-/// The driver state of a sweep.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum State {
-    High,
-    Low,
-    Off,
-}
-
-impl State {
-    pub fn name(self) -> &'static str {
-        match self {
-            State::High => "high",
-            State::Low => "low",
-            State::Off => "off",
+            IvKind::Pulldown => "I_low - I_off",
+            IvKind::Pullup => "I_high - I_off",
+            IvKind::GndClamp | IvKind::PowerClamp => "I_off, both clamps summed",
         }
     }
 }
@@ -114,7 +63,7 @@ pub struct Draw(u64);
 impl Draw {
     /// The stream of one table and column. It depends on their names alone, so the order
     /// of models in the file does not move a draw.
-    pub fn new(model: &str, kind: Kind, column: Column) -> Draw {
+    pub fn new(model: &str, kind: IvKind, column: Column) -> Draw {
         let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
         for byte in format!("{model} {} {}", kind.keyword(), column.name()).bytes() {
             hash ^= u64::from(byte);
@@ -167,7 +116,7 @@ pub fn interpolate(voltages: &[f64], currents: &[f64], voltage: f64) -> Option<f
 }
 
 /// A table must hold two or more rows in rising order and every column in full.
-pub fn check_table(model: &str, kind: Kind, table: &IvTable) -> Result<()> {
+pub fn check_table(model: &str, kind: IvKind, table: &IvTable) -> Result<()> {
     let voltages = &table.voltages;
     ensure!(voltages.len() >= 2, "{model} {} holds {} rows, fewer than two", kind.keyword(), voltages.len());
     ensure!(
@@ -193,7 +142,7 @@ pub fn check_table(model: &str, kind: Kind, table: &IvTable) -> Result<()> {
 }
 
 /// A driver current with its sign: the state and the pad voltage in mV.
-pub type Term = (f64, State, i32);
+pub type Term = (f64, DriverState, i32);
 
 /// A point and the driver currents that its table value stands for.
 pub type Planned = (Point, Vec<Term>);
@@ -202,7 +151,7 @@ pub type Planned = (Point, Vec<Term>);
 #[derive(Clone, Debug, PartialEq)]
 pub struct Point {
     pub model: String,
-    pub kind: Kind,
+    pub kind: IvKind,
     pub column: Column,
     /// In the table's own reference, in mV.
     pub voltage: i32,
@@ -238,12 +187,14 @@ impl Point {
     pub fn terms(&self, model: &IbisModel) -> Vec<Term> {
         let pad = self.pad();
         match (self.kind, self.alone(model)) {
-            (Kind::Pulldown, _) => vec![(1.0, State::Low, pad), (-1.0, State::Off, pad)],
-            (Kind::Pullup, _) => vec![(1.0, State::High, pad), (-1.0, State::Off, pad)],
-            (_, false) => vec![(1.0, State::Off, pad)],
-            (Kind::GndClamp, true) => vec![(1.0, State::Off, pad.min(self.vcc))],
-            (Kind::PowerClamp, true) if pad >= self.vcc => vec![(1.0, State::Off, pad), (-1.0, State::Off, self.vcc)],
-            (Kind::PowerClamp, true) => Vec::new(),
+            (IvKind::Pulldown, _) => vec![(1.0, DriverState::Low, pad), (-1.0, DriverState::Off, pad)],
+            (IvKind::Pullup, _) => vec![(1.0, DriverState::High, pad), (-1.0, DriverState::Off, pad)],
+            (_, false) => vec![(1.0, DriverState::Off, pad)],
+            (IvKind::GndClamp, true) => vec![(1.0, DriverState::Off, pad.min(self.vcc))],
+            (IvKind::PowerClamp, true) if pad >= self.vcc => {
+                vec![(1.0, DriverState::Off, pad), (-1.0, DriverState::Off, self.vcc)]
+            }
+            (IvKind::PowerClamp, true) => Vec::new(),
         }
     }
 
@@ -251,7 +202,7 @@ impl Point {
     /// summed at the same pad voltage.
     pub fn table_figure(&self, model: &IbisModel) -> Result<f64> {
         let column = self.column as usize;
-        let at = |kind: Kind, pad: i32| -> Result<f64> {
+        let at = |kind: IvKind, pad: i32| -> Result<f64> {
             let table = kind.table(model).ok_or_else(|| anyhow!("{} has no {}", model.name, kind.keyword()))?;
             let volts = f64::from(if kind.from_vcc() { self.vcc - pad } else { pad }) / 1000.0;
             interpolate(&table.voltages, &table.currents[column], volts)
@@ -294,7 +245,7 @@ impl Comparison {
 #[derive(Clone, Debug)]
 pub struct Group {
     pub model: String,
-    pub kind: Kind,
+    pub kind: IvKind,
     pub column: Column,
     pub comparisons: Vec<Comparison>,
 }
@@ -338,21 +289,21 @@ impl Pad {
         Ok(pad)
     }
 
-    pub fn states(&self) -> &'static [State] {
-        if self.drives { &[State::High, State::Low, State::Off] } else { &[State::Off] }
+    pub fn states(&self) -> &'static [DriverState] {
+        if self.drives { &[DriverState::High, DriverState::Low, DriverState::Off] } else { &[DriverState::Off] }
     }
 
     /// The sources that set the driver's state.
-    pub fn ties(&self, state: State, vdd: f64) -> String {
+    pub fn ties(&self, state: DriverState, vdd: f64) -> String {
         let level = |high: bool| if high { format!("{vdd}") } else { "0".to_string() };
         let mut lines = Vec::new();
         if self.drives {
-            lines.push(format!("Vc2p c2p 0 {}", level(state == State::High)));
+            lines.push(format!("Vc2p c2p 0 {}", level(state == DriverState::High)));
         }
         if self.enable {
-            lines.push(format!("Vc2p_en c2p_en 0 {}", level(state != State::Off)));
+            lines.push(format!("Vc2p_en c2p_en 0 {}", level(state != DriverState::Off)));
         }
-        if self.drives && !self.enable && state == State::Off {
+        if self.drives && !self.enable && state == DriverState::Off {
             lines.push(
                 "* This cell has no c2p_en, so we turn its driver off by holding the predriver\n\
                  * outputs ngate at iovss and pgate at iovdd. ngspice flattens the subcircuit into\n\
@@ -371,7 +322,7 @@ impl Pad {
 pub struct SweepKey {
     pub model: String,
     pub column: Column,
-    pub state: State,
+    pub state: DriverState,
 }
 
 impl SweepKey {
@@ -419,7 +370,7 @@ pub fn plan(file: &IbisFile, pads: &BTreeMap<String, Pad>, vccs: [i32; 3]) -> Re
             model.model_type.ibis(),
             if pad.drives { "has" } else { "has no" }
         );
-        for kind in Kind::ALL {
+        for kind in IvKind::ALL {
             let Some(table) = kind.table(model) else {
                 ensure!(!model.model_type.drives(), "{} has no {}", model.name, kind.keyword());
                 continue;
@@ -1001,12 +952,12 @@ mod tests {
 
     const VCCS: [i32; 3] = [3300, 3000, 3600];
 
-    fn point(kind: Kind, voltage: i32) -> Point {
+    fn point(kind: IvKind, voltage: i32) -> Point {
         Point { model: "sg13g2_IOPadOut4mA".to_string(), kind, column: Column::Typ, voltage, vcc: 3300 }
     }
 
     fn comparison(table: f64, transistor: f64) -> Comparison {
-        Comparison { point: point(Kind::Pulldown, 1000), table, transistor, alone: false }
+        Comparison { point: point(IvKind::Pulldown, 1000), table, transistor, alone: false }
     }
 
     #[test]
@@ -1034,7 +985,7 @@ mod tests {
     }
 
     fn group(comparisons: Vec<Comparison>) -> Group {
-        Group { model: "sg13g2_IOPadOut4mA".to_string(), kind: Kind::Pulldown, column: Column::Typ, comparisons }
+        Group { model: "sg13g2_IOPadOut4mA".to_string(), kind: IvKind::Pulldown, column: Column::Typ, comparisons }
     }
 
     #[test]
@@ -1083,7 +1034,7 @@ mod tests {
     #[test]
     fn the_draw_puts_one_voltage_inside_every_interval() {
         let voltages = [-3.6, -3.45, -0.1255, 0.0, 0.002, 2.999, 3.3, 7.2];
-        let drawn = draw_voltages(&voltages, &mut Draw::new("sg13g2_IOPadIn", Kind::GndClamp, Column::Min)).unwrap();
+        let drawn = draw_voltages(&voltages, &mut Draw::new("sg13g2_IOPadIn", IvKind::GndClamp, Column::Min)).unwrap();
         assert_eq!(drawn.len(), voltages.len() - 1);
         for (pair, millivolts) in voltages.windows(2).zip(&drawn) {
             let volts = f64::from(*millivolts) / 1000.0;
@@ -1091,12 +1042,12 @@ mod tests {
         }
         assert_eq!(drawn[3], 1, "the only whole millivolt between 0 and 2 mV");
 
-        let again = draw_voltages(&voltages, &mut Draw::new("sg13g2_IOPadIn", Kind::GndClamp, Column::Min)).unwrap();
+        let again = draw_voltages(&voltages, &mut Draw::new("sg13g2_IOPadIn", IvKind::GndClamp, Column::Min)).unwrap();
         assert_eq!(drawn, again);
-        let other = draw_voltages(&voltages, &mut Draw::new("sg13g2_IOPadIn", Kind::GndClamp, Column::Max)).unwrap();
+        let other = draw_voltages(&voltages, &mut Draw::new("sg13g2_IOPadIn", IvKind::GndClamp, Column::Max)).unwrap();
         assert_ne!(drawn, other);
 
-        let error = draw_voltages(&[0.0, 0.001], &mut Draw::new("x", Kind::GndClamp, Column::Typ)).unwrap_err();
+        let error = draw_voltages(&[0.0, 0.001], &mut Draw::new("x", IvKind::GndClamp, Column::Typ)).unwrap_err();
         assert!(error.to_string().contains("no whole millivolt"), "{error:#}");
     }
 
@@ -1104,23 +1055,23 @@ mod tests {
     fn the_draw_is_fixed_across_runs() {
         // The published first output of SplitMix64 from the state 0.
         assert_eq!(Draw(0).next_u64(), 0xe220_a839_7b1d_cdaf);
-        let mut draw = Draw::new("sg13g2_IOPadInOut30mA", Kind::Pullup, Column::Typ);
+        let mut draw = Draw::new("sg13g2_IOPadInOut30mA", IvKind::Pullup, Column::Typ);
         let first = [draw.next_u64(), draw.next_u64()];
-        let mut again = Draw::new("sg13g2_IOPadInOut30mA", Kind::Pullup, Column::Typ);
+        let mut again = Draw::new("sg13g2_IOPadInOut30mA", IvKind::Pullup, Column::Typ);
         assert_eq!(first, [again.next_u64(), again.next_u64()]);
     }
 
     /// The driver currents of a made-up pad, piecewise linear with kinks only at rows of
     /// the tables below, so that the tables hold them exactly.
-    fn current(model: &str, column: Column, state: State, pad: i32) -> f64 {
+    fn current(model: &str, column: Column, state: DriverState, pad: i32) -> f64 {
         let volts = f64::from(pad) / 1000.0;
         let vcc = f64::from(VCCS[column as usize]) / 1000.0;
         let strength = 1.0 + model.len() as f64 / 100.0 + column as usize as f64 / 10.0;
         let off = 1e-3 * strength * (0.3 * volts + (volts - vcc).max(0.0) * 20.0 - volts.min(0.0) * 15.0);
         off + match state {
-            State::High => -8e-3 * strength * (vcc - volts),
-            State::Low => 12e-3 * strength * volts,
-            State::Off => 0.0,
+            DriverState::High => -8e-3 * strength * (vcc - volts),
+            DriverState::Low => 12e-3 * strength * volts,
+            DriverState::Off => 0.0,
         }
     }
 
@@ -1146,19 +1097,19 @@ mod tests {
             vinh: None,
             pulldown: drives.then(|| {
                 table(|column, volts, _| {
-                    at(column, State::Low, millivolts(volts)) - at(column, State::Off, millivolts(volts))
+                    at(column, DriverState::Low, millivolts(volts)) - at(column, DriverState::Off, millivolts(volts))
                 })
             }),
             pullup: drives.then(|| {
                 table(|column, volts, vcc| {
                     let pad = vcc - millivolts(volts);
-                    at(column, State::High, pad) - at(column, State::Off, pad)
+                    at(column, DriverState::High, pad) - at(column, DriverState::Off, pad)
                 })
             }),
-            gnd_clamp: table(|column, volts, vcc| at(column, State::Off, millivolts(volts).min(vcc))),
+            gnd_clamp: table(|column, volts, vcc| at(column, DriverState::Off, millivolts(volts).min(vcc))),
             power_clamp: table(|column, volts, vcc| {
                 let pad = vcc - millivolts(volts);
-                if pad >= vcc { at(column, State::Off, pad) - at(column, State::Off, vcc) } else { 0.0 }
+                if pad >= vcc { at(column, DriverState::Off, pad) - at(column, DriverState::Off, vcc) } else { 0.0 }
             }),
             ramp: None,
         }
@@ -1341,21 +1292,21 @@ mod tests {
         let file = file();
         let model = &file.models[1];
         // [GND Clamp] at 7.1 V: [POWER Clamp] would need 3.3 - 7.1 = -3.8 V, below its rows.
-        let high = point(Kind::GndClamp, 7100);
+        let high = point(IvKind::GndClamp, 7100);
         assert!(high.alone(model));
-        assert_eq!(high.terms(model), vec![(1.0, State::Off, 3300)]);
-        let inside = point(Kind::GndClamp, 6800);
+        assert_eq!(high.terms(model), vec![(1.0, DriverState::Off, 3300)]);
+        let inside = point(IvKind::GndClamp, 6800);
         assert!(!inside.alone(model));
-        assert_eq!(inside.terms(model), vec![(1.0, State::Off, 6800)]);
+        assert_eq!(inside.terms(model), vec![(1.0, DriverState::Off, 6800)]);
 
         // [POWER Clamp] at 7.0 V: the pad is at -3.7 V, below the rows of [GND Clamp].
-        let low = point(Kind::PowerClamp, 7000);
+        let low = point(IvKind::PowerClamp, 7000);
         assert!(low.alone(model));
         assert!(low.terms(model).is_empty());
 
-        let pullup = point(Kind::Pullup, -500);
+        let pullup = point(IvKind::Pullup, -500);
         assert_eq!(pullup.pad(), 3800);
-        assert_eq!(pullup.terms(model), vec![(1.0, State::High, 3800), (-1.0, State::Off, 3800)]);
+        assert_eq!(pullup.terms(model), vec![(1.0, DriverState::High, 3800), (-1.0, DriverState::Off, 3800)]);
     }
 
     #[test]
@@ -1380,7 +1331,7 @@ mod tests {
     }
 
     fn key() -> SweepKey {
-        SweepKey { model: "sg13g2_IOPadOut30mA".to_string(), column: Column::Min, state: State::Off }
+        SweepKey { model: "sg13g2_IOPadOut30mA".to_string(), column: Column::Min, state: DriverState::Off }
     }
 
     /// Runs a search to its end, with `notes` giving the fallbacks at each point of the path.
@@ -1439,10 +1390,10 @@ mod tests {
                        .ends sg13g2_IOPadOut4mA\n";
         let pad = Pad::read(netlist, "sg13g2_IOPadOut4mA").unwrap();
         assert!(pad.drives && !pad.enable);
-        let off = pad.ties(State::Off, 1.2);
+        let off = pad.ties(DriverState::Off, 1.2);
         assert!(off.contains("Vc2p c2p 0 0\n"), "{off}");
         assert!(off.contains("Vforce_ngate xdut.ngate iovss 0\nVforce_pgate xdut.pgate iovdd 0"), "{off}");
-        assert_eq!(pad.ties(State::High, 1.2), "Vc2p c2p 0 1.2");
+        assert_eq!(pad.ties(DriverState::High, 1.2), "Vc2p c2p 0 1.2");
 
         let error = Pad::read(&netlist.replace("pgate", "pdrive"), "sg13g2_IOPadOut4mA").unwrap_err();
         assert!(error.to_string().contains("no net pgate"), "{error:#}");
@@ -1451,11 +1402,11 @@ mod tests {
     #[test]
     fn enables_and_inputs_take_their_own_ties() {
         let three_state = Pad { cell: "c".to_string(), ports: Vec::new(), enable: true, drives: true };
-        assert_eq!(three_state.ties(State::High, 1.2), "Vc2p c2p 0 1.2\nVc2p_en c2p_en 0 1.2");
-        assert_eq!(three_state.ties(State::Low, 1.2), "Vc2p c2p 0 0\nVc2p_en c2p_en 0 1.2");
-        assert_eq!(three_state.ties(State::Off, 1.2), "Vc2p c2p 0 0\nVc2p_en c2p_en 0 0");
+        assert_eq!(three_state.ties(DriverState::High, 1.2), "Vc2p c2p 0 1.2\nVc2p_en c2p_en 0 1.2");
+        assert_eq!(three_state.ties(DriverState::Low, 1.2), "Vc2p c2p 0 0\nVc2p_en c2p_en 0 1.2");
+        assert_eq!(three_state.ties(DriverState::Off, 1.2), "Vc2p c2p 0 0\nVc2p_en c2p_en 0 0");
         let input = Pad { cell: "c".to_string(), ports: Vec::new(), enable: false, drives: false };
-        assert_eq!(input.states(), &[State::Off]);
-        assert_eq!(input.ties(State::Off, 1.2), "");
+        assert_eq!(input.states(), &[DriverState::Off]);
+        assert_eq!(input.ties(DriverState::Off, 1.2), "");
     }
 }

@@ -892,7 +892,7 @@ mod tests {
         for model in &file.models {
             all.extend(model.c_comp);
             all.extend(model.vinl.iter().chain(&model.vinh));
-            for ramp in &model.ramp {
+            if let Some(ramp) = &model.ramp {
                 all.extend(ramp.rise.iter().chain(&ramp.fall).flat_map(|(dv, dt)| [*dv, *dt]));
             }
             for table in

@@ -7,7 +7,7 @@ use std::process::Command;
 
 use wholepad::kit::Kit;
 use wholepad::spice::measure;
-use wholepad::spice::runner::Runner;
+use wholepad::spice::runner::{Deck, Runner};
 
 pub fn kit() -> Kit {
     let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the kits"));
@@ -56,4 +56,18 @@ pub fn by_hand(
     assert!(output.status.success(), "{text}");
     let expect: Vec<String> = expect.iter().map(|name| name.to_string()).collect();
     measure::parse(&text, &expect).unwrap()
+}
+
+pub fn close(ours: f64, second: f64, tolerance_pct: f64) -> bool {
+    (ours - second).abs() <= tolerance_pct / 100.0 * second.abs()
+}
+
+/// The deck with one line changed, under its own name. The line must occur exactly once.
+pub fn edited(deck: &Deck, suffix: &str, line: &str, replacement: &str) -> Deck {
+    assert_eq!(deck.text.matches(line).count(), 1, "{line:?} in {}", deck.name);
+    Deck {
+        name: format!("{}.{suffix}", deck.name),
+        text: deck.text.replace(line, replacement),
+        expect: deck.expect.clone(),
+    }
 }
