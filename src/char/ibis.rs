@@ -460,22 +460,6 @@ pub fn table(kind: IvKind, columns: &[Currents; 3]) -> Result<IvTable> {
     })
 }
 
-/// The voltages of rows whose currents are not ordered min weakest and max strongest,
-/// among rows where some column carries at least IV_BOUND_FLOOR.
-pub fn misordered(table: &IvTable) -> Vec<f64> {
-    let [typ, min, max] = &table.currents;
-    table
-        .voltages
-        .iter()
-        .enumerate()
-        .filter(|&(row, _)| {
-            let (typ, min, max) = (typ[row].abs(), min[row].abs(), max[row].abs());
-            typ.max(min).max(max) >= IV_BOUND_FLOOR && !(min <= typ && typ <= max)
-        })
-        .map(|(_, voltage)| *voltage)
-        .collect()
-}
-
 /// What the report shows of one model beside its IbisModel.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Figures {
@@ -824,46 +808,6 @@ pub fn report(done: &Characterised) -> Result<String> {
         }
     }
 
-    writeln!(text, "\n## Order of the columns\n")?;
-    writeln!(
-        text,
-        "IBIS expects min to hold the weakest current and max the strongest. The rows below are not in that order, and \
-         the file holds them as measured. Voltages are in each table's own reference. Rows where no column carries {} \
-         uA are left out, since the I-V bound does not resolve them.\n",
-        IV_BOUND_FLOOR * 1e6
-    )?;
-    let mut any = false;
-    writeln!(text, "| model | table | rows out of order | lowest (V) | highest (V) |\n|---|---|---:|---:|---:|")?;
-    for model in &done.file.models {
-        let tables = [
-            (IvKind::Pulldown, model.pulldown.as_ref()),
-            (IvKind::Pullup, model.pullup.as_ref()),
-            (IvKind::GndClamp, Some(&model.gnd_clamp)),
-            (IvKind::PowerClamp, Some(&model.power_clamp)),
-        ];
-        for (kind, table) in tables {
-            let Some(table) = table else { continue };
-            let rows = misordered(table);
-            if rows.is_empty() {
-                continue;
-            }
-            any = true;
-            writeln!(
-                text,
-                "| {} | {} | {} of {} | {:.3} | {:.3} |",
-                model.name,
-                kind.keyword(),
-                rows.len(),
-                table.voltages.len(),
-                rows[0],
-                rows[rows.len() - 1]
-            )?;
-        }
-    }
-    if !any {
-        writeln!(text, "| every model | every table | none | | |")?;
-    }
-
     writeln!(text, "\n## Runs\n")?;
     writeln!(
         text,
@@ -1040,26 +984,6 @@ mod tests {
         let ground = table(IvKind::GndClamp, &columns).unwrap();
         assert_eq!(ground.voltages.len(), 73);
         assert_eq!(ground.voltages.iter().position(|&voltage| voltage == 3.0), Some(44));
-    }
-
-    #[test]
-    fn rows_out_of_order_in_either_order() {
-        let table = IvTable {
-            voltages: vec![0.0, 1.0, 2.0, 3.0, 4.0],
-            currents: [
-                vec![1e-9, 2e-3, 2e-3, -2e-3, 2e-3],
-                vec![3e-9, 1e-3, 3e-3, -1e-3, 2e-3],
-                vec![2e-9, 3e-3, 1e-3, -3e-3, 2e-3],
-            ],
-        };
-        // typ, min, max at 1 V is 2, 1, 3 mA and at 2 V 2, 3, 1 mA; 0 V carries no current
-        // worth ordering and 4 V is equal in every column.
-        assert_eq!(misordered(&table), [2.0]);
-        let swapped = IvTable {
-            currents: [table.currents[0].clone(), table.currents[2].clone(), table.currents[1].clone()],
-            ..table
-        };
-        assert_eq!(misordered(&swapped), [1.0, 3.0]);
     }
 
     #[test]

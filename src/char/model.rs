@@ -187,6 +187,38 @@ pub struct IbisFile {
     pub models: Vec<IbisModel>,
 }
 
+impl IvTable {
+    /// The voltages of rows whose currents are not ordered min weakest and max strongest,
+    /// among rows where some column carries at least `floor`, in A.
+    pub fn misordered(&self, floor: f64) -> Vec<f64> {
+        let [typ, min, max] = &self.currents;
+        self.voltages
+            .iter()
+            .enumerate()
+            .filter(|&(row, _)| {
+                let (typ, min, max) = (typ[row].abs(), min[row].abs(), max[row].abs());
+                typ.max(min).max(max) >= floor && !(min <= typ && typ <= max)
+            })
+            .map(|(_, voltage)| *voltage)
+            .collect()
+    }
+}
+
+impl Ramp {
+    /// The edges whose slope dV/dt is not ordered min slowest and max fastest.
+    pub fn misordered(&self) -> Vec<&'static str> {
+        let ordered = |edge: &[(f64, f64); 3]| {
+            let [typ, min, max] = edge.map(|(dv, dt)| dv / dt);
+            min <= typ && typ <= max
+        };
+        [("rise", &self.rise), ("fall", &self.fall)]
+            .into_iter()
+            .filter(|(_, edge)| !ordered(edge))
+            .map(|(name, _)| name)
+            .collect()
+    }
+}
+
 /// The I-V tables of an IBIS [Model].
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum IvKind {
@@ -238,5 +270,43 @@ impl DriverState {
             DriverState::Low => "low",
             DriverState::Off => "off",
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rows_out_of_order_in_either_order() {
+        let table = IvTable {
+            voltages: vec![0.0, 1.0, 2.0, 3.0, 4.0],
+            currents: [
+                vec![1e-9, 2e-3, 2e-3, -2e-3, 2e-3],
+                vec![3e-9, 1e-3, 3e-3, -1e-3, 2e-3],
+                vec![2e-9, 3e-3, 1e-3, -3e-3, 2e-3],
+            ],
+        };
+        // typ, min, max at 1 V is 2, 1, 3 mA and at 2 V 2, 3, 1 mA; 0 V carries no current
+        // worth ordering and 4 V is equal in every column.
+        assert_eq!(table.misordered(50e-6), [2.0]);
+        let swapped = IvTable {
+            currents: [table.currents[0].clone(), table.currents[2].clone(), table.currents[1].clone()],
+            ..table
+        };
+        assert_eq!(swapped.misordered(50e-6), [1.0, 3.0]);
+        assert_eq!(swapped.misordered(4e-3), Vec::<f64>::new());
+    }
+
+    #[test]
+    fn ramps_out_of_order_in_either_order() {
+        // Slopes of 1, 0.5 and 2 V/ns in typ, min and max on the rise, and the fall's
+        // min and max swapped.
+        let rise = [(0.6, 0.6e-9), (0.6, 1.2e-9), (0.6, 0.3e-9)];
+        let fall = [rise[0], rise[2], rise[1]];
+        let ramp = Ramp { rise, fall, r_load: 50.0 };
+        assert_eq!(ramp.misordered(), ["fall"]);
+        let swapped = Ramp { rise: fall, fall: rise, r_load: 50.0 };
+        assert_eq!(swapped.misordered(), ["rise"]);
     }
 }

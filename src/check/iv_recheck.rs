@@ -804,6 +804,53 @@ fn recheck(kit: &Kit, runner: &Runner, root: &Path, file: &IbisFile) -> Result<(
     Ok((write(kit, file, &groups, &solved, runs)?, verdict(&solved, &groups)))
 }
 
+/// The report's section on rows and ramps that are not in the order IBIS expects.
+fn order(file: &IbisFile) -> Result<String> {
+    let mut text = "\n## Order of the columns\n\n".to_string();
+    writeln!(
+        text,
+        "IBIS expects min to hold the weakest current and the slowest ramp, and max the strongest and the fastest. \
+         The rows and edges below are not in that order. The file holds them as measured, and the recheck does not \
+         fail on them. Voltages are in each table's own reference. Rows where no column carries {} uA are left \
+         out, since the I-V bound does not resolve them.\n",
+        BOUND_FLOOR * 1e6
+    )?;
+    writeln!(text, "| model | table | rows out of order | lowest (V) | highest (V) |\n|---|---|---:|---:|---:|")?;
+    let mut any = false;
+    for model in &file.models {
+        for kind in IvKind::ALL {
+            let Some(table) = kind.table(model) else { continue };
+            let rows = table.misordered(BOUND_FLOOR);
+            let (Some(lowest), Some(highest)) = (rows.first(), rows.last()) else { continue };
+            any = true;
+            writeln!(
+                text,
+                "| {} | {} | {} of {} | {lowest:.3} | {highest:.3} |",
+                model.name,
+                kind.keyword(),
+                rows.len(),
+                table.voltages.len()
+            )?;
+        }
+    }
+    if !any {
+        writeln!(text, "| every model | every table | none | | |")?;
+    }
+    let ramps: Vec<String> = file
+        .models
+        .iter()
+        .filter_map(|model| model.ramp.as_ref().map(|ramp| (model, ramp.misordered())))
+        .filter(|(_, edges)| !edges.is_empty())
+        .map(|(model, edges)| format!("the {} of {}", edges.join(" and "), model.name))
+        .collect();
+    if ramps.is_empty() {
+        writeln!(text, "\nEvery [Ramp] of the file is in that order.")?;
+    } else {
+        writeln!(text, "\nThese [Ramp] edges are not in that order: {}.", ramps.join(", "))?;
+    }
+    Ok(text)
+}
+
 /// The report's text.
 pub fn write(kit: &Kit, file: &IbisFile, groups: &[Group], solved: &Solved, runs: &Path) -> Result<String> {
     let mut text = heading();
@@ -871,6 +918,8 @@ pub fn write(kit: &Kit, file: &IbisFile, groups: &[Group], solved: &Solved, runs
             worst.transistor
         )?;
     }
+
+    text.push_str(&order(file)?);
 
     writeln!(text, "\n## Convergence\n")?;
     writeln!(
@@ -948,7 +997,7 @@ pub fn write(kit: &Kit, file: &IbisFile, groups: &[Group], solved: &Solved, runs
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::char::model::ModelType;
+    use crate::char::model::{ModelType, Ramp};
 
     const VCCS: [i32; 3] = [3300, 3000, 3600];
 
@@ -1186,6 +1235,41 @@ mod tests {
         assert_eq!(points.len(), (5 * 4 + 2) * 3 * 7);
         let failures = recheck(&file, |_| {}).unwrap();
         assert!(failures.is_empty(), "{failures:?}");
+    }
+
+    #[test]
+    fn rows_and_ramps_out_of_order_are_reported() {
+        // Every column a copy of typ is in order.
+        let mut file = file();
+        for model in &mut file.models {
+            for table in [&mut model.pulldown, &mut model.pullup].into_iter().flatten() {
+                table.currents = [0, 0, 0].map(|_| table.currents[0].clone());
+            }
+            for table in [&mut model.gnd_clamp, &mut model.power_clamp] {
+                table.currents = [0, 0, 0].map(|_| table.currents[0].clone());
+            }
+        }
+        let section = order(&file).unwrap();
+        assert!(section.contains("| every model | every table | none | | |"), "{section}");
+        assert!(section.contains("Every [Ramp] of the file is in that order."), "{section}");
+
+        // A min column stronger than typ in one row, and a min ramp faster than max.
+        let model = file.models.iter_mut().find(|model| model.name == "sg13g2_IOPadOut16mA").unwrap();
+        let table = model.pullup.as_mut().unwrap();
+        let row = table.currents[0].iter().position(|current| current.abs() > 1e-3).unwrap();
+        table.currents[Column::Min as usize][row] *= 2.0;
+        let rise = [(0.6, 0.6e-9), (0.6, 1.2e-9), (0.6, 0.3e-9)];
+        model.ramp = Some(Ramp { rise, fall: [rise[0], rise[2], rise[1]], r_load: 50.0 });
+        let rows = table_rows(&file, "sg13g2_IOPadOut16mA");
+        let section = order(&file).unwrap();
+        assert!(section.contains(&format!("| sg13g2_IOPadOut16mA | [Pullup] | 1 of {rows} |")), "{section}");
+        assert!(!section.contains("| every model |"), "{section}");
+        assert!(section.contains("not in that order: the fall of sg13g2_IOPadOut16mA."), "{section}");
+    }
+
+    fn table_rows(file: &IbisFile, name: &str) -> usize {
+        let model = file.models.iter().find(|model| model.name == name).unwrap();
+        model.pullup.as_ref().unwrap().voltages.len()
     }
 
     #[test]

@@ -55,7 +55,7 @@ The IBIS file declares IBIS Version 7.0, which holds every keyword it uses, [C C
 
 The I-V tables come from DC sweeps of a source on the pad with the driver driven high, driven low and off, on the per-cell copies of the repaired netlist. The output cells have no enable, so their off decks hold the predriver nodes xdut.ngate at iovss and xdut.pgate at iovdd. Each table runs from -3.6 to 7.2 V in its own reference, and every row of every column is a sweep point. Rows start 150 mV apart and are added where a straight line between two rows misses the sweep by more than half of 2% or 50 uA. [GND Clamp] and [POWER Clamp] split the driver-off current so that they add up to it at every voltage. C_comp is the pad's charge over its swing with the driver off, written in size order under C_comp and by corner under [C Comp Corner]. Vinl and Vinh come from down and up DC transfer sweeps of the two receivers. [Ramp] is 20% to 80% of the swing into 50 ohm to the opposite rail, from transients of its own until the waveform tables are built. reports/ibis.md lists the figures, and signoff/pending lists what IBIS still lacks.
 
-`check` reads the written file back and reruns fresh DC operating points on the kit's own netlist file at one seeded voltage inside every interval of every table and column. It fails past 2% or 50 uA, whichever is larger (reports/iv-recheck.md). CI then parses the file with pyibis-ami's IBIS parser in a virtual environment under build/ and compares every value it reads with ours (reports/ibis-reading.md). pyibis-ami does not read [Notes], [C Comp Corner] or the supply pins, and the report lists them.
+`check` reads the written file back and reruns fresh DC operating points on the kit's own netlist file at one seeded voltage inside every interval of every table and column. It fails past 2% or 50 uA, whichever is larger (reports/iv-recheck.md). The same report lists rows and ramps that are not in the order IBIS expects, min weakest and max strongest, which the file holds as measured. CI then parses the file with pyibis-ami's IBIS parser in a virtual environment under build/ and compares every value it reads with ours (reports/ibis-reading.md). pyibis-ami does not read [Notes], [C Comp Corner] or the supply pins, and the report lists them.
 
 ## Sign-off
 

@@ -69,25 +69,6 @@ Each table holds one list of voltages for its three columns, so its row count is
 | sg13g2_IOPadInOut30mA | min | 0.5107 | 1170.9 | 0.436 | 0.5134 | 1376.0 | 0.373 |
 | sg13g2_IOPadInOut30mA | max | 1.1956 | 609.2 | 1.962 | 1.2202 | 701.7 | 1.739 |
 
-## Order of the columns
-
-IBIS expects min to hold the weakest current and max the strongest. The rows below are not in that order, and the file holds them as measured. Voltages are in each table's own reference. Rows where no column carries 50 uA are left out, since the I-V bound does not resolve them.
-
-| model | table | rows out of order | lowest (V) | highest (V) |
-|---|---|---:|---:|---:|
-| sg13g2_IOPadIn | [GND Clamp] | 19 of 73 | -3.600 | -0.900 |
-| sg13g2_IOPadIn | [POWER Clamp] | 19 of 73 | -3.600 | -0.900 |
-| sg13g2_IOPadOut4mA | [GND Clamp] | 6 of 74 | -1.200 | -0.600 |
-| sg13g2_IOPadOut4mA | [POWER Clamp] | 17 of 76 | -2.550 | -0.600 |
-| sg13g2_IOPadOut16mA | [GND Clamp] | 11 of 79 | -1.200 | -0.525 |
-| sg13g2_IOPadOut16mA | [POWER Clamp] | 29 of 87 | -2.550 | -0.450 |
-| sg13g2_IOPadOut30mA | [GND Clamp] | 14 of 82 | -1.200 | -0.525 |
-| sg13g2_IOPadOut30mA | [POWER Clamp] | 30 of 89 | -2.550 | -0.450 |
-| sg13g2_IOPadTriOut16mA | [GND Clamp] | 11 of 79 | -1.200 | -0.525 |
-| sg13g2_IOPadTriOut16mA | [POWER Clamp] | 29 of 87 | -2.550 | -0.450 |
-| sg13g2_IOPadInOut30mA | [GND Clamp] | 14 of 82 | -1.200 | -0.525 |
-| sg13g2_IOPadInOut30mA | [POWER Clamp] | 30 of 89 | -2.550 | -0.450 |
-
 ## Runs
 
 The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, 36 pad charge decks and 60 ramp transients, with 142.6 s of ngspice CPU as each run or its cache entry records it.

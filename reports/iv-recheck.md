@@ -83,6 +83,27 @@ Each model, column and driver state is one DC sweep. The driver is driven high w
 | sg13g2_IOPadInOut30mA | [POWER Clamp] | I_off, both clamps summed | min | 88 | 4 | 31.1% | -0.641 | 1.5046e-3 | 1.4890e-3 |
 | sg13g2_IOPadInOut30mA | [POWER Clamp] | I_off, both clamps summed | max | 88 | 0 | 34.1% | -1.101 | 1.4383e-2 | 1.4285e-2 |
 
+## Order of the columns
+
+IBIS expects min to hold the weakest current and the slowest ramp, and max the strongest and the fastest. The rows and edges below are not in that order. The file holds them as measured, and the recheck does not fail on them. Voltages are in each table's own reference. Rows where no column carries 50 uA are left out, since the I-V bound does not resolve them.
+
+| model | table | rows out of order | lowest (V) | highest (V) |
+|---|---|---:|---:|---:|
+| sg13g2_IOPadIn | [GND Clamp] | 19 of 73 | -3.600 | -0.900 |
+| sg13g2_IOPadIn | [POWER Clamp] | 19 of 73 | -3.600 | -0.900 |
+| sg13g2_IOPadOut4mA | [GND Clamp] | 6 of 74 | -1.200 | -0.600 |
+| sg13g2_IOPadOut4mA | [POWER Clamp] | 17 of 76 | -2.550 | -0.600 |
+| sg13g2_IOPadOut16mA | [GND Clamp] | 11 of 79 | -1.200 | -0.525 |
+| sg13g2_IOPadOut16mA | [POWER Clamp] | 29 of 87 | -2.550 | -0.450 |
+| sg13g2_IOPadOut30mA | [GND Clamp] | 14 of 82 | -1.200 | -0.525 |
+| sg13g2_IOPadOut30mA | [POWER Clamp] | 30 of 89 | -2.550 | -0.450 |
+| sg13g2_IOPadTriOut16mA | [GND Clamp] | 11 of 79 | -1.200 | -0.525 |
+| sg13g2_IOPadTriOut16mA | [POWER Clamp] | 29 of 87 | -2.550 | -0.450 |
+| sg13g2_IOPadInOut30mA | [GND Clamp] | 14 of 82 | -1.200 | -0.525 |
+| sg13g2_IOPadInOut30mA | [POWER Clamp] | 30 of 89 | -2.550 | -0.450 |
+
+Every [Ramp] of the file is in that order.
+
 ## Convergence
 
 Each deck states `.options itl1=100 itl2=100`, the least that ngspice 45 uses, and ngspice's own fallbacks are left at their defaults. A sweep point that misses itl2 iterations from the last point's solution runs an operating point again, which falls back to gmin stepping, source stepping and then the transient operating point. ngspice prints `Note: Starting dynamic gmin stepping`, `Note: Starting true gmin stepping`, `Note: Starting source stepping` or `Note: Transient op started` as each fallback begins. We read these lines from the output of every run. ngspice names no sweep point in them. For a sweep that printed one, we run its first point alone, which starts from no solution, and then its first k points for k that halve the stretch over which the count of notes grows. ngspice is deterministic, so these runs retrace the sweep's path, and the point at which the count grows is the one that needed the fallback.
@@ -106,4 +127,4 @@ The runs also printed these notes and warnings.
 
 ## Runs
 
-48 sweeps ran afresh, without the cache, and accepted 7345 points. With the 7 runs that located fallbacks they took 23.3 s of ngspice CPU, loading the kit included. Their decks and ngspice's logs are in build/runs/iv-recheck.
+48 sweeps ran afresh, without the cache, and accepted 7345 points. With the 7 runs that located fallbacks they took 17.8 s of ngspice CPU, loading the kit included. Their decks and ngspice's logs are in build/runs/iv-recheck.
