@@ -49,7 +49,7 @@ First review
      - The NMOS-length fault rebuilt every deck.
      - serious
      - Each deck includes only its own cell's subcircuits, from build/netlists, by a relative path, so a changed cell misses the cache and the others do not, in any copy of the project. Until the four other pads were built, each copy's first line named its source by its absolute path, so signoff's copy of the project missed every entry and each fault rebuilt the whole library. The copy now names its source by file name.
-     - ``tests/runner.rs`` a_changed_include_misses_the_cache; ``char::netlists`` copies_are_the_same_in_any_copy_of_the_project; the faults step of ``signoff run signoff/wholepad.toml`` in ``bash .ci/run`` on a clean clone of 5398311, 219 s for the three faults of the six-pad library
+     - ``tests/runner.rs`` a_changed_include_misses_the_cache; ``char::netlists`` copies_are_the_same_in_any_copy_of_the_project; the faults step of ``signoff run signoff/wholepad.toml`` in ``bash .ci/run`` on a clean clone of ae856fd, 339 s for the five faults of the six-pad library and its IBIS file
    * - 8
      - The cache key missed the OSDI files, the .spiceinit and nested includes.
      - serious
@@ -95,7 +95,7 @@ First review
      - One sample configuration cannot be judged, because signoff judges every listed cell at every listed corner.
      - medium
      - CI builds the whole library, all six pads at every adopted corner, and runs signoff/wholepad.toml whole. On this machine's 8 cores that fits 30 minutes of CI, so no sample configuration is needed.
-     - ``bash .ci/run`` on a clean clone of 5398311: 17 min 9 s in all, 592 s of it the build (design note "Antenna diode repair and deck recipe", section "Budget")
+     - ``bash .ci/run`` on a clean clone of ae856fd: 22 min 40 s in all, 682 s of it the build (design note "Antenna diode repair and deck recipe", section "Budget")
    * - 17
      - The disable delay defined by the pad current falling to 10% of its on value has no on value.
      - high

@@ -100,15 +100,17 @@ The IBIS waveform and playback decks must settle too. They join the fixed list w
 
 ## Budget
 
-With the settled grids a corner's build makes 1216 runs. The build step of `bash .ci/run` on a clean clone of 5398311, with an empty HOME, took 592 s on this machine's 8 cores and 4,519 s of ngspice CPU. Each corner runs its decks in three batches over all cells, first the windows, driven levels and pin charges, then the grid points and the disable windows, then the disable points, so that every worker has work.
+With the settled grids a corner's build makes 1216 runs. The build step of `bash .ci/run` on a clean clone of ae856fd, with an empty HOME, took 682 s on this machine's 8 cores and 5,027 s of ngspice CPU for the Liberty corners. Each corner runs its decks in three batches over all cells, first the windows, driven levels and pin charges, then the grid points and the disable windows, then the disable points, so that every worker has work.
 
 | corner | runs | ngspice CPU (s) |
 |---|---|---|
-| fast_1p32V_3p6V_m40C | 1216 | 576 |
-| fast_1p65V_3p6V_m40C | 1216 | 1002 |
-| slow_1p08V_3p0V_125C | 1216 | 895 |
-| slow_1p35V_3p0V_125C | 1216 | 773 |
-| typ_1p2V_3p3V_25C | 1216 | 662 |
-| typ_1p5V_3p3V_25C | 1216 | 611 |
+| fast_1p32V_3p6V_m40C | 1216 | 732 |
+| fast_1p65V_3p6V_m40C | 1216 | 1123 |
+| slow_1p08V_3p0V_125C | 1216 | 968 |
+| slow_1p35V_3p0V_125C | 1216 | 872 |
+| typ_1p2V_3p3V_25C | 1216 | 700 |
+| typ_1p5V_3p3V_25C | 1216 | 632 |
 
-The whole of that CI run took 17 min 9 s: 179 s of tests, 592 s of build, 18 s of our checks and the rest in signoff, whose faults step took 219 s for its three faults. CI plans for 30 minutes, so it builds the whole library. On a 2-core machine the build alone would take about 38 minutes, and CI there would need the sample configurations of the architecture's budget.
+The IBIS file adds 60 DC sweeps, 36 pad charge decks and 60 ramp transients, 140 s of ngspice CPU in the same run. 18 of the pad charge decks equal pin charge decks of the Liberty in the same run and came from its cache. The I-V recheck in `check` runs 48 sweeps and 7 shorter runs afresh in 16.2 s of ngspice CPU.
+
+The whole of that CI run took 22 min 40 s: 285 s of tests, 682 s of build, 21 s of our checks and the rest in signoff, whose faults step took 339 s for its five faults. CI plans for 30 minutes, so it builds the whole library. On a 2-core machine the build alone would take about 43 minutes, and CI there would need the sample configurations of the architecture's budget.
