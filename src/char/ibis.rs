@@ -592,6 +592,8 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
             gnd_clamp: build(IvKind::GndClamp)?,
             power_clamp: build(IvKind::PowerClamp)?,
             ramp: None,
+            rising: Vec::new(),
+            falling: Vec::new(),
         });
         figures.push(Figures { vinl: receives.then_some(vinl), vinh: receives.then_some(vinh) });
     }

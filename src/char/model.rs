@@ -158,6 +158,23 @@ pub struct IbisModel {
     pub gnd_clamp: IvTable,
     pub power_clamp: IvTable,
     pub ramp: Option<Ramp>,
+    /// [Rising Waveform] and [Falling Waveform] tables, each list in fixture order.
+    pub rising: Vec<Waveform>,
+    pub falling: Vec<Waveform>,
+}
+
+/// One [Rising Waveform] or [Falling Waveform] table: the pad voltage of each column into
+/// R_fixture to V_fixture, against the time from the 50% crossing of c2p.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Waveform {
+    /// In ohm.
+    pub r_fixture: f64,
+    /// V_fixture, V_fixture_min and V_fixture_max in column order, in V.
+    pub v_fixture: [f64; 3],
+    /// One list of times for the three columns, in s.
+    pub times: Vec<f64>,
+    /// The pad voltage of each column at each time, in V.
+    pub volts: [Vec<f64>; 3],
 }
 
 /// The [Ramp] of a driver: 20% to 80% of the swing into R_load to the opposite rail, as

@@ -1161,6 +1161,8 @@ mod tests {
                 if pad >= vcc { at(column, DriverState::Off, pad) - at(column, DriverState::Off, vcc) } else { 0.0 }
             }),
             ramp: None,
+            rising: Vec::new(),
+            falling: Vec::new(),
         }
     }
 

@@ -710,8 +710,20 @@ fn read_model(section: &Section, keywords: Vec<Section>) -> Result<(IbisModel, R
         model_type.ibis()
     );
 
-    let model =
-        IbisModel { name, model_type, c_comp: corner, vinl, vinh, pulldown, pullup, gnd_clamp, power_clamp, ramp };
+    let model = IbisModel {
+        name,
+        model_type,
+        c_comp: corner,
+        vinl,
+        vinh,
+        pulldown,
+        pullup,
+        gnd_clamp,
+        power_clamp,
+        ramp,
+        rising: Vec::new(),
+        falling: Vec::new(),
+    };
     Ok((model, (voltage, temperature)))
 }
 
@@ -856,6 +868,8 @@ mod tests {
                 fall: [(), (), ()].map(|_| (1.8 + values.next(1e-3), 3e-10 + values.next(1e-13))),
                 r_load: 50.0,
             }),
+            rising: Vec::new(),
+            falling: Vec::new(),
         }
     }
 
