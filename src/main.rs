@@ -8,7 +8,9 @@ use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::library::{self, Plan, liberty_path};
 use wholepad::char::netlists::{self, Netlist};
 use wholepad::char::{grid, ibis, recipe};
-use wholepad::check::{agreement, antenna, icarus, iv_recheck, kit_compare, mapping, pad_load, paths, pins};
+use wholepad::check::{
+    agreement, antenna, icarus, iv_recheck, kit_compare, mapping, pad_load, paths, pins, waveform_ends,
+};
 use wholepad::kit::{Corner, KIT, Kit};
 use wholepad::limits::{LIMITS_FILE, Limits};
 use wholepad::lock::BuildLock;
@@ -171,10 +173,10 @@ fn build(common: Common) -> Result<()> {
     // IBIS
     let done = with_plan(&kit, common.jobs, ibis::characterise)?;
     println!(
-        "IBIS: {} DC sweeps, {} pad charge decks and {} ramp transients, {} not in the cache, {:.0} s of ngspice CPU",
+        "IBIS: {} DC sweeps, {} pad charge decks and {} waveform transients, {} not in the cache, {:.0} s of ngspice CPU",
         done.iv_sweeps + done.transfer_sweeps,
         done.charges,
-        done.ramp_runs,
+        done.waveform_runs,
         done.fresh,
         done.cpu_s
     );
@@ -259,7 +261,13 @@ fn check(common: Common) -> Result<()> {
             iv_recheck::run(&kit, &runner, Path::new("."), &file, Path::new("reports/iv-recheck.md"))
         });
 
-    let results = [comparison, mapped, repair, timed, agreement, simulated, padded, rechecked];
+    // Waveform ends
+    let ends = std::fs::read_to_string(&ibis_file)
+        .with_context(|| format!("cannot read {}; run the build first", ibis_file.display()))
+        .and_then(|text| wholepad::views::ibis::read(&text).with_context(|| format!("in {}", ibis_file.display())))
+        .and_then(|file| waveform_ends::run(&file, Path::new("reports/waveform-ends.md")));
+
+    let results = [comparison, mapped, repair, timed, agreement, simulated, padded, rechecked, ends];
     if results.iter().all(Result::is_ok) {
         return Ok(());
     }

@@ -6,8 +6,8 @@ use wholepad::char::ibis::{self, Currents, PadSweep, Transfer};
 use wholepad::char::library::Plan;
 use wholepad::char::model::{Column, DriverState, IvKind};
 use wholepad::char::netlists::{self, Netlist};
-use wholepad::char::ramp::RampEdge;
 use wholepad::char::recipe;
+use wholepad::char::waveform::{Fixture, WaveformRun};
 use wholepad::check::iv_recheck::{self, Pad, SweepKey};
 use wholepad::kit::liberty::read_pins;
 use wholepad::kit::{Corner, Kit};
@@ -243,8 +243,8 @@ fn every_ibis_deck_ties_the_substrate_to_iovss() {
     let receiver = bench.netlist(names[0]);
     decks.push(Transfer { corner, cell: input, edge: Edge::Rise }.deck(&receiver.ports, &receiver.path).unwrap());
     decks.push(ibis::charge_deck(&plan, &ibis::pad_charge(&plan, corner, out, Edge::Fall).unwrap()).unwrap());
-    let ramp = RampEdge { corner, cell: out, edge: Edge::Rise, slew: 100e-12 };
-    decks.push(ramp.levels_deck(netlist, plan.recipe(corner).unwrap()).unwrap());
+    let waveform = WaveformRun { corner, cell: out, edge: Edge::Rise, fixture: Fixture::Power, slew: 0.02 };
+    decks.push(waveform.deck(netlist, plan.recipe(corner).unwrap()).unwrap());
 
     // The recheck runs on the kit's own netlist rather than our copies.
     let text = std::fs::read_to_string(&bench.kit.io_netlist).unwrap();

@@ -10,6 +10,9 @@ use super::grid;
 use super::library::Plan;
 use super::model::{Column, DriverState, IbisFile, IbisModel, IvKind, IvTable, ModelType};
 use super::netlists::Netlist;
+use super::waveform::{
+    self as waveform, LOWER_SHARE, R_FIXTURE, SAMPLE_STEP_PS, SETTLE, SETTLED_SHARE, SETTLED_SPAN, UPPER_SHARE,
+};
 use crate::kit::Corner;
 use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Outcome};
@@ -475,7 +478,9 @@ pub struct Characterised {
     pub iv_sweeps: usize,
     pub transfer_sweeps: usize,
     pub charges: usize,
-    pub ramp_runs: usize,
+    pub waveform_runs: usize,
+    /// ngspice CPU of the waveform runs alone, as each run or its cache entry records it, in s.
+    pub waveform_cpu_s: f64,
     /// ngspice CPU of every run, as each run or its cache entry records it, in s.
     pub cpu_s: f64,
     /// Runs that the cache did not hold.
@@ -598,18 +603,24 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
         figures.push(Figures { vinl: receives.then_some(vinl), vinh: receives.then_some(vinh) });
     }
 
-    // Ramps
-    let ramps = super::ramp::ramps(plan, corners)?;
-    for (name, ramp) in ramps.ramps {
+    // Waveforms and ramps
+    let waveforms = super::waveform::waveforms(plan, corners, &super::waveform::drivers())?;
+    let vcc = corners.map(|corner| corner.iovdd);
+    for driven in waveforms.drivers {
         let model = models
             .iter_mut()
-            .find(|model| model.name == name)
-            .ok_or_else(|| anyhow!("a ramp was measured for {name}, which has no model"))?;
-        ensure!(model.model_type.drives(), "a ramp was measured for {name}, which drives nothing");
-        model.ramp = Some(ramp);
+            .find(|model| model.name == driven.cell)
+            .ok_or_else(|| anyhow!("waveforms were measured for {}, which has no model", driven.cell))?;
+        ensure!(model.model_type.drives(), "waveforms were measured for {}, which drives nothing", driven.cell);
+        model.ramp = Some(
+            super::waveform::ramp(&driven.rising, &driven.falling, vcc)
+                .with_context(|| format!("the [Ramp] of {}", driven.cell))?,
+        );
+        model.rising = driven.rising;
+        model.falling = driven.falling;
     }
     if let Some(model) = models.iter().find(|model| model.model_type.drives() && model.ramp.is_none()) {
-        bail!("no ramp was measured for {}", model.name);
+        bail!("no waveform was measured for {}", model.name);
     }
 
     let count = |pick: fn(&Job) -> bool| jobs.iter().filter(|job| pick(job)).count();
@@ -630,9 +641,10 @@ pub fn characterise(plan: &Plan) -> Result<Characterised> {
         iv_sweeps: count(|job| matches!(job, Job::Iv(..))),
         transfer_sweeps: count(|job| matches!(job, Job::Transfer(..))),
         charges: count(|job| matches!(job, Job::Charge(..))),
-        ramp_runs: ramps.runs,
-        cpu_s: cpu_s + ramps.cpu_s,
-        fresh: fresh + ramps.fresh,
+        waveform_runs: waveforms.runs,
+        waveform_cpu_s: waveforms.cpu_s,
+        cpu_s: cpu_s + waveforms.cpu_s,
+        fresh: fresh + waveforms.fresh,
     })
 }
 
@@ -688,6 +700,15 @@ fn notes() -> Vec<String> {
          rest of it, so that the two clamps add up to the driver-off current at every voltage."
             .to_string(),
         "C_comp is the pad's charge over its swing with the driver off.".to_string(),
+        format!(
+            "The waveforms are transients of the driver into {R_FIXTURE} ohm to iovss and to iovdd, with c2p ramped in \
+             the first input transition of the Liberty grid and time zero at the middle of that ramp. Each runs from \
+             the DC level before the edge to within {}% of the settled level after it. [Ramp] is {}% to {}% of the \
+             swing of the waveform into {R_FIXTURE} ohm to the opposite rail.",
+            SETTLED_SHARE * 100.0,
+            LOWER_SHARE * 100.0,
+            UPPER_SHARE * 100.0
+        ),
         format!(
             "Vinh is the pad voltage at which a rising DC sweep first takes p2c above {}% of vdd, and Vinl the one at \
              which a falling sweep first takes it below {}%, each widened over the three columns.",
@@ -779,12 +800,61 @@ pub fn report(done: &Characterised) -> Result<String> {
         )?;
     }
 
+    writeln!(text, "\n## Waveforms\n")?;
+    writeln!(
+        text,
+        "Each driver has four V-t tables a column, each edge into {R_FIXTURE} ohm to iovss and into {R_FIXTURE} ohm \
+         to iovdd, one transient each on the per-cell copy of the repaired io netlist with the adopted deck recipe \
+         of its corner. c2p ramps with the first input transition of the Liberty grid of the c2p to pad arc, and \
+         time zero is the middle of that ramp. Each run samples the pad every {SAMPLE_STEP_PS} ps from the start of \
+         the ramp to {} ns after its end, and must move by no more than {}% of its swing over its last {} ns. A \
+         table runs from the first sample, the DC level before the edge, to the first sample from which every \
+         column stays within {}% of its swing of its settled level. Its rows are samples, shared by the three \
+         columns. Wherever the straight line between two rows misses a sample between them by more than {}% of a \
+         column's swing, the sample nearest their middle becomes a row too.\n",
+        SETTLE * 1e9,
+        SETTLED_SHARE * 100.0,
+        SETTLED_SPAN * 1e9,
+        SETTLED_SHARE * 100.0,
+        waveform::ROW_SHARE * 100.0
+    )?;
+    writeln!(
+        text,
+        "| model | edge | fixture | rows | first (ps) | last (ps) | typ swing (V) | min swing (V) | max swing (V) |\n\
+         |---|---|---|---:|---:|---:|---:|---:|---:|"
+    )?;
+    for model in &done.file.models {
+        for (edge, list) in [("rising", &model.rising), ("falling", &model.falling)] {
+            for waveform in list {
+                let rail = if waveform.v_fixture == [0.0; 3] { "iovss" } else { "iovdd" };
+                let swing = |slot: usize| {
+                    let volts = &waveform.volts[slot];
+                    volts[volts.len() - 1] - volts[0]
+                };
+                writeln!(
+                    text,
+                    "| {} | {edge} | {} ohm to {rail} | {} | {:.1} | {:.1} | {:.4} | {:.4} | {:.4} |",
+                    model.name,
+                    waveform.r_fixture,
+                    waveform.times.len(),
+                    waveform.times[0] * 1e12,
+                    waveform.times[waveform.times.len() - 1] * 1e12,
+                    swing(0),
+                    swing(1),
+                    swing(2)
+                )?;
+            }
+        }
+    }
+
     writeln!(text, "\n## Ramp\n")?;
     writeln!(
         text,
-        "[Ramp] gives dV and dt between 20% and 80% of the swing into {} ohm to the rail that the pad leaves. \
-         The slope is dV/dt.\n",
-        super::ramp::R_LOAD
+        "[Ramp] gives dV and dt between {}% and {}% of the swing of the waveform into {R_FIXTURE} ohm to the \
+         opposite rail, iovss for the rise and iovdd for the fall, from its first row to its last. Each crossing \
+         is read straight between the rows around it. The slope is dV/dt.\n",
+        LOWER_SHARE * 100.0,
+        UPPER_SHARE * 100.0
     )?;
     writeln!(
         text,
@@ -810,17 +880,27 @@ pub fn report(done: &Characterised) -> Result<String> {
         }
     }
 
+    let tables: usize = done.file.models.iter().map(|model| model.rising.len() + model.falling.len()).sum();
+    let rows: usize = done
+        .file
+        .models
+        .iter()
+        .flat_map(|model| model.rising.iter().chain(&model.falling))
+        .map(|w| w.times.len())
+        .sum();
     writeln!(text, "\n## Runs\n")?;
     writeln!(
         text,
-        "The build ran {} pad sweeps and {} transfer sweeps, {} DC sweeps in all, {} pad charge decks and {} ramp \
-         transients, with {:.1} s of ngspice CPU as each run or its cache entry records it.",
+        "The build ran {} pad sweeps and {} transfer sweeps, {} DC sweeps in all, {} pad charge decks and {} waveform \
+         transients, with {:.1} s of ngspice CPU as each run or its cache entry records it. The waveform transients \
+         took {:.1} s of it and gave {tables} tables of {rows} rows in all.",
         done.iv_sweeps,
         done.transfer_sweeps,
         done.iv_sweeps + done.transfer_sweeps,
         done.charges,
-        done.ramp_runs,
-        done.cpu_s
+        done.waveform_runs,
+        done.cpu_s,
+        done.waveform_cpu_s
     )?;
     Ok(text)
 }

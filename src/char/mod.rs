@@ -6,6 +6,6 @@ pub mod library;
 pub mod model;
 pub mod netlists;
 pub mod paths;
-pub mod ramp;
 pub mod recipe;
 pub mod settle;
+pub mod waveform;

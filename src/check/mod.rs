@@ -17,6 +17,7 @@ pub mod mapping;
 pub mod pad_load;
 pub mod paths;
 pub mod pins;
+pub mod waveform_ends;
 
 /// The cells of our Liberty file at `corner`. It must hold every characterised cell that
 /// the pending list does not leave out there, so that no check passes on a partial library.

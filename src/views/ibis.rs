@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
-use crate::char::model::{Column, IbisFile, IbisModel, IvTable, ModelType, Ramp};
+use crate::char::model::{Column, IbisFile, IbisModel, IvTable, ModelType, Ramp, Waveform};
 
 pub const FILE_NAME: &str = "wholepad_sg13g2_io.ibs";
 
@@ -28,6 +28,10 @@ const PIN_RESERVED: [&str; 3] = ["POWER", "GND", "NC"];
 // IBIS Version 7.0, section 6, Model Statement, [Model], and the I-V table keywords.
 const MODEL_NAME: usize = 40;
 const IV_ROWS: usize = 100;
+
+// IBIS Version 7.0, section 6, Model Statement, [Rising Waveform] and [Falling Waveform].
+pub const WAVEFORM_ROWS: usize = 1000;
+const WAVEFORMS: [&str; 2] = ["Rising Waveform", "Falling Waveform"];
 
 const POWER_PIN: &str = "iovdd";
 const GROUND_PIN: &str = "iovss";
@@ -143,6 +147,29 @@ fn write_model(out: &mut String, model: &IbisModel, file: &IbisFile) {
         }
         writeln!(out, "R_load = {}", number(ramp.r_load)).unwrap();
     }
+
+    for (keyword, list) in waveforms(model) {
+        for waveform in list {
+            writeln!(out, "[{keyword}]").unwrap();
+            writeln!(out, "R_fixture = {}", number(waveform.r_fixture)).unwrap();
+            for (name, value) in ["V_fixture", "V_fixture_min", "V_fixture_max"].iter().zip(waveform.v_fixture) {
+                writeln!(out, "{name} = {}", number(value)).unwrap();
+            }
+            let mut labels = format!("| {:<18}", "time");
+            for column in Column::ALL {
+                write!(labels, "{:<14}", format!("V({})", column.name())).unwrap();
+            }
+            writeln!(out, "{}", labels.trim_end()).unwrap();
+            for (index, time) in waveform.times.iter().enumerate() {
+                let volts = waveform.volts.each_ref().map(|column| column[index]);
+                out.push_str(&row(&number(*time), &volts));
+            }
+        }
+    }
+}
+
+fn waveforms(model: &IbisModel) -> [(&'static str, &Vec<Waveform>); 2] {
+    [(WAVEFORMS[0], &model.rising), (WAVEFORMS[1], &model.falling)]
 }
 
 fn tables(model: &IbisModel) -> [(&'static str, Option<&IvTable>); 4] {
@@ -323,6 +350,43 @@ fn check_model(model: &IbisModel) -> Result<()> {
         (None, true) => bail!("[Ramp] is missing, which Model_type {kind} needs"),
         (None, false) => {}
     }
+
+    // Waveforms
+    for (keyword, list) in waveforms(model) {
+        match (list.is_empty(), drives) {
+            (false, true) => {
+                for (index, waveform) in list.iter().enumerate() {
+                    check_waveform(waveform).with_context(|| format!("[{keyword}] {} of {}", index + 1, list.len()))?;
+                }
+            }
+            (false, false) => bail!("[{keyword}] is given for a Model_type {kind}, which has no driver"),
+            (true, true) => bail!("[{keyword}] is missing, which Model_type {kind} needs"),
+            (true, false) => {}
+        }
+    }
+    Ok(())
+}
+
+fn check_waveform(waveform: &Waveform) -> Result<()> {
+    ensure!(
+        waveform.r_fixture.is_finite() && waveform.r_fixture > 0.0,
+        "R_fixture {} is not a positive number",
+        waveform.r_fixture
+    );
+    ensure!(waveform.v_fixture.iter().all(|value| value.is_finite()), "V_fixture holds a value that is not a number");
+    let rows = waveform.times.len();
+    ensure!(rows >= 2, "{rows} rows, fewer than the 2 that IBIS {VERSION} needs");
+    ensure!(rows <= WAVEFORM_ROWS, "{rows} rows, past the {WAVEFORM_ROWS} that IBIS {VERSION} allows");
+    ensure!(
+        waveform.times.iter().all(|time| time.is_finite()) && waveform.times.windows(2).all(|pair| pair[0] < pair[1]),
+        "the times do not rise from row to row"
+    );
+    for (column, volts) in Column::ALL.iter().zip(&waveform.volts) {
+        ensure!(volts.len() == rows, "the {} column has {} voltages for {rows} times", column.name(), volts.len());
+        if let Some(index) = volts.iter().position(|volt| !volt.is_finite()) {
+            bail!("row {} has no {} voltage, and every row of ours is simulated", index + 1, column.name());
+        }
+    }
     Ok(())
 }
 
@@ -446,7 +510,7 @@ pub fn read(text: &str) -> Result<IbisFile> {
                 .split_once(']')
                 .ok_or_else(|| anyhow!("line {number}: keyword without a closing bracket: {line}"))?;
             ensure!(
-                TABLES.contains(&keyword) || KEYWORDS.contains(&keyword),
+                TABLES.contains(&keyword) || WAVEFORMS.contains(&keyword) || KEYWORDS.contains(&keyword),
                 "line {number}: [{keyword}] is not a keyword we write"
             );
             sections.push(Section { keyword, argument: argument.trim(), line: number, body: Vec::new() });
@@ -644,6 +708,8 @@ fn read_model(section: &Section, keywords: Vec<Section>) -> Result<(IbisModel, R
     let mut voltage = None;
     let mut tables: [Option<IvTable>; 4] = Default::default();
     let mut ramp = None;
+    let mut rising = Vec::new();
+    let mut falling = Vec::new();
     for below in keywords {
         let repeated = || anyhow!("line {}: [{}] given twice", below.line, below.keyword);
         match below.keyword {
@@ -660,6 +726,11 @@ fn read_model(section: &Section, keywords: Vec<Section>) -> Result<(IbisModel, R
             "Ramp" => {
                 ensure!(below.argument.is_empty(), "line {}: text on the [Ramp] line", below.line);
                 ensure!(ramp.replace(read_ramp(&below)?).is_none(), repeated());
+            }
+            "Rising Waveform" | "Falling Waveform" => {
+                ensure!(below.argument.is_empty(), "line {}: text on the [{}] line", below.line, below.keyword);
+                let waveform = read_waveform(&below)?;
+                if below.keyword == WAVEFORMS[0] { rising.push(waveform) } else { falling.push(waveform) }
             }
             "Temperature Range" | "Voltage Range" => {
                 no_body(&below)?;
@@ -709,6 +780,15 @@ fn read_model(section: &Section, keywords: Vec<Section>) -> Result<(IbisModel, R
         if ramp.is_some() { "given" } else { "missing" },
         model_type.ibis()
     );
+    for (keyword, list) in WAVEFORMS.iter().zip([&rising, &falling]) {
+        ensure!(
+            list.is_empty() != drives,
+            "line {}: [{keyword}] is {} for Model_type {}",
+            section.line,
+            if list.is_empty() { "missing" } else { "given" },
+            model_type.ibis()
+        );
+    }
 
     let model = IbisModel {
         name,
@@ -721,8 +801,8 @@ fn read_model(section: &Section, keywords: Vec<Section>) -> Result<(IbisModel, R
         gnd_clamp,
         power_clamp,
         ramp,
-        rising: Vec::new(),
-        falling: Vec::new(),
+        rising,
+        falling,
     };
     Ok((model, (voltage, temperature)))
 }
@@ -773,6 +853,51 @@ fn read_ramp(section: &Section) -> Result<Ramp> {
         fall: fall.ok_or_else(|| anyhow!("line {}: [Ramp] has no dV/dt_f", section.line))?,
         r_load: r_load.ok_or_else(|| anyhow!("line {}: [Ramp] has no R_load", section.line))?,
     })
+}
+
+fn read_waveform(section: &Section) -> Result<Waveform> {
+    let keyword = section.keyword;
+    let mut r_fixture = None;
+    let mut v_fixture: [Option<f64>; 3] = [None; 3];
+    let mut times = Vec::new();
+    let mut volts: [Vec<f64>; 3] = Default::default();
+    for (number, line) in section.body.iter().filter(|(_, line)| !line.trim().is_empty()) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let repeated = || anyhow!("line {number}: {} given twice", words[0]);
+        match words[..] {
+            ["R_fixture", "=", value] => ensure!(r_fixture.replace(scalar(value, *number)?).is_none(), repeated()),
+            [name @ ("V_fixture" | "V_fixture_min" | "V_fixture_max"), "=", value] => {
+                let slot = match name {
+                    "V_fixture" => 0,
+                    "V_fixture_min" => 1,
+                    _ => 2,
+                };
+                ensure!(v_fixture[slot].replace(scalar(value, *number)?).is_none(), repeated());
+            }
+            [time, typ, min, max] if !words.contains(&"=") => {
+                times.push(scalar(time, *number)?);
+                for (column, word) in volts.iter_mut().zip([typ, min, max]) {
+                    column.push(scalar(word, *number)?);
+                }
+            }
+            _ => bail!("line {number}: not a [{keyword}] row we write, where a time and three voltages belong: {line}"),
+        }
+    }
+    let missing = |name: &str| anyhow!("line {}: [{keyword}] has no {name}", section.line);
+    let r_fixture = r_fixture.ok_or_else(|| missing("R_fixture"))?;
+    let [typ, min, max] = v_fixture;
+    let v_fixture = [
+        typ.ok_or_else(|| missing("V_fixture"))?,
+        min.ok_or_else(|| missing("V_fixture_min"))?,
+        max.ok_or_else(|| missing("V_fixture_max"))?,
+    ];
+    let rows = times.len();
+    ensure!(
+        (2..=WAVEFORM_ROWS).contains(&rows),
+        "line {}: [{keyword}] has {rows} rows, where IBIS {VERSION} allows 2 to {WAVEFORM_ROWS}",
+        section.line
+    );
+    Ok(Waveform { r_fixture, v_fixture, times, volts })
 }
 
 /// The rows below a keyword as a name and its values.
@@ -868,9 +993,26 @@ mod tests {
                 fall: [(), (), ()].map(|_| (1.8 + values.next(1e-3), 3e-10 + values.next(1e-13))),
                 r_load: 50.0,
             }),
-            rising: Vec::new(),
-            falling: Vec::new(),
+            rising: if drives {
+                vec![made_up_waveform(values, 0.1), made_up_waveform(values, 3.2)]
+            } else {
+                Vec::new()
+            },
+            falling: if drives {
+                vec![made_up_waveform(values, 0.1), made_up_waveform(values, 3.2)]
+            } else {
+                Vec::new()
+            },
         }
+    }
+
+    /// A waveform of 6 rows into a fixture near `rail`, in V.
+    fn made_up_waveform(values: &mut Values, rail: f64) -> Waveform {
+        let r_fixture = 50.0 + values.next(1.0);
+        let v_fixture = [(), (), ()].map(|_| rail + values.next(1e-2));
+        let times: Vec<f64> = (0..6).map(|row| -1.25e-11 + 2e-10 * row as f64 + values.next(1e-11)).collect();
+        let volts = [(), (), ()].map(|_| (0..6).map(|row| 0.5 * row as f64 + values.next(0.1)).collect());
+        Waveform { r_fixture, v_fixture, times, volts }
     }
 
     /// One model of each type with every value different.
@@ -909,6 +1051,12 @@ mod tests {
             if let Some(ramp) = &model.ramp {
                 all.extend(ramp.rise.iter().chain(&ramp.fall).flat_map(|(dv, dt)| [*dv, *dt]));
             }
+            for waveform in model.rising.iter().chain(&model.falling) {
+                all.push(waveform.r_fixture);
+                all.extend(waveform.v_fixture);
+                all.extend(&waveform.times);
+                all.extend(waveform.volts.iter().flatten());
+            }
             for table in
                 [&model.pulldown, &model.pullup].into_iter().flatten().chain([&model.gnd_clamp, &model.power_clamp])
             {
@@ -932,6 +1080,15 @@ mod tests {
             if let Some(ramp) = &mut model.ramp {
                 ramp.rise = ramp.rise.map(|(dv, dt)| (round(dv), round(dt)));
                 ramp.fall = ramp.fall.map(|(dv, dt)| (round(dv), round(dt)));
+            }
+            for waveform in model.rising.iter_mut().chain(&mut model.falling) {
+                waveform.r_fixture = round(waveform.r_fixture);
+                waveform.v_fixture = waveform.v_fixture.map(round);
+                waveform
+                    .times
+                    .iter_mut()
+                    .chain(waveform.volts.iter_mut().flatten())
+                    .for_each(|value| *value = round(*value));
             }
             let tables = [&mut model.pulldown, &mut model.pullup].into_iter().flatten();
             for table in tables.chain([&mut model.gnd_clamp, &mut model.power_clamp]) {
@@ -1252,8 +1409,8 @@ mod tests {
 
     #[test]
     fn a_keyword_we_do_not_write_fails() {
-        let text = written().replacen("[GND Clamp]", "[Rising Waveform]\nR_fixture = 50\n[GND Clamp]", 1);
-        assert!(read_error(&text).contains("[Rising Waveform] is not a keyword we write"));
+        let text = written().replacen("[GND Clamp]", "[Test Data]\n[GND Clamp]", 1);
+        assert!(read_error(&text).contains("[Test Data] is not a keyword we write"));
     }
 
     #[test]
@@ -1313,5 +1470,126 @@ mod tests {
         let last = text.rfind("[Temperature Range] 2.50000e+01").unwrap();
         let changed = format!("{}[Temperature Range] 2.70000e+01{}", &text[..last], &text[last + 31..]);
         assert!(read_error(&changed).contains("other voltage or temperature ranges than the first model"));
+    }
+
+    #[test]
+    fn waveforms_follow_the_ramp_rising_first_with_every_fixture_subparameter() {
+        let text = written();
+        let start = text.find("sg13g2_IOPadOut4mA\nModel_type").unwrap();
+        let model = &text[start..start + text[start..].find("[Model]").unwrap()];
+        let at = |keyword: &str| model.find(keyword).unwrap_or_else(|| panic!("{keyword} in {model}"));
+        assert!(at("[Ramp]") < at("[Rising Waveform]") && at("[Rising Waveform]") < at("[Falling Waveform]"));
+        assert_eq!(model.matches("[Rising Waveform]").count(), 2);
+        assert_eq!(model.matches("[Falling Waveform]").count(), 2);
+        let rising = &model[at("[Rising Waveform]")..];
+        let lines: Vec<&str> = rising.lines().take(6).collect();
+        assert!(lines[1].starts_with("R_fixture = 5."), "{lines:?}");
+        assert!(lines[2].starts_with("V_fixture = 1.2"), "{lines:?}");
+        assert!(lines[3].starts_with("V_fixture_min = "), "{lines:?}");
+        assert!(lines[4].starts_with("V_fixture_max = "), "{lines:?}");
+        assert_eq!(lines[5], "| time              V(typ)        V(min)        V(max)");
+        let input = &text
+            [text.find("sg13g2_IOPadIn\nModel_type").unwrap()..text.find("sg13g2_IOPadOut4mA\nModel_type").unwrap()];
+        assert!(!input.contains("Waveform]"), "{input}");
+    }
+
+    #[test]
+    fn waveforms_of_2_to_1000_rows_pass_and_others_fail() {
+        let waveform = |rows: usize| Waveform {
+            r_fixture: 50.0,
+            v_fixture: [0.0; 3],
+            times: (0..rows).map(|row| row as f64 * 1e-11).collect(),
+            volts: [0.0, 1.0, 2.0].map(|offset| (0..rows).map(|row| offset + row as f64 * 1e-4).collect()),
+        };
+        for rows in [2, 1000] {
+            let mut file = made_up();
+            file.models[1].falling[1] = waveform(rows);
+            let read_back = read(&write(&file).unwrap()).unwrap();
+            assert_eq!(read_back.models[1].falling[1].times.len(), rows);
+        }
+        for (rows, message) in [(1, "1 rows, fewer than the 2"), (1001, "1001 rows, past the 1000")] {
+            let mut file = made_up();
+            file.models[1].falling[1] = waveform(rows);
+            let error = error(&file);
+            assert!(
+                error.contains("[Model] sg13g2_IOPadOut4mA: [Falling Waveform] 2 of 2") && error.contains(message),
+                "{error}"
+            );
+        }
+
+        // The reader holds the same limits on a file that was not written by us.
+        let mut file = made_up();
+        file.models[1].falling[1] = waveform(1000);
+        let text = write(&file).unwrap();
+        let last = text.find("9.99000e-09").unwrap();
+        let line = &text[text[..last].rfind('\n').unwrap() + 1..last + text[last..].find('\n').unwrap() + 1];
+        let longer = text.replacen(line, &format!("{line}{}", line.replace("9.99000e-09", "1.00000e-08")), 1);
+        assert!(
+            read_error(&longer).contains("has 1001 rows, where IBIS 7.0 allows 2 to 1000"),
+            "{}",
+            read_error(&longer)
+        );
+    }
+
+    #[test]
+    fn a_waveform_that_is_not_a_table_of_ours_fails_to_write() {
+        type Change = fn(&mut Waveform);
+        let cases: [(Change, &str); 5] = [
+            (|waveform| waveform.volts[2].pop().map(|_| ()).unwrap(), "the max column has 5 voltages for 6 times"),
+            (|waveform| waveform.volts[1][3] = f64::NAN, "row 4 has no min voltage"),
+            (|waveform| waveform.times.swap(1, 2), "the times do not rise"),
+            (|waveform| waveform.r_fixture = 0.0, "R_fixture 0 is not a positive number"),
+            (|waveform| waveform.v_fixture[0] = f64::INFINITY, "V_fixture holds a value that is not a number"),
+        ];
+        for (change, message) in cases {
+            let mut file = made_up();
+            change(&mut file.models[3].rising[0]);
+            let error = error(&file);
+            assert!(error.contains("[Rising Waveform] 1 of 2") && error.contains(message), "{error}");
+        }
+        let mut file = made_up();
+        file.models[2].falling.clear();
+        assert!(error(&file).contains("[Falling Waveform] is missing, which Model_type 3-state needs"));
+        let mut file = made_up();
+        file.models[0].rising = file.models[1].rising.clone();
+        assert!(error(&file).contains("[Rising Waveform] is given for a Model_type Input"));
+    }
+
+    #[test]
+    fn a_missing_subparameter_column_or_table_or_a_garbled_row_fails_to_read() {
+        let text = written();
+        let start = text.find("[Rising Waveform]").unwrap();
+        let first_row = start + text[start..].find("| time").unwrap();
+        let first_row = first_row + text[first_row..].find('\n').unwrap() + 1;
+        let row_end = first_row + text[first_row..].find('\n').unwrap();
+        let row = &text[first_row..row_end];
+        let with_row = |replacement: &str| format!("{}{replacement}{}", &text[..first_row], &text[row_end..]);
+
+        for name in ["R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max"] {
+            let line_start = start + text[start..].find(&format!("\n{name} = ")).unwrap() + 1;
+            let line_end = line_start + text[line_start..].find('\n').unwrap() + 1;
+            let error = read_error(&format!("{}{}", &text[..line_start], &text[line_end..]));
+            assert!(error.contains(&format!("[Rising Waveform] has no {name}")), "{name}: {error}");
+        }
+
+        let shortened = &row[..row.trim_end().rfind(' ').unwrap()];
+        let error = read_error(&with_row(shortened));
+        assert!(
+            error.contains("not a [Rising Waveform] row we write, where a time and three voltages belong"),
+            "{error}"
+        );
+        let garbled = row.replacen("e-", "x-", 1);
+        assert!(read_error(&with_row(&garbled)).contains("is not a number"), "{}", read_error(&with_row(&garbled)));
+        let error = read_error(&text.replacen("V_fixture_min = ", "V_fixture_typ = ", 1));
+        assert!(error.contains("not a [Rising Waveform] row we write"), "{error}");
+        let error = read_error(&text.replacen("R_fixture = ", "R_fixture = 1 ", 1));
+        assert!(error.contains("not a [Rising Waveform] row we write"), "{error}");
+
+        // The first model that drives, without its falling waveforms.
+        let model = text.find("sg13g2_IOPadOut4mA\nModel_type").unwrap();
+        let falling = model + text[model..].find("[Falling Waveform]").unwrap();
+        let next = model + text[model..].find("|\n[Model]").unwrap();
+        let error = read_error(&format!("{}{}", &text[..falling], &text[next..]));
+        assert!(error.contains("[Falling Waveform] is missing for Model_type Output"), "{error}");
     }
 }

@@ -20,7 +20,7 @@ Viovss iovss 0 0
 Viovdd iovdd 0 {{iovdd}}
 {{ties}}
 Vstimulus c2p 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
-Rload pad {{load_rail}} {{r_load}}
+Rfixture pad {{fixture_rail}} {{r_fixture}}
 Xdut {{ports}} {{cell}}
 
 .save v(c2p) v(pad)

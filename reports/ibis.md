@@ -47,28 +47,55 @@ Each table holds one list of voltages for its three columns, so its row count is
 | sg13g2_IOPadTriOut16mA | 79 | 73 | 79 | 87 |
 | sg13g2_IOPadInOut30mA | 80 | 75 | 82 | 89 |
 
+## Waveforms
+
+Each driver has four V-t tables a column, each edge into 50 ohm to iovss and into 50 ohm to iovdd, one transient each on the per-cell copy of the repaired io netlist with the adopted deck recipe of its corner. c2p ramps with the first input transition of the Liberty grid of the c2p to pad arc, and time zero is the middle of that ramp. Each run samples the pad every 10 ps from the start of the ramp to 20 ns after its end, and must move by no more than 0.1% of its swing over its last 5 ns. A table runs from the first sample, the DC level before the edge, to the first sample from which every column stays within 0.1% of its swing of its settled level. Its rows are samples, shared by the three columns. Wherever the straight line between two rows misses a sample between them by more than 0.2% of a column's swing, the sample nearest their middle becomes a row too.
+
+| model | edge | fixture | rows | first (ps) | last (ps) | typ swing (V) | min swing (V) | max swing (V) |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| sg13g2_IOPadOut4mA | rising | 50 ohm to iovss | 80 | -12.5 | 2417.5 | 0.1987 | 0.1175 | 0.3110 |
+| sg13g2_IOPadOut4mA | rising | 50 ohm to iovdd | 75 | -12.5 | 2167.5 | 0.1992 | 0.1178 | 0.3014 |
+| sg13g2_IOPadOut4mA | falling | 50 ohm to iovss | 73 | -12.5 | 2157.5 | -0.1987 | -0.1175 | -0.3110 |
+| sg13g2_IOPadOut4mA | falling | 50 ohm to iovdd | 86 | -12.5 | 2237.5 | -0.1992 | -0.1178 | -0.3014 |
+| sg13g2_IOPadOut16mA | rising | 50 ohm to iovss | 50 | -12.5 | 4177.5 | 0.7764 | 0.4639 | 1.1911 |
+| sg13g2_IOPadOut16mA | rising | 50 ohm to iovdd | 61 | -12.5 | 3587.5 | 0.7817 | 0.4653 | 1.1724 |
+| sg13g2_IOPadOut16mA | falling | 50 ohm to iovss | 64 | -12.5 | 3127.5 | -0.7764 | -0.4639 | -1.1911 |
+| sg13g2_IOPadOut16mA | falling | 50 ohm to iovdd | 54 | -12.5 | 3647.5 | -0.7817 | -0.4653 | -1.1724 |
+| sg13g2_IOPadOut30mA | rising | 50 ohm to iovss | 53 | -12.5 | 6607.5 | 1.3824 | 0.8503 | 1.9927 |
+| sg13g2_IOPadOut30mA | rising | 50 ohm to iovdd | 50 | -12.5 | 4867.5 | 1.4090 | 0.8547 | 2.0336 |
+| sg13g2_IOPadOut30mA | falling | 50 ohm to iovss | 54 | -12.5 | 4247.5 | -1.3824 | -0.8503 | -1.9927 |
+| sg13g2_IOPadOut30mA | falling | 50 ohm to iovdd | 41 | -12.5 | 5537.5 | -1.4090 | -0.8547 | -2.0336 |
+| sg13g2_IOPadTriOut16mA | rising | 50 ohm to iovss | 53 | -12.5 | 4277.5 | 0.7764 | 0.4640 | 1.1911 |
+| sg13g2_IOPadTriOut16mA | rising | 50 ohm to iovdd | 60 | -12.5 | 3677.5 | 0.7817 | 0.4653 | 1.1724 |
+| sg13g2_IOPadTriOut16mA | falling | 50 ohm to iovss | 66 | -12.5 | 3207.5 | -0.7764 | -0.4639 | -1.1911 |
+| sg13g2_IOPadTriOut16mA | falling | 50 ohm to iovdd | 56 | -12.5 | 3747.5 | -0.7817 | -0.4653 | -1.1724 |
+| sg13g2_IOPadInOut30mA | rising | 50 ohm to iovss | 49 | -12.5 | 6707.5 | 1.3824 | 0.8503 | 1.9927 |
+| sg13g2_IOPadInOut30mA | rising | 50 ohm to iovdd | 48 | -12.5 | 4967.5 | 1.4090 | 0.8547 | 2.0336 |
+| sg13g2_IOPadInOut30mA | falling | 50 ohm to iovss | 57 | -12.5 | 4327.5 | -1.3824 | -0.8503 | -1.9927 |
+| sg13g2_IOPadInOut30mA | falling | 50 ohm to iovdd | 43 | -12.5 | 5627.5 | -1.4090 | -0.8547 | -2.0336 |
+
 ## Ramp
 
-[Ramp] gives dV and dt between 20% and 80% of the swing into 50 ohm to the rail that the pad leaves. The slope is dV/dt.
+[Ramp] gives dV and dt between 20% and 80% of the swing of the waveform into 50 ohm to the opposite rail, iovss for the rise and iovdd for the fall, from its first row to its last. Each crossing is read straight between the rows around it. The slope is dV/dt.
 
 | model | column | rise dV (V) | rise dt (ps) | rise slope (V/ns) | fall dV (V) | fall dt (ps) | fall slope (V/ns) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| sg13g2_IOPadOut4mA | typ | 0.1192 | 152.4 | 0.782 | 0.1195 | 151.5 | 0.789 |
-| sg13g2_IOPadOut4mA | min | 0.0706 | 233.0 | 0.303 | 0.0707 | 229.9 | 0.308 |
-| sg13g2_IOPadOut4mA | max | 0.1866 | 113.9 | 1.638 | 0.1808 | 111.0 | 1.630 |
-| sg13g2_IOPadOut16mA | typ | 0.4659 | 446.1 | 1.044 | 0.4690 | 529.2 | 0.886 |
-| sg13g2_IOPadOut16mA | min | 0.2786 | 650.1 | 0.429 | 0.2794 | 722.1 | 0.387 |
-| sg13g2_IOPadOut16mA | max | 0.7147 | 348.6 | 2.050 | 0.7034 | 408.2 | 1.723 |
-| sg13g2_IOPadOut30mA | typ | 0.8295 | 803.3 | 1.033 | 0.8454 | 993.4 | 0.851 |
-| sg13g2_IOPadOut30mA | min | 0.5107 | 1169.2 | 0.437 | 0.5134 | 1439.7 | 0.357 |
-| sg13g2_IOPadOut30mA | max | 1.1956 | 607.1 | 1.969 | 1.2202 | 729.1 | 1.674 |
-| sg13g2_IOPadTriOut16mA | typ | 0.4659 | 447.4 | 1.041 | 0.4690 | 488.4 | 0.960 |
-| sg13g2_IOPadTriOut16mA | min | 0.2786 | 651.9 | 0.427 | 0.2794 | 673.2 | 0.415 |
-| sg13g2_IOPadTriOut16mA | max | 0.7147 | 350.1 | 2.041 | 0.7034 | 380.7 | 1.848 |
-| sg13g2_IOPadInOut30mA | typ | 0.8295 | 805.2 | 1.030 | 0.8454 | 949.5 | 0.890 |
-| sg13g2_IOPadInOut30mA | min | 0.5107 | 1170.9 | 0.436 | 0.5134 | 1376.0 | 0.373 |
-| sg13g2_IOPadInOut30mA | max | 1.1956 | 609.2 | 1.962 | 1.2202 | 701.7 | 1.739 |
+| sg13g2_IOPadOut4mA | typ | 0.1192 | 152.6 | 0.781 | 0.1195 | 151.8 | 0.787 |
+| sg13g2_IOPadOut4mA | min | 0.0705 | 232.9 | 0.303 | 0.0707 | 230.6 | 0.306 |
+| sg13g2_IOPadOut4mA | max | 0.1866 | 113.7 | 1.641 | 0.1808 | 111.3 | 1.624 |
+| sg13g2_IOPadOut16mA | typ | 0.4659 | 448.1 | 1.040 | 0.4690 | 530.6 | 0.884 |
+| sg13g2_IOPadOut16mA | min | 0.2784 | 648.9 | 0.429 | 0.2792 | 721.7 | 0.387 |
+| sg13g2_IOPadOut16mA | max | 0.7147 | 348.2 | 2.053 | 0.7034 | 408.5 | 1.722 |
+| sg13g2_IOPadOut30mA | typ | 0.8295 | 803.1 | 1.033 | 0.8454 | 993.6 | 0.851 |
+| sg13g2_IOPadOut30mA | min | 0.5102 | 1169.1 | 0.436 | 0.5128 | 1438.8 | 0.356 |
+| sg13g2_IOPadOut30mA | max | 1.1956 | 607.8 | 1.967 | 1.2202 | 730.7 | 1.670 |
+| sg13g2_IOPadTriOut16mA | typ | 0.4659 | 449.6 | 1.036 | 0.4690 | 490.4 | 0.956 |
+| sg13g2_IOPadTriOut16mA | min | 0.2784 | 652.5 | 0.427 | 0.2792 | 674.0 | 0.414 |
+| sg13g2_IOPadTriOut16mA | max | 0.7147 | 350.0 | 2.042 | 0.7034 | 381.0 | 1.846 |
+| sg13g2_IOPadInOut30mA | typ | 0.8295 | 806.7 | 1.028 | 0.8454 | 949.4 | 0.890 |
+| sg13g2_IOPadInOut30mA | min | 0.5102 | 1169.3 | 0.436 | 0.5128 | 1374.2 | 0.373 |
+| sg13g2_IOPadInOut30mA | max | 1.1956 | 608.4 | 1.965 | 1.2202 | 703.9 | 1.734 |
 
 ## Runs
 
-The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, 36 pad charge decks and 60 ramp transients, with 142.6 s of ngspice CPU as each run or its cache entry records it.
+The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, 36 pad charge decks and 60 waveform transients, with 239.9 s of ngspice CPU as each run or its cache entry records it. The waveform transients took 189.0 s of it and gave 20 tables of 1173 rows in all.
