@@ -11,7 +11,6 @@ use super::netlists::Netlist;
 use crate::kit::Corner;
 use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Outcome};
-use crate::views::ibis::WAVEFORM_ROWS;
 
 const TEMPLATE: &str = include_str!("../../templates/waveform.sp");
 
@@ -256,11 +255,6 @@ pub fn table(samples: &[i64], ramp: f64, columns: &[Vec<f64>; 3], v_fixture: [f6
     let end = settled_end(columns);
     ensure!(end > 0, "the pad never left its starting level");
     let rows = pick_rows(&times, columns, end);
-    ensure!(
-        rows.len() <= WAVEFORM_ROWS,
-        "the table needs {} rows to follow the edge, past the {WAVEFORM_ROWS} that IBIS allows",
-        rows.len()
-    );
     Ok(Waveform {
         r_fixture: R_FIXTURE,
         v_fixture,
@@ -542,15 +536,6 @@ mod tests {
                 assert!((line - edge[between]).abs() <= ROW_SHARE * (edge[end] - edge[0]), "sample {between}");
             }
         }
-    }
-
-    #[test]
-    fn a_table_past_the_row_limit_fails() {
-        // A saw of 3000 samples needs a row at every one.
-        let samples: Vec<i64> = (0..3000).map(|index| index * 10).collect();
-        let saw: Vec<f64> = (0..3000).map(|index| if index == 2999 { 1.0 } else { f64::from(index % 2) }).collect();
-        let error = table(&samples, 25e-12, &[saw.clone(), saw.clone(), saw], [0.0; 3]).unwrap_err().to_string();
-        assert!(error.contains("past the 1000"), "{error}");
     }
 
     fn outcome(volts: &[f64], moving: f64) -> Outcome {

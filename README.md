@@ -53,9 +53,11 @@ The IBIS file declares IBIS Version 7.0, which holds every keyword it uses, [C C
 | min | slow_1p08V_3p0V_125C |
 | max | fast_1p32V_3p6V_m40C |
 
-The I-V tables come from DC sweeps of a source on the pad with the driver driven high, driven low and off, on the per-cell copies of the repaired netlist. The output cells have no enable, so their off decks hold the predriver nodes xdut.ngate at iovss and xdut.pgate at iovdd. Each table runs from -3.6 to 7.2 V in its own reference, and every row of every column is a sweep point. Rows start 150 mV apart and are added where a straight line between two rows misses the sweep by more than half of 2% or 50 uA. [GND Clamp] and [POWER Clamp] split the driver-off current so that they add up to it at every voltage. C_comp is the pad's charge over its swing with the driver off, written in size order under C_comp and by corner under [C Comp Corner]. Vinl and Vinh come from down and up DC transfer sweeps of the two receivers. [Ramp] is 20% to 80% of the swing into 50 ohm to the opposite rail, from transients of its own until the waveform tables are built. reports/ibis.md lists the figures, and signoff/pending lists what IBIS still lacks.
+The I-V tables come from DC sweeps of a source on the pad with the driver driven high, driven low and off, on the per-cell copies of the repaired netlist. The output cells have no enable, so their off decks hold the predriver nodes xdut.ngate at iovss and xdut.pgate at iovdd. Each table runs from -3.6 to 7.2 V in its own reference, and every row of every column is a sweep point. Rows start 150 mV apart and are added where a straight line between two rows misses the sweep by more than half of 2% or 50 uA. [GND Clamp] and [POWER Clamp] split the driver-off current so that they add up to it at every voltage. C_comp is the pad's charge over its swing with the driver off, written in size order under C_comp and by corner under [C Comp Corner]. Vinl and Vinh come from down and up DC transfer sweeps of the two receivers. reports/ibis.md lists the figures, and signoff/pending lists what IBIS still lacks.
 
-`check` reads the written file back and reruns fresh DC operating points on the kit's own netlist file at one seeded voltage inside every interval of every table and column. It fails past 2% or 50 uA, whichever is larger (reports/iv-recheck.md). The same report lists rows and ramps that are not in the order IBIS expects, min weakest and max strongest, which the file holds as measured. CI then parses the file with pyibis-ami's IBIS parser in a virtual environment under build/ and compares every value it reads with ours (reports/ibis-reading.md). pyibis-ami does not read [Notes], [C Comp Corner] or the supply pins, and the report lists them.
+Each driver has four [Rising Waveform] and [Falling Waveform] tables, each edge into 50 ohm to iovss and into 50 ohm to iovdd. Each table and column is one transient on the per-cell copy of the repaired netlist, with the adopted deck recipe of the column's corner. c2p ramps with the first input transition of the Liberty grid of the c2p to pad arc, and time zero is the middle of that ramp. The deck samples the pad every 10 ps from the start of the ramp to 20 ns after its end, and a run that has not settled by then fails. A table runs from the first sample, the DC level before the edge, to the first sample from which every column stays within 0.1% of its swing of its settled level. Its rows are samples that the three columns share, and a sample becomes a row wherever the straight line between the rows around it would miss it by more than 0.2% of a column's swing. [Ramp] is read from the rows of the waveform into 50 ohm to the opposite rail, iovss for the rise and iovdd for the fall, as dV and dt from 20% to 80% of the swing between its first and last rows, with R_load = 50.
+
+`check` reads the written file back and reruns fresh DC operating points on the kit's own netlist file at one seeded voltage inside every interval of every table and column. It fails past 2% or 50 uA, whichever is larger (reports/iv-recheck.md). It also solves the file's I-V tables at DC into the fixture of every waveform, with the driver low and high, and the first and last value of each waveform column must lie within 2% of the swing between the two solutions, or within 50 uA times the fixture in parallel with the driver's small-signal resistance, whichever is larger (reports/waveform-ends.md). The same report lists rows and ramps that are not in the order IBIS expects, min weakest and max strongest, which the file holds as measured. CI then parses the file with pyibis-ami's IBIS parser in a virtual environment under build/ and compares every value it reads with ours (reports/ibis-reading.md). pyibis-ami does not read [Notes], [C Comp Corner], [Rising Waveform], [Falling Waveform] or the supply pins, and the report lists them.
 
 ## Sign-off
 

@@ -104,10 +104,30 @@ These keywords and rows of the file were passed over by pyibis-ami, so no indepe
 | [Pin] iovss iovss GND | [Component], dropped as a supply |
 | [C Comp Corner] | [Model] sg13g2_IOPadIn |
 | [C Comp Corner] | [Model] sg13g2_IOPadOut4mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadOut4mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadOut4mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadOut4mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadOut4mA |
 | [C Comp Corner] | [Model] sg13g2_IOPadOut16mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadOut16mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadOut16mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadOut16mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadOut16mA |
 | [C Comp Corner] | [Model] sg13g2_IOPadOut30mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadOut30mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadOut30mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadOut30mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadOut30mA |
 | [C Comp Corner] | [Model] sg13g2_IOPadTriOut16mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadTriOut16mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadTriOut16mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadTriOut16mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadTriOut16mA |
 | [C Comp Corner] | [Model] sg13g2_IOPadInOut30mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadInOut30mA |
+| [Rising Waveform] | [Model] sg13g2_IOPadInOut30mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadInOut30mA |
+| [Falling Waveform] | [Model] sg13g2_IOPadInOut30mA |
 
 Its parser passes over every keyword that it does not name, and these that it names, written as it names them.
 
