@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the serious findings of the first design review of the plan, including the review of the antenna diode repair (rows 14 to 18), the cases of the second review, the findings of a review of the landed code and the review of the IBIS plan (rows 19 to 24). Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
+This table follows the serious findings of the first design review of the plan, including the review of the antenna diode repair (rows 14 to 18), the cases of the second review, the findings of a review of the landed code and the review of the IBIS plan (rows 19 to 25). Each row gives the finding, its severity, what we changed and the test or run that covers it. "Not built yet" means the part does not exist, and the row stands in signoff/pending.
 
 First review
 ------------
@@ -313,7 +313,7 @@ A review of the landed library found places where a check could pass on the wron
 Review of the IBIS plan
 -----------------------
 
-These are findings 19 to 24 of the review of the IBIS plan, which ran DC sweeps, AC pad capacitance and a pwl() test in ngspice on the kit's netlist before the IBIS file was built. Finding 25 belongs to the waveforms, which are not built yet. The figures below come from ``cargo run --release -- build`` and ``cargo run --release -- check`` of this change.
+These are findings 19 to 25 of the review of the IBIS plan, which ran DC sweeps, AC pad capacitance and a pwl() test in ngspice on the kit's netlist before the IBIS file was built. The figures below come from ``cargo run --release -- build`` and ``cargo run --release -- check`` of this change.
 
 .. list-table::
    :header-rows: 1
@@ -332,12 +332,12 @@ These are findings 19 to 24 of the review of the IBIS plan, which ran DC sweeps,
    * - 20
      - Left floating, sub! makes the operating point of sg13g2_IOPadInOut30mA singular at xsecondprot.sub! with the pad at 7.15 V or -3.55 V at max, and gmin and source stepping fail.
      - serious
-     - Every IBIS deck, the pad sweeps, transfer sweeps, pad charge and ramp decks and the recheck's sweeps, declares sub! global and ties it to iovss, as our transient decks do. The recheck's decks bound each point by ngspice's itl1 and itl2 counts, an unsolved point fails the recheck, and reports/iv-recheck.md names the points that needed gmin or source stepping. In this run the first points of seven min sweeps, at -4.17 to -3.53 V, needed gmin stepping, and every point solved.
+     - Every IBIS deck, the pad sweeps, transfer sweeps, pad charge and waveform decks and the recheck's sweeps, declares sub! global and ties it to iovss, as our transient decks do. The recheck's decks bound each point by ngspice's itl1 and itl2 counts, an unsolved point fails the recheck, and reports/iv-recheck.md names the points that needed gmin or source stepping. In this run the first points of seven min sweeps, at -4.17 to -3.53 V, needed gmin stepping, and every point solved.
      - ``tests/ibis.rs`` every_ibis_deck_ties_the_substrate_to_iovss and a_sweep_that_ends_early_fails; ``check::iv_recheck`` an_unsolved_point_never_passes, an_unsolved_or_garbled_run_fails and a_search_finds_each_point_that_needed_a_fallback
    * - 21
      - pyibis-ami maps [Rising Waveform] and [Falling Waveform] to a skipped keyword, so no value of those tables can be compared with an independent reading.
      - serious
-     - The independent reading compares every value that pyibis-ami parses with the text, and reports/ibis-reading.md lists what it passes over. In this file that is [Source], [Notes], [C Comp Corner] and the two supply pins. The waveforms are not built yet, and their replay by the playback model stands in signoff/pending as project:ibis_vt and project:ibis_playback.
+     - The independent reading compares every value that pyibis-ami parses with the text, and reports/ibis-reading.md lists what it passes over. In this file that is [Source], [Notes], [C Comp Corner], the 20 [Rising Waveform] and 20 [Falling Waveform] tables and the two supply pins. The waveform ends check compares the first and last row of every waveform with the file's own I-V tables (row 25), and the replay of the waveforms by the playback model stands in signoff/pending as project:ibis_playback.
      - the ibis-reading step of ``bash .ci/run`` with pyibis-ami 10.1.0, where all 81 keyword groups of reports/ibis-reading.md are equal; scripts/test_ibis_reading.py
    * - 22
      - ngspice's pwl() extrapolates linearly, so a min [POWER Clamp] that ended at Vcc - V = 0 would add -27 uA at pad 0 and -54 uA at -3.0 V.
@@ -352,8 +352,13 @@ These are findings 19 to 24 of the review of the IBIS plan, which ran DC sweeps,
    * - 24
      - The rule for shortening model names applies only up to IBIS 4.1, where 20 characters would make the 22-character signal name sg13g2_IOPadTriOut16mA illegal.
      - minor
-     - The file declares IBIS Version 7.0 and keeps every cell's name as model and signal name. Names follow its limits of 40 characters for models, signals and the file's base name and 5 for pins, lines its 120 characters, and I-V tables its 100 rows.
-     - ``views::ibis`` model_names_of_40_characters_pass_and_of_41_fail, pin_names_of_5_characters_pass_and_of_6_fail, file_names_follow_the_rules_of_the_version, lines_of_120_characters_pass_and_of_121_fail and tables_of_2_to_100_rows_pass_and_others_fail
+     - The file declares IBIS Version 7.0 and keeps every cell's name as model and signal name. Names follow its limits of 40 characters for models, signals and the file's base name and 5 for pins, lines its 120 characters, I-V tables its 100 rows and waveform tables its 1000 rows.
+     - ``views::ibis`` model_names_of_40_characters_pass_and_of_41_fail, pin_names_of_5_characters_pass_and_of_6_fail, file_names_follow_the_rules_of_the_version, lines_of_120_characters_pass_and_of_121_fail, tables_of_2_to_100_rows_pass_and_others_fail and waveforms_of_2_to_1000_rows_pass_and_others_fail
+   * - 25
+     - The waveform-ends bound was tighter than the I-V bound. sg13g2_IOPadOut4mA, min, into 50 ohm to iovss settles at 0.118 V, and a 50 uA table error that the recheck allows moves the DC solution by 2.49 mV, 2.1% of that swing.
+     - minor
+     - An end passes within the larger of 2% of the swing between the column's two DC solutions and 50 uA times the fixture resistance in parallel with the driver's small-signal resistance from the table slopes at the solution. In this build the rising waveform of sg13g2_IOPadOut4mA at min into 50 ohm to iovss ends at 0.11750 V against a DC solution of 0.11762 V, with a bound of 2.491 mV where 2% of the swing would allow 2.352 mV. The worst of the 60 ends lies at 5.1% of its bound.
+     - ``check::waveform_ends`` an_end_just_past_its_bound_fails_and_one_just_inside_passes, a_dc_solution_agrees_with_a_hand_calculation, unequal_misses_in_either_order_give_the_same_worst and a_missing_or_garbled_table_fails; the waveform ends check in ``cargo run --release -- check`` (reports/waveform-ends.md)
 
 What covers each arc
 --------------------

@@ -127,6 +127,8 @@ pub struct End {
     pub edge: &'static str,
     pub r_fixture: f64,
     pub v_fixture: f64,
+    /// iovss or iovdd where V_fixture is 0 or the column's Vcc.
+    pub rail: Option<&'static str>,
     pub column: Column,
     pub first: f64,
     pub first_dc: f64,
@@ -156,7 +158,10 @@ impl End {
     }
 
     pub fn fixture(&self) -> String {
-        format!("{} ohm to {} V", self.r_fixture, self.v_fixture)
+        match self.rail {
+            Some(rail) => format!("{} ohm to {rail} at {} V", self.r_fixture, self.v_fixture),
+            None => format!("{} ohm to {} V", self.r_fixture, self.v_fixture),
+        }
     }
 }
 
@@ -219,6 +224,13 @@ pub fn ends(file: &IbisFile) -> Result<Vec<End>> {
                         edge,
                         r_fixture,
                         v_fixture,
+                        rail: if v_fixture == 0.0 {
+                            Some("iovss")
+                        } else if v_fixture == vcc {
+                            Some("iovdd")
+                        } else {
+                            None
+                        },
                         column,
                         first: volts[0],
                         first_dc: before.volts,
@@ -439,7 +451,11 @@ mod tests {
         // The last value of a falling edge misses below its solution.
         let ends = ends(&file(model([low(), 3.3], [3.3, low() - 1.001 * bound]))).unwrap();
         assert_eq!(misses(&ends).len(), 3);
-        assert!(misses(&ends)[0].contains("falling waveform into 50 ohm to 3.3 V, typ"), "{:?}", misses(&ends));
+        assert!(
+            misses(&ends)[0].contains("falling waveform into 50 ohm to iovdd at 3.3 V, typ"),
+            "{:?}",
+            misses(&ends)
+        );
     }
 
     #[test]
