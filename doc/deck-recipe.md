@@ -96,7 +96,7 @@ signoff's own arcs decks set `.option noinit klu method=gear reltol=1e-3 chgtol=
 
 ### Not in the study yet
 
-The IBIS waveform and playback decks must settle too. They join the fixed list when they are built, and signoff/pending names them until then.
+The IBIS waveform and playback decks must settle too. The waveform decks run with the adopted recipe of their corner and are not yet in the study, and the playback decks are not built yet. signoff/pending names both until they join the fixed list.
 
 ## Budget
 
@@ -111,6 +111,6 @@ With the settled grids a corner's build makes 1216 runs. The build step of `bash
 | typ_1p2V_3p3V_25C | 1216 | 700 |
 | typ_1p5V_3p3V_25C | 1216 | 632 |
 
-The IBIS file adds 60 DC sweeps, 36 pad charge decks and 60 ramp transients, 140 s of ngspice CPU in the same run. 18 of the pad charge decks equal pin charge decks of the Liberty in the same run and came from its cache. The I-V recheck in `check` runs 48 sweeps and 7 shorter runs afresh in 16.2 s of ngspice CPU.
+In the same run the IBIS file added 60 DC sweeps, 36 pad charge decks and 60 ramp transients, 140 s of ngspice CPU. 18 of those pad charge decks equal pin charge decks of the Liberty and came from its cache. The 60 waveform transients have since replaced the ramp transients. In a build of b1c5efc with `--jobs 4` they took 189 s of ngspice CPU of the 240 s that all its IBIS runs took. The I-V recheck in `check` runs 48 sweeps and 7 shorter runs afresh in 16.2 s of ngspice CPU.
 
 The whole of that CI run took 22 min 40 s: 285 s of tests, 682 s of build, 21 s of our checks and the rest in signoff, whose faults step took 339 s for its five faults. CI plans for 30 minutes, so it builds the whole library. On a 2-core machine the build alone would take about 43 minutes, and CI there would need the sample configurations of the architecture's budget.
