@@ -55,6 +55,21 @@ impl Table {
     }
 }
 
+/// Rows of a table that is straight between them, as sorted indices of its points. Wherever
+/// `line_misses(first, last)` says the line between two neighbouring rows misses a point
+/// between them, the point midway becomes a row, until no line misses.
+pub fn refine_rows(mut rows: Vec<usize>, line_misses: impl Fn(usize, usize) -> bool) -> Vec<usize> {
+    loop {
+        let added: Vec<usize> =
+            rows.windows(2).filter(|pair| line_misses(pair[0], pair[1])).map(|pair| (pair[0] + pair[1]) / 2).collect();
+        if added.is_empty() {
+            return rows;
+        }
+        rows.extend(added);
+        rows.sort();
+    }
+}
+
 fn check_index(name: &str, index: &[f64]) -> Result<()> {
     ensure!(index.len() >= 2, "{name} has {} points, at least 2 are needed", index.len());
     if let Some(k) = index.iter().position(|x| !x.is_finite()) {

@@ -466,7 +466,8 @@ pub fn arc_figures(outcome: &Outcome, edge: Edge, corner: &Corner) -> Result<Arc
     })
 }
 
-fn figure(outcome: &Outcome, name: &str) -> Result<f64> {
+/// A measure of the run. Only finite figures pass, so callers need no case for NaN.
+pub fn figure(outcome: &Outcome, name: &str) -> Result<f64> {
     match outcome.figures.get(name) {
         Some(value) if value.is_finite() => Ok(*value),
         Some(value) => bail!("measure {name} is {value}"),

@@ -429,19 +429,7 @@ pub fn pick_rows(voltages: &[i32], columns: &[Vec<f64>], base: &[i32]) -> Result
             })
         })
     };
-    loop {
-        let mut added = Vec::new();
-        for pair in rows.windows(2) {
-            if line_misses(pair[0], pair[1]) {
-                added.push((pair[0] + pair[1]) / 2);
-            }
-        }
-        if added.is_empty() {
-            return Ok(rows);
-        }
-        rows.extend(added);
-        rows.sort();
-    }
+    Ok(crate::table::refine_rows(rows, line_misses))
 }
 
 /// A table over TABLE_RANGE from the three columns' currents.

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
 use super::cells::{ArcSpec, CHARACTERISED, CellSpec, Edge, Supply, TimingType};
-use super::decks::{Recipe, T_START, corner_values, include_path, ramp_time, supply_voltage};
+use super::decks::{Recipe, T_START, corner_values, figure, include_path, ramp_time, supply_voltage};
 use super::grid;
 use super::library::Plan;
 use super::model::{Column, Ramp, Waveform};
@@ -80,15 +80,6 @@ fn driving_arc(cell: &CellSpec) -> Option<&ArcSpec> {
 /// The cells whose IBIS model drives the pad, in the library's order.
 pub fn drivers() -> Vec<&'static CellSpec> {
     CHARACTERISED.iter().filter(|cell| driving_arc(cell).is_some()).collect()
-}
-
-/// Only finite figures pass, so the comparisons below need no case for NaN.
-fn figure(outcome: &Outcome, name: &str) -> Result<f64> {
-    match outcome.figures.get(name) {
-        Some(value) if value.is_finite() => Ok(*value),
-        Some(value) => bail!("measure {name} is {value}"),
-        None => bail!("the run gave no measure {name}"),
-    }
 }
 
 /// One transient of a driver at one corner: c2p ramps with `slew` (ns) and the pad drives
@@ -233,16 +224,7 @@ pub fn pick_rows(times: &[f64], columns: &[Vec<f64>], end: usize) -> Vec<usize> 
             })
         })
     };
-    let mut rows = vec![0, end];
-    loop {
-        let added: Vec<usize> =
-            rows.windows(2).filter(|pair| line_misses(pair[0], pair[1])).map(|pair| (pair[0] + pair[1]) / 2).collect();
-        if added.is_empty() {
-            return rows;
-        }
-        rows.extend(added);
-        rows.sort();
-    }
+    crate::table::refine_rows(vec![0, end], line_misses)
 }
 
 /// The table of three columns' samples, taken at `samples` ps from the start of a c2p
@@ -347,14 +329,19 @@ pub struct Waveforms {
 pub fn waveforms(plan: &Plan, corners: [&Corner; 3], cells: &[&CellSpec]) -> Result<Waveforms> {
     check_columns(corners.map(|corner| corner.name.as_str()))?;
 
+    // Slews
+    let mut slews = Vec::new();
+    for cell in cells {
+        let arc = driving_arc(cell).ok_or_else(|| anyhow!("{} has no c2p to pad arc", cell.name))?;
+        slews.push(grid::read(plan.root, cell, arc)?.index_1[0]);
+    }
+
     // Decks
     let mut runs = Vec::new();
     let mut decks = Vec::new();
-    for cell in cells {
+    for (cell, &slew) in cells.iter().zip(&slews) {
         let netlist =
             plan.netlists.get(cell.name).ok_or_else(|| anyhow!("no netlist is prepared for {}", cell.name))?;
-        let arc = driving_arc(cell).ok_or_else(|| anyhow!("{} has no c2p to pad arc", cell.name))?;
-        let slew = grid::read(plan.root, cell, arc)?.index_1[0];
         for edge in [Edge::Rise, Edge::Fall] {
             for fixture in Fixture::ALL {
                 for corner in corners {
@@ -389,9 +376,7 @@ pub fn waveforms(plan: &Plan, corners: [&Corner; 3], cells: &[&CellSpec]) -> Res
     }
 
     // Tables
-    for cell in cells {
-        let arc = driving_arc(cell).ok_or_else(|| anyhow!("{} has no c2p to pad arc", cell.name))?;
-        let slew = grid::read(plan.root, cell, arc)?.index_1[0];
+    for (cell, &slew) in cells.iter().zip(&slews) {
         let mut driven = Driven { cell: cell.name.to_string(), rising: Vec::new(), falling: Vec::new() };
         for edge in [Edge::Rise, Edge::Fall] {
             for fixture in Fixture::ALL {
