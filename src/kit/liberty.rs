@@ -1,4 +1,4 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 use liberty_db::ast::ParserError;
@@ -170,6 +170,37 @@ pub(crate) fn corner_from(path: &Path, text: &str, models: &Path) -> Result<Corn
         header,
         library,
     })
+}
+
+/// The name of the kit's stdcell library at a process class, core voltage and temperature,
+/// such as sg13g2_stdcell_fast_1p32V_m40C.
+pub fn stdcell_library(process: Process, vdd: f64, temperature: f64) -> String {
+    let voltage = format!("{vdd:.2}").replacen('.', "p", 1);
+    let temperature = if temperature < 0.0 { format!("m{}", -temperature) } else { format!("{temperature}") };
+    format!("sg13g2_stdcell_{}_{voltage}V_{temperature}C", process.name())
+}
+
+/// The stdcell Liberty file of an io corner in `folder`. Its header must state the corner's
+/// core voltage and temperature. Our path decks measure every crossing at the io header's
+/// thresholds, so its delay thresholds must also be those of the io header.
+pub fn stdcell_liberty(folder: &Path, corner: &Corner) -> Result<PathBuf> {
+    let library = stdcell_library(corner.process, corner.vdd, corner.temperature);
+    let path = folder.join(format!("{library}.lib"));
+    let shown = path.display();
+    ensure!(path.is_file(), "{shown} is missing, so corner {} has no stdcell Liberty", corner.name);
+    let header = read_header(&path)?;
+    let io = &corner.header;
+    for (attribute, stated, wanted) in [
+        ("nom_voltage", header.nom_voltage, corner.vdd),
+        ("nom_temperature", header.nom_temperature, corner.temperature),
+        ("input_threshold_pct_rise", header.input_threshold_pct_rise, io.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", header.input_threshold_pct_fall, io.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", header.output_threshold_pct_rise, io.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", header.output_threshold_pct_fall, io.output_threshold_pct_fall),
+    ] {
+        ensure!(stated == wanted, "{shown}: {attribute} is {stated}, but corner {} has {wanted}", corner.name);
+    }
+    Ok(path)
 }
 
 /// What a kit library name such as sg13g2_io_fast_1p32V_3p6V_m40C states.
@@ -499,6 +530,50 @@ pub fn parse_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValu
     Ok(values)
 }
 
+/// The limits of one pin, where the file gives them, in ns and pF.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinLimits {
+    pub max_transition: Option<f64>,
+    pub max_capacitance: Option<f64>,
+}
+
+pub fn read_limits(path: &Path, cell: &str, pin: &str) -> Result<PinLimits> {
+    let text = read(path)?;
+    limits_from(path, &text, cell, pin)
+}
+
+fn limits_from(path: &Path, text: &str, cell_name: &str, pin_name: &str) -> Result<PinLimits> {
+    let shown = path.display();
+    let (library, _) = parse_library(path, text)?;
+    ensure!(library.time_unit.to_string() == "1ns", "{shown}: time_unit is {}, not 1ns", library.time_unit);
+    let scale = match library.capacitive_load_unit {
+        Some(CapacitiveLoadUnit::PF(scale)) => scale,
+        Some(CapacitiveLoadUnit::FF(scale)) => scale * 1e-3,
+        None => bail!("{shown}: the library has no capacitive_load_unit"),
+    };
+    let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{shown}: no cell {cell_name}"))?;
+    let pin = cell.pin.iter().find(|pin| pin.name == pin_name);
+    let pin = pin.ok_or_else(|| anyhow!("{shown}: {cell_name} has no pin {pin_name}"))?;
+
+    // liberty-db keeps a value it cannot read among the pin's unknown attributes.
+    let mut limits = PinLimits { max_transition: pin.max_transition, max_capacitance: pin.max_capacitance };
+    for (attribute, value) in
+        [("max_transition", &mut limits.max_transition), ("max_capacitance", &mut limits.max_capacitance)]
+    {
+        if let Some(garbled) = pin.attributes.get(attribute) {
+            bail!("{shown}: {cell_name} pin {pin_name} has an unreadable {attribute}: {garbled:?}");
+        }
+        if let Some(found) = value {
+            ensure!(
+                found.is_finite() && *found > 0.0,
+                "{shown}: {cell_name} pin {pin_name} has {attribute} {found}, not a positive number"
+            );
+        }
+    }
+    limits.max_capacitance = limits.max_capacitance.map(|value| value * scale);
+    Ok(limits)
+}
+
 #[cfg(test)]
 mod tests {
     use std::path::PathBuf;
@@ -707,6 +782,82 @@ mod tests {
         let (path, text) = fixture("sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
         let text = text.replace("slew_derate_from_library : 1;", "");
         assert!(format!("{:#}", parse_header(&path, &text).unwrap_err()).contains("slew_derate_from_library"));
+    }
+
+    fn stdcell_folder() -> PathBuf {
+        pdk_root().join(super::super::KIT).join("libs.ref/sg13g2_stdcell/lib")
+    }
+
+    #[test]
+    fn stdcell_library_names_follow_the_kit() {
+        assert_eq!(stdcell_library(Process::Typ, 1.2, 25.0), "sg13g2_stdcell_typ_1p20V_25C");
+        assert_eq!(stdcell_library(Process::Fast, 1.32, -40.0), "sg13g2_stdcell_fast_1p32V_m40C");
+        assert_eq!(stdcell_library(Process::Slow, 1.08, 125.0), "sg13g2_stdcell_slow_1p08V_125C");
+    }
+
+    #[test]
+    fn every_io_corner_finds_its_stdcell_liberty() {
+        let kit = super::super::Kit::open(&pdk_root(), super::super::KIT).unwrap();
+        for corner in &kit.corners {
+            let path = kit.stdcell_liberty(corner).unwrap();
+            assert_eq!(path.parent(), Some(stdcell_folder().as_path()));
+            assert!(path.to_string_lossy().contains(corner.process.name()), "{}", path.display());
+        }
+    }
+
+    #[test]
+    fn a_missing_or_disagreeing_stdcell_liberty_fails() {
+        let (path, text) = fixture("sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
+        let corner = corner_from(&path.with_file_name("sg13g2_io_typ_1p2V_3p3V_25C.lib"), &text, &models()).unwrap();
+
+        let nokit = pdk_root().join("nokit/libs.ref/sg13g2_stdcell/lib");
+        let error = format!("{:#}", stdcell_liberty(&nokit, &corner).unwrap_err());
+        assert!(error.contains("nokit") && error.contains("sg13g2_stdcell_typ_1p20V_25C.lib is missing"), "{error}");
+
+        // The kit's header alone stands in for its file.
+        let kit = std::fs::read_to_string(stdcell_folder().join("sg13g2_stdcell_typ_1p20V_25C.lib")).unwrap();
+        let header = format!("{}}}\n", &kit[..kit.find("  cell (").unwrap()]);
+        let folder = std::env::temp_dir().join(format!("wholepad-stdcell-header-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let file = folder.join("sg13g2_stdcell_typ_1p20V_25C.lib");
+        std::fs::write(&file, &header).unwrap();
+        assert_eq!(stdcell_liberty(&folder, &corner).unwrap(), file);
+
+        for (from, to, expected) in [
+            ("nom_voltage : 1.2;", "nom_voltage : 1.5;", "nom_voltage is 1.5, but corner typ_1p2V_3p3V_25C has 1.2"),
+            ("nom_temperature : 25;", "nom_temperature : 27;", "nom_temperature is 27, but corner"),
+            ("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 40;", "output_threshold_pct_fall is 40"),
+            ("nom_voltage : 1.2;", "nom_voltage : 1.2V;", "nom_voltage"),
+        ] {
+            std::fs::write(&file, edited(&header, from, to)).unwrap();
+            let error = format!("{:#}", stdcell_liberty(&folder, &corner).unwrap_err());
+            assert!(error.contains(expected) && error.contains(&file.display().to_string()), "{error}");
+        }
+        std::fs::write(&file, &header[..header.len() / 2]).unwrap();
+        assert!(stdcell_liberty(&folder, &corner).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn pin_limits_are_read_and_garbled_ones_fail() {
+        let ours = Path::new(env!("CARGO_MANIFEST_DIR")).join("reports/wholepad_sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        let pad = read_limits(&ours, "sg13g2_IOPadIn", "pad").unwrap();
+        assert_eq!(pad, PinLimits { max_transition: Some(3.5), max_capacitance: None });
+        let driver = read_limits(&ours, "sg13g2_IOPadOut4mA", "pad").unwrap();
+        assert_eq!(driver.max_capacitance, Some(10.0));
+
+        let text = std::fs::read_to_string(&ours).unwrap();
+        let error = limits_from(&ours, &text, "sg13g2_IOPadOut8mA", "pad").unwrap_err().to_string();
+        assert!(error.contains("no cell sg13g2_IOPadOut8mA"), "{error}");
+        let error = limits_from(&ours, &text, "sg13g2_IOPadIn", "c2p").unwrap_err().to_string();
+        assert!(error.contains("sg13g2_IOPadIn has no pin c2p"), "{error}");
+        let garbled = edited(&text, "max_transition : 3.5;", "max_transition : 3.5ns;");
+        let error = limits_from(&ours, &garbled, "sg13g2_IOPadIn", "pad").unwrap_err().to_string();
+        assert!(error.contains("unreadable max_transition"), "{error}");
+        let negative = edited(&text, "max_capacitance : 10;", "max_capacitance : -10;");
+        let error = limits_from(&ours, &negative, "sg13g2_IOPadOut4mA", "pad").unwrap_err().to_string();
+        assert!(error.contains("not a positive number"), "{error}");
+        assert!(read_limits(Path::new("/nonexistent/ours.lib"), "sg13g2_IOPadIn", "pad").is_err());
     }
 
     #[test]

@@ -13,6 +13,10 @@ mod scan;
 
 pub const KIT: &str = "ihp-sg13g2";
 
+/// The kit's stdcell netlist, in a folder that the kit's .spiceinit puts on ngspice's
+/// sourcepath.
+pub const STDCELL_NETLIST: &str = "sg13g2_stdcell.spice";
+
 /// In C. A corner outside this range is marked as extrapolated.
 pub const TEMPERATURE_RANGE: RangeInclusive<f64> = -40.0..=125.0;
 
@@ -23,6 +27,9 @@ pub struct Kit {
     pub spiceinit: PathBuf,
     pub models: PathBuf,
     pub lef: PathBuf,
+    pub stdcell_netlist: PathBuf,
+    /// The folder of the kit's stdcell Liberty files, one for each corner.
+    pub stdcell_liberty: PathBuf,
     pub corners: Vec<Corner>,
 }
 
@@ -38,12 +45,15 @@ impl Kit {
 
         let io = root.join("libs.ref/sg13g2_io");
         let ngspice = root.join("libs.tech/ngspice");
+        let stdcell = root.join("libs.ref/sg13g2_stdcell");
         let mut kit = Kit {
             pdk_root: pdk_root.to_path_buf(),
             io_netlist: io.join("spice/sg13g2_io.spi"),
             spiceinit: ngspice.join(".spiceinit"),
             models: ngspice.join("models"),
             lef: io.join("lef/sg13g2_io.lef"),
+            stdcell_netlist: stdcell.join("spice").join(STDCELL_NETLIST),
+            stdcell_liberty: stdcell.join("lib"),
             root,
             corners: Vec::new(),
         };
@@ -86,6 +96,11 @@ impl Kit {
                 bail!("{}: no io corner {name}, the kit has {}", self.root.display(), known.join(", "))
             }
         }
+    }
+
+    /// The kit's stdcell Liberty file of an io corner, whose header must agree with it.
+    pub fn stdcell_liberty(&self, corner: &Corner) -> Result<PathBuf> {
+        liberty::stdcell_liberty(&self.stdcell_liberty, corner)
     }
 }
 
