@@ -1,27 +1,35 @@
 # src/check/paths.rs runs this with `sta -no_init -no_splash -exit` and passes the path
 # and its figures in the environment, since sta takes no script arguments.
 set liberty $env(TIMED_PATHS_LIBERTY)
+set stdcell_liberty $env(TIMED_PATHS_STDCELL_LIBERTY)
 set netlist $env(TIMED_PATHS_NETLIST)
 set design $env(TIMED_PATHS_DESIGN)
-set c2p_transition $env(TIMED_PATHS_C2P_TRANSITION)
+set input $env(TIMED_PATHS_INPUT)
+set input_transition $env(TIMED_PATHS_INPUT_TRANSITION)
 set board_load $env(TIMED_PATHS_BOARD_LOAD)
-set p2c_load $env(TIMED_PATHS_P2C_LOAD)
+set output $env(TIMED_PATHS_OUTPUT)
+set output_load $env(TIMED_PATHS_OUTPUT_LOAD)
 
 # OpenSTA leaves out a path that leaves an instance by a bidirectional pin and comes back
 # into it, which is c2p to pad to p2c of one sg13g2_IOPadInOut30mA.
 set sta_internal_bidirect_instance_paths_enabled 1
 
+# OpenSTA reads a port's transition at the slew thresholds of the first library it reads.
+# We read ours first, since the decks take the input ramp from those thresholds.
 read_liberty $liberty
+if {$stdcell_liberty ne ""} {
+  read_liberty $stdcell_liberty
+}
 read_verilog $netlist
 link_design $design
 check_setup -loops
 
-set_input_transition $c2p_transition [get_ports c2p]
+set_input_transition $input_transition [get_ports $input]
 set_load $board_load [get_nets board]
-set_load $p2c_load [get_ports p2c]
+set_load $output_load [get_ports $output]
 
 foreach edge {rise fall} {
-  puts "timed path from c2p $edge"
-  report_checks -unconstrained -${edge}_from [get_ports c2p] -to [get_ports p2c] \
+  puts "timed path from $input $edge"
+  report_checks -unconstrained -${edge}_from [get_ports $input] -to [get_ports $output] \
     -fields {cap slew input_pins} -digits 6
 }

@@ -4,7 +4,7 @@
 .lib cornerMOShv.lib {{mos}}
 .lib cornerRES.lib {{res}}
 .lib cornerDIO.lib {{dio}}
-.include {{netlist}}
+{{netlist}}
 
 * The io netlist names the rppd bulk sub!, a substrate node that a CDL netlist
 * takes as global. ngspice does not, so we declare it and tie it to iovss.
@@ -18,13 +18,13 @@ Vvss vss 0 0
 Vvdd vdd 0 {{vdd}}
 Viovss iovss 0 0
 Viovdd iovdd 0 {{iovdd}}
-Vc2p c2p 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+V{{input}} {{input}} 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
 {{instances}}
 Cboard {{board}} 0 {{board_load}}
-Cp2c p2c 0 {{p2c_load}}
+C{{output}} {{output}} 0 {{output_load}}
 
-.save v(c2p) v({{board}}) v(p2c)
+.save v({{input}}) v({{board}}) v({{output}})
 .tran {{step}} {{stop}} 0 {{max_step}}
-.meas tran t_c2p when v(c2p)={{c2p_mid}} {{edge}}=1
-.meas tran t_p2c when v(p2c)={{p2c_mid}} {{edge}}=1
+.meas tran t_{{input}} when v({{input}})={{input_mid}} {{input_edge}}=1
+.meas tran t_{{output}} when v({{output}})={{output_mid}} {{output_edge}}=1
 .end

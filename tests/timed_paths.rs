@@ -2,7 +2,8 @@ use std::path::{Path, PathBuf};
 
 use wholepad::char::cells::Edge;
 use wholepad::char::decks::T_START;
-use wholepad::char::paths::{PATHS, TimedPath, deck, spice_arrival};
+use wholepad::char::paths::Library;
+use wholepad::char::paths::{PATHS, PathNetlists, Row, deck, row_at, spice_arrival};
 use wholepad::char::{netlists, recipe};
 use wholepad::check::paths::{self, SCRIPT, Timing};
 use wholepad::kit::Kit;
@@ -24,17 +25,30 @@ fn kit_liberty(kit: &Kit) -> PathBuf {
     kit.corner(CORNER).unwrap().liberty.clone()
 }
 
+fn row(path: usize) -> &'static Row {
+    row_at(&PATHS[path], CORNER).unwrap()
+}
+
 /// The arrival that the path's tables give at the slews and loads OpenSTA reports, stage
-/// by stage, taking each stage's delay from the tables of `tables_edge`.
-fn by_hand(liberty: &Path, path: &TimedPath, timing: &Timing, tables_edge: Edge) -> Vec<(String, f64, f64)> {
-    let kind = match tables_edge {
-        Edge::Rise => "cell_rise",
-        Edge::Fall => "cell_fall",
-    };
+/// by stage, each stage's delay from the table of its output edge, or of the other edge
+/// where `turned`. Pads take their tables from `liberty` and stdcells from `stdcells`.
+fn by_hand(liberty: &Path, stdcells: &Path, row: &Row, timing: &Timing, turned: bool) -> Vec<(String, f64, f64)> {
+    let path = row.path;
     let mut stages = Vec::new();
     for stage in path.stages {
-        let cell = path.instance(stage.instance).unwrap().cell;
-        let tables = read_tables(liberty, &[cell]).unwrap();
+        let instance = path.instance(stage.instance).unwrap();
+        let file = match instance.library {
+            Library::Pads => liberty,
+            Library::Stdcells => stdcells,
+        };
+        let output = timing.point(&format!("{}/{}", stage.instance, stage.output)).unwrap();
+        let edge = if turned { output.edge.opposite() } else { output.edge };
+        let kind = match edge {
+            Edge::Rise => "cell_rise",
+            Edge::Fall => "cell_fall",
+        };
+        let cell = instance.cell;
+        let tables = read_tables(file, &[cell]).unwrap();
         let found: Vec<_> = tables
             .iter()
             .filter(|table| {
@@ -46,7 +60,6 @@ fn by_hand(liberty: &Path, path: &TimedPath, timing: &Timing, tables_edge: Edge)
             .collect();
         assert_eq!(found.len(), 1, "{cell} {}->{} {kind}", stage.input, stage.output);
         let input = timing.point(&format!("{}/{}", stage.instance, stage.input)).unwrap();
-        let output = timing.point(&format!("{}/{}", stage.instance, stage.output)).unwrap();
         let delay = found[0].table.lookup(input.slew.unwrap(), output.cap.unwrap());
         stages.push((output.pin.clone(), delay, output.delay));
     }
@@ -57,16 +70,16 @@ fn by_hand(liberty: &Path, path: &TimedPath, timing: &Timing, tables_edge: Edge)
 fn opensta_arrivals_are_the_sum_of_the_table_delays() {
     let kit = kit();
     let liberty = kit_liberty(&kit);
-    for path in &PATHS {
-        let timings = paths::time_path(root(), &liberty, path).unwrap();
+    let stdcells = kit.stdcell_liberty(kit.corner(CORNER).unwrap()).unwrap();
+    for index in 0..PATHS.len() {
+        let row = row(index);
+        let given = row.path.has_stdcells().then_some(stdcells.as_path());
+        let timings = paths::time_path(root(), &liberty, given, row).unwrap();
         for (edge, timing) in &timings {
-            let other = match edge {
-                Edge::Rise => Edge::Fall,
-                Edge::Fall => Edge::Rise,
-            };
-            let stages = by_hand(&liberty, path, timing, *edge);
+            let stages = by_hand(&liberty, &stdcells, row, timing, false);
             let sum: f64 = stages.iter().map(|(_, delay, _)| delay).sum();
-            eprintln!("{} c2p {}: OpenSTA {} ns, tables {sum} ns", path.name, edge.name(), timing.arrival);
+            let name = row.path.name;
+            eprintln!("{name} {} {}: OpenSTA {} ns, tables {sum} ns", row.path.input, edge.name(), timing.arrival);
             for (pin, table, reported) in &stages {
                 assert!((table - reported).abs() <= 0.001, "{pin}: tables {table} ns, OpenSTA {reported} ns");
             }
@@ -74,33 +87,49 @@ fn opensta_arrivals_are_the_sum_of_the_table_delays() {
 
             // The other edge's tables at the same points must miss by more than 1 ps, or a
             // path timed through the wrong arc would pass.
-            let wrong: f64 = by_hand(&liberty, path, timing, other).iter().map(|(_, delay, _)| delay).sum();
-            assert!((wrong - timing.arrival).abs() > 0.001, "{} {}: {wrong} ns", path.name, edge.name());
+            let wrong: f64 = by_hand(&liberty, &stdcells, row, timing, true).iter().map(|(_, delay, _)| delay).sum();
+            assert!((wrong - timing.arrival).abs() > 0.001, "{name} {}: {wrong} ns", edge.name());
         }
     }
 }
 
 #[test]
 fn a_missing_liberty_or_one_without_the_cells_fails() {
+    let kit = kit();
+    let stdcells = kit.stdcell_liberty(kit.corner(CORNER).unwrap()).unwrap();
     let missing = root().join("tests/cases/paths/nokit.lib");
-    let error = paths::time_path(root(), &missing, &PATHS[0]).unwrap_err().to_string();
+    let error = paths::time_path(root(), &missing, None, row(0)).unwrap_err().to_string();
     assert!(error.contains("is missing"), "{error}");
+    let error = paths::time_path(root(), &kit_liberty(&kit), Some(&missing), row(2)).unwrap_err().to_string();
+    assert!(error.contains("nokit.lib is missing"), "{error}");
+
+    // A framed path needs the stdcell Liberty, and a pad path takes none.
+    let error = paths::time_path(root(), &kit_liberty(&kit), None, row(2)).unwrap_err().to_string();
+    assert!(error.contains("no stdcell Liberty file was given"), "{error}");
+    let error = paths::time_path(root(), &kit_liberty(&kit), Some(&stdcells), row(0)).unwrap_err().to_string();
+    assert!(error.contains("holds no stdcell"), "{error}");
+
+    // Our Liberty in place of the stdcells' lacks the stdcells.
+    let error = paths::time_path(root(), &kit_liberty(&kit), Some(&kit_liberty(&kit)), row(3)).unwrap_err();
+    assert!(error.to_string().contains("holds no sg13g2_buf_4"), "{error}");
 
     let header = root().join("tests/fixtures/sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
-    for path in &PATHS {
-        let error = format!("{:#}", paths::time_path(root(), &header, path).unwrap_err());
+    for index in 0..PATHS.len() {
+        let row = row(index);
+        let given = row.path.has_stdcells().then_some(stdcells.as_path());
+        let error = format!("{:#}", paths::time_path(root(), &header, given, row).unwrap_err());
         assert!(error.contains("holds no sg13g2_IOPad"), "{error}");
 
         // OpenSTA alone fails on the same file too, by its warning of a black box.
-        let output = paths::sta(&root().join(SCRIPT), &header, &path.netlist(root()), path.name).unwrap();
-        let error = format!("{:#}", paths::parse(&output, path).unwrap_err());
+        let output = paths::sta(&root().join(SCRIPT), &header, given, &row.path.netlist(root()), row).unwrap();
+        let error = format!("{:#}", paths::parse(&output, row).unwrap_err());
         assert!(error.contains("not found"), "{error}");
     }
 
     let garbled = root().join("tests/cases/liberty/garbled.lib");
     let error = format!(
         "{:#}",
-        paths::sta(&root().join(SCRIPT), &garbled, &PATHS[0].netlist(root()), "out16ma_in").unwrap_err()
+        paths::sta(&root().join(SCRIPT), &garbled, None, &PATHS[0].netlist(root()), row(0)).unwrap_err()
     );
     assert!(error.contains("syntax error"), "{error}");
 }
@@ -115,9 +144,9 @@ fn without_the_bidirectional_setting_opensta_skips_the_inout_path() {
     let without = folder.join("timed_paths.tcl");
     std::fs::write(&without, script.replace(setting, "")).unwrap();
 
-    let path = &PATHS[1];
-    let output = paths::sta(&without, &kit_liberty(&kit), &path.netlist(root()), path.name).unwrap();
-    let error = format!("{:#}", paths::parse(&output, path).unwrap_err());
+    let row = row(1);
+    let output = paths::sta(&without, &kit_liberty(&kit), None, &row.path.netlist(root()), row).unwrap();
+    let error = format!("{:#}", paths::parse(&output, row).unwrap_err());
     assert!(error.contains("found no path from c2p rise"), "{error}");
 }
 
@@ -127,13 +156,13 @@ fn the_transistor_side_finishes_at_one_corner() {
     let corner = kit.corner(CORNER).unwrap();
     let runner = common::runner(&kit, common::folder("paths-spice"), 2);
     let (repaired, _) = netlists::write_repaired(&kit, &runner.build).unwrap();
-    let text = std::fs::read_to_string(&repaired).unwrap();
+    let netlists = PathNetlists::read(&kit, &repaired).unwrap();
 
     let settings = recipe::adopted(CORNER).unwrap().arcs();
     let mut decks = Vec::new();
-    for path in &PATHS {
+    for index in 0..PATHS.len() {
         for edge in [Edge::Rise, Edge::Fall] {
-            decks.push((path.name, edge, deck(corner, path, edge, &repaired, &text, &settings, "paths").unwrap()));
+            decks.push((row(index), edge, deck(corner, row(index), edge, &netlists, &settings, "paths").unwrap()));
         }
     }
 
@@ -141,19 +170,34 @@ fn the_transistor_side_finishes_at_one_corner() {
     let (_, _, first) = &decks[0];
     assert!(first.text.contains(".include ../../../../netlists/sg13g2_io_ngspice.spi\n"), "{}", first.text);
     assert!(first.text.contains(".option autostop\n"));
+    assert!(!first.text.contains("sg13g2_stdcell"), "{}", first.text);
+
+    // A framed deck includes the kit's stdcell netlist by name, which the runner finds on
+    // the kit's sourcepath, so the deck's cache key hashes it.
+    let (_, _, framed) = &decks[4];
+    assert!(framed.text.contains(".include sg13g2_stdcell.spice\n"), "{}", framed.text);
+    let included = runner.env.includes(&framed.text, &runner.folder(framed)).unwrap();
+    let stdcell_netlist = std::fs::canonicalize(&kit.stdcell_netlist).unwrap();
+    assert!(included.contains(&stdcell_netlist), "{included:?}");
+    assert!(framed.text.contains("Cboard board 0 3.55p\nCy y 0 0.01p\n"), "{}", framed.text);
+    assert!(framed.text.contains("when v(y)=0.6 fall=1\n"), "{}", framed.text);
 
     // A 0.1 ns transition between the kit's 10% and 90% points is a 0.125 ns ramp.
     let ramp = format!("PWL(0 0 {T_START:e} 0 ");
-    let end: f64 = first.text.split(&ramp).nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap();
-    assert!((end - T_START - 0.125e-9).abs() < 1e-15, "{}", first.text);
+    for (_, _, deck) in [&decks[0], &decks[4]] {
+        let end: f64 = deck.text.split(&ramp).nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap();
+        assert!((end - T_START - 0.125e-9).abs() < 1e-15, "{}", deck.text);
+    }
 
     let outcomes = runner.run_all(&decks.iter().map(|(_, _, deck)| deck.clone()).collect::<Vec<_>>(), "paths");
     let mut arrivals = Vec::new();
-    for ((name, edge, _), outcome) in decks.iter().zip(outcomes) {
+    for ((row, edge, _), outcome) in decks.iter().zip(outcomes) {
         let outcome = outcome.unwrap();
-        let arrival = spice_arrival(&outcome).unwrap();
+        let arrival = spice_arrival(&outcome, row.path).unwrap();
         eprintln!(
-            "{CORNER} {name} c2p {}: {arrival} ns, {} points, {:.0} s",
+            "{CORNER} {} {} {}: {arrival} ns, {} points, {:.0} s",
+            row.path.name,
+            row.path.input,
             edge.name(),
             outcome.points,
             outcome.cpu_s
@@ -172,6 +216,8 @@ fn the_transistor_side_finishes_at_one_corner() {
     assert!(error.contains("holds no sg13g2_IOPadInOut30mA"), "{error}");
     let text = std::fs::read_to_string(&report).unwrap();
     assert!(text.contains("No path was compared.") && text.contains("## Paths not timed"), "{text}");
-    let row = format!("| {CORNER} | out16ma_in | rise | none | {:.4} | none |", arrivals[0]);
+    let row = format!("| {CORNER} | out16ma_in | 5 | rise | none | {:.4} | none |", arrivals[0]);
+    assert!(text.contains(&row), "{text}");
+    let row = format!("| {CORNER} | out4ma_in | 3.55 | fall | none | {:.4} | none |", arrivals[5]);
     assert!(text.contains(&row), "{text}");
 }

@@ -13,6 +13,13 @@ impl Edge {
             Edge::Fall => "fall",
         }
     }
+
+    pub fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

@@ -11,7 +11,7 @@ use super::decks::{
 };
 use super::grid;
 use super::netlists::Netlist;
-use super::paths::{self, PATHS};
+use super::paths::{self, PATHS, PathNetlists};
 use crate::kit::{Corner, Kit};
 use crate::spice::runner::{Deck, Runner};
 
@@ -129,7 +129,7 @@ enum Item {
         pin: &'static str,
         edge: Edge,
     },
-    /// A timed path of the check, by its place in paths::PATHS.
+    /// A timed path of the check, by its place in paths::PATHS, with its row at the corner.
     Path {
         path: usize,
         edge: Edge,
@@ -277,9 +277,8 @@ fn key(corner: &str, settings: &str, item: &Item) -> Key {
 struct Study<'a> {
     root: &'a Path,
     netlists: &'a BTreeMap<String, Netlist>,
-    /// The whole repaired io netlist, which the timed paths run on.
-    repaired: &'a Path,
-    repaired_text: String,
+    /// The netlists that the timed paths run on.
+    paths: PathNetlists,
 }
 
 impl Study<'_> {
@@ -368,7 +367,8 @@ impl Study<'_> {
                 charge.deck(&prefix, &netlist.ports, &netlist.path, settings)
             }
             Item::Path { path, edge } => {
-                paths::deck(corner, &PATHS[path], edge, self.repaired, &self.repaired_text, settings, &prefix)
+                let row = paths::row_at(&PATHS[path], &corner.name)?;
+                paths::deck(corner, row, edge, &self.paths, settings, &prefix)
             }
         }
     }
@@ -391,8 +391,8 @@ impl Study<'_> {
                 let charge = PinCharge { corner, cell, pin, edge, slew, load };
                 figures.insert("capacitance".to_string(), charge.capacitance(outcome)?);
             }
-            Item::Path { .. } => {
-                figures.insert("arrival".to_string(), paths::spice_arrival(outcome)?);
+            Item::Path { path, .. } => {
+                figures.insert("arrival".to_string(), paths::spice_arrival(outcome, &PATHS[path])?);
             }
         }
         Ok(Finished { figures, points: outcome.points, cpu_s: outcome.cpu_s })
@@ -430,9 +430,7 @@ pub fn study(
     if !items().iter().any(Item::is_signoff_deck) {
         bail!("{SIGNOFF_CELL} is not built, so no deck compares with signoff's settings");
     }
-    let repaired_text =
-        std::fs::read_to_string(repaired).with_context(|| format!("cannot read {}", repaired.display()))?;
-    let study = Study { root, netlists, repaired, repaired_text };
+    let study = Study { root, netlists, paths: PathNetlists::read(kit, repaired)? };
     let mut results = Results::new();
 
     // Windows of the arcs, and driven levels under every settings
@@ -745,7 +743,8 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
          enable and disable decks run both edges at the fastest and slowest grid points of every arc of the six \
          pads, a disable deck at the first and last transition. The driven-level decks find the pad's level \
          before each disable edge, the pin-charge decks measure every pin capacitance that the library writes, \
-         and the timed-path decks are those of our timed-path check, on the whole repaired netlist. A candidate \
+         and the timed-path decks are those of our timed-path check at the corner, on the whole repaired netlist \
+         and, for a path with stdcells, the kit's stdcell netlist. A candidate \
          runs each arc, enable, disable and timed-path deck at its own settings and once more on to its stop time \
          without autostop, so its list holds {} decks. An arc, enable or disable deck stops at its own ramp plus \
          twice the time from the input's start to the last output crossing of a window deck, which is the arc's \
@@ -1169,6 +1168,15 @@ mod tests {
             assert!(list.iter().any(|item| item.kind() == kind), "{kind}");
         }
         assert_eq!(list.iter().filter(|item| item.kind() == "timed path").count(), 2 * PATHS.len());
+    }
+
+    #[test]
+    fn every_timed_path_has_its_row_at_every_adopted_corner() {
+        for corner in corners() {
+            for path in &PATHS {
+                paths::row_at(path, corner).unwrap();
+            }
+        }
     }
 
     #[test]

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
 use crate::char::cells::Edge;
-use crate::char::paths::{BOARD_LOAD_PF, C2P_TRANSITION_NS, P2C_LOAD_PF, PATHS, TimedPath, deck, spice_arrival};
+use crate::char::paths::{Library, PATHS, PathNetlists, Row, TimedPath, deck, row_at, spice_arrival};
 use crate::char::{netlists, recipe};
 use crate::kit::{Kit, liberty};
 use crate::spice::runner::Runner;
@@ -19,19 +19,25 @@ pub const NETLISTS: &str = "tests/cases/paths";
 pub const BOUND_PCT: f64 = 10.0;
 
 impl TimedPath {
-    /// The pins that OpenSTA's report lists from c2p to p2c. A pin that ends one stage and
-    /// starts the next is listed once.
-    pub fn pins(&self) -> Vec<String> {
-        let mut pins = vec!["c2p".to_string()];
+    /// The pins that OpenSTA's report lists from the input port to the output port, each
+    /// with its edge after `edge` at the input. A pin that ends one stage and starts the
+    /// next is listed once.
+    pub fn pins(&self, edge: Edge) -> Vec<(String, Edge)> {
+        let mut pins = vec![(self.input.to_string(), edge)];
+        let mut current = edge;
         for stage in self.stages {
-            for pin in [stage.input, stage.output] {
-                let name = format!("{}/{pin}", stage.instance);
-                if pins.last() != Some(&name) {
-                    pins.push(name);
+            let input = (format!("{}/{}", stage.instance, stage.input), current);
+            if stage.inverting {
+                current = current.opposite();
+            }
+            let output = (format!("{}/{}", stage.instance, stage.output), current);
+            for pin in [input, output] {
+                if pins.last().map(|(name, _)| name) != Some(&pin.0) {
+                    pins.push(pin);
                 }
             }
         }
-        pins.push("p2c".to_string());
+        pins.push((self.output.to_string(), current));
         pins
     }
 
@@ -64,7 +70,7 @@ impl Timing {
     }
 }
 
-const MARKER: &str = "timed path from c2p ";
+const MARKER: &str = "timed path from ";
 const EXTERNAL: &str = "input external delay";
 
 fn edge_named(name: &str) -> Option<Edge> {
@@ -127,9 +133,14 @@ fn row(line: &str, ends: &[usize; 4]) -> Option<Point> {
     Some(Point { pin, edge: edge_marked(mark)?, cap, slew, delay: delay?, time: time? })
 }
 
-/// Reads the two reports that tcl/timed_paths.tcl prints for one path, which must pass
-/// through the path's pins on the edge of c2p and no other.
-pub fn parse(output: &str, path: &TimedPath) -> Result<BTreeMap<Edge, Timing>> {
+/// Reads the two reports that tcl/timed_paths.tcl prints for one row, which must pass
+/// through the path's pins on the edges that its stages give and no other.
+pub fn parse(output: &str, row: &Row) -> Result<BTreeMap<Edge, Timing>> {
+    let path = row.path;
+    let input = path.input;
+    let marker = format!("{MARKER}{input} ");
+    let startpoint = format!("Startpoint: {input} (input port)");
+    let endpoint = format!("Endpoint: {} (output port)", path.output);
     let mut reports: BTreeMap<Edge, (Vec<Point>, Option<f64>)> = BTreeMap::new();
     let mut current: Option<Edge> = None;
     let mut ends: Option<[usize; 4]> = None;
@@ -142,9 +153,9 @@ pub fn parse(output: &str, path: &TimedPath) -> Result<BTreeMap<Edge, Timing>> {
         if text.is_empty() {
             continue;
         }
-        if let Some(name) = text.strip_prefix(MARKER) {
+        if let Some(name) = text.strip_prefix(&marker) {
             let edge = edge_named(name).ok_or_else(|| anyhow!("unparsed line {text:?}"))?;
-            ensure!(!reports.contains_key(&edge), "the c2p {} report appears twice", edge.name());
+            ensure!(!reports.contains_key(&edge), "the {input} {} report appears twice", edge.name());
             reports.insert(edge, (Vec::new(), None));
             current = Some(edge);
             ends = None;
@@ -153,109 +164,219 @@ pub fn parse(output: &str, path: &TimedPath) -> Result<BTreeMap<Edge, Timing>> {
         let Some(edge) = current else { bail!("unparsed line {text:?}") };
         let (points, arrival) = reports.get_mut(&edge).unwrap();
         if text == "No paths found." {
-            bail!("OpenSTA found no path from c2p {} to p2c", edge.name());
+            bail!("OpenSTA found no path from {input} {} to {}", edge.name(), path.output);
         }
-        let known = matches!(
-            text,
-            "Startpoint: c2p (input port)"
-                | "Endpoint: p2c (output port)"
-                | "Path Group: unconstrained"
-                | "Path Type: max"
-                | "(Path is unconstrained)"
-        ) || text.chars().all(|c| c == '-');
+        let known = text == startpoint
+            || text == endpoint
+            || matches!(text, "Path Group: unconstrained" | "Path Type: max" | "(Path is unconstrained)")
+            || text.chars().all(|c| c == '-');
         if known {
             continue;
         }
         if let Some(found) = columns(line) {
-            ensure!(ends.is_none(), "the c2p {} report has two column headers", edge.name());
+            ensure!(ends.is_none(), "the {input} {} report has two column headers", edge.name());
             ends = Some(found);
             continue;
         }
         if let Some(value) = text.strip_suffix("data arrival time") {
             let value: f64 = value.trim().parse().map_err(|_| anyhow!("unparsed line {text:?}"))?;
-            ensure!(arrival.is_none(), "the c2p {} report gives two arrivals", edge.name());
-            ensure!(value.is_finite(), "the c2p {} arrival is {value}", edge.name());
+            ensure!(arrival.is_none(), "the {input} {} report gives two arrivals", edge.name());
+            ensure!(value.is_finite(), "the {input} {} arrival is {value}", edge.name());
             *arrival = Some(value);
             continue;
         }
         let ends = ends.as_ref().ok_or_else(|| anyhow!("unparsed line {text:?} before the column header"))?;
-        points.push(row(line, ends).ok_or_else(|| anyhow!("unparsed line {text:?}"))?);
+        points.push(self::row(line, ends).ok_or_else(|| anyhow!("unparsed line {text:?}"))?);
     }
 
-    let expected = path.pins();
+    let (driver, _) = path.board_stages()?;
+    let last = &path.stages[path.stages.len() - 1];
     let mut timings = BTreeMap::new();
     for edge in [Edge::Rise, Edge::Fall] {
-        let (points, arrival) = reports.remove(&edge).ok_or_else(|| anyhow!("no report from c2p {}", edge.name()))?;
-        let arrival = arrival.ok_or_else(|| anyhow!("the c2p {} report gives no arrival", edge.name()))?;
+        let (points, arrival) =
+            reports.remove(&edge).ok_or_else(|| anyhow!("no report from {input} {}", edge.name()))?;
+        let arrival = arrival.ok_or_else(|| anyhow!("the {input} {} report gives no arrival", edge.name()))?;
+        let expected = path.pins(edge);
         let pins: Vec<&str> = points.iter().map(|point| point.pin.as_str()).filter(|pin| *pin != EXTERNAL).collect();
+        let names: Vec<&str> = expected.iter().map(|(name, _)| name.as_str()).collect();
         ensure!(
-            pins == expected,
-            "OpenSTA timed c2p {} through {}, not {}",
+            pins == names,
+            "OpenSTA timed {input} {} through {}, not {}",
             edge.name(),
             pins.join(", "),
-            expected.join(", ")
+            names.join(", ")
         );
-        if let Some(point) = points.iter().find(|point| point.edge != edge) {
-            bail!("OpenSTA took {} {} on the path from c2p {}", point.pin, point.edge.name(), edge.name());
+        for point in &points {
+            let wanted = expected.iter().find(|(name, _)| *name == point.pin).map_or(edge, |(_, wanted)| *wanted);
+            ensure!(
+                point.edge == wanted,
+                "OpenSTA took {} {} on the path from {input} {}",
+                point.pin,
+                point.edge.name(),
+                edge.name()
+            );
         }
-        let last = points.last().map(|point| point.time).unwrap_or(f64::NAN);
+        let end = points.last().map(|point| point.time).unwrap_or(f64::NAN);
         ensure!(
-            (last - arrival).abs() <= 1e-6,
-            "the c2p {} report ends at {last} ns and gives an arrival of {arrival} ns",
+            (end - arrival).abs() <= 1e-6,
+            "the {input} {} report ends at {end} ns and gives an arrival of {arrival} ns",
             edge.name()
         );
         let timing = Timing { arrival, points };
 
         // The figures the script set
-        let transition = timing.point("c2p")?.slew.unwrap_or(f64::NAN);
+        let transition = timing.point(input)?.slew.unwrap_or(f64::NAN);
         ensure!(
-            (transition - C2P_TRANSITION_NS).abs() <= 1e-6,
-            "OpenSTA drove c2p {} with {transition} ns, not {C2P_TRANSITION_NS} ns",
-            edge.name()
+            (transition - path.input_transition_ns).abs() <= 1e-6,
+            "OpenSTA drove {input} {} with {transition} ns, not {} ns",
+            edge.name(),
+            path.input_transition_ns
         );
-        let (first, last) = (&path.stages[0], &path.stages[path.stages.len() - 1]);
-        let board = timing.point(&format!("{}/{}", first.instance, first.output))?.cap.unwrap_or(f64::NAN);
-        ensure!(board >= BOARD_LOAD_PF, "OpenSTA loaded the board with {board} pF, below {BOARD_LOAD_PF} pF");
-        let p2c = timing.point(&format!("{}/{}", last.instance, last.output))?.cap.unwrap_or(f64::NAN);
-        ensure!((p2c - P2C_LOAD_PF).abs() <= 1e-6, "OpenSTA loaded p2c with {p2c} pF, not {P2C_LOAD_PF} pF");
+        let board = timing.point(&format!("{}/{}", driver.instance, driver.output))?.cap.unwrap_or(f64::NAN);
+        ensure!(board >= row.board_pf, "OpenSTA loaded the board with {board} pF, below {} pF", row.board_pf);
+        let load = timing.point(&format!("{}/{}", last.instance, last.output))?.cap.unwrap_or(f64::NAN);
+        ensure!(
+            (load - path.output_load_pf).abs() <= 1e-6,
+            "OpenSTA loaded {} with {load} pF, not {} pF",
+            path.output,
+            path.output_load_pf
+        );
         timings.insert(edge, timing);
     }
     Ok(timings)
 }
 
-/// Times both edges of one path through one Liberty file with OpenSTA.
-pub fn time_path(root: &Path, liberty_file: &Path, path: &TimedPath) -> Result<BTreeMap<Edge, Timing>> {
-    ensure!(liberty_file.is_file(), "{} is missing", liberty_file.display());
-    let held = liberty::cell_names(liberty_file)?;
-    for cell in path.cells() {
-        ensure!(held.iter().any(|name| name == cell), "{} holds no {cell}", liberty_file.display());
+/// Times both edges of one row through our Liberty file and, for a path with stdcells,
+/// the kit's stdcell Liberty file of the same corner.
+pub fn time_path(
+    root: &Path,
+    liberty_file: &Path,
+    stdcell_liberty: Option<&Path>,
+    row: &Row,
+) -> Result<BTreeMap<Edge, Timing>> {
+    let path = row.path;
+    let mut files = vec![(liberty_file, Library::Pads)];
+    match (path.has_stdcells(), stdcell_liberty) {
+        (true, Some(file)) => files.push((file, Library::Stdcells)),
+        (true, None) => bail!("{} holds stdcells, and no stdcell Liberty file was given", path.name),
+        (false, Some(file)) => bail!("{} holds no stdcell, and {} was given", path.name, file.display()),
+        (false, None) => {}
+    }
+    for (file, library) in files {
+        ensure!(file.is_file(), "{} is missing", file.display());
+        let held = liberty::cell_names(file)?;
+        for cell in path.cells(library) {
+            ensure!(held.iter().any(|name| name == cell), "{} holds no {cell}", file.display());
+        }
     }
     let context = || format!("OpenSTA on {} with {}", path.name, liberty_file.display());
-    let output = sta(&root.join(SCRIPT), liberty_file, &path.netlist(root), path.name).with_context(context)?;
-    parse(&output, path).with_context(context)
+    let output =
+        sta(&root.join(SCRIPT), liberty_file, stdcell_liberty, &path.netlist(root), row).with_context(context)?;
+    parse(&output, row).with_context(context)
 }
 
 /// Runs one OpenSTA script on one path netlist and returns what it printed.
-pub fn sta(script: &Path, liberty_file: &Path, netlist_file: &Path, design: &str) -> Result<String> {
-    let figures = [C2P_TRANSITION_NS.to_string(), BOARD_LOAD_PF.to_string(), P2C_LOAD_PF.to_string()];
+pub fn sta(
+    script: &Path,
+    liberty_file: &Path,
+    stdcell_liberty: Option<&Path>,
+    netlist_file: &Path,
+    row: &Row,
+) -> Result<String> {
+    let path = row.path;
+    let figures = [path.input_transition_ns.to_string(), row.board_pf.to_string(), path.output_load_pf.to_string()];
     super::opensta(
         script,
         &[
             ("TIMED_PATHS_LIBERTY", liberty_file.as_os_str()),
+            ("TIMED_PATHS_STDCELL_LIBERTY", stdcell_liberty.map_or(OsStr::new(""), Path::as_os_str)),
             ("TIMED_PATHS_NETLIST", netlist_file.as_os_str()),
-            ("TIMED_PATHS_DESIGN", OsStr::new(design)),
-            ("TIMED_PATHS_C2P_TRANSITION", OsStr::new(&figures[0])),
+            ("TIMED_PATHS_DESIGN", OsStr::new(path.name)),
+            ("TIMED_PATHS_INPUT", OsStr::new(path.input)),
+            ("TIMED_PATHS_INPUT_TRANSITION", OsStr::new(&figures[0])),
             ("TIMED_PATHS_BOARD_LOAD", OsStr::new(&figures[1])),
-            ("TIMED_PATHS_P2C_LOAD", OsStr::new(&figures[2])),
+            ("TIMED_PATHS_OUTPUT", OsStr::new(path.output)),
+            ("TIMED_PATHS_OUTPUT_LOAD", OsStr::new(&figures[2])),
         ],
     )
 }
 
-/// One path and edge at one corner, both arrivals in ns.
+/// What OpenSTA gives one row and edge at the board, against the limits of our Liberty:
+/// the slew at the receiving pad against its max_transition, and the load of the driver's
+/// pad against its max_capacitance.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Range {
+    pub corner: String,
+    pub row: &'static Row,
+    pub edge: Edge,
+    pub pad_slew: f64,
+    pub max_transition: f64,
+    pub driver_load: f64,
+    pub max_capacitance: f64,
+}
+
+impl Range {
+    /// Why the row lies outside the Liberty's range, if it does.
+    pub fn misses(&self) -> Vec<String> {
+        let mut misses = Vec::new();
+        if !(self.pad_slew <= self.max_transition) {
+            misses.push(format!(
+                "OpenSTA's pad slew of {} ns exceeds the receiver's max_transition of {} ns",
+                self.pad_slew, self.max_transition
+            ));
+        }
+        if !(self.driver_load <= self.max_capacitance) {
+            misses.push(format!(
+                "the driver's load of {} pF exceeds its max_capacitance of {} pF",
+                self.driver_load, self.max_capacitance
+            ));
+        }
+        misses
+    }
+}
+
+pub fn ranges(
+    liberty_file: &Path,
+    corner: &str,
+    row: &'static Row,
+    timings: &BTreeMap<Edge, Timing>,
+) -> Result<Vec<Range>> {
+    let path = row.path;
+    let (driver, receiver) = path.board_stages()?;
+    let shown = liberty_file.display();
+    let cell = path.instance(receiver.instance)?.cell;
+    let max_transition = liberty::read_limits(liberty_file, cell, receiver.input)?
+        .max_transition
+        .ok_or_else(|| anyhow!("{shown}: {cell} pin {} has no max_transition", receiver.input))?;
+    let cell = path.instance(driver.instance)?.cell;
+    let max_capacitance = liberty::read_limits(liberty_file, cell, driver.output)?
+        .max_capacitance
+        .ok_or_else(|| anyhow!("{shown}: {cell} pin {} has no max_capacitance", driver.output))?;
+
+    let mut found = Vec::new();
+    for (edge, timing) in timings {
+        let pad = format!("{}/{}", receiver.instance, receiver.input);
+        let pad_slew = timing.point(&pad)?.slew.ok_or_else(|| anyhow!("the report gives {pad} no slew"))?;
+        let load = format!("{}/{}", driver.instance, driver.output);
+        let driver_load = timing.point(&load)?.cap.ok_or_else(|| anyhow!("the report gives {load} no load"))?;
+        found.push(Range {
+            corner: corner.to_string(),
+            row,
+            edge: *edge,
+            pad_slew,
+            max_transition,
+            driver_load,
+            max_capacitance,
+        });
+    }
+    Ok(found)
+}
+
+/// One row and edge at one corner, both arrivals in ns.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Comparison {
     pub corner: String,
-    pub path: &'static str,
+    pub row: &'static Row,
     pub edge: Edge,
     pub sta: f64,
     pub spice: f64,
@@ -267,7 +388,8 @@ impl Comparison {
     }
 
     pub fn label(&self) -> String {
-        format!("{} {} c2p {}", self.corner, self.path, self.edge.name())
+        let path = self.row.path;
+        format!("{} {} {} pF {} {}", self.corner, path.name, self.row.board_pf, path.input, self.edge.name())
     }
 }
 
@@ -291,19 +413,27 @@ pub fn gate(comparisons: &[Comparison]) -> Result<&Comparison> {
     Ok(worst)
 }
 
-/// A path that could not be timed on one side, at one corner.
+/// A path that could not be timed on one side, at one corner, with its board where it
+/// has a row there.
 #[derive(Clone, Debug)]
 pub struct Untimed {
     pub corner: String,
     pub path: &'static str,
+    pub board_pf: Option<f64>,
     pub reason: String,
 }
 
-/// Both arrivals of one path and edge at one corner, where each side gave one, in ns.
+impl Untimed {
+    fn of(corner: &str, row: &Row, reason: String) -> Untimed {
+        Untimed { corner: corner.to_string(), path: row.path.name, board_pf: Some(row.board_pf), reason }
+    }
+}
+
+/// Both arrivals of one row and edge at one corner, where each side gave one, in ns.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arrivals {
     pub corner: String,
-    pub path: &'static str,
+    pub row: &'static Row,
     pub edge: Edge,
     pub sta: Option<f64>,
     pub spice: Option<f64>,
@@ -313,7 +443,7 @@ impl Arrivals {
     pub fn comparison(&self) -> Option<Comparison> {
         Some(Comparison {
             corner: self.corner.clone(),
-            path: self.path,
+            row: self.row,
             edge: self.edge,
             sta: self.sta?,
             spice: self.spice?,
@@ -322,20 +452,32 @@ impl Arrivals {
 }
 
 /// Times every path at every corner on both sides, writes the report and fails when a
-/// path misses the bound or cannot be timed. `libraries` pairs each corner with its
-/// Liberty file.
+/// path misses the bound, lies outside the Liberty's range or cannot be timed.
+/// `libraries` pairs each corner with our Liberty file.
 pub fn run(kit: &Kit, runner: &Runner, root: &Path, libraries: &[(String, PathBuf)], report_path: &Path) -> Result<()> {
     ensure!(!libraries.is_empty(), "no corner to time");
     let (repaired, _) = netlists::write_repaired(kit, &runner.build)?;
-    let repaired_text =
-        std::fs::read_to_string(&repaired).with_context(|| format!("cannot read {}", repaired.display()))?;
+    let netlists = PathNetlists::read(kit, &repaired)?;
 
+    // Rows of each corner
     let mut arrivals = Vec::new();
     let mut untimed = Vec::new();
-    for (name, _) in libraries {
+    let mut timed = Vec::new();
+    for (name, liberty_file) in libraries {
         for path in &PATHS {
-            for edge in [Edge::Rise, Edge::Fall] {
-                arrivals.push(Arrivals { corner: name.clone(), path: path.name, edge, sta: None, spice: None });
+            match row_at(path, name) {
+                Ok(row) => {
+                    timed.push((name.clone(), liberty_file, row));
+                    for edge in [Edge::Rise, Edge::Fall] {
+                        arrivals.push(Arrivals { corner: name.clone(), row, edge, sta: None, spice: None });
+                    }
+                }
+                Err(error) => untimed.push(Untimed {
+                    corner: name.clone(),
+                    path: path.name,
+                    board_pf: None,
+                    reason: format!("{error:#}"),
+                }),
             }
         }
     }
@@ -345,50 +487,56 @@ pub fn run(kit: &Kit, runner: &Runner, root: &Path, libraries: &[(String, PathBu
     let mut decked = Vec::new();
     for (index, entry) in arrivals.iter().enumerate() {
         let corner = kit.corner(&entry.corner)?;
-        let path = PATHS.iter().find(|path| path.name == entry.path).unwrap();
         let settings = recipe::adopted(&corner.name)
             .with_context(|| format!("no recipe is adopted at {}", corner.name))
             .map(|recipe| recipe.arcs());
-        match settings
-            .and_then(|settings| deck(corner, path, entry.edge, &repaired, &repaired_text, &settings, "paths"))
-        {
+        match settings.and_then(|settings| deck(corner, entry.row, entry.edge, &netlists, &settings, "paths")) {
             Ok(deck) => {
                 decks.push(deck);
                 decked.push(index);
             }
-            Err(error) => {
-                untimed.push(Untimed { corner: entry.corner.clone(), path: path.name, reason: format!("{error:#}") })
-            }
+            Err(error) => untimed.push(Untimed::of(&entry.corner, entry.row, format!("{error:#}"))),
         }
     }
     for (index, outcome) in decked.into_iter().zip(runner.run_all(&decks, "timed paths")) {
         let entry = &mut arrivals[index];
-        match outcome.and_then(|outcome| spice_arrival(&outcome)) {
+        match outcome.and_then(|outcome| spice_arrival(&outcome, entry.row.path)) {
             Ok(arrival) => entry.spice = Some(arrival),
-            Err(error) => untimed.push(Untimed {
-                corner: entry.corner.clone(),
-                path: entry.path,
-                reason: format!("ngspice c2p {}: {error:#}", entry.edge.name()),
-            }),
+            Err(error) => untimed.push(Untimed::of(
+                &entry.corner,
+                entry.row,
+                format!("ngspice {} {}: {error:#}", entry.row.path.input, entry.edge.name()),
+            )),
         }
     }
 
+    // Stdcell Liberty of each corner
+    let mut stdcell_files = BTreeMap::new();
+    for (name, _) in libraries {
+        let file = kit.corner(name).and_then(|corner| kit.stdcell_liberty(corner));
+        stdcell_files.insert(name.clone(), file.map_err(|error| format!("{error:#}")));
+    }
+
     // OpenSTA
-    for (name, liberty_file) in libraries {
-        for path in &PATHS {
-            match time_path(root, liberty_file, path) {
-                Ok(timings) => {
-                    for entry in arrivals.iter_mut().filter(|entry| entry.corner == *name && entry.path == path.name) {
-                        entry.sta = timings.get(&entry.edge).map(|timing| timing.arrival);
-                    }
+    let mut found = Vec::new();
+    for (name, liberty_file, row) in timed {
+        let stdcell = match (row.path.has_stdcells(), &stdcell_files[&name]) {
+            (false, _) => Ok(None),
+            (true, Ok(file)) => Ok(Some(file.as_path())),
+            (true, Err(reason)) => Err(anyhow!("{reason}")),
+        };
+        let timings = stdcell.and_then(|stdcell| time_path(root, liberty_file, stdcell, row));
+        match timings.and_then(|timings| Ok((ranges(liberty_file, &name, row, &timings)?, timings))) {
+            Ok((within, timings)) => {
+                for entry in arrivals.iter_mut().filter(|entry| entry.corner == name && entry.row == row) {
+                    entry.sta = timings.get(&entry.edge).map(|timing| timing.arrival);
                 }
-                Err(error) => {
-                    untimed.push(Untimed { corner: name.clone(), path: path.name, reason: format!("{error:#}") })
-                }
+                found.extend(within);
             }
+            Err(error) => untimed.push(Untimed::of(&name, row, format!("{error:#}"))),
         }
     }
-    report(&arrivals, &untimed, report_path)
+    report(&arrivals, &found, &untimed, report_path)
 }
 
 fn figure(value: Option<f64>) -> String {
@@ -397,7 +545,7 @@ fn figure(value: Option<f64>) -> String {
 
 /// The report is written before a missed bound fails the check. An arrival without a
 /// figure on either side fails the check too.
-pub fn report(arrivals: &[Arrivals], untimed: &[Untimed], path: &Path) -> Result<()> {
+pub fn report(arrivals: &[Arrivals], ranges: &[Range], untimed: &[Untimed], path: &Path) -> Result<()> {
     let mut text = String::new();
     writeln!(text, "# Timed paths\n")?;
     writeln!(
@@ -406,28 +554,41 @@ pub fn report(arrivals: &[Arrivals], untimed: &[Untimed], path: &Path) -> Result
     )?;
     writeln!(
         text,
-        "OpenSTA times each path through our Liberty file of the corner, and ngspice runs the same path on the \
-         whole repaired io netlist with the corner's adopted deck recipe. Both sides drive c2p with a transition of \
-         {C2P_TRANSITION_NS} ns and load the pad net with {BOARD_LOAD_PF} pF on the board and p2c with \
-         {P2C_LOAD_PF} pF. The arrival runs from c2p to p2c at the library's thresholds. The error is the \
-         difference as a share of the ngspice arrival, and the bound is {BOUND_PCT}%.\n"
+        "OpenSTA times each path through our Liberty file of the corner, with the kit's stdcell Liberty file of the \
+         same corner for the stdcells, and ngspice runs the same path on the whole repaired io netlist and the kit's \
+         stdcell netlist with the corner's adopted deck recipe. Both sides drive the path's input port with its \
+         transition between the slew thresholds of our Liberty, load its output port and load the pad net with \
+         the row's board. The arrival runs from the input port to the output port at the library's thresholds. \
+         The error is the difference as a share of the ngspice arrival, and the bound is {BOUND_PCT}%.\n"
     )?;
-    writeln!(text, "| path | netlist |\n|---|---|")?;
+    writeln!(
+        text,
+        "| path | netlist | input port | input transition (ns) | output port | output load (pF) |\n\
+         |---|---|---|---|---|---|"
+    )?;
     for path in &PATHS {
-        writeln!(text, "| {} | {NETLISTS}/{}.v |", path.label, path.name)?;
+        writeln!(
+            text,
+            "| {} | {NETLISTS}/{}.v | {} | {} | {} | {} |",
+            path.label, path.name, path.input, path.input_transition_ns, path.output, path.output_load_pf
+        )?;
     }
 
     writeln!(text, "\n## Arrivals\n")?;
-    writeln!(text, "| corner | path | c2p edge | OpenSTA (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|")?;
+    writeln!(
+        text,
+        "| corner | path | board (pF) | input edge | OpenSTA (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|---|"
+    )?;
     let mut comparisons = Vec::new();
     for entry in arrivals {
         let comparison = entry.comparison();
         let error = comparison.as_ref().map(|comparison| format!("{:.2}%", comparison.error_pct()));
         writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} | {} |",
             entry.corner,
-            entry.path,
+            entry.row.path.name,
+            entry.row.board_pf,
             entry.edge.name(),
             figure(entry.sta),
             figure(entry.spice),
@@ -456,12 +617,53 @@ pub fn report(arrivals: &[Arrivals], untimed: &[Untimed], path: &Path) -> Result
         failures.push(format!("{} of {} arrivals lack a figure", arrivals.len() - comparisons.len(), arrivals.len()));
     }
 
+    writeln!(text, "\n## Liberty range\n")?;
+    writeln!(
+        text,
+        "The bound holds only inside the range of our Liberty, so a row fails when OpenSTA's slew at the receiving \
+         pad exceeds that pad's max_transition, or the load that OpenSTA gives the driver's pad exceeds its \
+         max_capacitance.\n"
+    )?;
+    writeln!(
+        text,
+        "| corner | path | board (pF) | input edge | pad slew (ns) | max_transition (ns) | driver load (pF) | \
+         max_capacitance (pF) | within |\n|---|---|---|---|---|---|---|---|---|"
+    )?;
+    for range in ranges {
+        let misses = range.misses();
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {:.4} | {} | {:.4} | {} | {} |",
+            range.corner,
+            range.row.path.name,
+            range.row.board_pf,
+            range.edge.name(),
+            range.pad_slew,
+            range.max_transition,
+            range.driver_load,
+            range.max_capacitance,
+            if misses.is_empty() { "yes" } else { "no" }
+        )?;
+        for miss in misses {
+            let path = range.row.path;
+            failures.push(format!(
+                "{} {} {} pF {} {}: {miss}",
+                range.corner,
+                path.name,
+                range.row.board_pf,
+                path.input,
+                range.edge.name()
+            ));
+        }
+    }
+
     if !untimed.is_empty() {
         writeln!(text, "\n## Paths not timed\n")?;
         writeln!(text, "Each of these fails the check.\n")?;
-        writeln!(text, "| corner | path | reason |\n|---|---|---|")?;
+        writeln!(text, "| corner | path | board (pF) | reason |\n|---|---|---|---|")?;
         for entry in untimed {
-            writeln!(text, "| {} | {} | {} |", entry.corner, entry.path, entry.reason.replace('|', "\\|"))?;
+            let board = entry.board_pf.map_or("none".to_string(), |board| board.to_string());
+            writeln!(text, "| {} | {} | {board} | {} |", entry.corner, entry.path, entry.reason.replace('|', "\\|"))?;
             failures.push(format!("{} {}: {}", entry.corner, entry.path, entry.reason));
         }
     }
@@ -471,6 +673,7 @@ pub fn report(arrivals: &[Arrivals], untimed: &[Untimed], path: &Path) -> Result
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::char::paths::ROWS;
 
     fn case(name: &str) -> String {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(NETLISTS).join(name);
@@ -483,78 +686,117 @@ mod tests {
         std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
     }
 
-    fn comparison(path: &'static str, edge: Edge, sta: f64, spice: f64) -> Comparison {
-        Comparison { corner: "typ".to_string(), path, edge, sta, spice }
+    /// The rows of the two pad paths at 5 pF, and of the framed path into sg13g2_IOPadIn at
+    /// the fast corners.
+    fn pads() -> &'static Row {
+        &ROWS[0]
+    }
+
+    fn inout() -> &'static Row {
+        &ROWS[1]
+    }
+
+    fn framed() -> &'static Row {
+        row_at(&PATHS[2], "fast_1p65V_3p6V_m40C").unwrap()
+    }
+
+    fn comparison(row: &'static Row, edge: Edge, sta: f64, spice: f64) -> Comparison {
+        Comparison { corner: "typ".to_string(), row, edge, sta, spice }
     }
 
     #[test]
     fn the_bound_is_ten_per_cent_of_the_ngspice_arrival() {
         for (sta, passes) in [(2.198, true), (1.802, true), (2.202, false), (1.798, false)] {
-            let list = [comparison("out16ma_in", Edge::Rise, sta, 2.0)];
+            let list = [comparison(pads(), Edge::Rise, sta, 2.0)];
             let result = gate(&list);
             assert_eq!(result.is_ok(), passes, "OpenSTA {sta} ns against ngspice 2 ns: {result:?}");
         }
 
-        let error = gate(&[comparison("inout30ma", Edge::Fall, 2.202, 2.0)]).unwrap_err().to_string();
-        assert!(error.contains("typ inout30ma c2p fall"), "{error}");
+        let error = gate(&[comparison(inout(), Edge::Fall, 2.202, 2.0)]).unwrap_err().to_string();
+        assert!(error.contains("typ inout30ma 5 pF c2p fall"), "{error}");
+        let error = gate(&[comparison(framed(), Edge::Rise, 1.362, 1.586)]).unwrap_err().to_string();
+        assert!(error.contains("typ out4ma_in 5.25 pF a rise"), "{error}");
     }
 
     #[test]
     fn the_worst_path_is_found_in_either_order() {
-        let small = comparison("out16ma_in", Edge::Rise, 2.02, 2.0);
-        let large = comparison("inout30ma", Edge::Fall, 2.1, 2.0);
+        let small = comparison(pads(), Edge::Rise, 2.02, 2.0);
+        let large = comparison(inout(), Edge::Fall, 2.1, 2.0);
         assert_eq!(gate(&[small.clone(), large.clone()]).unwrap(), &large);
         assert_eq!(gate(&[large.clone(), small.clone()]).unwrap(), &large);
 
-        let over = comparison("inout30ma", Edge::Rise, 2.3, 2.0);
+        let over = comparison(framed(), Edge::Rise, 1.362, 1.586);
         for list in [[small.clone(), over.clone()], [over.clone(), small.clone()]] {
-            assert!(gate(&list).unwrap_err().to_string().contains("typ inout30ma c2p rise"));
+            assert!(gate(&list).unwrap_err().to_string().contains("typ out4ma_in 5.25 pF a rise"));
         }
     }
 
     #[test]
     fn a_missing_or_unreadable_arrival_fails() {
         assert!(gate(&[]).is_err());
-        assert!(gate(&[comparison("out16ma_in", Edge::Rise, f64::NAN, 2.0)]).is_err());
-        assert!(gate(&[comparison("out16ma_in", Edge::Rise, 2.0, f64::NAN)]).is_err());
-        assert!(gate(&[comparison("out16ma_in", Edge::Rise, 2.0, 0.0)]).is_err());
+        assert!(gate(&[comparison(pads(), Edge::Rise, f64::NAN, 2.0)]).is_err());
+        assert!(gate(&[comparison(pads(), Edge::Rise, 2.0, f64::NAN)]).is_err());
+        assert!(gate(&[comparison(pads(), Edge::Rise, 2.0, 0.0)]).is_err());
 
         // A NaN must not hide behind a finite error in either order.
-        let good = comparison("out16ma_in", Edge::Rise, 2.0, 2.0);
-        let bad = comparison("inout30ma", Edge::Fall, f64::NAN, 2.0);
-        assert_eq!(worst(&[good.clone(), bad.clone()]).unwrap().path, "inout30ma");
-        assert_eq!(worst(&[bad, good]).unwrap().path, "inout30ma");
+        let good = comparison(pads(), Edge::Rise, 2.0, 2.0);
+        let bad = comparison(inout(), Edge::Fall, f64::NAN, 2.0);
+        assert_eq!(worst(&[good.clone(), bad.clone()]).unwrap().row.path.name, "inout30ma");
+        assert_eq!(worst(&[bad, good]).unwrap().row.path.name, "inout30ma");
     }
 
     #[test]
     fn pins_follow_the_stages() {
-        let [out16ma, inout30ma] = &PATHS;
-        assert_eq!(out16ma.pins(), ["c2p", "driver/c2p", "driver/pad", "receiver/pad", "receiver/p2c", "p2c"]);
-        assert_eq!(inout30ma.pins(), ["c2p", "io/c2p", "io/pad", "io/p2c", "p2c"]);
-        assert_eq!(out16ma.cells(), ["sg13g2_IOPadIn", "sg13g2_IOPadOut16mA"]);
-        assert_eq!(inout30ma.cells(), ["sg13g2_IOPadInOut30mA"]);
+        let [out16ma, inout30ma, out4ma_in, _] = &PATHS;
+        let names = |path: &TimedPath| path.pins(Edge::Rise).into_iter().map(|(pin, _)| pin).collect::<Vec<_>>();
+        assert_eq!(names(out16ma), ["c2p", "driver/c2p", "driver/pad", "receiver/pad", "receiver/p2c", "p2c"]);
+        assert_eq!(names(inout30ma), ["c2p", "io/c2p", "io/pad", "io/p2c", "p2c"]);
+        assert_eq!(out16ma.cells(Library::Pads), ["sg13g2_IOPadIn", "sg13g2_IOPadOut16mA"]);
+        assert_eq!(inout30ma.cells(Library::Pads), ["sg13g2_IOPadInOut30mA"]);
+        assert!(inout30ma.cells(Library::Stdcells).is_empty());
+
+        // The inverter turns the edge of its output and of the port after it.
+        for edge in [Edge::Rise, Edge::Fall] {
+            let pins = out4ma_in.pins(edge);
+            assert_eq!(pins.len(), 10);
+            assert_eq!(pins[..8].iter().filter(|(_, found)| *found != edge).count(), 0, "{pins:?}");
+            assert_eq!(pins[8], ("inverter/Y".to_string(), edge.opposite()));
+            assert_eq!(pins[9], ("y".to_string(), edge.opposite()));
+        }
     }
 
     #[test]
     fn reads_both_reports_of_each_path() {
-        for (path, rise, fall) in [(&PATHS[0], 2.1, 2.8), (&PATHS[1], 2.3, 3.0)] {
-            let timings = parse(&captured(&format!("{}.report.txt", path.name)), path).unwrap();
+        for (row, rise, fall) in [(pads(), 2.1, 2.8), (inout(), 2.3, 3.0), (framed(), 1.354281, 3.572922)] {
+            let timings = parse(&captured(&format!("{}.report.txt", row.path.name)), row).unwrap();
             assert_eq!(timings[&Edge::Rise].arrival, rise);
             assert_eq!(timings[&Edge::Fall].arrival, fall);
         }
 
-        let timings = parse(&captured("out16ma_in.report.txt"), &PATHS[0]).unwrap();
+        let timings = parse(&captured("out16ma_in.report.txt"), pads()).unwrap();
         let pad = timings[&Edge::Fall].point("driver/pad").unwrap();
         assert_eq!((pad.cap, pad.slew, pad.delay, pad.time), (Some(5.2), Some(1.3), 1.8, 1.8));
         let receiver = timings[&Edge::Rise].point("receiver/pad").unwrap();
         assert_eq!((receiver.cap, receiver.slew), (None, Some(1.4)));
         assert_eq!(timings[&Edge::Rise].points[0].pin, EXTERNAL);
+
+        let timings = parse(&captured("out4ma_in.report.txt"), framed()).unwrap();
+        let rise = &timings[&Edge::Rise];
+        assert_eq!(rise.point("receiver/p2c").unwrap().delay, -0.949476);
+        assert_eq!((rise.point("y").unwrap().edge, rise.point("inverter/A").unwrap().edge), (Edge::Fall, Edge::Rise));
     }
 
     /// The report of the first path with one change, which must fail naming `expected`.
     fn fails(change: impl Fn(&str) -> String, expected: &str) {
         let text = change(&captured("out16ma_in.report.txt"));
-        let error = parse(&text, &PATHS[0]).map(|_| ()).unwrap_err().to_string();
+        let error = parse(&text, pads()).map(|_| ()).unwrap_err().to_string();
+        assert!(error.contains(expected), "{error:?} does not name {expected:?}");
+    }
+
+    /// The same for the framed path into sg13g2_IOPadIn.
+    fn framed_fails(change: impl Fn(&str) -> String, expected: &str) {
+        let text = change(&captured("out4ma_in.report.txt"));
+        let error = parse(&text, framed()).map(|_| ()).unwrap_err().to_string();
         assert!(error.contains(expected), "{error:?} does not name {expected:?}");
     }
 
@@ -576,6 +818,14 @@ mod tests {
         fails(|text| text[..text.find("timed path from c2p fall").unwrap()].to_string(), "no report from c2p fall");
         fails(|text| text.replace("timed path from c2p fall", "timed path from c2p rise"), "appears twice");
         fails(|text| text.replace("timed path from c2p fall", "timed path from c2p both"), "unparsed line");
+
+        // Another path's start and end points are not those of this path.
+        framed_fails(
+            |text| text.replace("Startpoint: a (input port)", "Startpoint: c2p (input port)"),
+            "unparsed line",
+        );
+        framed_fails(|text| text.replace("Endpoint: y (output port)", "Endpoint: p2c (output port)"), "unparsed line");
+        framed_fails(|text| text.replace("timed path from a fall", "timed path from c2p fall"), "unparsed line");
     }
 
     #[test]
@@ -598,7 +848,7 @@ mod tests {
     #[test]
     fn a_path_through_other_pins_or_edges_fails() {
         // The first path's report read as the second's passes through the wrong pins.
-        let error = parse(&captured("out16ma_in.report.txt"), &PATHS[1]).unwrap_err().to_string();
+        let error = parse(&captured("out16ma_in.report.txt"), inout()).unwrap_err().to_string();
         assert!(error.contains("not c2p, io/c2p"), "{error}");
 
         let receiver = "               1.400000    0.000000    2.000000 ^ receiver/pad (sg13g2_IOPadIn)\n";
@@ -611,6 +861,16 @@ mod tests {
             |text| text.replacen("2.100000   data arrival time", "2.200000   data arrival time", 1),
             "ends at 2.1 ns",
         );
+
+        // Past the inverter the edge must turn, and before it must not.
+        framed_fails(
+            |text| text.replacen("v inverter/Y", "^ inverter/Y", 1),
+            "inverter/Y rise on the path from a rise",
+        );
+        framed_fails(
+            |text| text.replacen("^ inverter/A", "v inverter/A", 1),
+            "inverter/A fall on the path from a rise",
+        );
     }
 
     #[test]
@@ -618,6 +878,18 @@ mod tests {
         fails(|text| text.replacen("0.040000    0.100000", "0.040000    0.200000", 1), "with 0.2 ns, not 0.1 ns");
         fails(|text| text.replacen("5.200000    1.300000", "4.900000    1.300000", 1), "board with 4.9 pF");
         fails(|text| text.replacen("0.024000    0.090000", "0.048000    0.090000", 1), "p2c with 0.048 pF");
+
+        framed_fails(|text| text.replacen("5.357710    3.428131", "5.200000    3.428131", 1), "board with 5.2 pF");
+        framed_fails(|text| text.replacen("0.010000    0.027492", "0.024000    0.027492", 1), "y with 0.024 pF");
+        framed_fails(
+            |text| text.replacen("0.004511    0.100000", "0.004511    0.075000", 1),
+            "drove a rise with 0.075 ns",
+        );
+
+        // The report of the framed path at 5.25 pF does not pass for a larger board.
+        let larger = Row { path: &PATHS[2], board_pf: 5.5, corners: &[] };
+        let error = parse(&captured("out4ma_in.report.txt"), &larger).unwrap_err().to_string();
+        assert!(error.contains("below 5.5 pF"), "{error}");
     }
 
     /// Instance, cell and each pin's net.
@@ -647,7 +919,8 @@ mod tests {
     fn the_verilog_netlists_hold_the_same_instances() {
         for path in &PATHS {
             let text = case(&format!("{}.v", path.name));
-            assert!(text.starts_with(&format!("module {} (c2p, p2c);", path.name)), "{}", path.name);
+            let header = format!("module {} ({}, {});", path.name, path.input, path.output);
+            assert!(text.starts_with(&header), "{}", path.name);
             let expected: Vec<_> = path
                 .instances
                 .iter()
@@ -660,8 +933,31 @@ mod tests {
         }
     }
 
-    fn arrivals(path: &'static str, edge: Edge, sta: Option<f64>, spice: Option<f64>) -> Arrivals {
-        Arrivals { corner: "typ".to_string(), path, edge, sta, spice }
+    fn arrivals(row: &'static Row, edge: Edge, sta: Option<f64>, spice: Option<f64>) -> Arrivals {
+        Arrivals { corner: "typ".to_string(), row, edge, sta, spice }
+    }
+
+    fn range(pad_slew: f64, driver_load: f64) -> Range {
+        Range {
+            corner: "typ".to_string(),
+            row: framed(),
+            edge: Edge::Rise,
+            pad_slew,
+            max_transition: 3.5,
+            driver_load,
+            max_capacitance: 10.0,
+        }
+    }
+
+    #[test]
+    fn a_row_outside_the_liberty_range_fails() {
+        assert!(range(3.5, 10.0).misses().is_empty());
+        let misses = range(3.5001, 10.0).misses();
+        assert!(misses.len() == 1 && misses[0].contains("max_transition of 3.5 ns"), "{misses:?}");
+        let misses = range(3.4, 10.0001).misses();
+        assert!(misses.len() == 1 && misses[0].contains("max_capacitance of 10 pF"), "{misses:?}");
+        assert_eq!(range(3.6, 10.5).misses().len(), 2);
+        assert_eq!(range(f64::NAN, f64::NAN).misses().len(), 2);
     }
 
     #[test]
@@ -669,32 +965,43 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("wholepad-paths-report-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let file = folder.join("timed-paths.md");
-        let within = [
-            arrivals("out16ma_in", Edge::Rise, Some(2.1), Some(2.0)),
-            arrivals("inout30ma", Edge::Fall, Some(2.9), Some(3.0)),
-        ];
+        let within =
+            [arrivals(pads(), Edge::Rise, Some(2.1), Some(2.0)), arrivals(inout(), Edge::Fall, Some(2.9), Some(3.0))];
 
-        report(&within, &[], &file).unwrap();
+        report(&within, &[range(3.43, 5.36)], &[], &file).unwrap();
         let text = std::fs::read_to_string(&file).unwrap();
-        assert!(text.contains("| typ | out16ma_in | rise | 2.1000 | 2.0000 | 5.00% |"), "{text}");
-        assert!(text.contains("| typ | inout30ma | fall | 2.9000 | 3.0000 | 3.33% |"), "{text}");
-        assert!(text.contains("The worst error is 5.00%, typ out16ma_in c2p rise."), "{text}");
+        assert!(text.contains("| typ | out16ma_in | 5 | rise | 2.1000 | 2.0000 | 5.00% |"), "{text}");
+        assert!(text.contains("| typ | inout30ma | 5 | fall | 2.9000 | 3.0000 | 3.33% |"), "{text}");
+        assert!(text.contains("The worst error is 5.00%, typ out16ma_in 5 pF c2p rise."), "{text}");
+        assert!(text.contains("| typ | out4ma_in | 5.25 | rise | 3.4300 | 3.5 | 5.3600 | 10 | yes |"), "{text}");
 
-        let untimed =
-            [Untimed { corner: "typ".to_string(), path: "inout30ma", reason: "x.lib holds no cell".to_string() }];
-        let error = report(&within, &untimed, &file).unwrap_err().to_string();
+        let untimed = [Untimed {
+            corner: "typ".to_string(),
+            path: "inout30ma",
+            board_pf: Some(5.0),
+            reason: "x.lib holds no cell".to_string(),
+        }];
+        let error = report(&within, &[], &untimed, &file).unwrap_err().to_string();
         assert!(error.contains("typ inout30ma: x.lib holds no cell"), "{error}");
-        assert!(std::fs::read_to_string(&file).unwrap().contains("## Paths not timed"));
+        let text = std::fs::read_to_string(&file).unwrap();
+        assert!(text.contains("## Paths not timed") && text.contains("| typ | inout30ma | 5 | x.lib"), "{text}");
 
         // A row without an OpenSTA figure fails even when no reason came with it.
-        let half = [within[0].clone(), arrivals("inout30ma", Edge::Rise, None, Some(2.0))];
-        let error = report(&half, &[], &file).unwrap_err().to_string();
+        let half = [within[0].clone(), arrivals(inout(), Edge::Rise, None, Some(2.0))];
+        let error = report(&half, &[], &[], &file).unwrap_err().to_string();
         assert!(error.contains("1 of 2 arrivals lack a figure"), "{error}");
-        assert!(std::fs::read_to_string(&file).unwrap().contains("| typ | inout30ma | rise | none | 2.0000 | none |"));
+        assert!(
+            std::fs::read_to_string(&file).unwrap().contains("| typ | inout30ma | 5 | rise | none | 2.0000 | none |")
+        );
 
-        assert!(report(&[], &[], &file).is_err());
-        let over = [arrivals("out16ma_in", Edge::Fall, Some(2.3), Some(2.0))];
-        assert!(report(&over, &[], &file).unwrap_err().to_string().contains("15.00%"));
+        // A row outside the range fails even within the bound.
+        let error = report(&within, &[range(3.6, 5.36)], &[], &file).unwrap_err().to_string();
+        assert!(error.contains("typ out4ma_in 5.25 pF a rise: OpenSTA's pad slew of 3.6 ns exceeds"), "{error}");
+        assert!(std::fs::read_to_string(&file).unwrap().contains("| 10 | no |"));
+
+        assert!(report(&[], &[], &[], &file).is_err());
+        let over = [arrivals(pads(), Edge::Fall, Some(2.3), Some(2.0))];
+        assert!(report(&over, &[], &[], &file).unwrap_err().to_string().contains("15.00%"));
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -31,7 +31,7 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icar
 | verb | what it does |
 |---|---|
 | `build` | characterises the cells at every corner where the deck recipe study adopted a recipe |
-| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md with a histogram per corner, and every point of a corner in build/kit-comparison/CORNER.csv, which is not committed), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and compares OpenSTA arrivals on two whole paths through our Liberty with ngspice runs of the same paths (reports/timed-paths.md), which fails above 10% |
+| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md with a histogram per corner, and every point of a corner in build/kit-comparison/CORNER.csv, which is not committed), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and times whole paths in OpenSTA through our Liberty, and through the kit's stdcell Liberty for the stdcells around two of them, against ngspice runs of the same paths (reports/timed-paths.md). A timed path fails more than 10% from ngspice, or with a pad slew or driver load outside the max_transition or max_capacitance of our Liberty |
 | `recipe` | runs the deck recipe study over every kind of deck that the library and our checks run, and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs, rewrites src/grids/ and writes reports/grids.md, as the design note "Grid settling" explains |
 
@@ -75,7 +75,7 @@ The modules form layers that use only those below them, from the bottom kit, spi
 
 | path | holds |
 |---|---|
-| src/kit/ | reading the kit: netlist, io Liberty headers and tables, model sections, LEF, and the antenna diode repair |
+| src/kit/ | reading the kit: netlist, io Liberty headers and tables, the stdcell Liberty of each corner, model sections, LEF, and the antenna diode repair |
 | src/spice/ | deck rendering, the runner and its cache, the measure parser |
 | src/char/ | measurement plans, the Liberty model they fill, the timed-path decks, the deck recipe study and grid settling |
 | src/views/ | the Liberty, Verilog and SDF writers, and the IBIS writer with its reader |

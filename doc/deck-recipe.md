@@ -50,7 +50,7 @@ A recipe sets the largest time step of a corner's decks and whether an arc deck 
 
 ### Study
 
-At each corner the study runs a fixed list that holds every kind of deck that the library and our checks run. It holds both edges at the fastest and slowest grid points of every arc of the six pads, combinational, enable and disable, the driven-level deck before each disable edge, the rise and fall pin-charge decks of every pin whose capacitance the library writes, and both edges of the two timed paths of our check. A candidate runs each arc, enable, disable and timed-path deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
+At each corner the study runs a fixed list that holds every kind of deck that the library and our checks run. It holds both edges at the fastest and slowest grid points of every arc of the six pads, combinational, enable and disable, the driven-level deck before each disable edge, the rise and fall pin-charge decks of every pin whose capacitance the library writes, and both edges of each timed path of our check with its board at that corner. A candidate runs each arc, enable, disable and timed-path deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
 
 An arc deck stops at its own ramp plus twice the time from the input's start to the last output crossing of a window deck. The window deck is the arc's slowest point run to autostop at a 20 ps largest step. A missing crossing is a failed run. A disable deck moves from the driven level that its own settings give.
 
