@@ -138,8 +138,9 @@ fn build(common: Common) -> Result<()> {
     let mut failures = Vec::new();
     with_plan(&kit, common.jobs, |plan| {
         let cells = characterised();
+        let waveforms = plan.driver_waveforms(&corners.iter().collect::<Vec<_>>());
         for corner in &corners {
-            let built = plan.corner(corner, &cells)?;
+            let built = plan.corner(corner, &cells, &waveforms[&corner.name])?;
             println!(
                 "{}: {} of {} cells written, {} runs, {:.0} s of ngspice CPU",
                 built.corner,

@@ -19,7 +19,7 @@ Vvdd vdd 0 {{vdd}}
 Viovss iovss 0 0
 Viovdd iovdd 0 {{iovdd}}
 {{ties}}
-Vstimulus {{input}} 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+Vstimulus {{input}} 0 PWL({{stimulus}})
 Cload {{output}} 0 {{load}}
 Xdut {{ports}} {{cell}}
 

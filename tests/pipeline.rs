@@ -51,8 +51,16 @@ fn decks_to_liberty_that_opensta_reads() {
     let plan =
         Plan { kit: &kit, runner: &runner, root: &root, build: &build, netlists: &netlists, recipes: &recipe::ADOPTED };
     let corner = kit.corner(CORNER).unwrap();
-    let built = plan.corner(corner, &cells).unwrap();
+    let waveforms = plan.driver_waveforms(&[corner]);
+    let built = plan.corner(corner, &cells, &waveforms[CORNER]).unwrap();
     assert!(built.failures.is_empty(), "{:?}", built.failures);
+
+    // Without driver waveforms the cells with an arc from a pad are left out, and only they.
+    let without = plan.corner(corner, &cells, &Err("no waveform was measured".to_string())).unwrap();
+    let left_out: Vec<&str> = without.failures.iter().map(|failure| failure.cell.as_str()).collect();
+    assert_eq!(left_out, ["sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA"]);
+    assert!(without.failures.iter().all(|failure| failure.reason == "no waveform was measured"));
+    assert_eq!(without.cells.len(), cells.len() - 2);
     let liberty = build.join("lib/pipeline.lib");
     std::fs::create_dir_all(liberty.parent().unwrap()).unwrap();
     std::fs::write(&liberty, wholepad::views::liberty::write(&built.library.unwrap())).unwrap();
@@ -67,8 +75,29 @@ fn decks_to_liberty_that_opensta_reads() {
     assert!(!text.to_lowercase().contains("warning") && !text.to_lowercase().contains("error"), "{text}");
     assert!(text.lines().any(|line| line.trim() == cells.len().to_string()), "{text}");
 
-    // Read back, each figure is a number of the right sign and size
+    // The pads that start an arc name both waveforms, whose rows are those arcs' transitions
     let names: Vec<&str> = cells.iter().map(|cell| cell.name).collect();
+    let (tables, pins) = wholepad::kit::liberty::read_driver_waveforms(&liberty, &names).unwrap();
+    let named: Vec<(&str, &str)> = pins.iter().map(|pin| (pin.cell.as_str(), pin.pin.as_str())).collect();
+    assert_eq!(named, [("sg13g2_IOPadIn", "pad"), ("sg13g2_IOPadInOut30mA", "pad")]);
+    for pin in &pins {
+        assert_eq!((pin.rise.as_deref(), pin.fall.as_deref()), (Some("pad_edge_rise"), Some("pad_edge_fall")));
+    }
+    let transitions: Vec<f64> = ["sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA"]
+        .iter()
+        .flat_map(|name| {
+            let cell = cells::characterised(name).unwrap();
+            let arc = cell.arcs.iter().find(|arc| arc.input == "pad").unwrap();
+            grid::read(&root, cell, arc).unwrap().index_1
+        })
+        .collect();
+    assert_eq!(tables.len(), 2);
+    for table in &tables {
+        assert!(transitions.iter().all(|slew| table.index_1.contains(slew)), "{table:?}");
+        assert_eq!(table.index_1.len(), table.values.len());
+    }
+
+    // Read back, each figure is a number of the right sign and size
     let ours = wholepad::kit::liberty::read_tables(&liberty, &names).unwrap();
     let arcs: usize = cells.iter().map(|cell| cell.arcs.len()).sum();
     assert_eq!(ours.len(), 4 * arcs);

@@ -40,7 +40,7 @@ fn out4ma_fall_delay_agrees_with_a_deck_written_apart() {
     let (repaired, _) = netlists::write_repaired(&kit, &runner.build).unwrap();
     let netlist = netlists::prepare(&repaired, &runner.build, cell.name, None).unwrap();
 
-    let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Fall, slew: 0.02, load: 1.0 };
+    let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Fall, slew: 0.02, load: 1.0, waveform: None };
     let settings = Settings { autostop: true, ..SETTINGS };
     let deck = point.deck("second", &netlist.ports, &netlist.path, &settings, 2e-7).unwrap();
     let ours = arc_figures(&runner.run(&deck).unwrap(), Edge::Fall, corner).unwrap();
@@ -179,7 +179,7 @@ fn iopadin_rise_agrees_with_a_deck_written_apart() {
     let netlist = netlists::prepare(&repaired, &runner.build, cell.name, None).unwrap();
 
     // A middle point of the grid, where the rise delay is well above zero.
-    let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Rise, slew: 0.36, load: 0.12 };
+    let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge: Edge::Rise, slew: 0.36, load: 0.12, waveform: None };
     let settings = Settings { autostop: true, ..SETTINGS };
     let deck = point.deck("second", &netlist.ports, &netlist.path, &settings, 2e-7).unwrap();
     let ours = arc_figures(&runner.run(&deck).unwrap(), Edge::Rise, corner).unwrap();

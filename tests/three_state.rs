@@ -104,7 +104,7 @@ fn enable_from_the_driven_rail_fails() {
     let iovdd = format!("{}", corner.iovdd);
     let (spec, enable) = (cell(TRI_OUT), arc(TRI_OUT, TimingType::ThreeStateEnable));
     for edge in [Edge::Rise, Edge::Fall] {
-        let point = ArcPoint { corner, cell: spec, arc: enable, edge, slew: SLEW, load: LOAD };
+        let point = ArcPoint { corner, cell: spec, arc: enable, edge, slew: SLEW, load: LOAD, waveform: None };
         let deck = point.deck("enable", ports, path, &settings, FIRST_STOP).unwrap();
         let right = arc_figures(&bench.runner.run(&deck).unwrap(), edge, corner).unwrap();
 

@@ -231,6 +231,15 @@ impl CellSpec {
         self.pins.iter().find(|pin| pin.name == name).expect("arc names a pin of its cell")
     }
 
+    /// Whether an arc starts at a pad, whose input edge is then the driver waveform.
+    pub fn from_pad(&self, arc: usize) -> bool {
+        self.pin(self.arcs[arc].input).is_pad
+    }
+
+    pub fn has_arc_from_pad(&self) -> bool {
+        (0..self.arcs.len()).any(|arc| self.from_pad(arc))
+    }
+
     /// Whether a pin whose capacitance we measure also drives an arc, as the pad of a
     /// three-state cell does.
     pub fn drives_a_pin_with_capacitance(&self) -> bool {
@@ -337,6 +346,22 @@ mod tests {
     fn every_cell_of_the_library_is_characterised() {
         let names: Vec<&str> = CHARACTERISED.iter().map(|cell| cell.name).collect();
         assert_eq!(names, LIBRARY);
+    }
+
+    #[test]
+    fn only_the_receivers_have_arcs_from_a_pad() {
+        let found: Vec<(&str, &str)> = CHARACTERISED
+            .iter()
+            .flat_map(|cell| {
+                (0..cell.arcs.len())
+                    .filter(|&arc| cell.from_pad(arc))
+                    .map(move |arc| (cell.name, cell.arcs[arc].output))
+            })
+            .collect();
+        assert_eq!(found, [("sg13g2_IOPadIn", "p2c"), ("sg13g2_IOPadInOut30mA", "p2c")]);
+        let receivers: Vec<&str> =
+            CHARACTERISED.iter().filter(|cell| cell.has_arc_from_pad()).map(|cell| cell.name).collect();
+        assert_eq!(receivers, ["sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA"]);
     }
 
     #[test]

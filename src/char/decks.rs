@@ -4,6 +4,7 @@ use std::path::Path;
 use anyhow::{Result, anyhow, bail};
 
 use super::cells::{ArcSpec, CellSpec, Edge, Level, Supply, Ties, TimingType};
+use super::driver_waveform::DriverWaveform;
 use crate::kit::Corner;
 use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Outcome};
@@ -186,7 +187,7 @@ pub fn arc_label(arc: &ArcSpec) -> String {
     }
 }
 
-/// One point of a timing arc: the input ramps with `slew` (ns) into `load` (pF).
+/// One point of a timing arc: the input moves with `slew` (ns) into `load` (pF).
 pub struct ArcPoint<'a> {
     pub corner: &'a Corner,
     pub cell: &'a CellSpec,
@@ -195,6 +196,8 @@ pub struct ArcPoint<'a> {
     pub edge: Edge,
     pub slew: f64,
     pub load: f64,
+    /// The input's waveform, where it is not a straight ramp. It must be of the input's edge.
+    pub waveform: Option<&'a DriverWaveform>,
 }
 
 impl ArcPoint<'_> {
@@ -210,8 +213,12 @@ impl ArcPoint<'_> {
         )
     }
 
+    /// How long the input edge lasts, in seconds.
     pub fn ramp(&self) -> f64 {
-        ramp_time(self.corner, self.arc.input_edge(self.edge), self.slew * 1e-9)
+        match self.waveform {
+            None => ramp_time(self.corner, self.arc.input_edge(self.edge), self.slew * 1e-9),
+            Some(waveform) => waveform.length(self.corner, self.slew),
+        }
     }
 
     /// The deck, stopping at `stop` seconds unless autostop ends it first.
@@ -267,13 +274,21 @@ impl ArcPoint<'_> {
             }
             TimingType::ThreeStateDisable => bail!("a disable arc has decks of its own"),
         }
+        let stimulus = match self.waveform {
+            None => format!("0 {v_start} {T_START:e} {v_start} {:e} {v_end}", T_START + self.ramp()),
+            Some(waveform) if waveform.edge == input_edge => waveform.pwl(corner, self.slew, T_START, v_start, v_end),
+            Some(waveform) => bail!(
+                "{} {}: a {} waveform cannot drive its {} input",
+                self.cell.name,
+                arc_label(self.arc),
+                waveform.edge.name(),
+                input_edge.name()
+            ),
+        };
         values.insert("ties", ties);
         values.insert("input", self.arc.input.to_string());
         values.insert("output", self.arc.output.to_string());
-        values.insert("v_start", format!("{v_start}"));
-        values.insert("v_end", format!("{v_end}"));
-        values.insert("t_start", format!("{T_START:e}"));
-        values.insert("t_end", format!("{:e}", T_START + self.ramp()));
+        values.insert("stimulus", stimulus);
         values.insert("load", format!("{}p", self.load));
         values.insert("step", "1p".to_string());
         values.insert("input_mid", format!("{}", input_high * input_pct / 100.0));
@@ -596,7 +611,7 @@ impl PinCharge<'_> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     #[test]
@@ -615,7 +630,7 @@ mod tests {
         assert_eq!(signoff.lines(), ".option method=gear");
     }
 
-    fn corner() -> Corner {
+    pub(crate) fn corner() -> Corner {
         let fixture =
             Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/sg13g2_io_typ_1p2V_3p3V_25C_header.lib");
         let mut text = std::fs::read_to_string(&fixture).unwrap();

@@ -9,8 +9,9 @@ use super::decks::{
     ArcFigures, ArcPoint, DISABLE_FIXTURE, DISABLE_MOVE, DisablePoint, PinCharge, Recipe, WINDOW_STOP, arc_figures,
     stop_time,
 };
+use super::driver_waveform::{self, DriverWaveform, DriverWaveforms};
 use super::grid::{self, Grid};
-use super::model::{Cell, Library, Pin, Timing};
+use super::model::{Cell, DriverWaveformTable, Library, Pin, Timing};
 use super::netlists::Netlist;
 use crate::kit::{Corner, Kit, lef};
 use crate::pending::{PENDING_FILE, Pending};
@@ -111,6 +112,8 @@ pub struct ArcEdge<'a> {
     pub edge: Edge,
     pub netlist: &'a Netlist,
     pub recipe: Recipe,
+    /// The corner's driver waveforms, which an arc from a pad needs.
+    pub waveforms: Option<&'a DriverWaveforms>,
 }
 
 impl ArcEdge<'_> {
@@ -118,8 +121,14 @@ impl ArcEdge<'_> {
         self.cell.arcs[self.arc].timing_type == TimingType::ThreeStateDisable
     }
 
-    fn arc_point(&self, (slew, load): (f64, f64)) -> ArcPoint<'_> {
-        ArcPoint { corner: self.corner, cell: self.cell, arc: &self.cell.arcs[self.arc], edge: self.edge, slew, load }
+    fn arc_point(&self, (slew, load): (f64, f64)) -> Result<ArcPoint<'_>> {
+        let arc = &self.cell.arcs[self.arc];
+        let waveform = match (self.cell.from_pad(self.arc), self.waveforms) {
+            (false, _) => None,
+            (true, Some(waveforms)) => Some(waveforms.edge(arc.input_edge(self.edge))),
+            (true, None) => bail!("{} {} needs the corner's driver waveforms", self.cell.name, arc.input),
+        };
+        Ok(ArcPoint { corner: self.corner, cell: self.cell, arc, edge: self.edge, slew, load, waveform })
     }
 
     fn disable_point(&self, slew: f64) -> DisablePoint<'_> {
@@ -138,7 +147,7 @@ impl ArcEdge<'_> {
         let (netlist, settings) = (self.netlist, self.recipe.window());
         match (self.disables(), driven) {
             (false, _) => {
-                self.arc_point(grid.slowest()).deck("window", &netlist.ports, &netlist.path, &settings, WINDOW_STOP)
+                self.arc_point(grid.slowest())?.deck("window", &netlist.ports, &netlist.path, &settings, WINDOW_STOP)
             }
             (true, Some(driven)) => self.disable_point(grid.slowest().0).deck(
                 "window",
@@ -157,7 +166,7 @@ impl ArcEdge<'_> {
         let (netlist, settings) = (self.netlist, self.recipe.arcs());
         match (self.disables(), driven) {
             (false, _) => {
-                let point = self.arc_point(point);
+                let point = self.arc_point(point)?;
                 let stop = stop_time(last_crossing, point.ramp());
                 point.deck(prefix, &netlist.ports, &netlist.path, &settings, stop)
             }
@@ -189,11 +198,77 @@ impl Plan<'_> {
             .ok_or_else(|| anyhow!("no deck recipe is adopted at {}", corner.name))
     }
 
-    pub fn corner(&self, corner: &Corner, cells: &[&'static CellSpec]) -> Result<Built> {
+    /// Measures the driver waveforms of every corner in one batch. A corner whose runs
+    /// fail keeps the reason.
+    pub fn driver_waveforms(&self, corners: &[&Corner]) -> BTreeMap<String, Result<DriverWaveforms, String>> {
+        let mut found = BTreeMap::new();
+        let mut decks = Vec::new();
+        let mut jobs = Vec::new();
+        for corner in corners {
+            let decks_of_corner = self.recipe(corner).and_then(|recipe| {
+                let netlist = self
+                    .netlists
+                    .get(driver_waveform::DRIVER)
+                    .ok_or_else(|| anyhow!("no netlist for {}", driver_waveform::DRIVER))?;
+                [Edge::Rise, Edge::Fall]
+                    .map(|edge| {
+                        driver_waveform::deck(
+                            self.root,
+                            corner,
+                            edge,
+                            &netlist.ports,
+                            &netlist.path,
+                            &recipe.window(),
+                            "waveforms",
+                        )
+                    })
+                    .into_iter()
+                    .collect::<Result<Vec<Deck>>>()
+            });
+            match decks_of_corner {
+                Ok(pair) => {
+                    jobs.push(*corner);
+                    decks.extend(pair);
+                }
+                Err(error) => {
+                    found.insert(corner.name.clone(), Err(format!("{error:#}")));
+                }
+            }
+        }
+        let mut outcomes = self.runner.run_all(&decks, "driver waveforms").into_iter();
+        for corner in jobs {
+            let mut edge = |edge: Edge| -> Result<DriverWaveform> {
+                let outcome = outcomes.next().expect("one outcome for each deck")?;
+                driver_waveform::from_outcome(corner, edge, &outcome)
+            };
+            let (rise, fall) = (edge(Edge::Rise), edge(Edge::Fall));
+            let waveforms = match (rise, fall) {
+                (Ok(rise), Ok(fall)) => Ok(DriverWaveforms { rise, fall }),
+                (Err(error), _) | (_, Err(error)) => Err(format!("the driver waveform of {}: {error:#}", corner.name)),
+            };
+            found.insert(corner.name.clone(), waveforms);
+        }
+        found
+    }
+
+    pub fn corner(
+        &self,
+        corner: &Corner,
+        cells: &[&'static CellSpec],
+        waveforms: &Result<DriverWaveforms, String>,
+    ) -> Result<Built> {
         let recipe = self.recipe(corner)?;
         let mut built = Built::new(&corner.name);
         let mut failed = Failed::new();
         let mut outcomes = Outcomes::new();
+
+        // Cells with an arc from a pad need the driver waveforms.
+        if let Err(reason) = waveforms {
+            for cell in cells.iter().filter(|cell| cell.has_arc_from_pad()) {
+                fail(&mut failed, cell.name, anyhow!("{reason}"));
+            }
+        }
+        let waveforms = waveforms.as_ref().ok();
 
         // Grids and netlists
         let mut grids: BTreeMap<(&str, usize), Grid> = BTreeMap::new();
@@ -220,7 +295,7 @@ impl Plan<'_> {
             for index in 0..cell.arcs.len() {
                 let grid = &grids[&(cell.name, index)];
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe };
+                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe, waveforms };
                     let deck = if run.disables() {
                         run.driven_deck().map(|deck| (Key::Driven(index, edge), deck))
                     } else {
@@ -255,7 +330,7 @@ impl Plan<'_> {
             for index in 0..cell.arcs.len() {
                 let grid = &grids[&(cell.name, index)];
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe };
+                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe, waveforms };
                     let decks = if run.disables() {
                         figure(&outcomes, cell.name, Key::Driven(index, edge), "v_driven")
                             .and_then(|driven| run.window_deck(grid, Some(driven)))
@@ -292,7 +367,7 @@ impl Plan<'_> {
             {
                 let grid = &grids[&(cell.name, index)];
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe };
+                    let run = ArcEdge { corner, cell, arc: index, edge, netlist, recipe, waveforms };
                     let decks = figure(&outcomes, cell.name, Key::Driven(index, edge), "v_driven").and_then(|driven| {
                         let last_crossing =
                             window_crossing(&outcomes, cell.name, Key::Window(index, edge), edge, corner)?;
@@ -330,10 +405,13 @@ impl Plan<'_> {
         }
 
         if !written.is_empty() {
+            let held: Vec<&'static CellSpec> =
+                cells.iter().copied().filter(|cell| written.iter().any(|written| written.name == cell.name)).collect();
             built.library = Some(Library {
                 name: format!("wholepad_sg13g2_io_{}", corner.name),
                 comment: comment(corner, recipe, cells),
                 header: corner.header.clone(),
+                driver_waveforms: waveform_tables(corner, &held, &grids, waveforms)?,
                 cells: written,
             });
         }
@@ -391,7 +469,15 @@ impl Plan<'_> {
                 .get(probe.cell.name)
                 .ok_or_else(|| anyhow!("no netlist is prepared for {}", probe.cell.name))?;
             let grid = grid::read(self.root, probe.cell, &probe.cell.arcs[probe.arc])?;
-            let run = ArcEdge { corner, cell: probe.cell, arc: probe.arc, edge: probe.edge, netlist, recipe };
+            let run = ArcEdge {
+                corner,
+                cell: probe.cell,
+                arc: probe.arc,
+                edge: probe.edge,
+                netlist,
+                recipe,
+                waveforms: None,
+            };
             windows.push(run.window_deck(&grid, None)?);
             runs.push(run);
         }
@@ -467,6 +553,12 @@ impl Plan<'_> {
                 }
                 None => None,
             };
+            let driver_waveforms = cell
+                .arcs
+                .iter()
+                .enumerate()
+                .any(|(index, arc)| arc.input == spec.name && cell.from_pad(index))
+                .then(|| [Edge::Rise, Edge::Fall].map(driver_waveform::liberty_name));
             pins.push(Pin {
                 name: spec.name.to_string(),
                 direction: spec.direction,
@@ -478,11 +570,44 @@ impl Plan<'_> {
                 capacitance,
                 max_capacitance,
                 max_transition,
+                driver_waveforms,
                 timings,
             });
         }
         Ok(Cell { name: cell.name.to_string(), area, pins })
     }
+}
+
+/// The driver waveforms as the library writes them, with a row for each input transition
+/// of the written arcs from a pad. None is written where no such arc is.
+fn waveform_tables(
+    corner: &Corner,
+    cells: &[&'static CellSpec],
+    grids: &BTreeMap<(&str, usize), Grid>,
+    waveforms: Option<&DriverWaveforms>,
+) -> Result<Vec<DriverWaveformTable>> {
+    let mut slews: Vec<f64> = cells
+        .iter()
+        .flat_map(|cell| (0..cell.arcs.len()).filter(|&arc| cell.from_pad(arc)).map(move |arc| (cell.name, arc)))
+        .flat_map(|key| grids[&key].index_1.clone())
+        .collect();
+    if slews.is_empty() {
+        return Ok(Vec::new());
+    }
+    slews.sort_by(f64::total_cmp);
+    slews.dedup();
+    let waveforms = waveforms.ok_or_else(|| anyhow!("arcs from a pad were written without driver waveforms"))?;
+    Ok([Edge::Rise, Edge::Fall]
+        .map(|edge| {
+            let waveform = waveforms.edge(edge);
+            DriverWaveformTable {
+                name: driver_waveform::liberty_name(edge),
+                index_1: slews.clone(),
+                index_2: waveform.shares.clone(),
+                values: slews.iter().map(|&slew| waveform.scaled(corner, slew)).collect(),
+            }
+        })
+        .to_vec())
 }
 
 /// The Liberty file's opening comment, which says how the corner was characterised.
@@ -499,10 +624,22 @@ pub fn comment(corner: &Corner, recipe: Recipe, cells: &[&'static CellSpec]) -> 
             recipe.max_step * 1e12,
             if recipe.autostop { "ending at autostop" } else { "run on to their stop time" }
         ),
-        "Input edges are straight ramps. Each run loads the output outside the cell, so its delay holds the charge of the \
-         output pin itself."
+        "Each run loads the output outside the cell, so its delay holds the charge of the output pin itself."
             .to_string(),
     ];
+    if cells.iter().any(|cell| cell.has_arc_from_pad()) {
+        lines.push(format!(
+            "Input edges at core pins are straight ramps. A pad that starts an arc is driven with the \
+             normalized_driver_waveform that its driver_waveform_rise and driver_waveform_fall name. That waveform is \
+             the pad edge of {} at this corner, with c2p at the first input transition and the pad at the last load \
+             of its grid, scaled in time to each input transition. Its index_2 is the share of the swing covered, on \
+             the falling edge too, and its first and last values are taken {}% of the swing from each rail.",
+            driver_waveform::DRIVER,
+            driver_waveform::END_SHARE * 100.0
+        ));
+    } else {
+        lines.push("Input edges are straight ramps.".to_string());
+    }
     if cells.iter().any(|cell| cell.drives_a_pin_with_capacitance()) {
         lines.push(
             "A pad that drives and carries a capacitance has that capacitance added to its load index, \

@@ -1,5 +1,6 @@
 pub mod cells;
 pub mod decks;
+pub mod driver_waveform;
 pub mod grid;
 pub mod ibis;
 pub mod library;

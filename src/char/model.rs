@@ -1,3 +1,4 @@
+pub use crate::kit::liberty::DriverWaveformTable;
 use crate::kit::liberty::Header;
 use crate::table::Table;
 
@@ -8,6 +9,8 @@ pub struct Library {
     /// attribute.
     pub comment: Vec<String>,
     pub header: Header,
+    /// The library's normalized_driver_waveform groups, which pins name as their input edge.
+    pub driver_waveforms: Vec<DriverWaveformTable>,
     pub cells: Vec<Cell>,
 }
 
@@ -49,6 +52,9 @@ pub struct Pin {
     /// The last load outside the cell, as the timing tables hold it.
     pub max_capacitance: Option<f64>,
     pub max_transition: Option<f64>,
+    /// The names of the rising and falling driver waveforms that the pin's input edges
+    /// take, where they are no straight ramps.
+    pub driver_waveforms: Option<[String; 2]>,
     pub timings: Vec<Timing>,
 }
 

@@ -66,7 +66,8 @@ pub struct TimedPath {
     pub stages: &'static [Stage],
 }
 
-/// The kit's stdcells around a pad path, as issue 30 gives them.
+/// A framed path runs from a port through sg13g2_buf_4, a driving pad, the board, a
+/// receiving pad and sg13g2_inv_1 to a port.
 const FRAMED: [Stage; 4] = [
     Stage { instance: "buffer", input: "A", output: "X", inverting: false },
     Stage { instance: "driver", input: "c2p", output: "pad", inverting: false },
@@ -86,7 +87,7 @@ const INVERTER: Instance =
     Instance { name: "inverter", cell: "sg13g2_inv_1", library: Library::Stdcells, nets: &[("A", "p2c"), ("Y", "y")] };
 
 /// The pad paths take c2p at 0.1 ns and load p2c with 0.024 pF, the first point of the
-/// pad to p2c grid. The framed paths take the figures of issue 30.
+/// pad to p2c grid. The framed paths take a at 0.1 ns and load y with 0.01 pF.
 pub const PATHS: [TimedPath; 4] = [
     TimedPath {
         name: "out16ma_in",
@@ -193,10 +194,10 @@ const EVERY_CORNER: &[&str] = &[
 const FAST: &[&str] = &["fast_1p32V_3p6V_m40C", "fast_1p65V_3p6V_m40C"];
 
 /// 5 pF lies inside the kit's c2p to pad grids of both pad path drivers. Each board of a
-/// framed path is the largest multiple of 0.05 pF at which OpenSTA's rising pad slew stays
-/// within 98% of the receiver's max_transition, in our Liberty files from before the repair
-/// that issue 30 asks for. This gives the issue's own boards at the fast corners. The boards
-/// stay fixed, so that a repaired Liberty is judged at the same loads.
+/// framed path is the largest multiple of 0.05 pF at which OpenSTA's rising pad slew stayed
+/// within 98% of the receiver's max_transition in our Liberty files before the pad to p2c
+/// tables took a driver waveform. The boards stay fixed, so that every Liberty since is
+/// judged at the same loads.
 pub const ROWS: [Row; 12] = [
     Row { path: &PATHS[0], board_pf: 5.0, corners: EVERY_CORNER },
     Row { path: &PATHS[1], board_pf: 5.0, corners: EVERY_CORNER },

@@ -2,13 +2,14 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow, bail, ensure};
 
 use super::cells::Edge;
 use super::cells::{CHARACTERISED, CellSpec, TimingType};
 use super::decks::{
     ArcPoint, DisablePoint, PinCharge, Recipe, Settings, T_START, WINDOW_STOP, arc_figures, arc_label, stop_time,
 };
+use super::driver_waveform::{self, DriverWaveform};
 use super::grid;
 use super::netlists::Netlist;
 use super::paths::{self, PATHS, PathNetlists};
@@ -134,6 +135,10 @@ enum Item {
         path: usize,
         edge: Edge,
     },
+    /// The driver's pad edge that drives every arc from a pad.
+    Waveform {
+        edge: Edge,
+    },
 }
 
 impl Item {
@@ -148,6 +153,7 @@ impl Item {
             }
             Item::Charge { cell, pin, edge } => format!("{} {} charge {}", cell.name, pin, edge.name()),
             Item::Path { path, edge } => format!("timed path {} {}", PATHS[path].name, edge.name()),
+            Item::Waveform { edge } => format!("{} driver waveform {}", driver_waveform::DRIVER, edge.name()),
         }
     }
 
@@ -162,6 +168,7 @@ impl Item {
             Item::Driven { .. } => "driven level",
             Item::Charge { .. } => "pin charge",
             Item::Path { .. } => "timed path",
+            Item::Waveform { .. } => "driver waveform",
         }
     }
 
@@ -195,18 +202,32 @@ impl Item {
         matches!(self, Item::Arc { cell, arc: 0, edge: Edge::Fall, slowest: true } if cell.name == SIGNOFF_CELL)
     }
 
-    fn figures(&self) -> &'static [&'static str] {
-        match self {
+    fn figures(&self) -> Vec<String> {
+        let names: &[&str] = match self {
             Item::Arc { .. } | Item::Disable { .. } => &["delay", "transition"],
             Item::Driven { .. } => &["v_driven"],
             Item::Charge { .. } => &["capacitance"],
             Item::Path { .. } => &["arrival"],
+            Item::Waveform { .. } => {
+                return (0..driver_waveform::SHARES.len()).map(driver_waveform::crossing_name).collect();
+            }
+        };
+        names.iter().map(|name| name.to_string()).collect()
+    }
+
+    /// An arc from a pad takes the driver waveform of its input edge.
+    fn waveform(&self) -> Option<Item> {
+        match *self {
+            Item::Arc { cell, arc, edge, .. } if cell.from_pad(arc) => {
+                Some(Item::Waveform { edge: cell.arcs[arc].input_edge(edge) })
+            }
+            _ => None,
         }
     }
 }
 
 /// The kinds of deck in the order the report lists them.
-const KINDS: [&str; 6] = ["arc", "enable", "disable", "driven level", "pin charge", "timed path"];
+const KINDS: [&str; 7] = ["arc", "enable", "disable", "driven level", "pin charge", "timed path", "driver waveform"];
 
 fn items() -> Vec<Item> {
     let mut list = Vec::new();
@@ -235,6 +256,7 @@ fn items() -> Vec<Item> {
             list.push(Item::Path { path, edge });
         }
     }
+    list.extend([Edge::Rise, Edge::Fall].map(|edge| Item::Waveform { edge }));
     list
 }
 
@@ -249,7 +271,8 @@ fn settings(item: &Item) -> Vec<(String, Settings<'static>)> {
 }
 
 /// The settings whose driven level a disable deck under `label` takes: a build runs its
-/// driven decks on to their stop time.
+/// driven decks on to their stop time. An arc from a pad takes its driver waveform from
+/// the same settings.
 fn driven_label(label: &str) -> String {
     match CANDIDATES.iter().find(|recipe| self::label(recipe) == label) {
         Some(recipe) => self::label(&recipe.settled_twin()),
@@ -299,9 +322,16 @@ impl Study<'_> {
         arc: usize,
         edge: Edge,
         slowest: bool,
+        waveform: Option<&'c DriverWaveform>,
     ) -> Result<ArcPoint<'c>> {
         let (slew, load) = self.end(cell, arc, slowest)?;
-        Ok(ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load })
+        ensure!(
+            waveform.is_some() == cell.from_pad(arc),
+            "{} {} takes a driver waveform exactly where it starts at a pad",
+            cell.name,
+            arc_label(&cell.arcs[arc])
+        );
+        Ok(ArcPoint { corner, cell, arc: &cell.arcs[arc], edge, slew, load, waveform })
     }
 
     fn disable_point<'c>(
@@ -318,13 +348,14 @@ impl Study<'_> {
 
     fn ramp(&self, corner: &Corner, item: &Item) -> Result<f64> {
         match *item {
-            Item::Arc { cell, arc, edge, slowest } => Ok(self.point(corner, cell, arc, edge, slowest)?.ramp()),
+            Item::Arc { cell, arc, edge, slowest } => Ok(self.point(corner, cell, arc, edge, slowest, None)?.ramp()),
             _ => bail!("{} has no arc ramp", item.label()),
         }
     }
 
     /// An arc deck stops at the time that its window's crossing sets, and a disable deck
-    /// moves from the level that its driven deck found.
+    /// moves from the level that its driven deck found. An arc from a pad takes `waveform`.
+    #[allow(clippy::too_many_arguments)]
     fn deck(
         &self,
         corner: &Corner,
@@ -333,11 +364,12 @@ impl Study<'_> {
         settings: &Settings,
         window: Option<f64>,
         driven: Option<f64>,
+        waveform: Option<&DriverWaveform>,
     ) -> Result<Deck> {
         let prefix = format!("recipe/{label}");
         match *item {
             Item::Arc { cell, arc, edge, slowest } => {
-                let point = self.point(corner, cell, arc, edge, slowest)?;
+                let point = self.point(corner, cell, arc, edge, slowest, waveform)?;
                 let netlist = self.netlist(cell)?;
                 let stop = match window {
                     Some(last_crossing) => stop_time(last_crossing, point.ramp()),
@@ -370,6 +402,13 @@ impl Study<'_> {
                 let row = paths::row_at(&PATHS[path], &corner.name)?;
                 paths::deck(corner, row, edge, &self.paths, settings, &prefix)
             }
+            Item::Waveform { edge } => {
+                let netlist = self
+                    .netlists
+                    .get(driver_waveform::DRIVER)
+                    .ok_or_else(|| anyhow!("no netlist for {}", driver_waveform::DRIVER))?;
+                driver_waveform::deck(self.root, corner, edge, &netlist.ports, &netlist.path, settings, &prefix)
+            }
         }
     }
 
@@ -394,6 +433,10 @@ impl Study<'_> {
             Item::Path { path, .. } => {
                 figures.insert("arrival".to_string(), paths::spice_arrival(outcome, &PATHS[path])?);
             }
+            Item::Waveform { edge } => {
+                driver_waveform::from_outcome(corner, edge, outcome)?;
+                figures.extend(driver_waveform::delays(outcome)?);
+            }
         }
         Ok(Finished { figures, points: outcome.points, cpu_s: outcome.cpu_s })
     }
@@ -407,6 +450,19 @@ impl Study<'_> {
             results.insert(key, finished);
         }
     }
+}
+
+/// The driver waveform that an arc deck under `label` takes, from the crossings of the
+/// waveform run under the same label. Only an arc from a pad takes one.
+fn waveform(results: &Results, corner: &Corner, label: &str, item: &Item) -> Result<Option<DriverWaveform>, String> {
+    let Some(source @ Item::Waveform { edge }) = item.waveform() else { return Ok(None) };
+    let key = key(&corner.name, label, &source);
+    let crossings = (0..driver_waveform::SHARES.len())
+        .map(|k| found(results, &key, &driver_waveform::crossing_name(k)))
+        .collect::<Result<Vec<f64>, String>>()?;
+    DriverWaveform::from_crossings(corner, edge, &driver_waveform::SHARES, &crossings)
+        .map(Some)
+        .map_err(|error| format!("{error:#}"))
 }
 
 /// What a run found, or why it has none.
@@ -433,17 +489,38 @@ pub fn study(
     let study = Study { root, netlists, paths: PathNetlists::read(kit, repaired)? };
     let mut results = Results::new();
 
-    // Windows of the arcs, and driven levels under every settings
+    // Driver waveforms under every settings
+    let mut batch = Vec::new();
+    for corner in &kit.corners {
+        for item in items().into_iter().filter(|item| matches!(item, Item::Waveform { .. })) {
+            for (label, settings) in settings(&item) {
+                let deck = study.deck(corner, &item, &label, &settings, None, None, None)?;
+                batch.push((key(&corner.name, &label, &item), corner, item, deck));
+            }
+        }
+    }
+    study.run(runner, batch, "driver waveforms", &mut results);
+
+    // Windows of the arcs, from the reference's driver waveform, and driven levels under
+    // every settings
     let mut batch = Vec::new();
     for corner in &kit.corners {
         for item in items() {
             if matches!(item, Item::Arc { slowest: true, .. }) {
-                let deck = study.deck(corner, &item, WINDOW_LABEL, &WINDOW, None, None)?;
-                batch.push((key(&corner.name, WINDOW_LABEL, &item), corner, item, deck));
+                let window = key(&corner.name, WINDOW_LABEL, &item);
+                match waveform(&results, corner, REFERENCE_LABEL, &item) {
+                    Ok(shape) => {
+                        let deck = study.deck(corner, &item, WINDOW_LABEL, &WINDOW, None, None, shape.as_ref())?;
+                        batch.push((window, corner, item, deck));
+                    }
+                    Err(error) => {
+                        results.insert(window, Err(format!("it has no driver waveform, since {error}")));
+                    }
+                }
             }
             if matches!(item, Item::Driven { .. }) {
                 for (label, settings) in settings(&item) {
-                    let deck = study.deck(corner, &item, &label, &settings, None, None)?;
+                    let deck = study.deck(corner, &item, &label, &settings, None, None, None)?;
                     batch.push((key(&corner.name, &label, &item), corner, item, deck));
                 }
             }
@@ -458,7 +535,7 @@ pub fn study(
             let driven = key(&corner.name, REFERENCE_LABEL, &item.driven().unwrap());
             let deck = found(&results, &driven, "v_driven").and_then(|level| {
                 study
-                    .deck(corner, &item, WINDOW_LABEL, &WINDOW, None, Some(level))
+                    .deck(corner, &item, WINDOW_LABEL, &WINDOW, None, Some(level), None)
                     .map_err(|error| format!("{error:#}"))
             });
             let window = key(&corner.name, WINDOW_LABEL, &item);
@@ -476,7 +553,8 @@ pub fn study(
     let mut batch = Vec::new();
     for corner in &kit.corners {
         let options = signoff_options(corner.vdd);
-        for item in items().into_iter().filter(|item| !matches!(item, Item::Driven { .. })) {
+        let later = |item: &Item| !matches!(item, Item::Driven { .. } | Item::Waveform { .. });
+        for item in items().into_iter().filter(later) {
             let window = match item.window() {
                 None => Ok(None),
                 Some(window) => found(&results, &key(&corner.name, WINDOW_LABEL, &window), "last_crossing").map(Some),
@@ -506,13 +584,21 @@ pub fn study(
                         }
                     }
                 };
-                let deck = study.deck(corner, &item, &label, &settings, window, driven)?;
+                let shape = match waveform(&results, corner, &driven_label(&label), &item) {
+                    Ok(shape) => shape,
+                    Err(error) => {
+                        let failure = format!("it has no driver waveform, since {error}");
+                        results.insert(key(&corner.name, &label, &item), Err(failure));
+                        continue;
+                    }
+                };
+                let deck = study.deck(corner, &item, &label, &settings, window, driven, shape.as_ref())?;
                 batch.push((key(&corner.name, &label, &item), corner, item, deck));
             }
             if let (true, Some(last_crossing)) = (item.is_signoff_deck(), window) {
                 let stop = stop_time(last_crossing, study.ramp(corner, &item)?);
                 let settings = Settings { options: &options, max_step: signoff_max_step(stop), autostop: false };
-                let deck = study.deck(corner, &item, SIGNOFF_LABEL, &settings, window, None)?;
+                let deck = study.deck(corner, &item, SIGNOFF_LABEL, &settings, window, None, None)?;
                 batch.push((key(&corner.name, SIGNOFF_LABEL, &item), corner, item, deck));
             }
         }
@@ -614,7 +700,7 @@ fn shift(name: &str, value: f64, reference: f64) -> Result<f64> {
         bail!("{name} of {value} against {reference} is not a number");
     }
     let share = SHIFT_PCT / 100.0 * reference.abs();
-    let time = matches!(name, "delay" | "transition" | "arrival");
+    let time = matches!(name, "delay" | "transition" | "arrival") || name.starts_with(driver_waveform::CROSSING);
     let allowance = if time { share.max(SHIFT_FLOOR_NS) } else { share };
     let shift = (value - reference).abs() / allowance * 100.0;
     if shift.is_nan() {
@@ -743,14 +829,18 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
          enable and disable decks run both edges at the fastest and slowest grid points of every arc of the six \
          pads, a disable deck at the first and last transition. The driven-level decks find the pad's level \
          before each disable edge, the pin-charge decks measure every pin capacitance that the library writes, \
-         and the timed-path decks are those of our timed-path check at the corner, on the whole repaired netlist \
-         and, for a path with stdcells, the kit's stdcell netlist. A candidate \
+         the timed-path decks are those of our timed-path check at the corner, on the whole repaired netlist \
+         and, for a path with stdcells, the kit's stdcell netlist, and the driver-waveform decks measure the pad \
+         edge of {} that drives every arc from a pad, whose figures are the times at which it crosses each share \
+         of its swing after c2p's threshold and which end at autostop under every candidate. A candidate \
          runs each arc, enable, disable and timed-path deck at its own settings and once more on to its stop time \
          without autostop, so its list holds {} decks. An arc, enable or disable deck stops at its own ramp plus \
          twice the time from the input's start to the last output crossing of a window deck, which is the arc's \
          slowest point run to autostop at a {} ps largest step. A disable deck takes the driven level that its \
-         own settings give run on to the stop time, and its window the reference's.\n",
+         own settings give run on to the stop time, and its window the reference's. An arc deck from a pad \
+         takes the driver waveform that its own settings give, and its window the reference's.\n",
         counts.join(", "),
+        driver_waveform::DRIVER,
         2 * arcs + charges,
         WINDOW.max_step * 1e12
     )?;
@@ -798,7 +888,7 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
                 .iter()
                 .map(|corner| match results.get(&key(corner, REFERENCE_LABEL, item)) {
                     Some(Ok(run)) => {
-                        run.figures.get(*figure).map_or("missing".to_string(), |value| format!("{value:.5}"))
+                        run.figures.get(figure.as_str()).map_or("missing".to_string(), |value| format!("{value:.5}"))
                     }
                     Some(Err(_)) => "failed".to_string(),
                     None => "not run".to_string(),

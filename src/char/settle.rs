@@ -7,6 +7,7 @@ use anyhow::{Context, Result, anyhow, bail};
 use super::cells::Edge;
 use super::cells::{CellSpec, TimingType};
 use super::decks::{ArcFigures, arc_figures};
+use super::driver_waveform::DriverWaveforms;
 use super::grid::{self, Grid};
 use super::library::{ArcEdge, Plan};
 use crate::kit::Corner;
@@ -261,7 +262,13 @@ fn run_all(plan: &Plan, decks: &[Deck], label: &str) -> Result<Vec<Outcome>> {
 }
 
 /// Runs one round of every shared grid that is not settled yet.
-fn round(plan: &Plan, half: ArcBound, corners: &[&Corner], list: &mut [Shared]) -> Result<()> {
+fn round(
+    plan: &Plan,
+    half: ArcBound,
+    corners: &[&Corner],
+    waveforms: &BTreeMap<String, DriverWaveforms>,
+    list: &mut [Shared],
+) -> Result<()> {
     let mut jobs = Vec::new();
     for (index, shared) in list.iter().enumerate().filter(|(_, shared)| shared.open()) {
         let netlist = plan
@@ -272,7 +279,8 @@ fn round(plan: &Plan, half: ArcBound, corners: &[&Corner], list: &mut [Shared]) 
             for corner in corners {
                 let recipe = plan.recipe(corner)?;
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let run = ArcEdge { corner, cell: shared.cell, arc, edge, netlist, recipe };
+                    let waveforms = waveforms.get(&corner.name);
+                    let run = ArcEdge { corner, cell: shared.cell, arc, edge, netlist, recipe, waveforms };
                     jobs.push(Job { shared: index, run, driven: None, last_crossing: f64::NAN });
                 }
             }
@@ -439,8 +447,13 @@ pub fn all(
 ) -> Result<()> {
     let half = bound.half();
     let mut list = shared_grids(plan, cells)?;
+    let waveforms = plan
+        .driver_waveforms(corners)
+        .into_iter()
+        .map(|(corner, found)| found.map(|waveforms| (corner, waveforms)).map_err(|error| anyhow!(error)))
+        .collect::<Result<BTreeMap<_, _>>>()?;
     while list.iter().any(Shared::open) {
-        round(plan, half, corners, &mut list)?;
+        round(plan, half, corners, &waveforms, &mut list)?;
         decide(&mut list);
     }
 

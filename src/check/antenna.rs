@@ -197,7 +197,7 @@ pub fn transient(
     let mut labels = Vec::new();
     for &(slew, load) in points {
         for edge in [Edge::Rise, Edge::Fall] {
-            let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge, slew, load };
+            let point = ArcPoint { corner, cell, arc: &cell.arcs[0], edge, slew, load, waveform: None };
             for (prefix, netlist) in [("antenna/kit", kit_card), ("antenna/repaired", repaired_card)] {
                 decks.push(point.deck(prefix, &netlist.ports, &netlist.path, &KIT_FINISHES, 1e-6)?);
             }

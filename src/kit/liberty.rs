@@ -443,6 +443,73 @@ fn tables_from(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<LibertyTab
     Ok(tables)
 }
 
+/// A normalized_driver_waveform: at each input transition of index_1, the time at which
+/// the input covers each share of its swing in index_2, counted from its start.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DriverWaveformTable {
+    pub name: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// The driver waveforms that a pin names for its rising and falling input edges.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinWaveforms {
+    pub cell: String,
+    pub pin: String,
+    pub rise: Option<String>,
+    pub fall: Option<String>,
+}
+
+/// Every named normalized_driver_waveform of a Liberty file, and the pins of the named
+/// cells that take one.
+pub fn read_driver_waveforms(path: &Path, cells: &[&str]) -> Result<(Vec<DriverWaveformTable>, Vec<PinWaveforms>)> {
+    let text = read(path)?;
+    let shown = path.display();
+    let (library, _) = parse_library(path, &text)?;
+
+    let mut tables = Vec::new();
+    for group in library.normalized_driver_waveform.iter() {
+        let name =
+            group.driver_waveform_name.clone().ok_or_else(|| anyhow!("{shown}: a driver waveform has no name"))?;
+        let columns = group.index_2.len();
+        ensure!(
+            columns > 0 && group.values.inner.len() == group.index_1.len() * columns,
+            "{shown}: driver waveform {name} has {} values for {} by {} indices",
+            group.values.inner.len(),
+            group.index_1.len(),
+            columns
+        );
+        let values = group.values.inner.chunks(columns).map(<[f64]>::to_vec).collect();
+        tables.push(DriverWaveformTable {
+            name,
+            index_1: group.index_1.clone(),
+            index_2: group.index_2.clone(),
+            values,
+        });
+    }
+
+    let mut pins = Vec::new();
+    for &cell_name in cells {
+        let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{shown}: no cell {cell_name}"))?;
+        for pin in cell.pin.iter() {
+            let (rise, fall) = (pin.driver_waveform_rise.clone(), pin.driver_waveform_fall.clone());
+            for named in [&rise, &fall].into_iter().flatten() {
+                ensure!(
+                    tables.iter().any(|table| table.name == *named),
+                    "{shown}: {cell_name} pin {} names the driver waveform {named}, which the library lacks",
+                    pin.name
+                );
+            }
+            if rise.is_some() || fall.is_some() {
+                pins.push(PinWaveforms { cell: cell_name.to_string(), pin: pin.name.clone(), rise, fall });
+            }
+        }
+    }
+    Ok((tables, pins))
+}
+
 /// Whether a table's template puts the load on index_1 and the input transition on
 /// index_2, the reverse of our order.
 fn load_first(library: &Library<DefaultCtx>, name: &str) -> Result<bool> {

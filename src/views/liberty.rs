@@ -6,7 +6,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 
 use crate::char::library::Failure;
-use crate::char::model::{Cell, Library, Pin};
+use crate::char::model::{Cell, DriverWaveformTable, Library, Pin};
 use crate::pending::{PENDING_FILE, Pending};
 use crate::table::Table;
 
@@ -90,6 +90,19 @@ pub fn write(library: &Library) -> String {
         out.push_str("  }\n");
     }
 
+    // Driver waveforms
+    let sizes: BTreeSet<(usize, usize)> =
+        library.driver_waveforms.iter().map(|table| (table.index_1.len(), table.index_2.len())).collect();
+    for (rows, columns) in sizes {
+        writeln!(out, "  lu_table_template ({}) {{", waveform_template(rows, columns)).unwrap();
+        out.push_str("    variable_1 : input_net_transition;\n");
+        out.push_str("    variable_2 : normalized_voltage;\n");
+        out.push_str("  }\n");
+    }
+    for table in &library.driver_waveforms {
+        write_driver_waveform(&mut out, table);
+    }
+
     for cell in &library.cells {
         write_cell(&mut out, cell);
     }
@@ -145,6 +158,10 @@ fn write_pin(out: &mut String, pin: &Pin) {
     if let Some(max) = pin.max_transition {
         writeln!(out, "      max_transition : {};", number(max)).unwrap();
     }
+    if let Some([rise, fall]) = &pin.driver_waveforms {
+        writeln!(out, "      driver_waveform_rise : \"{rise}\";").unwrap();
+        writeln!(out, "      driver_waveform_fall : \"{fall}\";").unwrap();
+    }
 
     for timing in &pin.timings {
         out.push_str("      timing () {\n");
@@ -194,6 +211,26 @@ fn write_table(out: &mut String, name: &str, table: &Table, own_load: f64) {
 
 fn template(rows: usize, columns: usize) -> String {
     format!("delay_template_{rows}x{columns}")
+}
+
+fn waveform_template(rows: usize, columns: usize) -> String {
+    format!("driver_waveform_template_{rows}x{columns}")
+}
+
+fn write_driver_waveform(out: &mut String, table: &DriverWaveformTable) {
+    let list = |values: &[f64]| values.iter().map(|&v| number(v)).collect::<Vec<_>>().join(", ");
+    writeln!(out, "  normalized_driver_waveform ({}) {{", waveform_template(table.index_1.len(), table.index_2.len()))
+        .unwrap();
+    writeln!(out, "    driver_waveform_name : \"{}\";", table.name).unwrap();
+    writeln!(out, "    index_1 (\"{}\");", list(&table.index_1)).unwrap();
+    writeln!(out, "    index_2 (\"{}\");", list(&table.index_2)).unwrap();
+    out.push_str("    values ( \\\n");
+    for (i, row) in table.values.iter().enumerate() {
+        let end = if i + 1 == table.values.len() { "" } else { "," };
+        writeln!(out, "      \"{}\"{end} \\", list(row)).unwrap();
+    }
+    out.push_str("    );\n");
+    out.push_str("  }\n");
 }
 
 /// Six significant digits with trailing zeros dropped.
@@ -338,6 +375,16 @@ mod tests {
         }
     }
 
+    // Made-up times, a row for each input transition, every row different.
+    fn waveform(name: &str, offset: f64) -> DriverWaveformTable {
+        DriverWaveformTable {
+            name: name.to_string(),
+            index_1: vec![0.12, 3.5],
+            index_2: vec![0.0, 0.1, 0.5, 0.9, 1.0],
+            values: vec![vec![0.0, 0.02, 0.06 + offset, 0.17, 0.3], vec![0.0, 0.6, 1.8 + offset, 4.1, 8.0]],
+        }
+    }
+
     fn pin(name: &str, direction: Direction, supply: (&str, &str)) -> Pin {
         Pin {
             name: name.to_string(),
@@ -350,6 +397,7 @@ mod tests {
             capacitance: None,
             max_capacitance: None,
             max_transition: None,
+            driver_waveforms: None,
             timings: Vec::new(),
         }
     }
@@ -380,6 +428,8 @@ mod tests {
             timing("c2p_en", "negative_unate", "three_state_disable", 0.9),
         ];
 
+        pad.driver_waveforms = Some(["pad_edge_rise".to_string(), "pad_edge_fall".to_string()]);
+
         let mut p2c = pin("p2c", Direction::Output, core);
         p2c.function = Some("pad".to_string());
         p2c.max_capacitance = Some(0.24);
@@ -408,6 +458,7 @@ mod tests {
                 "Made-up tables.".to_string(),
             ],
             header: header(),
+            driver_waveforms: vec![waveform("pad_edge_rise", 0.0), waveform("pad_edge_fall", 0.1)],
             cells: vec![Cell {
                 name: "sg13g2_IOPadInOut30mA".to_string(),
                 area: 14400.0,

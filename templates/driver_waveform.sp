@@ -1,0 +1,29 @@
+* {{title}}
+* point_limit = {{limit}}
+.lib cornerMOSlv.lib {{mos}}
+.lib cornerMOShv.lib {{mos}}
+.lib cornerRES.lib {{res}}
+.lib cornerDIO.lib {{dio}}
+.include {{netlist}}
+
+* The io netlist names the rppd bulk sub!, a substrate node that a CDL netlist
+* takes as global. ngspice does not, so we declare it and tie it to iovss.
+.global sub!
+Vsubstrate sub! iovss 0
+
+.temp {{temperature}}
+{{options}}
+
+Vvss vss 0 0
+Vvdd vdd 0 {{vdd}}
+Viovss iovss 0 0
+Viovdd iovdd 0 {{iovdd}}
+Vstimulus c2p 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+Cload pad 0 {{load}}
+Xdut {{ports}} {{cell}}
+
+.save v(c2p) v(pad)
+.tran {{step}} {{stop}} 0 {{max_step}}
+.meas tran t_input when v(c2p)={{input_mid}} {{edge}}=1
+{{measures}}
+.end

@@ -50,9 +50,9 @@ A recipe sets the largest time step of a corner's decks and whether an arc deck 
 
 ### Study
 
-At each corner the study runs a fixed list that holds every kind of deck that the library and our checks run. It holds both edges at the fastest and slowest grid points of every arc of the six pads, combinational, enable and disable, the driven-level deck before each disable edge, the rise and fall pin-charge decks of every pin whose capacitance the library writes, and both edges of each timed path of our check with its board at that corner. A candidate runs each arc, enable, disable and timed-path deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
+At each corner the study runs a fixed list that holds every kind of deck that the library and our checks run. It holds both edges at the fastest and slowest grid points of every arc of the six pads, combinational, enable and disable, the driven-level deck before each disable edge, the rise and fall pin-charge decks of every pin whose capacitance the library writes, both edges of each timed path of our check with its board at that corner, and both edges of the driver waveform, the pad edge of sg13g2_IOPadOut30mA that drives every arc from a pad. A candidate runs each arc, enable, disable and timed-path deck at its own settings and once more on to its stop time without autostop, which shows that the tail after the last crossing finishes too.
 
-An arc deck stops at its own ramp plus twice the time from the input's start to the last output crossing of a window deck. The window deck is the arc's slowest point run to autostop at a 20 ps largest step. A missing crossing is a failed run. A disable deck moves from the driven level that its own settings give.
+An arc deck stops at its own ramp plus twice the time from the input's start to the last output crossing of a window deck. The window deck is the arc's slowest point run to autostop at a 20 ps largest step. A missing crossing is a failed run. A disable deck moves from the driven level that its own settings give, and an arc deck from a pad takes the driver waveform that its own settings give. A driver-waveform deck ends at autostop under every candidate, once the pad has crossed the last share of its swing.
 
 The reference of every figure is the same deck with ngspice's default tolerances and a 1 ps largest step. It ends at autostop where a build's deck does, and runs on to its stop time where a build's deck does. Ending at autostop changes no figure, since the run takes the same time points up to its last crossing. In the study of this change all 2182 figures that both a candidate's autostop run and its twin run on to the stop time gave are equal to ngspice's last printed digit. A figure may move from its reference by 1% of its value, and a time by no less than 0.4 ps. A candidate is adopted at a corner when every deck of its list finishes and no figure moves past its allowance. Of the adopted candidates the corner takes the one that costs least ngspice CPU over the decks that a build and our checks run, the smaller step on a tie.
 
