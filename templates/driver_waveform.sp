@@ -18,12 +18,12 @@ Vvss vss 0 0
 Vvdd vdd 0 {{vdd}}
 Viovss iovss 0 0
 Viovdd iovdd 0 {{iovdd}}
-Vstimulus c2p 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
-Cload pad 0 {{load}}
+Vstimulus {{input}} 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+Cload {{output}} 0 {{load}}
 Xdut {{ports}} {{cell}}
 
-.save v(c2p) v(pad)
+.save v({{input}}) v({{output}})
 .tran {{step}} {{stop}} 0 {{max_step}}
-.meas tran t_input when v(c2p)={{input_mid}} {{edge}}=1
+.meas tran t_input when v({{input}})={{input_mid}} {{edge}}=1
 {{measures}}
 .end

@@ -49,48 +49,48 @@ fn one_value_of_each_kind_of_arc_worked_by_hand() {
     // out4ma c2p to pad rise, combinational, at 0.2 ns and 5 pF, since the output cell's pad
     // carries no capacitance. index_1 0.17 and 0.33, index_2 4 and 7.
     // Along the transition (0.2 - 0.17) / (0.33 - 0.17) = 0.1875 of the way:
-    //   at 4 pF 1.82651 + 0.1875 * (1.86239 - 1.82651) = 1.8332375
-    //   at 7 pF 2.72623 + 0.1875 * (2.76211 - 2.72623) = 2.7329575
+    //   at 4 pF 1.82651 + 0.1875 * (1.86237 - 1.82651) = 1.83323375
+    //   at 7 pF 2.72623 + 0.1875 * (2.76209 - 2.72623) = 2.73295375
     // Along the load (5 - 4) / (7 - 4) = 1/3 of the way:
-    //   1.8332375 + (2.7329575 - 1.8332375) / 3 = 2.1331442 ns
+    //   1.83323375 + (2.73295375 - 1.83323375) / 3 = 2.13314042 ns
     let values = neighbours("sg13g2_IOPadOut4mA", "c2p", "pad", "combinational", "cell_rise", (0.17, 4.0));
-    assert_eq!(values, [[1.82651, 2.72623], [1.86239, 2.76211]]);
-    let by_hand = 2.1331442;
+    assert_eq!(values, [[1.82651, 2.72623], [1.86237, 2.76209]]);
+    let by_hand = 2.13314042;
     let ours = delay(&iopaths, "out4ma c2p -> pad", OutputEdge::Rise);
     assert!((ours - by_hand).abs() < 1e-6, "ours {ours} ns, by hand {by_hand} ns");
 
     // triout16ma c2p_en to pad z1, three_state_enable cell_rise, at 0.2 ns and 5 pF plus the
-    // pad's rise_capacitance of 0.152039 pF, 5.152039 pF. Our index holds that capacitance too.
-    // index_1 0.17 and 0.33, index_2 4.152039 and 7.152039.
-    //   at 4.152039 pF 1.23888 + 0.1875 * (1.24697 - 1.23888) = 1.240396875
-    //   at 7.152039 pF 1.47609 + 0.1875 * (1.48418 - 1.47609) = 1.477606875
-    // Along the load (5.152039 - 4.152039) / 3 = 1/3 of the way:
-    //   1.240396875 + 0.23721 / 3 = 1.240396875 + 0.07907 = 1.319466875 ns
-    let at = (0.17, 4.152039);
+    // pad's rise_capacitance of 0.152038 pF, 5.152038 pF. Our index holds that capacitance too.
+    // index_1 0.17 and 0.33, index_2 4.152038 and 7.152038.
+    //   at 4.152038 pF 1.23905 + 0.1875 * (1.2471 - 1.23905) = 1.240559375
+    //   at 7.152038 pF 1.47626 + 0.1875 * (1.48431 - 1.47626) = 1.477769375
+    // Along the load (5.152038 - 4.152038) / 3 = 1/3 of the way:
+    //   1.240559375 + 0.23721 / 3 = 1.240559375 + 0.07907 = 1.319629375 ns
+    let at = (0.17, 4.152038);
     let values = neighbours("sg13g2_IOPadTriOut16mA", "c2p_en", "pad", "three_state_enable", "cell_rise", at);
-    assert_eq!(values, [[1.23888, 1.47609], [1.24697, 1.48418]]);
-    let by_hand = 1.319466875;
+    assert_eq!(values, [[1.23905, 1.47626], [1.2471, 1.48431]]);
+    let by_hand = 1.319629375;
     let ours = delay(&iopaths, "triout16ma c2p_en -> pad", OutputEdge::ZToOne);
     assert!((ours - by_hand).abs() < 1e-6, "ours {ours} ns, by hand {by_hand} ns");
 
     // triout16ma c2p_en to pad 0z, three_state_disable cell_rise, at the same point. Each row
     // repeats one value, so only the transition counts:
-    //   0.70346 + 0.1875 * (0.71972 - 0.70346) = 0.70346 + 0.00304875 = 0.70650875 ns
+    //   0.70365 + 0.1875 * (0.71991 - 0.70365) = 0.70365 + 0.00304875 = 0.70669875 ns
     let values = neighbours("sg13g2_IOPadTriOut16mA", "c2p_en", "pad", "three_state_disable", "cell_rise", at);
-    assert_eq!(values, [[0.70346, 0.70346], [0.71972, 0.71972]]);
-    let by_hand = 0.70650875;
+    assert_eq!(values, [[0.70365, 0.70365], [0.71991, 0.71991]]);
+    let by_hand = 0.70669875;
     let ours = delay(&iopaths, "triout16ma c2p_en -> pad", OutputEdge::ZeroToZ);
     assert!((ours - by_hand).abs() < 1e-6, "ours {ours} ns, by hand {by_hand} ns");
 
     // in pad to p2c rise at 0.3 ns and 0.1 pF. index_1 0.24 and 0.36, index_2 0.096 and 0.12.
     // Along the transition (0.3 - 0.24) / 0.12 = 0.5 of the way:
-    //   at 0.096 pF 0.048379 + 0.5 * (0.023213 - 0.048379) = 0.035796
-    //   at 0.12 pF 0.056335 + 0.5 * (0.031133 - 0.056335) = 0.043734
+    //   at 0.096 pF 0.057408 + 0.5 * (0.03951 - 0.057408) = 0.048459
+    //   at 0.12 pF 0.065368 + 0.5 * (0.047455 - 0.065368) = 0.0564115
     // Along the load (0.1 - 0.096) / 0.024 = 1/6 of the way:
-    //   0.035796 + (0.043734 - 0.035796) / 6 = 0.035796 + 0.001323 = 0.037119 ns
+    //   0.048459 + (0.0564115 - 0.048459) / 6 = 0.048459 + 0.0013254 = 0.0497844 ns
     let values = neighbours("sg13g2_IOPadIn", "pad", "p2c", "combinational", "cell_rise", (0.24, 0.096));
-    assert_eq!(values, [[0.048379, 0.056335], [0.023213, 0.031133]]);
-    let by_hand = 0.037119;
+    assert_eq!(values, [[0.057408, 0.065368], [0.03951, 0.047455]]);
+    let by_hand = 0.0497844;
     let ours = delay(&iopaths, "in pad -> p2c", OutputEdge::Rise);
     assert!((ours - by_hand).abs() < 1e-6, "ours {ours} ns, by hand {by_hand} ns");
 

@@ -4,7 +4,7 @@ use std::path::Path;
 use anyhow::{Result, anyhow, bail};
 
 use super::cells::{ArcSpec, CellSpec, Edge, Level, Supply, Ties, TimingType};
-use super::driver_waveform::DriverWaveform;
+use super::driver_waveform::{DriverWaveform, SHARES, measured_share, volts};
 use crate::kit::Corner;
 use crate::spice::deck::render;
 use crate::spice::runner::{Deck, Outcome};
@@ -12,6 +12,7 @@ use crate::spice::runner::{Deck, Outcome};
 const ARC_TEMPLATE: &str = include_str!("../../templates/arc.sp");
 const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
 const DISABLE_TEMPLATE: &str = include_str!("../../templates/disable.sp");
+const DRIVER_WAVEFORM_TEMPLATE: &str = include_str!("../../templates/driver_waveform.sp");
 
 /// The fixture of a disable deck, in Ohm, from the pad to the rail opposite its driven
 /// level. The pad current alone cannot mark the driver turning off, since its on value
@@ -456,6 +457,106 @@ impl DisablePoint<'_> {
     }
 }
 
+/// The pad edge of the driver whose shape drives every arc from a pad: c2p ramps with
+/// `slew` (ns) and the pad drives `load` (pF). The deck measures when the pad crosses each
+/// share of its swing, and always ends at autostop once the last share is crossed.
+pub struct PadEdge<'a> {
+    pub corner: &'a Corner,
+    pub cell: &'a CellSpec,
+    pub edge: Edge,
+    pub slew: f64,
+    pub load: f64,
+}
+
+/// The measures of the pad's crossings start with this.
+pub const CROSSING: &str = "t_share_";
+
+pub fn crossing_name(k: usize) -> String {
+    format!("{CROSSING}{k:02}")
+}
+
+impl PadEdge<'_> {
+    pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, settings: &Settings) -> Result<Deck> {
+        let (corner, cell, edge) = (self.corner, self.cell, self.edge);
+        let arc = cell
+            .arcs
+            .iter()
+            .find(|arc| cell.pin(arc.output).is_pad)
+            .ok_or_else(|| anyhow!("{} drives no pad", cell.name))?;
+        let name = format!(
+            "{prefix}/{}/{}/{}.{}.s{}.l{}",
+            corner.name,
+            cell.name,
+            arc_label(arc),
+            edge.name(),
+            self.slew,
+            self.load
+        );
+        let title = format!(
+            "{} pad edge {} at {}, {} slew {} ns, load {} pF",
+            cell.name,
+            edge.name(),
+            corner.name,
+            arc.input,
+            self.slew,
+            self.load
+        );
+        let settings = Settings { autostop: true, ..*settings };
+        let mut values = common(corner, cell, ports, include_path(&name, netlist), title, &settings, WINDOW_STOP);
+
+        let input_high = supply_voltage(corner, cell.pin(arc.input).supply);
+        let output_high = supply_voltage(corner, cell.pin(arc.output).supply);
+        let (v_start, v_end) = levels(corner, cell.pin(arc.input).supply, edge);
+        let input_pct = match edge {
+            Edge::Rise => corner.header.input_threshold_pct_rise,
+            Edge::Fall => corner.header.input_threshold_pct_fall,
+        };
+        let measures: Vec<String> = SHARES
+            .iter()
+            .enumerate()
+            .map(|(k, &share)| {
+                let level = match edge {
+                    Edge::Rise => measured_share(share) * output_high,
+                    Edge::Fall => (1.0 - measured_share(share)) * output_high,
+                };
+                format!(".meas tran {} when v({})={} {}=1", crossing_name(k), arc.output, volts(level), edge.name())
+            })
+            .collect();
+        values.insert("input", arc.input.to_string());
+        values.insert("output", arc.output.to_string());
+        values.insert("v_start", format!("{v_start}"));
+        values.insert("v_end", format!("{v_end}"));
+        values.insert("t_start", format!("{T_START:e}"));
+        values.insert("t_end", format!("{:e}", T_START + ramp_time(corner, edge, self.slew * 1e-9)));
+        values.insert("load", format!("{}p", self.load));
+        values.insert("step", "1p".to_string());
+        values.insert("input_mid", format!("{}", input_high * input_pct / 100.0));
+        values.insert("edge", edge.name().to_string());
+        values.insert("measures", measures.join("\n"));
+
+        let mut expect = vec!["t_input".to_string()];
+        expect.extend((0..SHARES.len()).map(crossing_name));
+        Ok(Deck { name, text: render(DRIVER_WAVEFORM_TEMPLATE, &values)?, expect })
+    }
+
+    /// The waveform that a run of the deck measured.
+    pub fn waveform(&self, outcome: &Outcome) -> Result<DriverWaveform> {
+        let crossings = (0..SHARES.len()).map(|k| figure(outcome, &crossing_name(k))).collect::<Result<Vec<f64>>>()?;
+        DriverWaveform::from_crossings(self.corner, self.edge, &SHARES, &crossings)
+    }
+}
+
+/// Each share's crossing after the input's threshold, in ns, as the recipe study compares them.
+pub fn crossing_delays(outcome: &Outcome) -> Result<Vec<(String, f64)>> {
+    let input = figure(outcome, "t_input")?;
+    (0..SHARES.len())
+        .map(|k| {
+            let name = crossing_name(k);
+            Ok((name.clone(), (figure(outcome, &name)? - input) * 1e9))
+        })
+        .collect()
+}
+
 /// Delay and transition of one arc run, in ns.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct ArcFigures {
@@ -667,6 +768,40 @@ pub(crate) mod tests {
         // On a fall they span 70 - 30 = 40%, so it takes 0.5 / 0.4 = 1.25 ns.
         assert_near(ramp_time(&corner, Edge::Rise, 1e-9), 0.5e-9 / 0.6);
         assert_near(ramp_time(&corner, Edge::Fall, 1e-9), 1.25e-9);
+    }
+
+    #[test]
+    fn a_driver_waveform_drives_only_the_input_edge_it_was_measured_on() {
+        let corner = corner();
+        let cell = super::super::cells::characterised("sg13g2_IOPadIn").unwrap();
+        let ports = ["vss", "vdd", "iovss", "iovdd", "p2c", "pad"].map(String::from);
+        let settings = Settings { options: "", max_step: 5e-12, autostop: true };
+        let netlist = Path::new("build/netlists/sg13g2_IOPadIn.spi");
+
+        // The made-up header's derate of 0.5 turns a 1 ns transition into 0.5 ns per unit.
+        let rise =
+            DriverWaveform { edge: Edge::Rise, shares: vec![0.0, 0.1, 0.9, 1.0], times: vec![0.0, 0.5, 1.5, 3.0] };
+        let point = ArcPoint {
+            corner: &corner,
+            cell,
+            arc: &cell.arcs[0],
+            edge: Edge::Rise,
+            slew: 1.0,
+            load: 0.1,
+            waveform: Some(&rise),
+        };
+        assert_near(point.ramp(), 1.5e-9);
+        let deck = point.deck("test", &ports, netlist, &settings, 1e-8).unwrap();
+        assert!(
+            deck.text.contains("Vstimulus pad 0 PWL(0 0 5e-10 0 7.5e-10 0.33 1.25e-9 2.97 2e-9 3.3)\n"),
+            "{}",
+            deck.text
+        );
+
+        // The fall tables take a falling pad, which the rising waveform cannot drive.
+        let fall = ArcPoint { edge: Edge::Fall, ..point };
+        let error = fall.deck("test", &ports, netlist, &settings, 1e-8).unwrap_err().to_string();
+        assert!(error.contains("a rise waveform cannot drive its fall input"), "{error}");
     }
 
     #[test]

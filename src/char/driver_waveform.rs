@@ -1,15 +1,7 @@
-use std::path::Path;
-
 use anyhow::{Result, anyhow, bail, ensure};
 
-use super::cells::{self, Edge};
-use super::decks::{Settings, T_START, WINDOW_STOP, corner_values, figure, include_path, ramp_time, supply_voltage};
-use super::grid;
+use super::cells::Edge;
 use crate::kit::Corner;
-use crate::spice::deck::render;
-use crate::spice::runner::{Deck, Outcome};
-
-const TEMPLATE: &str = include_str!("../../templates/driver_waveform.sp");
 
 /// Every arc from a pad is characterised with the pad edge of this driver at the first input
 /// transition and the last load of its c2p to pad grid. There its output stage sets the
@@ -27,6 +19,11 @@ pub const SHARES: [f64; 25] = [
 /// The edge only approaches its rails, so the first and last shares are measured this far
 /// inside them.
 pub const END_SHARE: f64 = 0.001;
+
+/// The share at which a deck measures each share of SHARES.
+pub fn measured_share(share: f64) -> f64 {
+    share.clamp(END_SHARE, 1.0 - END_SHARE)
+}
 
 /// The names that the Liberty file gives the two waveforms.
 pub fn liberty_name(edge: Edge) -> String {
@@ -108,7 +105,7 @@ impl DriverWaveform {
 }
 
 // Rounded, so that sums of times and shares of the supply print without float noise.
-fn volts(value: f64) -> String {
+pub fn volts(value: f64) -> String {
     format!("{}", (value * 1e9).round() / 1e9)
 }
 
@@ -130,97 +127,6 @@ impl DriverWaveforms {
             Edge::Fall => &self.fall,
         }
     }
-}
-
-/// The share at which the deck measures each share of SHARES.
-fn measured_share(share: f64) -> f64 {
-    share.clamp(END_SHARE, 1.0 - END_SHARE)
-}
-
-/// The deck that measures the driver's pad edge. It always ends at autostop, once the
-/// last share is crossed.
-pub fn deck(
-    root: &Path,
-    corner: &Corner,
-    edge: Edge,
-    ports: &[String],
-    netlist: &Path,
-    settings: &Settings,
-    prefix: &str,
-) -> Result<Deck> {
-    let cell = cells::characterised(DRIVER).ok_or_else(|| anyhow!("{DRIVER} is not characterised"))?;
-    let arc = &cell.arcs[0];
-    let (slew, load) = {
-        let grid = grid::read(root, cell, arc)?;
-        (grid.index_1[0], *grid.index_2.last().unwrap())
-    };
-    let name =
-        format!("{prefix}/{}/{DRIVER}/{}-{}.{}.s{slew}.l{load}", corner.name, arc.input, arc.output, edge.name());
-    let title = format!("{DRIVER} pad edge {} at {}, c2p slew {slew} ns, load {load} pF", edge.name(), corner.name);
-    let settings = Settings { autostop: true, ..*settings };
-    let mut values = corner_values(corner, include_path(&name, netlist), title, &settings, WINDOW_STOP);
-
-    let vdd = supply_voltage(corner, cell.pin(arc.input).supply);
-    let iovdd = supply_voltage(corner, cell.pin(arc.output).supply);
-    let (v_start, v_end) = match edge {
-        Edge::Rise => (0.0, vdd),
-        Edge::Fall => (vdd, 0.0),
-    };
-    let input_pct = match edge {
-        Edge::Rise => corner.header.input_threshold_pct_rise,
-        Edge::Fall => corner.header.input_threshold_pct_fall,
-    };
-    let measures: Vec<String> = SHARES
-        .iter()
-        .enumerate()
-        .map(|(k, &share)| {
-            let level = match edge {
-                Edge::Rise => measured_share(share) * iovdd,
-                Edge::Fall => (1.0 - measured_share(share)) * iovdd,
-            };
-            format!(".meas tran {} when v(pad)={} {}=1", crossing_name(k), volts(level), edge.name())
-        })
-        .collect();
-
-    values.insert("ports", ports.join(" "));
-    values.insert("cell", DRIVER.to_string());
-    values.insert("v_start", format!("{v_start}"));
-    values.insert("v_end", format!("{v_end}"));
-    values.insert("t_start", format!("{T_START:e}"));
-    values.insert("t_end", format!("{:e}", T_START + ramp_time(corner, edge, slew * 1e-9)));
-    values.insert("load", format!("{load}p"));
-    values.insert("step", "1p".to_string());
-    values.insert("input_mid", format!("{}", vdd * input_pct / 100.0));
-    values.insert("edge", edge.name().to_string());
-    values.insert("measures", measures.join("\n"));
-
-    let mut expect = vec!["t_input".to_string()];
-    expect.extend((0..SHARES.len()).map(crossing_name));
-    Ok(Deck { name, text: render(TEMPLATE, &values)?, expect })
-}
-
-/// The measures of the crossings start with this.
-pub const CROSSING: &str = "t_share_";
-
-pub fn crossing_name(k: usize) -> String {
-    format!("{CROSSING}{k:02}")
-}
-
-/// The waveform that a run of `deck` measured.
-pub fn from_outcome(corner: &Corner, edge: Edge, outcome: &Outcome) -> Result<DriverWaveform> {
-    let crossings = (0..SHARES.len()).map(|k| figure(outcome, &crossing_name(k))).collect::<Result<Vec<f64>>>()?;
-    DriverWaveform::from_crossings(corner, edge, &SHARES, &crossings)
-}
-
-/// Each share's crossing after c2p's own threshold, in ns, as the recipe study compares them.
-pub fn delays(outcome: &Outcome) -> Result<Vec<(String, f64)>> {
-    let input = figure(outcome, "t_input")?;
-    (0..SHARES.len())
-        .map(|k| {
-            let name = crossing_name(k);
-            Ok((name.clone(), (figure(outcome, &name)? - input) * 1e9))
-        })
-        .collect()
 }
 
 #[cfg(test)]

@@ -1,9 +1,10 @@
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
 
-use super::cells::{ArcSpec, CellSpec};
+use super::cells::{self, ArcSpec, CellSpec};
 use super::decks::ArcFigures;
+use super::driver_waveform::DRIVER;
 use crate::table::Table;
 
 /// Input transitions in ns and loads in pF.
@@ -107,6 +108,16 @@ pub fn charge_point(root: &Path, cell: &CellSpec, pin: &str) -> Result<(f64, f64
         (Some(_), Some(_)) => bail!("{} {pin} starts an arc and also states its charge's transition", cell.name),
         (None, None) => bail!("{} {pin} starts no arc and states no transition for its charge", cell.name),
     }
+}
+
+/// The driver whose pad edge drives every arc from a pad, with the first transition and
+/// the last load of its grid, at which that edge is measured.
+pub fn waveform_point(root: &Path) -> Result<(&'static CellSpec, (f64, f64))> {
+    let cell = cells::characterised(DRIVER).ok_or_else(|| anyhow!("{DRIVER} is not characterised"))?;
+    let arc = cell.arcs.iter().find(|arc| cell.pin(arc.output).is_pad);
+    let arc = arc.ok_or_else(|| anyhow!("{} drives no pad", cell.name))?;
+    let grid = read(root, cell, arc)?;
+    Ok((cell, (grid.index_1[0], *grid.index_2.last().unwrap())))
 }
 
 #[cfg(test)]

@@ -6,8 +6,8 @@ use anyhow::{Result, anyhow, bail};
 use super::cells::Edge;
 use super::cells::{CHARACTERISED, CellSpec, TimingType};
 use super::decks::{
-    ArcFigures, ArcPoint, DISABLE_FIXTURE, DISABLE_MOVE, DisablePoint, PinCharge, Recipe, WINDOW_STOP, arc_figures,
-    stop_time,
+    ArcFigures, ArcPoint, DISABLE_FIXTURE, DISABLE_MOVE, DisablePoint, PadEdge, PinCharge, Recipe, WINDOW_STOP,
+    arc_figures, stop_time,
 };
 use super::driver_waveform::{self, DriverWaveform, DriverWaveforms};
 use super::grid::{self, Grid};
@@ -198,36 +198,32 @@ impl Plan<'_> {
             .ok_or_else(|| anyhow!("no deck recipe is adopted at {}", corner.name))
     }
 
+    /// The decks of a corner's rising and falling pad edge.
+    fn pad_edges<'c>(&self, corner: &'c Corner) -> Result<Vec<(PadEdge<'c>, Deck)>> {
+        let (cell, (slew, load)) = grid::waveform_point(self.root)?;
+        let recipe = self.recipe(corner)?;
+        let netlist = self.netlists.get(cell.name).ok_or_else(|| anyhow!("no netlist for {}", cell.name))?;
+        [Edge::Rise, Edge::Fall]
+            .into_iter()
+            .map(|edge| {
+                let run = PadEdge { corner, cell, edge, slew, load };
+                let deck = run.deck("waveforms", &netlist.ports, &netlist.path, &recipe.window())?;
+                Ok((run, deck))
+            })
+            .collect()
+    }
+
     /// Measures the driver waveforms of every corner in one batch. A corner whose runs
     /// fail keeps the reason.
     pub fn driver_waveforms(&self, corners: &[&Corner]) -> BTreeMap<String, Result<DriverWaveforms, String>> {
         let mut found = BTreeMap::new();
+        let mut runs = Vec::new();
         let mut decks = Vec::new();
-        let mut jobs = Vec::new();
         for corner in corners {
-            let decks_of_corner = self.recipe(corner).and_then(|recipe| {
-                let netlist = self
-                    .netlists
-                    .get(driver_waveform::DRIVER)
-                    .ok_or_else(|| anyhow!("no netlist for {}", driver_waveform::DRIVER))?;
-                [Edge::Rise, Edge::Fall]
-                    .map(|edge| {
-                        driver_waveform::deck(
-                            self.root,
-                            corner,
-                            edge,
-                            &netlist.ports,
-                            &netlist.path,
-                            &recipe.window(),
-                            "waveforms",
-                        )
-                    })
-                    .into_iter()
-                    .collect::<Result<Vec<Deck>>>()
-            });
-            match decks_of_corner {
-                Ok(pair) => {
-                    jobs.push(*corner);
+            match self.pad_edges(corner) {
+                Ok(pairs) => {
+                    let (edges, pair): (Vec<PadEdge>, Vec<Deck>) = pairs.into_iter().unzip();
+                    runs.push((*corner, edges));
                     decks.extend(pair);
                 }
                 Err(error) => {
@@ -236,13 +232,12 @@ impl Plan<'_> {
             }
         }
         let mut outcomes = self.runner.run_all(&decks, "driver waveforms").into_iter();
-        for corner in jobs {
-            let mut edge = |edge: Edge| -> Result<DriverWaveform> {
+        for (corner, edges) in runs {
+            let mut measured = edges.iter().map(|run| -> Result<DriverWaveform> {
                 let outcome = outcomes.next().expect("one outcome for each deck")?;
-                driver_waveform::from_outcome(corner, edge, &outcome)
-            };
-            let (rise, fall) = (edge(Edge::Rise), edge(Edge::Fall));
-            let waveforms = match (rise, fall) {
+                run.waveform(&outcome)
+            });
+            let waveforms = match (measured.next().unwrap(), measured.next().unwrap()) {
                 (Ok(rise), Ok(fall)) => Ok(DriverWaveforms { rise, fall }),
                 (Err(error), _) | (_, Err(error)) => Err(format!("the driver waveform of {}: {error:#}", corner.name)),
             };

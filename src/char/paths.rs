@@ -83,12 +83,24 @@ const OUT4MA: Instance = Instance {
     library: Library::Pads,
     nets: &[("c2p", "c2p"), ("pad", BOARD)],
 };
+const OUT30MA: Instance = Instance {
+    name: "driver",
+    cell: "sg13g2_IOPadOut30mA",
+    library: Library::Pads,
+    nets: &[("c2p", "c2p"), ("pad", BOARD)],
+};
+const RECEIVER: Instance = Instance {
+    name: "receiver",
+    cell: "sg13g2_IOPadIn",
+    library: Library::Pads,
+    nets: &[("pad", BOARD), ("p2c", "p2c")],
+};
 const INVERTER: Instance =
     Instance { name: "inverter", cell: "sg13g2_inv_1", library: Library::Stdcells, nets: &[("A", "p2c"), ("Y", "y")] };
 
 /// The pad paths take c2p at 0.1 ns and load p2c with 0.024 pF, the first point of the
 /// pad to p2c grid. The framed paths take a at 0.1 ns and load y with 0.01 pF.
-pub const PATHS: [TimedPath; 4] = [
+pub const PATHS: [TimedPath; 5] = [
     TimedPath {
         name: "out16ma_in",
         label: "sg13g2_IOPadOut16mA to sg13g2_IOPadIn",
@@ -103,12 +115,7 @@ pub const PATHS: [TimedPath; 4] = [
                 library: Library::Pads,
                 nets: &[("c2p", "c2p"), ("pad", BOARD)],
             },
-            Instance {
-                name: "receiver",
-                cell: "sg13g2_IOPadIn",
-                library: Library::Pads,
-                nets: &[("pad", BOARD), ("p2c", "p2c")],
-            },
+            RECEIVER,
         ],
         stages: &[
             Stage { instance: "driver", input: "c2p", output: "pad", inverting: false },
@@ -140,17 +147,7 @@ pub const PATHS: [TimedPath; 4] = [
         input_transition_ns: 0.1,
         output: "y",
         output_load_pf: 0.01,
-        instances: &[
-            BUFFER,
-            OUT4MA,
-            Instance {
-                name: "receiver",
-                cell: "sg13g2_IOPadIn",
-                library: Library::Pads,
-                nets: &[("pad", BOARD), ("p2c", "p2c")],
-            },
-            INVERTER,
-        ],
+        instances: &[BUFFER, OUT4MA, RECEIVER, INVERTER],
         stages: &FRAMED,
     },
     TimedPath {
@@ -173,6 +170,16 @@ pub const PATHS: [TimedPath; 4] = [
         ],
         stages: &FRAMED,
     },
+    TimedPath {
+        name: "out30ma_in",
+        label: "sg13g2_IOPadOut30mA to sg13g2_IOPadIn between sg13g2_buf_4 and sg13g2_inv_1",
+        input: "a",
+        input_transition_ns: 0.1,
+        output: "y",
+        output_load_pf: 0.01,
+        instances: &[BUFFER, OUT30MA, RECEIVER, INVERTER],
+        stages: &FRAMED,
+    },
 ];
 
 /// A row of the check: one path with one board load, timed at each of its corners.
@@ -192,13 +199,15 @@ const EVERY_CORNER: &[&str] = &[
     "typ_1p5V_3p3V_25C",
 ];
 const FAST: &[&str] = &["fast_1p32V_3p6V_m40C", "fast_1p65V_3p6V_m40C"];
+const SLOW: &[&str] = &["slow_1p08V_3p0V_125C", "slow_1p35V_3p0V_125C"];
+const TYPICAL: &[&str] = &["typ_1p2V_3p3V_25C", "typ_1p5V_3p3V_25C"];
 
 /// 5 pF lies inside the kit's c2p to pad grids of both pad path drivers. Each board of a
 /// framed path is the largest multiple of 0.05 pF at which OpenSTA's rising pad slew stayed
 /// within 98% of the receiver's max_transition in our Liberty files before the pad to p2c
 /// tables took a driver waveform. The boards stay fixed, so that every Liberty since is
 /// judged at the same loads.
-pub const ROWS: [Row; 12] = [
+pub const ROWS: [Row; 15] = [
     Row { path: &PATHS[0], board_pf: 5.0, corners: EVERY_CORNER },
     Row { path: &PATHS[1], board_pf: 5.0, corners: EVERY_CORNER },
     Row { path: &PATHS[2], board_pf: 5.25, corners: FAST },
@@ -211,6 +220,12 @@ pub const ROWS: [Row; 12] = [
     Row { path: &PATHS[3], board_pf: 2.05, corners: &["slow_1p35V_3p0V_125C"] },
     Row { path: &PATHS[3], board_pf: 3.45, corners: &["typ_1p2V_3p3V_25C"] },
     Row { path: &PATHS[3], board_pf: 3.45, corners: &["typ_1p5V_3p3V_25C"] },
+    // The strongest driver's falling edge lies furthest from the tables' driver waveform at
+    // boards midway, on a log scale, between the first load of its grid and the largest
+    // board within the receiver's max_transition.
+    Row { path: &PATHS[4], board_pf: 7.73, corners: FAST },
+    Row { path: &PATHS[4], board_pf: 5.68, corners: SLOW },
+    Row { path: &PATHS[4], board_pf: 7.29, corners: TYPICAL },
 ];
 
 /// The row of `path` at `corner`. The decks of a corner are named by path, so a path has

@@ -7,7 +7,8 @@ use anyhow::{Context, Result, anyhow, bail, ensure};
 use super::cells::Edge;
 use super::cells::{CHARACTERISED, CellSpec, TimingType};
 use super::decks::{
-    ArcPoint, DisablePoint, PinCharge, Recipe, Settings, T_START, WINDOW_STOP, arc_figures, arc_label, stop_time,
+    ArcPoint, CROSSING, DisablePoint, PadEdge, PinCharge, Recipe, Settings, T_START, WINDOW_STOP, arc_figures,
+    arc_label, crossing_delays, crossing_name, stop_time,
 };
 use super::driver_waveform::{self, DriverWaveform};
 use super::grid;
@@ -209,7 +210,7 @@ impl Item {
             Item::Charge { .. } => &["capacitance"],
             Item::Path { .. } => &["arrival"],
             Item::Waveform { .. } => {
-                return (0..driver_waveform::SHARES.len()).map(driver_waveform::crossing_name).collect();
+                return (0..driver_waveform::SHARES.len()).map(crossing_name).collect();
             }
         };
         names.iter().map(|name| name.to_string()).collect()
@@ -403,11 +404,9 @@ impl Study<'_> {
                 paths::deck(corner, row, edge, &self.paths, settings, &prefix)
             }
             Item::Waveform { edge } => {
-                let netlist = self
-                    .netlists
-                    .get(driver_waveform::DRIVER)
-                    .ok_or_else(|| anyhow!("no netlist for {}", driver_waveform::DRIVER))?;
-                driver_waveform::deck(self.root, corner, edge, &netlist.ports, &netlist.path, settings, &prefix)
+                let (cell, (slew, load)) = grid::waveform_point(self.root)?;
+                let netlist = self.netlist(cell)?;
+                PadEdge { corner, cell, edge, slew, load }.deck(&prefix, &netlist.ports, &netlist.path, settings)
             }
         }
     }
@@ -434,8 +433,9 @@ impl Study<'_> {
                 figures.insert("arrival".to_string(), paths::spice_arrival(outcome, &PATHS[path])?);
             }
             Item::Waveform { edge } => {
-                driver_waveform::from_outcome(corner, edge, outcome)?;
-                figures.extend(driver_waveform::delays(outcome)?);
+                let (cell, (slew, load)) = grid::waveform_point(self.root)?;
+                PadEdge { corner, cell, edge, slew, load }.waveform(outcome)?;
+                figures.extend(crossing_delays(outcome)?);
             }
         }
         Ok(Finished { figures, points: outcome.points, cpu_s: outcome.cpu_s })
@@ -458,7 +458,7 @@ fn waveform(results: &Results, corner: &Corner, label: &str, item: &Item) -> Res
     let Some(source @ Item::Waveform { edge }) = item.waveform() else { return Ok(None) };
     let key = key(&corner.name, label, &source);
     let crossings = (0..driver_waveform::SHARES.len())
-        .map(|k| found(results, &key, &driver_waveform::crossing_name(k)))
+        .map(|k| found(results, &key, &crossing_name(k)))
         .collect::<Result<Vec<f64>, String>>()?;
     DriverWaveform::from_crossings(corner, edge, &driver_waveform::SHARES, &crossings)
         .map(Some)
@@ -700,7 +700,7 @@ fn shift(name: &str, value: f64, reference: f64) -> Result<f64> {
         bail!("{name} of {value} against {reference} is not a number");
     }
     let share = SHIFT_PCT / 100.0 * reference.abs();
-    let time = matches!(name, "delay" | "transition" | "arrival") || name.starts_with(driver_waveform::CROSSING);
+    let time = matches!(name, "delay" | "transition" | "arrival") || name.starts_with(CROSSING);
     let allowance = if time { share.max(SHIFT_FLOOR_NS) } else { share };
     let shift = (value - reference).abs() / allowance * 100.0;
     if shift.is_nan() {
@@ -854,8 +854,8 @@ fn write_report(kit: &Kit, results: &Results) -> Result<String> {
          allowance, which is {SHIFT_PCT}% of the reference and no less than {} ps for a time. A candidate is \
          adopted at a corner when every deck of its list finishes and no shift exceeds 100%, and the corner takes \
          the adopted candidate of least CPU, the smaller step on a tie. CPU is that of the runs that a build and \
-         our checks make, the arc, enable, disable and timed-path decks at the candidate's own settings and the \
-         others on to their stop time.\n",
+         our checks make, the arc, enable, disable and timed-path decks at the candidate's own settings, the \
+         driver-waveform decks to autostop and the others on to their stop time.\n",
         REFERENCE.max_step * 1e12,
         SHIFT_FLOOR_NS * 1000.0
     )?;

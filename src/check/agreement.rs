@@ -559,7 +559,7 @@ mod tests {
         let tri: Vec<&Agreement> =
             agreements.iter().filter(|agreement| agreement.arc == "triout16ma c2p -> pad").collect();
         assert_eq!(tri.len(), 2);
-        assert!((tri[0].load - 5.152039).abs() < 1e-6 && (tri[1].load - 5.151895).abs() < 1e-3, "{tri:?}");
+        assert!((tri[0].load - 5.152038).abs() < 1e-6 && (tri[1].load - 5.151907).abs() < 1e-3, "{tri:?}");
     }
 
     /// The captured report with one change, which must fail naming `expected`.
@@ -572,19 +572,19 @@ mod tests {
 
     #[test]
     fn garbled_or_missing_output_fails() {
-        fails(|text| text.replacen("Delay = 2.133144", "Delay = 2.13314A", 1), "unparsed line");
+        fails(|text| text.replacen("Delay = 2.133140", "Delay = 2.13314A", 1), "unparsed line");
         fails(
             |text| text.replacen("Arc type: combinational", "Arc type: combinational\nslack 0.1", 1),
             "unparsed line",
         );
         fails(|text| format!("Information: design read\n{text}"), "unparsed line");
-        fails(|text| text.replacen("Delay = 2.133144\n", "", 1), "gives no Delay");
+        fails(|text| text.replacen("Delay = 2.133140\n", "", 1), "gives no Delay");
         let first_slew = captured().lines().find(|line| line.starts_with("Slew = ")).unwrap().to_string();
         fails(|text| text.replacen(&format!("{first_slew}\n"), "", 1), "gives no Slew");
         fails(|text| text.replacen(&first_slew, &format!("{first_slew}\n{first_slew}"), 1), "two slews");
         fails(|text| format!("{text}Warning 190: top.v line 3, module sg13g2_IOPadIn not found.\n"), "not found");
         fails(|text| format!("Error: cannot read file x.sdf\n{text}"), "cannot read");
-        fails(|text| text.replacen("Annotated value = 2.133144\n", "", 1), "is not annotated after read_sdf");
+        fails(|text| text.replacen("Annotated value = 2.133140\n", "", 1), "is not annotated after read_sdf");
         fails(|text| text[..text.len() - 50].to_string(), "not closed");
     }
 
@@ -604,7 +604,7 @@ mod tests {
             |text| text.replacen("input_net_transition = 0.300000", "input_net_transition = 0.310000", 2),
             "at 0.31 ns, not the stated 0.3 ns",
         );
-        fails(|text| text.replacen("Annotated value = 2.133144", "Annotated value = 2.133744", 1), "0.600 ps");
+        fails(|text| text.replacen("Annotated value = 2.133140", "Annotated value = 2.133740", 1), "0.600 ps");
         fails(|text| text.replacen("arc liberty out4ma c2p pad", "arc liberty out4ma c2p p2c", 1), "holds out4ma");
     }
 

@@ -747,7 +747,7 @@ mod tests {
 
     #[test]
     fn pins_follow_the_stages() {
-        let [out16ma, inout30ma, out4ma_in, _] = &PATHS;
+        let [out16ma, inout30ma, out4ma_in, ..] = &PATHS;
         let names = |path: &TimedPath| path.pins(Edge::Rise).into_iter().map(|(pin, _)| pin).collect::<Vec<_>>();
         assert_eq!(names(out16ma), ["c2p", "driver/c2p", "driver/pad", "receiver/pad", "receiver/p2c", "p2c"]);
         assert_eq!(names(inout30ma), ["c2p", "io/c2p", "io/pad", "io/p2c", "p2c"]);

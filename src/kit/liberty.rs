@@ -466,8 +466,16 @@ pub struct PinWaveforms {
 /// cells that take one.
 pub fn read_driver_waveforms(path: &Path, cells: &[&str]) -> Result<(Vec<DriverWaveformTable>, Vec<PinWaveforms>)> {
     let text = read(path)?;
+    driver_waveforms_from(path, &text, cells)
+}
+
+fn driver_waveforms_from(
+    path: &Path,
+    text: &str,
+    cells: &[&str],
+) -> Result<(Vec<DriverWaveformTable>, Vec<PinWaveforms>)> {
     let shown = path.display();
-    let (library, _) = parse_library(path, &text)?;
+    let (library, _) = parse_library(path, text)?;
 
     let mut tables = Vec::new();
     for group in library.normalized_driver_waveform.iter() {
@@ -699,6 +707,53 @@ mod tests {
 
         assert!(read_pins(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
         assert!(parse_pins(Path::new("ours.lib"), "library (test) {", &["sg13g2_IOPadIn"]).is_err());
+    }
+
+    const WAVEFORMS: &str = "library (test) {\n  lu_table_template (shape) {\n    variable_1 : input_net_transition;\n    \
+                             variable_2 : normalized_voltage;\n  }\n  normalized_driver_waveform (shape) {\n    \
+                             driver_waveform_name : \"pad_edge_rise\";\n    index_1 (\"0.12, 3.5\");\n    \
+                             index_2 (\"0, 0.5, 1\");\n    values (\"0, 0.1, 0.3\", \"0, 2.9, 8.7\");\n  }\n  \
+                             cell (sg13g2_IOPadIn) {\n    pin (pad) {\n      direction : inout;\n      \
+                             driver_waveform_rise : \"pad_edge_rise\";\n    }\n  }\n}\n";
+
+    #[test]
+    fn driver_waveforms_and_the_pins_that_name_them_are_read() {
+        let (tables, pins) = driver_waveforms_from(Path::new("ours.lib"), WAVEFORMS, &["sg13g2_IOPadIn"]).unwrap();
+        assert_eq!(
+            tables,
+            [DriverWaveformTable {
+                name: "pad_edge_rise".to_string(),
+                index_1: vec![0.12, 3.5],
+                index_2: vec![0.0, 0.5, 1.0],
+                values: vec![vec![0.0, 0.1, 0.3], vec![0.0, 2.9, 8.7]],
+            }]
+        );
+        let expected = PinWaveforms {
+            cell: "sg13g2_IOPadIn".to_string(),
+            pin: "pad".to_string(),
+            rise: Some("pad_edge_rise".to_string()),
+            fall: None,
+        };
+        assert_eq!(pins, [expected]);
+    }
+
+    #[test]
+    fn a_garbled_or_missing_driver_waveform_fails() {
+        let read = |text: &str| driver_waveforms_from(Path::new("ours.lib"), text, &["sg13g2_IOPadIn"]);
+        let missing =
+            WAVEFORMS.replace("driver_waveform_rise : \"pad_edge_rise\"", "driver_waveform_fall : \"pad_edge\"");
+        let error = read(&missing).unwrap_err().to_string();
+        assert!(error.contains("names the driver waveform pad_edge, which the library lacks"), "{error}");
+
+        let short = WAVEFORMS.replace("\"0, 2.9, 8.7\"", "\"0, 2.9\"");
+        let error = read(&short).unwrap_err().to_string();
+        assert!(error.contains("has 5 values for 2 by 3 indices"), "{error}");
+
+        let unnamed = WAVEFORMS.replace("    driver_waveform_name : \"pad_edge_rise\";\n", "");
+        let error = read(&unnamed).unwrap_err().to_string();
+        assert!(error.contains("a driver waveform has no name"), "{error}");
+
+        assert!(read_driver_waveforms(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
     }
 
     fn kit_file(name: &str) -> PathBuf {
