@@ -172,12 +172,12 @@ These findings came from the grid settling and the deck recipe study over every 
    * - 2
      - The pad to p2c rise delay of sg13g2_IOPadInOut30mA lay up to 6.4 ps from ngspice between 1.2 and 2.4 ns at the slow corners, up to 3.2 times the arc bound, on the kit's seven transitions. signoff does not simulate this arc.
      - serious
-     - The grid settled at 14 by 8 points, with the last round within 42.7% of the arc bound at every corner.
+     - The grid settled at 14 by 8 points, with the last round within 42.7% of the arc bound at every corner. Since the arc took the driver waveform it holds 15 by 8 points, within 42.9%.
      - reports/grids.md from ``cargo run --release -- grids``
    * - 3
      - ngspice 45 ends some transients with "Timestep too small" at their stop time itself, after every measure. Run on to its stop time, the 1 ps reference of sg13g2_IOPadInOut30mA c2p to pad fall at typ_1p2V_3p3V_25C failed at both grid points, so no recipe would have been adopted at that corner.
      - serious
-     - A reference ends at autostop where the build's deck does. Every figure of an autostop run equals that of its twin run on to the stop time (2182 of 2182 in the study). The decks that a build runs on to their stop time, pin charges and driven levels, finished under every candidate at every corner.
+     - A reference ends at autostop where the build's deck does. Every figure of an autostop run equals that of its twin run on to the stop time (2298 of 2298 in the latest study). The decks that a build runs on to their stop time, pin charges and driven levels, finished under every candidate at every corner.
      - reports/deck-recipe.md from ``cargo run --release -- recipe``; ``char::recipe`` tests references_end_where_a_build_ends and autostop_runs_are_compared_with_their_twins; design note "Antenna diode repair and deck recipe", section "ngspice at the stop time", with the stop times tried by hand in ``ngspice -b``
 
 Review of the landed code
@@ -360,6 +360,24 @@ These are findings 19 to 25 of the review of the IBIS plan, which ran DC sweeps,
      - An end passes within the larger of 2% of the swing between the column's two DC solutions and 50 uA times the fixture resistance in parallel with the driver's small-signal resistance from the table slopes at the solution. In this build the rising waveform of sg13g2_IOPadOut4mA at min into 50 ohm to iovss ends at 0.11750 V against a DC solution of 0.11762 V, with a bound of 2.491 mV where 2% of the swing would allow 2.352 mV. The worst of the 60 ends lies at 5.1% of its bound.
      - ``check::waveform_ends`` an_end_just_past_its_bound_fails_and_one_just_inside_passes, a_dc_solution_agrees_with_a_hand_calculation, unequal_misses_in_either_order_give_the_same_worst and a_missing_or_garbled_table_fails; the waveform ends check in ``cargo run --release -- check`` (reports/waveform-ends.md)
 
+Whole timed paths
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - OpenSTA was 14% early through sg13g2_IOPadOut4mA into a receiver near max_transition, since the pad to p2c tables assumed a straight ramp.
+     - serious
+     - These arcs take the pad edge of sg13g2_IOPadOut30mA as their Liberty driver waveform.
+     - reports/timed-paths.md; ``tests/driver_waveform.rs``
+
 What covers each arc
 --------------------
 
@@ -376,11 +394,11 @@ The build runs every arc at every point of its grid at every corner. Between gri
    * - sg13g2_IOPadIn
      - pad to p2c
      - simulated
-     - ``tests/second_simulation.rs`` one rise point against a deck written apart; the timed path from sg13g2_IOPadOut16mA (reports/timed-paths.md)
+     - ``tests/second_simulation.rs`` one rise point against a deck written apart; the timed paths from sg13g2_IOPadOut16mA, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA (reports/timed-paths.md)
    * - sg13g2_IOPadOut4mA
      - c2p to pad
      - simulated
-     - ``tests/second_simulation.rs`` one delay against a deck written apart
+     - ``tests/second_simulation.rs`` one delay against a deck written apart; the timed paths into both receivers
    * - sg13g2_IOPadOut16mA
      - c2p to pad
      - simulated
@@ -388,7 +406,7 @@ The build runs every arc at every point of its grid at every corner. Between gri
    * - sg13g2_IOPadOut30mA
      - c2p to pad
      - simulated
-     - none
+     - ``tests/driver_waveform.rs`` the pad edge into its last load, whose shape drives the pad to p2c arcs, against a deck written apart; the timed path into sg13g2_IOPadIn
    * - sg13g2_IOPadTriOut16mA
      - c2p to pad, three_state_enable
      - simulated, with the slew items of signoff/pending as tool rows
@@ -412,4 +430,4 @@ The build runs every arc at every point of its grid at every corner. Between gri
    * - sg13g2_IOPadInOut30mA
      - pad to p2c
      - not simulated
-     - the timed path through the pad
+     - the timed path through the pad; the timed paths from sg13g2_IOPadOut4mA

@@ -21,7 +21,7 @@ use crate::spice::runner::{Deck, Runner};
 /// these corners and at no other.
 pub const ADOPTED: [(&str, Recipe); 6] = [
     ("fast_1p32V_3p6V_m40C", Recipe { max_step: 5e-12, autostop: true }),
-    ("fast_1p65V_3p6V_m40C", Recipe { max_step: 2e-12, autostop: true }),
+    ("fast_1p65V_3p6V_m40C", Recipe { max_step: 5e-12, autostop: true }),
     ("slow_1p08V_3p0V_125C", Recipe { max_step: 5e-12, autostop: true }),
     ("slow_1p35V_3p0V_125C", Recipe { max_step: 5e-12, autostop: true }),
     ("typ_1p2V_3p3V_25C", Recipe { max_step: 5e-12, autostop: true }),

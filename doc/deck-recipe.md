@@ -54,35 +54,36 @@ At each corner the study runs a fixed list that holds every kind of deck that th
 
 An arc deck stops at its own ramp plus twice the time from the input's start to the last output crossing of a window deck. The window deck is the arc's slowest point run to autostop at a 20 ps largest step. A missing crossing is a failed run. A disable deck moves from the driven level that its own settings give, and an arc deck from a pad takes the driver waveform that its own settings give. A driver-waveform deck ends at autostop under every candidate, once the pad has crossed the last share of its swing.
 
-The reference of every figure is the same deck with ngspice's default tolerances and a 1 ps largest step. It ends at autostop where a build's deck does, and runs on to its stop time where a build's deck does. Ending at autostop changes no figure, since the run takes the same time points up to its last crossing. In the study of this change all 2182 figures that both a candidate's autostop run and its twin run on to the stop time gave are equal to ngspice's last printed digit. A figure may move from its reference by 1% of its value, and a time by no less than 0.4 ps. A candidate is adopted at a corner when every deck of its list finishes and no figure moves past its allowance. Of the adopted candidates the corner takes the one that costs least ngspice CPU over the decks that a build and our checks run, the smaller step on a tie.
+The reference of every figure is the same deck with ngspice's default tolerances and a 1 ps largest step. It ends at autostop where a build's deck does, and runs on to its stop time where a build's deck does. Ending at autostop changes no figure, since the run takes the same time points up to its last crossing. In the latest study all 2298 figures that both a candidate's autostop run and its twin run on to the stop time gave are equal to ngspice's last printed digit. A figure may move from its reference by 1% of its value, and a time by no less than 0.4 ps. A candidate is adopted at a corner when every deck of its list finishes and no figure moves past its allowance. Of the adopted candidates the corner takes the one that costs least ngspice CPU over the decks that a build and our checks run, the smaller step on a tie.
 
 Each deck states its own limit of accepted time points, twice its stop time over its largest step plus 10,000 for the edges, so that a run that stalls still halts by count.
 
 ### Outcome
 
-The study of this change (`cargo run --release -- recipe`, reports/deck-recipe.md) adopted the same candidates as the study of the first two pads. It made 3450 runs in 5080 s of ngspice CPU.
+The study of the change that drove the pad to p2c arcs with the driver waveform (`cargo run --release -- recipe`, reports/deck-recipe.md) adopted 5 ps and autostop at every corner. It made 3834 runs in 8202 s of ngspice CPU, while other runs shared the machine.
 
 | corner | largest step (ps) | arc decks end at autostop | worst shift (% of allowance) | worst figure |
 |---|---|---|---|---|
-| fast_1p32V_3p6V_m40C | 5 | yes | 90.5 | sg13g2_IOPadIn pad to p2c rise transition, fastest point |
-| fast_1p65V_3p6V_m40C | 2 | yes | 25.0 | sg13g2_IOPadOut30mA c2p fall capacitance |
+| fast_1p32V_3p6V_m40C | 5 | yes | 57.7 | sg13g2_IOPadOut4mA c2p fall capacitance |
+| fast_1p65V_3p6V_m40C | 5 | yes | 92.7 | sg13g2_IOPadIn pad to p2c rise transition, fastest point |
 | slow_1p08V_3p0V_125C | 5 | yes | 32.9 | sg13g2_IOPadOut4mA c2p fall capacitance |
 | slow_1p35V_3p0V_125C | 5 | yes | 57.8 | sg13g2_IOPadOut30mA c2p rise capacitance |
 | typ_1p2V_3p3V_25C | 5 | yes | 84.4 | sg13g2_IOPadOut4mA c2p rise capacitance |
-| typ_1p5V_3p3V_25C | 5 | yes | 77.0 | sg13g2_IOPadIn pad to p2c rise transition, fastest point |
+| typ_1p5V_3p3V_25C | 5 | yes | 61.8 | sg13g2_IOPadInOut30mA pad to p2c rise transition, fastest point |
 
 Each kind of deck under its corner's adopted candidate moves its figures by at most these shares of the allowance, over the six corners.
 
 | kind | decks a corner | worst shift (% of allowance) | where |
 |---|---|---|---|
-| arc | 28 | 90.5 | sg13g2_IOPadIn pad to p2c rise transition, fastest point, fast_1p32V_3p6V_m40C |
+| arc | 28 | 92.7 | sg13g2_IOPadIn pad to p2c rise transition, fastest point, fast_1p65V_3p6V_m40C |
 | enable | 8 | 7.2 | sg13g2_IOPadInOut30mA fall transition, fastest point, fast_1p32V_3p6V_m40C |
 | disable | 8 | 2.0 | sg13g2_IOPadTriOut16mA fall delay, fastest point, fast_1p32V_3p6V_m40C |
 | driven level | 4 | 0.0 | every corner |
 | pin charge | 20 | 84.4 | sg13g2_IOPadOut4mA c2p rise capacitance, typ_1p2V_3p3V_25C |
-| timed path | 4 | 1.2 | sg13g2_IOPadInOut30mA through its pad, rise, typ_1p5V_3p3V_25C |
+| timed path | 10 | 1.8 | sg13g2_IOPadOut30mA into sg13g2_IOPadIn, fall, fast_1p65V_3p6V_m40C |
+| driver waveform | 2 | 6.9 | first share of the fall, fast_1p65V_3p6V_m40C |
 
-Under the default tolerances the largest step sets the error of the fast edges. At 10 ps a pin capacitance moves past its allowance at every corner, and at fast_1p65V_3p6V_m40C 5 ps moves the fastest sg13g2_IOPadIn rise transition by 157% of it. The study's first run also tried 50 and 100 ps, which moved the worst figure of every corner by 28 to 133 times its allowance, and the list now runs from 2 to 20 ps.
+Under the default tolerances the largest step sets the error of the fast edges. At 10 ps a pin capacitance moves past its allowance at every corner. While the pad to p2c arcs were driven by a straight ramp, 5 ps moved the fastest sg13g2_IOPadIn rise transition at fast_1p65V_3p6V_m40C by 157% of its allowance, and that corner took 2 ps. The study's first run also tried 50 and 100 ps, which moved the worst figure of every corner by 28 to 133 times its allowance, and the list now runs from 2 to 20 ps.
 
 ### ngspice at the stop time
 

@@ -22,14 +22,14 @@ The same curvature is the miss of sg13g2_IOPadInOut30mA. Its pad to p2c grid hel
 
 ## Results
 
-The same run settled every grid of the six pads at every corner in 25260 between-point runs. The worst between-point error of the last round, in per cent of the whole arc bound, is the largest over the six corners.
+The first settling run settled every grid of the six pads at every corner in 25260 between-point runs, while the pad to p2c arcs were driven by a straight ramp. Once they took the driver waveform (README, "Cells and arcs"), we ran `cargo run --release -- grids` again from those grids. In its first round nine between runs of sg13g2_IOPadIn missed half the bound, all of them rise delays in the last transition interval, from 2.4 to 3.5 ns, at the slow corners, the worst at 108.9% of the whole bound at slow_1p08V_3p0V_125C. Five runs of sg13g2_IOPadInOut30mA missed in the same place. Both grids gained 2.95 ns and settled in the second round, and the run made 26952 between-point runs in all. The worst between-point error of its last round, in per cent of the whole arc bound, is the largest over the six corners. The added transitions hold those of both runs.
 
 | grid | points | added transitions (ns) | added loads (pF) | rounds | worst error of the last round (%) |
 |---|---|---|---|---|---|
-| sg13g2_IOPadIn pad to p2c | 15 by 11 | 0.75, 1.05, 2.1 | none | 2 | 42.0 |
-| sg13g2_IOPadInOut30mA pad to p2c | 14 by 8 | 0.18, 0.36, 0.8, 1, 1.4, 1.6, 2 | 0.036, 0.072 | 3 | 42.7 |
-| sg13g2_IOPadInOut30mA c2p to pad, enable and disable | 7 by 6 | none | none | 1 | 22.8 |
+| sg13g2_IOPadIn pad to p2c | 16 by 11 | 0.75, 1.05, 2.1, 2.95 | none | 2 | 35.1 |
+| sg13g2_IOPadInOut30mA pad to p2c | 15 by 8 | 0.18, 0.36, 0.8, 1, 1.4, 1.6, 2, 2.95 | 0.036, 0.072 | 2 | 42.9 |
+| sg13g2_IOPadInOut30mA c2p to pad, enable and disable | 7 by 6 | none | none | 1 | 22.9 |
 | sg13g2_IOPadTriOut16mA c2p to pad, enable and disable | 7 by 6 | none | none | 1 | 13.2 |
 | sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA c2p to pad | 7 by 6 | none | none | 1 | 43.3 |
 
-The added points cost 66 runs a corner for sg13g2_IOPadIn and 140 for sg13g2_IOPadInOut30mA, so a corner's build makes 1216 runs. No arc is left out of the library.
+The added points cost 88 runs a corner for sg13g2_IOPadIn and 156 for sg13g2_IOPadInOut30mA, so a corner's build makes 1254 runs. No arc is left out of the library.

@@ -10,12 +10,12 @@ Errors are the worst between-point error of a round, over both edges, delay and 
 
 | arc | corner | rounds | between-point runs | worst error of the first round (%) | worst error of the last round (%) | settled |
 |---|---|---|---|---|---|---|
-| sg13g2_IOPadIn pad-p2c | fast_1p32V_3p6V_m40C | 2 | 1590 | 39.6 | 26.7 | yes |
-| sg13g2_IOPadIn pad-p2c | fast_1p65V_3p6V_m40C | 2 | 1590 | 38.3 | 27.5 | yes |
-| sg13g2_IOPadIn pad-p2c | slow_1p08V_3p0V_125C | 2 | 1590 | 61.5 | 40.6 | yes |
-| sg13g2_IOPadIn pad-p2c | slow_1p35V_3p0V_125C | 2 | 1590 | 60.4 | 42.0 | yes |
-| sg13g2_IOPadIn pad-p2c | typ_1p2V_3p3V_25C | 2 | 1590 | 56.6 | 40.9 | yes |
-| sg13g2_IOPadIn pad-p2c | typ_1p5V_3p3V_25C | 2 | 1590 | 57.7 | 25.7 | yes |
+| sg13g2_IOPadIn pad-p2c | fast_1p32V_3p6V_m40C | 2 | 1838 | 22.3 | 22.3 | yes |
+| sg13g2_IOPadIn pad-p2c | fast_1p65V_3p6V_m40C | 2 | 1838 | 23.6 | 23.6 | yes |
+| sg13g2_IOPadIn pad-p2c | slow_1p08V_3p0V_125C | 2 | 1838 | 108.9 | 34.0 | yes |
+| sg13g2_IOPadIn pad-p2c | slow_1p35V_3p0V_125C | 2 | 1838 | 58.3 | 35.1 | yes |
+| sg13g2_IOPadIn pad-p2c | typ_1p2V_3p3V_25C | 2 | 1838 | 18.9 | 18.9 | yes |
+| sg13g2_IOPadIn pad-p2c | typ_1p5V_3p3V_25C | 2 | 1838 | 18.6 | 18.6 | yes |
 | sg13g2_IOPadOut4mA c2p-pad | fast_1p32V_3p6V_m40C | 1 | 202 | 5.3 | 5.3 | yes |
 | sg13g2_IOPadOut4mA c2p-pad | fast_1p65V_3p6V_m40C | 1 | 202 | 5.6 | 5.6 | yes |
 | sg13g2_IOPadOut4mA c2p-pad | slow_1p08V_3p0V_125C | 1 | 202 | 3.2 | 3.2 | yes |
@@ -29,7 +29,7 @@ Errors are the worst between-point error of a round, over both edges, delay and 
 | sg13g2_IOPadOut16mA c2p-pad | typ_1p2V_3p3V_25C | 1 | 202 | 17.8 | 17.8 | yes |
 | sg13g2_IOPadOut16mA c2p-pad | typ_1p5V_3p3V_25C | 1 | 202 | 18.5 | 18.5 | yes |
 | sg13g2_IOPadOut30mA c2p-pad | fast_1p32V_3p6V_m40C | 1 | 202 | 43.3 | 43.3 | yes |
-| sg13g2_IOPadOut30mA c2p-pad | fast_1p65V_3p6V_m40C | 1 | 202 | 43.2 | 43.2 | yes |
+| sg13g2_IOPadOut30mA c2p-pad | fast_1p65V_3p6V_m40C | 1 | 202 | 43.3 | 43.3 | yes |
 | sg13g2_IOPadOut30mA c2p-pad | slow_1p08V_3p0V_125C | 1 | 202 | 26.8 | 26.8 | yes |
 | sg13g2_IOPadOut30mA c2p-pad | slow_1p35V_3p0V_125C | 1 | 202 | 26.8 | 26.8 | yes |
 | sg13g2_IOPadOut30mA c2p-pad | typ_1p2V_3p3V_25C | 1 | 202 | 33.1 | 33.1 | yes |
@@ -53,13 +53,13 @@ Errors are the worst between-point error of a round, over both edges, delay and 
 | sg13g2_IOPadTriOut16mA c2p_en-pad.disable | typ_1p2V_3p3V_25C | 1 | 12 | 4.9 | 4.9 | yes |
 | sg13g2_IOPadTriOut16mA c2p_en-pad.disable | typ_1p5V_3p3V_25C | 1 | 12 | 4.5 | 4.5 | yes |
 | sg13g2_IOPadInOut30mA c2p-pad | fast_1p32V_3p6V_m40C | 1 | 202 | 22.7 | 22.7 | yes |
-| sg13g2_IOPadInOut30mA c2p-pad | fast_1p65V_3p6V_m40C | 1 | 202 | 22.8 | 22.8 | yes |
+| sg13g2_IOPadInOut30mA c2p-pad | fast_1p65V_3p6V_m40C | 1 | 202 | 22.9 | 22.9 | yes |
 | sg13g2_IOPadInOut30mA c2p-pad | slow_1p08V_3p0V_125C | 1 | 202 | 18.4 | 18.4 | yes |
 | sg13g2_IOPadInOut30mA c2p-pad | slow_1p35V_3p0V_125C | 1 | 202 | 18.4 | 18.4 | yes |
 | sg13g2_IOPadInOut30mA c2p-pad | typ_1p2V_3p3V_25C | 1 | 202 | 20.8 | 20.8 | yes |
 | sg13g2_IOPadInOut30mA c2p-pad | typ_1p5V_3p3V_25C | 1 | 202 | 20.9 | 20.9 | yes |
 | sg13g2_IOPadInOut30mA c2p_en-pad.enable | fast_1p32V_3p6V_m40C | 1 | 202 | 16.2 | 16.2 | yes |
-| sg13g2_IOPadInOut30mA c2p_en-pad.enable | fast_1p65V_3p6V_m40C | 1 | 202 | 16.2 | 16.2 | yes |
+| sg13g2_IOPadInOut30mA c2p_en-pad.enable | fast_1p65V_3p6V_m40C | 1 | 202 | 16.3 | 16.3 | yes |
 | sg13g2_IOPadInOut30mA c2p_en-pad.enable | slow_1p08V_3p0V_125C | 1 | 202 | 13.2 | 13.2 | yes |
 | sg13g2_IOPadInOut30mA c2p_en-pad.enable | slow_1p35V_3p0V_125C | 1 | 202 | 13.2 | 13.2 | yes |
 | sg13g2_IOPadInOut30mA c2p_en-pad.enable | typ_1p2V_3p3V_25C | 1 | 202 | 14.9 | 14.9 | yes |
@@ -70,12 +70,12 @@ Errors are the worst between-point error of a round, over both edges, delay and 
 | sg13g2_IOPadInOut30mA c2p_en-pad.disable | slow_1p35V_3p0V_125C | 1 | 12 | 2.6 | 2.6 | yes |
 | sg13g2_IOPadInOut30mA c2p_en-pad.disable | typ_1p2V_3p3V_25C | 1 | 12 | 4.1 | 4.1 | yes |
 | sg13g2_IOPadInOut30mA c2p_en-pad.disable | typ_1p5V_3p3V_25C | 1 | 12 | 2.6 | 2.6 | yes |
-| sg13g2_IOPadInOut30mA pad-p2c | fast_1p32V_3p6V_m40C | 3 | 1182 | 101.2 | 26.7 | yes |
-| sg13g2_IOPadInOut30mA pad-p2c | fast_1p65V_3p6V_m40C | 3 | 1182 | 86.8 | 27.5 | yes |
-| sg13g2_IOPadInOut30mA pad-p2c | slow_1p08V_3p0V_125C | 3 | 1182 | 318.6 | 42.7 | yes |
-| sg13g2_IOPadInOut30mA pad-p2c | slow_1p35V_3p0V_125C | 3 | 1182 | 310.7 | 37.2 | yes |
-| sg13g2_IOPadInOut30mA pad-p2c | typ_1p2V_3p3V_25C | 3 | 1182 | 175.9 | 40.9 | yes |
-| sg13g2_IOPadInOut30mA pad-p2c | typ_1p5V_3p3V_25C | 3 | 1182 | 180.5 | 31.6 | yes |
+| sg13g2_IOPadInOut30mA pad-p2c | fast_1p32V_3p6V_m40C | 2 | 1216 | 22.3 | 22.3 | yes |
+| sg13g2_IOPadInOut30mA pad-p2c | fast_1p65V_3p6V_m40C | 2 | 1216 | 23.6 | 23.6 | yes |
+| sg13g2_IOPadInOut30mA pad-p2c | slow_1p08V_3p0V_125C | 2 | 1216 | 110.0 | 40.4 | yes |
+| sg13g2_IOPadInOut30mA pad-p2c | slow_1p35V_3p0V_125C | 2 | 1216 | 58.3 | 42.9 | yes |
+| sg13g2_IOPadInOut30mA pad-p2c | typ_1p2V_3p3V_25C | 2 | 1216 | 25.6 | 25.6 | yes |
+| sg13g2_IOPadInOut30mA pad-p2c | typ_1p5V_3p3V_25C | 2 | 1216 | 26.9 | 26.9 | yes |
 
 ## Points added
 
@@ -83,7 +83,7 @@ Each added value adds a run for each point of the other axis, both edges, at eve
 
 | grid | added transitions (ns) | added loads (pF) | index_1 | index_2 | runs added to a corner's build | why it stopped |
 |---|---|---|---|---|---|---|
-| sg13g2_IOPadIn.pad-p2c.grid | 0.75, 1.05, 2.1 | none | 15 | 11 | 66 | settled |
+| sg13g2_IOPadIn.pad-p2c.grid | 2.95 | none | 16 | 11 | 22 | settled |
 | sg13g2_IOPadOut4mA.c2p-pad.grid | none | none | 7 | 6 | 0 | settled |
 | sg13g2_IOPadOut16mA.c2p-pad.grid | none | none | 7 | 6 | 0 | settled |
 | sg13g2_IOPadOut30mA.c2p-pad.grid | none | none | 7 | 6 | 0 | settled |
@@ -91,7 +91,7 @@ Each added value adds a run for each point of the other axis, both edges, at eve
 | sg13g2_IOPadTriOut16mA.c2p_en-pad.grid | none | none | 7 | 6 | 0 | settled |
 | sg13g2_IOPadInOut30mA.c2p-pad.grid | none | none | 7 | 6 | 0 | settled |
 | sg13g2_IOPadInOut30mA.c2p_en-pad.grid | none | none | 7 | 6 | 0 | settled |
-| sg13g2_IOPadInOut30mA.pad-p2c.grid | 0.18, 0.36, 0.8, 1, 1.4, 1.6, 2 | 0.036, 0.072 | 14 | 8 | 140 | settled |
+| sg13g2_IOPadInOut30mA.pad-p2c.grid | 2.95 | none | 15 | 8 | 16 | settled |
 
 ## Misses by place
 
@@ -99,8 +99,8 @@ The between runs of each round that missed half the bound, over every corner, by
 
 | arc | round | index_1 points | runs | along the transition | along the load | at centres | delay | transition | rise | fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_IOPadIn pad-p2c | 1 | 12 | 4212 | 10 | 0 | 17 | 27 | 0 | 27 | 0 |
-| sg13g2_IOPadIn pad-p2c | 2 | 15 | 5328 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sg13g2_IOPadIn pad-p2c | 1 | 15 | 5328 | 5 | 0 | 4 | 9 | 0 | 9 | 0 |
+| sg13g2_IOPadIn pad-p2c | 2 | 16 | 5700 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sg13g2_IOPadOut4mA c2p-pad | 1 | 7 | 1212 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sg13g2_IOPadOut16mA c2p-pad | 1 | 7 | 1212 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sg13g2_IOPadOut30mA c2p-pad | 1 | 7 | 1212 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -110,8 +110,7 @@ The between runs of each round that missed half the bound, over every corner, by
 | sg13g2_IOPadInOut30mA c2p-pad | 1 | 7 | 1212 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sg13g2_IOPadInOut30mA c2p_en-pad.enable | 1 | 7 | 1212 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sg13g2_IOPadInOut30mA c2p_en-pad.disable | 1 | 7 | 72 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sg13g2_IOPadInOut30mA pad-p2c | 1 | 7 | 1212 | 58 | 0 | 51 | 100 | 9 | 100 | 9 |
-| sg13g2_IOPadInOut30mA pad-p2c | 2 | 13 | 2364 | 0 | 0 | 7 | 7 | 0 | 7 | 0 |
-| sg13g2_IOPadInOut30mA pad-p2c | 3 | 14 | 3516 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sg13g2_IOPadInOut30mA pad-p2c | 1 | 14 | 3516 | 3 | 0 | 2 | 5 | 0 | 5 | 0 |
+| sg13g2_IOPadInOut30mA pad-p2c | 2 | 15 | 3780 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-In all, 25260 between-point runs.
+In all, 26952 between-point runs.

@@ -98,4 +98,4 @@ Each driver has four V-t tables a column, each edge into 50 ohm to iovss and int
 
 ## Runs
 
-The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, 36 pad charge decks and 60 waveform transients, with 239.9 s of ngspice CPU as each run or its cache entry records it. The waveform transients took 189.0 s of it and gave 20 tables of 1173 rows in all.
+The build ran 48 pad sweeps and 12 transfer sweeps, 60 DC sweeps in all, 36 pad charge decks and 60 waveform transients, with 220.4 s of ngspice CPU as each run or its cache entry records it. The waveform transients took 161.7 s of it and gave 20 tables of 1173 rows in all.

@@ -10,8 +10,8 @@ Icarus ignores the TIMESCALE of an SDF file and reads its values in the time uni
 |---|---|---|---|---|
 | without SDF | specify blocks in build/verilog | 29 | +0.460 | inout30ma c2p -> pad 01 |
 | fast_1p32V_3p6V_m40C | build/sdf/fast_1p32V_3p6V_m40C.sdf | 29 | +0.500 | triout16ma c2p_en -> pad 1z |
-| fast_1p65V_3p6V_m40C | build/sdf/fast_1p65V_3p6V_m40C.sdf | 29 | +0.491 | triout16ma c2p_en -> pad 0z |
-| slow_1p08V_3p0V_125C | build/sdf/slow_1p08V_3p0V_125C.sdf | 29 | +0.477 | in pad -> p2c 10 |
+| fast_1p65V_3p6V_m40C | build/sdf/fast_1p65V_3p6V_m40C.sdf | 29 | -0.498 | out30ma c2p -> pad 01 |
+| slow_1p08V_3p0V_125C | build/sdf/slow_1p08V_3p0V_125C.sdf | 29 | -0.458 | inout30ma c2p_en -> pad 1z |
 | slow_1p35V_3p0V_125C | build/sdf/slow_1p35V_3p0V_125C.sdf | 29 | -0.477 | out4ma c2p -> pad 01 |
 | typ_1p2V_3p3V_25C | build/sdf/typ_1p2V_3p3V_25C.sdf | 29 | +0.488 | inout30ma c2p_en -> pad z1 |
 | typ_1p5V_3p3V_25C | build/sdf/typ_1p5V_3p3V_25C.sdf | 29 | +0.447 | inout30ma c2p_en -> pad 1z |

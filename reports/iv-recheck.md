@@ -127,4 +127,4 @@ The runs also printed these notes and warnings.
 
 ## Runs
 
-48 sweeps ran afresh, without the cache, and accepted 7345 points. With the 7 runs that located fallbacks they took 18.8 s of ngspice CPU, loading the kit included. Their decks and ngspice's logs are in build/runs/iv-recheck.
+48 sweeps ran afresh, without the cache, and accepted 7345 points. With the 7 runs that located fallbacks they took 22.5 s of ngspice CPU, loading the kit included. Their decks and ngspice's logs are in build/runs/iv-recheck.

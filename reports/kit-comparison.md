@@ -16,21 +16,21 @@ One wrong cell hardly moves a corner median, so we also report each measured kin
 
 | corner | points | median error (%) | kinds past the bound | result |
 |---|---:|---:|---:|---|
-| fast_1p32V_3p6V_m40C | 1680 | 6.38 | 0 | PASS |
-| fast_1p65V_3p6V_m40C | 1680 | 6.44 | 0 | PASS |
-| slow_1p08V_3p0V_125C | 1680 | 6.69 | 0 | PASS |
-| slow_1p35V_3p0V_125C | 1680 | 6.12 | 0 | PASS |
-| typ_1p2V_3p3V_25C | 1680 | 6.16 | 0 | PASS |
-| typ_1p5V_3p3V_25C | 1680 | 6.02 | 0 | PASS |
+| fast_1p32V_3p6V_m40C | 1680 | 7.02 | 0 | PASS |
+| fast_1p65V_3p6V_m40C | 1680 | 6.63 | 0 | PASS |
+| slow_1p08V_3p0V_125C | 1680 | 7.39 | 0 | PASS |
+| slow_1p35V_3p0V_125C | 1680 | 6.61 | 0 | PASS |
+| typ_1p2V_3p3V_25C | 1680 | 6.77 | 0 | PASS |
+| typ_1p5V_3p3V_25C | 1680 | 6.47 | 0 | PASS |
 
 ## fast_1p32V_3p6V_m40C
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 2.17 | 4.27 |
-| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 149.32 | 2028.14 |
-| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 7.04 | 7.34 |
-| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 5.25 | 10.47 |
+| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 10.13 | 15.65 |
+| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 106.01 | 1527.61 |
+| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.91 | 47.97 |
+| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 7.36 | 15.32 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_fall | 42 | 9.79 | 11.74 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.77 | 9.73 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 5.10 | 7.67 |
@@ -41,10 +41,10 @@ One wrong cell hardly moves a corner median, so we also report each measured kin
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 8.13 | 9.45 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.13 | 9.47 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 3.07 | 5.34 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 0.76 | 4.16 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 149.15 | 2020.68 |
-| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.44 | 7.05 |
-| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 5.28 | 10.48 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 10.15 | 18.23 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 105.99 | 1522.08 |
+| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.36 | 48.26 |
+| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 7.08 | 15.27 |
 | sg13g2_IOPadOut16mA c2p->pad cell_fall | 42 | 9.39 | 14.06 |
 | sg13g2_IOPadOut16mA c2p->pad cell_rise | 42 | 6.25 | 10.22 |
 | sg13g2_IOPadOut16mA c2p->pad fall_transition | 42 | 3.18 | 6.26 |
@@ -67,9 +67,9 @@ One wrong cell hardly moves a corner median, so we also report each measured kin
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 9.94 | 10.81 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.18 | 10.49 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.11 | 6.18 |
-| all kinds | 1680 | 6.38 | 2028.14 |
+| all kinds | 1680 | 7.02 | 1527.61 |
 
-The corner median is 6.38%. PASS.
+The corner median is 7.02%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -105,49 +105,49 @@ Every point is listed in build/kit-comparison/fast_1p32V_3p6V_m40C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 1.69 | 4.69 |
-| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 155.23 | 2047.91 |
-| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 7.50 | 8.39 |
-| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 5.20 | 10.56 |
+| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 2.28 | 7.64 |
+| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 109.22 | 1541.75 |
+| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.32 | 23.14 |
+| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 8.47 | 15.36 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_fall | 42 | 10.23 | 12.31 |
-| sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.57 | 11.78 |
-| sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 4.81 | 8.48 |
-| sg13g2_IOPadInOut30mA c2p->pad rise_transition | 42 | 5.86 | 8.43 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 23.65 | 25.35 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 0.43 | 0.62 |
+| sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.56 | 11.77 |
+| sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 4.80 | 8.47 |
+| sg13g2_IOPadInOut30mA c2p->pad rise_transition | 42 | 5.85 | 8.41 |
+| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 23.66 | 25.35 |
+| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 0.41 | 0.61 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_fall | 42 | 14.79 | 20.42 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 7.82 | 9.35 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.68 | 10.39 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 3.08 | 5.28 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 1.92 | 4.86 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 155.13 | 2040.92 |
-| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.79 | 7.70 |
-| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 5.07 | 10.46 |
-| sg13g2_IOPadOut16mA c2p->pad cell_fall | 42 | 9.28 | 15.27 |
-| sg13g2_IOPadOut16mA c2p->pad cell_rise | 42 | 6.55 | 9.58 |
+| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 7.81 | 9.34 |
+| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.67 | 10.36 |
+| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 3.07 | 5.27 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 2.17 | 7.79 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 109.19 | 1536.57 |
+| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 5.96 | 23.37 |
+| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 8.21 | 14.89 |
+| sg13g2_IOPadOut16mA c2p->pad cell_fall | 42 | 9.28 | 15.30 |
+| sg13g2_IOPadOut16mA c2p->pad cell_rise | 42 | 6.55 | 9.56 |
 | sg13g2_IOPadOut16mA c2p->pad fall_transition | 42 | 3.12 | 5.86 |
-| sg13g2_IOPadOut16mA c2p->pad rise_transition | 42 | 3.95 | 8.07 |
-| sg13g2_IOPadOut30mA c2p->pad cell_fall | 42 | 8.32 | 12.42 |
+| sg13g2_IOPadOut16mA c2p->pad rise_transition | 42 | 3.95 | 8.05 |
+| sg13g2_IOPadOut30mA c2p->pad cell_fall | 42 | 8.32 | 12.44 |
 | sg13g2_IOPadOut30mA c2p->pad cell_rise | 42 | 6.28 | 8.54 |
-| sg13g2_IOPadOut30mA c2p->pad fall_transition | 42 | 3.53 | 5.04 |
+| sg13g2_IOPadOut30mA c2p->pad fall_transition | 42 | 3.54 | 5.05 |
 | sg13g2_IOPadOut30mA c2p->pad rise_transition | 42 | 4.99 | 5.90 |
-| sg13g2_IOPadOut4mA c2p->pad cell_fall | 42 | 7.68 | 16.32 |
-| sg13g2_IOPadOut4mA c2p->pad cell_rise | 42 | 5.89 | 10.46 |
+| sg13g2_IOPadOut4mA c2p->pad cell_fall | 42 | 7.68 | 16.34 |
+| sg13g2_IOPadOut4mA c2p->pad cell_rise | 42 | 5.89 | 10.44 |
 | sg13g2_IOPadOut4mA c2p->pad fall_transition | 42 | 2.70 | 6.63 |
 | sg13g2_IOPadOut4mA c2p->pad rise_transition | 42 | 2.77 | 6.85 |
-| sg13g2_IOPadTriOut16mA c2p->pad cell_fall | 42 | 11.97 | 15.83 |
-| sg13g2_IOPadTriOut16mA c2p->pad cell_rise | 42 | 8.92 | 13.15 |
+| sg13g2_IOPadTriOut16mA c2p->pad cell_fall | 42 | 11.97 | 15.84 |
+| sg13g2_IOPadTriOut16mA c2p->pad cell_rise | 42 | 8.90 | 13.15 |
 | sg13g2_IOPadTriOut16mA c2p->pad fall_transition | 42 | 5.12 | 11.77 |
-| sg13g2_IOPadTriOut16mA c2p->pad rise_transition | 42 | 6.16 | 8.01 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 5.34 | 6.28 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 10.20 | 10.53 |
+| sg13g2_IOPadTriOut16mA c2p->pad rise_transition | 42 | 6.16 | 8.00 |
+| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 5.34 | 6.27 |
+| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 10.18 | 10.49 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_fall | 42 | 18.08 | 24.20 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 9.64 | 10.77 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.13 | 10.77 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.21 | 6.18 |
-| all kinds | 1680 | 6.44 | 2047.91 |
+| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 9.63 | 10.76 |
+| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.12 | 10.75 |
+| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.20 | 6.17 |
+| all kinds | 1680 | 6.63 | 1541.75 |
 
-The corner median is 6.44%. PASS.
+The corner median is 6.63%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -184,10 +184,10 @@ Every point is listed in build/kit-comparison/fast_1p65V_3p6V_m40C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 1.92 | 4.68 |
-| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 23.26 | 519.93 |
-| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 5.90 | 7.42 |
-| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 4.02 | 9.30 |
+| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 13.64 | 21.17 |
+| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 15.93 | 376.63 |
+| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 5.52 | 41.88 |
+| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 4.97 | 16.74 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_fall | 42 | 8.55 | 9.86 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 8.26 | 9.84 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 3.60 | 4.20 |
@@ -198,10 +198,10 @@ Every point is listed in build/kit-comparison/fast_1p65V_3p6V_m40C.csv.
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 8.28 | 9.64 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 9.07 | 13.28 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 5.51 | 8.62 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 2.23 | 4.74 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 23.41 | 518.65 |
-| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 5.49 | 6.82 |
-| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 4.09 | 9.37 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 12.88 | 21.15 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 16.10 | 375.78 |
+| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 5.33 | 43.02 |
+| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 5.17 | 16.50 |
 | sg13g2_IOPadOut16mA c2p->pad cell_fall | 42 | 9.04 | 12.33 |
 | sg13g2_IOPadOut16mA c2p->pad cell_rise | 42 | 7.22 | 11.24 |
 | sg13g2_IOPadOut16mA c2p->pad fall_transition | 42 | 2.33 | 4.44 |
@@ -224,9 +224,9 @@ Every point is listed in build/kit-comparison/fast_1p65V_3p6V_m40C.csv.
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 10.07 | 11.37 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 6.49 | 13.16 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.48 | 7.82 |
-| all kinds | 1680 | 6.69 | 519.93 |
+| all kinds | 1680 | 7.39 | 376.63 |
 
-The corner median is 6.69%. PASS.
+The corner median is 7.39%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -262,10 +262,10 @@ Every point is listed in build/kit-comparison/slow_1p08V_3p0V_125C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 2.54 | 4.64 |
-| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 24.14 | 571.43 |
-| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 5.71 | 7.20 |
-| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 4.36 | 9.40 |
+| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 7.10 | 11.91 |
+| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 15.92 | 412.15 |
+| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 5.79 | 34.48 |
+| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 5.86 | 15.91 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_fall | 42 | 9.22 | 10.87 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.01 | 8.51 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 2.93 | 4.13 |
@@ -276,10 +276,10 @@ Every point is listed in build/kit-comparison/slow_1p08V_3p0V_125C.csv.
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 6.98 | 8.27 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 9.13 | 13.35 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 5.38 | 8.52 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 1.85 | 4.65 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 24.35 | 569.43 |
-| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 5.37 | 6.96 |
-| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 4.39 | 9.47 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 7.12 | 12.57 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 16.16 | 410.82 |
+| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 5.48 | 34.83 |
+| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 6.05 | 15.86 |
 | sg13g2_IOPadOut16mA c2p->pad cell_fall | 42 | 9.24 | 14.27 |
 | sg13g2_IOPadOut16mA c2p->pad cell_rise | 42 | 6.07 | 9.48 |
 | sg13g2_IOPadOut16mA c2p->pad fall_transition | 42 | 2.19 | 3.90 |
@@ -302,9 +302,9 @@ Every point is listed in build/kit-comparison/slow_1p08V_3p0V_125C.csv.
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 8.71 | 9.82 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 6.53 | 13.77 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.53 | 7.83 |
-| all kinds | 1680 | 6.12 | 571.43 |
+| all kinds | 1680 | 6.61 | 412.15 |
 
-The corner median is 6.12%. PASS.
+The corner median is 6.61%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -340,10 +340,10 @@ Every point is listed in build/kit-comparison/slow_1p35V_3p0V_125C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 1.49 | 4.24 |
-| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 67.66 | 1051.15 |
-| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.61 | 8.70 |
-| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 4.59 | 9.81 |
+| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 15.56 | 19.95 |
+| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 47.98 | 782.31 |
+| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.35 | 51.44 |
+| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 5.97 | 16.19 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_fall | 42 | 9.05 | 10.76 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.80 | 9.47 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 4.22 | 5.35 |
@@ -354,10 +354,10 @@ Every point is listed in build/kit-comparison/slow_1p35V_3p0V_125C.csv.
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 8.54 | 9.81 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.79 | 9.80 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 2.46 | 4.87 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 1.14 | 4.56 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 67.71 | 1048.89 |
-| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.14 | 6.88 |
-| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 4.53 | 9.80 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 14.92 | 20.60 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 48.06 | 780.68 |
+| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.16 | 56.10 |
+| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 5.96 | 16.17 |
 | sg13g2_IOPadOut16mA c2p->pad cell_fall | 42 | 9.19 | 13.28 |
 | sg13g2_IOPadOut16mA c2p->pad cell_rise | 42 | 6.35 | 10.65 |
 | sg13g2_IOPadOut16mA c2p->pad fall_transition | 42 | 2.71 | 5.00 |
@@ -380,9 +380,9 @@ Every point is listed in build/kit-comparison/slow_1p35V_3p0V_125C.csv.
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 10.35 | 11.35 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.22 | 10.85 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 3.45 | 5.66 |
-| all kinds | 1680 | 6.16 | 1051.15 |
+| all kinds | 1680 | 6.77 | 782.31 |
 
-The corner median is 6.16%. PASS.
+The corner median is 6.77%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -418,10 +418,10 @@ Every point is listed in build/kit-comparison/typ_1p2V_3p3V_25C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
-| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 2.27 | 4.50 |
-| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 72.16 | 1134.03 |
-| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.62 | 7.36 |
-| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 4.48 | 9.23 |
+| sg13g2_IOPadIn pad->p2c cell_fall | 42 | 6.53 | 10.70 |
+| sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 50.29 | 842.61 |
+| sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.61 | 32.04 |
+| sg13g2_IOPadIn pad->p2c rise_transition | 42 | 6.99 | 15.37 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_fall | 42 | 9.79 | 11.74 |
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.21 | 9.56 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 3.79 | 6.05 |
@@ -432,10 +432,10 @@ Every point is listed in build/kit-comparison/typ_1p2V_3p3V_25C.csv.
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 7.98 | 9.32 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.54 | 10.12 |
 | sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 2.25 | 4.57 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 2.33 | 4.44 |
-| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 72.24 | 1130.48 |
-| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.13 | 7.06 |
-| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 4.55 | 9.19 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 6.52 | 10.90 |
+| sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 50.44 | 840.06 |
+| sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.18 | 31.96 |
+| sg13g2_IOPadInOut30mA pad->p2c rise_transition | 42 | 7.00 | 15.34 |
 | sg13g2_IOPadOut16mA c2p->pad cell_fall | 42 | 9.31 | 14.96 |
 | sg13g2_IOPadOut16mA c2p->pad cell_rise | 42 | 6.12 | 9.47 |
 | sg13g2_IOPadOut16mA c2p->pad fall_transition | 42 | 2.63 | 4.39 |
@@ -458,9 +458,9 @@ Every point is listed in build/kit-comparison/typ_1p2V_3p3V_25C.csv.
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 9.74 | 10.77 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.31 | 11.22 |
 | sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 3.43 | 5.65 |
-| all kinds | 1680 | 6.02 | 1134.03 |
+| all kinds | 1680 | 6.47 | 842.61 |
 
-The corner median is 6.02%. PASS.
+The corner median is 6.47%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -529,36 +529,36 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.151973 | 0.234686 | 0.648 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.152037 | 0.236873 | 0.642 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.151908 | 0.2325 | 0.653 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | capacitance | 0.107672 | 0.220662 | 0.488 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | rise_capacitance | 0.10771 | 0.223725 | 0.481 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | fall_capacitance | 0.107633 | 0.217598 | 0.495 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0359143 | 0.031498 | 1.140 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0359308 | 0.0317461 | 1.132 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0358979 | 0.0312499 | 1.149 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0287988 | 0.0280746 | 1.026 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0283734 | 0.029334 | 0.967 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0292242 | 0.0268151 | 1.090 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.226319 | 0.344961 | 0.656 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.226356 | 0.343521 | 0.659 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.226283 | 0.346401 | 0.653 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | capacitance | 0.0430053 | 0.0436858 | 0.984 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | rise_capacitance | 0.0429189 | 0.0423121 | 1.014 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | fall_capacitance | 0.0430918 | 0.0450594 | 0.956 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | capacitance | 0.0430055 | 0.0436819 | 0.985 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | rise_capacitance | 0.0429189 | 0.0422883 | 1.015 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | fall_capacitance | 0.0430921 | 0.0450755 | 0.956 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.0430068 | 0.0436669 | 0.985 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | rise_capacitance | 0.0429217 | 0.0422708 | 1.015 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | fall_capacitance | 0.0430919 | 0.045063 | 0.956 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | capacitance | 0.0359142 | 0.0311375 | 1.153 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | rise_capacitance | 0.0359305 | 0.0314761 | 1.142 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | fall_capacitance | 0.0358979 | 0.030799 | 1.166 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | capacitance | 0.0287988 | 0.028895 | 0.997 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | rise_capacitance | 0.0283734 | 0.0300448 | 0.944 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | fall_capacitance | 0.0292242 | 0.0277453 | 1.053 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.151998 | 0.234686 | 0.648 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.152039 | 0.236873 | 0.642 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.151957 | 0.2325 | 0.654 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | capacitance | 0.107671 | 0.220662 | 0.488 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | rise_capacitance | 0.107714 | 0.223725 | 0.481 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | fall_capacitance | 0.107628 | 0.217598 | 0.495 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0360346 | 0.031498 | 1.144 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0360845 | 0.0317461 | 1.137 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0359847 | 0.0312499 | 1.152 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0287042 | 0.0280746 | 1.022 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0281982 | 0.029334 | 0.961 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0292102 | 0.0268151 | 1.089 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.226315 | 0.344961 | 0.656 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.226363 | 0.343521 | 0.659 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.226267 | 0.346401 | 0.653 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | capacitance | 0.043006 | 0.0436858 | 0.984 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | rise_capacitance | 0.0430411 | 0.0423121 | 1.017 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p | fall_capacitance | 0.0429709 | 0.0450594 | 0.954 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | capacitance | 0.0429995 | 0.0436819 | 0.984 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | rise_capacitance | 0.0430278 | 0.0422883 | 1.017 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p | fall_capacitance | 0.0429713 | 0.0450755 | 0.953 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.0430139 | 0.0436669 | 0.985 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | rise_capacitance | 0.0430578 | 0.0422708 | 1.019 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p | fall_capacitance | 0.04297 | 0.045063 | 0.954 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | capacitance | 0.0360344 | 0.0311375 | 1.157 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | rise_capacitance | 0.0360842 | 0.0314761 | 1.146 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p | fall_capacitance | 0.0359847 | 0.030799 | 1.168 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | capacitance | 0.0287068 | 0.028895 | 0.993 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | rise_capacitance | 0.0282033 | 0.0300448 | 0.939 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en | fall_capacitance | 0.0292102 | 0.0277453 | 1.053 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.151973 | 0.234686 | 0.648 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.152038 | 0.236873 | 0.642 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.151907 | 0.2325 | 0.653 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | capacitance | 0.115347 | 0.22094 | 0.522 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | rise_capacitance | 0.115487 | 0.223351 | 0.517 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | fall_capacitance | 0.115208 | 0.218529 | 0.527 |

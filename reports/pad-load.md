@@ -22,22 +22,22 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.72612 | 0.73124 | 0.734855 | -0.49% | 0.27835 | 0.28005 | -0.61% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.7262 | 1.25052 | 1.25793 | -0.59% | 0.432745 | 0.43626 | -0.81% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.72612 | 0.758247 | 0.76299 | -0.62% | 0.278305 | 0.28006 | -0.63% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.65204 | 1.00861 | 1.01328 | -0.46% | 0.420208 | 0.42252 | -0.55% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.65196 | 0.71505 | 0.717185 | -0.30% | 0.474297 | 0.47351 | +0.17% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.65204 | 0.994287 | 0.99988 | -0.56% | 0.421485 | 0.42368 | -0.52% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 1.88 | 1.5 | 1.65196 | 0.860325 | 0.86431 | -0.46% | 0.4581 | 0.45696 | +0.25% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.65204 | 1.01289 | 1.01798 | -0.50% | 0.430435 | 0.43221 | -0.41% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.65196 | 0.528825 | 0.531605 | -0.52% | 0.31564 | 0.31609 | -0.14% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.65204 | 1.02716 | 1.033 | -0.57% | 0.430435 | 0.43222 | -0.41% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.65196 | 0.514478 | 0.51789 | -0.66% | 0.315635 | 0.31609 | -0.14% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 0.485 | 1.5 | 1.72636 | 1.16309 | 1.16748 | -0.38% | 0.397278 | 0.40176 | -1.12% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.72628 | 0.897613 | 0.899125 | -0.17% | 0.697322 | 0.69433 | +0.43% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.72636 | 1.14667 | 1.15203 | -0.47% | 0.400947 | 0.40558 | -1.14% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.72628 | 1.04201 | 1.04537 | -0.32% | 0.676303 | 0.67266 | +0.54% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.72636 | 1.15154 | 1.15745 | -0.51% | 0.43265 | 0.43617 | -0.81% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.72628 | 0.56465 | 0.568025 | -0.59% | 0.277837 | 0.27955 | -0.61% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.72636 | 1.16575 | 1.17248 | -0.57% | 0.432655 | 0.43617 | -0.81% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.72628 | 0.550285 | 0.55429 | -0.72% | 0.277837 | 0.27955 | -0.61% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.65204 | 1.00875 | 1.01343 | -0.46% | 0.420247 | 0.42255 | -0.55% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.65191 | 0.71507 | 0.717215 | -0.30% | 0.47432 | 0.47353 | +0.17% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.65204 | 0.99439 | 0.99997 | -0.56% | 0.421528 | 0.42374 | -0.52% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 1.88 | 1.5 | 1.65191 | 0.860335 | 0.86432 | -0.46% | 0.458125 | 0.45698 | +0.25% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.65204 | 1.01299 | 1.01811 | -0.50% | 0.430485 | 0.43225 | -0.41% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.65191 | 0.52889 | 0.531675 | -0.52% | 0.315702 | 0.31615 | -0.14% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.65204 | 1.02722 | 1.03305 | -0.56% | 0.43049 | 0.43226 | -0.41% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.65191 | 0.514515 | 0.51793 | -0.66% | 0.315697 | 0.31614 | -0.14% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 0.485 | 1.5 | 1.72636 | 1.16322 | 1.16762 | -0.38% | 0.397328 | 0.40183 | -1.12% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.72627 | 0.897632 | 0.899145 | -0.17% | 0.697322 | 0.69435 | +0.43% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.72636 | 1.14679 | 1.15213 | -0.46% | 0.401 | 0.40564 | -1.14% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.72627 | 1.04202 | 1.04537 | -0.32% | 0.676318 | 0.67267 | +0.54% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.72636 | 1.1517 | 1.15761 | -0.51% | 0.432712 | 0.4362 | -0.80% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.72627 | 0.564707 | 0.568085 | -0.59% | 0.2779 | 0.27959 | -0.60% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.72636 | 1.16594 | 1.17256 | -0.56% | 0.432715 | 0.43624 | -0.81% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.72627 | 0.550312 | 0.55432 | -0.72% | 0.277918 | 0.27961 | -0.61% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.66829 | 2.58738 | 2.59706 | -0.37% | 0.870898 | 0.8732 | -0.26% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.66806 | 2.59308 | 2.59802 | -0.19% | 0.95755 | 0.9562 | +0.14% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.66829 | 2.68955 | 2.70139 | -0.44% | 0.871053 | 0.8733 | -0.26% | PASS |
@@ -103,4 +103,4 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.73592 | 1.59653 | 1.6049 | -0.52% | 0.572315 | 0.57657 | -0.74% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.73576 | 0.84731 | 0.85286 | -0.65% | 0.399397 | 0.40173 | -0.58% | PASS |
 
-The worst figure is at fast_1p65V_3p6V_m40C sg13g2_IOPadInOut30mA c2p-pad ^, 0.23 of the bound: delay -0.47%, slew -1.14%.
+The worst figure is at fast_1p65V_3p6V_m40C sg13g2_IOPadInOut30mA c2p-pad ^, 0.23 of the bound: delay -0.46%, slew -1.14%.
