@@ -4,9 +4,8 @@ use super::cells::Edge;
 use crate::kit::Corner;
 
 /// Every arc from a pad is characterised with the pad edge of this driver at the first input
-/// transition and the last load of its c2p to pad grid. There its output stage sets the
-/// shape of the edge, and the pad edges of the other drivers approach that shape as their
-/// loads grow.
+/// transition and the last load of its c2p to pad grid, the slowest edge of the strongest
+/// driver.
 pub const DRIVER: &str = "sg13g2_IOPadOut30mA";
 
 /// The shares of the swing at which the edge is measured and written, from 0 to 1. They
