@@ -231,6 +231,13 @@ impl CellSpec {
         self.pins.iter().find(|pin| pin.name == name).expect("arc names a pin of its cell")
     }
 
+    /// The arc whose c2p edge drives the pad.
+    pub fn driving_arc(&self) -> Option<&ArcSpec> {
+        self.arcs
+            .iter()
+            .find(|arc| arc.input == "c2p" && arc.output == "pad" && arc.timing_type == TimingType::Combinational)
+    }
+
     /// Whether an arc starts at a pad, whose input edge is then the driver waveform.
     pub fn from_pad(&self, arc: usize) -> bool {
         self.pin(self.arcs[arc].input).is_pad

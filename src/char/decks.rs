@@ -478,11 +478,7 @@ pub fn crossing_name(k: usize) -> String {
 impl PadEdge<'_> {
     pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, settings: &Settings) -> Result<Deck> {
         let (corner, cell, edge) = (self.corner, self.cell, self.edge);
-        let arc = cell
-            .arcs
-            .iter()
-            .find(|arc| cell.pin(arc.output).is_pad)
-            .ok_or_else(|| anyhow!("{} drives no pad", cell.name))?;
+        let arc = cell.driving_arc().ok_or_else(|| anyhow!("{} has no c2p to pad arc", cell.name))?;
         let name = format!(
             "{prefix}/{}/{}/{}.{}.s{}.l{}",
             corner.name,

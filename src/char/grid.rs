@@ -114,8 +114,7 @@ pub fn charge_point(root: &Path, cell: &CellSpec, pin: &str) -> Result<(f64, f64
 /// the last load of its grid, at which that edge is measured.
 pub fn waveform_point(root: &Path) -> Result<(&'static CellSpec, (f64, f64))> {
     let cell = cells::characterised(DRIVER).ok_or_else(|| anyhow!("{DRIVER} is not characterised"))?;
-    let arc = cell.arcs.iter().find(|arc| cell.pin(arc.output).is_pad);
-    let arc = arc.ok_or_else(|| anyhow!("{} drives no pad", cell.name))?;
+    let arc = cell.driving_arc().ok_or_else(|| anyhow!("{} has no c2p to pad arc", cell.name))?;
     let grid = read(root, cell, arc)?;
     Ok((cell, (grid.index_1[0], *grid.index_2.last().unwrap())))
 }

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
-use super::cells::{ArcSpec, CHARACTERISED, CellSpec, Edge, Supply, TimingType};
+use super::cells::{ArcSpec, CHARACTERISED, CellSpec, Edge, Supply};
 use super::decks::{Recipe, T_START, corner_values, figure, include_path, ramp_time, supply_voltage};
 use super::grid;
 use super::library::Plan;
@@ -70,16 +70,9 @@ impl Fixture {
     }
 }
 
-/// The arc whose c2p edge drives the pad.
-fn driving_arc(cell: &CellSpec) -> Option<&ArcSpec> {
-    cell.arcs
-        .iter()
-        .find(|arc| arc.input == "c2p" && arc.output == "pad" && arc.timing_type == TimingType::Combinational)
-}
-
 /// The cells whose IBIS model drives the pad, in the library's order.
 pub fn drivers() -> Vec<&'static CellSpec> {
-    CHARACTERISED.iter().filter(|cell| driving_arc(cell).is_some()).collect()
+    CHARACTERISED.iter().filter(|cell| cell.driving_arc().is_some()).collect()
 }
 
 /// One transient of a driver at one corner: c2p ramps with `slew` (ns) and the pad drives
@@ -98,7 +91,7 @@ impl WaveformRun<'_> {
     }
 
     fn arc(&self) -> Result<&ArcSpec> {
-        driving_arc(self.cell).ok_or_else(|| anyhow!("{} has no c2p to pad arc", self.cell.name))
+        self.cell.driving_arc().ok_or_else(|| anyhow!("{} has no c2p to pad arc", self.cell.name))
     }
 
     /// The c2p ramp from rail to rail, in s.
@@ -332,7 +325,7 @@ pub fn waveforms(plan: &Plan, corners: [&Corner; 3], cells: &[&CellSpec]) -> Res
     // Slews
     let mut slews = Vec::new();
     for cell in cells {
-        let arc = driving_arc(cell).ok_or_else(|| anyhow!("{} has no c2p to pad arc", cell.name))?;
+        let arc = cell.driving_arc().ok_or_else(|| anyhow!("{} has no c2p to pad arc", cell.name))?;
         slews.push(grid::read(plan.root, cell, arc)?.index_1[0]);
     }
 

@@ -84,20 +84,14 @@ pub fn write(library: &Library) -> String {
         .map(|(_, table)| (table.rows(), table.columns()))
         .collect();
     for (rows, columns) in sizes {
-        writeln!(out, "  lu_table_template ({}) {{", template(rows, columns)).unwrap();
-        out.push_str("    variable_1 : input_net_transition;\n");
-        out.push_str("    variable_2 : total_output_net_capacitance;\n");
-        out.push_str("  }\n");
+        write_template(&mut out, &template(rows, columns), "total_output_net_capacitance");
     }
 
     // Driver waveforms
     let sizes: BTreeSet<(usize, usize)> =
         library.driver_waveforms.iter().map(|table| (table.index_1.len(), table.index_2.len())).collect();
     for (rows, columns) in sizes {
-        writeln!(out, "  lu_table_template ({}) {{", waveform_template(rows, columns)).unwrap();
-        out.push_str("    variable_1 : input_net_transition;\n");
-        out.push_str("    variable_2 : normalized_voltage;\n");
-        out.push_str("  }\n");
+        write_template(&mut out, &waveform_template(rows, columns), "normalized_voltage");
     }
     for table in &library.driver_waveforms {
         write_driver_waveform(&mut out, table);
@@ -200,13 +194,26 @@ fn write_table(out: &mut String, name: &str, table: &Table, own_load: f64) {
     writeln!(out, "        {name} ({}) {{", template(table.rows(), table.columns())).unwrap();
     writeln!(out, "          index_1 (\"{}\");", list(&table.index_1, 6)).unwrap();
     writeln!(out, "          index_2 (\"{}\");", list(&index_2, digits)).unwrap();
-    out.push_str("          values ( \\\n");
-    for (i, row) in table.values.iter().enumerate() {
-        let end = if i + 1 == table.values.len() { "" } else { "," };
-        writeln!(out, "            \"{}\"{end} \\", list(row, 6)).unwrap();
-    }
-    out.push_str("          );\n");
+    write_values(out, &table.values, "          ");
     out.push_str("        }\n");
+}
+
+fn write_template(out: &mut String, name: &str, variable_2: &str) {
+    writeln!(out, "  lu_table_template ({name}) {{").unwrap();
+    out.push_str("    variable_1 : input_net_transition;\n");
+    writeln!(out, "    variable_2 : {variable_2};").unwrap();
+    out.push_str("  }\n");
+}
+
+/// A values attribute with a row a line, its rows indented two spaces past `indent`.
+fn write_values(out: &mut String, rows: &[Vec<f64>], indent: &str) {
+    writeln!(out, "{indent}values ( \\").unwrap();
+    for (i, row) in rows.iter().enumerate() {
+        let end = if i + 1 == rows.len() { "" } else { "," };
+        let row: Vec<String> = row.iter().map(|&value| number(value)).collect();
+        writeln!(out, "{indent}  \"{}\"{end} \\", row.join(", ")).unwrap();
+    }
+    writeln!(out, "{indent});").unwrap();
 }
 
 fn template(rows: usize, columns: usize) -> String {
@@ -224,12 +231,7 @@ fn write_driver_waveform(out: &mut String, table: &DriverWaveformTable) {
     writeln!(out, "    driver_waveform_name : \"{}\";", table.name).unwrap();
     writeln!(out, "    index_1 (\"{}\");", list(&table.index_1)).unwrap();
     writeln!(out, "    index_2 (\"{}\");", list(&table.index_2)).unwrap();
-    out.push_str("    values ( \\\n");
-    for (i, row) in table.values.iter().enumerate() {
-        let end = if i + 1 == table.values.len() { "" } else { "," };
-        writeln!(out, "      \"{}\"{end} \\", list(row)).unwrap();
-    }
-    out.push_str("    );\n");
+    write_values(out, &table.values, "    ");
     out.push_str("  }\n");
 }
 
