@@ -73,7 +73,7 @@ fn our_sdf_in_ps_annotates_delays_a_thousand_times_too_long() {
 #[test]
 fn a_testbench_edge_1_1_ps_late_fails() {
     let build = build("icarus-late");
-    let events = annotated(&build, &build.join(icarus::FOLDER).join(format!("{CORNER}.sdf")));
+    let events = annotated(&build, &sdf::sdf_path(&build, CORNER));
     let arcs = sdf_arcs(&build);
     icarus::gate(&icarus::judge(&events, &arcs).unwrap()).unwrap();
 

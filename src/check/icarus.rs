@@ -14,7 +14,7 @@ pub const TESTBENCH: &str = "testbench.v";
 /// Each output edge may lie this far from the delay it is compared with.
 pub const BOUND_PS: f64 = 1.0;
 
-/// The folder below the build folder that holds the compiled testbench and the SDF copies.
+/// The folder below the build folder that holds the compiled testbench.
 pub const FOLDER: &str = "icarus";
 
 /// The name of the run without SDF in the report and in messages.
@@ -307,52 +307,6 @@ pub fn changes(events: &[Event]) -> BTreeMap<String, Vec<char>> {
     changes
 }
 
-/// A copy of our SDF for Icarus with every value in ns and TIMESCALE 1ns. Icarus 13 reads
-/// SDF values in the time unit of the annotated module and ignores the TIMESCALE, so our
-/// file in ps would annotate every delay a thousand times too long. The copy is read back
-/// and must give the values of the file.
-pub fn rescale(text: &str) -> Result<String> {
-    let mut out = String::new();
-    let mut timescales = 0;
-    for line in text.lines() {
-        let trimmed = line.trim();
-        let indent = &line[..line.len() - line.trim_start().len()];
-        if trimmed == "(TIMESCALE 1ps)" {
-            timescales += 1;
-            writeln!(out, "{indent}(TIMESCALE 1ns)")?;
-        } else if let Some(rest) = trimmed.strip_prefix("(IOPATH ") {
-            let inner = rest.strip_suffix(')').ok_or_else(|| anyhow!("unreadable IOPATH {trimmed:?}"))?;
-            let words: Vec<&str> = inner.split_whitespace().collect();
-            ensure!(words.len() > 2, "unreadable IOPATH {trimmed:?}");
-            let mut values = Vec::new();
-            for word in &words[2..] {
-                let value = word
-                    .strip_prefix('(')
-                    .and_then(|word| word.strip_suffix(')'))
-                    .and_then(|word| word.parse::<f64>().ok())
-                    .filter(|value| value.is_finite())
-                    .ok_or_else(|| anyhow!("unreadable IOPATH value {word:?}"))?;
-                values.push(format!("({})", value / 1000.0));
-            }
-            writeln!(out, "{indent}(IOPATH {} {} {})", words[0], words[1], values.join(" "))?;
-        } else if trimmed.starts_with("(TIMESCALE") {
-            bail!("{trimmed} is not the TIMESCALE 1ps that we write");
-        } else {
-            writeln!(out, "{line}")?;
-        }
-    }
-    ensure!(timescales == 1, "the SDF holds {timescales} TIMESCALE entries, not one");
-
-    let (ours, copy) = (sdf::parse(text)?, sdf::parse(&out)?);
-    ensure!(ours.len() == copy.len(), "the copy holds another number of IOPATHs");
-    for (ours, copy) in ours.iter().zip(&copy) {
-        let same = ours.values.len() == copy.values.len()
-            && ours.values.iter().zip(&copy.values).all(|(a, b)| (a - b).abs() <= 1e-12);
-        ensure!(same && ours.input == copy.input && ours.output == copy.output, "the copy changes {ours:?}");
-    }
-    Ok(out)
-}
-
 /// Runs a tool and returns its stdout. Anything on stderr or a failed exit fails.
 fn tool(command: &mut Command) -> Result<String> {
     let program = command.get_program().to_string_lossy().into_owned();
@@ -431,12 +385,8 @@ pub fn runs(root: &Path, build: &Path, corners: &[&str]) -> Result<Vec<Run>> {
             ensure!(file.is_file(), "{} is missing", file.display());
             let text = std::fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
             let written = sdf::parse(&text).with_context(|| format!("{}", file.display()))?;
-            let copy = folder.join(format!("{corner}.sdf"));
-            std::fs::write(&copy, rescale(&text).with_context(|| format!("{}", file.display()))?)
-                .with_context(|| format!("cannot write {}", copy.display()))?;
-
-            let events = simulate(Some(format!("+sdf={}", copy.display())))
-                .with_context(|| format!("vvp with {}", copy.display()))?;
+            let events = simulate(Some(format!("+sdf={}", file.display())))
+                .with_context(|| format!("vvp with {}", file.display()))?;
             if let Some(reference) = &reference {
                 for (net, values) in changes(&events) {
                     let same = reference.get(&net) == Some(&values);
@@ -479,21 +429,14 @@ pub fn report(runs: &[Run], build: &Path, path: &Path) -> Result<()> {
         "We compile the testbench {cases}/{TESTBENCH} with the test design {cases}/{netlist} and the models in \
          {build}/verilog with `iverilog -gspecify -o {build}/{FOLDER}/testbench.vvp`, and run it with \
          `vvp -n {build}/{FOLDER}/testbench.vvp` once without SDF and once for each corner with \
-         `+sdf={build}/{FOLDER}/CORNER.sdf`, which the testbench hands to $sdf_annotate. Each output edge is timed \
+         `+sdf={build}/sdf/CORNER.sdf`, the file as the build writes it, which the testbench hands to $sdf_annotate. Each output edge is timed \
          from the latest change of an input with an arc to it. Without SDF it is compared with the model's \
          specify delay, and with SDF with the value of our SDF for the arc and edge. The bound is {BOUND_PS} ps.\n",
         cases = sdf::CASES,
         netlist = sdf::NETLIST,
         build = build.display(),
     )?;
-    writeln!(
-        text,
-        "Icarus ignores the TIMESCALE of an SDF file and reads its values in the time unit of the annotated \
-         module, which is 1 ns in our models. Each corner therefore runs with a copy of {}/sdf/CORNER.sdf whose \
-         values are in ns, and the copy is read back against the file. Icarus rounds every delay to the models' \
-         precision of 1 ps.\n",
-        build.display()
-    )?;
+    writeln!(text, "Icarus rounds every delay to the models' precision of 1 ps.\n")?;
     writeln!(text, "| run | delays from | edges timed | worst difference (ps) | edge |\n|---|---|---|---|---|")?;
     let mut missed = Vec::new();
     for run in runs {
@@ -694,27 +637,5 @@ mod tests {
         let six = NetArc { delays: vec![1.0, 2.0, 3.0, 4.0, 5.0, 6.0], ..arc.clone() };
         assert_eq!(six.delay(OutputEdge::OneToZ), Some(5.0));
         assert_eq!(NetArc { delays: vec![1.0], ..arc.clone() }.delay(OutputEdge::Rise), None);
-    }
-
-    const SDF_TEXT: &str = "(DELAYFILE\n  (SDFVERSION \"3.0\")\n  (DESIGN \"top\")\n  (DIVIDER /)\n  \
-                            (TIMESCALE 1ps)\n  (CELL\n    (CELLTYPE \"sg13g2_IOPadIn\")\n    (INSTANCE in)\n    \
-                            (DELAY\n      (ABSOLUTE\n        (IOPATH pad p2c (109.238) (576.476))\n      )\n    )\n  \
-                            )\n)\n";
-
-    #[test]
-    fn the_copy_for_icarus_is_in_ns() {
-        let copy = rescale(SDF_TEXT).unwrap();
-        assert!(copy.contains("(TIMESCALE 1ns)") && copy.contains("(IOPATH pad p2c (0.109238) (0.576476))"), "{copy}");
-        assert_eq!(sdf::parse(&copy).unwrap(), sdf::parse(SDF_TEXT).unwrap());
-
-        for (change, expected) in [
-            (SDF_TEXT.replace("(TIMESCALE 1ps)", "(TIMESCALE 1ns)"), "not the TIMESCALE 1ps"),
-            (SDF_TEXT.replace("  (TIMESCALE 1ps)\n", ""), "0 TIMESCALE entries"),
-            (SDF_TEXT.replace("(109.238)", "(109.2x8)"), "unreadable IOPATH value"),
-            (SDF_TEXT.replace("(576.476))", "(576.476)"), "unreadable IOPATH"),
-        ] {
-            let error = format!("{:#}", rescale(&change).unwrap_err());
-            assert!(error.contains(expected), "{error:?} does not name {expected:?}");
-        }
     }
 }
