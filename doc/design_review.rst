@@ -378,6 +378,24 @@ Whole timed paths
      - These arcs take the pad edge of sg13g2_IOPadOut30mA as their Liberty driver waveform.
      - reports/timed-paths.md; ``tests/driver_waveform.rs``
 
+Review of the written views
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Icarus read our SDF values in ps as ns, 1000 times too long, while the check annotated a copy in ns.
+     - serious
+     - The SDF is written in ns under (TIMESCALE 1ns), and the check annotates the file as written.
+     - reports/icarus.md; ``tests/icarus.rs``
+
 What covers each arc
 --------------------
 

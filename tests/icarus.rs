@@ -60,14 +60,50 @@ fn sdf_arcs(build: &Path) -> Vec<icarus::NetArc> {
     icarus::net_arcs(&instances, |arc| icarus::sdf_delays(&written, arc)).unwrap()
 }
 
+/// The written file with every value in ps under (TIMESCALE 1ps).
+fn in_picoseconds(text: &str) -> String {
+    let mut out = String::new();
+    for line in text.lines() {
+        let line = line.replace("(TIMESCALE 1ns)", "(TIMESCALE 1ps)");
+        let Some(start) = line.find("(IOPATH ") else {
+            out.push_str(&line);
+            out.push('\n');
+            continue;
+        };
+        let words: Vec<&str> = line[start..].split_whitespace().collect();
+        let values: Vec<String> = words[3..]
+            .iter()
+            .map(|word| {
+                let value: f64 = word.trim_start_matches('(').trim_end_matches(')').parse().unwrap();
+                format!("({:.3})", value * 1000.0)
+            })
+            .collect();
+        out.push_str(&format!("{}{} {} {} {})\n", &line[..start], words[0], words[1], words[2], values.join(" ")));
+    }
+    out
+}
+
 #[test]
-fn our_sdf_in_ps_annotates_delays_a_thousand_times_too_long() {
+fn an_sdf_in_ps_annotates_delays_a_thousand_times_too_long() {
     let build = build("icarus-ps");
-    let events = annotated(&build, &sdf::sdf_path(&build, CORNER));
-    // The pad to p2c delays alone outlast the 50 ns steps, so inout30ma_p2c is still unknown
-    // when its pad is released.
-    let error = format!("{:#}", icarus::judge(&events, &sdf_arcs(&build)).unwrap_err());
-    assert!(error.contains("inout30ma_p2c x to z") && error.contains("unknown after the first stimulus"), "{error}");
+    let file = sdf::sdf_path(&build, CORNER);
+    let text = std::fs::read_to_string(&file).unwrap();
+    let ps = in_picoseconds(&text);
+    assert!(ps.contains("(TIMESCALE 1ps)") && ps != text);
+    let (ours, scaled) = (sdf::parse(&text).unwrap(), sdf::parse(&ps).unwrap());
+    assert_eq!(ours.len(), scaled.len());
+    for (ours, scaled) in ours.iter().zip(&scaled) {
+        assert_eq!(ours.values.len(), scaled.values.len());
+        assert!(ours.values.iter().zip(&scaled.values).all(|(a, b)| (a - b).abs() < 1e-9), "{scaled:?}");
+    }
+    std::fs::write(&file, ps).unwrap();
+
+    // Icarus reads the values in ns, so the pad to p2c delays alone outlast the 50 ns steps
+    // and the run no longer follows the run without SDF.
+    let runs = icarus::runs(root(), &build, &[CORNER]).unwrap();
+    assert!(runs[0].result.is_ok());
+    let error = format!("{:#}", runs[1].result.as_ref().unwrap_err());
+    assert!(error.contains("changes otherwise than in the run without SDF"), "{error}");
 }
 
 #[test]

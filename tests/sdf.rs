@@ -152,7 +152,7 @@ fn a_garbled_or_shifted_sdf_fails_the_agreement() {
     for (shift, passes) in [(0.6, false), (0.4, true), (-0.6, false), (-0.4, true)] {
         let shifted = |text: String| {
             let (start, end, value) = first(&text);
-            format!("{}{:.3}{}", &text[..start], value + shift, &text[end..])
+            format!("{}{:.6}{}", &text[..start], value + shift / 1000.0, &text[end..])
         };
         let result = opensta(&folder, &sample(), SAMPLE, shifted).and_then(|agreements| {
             agreement::gate(&agreements)?;

@@ -37,11 +37,11 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icar
 | `recipe` | runs the deck recipe study over every kind of deck that the library and our checks run, and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs, rewrites src/grids/ and writes reports/grids.md, as the design note "Grid settling" explains |
 
-The build also writes build/sdf/CORNER.sdf for the test design in tests/cases/sdf/. It takes each delay at the load that OpenSTA uses, the stated port load plus the capacitance of every cell pin on the net, and `check` fails when OpenSTA's Liberty or annotated delay of any arc lies more than 0.5 ps from it (reports/arc-agreement.md).
+The build also writes build/sdf/CORNER.sdf, with its delays in ns, for the test design in tests/cases/sdf/. It takes each delay at the load that OpenSTA uses, the stated port load plus the capacitance of every cell pin on the net, and `check` fails when OpenSTA's Liberty or annotated delay of any arc lies more than 0.5 ps from it (reports/arc-agreement.md).
 
 `check` also sets a load on the pad of each three-state cell in OpenSTA and compares the delay and slew of each driving arc with an ngspice run at the same load outside the cell, at two points between grid points per arc and edge. It fails past the specification's arc bound (reports/pad-load.md). tests/pad_load.rs does the same for sg13g2_IOPadTriOut16mA at 1 pF with a deck written apart.
 
-`check` also runs the testbench tests/cases/sdf/testbench.v of that design in Icarus Verilog with `-gspecify`, once with our models' specify delays and once with each corner's SDF through $sdf_annotate, and fails when an output edge lies more than 1 ps from its delay (reports/icarus.md).
+`check` also runs the testbench tests/cases/sdf/testbench.v of that design in Icarus Verilog with `-gspecify`, once with our models' specify delays and once with each corner's SDF file as the build writes it, through $sdf_annotate, and fails when an output edge lies more than 1 ps from its delay (reports/icarus.md).
 
 Only one of these runs at a time in a checkout, and a second is refused with the name of the run that holds build/wholepad.lock. A build reads every grid and kit corner before its first deck runs, and a garbled or missing input fails it at once. It removes build/lib first and writes each corner's library into build/staging/lib, which moves to build/lib only when the whole build succeeds, so that a failed build leaves no library there, earlier or partial. Cached results in build/cache carry a checksum and the key they were stored under. An entry that fails the checksum, or whose key is not the key of the deck that reads it, is reported by its path and run again. Every file error names its file.
 

@@ -9,22 +9,11 @@ Icarus rounds every delay to the models' precision of 1 ps.
 | run | delays from | edges timed | worst difference (ps) | edge |
 |---|---|---|---|---|
 | without SDF | specify blocks in build/verilog | 29 | +0.460 | inout30ma c2p -> pad 01 |
-| fast_1p32V_3p6V_m40C | build/sdf/fast_1p32V_3p6V_m40C.sdf | none | not judged | |
-| fast_1p65V_3p6V_m40C | build/sdf/fast_1p65V_3p6V_m40C.sdf | none | not judged | |
-| slow_1p08V_3p0V_125C | build/sdf/slow_1p08V_3p0V_125C.sdf | none | not judged | |
-| slow_1p35V_3p0V_125C | build/sdf/slow_1p35V_3p0V_125C.sdf | none | not judged | |
-| typ_1p2V_3p3V_25C | build/sdf/typ_1p2V_3p3V_25C.sdf | none | not judged | |
-| typ_1p5V_3p3V_25C | build/sdf/typ_1p5V_3p3V_25C.sdf | none | not judged | |
+| fast_1p32V_3p6V_m40C | build/sdf/fast_1p32V_3p6V_m40C.sdf | 29 | +0.500 | triout16ma c2p_en -> pad 1z |
+| fast_1p65V_3p6V_m40C | build/sdf/fast_1p65V_3p6V_m40C.sdf | 29 | -0.498 | out30ma c2p -> pad 01 |
+| slow_1p08V_3p0V_125C | build/sdf/slow_1p08V_3p0V_125C.sdf | 29 | -0.458 | inout30ma c2p_en -> pad 1z |
+| slow_1p35V_3p0V_125C | build/sdf/slow_1p35V_3p0V_125C.sdf | 29 | -0.477 | out4ma c2p -> pad 01 |
+| typ_1p2V_3p3V_25C | build/sdf/typ_1p2V_3p3V_25C.sdf | 29 | +0.488 | inout30ma c2p_en -> pad z1 |
+| typ_1p5V_3p3V_25C | build/sdf/typ_1p5V_3p3V_25C.sdf | 29 | +0.447 | inout30ma c2p_en -> pad 1z |
 
-## Misses
-
-Each of these fails the check.
-
-| run and reason |
-|---|
-| fast_1p32V_3p6V_m40C: in_p2c changes otherwise than in the run without SDF |
-| fast_1p65V_3p6V_m40C: inout30ma_p2c changes otherwise than in the run without SDF |
-| slow_1p08V_3p0V_125C: in_p2c changes otherwise than in the run without SDF |
-| slow_1p35V_3p0V_125C: in_p2c changes otherwise than in the run without SDF |
-| typ_1p2V_3p3V_25C: in_p2c changes otherwise than in the run without SDF |
-| typ_1p5V_3p3V_25C: in_p2c changes otherwise than in the run without SDF |
+Every run holds the bound.
