@@ -430,8 +430,9 @@ pub fn report(runs: &[Run], build: &Path, path: &Path) -> Result<()> {
          {build}/verilog with `iverilog -gspecify -o {build}/{FOLDER}/testbench.vvp`, and run it with \
          `vvp -n {build}/{FOLDER}/testbench.vvp` once without SDF and once for each corner with \
          `+sdf={build}/sdf/CORNER.sdf`, the file as the build writes it, which the testbench hands to \
-         $sdf_annotate. Each output edge is timed from the latest change of an input with an arc to it. Without SDF it is compared with the model's \
-         specify delay, and with SDF with the value of our SDF for the arc and edge. The bound is {BOUND_PS} ps.\n",
+         $sdf_annotate. Each output edge is timed from the latest change of an input with an arc to it. \
+         Without SDF it is compared with the model's specify delay, and with SDF with the value of our SDF \
+         for the arc and edge. The bound is {BOUND_PS} ps.\n",
         cases = sdf::CASES,
         netlist = sdf::NETLIST,
         build = build.display(),
