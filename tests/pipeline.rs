@@ -75,8 +75,11 @@ fn decks_to_liberty_that_opensta_reads() {
     assert!(!text.to_lowercase().contains("warning") && !text.to_lowercase().contains("error"), "{text}");
     assert!(text.lines().any(|line| line.trim() == cells.len().to_string()), "{text}");
 
-    // The pads that start an arc name both waveforms, whose rows are those arcs' transitions
+    // Every inout or three-state pin carries a capacitance
     let names: Vec<&str> = cells.iter().map(|cell| cell.name).collect();
+    assert_eq!(wholepad::kit::liberty::read_bare_pins(&liberty, &names).unwrap(), Vec::<String>::new());
+
+    // The pads that start an arc name both waveforms, whose rows are those arcs' transitions
     let (tables, pins) = wholepad::kit::liberty::read_driver_waveforms(&liberty, &names).unwrap();
     let named: Vec<(&str, &str)> = pins.iter().map(|pin| (pin.cell.as_str(), pin.pin.as_str())).collect();
     assert_eq!(named, [("sg13g2_IOPadIn", "pad"), ("sg13g2_IOPadInOut30mA", "pad")]);

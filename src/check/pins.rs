@@ -6,7 +6,7 @@ use anyhow::{Result, anyhow, bail, ensure};
 use crate::char::cells;
 use crate::char::library::liberty_path;
 use crate::kit::Kit;
-use crate::kit::liberty::{PinValue, read_pins};
+use crate::kit::liberty::{PinValue, read_bare_pins, read_pins};
 use crate::views::liberty::number;
 
 /// Why we leave out a capacitance that the kit writes on a pin that drives an arc.
@@ -42,7 +42,8 @@ impl PinRow {
 }
 
 /// Reads our Liberty file and the kit's at every corner and sets their pin capacitances side by side.
-/// Compares the pins of the cells that each corner's Liberty file holds.
+/// Compares the pins of the cells that each corner's Liberty file holds, and fails where one of
+/// our inout or three-state pins carries no capacitance.
 pub fn compare_corners(kit: &Kit, corners: &[&str], build: &Path) -> Result<Vec<PinRow>> {
     let mut ours = Vec::new();
     let mut theirs = Vec::new();
@@ -50,6 +51,13 @@ pub fn compare_corners(kit: &Kit, corners: &[&str], build: &Path) -> Result<Vec<
         let path = liberty_path(build, name);
         let written = crate::kit::liberty::cell_names(&path)?;
         let names: Vec<&str> = written.iter().map(String::as_str).collect();
+        let bare = read_bare_pins(&path, &names)?;
+        ensure!(
+            bare.is_empty(),
+            "{}: these inout or three-state pins carry no capacitance: {}",
+            path.display(),
+            bare.join(", ")
+        );
         ours.push((name.to_string(), read_pins(&path, &names)?));
         theirs.push((name.to_string(), read_pins(&kit.corner(name)?.liberty, &names)?));
     }

@@ -605,6 +605,31 @@ pub fn parse_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValu
     Ok(values)
 }
 
+/// The pins of the named cells that are inout or three-state and carry none of
+/// ATTRIBUTES, as "cell pin". A garbled capacitance fails as in parse_pins.
+pub fn read_bare_pins(path: &Path, cells: &[&str]) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse_bare_pins(path, &text, cells)
+}
+
+pub fn parse_bare_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<String>> {
+    let values = parse_pins(path, text, cells)?;
+    let library = Library::<DefaultCtx>::parse_lib(text, Some(path))
+        .map_err(|error| anyhow!("{}: liberty-db cannot read it: {error}", path.display()))?;
+    let mut bare = Vec::new();
+    for &cell_name in cells {
+        let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{}: no cell {cell_name}", path.display()))?;
+        for pin in cell.pin.iter() {
+            let bidirectional = pin.direction == Some(liberty_db::pin::Direction::Inout) || pin.three_state.is_some();
+            let carried = values.iter().any(|value| value.cell == cell_name && value.pin == pin.name);
+            if bidirectional && !carried {
+                bare.push(format!("{cell_name} {}", pin.name));
+            }
+        }
+    }
+    Ok(bare)
+}
+
 /// The limits of one pin, where the file gives them, in ns and pF.
 #[derive(Clone, Debug, PartialEq)]
 pub struct PinLimits {
@@ -707,6 +732,31 @@ mod tests {
 
         assert!(read_pins(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
         assert!(parse_pins(Path::new("ours.lib"), "library (test) {", &["sg13g2_IOPadIn"]).is_err());
+    }
+
+    #[test]
+    fn a_bidirectional_pin_without_capacitance_is_bare() {
+        let bare = |pins: &str| parse_bare_pins(Path::new("ours.lib"), &liberty("1,pf", pins), &["sg13g2_IOPadIn"]);
+        assert!(bare(PAD).unwrap().is_empty());
+
+        // One attribute is enough, and neither an input nor a plain output is judged.
+        let rise_only =
+            PAD.replace("      capacitance : 0.107672;\n", "").replace("      fall_capacitance : 0.107633;\n", "");
+        assert!(bare(&rise_only).unwrap().is_empty());
+        let plain =
+            "    pin (c2p) {\n      direction : input;\n    }\n    pin (p2c) {\n      direction : output;\n    }\n";
+        assert!(bare(plain).unwrap().is_empty());
+
+        let none = rise_only.replace("      rise_capacitance : 0.10771;\n", "");
+        assert_eq!(bare(&none).unwrap(), ["sg13g2_IOPadIn pad"]);
+        let released = "    pin (pad) {\n      direction : output;\n      three_state : \"!c2p_en\";\n    }\n";
+        assert_eq!(bare(released).unwrap(), ["sg13g2_IOPadIn pad"]);
+
+        let garbled = PAD.replace("0.10771;", "0.1077l;");
+        assert!(bare(&garbled).unwrap_err().to_string().contains("unreadable rise_capacitance"));
+        assert!(read_bare_pins(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
+        let error = parse_bare_pins(Path::new("ours.lib"), &liberty("1,pf", PAD), &["sg13g2_IOPadOut4mA"]).unwrap_err();
+        assert!(error.to_string().contains("no cell sg13g2_IOPadOut4mA"), "{error}");
     }
 
     const WAVEFORMS: &str = "library (test) {\n  lu_table_template (shape) {\n    variable_1 : input_net_transition;\n    \
