@@ -78,8 +78,8 @@ First review
    * - 13
      - signoff does not simulate three_state_disable tables or an output's capacitance.
      - serious
-     - signoff notes that it does not simulate three_state_disable entries. We write no capacitance on the pad of an output cell, whose tables take the load outside the cell. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of each three-state pad on both edges and the pad capacitance of sg13g2_IOPadTriOut16mA with its driver off.
-     - ``tests/second_simulation.rs``; ``tests/three_state.rs``
+     - signoff notes that it does not simulate three_state_disable entries. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of each three-state pad on both edges and the pad capacitance of sg13g2_IOPadTriOut16mA with its driver off. The driver-off pad capacitance of an output cell equals its C_comp, and that of sg13g2_IOPadOut4mA is checked against a small-signal run.
+     - ``tests/second_simulation.rs``; ``tests/three_state.rs``; ``tests/ibis.rs`` c_comp_equals_the_liberty_pad_capacitance and c_comp_of_out4ma_agrees_with_a_small_signal_run
 
    * - 14
      - The playback and timed-path references ran on the kit's netlist file, where transients stall.
@@ -137,7 +137,7 @@ Second review
    * - 4
      - OpenSTA adds a driving pad's own capacitance to a load that the tables already hold.
      - serious
-     - The output cells write no pad capacitance. The pads of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA carry their driver-off capacitance, which signoff's liberty check asks of a three-state output, so the Liberty writer adds that capacitance to their load index, rise_capacitance on rising tables and fall_capacitance on falling ones. OpenSTA's lookup at the stated load plus the pad's capacitance then meets our run at the stated load. signoff's arcs bench takes the index as the whole load, so its slew items on these two pads stand as tool rows.
+     - Every driving pad carries its driver-off capacitance, so the Liberty writer adds that capacitance to its load index, rise_capacitance on rising tables and fall_capacitance on falling ones. OpenSTA's lookup at the stated load plus the pad's capacitance then meets our run at the stated load. signoff's arcs bench takes the index as the whole load, so its slew items that miss on these pads stand as tool rows.
      - ``check::pad_load`` (reports/pad-load.md); tests/pad_load.rs, where a deck written apart agrees at 1 pF and the pad counted twice misses; ``views::liberty`` test a_driving_pin_with_a_capacitance_has_it_in_its_load_index
    * - 5
      - Nothing measures leakage or switching energy.
@@ -347,7 +347,7 @@ These are findings 19 to 25 of the review of the IBIS plan, which ran DC sweeps,
    * - 23
      - IBIS orders C_comp by size, not by corner. In corner order min would hold the largest value, for sg13g2_IOPadInOut30mA 0.2466 pF at slow against 0.2357 pF at typ and 0.2262 pF at fast in this build.
      - minor
-     - C_comp is written in size order under [Model] and in corner order under [C Comp Corner], and our reader fails a file whose two rows are not the same values. The values equal the Liberty pad capacitance of the three-state cells at the same corner.
+     - C_comp is written in size order under [Model] and in corner order under [C Comp Corner], and our reader fails a file whose two rows are not the same values. The values equal the Liberty pad capacitance of the driving cells at the same corner.
      - ``views::ibis`` c_comp_goes_by_size_under_model_and_by_corner_under_c_comp_corner and c_comp_and_ranges_that_disagree_fail; ``tests/ibis.rs`` c_comp_equals_the_liberty_pad_capacitance and c_comp_of_out4ma_agrees_with_a_small_signal_run
    * - 24
      - The rule for shortening model names applies only up to IBIS 4.1, where 20 characters would make the 22-character signal name sg13g2_IOPadTriOut16mA illegal.
@@ -395,6 +395,11 @@ Review of the written views
      - serious
      - The SDF is written in ns under (TIMESCALE 1ns), and the check annotates the file as written.
      - reports/icarus.md; ``tests/icarus.rs``
+   * - 2
+     - The pad of each output cell was inout in our Liberty with no capacitance.
+     - minor
+     - The pad carries its capacitance with the predriver held off, and its load index holds it.
+     - ``check::pins``; ``tests/pin_capacitance.rs``; ``tests/pipeline.rs``; the pad load check
 
 What covers each arc
 --------------------
@@ -415,16 +420,16 @@ The build runs every arc at every point of its grid at every corner. Between gri
      - ``tests/second_simulation.rs`` one rise point against a deck written apart; the timed paths from sg13g2_IOPadOut16mA, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA (reports/timed-paths.md)
    * - sg13g2_IOPadOut4mA
      - c2p to pad
-     - simulated
-     - ``tests/second_simulation.rs`` one delay against a deck written apart; the timed paths into both receivers
+     - simulated, with the slew items of signoff/pending as tool rows
+     - the pad load check; ``tests/second_simulation.rs`` one delay against a deck written apart; the timed paths into both receivers
    * - sg13g2_IOPadOut16mA
      - c2p to pad
-     - simulated
-     - the timed path into sg13g2_IOPadIn
+     - simulated, with the slew items of signoff/pending as tool rows
+     - the pad load check; the timed path into sg13g2_IOPadIn
    * - sg13g2_IOPadOut30mA
      - c2p to pad
-     - simulated
-     - ``tests/driver_waveform.rs`` the pad edge into its last load, whose shape drives the pad to p2c arcs, against a deck written apart; the timed path into sg13g2_IOPadIn
+     - simulated, with the slew items of signoff/pending as tool rows
+     - the pad load check; ``tests/driver_waveform.rs`` the pad edge into its last load, whose shape drives the pad to p2c arcs, against a deck written apart; the timed path into sg13g2_IOPadIn
    * - sg13g2_IOPadTriOut16mA
      - c2p to pad, three_state_enable
      - simulated, with the slew items of signoff/pending as tool rows

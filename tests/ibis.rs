@@ -150,7 +150,13 @@ fn c_comp_of_out4ma_agrees_with_a_small_signal_run() {
 
 #[test]
 fn c_comp_equals_the_liberty_pad_capacitance() {
-    let names = ["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"];
+    let names = [
+        "sg13g2_IOPadOut4mA",
+        "sg13g2_IOPadOut16mA",
+        "sg13g2_IOPadOut30mA",
+        "sg13g2_IOPadTriOut16mA",
+        "sg13g2_IOPadInOut30mA",
+    ];
     let bench = Bench::new("ibis-c-comp-liberty", &names);
     let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join(SAMPLE);
     let pins = read_pins(&sample, &names).unwrap();

@@ -46,14 +46,15 @@ fn neighbours(cell: &str, input: &str, output: &str, timing_type: &str, kind: &s
 fn one_value_of_each_kind_of_arc_worked_by_hand() {
     let iopaths = iopaths(&sample());
 
-    // out4ma c2p to pad rise, combinational, at 0.2 ns and 5 pF, since the output cell's pad
-    // carries no capacitance. index_1 0.17 and 0.33, index_2 4 and 7.
+    // out4ma c2p to pad rise, combinational, at 0.2 ns and 5 pF plus the pad's
+    // rise_capacitance of 0.104549 pF, 5.104549 pF. Our index holds that capacitance too.
+    // index_1 0.17 and 0.33, index_2 4.104549 and 7.104549.
     // Along the transition (0.2 - 0.17) / (0.33 - 0.17) = 0.1875 of the way:
-    //   at 4 pF 1.82651 + 0.1875 * (1.86237 - 1.82651) = 1.83323375
-    //   at 7 pF 2.72623 + 0.1875 * (2.76209 - 2.72623) = 2.73295375
-    // Along the load (5 - 4) / (7 - 4) = 1/3 of the way:
+    //   at 4.104549 pF 1.82651 + 0.1875 * (1.86237 - 1.82651) = 1.83323375
+    //   at 7.104549 pF 2.72623 + 0.1875 * (2.76209 - 2.72623) = 2.73295375
+    // Along the load (5.104549 - 4.104549) / 3 = 1/3 of the way:
     //   1.83323375 + (2.73295375 - 1.83323375) / 3 = 2.13314042 ns
-    let values = neighbours("sg13g2_IOPadOut4mA", "c2p", "pad", "combinational", "cell_rise", (0.17, 4.0));
+    let values = neighbours("sg13g2_IOPadOut4mA", "c2p", "pad", "combinational", "cell_rise", (0.17, 4.104549));
     assert_eq!(values, [[1.82651, 2.72623], [1.86237, 2.76209]]);
     let by_hand = 2.13314042;
     let ours = delay(&iopaths, "out4ma c2p -> pad", OutputEdge::Rise);
@@ -122,7 +123,7 @@ fn opensta_agrees_with_our_sdf_of_the_sample_library() {
     let worst = agreement::gate(&agreements).unwrap();
     eprintln!("worst {:.4} ps, {}", worst.difference_ps(), worst.label());
 
-    // Without the pad's own capacitance the three-state pads' delays would miss the bound.
+    // Without the pad's own capacitance in the index a driving pad's delays would miss the bound.
     let iopaths = iopaths(&sample());
     let tables = read_tables(&sample(), &["sg13g2_IOPadTriOut16mA"]).unwrap();
     let rise = tables

@@ -68,11 +68,13 @@ impl Level {
 
 pub type Ties = &'static [(&'static str, Level)];
 
-/// How a pin's capacitance is measured: the pins held meanwhile, and the ramp's
-/// transition in ns where no arc starts at the pin to give one.
+/// How a pin's capacitance is measured: the pins held meanwhile, deck lines that hold
+/// the driver off where no pin can, and the ramp's transition in ns where no arc starts
+/// at the pin to give one.
 #[derive(Debug)]
 pub struct Charge {
     pub ties: Ties,
+    pub forced: &'static str,
     pub slew: Option<f64>,
 }
 
@@ -97,7 +99,7 @@ impl PinSpec {
             three_state: None,
             supply: Supply::Core,
             is_pad: false,
-            charge: Some(Charge { ties, slew: None }),
+            charge: Some(Charge { ties, forced: "", slew: None }),
         }
     }
 
@@ -247,8 +249,8 @@ impl CellSpec {
         (0..self.arcs.len()).any(|arc| self.from_pad(arc))
     }
 
-    /// Whether a pin whose capacitance we measure also drives an arc, as the pad of a
-    /// three-state cell does.
+    /// Whether a pin whose capacitance we measure also drives an arc, as the pad of an
+    /// output or three-state cell does.
     pub fn drives_a_pin_with_capacitance(&self) -> bool {
         self.pins.iter().any(|pin| pin.charge.is_some() && self.arcs.iter().any(|arc| arc.output == pin.name))
     }
@@ -268,12 +270,26 @@ pub const LIBRARY: [&str; 6] = [
 /// that starts no arc.
 pub const PAD_RAMP_SLEW: f64 = 0.12;
 
+pub const PREDRIVER_OFF: &str = "\
+* This cell has no c2p_en, so we turn its driver off by holding the predriver outputs
+* xdut.ngate at iovss and xdut.pgate at iovdd. ngspice flattens the subcircuit into
+* those node names, so the sources reach them from here.
+Vforce_ngate xdut.ngate iovss 0
+Vforce_pgate xdut.pgate iovdd 0";
+
 const DRIVER_ON: Ties = &[("c2p_en", Level::High)];
 const DRIVER_OFF: Ties = &[("c2p_en", Level::Low), ("c2p", Level::Low)];
 const ENABLE: Ties = &[("c2p", Level::Final)];
 const DISABLE: Ties = &[("c2p", Level::Initial)];
 
-const OUTPUT_PINS: &[PinSpec] = &[PinSpec::core_input("c2p", &[]), PinSpec::pad(Some("c2p"), None, None)];
+const OUTPUT_PINS: &[PinSpec] = &[
+    PinSpec::core_input("c2p", &[]),
+    PinSpec::pad(
+        Some("c2p"),
+        None,
+        Some(Charge { ties: &[("c2p", Level::Low)], forced: PREDRIVER_OFF, slew: Some(PAD_RAMP_SLEW) }),
+    ),
+];
 const OUTPUT_ARCS: &[ArcSpec] = &[ArcSpec::buffer("c2p", "pad", &[])];
 
 const fn output_cell(name: &'static str) -> CellSpec {
@@ -282,14 +298,17 @@ const fn output_cell(name: &'static str) -> CellSpec {
 
 /// Which of these cells a corner's library holds is known only from that corner's build,
 /// and its Liberty file lists them.
-// pad is inout in every view of the kit, so it is inout here too. The pad of an output
-// cell carries no capacitance, because its tables take the load outside the cell. The
-// pad's own charge is already in every delay, and OpenSTA would count it twice. The pad
-// of a three-state cell is measured with its driver off.
+// The kit's LEF and Verilog declare pad inout on every cell, while its Liberty declares
+// it input on sg13g2_IOPadIn and output on the output and three-state cells. We declare
+// it inout, since signoff compares directions with the LEF and Verilog. Every pad's
+// capacitance is measured with its driver off.
 pub const CHARACTERISED: [CellSpec; 6] = [
     CellSpec {
         name: "sg13g2_IOPadIn",
-        pins: &[PinSpec::pad(None, None, Some(Charge { ties: &[], slew: None })), PinSpec::core_output("p2c", "pad")],
+        pins: &[
+            PinSpec::pad(None, None, Some(Charge { ties: &[], forced: "", slew: None })),
+            PinSpec::core_output("p2c", "pad"),
+        ],
         arcs: &[ArcSpec::buffer("pad", "p2c", &[])],
     },
     output_cell("sg13g2_IOPadOut4mA"),
@@ -300,7 +319,11 @@ pub const CHARACTERISED: [CellSpec; 6] = [
         pins: &[
             PinSpec::core_input("c2p", DRIVER_ON),
             PinSpec::core_input("c2p_en", &[("c2p", Level::Low)]),
-            PinSpec::pad(Some("c2p"), Some("!c2p_en"), Some(Charge { ties: DRIVER_OFF, slew: Some(PAD_RAMP_SLEW) })),
+            PinSpec::pad(
+                Some("c2p"),
+                Some("!c2p_en"),
+                Some(Charge { ties: DRIVER_OFF, forced: "", slew: Some(PAD_RAMP_SLEW) }),
+            ),
         ],
         arcs: &[
             ArcSpec::buffer("c2p", "pad", DRIVER_ON),
@@ -313,7 +336,7 @@ pub const CHARACTERISED: [CellSpec; 6] = [
         pins: &[
             PinSpec::core_input("c2p", DRIVER_ON),
             PinSpec::core_input("c2p_en", &[("c2p", Level::Low)]),
-            PinSpec::pad(Some("c2p"), Some("!c2p_en"), Some(Charge { ties: DRIVER_OFF, slew: None })),
+            PinSpec::pad(Some("c2p"), Some("!c2p_en"), Some(Charge { ties: DRIVER_OFF, forced: "", slew: None })),
             PinSpec::core_output("p2c", "pad"),
         ],
         arcs: &[

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{Result, anyhow, bail};
 
-use super::cells::{ArcSpec, CellSpec, Edge, Level, Supply, Ties, TimingType};
+use super::cells::{ArcSpec, CellSpec, Edge, Level, Supply, TimingType};
 use super::driver_waveform::{DriverWaveform, SHARES, measured_share, volts};
 use crate::kit::Corner;
 use crate::spice::deck::render;
@@ -627,21 +627,6 @@ impl PinCharge<'_> {
     pub fn deck(&self, prefix: &str, ports: &[String], netlist: &Path, settings: &Settings) -> Result<Deck> {
         let spec = self.cell.pin(self.pin);
         let charge = spec.charge.as_ref().ok_or_else(|| anyhow!("{} {} has no charge", self.cell.name, self.pin))?;
-        self.held_deck(prefix, ports, netlist, settings, charge.ties, "")
-    }
-
-    /// The deck with `ties` held and `extra` lines added, for a pin whose charge the
-    /// Liberty does not write.
-    pub fn held_deck(
-        &self,
-        prefix: &str,
-        ports: &[String],
-        netlist: &Path,
-        settings: &Settings,
-        ties: Ties,
-        extra: &str,
-    ) -> Result<Deck> {
-        let spec = self.cell.pin(self.pin);
         let (v_start, v_end) = levels(self.corner, spec.supply, self.edge);
         let (t_start, t_end, t_settled) = self.window();
         let title = format!(
@@ -662,15 +647,15 @@ impl PinCharge<'_> {
         outputs.dedup();
         let mut lines: Vec<String> =
             outputs.iter().map(|output| format!("Cload_{output} {output} 0 {}p", self.load)).collect();
-        if ties.iter().any(|(_, level)| matches!(level, Level::Initial | Level::Final)) {
+        if charge.ties.iter().any(|(_, level)| matches!(level, Level::Initial | Level::Final)) {
             bail!("{} {} is charged with a pin held at an output's level", self.cell.name, self.pin);
         }
-        let ties = tie_lines(self.corner, self.cell, ties, self.edge);
+        let ties = tie_lines(self.corner, self.cell, charge.ties, self.edge);
         if !ties.is_empty() {
             lines.push(ties);
         }
-        if !extra.is_empty() {
-            lines.push(extra.to_string());
+        if !charge.forced.is_empty() {
+            lines.push(charge.forced.to_string());
         }
         values.insert("ties", lines.join("\n"));
         values.insert("pin", self.pin.to_string());

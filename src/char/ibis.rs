@@ -4,7 +4,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
-use super::cells::{CHARACTERISED, CellSpec, Edge, Level, PAD_RAMP_SLEW, Ties};
+use super::cells::{CHARACTERISED, CellSpec, Edge, Level, PREDRIVER_OFF, Ties};
 use super::decks::{PinCharge, include_path};
 use super::grid;
 use super::library::Plan;
@@ -49,13 +49,6 @@ pub const VINL_SHARE: f64 = 0.1;
 pub const FILE_NAME: &str = "wholepad_sg13g2_io.ibs";
 pub const COMPONENT: &str = "wholepad_sg13g2_io";
 pub const MANUFACTURER: &str = "IHP";
-
-const PREDRIVER_OFF: &str = "\
-* This cell has no c2p_en, so we turn its driver off by holding the predriver outputs
-* xdut.ngate at iovss and xdut.pgate at iovdd. ngspice flattens the subcircuit into
-* those node names, so the sources reach them from here.
-Vforce_ngate xdut.ngate iovss 0
-Vforce_pgate xdut.pgate iovdd 0";
 
 fn has_pin(cell: &CellSpec, name: &str) -> bool {
     cell.pins.iter().any(|pin| pin.name == name)
@@ -335,29 +328,16 @@ impl Transfer<'_> {
 }
 
 /// The driver-off pad charge of a cell at one edge, as the Liberty measures its pad
-/// capacitance, with the predriver forced off where the cell has no c2p_en.
+/// capacitance.
 pub fn pad_charge<'a>(plan: &Plan, corner: &'a Corner, cell: &'a CellSpec, edge: Edge) -> Result<PinCharge<'a>> {
-    let (slew, load) = match cell.pin("pad").charge {
-        Some(_) => grid::charge_point(plan.root, cell, "pad")?,
-        None => (PAD_RAMP_SLEW, 0.0),
-    };
+    let (slew, load) = grid::charge_point(plan.root, cell, "pad")?;
     Ok(PinCharge { corner, cell, pin: "pad", edge, slew, load })
 }
 
 pub fn charge_deck(plan: &Plan, charge: &PinCharge) -> Result<Deck> {
     let netlist = netlist(plan, charge.cell)?;
     let settings = plan.recipe(charge.corner)?.settled();
-    match charge.cell.pin("pad").charge {
-        Some(_) => charge.deck("charge", &netlist.ports, &netlist.path, &settings),
-        None => charge.held_deck(
-            "charge",
-            &netlist.ports,
-            &netlist.path,
-            &settings,
-            state_ties(charge.cell, DriverState::Off),
-            forced(charge.cell, DriverState::Off),
-        ),
-    }
+    charge.deck("charge", &netlist.ports, &netlist.path, &settings)
 }
 
 fn netlist<'a>(plan: &'a Plan, cell: &CellSpec) -> Result<&'a Netlist> {
@@ -734,7 +714,7 @@ pub fn report(done: &Characterised) -> Result<String> {
     writeln!(
         text,
         "C_comp is the mean of the rising and falling pad charge over the swing with the driver off, which is how the \
-         Liberty measures the pad capacitance of the three-state cells. Vinh and Vinl come from DC transfer sweeps of the pad in {TRANSFER_STEP} mV \
+         Liberty measures every pad capacitance. Vinh and Vinl come from DC transfer sweeps of the pad in {TRANSFER_STEP} mV \
          steps, and the model holds the greatest Vinh and the least Vinl of the three columns.\n"
     )?;
 

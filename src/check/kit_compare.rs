@@ -965,7 +965,7 @@ mod tests {
             pin: "pad".to_string(),
             attribute: "capacitance",
             ours: pins::Ours::Written(0.11),
-            kit: 0.22,
+            kit: Some(0.22),
         }];
         let result = run(&[("typ".to_string(), ours)], &[("typ".to_string(), kit)], &pins, &folder, 25.0);
         assert!(result.unwrap_err().to_string().contains("typ"));

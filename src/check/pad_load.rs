@@ -368,15 +368,16 @@ mod tests {
     const BOUND: ArcBound = ArcBound { pct: 5.0, ns: 0.002 };
 
     #[test]
-    fn the_cells_are_the_three_state_pads() {
+    fn the_cells_are_every_pad_but_the_receiver() {
         let names: Vec<&str> = cells().iter().map(|cell| cell.name).collect();
-        assert_eq!(names, ["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"]);
+        assert_eq!(cells::LIBRARY[0], "sg13g2_IOPadIn");
+        assert_eq!(names, cells::LIBRARY[1..]);
     }
 
     #[test]
     fn each_driving_arc_is_probed_between_grid_points_on_both_edges() {
         let probes = probes(root(), &cells()).unwrap();
-        assert_eq!(probes.len(), 16);
+        assert_eq!(probes.len(), 28);
         for probe in &probes {
             let arc = &probe.cell.arcs[probe.arc];
             assert_ne!(arc.timing_type, TimingType::ThreeStateDisable);
@@ -384,16 +385,22 @@ mod tests {
             assert!(!grid.index_1.contains(&probe.slew) && !grid.index_2.contains(&probe.load), "{probe:?}");
             assert!(grid.index_2[0] < probe.load && probe.load < grid.index_2[1], "{probe:?}");
         }
-        let slews: Vec<f64> = probes[..4].iter().map(|probe| probe.slew).collect();
+        let tri: Vec<&Probe> = probes.iter().filter(|probe| probe.cell.name == "sg13g2_IOPadTriOut16mA").collect();
+        let slews: Vec<f64> = tri[..4].iter().map(|probe| probe.slew).collect();
         assert_eq!(slews, [0.485, 0.485, 1.88, 1.88]);
-        assert!(probes[..4].iter().all(|probe| probe.cell.name == "sg13g2_IOPadTriOut16mA" && probe.load == 1.5));
-        assert_eq!((probes[0].edge, probes[1].edge), (Edge::Rise, Edge::Fall));
+        assert!(tri[..4].iter().all(|probe| probe.arc == 0 && probe.load == 1.5));
+        assert_eq!((tri[0].edge, tri[1].edge), (Edge::Rise, Edge::Fall));
     }
 
     #[test]
     fn the_design_puts_each_pin_on_a_port_of_its_own() {
         let text = netlist(&cells());
-        assert!(text.starts_with("module top (triout16ma_c2p, triout16ma_c2p_en, triout16ma_pad, inout30ma_c2p,"));
+        assert!(text.starts_with("module top (out4ma_c2p, out4ma_pad, out16ma_c2p,"), "{text}");
+        assert!(text.contains("triout16ma_c2p, triout16ma_c2p_en, triout16ma_pad, inout30ma_c2p,"), "{text}");
+        assert!(
+            text.contains("  inout out4ma_pad;\n  sg13g2_IOPadOut4mA out4ma (.c2p(out4ma_c2p), .pad(out4ma_pad));\n"),
+            "{text}"
+        );
         assert!(text.contains("  inout triout16ma_pad;\n"), "{text}");
         assert!(text.contains("  output inout30ma_p2c;\n"), "{text}");
         assert!(

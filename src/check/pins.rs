@@ -21,7 +21,7 @@ pub enum Ours {
     NotWritten(&'static str),
 }
 
-/// One kit capacitance beside ours.
+/// One kit capacitance beside ours, or one of ours on a pad that the kit gives none.
 #[derive(Clone, Debug, PartialEq)]
 pub struct PinRow {
     pub corner: String,
@@ -29,14 +29,14 @@ pub struct PinRow {
     pub pin: String,
     pub attribute: &'static str,
     pub ours: Ours,
-    pub kit: f64,
+    pub kit: Option<f64>,
 }
 
 impl PinRow {
     pub fn ratio(&self) -> Option<f64> {
-        match self.ours {
-            Ours::Written(ours) => Some(ours / self.kit),
-            Ours::NotWritten(_) => None,
+        match (&self.ours, self.kit) {
+            (Ours::Written(ours), Some(kit)) => Some(ours / kit),
+            _ => None,
         }
     }
 }
@@ -66,7 +66,8 @@ pub fn compare_corners(kit: &Kit, corners: &[&str], build: &Path) -> Result<Vec<
 
 /// One row per kit capacitance of a built cell. A kit value without one of ours is listed
 /// as not written where the pin drives an arc and we do not measure it, and is an error
-/// otherwise. One of ours without a kit value is an error.
+/// otherwise. One of ours without a kit value follows the kit's rows where it is the pad
+/// of an output cell, and is an error otherwise.
 pub fn compare(ours: &[CornerPins], kit: &[CornerPins]) -> Result<Vec<PinRow>> {
     ensure!(!ours.is_empty(), "no corners of ours to compare pin capacitances at");
     let mut rows = Vec::new();
@@ -81,9 +82,20 @@ pub fn compare(ours: &[CornerPins], kit: &[CornerPins]) -> Result<Vec<PinRow>> {
         let name = |value: &PinValue| format!("{corner} {} pin {} {}", value.cell, value.pin, value.attribute);
 
         // Ours against the kit
+        let mut ours_alone = Vec::new();
         for (index, value) in values.iter().enumerate() {
             ensure!(!values[..index].iter().any(|other| same(other, value)), "{}: we write it twice", name(value));
-            ensure!(kit_values.iter().any(|other| same(other, value)), "{}: the kit gives no such value", name(value));
+            if !kit_values.iter().any(|other| same(other, value)) {
+                ensure!(output_pad(&value.cell, &value.pin), "{}: the kit gives no such value", name(value));
+                ours_alone.push(PinRow {
+                    corner: corner.clone(),
+                    cell: value.cell.clone(),
+                    pin: value.pin.clone(),
+                    attribute: value.attribute,
+                    ours: Ours::Written(value.value),
+                    kit: None,
+                });
+            }
         }
 
         // The kit against ours
@@ -104,9 +116,10 @@ pub fn compare(ours: &[CornerPins], kit: &[CornerPins]) -> Result<Vec<PinRow>> {
                 pin: theirs.pin.clone(),
                 attribute: theirs.attribute,
                 ours,
-                kit: theirs.value,
+                kit: Some(theirs.value),
             });
         }
+        rows.extend(ours_alone);
         ensure!(rows.iter().any(|row| &row.corner == corner), "corner {corner}: no pin capacitances to compare");
     }
     Ok(rows)
@@ -119,6 +132,15 @@ fn unmeasured_driving_pin(cell: &str, pin: &str) -> bool {
     })
 }
 
+/// Whether a pin is the pad of an output cell, which the kit's Liberty declares output and
+/// gives no capacitance.
+fn output_pad(cell: &str, pin: &str) -> bool {
+    cells::characterised(cell).is_some_and(|spec| {
+        spec.pins.iter().any(|spec| spec.name == pin && spec.is_pad && spec.three_state.is_none())
+            && spec.arcs.iter().any(|arc| arc.output == pin)
+    })
+}
+
 /// The report's section on pin capacitance.
 pub fn section(rows: &[PinRow]) -> String {
     let mut text = String::new();
@@ -126,7 +148,9 @@ pub fn section(rows: &[PinRow]) -> String {
     writeln!(
         text,
         "Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a pin of a built \
-         cell stands beside ours with the ratio of ours to the kit's. This table reports and does not gate.\n"
+         cell stands beside ours with the ratio of ours to the kit's. The kit's Liberty declares the pad of an \
+         output cell output and gives it none, so our driver-off figures for those pads stand alone. This table \
+         reports and does not gate.\n"
     )
     .unwrap();
     writeln!(text, "| corner | cell | pin | attribute | ours (pF) | kit (pF) | ours / kit |").unwrap();
@@ -137,14 +161,11 @@ pub fn section(rows: &[PinRow]) -> String {
             Ours::NotWritten(reason) => format!("not written, as the pin {reason}"),
         };
         let ratio = row.ratio().map(|ratio| format!("{ratio:.3}")).unwrap_or_default();
+        let kit = row.kit.map_or("none".to_string(), number);
         writeln!(
             text,
-            "| {} | {} | {} | {} | {ours} | {} | {ratio} |",
-            row.corner,
-            row.cell,
-            row.pin,
-            row.attribute,
-            number(row.kit)
+            "| {} | {} | {} | {} | {ours} | {kit} | {ratio} |",
+            row.corner, row.cell, row.pin, row.attribute
         )
         .unwrap();
     }
@@ -169,7 +190,7 @@ fn pad_spans(rows: &[PinRow]) -> Option<String> {
             Ours::NotWritten(_) => None,
         })
         .collect();
-    let kit: Vec<f64> = pad.iter().map(|row| row.kit).collect();
+    let kit: Vec<f64> = pad.iter().filter_map(|row| row.kit).collect();
     if ours.len() < 2 || ours.len() != kit.len() {
         return None;
     }
@@ -260,27 +281,49 @@ mod tests {
 
     #[test]
     fn kit_value_on_a_driving_pin_is_listed_as_not_written() {
-        let ours = vec![value("sg13g2_IOPadOut4mA", "c2p", "capacitance", 0.043)];
-        let kit = vec![
-            value("sg13g2_IOPadOut4mA", "pad", "capacitance", 0.16),
-            value("sg13g2_IOPadOut4mA", "c2p", "capacitance", 0.044),
-        ];
+        let ours = vec![pad("capacitance", 0.11)];
+        let kit = vec![value("sg13g2_IOPadIn", "p2c", "capacitance", 0.005), pad("capacitance", 0.22)];
         let rows = compare(&corner(ours), &corner(kit)).unwrap();
         assert_eq!(rows[0].ours, Ours::NotWritten(DRIVEN));
         assert_eq!(rows[0].ratio(), None);
-        assert_eq!(rows[1].ours, Ours::Written(0.043));
+        assert_eq!(rows[1].ours, Ours::Written(0.11));
 
         let text = section(&rows);
         assert!(
             text.contains(&format!(
-                "| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | pad | capacitance | not written, as the pin {DRIVEN} | 0.16 |  |"
+                "| typ_1p2V_3p3V_25C | sg13g2_IOPadIn | p2c | capacitance | not written, as the pin {DRIVEN} | 0.005 |  |"
             )),
             "{text}"
         );
         assert!(
-            text.contains("| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p | capacitance | 0.043 | 0.044 | 0.977 |"),
+            text.contains("| typ_1p2V_3p3V_25C | sg13g2_IOPadIn | pad | capacitance | 0.11 | 0.22 | 0.500 |"),
             "{text}"
         );
+    }
+
+    #[test]
+    fn an_output_pad_stands_alone_after_the_kit_rows() {
+        let ours = vec![
+            value("sg13g2_IOPadOut4mA", "pad", "rise_capacitance", 0.11),
+            value("sg13g2_IOPadOut4mA", "c2p", "capacitance", 0.043),
+        ];
+        let kit = vec![value("sg13g2_IOPadOut4mA", "c2p", "capacitance", 0.044)];
+        let rows = compare(&corner(ours), &corner(kit)).unwrap();
+        let listed: Vec<(&str, Option<f64>, Option<f64>)> =
+            rows.iter().map(|row| (row.pin.as_str(), row.kit, row.ratio())).collect();
+        assert_eq!(listed, [("c2p", Some(0.044), Some(0.043 / 0.044)), ("pad", None, None)]);
+        let text = section(&rows);
+        assert!(
+            text.contains("| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | pad | rise_capacitance | 0.11 | none |  |"),
+            "{text}"
+        );
+
+        // A three-state pad or a core pin of ours still needs the kit's value.
+        for (cell, pin) in [("sg13g2_IOPadTriOut16mA", "pad"), ("sg13g2_IOPadOut4mA", "c2p")] {
+            let ours = vec![value(cell, pin, "capacitance", 0.1)];
+            let error = compare(&corner(ours), &corner(vec![pad("capacitance", 0.2)])).unwrap_err().to_string();
+            assert!(error.contains("the kit gives no such value"), "{cell} {pin}: {error}");
+        }
     }
 
     #[test]
@@ -334,7 +377,7 @@ mod tests {
             pin: "pad".to_string(),
             attribute: "capacitance",
             ours: Ours::Written(ours),
-            kit,
+            kit: Some(kit),
         }
     }
 

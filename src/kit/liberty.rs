@@ -1016,7 +1016,7 @@ mod tests {
         let pad = read_limits(&ours, "sg13g2_IOPadIn", "pad").unwrap();
         assert_eq!(pad, PinLimits { max_transition: Some(3.5), max_capacitance: None });
         let driver = read_limits(&ours, "sg13g2_IOPadOut4mA", "pad").unwrap();
-        assert_eq!(driver.max_capacitance, Some(10.0));
+        assert_eq!(driver.max_capacitance, Some(10.109776));
 
         let text = std::fs::read_to_string(&ours).unwrap();
         let error = limits_from(&ours, &text, "sg13g2_IOPadOut8mA", "pad").unwrap_err().to_string();
@@ -1026,7 +1026,7 @@ mod tests {
         let garbled = edited(&text, "max_transition : 3.5;", "max_transition : 3.5ns;");
         let error = limits_from(&ours, &garbled, "sg13g2_IOPadIn", "pad").unwrap_err().to_string();
         assert!(error.contains("unreadable max_transition"), "{error}");
-        let negative = edited(&text, "max_capacitance : 10;", "max_capacitance : -10;");
+        let negative = edited(&text, "max_capacitance : 10.109776;", "max_capacitance : -10.109776;");
         let error = limits_from(&ours, &negative, "sg13g2_IOPadOut4mA", "pad").unwrap_err().to_string();
         assert!(error.contains("not a positive number"), "{error}");
         assert!(read_limits(Path::new("/nonexistent/ours.lib"), "sg13g2_IOPadIn", "pad").is_err());

@@ -13,11 +13,11 @@ The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, s
 | sg13g2_IOPadTriOut16mA | c2p, c2p_en, pad (inout, three_state "!c2p_en") | c2p to pad, c2p_en to pad three_state_enable and three_state_disable |
 | sg13g2_IOPadInOut30mA | c2p, c2p_en, pad, p2c | the arcs of sg13g2_IOPadTriOut16mA and pad to p2c |
 
-An enable deck holds c2p at the level the pad is driven to and starts the pad at the other rail. A disable deck drives the pad against 1 kOhm to the opposite rail with no other load, and its delay runs from c2p_en at 50% of vdd until the pad has moved 10% of iovdd from its driven level. Its transition is the fixture pulling the released pad through the slew thresholds, and neither figure depends on the load, so each row of its tables repeats one value. The Liberty file's comment gives the same definition. The pad capacitance of a three-state cell is measured with c2p_en low.
+An enable deck holds c2p at the level the pad is driven to and starts the pad at the other rail. A disable deck drives the pad against 1 kOhm to the opposite rail with no other load, and its delay runs from c2p_en at 50% of vdd until the pad has moved 10% of iovdd from its driven level. Its transition is the fixture pulling the released pad through the slew thresholds, and neither figure depends on the load, so each row of its tables repeats one value. The Liberty file's comment gives the same definition.
 
 The input of an arc from a core pin is a straight ramp whose 10% to 90% time is the table's input transition. The pad to p2c arcs are driven with a pad driver's edge instead. The receiver switches near 18% of iovdd (Vinl and Vinh in reports/ibis.md), far from the 50% point that the delay is measured from, and a straight ramp reaches that level at another time than a driver's edge of the same transition does. At each corner the build measures the pad edge of sg13g2_IOPadOut30mA with c2p at the first input transition and the pad at the last load of its grid, 0.02 ns and 30 pF. The pad to p2c decks drive the pad with that edge, scaled in time so that its 10% to 90% time is the table's input transition. The Liberty file holds the two edges as normalized_driver_waveform groups named pad_edge_rise and pad_edge_fall, and the pad pins of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA name them in driver_waveform_rise and driver_waveform_fall, so that signoff drives these arcs with the same edge. reports/timed-paths.md times whole paths from the 4 mA, 16 mA and 30 mA drivers into both receivers.
 
-Our decks load the pad outside the cell, so each table value holds the pad's own charge. OpenSTA adds a driving pin's own capacitance to the load of its net, so the Liberty writer gives the load index of the two three-state pads as the load outside the cell plus the pad's capacitance, rise_capacitance for rising tables and fall_capacitance for falling ones. OpenSTA then looks up each table at the load our run had. The output cells write no pad capacitance, so their index is the load outside the cell.
+Every pad's capacitance is measured with its driver off. A three-state cell holds c2p_en low. An output cell has no c2p_en, so its deck holds the predriver outputs ngate at iovss and pgate at iovdd, as the IBIS driver-off decks do. Our decks load the pad outside the cell, so each table value holds the pad's own charge. OpenSTA adds a driving pin's own capacitance to the load of its net, so the Liberty writer gives the load index of every driving pad as the load outside the cell plus the pad's capacitance, rise_capacitance for rising tables and fall_capacitance for falling ones. OpenSTA then looks up each table at the load our run had.
 
 ## Set-up
 
@@ -67,7 +67,7 @@ signoff is the project's sign-off tool, and only a last line of SIGNOFF PASS is 
 
 A cell that fails at a corner is left out of that corner's library only when signoff/pending holds a row `project:left_out:CELL/CORNER` with its measured error. A kit corner without an adopted deck recipe is not built, and it must stand there as `project:left_out:*/CORNER`. Without such a row the build fails, and a row under which nothing is left out fails it too. `check` fails on a library that lacks a characterised cell which no row leaves out. A corner whose temperature lies outside -40 to 125 C is flagged as extrapolated in the opening comments of its Liberty and SDF files.
 
-signoff's arcs check puts a table's load index on the pad as the whole load, so on the two three-state pads its runs hold the pad's capacitance twice. In `signoff run signoff/wholepad.toml` on the build of the change that shifted the index, 14 of their slew items at 1.15 to 2.17 pF missed by 5.0% to 8.9% while every delay item passed. Each of those items stands in signoff/pending as a tool row of its own with its measured error, so that every other slew item of the two cells is still judged, and reports/pad-load.md stands in for them.
+signoff's arcs check puts a table's load index on the pad as the whole load, so on every driving pad its runs hold the pad's capacitance twice. In `signoff run signoff/wholepad.toml` on the build of the change that shifted the index of the two three-state pads, 14 of their slew items at 1.15 to 2.17 pF missed by 5.0% to 8.9% while every delay item passed. On the build of the change that gave the pads of the three output cells their capacitance, 8 of their slew items at 1.17 to 2.23 pF missed by 5.2% to 7.6%, and again every delay item passed. Each of those items stands in signoff/pending as a tool row of its own with its measured error, so that every other slew item of the five cells is still judged, and reports/pad-load.md stands in for them.
 
 signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points, apart from the kit's disable transitions, which repeat its disable delays. It fails when a corner's median error exceeds the specification's bound, which it reads from signoff/wholepad.limits.toml with the arc bound that grid settling uses. It also names, without failing, each measured kind of table whose own median error exceeds that bound.
 

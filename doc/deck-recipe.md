@@ -60,7 +60,7 @@ Each deck states its own limit of accepted time points, twice its stop time over
 
 ### Outcome
 
-The study of the change that drove the pad to p2c arcs with the driver waveform (`cargo run --release -- recipe`, reports/deck-recipe.md) adopted 5 ps and autostop at every corner. It made 3834 runs in 8202 s of ngspice CPU, while other runs shared the machine.
+The study of the change that gave the pads of the output cells their driver-off capacitance (`cargo run --release -- recipe`, reports/deck-recipe.md) adopted 5 ps and autostop at every corner. It made 4014 runs in 8329 s of ngspice CPU. It took the runs of the previous study from the cache, where they had run while other runs shared the machine, and ran the new pin-charge decks of the output pads.
 
 | corner | largest step (ps) | arc decks end at autostop | worst shift (% of allowance) | worst figure |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ Each kind of deck under its corner's adopted candidate moves its figures by at m
 | enable | 8 | 7.2 | sg13g2_IOPadInOut30mA fall transition, fastest point, fast_1p32V_3p6V_m40C |
 | disable | 8 | 2.0 | sg13g2_IOPadTriOut16mA fall delay, fastest point, fast_1p32V_3p6V_m40C |
 | driven level | 4 | 0.0 | every corner |
-| pin charge | 20 | 84.4 | sg13g2_IOPadOut4mA c2p rise capacitance, typ_1p2V_3p3V_25C |
+| pin charge | 26 | 84.4 | sg13g2_IOPadOut4mA c2p rise capacitance, typ_1p2V_3p3V_25C |
 | timed path | 10 | 1.8 | sg13g2_IOPadOut30mA into sg13g2_IOPadIn, fall, fast_1p65V_3p6V_m40C |
 | driver waveform | 2 | 6.9 | first share of the fall, fast_1p65V_3p6V_m40C |
 

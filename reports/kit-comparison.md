@@ -495,7 +495,7 @@ Every point is listed in build/kit-comparison/typ_1p5V_3p3V_25C.csv.
 
 ## Pin capacitance
 
-Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a pin of a built cell stands beside ours with the ratio of ours to the kit's. This table reports and does not gate.
+Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a pin of a built cell stands beside ours with the ratio of ours to the kit's. The kit's Liberty declares the pad of an output cell output and gives it none, so our driver-off figures for those pads stand alone. This table reports and does not gate.
 
 | corner | cell | pin | attribute | ours (pF) | kit (pF) | ours / kit |
 |---|---|---|---|---:|---:|---:|
@@ -529,6 +529,15 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.151973 | 0.234686 | 0.648 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.152037 | 0.236873 | 0.642 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.151908 | 0.2325 | 0.653 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | pad | capacitance | 0.151972 | none |  |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | pad | rise_capacitance | 0.152026 | none |  |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | pad | fall_capacitance | 0.151919 | none |  |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | pad | capacitance | 0.207362 | none |  |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | pad | rise_capacitance | 0.207414 | none |  |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | pad | fall_capacitance | 0.20731 | none |  |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | pad | capacitance | 0.104495 | none |  |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | pad | rise_capacitance | 0.104549 | none |  |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | pad | fall_capacitance | 0.104441 | none |  |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | capacitance | 0.107671 | 0.220662 | 0.488 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | rise_capacitance | 0.107714 | 0.223725 | 0.481 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadIn | pad | fall_capacitance | 0.107628 | 0.217598 | 0.495 |
@@ -559,6 +568,15 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.151973 | 0.234686 | 0.648 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.152038 | 0.236873 | 0.642 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.151907 | 0.2325 | 0.653 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | pad | capacitance | 0.151972 | none |  |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | pad | rise_capacitance | 0.152026 | none |  |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | pad | fall_capacitance | 0.151919 | none |  |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | pad | capacitance | 0.207362 | none |  |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | pad | rise_capacitance | 0.207414 | none |  |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | pad | fall_capacitance | 0.20731 | none |  |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | pad | capacitance | 0.104495 | none |  |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | pad | rise_capacitance | 0.104549 | none |  |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | pad | fall_capacitance | 0.104441 | none |  |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | capacitance | 0.115347 | 0.22094 | 0.522 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | rise_capacitance | 0.115487 | 0.223351 | 0.517 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadIn | pad | fall_capacitance | 0.115208 | 0.218529 | 0.527 |
@@ -589,6 +607,15 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.168176 | 0.248764 | 0.676 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.168294 | 0.2505 | 0.672 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.168057 | 0.247028 | 0.680 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | pad | capacitance | 0.168231 | none |  |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | pad | rise_capacitance | 0.168364 | none |  |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | pad | fall_capacitance | 0.168098 | none |  |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | pad | capacitance | 0.229925 | none |  |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | pad | rise_capacitance | 0.230059 | none |  |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | pad | fall_capacitance | 0.22979 | none |  |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | pad | capacitance | 0.11535 | none |  |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | pad | rise_capacitance | 0.115483 | none |  |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | pad | fall_capacitance | 0.115218 | none |  |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadIn | pad | capacitance | 0.115541 | 0.221024 | 0.523 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadIn | pad | rise_capacitance | 0.115657 | 0.224216 | 0.516 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadIn | pad | fall_capacitance | 0.115426 | 0.217833 | 0.530 |
@@ -619,6 +646,15 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.168175 | 0.248764 | 0.676 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.168292 | 0.2505 | 0.672 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.168057 | 0.247028 | 0.680 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | pad | capacitance | 0.168231 | none |  |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | pad | rise_capacitance | 0.168364 | none |  |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | pad | fall_capacitance | 0.168098 | none |  |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | pad | capacitance | 0.229925 | none |  |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | pad | rise_capacitance | 0.230059 | none |  |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | pad | fall_capacitance | 0.22979 | none |  |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | pad | capacitance | 0.11535 | none |  |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | pad | rise_capacitance | 0.115483 | none |  |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | pad | fall_capacitance | 0.115218 | none |  |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadIn | pad | capacitance | 0.111408 | 0.220657 | 0.505 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadIn | pad | rise_capacitance | 0.11147 | 0.222681 | 0.501 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadIn | pad | fall_capacitance | 0.111346 | 0.218632 | 0.509 |
@@ -649,6 +685,15 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.159676 | 0.24106 | 0.662 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.159756 | 0.24299 | 0.657 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.159595 | 0.239129 | 0.667 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | pad | capacitance | 0.159673 | none |  |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | pad | rise_capacitance | 0.159749 | none |  |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | pad | fall_capacitance | 0.159597 | none |  |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | pad | capacitance | 0.217797 | none |  |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | pad | rise_capacitance | 0.217873 | none |  |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | pad | fall_capacitance | 0.217721 | none |  |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | pad | capacitance | 0.109852 | none |  |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | pad | rise_capacitance | 0.109928 | none |  |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | pad | fall_capacitance | 0.109776 | none |  |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadIn | pad | capacitance | 0.111562 | 0.22075 | 0.505 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadIn | pad | rise_capacitance | 0.111625 | 0.223707 | 0.499 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadIn | pad | fall_capacitance | 0.111498 | 0.217793 | 0.512 |
@@ -679,6 +724,15 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | capacitance | 0.159676 | 0.24106 | 0.662 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | rise_capacitance | 0.159756 | 0.24299 | 0.657 |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | pad | fall_capacitance | 0.159597 | 0.239129 | 0.667 |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | pad | capacitance | 0.159673 | none |  |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | pad | rise_capacitance | 0.159749 | none |  |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | pad | fall_capacitance | 0.159597 | none |  |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | pad | capacitance | 0.217797 | none |  |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | pad | rise_capacitance | 0.217873 | none |  |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | pad | fall_capacitance | 0.217721 | none |  |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | pad | capacitance | 0.109852 | none |  |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | pad | rise_capacitance | 0.109928 | none |  |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | pad | fall_capacitance | 0.109776 | none |  |
 
 ### The pad of sg13g2_IOPadIn
 

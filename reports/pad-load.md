@@ -6,6 +6,18 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 
 | corner | cell | arc | edge | transition (ns) | load (pF) | OpenSTA load (pF) | OpenSTA delay (ns) | ngspice delay (ns) | error | OpenSTA slew (ns) | ngspice slew (ns) | error | result |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.60455 | 1.23919 | 1.24077 | -0.13% | 1.0288 | 1.02775 | +0.10% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.60444 | 0.887262 | 0.887425 | -0.02% | 0.950972 | 0.94967 | +0.14% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.60455 | 1.74809 | 1.75274 | -0.27% | 1.02881 | 1.02775 | +0.10% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | v | 1.88 | 1.5 | 1.60444 | 0.945293 | 0.94647 | -0.12% | 0.950985 | 0.94966 | +0.14% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 0.485 | 2 | 2.15203 | 1.2221 | 1.23342 | -0.92% | 0.491225 | 0.49541 | -0.84% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p-pad | v | 0.485 | 2 | 2.15192 | 0.808625 | 0.813305 | -0.58% | 0.536718 | 0.53269 | +0.76% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 1.88 | 2 | 2.15203 | 1.73098 | 1.74536 | -0.82% | 0.491227 | 0.49542 | -0.85% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p-pad | v | 1.88 | 2 | 2.15192 | 0.866595 | 0.87229 | -0.65% | 0.536567 | 0.53255 | +0.75% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 0.485 | 4 | 4.20741 | 1.52274 | 1.54013 | -1.13% | 0.63363 | 0.64762 | -2.16% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p-pad | v | 0.485 | 4 | 4.20731 | 1.07837 | 1.08376 | -0.50% | 0.821718 | 0.81561 | +0.75% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 1.88 | 4 | 4.20741 | 2.03164 | 2.05208 | -1.00% | 0.633642 | 0.64763 | -2.16% | PASS |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p-pad | v | 1.88 | 4 | 4.20731 | 1.13628 | 1.1427 | -0.56% | 0.821522 | 0.81543 | +0.75% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.65204 | 1.07067 | 1.07576 | -0.47% | 0.420245 | 0.42253 | -0.54% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.65191 | 0.86523 | 0.868135 | -0.33% | 0.46661 | 0.46601 | +0.13% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.65204 | 1.1033 | 1.1097 | -0.58% | 0.42095 | 0.42319 | -0.53% | PASS |
@@ -22,6 +34,18 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.72612 | 0.73124 | 0.734855 | -0.49% | 0.27835 | 0.28005 | -0.61% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.7262 | 1.25052 | 1.25793 | -0.59% | 0.432745 | 0.43626 | -0.81% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.72612 | 0.758247 | 0.76299 | -0.62% | 0.278305 | 0.28006 | -0.63% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.60455 | 1.13959 | 1.14107 | -0.13% | 1.0288 | 1.02775 | +0.10% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.60444 | 0.758677 | 0.758735 | -0.01% | 0.951055 | 0.94976 | +0.14% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.60455 | 1.38127 | 1.38514 | -0.28% | 1.02881 | 1.02775 | +0.10% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | v | 1.88 | 1.5 | 1.60444 | 0.820142 | 0.82158 | -0.18% | 0.950982 | 0.94969 | +0.14% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 0.485 | 2 | 2.15203 | 1.12258 | 1.1338 | -0.99% | 0.491215 | 0.49538 | -0.84% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p-pad | v | 0.485 | 2 | 2.15192 | 0.68336 | 0.687985 | -0.67% | 0.541235 | 0.53711 | +0.77% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 1.88 | 2 | 2.15203 | 1.3642 | 1.37781 | -0.99% | 0.491232 | 0.49545 | -0.85% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut16mA | c2p-pad | v | 1.88 | 2 | 2.15192 | 0.743963 | 0.74991 | -0.79% | 0.540367 | 0.53623 | +0.77% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 0.485 | 4 | 4.20741 | 1.42325 | 1.44054 | -1.20% | 0.63363 | 0.64763 | -2.16% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p-pad | v | 0.485 | 4 | 4.20731 | 0.955365 | 0.960675 | -0.55% | 0.826302 | 0.82003 | +0.76% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 1.88 | 4 | 4.20741 | 1.66486 | 1.68453 | -1.17% | 0.633645 | 0.64763 | -2.16% | PASS |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadOut30mA | c2p-pad | v | 1.88 | 4 | 4.20731 | 1.01554 | 1.02215 | -0.65% | 0.825552 | 0.81927 | +0.77% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.65204 | 1.00875 | 1.01343 | -0.46% | 0.420247 | 0.42255 | -0.55% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.65191 | 0.71507 | 0.717215 | -0.30% | 0.47432 | 0.47353 | +0.17% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.65204 | 0.99439 | 0.99997 | -0.56% | 0.421528 | 0.42374 | -0.52% | PASS |
@@ -38,6 +62,18 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.72627 | 0.564707 | 0.568085 | -0.59% | 0.2779 | 0.27959 | -0.60% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.72636 | 1.16594 | 1.17256 | -0.56% | 0.432715 | 0.43624 | -0.81% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.72627 | 0.550312 | 0.55432 | -0.72% | 0.277918 | 0.27961 | -0.61% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.61548 | 2.8461 | 2.84572 | +0.01% | 2.28414 | 2.28174 | +0.11% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.61522 | 2.66051 | 2.66078 | -0.01% | 2.13664 | 2.13327 | +0.16% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.61548 | 3.59796 | 3.59763 | +0.01% | 2.28414 | 2.28173 | +0.11% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | v | 1.88 | 1.5 | 1.61522 | 2.73185 | 2.73241 | -0.02% | 2.13667 | 2.13327 | +0.16% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 0.485 | 2 | 2.16836 | 2.70947 | 2.72675 | -0.63% | 1.02957 | 1.03303 | -0.34% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | c2p-pad | v | 0.485 | 2 | 2.1681 | 2.47554 | 2.4853 | -0.39% | 1.12425 | 1.11381 | +0.94% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 1.88 | 2 | 2.16836 | 3.46116 | 3.47847 | -0.50% | 1.02957 | 1.03304 | -0.34% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut16mA | c2p-pad | v | 1.88 | 2 | 2.1681 | 2.54764 | 2.55745 | -0.38% | 1.12507 | 1.11447 | +0.95% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 0.485 | 4 | 4.23006 | 3.25999 | 3.28978 | -0.91% | 1.28651 | 1.30394 | -1.34% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | c2p-pad | v | 0.485 | 4 | 4.22979 | 3.03658 | 3.04886 | -0.40% | 1.67613 | 1.66541 | +0.64% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 1.88 | 4 | 4.23006 | 4.01174 | 4.04155 | -0.74% | 1.28651 | 1.30394 | -1.34% | PASS |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadOut30mA | c2p-pad | v | 1.88 | 4 | 4.22979 | 3.1092 | 3.12147 | -0.39% | 1.67742 | 1.66651 | +0.65% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.66829 | 2.58738 | 2.59706 | -0.37% | 0.870898 | 0.8732 | -0.26% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.66806 | 2.59308 | 2.59802 | -0.19% | 0.95755 | 0.9562 | +0.14% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.66829 | 2.68955 | 2.70139 | -0.44% | 0.871053 | 0.8733 | -0.26% | PASS |
@@ -54,6 +90,18 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.74646 | 2.41842 | 2.426 | -0.31% | 0.636773 | 0.64 | -0.50% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.74677 | 2.90574 | 2.91967 | -0.48% | 0.843507 | 0.84912 | -0.66% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.74646 | 2.49737 | 2.5068 | -0.38% | 0.636765 | 0.64001 | -0.51% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.61548 | 2.50025 | 2.50198 | -0.07% | 2.28411 | 2.28172 | +0.10% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.61522 | 1.75694 | 1.75748 | -0.03% | 2.13268 | 2.12982 | +0.13% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.61548 | 3.03428 | 3.03875 | -0.15% | 2.28411 | 2.28172 | +0.10% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | v | 1.88 | 1.5 | 1.61522 | 1.84693 | 1.84715 | -0.01% | 2.13262 | 2.12977 | +0.13% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 0.485 | 2 | 2.16836 | 2.36329 | 2.38267 | -0.81% | 1.02947 | 1.03295 | -0.34% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | c2p-pad | v | 0.485 | 2 | 2.1681 | 1.57131 | 1.58128 | -0.63% | 1.14172 | 1.13072 | +0.97% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 1.88 | 2 | 2.16836 | 2.89738 | 2.91952 | -0.76% | 1.02948 | 1.03295 | -0.34% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut16mA | c2p-pad | v | 1.88 | 2 | 2.1681 | 1.6609 | 1.67057 | -0.58% | 1.14176 | 1.13083 | +0.97% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 0.485 | 4 | 4.23006 | 2.9137 | 2.94559 | -1.08% | 1.28646 | 1.3039 | -1.34% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | c2p-pad | v | 0.485 | 4 | 4.22979 | 2.14447 | 2.15668 | -0.57% | 1.70229 | 1.69049 | +0.70% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 1.88 | 4 | 4.23006 | 3.44787 | 3.48253 | -1.00% | 1.28647 | 1.30391 | -1.34% | PASS |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadOut30mA | c2p-pad | v | 1.88 | 4 | 4.22979 | 2.2341 | 2.24605 | -0.53% | 1.7024 | 1.69067 | +0.69% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.66829 | 2.18424 | 2.19292 | -0.40% | 0.870302 | 0.87267 | -0.27% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.66806 | 1.61014 | 1.61484 | -0.29% | 0.9919 | 0.98992 | +0.20% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.66829 | 2.20819 | 2.21833 | -0.46% | 0.870668 | 0.87298 | -0.26% | PASS |
@@ -70,6 +118,18 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.74667 | 1.40892 | 1.41567 | -0.48% | 0.630935 | 0.63433 | -0.54% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.74693 | 2.45127 | 2.46343 | -0.49% | 0.84338 | 0.84899 | -0.66% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.74667 | 1.42644 | 1.4345 | -0.56% | 0.63092 | 0.63431 | -0.53% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.60993 | 1.74899 | 1.74951 | -0.03% | 1.47533 | 1.47385 | +0.10% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.60978 | 1.40371 | 1.40462 | -0.06% | 1.35014 | 1.34813 | +0.15% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.60993 | 2.43433 | 2.43877 | -0.18% | 1.47533 | 1.47386 | +0.10% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | v | 1.88 | 1.5 | 1.60978 | 1.47064 | 1.46991 | +0.05% | 1.35018 | 1.34818 | +0.15% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 0.485 | 2 | 2.15975 | 1.6842 | 1.69701 | -0.75% | 0.67855 | 0.68194 | -0.50% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | c2p-pad | v | 0.485 | 2 | 2.1596 | 1.28784 | 1.29502 | -0.55% | 0.736875 | 0.73079 | +0.83% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 1.88 | 2 | 2.15975 | 2.36955 | 2.38628 | -0.70% | 0.678548 | 0.68195 | -0.50% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut16mA | c2p-pad | v | 1.88 | 2 | 2.1596 | 1.35547 | 1.36108 | -0.41% | 0.737515 | 0.7315 | +0.82% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 0.485 | 4 | 4.21787 | 2.07136 | 2.09274 | -1.02% | 0.860918 | 0.87539 | -1.65% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | c2p-pad | v | 0.485 | 4 | 4.21772 | 1.65902 | 1.66745 | -0.51% | 1.11584 | 1.10815 | +0.69% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 1.88 | 4 | 4.21787 | 2.75678 | 2.78209 | -0.91% | 0.860918 | 0.87542 | -1.66% | PASS |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadOut30mA | c2p-pad | v | 1.88 | 4 | 4.21772 | 1.727 | 1.73391 | -0.40% | 1.11661 | 1.10899 | +0.69% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.65976 | 1.5305 | 1.53746 | -0.45% | 0.576373 | 0.57846 | -0.36% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.65959 | 1.36858 | 1.37273 | -0.30% | 0.633113 | 0.63228 | +0.13% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.65976 | 1.59438 | 1.60285 | -0.53% | 0.57659 | 0.57864 | -0.35% | PASS |
@@ -86,6 +146,18 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.73561 | 1.22036 | 1.2254 | -0.41% | 0.400695 | 0.40299 | -0.57% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.73576 | 1.76203 | 1.77192 | -0.56% | 0.572362 | 0.57663 | -0.74% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.73561 | 1.27034 | 1.27683 | -0.51% | 0.400712 | 0.40298 | -0.56% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.60993 | 1.62342 | 1.62517 | -0.11% | 1.47532 | 1.47385 | +0.10% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.60978 | 1.08776 | 1.08783 | -0.01% | 1.34959 | 1.34776 | +0.14% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.60993 | 2.01868 | 2.02299 | -0.21% | 1.47533 | 1.47385 | +0.10% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | v | 1.88 | 1.5 | 1.60978 | 1.16568 | 1.16717 | -0.13% | 1.34952 | 1.3477 | +0.14% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 0.485 | 2 | 2.15975 | 1.55874 | 1.57278 | -0.89% | 0.678515 | 0.68191 | -0.50% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | c2p-pad | v | 0.485 | 2 | 2.1596 | 0.976525 | 0.982915 | -0.65% | 0.746045 | 0.7397 | +0.86% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | c2p-pad | ^ | 1.88 | 2 | 2.15975 | 1.95402 | 1.97061 | -0.84% | 0.678532 | 0.68193 | -0.50% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut16mA | c2p-pad | v | 1.88 | 2 | 2.1596 | 1.05377 | 1.06148 | -0.73% | 0.745585 | 0.73924 | +0.86% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 0.485 | 4 | 4.21787 | 1.94597 | 1.96857 | -1.15% | 0.860908 | 0.87539 | -1.65% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | c2p-pad | v | 0.485 | 4 | 4.21772 | 1.35285 | 1.36042 | -0.56% | 1.12614 | 1.11801 | +0.73% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | c2p-pad | ^ | 1.88 | 4 | 4.21787 | 2.34129 | 2.36645 | -1.06% | 0.860917 | 0.87541 | -1.66% | PASS |
+| typ_1p5V_3p3V_25C | sg13g2_IOPadOut30mA | c2p-pad | v | 1.88 | 4 | 4.21772 | 1.42985 | 1.43872 | -0.62% | 1.1258 | 1.11768 | +0.73% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 0.485 | 1.5 | 1.65976 | 1.40427 | 1.41026 | -0.42% | 0.576047 | 0.57817 | -0.37% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p-pad | v | 0.485 | 1.5 | 1.6596 | 1.01446 | 1.01775 | -0.32% | 0.651595 | 0.65042 | +0.18% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadTriOut16mA | c2p-pad | ^ | 1.88 | 1.5 | 1.65976 | 1.40561 | 1.41282 | -0.51% | 0.576683 | 0.57874 | -0.36% | PASS |
@@ -103,4 +175,4 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.73592 | 1.59653 | 1.6049 | -0.52% | 0.572315 | 0.57657 | -0.74% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.73576 | 0.84731 | 0.85286 | -0.65% | 0.399397 | 0.40173 | -0.58% | PASS |
 
-The worst figure is at fast_1p65V_3p6V_m40C sg13g2_IOPadInOut30mA c2p-pad ^, 0.23 of the bound: delay -0.46%, slew -1.14%.
+The worst figure is at fast_1p65V_3p6V_m40C sg13g2_IOPadOut30mA c2p-pad ^, 0.43 of the bound: delay -1.20%, slew -2.16%.
