@@ -150,17 +150,13 @@ fn c_comp_of_out4ma_agrees_with_a_small_signal_run() {
 
 #[test]
 fn c_comp_equals_the_liberty_pad_capacitance() {
-    let names = [
-        "sg13g2_IOPadOut4mA",
-        "sg13g2_IOPadOut16mA",
-        "sg13g2_IOPadOut30mA",
-        "sg13g2_IOPadTriOut16mA",
-        "sg13g2_IOPadInOut30mA",
-    ];
-    let bench = Bench::new("ibis-c-comp-liberty", &names);
+    // Every pad but that of sg13g2_IOPadIn drives.
+    let names = &cells::LIBRARY[1..];
+    assert!(!names.contains(&"sg13g2_IOPadIn"));
+    let bench = Bench::new("ibis-c-comp-liberty", names);
     let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join(SAMPLE);
-    let pins = read_pins(&sample, &names).unwrap();
-    for name in names {
+    let pins = read_pins(&sample, names).unwrap();
+    for &name in names {
         let liberty = pins
             .iter()
             .find(|value| value.cell == name && value.pin == "pad" && value.attribute == "capacitance")

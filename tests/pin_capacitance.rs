@@ -17,7 +17,7 @@ fn each_sample_library_gives_its_bidirectional_pins_a_capacitance() {
     for sample in &samples {
         let cells = liberty::cell_names(sample).unwrap();
         let names: Vec<&str> = cells.iter().map(String::as_str).collect();
-        for pin in liberty::read_bare_pins(sample, &names).unwrap() {
+        for pin in liberty::read_pins_and_bare(sample, &names).unwrap().1 {
             bare.push(format!("{}: {pin}", sample.file_name().unwrap().to_string_lossy()));
         }
     }

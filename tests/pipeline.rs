@@ -77,7 +77,7 @@ fn decks_to_liberty_that_opensta_reads() {
 
     // Every inout or three-state pin carries a capacitance
     let names: Vec<&str> = cells.iter().map(|cell| cell.name).collect();
-    assert_eq!(wholepad::kit::liberty::read_bare_pins(&liberty, &names).unwrap(), Vec::<String>::new());
+    assert_eq!(wholepad::kit::liberty::read_pins_and_bare(&liberty, &names).unwrap().1, Vec::<String>::new());
 
     // The pads that start an arc name both waveforms, whose rows are those arcs' transitions
     let (tables, pins) = wholepad::kit::liberty::read_driver_waveforms(&liberty, &names).unwrap();

@@ -270,7 +270,7 @@ pub const LIBRARY: [&str; 6] = [
 /// that starts no arc.
 pub const PAD_RAMP_SLEW: f64 = 0.12;
 
-pub const PREDRIVER_OFF: &str = "\
+const PREDRIVER_OFF: &str = "\
 * This cell has no c2p_en, so we turn its driver off by holding the predriver outputs
 * xdut.ngate at iovss and xdut.pgate at iovdd. ngspice flattens the subcircuit into
 * those node names, so the sources reach them from here.

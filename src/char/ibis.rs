@@ -4,7 +4,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
-use super::cells::{CHARACTERISED, CellSpec, Edge, Level, PREDRIVER_OFF, Ties};
+use super::cells::{CHARACTERISED, CellSpec, Edge, Level, Ties};
 use super::decks::{PinCharge, include_path};
 use super::grid;
 use super::library::Plan;
@@ -83,10 +83,10 @@ fn state_ties(cell: &CellSpec, state: DriverState) -> Ties {
     }
 }
 
-/// Lines that turn the driver off where no pin can.
+/// Lines that turn the driver off where no pin can, as the pad's charge deck holds them.
 fn forced(cell: &CellSpec, state: DriverState) -> &'static str {
-    match (state, model_type(cell)) {
-        (DriverState::Off, ModelType::Output) => PREDRIVER_OFF,
+    match (state, &cell.pin("pad").charge) {
+        (DriverState::Off, Some(charge)) => charge.forced,
         _ => "",
     }
 }

@@ -6,7 +6,7 @@ use anyhow::{Result, anyhow, bail, ensure};
 use crate::char::cells;
 use crate::char::library::liberty_path;
 use crate::kit::Kit;
-use crate::kit::liberty::{PinValue, read_bare_pins, read_pins};
+use crate::kit::liberty::{PinValue, read_pins, read_pins_and_bare};
 use crate::views::liberty::number;
 
 /// Why we leave out a capacitance that the kit writes on a pin that drives an arc.
@@ -51,14 +51,14 @@ pub fn compare_corners(kit: &Kit, corners: &[&str], build: &Path) -> Result<Vec<
         let path = liberty_path(build, name);
         let written = crate::kit::liberty::cell_names(&path)?;
         let names: Vec<&str> = written.iter().map(String::as_str).collect();
-        let bare = read_bare_pins(&path, &names)?;
+        let (values, bare) = read_pins_and_bare(&path, &names)?;
         ensure!(
             bare.is_empty(),
             "{}: these inout or three-state pins carry no capacitance: {}",
             path.display(),
             bare.join(", ")
         );
-        ours.push((name.to_string(), read_pins(&path, &names)?));
+        ours.push((name.to_string(), values));
         theirs.push((name.to_string(), read_pins(&kit.corner(name)?.liberty, &names)?));
     }
     compare(&ours, &theirs)

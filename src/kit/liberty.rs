@@ -558,12 +558,22 @@ pub struct PinValue {
 }
 
 pub fn read_pins(path: &Path, cells: &[&str]) -> Result<Vec<PinValue>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    parse_pins(path, &text, cells)
+    Ok(read_pins_and_bare(path, cells)?.0)
 }
 
 /// Every capacitance, rise_capacitance and fall_capacitance of the named cells' pins, in pF.
 pub fn parse_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValue>> {
+    Ok(parse_pins_and_bare(path, text, cells)?.0)
+}
+
+pub fn read_pins_and_bare(path: &Path, cells: &[&str]) -> Result<(Vec<PinValue>, Vec<String>)> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse_pins_and_bare(path, &text, cells)
+}
+
+/// The values of parse_pins, and the pins that are inout or three-state and carry none of
+/// them, as "cell pin".
+pub fn parse_pins_and_bare(path: &Path, text: &str, cells: &[&str]) -> Result<(Vec<PinValue>, Vec<String>)> {
     let shown = path.display();
     let library = Library::<DefaultCtx>::parse_lib(text, Some(path))
         .map_err(|error| anyhow!("{shown}: liberty-db cannot read it: {error}"))?;
@@ -574,6 +584,7 @@ pub fn parse_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValu
     };
 
     let mut values = Vec::new();
+    let mut bare = Vec::new();
     for &cell_name in cells {
         let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{shown}: no cell {cell_name}"))?;
         for pin in cell.pin.iter() {
@@ -584,6 +595,7 @@ pub fn parse_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValu
                     bail!("{shown}: {cell_name} pin {} has an unreadable {attribute}: {garbled:?}", pin.name);
                 }
             }
+            let before = values.len();
             for (attribute, value) in
                 ATTRIBUTES.into_iter().zip([pin.capacitance, pin.rise_capacitance, pin.fall_capacitance])
             {
@@ -600,34 +612,13 @@ pub fn parse_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<PinValu
                     value: value * scale,
                 });
             }
-        }
-    }
-    Ok(values)
-}
-
-/// The pins of the named cells that are inout or three-state and carry none of
-/// ATTRIBUTES, as "cell pin". A garbled capacitance fails as in parse_pins.
-pub fn read_bare_pins(path: &Path, cells: &[&str]) -> Result<Vec<String>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    parse_bare_pins(path, &text, cells)
-}
-
-pub fn parse_bare_pins(path: &Path, text: &str, cells: &[&str]) -> Result<Vec<String>> {
-    let values = parse_pins(path, text, cells)?;
-    let library = Library::<DefaultCtx>::parse_lib(text, Some(path))
-        .map_err(|error| anyhow!("{}: liberty-db cannot read it: {error}", path.display()))?;
-    let mut bare = Vec::new();
-    for &cell_name in cells {
-        let cell = library.cell.get(cell_name).ok_or_else(|| anyhow!("{}: no cell {cell_name}", path.display()))?;
-        for pin in cell.pin.iter() {
             let bidirectional = pin.direction == Some(liberty_db::pin::Direction::Inout) || pin.three_state.is_some();
-            let carried = values.iter().any(|value| value.cell == cell_name && value.pin == pin.name);
-            if bidirectional && !carried {
+            if bidirectional && values.len() == before {
                 bare.push(format!("{cell_name} {}", pin.name));
             }
         }
     }
-    Ok(bare)
+    Ok((values, bare))
 }
 
 /// The limits of one pin, where the file gives them, in ns and pF.
@@ -736,7 +727,10 @@ mod tests {
 
     #[test]
     fn a_bidirectional_pin_without_capacitance_is_bare() {
-        let bare = |pins: &str| parse_bare_pins(Path::new("ours.lib"), &liberty("1,pf", pins), &["sg13g2_IOPadIn"]);
+        let bare = |pins: &str| {
+            parse_pins_and_bare(Path::new("ours.lib"), &liberty("1,pf", pins), &["sg13g2_IOPadIn"])
+                .map(|(_, bare)| bare)
+        };
         assert!(bare(PAD).unwrap().is_empty());
 
         // One attribute is enough, and neither an input nor a plain output is judged.
@@ -754,8 +748,9 @@ mod tests {
 
         let garbled = PAD.replace("0.10771;", "0.1077l;");
         assert!(bare(&garbled).unwrap_err().to_string().contains("unreadable rise_capacitance"));
-        assert!(read_bare_pins(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
-        let error = parse_bare_pins(Path::new("ours.lib"), &liberty("1,pf", PAD), &["sg13g2_IOPadOut4mA"]).unwrap_err();
+        assert!(read_pins_and_bare(Path::new("/nonexistent/ours.lib"), &["sg13g2_IOPadIn"]).is_err());
+        let error =
+            parse_pins_and_bare(Path::new("ours.lib"), &liberty("1,pf", PAD), &["sg13g2_IOPadOut4mA"]).unwrap_err();
         assert!(error.to_string().contains("no cell sg13g2_IOPadOut4mA"), "{error}");
     }
 
