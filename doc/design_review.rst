@@ -360,6 +360,24 @@ These are findings 19 to 25 of the review of the IBIS plan, which ran DC sweeps,
      - An end passes within the larger of 2% of the swing between the column's two DC solutions and 50 uA times the fixture resistance in parallel with the driver's small-signal resistance from the table slopes at the solution. In this build the rising waveform of sg13g2_IOPadOut4mA at min into 50 ohm to iovss ends at 0.11750 V against a DC solution of 0.11762 V, with a bound of 2.491 mV where 2% of the swing would allow 2.352 mV. The worst of the 60 ends lies at 5.1% of its bound.
      - ``check::waveform_ends`` an_end_just_past_its_bound_fails_and_one_just_inside_passes, a_dc_solution_agrees_with_a_hand_calculation, unequal_misses_in_either_order_give_the_same_worst and a_missing_or_garbled_table_fails; the waveform ends check in ``cargo run --release -- check`` (reports/waveform-ends.md)
 
+Review of the landed IBIS file
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - Into loads that no fixture used, the pad voltage of the models of both 30 mA drivers left 3% of Vcc.
+     - serious
+     - Not built yet. A playback study is to choose the fixtures.
+     - signoff/pending project:ibis_playback
+
 Whole timed paths
 -----------------
 

@@ -1,6 +1,6 @@
 # wholepad
 
-wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. It also writes a Verilog model with a specify block for each cell and an SDF file of a small test design for each corner. It writes one IBIS file of the six cells, build/ibis/wholepad_sg13g2_io.ibs, with I-V tables, C_comp, [Ramp] and receiver thresholds in typ, min and max columns. A checker compares our tables with the kit's, and rechecks the IBIS tables against fresh DC runs. The IBIS waveforms and the datasheet are planned and listed in signoff/pending until they are built.
+wholepad characterises the IHP SG13G2 I/O pad cells from the kit's own transistor netlist. It writes ngspice decks from templates, runs them through libngspice, fits the measured delays, transitions and pin capacitances into tables and writes a Liberty file for each corner. It also writes a Verilog model with a specify block for each cell and an SDF file of a small test design for each corner. It writes one IBIS file of the six cells, build/ibis/wholepad_sg13g2_io.ibs, with I-V tables, waveforms, C_comp, [Ramp] and receiver thresholds in typ, min and max columns. A checker compares our tables with the kit's, and rechecks the IBIS tables against fresh DC runs. The IBIS playback check, the consistency checker of the views and the datasheet are still planned.
 
 The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, so the build first writes the kit's io netlist with a repaired card to build/netlists/sg13g2_io_ngspice.spi, as the design note "Antenna diode repair and deck recipe" explains. Our decks include copies of each cell cut from that file, and signoff simulates the same file, so that both sides run the same circuit and a fault in our copy step still shows. reports/antenna-repair.md compares the repaired card with the kit's at DC and in transients. The library holds all six pads at every corner where the deck recipe study adopted a recipe, which is every corner of the kit. What is not built yet stands in signoff/pending with its reason.
 
@@ -60,6 +60,8 @@ The I-V tables come from DC sweeps of a source on the pad with the driver driven
 Each driver has four [Rising Waveform] and [Falling Waveform] tables, each edge into 50 ohm to iovss and into 50 ohm to iovdd. Each table and column is one transient on the per-cell copy of the repaired netlist, with the adopted deck recipe of the column's corner. c2p ramps with the first input transition of the Liberty grid of the c2p to pad arc, and time zero is the middle of that ramp. The deck samples the pad every 10 ps from the start of the ramp to 20 ns after its end, and a run that has not settled by then fails. A table runs from the first sample, the DC level before the edge, to the first sample from which every column stays within 0.1% of its swing of its settled level. Its rows are samples that the three columns share, and a sample becomes a row wherever the straight line between the rows around it would miss it by more than 0.2% of a column's swing. [Ramp] is read from the rows of the waveform into 50 ohm to the opposite rail, iovss for the rise and iovdd for the fall, as dV and dt from 20% to 80% of the swing between its first and last rows, with R_load = 50.
 
 `check` reads the written file back and reruns fresh DC operating points on the kit's own netlist file at one seeded voltage inside every interval of every table and column. It fails past 2% or 50 uA, whichever is larger (reports/iv-recheck.md). It also solves the file's I-V tables at DC into the fixture of every waveform, with the driver low and high, and the first and last value of each waveform column must lie within 2% of the swing between the two solutions, or within 50 uA times the fixture in parallel with the driver's small-signal resistance, whichever is larger (reports/waveform-ends.md). The same report lists rows and ramps that are not in the order IBIS expects, min weakest and max strongest, which the file holds as measured. CI then parses the file with pyibis-ami's IBIS parser in a virtual environment under build/ and compares every value it reads with ours (reports/ibis-reading.md). pyibis-ami does not read [Notes], [C Comp Corner], [Rising Waveform], [Falling Waveform] or the supply pins, and the report lists them.
+
+The playback check, which will drive a behavioural model of each driver built from the file into loads that no fixture used, is not built yet. The written models of sg13g2_IOPadOut30mA and sg13g2_IOPadInOut30mA already miss its waveform bound. When the design review of the landed IBIS file (finding 26) played back the file of bf462ef, whose waveforms come from the same two 50 ohm fixtures, the pad voltage of these two drivers left 3% of Vcc in such loads. The 4 mA and 16 mA drivers and every delay held. signoff/pending names both models in its playback row.
 
 ## Sign-off
 
