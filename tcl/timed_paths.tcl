@@ -9,6 +9,7 @@ set input_transition $env(TIMED_PATHS_INPUT_TRANSITION)
 set board_load $env(TIMED_PATHS_BOARD_LOAD)
 set output $env(TIMED_PATHS_OUTPUT)
 set output_load $env(TIMED_PATHS_OUTPUT_LOAD)
+set held_high $env(TIMED_PATHS_HELD_HIGH)
 
 # OpenSTA leaves out a path that leaves an instance by a bidirectional pin and comes back
 # into it, which is c2p to pad to p2c of one sg13g2_IOPadInOut30mA.
@@ -24,6 +25,9 @@ read_verilog $netlist
 link_design $design
 check_setup -loops
 
+foreach port $held_high {
+  set_case_analysis 1 [get_ports $port]
+}
 set_input_transition $input_transition [get_ports $input]
 set_load $board_load [get_nets board]
 set_load $output_load [get_ports $output]

@@ -19,7 +19,7 @@ Vvdd vdd 0 {{vdd}}
 Viovss iovss 0 0
 Viovdd iovdd 0 {{iovdd}}
 V{{input}} {{input}} 0 PWL(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
-{{instances}}
+{{held}}{{instances}}
 Cboard {{board}} 0 {{board_load}}
 C{{output}} {{output}} 0 {{output_load}}
 

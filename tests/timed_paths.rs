@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use wholepad::char::cells::Edge;
 use wholepad::char::decks::T_START;
 use wholepad::char::paths::Library;
-use wholepad::char::paths::{PATHS, PathNetlists, Row, deck, row_at, spice_arrival};
+use wholepad::char::paths::{PATHS, PathNetlists, Row, deck, rows_at, spice_arrival};
 use wholepad::char::{netlists, recipe};
 use wholepad::check::paths::{self, SCRIPT, Timing};
 use wholepad::kit::Kit;
@@ -19,14 +19,14 @@ fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-// Our Liberty files do not hold sg13g2_IOPadOut16mA or sg13g2_IOPadInOut30mA yet, so
-// the OpenSTA side is tried on the kit's Liberty of the same corner.
+// The OpenSTA side is tried on the kit's Liberty of the same corner, which needs no build.
 fn kit_liberty(kit: &Kit) -> PathBuf {
     kit.corner(CORNER).unwrap().liberty.clone()
 }
 
+/// The path's row at the corner with the smallest board.
 fn row(path: usize) -> &'static Row {
-    row_at(&PATHS[path], CORNER).unwrap()
+    rows_at(&PATHS[path], CORNER).unwrap()[0]
 }
 
 /// The arrival that the path's tables give at the slews and loads OpenSTA reports, stage
@@ -181,6 +181,11 @@ fn the_transistor_side_finishes_at_one_corner() {
     assert!(included.contains(&stdcell_netlist), "{included:?}");
     assert!(framed.text.contains("Cboard board 0 3.55p\nCy y 0 0.01p\n"), "{}", framed.text);
     assert!(framed.text.contains("when v(y)=0.6 fall=1\n"), "{}", framed.text);
+
+    // A port held high by case analysis is held at vdd by a source of its own.
+    let (_, _, held) = &decks[10];
+    assert!(held.text.contains("\nVen en 0 1.2\nXbuffer c2p a vdd vss sg13g2_buf_4\n"), "{}", held.text);
+    assert!(held.text.contains("board 1 pF, y 0.01 pF, en at vdd\n"), "{}", held.text);
 
     // A 0.1 ns transition between the kit's 10% and 90% points is a 0.125 ns ramp.
     let ramp = format!("PWL(0 0 {T_START:e} 0 ");

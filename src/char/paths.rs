@@ -62,6 +62,9 @@ pub struct TimedPath {
     /// The port where the arrival ends, and its load.
     pub output: &'static str,
     pub output_load_pf: f64,
+    /// Ports that OpenSTA holds at 1 by case analysis and the deck ties to vdd with a
+    /// source, as a design holds a pad's c2p_en through core logic.
+    pub held_high: &'static [&'static str],
     pub instances: &'static [Instance],
     pub stages: &'static [Stage],
 }
@@ -74,6 +77,26 @@ const FRAMED: [Stage; 4] = [
     Stage { instance: "receiver", input: "pad", output: "p2c", inverting: false },
     Stage { instance: "inverter", input: "A", output: "Y", inverting: true },
 ];
+
+/// A framed path takes a at 0.1 ns and loads y with 0.01 pF.
+const fn framed(
+    name: &'static str,
+    label: &'static str,
+    held_high: &'static [&'static str],
+    instances: &'static [Instance],
+) -> TimedPath {
+    TimedPath {
+        name,
+        label,
+        input: "a",
+        input_transition_ns: 0.1,
+        output: "y",
+        output_load_pf: 0.01,
+        held_high,
+        instances,
+        stages: &FRAMED,
+    }
+}
 
 const BUFFER: Instance =
     Instance { name: "buffer", cell: "sg13g2_buf_4", library: Library::Stdcells, nets: &[("A", "a"), ("X", "c2p")] };
@@ -95,12 +118,24 @@ const RECEIVER: Instance = Instance {
     library: Library::Pads,
     nets: &[("pad", BOARD), ("p2c", "p2c")],
 };
+const TRIOUT16MA: Instance = Instance {
+    name: "driver",
+    cell: "sg13g2_IOPadTriOut16mA",
+    library: Library::Pads,
+    nets: &[("c2p", "c2p"), ("c2p_en", "en"), ("pad", BOARD)],
+};
+const RECEIVING_INOUT30MA: Instance = Instance {
+    name: "receiver",
+    cell: "sg13g2_IOPadInOut30mA",
+    library: Library::Pads,
+    nets: &[("c2p", TIE_LOW), ("c2p_en", TIE_LOW), ("pad", BOARD), ("p2c", "p2c")],
+};
 const INVERTER: Instance =
     Instance { name: "inverter", cell: "sg13g2_inv_1", library: Library::Stdcells, nets: &[("A", "p2c"), ("Y", "y")] };
 
 /// The pad paths take c2p at 0.1 ns and load p2c with 0.024 pF, the first point of the
-/// pad to p2c grid. The framed paths take a at 0.1 ns and load y with 0.01 pF.
-pub const PATHS: [TimedPath; 5] = [
+/// pad to p2c grid.
+pub const PATHS: [TimedPath; 8] = [
     TimedPath {
         name: "out16ma_in",
         label: "sg13g2_IOPadOut16mA to sg13g2_IOPadIn",
@@ -108,6 +143,7 @@ pub const PATHS: [TimedPath; 5] = [
         input_transition_ns: 0.1,
         output: "p2c",
         output_load_pf: 0.024,
+        held_high: &[],
         instances: &[
             Instance {
                 name: "driver",
@@ -129,6 +165,7 @@ pub const PATHS: [TimedPath; 5] = [
         input_transition_ns: 0.1,
         output: "p2c",
         output_load_pf: 0.024,
+        held_high: &[],
         instances: &[Instance {
             name: "io",
             cell: "sg13g2_IOPadInOut30mA",
@@ -140,46 +177,55 @@ pub const PATHS: [TimedPath; 5] = [
             Stage { instance: "io", input: "pad", output: "p2c", inverting: false },
         ],
     },
-    TimedPath {
-        name: "out4ma_in",
-        label: "sg13g2_IOPadOut4mA to sg13g2_IOPadIn between sg13g2_buf_4 and sg13g2_inv_1",
-        input: "a",
-        input_transition_ns: 0.1,
-        output: "y",
-        output_load_pf: 0.01,
-        instances: &[BUFFER, OUT4MA, RECEIVER, INVERTER],
-        stages: &FRAMED,
-    },
-    TimedPath {
-        name: "out4ma_inout30ma",
-        label: "sg13g2_IOPadOut4mA to sg13g2_IOPadInOut30mA between sg13g2_buf_4 and sg13g2_inv_1",
-        input: "a",
-        input_transition_ns: 0.1,
-        output: "y",
-        output_load_pf: 0.01,
-        instances: &[
+    framed(
+        "out4ma_in",
+        "sg13g2_IOPadOut4mA to sg13g2_IOPadIn between sg13g2_buf_4 and sg13g2_inv_1",
+        &[],
+        &[BUFFER, OUT4MA, RECEIVER, INVERTER],
+    ),
+    framed(
+        "out4ma_inout30ma",
+        "sg13g2_IOPadOut4mA to sg13g2_IOPadInOut30mA between sg13g2_buf_4 and sg13g2_inv_1",
+        &[],
+        &[BUFFER, OUT4MA, RECEIVING_INOUT30MA, INVERTER],
+    ),
+    framed(
+        "out30ma_in",
+        "sg13g2_IOPadOut30mA to sg13g2_IOPadIn between sg13g2_buf_4 and sg13g2_inv_1",
+        &[],
+        &[BUFFER, OUT30MA, RECEIVER, INVERTER],
+    ),
+    framed(
+        "triout16ma_in",
+        "sg13g2_IOPadTriOut16mA with c2p_en held high to sg13g2_IOPadIn between sg13g2_buf_4 and \
+         sg13g2_inv_1",
+        &["en"],
+        &[BUFFER, TRIOUT16MA, RECEIVER, INVERTER],
+    ),
+    framed(
+        "triout16ma_inout30ma",
+        "sg13g2_IOPadTriOut16mA with c2p_en held high to sg13g2_IOPadInOut30mA between sg13g2_buf_4 \
+         and sg13g2_inv_1",
+        &["en"],
+        &[BUFFER, TRIOUT16MA, RECEIVING_INOUT30MA, INVERTER],
+    ),
+    framed(
+        "inout30ma_in",
+        "sg13g2_IOPadInOut30mA with c2p_en held high to sg13g2_IOPadIn between sg13g2_buf_4 and \
+         sg13g2_inv_1",
+        &["en"],
+        &[
             BUFFER,
-            OUT4MA,
             Instance {
-                name: "receiver",
+                name: "driver",
                 cell: "sg13g2_IOPadInOut30mA",
                 library: Library::Pads,
-                nets: &[("c2p", TIE_LOW), ("c2p_en", TIE_LOW), ("pad", BOARD), ("p2c", "p2c")],
+                nets: &[("c2p", "c2p"), ("c2p_en", "en"), ("pad", BOARD), ("p2c", "driver_p2c")],
             },
+            RECEIVER,
             INVERTER,
         ],
-        stages: &FRAMED,
-    },
-    TimedPath {
-        name: "out30ma_in",
-        label: "sg13g2_IOPadOut30mA to sg13g2_IOPadIn between sg13g2_buf_4 and sg13g2_inv_1",
-        input: "a",
-        input_transition_ns: 0.1,
-        output: "y",
-        output_load_pf: 0.01,
-        instances: &[BUFFER, OUT30MA, RECEIVER, INVERTER],
-        stages: &FRAMED,
-    },
+    ),
 ];
 
 /// A row of the check: one path with one board load, timed at each of its corners.
@@ -203,11 +249,11 @@ const SLOW: &[&str] = &["slow_1p08V_3p0V_125C", "slow_1p35V_3p0V_125C"];
 const TYPICAL: &[&str] = &["typ_1p2V_3p3V_25C", "typ_1p5V_3p3V_25C"];
 
 /// 5 pF lies inside the kit's c2p to pad grids of both pad path drivers. Each board of a
-/// framed path is the largest multiple of 0.05 pF at which OpenSTA's rising pad slew stayed
-/// within 98% of the receiver's max_transition in our Liberty files before the pad to p2c
-/// tables took a driver waveform. The boards stay fixed, so that every Liberty since is
-/// judged at the same loads.
-pub const ROWS: [Row; 15] = [
+/// path from sg13g2_IOPadOut4mA is the largest multiple of 0.05 pF at which OpenSTA's rising
+/// pad slew stayed within 98% of the receiver's max_transition in our Liberty files before
+/// the pad to p2c tables took a driver waveform. The boards stay fixed, so that every
+/// Liberty since is judged at the same loads.
+pub const ROWS: [Row; 27] = [
     Row { path: &PATHS[0], board_pf: 5.0, corners: EVERY_CORNER },
     Row { path: &PATHS[1], board_pf: 5.0, corners: EVERY_CORNER },
     Row { path: &PATHS[2], board_pf: 5.25, corners: FAST },
@@ -226,18 +272,64 @@ pub const ROWS: [Row; 15] = [
     Row { path: &PATHS[4], board_pf: 7.73, corners: FAST },
     Row { path: &PATHS[4], board_pf: 5.68, corners: SLOW },
     Row { path: &PATHS[4], board_pf: 7.29, corners: TYPICAL },
+    // A three-state driver's c2p_en held by case analysis keeps its enable and disable arcs
+    // in OpenSTA's graph, which a tied c2p_en removes. Its boards run from 1 pF, where the
+    // driven edge is fastest, to 8 pF, where the slowest pad slew comes near the receiver's
+    // max_transition.
+    Row { path: &PATHS[5], board_pf: 1.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[5], board_pf: 3.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[5], board_pf: 5.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[5], board_pf: 8.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[6], board_pf: 1.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[6], board_pf: 3.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[6], board_pf: 5.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[6], board_pf: 8.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[7], board_pf: 1.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[7], board_pf: 3.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[7], board_pf: 5.0, corners: EVERY_CORNER },
+    Row { path: &PATHS[7], board_pf: 8.0, corners: EVERY_CORNER },
 ];
 
-/// The row of `path` at `corner`. The decks of a corner are named by path, so a path has
-/// one row there at most.
-pub fn row_at(path: &TimedPath, corner: &str) -> Result<&'static Row> {
-    let rows: Vec<&Row> =
-        ROWS.iter().filter(|row| row.path.name == path.name && row.corners.contains(&corner)).collect();
-    match rows[..] {
-        [row] => Ok(row),
-        [] => bail!("{} has no row at {corner}", path.name),
-        _ => bail!("{} has {} rows at {corner}, not one", path.name, rows.len()),
+/// The rows of `path` at `corner`, by rising board. The decks of a corner are named by
+/// path and board, so no two rows there share both.
+pub fn rows_at(path: &TimedPath, corner: &str) -> Result<Vec<&'static Row>> {
+    rows_among(&ROWS, path, corner)
+}
+
+/// The boards of a path with several rows at each corner, which are the same at every
+/// corner, or none for a path with one row at each corner, whose board may differ.
+pub fn boards(path: &TimedPath) -> Result<Vec<f64>> {
+    boards_among(&ROWS, path)
+}
+
+fn boards_among(list: &'static [Row], path: &TimedPath) -> Result<Vec<f64>> {
+    let mut found: Option<Vec<f64>> = None;
+    for corner in EVERY_CORNER {
+        let boards: Vec<f64> = rows_among(list, path, corner)?.iter().map(|row| row.board_pf).collect();
+        match &found {
+            None => found = Some(boards),
+            Some(first) if first.len() != boards.len() => {
+                bail!("{} has {} rows at {corner} and {} at {}", path.name, boards.len(), first.len(), EVERY_CORNER[0])
+            }
+            Some(first) if first.len() > 1 && *first != boards => {
+                bail!("{} has other boards at {corner} than at {}", path.name, EVERY_CORNER[0])
+            }
+            Some(_) => {}
+        }
     }
+    let found = found.unwrap_or_default();
+    Ok(if found.len() > 1 { found } else { Vec::new() })
+}
+
+fn rows_among(list: &'static [Row], path: &TimedPath, corner: &str) -> Result<Vec<&'static Row>> {
+    let mut rows: Vec<&'static Row> =
+        list.iter().filter(|row| row.path.name == path.name && row.corners.contains(&corner)).collect();
+    ensure!(!rows.is_empty(), "{} has no row at {corner}", path.name);
+    rows.sort_by(|one, other| one.board_pf.total_cmp(&other.board_pf));
+    if let Some(pair) = rows.windows(2).find(|pair| pair[0].board_pf == pair[1].board_pf) {
+        bail!("{} has two rows with {} pF at {corner}", path.name, pair[0].board_pf);
+    }
+    Ok(rows)
 }
 
 impl TimedPath {
@@ -360,7 +452,7 @@ pub fn deck(
         row.board_pf,
         corner.name
     );
-    let name = format!("{prefix}/{}/{}.{}", corner.name, path.name, edge.name());
+    let name = format!("{prefix}/{}/{}.{}pF.{}", corner.name, path.name, row.board_pf, edge.name());
     let header = &corner.header;
     let output_edge = path.output_edge(edge);
     let input_pct = match edge {
@@ -377,7 +469,7 @@ pub fn deck(
     };
     let ramp = ramp_time(corner, edge, path.input_transition_ns * 1e-9);
 
-    let title = format!(
+    let mut title = format!(
         "{} from {} {} at {}, {} transition {} ns, board {} pF, {} {} pF",
         path.label,
         path.input,
@@ -389,6 +481,9 @@ pub fn deck(
         path.output,
         path.output_load_pf
     );
+    for port in path.held_high {
+        title.push_str(&format!(", {port} at vdd"));
+    }
     let mut includes = format!(".include {}", include_path(&name, &netlists.repaired));
     if path.has_stdcells() {
         includes.push_str(&format!("\n.include {STDCELL_NETLIST}"));
@@ -400,6 +495,8 @@ pub fn deck(
     values.insert("v_end", format!("{v_end}"));
     values.insert("t_start", format!("{T_START:e}"));
     values.insert("t_end", format!("{:e}", T_START + ramp));
+    let held: String = path.held_high.iter().map(|port| format!("V{port} {port} 0 {}\n", corner.vdd)).collect();
+    values.insert("held", held);
     values.insert("instances", path.spice_instances(&netlists.repaired_text, &netlists.stdcell_text)?);
     values.insert("board", BOARD.to_string());
     values.insert("board_load", format!("{}p", row.board_pf));
@@ -476,6 +573,20 @@ mod tests {
              Xinverter y p2c vdd vss sg13g2_inv_1"
         );
 
+        // A held port keeps its own net, which the deck's source ties to vdd.
+        let tristate = ".subckt sg13g2_IOPadTriOut16mA vss vdd iovss iovdd c2p c2p_en pad\n.ends\n";
+        assert_eq!(
+            PATHS[5].spice_instances(&format!("{SUBCKTS}{tristate}"), STDCELLS).unwrap(),
+            "Xbuffer c2p a vdd vss sg13g2_buf_4\n\
+             Xdriver vss vdd iovss iovdd c2p en board sg13g2_IOPadTriOut16mA\n\
+             Xreceiver vss vdd iovss iovdd p2c board sg13g2_IOPadIn\n\
+             Xinverter y p2c vdd vss sg13g2_inv_1"
+        );
+        assert_eq!(
+            PATHS[7].spice_instances(SUBCKTS, STDCELLS).unwrap().lines().nth(1).unwrap(),
+            "Xdriver vss vdd iovss iovdd driver_p2c c2p en board sg13g2_IOPadInOut30mA"
+        );
+
         let extra_port = SUBCKTS.replace("c2p c2p_en pad", "c2p c2p_en pad sense");
         let error = PATHS[1].spice_instances(&extra_port, "").unwrap_err().to_string();
         assert!(error.contains("port sense"), "{error}");
@@ -486,18 +597,93 @@ mod tests {
         assert!(error.contains("sg13g2_buf_4"), "{error}");
     }
 
+    /// The boards of `path` at `corner`, in pF.
+    fn boards_at(path: &TimedPath, corner: &str) -> Vec<f64> {
+        rows_at(path, corner).unwrap().iter().map(|row| row.board_pf).collect()
+    }
+
     #[test]
-    fn each_path_has_one_row_at_each_of_its_corners() {
+    fn each_path_has_its_rows_at_every_corner() {
         for path in &PATHS {
+            let count = boards_at(path, EVERY_CORNER[0]).len();
             for corner in EVERY_CORNER {
-                let row = row_at(path, corner).unwrap();
-                assert!(row.board_pf > 0.0, "{} at {corner}", path.name);
+                let found = boards_at(path, corner);
+                assert_eq!(found.len(), count, "{} at {corner}", path.name);
+                assert!(found.iter().all(|&board| board > 0.0), "{} at {corner}", path.name);
             }
-            let error = row_at(path, "typ_1p8V_3p3V_25C").unwrap_err().to_string();
+            let error = rows_at(path, "typ_1p8V_3p3V_25C").unwrap_err().to_string();
             assert!(error.contains("no row at typ_1p8V_3p3V_25C"), "{error}");
         }
-        assert_eq!(row_at(&PATHS[2], "fast_1p65V_3p6V_m40C").unwrap().board_pf, 5.25);
-        assert_eq!(row_at(&PATHS[3], "fast_1p32V_3p6V_m40C").unwrap().board_pf, 5.1);
+        assert_eq!(boards_at(&PATHS[2], "fast_1p65V_3p6V_m40C"), [5.25]);
+        assert_eq!(boards_at(&PATHS[3], "fast_1p32V_3p6V_m40C"), [5.1]);
+
+        // A path with several boards has the same ones at every corner.
+        for path in &PATHS[..5] {
+            assert!(boards(path).unwrap().is_empty(), "{}", path.name);
+        }
+        for path in &PATHS[5..] {
+            assert_eq!(boards(path).unwrap(), [1.0, 3.0, 5.0, 8.0], "{}", path.name);
+        }
+    }
+
+    #[test]
+    fn rows_come_by_rising_board_and_a_repeated_board_fails() {
+        let unsorted: &'static [Row] = Box::leak(Box::new([
+            Row { path: &PATHS[5], board_pf: 3.0, corners: EVERY_CORNER },
+            Row { path: &PATHS[5], board_pf: 1.0, corners: FAST },
+        ]));
+        let found: Vec<f64> =
+            rows_among(unsorted, &PATHS[5], "fast_1p32V_3p6V_m40C").unwrap().iter().map(|row| row.board_pf).collect();
+        assert_eq!(found, [1.0, 3.0]);
+        let found: Vec<f64> =
+            rows_among(unsorted, &PATHS[5], "typ_1p2V_3p3V_25C").unwrap().iter().map(|row| row.board_pf).collect();
+        assert_eq!(found, [3.0]);
+
+        let repeated: &'static [Row] = Box::leak(Box::new([
+            Row { path: &PATHS[5], board_pf: 1.0, corners: TYPICAL },
+            Row { path: &PATHS[5], board_pf: 1.0, corners: &["typ_1p2V_3p3V_25C"] },
+        ]));
+        let error = rows_among(repeated, &PATHS[5], "typ_1p2V_3p3V_25C").unwrap_err().to_string();
+        assert!(error.contains("two rows with 1 pF at typ_1p2V_3p3V_25C"), "{error}");
+        assert!(rows_among(repeated, &PATHS[5], "typ_1p5V_3p3V_25C").is_ok());
+    }
+
+    #[test]
+    fn several_boards_must_be_the_same_at_every_corner() {
+        let every: &'static [Row] = Box::leak(Box::new([
+            Row { path: &PATHS[5], board_pf: 3.0, corners: EVERY_CORNER },
+            Row { path: &PATHS[5], board_pf: 1.0, corners: EVERY_CORNER },
+        ]));
+        assert_eq!(boards_among(every, &PATHS[5]).unwrap(), [1.0, 3.0]);
+
+        // One board a corner may differ between corners.
+        let one: &'static [Row] = Box::leak(Box::new([
+            Row { path: &PATHS[5], board_pf: 3.0, corners: FAST },
+            Row { path: &PATHS[5], board_pf: 1.0, corners: SLOW },
+            Row { path: &PATHS[5], board_pf: 2.0, corners: TYPICAL },
+        ]));
+        assert!(boards_among(one, &PATHS[5]).unwrap().is_empty());
+
+        // A second board at some corners only, or another board at one corner, fails.
+        let fewer: &'static [Row] = Box::leak(Box::new([
+            Row { path: &PATHS[5], board_pf: 1.0, corners: EVERY_CORNER },
+            Row { path: &PATHS[5], board_pf: 3.0, corners: SLOW },
+        ]));
+        let error = boards_among(fewer, &PATHS[5]).unwrap_err().to_string();
+        assert!(error.contains("2 rows at slow_1p08V_3p0V_125C and 1 at fast_1p32V_3p6V_m40C"), "{error}");
+        let moved: &'static [Row] = Box::leak(Box::new([
+            Row { path: &PATHS[5], board_pf: 1.0, corners: EVERY_CORNER },
+            Row { path: &PATHS[5], board_pf: 3.0, corners: FAST },
+            Row { path: &PATHS[5], board_pf: 4.0, corners: SLOW },
+            Row { path: &PATHS[5], board_pf: 3.0, corners: TYPICAL },
+        ]));
+        let error = boards_among(moved, &PATHS[5]).unwrap_err().to_string();
+        assert!(error.contains("other boards at slow_1p08V_3p0V_125C"), "{error}");
+
+        // A corner without a row fails.
+        let missing: &'static [Row] = Box::leak(Box::new([Row { path: &PATHS[5], board_pf: 1.0, corners: FAST }]));
+        let error = boards_among(missing, &PATHS[5]).unwrap_err().to_string();
+        assert!(error.contains("no row at slow_1p08V_3p0V_125C"), "{error}");
     }
 
     #[test]

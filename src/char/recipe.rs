@@ -131,9 +131,11 @@ enum Item {
         pin: &'static str,
         edge: Edge,
     },
-    /// A timed path of the check, by its place in paths::PATHS, with its row at the corner.
+    /// A timed path of the check, by its place in paths::PATHS, with its row at the corner
+    /// that is `place` in order of board.
     Path {
         path: usize,
+        place: usize,
         edge: Edge,
     },
     /// The driver's pad edge that drives every arc from a pad.
@@ -153,7 +155,10 @@ impl Item {
                 format!("{} {} {} driven level", cell.name, arc_label(&cell.arcs[arc]), edge.name())
             }
             Item::Charge { cell, pin, edge } => format!("{} {} charge {}", cell.name, pin, edge.name()),
-            Item::Path { path, edge } => format!("timed path {} {}", PATHS[path].name, edge.name()),
+            Item::Path { path, place, edge } => match path_boards(path).get(place) {
+                Some(board) => format!("timed path {} {board} pF {}", PATHS[path].name, edge.name()),
+                None => format!("timed path {} {}", PATHS[path].name, edge.name()),
+            },
             Item::Waveform { edge } => format!("{} driver waveform {}", driver_waveform::DRIVER, edge.name()),
         }
     }
@@ -230,6 +235,12 @@ impl Item {
 /// The kinds of deck in the order the report lists them.
 const KINDS: [&str; 7] = ["arc", "enable", "disable", "driven level", "pin charge", "timed path", "driver waveform"];
 
+/// The boards of a path with several rows at each corner. paths::ROWS is a constant, and
+/// its test holds each such path to the same boards at every corner.
+fn path_boards(path: usize) -> Vec<f64> {
+    paths::boards(&PATHS[path]).expect("each timed path has the same boards at every corner")
+}
+
 fn items() -> Vec<Item> {
     let mut list = Vec::new();
     for cell in &CHARACTERISED {
@@ -253,8 +264,11 @@ fn items() -> Vec<Item> {
         }
     }
     for path in 0..PATHS.len() {
-        for edge in [Edge::Rise, Edge::Fall] {
-            list.push(Item::Path { path, edge });
+        let places = path_boards(path).len().max(1);
+        for place in 0..places {
+            for edge in [Edge::Rise, Edge::Fall] {
+                list.push(Item::Path { path, place, edge });
+            }
         }
     }
     list.extend([Edge::Rise, Edge::Fall].map(|edge| Item::Waveform { edge }));
@@ -399,8 +413,9 @@ impl Study<'_> {
                 let netlist = self.netlist(cell)?;
                 charge.deck(&prefix, &netlist.ports, &netlist.path, settings)
             }
-            Item::Path { path, edge } => {
-                let row = paths::row_at(&PATHS[path], &corner.name)?;
+            Item::Path { path, place, edge } => {
+                let rows = paths::rows_at(&PATHS[path], &corner.name)?;
+                let row = rows.get(place).with_context(|| format!("{} has no row {place}", PATHS[path].name))?;
                 paths::deck(corner, row, edge, &self.paths, settings, &prefix)
             }
             Item::Waveform { edge } => {
@@ -1257,14 +1272,24 @@ mod tests {
         for kind in KINDS {
             assert!(list.iter().any(|item| item.kind() == kind), "{kind}");
         }
-        assert_eq!(list.iter().filter(|item| item.kind() == "timed path").count(), 2 * PATHS.len());
+        // Both edges of five paths with one row at each corner and of three with four boards.
+        assert_eq!(list.iter().filter(|item| item.kind() == "timed path").count(), 2 * (5 + 3 * 4));
+        for board in ["1", "3", "5", "8"] {
+            assert!(labels.contains(&format!("timed path triout16ma_inout30ma {board} pF fall")), "{board}");
+        }
+        assert!(labels.contains(&"timed path out4ma_in rise".to_string()));
     }
 
     #[test]
     fn every_timed_path_has_its_row_at_every_adopted_corner() {
         for corner in corners() {
             for path in &PATHS {
-                paths::row_at(path, corner).unwrap();
+                let rows = paths::rows_at(path, corner).unwrap();
+                let places = items()
+                    .iter()
+                    .filter(|item| matches!(item, Item::Path { path: place, edge: Edge::Rise, .. } if PATHS[*place].name == path.name))
+                    .count();
+                assert_eq!(rows.len(), places, "{} at {corner}", path.name);
             }
         }
     }

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
 use crate::char::cells::Edge;
-use crate::char::paths::{Library, PATHS, PathNetlists, Row, TimedPath, deck, row_at, spice_arrival};
+use crate::char::paths::{Library, PATHS, PathNetlists, Row, TimedPath, deck, rows_at, spice_arrival};
 use crate::char::{netlists, recipe};
 use crate::kit::{Kit, liberty};
 use crate::spice::runner::Runner;
@@ -285,6 +285,7 @@ pub fn sta(
 ) -> Result<String> {
     let path = row.path;
     let figures = [path.input_transition_ns.to_string(), row.board_pf.to_string(), path.output_load_pf.to_string()];
+    let held = path.held_high.join(" ");
     super::opensta(
         script,
         &[
@@ -297,6 +298,7 @@ pub fn sta(
             ("TIMED_PATHS_BOARD_LOAD", OsStr::new(&figures[1])),
             ("TIMED_PATHS_OUTPUT", OsStr::new(path.output)),
             ("TIMED_PATHS_OUTPUT_LOAD", OsStr::new(&figures[2])),
+            ("TIMED_PATHS_HELD_HIGH", OsStr::new(&held)),
         ],
     )
 }
@@ -465,11 +467,13 @@ pub fn run(kit: &Kit, runner: &Runner, root: &Path, libraries: &[(String, PathBu
     let mut timed = Vec::new();
     for (name, liberty_file) in libraries {
         for path in &PATHS {
-            match row_at(path, name) {
-                Ok(row) => {
-                    timed.push((name.clone(), liberty_file, row));
-                    for edge in [Edge::Rise, Edge::Fall] {
-                        arrivals.push(Arrivals { corner: name.clone(), row, edge, sta: None, spice: None });
+            match rows_at(path, name) {
+                Ok(rows) => {
+                    for row in rows {
+                        timed.push((name.clone(), liberty_file, row));
+                        for edge in [Edge::Rise, Edge::Fall] {
+                            arrivals.push(Arrivals { corner: name.clone(), row, edge, sta: None, spice: None });
+                        }
                     }
                 }
                 Err(error) => untimed.push(Untimed {
@@ -697,7 +701,7 @@ mod tests {
     }
 
     fn framed() -> &'static Row {
-        row_at(&PATHS[2], "fast_1p65V_3p6V_m40C").unwrap()
+        rows_at(&PATHS[2], "fast_1p65V_3p6V_m40C").unwrap()[0]
     }
 
     fn comparison(row: &'static Row, edge: Edge, sta: f64, spice: f64) -> Comparison {
@@ -919,7 +923,9 @@ mod tests {
     fn the_verilog_netlists_hold_the_same_instances() {
         for path in &PATHS {
             let text = case(&format!("{}.v", path.name));
-            let header = format!("module {} ({}, {});", path.name, path.input, path.output);
+            let ports: Vec<&str> =
+                [path.input].into_iter().chain(path.held_high.iter().copied()).chain([path.output]).collect();
+            let header = format!("module {} ({});", path.name, ports.join(", "));
             assert!(text.starts_with(&header), "{}", path.name);
             let expected: Vec<_> = path
                 .instances

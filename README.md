@@ -15,7 +15,7 @@ The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, s
 
 An enable deck holds c2p at the level the pad is driven to and starts the pad at the other rail. A disable deck drives the pad against 1 kOhm to the opposite rail with no other load, and its delay runs from c2p_en at 50% of vdd until the pad has moved 10% of iovdd from its driven level. Its transition is the fixture pulling the released pad through the slew thresholds, and neither figure depends on the load, so each row of its tables repeats one value. The Liberty file's comment gives the same definition.
 
-The input of an arc from a core pin is a straight ramp whose 10% to 90% time is the table's input transition. The pad to p2c arcs are driven with a pad driver's edge instead. The receiver switches near 18% of iovdd (Vinl and Vinh in reports/ibis.md), far from the 50% point that the delay is measured from, and a straight ramp reaches that level at another time than a driver's edge of the same transition does. At each corner the build measures the pad edge of sg13g2_IOPadOut30mA with c2p at the first input transition and the pad at the last load of its grid, 0.02 ns and 30 pF. The pad to p2c decks drive the pad with that edge, scaled in time so that its 10% to 90% time is the table's input transition. The Liberty file holds the two edges as normalized_driver_waveform groups named pad_edge_rise and pad_edge_fall, and the pad pins of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA name them in driver_waveform_rise and driver_waveform_fall, so that signoff drives these arcs with the same edge. reports/timed-paths.md times whole paths from the 4 mA, 16 mA and 30 mA drivers into both receivers.
+The input of an arc from a core pin is a straight ramp whose 10% to 90% time is the table's input transition. The pad to p2c arcs are driven with a pad driver's edge instead. The receiver switches near 18% of iovdd (Vinl and Vinh in reports/ibis.md), far from the 50% point that the delay is measured from, and a straight ramp reaches that level at another time than a driver's edge of the same transition does. At each corner the build measures the pad edge of sg13g2_IOPadOut30mA with c2p at the first input transition and the pad at the last load of its grid, 0.02 ns and 30 pF. The pad to p2c decks drive the pad with that edge, scaled in time so that its 10% to 90% time is the table's input transition. The Liberty file holds the two edges as normalized_driver_waveform groups named pad_edge_rise and pad_edge_fall, and the pad pins of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA name them in driver_waveform_rise and driver_waveform_fall, so that signoff drives these arcs with the same edge. reports/timed-paths.md times whole paths from the 4 mA, 16 mA and 30 mA drivers into both receivers, and from the two three-state drivers with c2p_en held high by case analysis.
 
 Every pad's capacitance is measured with its driver off. A three-state cell holds c2p_en low. An output cell has no c2p_en, so its deck holds the predriver outputs ngate at iovss and pgate at iovdd, as the IBIS driver-off decks do. Our decks load the pad outside the cell, so each table value holds the pad's own charge. OpenSTA adds a driving pin's own capacitance to the load of its net, so the Liberty writer gives the load index of every driving pad as the load outside the cell plus the pad's capacitance, rise_capacitance for rising tables and fall_capacitance for falling ones. OpenSTA then looks up each table at the load our run had.
 
@@ -33,7 +33,7 @@ Both need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Icar
 | verb | what it does |
 |---|---|
 | `build` | characterises the cells at every corner where the deck recipe study adopted a recipe |
-| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md with a histogram per corner, and every point of a corner in build/kit-comparison/CORNER.csv, which is not committed), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and times whole paths in OpenSTA through our Liberty, and through the kit's stdcell Liberty for the stdcells around two of them, against ngspice runs of the same paths (reports/timed-paths.md). A timed path fails more than 10% from ngspice, or with a pad slew or driver load outside the max_transition or max_capacitance of our Liberty |
+| `check` | compares our tables and pin capacitances with the kit's (reports/kit-comparison.md with a histogram per corner, and every point of a corner in build/kit-comparison/CORNER.csv, which is not committed), maps a small design with Yosys on each Liberty file (reports/mapping.md), compares the repaired antenna diode with the kit's card (reports/antenna-repair.md), and times whole paths in OpenSTA through our Liberty, and through the kit's stdcell Liberty for the stdcells that frame most of them, against ngspice runs of the same paths (reports/timed-paths.md). A timed path fails more than 10% from ngspice, or with a pad slew or driver load outside the max_transition or max_capacitance of our Liberty |
 | `recipe` | runs the deck recipe study over every kind of deck that the library and our checks run, and writes reports/deck-recipe.md |
 | `grids` | settles the table grids with between-point runs, rewrites src/grids/ and writes reports/grids.md, as the design note "Grid settling" explains |
 
