@@ -395,6 +395,11 @@ Whole timed paths
      - serious
      - These arcs take the pad edge of sg13g2_IOPadOut30mA as their Liberty driver waveform.
      - reports/timed-paths.md; ``tests/driver_waveform.rs``
+   * - 2
+     - OpenSTA was up to 43% late from sg13g2_IOPadTriOut16mA with c2p_en held high, since the pad took the 1 kOhm disable transition.
+     - serious
+     - Disable transitions are 0 ns.
+     - reports/timed-paths.md; ``tests/timed_paths.rs``
 
 Review of the written views
 ---------------------------
@@ -435,7 +440,7 @@ The build runs every arc at every point of its grid at every corner. Between gri
    * - sg13g2_IOPadIn
      - pad to p2c
      - simulated
-     - ``tests/second_simulation.rs`` one rise point against a deck written apart; the timed paths from sg13g2_IOPadOut16mA, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA (reports/timed-paths.md)
+     - ``tests/second_simulation.rs`` one rise point against a deck written apart; the timed paths from sg13g2_IOPadOut16mA, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA (reports/timed-paths.md)
    * - sg13g2_IOPadOut4mA
      - c2p to pad
      - simulated, with the slew items of signoff/pending as tool rows
@@ -451,15 +456,15 @@ The build runs every arc at every point of its grid at every corner. Between gri
    * - sg13g2_IOPadTriOut16mA
      - c2p to pad, three_state_enable
      - simulated, with the slew items of signoff/pending as tool rows
-     - the pad load check (reports/pad-load.md) at two points between grid points per edge and corner; ``tests/pad_load.rs`` at 1 pF
+     - the pad load check (reports/pad-load.md) at two points between grid points per edge and corner; ``tests/pad_load.rs`` at 1 pF; the timed paths into both receivers with c2p_en held high
    * - sg13g2_IOPadTriOut16mA
      - three_state_disable
      - not simulated
-     - ``tests/three_state.rs`` one point on each edge against a deck written apart
+     - ``tests/three_state.rs`` the delay at one point on each edge against a deck written apart; the timed paths with c2p_en held high, which the disable transition would slow if it exceeded the driven edge's
    * - sg13g2_IOPadInOut30mA
      - c2p to pad
      - simulated, with one slew item as a tool row
-     - the pad load check; the timed path through the pad
+     - the pad load check; the timed path through the pad; the timed path into sg13g2_IOPadIn with c2p_en held high
    * - sg13g2_IOPadInOut30mA
      - three_state_enable
      - not simulated
@@ -467,7 +472,7 @@ The build runs every arc at every point of its grid at every corner. Between gri
    * - sg13g2_IOPadInOut30mA
      - three_state_disable
      - not simulated
-     - ``tests/three_state.rs`` one point on each edge against a deck written apart
+     - ``tests/three_state.rs`` the delay at one point on each edge against a deck written apart; the timed path into sg13g2_IOPadIn with c2p_en held high
    * - sg13g2_IOPadInOut30mA
      - pad to p2c
      - not simulated

@@ -100,16 +100,20 @@ fn decks_to_liberty_that_opensta_reads() {
         assert_eq!(table.index_1.len(), table.values.len());
     }
 
-    // Read back, each figure is a number of the right sign and size
+    // Read back, each figure is a number of the right sign and size, and a disable
+    // transition is zero
     let ours = wholepad::kit::liberty::read_tables(&liberty, &names).unwrap();
     let arcs: usize = cells.iter().map(|cell| cell.arcs.len()).sum();
     assert_eq!(ours.len(), 4 * arcs);
     for table in &ours {
+        let disable = table.timing_type == "three_state_disable";
         for row in &table.table.values {
             for value in row {
                 assert!(value.is_finite() && value.abs() < 20.0, "{} {} {value}", table.cell, table.kind);
-                if table.kind.ends_with("transition") {
-                    assert!(*value > 0.0, "{} {} {value}", table.cell, table.kind);
+                match (table.kind.ends_with("transition"), disable) {
+                    (true, true) => assert_eq!(*value, 0.0, "{} disable {}", table.cell, table.kind),
+                    (true, false) => assert!(*value > 0.0, "{} {} {value}", table.cell, table.kind),
+                    (false, _) => {}
                 }
             }
         }

@@ -226,3 +226,95 @@ fn the_transistor_side_finishes_at_one_corner() {
     let row = format!("| {CORNER} | out4ma_in | 3.55 | fall | none | {:.4} | none |", arrivals[5]);
     assert!(text.contains(&row), "{text}");
 }
+
+/// Our sample Liberty of the corner, which the build writes.
+fn sample() -> PathBuf {
+    root().join(format!("reports/wholepad_sg13g2_io_{CORNER}.lib"))
+}
+
+/// The slew that OpenSTA gives the driver's pad on `edge`, and the slews that the driver's
+/// c2p to pad and three_state_enable tables give at the pad load, the first at OpenSTA's
+/// c2p slew and the second at the 0 ns slew of the held c2p_en.
+fn pad_slews(liberty: &Path, stdcells: &Path, row: &Row, edge: Edge) -> (f64, f64, f64) {
+    let timings = paths::time_path(root(), liberty, Some(stdcells), row).unwrap();
+    let timing = &timings[&edge];
+    let (c2p, pad) = (timing.point("driver/c2p").unwrap(), timing.point("driver/pad").unwrap());
+    let kind = match pad.edge {
+        Edge::Rise => "rise_transition",
+        Edge::Fall => "fall_transition",
+    };
+    let cell = row.path.instance("driver").unwrap().cell;
+    let tables = read_tables(liberty, &[cell]).unwrap();
+    let table = |related_pin: &str, timing_type: &str| {
+        let found: Vec<_> = tables
+            .iter()
+            .filter(|table| {
+                table.pin == "pad"
+                    && table.related_pin == related_pin
+                    && table.timing_type == timing_type
+                    && table.kind == kind
+            })
+            .collect();
+        assert_eq!(found.len(), 1, "{cell} {related_pin} to pad {timing_type} {kind}");
+        found[0].table.clone()
+    };
+    let cap = pad.cap.unwrap();
+    let driven = table("c2p", "combinational").lookup(c2p.slew.unwrap(), cap);
+    let enabled = table("c2p_en", "three_state_enable").lookup(0.0, cap);
+    (pad.slew.unwrap(), driven, enabled)
+}
+
+#[test]
+fn the_pad_of_a_held_three_state_driver_keeps_its_driven_slew() {
+    let kit = kit();
+    let stdcells = kit.stdcell_liberty(kit.corner(CORNER).unwrap()).unwrap();
+
+    // The sample's disable transitions are zero and its disable delays are not.
+    let tables = read_tables(&sample(), &["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"]).unwrap();
+    let disables: Vec<_> = tables.iter().filter(|table| table.timing_type == "three_state_disable").collect();
+    assert_eq!(disables.len(), 8);
+    for table in disables {
+        let values = table.table.values.iter().flatten();
+        if table.kind.ends_with("_transition") {
+            assert!(values.clone().all(|&value| value == 0.0), "{} {}", table.cell, table.kind);
+        } else {
+            assert!(values.clone().all(|&value| value > 0.0), "{} {}", table.cell, table.kind);
+        }
+    }
+
+    // With c2p_en held high, OpenSTA gives the pad of each three-state driver at the
+    // smallest board the larger slew of its c2p and enable arcs, each a driven edge, on
+    // both edges.
+    for path in [5, 7] {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let (found, driven, enabled) = pad_slews(&sample(), &stdcells, row(path), edge);
+            let name = PATHS[path].name;
+            eprintln!("{name} {}: pad {found} ns, c2p arc {driven} ns, enable arc {enabled} ns", edge.name());
+            assert!((found - driven.max(enabled)).abs() <= 1e-3, "{name} {}: {found} ns", edge.name());
+        }
+    }
+
+    // A disable fall transition of 3 ns, the fixture's pull at slow_1p08V_3p0V_125C, takes
+    // the falling pad's place in a copy.
+    let text = std::fs::read_to_string(sample()).unwrap();
+    let cell = text.find("cell (sg13g2_IOPadTriOut16mA)").unwrap();
+    let disable = cell + text[cell..].find("timing_type : three_state_disable;").unwrap();
+    let start = disable + text[disable..].find("fall_transition").unwrap();
+    let values = start + text[start..].find("values (").unwrap();
+    let end = values + text[values..].find(");").unwrap();
+    let rows: Vec<String> = text[values..end]
+        .split('"')
+        .enumerate()
+        .map(|(place, part)| match place % 2 {
+            1 => part.split(", ").map(|_| "3").collect::<Vec<_>>().join(", "),
+            _ => part.to_string(),
+        })
+        .collect();
+    let copy = format!("{}{}{}", &text[..values], rows.join("\""), &text[end..]);
+    assert_ne!(copy, text);
+    let folder = common::folder("paths-disable-transition");
+    let planted_file = folder.join("planted.lib");
+    std::fs::write(&planted_file, copy).unwrap();
+    let (found, driven, enabled) = pad_slews(&planted_file, &stdcells, row(5), Edge::Fall);
+    assert!((found - 3.0).abs() <= 1e-3 && driven.max(enabled) < 1.0, "{found} ns, {driven} ns, {enabled} ns");
+}

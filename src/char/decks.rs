@@ -308,9 +308,10 @@ impl ArcPoint<'_> {
 
 /// A disable arc's edge at one input transition (ns). The pad is driven to its initial
 /// level against DISABLE_FIXTURE to the opposite rail, with no other load, until the
-/// enable falls. Its delay ends when the pad has moved DISABLE_MOVE of iovdd, and its
-/// transition is the fixture pulling the released pad through the slew thresholds.
-/// arc_figures reads its runs.
+/// enable falls. Its delay ends when the pad has moved DISABLE_MOVE of iovdd. The deck
+/// also measures the fixture pulling the released pad through the slew thresholds, and
+/// that last crossing sets the stop time of the arc's other decks. arc_figures reads its
+/// runs.
 pub struct DisablePoint<'a> {
     pub corner: &'a Corner,
     pub cell: &'a CellSpec,

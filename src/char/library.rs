@@ -516,14 +516,23 @@ impl Plan<'_> {
                         _ => grid.tabulate(figures, pick),
                     }
                 };
+                // A released pad makes no edge of the cell's own. OpenSTA gives a pin the
+                // largest slew of the arcs that drive it, so any disable transition above the
+                // driven edge's would reach the receiver in its place.
+                let transition = |figures: &[ArcFigures], pick: fn(&ArcFigures) -> f64| -> Result<Table> {
+                    match arc.timing_type {
+                        TimingType::ThreeStateDisable => grid.tabulate_transitions(figures, |_| 0.0),
+                        _ => tabulate(figures, pick),
+                    }
+                };
                 let timing = Timing {
                     related_pin: arc.input.to_string(),
                     timing_sense: arc.timing_sense.liberty().to_string(),
                     timing_type: arc.timing_type.liberty().to_string(),
                     cell_rise: tabulate(&rise, |figures| figures.delay)?,
                     cell_fall: tabulate(&fall, |figures| figures.delay)?,
-                    rise_transition: tabulate(&rise, |figures| figures.transition)?,
-                    fall_transition: tabulate(&fall, |figures| figures.transition)?,
+                    rise_transition: transition(&rise, |figures| figures.transition)?,
+                    fall_transition: transition(&fall, |figures| figures.transition)?,
                 };
                 timings.push(timing);
                 let last = *grid.index_2.last().unwrap();
@@ -646,8 +655,10 @@ pub fn comment(corner: &Corner, recipe: Recipe, cells: &[&'static CellSpec]) -> 
     if cells.iter().flat_map(|cell| cell.arcs).any(|arc| arc.timing_type == TimingType::ThreeStateDisable) {
         lines.push(format!(
             "A three_state_disable delay runs from c2p_en crossing its input threshold to the pad moving {}% of \
-             iovdd from its driven level, against {} Ohm to the opposite rail and no other load. Its transition is that fixture pulling the \
-             released pad through the slew thresholds. Neither depends on the load, so each row repeats one value.",
+             iovdd from its driven level, against {} Ohm to the opposite rail and no other load. It does not \
+             depend on the load, so each row repeats one value. Its transition is 0 ns, because the released pad \
+             makes no edge of the cell's own and OpenSTA gives the pad the largest slew of the arcs that drive it, \
+             so the pad keeps the slew of its driven edges.",
             DISABLE_MOVE * 100.0,
             DISABLE_FIXTURE
         ));

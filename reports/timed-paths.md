@@ -29,26 +29,26 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | fast_1p32V_3p6V_m40C | out4ma_inout30ma | 5.1 | fall | 4.1921 | 4.2632 | 1.67% |
 | fast_1p32V_3p6V_m40C | out30ma_in | 7.73 | rise | 1.5908 | 1.5741 | 1.06% |
 | fast_1p32V_3p6V_m40C | out30ma_in | 7.73 | fall | 2.2215 | 2.0962 | 5.98% |
-| fast_1p32V_3p6V_m40C | triout16ma_in | 1 | rise | 1.0979 | 1.0877 | 0.93% |
-| fast_1p32V_3p6V_m40C | triout16ma_in | 1 | fall | 1.4598 | 1.3133 | 11.15% |
+| fast_1p32V_3p6V_m40C | triout16ma_in | 1 | rise | 1.1100 | 1.0877 | 2.04% |
+| fast_1p32V_3p6V_m40C | triout16ma_in | 1 | fall | 1.3639 | 1.3133 | 3.85% |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 3 | rise | 1.2619 | 1.2412 | 1.67% |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 3 | fall | 1.6724 | 1.6045 | 4.23% |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 5 | rise | 1.3647 | 1.3489 | 1.17% |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 5 | fall | 1.9747 | 1.9245 | 2.61% |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 8 | rise | 1.4977 | 1.4825 | 1.02% |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 8 | fall | 2.4240 | 2.4063 | 0.74% |
-| fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 1 | rise | 1.1116 | 1.0990 | 1.14% |
-| fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 1 | fall | 1.4702 | 1.3283 | 10.69% |
+| fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 1 | rise | 1.1206 | 1.0990 | 1.96% |
+| fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 1 | fall | 1.3826 | 1.3283 | 4.09% |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 3 | rise | 1.2686 | 1.2480 | 1.65% |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 3 | fall | 1.6901 | 1.6231 | 4.12% |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 5 | rise | 1.3702 | 1.3544 | 1.17% |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 5 | fall | 1.9921 | 1.9435 | 2.50% |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 8 | rise | 1.5028 | 1.4872 | 1.05% |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 8 | fall | 2.4421 | 2.4251 | 0.70% |
-| fast_1p32V_3p6V_m40C | inout30ma_in | 1 | rise | 1.2246 | 1.2426 | 1.44% |
-| fast_1p32V_3p6V_m40C | inout30ma_in | 1 | fall | 1.7712 | 1.6909 | 4.75% |
-| fast_1p32V_3p6V_m40C | inout30ma_in | 3 | rise | 1.4131 | 1.3854 | 2.00% |
-| fast_1p32V_3p6V_m40C | inout30ma_in | 3 | fall | 1.8844 | 1.7988 | 4.75% |
+| fast_1p32V_3p6V_m40C | inout30ma_in | 1 | rise | 1.2642 | 1.2426 | 1.74% |
+| fast_1p32V_3p6V_m40C | inout30ma_in | 1 | fall | 1.7148 | 1.6909 | 1.41% |
+| fast_1p32V_3p6V_m40C | inout30ma_in | 3 | rise | 1.4147 | 1.3854 | 2.12% |
+| fast_1p32V_3p6V_m40C | inout30ma_in | 3 | fall | 1.8778 | 1.7988 | 4.39% |
 | fast_1p32V_3p6V_m40C | inout30ma_in | 5 | rise | 1.5131 | 1.4861 | 1.82% |
 | fast_1p32V_3p6V_m40C | inout30ma_in | 5 | fall | 2.0407 | 1.9341 | 5.51% |
 | fast_1p32V_3p6V_m40C | inout30ma_in | 8 | rise | 1.6326 | 1.6038 | 1.80% |
@@ -63,26 +63,26 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | fast_1p65V_3p6V_m40C | out4ma_inout30ma | 5.1 | fall | 3.5430 | 3.6064 | 1.76% |
 | fast_1p65V_3p6V_m40C | out30ma_in | 7.73 | rise | 1.5401 | 1.5289 | 0.73% |
 | fast_1p65V_3p6V_m40C | out30ma_in | 7.73 | fall | 1.8463 | 1.7668 | 4.50% |
-| fast_1p65V_3p6V_m40C | triout16ma_in | 1 | rise | 1.0343 | 1.0297 | 0.45% |
-| fast_1p65V_3p6V_m40C | triout16ma_in | 1 | fall | 1.1332 | 1.0224 | 10.84% |
+| fast_1p65V_3p6V_m40C | triout16ma_in | 1 | rise | 1.0461 | 1.0297 | 1.59% |
+| fast_1p65V_3p6V_m40C | triout16ma_in | 1 | fall | 1.0652 | 1.0224 | 4.19% |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 3 | rise | 1.1998 | 1.1862 | 1.15% |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 3 | fall | 1.3395 | 1.2905 | 3.80% |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 5 | rise | 1.3049 | 1.2967 | 0.63% |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 5 | fall | 1.6036 | 1.5675 | 2.30% |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 8 | rise | 1.4419 | 1.4346 | 0.50% |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 8 | fall | 1.9960 | 1.9861 | 0.50% |
-| fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 1 | rise | 1.0480 | 1.0412 | 0.65% |
-| fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 1 | fall | 1.1436 | 1.0376 | 10.22% |
+| fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 1 | rise | 1.0567 | 1.0412 | 1.49% |
+| fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 1 | fall | 1.0820 | 1.0376 | 4.28% |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 3 | rise | 1.2066 | 1.1931 | 1.13% |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 3 | fall | 1.3550 | 1.3065 | 3.71% |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 5 | rise | 1.3106 | 1.3023 | 0.64% |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 5 | fall | 1.6188 | 1.5839 | 2.20% |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 8 | rise | 1.4471 | 1.4395 | 0.53% |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 8 | fall | 2.0119 | 2.0025 | 0.47% |
-| fast_1p65V_3p6V_m40C | inout30ma_in | 1 | rise | 1.1633 | 1.1857 | 1.89% |
-| fast_1p65V_3p6V_m40C | inout30ma_in | 1 | fall | 1.4215 | 1.3304 | 6.85% |
-| fast_1p65V_3p6V_m40C | inout30ma_in | 3 | rise | 1.3512 | 1.3310 | 1.52% |
-| fast_1p65V_3p6V_m40C | inout30ma_in | 3 | fall | 1.5344 | 1.4652 | 4.73% |
+| fast_1p65V_3p6V_m40C | inout30ma_in | 1 | rise | 1.2012 | 1.1857 | 1.30% |
+| fast_1p65V_3p6V_m40C | inout30ma_in | 1 | fall | 1.3838 | 1.3304 | 4.02% |
+| fast_1p65V_3p6V_m40C | inout30ma_in | 3 | rise | 1.3526 | 1.3310 | 1.62% |
+| fast_1p65V_3p6V_m40C | inout30ma_in | 3 | fall | 1.5335 | 1.4652 | 4.67% |
 | fast_1p65V_3p6V_m40C | inout30ma_in | 5 | rise | 1.4519 | 1.4336 | 1.28% |
 | fast_1p65V_3p6V_m40C | inout30ma_in | 5 | fall | 1.6803 | 1.6060 | 4.63% |
 | fast_1p65V_3p6V_m40C | inout30ma_in | 8 | rise | 1.5733 | 1.5538 | 1.26% |
@@ -97,26 +97,26 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | slow_1p08V_3p0V_125C | out4ma_inout30ma | 2.05 | fall | 6.0662 | 6.0905 | 0.40% |
 | slow_1p08V_3p0V_125C | out30ma_in | 5.68 | rise | 3.5462 | 3.5336 | 0.36% |
 | slow_1p08V_3p0V_125C | out30ma_in | 5.68 | fall | 5.3118 | 5.0180 | 5.85% |
-| slow_1p08V_3p0V_125C | triout16ma_in | 1 | rise | 2.7339 | 2.6909 | 1.60% |
-| slow_1p08V_3p0V_125C | triout16ma_in | 1 | fall | 5.2684 | 3.6735 | 43.41% |
+| slow_1p08V_3p0V_125C | triout16ma_in | 1 | rise | 2.7349 | 2.6909 | 1.63% |
+| slow_1p08V_3p0V_125C | triout16ma_in | 1 | fall | 3.8186 | 3.6735 | 3.95% |
 | slow_1p08V_3p0V_125C | triout16ma_in | 3 | rise | 3.0856 | 3.0429 | 1.40% |
-| slow_1p08V_3p0V_125C | triout16ma_in | 3 | fall | 5.6178 | 4.3740 | 28.43% |
+| slow_1p08V_3p0V_125C | triout16ma_in | 3 | fall | 4.5312 | 4.3740 | 3.59% |
 | slow_1p08V_3p0V_125C | triout16ma_in | 5 | rise | 3.3434 | 3.3048 | 1.17% |
-| slow_1p08V_3p0V_125C | triout16ma_in | 5 | fall | 5.9316 | 5.1193 | 15.87% |
+| slow_1p08V_3p0V_125C | triout16ma_in | 5 | fall | 5.2388 | 5.1193 | 2.33% |
 | slow_1p08V_3p0V_125C | triout16ma_in | 8 | rise | 3.6878 | 3.6437 | 1.21% |
-| slow_1p08V_3p0V_125C | triout16ma_in | 8 | fall | 6.4002 | 6.2257 | 2.80% |
+| slow_1p08V_3p0V_125C | triout16ma_in | 8 | fall | 6.2831 | 6.2257 | 0.92% |
 | slow_1p08V_3p0V_125C | triout16ma_inout30ma | 1 | rise | 2.7617 | 2.7188 | 1.58% |
-| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 1 | fall | 5.2927 | 3.7141 | 42.50% |
+| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 1 | fall | 3.8660 | 3.7141 | 4.09% |
 | slow_1p08V_3p0V_125C | triout16ma_inout30ma | 3 | rise | 3.1041 | 3.0606 | 1.42% |
-| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 3 | fall | 5.6386 | 4.4227 | 27.49% |
+| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 3 | fall | 4.5781 | 4.4227 | 3.51% |
 | slow_1p08V_3p0V_125C | triout16ma_inout30ma | 5 | rise | 3.3590 | 3.3197 | 1.18% |
-| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 5 | fall | 5.9519 | 5.1681 | 15.17% |
+| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 5 | fall | 5.2855 | 5.1681 | 2.27% |
 | slow_1p08V_3p0V_125C | triout16ma_inout30ma | 8 | rise | 3.7019 | 3.6571 | 1.22% |
-| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 8 | fall | 6.4208 | 6.2737 | 2.35% |
-| slow_1p08V_3p0V_125C | inout30ma_in | 1 | rise | 2.9960 | 2.9560 | 1.35% |
-| slow_1p08V_3p0V_125C | inout30ma_in | 1 | fall | 4.7366 | 4.4427 | 6.61% |
+| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 8 | fall | 6.3290 | 6.2737 | 0.88% |
+| slow_1p08V_3p0V_125C | inout30ma_in | 1 | rise | 3.0023 | 2.9560 | 1.57% |
+| slow_1p08V_3p0V_125C | inout30ma_in | 1 | fall | 4.5254 | 4.4427 | 1.86% |
 | slow_1p08V_3p0V_125C | inout30ma_in | 3 | rise | 3.3319 | 3.2805 | 1.57% |
-| slow_1p08V_3p0V_125C | inout30ma_in | 3 | fall | 4.9788 | 4.6924 | 6.10% |
+| slow_1p08V_3p0V_125C | inout30ma_in | 3 | fall | 4.9066 | 4.6924 | 4.56% |
 | slow_1p08V_3p0V_125C | inout30ma_in | 5 | rise | 3.5499 | 3.5057 | 1.26% |
 | slow_1p08V_3p0V_125C | inout30ma_in | 5 | fall | 5.2808 | 5.0091 | 5.42% |
 | slow_1p08V_3p0V_125C | inout30ma_in | 8 | rise | 3.8213 | 3.7727 | 1.29% |
@@ -131,26 +131,26 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | slow_1p35V_3p0V_125C | out4ma_inout30ma | 2.05 | fall | 4.3598 | 4.3940 | 0.78% |
 | slow_1p35V_3p0V_125C | out30ma_in | 5.68 | rise | 3.1316 | 3.1107 | 0.67% |
 | slow_1p35V_3p0V_125C | out30ma_in | 5.68 | fall | 3.8290 | 3.6386 | 5.23% |
-| slow_1p35V_3p0V_125C | triout16ma_in | 1 | rise | 2.2846 | 2.2534 | 1.38% |
-| slow_1p35V_3p0V_125C | triout16ma_in | 1 | fall | 3.1140 | 2.3449 | 32.80% |
+| slow_1p35V_3p0V_125C | triout16ma_in | 1 | rise | 2.2855 | 2.2534 | 1.42% |
+| slow_1p35V_3p0V_125C | triout16ma_in | 1 | fall | 2.4530 | 2.3449 | 4.61% |
 | slow_1p35V_3p0V_125C | triout16ma_in | 3 | rise | 2.6380 | 2.6094 | 1.10% |
-| slow_1p35V_3p0V_125C | triout16ma_in | 3 | fall | 3.4639 | 2.9632 | 16.90% |
+| slow_1p35V_3p0V_125C | triout16ma_in | 3 | fall | 3.0744 | 2.9632 | 3.75% |
 | slow_1p35V_3p0V_125C | triout16ma_in | 5 | rise | 2.8978 | 2.8754 | 0.78% |
-| slow_1p35V_3p0V_125C | triout16ma_in | 5 | fall | 3.7760 | 3.5987 | 4.93% |
+| slow_1p35V_3p0V_125C | triout16ma_in | 5 | fall | 3.6789 | 3.5987 | 2.23% |
 | slow_1p35V_3p0V_125C | triout16ma_in | 8 | rise | 3.2456 | 3.2208 | 0.77% |
 | slow_1p35V_3p0V_125C | triout16ma_in | 8 | fall | 4.5723 | 4.5446 | 0.61% |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 1 | rise | 2.3124 | 2.2815 | 1.35% |
-| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 1 | fall | 3.1380 | 2.3832 | 31.67% |
+| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 1 | fall | 2.4945 | 2.3832 | 4.67% |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 3 | rise | 2.6566 | 2.6274 | 1.11% |
-| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 3 | fall | 3.4843 | 3.0044 | 15.97% |
+| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 3 | fall | 3.1148 | 3.0044 | 3.67% |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 5 | rise | 2.9136 | 2.8906 | 0.80% |
-| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 5 | fall | 3.7958 | 3.6402 | 4.27% |
+| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 5 | fall | 3.7185 | 3.6402 | 2.15% |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 8 | rise | 3.2599 | 3.2344 | 0.79% |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 8 | fall | 4.6117 | 4.5856 | 0.57% |
-| slow_1p35V_3p0V_125C | inout30ma_in | 1 | rise | 2.5479 | 2.5200 | 1.11% |
-| slow_1p35V_3p0V_125C | inout30ma_in | 1 | fall | 3.2404 | 2.9932 | 8.26% |
+| slow_1p35V_3p0V_125C | inout30ma_in | 1 | rise | 2.5541 | 2.5200 | 1.35% |
+| slow_1p35V_3p0V_125C | inout30ma_in | 1 | fall | 3.1102 | 2.9932 | 3.91% |
 | slow_1p35V_3p0V_125C | inout30ma_in | 3 | rise | 2.8839 | 2.8467 | 1.31% |
-| slow_1p35V_3p0V_125C | inout30ma_in | 3 | fall | 3.4817 | 3.2870 | 5.92% |
+| slow_1p35V_3p0V_125C | inout30ma_in | 3 | fall | 3.4508 | 3.2870 | 4.98% |
 | slow_1p35V_3p0V_125C | inout30ma_in | 5 | rise | 3.1030 | 3.0742 | 0.94% |
 | slow_1p35V_3p0V_125C | inout30ma_in | 5 | fall | 3.7799 | 3.5998 | 5.01% |
 | slow_1p35V_3p0V_125C | inout30ma_in | 8 | rise | 3.3758 | 3.3446 | 0.94% |
@@ -166,7 +166,7 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | typ_1p2V_3p3V_25C | out30ma_in | 7.29 | rise | 2.2353 | 2.2248 | 0.47% |
 | typ_1p2V_3p3V_25C | out30ma_in | 7.29 | fall | 3.3105 | 3.1141 | 6.31% |
 | typ_1p2V_3p3V_25C | triout16ma_in | 1 | rise | 1.6019 | 1.5713 | 1.95% |
-| typ_1p2V_3p3V_25C | triout16ma_in | 1 | fall | 2.2949 | 2.0591 | 11.45% |
+| typ_1p2V_3p3V_25C | triout16ma_in | 1 | fall | 2.1421 | 2.0591 | 4.03% |
 | typ_1p2V_3p3V_25C | triout16ma_in | 3 | rise | 1.8231 | 1.7942 | 1.61% |
 | typ_1p2V_3p3V_25C | triout16ma_in | 3 | fall | 2.5940 | 2.4914 | 4.12% |
 | typ_1p2V_3p3V_25C | triout16ma_in | 5 | rise | 1.9803 | 1.9559 | 1.24% |
@@ -174,15 +174,15 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | typ_1p2V_3p3V_25C | triout16ma_in | 8 | rise | 2.1892 | 2.1624 | 1.24% |
 | typ_1p2V_3p3V_25C | triout16ma_in | 8 | fall | 3.7027 | 3.6689 | 0.92% |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 1 | rise | 1.6179 | 1.5883 | 1.87% |
-| typ_1p2V_3p3V_25C | triout16ma_inout30ma | 1 | fall | 2.3101 | 2.0822 | 10.95% |
+| typ_1p2V_3p3V_25C | triout16ma_inout30ma | 1 | fall | 2.1707 | 2.0822 | 4.25% |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 3 | rise | 1.8335 | 1.8047 | 1.60% |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 3 | fall | 2.6216 | 2.5203 | 4.02% |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 5 | rise | 1.9897 | 1.9646 | 1.27% |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 5 | fall | 3.0685 | 2.9925 | 2.54% |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 8 | rise | 2.1975 | 2.1700 | 1.26% |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 8 | fall | 3.7295 | 3.6979 | 0.86% |
-| typ_1p2V_3p3V_25C | inout30ma_in | 1 | rise | 1.7741 | 1.7629 | 0.64% |
-| typ_1p2V_3p3V_25C | inout30ma_in | 1 | fall | 2.6881 | 2.5903 | 3.78% |
+| typ_1p2V_3p3V_25C | inout30ma_in | 1 | rise | 1.7951 | 1.7629 | 1.83% |
+| typ_1p2V_3p3V_25C | inout30ma_in | 1 | fall | 2.6246 | 2.5903 | 1.32% |
 | typ_1p2V_3p3V_25C | inout30ma_in | 3 | rise | 2.0091 | 1.9720 | 1.88% |
 | typ_1p2V_3p3V_25C | inout30ma_in | 3 | fall | 2.8638 | 2.7398 | 4.53% |
 | typ_1p2V_3p3V_25C | inout30ma_in | 5 | rise | 2.1491 | 2.1168 | 1.53% |
@@ -199,8 +199,8 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | typ_1p5V_3p3V_25C | out4ma_inout30ma | 3.45 | fall | 3.8388 | 3.8896 | 1.31% |
 | typ_1p5V_3p3V_25C | out30ma_in | 7.29 | rise | 2.1164 | 2.1066 | 0.46% |
 | typ_1p5V_3p3V_25C | out30ma_in | 7.29 | fall | 2.6053 | 2.4846 | 4.86% |
-| typ_1p5V_3p3V_25C | triout16ma_in | 1 | rise | 1.4622 | 1.4410 | 1.47% |
-| typ_1p5V_3p3V_25C | triout16ma_in | 1 | fall | 1.6516 | 1.4829 | 11.38% |
+| typ_1p5V_3p3V_25C | triout16ma_in | 1 | rise | 1.4623 | 1.4410 | 1.47% |
+| typ_1p5V_3p3V_25C | triout16ma_in | 1 | fall | 1.5473 | 1.4829 | 4.34% |
 | typ_1p5V_3p3V_25C | triout16ma_in | 3 | rise | 1.6848 | 1.6667 | 1.08% |
 | typ_1p5V_3p3V_25C | triout16ma_in | 3 | fall | 1.9430 | 1.8712 | 3.84% |
 | typ_1p5V_3p3V_25C | triout16ma_in | 5 | rise | 1.8434 | 1.8312 | 0.67% |
@@ -208,15 +208,15 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | typ_1p5V_3p3V_25C | triout16ma_in | 8 | rise | 2.0548 | 2.0418 | 0.64% |
 | typ_1p5V_3p3V_25C | triout16ma_in | 8 | fall | 2.8948 | 2.8775 | 0.60% |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 1 | rise | 1.4783 | 1.4582 | 1.38% |
-| typ_1p5V_3p3V_25C | triout16ma_inout30ma | 1 | fall | 1.6667 | 1.5055 | 10.71% |
+| typ_1p5V_3p3V_25C | triout16ma_inout30ma | 1 | fall | 1.5726 | 1.5055 | 4.46% |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 3 | rise | 1.6953 | 1.6773 | 1.07% |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 3 | fall | 1.9667 | 1.8957 | 3.74% |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 5 | rise | 1.8529 | 1.8400 | 0.70% |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 5 | fall | 2.3502 | 2.2989 | 2.23% |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 8 | rise | 2.0632 | 2.0496 | 0.66% |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 8 | fall | 2.9180 | 2.9022 | 0.54% |
-| typ_1p5V_3p3V_25C | inout30ma_in | 1 | rise | 1.6361 | 1.6340 | 0.13% |
-| typ_1p5V_3p3V_25C | inout30ma_in | 1 | fall | 2.0210 | 1.9165 | 5.46% |
+| typ_1p5V_3p3V_25C | inout30ma_in | 1 | rise | 1.6564 | 1.6340 | 1.37% |
+| typ_1p5V_3p3V_25C | inout30ma_in | 1 | fall | 1.9866 | 1.9165 | 3.66% |
 | typ_1p5V_3p3V_25C | inout30ma_in | 3 | rise | 1.8707 | 1.8447 | 1.41% |
 | typ_1p5V_3p3V_25C | inout30ma_in | 3 | fall | 2.2029 | 2.1028 | 4.76% |
 | typ_1p5V_3p3V_25C | inout30ma_in | 5 | rise | 2.0115 | 1.9912 | 1.02% |
@@ -224,7 +224,7 @@ OpenSTA times each path through our Liberty file of the corner, with the kit's s
 | typ_1p5V_3p3V_25C | inout30ma_in | 8 | rise | 2.1847 | 2.1635 | 0.98% |
 | typ_1p5V_3p3V_25C | inout30ma_in | 8 | fall | 2.7178 | 2.5996 | 4.55% |
 
-The worst error is 43.41%, slow_1p08V_3p0V_125C triout16ma_in 1 pF a fall, past the bound.
+The worst error is 6.31%, typ_1p2V_3p3V_25C out30ma_in 7.29 pF a fall.
 
 ## Liberty range
 
@@ -242,26 +242,26 @@ The bound holds only inside the range of our Liberty, so a row fails when OpenST
 | fast_1p32V_3p6V_m40C | out4ma_inout30ma | 5.1 | fall | 3.1838 | 3.5 | 5.4306 | 10.104441 | yes |
 | fast_1p32V_3p6V_m40C | out30ma_in | 7.73 | rise | 0.9513 | 3.5 | 8.0450 | 30.20731 | yes |
 | fast_1p32V_3p6V_m40C | out30ma_in | 7.73 | fall | 1.0352 | 3.5 | 8.0448 | 30.20731 | yes |
-| fast_1p32V_3p6V_m40C | triout16ma_in | 1 | rise | 0.4408 | 3.5 | 1.2596 | 10.151908 | yes |
-| fast_1p32V_3p6V_m40C | triout16ma_in | 1 | fall | 0.5654 | 3.5 | 1.2594 | 10.151908 | yes |
+| fast_1p32V_3p6V_m40C | triout16ma_in | 1 | rise | 0.3728 | 3.5 | 1.2596 | 10.151908 | yes |
+| fast_1p32V_3p6V_m40C | triout16ma_in | 1 | fall | 0.4176 | 3.5 | 1.2594 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 3 | rise | 0.6604 | 3.5 | 3.2596 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 3 | fall | 0.6406 | 3.5 | 3.2594 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 5 | rise | 0.9485 | 3.5 | 5.2596 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 5 | fall | 0.8965 | 3.5 | 5.2594 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 8 | rise | 1.3898 | 3.5 | 8.2596 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_in | 8 | fall | 1.2994 | 3.5 | 8.2594 | 10.151908 | yes |
-| fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 1 | rise | 0.4408 | 3.5 | 1.3782 | 10.151908 | yes |
-| fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 1 | fall | 0.5654 | 3.5 | 1.3780 | 10.151908 | yes |
+| fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 1 | rise | 0.3903 | 3.5 | 1.3782 | 10.151908 | yes |
+| fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 1 | fall | 0.4303 | 3.5 | 1.3780 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 3 | rise | 0.6772 | 3.5 | 3.3782 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 3 | fall | 0.6552 | 3.5 | 3.3780 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 5 | rise | 0.9658 | 3.5 | 5.3782 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 5 | fall | 0.9122 | 3.5 | 5.3780 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 8 | rise | 1.4076 | 3.5 | 8.3782 | 10.151908 | yes |
 | fast_1p32V_3p6V_m40C | triout16ma_inout30ma | 8 | fall | 1.3158 | 3.5 | 8.3780 | 10.151908 | yes |
-| fast_1p32V_3p6V_m40C | inout30ma_in | 1 | rise | 0.6002 | 3.5 | 1.3338 | 10.226118 | yes |
-| fast_1p32V_3p6V_m40C | inout30ma_in | 1 | fall | 0.7568 | 3.5 | 1.3336 | 10.226118 | yes |
-| fast_1p32V_3p6V_m40C | inout30ma_in | 3 | rise | 0.6002 | 3.5 | 3.3338 | 10.226118 | yes |
-| fast_1p32V_3p6V_m40C | inout30ma_in | 3 | fall | 0.7568 | 3.5 | 3.3336 | 10.226118 | yes |
+| fast_1p32V_3p6V_m40C | inout30ma_in | 1 | rise | 0.3886 | 3.5 | 1.3338 | 10.226118 | yes |
+| fast_1p32V_3p6V_m40C | inout30ma_in | 1 | fall | 0.6669 | 3.5 | 1.3336 | 10.226118 | yes |
+| fast_1p32V_3p6V_m40C | inout30ma_in | 3 | rise | 0.5918 | 3.5 | 3.3338 | 10.226118 | yes |
+| fast_1p32V_3p6V_m40C | inout30ma_in | 3 | fall | 0.7461 | 3.5 | 3.3336 | 10.226118 | yes |
 | fast_1p32V_3p6V_m40C | inout30ma_in | 5 | rise | 0.7541 | 3.5 | 5.3338 | 10.226118 | yes |
 | fast_1p32V_3p6V_m40C | inout30ma_in | 5 | fall | 0.8553 | 3.5 | 5.3336 | 10.226118 | yes |
 | fast_1p32V_3p6V_m40C | inout30ma_in | 8 | rise | 0.9854 | 3.5 | 8.3338 | 10.226118 | yes |
@@ -276,26 +276,26 @@ The bound holds only inside the range of our Liberty, so a row fails when OpenST
 | fast_1p65V_3p6V_m40C | out4ma_inout30ma | 5.1 | fall | 3.1838 | 3.5 | 5.4307 | 10.104441 | yes |
 | fast_1p65V_3p6V_m40C | out30ma_in | 7.73 | rise | 0.9513 | 3.5 | 8.0451 | 30.20731 | yes |
 | fast_1p65V_3p6V_m40C | out30ma_in | 7.73 | fall | 1.0393 | 3.5 | 8.0449 | 30.20731 | yes |
-| fast_1p65V_3p6V_m40C | triout16ma_in | 1 | rise | 0.4407 | 3.5 | 1.2598 | 10.151907 | yes |
-| fast_1p65V_3p6V_m40C | triout16ma_in | 1 | fall | 0.5653 | 3.5 | 1.2595 | 10.151907 | yes |
+| fast_1p65V_3p6V_m40C | triout16ma_in | 1 | rise | 0.3728 | 3.5 | 1.2598 | 10.151907 | yes |
+| fast_1p65V_3p6V_m40C | triout16ma_in | 1 | fall | 0.4301 | 3.5 | 1.2595 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 3 | rise | 0.6604 | 3.5 | 3.2598 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 3 | fall | 0.6500 | 3.5 | 3.2595 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 5 | rise | 0.9485 | 3.5 | 5.2598 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 5 | fall | 0.9041 | 3.5 | 5.2595 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 8 | rise | 1.3899 | 3.5 | 8.2598 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_in | 8 | fall | 1.3051 | 3.5 | 8.2595 | 10.151907 | yes |
-| fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 1 | rise | 0.4407 | 3.5 | 1.3784 | 10.151907 | yes |
-| fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 1 | fall | 0.5653 | 3.5 | 1.3782 | 10.151907 | yes |
+| fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 1 | rise | 0.3903 | 3.5 | 1.3784 | 10.151907 | yes |
+| fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 1 | fall | 0.4425 | 3.5 | 1.3782 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 3 | rise | 0.6772 | 3.5 | 3.3784 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 3 | fall | 0.6644 | 3.5 | 3.3782 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 5 | rise | 0.9658 | 3.5 | 5.3784 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 5 | fall | 0.9197 | 3.5 | 5.3782 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 8 | rise | 1.4076 | 3.5 | 8.3784 | 10.151907 | yes |
 | fast_1p65V_3p6V_m40C | triout16ma_inout30ma | 8 | fall | 1.3215 | 3.5 | 8.3782 | 10.151907 | yes |
-| fast_1p65V_3p6V_m40C | inout30ma_in | 1 | rise | 0.5993 | 3.5 | 1.3341 | 10.226267 | yes |
-| fast_1p65V_3p6V_m40C | inout30ma_in | 1 | fall | 0.7610 | 3.5 | 1.3339 | 10.226267 | yes |
-| fast_1p65V_3p6V_m40C | inout30ma_in | 3 | rise | 0.5993 | 3.5 | 3.3341 | 10.226267 | yes |
-| fast_1p65V_3p6V_m40C | inout30ma_in | 3 | fall | 0.7610 | 3.5 | 3.3339 | 10.226267 | yes |
+| fast_1p65V_3p6V_m40C | inout30ma_in | 1 | rise | 0.3885 | 3.5 | 1.3341 | 10.226267 | yes |
+| fast_1p65V_3p6V_m40C | inout30ma_in | 1 | fall | 0.6823 | 3.5 | 1.3339 | 10.226267 | yes |
+| fast_1p65V_3p6V_m40C | inout30ma_in | 3 | rise | 0.5917 | 3.5 | 3.3341 | 10.226267 | yes |
+| fast_1p65V_3p6V_m40C | inout30ma_in | 3 | fall | 0.7591 | 3.5 | 3.3339 | 10.226267 | yes |
 | fast_1p65V_3p6V_m40C | inout30ma_in | 5 | rise | 0.7541 | 3.5 | 5.3341 | 10.226267 | yes |
 | fast_1p65V_3p6V_m40C | inout30ma_in | 5 | fall | 0.8670 | 3.5 | 5.3339 | 10.226267 | yes |
 | fast_1p65V_3p6V_m40C | inout30ma_in | 8 | rise | 0.9854 | 3.5 | 8.3341 | 10.226267 | yes |
@@ -310,26 +310,26 @@ The bound holds only inside the range of our Liberty, so a row fails when OpenST
 | slow_1p08V_3p0V_125C | out4ma_inout30ma | 2.05 | fall | 3.1631 | 3.5 | 2.4117 | 10.115218 | yes |
 | slow_1p08V_3p0V_125C | out30ma_in | 5.68 | rise | 1.6181 | 3.5 | 6.0255 | 30.22979 | yes |
 | slow_1p08V_3p0V_125C | out30ma_in | 5.68 | fall | 1.8890 | 3.5 | 6.0250 | 30.22979 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_in | 1 | rise | 0.7720 | 3.5 | 1.2838 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_in | 1 | fall | 3.0615 | 3.5 | 1.2833 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_in | 1 | rise | 0.7624 | 3.5 | 1.2838 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_in | 1 | fall | 0.8520 | 3.5 | 1.2833 | 10.168057 | yes |
 | slow_1p08V_3p0V_125C | triout16ma_in | 3 | rise | 1.3998 | 3.5 | 3.2838 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_in | 3 | fall | 3.0615 | 3.5 | 3.2833 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_in | 3 | fall | 1.3701 | 3.5 | 3.2833 | 10.168057 | yes |
 | slow_1p08V_3p0V_125C | triout16ma_in | 5 | rise | 2.0478 | 3.5 | 5.2838 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_in | 5 | fall | 3.0615 | 3.5 | 5.2833 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_in | 5 | fall | 1.9569 | 3.5 | 5.2833 | 10.168057 | yes |
 | slow_1p08V_3p0V_125C | triout16ma_in | 8 | rise | 3.0377 | 3.5 | 8.2838 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_in | 8 | fall | 3.0615 | 3.5 | 8.2833 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_in | 8 | fall | 2.8700 | 3.5 | 8.2833 | 10.168057 | yes |
 | slow_1p08V_3p0V_125C | triout16ma_inout30ma | 1 | rise | 0.8045 | 3.5 | 1.4151 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 1 | fall | 3.0615 | 3.5 | 1.4145 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 1 | fall | 0.8845 | 3.5 | 1.4145 | 10.168057 | yes |
 | slow_1p08V_3p0V_125C | triout16ma_inout30ma | 3 | rise | 1.4418 | 3.5 | 3.4151 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 3 | fall | 3.0615 | 3.5 | 3.4145 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 3 | fall | 1.4074 | 3.5 | 3.4145 | 10.168057 | yes |
 | slow_1p08V_3p0V_125C | triout16ma_inout30ma | 5 | rise | 2.0908 | 3.5 | 5.4151 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 5 | fall | 3.0615 | 3.5 | 5.4145 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 5 | fall | 1.9964 | 3.5 | 5.4145 | 10.168057 | yes |
 | slow_1p08V_3p0V_125C | triout16ma_inout30ma | 8 | rise | 3.0816 | 3.5 | 8.4151 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 8 | fall | 3.0615 | 3.5 | 8.4145 | 10.168057 | yes |
-| slow_1p08V_3p0V_125C | inout30ma_in | 1 | rise | 0.8171 | 3.5 | 1.3623 | 10.246457 | yes |
-| slow_1p08V_3p0V_125C | inout30ma_in | 1 | fall | 1.6124 | 3.5 | 1.3617 | 10.246457 | yes |
+| slow_1p08V_3p0V_125C | triout16ma_inout30ma | 8 | fall | 2.9108 | 3.5 | 8.4145 | 10.168057 | yes |
+| slow_1p08V_3p0V_125C | inout30ma_in | 1 | rise | 0.7578 | 3.5 | 1.3623 | 10.246457 | yes |
+| slow_1p08V_3p0V_125C | inout30ma_in | 1 | fall | 1.3028 | 3.5 | 1.3617 | 10.246457 | yes |
 | slow_1p08V_3p0V_125C | inout30ma_in | 3 | rise | 1.1694 | 3.5 | 3.3623 | 10.246457 | yes |
-| slow_1p08V_3p0V_125C | inout30ma_in | 3 | fall | 1.6124 | 3.5 | 3.3617 | 10.246457 | yes |
+| slow_1p08V_3p0V_125C | inout30ma_in | 3 | fall | 1.5051 | 3.5 | 3.3617 | 10.246457 | yes |
 | slow_1p08V_3p0V_125C | inout30ma_in | 5 | rise | 1.5222 | 3.5 | 5.3623 | 10.246457 | yes |
 | slow_1p08V_3p0V_125C | inout30ma_in | 5 | fall | 1.7563 | 3.5 | 5.3617 | 10.246457 | yes |
 | slow_1p08V_3p0V_125C | inout30ma_in | 8 | rise | 2.0370 | 3.5 | 8.3623 | 10.246457 | yes |
@@ -344,26 +344,26 @@ The bound holds only inside the range of our Liberty, so a row fails when OpenST
 | slow_1p35V_3p0V_125C | out4ma_inout30ma | 2.05 | fall | 3.1619 | 3.5 | 2.4119 | 10.115218 | yes |
 | slow_1p35V_3p0V_125C | out30ma_in | 5.68 | rise | 1.6180 | 3.5 | 6.0257 | 30.22979 | yes |
 | slow_1p35V_3p0V_125C | out30ma_in | 5.68 | fall | 1.9129 | 3.5 | 6.0252 | 30.22979 | yes |
-| slow_1p35V_3p0V_125C | triout16ma_in | 1 | rise | 0.7709 | 3.5 | 1.2839 | 10.168057 | yes |
-| slow_1p35V_3p0V_125C | triout16ma_in | 1 | fall | 2.1784 | 3.5 | 1.2835 | 10.168057 | yes |
+| slow_1p35V_3p0V_125C | triout16ma_in | 1 | rise | 0.7623 | 3.5 | 1.2839 | 10.168057 | yes |
+| slow_1p35V_3p0V_125C | triout16ma_in | 1 | fall | 0.8884 | 3.5 | 1.2835 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_in | 3 | rise | 1.3998 | 3.5 | 3.2839 | 10.168057 | yes |
-| slow_1p35V_3p0V_125C | triout16ma_in | 3 | fall | 2.1784 | 3.5 | 3.2835 | 10.168057 | yes |
+| slow_1p35V_3p0V_125C | triout16ma_in | 3 | fall | 1.3960 | 3.5 | 3.2835 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_in | 5 | rise | 2.0478 | 3.5 | 5.2839 | 10.168057 | yes |
-| slow_1p35V_3p0V_125C | triout16ma_in | 5 | fall | 2.1784 | 3.5 | 5.2835 | 10.168057 | yes |
+| slow_1p35V_3p0V_125C | triout16ma_in | 5 | fall | 1.9777 | 3.5 | 5.2835 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_in | 8 | rise | 3.0378 | 3.5 | 8.2839 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_in | 8 | fall | 2.8857 | 3.5 | 8.2835 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 1 | rise | 0.8045 | 3.5 | 1.4152 | 10.168057 | yes |
-| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 1 | fall | 2.1784 | 3.5 | 1.4147 | 10.168057 | yes |
+| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 1 | fall | 0.9201 | 3.5 | 1.4147 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 3 | rise | 1.4418 | 3.5 | 3.4152 | 10.168057 | yes |
-| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 3 | fall | 2.1784 | 3.5 | 3.4147 | 10.168057 | yes |
+| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 3 | fall | 1.4329 | 3.5 | 3.4147 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 5 | rise | 2.0908 | 3.5 | 5.4152 | 10.168057 | yes |
-| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 5 | fall | 2.1784 | 3.5 | 5.4147 | 10.168057 | yes |
+| slow_1p35V_3p0V_125C | triout16ma_inout30ma | 5 | fall | 2.0169 | 3.5 | 5.4147 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 8 | rise | 3.0817 | 3.5 | 8.4152 | 10.168057 | yes |
 | slow_1p35V_3p0V_125C | triout16ma_inout30ma | 8 | fall | 2.9263 | 3.5 | 8.4147 | 10.168057 | yes |
-| slow_1p35V_3p0V_125C | inout30ma_in | 1 | rise | 0.8162 | 3.5 | 1.3626 | 10.246675 | yes |
-| slow_1p35V_3p0V_125C | inout30ma_in | 1 | fall | 1.6135 | 3.5 | 1.3621 | 10.246675 | yes |
+| slow_1p35V_3p0V_125C | inout30ma_in | 1 | rise | 0.7577 | 3.5 | 1.3626 | 10.246675 | yes |
+| slow_1p35V_3p0V_125C | inout30ma_in | 1 | fall | 1.3606 | 3.5 | 1.3621 | 10.246675 | yes |
 | slow_1p35V_3p0V_125C | inout30ma_in | 3 | rise | 1.1694 | 3.5 | 3.3626 | 10.246675 | yes |
-| slow_1p35V_3p0V_125C | inout30ma_in | 3 | fall | 1.6135 | 3.5 | 3.3621 | 10.246675 | yes |
+| slow_1p35V_3p0V_125C | inout30ma_in | 3 | fall | 1.5522 | 3.5 | 3.3621 | 10.246675 | yes |
 | slow_1p35V_3p0V_125C | inout30ma_in | 5 | rise | 1.5221 | 3.5 | 5.3626 | 10.246675 | yes |
 | slow_1p35V_3p0V_125C | inout30ma_in | 5 | fall | 1.7985 | 3.5 | 5.3621 | 10.246675 | yes |
 | slow_1p35V_3p0V_125C | inout30ma_in | 8 | rise | 2.0369 | 3.5 | 8.3626 | 10.246675 | yes |
@@ -378,8 +378,8 @@ The bound holds only inside the range of our Liberty, so a row fails when OpenST
 | typ_1p2V_3p3V_25C | out4ma_inout30ma | 3.45 | fall | 3.1498 | 3.5 | 3.7954 | 10.109776 | yes |
 | typ_1p2V_3p3V_25C | out30ma_in | 7.29 | rise | 1.2589 | 3.5 | 7.6193 | 30.217721 | yes |
 | typ_1p2V_3p3V_25C | out30ma_in | 7.29 | fall | 1.3853 | 3.5 | 7.6191 | 30.217721 | yes |
-| typ_1p2V_3p3V_25C | triout16ma_in | 1 | rise | 0.5063 | 3.5 | 1.2712 | 10.159595 | yes |
-| typ_1p2V_3p3V_25C | triout16ma_in | 1 | fall | 0.7830 | 3.5 | 1.2709 | 10.159595 | yes |
+| typ_1p2V_3p3V_25C | triout16ma_in | 1 | rise | 0.5061 | 3.5 | 1.2712 | 10.159595 | yes |
+| typ_1p2V_3p3V_25C | triout16ma_in | 1 | fall | 0.5636 | 3.5 | 1.2709 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_in | 3 | rise | 0.9181 | 3.5 | 3.2712 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_in | 3 | fall | 0.8857 | 3.5 | 3.2709 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_in | 5 | rise | 1.3353 | 3.5 | 5.2712 | 10.159595 | yes |
@@ -387,15 +387,15 @@ The bound holds only inside the range of our Liberty, so a row fails when OpenST
 | typ_1p2V_3p3V_25C | triout16ma_in | 8 | rise | 1.9732 | 3.5 | 8.2712 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_in | 8 | fall | 1.8282 | 3.5 | 8.2709 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 1 | rise | 0.5320 | 3.5 | 1.3955 | 10.159595 | yes |
-| typ_1p2V_3p3V_25C | triout16ma_inout30ma | 1 | fall | 0.7830 | 3.5 | 1.3952 | 10.159595 | yes |
+| typ_1p2V_3p3V_25C | triout16ma_inout30ma | 1 | fall | 0.5828 | 3.5 | 1.3952 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 3 | rise | 0.9437 | 3.5 | 3.3955 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 3 | fall | 0.9078 | 3.5 | 3.3952 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 5 | rise | 1.3615 | 3.5 | 5.3955 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 5 | fall | 1.2767 | 3.5 | 5.3952 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 8 | rise | 2.0000 | 3.5 | 8.3955 | 10.159595 | yes |
 | typ_1p2V_3p3V_25C | triout16ma_inout30ma | 8 | fall | 1.8525 | 3.5 | 8.3952 | 10.159595 | yes |
-| typ_1p2V_3p3V_25C | inout30ma_in | 1 | rise | 0.6596 | 3.5 | 1.3472 | 10.235613 | yes |
-| typ_1p2V_3p3V_25C | inout30ma_in | 1 | fall | 0.9788 | 3.5 | 1.3470 | 10.235613 | yes |
+| typ_1p2V_3p3V_25C | inout30ma_in | 1 | rise | 0.5137 | 3.5 | 1.3472 | 10.235613 | yes |
+| typ_1p2V_3p3V_25C | inout30ma_in | 1 | fall | 0.8848 | 3.5 | 1.3470 | 10.235613 | yes |
 | typ_1p2V_3p3V_25C | inout30ma_in | 3 | rise | 0.7897 | 3.5 | 3.3472 | 10.235613 | yes |
 | typ_1p2V_3p3V_25C | inout30ma_in | 3 | fall | 1.0050 | 3.5 | 3.3470 | 10.235613 | yes |
 | typ_1p2V_3p3V_25C | inout30ma_in | 5 | rise | 1.0189 | 3.5 | 5.3472 | 10.235613 | yes |
@@ -412,8 +412,8 @@ The bound holds only inside the range of our Liberty, so a row fails when OpenST
 | typ_1p5V_3p3V_25C | out4ma_inout30ma | 3.45 | fall | 3.1499 | 3.5 | 3.7955 | 10.109776 | yes |
 | typ_1p5V_3p3V_25C | out30ma_in | 7.29 | rise | 1.2589 | 3.5 | 7.6195 | 30.217721 | yes |
 | typ_1p5V_3p3V_25C | out30ma_in | 7.29 | fall | 1.3943 | 3.5 | 7.6192 | 30.217721 | yes |
-| typ_1p5V_3p3V_25C | triout16ma_in | 1 | rise | 0.5062 | 3.5 | 1.2714 | 10.159597 | yes |
-| typ_1p5V_3p3V_25C | triout16ma_in | 1 | fall | 0.7822 | 3.5 | 1.2711 | 10.159597 | yes |
+| typ_1p5V_3p3V_25C | triout16ma_in | 1 | rise | 0.5061 | 3.5 | 1.2714 | 10.159597 | yes |
+| typ_1p5V_3p3V_25C | triout16ma_in | 1 | fall | 0.5858 | 3.5 | 1.2711 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_in | 3 | rise | 0.9181 | 3.5 | 3.2714 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_in | 3 | fall | 0.9019 | 3.5 | 3.2711 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_in | 5 | rise | 1.3353 | 3.5 | 5.2714 | 10.159597 | yes |
@@ -421,15 +421,15 @@ The bound holds only inside the range of our Liberty, so a row fails when OpenST
 | typ_1p5V_3p3V_25C | triout16ma_in | 8 | rise | 1.9732 | 3.5 | 8.2714 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_in | 8 | fall | 1.8379 | 3.5 | 8.2711 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 1 | rise | 0.5320 | 3.5 | 1.3957 | 10.159597 | yes |
-| typ_1p5V_3p3V_25C | triout16ma_inout30ma | 1 | fall | 0.7822 | 3.5 | 1.3954 | 10.159597 | yes |
+| typ_1p5V_3p3V_25C | triout16ma_inout30ma | 1 | fall | 0.6045 | 3.5 | 1.3954 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 3 | rise | 0.9437 | 3.5 | 3.3957 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 3 | fall | 0.9237 | 3.5 | 3.3954 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 5 | rise | 1.3615 | 3.5 | 5.3957 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 5 | fall | 1.2895 | 3.5 | 5.3954 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 8 | rise | 2.0000 | 3.5 | 8.3957 | 10.159597 | yes |
 | typ_1p5V_3p3V_25C | triout16ma_inout30ma | 8 | fall | 1.8622 | 3.5 | 8.3954 | 10.159597 | yes |
-| typ_1p5V_3p3V_25C | inout30ma_in | 1 | rise | 0.6588 | 3.5 | 1.3475 | 10.235764 | yes |
-| typ_1p5V_3p3V_25C | inout30ma_in | 1 | fall | 0.9816 | 3.5 | 1.3473 | 10.235764 | yes |
+| typ_1p5V_3p3V_25C | inout30ma_in | 1 | rise | 0.5136 | 3.5 | 1.3475 | 10.235764 | yes |
+| typ_1p5V_3p3V_25C | inout30ma_in | 1 | fall | 0.9141 | 3.5 | 1.3473 | 10.235764 | yes |
 | typ_1p5V_3p3V_25C | inout30ma_in | 3 | rise | 0.7897 | 3.5 | 3.3475 | 10.235764 | yes |
 | typ_1p5V_3p3V_25C | inout30ma_in | 3 | fall | 1.0293 | 3.5 | 3.3473 | 10.235764 | yes |
 | typ_1p5V_3p3V_25C | inout30ma_in | 5 | rise | 1.0189 | 3.5 | 5.3475 | 10.235764 | yes |
