@@ -7,7 +7,8 @@ use wholepad::char::paths::{PATHS, PathNetlists, Row, deck, rows_at, spice_arriv
 use wholepad::char::{netlists, recipe};
 use wholepad::check::paths::{self, SCRIPT, Timing};
 use wholepad::kit::Kit;
-use wholepad::kit::liberty::read_tables;
+use wholepad::kit::liberty::{LibertyTable, read_tables};
+use wholepad::table::Table;
 
 mod common;
 
@@ -29,6 +30,27 @@ fn row(path: usize) -> &'static Row {
     rows_at(&PATHS[path], CORNER).unwrap()[0]
 }
 
+/// The one table of `kind` from `related_pin` to `pin` with `timing_type` among `tables`.
+fn only_table<'a>(
+    tables: &'a [LibertyTable],
+    pin: &str,
+    related_pin: &str,
+    timing_type: &str,
+    kind: &str,
+) -> &'a Table {
+    let found: Vec<_> = tables
+        .iter()
+        .filter(|table| {
+            table.pin == pin
+                && table.related_pin == related_pin
+                && table.timing_type == timing_type
+                && table.kind == kind
+        })
+        .collect();
+    assert_eq!(found.len(), 1, "{related_pin}->{pin} {timing_type} {kind}");
+    &found[0].table
+}
+
 /// The arrival that the path's tables give at the slews and loads OpenSTA reports, stage
 /// by stage, each stage's delay from the table of its output edge, or of the other edge
 /// where `turned`. Pads take their tables from `liberty` and stdcells from `stdcells`.
@@ -47,20 +69,10 @@ fn by_hand(liberty: &Path, stdcells: &Path, row: &Row, timing: &Timing, turned: 
             Edge::Rise => "cell_rise",
             Edge::Fall => "cell_fall",
         };
-        let cell = instance.cell;
-        let tables = read_tables(file, &[cell]).unwrap();
-        let found: Vec<_> = tables
-            .iter()
-            .filter(|table| {
-                table.pin == stage.output
-                    && table.related_pin == stage.input
-                    && table.timing_type == "combinational"
-                    && table.kind == kind
-            })
-            .collect();
-        assert_eq!(found.len(), 1, "{cell} {}->{} {kind}", stage.input, stage.output);
+        let tables = read_tables(file, &[instance.cell]).unwrap();
+        let table = only_table(&tables, stage.output, stage.input, "combinational", kind);
         let input = timing.point(&format!("{}/{}", stage.instance, stage.input)).unwrap();
-        let delay = found[0].table.lookup(input.slew.unwrap(), output.cap.unwrap());
+        let delay = table.lookup(input.slew.unwrap(), output.cap.unwrap());
         stages.push((output.pin.clone(), delay, output.delay));
     }
     stages
@@ -243,24 +255,10 @@ fn pad_slews(liberty: &Path, stdcells: &Path, row: &Row, edge: Edge) -> (f64, f6
         Edge::Rise => "rise_transition",
         Edge::Fall => "fall_transition",
     };
-    let cell = row.path.instance("driver").unwrap().cell;
-    let tables = read_tables(liberty, &[cell]).unwrap();
-    let table = |related_pin: &str, timing_type: &str| {
-        let found: Vec<_> = tables
-            .iter()
-            .filter(|table| {
-                table.pin == "pad"
-                    && table.related_pin == related_pin
-                    && table.timing_type == timing_type
-                    && table.kind == kind
-            })
-            .collect();
-        assert_eq!(found.len(), 1, "{cell} {related_pin} to pad {timing_type} {kind}");
-        found[0].table.clone()
-    };
+    let tables = read_tables(liberty, &[row.path.instance("driver").unwrap().cell]).unwrap();
     let cap = pad.cap.unwrap();
-    let driven = table("c2p", "combinational").lookup(c2p.slew.unwrap(), cap);
-    let enabled = table("c2p_en", "three_state_enable").lookup(0.0, cap);
+    let driven = only_table(&tables, "pad", "c2p", "combinational", kind).lookup(c2p.slew.unwrap(), cap);
+    let enabled = only_table(&tables, "pad", "c2p_en", "three_state_enable", kind).lookup(0.0, cap);
     (pad.slew.unwrap(), driven, enabled)
 }
 

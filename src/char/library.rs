@@ -519,11 +519,9 @@ impl Plan<'_> {
                 // A released pad makes no edge of the cell's own. OpenSTA gives a pin the
                 // largest slew of the arcs that drive it, so any disable transition above the
                 // driven edge's would reach the receiver in its place.
-                let transition = |figures: &[ArcFigures], pick: fn(&ArcFigures) -> f64| -> Result<Table> {
-                    match arc.timing_type {
-                        TimingType::ThreeStateDisable => grid.tabulate_transitions(figures, |_| 0.0),
-                        _ => tabulate(figures, pick),
-                    }
+                let transition: fn(&ArcFigures) -> f64 = match arc.timing_type {
+                    TimingType::ThreeStateDisable => |_| 0.0,
+                    _ => |figures| figures.transition,
                 };
                 let timing = Timing {
                     related_pin: arc.input.to_string(),
@@ -531,8 +529,8 @@ impl Plan<'_> {
                     timing_type: arc.timing_type.liberty().to_string(),
                     cell_rise: tabulate(&rise, |figures| figures.delay)?,
                     cell_fall: tabulate(&fall, |figures| figures.delay)?,
-                    rise_transition: transition(&rise, |figures| figures.transition)?,
-                    fall_transition: transition(&fall, |figures| figures.transition)?,
+                    rise_transition: tabulate(&rise, transition)?,
+                    fall_transition: tabulate(&fall, transition)?,
                 };
                 timings.push(timing);
                 let last = *grid.index_2.last().unwrap();
