@@ -396,7 +396,7 @@ Whole timed paths
      - These arcs take the pad edge of sg13g2_IOPadOut30mA as their Liberty driver waveform.
      - reports/timed-paths.md; ``tests/driver_waveform.rs``
    * - 2
-     - OpenSTA was up to 43% late from sg13g2_IOPadTriOut16mA with c2p_en held high, since the pad took the 1 kOhm disable transition.
+     - OpenSTA was up to 43% late from sg13g2_IOPadTriOut16mA with c2p_en held high (``cargo run --release -- check`` at b8b839a), since the pad took the 1 kOhm disable transition.
      - serious
      - Disable transitions are 0 ns.
      - reports/timed-paths.md; ``tests/timed_paths.rs``
