@@ -32,8 +32,11 @@ set_input_transition $input_transition [get_ports $input]
 set_load $board_load [get_nets board]
 set_load $output_load [get_ports $output]
 
-foreach edge {rise fall} {
-  puts "timed path from $input $edge"
-  report_checks -unconstrained -${edge}_from [get_ports $input] -to [get_ports $output] \
-    -fields {cap slew input_pins} -digits 6
+# The late arrival of setup checks, then the early arrival of hold checks
+foreach delay {max min} {
+  foreach edge {rise fall} {
+    puts "timed path from $input $edge $delay"
+    report_checks -unconstrained -path_delay $delay -${edge}_from [get_ports $input] \
+      -to [get_ports $output] -fields {cap slew input_pins} -digits 6
+  }
 }

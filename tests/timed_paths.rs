@@ -5,7 +5,7 @@ use wholepad::char::decks::T_START;
 use wholepad::char::paths::Library;
 use wholepad::char::paths::{PATHS, PathNetlists, Row, deck, rows_at, spice_arrival};
 use wholepad::char::{netlists, recipe};
-use wholepad::check::paths::{self, SCRIPT, Timing};
+use wholepad::check::paths::{self, PathDelay, SCRIPT, Timing};
 use wholepad::kit::Kit;
 use wholepad::kit::liberty::{LibertyTable, read_tables};
 use wholepad::table::Table;
@@ -87,11 +87,18 @@ fn opensta_arrivals_are_the_sum_of_the_table_delays() {
         let row = row(index);
         let given = row.path.has_stdcells().then_some(stdcells.as_path());
         let timings = paths::time_path(root(), &liberty, given, row).unwrap();
-        for (edge, timing) in &timings {
+        assert_eq!(timings.len(), 4);
+        for ((edge, delay), timing) in &timings {
             let stages = by_hand(&liberty, &stdcells, row, timing, false);
             let sum: f64 = stages.iter().map(|(_, delay, _)| delay).sum();
             let name = row.path.name;
-            eprintln!("{name} {} {}: OpenSTA {} ns, tables {sum} ns", row.path.input, edge.name(), timing.arrival);
+            let input = row.path.input;
+            eprintln!(
+                "{name} {input} {} {}: OpenSTA {} ns, tables {sum} ns",
+                edge.name(),
+                delay.name(),
+                timing.arrival
+            );
             for (pin, table, reported) in &stages {
                 assert!((table - reported).abs() <= 0.001, "{pin}: tables {table} ns, OpenSTA {reported} ns");
             }
@@ -233,9 +240,9 @@ fn the_transistor_side_finishes_at_one_corner() {
     assert!(error.contains("holds no sg13g2_IOPadInOut30mA"), "{error}");
     let text = std::fs::read_to_string(&report).unwrap();
     assert!(text.contains("No path was compared.") && text.contains("## Paths not timed"), "{text}");
-    let row = format!("| {CORNER} | out16ma_in | 5 | rise | none | {:.4} | none |", arrivals[0]);
+    let row = format!("| {CORNER} | out16ma_in | 5 | rise | {:.4} | none | none | none | none |", arrivals[0]);
     assert!(text.contains(&row), "{text}");
-    let row = format!("| {CORNER} | out4ma_in | 3.55 | fall | none | {:.4} | none |", arrivals[5]);
+    let row = format!("| {CORNER} | out4ma_in | 3.55 | fall | {:.4} | none | none | none | none |", arrivals[5]);
     assert!(text.contains(&row), "{text}");
 }
 
@@ -249,7 +256,7 @@ fn sample() -> PathBuf {
 /// c2p slew and the second at the 0 ns slew of the held c2p_en.
 fn pad_slews(liberty: &Path, stdcells: &Path, row: &Row, edge: Edge) -> (f64, f64, f64) {
     let timings = paths::time_path(root(), liberty, Some(stdcells), row).unwrap();
-    let timing = &timings[&edge];
+    let timing = &timings[&(edge, PathDelay::Max)];
     let (c2p, pad) = (timing.point("driver/c2p").unwrap(), timing.point("driver/pad").unwrap());
     let kind = match pad.edge {
         Edge::Rise => "rise_transition",

@@ -46,6 +46,29 @@ impl TimedPath {
     }
 }
 
+/// OpenSTA's two timings of a path, the late arrival of setup checks and the early arrival
+/// of hold checks.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum PathDelay {
+    Max,
+    Min,
+}
+
+impl PathDelay {
+    pub const BOTH: [PathDelay; 2] = [PathDelay::Max, PathDelay::Min];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            PathDelay::Max => "max",
+            PathDelay::Min => "min",
+        }
+    }
+
+    fn named(name: &str) -> Option<PathDelay> {
+        PathDelay::BOTH.into_iter().find(|delay| delay.name() == name)
+    }
+}
+
 /// One row of OpenSTA's path report.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Point {
@@ -133,16 +156,17 @@ fn row(line: &str, ends: &[usize; 4]) -> Option<Point> {
     Some(Point { pin, edge: edge_marked(mark)?, cap, slew, delay: delay?, time: time? })
 }
 
-/// Reads the two reports that tcl/timed_paths.tcl prints for one row, which must pass
-/// through the path's pins on the edges that its stages give and no other.
-pub fn parse(output: &str, row: &Row) -> Result<BTreeMap<Edge, Timing>> {
+/// Reads the four reports that tcl/timed_paths.tcl prints for one row, each edge with
+/// each path delay, which must pass through the path's pins on the edges that its stages
+/// give and no other.
+pub fn parse(output: &str, row: &Row) -> Result<BTreeMap<(Edge, PathDelay), Timing>> {
     let path = row.path;
     let input = path.input;
     let marker = format!("{MARKER}{input} ");
     let startpoint = format!("Startpoint: {input} (input port)");
     let endpoint = format!("Endpoint: {} (output port)", path.output);
-    let mut reports: BTreeMap<Edge, (Vec<Point>, Option<f64>)> = BTreeMap::new();
-    let mut current: Option<Edge> = None;
+    let mut reports: BTreeMap<(Edge, PathDelay), (Vec<Point>, Option<f64>)> = BTreeMap::new();
+    let mut current: Option<(Edge, PathDelay)> = None;
     let mut ends: Option<[usize; 4]> = None;
     for line in output.lines() {
         let text = line.trim();
@@ -153,35 +177,41 @@ pub fn parse(output: &str, row: &Row) -> Result<BTreeMap<Edge, Timing>> {
         if text.is_empty() {
             continue;
         }
-        if let Some(name) = text.strip_prefix(&marker) {
-            let edge = edge_named(name).ok_or_else(|| anyhow!("unparsed line {text:?}"))?;
-            ensure!(!reports.contains_key(&edge), "the {input} {} report appears twice", edge.name());
-            reports.insert(edge, (Vec::new(), None));
-            current = Some(edge);
+        if let Some(names) = text.strip_prefix(&marker) {
+            let key = match names.split_once(' ') {
+                Some((edge, delay)) => edge_named(edge).zip(PathDelay::named(delay)),
+                None => None,
+            };
+            let key = key.ok_or_else(|| anyhow!("unparsed line {text:?}"))?;
+            ensure!(!reports.contains_key(&key), "the {input} {names} report appears twice");
+            reports.insert(key, (Vec::new(), None));
+            current = Some(key);
             ends = None;
             continue;
         }
-        let Some(edge) = current else { bail!("unparsed line {text:?}") };
-        let (points, arrival) = reports.get_mut(&edge).unwrap();
+        let Some((edge, delay)) = current else { bail!("unparsed line {text:?}") };
+        let named = format!("{input} {} {}", edge.name(), delay.name());
+        let (points, arrival) = reports.get_mut(&(edge, delay)).unwrap();
         if text == "No paths found." {
-            bail!("OpenSTA found no path from {input} {} to {}", edge.name(), path.output);
+            bail!("OpenSTA found no path from {input} {} to {} ({})", edge.name(), path.output, delay.name());
         }
         let known = text == startpoint
             || text == endpoint
-            || matches!(text, "Path Group: unconstrained" | "Path Type: max" | "(Path is unconstrained)")
+            || text == format!("Path Type: {}", delay.name())
+            || matches!(text, "Path Group: unconstrained" | "(Path is unconstrained)")
             || text.chars().all(|c| c == '-');
         if known {
             continue;
         }
         if let Some(found) = columns(line) {
-            ensure!(ends.is_none(), "the {input} {} report has two column headers", edge.name());
+            ensure!(ends.is_none(), "the {named} report has two column headers");
             ends = Some(found);
             continue;
         }
         if let Some(value) = text.strip_suffix("data arrival time") {
             let value: f64 = value.trim().parse().map_err(|_| anyhow!("unparsed line {text:?}"))?;
-            ensure!(arrival.is_none(), "the {input} {} report gives two arrivals", edge.name());
-            ensure!(value.is_finite(), "the {input} {} arrival is {value}", edge.name());
+            ensure!(arrival.is_none(), "the {named} report gives two arrivals");
+            ensure!(value.is_finite(), "the {named} arrival is {value}");
             *arrival = Some(value);
             continue;
         }
@@ -192,35 +222,24 @@ pub fn parse(output: &str, row: &Row) -> Result<BTreeMap<Edge, Timing>> {
     let (driver, _) = path.board_stages()?;
     let last = &path.stages[path.stages.len() - 1];
     let mut timings = BTreeMap::new();
-    for edge in [Edge::Rise, Edge::Fall] {
-        let (points, arrival) =
-            reports.remove(&edge).ok_or_else(|| anyhow!("no report from {input} {}", edge.name()))?;
-        let arrival = arrival.ok_or_else(|| anyhow!("the {input} {} report gives no arrival", edge.name()))?;
+    for (edge, delay) in
+        [Edge::Rise, Edge::Fall].into_iter().flat_map(|edge| PathDelay::BOTH.map(|delay| (edge, delay)))
+    {
+        let named = format!("{input} {} {}", edge.name(), delay.name());
+        let (points, arrival) = reports.remove(&(edge, delay)).ok_or_else(|| anyhow!("no report from {named}"))?;
+        let arrival = arrival.ok_or_else(|| anyhow!("the {named} report gives no arrival"))?;
         let expected = path.pins(edge);
         let pins: Vec<&str> = points.iter().map(|point| point.pin.as_str()).filter(|pin| *pin != EXTERNAL).collect();
         let names: Vec<&str> = expected.iter().map(|(name, _)| name.as_str()).collect();
-        ensure!(
-            pins == names,
-            "OpenSTA timed {input} {} through {}, not {}",
-            edge.name(),
-            pins.join(", "),
-            names.join(", ")
-        );
+        ensure!(pins == names, "OpenSTA timed {named} through {}, not {}", pins.join(", "), names.join(", "));
         for point in &points {
             let wanted = expected.iter().find(|(name, _)| *name == point.pin).map_or(edge, |(_, wanted)| *wanted);
-            ensure!(
-                point.edge == wanted,
-                "OpenSTA took {} {} on the path from {input} {}",
-                point.pin,
-                point.edge.name(),
-                edge.name()
-            );
+            ensure!(point.edge == wanted, "OpenSTA took {} {} on the path from {named}", point.pin, point.edge.name());
         }
         let end = points.last().map(|point| point.time).unwrap_or(f64::NAN);
         ensure!(
             (end - arrival).abs() <= 1e-6,
-            "the {input} {} report ends at {end} ns and gives an arrival of {arrival} ns",
-            edge.name()
+            "the {named} report ends at {end} ns and gives an arrival of {arrival} ns"
         );
         let timing = Timing { arrival, points };
 
@@ -228,8 +247,7 @@ pub fn parse(output: &str, row: &Row) -> Result<BTreeMap<Edge, Timing>> {
         let transition = timing.point(input)?.slew.unwrap_or(f64::NAN);
         ensure!(
             (transition - path.input_transition_ns).abs() <= 1e-6,
-            "OpenSTA drove {input} {} with {transition} ns, not {} ns",
-            edge.name(),
+            "OpenSTA drove {named} with {transition} ns, not {} ns",
             path.input_transition_ns
         );
         let board = timing.point(&format!("{}/{}", driver.instance, driver.output))?.cap.unwrap_or(f64::NAN);
@@ -241,19 +259,19 @@ pub fn parse(output: &str, row: &Row) -> Result<BTreeMap<Edge, Timing>> {
             path.output,
             path.output_load_pf
         );
-        timings.insert(edge, timing);
+        timings.insert((edge, delay), timing);
     }
     Ok(timings)
 }
 
-/// Times both edges of one row through our Liberty file and, for a path with stdcells,
-/// the kit's stdcell Liberty file of the same corner.
+/// Times both edges of one row with both path delays through our Liberty file and, for a
+/// path with stdcells, the kit's stdcell Liberty file of the same corner.
 pub fn time_path(
     root: &Path,
     liberty_file: &Path,
     stdcell_liberty: Option<&Path>,
     row: &Row,
-) -> Result<BTreeMap<Edge, Timing>> {
+) -> Result<BTreeMap<(Edge, PathDelay), Timing>> {
     let path = row.path;
     let mut files = vec![(liberty_file, Library::Pads)];
     match (path.has_stdcells(), stdcell_liberty) {
@@ -303,9 +321,9 @@ pub fn sta(
     )
 }
 
-/// What OpenSTA gives one row and edge at the board, against the limits of our Liberty:
-/// the slew at the receiving pad against its max_transition, and the load of the driver's
-/// pad against its max_capacitance.
+/// What OpenSTA's late timing gives one row and edge at the board, against the limits of
+/// our Liberty: the slew at the receiving pad against its max_transition, and the load of
+/// the driver's pad against its max_capacitance.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Range {
     pub corner: String,
@@ -341,7 +359,7 @@ pub fn ranges(
     liberty_file: &Path,
     corner: &str,
     row: &'static Row,
-    timings: &BTreeMap<Edge, Timing>,
+    timings: &BTreeMap<(Edge, PathDelay), Timing>,
 ) -> Result<Vec<Range>> {
     let path = row.path;
     let (driver, receiver) = path.board_stages()?;
@@ -356,7 +374,7 @@ pub fn ranges(
         .ok_or_else(|| anyhow!("{shown}: {cell} pin {} has no max_capacitance", driver.output))?;
 
     let mut found = Vec::new();
-    for (edge, timing) in timings {
+    for ((edge, _), timing) in timings.iter().filter(|((_, delay), _)| *delay == PathDelay::Max) {
         let pad = format!("{}/{}", receiver.instance, receiver.input);
         let pad_slew = timing.point(&pad)?.slew.ok_or_else(|| anyhow!("the report gives {pad} no slew"))?;
         let load = format!("{}/{}", driver.instance, driver.output);
@@ -374,12 +392,13 @@ pub fn ranges(
     Ok(found)
 }
 
-/// One row and edge at one corner, both arrivals in ns.
+/// One row, edge and path delay at one corner, both arrivals in ns.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Comparison {
     pub corner: String,
     pub row: &'static Row,
     pub edge: Edge,
+    pub delay: PathDelay,
     pub sta: f64,
     pub spice: f64,
 }
@@ -391,7 +410,15 @@ impl Comparison {
 
     pub fn label(&self) -> String {
         let path = self.row.path;
-        format!("{} {} {} pF {} {}", self.corner, path.name, self.row.board_pf, path.input, self.edge.name())
+        format!(
+            "{} {} {} pF {} {} {}",
+            self.corner,
+            path.name,
+            self.row.board_pf,
+            path.input,
+            self.edge.name(),
+            self.delay.name()
+        )
     }
 }
 
@@ -431,23 +458,30 @@ impl Untimed {
     }
 }
 
-/// Both arrivals of one row and edge at one corner, where each side gave one, in ns.
+/// The arrivals of one row and edge at one corner, where each side gave one, in ns.
+/// OpenSTA gives a late and an early one, and ngspice the one of its run.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arrivals {
     pub corner: String,
     pub row: &'static Row,
     pub edge: Edge,
-    pub sta: Option<f64>,
+    pub max: Option<f64>,
+    pub min: Option<f64>,
     pub spice: Option<f64>,
 }
 
 impl Arrivals {
-    pub fn comparison(&self) -> Option<Comparison> {
+    pub fn comparison(&self, delay: PathDelay) -> Option<Comparison> {
+        let sta = match delay {
+            PathDelay::Max => self.max,
+            PathDelay::Min => self.min,
+        };
         Some(Comparison {
             corner: self.corner.clone(),
             row: self.row,
             edge: self.edge,
-            sta: self.sta?,
+            delay,
+            sta: sta?,
             spice: self.spice?,
         })
     }
@@ -472,7 +506,14 @@ pub fn run(kit: &Kit, runner: &Runner, root: &Path, libraries: &[(String, PathBu
                     for row in rows {
                         timed.push((name.clone(), liberty_file, row));
                         for edge in [Edge::Rise, Edge::Fall] {
-                            arrivals.push(Arrivals { corner: name.clone(), row, edge, sta: None, spice: None });
+                            arrivals.push(Arrivals {
+                                corner: name.clone(),
+                                row,
+                                edge,
+                                max: None,
+                                min: None,
+                                spice: None,
+                            });
                         }
                     }
                 }
@@ -533,7 +574,8 @@ pub fn run(kit: &Kit, runner: &Runner, root: &Path, libraries: &[(String, PathBu
         match timings.and_then(|timings| Ok((ranges(liberty_file, &name, row, &timings)?, timings))) {
             Ok((within, timings)) => {
                 for entry in arrivals.iter_mut().filter(|entry| entry.corner == name && entry.row == row) {
-                    entry.sta = timings.get(&entry.edge).map(|timing| timing.arrival);
+                    entry.max = timings.get(&(entry.edge, PathDelay::Max)).map(|timing| timing.arrival);
+                    entry.min = timings.get(&(entry.edge, PathDelay::Min)).map(|timing| timing.arrival);
                 }
                 found.extend(within);
             }
@@ -563,7 +605,9 @@ pub fn report(arrivals: &[Arrivals], ranges: &[Range], untimed: &[Untimed], path
          stdcell netlist with the corner's adopted deck recipe. Both sides drive the path's input port with its \
          transition between the slew thresholds of our Liberty, load its output port and load the pad net with \
          the row's board. The arrival runs from the input port to the output port at the library's thresholds. \
-         The error is the difference as a share of the ngspice arrival, and the bound is {BOUND_PCT}%.\n"
+         OpenSTA gives each path a late (max) arrival for setup checks and an early (min) arrival for hold checks, \
+         and ngspice gives the one arrival of its run. Each error is the difference as a share of the ngspice \
+         arrival, and the bound is {BOUND_PCT}% on both.\n"
     )?;
     writeln!(
         text,
@@ -581,24 +625,26 @@ pub fn report(arrivals: &[Arrivals], ranges: &[Range], untimed: &[Untimed], path
     writeln!(text, "\n## Arrivals\n")?;
     writeln!(
         text,
-        "| corner | path | board (pF) | input edge | OpenSTA (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|---|"
+        "| corner | path | board (pF) | input edge | ngspice (ns) | OpenSTA max (ns) | error | OpenSTA min (ns) | \
+         error |\n|---|---|---|---|---|---|---|---|---|"
     )?;
     let mut comparisons = Vec::new();
     for entry in arrivals {
-        let comparison = entry.comparison();
-        let error = comparison.as_ref().map(|comparison| format!("{:.2}%", comparison.error_pct()));
-        writeln!(
-            text,
-            "| {} | {} | {} | {} | {} | {} | {} |",
+        let mut line = format!(
+            "| {} | {} | {} | {} | {} |",
             entry.corner,
             entry.row.path.name,
             entry.row.board_pf,
             entry.edge.name(),
-            figure(entry.sta),
-            figure(entry.spice),
-            error.unwrap_or_else(|| "none".to_string())
-        )?;
-        comparisons.extend(comparison);
+            figure(entry.spice)
+        );
+        for (delay, sta) in [(PathDelay::Max, entry.max), (PathDelay::Min, entry.min)] {
+            let comparison = entry.comparison(delay);
+            let error = comparison.as_ref().map(|comparison| format!("{:.2}%", comparison.error_pct()));
+            write!(line, " {} | {} |", figure(sta), error.unwrap_or_else(|| "none".to_string()))?;
+            comparisons.extend(comparison);
+        }
+        writeln!(text, "{line}")?;
     }
 
     let mut failures = Vec::new();
@@ -617,16 +663,17 @@ pub fn report(arrivals: &[Arrivals], ranges: &[Range], untimed: &[Untimed], path
             failures.push(format!("{error:#}"));
         }
     }
-    if comparisons.len() < arrivals.len() {
-        failures.push(format!("{} of {} arrivals lack a figure", arrivals.len() - comparisons.len(), arrivals.len()));
+    let expected = PathDelay::BOTH.len() * arrivals.len();
+    if comparisons.len() < expected {
+        failures.push(format!("{} of {expected} arrivals lack a figure", expected - comparisons.len()));
     }
 
     writeln!(text, "\n## Liberty range\n")?;
     writeln!(
         text,
-        "The bound holds only inside the range of our Liberty, so a row fails when OpenSTA's slew at the receiving \
-         pad exceeds that pad's max_transition, or the load that OpenSTA gives the driver's pad exceeds its \
-         max_capacitance.\n"
+        "The bound holds only inside the range of our Liberty, so a row fails when OpenSTA's late slew at the \
+         receiving pad exceeds that pad's max_transition, or the load that OpenSTA gives the driver's pad exceeds \
+         its max_capacitance.\n"
     )?;
     writeln!(
         text,
@@ -705,7 +752,7 @@ mod tests {
     }
 
     fn comparison(row: &'static Row, edge: Edge, sta: f64, spice: f64) -> Comparison {
-        Comparison { corner: "typ".to_string(), row, edge, sta, spice }
+        Comparison { corner: "typ".to_string(), row, edge, delay: PathDelay::Max, sta, spice }
     }
 
     #[test]
@@ -717,9 +764,19 @@ mod tests {
         }
 
         let error = gate(&[comparison(inout(), Edge::Fall, 2.202, 2.0)]).unwrap_err().to_string();
-        assert!(error.contains("typ inout30ma 5 pF c2p fall"), "{error}");
+        assert!(error.contains("typ inout30ma 5 pF c2p fall max"), "{error}");
         let error = gate(&[comparison(framed(), Edge::Rise, 1.362, 1.586)]).unwrap_err().to_string();
-        assert!(error.contains("typ out4ma_in 5.25 pF a rise"), "{error}");
+        assert!(error.contains("typ out4ma_in 5.25 pF a rise max"), "{error}");
+
+        // An early arrival is held to the same bound on either side.
+        for (sta, passes) in [(1.802, true), (1.798, false), (2.198, true), (2.202, false)] {
+            let early = Comparison { delay: PathDelay::Min, ..comparison(pads(), Edge::Fall, sta, 2.0) };
+            let result = gate(std::slice::from_ref(&early));
+            assert_eq!(result.is_ok(), passes, "early {sta} ns against ngspice 2 ns: {result:?}");
+            if !passes {
+                assert!(result.unwrap_err().to_string().contains("typ out16ma_in 5 pF c2p fall min"));
+            }
+        }
     }
 
     #[test]
@@ -732,6 +789,13 @@ mod tests {
         let over = comparison(framed(), Edge::Rise, 1.362, 1.586);
         for list in [[small.clone(), over.clone()], [over.clone(), small.clone()]] {
             assert!(gate(&list).unwrap_err().to_string().contains("typ out4ma_in 5.25 pF a rise"));
+        }
+
+        // The late and early arrivals of one row are judged apart.
+        let late = comparison(framed(), Edge::Fall, 1.6, 1.586);
+        let early = Comparison { delay: PathDelay::Min, ..comparison(framed(), Edge::Fall, 1.3, 1.586) };
+        for list in [[late.clone(), early.clone()], [early.clone(), late.clone()]] {
+            assert_eq!(gate(&list).unwrap_err().to_string().contains("a fall min"), true);
         }
     }
 
@@ -770,24 +834,41 @@ mod tests {
     }
 
     #[test]
-    fn reads_both_reports_of_each_path() {
-        for (row, rise, fall) in [(pads(), 2.1, 2.8), (inout(), 2.3, 3.0), (framed(), 1.354281, 3.572922)] {
+    fn reads_all_four_reports_of_each_path() {
+        let (max, min) = (PathDelay::Max, PathDelay::Min);
+        for (row, late, early) in [
+            (pads(), [2.1, 2.8], [2.12, 2.7]),
+            (inout(), [2.3, 3.0], [2.29, 2.8]),
+            (framed(), [1.597946, 3.559922], [1.589351, 3.547039]),
+        ] {
             let timings = parse(&captured(&format!("{}.report.txt", row.path.name)), row).unwrap();
-            assert_eq!(timings[&Edge::Rise].arrival, rise);
-            assert_eq!(timings[&Edge::Fall].arrival, fall);
+            assert_eq!(timings.len(), 4);
+            for (edge, late, early) in [(Edge::Rise, late[0], early[0]), (Edge::Fall, late[1], early[1])] {
+                assert_eq!((timings[&(edge, max)].arrival, timings[&(edge, min)].arrival), (late, early));
+            }
         }
 
         let timings = parse(&captured("out16ma_in.report.txt"), pads()).unwrap();
-        let pad = timings[&Edge::Fall].point("driver/pad").unwrap();
+        let pad = timings[&(Edge::Fall, max)].point("driver/pad").unwrap();
         assert_eq!((pad.cap, pad.slew, pad.delay, pad.time), (Some(5.2), Some(1.3), 1.8, 1.8));
-        let receiver = timings[&Edge::Rise].point("receiver/pad").unwrap();
+        let receiver = timings[&(Edge::Rise, max)].point("receiver/pad").unwrap();
         assert_eq!((receiver.cap, receiver.slew), (None, Some(1.4)));
-        assert_eq!(timings[&Edge::Rise].points[0].pin, EXTERNAL);
+        let receiver = timings[&(Edge::Rise, min)].point("receiver/pad").unwrap();
+        assert_eq!((receiver.cap, receiver.slew), (None, Some(1.0)));
+        assert_eq!(timings[&(Edge::Rise, max)].points[0].pin, EXTERNAL);
 
         let timings = parse(&captured("out4ma_in.report.txt"), framed()).unwrap();
-        let rise = &timings[&Edge::Rise];
-        assert_eq!(rise.point("receiver/p2c").unwrap().delay, -0.949476);
+        let rise = &timings[&(Edge::Rise, max)];
+        assert_eq!(rise.point("receiver/p2c").unwrap().delay, -0.704671);
         assert_eq!((rise.point("y").unwrap().edge, rise.point("inverter/A").unwrap().edge), (Edge::Fall, Edge::Rise));
+    }
+
+    /// A change of the first `from` after `marker` in a report.
+    fn text_after(marker: &'static str) -> impl Fn(&str, &str, &str) -> String {
+        move |text, from, to| {
+            let start = text.find(marker).unwrap();
+            format!("{}{}", &text[..start], text[start..].replacen(from, to, 1))
+        }
     }
 
     /// The report of the first path with one change, which must fail naming `expected`.
@@ -806,7 +887,7 @@ mod tests {
 
     #[test]
     fn garbled_or_missing_output_fails() {
-        fails(|_| String::new(), "no report from c2p rise");
+        fails(|_| String::new(), "no report from c2p rise max");
         fails(|text| text.replace("2.800000   data arrival time", "2.8OOOOO   data arrival time"), "unparsed line");
         fails(
             |text| text.replace("   1.800000    1.800000 v driver/pad", "   1.8000    v driver/pad"),
@@ -816,12 +897,18 @@ mod tests {
             |text| text.replace("                                       2.800000   data arrival time\n", ""),
             "no arrival",
         );
-        fails(|text| text.replace("Path Type: max", "Path Type: min"), "unparsed line");
+        fails(|text| text.replacen("Path Type: max", "Path Type: min", 1), "unparsed line \"Path Type: min\"");
+        fails(|text| text.replacen("Path Type: min", "Path Type: max", 1), "unparsed line \"Path Type: max\"");
         fails(|text| text.replace("(Path is unconstrained)", "(Path is unconstrained)\nslack 0.1"), "unparsed line");
         fails(|text| format!("Information: design read\n{text}"), "unparsed line");
-        fails(|text| text[..text.find("timed path from c2p fall").unwrap()].to_string(), "no report from c2p fall");
-        fails(|text| text.replace("timed path from c2p fall", "timed path from c2p rise"), "appears twice");
-        fails(|text| text.replace("timed path from c2p fall", "timed path from c2p both"), "unparsed line");
+        fails(
+            |text| text[..text.find("timed path from c2p rise min").unwrap()].to_string(),
+            "no report from c2p rise min",
+        );
+        fails(|text| text.replace("timed path from c2p fall max", "timed path from c2p rise max"), "appears twice");
+        fails(|text| text.replace("timed path from c2p fall max", "timed path from c2p both max"), "unparsed line");
+        fails(|text| text.replace("timed path from c2p fall min", "timed path from c2p fall"), "unparsed line");
+        fails(|text| text.replace("timed path from c2p fall min", "timed path from c2p fall least"), "unparsed line");
 
         // Another path's start and end points are not those of this path.
         framed_fails(
@@ -829,7 +916,10 @@ mod tests {
             "unparsed line",
         );
         framed_fails(|text| text.replace("Endpoint: y (output port)", "Endpoint: p2c (output port)"), "unparsed line");
-        framed_fails(|text| text.replace("timed path from a fall", "timed path from c2p fall"), "unparsed line");
+        framed_fails(
+            |text| text.replace("timed path from a fall max", "timed path from c2p fall max"),
+            "unparsed line",
+        );
     }
 
     #[test]
@@ -842,10 +932,10 @@ mod tests {
         fails(|text| format!("{text}Error: cannot read file x.lib.\n"), "cannot read");
         fails(
             |text| {
-                let fall = text.find("timed path from c2p fall").unwrap();
-                format!("{}timed path from c2p fall\nNo paths found.\n", &text[..fall])
+                let fall = text.find("timed path from c2p fall min").unwrap();
+                format!("{}timed path from c2p fall min\nNo paths found.\n", &text[..fall])
             },
-            "no path from c2p fall",
+            "no path from c2p fall to p2c (min)",
         );
     }
 
@@ -859,7 +949,12 @@ mod tests {
         fails(|text| text.replacen(receiver, "", 1), "through c2p, driver/c2p, driver/pad, receiver/p2c, p2c");
         fails(
             |text| text.replacen("^ receiver/p2c", "v receiver/p2c", 1),
-            "receiver/p2c fall on the path from c2p rise",
+            "receiver/p2c fall on the path from c2p rise max",
+        );
+        let early = text_after("timed path from c2p rise min");
+        fails(
+            |text| early(text, "^ receiver/p2c", "v receiver/p2c"),
+            "receiver/p2c fall on the path from c2p rise min",
         );
         fails(
             |text| text.replacen("2.100000   data arrival time", "2.200000   data arrival time", 1),
@@ -869,11 +964,11 @@ mod tests {
         // Past the inverter the edge must turn, and before it must not.
         framed_fails(
             |text| text.replacen("v inverter/Y", "^ inverter/Y", 1),
-            "inverter/Y rise on the path from a rise",
+            "inverter/Y rise on the path from a rise max",
         );
         framed_fails(
             |text| text.replacen("^ inverter/A", "v inverter/A", 1),
-            "inverter/A fall on the path from a rise",
+            "inverter/A fall on the path from a rise max",
         );
     }
 
@@ -883,12 +978,16 @@ mod tests {
         fails(|text| text.replacen("5.200000    1.300000", "4.900000    1.300000", 1), "board with 4.9 pF");
         fails(|text| text.replacen("0.024000    0.090000", "0.048000    0.090000", 1), "p2c with 0.048 pF");
 
-        framed_fails(|text| text.replacen("5.357710    3.428131", "5.200000    3.428131", 1), "board with 5.2 pF");
-        framed_fails(|text| text.replacen("0.010000    0.027492", "0.024000    0.027492", 1), "y with 0.024 pF");
+        framed_fails(|text| text.replacen("5.462263    3.428096", "5.200000    3.428096", 1), "board with 5.2 pF");
+        framed_fails(|text| text.replacen("0.010000    0.026271", "0.024000    0.026271", 1), "y with 0.024 pF");
         framed_fails(
             |text| text.replacen("0.004511    0.100000", "0.004511    0.075000", 1),
-            "drove a rise with 0.075 ns",
+            "drove a rise max with 0.075 ns",
         );
+
+        // The early reports are held to the same figures.
+        let early = text_after("timed path from a rise min");
+        framed_fails(|text| early(text, "5.462263    3.428096", "5.200000    3.428096"), "board with 5.2 pF");
 
         // The report of the framed path at 5.25 pF does not pass for a larger board.
         let larger = Row { path: &PATHS[2], board_pf: 5.5, corners: &[] };
@@ -940,7 +1039,7 @@ mod tests {
     }
 
     fn arrivals(row: &'static Row, edge: Edge, sta: Option<f64>, spice: Option<f64>) -> Arrivals {
-        Arrivals { corner: "typ".to_string(), row, edge, sta, spice }
+        Arrivals { corner: "typ".to_string(), row, edge, max: sta, min: sta, spice }
     }
 
     fn range(pad_slew: f64, driver_load: f64) -> Range {
@@ -971,15 +1070,24 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("wholepad-paths-report-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let file = folder.join("timed-paths.md");
-        let within =
-            [arrivals(pads(), Edge::Rise, Some(2.1), Some(2.0)), arrivals(inout(), Edge::Fall, Some(2.9), Some(3.0))];
+        let within = [
+            Arrivals { min: Some(2.08), ..arrivals(pads(), Edge::Rise, Some(2.1), Some(2.0)) },
+            arrivals(inout(), Edge::Fall, Some(2.9), Some(3.0)),
+        ];
 
         report(&within, &[range(3.43, 5.36)], &[], &file).unwrap();
         let text = std::fs::read_to_string(&file).unwrap();
-        assert!(text.contains("| typ | out16ma_in | 5 | rise | 2.1000 | 2.0000 | 5.00% |"), "{text}");
-        assert!(text.contains("| typ | inout30ma | 5 | fall | 2.9000 | 3.0000 | 3.33% |"), "{text}");
-        assert!(text.contains("The worst error is 5.00%, typ out16ma_in 5 pF c2p rise."), "{text}");
+        assert!(text.contains("| typ | out16ma_in | 5 | rise | 2.0000 | 2.1000 | 5.00% | 2.0800 | 4.00% |"), "{text}");
+        assert!(text.contains("| typ | inout30ma | 5 | fall | 3.0000 | 2.9000 | 3.33% | 2.9000 | 3.33% |"), "{text}");
+        assert!(text.contains("The worst error is 5.00%, typ out16ma_in 5 pF c2p rise max."), "{text}");
         assert!(text.contains("| typ | out4ma_in | 5.25 | rise | 3.4300 | 3.5 | 5.3600 | 10 | yes |"), "{text}");
+
+        // An early arrival past the bound fails where the late one holds.
+        let early = [Arrivals { min: Some(1.7), ..within[0].clone() }];
+        let error = report(&early, &[], &[], &file).unwrap_err().to_string();
+        assert!(error.contains("typ out16ma_in 5 pF c2p rise min") && error.contains("15.00%"), "{error}");
+        let text = std::fs::read_to_string(&file).unwrap();
+        assert!(text.contains("| typ | out16ma_in | 5 | rise | 2.0000 | 2.1000 | 5.00% | 1.7000 | 15.00% |"), "{text}");
 
         let untimed = [Untimed {
             corner: "typ".to_string(),
@@ -995,10 +1103,15 @@ mod tests {
         // A row without an OpenSTA figure fails even when no reason came with it.
         let half = [within[0].clone(), arrivals(inout(), Edge::Rise, None, Some(2.0))];
         let error = report(&half, &[], &[], &file).unwrap_err().to_string();
-        assert!(error.contains("1 of 2 arrivals lack a figure"), "{error}");
+        assert!(error.contains("2 of 4 arrivals lack a figure"), "{error}");
         assert!(
-            std::fs::read_to_string(&file).unwrap().contains("| typ | inout30ma | 5 | rise | none | 2.0000 | none |")
+            std::fs::read_to_string(&file)
+                .unwrap()
+                .contains("| typ | inout30ma | 5 | rise | 2.0000 | none | none | none | none |")
         );
+        let late_only = [Arrivals { min: None, ..within[0].clone() }];
+        let error = report(&late_only, &[], &[], &file).unwrap_err().to_string();
+        assert!(error.contains("1 of 2 arrivals lack a figure"), "{error}");
 
         // A row outside the range fails even within the bound.
         let error = report(&within, &[range(3.6, 5.36)], &[], &file).unwrap_err().to_string();
