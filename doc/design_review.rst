@@ -398,7 +398,7 @@ Whole timed paths
    * - 2
      - OpenSTA was up to 43% late from sg13g2_IOPadTriOut16mA with c2p_en held high (``cargo run --release -- check`` at b8b839a), since the pad took the 1 kOhm disable transition.
      - serious
-     - Disable transitions are 0 ns.
+     - Disable transitions no longer take the fixture's pull.
      - reports/timed-paths.md; ``tests/timed_paths.rs``
 
 Review of the written views
@@ -460,7 +460,7 @@ The build runs every arc at every point of its grid at every corner. Between gri
    * - sg13g2_IOPadTriOut16mA
      - three_state_disable
      - not simulated
-     - ``tests/three_state.rs`` the delay at one point on each edge against a deck written apart; the timed paths with c2p_en held high, which the disable transition would slow if it exceeded the driven edge's
+     - ``tests/three_state.rs`` the delay at one point on each edge against a deck written apart; the timed paths with c2p_en held high, on whose late or early arrival a disable transition outside the slews of the driven edges would show
    * - sg13g2_IOPadInOut30mA
      - c2p to pad
      - simulated, with one slew item as a tool row

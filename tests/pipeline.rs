@@ -101,21 +101,25 @@ fn decks_to_liberty_that_opensta_reads() {
     }
 
     // Read back, each figure is a number of the right sign and size, and a disable
-    // transition is zero
+    // transition repeats the enable transition of its cell and edge
     let ours = wholepad::kit::liberty::read_tables(&liberty, &names).unwrap();
     let arcs: usize = cells.iter().map(|cell| cell.arcs.len()).sum();
     assert_eq!(ours.len(), 4 * arcs);
     for table in &ours {
-        let disable = table.timing_type == "three_state_disable";
         for row in &table.table.values {
             for value in row {
                 assert!(value.is_finite() && value.abs() < 20.0, "{} {} {value}", table.cell, table.kind);
-                match (table.kind.ends_with("transition"), disable) {
-                    (true, true) => assert_eq!(*value, 0.0, "{} disable {}", table.cell, table.kind),
-                    (true, false) => assert!(*value > 0.0, "{} {} {value}", table.cell, table.kind),
-                    (false, _) => {}
+                if table.kind.ends_with("transition") {
+                    assert!(*value > 0.0, "{} {} {value}", table.cell, table.kind);
                 }
             }
+        }
+        if table.timing_type == "three_state_disable" && table.kind.ends_with("transition") {
+            let enable = ours.iter().find(|enable| {
+                (&enable.cell, &enable.related_pin, &enable.kind) == (&table.cell, &table.related_pin, &table.kind)
+                    && enable.timing_type == "three_state_enable"
+            });
+            assert_eq!(Some(&table.table), enable.map(|enable| &enable.table), "{} {}", table.cell, table.kind);
         }
     }
 

@@ -251,11 +251,13 @@ fn sample() -> PathBuf {
     root().join(format!("reports/wholepad_sg13g2_io_{CORNER}.lib"))
 }
 
-/// The slew that OpenSTA gives the driver's pad on `edge`, and the slews that the driver's
-/// c2p to pad and three_state_enable tables give at the pad load, the first at OpenSTA's
-/// c2p slew and the second at the 0 ns slew of the held c2p_en.
-fn pad_slews(liberty: &Path, stdcells: &Path, row: &Row, edge: Edge) -> (f64, f64, f64) {
+/// The slews that OpenSTA gives the driver's pad on `edge`, late and early, and the slews
+/// that the driver's c2p to pad and three_state_enable tables give at the pad load, the
+/// first at OpenSTA's c2p slew and the second at the 0 ns slew of the held c2p_en. A driver
+/// without an enable arc gives none for it.
+fn pad_slews(liberty: &Path, stdcells: &Path, row: &Row, edge: Edge) -> ([f64; 2], f64, Option<f64>) {
     let timings = paths::time_path(root(), liberty, Some(stdcells), row).unwrap();
+    let slews = PathDelay::BOTH.map(|delay| timings[&(edge, delay)].point("driver/pad").unwrap().slew.unwrap());
     let timing = &timings[&(edge, PathDelay::Max)];
     let (c2p, pad) = (timing.point("driver/c2p").unwrap(), timing.point("driver/pad").unwrap());
     let kind = match pad.edge {
@@ -265,61 +267,77 @@ fn pad_slews(liberty: &Path, stdcells: &Path, row: &Row, edge: Edge) -> (f64, f6
     let tables = read_tables(liberty, &[row.path.instance("driver").unwrap().cell]).unwrap();
     let cap = pad.cap.unwrap();
     let driven = only_table(&tables, "pad", "c2p", "combinational", kind).lookup(c2p.slew.unwrap(), cap);
-    let enabled = only_table(&tables, "pad", "c2p_en", "three_state_enable", kind).lookup(0.0, cap);
-    (pad.slew.unwrap(), driven, enabled)
+    let enabled = tables
+        .iter()
+        .any(|table| table.related_pin == "c2p_en")
+        .then(|| only_table(&tables, "pad", "c2p_en", "three_state_enable", kind).lookup(0.0, cap));
+    (slews, driven, enabled)
 }
 
-#[test]
-fn the_pad_of_a_held_three_state_driver_keeps_its_driven_slew() {
-    let kit = kit();
-    let stdcells = kit.stdcell_liberty(kit.corner(CORNER).unwrap()).unwrap();
-
-    // The sample's disable transitions are zero and its disable delays are not.
-    let tables = read_tables(&sample(), &["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"]).unwrap();
-    let disables: Vec<_> = tables.iter().filter(|table| table.timing_type == "three_state_disable").collect();
-    assert_eq!(disables.len(), 8);
-    for table in disables {
-        let values = table.table.values.iter().flatten();
-        if table.kind.ends_with("_transition") {
-            assert!(values.clone().all(|&value| value == 0.0), "{} {}", table.cell, table.kind);
-        } else {
-            assert!(values.clone().all(|&value| value > 0.0), "{} {}", table.cell, table.kind);
-        }
-    }
-
-    // With c2p_en held high, OpenSTA gives the pad of each three-state driver at the
-    // smallest board the larger slew of its c2p and enable arcs, each a driven edge, on
-    // both edges.
-    for path in [5, 7] {
-        for edge in [Edge::Rise, Edge::Fall] {
-            let (found, driven, enabled) = pad_slews(&sample(), &stdcells, row(path), edge);
-            let name = PATHS[path].name;
-            eprintln!("{name} {}: pad {found} ns, c2p arc {driven} ns, enable arc {enabled} ns", edge.name());
-            assert!((found - driven.max(enabled)).abs() <= 1e-3, "{name} {}: {found} ns", edge.name());
-        }
-    }
-
-    // A disable fall transition of 3 ns, the fixture's pull at slow_1p08V_3p0V_125C, takes
-    // the falling pad's place in a copy.
+/// A copy of the sample whose three_state_disable `kind` table of `cell` holds `value` at
+/// every point.
+fn planted(cell: &str, kind: &str, value: &str, name: &str) -> PathBuf {
     let text = std::fs::read_to_string(sample()).unwrap();
-    let cell = text.find("cell (sg13g2_IOPadTriOut16mA)").unwrap();
+    let cell = text.find(&format!("cell ({cell})")).unwrap();
     let disable = cell + text[cell..].find("timing_type : three_state_disable;").unwrap();
-    let start = disable + text[disable..].find("fall_transition").unwrap();
+    let start = disable + text[disable..].find(kind).unwrap();
     let values = start + text[start..].find("values (").unwrap();
     let end = values + text[values..].find(");").unwrap();
     let rows: Vec<String> = text[values..end]
         .split('"')
         .enumerate()
         .map(|(place, part)| match place % 2 {
-            1 => part.split(", ").map(|_| "3").collect::<Vec<_>>().join(", "),
+            1 => part.split(", ").map(|_| value).collect::<Vec<_>>().join(", "),
             _ => part.to_string(),
         })
         .collect();
     let copy = format!("{}{}{}", &text[..values], rows.join("\""), &text[end..]);
     assert_ne!(copy, text);
-    let folder = common::folder("paths-disable-transition");
-    let planted_file = folder.join("planted.lib");
-    std::fs::write(&planted_file, copy).unwrap();
-    let (found, driven, enabled) = pad_slews(&planted_file, &stdcells, row(5), Edge::Fall);
-    assert!((found - 3.0).abs() <= 1e-3 && driven.max(enabled) < 1.0, "{found} ns, {driven} ns, {enabled} ns");
+    let file = common::folder("paths-disable-transition").join(name);
+    std::fs::write(&file, copy).unwrap();
+    file
+}
+
+#[test]
+fn the_pad_of_a_held_three_state_driver_keeps_its_driven_slews() {
+    let kit = kit();
+    let stdcells = kit.stdcell_liberty(kit.corner(CORNER).unwrap()).unwrap();
+
+    // The sample's disable transitions repeat its enable transitions, and its disable
+    // delays are positive.
+    let tables = read_tables(&sample(), &["sg13g2_IOPadTriOut16mA"]).unwrap();
+    for kind in ["rise_transition", "fall_transition"] {
+        let disable = only_table(&tables, "pad", "c2p_en", "three_state_disable", kind);
+        assert_eq!(disable, only_table(&tables, "pad", "c2p_en", "three_state_enable", kind));
+    }
+    for kind in ["cell_rise", "cell_fall"] {
+        let delays = only_table(&tables, "pad", "c2p_en", "three_state_disable", kind);
+        assert!(delays.values.iter().flatten().all(|&value| value > 0.0), "{kind}");
+    }
+
+    // With c2p_en held high, OpenSTA gives the pad of each three-state driver at the
+    // smallest board the larger slew of its c2p and enable arcs, each a driven edge, for
+    // the late arrival and the smaller for the early one. A driver without an enable arc
+    // keeps its c2p arc's slew on both.
+    for path in [5, 6, 7] {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let ([late, early], driven, enabled) = pad_slews(&sample(), &stdcells, row(path), edge);
+            let name = PATHS[path].name;
+            eprintln!("{name} {}: pad {late} and {early} ns, c2p arc {driven} ns, enable {enabled:?} ns", edge.name());
+            let enabled = enabled.unwrap_or(driven);
+            assert!((late - driven.max(enabled)).abs() <= 1e-3, "{name} {}: {late} ns", edge.name());
+            assert!((early - driven.min(enabled)).abs() <= 1e-3, "{name} {}: {early} ns", edge.name());
+        }
+    }
+
+    // A disable fall transition of 3 ns, the fixture's pull at slow_1p08V_3p0V_125C, takes
+    // the falling pad's late slew in a copy, and one of 0 ns its early slew.
+    let slow = planted("sg13g2_IOPadTriOut16mA", "fall_transition", "3", "slow.lib");
+    let ([late, early], driven, enabled) = pad_slews(&slow, &stdcells, row(5), Edge::Fall);
+    let least = driven.min(enabled.unwrap());
+    assert!((late - 3.0).abs() <= 1e-3 && (early - least).abs() <= 1e-3, "{late} ns, {early} ns, {least} ns");
+    let fast = planted("sg13g2_IOPadTriOut16mA", "fall_transition", "0", "fast.lib");
+    let ([late, early], driven, enabled) = pad_slews(&fast, &stdcells, row(5), Edge::Fall);
+    let most = driven.max(enabled.unwrap());
+    assert!((late - most).abs() <= 1e-3 && early.abs() <= 1e-3, "{late} ns, {early} ns, {most} ns");
 }

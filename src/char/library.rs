@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use anyhow::{Result, anyhow, bail};
+use anyhow::{Result, anyhow, bail, ensure};
 
 use super::cells::Edge;
 use super::cells::{CHARACTERISED, CellSpec, TimingType};
@@ -516,26 +516,20 @@ impl Plan<'_> {
                         _ => grid.tabulate(figures, pick),
                     }
                 };
-                // A released pad makes no edge of the cell's own. OpenSTA gives a pin the
-                // largest slew of the arcs that drive it, so any disable transition above the
-                // driven edge's would reach the receiver in its place.
-                let transition: fn(&ArcFigures) -> f64 = match arc.timing_type {
-                    TimingType::ThreeStateDisable => |_| 0.0,
-                    _ => |figures| figures.transition,
-                };
                 let timing = Timing {
                     related_pin: arc.input.to_string(),
                     timing_sense: arc.timing_sense.liberty().to_string(),
                     timing_type: arc.timing_type.liberty().to_string(),
                     cell_rise: tabulate(&rise, |figures| figures.delay)?,
                     cell_fall: tabulate(&fall, |figures| figures.delay)?,
-                    rise_transition: tabulate(&rise, transition)?,
-                    fall_transition: tabulate(&fall, transition)?,
+                    rise_transition: tabulate(&rise, |figures| figures.transition)?,
+                    fall_transition: tabulate(&fall, |figures| figures.transition)?,
                 };
                 timings.push(timing);
                 let last = *grid.index_2.last().unwrap();
                 max_capacitance = Some(max_capacitance.map_or(last, |max| max.min(last)));
             }
+            disable_transitions(&mut timings)?;
             let max_transition = cell
                 .arcs
                 .iter()
@@ -654,9 +648,10 @@ pub fn comment(corner: &Corner, recipe: Recipe, cells: &[&'static CellSpec]) -> 
         lines.push(format!(
             "A three_state_disable delay runs from c2p_en crossing its input threshold to the pad moving {}% of \
              iovdd from its driven level, against {} Ohm to the opposite rail and no other load. It does not \
-             depend on the load, so each row repeats one value. Its transition is 0 ns, because the released pad \
-             makes no edge of the cell's own and OpenSTA gives the pad the largest slew of the arcs that drive it, \
-             so the pad keeps the slew of its driven edges.",
+             depend on the load, so each row repeats one value. The released pad makes no edge of the cell's own, \
+             so each disable transition repeats the three_state_enable transition of the same pad edge. OpenSTA \
+             gives the pad the largest slew of the arcs that drive it for late arrivals and the least for early \
+             ones, and this keeps both within the slews of the cell's driven edges.",
             DISABLE_MOVE * 100.0,
             DISABLE_FIXTURE
         ));
@@ -713,6 +708,34 @@ pub fn check_inputs(kit: &Kit, pending: &Pending, root: &Path) -> Result<Vec<Cor
     Ok(corners)
 }
 
+/// A released pad makes no edge of the cell's own. OpenSTA merges the slews of every arc
+/// that drives a pin, the largest into the late slew and the least into the early one, and
+/// it does so for the arcs of a c2p_en that case analysis holds too. Each disable transition
+/// therefore repeats the enable transition of the same pad edge over the same index, which
+/// keeps the merged slews within those of the cell's driven edges.
+fn disable_transitions(timings: &mut [Timing]) -> Result<()> {
+    let enables: Vec<Timing> =
+        timings.iter().filter(|timing| timing.timing_type == TimingType::ThreeStateEnable.liberty()).cloned().collect();
+    for timing in timings.iter_mut().filter(|timing| timing.timing_type == TimingType::ThreeStateDisable.liberty()) {
+        let pin = &timing.related_pin;
+        let enable = enables
+            .iter()
+            .find(|enable| enable.related_pin == *pin)
+            .ok_or_else(|| anyhow!("the three_state_disable arc from {pin} has no three_state_enable arc"))?;
+        for (own, given) in [
+            (&mut timing.rise_transition, &enable.rise_transition),
+            (&mut timing.fall_transition, &enable.fall_transition),
+        ] {
+            ensure!(
+                own.index_1 == given.index_1 && own.index_2 == given.index_2,
+                "the three_state_disable arc from {pin} has another index than its three_state_enable arc"
+            );
+            *own = given.clone();
+        }
+    }
+    Ok(())
+}
+
 fn window_crossing(outcomes: &Outcomes, cell: &'static str, key: Key, edge: Edge, corner: &Corner) -> Result<f64> {
     let window = outcomes.get(&(cell, key)).ok_or_else(|| anyhow!("no window run"))?;
     Ok(arc_figures(window, edge, corner)?.last_crossing)
@@ -723,5 +746,62 @@ fn figure(outcomes: &Outcomes, cell: &'static str, key: Key, name: &str) -> Resu
     match outcome.figures.get(name) {
         Some(value) if value.is_finite() => Ok(*value),
         _ => bail!("the run for {key:?} gave no {name}"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(first: f64, index_2: &[f64]) -> Table {
+        let values = (0..2).map(|row| index_2.iter().map(|load| first + row as f64 + load).collect()).collect();
+        Table::new(vec![0.02, 0.1], index_2.to_vec(), values).unwrap()
+    }
+
+    fn timing(related_pin: &str, timing_type: TimingType, first: f64) -> Timing {
+        let index_2 = [1.2, 2.2, 3.2];
+        Timing {
+            related_pin: related_pin.to_string(),
+            timing_sense: "positive_unate".to_string(),
+            timing_type: timing_type.liberty().to_string(),
+            cell_rise: table(first, &index_2),
+            cell_fall: table(first + 0.1, &index_2),
+            rise_transition: table(first + 0.2, &index_2),
+            fall_transition: table(first + 0.3, &index_2),
+        }
+    }
+
+    #[test]
+    fn disable_transitions_repeat_the_enable_transitions_of_the_same_edge() {
+        // The disable arc comes first in one order and last in the other.
+        let driven = timing("c2p", TimingType::Combinational, 5.0);
+        let enable = timing("c2p_en", TimingType::ThreeStateEnable, 1.0);
+        let disable = timing("c2p_en", TimingType::ThreeStateDisable, 9.0);
+        for mut timings in [
+            vec![driven.clone(), enable.clone(), disable.clone()],
+            vec![disable.clone(), driven.clone(), enable.clone()],
+        ] {
+            disable_transitions(&mut timings).unwrap();
+            let written = timings.iter().find(|timing| timing.timing_type == "three_state_disable").unwrap();
+            assert_eq!(written.rise_transition, enable.rise_transition);
+            assert_eq!(written.fall_transition, enable.fall_transition);
+            assert_ne!(written.rise_transition, written.fall_transition);
+            assert_eq!((&written.cell_rise, &written.cell_fall), (&disable.cell_rise, &disable.cell_fall));
+            assert!(timings.iter().any(|timing| *timing == driven) && timings.iter().any(|timing| *timing == enable));
+        }
+    }
+
+    #[test]
+    fn a_disable_arc_without_its_enable_arc_or_on_another_index_fails() {
+        let disable = timing("c2p_en", TimingType::ThreeStateDisable, 9.0);
+        let error = disable_transitions(&mut [disable.clone()]).unwrap_err().to_string();
+        assert!(error.contains("has no three_state_enable arc"), "{error}");
+        let other_pin = timing("oe", TimingType::ThreeStateEnable, 1.0);
+        assert!(disable_transitions(&mut [other_pin, disable.clone()]).is_err());
+
+        let mut enable = timing("c2p_en", TimingType::ThreeStateEnable, 1.0);
+        enable.fall_transition = table(1.3, &[1.2, 2.2, 4.2]);
+        let error = disable_transitions(&mut [enable, disable]).unwrap_err().to_string();
+        assert!(error.contains("another index"), "{error}");
     }
 }

@@ -13,9 +13,9 @@ The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, s
 | sg13g2_IOPadTriOut16mA | c2p, c2p_en, pad (inout, three_state "!c2p_en") | c2p to pad, c2p_en to pad three_state_enable and three_state_disable |
 | sg13g2_IOPadInOut30mA | c2p, c2p_en, pad, p2c | the arcs of sg13g2_IOPadTriOut16mA and pad to p2c |
 
-An enable deck holds c2p at the level the pad is driven to and starts the pad at the other rail. A disable deck drives the pad against 1 kOhm to the opposite rail with no other load, and its delay runs from c2p_en at 50% of vdd until the pad has moved 10% of iovdd from its driven level. The delay does not depend on the load, so each row of its tables repeats one value. The disable transition is 0 ns, because a released pad makes no edge of the cell's own. OpenSTA gives a pin the largest slew of all the arcs that drive it, so the pad of a three-state driver keeps the slew of its driven edges at the receiver. The Liberty file's comment gives the same definitions.
+An enable deck holds c2p at the level the pad is driven to and starts the pad at the other rail. A disable deck drives the pad against 1 kOhm to the opposite rail with no other load, and its delay runs from c2p_en at 50% of vdd until the pad has moved 10% of iovdd from its driven level. The delay does not depend on the load, so each row of its tables repeats one value. A released pad makes no edge of the cell's own, so each disable transition repeats the enable transition of the same pad edge. OpenSTA merges the slews of all the arcs that drive a pin, the largest into the late arrival and the least into the early one, and it merges those of a c2p_en that case analysis holds as well. With this definition both merged slews at the pad of a three-state driver stay within the slews of its driven edges. The Liberty file's comment gives the same definitions.
 
-The input of an arc from a core pin is a straight ramp whose 10% to 90% time is the table's input transition. The pad to p2c arcs are driven with a pad driver's edge instead. The receiver switches near 18% of iovdd (Vinl and Vinh in reports/ibis.md), far from the 50% point that the delay is measured from, and a straight ramp reaches that level at another time than a driver's edge of the same transition does. At each corner the build measures the pad edge of sg13g2_IOPadOut30mA with c2p at the first input transition and the pad at the last load of its grid, 0.02 ns and 30 pF. The pad to p2c decks drive the pad with that edge, scaled in time so that its 10% to 90% time is the table's input transition. The Liberty file holds the two edges as normalized_driver_waveform groups named pad_edge_rise and pad_edge_fall, and the pad pins of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA name them in driver_waveform_rise and driver_waveform_fall, so that signoff drives these arcs with the same edge. reports/timed-paths.md times whole paths from the 4 mA, 16 mA and 30 mA drivers into both receivers, and from the two three-state drivers with c2p_en held high by case analysis.
+The input of an arc from a core pin is a straight ramp whose 10% to 90% time is the table's input transition. The pad to p2c arcs are driven with a pad driver's edge instead. The receiver switches near 18% of iovdd (Vinl and Vinh in reports/ibis.md), far from the 50% point that the delay is measured from, and a straight ramp reaches that level at another time than a driver's edge of the same transition does. At each corner the build measures the pad edge of sg13g2_IOPadOut30mA with c2p at the first input transition and the pad at the last load of its grid, 0.02 ns and 30 pF. The pad to p2c decks drive the pad with that edge, scaled in time so that its 10% to 90% time is the table's input transition. The Liberty file holds the two edges as normalized_driver_waveform groups named pad_edge_rise and pad_edge_fall, and the pad pins of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA name them in driver_waveform_rise and driver_waveform_fall, so that signoff drives these arcs with the same edge. reports/timed-paths.md times whole paths from the 4 mA, 16 mA and 30 mA drivers into both receivers, and from the two three-state drivers with c2p_en held high by case analysis, each on OpenSTA's late and early arrival.
 
 Every pad's capacitance is measured with its driver off. A three-state cell holds c2p_en low. An output cell has no c2p_en, so its deck holds the predriver outputs ngate at iovss and pgate at iovdd, as the IBIS driver-off decks do. Our decks load the pad outside the cell, so each table value holds the pad's own charge. OpenSTA adds a driving pin's own capacitance to the load of its net, so the Liberty writer gives the load index of every driving pad as the load outside the cell plus the pad's capacitance, rise_capacitance for rising tables and fall_capacitance for falling ones. OpenSTA then looks up each table at the load our run had.
 
