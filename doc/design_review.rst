@@ -78,7 +78,7 @@ First review
    * - 13
      - signoff does not simulate three_state_disable tables or an output's capacitance.
      - serious
-     - signoff notes that it does not simulate three_state_disable entries. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of each three-state pad on both edges and the pad capacitance of sg13g2_IOPadTriOut16mA with its driver off. The driver-off pad capacitance of an output cell equals its C_comp, and that of sg13g2_IOPadOut4mA is checked against a small-signal run.
+     - signoff notes that it does not simulate three_state_disable entries. The c2p capacitance and one Out4mA delay are checked against decks written apart from ours, and so are one disable point of sg13g2_IOPadTriOut16mA on both edges and the pad capacitance of sg13g2_IOPadTriOut16mA with its driver off. The driver-off pad capacitance of an output cell equals its C_comp, and that of sg13g2_IOPadOut4mA is checked against a small-signal run.
      - ``tests/second_simulation.rs``; ``tests/three_state.rs``; ``tests/ibis.rs`` c_comp_equals_the_liberty_pad_capacitance and c_comp_of_out4ma_agrees_with_a_small_signal_run
 
    * - 14
@@ -400,6 +400,11 @@ Whole timed paths
      - serious
      - Disable transitions no longer take the fixture's pull.
      - reports/timed-paths.md; ``tests/timed_paths.rs``
+   * - 3
+     - OpenSTA's early arrivals with c2p_en held were up to 33% early (``cargo run --release -- check`` at d7177ad), since held arcs' slews reached the pad.
+     - serious
+     - Disable transitions repeat enable transitions. sg13g2_IOPadInOut30mA drops its c2p_en arcs.
+     - reports/timed-paths.md; signoff/pending
 
 Review of the written views
 ---------------------------
@@ -427,7 +432,7 @@ Review of the written views
 What covers each arc
 --------------------
 
-The build runs every arc at every point of its grid at every corner. Between grid points, the runs of ``cargo run --release -- grids`` that reports/grids.md lists cover every arc, outside CI. signoff's arcs check runs grid points and one point between grid values of each arc that it simulates. It does not simulate three_state_disable entries, nor the enable and pad to p2c arcs of sg13g2_IOPadInOut30mA, since no allowed input sequence shows them. The other runs below are ours, in ``bash .ci/run``.
+The build runs every arc at every point of its grid at every corner. Between grid points, the runs of ``cargo run --release -- grids`` that reports/grids.md lists cover every arc, outside CI. signoff's arcs check runs grid points and one point between grid values of each arc that it simulates. It does not simulate three_state_disable entries, nor the pad to p2c arc of sg13g2_IOPadInOut30mA, since no allowed input sequence shows it. The other runs below are ours, in ``bash .ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -465,14 +470,6 @@ The build runs every arc at every point of its grid at every corner. Between gri
      - c2p to pad
      - simulated, with one slew item as a tool row
      - the pad load check; the timed path through the pad; the timed path into sg13g2_IOPadIn with c2p_en held high
-   * - sg13g2_IOPadInOut30mA
-     - three_state_enable
-     - not simulated
-     - the pad load check
-   * - sg13g2_IOPadInOut30mA
-     - three_state_disable
-     - not simulated
-     - ``tests/three_state.rs`` the delay at one point on each edge against a deck written apart; the timed path into sg13g2_IOPadIn with c2p_en held high
    * - sg13g2_IOPadInOut30mA
      - pad to p2c
      - not simulated

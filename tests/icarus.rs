@@ -34,12 +34,13 @@ fn the_test_design_keeps_to_the_sdf_and_the_specify_delays() {
     assert!(text.contains(&format!("| {} |", icarus::SPECIFY)) && text.contains(&format!("| {CORNER} |")), "{text}");
     assert!(text.contains("Every run holds the bound."), "{text}");
 
-    // Two edges of each of the five combinational arcs driven from c2p or from outside, four
-    // of each enable arc, and six more of inout30ma pad to p2c as its pad is enabled and released
+    // Two edges of each of the seven combinational arcs that c2p or an outside drive moves,
+    // four of the enable and disable arcs of triout16ma, and two more of inout30ma pad to
+    // p2c as c2p moves its pad
     let runs = icarus::runs(root(), &build, &[CORNER]).unwrap();
     for run in &runs {
         let timed = run.result.as_ref().unwrap();
-        assert_eq!(timed.len(), 29, "{}: {timed:?}", run.name);
+        assert_eq!(timed.len(), 20, "{}: {timed:?}", run.name);
         assert!(icarus::worst(timed).unwrap().difference_ps().abs() <= 0.5, "{}", run.name);
     }
 }

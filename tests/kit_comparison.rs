@@ -24,7 +24,8 @@ fn kit_disable_transitions_are_fills_outside_the_median() {
     let kit = common::kit();
     let theirs = liberty::read_tables(&kit.corner(CORNER).unwrap().liberty, &names).unwrap();
 
-    // Both sides write the disable transitions of the two three-state pads.
+    // The kit writes the disable transitions of both three-state pads, and we write those of
+    // sg13g2_IOPadTriOut16mA, since sg13g2_IOPadInOut30mA has no c2p_en arcs in our library.
     let mut expected: Vec<String> = theirs
         .iter()
         .filter(|table| disable_transition(&table.timing_type, &table.kind))
@@ -32,7 +33,8 @@ fn kit_disable_transitions_are_fills_outside_the_median() {
         .collect();
     expected.sort();
     assert_eq!(expected.len(), 4, "{expected:?}");
-    assert_eq!(ours.iter().filter(|table| disable_transition(&table.timing_type, &table.kind)).count(), 4);
+    expected.retain(|name| name.starts_with("sg13g2_IOPadTriOut16mA"));
+    assert_eq!(ours.iter().filter(|table| disable_transition(&table.timing_type, &table.kind)).count(), 2);
 
     let comparison =
         kit_compare::compare(&[(CORNER.to_string(), ours)], &[(CORNER.to_string(), theirs.clone())]).unwrap();
@@ -51,16 +53,27 @@ fn kit_disable_transitions_are_fills_outside_the_median() {
     let points: usize = theirs
         .iter()
         .filter(|table| !disable_transition(&table.timing_type, &table.kind))
+        .filter(|table| !(table.cell == "sg13g2_IOPadInOut30mA" && table.related_pin == "c2p_en"))
         .map(|table| table.table.index_1.len() * table.table.index_2.len())
         .sum();
     assert_eq!(corner.points.len(), points);
 
     // Listing
-    let mut listed: Vec<String> =
-        corner.not_compared.iter().map(|table| format!("{} {} {}", table.cell, table.arc, table.kind)).collect();
-    listed.sort();
-    assert_eq!(listed, expected);
-    assert!(corner.not_compared.iter().all(|table| table.reason.contains("kit fill")), "{:?}", corner.not_compared);
+    let listed = |reason: &str| -> Vec<String> {
+        let mut listed: Vec<String> = corner
+            .not_compared
+            .iter()
+            .filter(|table| table.reason == reason)
+            .map(|table| format!("{} {} {}", table.cell, table.arc, table.kind))
+            .collect();
+        listed.sort();
+        listed
+    };
+    assert_eq!(listed(kit_compare::DISABLE_TRANSITION), expected);
+    let left_out = listed(kit_compare::LEFT_OUT);
+    assert_eq!(left_out.len(), 8, "{left_out:?}");
+    assert!(left_out.iter().all(|name| name.starts_with("sg13g2_IOPadInOut30mA c2p_en->pad")), "{left_out:?}");
+    assert_eq!(corner.not_compared.len(), 10);
 }
 
 #[test]

@@ -123,7 +123,9 @@ fn decks_to_liberty_that_opensta_reads() {
         }
     }
 
-    // The comparison takes every kit grid point of every table but the kit's disable transitions
+    // The comparison takes every kit grid point of every table but the kit's disable
+    // transitions, and lists those and the eight kit tables of the c2p_en arcs that our
+    // sg13g2_IOPadInOut30mA leaves out
     let theirs = wholepad::kit::liberty::read_tables(&corner.liberty, &names).unwrap();
     let ours = kit_compare::read_ours(&liberty, &names).unwrap();
     let comparison = kit_compare::compare(&[(CORNER.to_string(), ours)], &[(CORNER.to_string(), theirs)]).unwrap();
@@ -133,5 +135,5 @@ fn decks_to_liberty_that_opensta_reads() {
         .filter(|arc| arc.timing_type == cells::TimingType::ThreeStateDisable)
         .count();
     assert_eq!(comparison.corners[0].points.len(), (4 * arcs - 2 * disable_arcs) * 42);
-    assert_eq!(comparison.corners[0].not_compared.len(), 2 * disable_arcs);
+    assert_eq!(comparison.corners[0].not_compared.len(), 2 * disable_arcs + 8);
 }

@@ -119,7 +119,7 @@ fn opensta(
 fn opensta_agrees_with_our_sdf_of_the_sample_library() {
     let folder = common::folder("sdf-opensta");
     let agreements = opensta(&folder, &sample(), SAMPLE, |text| text).unwrap();
-    assert_eq!(agreements.len(), 22);
+    assert_eq!(agreements.len(), 18);
     let worst = agreement::gate(&agreements).unwrap();
     eprintln!("worst {:.4} ps, {}", worst.difference_ps(), worst.label());
 

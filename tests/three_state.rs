@@ -15,7 +15,6 @@ use common::{close, edited};
 
 const CORNER: &str = "typ_1p2V_3p3V_25C";
 const TRI_OUT: &str = "sg13g2_IOPadTriOut16mA";
-const IN_OUT: &str = "sg13g2_IOPadInOut30mA";
 
 // Both sides run with ngspice's default options and the 1 ps largest step that `.tran 1p`
 // gives the decks written apart, as in tests/second_simulation.rs.
@@ -162,11 +161,6 @@ fn disable_driven_to_the_fixture_rail_fails() {
 #[test]
 fn disable_point_of_tri_out_agrees_with_a_deck_written_apart() {
     disable_point_agrees(TRI_OUT, "three-state-disable-tri-out", "triout16ma_disable.sp");
-}
-
-#[test]
-fn disable_point_of_in_out_agrees_with_a_deck_written_apart() {
-    disable_point_agrees(IN_OUT, "three-state-disable-in-out", "inout30ma_disable.sp");
 }
 
 /// Our disable point of `cell_name` on both edges against the deck `apart` from

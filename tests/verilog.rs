@@ -4,7 +4,7 @@ use std::process::Command;
 use wholepad::char::cells::{self, CellSpec};
 use wholepad::char::recipe;
 use wholepad::kit::liberty::{LibertyTable, cell_names, read_tables};
-use wholepad::views::verilog::{self, compare, model, specify_paths, write_models};
+use wholepad::views::verilog::{self, SpecifyPath, compare, model, specify_paths, write_models};
 
 mod common;
 
@@ -101,7 +101,7 @@ fn every_delay_is_its_table_entry() {
         ("sg13g2_IOPadOut16mA", 2),
         ("sg13g2_IOPadOut30mA", 2),
         ("sg13g2_IOPadTriOut16mA", 8),
-        ("sg13g2_IOPadInOut30mA", 10),
+        ("sg13g2_IOPadInOut30mA", 4),
     ];
     for (name, count) in expected {
         let text = std::fs::read_to_string(verilog::model_path(models[0].parent().unwrap(), name)).unwrap();
@@ -109,50 +109,62 @@ fn every_delay_is_its_table_entry() {
     }
 
     // The same entries, looked up apart from the comparison
-    let text =
-        std::fs::read_to_string(verilog::model_path(models[0].parent().unwrap(), "sg13g2_IOPadInOut30mA")).unwrap();
-    let first = |related: &str, pin: &str, timing: &str, kind: &str| {
-        table(&tables, "sg13g2_IOPadInOut30mA", related, pin, timing, kind).table.values[0][0]
+    let paths = |name: &str| {
+        let text = std::fs::read_to_string(verilog::model_path(models[0].parent().unwrap(), name)).unwrap();
+        specify_paths(&text).unwrap()
     };
-    let paths = specify_paths(&text).unwrap();
-    let delays: Vec<(&str, &str, Option<&str>, &[f64])> = paths
-        .iter()
-        .map(|path| (path.input.as_str(), path.output.as_str(), path.condition.as_deref(), &path.delays[..]))
-        .collect();
+    let delays = |paths: &[SpecifyPath]| -> Vec<(String, String, Option<String>, Vec<f64>)> {
+        paths
+            .iter()
+            .map(|path| (path.input.clone(), path.output.clone(), path.condition.clone(), path.delays.clone()))
+            .collect()
+    };
+    let first = |name: &str, related: &str, pin: &str, timing: &str, kind: &str| {
+        table(&tables, name, related, pin, timing, kind).table.values[0][0]
+    };
+    let path = |input: &str, output: &str, condition: Option<&str>, delays: &[f64]| {
+        (input.to_string(), output.to_string(), condition.map(str::to_string), delays.to_vec())
+    };
+    let combinational = |name: &str, related: &str, pin: &str| {
+        [
+            first(name, related, pin, "combinational", "cell_rise"),
+            first(name, related, pin, "combinational", "cell_fall"),
+        ]
+    };
+
+    // The three-state output: six delays from c2p_en, enable and disable of each edge
+    let tri = "sg13g2_IOPadTriOut16mA";
     let (enable_rise, enable_fall) = (
-        first("c2p_en", "pad", "three_state_enable", "cell_rise"),
-        first("c2p_en", "pad", "three_state_enable", "cell_fall"),
+        first(tri, "c2p_en", "pad", "three_state_enable", "cell_rise"),
+        first(tri, "c2p_en", "pad", "three_state_enable", "cell_fall"),
     );
     assert_eq!(
-        delays,
+        delays(&paths(tri)),
         [
-            (
-                "c2p",
-                "pad",
-                Some("c2p_en"),
-                &[first("c2p", "pad", "combinational", "cell_rise"), first("c2p", "pad", "combinational", "cell_fall")]
-                    [..]
-            ),
-            (
+            path("c2p", "pad", Some("c2p_en"), &combinational(tri, "c2p", "pad")),
+            path(
                 "c2p_en",
                 "pad",
                 None,
                 &[
                     enable_rise,
                     enable_fall,
-                    first("c2p_en", "pad", "three_state_disable", "cell_rise"),
+                    first(tri, "c2p_en", "pad", "three_state_disable", "cell_rise"),
                     enable_rise,
-                    first("c2p_en", "pad", "three_state_disable", "cell_fall"),
+                    first(tri, "c2p_en", "pad", "three_state_disable", "cell_fall"),
                     enable_fall
-                ][..]
+                ]
             ),
-            (
-                "pad",
-                "p2c",
-                None,
-                &[first("pad", "p2c", "combinational", "cell_rise"), first("pad", "p2c", "combinational", "cell_fall")]
-                    [..]
-            ),
+        ]
+    );
+
+    // The bidirectional pad, which has no c2p_en path
+    let inout = "sg13g2_IOPadInOut30mA";
+    assert_eq!(
+        delays(&paths(inout)),
+        [
+            path("c2p", "pad", Some("c2p_en"), &combinational(inout, "c2p", "pad")),
+            path("pad", "p2c", None, &combinational(inout, "pad", "p2c")),
         ]
     );
 }
@@ -524,7 +536,12 @@ fn three_state_output_is_released_and_driven() {
 
 #[test]
 fn bidirectional_pad_is_released_driven_and_read() {
-    let mut required = three_state_changes();
-    required.extend([change("pad", "p2c", '0', '1'), change("pad", "p2c", '1', '0')]);
+    // The model has no c2p_en path, so the pad follows c2p_en at once.
+    let required = [
+        change("c2p", "pad", '0', '1'),
+        change("c2p", "pad", '1', '0'),
+        change("pad", "p2c", '0', '1'),
+        change("pad", "p2c", '1', '0'),
+    ];
     bench("bidirectional.v", "sg13g2_IOPadInOut30mA", &["pad", "p2c"], &required);
 }

@@ -270,6 +270,10 @@ pub const LIBRARY: [&str; 6] = [
 /// that starts no arc.
 pub const PAD_RAMP_SLEW: f64 = 0.12;
 
+/// The first transition of the kit's c2p and c2p_en grids, in ns, at which we ramp a core
+/// pin that starts no arc.
+pub const CORE_RAMP_SLEW: f64 = 0.02;
+
 const PREDRIVER_OFF: &str = "\
 * This cell has no c2p_en, so we turn its driver off by holding the predriver outputs
 * xdut.ngate at iovss and xdut.pgate at iovdd. ngspice flattens the subcircuit into
@@ -335,16 +339,15 @@ pub const CHARACTERISED: [CellSpec; 6] = [
         name: "sg13g2_IOPadInOut30mA",
         pins: &[
             PinSpec::core_input("c2p", DRIVER_ON),
-            PinSpec::core_input("c2p_en", &[("c2p", Level::Low)]),
+            PinSpec {
+                charge: Some(Charge { ties: &[("c2p", Level::Low)], forced: "", slew: Some(CORE_RAMP_SLEW) }),
+                ..PinSpec::core_input("c2p_en", &[])
+            },
             PinSpec::pad(Some("c2p"), Some("!c2p_en"), Some(Charge { ties: DRIVER_OFF, forced: "", slew: None })),
             PinSpec::core_output("p2c", "pad"),
         ],
-        arcs: &[
-            ArcSpec::buffer("c2p", "pad", DRIVER_ON),
-            ArcSpec::enable("c2p_en", "pad", ENABLE),
-            ArcSpec::disable("c2p_en", "pad", DISABLE),
-            ArcSpec::buffer("pad", "p2c", DRIVER_OFF),
-        ],
+        // The c2p_en arcs are left out, and signoff/pending holds them with their error.
+        arcs: &[ArcSpec::buffer("c2p", "pad", DRIVER_ON), ArcSpec::buffer("pad", "p2c", DRIVER_OFF)],
     },
 ];
 

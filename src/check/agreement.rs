@@ -551,7 +551,7 @@ mod tests {
     #[test]
     fn the_captured_report_agrees_with_our_sdf() {
         let agreements = compared(&captured()).unwrap();
-        assert_eq!(agreements.len(), 22);
+        assert_eq!(agreements.len(), 18);
         let worst = gate(&agreements).unwrap();
         assert!(worst.difference_ps() <= 0.001, "{worst:?}");
 

@@ -28,6 +28,8 @@ pub const NO_CAUSE: &str = "cause not established";
 
 pub const DISABLE_TRANSITION: &str = "kit fill, a copy of the kit's disable delay of the same edge";
 
+pub const LEFT_OUT: &str = "an arc left out of our library, which signoff/pending lists";
+
 /// The kit prints six significant digits.
 const KIT_DIGITS: i32 = 6;
 
@@ -259,6 +261,15 @@ pub fn compare(ours: &[CornerTables], kit: &[CornerTables]) -> Result<Comparison
             if ours {
                 continue;
             }
+            if left_out(theirs) {
+                comparison.not_compared.push(NotCompared {
+                    cell: theirs.cell.clone(),
+                    arc: arc(theirs),
+                    kind: theirs.kind.clone(),
+                    reason: LEFT_OUT,
+                });
+                continue;
+            }
             ensure!(
                 disable_transition(theirs),
                 "{corner} {} {} {}: we have no such table",
@@ -311,6 +322,16 @@ fn disable_fill(corner: &str, kit_tables: &[LibertyTable], transition: &LibertyT
         transition.kind
     );
     Ok(NotCompared { cell: transition.cell.clone(), arc, kind: transition.kind.clone(), reason: DISABLE_TRANSITION })
+}
+
+/// Whether the table belongs to an arc that our cell of that name does not have.
+fn left_out(table: &LibertyTable) -> bool {
+    crate::char::cells::characterised(&table.cell).is_some_and(|cell| {
+        !cell.arcs.iter().any(|arc| {
+            (arc.input, arc.output, arc.timing_type.liberty())
+                == (table.related_pin.as_str(), table.pin.as_str(), table.timing_type.as_str())
+        })
+    })
 }
 
 fn arc(table: &LibertyTable) -> String {
@@ -1153,6 +1174,25 @@ mod tests {
             assert!(error.starts_with("slow sg13g2_IOPadTriOut16mA"), "{error}");
             assert!(error.contains(&format!(" {arc} {kind}: we have no such table")), "{error}");
         }
+    }
+
+    #[test]
+    fn kit_tables_of_an_arc_that_our_cell_leaves_out_are_listed() {
+        let (ours, kit) = tristate("sg13g2_IOPadInOut30mA", 0.5, stepped(2.04309, 1e-5));
+        let mut without = ours.clone();
+        without.retain(|table| table.related_pin != "c2p_en");
+        assert_eq!(without.len(), 4);
+        let comparison = compare(&[("typ".to_string(), without.clone())], &[("typ".to_string(), kit.clone())]).unwrap();
+        let listed: Vec<(&str, &str)> =
+            comparison.corners[0].not_compared.iter().map(|table| (table.arc.as_str(), table.reason)).collect();
+        assert_eq!(listed.len(), 8);
+        assert!(listed.iter().all(|(arc, reason)| arc.starts_with("c2p_en->pad") && *reason == LEFT_OUT), "{listed:?}");
+
+        // An arc that the cell has must still be written.
+        let mut fewer = without.clone();
+        fewer.retain(|table| table.kind != "cell_rise");
+        let error = compare(&[("typ".to_string(), fewer)], &[("typ".to_string(), kit.clone())]).unwrap_err();
+        assert!(error.to_string().contains("c2p->pad cell_rise: we have no such table"), "{error}");
     }
 
     #[test]

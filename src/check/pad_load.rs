@@ -377,7 +377,7 @@ mod tests {
     #[test]
     fn each_driving_arc_is_probed_between_grid_points_on_both_edges() {
         let probes = probes(root(), &cells()).unwrap();
-        assert_eq!(probes.len(), 28);
+        assert_eq!(probes.len(), 24);
         for probe in &probes {
             let arc = &probe.cell.arcs[probe.arc];
             assert_ne!(arc.timing_type, TimingType::ThreeStateDisable);

@@ -665,11 +665,12 @@ mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR"))
     }
 
-    const DESIGN_TEXT: &str = "module top (a, en, p, y);\n  input a, en;\n  inout p;\n  output y;\n  \
-         sg13g2_IOPadInOut30mA u (.c2p(a), .c2p_en(en), .pad(p),\n    .p2c(y));\nendmodule\n";
+    const DESIGN_TEXT: &str = "module top (a, en, p, y, b, ten, q);\n  input a, en, b, ten;\n  inout p, q;\n  \
+         output y;\n  sg13g2_IOPadInOut30mA u (.c2p(a), .c2p_en(en), .pad(p),\n    .p2c(y));\n  \
+         sg13g2_IOPadTriOut16mA t (.c2p(b), .c2p_en(ten), .pad(q));\nendmodule\n";
 
-    const STATED_TEXT: &str = "# figures\nu c2p transition 0.2\nu c2p_en transition 0.3\nu pad transition 0.4\n\
-                               u pad load 5\nu p2c load 0.1\n";
+    const STATED_TEXT: &str = "# figures\nu c2p transition 0.2\nu pad transition 0.4\nu pad load 5\n\
+                               u p2c load 0.1\nt c2p transition 0.25\nt c2p_en transition 0.3\nt pad load 6\n";
 
     /// Each table's value is base + transition + 10 * load, so every lookup can be worked out.
     fn plane(base: f64) -> Table {
@@ -686,9 +687,12 @@ mod tests {
         Table::new(index_1, index_2, values).unwrap()
     }
 
+    const INOUT: &str = "sg13g2_IOPadInOut30mA";
+    const TRIOUT: &str = "sg13g2_IOPadTriOut16mA";
+
     fn tables() -> Vec<LibertyTable> {
-        let entry = |pin: &str, related: &str, timing_type: &str, kind: &str, table: Table| LibertyTable {
-            cell: "sg13g2_IOPadInOut30mA".to_string(),
+        let entry = |cell: &str, pin: &str, related: &str, timing_type: &str, kind: &str, table: Table| LibertyTable {
+            cell: cell.to_string(),
             pin: pin.to_string(),
             related_pin: related.to_string(),
             timing_type: timing_type.to_string(),
@@ -697,25 +701,34 @@ mod tests {
             table,
         };
         vec![
-            entry("pad", "c2p", "combinational", "cell_rise", plane(100.0)),
-            entry("pad", "c2p", "combinational", "cell_fall", plane(200.0)),
-            entry("pad", "c2p_en", "three_state_enable", "cell_rise", plane(300.0)),
-            entry("pad", "c2p_en", "three_state_enable", "cell_fall", plane(400.0)),
-            entry("pad", "c2p_en", "three_state_disable", "cell_rise", plane(500.0)),
-            entry("pad", "c2p_en", "three_state_disable", "cell_fall", plane(600.0)),
-            entry("p2c", "pad", "combinational", "cell_rise", small(700.0)),
-            entry("p2c", "pad", "combinational", "cell_fall", small(800.0)),
+            entry(INOUT, "pad", "c2p", "combinational", "cell_rise", plane(100.0)),
+            entry(INOUT, "pad", "c2p", "combinational", "cell_fall", plane(200.0)),
+            entry(INOUT, "p2c", "pad", "combinational", "cell_rise", small(700.0)),
+            entry(INOUT, "p2c", "pad", "combinational", "cell_fall", small(800.0)),
+            entry(TRIOUT, "pad", "c2p", "combinational", "cell_rise", plane(900.0)),
+            entry(TRIOUT, "pad", "c2p", "combinational", "cell_fall", plane(1000.0)),
+            entry(TRIOUT, "pad", "c2p_en", "three_state_enable", "cell_rise", plane(300.0)),
+            entry(TRIOUT, "pad", "c2p_en", "three_state_enable", "cell_fall", plane(400.0)),
+            entry(TRIOUT, "pad", "c2p_en", "three_state_disable", "cell_rise", plane(500.0)),
+            entry(TRIOUT, "pad", "c2p_en", "three_state_disable", "cell_fall", plane(600.0)),
         ]
     }
 
     fn pins() -> Vec<PinValue> {
-        let value = |attribute: &'static str, value: f64| PinValue {
-            cell: "sg13g2_IOPadInOut30mA".to_string(),
+        let value = |cell: &str, attribute: &'static str, value: f64| PinValue {
+            cell: cell.to_string(),
             pin: "pad".to_string(),
             attribute,
             value,
         };
-        vec![value("capacitance", 0.15), value("rise_capacitance", 0.1), value("fall_capacitance", 0.2)]
+        vec![
+            value(INOUT, "capacitance", 0.15),
+            value(INOUT, "rise_capacitance", 0.1),
+            value(INOUT, "fall_capacitance", 0.2),
+            value(TRIOUT, "capacitance", 0.35),
+            value(TRIOUT, "rise_capacitance", 0.3),
+            value(TRIOUT, "fall_capacitance", 0.4),
+        ]
     }
 
     fn made_up() -> Vec<Iopath> {
@@ -725,21 +738,24 @@ mod tests {
     #[test]
     fn loads_take_the_pads_own_capacitance_on_each_edge() {
         let iopaths = made_up();
+        let labels: Vec<String> = iopaths.iter().map(|iopath| iopath.arc.label()).collect();
+        assert_eq!(labels, ["u c2p -> pad", "u pad -> p2c", "t c2p -> pad", "t c2p_en -> pad"]);
         let values: Vec<Vec<f64>> =
             iopaths.iter().map(|iopath| iopath.delays.iter().map(|delay| delay.value).collect()).collect();
 
-        // c2p at 0.2 ns into 5.1 pF rising and 5.2 pF falling.
+        // u/pad takes 5.1 pF rising and 5.2 pF falling, t/pad 6.3 pF and 6.4 pF.
         let expected = [
             vec![100.0 + 0.2 + 51.0, 200.0 + 0.2 + 52.0],
-            vec![
-                300.0 + 0.3 + 51.0,
-                400.0 + 0.3 + 52.0,
-                500.0 + 0.3 + 51.0,
-                300.0 + 0.3 + 51.0,
-                600.0 + 0.3 + 52.0,
-                400.0 + 0.3 + 52.0,
-            ],
             vec![700.0 + 0.4 + 1.0, 800.0 + 0.4 + 1.0],
+            vec![900.0 + 0.25 + 63.0, 1000.0 + 0.25 + 64.0],
+            vec![
+                300.0 + 0.3 + 63.0,
+                400.0 + 0.3 + 64.0,
+                500.0 + 0.3 + 63.0,
+                300.0 + 0.3 + 63.0,
+                600.0 + 0.3 + 64.0,
+                400.0 + 0.3 + 64.0,
+            ],
         ];
         assert_eq!(values.len(), expected.len());
         for (got, expected) in values.iter().zip(&expected) {
@@ -748,7 +764,7 @@ mod tests {
                 assert!((got - expected).abs() < 1e-9, "{got} against {expected}");
             }
         }
-        assert_eq!(iopaths[1].delays.iter().map(|delay| delay.edge).collect::<Vec<_>>(), SIX);
+        assert_eq!(iopaths[3].delays.iter().map(|delay| delay.edge).collect::<Vec<_>>(), SIX);
     }
 
     #[test]
@@ -758,13 +774,21 @@ mod tests {
         assert!(text.starts_with(&format!("// Generated by `{COMMAND}`")), "{text}");
         assert!(text.contains("(TIMESCALE 1ns)"));
         assert!(text.contains("(IOPATH c2p pad (151.200000) (252.200000))"), "{text}");
+        assert!(text.contains("(IOPATH c2p pad (963.250000) (1064.250000))"), "{text}");
+        assert!(
+            text.contains(
+                "(IOPATH c2p_en pad (363.300000) (464.300000) (563.300000) (363.300000) (664.300000) (464.300000))"
+            ),
+            "{text}"
+        );
         let read = parse(&text).unwrap();
         assert_eq!(read.len(), iopaths.len());
         for (read, written) in read.iter().zip(&iopaths) {
             assert_eq!(
-                (&read.instance, &read.input, &read.output),
-                (&written.arc.instance, &written.arc.input, &written.arc.output)
+                (&read.instance, &read.cell, &read.input, &read.output),
+                (&written.arc.instance, &written.arc.cell, &written.arc.input, &written.arc.output)
             );
+            assert_eq!(read.values.len(), written.delays.len());
             for (value, delay) in read.values.iter().zip(&written.delays) {
                 assert!((value - delay.value).abs() < 1e-6);
             }
@@ -787,9 +811,11 @@ mod tests {
             ("(151.200000)", "(151.200000:151.200000:151.200000)"),
             ("(151.200000)", "()"),
             (" (252.200000)", ""),
+            (" (664.300000)", ""),
             ("(IOPATH c2p pad", "(IOPATH c2p"),
             ("(ABSOLUTE", "(INCREMENT"),
             ("(INSTANCE u)", ""),
+            ("(INSTANCE t)", ""),
         ] {
             assert!(text.contains(from), "{from}");
             let garbled = text.replacen(from, to, 1);
@@ -816,10 +842,13 @@ mod tests {
         // A transition just past the last index point fails.
         let slow = STATED_TEXT.replace("u pad transition 0.4", "u pad transition 1.001");
         assert!(format!("{:#}", run(&slow, &tables()).unwrap_err()).contains("u pad -> p2c"));
+        let slow = STATED_TEXT.replace("t c2p_en transition 0.3", "t c2p_en transition 1.001");
+        let error = format!("{:#}", run(&slow, &tables()).unwrap_err());
+        assert!(error.contains("t c2p_en -> pad three_state_enable cell_rise") && error.contains("outside"), "{error}");
 
         // A negative delay, as the pad to p2c rise gives at large transitions, fails.
         let mut negative = tables();
-        negative[6].table = small(-702.0);
+        negative[2].table = small(-702.0);
         let error = format!("{:#}", run(STATED_TEXT, &negative).unwrap_err());
         assert!(error.contains("u pad -> p2c combinational cell_rise") && error.contains("is -"), "{error}");
     }
@@ -828,8 +857,16 @@ mod tests {
     fn missing_or_garbled_cases_fail() {
         let design = read_design(DESIGN_TEXT).unwrap();
         let run = |stated: &str| iopaths(&design, &read_stated(stated)?, &tables(), &pins());
+        run(STATED_TEXT).unwrap();
         assert!(format!("{:#}", run(&STATED_TEXT.replace("u p2c load 0.1\n", "")).unwrap_err()).contains("u/p2c"));
-        assert!(run(&format!("{STATED_TEXT}u c2p_en load 1\n")).unwrap_err().to_string().contains("no arc uses"));
+        assert!(
+            format!("{:#}", run(&STATED_TEXT.replace("t c2p_en transition 0.3\n", "")).unwrap_err())
+                .contains("no transition is stated for t/c2p_en")
+        );
+        let unused = run(&format!("{STATED_TEXT}u c2p_en load 1\n")).unwrap_err().to_string();
+        assert!(unused.contains("no arc uses the figure stated for u/c2p_en"), "{unused}");
+        let unused = run(&format!("{STATED_TEXT}u c2p_en transition 0.3\n")).unwrap_err().to_string();
+        assert!(unused.contains("no arc uses the figure stated for u/c2p_en"), "{unused}");
         assert!(run(&format!("{STATED_TEXT}v c2p transition 1\n")).is_err());
         assert!(run(&format!("{STATED_TEXT}u c2p transition 0.3\n")).is_err());
         assert!(run(&STATED_TEXT.replace("0.2", "0.2ns")).is_err());
@@ -837,15 +874,19 @@ mod tests {
         assert!(run(&STATED_TEXT.replace("load 5", "slew 5")).is_err());
 
         let mut missing = tables();
-        missing.remove(4);
-        assert!(iopaths(&design, &read_stated(STATED_TEXT).unwrap(), &missing, &pins()).is_err());
+        missing.remove(8);
+        let error = iopaths(&design, &read_stated(STATED_TEXT).unwrap(), &missing, &pins()).unwrap_err().to_string();
+        assert!(error.contains("t c2p_en -> pad has 0 three_state_disable cell_rise tables"), "{error}");
 
         assert!(read_design(&DESIGN_TEXT.replace(".pad(p)", ".pad p")).is_err());
         assert!(read_design(&DESIGN_TEXT.replace("module top", "module other")).is_err());
         assert!(read_design(&DESIGN_TEXT.replace("  output y;", "  output y;\n  assign y = a;")).is_err());
+        assert!(read_design(&DESIGN_TEXT.replace(" t (", " u (")).is_err());
         let other = read_design(&DESIGN_TEXT.replace("sg13g2_IOPadInOut30mA", "sg13g2_IOPadInOut4mA")).unwrap();
         assert!(arcs(&other).is_err());
         let unconnected = read_design(&DESIGN_TEXT.replace(",\n    .p2c(y)", "")).unwrap();
+        assert!(arcs(&unconnected).is_err());
+        let unconnected = read_design(&DESIGN_TEXT.replace(".c2p_en(ten), ", "")).unwrap();
         assert!(arcs(&unconnected).is_err());
     }
 
@@ -858,8 +899,8 @@ mod tests {
         library.sort();
         assert_eq!(held, library);
         let arcs = arcs(&instances).unwrap();
-        assert_eq!(arcs.iter().filter(|arc| arc.three_state).count(), 2);
-        assert_eq!(arcs.len(), 9);
-        assert_eq!(stated.len(), 16);
+        assert_eq!(arcs.iter().filter(|arc| arc.three_state).count(), 1);
+        assert_eq!(arcs.len(), 8);
+        assert_eq!(stated.len(), 15);
     }
 }

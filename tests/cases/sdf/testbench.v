@@ -6,7 +6,7 @@ module testbench;
 	reg triout16ma_c2p = 1'b0;
 	reg triout16ma_c2p_en = 1'b0;
 	reg inout30ma_c2p = 1'b0;
-	reg inout30ma_c2p_en = 1'b0;
+	reg inout30ma_c2p_en = 1'b1;
 	reg in_pad_drive = 1'b0;
 	reg inout30ma_pad_drive = 1'bz;
 	wire in_pad, in_p2c, out4ma_pad, out16ma_pad, out30ma_pad, triout16ma_pad, inout30ma_pad, inout30ma_p2c;
@@ -41,13 +41,13 @@ module testbench;
 	always @(triout16ma_c2p_en) $display("event %t triout16ma_c2p_en %b", $realtime, triout16ma_c2p_en);
 	always @(triout16ma_pad) $display("event %t triout16ma_pad %b", $realtime, triout16ma_pad);
 	always @(inout30ma_c2p) $display("event %t inout30ma_c2p %b", $realtime, inout30ma_c2p);
-	always @(inout30ma_c2p_en) $display("event %t inout30ma_c2p_en %b", $realtime, inout30ma_c2p_en);
 	always @(inout30ma_pad) $display("event %t inout30ma_pad %b", $realtime, inout30ma_pad);
 	always @(inout30ma_p2c) $display("event %t inout30ma_p2c %b", $realtime, inout30ma_p2c);
 
-	// Steps of 50 ns, ten times the longest delay of any corner. The three-state pads go
-	// through enable and disable with c2p at each level, and then the bidirectional pad is
-	// released and driven from outside.
+	// Steps of 50 ns, ten times the longest delay of any corner. The three-state output goes
+	// through enable and disable with c2p at each level. sg13g2_IOPadInOut30mA has no c2p_en
+	// arc, so it drives its pad until the testbench takes the net over at the same level,
+	// and then the pad is driven from outside.
 	initial begin
 		#50 in_pad_drive = 1'b1;
 		out4ma_c2p = 1'b1;
@@ -58,18 +58,15 @@ module testbench;
 		out16ma_c2p = 1'b0;
 		out30ma_c2p = 1'b0;
 		#50 triout16ma_c2p_en = 1'b1;
-		inout30ma_c2p_en = 1'b1;
 		#50 triout16ma_c2p = 1'b1;
 		inout30ma_c2p = 1'b1;
 		#50 triout16ma_c2p_en = 1'b0;
-		inout30ma_c2p_en = 1'b0;
 		#50 triout16ma_c2p_en = 1'b1;
-		inout30ma_c2p_en = 1'b1;
 		#50 triout16ma_c2p = 1'b0;
 		inout30ma_c2p = 1'b0;
 		#50 triout16ma_c2p_en = 1'b0;
-		inout30ma_c2p_en = 1'b0;
-		#50 inout30ma_pad_drive = 1'b0;
+		#50 inout30ma_c2p_en = 1'b0;
+		inout30ma_pad_drive = 1'b0;
 		#50 inout30ma_pad_drive = 1'b1;
 		#50 inout30ma_pad_drive = 1'b0;
 		#50 $display("end %t", $realtime);

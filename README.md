@@ -11,9 +11,11 @@ The kit's antenna diode card stalls ngspice 45 in transient runs of every pad, s
 | sg13g2_IOPadIn | pad (inout), p2c | pad to p2c |
 | sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA | c2p, pad (inout, function c2p) | c2p to pad |
 | sg13g2_IOPadTriOut16mA | c2p, c2p_en, pad (inout, three_state "!c2p_en") | c2p to pad, c2p_en to pad three_state_enable and three_state_disable |
-| sg13g2_IOPadInOut30mA | c2p, c2p_en, pad, p2c | the arcs of sg13g2_IOPadTriOut16mA and pad to p2c |
+| sg13g2_IOPadInOut30mA | c2p, c2p_en, pad, p2c | c2p to pad and pad to p2c |
 
 An enable deck holds c2p at the level the pad is driven to and starts the pad at the other rail. A disable deck drives the pad against 1 kOhm to the opposite rail with no other load, and its delay runs from c2p_en at 50% of vdd until the pad has moved 10% of iovdd from its driven level. The delay does not depend on the load, so each row of its tables repeats one value. A released pad makes no edge of the cell's own, so each disable transition repeats the enable transition of the same pad edge. OpenSTA merges the slews of all the arcs that drive a pin, the largest into the late arrival and the least into the early one, and it merges those of a c2p_en that case analysis holds as well. With this definition both merged slews at the pad of a three-state driver stay within the slews of its driven edges. The Liberty file's comment gives the same definitions.
+
+sg13g2_IOPadInOut30mA has no c2p_en arcs in our library, and signoff/pending lists them with their error. Its enable arc falls much faster than its c2p arc at small loads, so OpenSTA gave the pad that fast edge on the early arrival of a path with c2p_en held high, and the path into sg13g2_IOPadIn came out more than 10% early. The Verilog model takes its specify delays from one corner, so the arcs are left out at every corner.
 
 The input of an arc from a core pin is a straight ramp whose 10% to 90% time is the table's input transition. The pad to p2c arcs are driven with a pad driver's edge instead. The receiver switches near 18% of iovdd (Vinl and Vinh in reports/ibis.md), far from the 50% point that the delay is measured from, and a straight ramp reaches that level at another time than a driver's edge of the same transition does. At each corner the build measures the pad edge of sg13g2_IOPadOut30mA with c2p at the first input transition and the pad at the last load of its grid, 0.02 ns and 30 pF. The pad to p2c decks drive the pad with that edge, scaled in time so that its 10% to 90% time is the table's input transition. The Liberty file holds the two edges as normalized_driver_waveform groups named pad_edge_rise and pad_edge_fall, and the pad pins of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA name them in driver_waveform_rise and driver_waveform_fall, so that signoff drives these arcs with the same edge. reports/timed-paths.md times whole paths from the 4 mA, 16 mA and 30 mA drivers into both receivers, and from the two three-state drivers with c2p_en held high by case analysis, each on OpenSTA's late and early arrival.
 
@@ -71,7 +73,7 @@ A cell that fails at a corner is left out of that corner's library only when sig
 
 signoff's arcs check puts a table's load index on the pad as the whole load, so on every driving pad its runs hold the pad's capacitance twice. In `signoff run signoff/wholepad.toml` on the build of the change that shifted the index of the two three-state pads, 14 of their slew items at 1.15 to 2.17 pF missed by 5.0% to 8.9% while every delay item passed. On the build of the change that gave the pads of the three output cells their capacitance, 8 of their slew items at 1.17 to 2.23 pF missed by 5.2% to 7.6%, and again every delay item passed. Each of those items stands in signoff/pending as a tool row of its own with its measured error, so that every other slew item of the five cells is still judged, and reports/pad-load.md stands in for them.
 
-signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points, apart from the kit's disable transitions, which repeat its disable delays. It fails when a corner's median error exceeds the specification's bound, which it reads from signoff/wholepad.limits.toml with the arc bound that grid settling uses. It also names, without failing, each measured kind of table whose own median error exceeds that bound.
+signoff's reference check reports N/A for I/O cells, so our kit comparison stands in for it. It compares every delay and transition with the kit's table at the kit's grid points, apart from the kit's disable transitions, which repeat its disable delays, and the kit's tables of the c2p_en arcs that our sg13g2_IOPadInOut30mA leaves out. It fails when a corner's median error exceeds the specification's bound, which it reads from signoff/wholepad.limits.toml with the arc bound that grid settling uses. It also names, without failing, each measured kind of table whose own median error exceeds that bound.
 
 ## Layout
 

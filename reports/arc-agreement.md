@@ -22,10 +22,6 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | fast_1p32V_3p6V_m40C | triout16ma c2p_en -> pad | Z0 | 5.151908 | 0.969408 | 0.969408 | 0.969408 | 0.000 |
 | fast_1p32V_3p6V_m40C | inout30ma c2p -> pad | ^ | 5.226202 | 1.477061 | 1.477061 | 1.477061 | 0.000 |
 | fast_1p32V_3p6V_m40C | inout30ma c2p -> pad | v | 5.226118 | 1.181944 | 1.181944 | 1.181944 | 0.000 |
-| fast_1p32V_3p6V_m40C | inout30ma c2p_en -> pad | 0Z | 5.226202 | 0.972793 | 0.972793 | 0.972793 | 0.000 |
-| fast_1p32V_3p6V_m40C | inout30ma c2p_en -> pad | Z1 | 5.226202 | 1.467383 | 1.467383 | 1.467383 | 0.000 |
-| fast_1p32V_3p6V_m40C | inout30ma c2p_en -> pad | 1Z | 5.226118 | 1.603474 | 1.603474 | 1.603474 | 0.000 |
-| fast_1p32V_3p6V_m40C | inout30ma c2p_en -> pad | Z0 | 5.226118 | 0.921314 | 0.921314 | 0.921314 | 0.000 |
 | fast_1p32V_3p6V_m40C | inout30ma pad -> p2c | ^ | 0.100000 | 0.059416 | 0.059416 | 0.059416 | 0.000 |
 | fast_1p32V_3p6V_m40C | inout30ma pad -> p2c | v | 0.100000 | 0.475226 | 0.475226 | 0.475226 | 0.000 |
 | fast_1p65V_3p6V_m40C | in pad -> p2c | ^ | 0.100000 | 0.049784 | 0.049784 | 0.049784 | 0.000 |
@@ -44,10 +40,6 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | fast_1p65V_3p6V_m40C | triout16ma c2p_en -> pad | Z0 | 5.151907 | 0.811481 | 0.811481 | 0.811481 | 0.000 |
 | fast_1p65V_3p6V_m40C | inout30ma c2p -> pad | ^ | 5.226363 | 1.429964 | 1.429964 | 1.429964 | 0.000 |
 | fast_1p65V_3p6V_m40C | inout30ma c2p -> pad | v | 5.226267 | 1.040201 | 1.040201 | 1.040201 | 0.000 |
-| fast_1p65V_3p6V_m40C | inout30ma c2p_en -> pad | 0Z | 5.226363 | 0.931318 | 0.931318 | 0.931318 | 0.000 |
-| fast_1p65V_3p6V_m40C | inout30ma c2p_en -> pad | Z1 | 5.226363 | 1.424260 | 1.424260 | 1.424260 | 0.000 |
-| fast_1p65V_3p6V_m40C | inout30ma c2p_en -> pad | 1Z | 5.226267 | 1.472167 | 1.472167 | 1.472167 | 0.000 |
-| fast_1p65V_3p6V_m40C | inout30ma c2p_en -> pad | Z0 | 5.226267 | 0.766161 | 0.766161 | 0.766161 | 0.000 |
 | fast_1p65V_3p6V_m40C | inout30ma pad -> p2c | ^ | 0.100000 | 0.049775 | 0.049775 | 0.049775 | 0.000 |
 | fast_1p65V_3p6V_m40C | inout30ma pad -> p2c | v | 0.100000 | 0.340664 | 0.340664 | 0.340664 | 0.000 |
 | slow_1p08V_3p0V_125C | in pad -> p2c | ^ | 0.100000 | 0.206286 | 0.206286 | 0.206286 | 0.000 |
@@ -66,10 +58,6 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | slow_1p08V_3p0V_125C | triout16ma c2p_en -> pad | Z0 | 5.168057 | 2.915000 | 2.915000 | 2.915000 | 0.000 |
 | slow_1p08V_3p0V_125C | inout30ma c2p -> pad | ^ | 5.246771 | 3.347229 | 3.347229 | 3.347229 | 0.000 |
 | slow_1p08V_3p0V_125C | inout30ma c2p -> pad | v | 5.246457 | 3.275762 | 3.275762 | 3.275762 | 0.000 |
-| slow_1p08V_3p0V_125C | inout30ma c2p_en -> pad | 0Z | 5.246771 | 2.112348 | 2.112348 | 2.112348 | 0.000 |
-| slow_1p08V_3p0V_125C | inout30ma c2p_en -> pad | Z1 | 5.246771 | 3.323358 | 3.323357 | 3.323358 | 0.001 |
-| slow_1p08V_3p0V_125C | inout30ma c2p_en -> pad | 1Z | 5.246457 | 3.507458 | 3.507457 | 3.507458 | 0.001 |
-| slow_1p08V_3p0V_125C | inout30ma c2p_en -> pad | Z0 | 5.246457 | 2.824354 | 2.824354 | 2.824354 | 0.000 |
 | slow_1p08V_3p0V_125C | inout30ma pad -> p2c | ^ | 0.100000 | 0.206261 | 0.206261 | 0.206261 | 0.000 |
 | slow_1p08V_3p0V_125C | inout30ma pad -> p2c | v | 0.100000 | 0.891030 | 0.891030 | 0.891030 | 0.000 |
 | slow_1p35V_3p0V_125C | in pad -> p2c | ^ | 0.100000 | 0.166470 | 0.166470 | 0.166470 | 0.000 |
@@ -88,10 +76,6 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | slow_1p35V_3p0V_125C | triout16ma c2p_en -> pad | Z0 | 5.168057 | 1.915594 | 1.915594 | 1.915594 | 0.000 |
 | slow_1p35V_3p0V_125C | inout30ma c2p -> pad | ^ | 5.246925 | 2.971422 | 2.971422 | 2.971422 | 0.000 |
 | slow_1p35V_3p0V_125C | inout30ma c2p -> pad | v | 5.246675 | 2.323464 | 2.323464 | 2.323464 | 0.000 |
-| slow_1p35V_3p0V_125C | inout30ma c2p_en -> pad | 0Z | 5.246925 | 1.733608 | 1.733608 | 1.733608 | 0.000 |
-| slow_1p35V_3p0V_125C | inout30ma c2p_en -> pad | Z1 | 5.246925 | 2.953533 | 2.953533 | 2.953533 | 0.000 |
-| slow_1p35V_3p0V_125C | inout30ma c2p_en -> pad | 1Z | 5.246675 | 2.607213 | 2.607213 | 2.607213 | 0.000 |
-| slow_1p35V_3p0V_125C | inout30ma c2p_en -> pad | Z0 | 5.246675 | 1.834276 | 1.834276 | 1.834276 | 0.000 |
 | slow_1p35V_3p0V_125C | inout30ma pad -> p2c | ^ | 0.100000 | 0.166454 | 0.166454 | 0.166454 | 0.000 |
 | slow_1p35V_3p0V_125C | inout30ma pad -> p2c | v | 0.100000 | 0.580688 | 0.580688 | 0.580688 | 0.000 |
 | typ_1p2V_3p3V_25C | in pad -> p2c | ^ | 0.100000 | 0.117344 | 0.117344 | 0.117344 | 0.000 |
@@ -110,10 +94,6 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | typ_1p2V_3p3V_25C | triout16ma c2p_en -> pad | Z0 | 5.159595 | 1.544085 | 1.544085 | 1.544085 | 0.000 |
 | typ_1p2V_3p3V_25C | inout30ma c2p -> pad | ^ | 5.235763 | 2.055883 | 2.055883 | 2.055883 | 0.000 |
 | typ_1p2V_3p3V_25C | inout30ma c2p -> pad | v | 5.235613 | 1.807755 | 1.807755 | 1.807755 | 0.000 |
-| typ_1p2V_3p3V_25C | inout30ma c2p_en -> pad | 0Z | 5.235763 | 1.303915 | 1.303915 | 1.303915 | 0.000 |
-| typ_1p2V_3p3V_25C | inout30ma c2p_en -> pad | Z1 | 5.235763 | 2.041512 | 2.041512 | 2.041512 | 0.000 |
-| typ_1p2V_3p3V_25C | inout30ma c2p_en -> pad | 1Z | 5.235613 | 2.206801 | 2.206801 | 2.206801 | 0.000 |
-| typ_1p2V_3p3V_25C | inout30ma c2p_en -> pad | Z0 | 5.235613 | 1.483555 | 1.483555 | 1.483555 | 0.000 |
 | typ_1p2V_3p3V_25C | inout30ma pad -> p2c | ^ | 0.100000 | 0.117330 | 0.117330 | 0.117330 | 0.000 |
 | typ_1p2V_3p3V_25C | inout30ma pad -> p2c | v | 0.100000 | 0.646083 | 0.646083 | 0.646083 | 0.000 |
 | typ_1p5V_3p3V_25C | in pad -> p2c | ^ | 0.100000 | 0.096277 | 0.096276 | 0.096277 | 0.001 |
@@ -132,10 +112,6 @@ The build writes an SDF file per corner for the test design tests/cases/sdf/top.
 | typ_1p5V_3p3V_25C | triout16ma c2p_en -> pad | Z0 | 5.159597 | 1.182161 | 1.182162 | 1.182161 | 0.001 |
 | typ_1p5V_3p3V_25C | inout30ma c2p -> pad | ^ | 5.235916 | 1.952191 | 1.952191 | 1.952191 | 0.000 |
 | typ_1p5V_3p3V_25C | inout30ma c2p -> pad | v | 5.235764 | 1.473034 | 1.473034 | 1.473034 | 0.000 |
-| typ_1p5V_3p3V_25C | inout30ma c2p_en -> pad | 0Z | 5.235916 | 1.202794 | 1.202794 | 1.202794 | 0.000 |
-| typ_1p5V_3p3V_25C | inout30ma c2p_en -> pad | Z1 | 5.235916 | 1.941979 | 1.941979 | 1.941979 | 0.000 |
-| typ_1p5V_3p3V_25C | inout30ma c2p_en -> pad | 1Z | 5.235764 | 1.896553 | 1.896553 | 1.896553 | 0.000 |
-| typ_1p5V_3p3V_25C | inout30ma c2p_en -> pad | Z0 | 5.235764 | 1.127197 | 1.127197 | 1.127197 | 0.000 |
 | typ_1p5V_3p3V_25C | inout30ma pad -> p2c | ^ | 0.100000 | 0.096268 | 0.096268 | 0.096268 | 0.000 |
 | typ_1p5V_3p3V_25C | inout30ma pad -> p2c | v | 0.100000 | 0.436635 | 0.436635 | 0.436635 | 0.000 |
 

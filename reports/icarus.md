@@ -8,12 +8,12 @@ Icarus rounds every delay to the models' precision of 1 ps.
 
 | run | delays from | edges timed | worst difference (ps) | edge |
 |---|---|---|---|---|
-| without SDF | specify blocks in build/verilog | 29 | +0.460 | inout30ma c2p -> pad 01 |
-| fast_1p32V_3p6V_m40C | build/sdf/fast_1p32V_3p6V_m40C.sdf | 29 | +0.500 | triout16ma c2p_en -> pad 1z |
-| fast_1p65V_3p6V_m40C | build/sdf/fast_1p65V_3p6V_m40C.sdf | 29 | -0.498 | out30ma c2p -> pad 01 |
-| slow_1p08V_3p0V_125C | build/sdf/slow_1p08V_3p0V_125C.sdf | 29 | -0.458 | inout30ma c2p_en -> pad 1z |
-| slow_1p35V_3p0V_125C | build/sdf/slow_1p35V_3p0V_125C.sdf | 29 | -0.477 | out4ma c2p -> pad 01 |
-| typ_1p2V_3p3V_25C | build/sdf/typ_1p2V_3p3V_25C.sdf | 29 | +0.488 | inout30ma c2p_en -> pad z1 |
-| typ_1p5V_3p3V_25C | build/sdf/typ_1p5V_3p3V_25C.sdf | 29 | +0.447 | inout30ma c2p_en -> pad 1z |
+| without SDF | specify blocks in build/verilog | 20 | +0.460 | inout30ma c2p -> pad 01 |
+| fast_1p32V_3p6V_m40C | build/sdf/fast_1p32V_3p6V_m40C.sdf | 20 | +0.500 | triout16ma c2p_en -> pad 1z |
+| fast_1p65V_3p6V_m40C | build/sdf/fast_1p65V_3p6V_m40C.sdf | 20 | -0.498 | out30ma c2p -> pad 01 |
+| slow_1p08V_3p0V_125C | build/sdf/slow_1p08V_3p0V_125C.sdf | 20 | +0.394 | out16ma c2p -> pad 10 |
+| slow_1p35V_3p0V_125C | build/sdf/slow_1p35V_3p0V_125C.sdf | 20 | -0.477 | out4ma c2p -> pad 01 |
+| typ_1p2V_3p3V_25C | build/sdf/typ_1p2V_3p3V_25C.sdf | 20 | +0.487 | triout16ma c2p -> pad 10 |
+| typ_1p5V_3p3V_25C | build/sdf/typ_1p5V_3p3V_25C.sdf | 20 | -0.396 | out30ma c2p -> pad 10 |
 
 Every run holds the bound.

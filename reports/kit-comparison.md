@@ -16,17 +16,23 @@ One wrong cell hardly moves a corner median, so we also report each measured kin
 
 | corner | points | median error (%) | kinds past the bound | result |
 |---|---:|---:|---:|---|
-| fast_1p32V_3p6V_m40C | 1680 | 7.02 | 0 | PASS |
-| fast_1p65V_3p6V_m40C | 1680 | 6.63 | 0 | PASS |
-| slow_1p08V_3p0V_125C | 1680 | 7.39 | 0 | PASS |
-| slow_1p35V_3p0V_125C | 1680 | 6.61 | 0 | PASS |
-| typ_1p2V_3p3V_25C | 1680 | 6.77 | 0 | PASS |
-| typ_1p5V_3p3V_25C | 1680 | 6.47 | 0 | PASS |
+| fast_1p32V_3p6V_m40C | 1428 | 6.92 | 0 | PASS |
+| fast_1p65V_3p6V_m40C | 1428 | 6.52 | 0 | PASS |
+| slow_1p08V_3p0V_125C | 1428 | 7.08 | 0 | PASS |
+| slow_1p35V_3p0V_125C | 1428 | 6.42 | 0 | PASS |
+| typ_1p2V_3p3V_25C | 1428 | 6.63 | 0 | PASS |
+| typ_1p5V_3p3V_25C | 1428 | 6.29 | 0 | PASS |
 
 ## fast_1p32V_3p6V_m40C
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
+| c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 2.83 | 4.14 |
+| c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 10.65 | 11.15 |
+| c2p_en->pad three_state_enable cell_fall | 42 | 15.66 | 16.87 |
+| c2p_en->pad three_state_enable cell_rise | 42 | 9.94 | 10.81 |
+| c2p_en->pad three_state_enable fall_transition | 42 | 5.18 | 10.49 |
+| c2p_en->pad three_state_enable rise_transition | 42 | 4.11 | 6.18 |
 | sg13g2_IOPadIn pad->p2c cell_fall | 42 | 10.13 | 15.65 |
 | sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 106.01 | 1527.61 |
 | sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.91 | 47.97 |
@@ -35,12 +41,6 @@ One wrong cell hardly moves a corner median, so we also report each measured kin
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.77 | 9.73 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 5.10 | 7.67 |
 | sg13g2_IOPadInOut30mA c2p->pad rise_transition | 42 | 5.94 | 8.63 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall | 42 | 20.30 | 22.89 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 1.04 | 1.50 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_fall | 42 | 13.18 | 14.12 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 8.13 | 9.45 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.13 | 9.47 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 3.07 | 5.34 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 10.15 | 18.23 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 105.99 | 1522.08 |
 | sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.36 | 48.26 |
@@ -61,15 +61,9 @@ One wrong cell hardly moves a corner median, so we also report each measured kin
 | sg13g2_IOPadTriOut16mA c2p->pad cell_rise | 42 | 9.20 | 11.01 |
 | sg13g2_IOPadTriOut16mA c2p->pad fall_transition | 42 | 5.42 | 10.81 |
 | sg13g2_IOPadTriOut16mA c2p->pad rise_transition | 42 | 6.08 | 8.15 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 2.83 | 4.14 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 10.65 | 11.15 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_fall | 42 | 15.66 | 16.87 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 9.94 | 10.81 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.18 | 10.49 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.11 | 6.18 |
-| all kinds | 1680 | 7.02 | 1527.61 |
+| all kinds | 1428 | 6.92 | 1527.61 |
 
-The corner median is 7.02%. PASS.
+The corner median is 6.92%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -84,7 +78,6 @@ The kit fills these three_state_disable tables along the load at this corner.
 
 | cell | arc | kind |
 |---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |
 
@@ -92,10 +85,16 @@ These kit tables are not compared.
 
 | cell | arc | kind | reason |
 |---|---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | fall_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | an arc left out of our library, which signoff/pending lists |
 
 Every point is listed in build/kit-comparison/fast_1p32V_3p6V_m40C.csv.
 
@@ -105,6 +104,12 @@ Every point is listed in build/kit-comparison/fast_1p32V_3p6V_m40C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
+| c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 5.34 | 6.27 |
+| c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 10.18 | 10.49 |
+| c2p_en->pad three_state_enable cell_fall | 42 | 18.08 | 24.20 |
+| c2p_en->pad three_state_enable cell_rise | 42 | 9.63 | 10.76 |
+| c2p_en->pad three_state_enable fall_transition | 42 | 5.12 | 10.75 |
+| c2p_en->pad three_state_enable rise_transition | 42 | 4.20 | 6.17 |
 | sg13g2_IOPadIn pad->p2c cell_fall | 42 | 2.28 | 7.64 |
 | sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 109.22 | 1541.75 |
 | sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.32 | 23.14 |
@@ -113,12 +118,6 @@ Every point is listed in build/kit-comparison/fast_1p32V_3p6V_m40C.csv.
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.56 | 11.77 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 4.80 | 8.47 |
 | sg13g2_IOPadInOut30mA c2p->pad rise_transition | 42 | 5.85 | 8.41 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 23.66 | 25.35 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 0.41 | 0.61 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_fall | 42 | 14.79 | 20.42 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 7.81 | 9.34 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.67 | 10.36 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 3.07 | 5.27 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 2.17 | 7.79 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 109.19 | 1536.57 |
 | sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 5.96 | 23.37 |
@@ -139,15 +138,9 @@ Every point is listed in build/kit-comparison/fast_1p32V_3p6V_m40C.csv.
 | sg13g2_IOPadTriOut16mA c2p->pad cell_rise | 42 | 8.90 | 13.15 |
 | sg13g2_IOPadTriOut16mA c2p->pad fall_transition | 42 | 5.12 | 11.77 |
 | sg13g2_IOPadTriOut16mA c2p->pad rise_transition | 42 | 6.16 | 8.00 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 5.34 | 6.27 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 10.18 | 10.49 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_fall | 42 | 18.08 | 24.20 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 9.63 | 10.76 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.12 | 10.75 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.20 | 6.17 |
-| all kinds | 1680 | 6.63 | 1541.75 |
+| all kinds | 1428 | 6.52 | 1541.75 |
 
-The corner median is 6.63%. PASS.
+The corner median is 6.52%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -162,8 +155,6 @@ The kit fills these three_state_disable tables along the load at this corner.
 
 | cell | arc | kind |
 |---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise |
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_fall |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |
 
@@ -171,10 +162,16 @@ These kit tables are not compared.
 
 | cell | arc | kind | reason |
 |---|---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | fall_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | an arc left out of our library, which signoff/pending lists |
 
 Every point is listed in build/kit-comparison/fast_1p65V_3p6V_m40C.csv.
 
@@ -184,6 +181,12 @@ Every point is listed in build/kit-comparison/fast_1p65V_3p6V_m40C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
+| c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 12.10 | 13.07 |
+| c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 16.53 | 17.26 |
+| c2p_en->pad three_state_enable cell_fall | 42 | 11.57 | 12.76 |
+| c2p_en->pad three_state_enable cell_rise | 42 | 10.07 | 11.37 |
+| c2p_en->pad three_state_enable fall_transition | 42 | 6.49 | 13.16 |
+| c2p_en->pad three_state_enable rise_transition | 42 | 4.48 | 7.82 |
 | sg13g2_IOPadIn pad->p2c cell_fall | 42 | 13.64 | 21.17 |
 | sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 15.93 | 376.63 |
 | sg13g2_IOPadIn pad->p2c fall_transition | 42 | 5.52 | 41.88 |
@@ -192,12 +195,6 @@ Every point is listed in build/kit-comparison/fast_1p65V_3p6V_m40C.csv.
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 8.26 | 9.84 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 3.60 | 4.20 |
 | sg13g2_IOPadInOut30mA c2p->pad rise_transition | 42 | 5.78 | 8.68 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall | 42 | 0.74 | 1.73 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 8.83 | 9.18 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_fall | 42 | 9.80 | 10.51 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 8.28 | 9.64 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 9.07 | 13.28 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 5.51 | 8.62 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 12.88 | 21.15 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 16.10 | 375.78 |
 | sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 5.33 | 43.02 |
@@ -218,15 +215,9 @@ Every point is listed in build/kit-comparison/fast_1p65V_3p6V_m40C.csv.
 | sg13g2_IOPadTriOut16mA c2p->pad cell_rise | 42 | 9.70 | 11.38 |
 | sg13g2_IOPadTriOut16mA c2p->pad fall_transition | 42 | 4.26 | 5.85 |
 | sg13g2_IOPadTriOut16mA c2p->pad rise_transition | 42 | 5.03 | 8.35 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 12.10 | 13.07 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 16.53 | 17.26 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_fall | 42 | 11.57 | 12.76 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 10.07 | 11.37 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 6.49 | 13.16 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.48 | 7.82 |
-| all kinds | 1680 | 7.39 | 376.63 |
+| all kinds | 1428 | 7.08 | 376.63 |
 
-The corner median is 7.39%. PASS.
+The corner median is 7.08%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -241,7 +232,6 @@ The kit fills these three_state_disable tables along the load at this corner.
 
 | cell | arc | kind |
 |---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |
 
@@ -249,10 +239,16 @@ These kit tables are not compared.
 
 | cell | arc | kind | reason |
 |---|---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | fall_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | an arc left out of our library, which signoff/pending lists |
 
 Every point is listed in build/kit-comparison/slow_1p08V_3p0V_125C.csv.
 
@@ -262,6 +258,12 @@ Every point is listed in build/kit-comparison/slow_1p08V_3p0V_125C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
+| c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 14.41 | 14.67 |
+| c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 16.79 | 17.08 |
+| c2p_en->pad three_state_enable cell_fall | 42 | 13.81 | 16.42 |
+| c2p_en->pad three_state_enable cell_rise | 42 | 8.71 | 9.82 |
+| c2p_en->pad three_state_enable fall_transition | 42 | 6.53 | 13.77 |
+| c2p_en->pad three_state_enable rise_transition | 42 | 4.53 | 7.83 |
 | sg13g2_IOPadIn pad->p2c cell_fall | 42 | 7.10 | 11.91 |
 | sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 15.92 | 412.15 |
 | sg13g2_IOPadIn pad->p2c fall_transition | 42 | 5.79 | 34.48 |
@@ -270,12 +272,6 @@ Every point is listed in build/kit-comparison/slow_1p08V_3p0V_125C.csv.
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.01 | 8.51 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 2.93 | 4.13 |
 | sg13g2_IOPadInOut30mA c2p->pad rise_transition | 42 | 5.68 | 8.45 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall | 42 | 3.84 | 4.21 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 7.61 | 7.98 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_fall | 42 | 11.76 | 13.24 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 6.98 | 8.27 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 9.13 | 13.35 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 5.38 | 8.52 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 7.12 | 12.57 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 16.16 | 410.82 |
 | sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 5.48 | 34.83 |
@@ -296,15 +292,9 @@ Every point is listed in build/kit-comparison/slow_1p08V_3p0V_125C.csv.
 | sg13g2_IOPadTriOut16mA c2p->pad cell_rise | 42 | 8.30 | 9.85 |
 | sg13g2_IOPadTriOut16mA c2p->pad fall_transition | 42 | 3.79 | 5.64 |
 | sg13g2_IOPadTriOut16mA c2p->pad rise_transition | 42 | 4.94 | 8.29 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 14.41 | 14.67 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 16.79 | 17.08 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_fall | 42 | 13.81 | 16.42 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 8.71 | 9.82 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 6.53 | 13.77 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 4.53 | 7.83 |
-| all kinds | 1680 | 6.61 | 412.15 |
+| all kinds | 1428 | 6.42 | 412.15 |
 
-The corner median is 6.61%. PASS.
+The corner median is 6.42%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -319,7 +309,6 @@ The kit fills these three_state_disable tables along the load at this corner.
 
 | cell | arc | kind |
 |---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |
 
@@ -327,10 +316,16 @@ These kit tables are not compared.
 
 | cell | arc | kind | reason |
 |---|---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | fall_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | an arc left out of our library, which signoff/pending lists |
 
 Every point is listed in build/kit-comparison/slow_1p35V_3p0V_125C.csv.
 
@@ -340,6 +335,12 @@ Every point is listed in build/kit-comparison/slow_1p35V_3p0V_125C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
+| c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 4.48 | 4.81 |
+| c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 13.13 | 14.07 |
+| c2p_en->pad three_state_enable cell_fall | 42 | 13.89 | 15.00 |
+| c2p_en->pad three_state_enable cell_rise | 42 | 10.35 | 11.35 |
+| c2p_en->pad three_state_enable fall_transition | 42 | 5.22 | 10.85 |
+| c2p_en->pad three_state_enable rise_transition | 42 | 3.45 | 5.66 |
 | sg13g2_IOPadIn pad->p2c cell_fall | 42 | 15.56 | 19.95 |
 | sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 47.98 | 782.31 |
 | sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.35 | 51.44 |
@@ -348,12 +349,6 @@ Every point is listed in build/kit-comparison/slow_1p35V_3p0V_125C.csv.
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.80 | 9.47 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 4.22 | 5.35 |
 | sg13g2_IOPadInOut30mA c2p->pad rise_transition | 42 | 5.96 | 8.59 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall | 42 | 11.89 | 13.33 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 4.35 | 4.75 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_fall | 42 | 11.64 | 12.43 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 8.54 | 9.81 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.79 | 9.80 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 2.46 | 4.87 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 14.92 | 20.60 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 48.06 | 780.68 |
 | sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.16 | 56.10 |
@@ -374,15 +369,9 @@ Every point is listed in build/kit-comparison/slow_1p35V_3p0V_125C.csv.
 | sg13g2_IOPadTriOut16mA c2p->pad cell_rise | 42 | 9.21 | 10.93 |
 | sg13g2_IOPadTriOut16mA c2p->pad fall_transition | 42 | 4.99 | 7.42 |
 | sg13g2_IOPadTriOut16mA c2p->pad rise_transition | 42 | 5.53 | 8.35 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 4.48 | 4.81 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 13.13 | 14.07 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_fall | 42 | 13.89 | 15.00 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 10.35 | 11.35 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.22 | 10.85 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 3.45 | 5.66 |
-| all kinds | 1680 | 6.77 | 782.31 |
+| all kinds | 1428 | 6.63 | 782.31 |
 
-The corner median is 6.77%. PASS.
+The corner median is 6.63%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -397,7 +386,6 @@ The kit fills these three_state_disable tables along the load at this corner.
 
 | cell | arc | kind |
 |---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |
 
@@ -405,10 +393,16 @@ These kit tables are not compared.
 
 | cell | arc | kind | reason |
 |---|---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | fall_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | an arc left out of our library, which signoff/pending lists |
 
 Every point is listed in build/kit-comparison/typ_1p2V_3p3V_25C.csv.
 
@@ -418,6 +412,12 @@ Every point is listed in build/kit-comparison/typ_1p2V_3p3V_25C.csv.
 
 | kind | points | median error (%) | maximum error (%) |
 |---|---:|---:|---:|
+| c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 2.41 | 3.41 |
+| c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 12.42 | 12.96 |
+| c2p_en->pad three_state_enable cell_fall | 42 | 16.70 | 19.95 |
+| c2p_en->pad three_state_enable cell_rise | 42 | 9.74 | 10.77 |
+| c2p_en->pad three_state_enable fall_transition | 42 | 5.31 | 11.22 |
+| c2p_en->pad three_state_enable rise_transition | 42 | 3.43 | 5.65 |
 | sg13g2_IOPadIn pad->p2c cell_fall | 42 | 6.53 | 10.70 |
 | sg13g2_IOPadIn pad->p2c cell_rise (kit fill) | 42 | 50.29 | 842.61 |
 | sg13g2_IOPadIn pad->p2c fall_transition | 42 | 6.61 | 32.04 |
@@ -426,12 +426,6 @@ Every point is listed in build/kit-comparison/typ_1p2V_3p3V_25C.csv.
 | sg13g2_IOPadInOut30mA c2p->pad cell_rise | 42 | 7.21 | 9.56 |
 | sg13g2_IOPadInOut30mA c2p->pad fall_transition | 42 | 3.79 | 6.05 |
 | sg13g2_IOPadInOut30mA c2p->pad rise_transition | 42 | 5.89 | 8.39 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 15.64 | 15.95 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 3.09 | 3.22 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_fall | 42 | 13.95 | 16.56 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable cell_rise | 42 | 7.98 | 9.32 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable fall_transition | 42 | 6.54 | 10.12 |
-| sg13g2_IOPadInOut30mA c2p_en->pad three_state_enable rise_transition | 42 | 2.25 | 4.57 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_fall | 42 | 6.52 | 10.90 |
 | sg13g2_IOPadInOut30mA pad->p2c cell_rise (kit fill) | 42 | 50.44 | 840.06 |
 | sg13g2_IOPadInOut30mA pad->p2c fall_transition | 42 | 6.18 | 31.96 |
@@ -452,15 +446,9 @@ Every point is listed in build/kit-comparison/typ_1p2V_3p3V_25C.csv.
 | sg13g2_IOPadTriOut16mA c2p->pad cell_rise | 42 | 8.56 | 10.94 |
 | sg13g2_IOPadTriOut16mA c2p->pad fall_transition | 42 | 4.34 | 8.14 |
 | sg13g2_IOPadTriOut16mA c2p->pad rise_transition | 42 | 5.48 | 8.24 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_fall (kit fill) | 42 | 2.41 | 3.41 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable cell_rise (kit fill) | 42 | 12.42 | 12.96 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_fall | 42 | 16.70 | 19.95 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable cell_rise | 42 | 9.74 | 10.77 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable fall_transition | 42 | 5.31 | 11.22 |
-| sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable rise_transition | 42 | 3.43 | 5.65 |
-| all kinds | 1680 | 6.47 | 842.61 |
+| all kinds | 1428 | 6.29 | 842.61 |
 
-The corner median is 6.47%. PASS.
+The corner median is 6.29%. PASS.
 
 No measured kind exceeds the bound at this corner.
 
@@ -475,8 +463,6 @@ The kit fills these three_state_disable tables along the load at this corner.
 
 | cell | arc | kind |
 |---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise |
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_fall |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_rise |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | cell_fall |
 
@@ -484,10 +470,16 @@ These kit tables are not compared.
 
 | cell | arc | kind | reason |
 |---|---|---|---|
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
-| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | rise_transition | kit fill, a copy of the kit's disable delay of the same edge |
 | sg13g2_IOPadTriOut16mA | c2p_en->pad three_state_disable | fall_transition | kit fill, a copy of the kit's disable delay of the same edge |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_enable | fall_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_rise | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | cell_fall | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | rise_transition | an arc left out of our library, which signoff/pending lists |
+| sg13g2_IOPadInOut30mA | c2p_en->pad three_state_disable | fall_transition | an arc left out of our library, which signoff/pending lists |
 
 Every point is listed in build/kit-comparison/typ_1p5V_3p3V_25C.csv.
 
@@ -507,7 +499,7 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0351363 | 0.0299078 | 1.175 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0284973 | 0.0269102 | 1.059 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0281335 | 0.0277591 | 1.013 |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0288611 | 0.0260613 | 1.107 |
+| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0288612 | 0.0260613 | 1.107 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.22616 | 0.344807 | 0.656 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.226202 | 0.3422 | 0.661 |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.226118 | 0.347414 | 0.651 |
@@ -545,7 +537,7 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0360845 | 0.0317461 | 1.137 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0359847 | 0.0312499 | 1.152 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0287042 | 0.0280746 | 1.022 |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0281982 | 0.029334 | 0.961 |
+| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0281981 | 0.029334 | 0.961 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0292102 | 0.0268151 | 1.089 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.226315 | 0.344961 | 0.656 |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.226363 | 0.343521 | 0.659 |
@@ -584,7 +576,7 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0314092 | 0.0253231 | 1.240 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0313912 | 0.0250814 | 1.252 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0258937 | 0.0238589 | 1.085 |
-| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0255601 | 0.0246374 | 1.037 |
+| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0255602 | 0.0246374 | 1.037 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0262272 | 0.0230804 | 1.136 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.246614 | 0.36632 | 0.673 |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.246771 | 0.361502 | 0.683 |
@@ -622,7 +614,7 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0324022 | 0.0266293 | 1.217 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0324396 | 0.0268779 | 1.207 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0323648 | 0.0263806 | 1.227 |
-| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0263836 | 0.0249966 | 1.055 |
+| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0263835 | 0.0249966 | 1.055 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0260094 | 0.0259992 | 1.000 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0267577 | 0.023994 | 1.115 |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.2468 | 0.366392 | 0.674 |
@@ -661,9 +653,9 @@ Each capacitance, rise_capacitance and fall_capacitance that the kit gives for a
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | capacitance | 0.0332195 | 0.0275776 | 1.205 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | rise_capacitance | 0.0332479 | 0.0276798 | 1.201 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p | fall_capacitance | 0.0331911 | 0.0274755 | 1.208 |
-| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0271213 | 0.0252782 | 1.073 |
-| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0267512 | 0.0260925 | 1.025 |
-| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0274914 | 0.024464 | 1.124 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | capacitance | 0.0271215 | 0.0252782 | 1.073 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | rise_capacitance | 0.0267513 | 0.0260925 | 1.025 |
+| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en | fall_capacitance | 0.0274918 | 0.024464 | 1.124 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | capacitance | 0.235688 | 0.354236 | 0.665 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | rise_capacitance | 0.235763 | 0.35065 | 0.672 |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | pad | fall_capacitance | 0.235613 | 0.357822 | 0.658 |

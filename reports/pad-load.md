@@ -30,10 +30,6 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.72612 | 1.0453 | 1.04758 | -0.22% | 0.687745 | 0.68486 | +0.42% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.7262 | 1.25654 | 1.2627 | -0.49% | 0.399245 | 0.4038 | -1.13% | PASS |
 | fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.72612 | 1.19145 | 1.1948 | -0.28% | 0.673217 | 0.67009 | +0.47% | PASS |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.7262 | 1.20612 | 1.21248 | -0.52% | 0.432752 | 0.43624 | -0.80% | PASS |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.72612 | 0.73124 | 0.734855 | -0.49% | 0.27835 | 0.28005 | -0.61% | PASS |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.7262 | 1.25052 | 1.25793 | -0.59% | 0.432745 | 0.43626 | -0.81% | PASS |
-| fast_1p32V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.72612 | 0.758247 | 0.76299 | -0.62% | 0.278305 | 0.28006 | -0.63% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.60455 | 1.13959 | 1.14107 | -0.13% | 1.0288 | 1.02775 | +0.10% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.60444 | 0.758677 | 0.758735 | -0.01% | 0.951055 | 0.94976 | +0.14% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.60455 | 1.38127 | 1.38514 | -0.28% | 1.02881 | 1.02775 | +0.10% | PASS |
@@ -58,10 +54,6 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.72627 | 0.897632 | 0.899145 | -0.17% | 0.697322 | 0.69435 | +0.43% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.72636 | 1.14679 | 1.15213 | -0.46% | 0.401 | 0.40564 | -1.14% | PASS |
 | fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.72627 | 1.04202 | 1.04537 | -0.32% | 0.676318 | 0.67267 | +0.54% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.72636 | 1.1517 | 1.15761 | -0.51% | 0.432712 | 0.4362 | -0.80% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.72627 | 0.564707 | 0.568085 | -0.59% | 0.2779 | 0.27959 | -0.60% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.72636 | 1.16594 | 1.17256 | -0.56% | 0.432715 | 0.43624 | -0.81% | PASS |
-| fast_1p65V_3p6V_m40C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.72627 | 0.550312 | 0.55432 | -0.72% | 0.277918 | 0.27961 | -0.61% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.61548 | 2.8461 | 2.84572 | +0.01% | 2.28414 | 2.28174 | +0.11% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.61522 | 2.66051 | 2.66078 | -0.01% | 2.13664 | 2.13327 | +0.16% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.61548 | 3.59796 | 3.59763 | +0.01% | 2.28414 | 2.28173 | +0.11% | PASS |
@@ -86,10 +78,6 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.74646 | 2.96173 | 2.96557 | -0.13% | 1.35004 | 1.34509 | +0.37% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.74677 | 2.94809 | 2.96065 | -0.42% | 0.805835 | 0.81311 | -0.89% | PASS |
 | slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.74646 | 3.20027 | 3.20816 | -0.25% | 1.3524 | 1.34734 | +0.38% | PASS |
-| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.74677 | 2.80988 | 2.82132 | -0.41% | 0.843475 | 0.84908 | -0.66% | PASS |
-| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.74646 | 2.41842 | 2.426 | -0.31% | 0.636773 | 0.64 | -0.50% | PASS |
-| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.74677 | 2.90574 | 2.91967 | -0.48% | 0.843507 | 0.84912 | -0.66% | PASS |
-| slow_1p08V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.74646 | 2.49737 | 2.5068 | -0.38% | 0.636765 | 0.64001 | -0.51% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.61548 | 2.50025 | 2.50198 | -0.07% | 2.28411 | 2.28172 | +0.10% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.61522 | 1.75694 | 1.75748 | -0.03% | 2.13268 | 2.12982 | +0.13% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.61548 | 3.03428 | 3.03875 | -0.15% | 2.28411 | 2.28172 | +0.10% | PASS |
@@ -114,10 +102,6 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.74667 | 1.99253 | 1.99601 | -0.17% | 1.40493 | 1.39955 | +0.38% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.74693 | 2.46739 | 2.47817 | -0.43% | 0.804582 | 0.81198 | -0.91% | PASS |
 | slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.74667 | 2.18173 | 2.18572 | -0.18% | 1.39372 | 1.38848 | +0.38% | PASS |
-| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.74693 | 2.41827 | 2.42897 | -0.44% | 0.843372 | 0.84897 | -0.66% | PASS |
-| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.74667 | 1.40892 | 1.41567 | -0.48% | 0.630935 | 0.63433 | -0.54% | PASS |
-| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.74693 | 2.45127 | 2.46343 | -0.49% | 0.84338 | 0.84899 | -0.66% | PASS |
-| slow_1p35V_3p0V_125C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.74667 | 1.42644 | 1.4345 | -0.56% | 0.63092 | 0.63431 | -0.53% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.60993 | 1.74899 | 1.74951 | -0.03% | 1.47533 | 1.47385 | +0.10% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.60978 | 1.40371 | 1.40462 | -0.06% | 1.35014 | 1.34813 | +0.15% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.60993 | 2.43433 | 2.43877 | -0.18% | 1.47533 | 1.47386 | +0.10% | PASS |
@@ -142,10 +126,6 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.73561 | 1.61439 | 1.6177 | -0.20% | 0.916297 | 0.91246 | +0.42% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.73576 | 1.78386 | 1.79258 | -0.49% | 0.541205 | 0.54678 | -1.02% | PASS |
 | typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.73561 | 1.79679 | 1.80106 | -0.24% | 0.910135 | 0.90656 | +0.39% | PASS |
-| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.73576 | 1.69657 | 1.70482 | -0.48% | 0.572362 | 0.57663 | -0.74% | PASS |
-| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.73561 | 1.22036 | 1.2254 | -0.41% | 0.400695 | 0.40299 | -0.57% | PASS |
-| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.73576 | 1.76203 | 1.77192 | -0.56% | 0.572362 | 0.57663 | -0.74% | PASS |
-| typ_1p2V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.73561 | 1.27034 | 1.27683 | -0.51% | 0.400712 | 0.40298 | -0.56% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 0.485 | 1.5 | 1.60993 | 1.62342 | 1.62517 | -0.11% | 1.47532 | 1.47385 | +0.10% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | v | 0.485 | 1.5 | 1.60978 | 1.08776 | 1.08783 | -0.01% | 1.34959 | 1.34776 | +0.14% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadOut4mA | c2p-pad | ^ | 1.88 | 1.5 | 1.60993 | 2.01868 | 2.02299 | -0.21% | 1.47533 | 1.47385 | +0.10% | PASS |
@@ -170,9 +150,5 @@ OpenSTA adds a driving pad's own capacitance to the load that the design sets on
 | typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p-pad | v | 0.485 | 1.5 | 1.73576 | 1.26606 | 1.26849 | -0.19% | 0.941023 | 0.93705 | +0.42% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p-pad | ^ | 1.88 | 1.5 | 1.73592 | 1.59503 | 1.60243 | -0.46% | 0.541692 | 0.54736 | -1.04% | PASS |
 | typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p-pad | v | 1.88 | 1.5 | 1.73576 | 1.42991 | 1.43369 | -0.26% | 0.923887 | 0.91952 | +0.47% | PASS |
-| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 0.485 | 1.5 | 1.73592 | 1.57932 | 1.58687 | -0.48% | 0.572305 | 0.57658 | -0.74% | PASS |
-| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 0.485 | 1.5 | 1.73576 | 0.848657 | 0.853235 | -0.54% | 0.399405 | 0.40175 | -0.58% | PASS |
-| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z1 | 1.88 | 1.5 | 1.73592 | 1.59653 | 1.6049 | -0.52% | 0.572315 | 0.57657 | -0.74% | PASS |
-| typ_1p5V_3p3V_25C | sg13g2_IOPadInOut30mA | c2p_en-pad.enable | Z0 | 1.88 | 1.5 | 1.73576 | 0.84731 | 0.85286 | -0.65% | 0.399397 | 0.40173 | -0.58% | PASS |
 
 The worst figure is at fast_1p65V_3p6V_m40C sg13g2_IOPadOut30mA c2p-pad ^, 0.43 of the bound: delay -1.20%, slew -2.16%.
