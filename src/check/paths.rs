@@ -471,17 +471,20 @@ pub struct Arrivals {
 }
 
 impl Arrivals {
-    pub fn comparison(&self, delay: PathDelay) -> Option<Comparison> {
-        let sta = match delay {
+    pub fn sta(&self, delay: PathDelay) -> Option<f64> {
+        match delay {
             PathDelay::Max => self.max,
             PathDelay::Min => self.min,
-        };
+        }
+    }
+
+    pub fn comparison(&self, delay: PathDelay) -> Option<Comparison> {
         Some(Comparison {
             corner: self.corner.clone(),
             row: self.row,
             edge: self.edge,
             delay,
-            sta: sta?,
+            sta: self.sta(delay)?,
             spice: self.spice?,
         })
     }
@@ -638,10 +641,10 @@ pub fn report(arrivals: &[Arrivals], ranges: &[Range], untimed: &[Untimed], path
             entry.edge.name(),
             figure(entry.spice)
         );
-        for (delay, sta) in [(PathDelay::Max, entry.max), (PathDelay::Min, entry.min)] {
+        for delay in PathDelay::BOTH {
             let comparison = entry.comparison(delay);
             let error = comparison.as_ref().map(|comparison| format!("{:.2}%", comparison.error_pct()));
-            write!(line, " {} | {} |", figure(sta), error.unwrap_or_else(|| "none".to_string()))?;
+            write!(line, " {} | {} |", figure(entry.sta(delay)), error.unwrap_or_else(|| "none".to_string()))?;
             comparisons.extend(comparison);
         }
         writeln!(text, "{line}")?;
